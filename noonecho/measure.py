@@ -1,0 +1,275 @@
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from noonecho.prbs import WORD_BITS
+from noonecho.waves import Wave, WaveformError, crossings
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class AlignmentError(MeasurementError):
+    pass
+
+
+# DECISIONS
+
+# Edge instants of a clock at vdd/2, shifted by delay and kept inside [start, stop]. The
+# window defaults to the span of the clock, so edges whose shifted instant runs past the
+# end of the simulation are dropped.
+def clock_instants(clock: Wave, vdd: float, edge: str = "rising", delay: float = 0.0,
+                   start: float | None = None, stop: float | None = None) -> np.ndarray:
+    if edge not in ("rising", "falling"):
+        raise MeasurementError(f"edge must be rising or falling, not {edge!r}")
+    start = clock.start if start is None else start
+    stop = clock.stop if stop is None else stop
+    instants = crossings(clock, vdd / 2, edge) + delay
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if not len(instants):
+        raise MeasurementError(f"{clock.name}: no {edge} edge in {start:.6g} .. {stop:.6g} s")
+    return instants
+
+
+# A logic level within margin * vdd of vdd/2 means the sample fell on a transition, which
+# is refused rather than guessed.
+def sample_logic(wave: Wave, instants, vdd: float, margin: float = 0.1) -> np.ndarray:
+    values = wave.at(instants)
+    close = np.abs(values - vdd / 2) < margin * vdd
+    if np.any(close):
+        first = int(np.flatnonzero(close)[0])
+        raise MeasurementError(
+            f"{wave.name}: {values[first]:.3f} V at {instants[first]:.6g} s is within "
+            f"{margin * vdd * 1e3:.0f} mV of the threshold")
+    return (values > vdd / 2).astype(np.uint8)
+
+
+def decisions_at_clock(data: Wave, clock: Wave, vdd: float, delay: float = 0.0,
+                       start: float | None = None, stop: float | None = None,
+                       margin: float = 0.1) -> np.ndarray:
+    start = data.start if start is None else start
+    stop = data.stop if stop is None else stop
+    instants = clock_instants(clock, vdd, "rising", delay, start, stop)
+    return sample_logic(data, instants, vdd, margin)
+
+
+# Every word is sampled on the chosen edge of the word clock, and rx_word0 is the oldest bit.
+def stream_from_words(words: Sequence[Wave], word_clock: Wave, vdd: float,
+                      edge: str = "rising", delay: float = 0.0,
+                      start: float | None = None, stop: float | None = None,
+                      margin: float = 0.1) -> np.ndarray:
+    if len(words) != WORD_BITS:
+        raise MeasurementError(f"expected {WORD_BITS} word bits, got {len(words)}")
+    start = max(word.start for word in words) if start is None else start
+    stop = min(word.stop for word in words) if stop is None else stop
+    instants = clock_instants(word_clock, vdd, edge, delay, start, stop)
+    table = np.stack([sample_logic(word, instants, vdd, margin) for word in words], axis=1)
+    return table.reshape(-1)
+
+
+# ALIGNMENT AND BIT COMPARISON
+
+@dataclass(frozen=True)
+class Comparison:
+    lag: int
+    errors: int
+    compared: int
+    first: int
+    correlation: float
+    error_positions: np.ndarray
+
+
+# received[i] is compared with sent[i - lag]. The lag is the one whose overlap correlates
+# best in magnitude, so an inverted stream still aligns and then counts every bit as an
+# error. Polarity is never flipped.
+def compare_streams(received, sent, min_lag: int, max_lag: int, skip: int = 0,
+                    min_overlap: int = 100, min_correlation: float = 0.5,
+                    max_side_ratio: float = 0.5) -> Comparison:
+    received = _bits(received, "received")
+    sent = _bits(sent, "sent")
+    if min_lag > max_lag:
+        raise AlignmentError(f"empty lag window {min_lag} .. {max_lag}")
+    if skip < 0:
+        raise AlignmentError("skip must not be negative")
+
+    # correlation per lag
+    scores = {}
+    for lag in range(min_lag, max_lag + 1):
+        first, last = _overlap(len(received), len(sent), lag, skip)
+        if last - first < min_overlap:
+            continue
+        products = _signed(received[first:last]) * _signed(sent[first - lag:last - lag])
+        scores[lag] = float(products.mean())
+    if not scores:
+        raise AlignmentError(
+            f"no lag in {min_lag} .. {max_lag} overlaps {min_overlap} bits "
+            f"({len(received)} received, {len(sent)} sent, {skip} skipped)")
+
+    # exactly one best lag
+    ranked = sorted(scores, key=lambda lag: abs(scores[lag]), reverse=True)
+    best = ranked[0]
+    if abs(scores[best]) < min_correlation:
+        raise AlignmentError(f"no lag matches: best |correlation| {abs(scores[best]):.2f} at lag {best}")
+    if len(ranked) > 1 and abs(scores[ranked[1]]) > max_side_ratio * abs(scores[best]):
+        raise AlignmentError(
+            f"ambiguous alignment: lag {best} ({scores[best]:+.2f}) and lag {ranked[1]} "
+            f"({scores[ranked[1]]:+.2f})")
+
+    # errors over the overlap
+    first, last = _overlap(len(received), len(sent), best, skip)
+    wrong = np.flatnonzero(received[first:last] != sent[first - best:last - best]) + first
+    return Comparison(lag=best, errors=len(wrong), compared=last - first, first=first,
+                      correlation=scores[best], error_positions=wrong)
+
+
+def _overlap(received_length: int, sent_length: int, lag: int, skip: int) -> tuple[int, int]:
+    first = max(skip, lag)
+    last = min(received_length, sent_length + lag)
+    return first, max(first, last)
+
+
+def _signed(bits: np.ndarray) -> np.ndarray:
+    return 2.0 * bits - 1.0
+
+
+def _bits(bits, label: str) -> np.ndarray:
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not bits.size:
+        raise MeasurementError(f"{label} bits must be a non-empty one-dimensional sequence")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError(f"{label} bits must be 0 or 1")
+    return bits.astype(np.int8)
+
+
+# EYE HEIGHT
+
+@dataclass(frozen=True)
+class Eye:
+    combined: float
+    even: float
+    odd: float
+    worst: float
+
+
+# far_bits are the far end's sent bits already aligned to the instants. A closed eye comes
+# out negative and is reported as it is.
+def eye_height(differential: Wave, even_instants, even_far_bits,
+               odd_instants, odd_far_bits) -> Eye:
+    even_values = _sampled(differential, even_instants, even_far_bits, "even")
+    odd_values = _sampled(differential, odd_instants, odd_far_bits, "odd")
+    even = _opening(*even_values)
+    odd = _opening(*odd_values)
+    combined = _opening(np.concatenate((even_values[0], odd_values[0])),
+                        np.concatenate((even_values[1], odd_values[1])))
+    return Eye(combined=combined, even=even, odd=odd, worst=min(even, odd))
+
+
+def _sampled(differential: Wave, instants, far_bits, slicer: str):
+    instants = np.asarray(instants, dtype=float)
+    far_bits = _bits(far_bits, f"{slicer} far")
+    if instants.shape != far_bits.shape:
+        raise MeasurementError(f"{slicer}: {len(instants)} instants but {len(far_bits)} far bits")
+    values = differential.at(instants)
+    ones, zeros = values[far_bits == 1], values[far_bits == 0]
+    if not len(ones) or not len(zeros):
+        raise MeasurementError(f"{slicer}: the far bits need both ones and zeros")
+    return ones, zeros
+
+
+def _opening(ones: np.ndarray, zeros: np.ndarray) -> float:
+    return float(ones.min() - zeros.max())
+
+
+# ECHO
+
+@dataclass(frozen=True)
+class Echo:
+    even: float
+    odd: float
+    worst: float
+
+
+# Peak of |sum_p - sum_n| with the far end silent. Nothing is removed first, so any static
+# offset of the summing node counts as echo.
+def echo_peak(differential: Wave, even_instants, odd_instants) -> Echo:
+    peaks = []
+    for slicer, instants in (("even", even_instants), ("odd", odd_instants)):
+        instants = np.asarray(instants, dtype=float)
+        if not instants.size:
+            raise MeasurementError(f"{slicer}: no sampling instants")
+        peaks.append(float(np.max(np.abs(differential.at(instants)))))
+    return Echo(even=peaks[0], odd=peaks[1], worst=max(peaks))
+
+
+# ENERGY
+
+def window_mean(wave: Wave, start: float, stop: float) -> float:
+    if not start < stop:
+        raise MeasurementError(f"empty window {start:.6g} .. {stop:.6g} s")
+    if start < wave.start or stop > wave.stop:
+        raise MeasurementError(
+            f"{wave.name}: window {start:.6g} .. {stop:.6g} s is outside the data "
+            f"{wave.start:.6g} .. {wave.stop:.6g} s")
+    inside = wave.time[(wave.time > start) & (wave.time < stop)]
+    time = np.concatenate(([start], inside, [stop]))
+    value = wave.at(time)
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2 / (stop - start))
+
+
+# ngspice gives a voltage source's current as flowing from its + node through the source,
+# so a supply that delivers power reads negative. A mean that comes out as absorbed power
+# means the wrong current was given, and is refused.
+def supply_power(source_current: Wave, vdd: float, start: float, stop: float) -> float:
+    power = -vdd * window_mean(source_current, start, stop)
+    if power <= 0:
+        raise MeasurementError(
+            f"{source_current.name}: the supply absorbs {-power * 1e3:.3f} mW; expected an ngspice "
+            f"source current, negative while delivering")
+    return power
+
+
+def energy_per_bit(source_current: Wave, vdd: float, start: float, stop: float,
+                   bit_rate: float) -> float:
+    if bit_rate <= 0:
+        raise MeasurementError("bit rate must be positive")
+    return supply_power(source_current, vdd, start, stop) / bit_rate * 1e12
+
+
+# CURSORS
+
+@dataclass(frozen=True)
+class Cursors:
+    offsets: np.ndarray
+    values: np.ndarray
+    main: float
+    isi_signed: float
+    isi_absolute: float
+    dc_level: float
+    dc_error: float | None
+
+    def cursor(self, k: int) -> float:
+        index = np.flatnonzero(self.offsets == k)
+        if not index.size:
+            raise MeasurementError(f"cursor {k} was not sampled")
+        return float(self.values[index[0]])
+
+
+# Cursor k is the pulse sampled at t0 + k * ui, less the baseline. The DC check compares
+# main plus signed ISI with the settled level of a step of the same amplitude.
+def pulse_cursors(pulse: Wave, t0: float, ui: float, post: int, pre: int = 2,
+                  baseline: float = 0.0, step_level: float | None = None) -> Cursors:
+    if ui <= 0 or post < 1 or pre < 0:
+        raise MeasurementError(f"bad cursor grid: ui {ui}, pre {pre}, post {post}")
+    offsets = np.arange(-pre, post + 1)
+    try:
+        values = pulse.at(t0 + offsets * ui) - baseline
+    except WaveformError as error:
+        raise MeasurementError(f"cursor instants outside the pulse: {error}") from None
+    main = float(values[pre])
+    isi = np.delete(values, pre)
+    dc_level = main + float(isi.sum())
+    return Cursors(offsets=offsets, values=values, main=main, isi_signed=float(isi.sum()),
+                   isi_absolute=float(np.abs(isi).sum()), dc_level=dc_level,
+                   dc_error=None if step_level is None else dc_level - step_level)

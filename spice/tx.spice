@@ -1,0 +1,31 @@
+* Transmit side of the slice: serialiser, muxes, driver, replica and pad
+
+.subckt tx word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word_in ck0_in ck1_in ck2_in ck3_in
++ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ balance0 balance1 balance2 balance3 balance4 idle
++ pad rep tap_data vdd vss
+
+* CLOCKS AND SERIALISER
+xclock ck0_in ck1_in ck2_in ck3_in ck_word_in ck0 ck1 ck2 ck3 ck_word vdd vss tx_clock
+xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd vss tx_serialiser
+
+* DATA AND TAP MUXES
+xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 data data_b vdd vss tx_mux4
+xmux_tap d3 d0 d1 d2 ck0 ck1 ck2 ck3 tap_data tap_data_b vdd vss tx_mux4
+
+* DRIVER, REPLICA AND PAD
+xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver
+xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 idle rep vdd vss tx_replica
+xesd pad vdd vss pad_esd
+
+* ESTIMATED WIRE LOADS
+* About 0.2 fF/um on a minimum-width Metal2/Metal3 run, lengths from the floorplan estimate.
+cw_ck0 ck0 vss 8f
+cw_ck1 ck1 vss 8f
+cw_ck2 ck2 vss 8f
+cw_ck3 ck3 vss 8f
+cw_ck_word ck_word vss 6f
+cw_data data vss 6f
+cw_data_b data_b vss 6f
+cw_tap_data_b tap_data_b vss 2f
+.ends tx
