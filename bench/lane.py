@@ -23,7 +23,9 @@ PAD_CAP = "180f"
 CLOCK_SOURCE_OHM = 100
 WORD_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
+# A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
+MAX_STEP = "25p"
 
 # Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc_tt.sp).
 PULL_UP_CODE = 16
@@ -211,27 +213,25 @@ def hybrid(corner, balance, idle=0):
 
 # BLOCK RUNS
 
-def echo_deck(corner):
-    """Our own one-UI pulse through driver, replica and hybrid, far end idle, at every balance code."""
+def echo_deck(corner, balance):
+    """Our own one-UI pulse through driver, replica and hybrid, far end idle, at one balance code."""
     vdd, ui = corner.vdd, corner.ui
     start = 1e-9
-    lines = deck_head(corner, "echo cursors", channel=True)
-    lines += hybrid(corner, 0) + front(corner) + far_end(corner) + neighbours(corner)
+    lines = deck_head(corner, f"echo cursors at balance {balance}", channel=True)
+    lines += hybrid(corner, balance) + front(corner) + far_end(corner) + neighbours(corner)
     lines += nrz("data", "data", [0, 1, 0], start, ui, vdd, 50) + nrz("data_b", "data_b", [1, 0, 1], start, ui, vdd, 50)
     lines += ["c_data data 0 15f", "c_data_b data_b 0 6f"]
-    stop = start + (ECHO_POST + 14) * ui
-    lines += [".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad)"]
-    for code in range(adapt.BALANCE_CODES):
-        lines += [f"alter v_balance{bit} dc={vdd * level:g}" for bit, level in enumerate(bits_of(code, 5))]
-        lines += [f"tran 2p {stop:.5e}", f"wrdata echo_{code}.txt v(xfront.sum_p) v(xfront.sum_n) v(pad)", "destroy all"]
-    return lines + [".endc"], start
+    stop = start + (ECHO_POST + 5) * ui
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad)",
+              "run", "wrdata echo.txt v(xfront.sum_p) v(xfront.sum_n) v(pad)", ".endc"]
+    return lines, start
 
 
-def echo_cursors(corner, folder, start):
+def echo_cursors(corner, folders, start):
     """h_echo[b][m]: the differential pulse at the slicer sampled UI/2 after our pad edge, plus m UI."""
     ui, table, before = corner.ui, [], []
     for code in range(adapt.BALANCE_CODES):
-        waves = read_wrdata(folder / f"echo_{code}.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+        waves = read_wrdata(folders[code] / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
         differential = waves["sum_p"] - waves["sum_n"]
         pad = waves["pad"]
         low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
@@ -273,23 +273,23 @@ def tap_steps(log):
     return np.array(steps), float(np.mean(vtt))
 
 
-SLICER_CYCLES = 96
-SLICER_SPAN = 0.048
+SLICER_CYCLES = 64
+SLICER_SPAN = 0.032
 
 
-def slicer_deck(corner, trim, vtt):
+def slicer_deck(corner, trim):
     """Both slicers on a slow ramp of sum_p against sum_n, at one trim code for both."""
     vdd, period = corner.vdd, 2 * corner.ui
     ramp_start = 3e-9
     ramp_stop = ramp_start + SLICER_CYCLES * period
     lines = deck_head(corner, f"slicer threshold at trim {trim}")
-    low, high = vtt - SLICER_SPAN, vtt + SLICER_SPAN
+    low, high = vdd / 2 - SLICER_SPAN, vdd / 2 + SLICER_SPAN
     for node, ohm in (("pad", 25), ("rep", 100)):
         lines += [f"v_{node} src_{node} 0 pwl(0 {low:.5f} {ramp_start:.4e} {low:.5f} {ramp_stop:.4e} {high:.5f})",
                   f"r_{node} src_{node} {node}_rx {ohm}"]
     lines += front(corner, trim, trim, clocked=True)
     lines += clock("ck", "ck", vdd, period, 0.5e-9, 50) + clock("ckb", "ckb", vdd, period, 0.5e-9 + period / 2, 50)
-    lines += [f".tran 5p {ramp_stop + period:.5e}", ".control", "set wr_singlescale", "run",
+    lines += [f".tran 10p {ramp_stop + period:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "run",
               "wrdata slicer.txt v(xfront.sum_p) v(xfront.sum_n) v(ck) v(ckb) v(q_even) v(q_odd)", ".endc"]
     return lines
 
@@ -322,7 +322,7 @@ def far_deck(corner):
     lines += hybrid(corner, 16, idle=1) + front(corner, idle=1) + far_end(corner, bits, launch) + neighbours(corner)
     lines += [f"v_data data 0 0", f"v_data_b data_b 0 {vdd:g}"]
     stop = launch + len(bits) * ui
-    lines += [f".tran 2p {stop:.5e}", ".control", "set wr_singlescale", "run",
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad)", "run",
               "wrdata far.txt v(xfront.sum_p) v(xfront.sum_n) v(pad)", ".endc"]
     return lines, launch, step_at
 
@@ -369,8 +369,8 @@ def timing_deck(corner):
               f"{pins('balance', 5)} idle pad_tx rep tap_data vdd vss tx",
               "r_pad_term pad_tx mid 50", f"v_mid mid 0 {vdd / 2:g}", "c_pad_tx pad_tx 0 100f", "c_rep rep 0 20f",
               "c_tap tap_data 0 10f"]
-    stop = 1e-9 + 48 * ui
-    lines += [f".tran 2p {stop:.5e}", ".control", "set wr_singlescale", "run",
+    stop = 1e-9 + 32 * ui
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", "run",
               "wrdata timing.txt v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", ".endc"]
     return lines
 
@@ -379,7 +379,7 @@ def delays(corner, folder):
     """Both delays modulo their periods, from edges after the first 12 UI."""
     ui, vdd = corner.ui, corner.vdd
     waves = read_wrdata(folder / "timing.txt", ["src_fwd", "ck", "src_ck0", "pad_tx"], single_scale=True)
-    settle = 1e-9 + 24 * ui
+    settle = 1e-9 + 16 * ui
 
     def delay(source, target, period, target_level, direction="rising"):
         launched = crossings(waves[source], vdd / 2, "rising")
@@ -436,11 +436,10 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     lines += clock("fwd", "ck_far", vdd, 2 * ui, plan.clock_first_rise, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire"]
 
-    # words change half a word after each load edge
+    # words from the logic, 1 ns after each rising edge of ck_word; the serialiser takes them on the falling edge
     for bit in range(16):
         levels = [int(word >> bit) & 1 for word in words]
-        lines += nrz(f"word{bit}", f"word{bit}", np.repeat(levels, 2).tolist(),
-                     plan.tx_first_rise - 8 * ui, 8 * ui, vdd, WORD_SOURCE_OHM)
+        lines += nrz(f"word{bit}", f"word{bit}", levels, plan.tx_first_rise + 1e-9, 16 * ui, vdd, WORD_SOURCE_OHM)
 
     # channel and bench ends
     lines += far_end(corner, None if silent else far_bits, plan.far_launch)
@@ -448,7 +447,7 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    lines += [f".tran 5p {stop:.5e}", ".control", "set wr_singlescale", "save " + " ".join(probes), "run",
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save " + " ".join(probes), "run",
               "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
@@ -489,29 +488,29 @@ def main():
     ui, vdd = corner.ui, corner.vdd
 
     # block runs
-    echo_lines, echo_start = echo_deck(corner)
+    echo_start = echo_deck(corner, 0)[1]
     far_lines, far_launch, step_at = far_deck(corner)
-    first = run_all(corner, {"timing": timing_deck(corner), "echo": echo_lines, "tap": tap_deck(corner),
-                             "far": far_lines})
+    trims = (24, 32, 40)
+    jobs = {"timing": timing_deck(corner), "far": far_lines, "tap": tap_deck(corner)}
+    jobs |= {f"echo_{code}": echo_deck(corner, code)[0] for code in range(adapt.BALANCE_CODES)}
+    jobs |= {f"slicer_{trim}": slicer_deck(corner, trim) for trim in trims}
+    first = run_all(corner, jobs)
     clock_delay, tx_delay = delays(corner, first["timing"][0])
-    h_echo, echo_before = echo_cursors(corner, first["echo"][0], echo_start)
+    folders = [first[f"echo_{code}"][0] for code in range(adapt.BALANCE_CODES)]
+    h_echo, echo_before = echo_cursors(corner, folders, echo_start)
     dac_step, vtt = tap_steps(first["tap"][1])
     far, far_peak = far_cursors(corner, first["far"][0], far_launch, step_at)
-
-    trims = (24, 32, 40)
-    ramps = run_all(corner, {f"slicer_{trim}": slicer_deck(corner, trim, vtt) for trim in trims})
-    thresholds = {trim: slicer_thresholds(corner, ramps[f"slicer_{trim}"][0]) for trim in trims}
+    thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"][0]) for trim in trims}
 
     # first-cut adaptation on the simulated cursors
+    # A failed search still runs the lane at the codes where it stopped, and is printed as a failure.
     adaptation = adapt.adapt_echo(h_echo, dac_step, balance=16, tap=0)
-    if not adaptation.converged:
-        raise BenchError(f"echo adaptation failed: {adaptation.failure}")
+    say("adaptation_failures", int(not adaptation.converged))
     trim_codes = {}
     for slicer in ("even", "odd"):
         step = (thresholds[40][slicer] - thresholds[24][slicer]) / 16 * 1e3
         trim = adapt.trim_code(thresholds[32][slicer] * 1e3, step)
-        if trim.failure:
-            raise BenchError(f"{slicer} slicer: {trim.failure}")
+        say(f"trim_{slicer}_failures", int(trim.failure is not None))
         trim_codes[slicer] = trim.code
         say(f"offset_{slicer}_mv", thresholds[32][slicer] * 1e3)
         say(f"trim_step_{slicer}_mv", step)
@@ -531,8 +530,9 @@ def main():
     # received bits
     waves = lane_waves(last["lane"][0])
     start = plan.tx_first_rise + START_UP_WORDS * 16 * ui
+    # rx_word changes just after rx_word_clock rises, so it is read on the falling edge
     received = measure.stream_from_words([waves[f"rx_word{bit}"] for bit in range(16)], waves["rx_word_clock"], vdd,
-                                         start=start)
+                                         edge="falling", start=start)
     comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
 
     # eye, echo, supply, VTT
@@ -565,7 +565,8 @@ def main():
     say("tap_code", codes["tap"])
     say("trim_even_code", codes["trim_even"])
     say("trim_odd_code", codes["trim_odd"])
-    say("converge_ui", adaptation.converged_ui)
+    if adaptation.converged:
+        say("converge_ui", adaptation.converged_ui)
     for index, value in enumerate(echo_before[16]):
         say(f"echo_r{index - ECHO_PRE}_before_mv".replace("r-", "rm"), value * 1e3)
     for index, value in enumerate(adaptation.residual_cursors[:ECHO_POST + 1]):

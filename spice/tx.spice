@@ -27,5 +27,8 @@ cw_ck3 ck3 vss 8f
 cw_ck_word ck_word vss 6f
 cw_data data vss 6f
 cw_data_b data_b vss 6f
-cw_tap_data_b tap_data_b vss 2f
+cw_d0 d0 vss 4f
+cw_d1 d1 vss 4f
+cw_d2 d2 vss 4f
+cw_d3 d3 vss 4f
 .ends tx

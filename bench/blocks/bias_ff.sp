@@ -1,0 +1,4 @@
+bias at ff
+.include ../corners/ff.spice
+.include bias_common.sp
+.end

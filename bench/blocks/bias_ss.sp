@@ -1,0 +1,4 @@
+bias at ss
+.include ../corners/ss.spice
+.include bias_common.sp
+.end

@@ -1,0 +1,4 @@
+bias at tt
+.include ../corners/tt.spice
+.include bias_common.sp
+.end

@@ -1,0 +1,4 @@
+deserialiser at ff
+.include ../corners/ff.spice
+.include deserialiser_common.sp
+.end

@@ -1,0 +1,4 @@
+deserialiser at tt
+.include ../corners/tt.spice
+.include deserialiser_common.sp
+.end

@@ -1,0 +1,4 @@
+rx_clock at ss
+.include ../corners/ss.spice
+.include rx_clock_common.sp
+.end

@@ -1,0 +1,4 @@
+* slicer decision time, ss
+.include ../corners/ss.spice
+.include slicer_decision.sp
+.end

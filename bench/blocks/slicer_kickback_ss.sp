@@ -1,0 +1,4 @@
+* slicer kickback, ss
+.include ../corners/ss.spice
+.include slicer_kickback.sp
+.end

@@ -1,0 +1,4 @@
+* slicer offset and trim, ff
+.include ../corners/ff.spice
+.include slicer_offset.sp
+.end

@@ -1,0 +1,4 @@
+* slicer offset and trim, tt
+.include ../corners/tt.spice
+.include slicer_offset.sp
+.end

@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each entry is a design failure met while the blocks and the lane were brought up, with its cause and
+the fix. Figures are from ngspice runs of the schematics (no layout), at the corner named.
+
+Channel
+-------
+
+Skin-effect fit too loose
+   The first fit of the parallel R-L skin ladder was 6.7 % off the formula, which moved the loss at
+   1 GHz by about 0.15 dB. The ladder was refitted over 50 MHz to 20 GHz, weighted by the total
+   resistance, and now follows it within 3 %.
+
+FFT cut too low
+   Stopping the S21 spectrum at 40 GHz left about 1 mV of difference on the pulse edges against the
+   transient, because the ladder with 180 fF at each end still passes 6 % at 40 GHz. The pulse check
+   now takes S21 up to 80 GHz.
+
+Pulse peak used as a delay
+   The top of the pulse creeps slowly, so its peak time is a poor measure of delay. The pulse check
+   compares the half-height crossing on the rising edge instead.
+
+TX digital path
+---------------
+
+Data-dependent jitter in the first mux
+   The first tx_mux4 core used three-high clocked-inverter stacks and showed 40 to 48 ps of
+   data-dependent jitter at tt. The floating nodes inside the stacks were coupled up to 1.46 V by the
+   clocks and dumped their charge onto the core node when a window opened. Each window is now two
+   transmission gates in series, and the data-side gate opens one UI before the output gate, so the
+   node between them is always driven. The same edge type now repeats within 0.1 ps.
+
+q rise and fall imbalance
+   q rose and fell 19 ps apart at tt (25 ps at ss) because the slow core node drove an inverter with
+   its PMOS twice its NMOS. The ratio is now 1.5 and the imbalance 4 ps or less.
+
+Serialiser setup at ss
+   Launching d_i on ck_(i+3) left one UI of setup, and at ss the flop's clock-to-q (382 ps) made q_b
+   35 ps late on every rising change of a stream. d_i is now launched on ck_(i+2), with two UI to
+   settle, and d0's load select is retimed on ck0.
+
+q and q_b skew
+   With the real 15 fF replica input on q_b, core B lagged core A by 6 ps at tt and 9 ps at ss. A
+   dummy load did not help. Core B's first inverter is 25 % wider, which leaves 3.5 ps at tt and
+   7.8 ps at ff.
+
+Clock duty in tx_clock
+   The falling insertion delay was 8 to 10 ps longer than the rising one. The first-stage PMOS went
+   from 2 to 2.3 times the NMOS, and rise and fall now agree within 1 to 4 ps.
+
+TX analog front
+---------------
+
+Slow predriver with wide single-finger devices
+   The first driver had a pad fall of 52 ps at tt and 60 to 65 ps at ss, a data-to-pad delay up to
+   450 ps, and the replica 50 to 80 ps ahead of the pad. Wide devices drawn with one finger (up to
+   32 um) are very slow in the kit's PSP models: a scaled chain took 82 ps with ng=1 against 30 ps
+   with 2.5 um fingers. Every device now uses fingers of 2.5 um or less, and each leg group is one
+   device with a finger per slice, so neighbouring slices share drains. The pad edge is now 32 ps at
+   tt and 40 ps at ss, and the driver's output capacitance fell by about 60 fF.
+
+Heavy data pin
+   The three-stage predriver loaded tx_mux4 with 37 fF. A 15 fF input inverter now leads a five-stage
+   chain (15.2 fF measured).
+
+Fall slower than rise
+   The gating stage drove rising edges with small PMOS devices. They were widened, and the leg
+   transistors went from 3/1 um to 2/0.8 um per slice, which raised the transistor's share of the leg
+   from 15 % to 20 %.
+
+Replica edge late
+   Four-times-longer resistors in all 260 replica slices put about 800 fF of poly on rep, so rep
+   lagged the pad by 92 to 154 ps. The replica is now a quarter of the driver's slices plus
+   quarter-slices only for the remainder, and the termination uses one resistor per group.
+
+Replica pull-down too strong
+   The 0.2 um NMOS fingers of the first replica were stronger per um than the driver's 0.8 um ones,
+   which made the pull-down 4 % strong. The replica now uses one device per group with the driver's
+   finger width, and about 2 % remains.
+
+Balance range too narrow
+   The first range (620 to 203 ohm) put a 125 ohm line at a rail once the summing branch loaded rep.
+   The always-on part went from 15 to 7 units, and the range is now 1095 to 203 ohm at tt.
+
+RX clock, bias and deserialiser
+-------------------------------
+
+Cross-coupled pair in rx_clock
+   A weak cross-coupled pair between the inverter path and the pass-gate path fought the pass gate,
+   loaded the receiver and gave 435 ps of delay with ck stuck. It was removed, and ck and ckb are now
+   matched by sizing (duty-cycle error under 1 ps at tt).
+
+Slow settling of the clock termination
+   A 20 pF termination capacitor made the pad's mean settle with 3.3 ns, and the receiver took 14 ns.
+   It is now 10 pF, and the receiver settles in 8 to 10 ns.
+
+Delay spread of rx_clock (not met)
+   The delay from ck_pad to ck moves by +88 ps at ss and -74 ps at ff against tt, where the plan
+   allows 25 ps. Seven sizings between 213 and 300 ps at tt all moved by about the same proportion,
+   because one fan-out-of-4 stage is already about 65 ps at tt in this kit. A delay trim (a code pin on
+   rx_clock) is the fallback named in the review. It stays open, and the lane bench launches the
+   forwarded clock at the phase chosen at tt for every corner.
+
+VTT from a plain divider
+   Holding VTT within 2 mV against a few hundred uA of summing-network current would need a source
+   resistance under about 10 ohm, which means over 30 mA in a divider. VTT is therefore regulated: a
+   48 kohm divider sets the reference, and a small amplifier with a PMOS pass device and 20 pF of MIM
+   holds vtt.
+
+VTT under a data-dependent tap current
+   A tap DAC current of 50 uA that switches with the data moves VTT by 10 to 13 mV at the sampling
+   instants, because a 20 pF node and a slow loop cannot hold it. The tap DAC must draw a current from
+   VTT that does not depend on the data.
+
+Ripple divider in the deserialiser
+   Three flop delays (about 0.6 ns at ss) put the word register's capture edge beyond the 0.5 ns in
+   which both shift registers hold the same word. The divider is now a synchronous 3-bit counter with a
+   delay cell before rx_word_clock.
+
+Lane bench
+----------
+
+Balance sweep in one ngspice run
+   The first echo run altered the balance code and reran the transient 16 times in one ngspice
+   session. Every run after the first started away from its operating point (sum_p at 791 mV at
+   t = 0), so the cursors past the second carried a false tail of -2.3 mV. Each balance code now runs
+   as its own deck.
+
+Word timing
+   The bench first changed the words half a word after each rising edge of ck_word, which is where the
+   serialiser takes them (on the falling edge). The words now change 1 ns after each rising edge, which
+   leaves 3 ns of setup and 5 ns of hold.

@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lane  # noqa: E402
+
+UI = 500e-12
+VDD = 1.2
+
+
+def corner(folder):
+    return lane.Corner("tt", VDD, folder / "header.spice", folder / "cells.spice", folder, 2e9)
+
+
+def square(time, period, first_rise, edge=20e-12):
+    """A clock of 0 and VDD with linear edges, low before first_rise and rising at first_rise + k period."""
+    points = [(time[0], 0.0)]
+    rise = first_rise
+    while rise < time[-1] + period:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD), (rise + period / 2 - edge / 2, VDD),
+                   (rise + period / 2 + edge / 2, 0.0)]
+        rise += period
+    instants, levels = zip(*points)
+    return np.interp(time, instants, levels)
+
+
+def write_table(path, time, columns):
+    rows = np.column_stack([time, *columns])
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+# PRINTED VALUES
+
+def test_echoed_reads_one_line():
+    assert lane.echoed("x\ntap_3_1 = 0.6 0.59 0.61\ny", "tap_3_1") == [0.6, 0.59, 0.61]
+
+
+@pytest.mark.parametrize("log", ["nothing here", "tap_3_1 = 1\ntap_3_1 = 2", "tap_3_1 = 0.6 abc"])
+def test_echoed_refuses_missing_repeated_or_garbled(log):
+    with pytest.raises(lane.BenchError):
+        lane.echoed(log, "tap_3_1")
+
+
+def test_tap_steps_sign_follows_data():
+    # tap_data = 1 pulls sum_p down by 2 mV a code for codes above the middle
+    lines = []
+    for index in range(63):
+        code = index - 31
+        lines.append(f"tap_{index}_0 = {0.6 + 0.001 * code} 0.6 0.6")
+        lines.append(f"tap_{index}_1 = {0.6 - 0.001 * code} 0.6 0.6")
+    steps, vtt = lane.tap_steps("\n".join(lines))
+    assert steps[31] == pytest.approx(0.0, abs=1e-12)
+    assert steps[62] == pytest.approx(0.031, rel=1e-6)
+    assert steps[0] == pytest.approx(-0.031, rel=1e-6)
+    assert vtt == pytest.approx(0.6)
+
+
+def test_tap_steps_missing_code_fails():
+    with pytest.raises(lane.BenchError):
+        lane.tap_steps("tap_0_0 = 0.6 0.6 0.6\n")
+
+
+# TIMING
+
+@pytest.mark.parametrize("clock_delay,tx_delay", [(288e-12, 61e-12), (995e-12, 5e-12), (3e-12, 497e-12)])
+def test_delays_recovered_modulo_period(tmp_path, clock_delay, tx_delay):
+    time = np.arange(0, 1e-9 + 32 * UI, 1e-12)
+    fwd = square(time, 2 * UI, 1e-9)
+    ck = square(time, 2 * UI, 1e-9 + clock_delay)
+    ck0 = square(time, 4 * UI, 1e-9)
+    pad = 0.3 + square(time, 2 * UI, 1e-9 + tx_delay) / 2
+    write_table(tmp_path / "timing.txt", time, [fwd, ck, ck0, pad])
+    clock, tx = lane.delays(corner(tmp_path), tmp_path)
+    assert clock == pytest.approx(clock_delay, abs=2e-12)
+    assert (tx - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
+
+
+def test_delays_missing_file_fails(tmp_path):
+    with pytest.raises(Exception):
+        lane.delays(corner(tmp_path), tmp_path)
+
+
+def test_plan_places_clock_on_peak_and_edges_between():
+    plan = lane.plan_timing(corner(Path(".")), 288e-12, 61e-12, 530e-12)
+    assert (plan.clock_first_rise + 288e-12 - plan.sample) % (2 * UI) == pytest.approx(0, abs=1e-15)
+    edge = (plan.tx_first_rise + 61e-12 - plan.sample) % UI
+    assert edge == pytest.approx(UI / 2, abs=1e-15)
+
+
+# SLICER THRESHOLD
+
+def slicer_table(path, threshold_even, threshold_odd, toggle=False):
+    time = np.arange(0, 3e-9 + 65e-9, 5e-12)
+    span = lane.SLICER_SPAN
+    ramp = np.interp(time, [3e-9, 3e-9 + lane.SLICER_CYCLES * 1e-9], [-span, span])
+    ck = square(time, 1e-9, 0.5e-9)
+    ckb = square(time, 1e-9, 1e-9)
+    columns = {"sum_p": 0.6 + ramp, "sum_n": np.full_like(time, 0.6), "ck": ck, "ckb": ckb}
+    for slicer, threshold, clock in (("even", threshold_even, ck), ("odd", threshold_odd, ckb)):
+        rises = lane.crossings(lane.Wave(time, clock), VDD / 2, "rising")
+        q = np.zeros_like(time)
+        for index, rise in enumerate(rises):
+            decision = np.interp(rise, time, ramp) > threshold
+            if toggle:
+                decision = index % 2 == 0
+            q[time > rise + 150e-12] = VDD * decision
+        columns[f"q_{slicer}"] = q
+    write_table(path / "slicer.txt", time, [columns[name] for name in ("sum_p", "sum_n", "ck", "ckb", "q_even", "q_odd")])
+
+
+@pytest.mark.parametrize("even,odd", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_slicer_thresholds_found_for_each_slicer(tmp_path, even, odd):
+    slicer_table(tmp_path, even, odd)
+    found = lane.slicer_thresholds(corner(tmp_path), tmp_path)
+    assert found["even"] == pytest.approx(even, abs=0.6e-3)
+    assert found["odd"] == pytest.approx(odd, abs=0.6e-3)
+
+
+def test_slicer_that_toggles_fails(tmp_path):
+    slicer_table(tmp_path, 0, 0, toggle=True)
+    with pytest.raises(lane.BenchError):
+        lane.slicer_thresholds(corner(tmp_path), tmp_path)
+
+
+def test_slicer_garbled_table_fails(tmp_path):
+    (tmp_path / "slicer.txt").write_text("0 0.6 0.6\n1e-9 x 0.6\n")
+    with pytest.raises(Exception):
+        lane.slicer_thresholds(corner(tmp_path), tmp_path)
+
+
+# FAR BITS AT THE SAMPLING INSTANTS
+
+def test_far_bits_follow_the_plan():
+    plan = lane.Plan(far_launch=4e-9, sample=4.53e-9, clock_first_rise=0, tx_first_rise=0)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    instants = plan.sample + np.array([0, 1, 2, 5]) * UI + 20e-12
+    assert list(lane.far_bits_at(plan, corner(Path(".")), instants, bits)) == [0, 1, 1, 0]
+
+
+def test_far_bits_outside_the_stream_fail():
+    plan = lane.Plan(far_launch=4e-9, sample=4.53e-9, clock_first_rise=0, tx_first_rise=0)
+    with pytest.raises(lane.BenchError):
+        lane.far_bits_at(plan, corner(Path(".")), np.array([plan.sample - UI]), np.array([0, 1]))
