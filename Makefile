@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist channel test signoff check lane blocks plots clean
+.PHONY: all netlist channel test signoff check lane plots clean
 
 all: netlist channel
 
@@ -38,10 +38,7 @@ check: test signoff
 
 # DESIGN RUNS
 lane: netlist channel
-	signoff sim -j $(JOBS) signoff/lane.toml lane --corner $(CORNER)
-
-blocks: netlist channel
-	$(PYTHON) bench/blocks.py --corner $(CORNER)
+	signoff sim -j $(JOBS) -D lane_stages=all signoff/lane.toml lane --corner $(CORNER)
 
 plots: netlist channel
 	$(PYTHON) channel/plot.py

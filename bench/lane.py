@@ -39,7 +39,7 @@ ECHO_PRE = 1
 ECHO_POST = 10
 FAR_PRE = 2
 FAR_POST = 40
-START_UP_WORDS = 2
+START_UP_WORDS = 1
 LAG_WINDOW = 48
 
 
@@ -301,7 +301,8 @@ def slicer_thresholds(corner, folder):
     found = {}
     for slicer, clock_name in (("even", "ck"), ("odd", "ckb")):
         instants = measure.clock_instants(waves[clock_name], corner.vdd, "rising", start=3e-9)
-        read = instants + 0.8 * corner.ui
+        # read just before the next edge, so a slow decision is still taken in its own cycle
+        read = instants + 1.8 * corner.ui
         read = read[read < waves[clock_name].stop]
         decisions = measure.sample_logic(waves[f"q_{slicer}"], read, corner.vdd)
         ones = np.flatnonzero(decisions == 1)
@@ -405,7 +406,15 @@ class Plan:
     tx_first_rise: float
 
 
-def plan_timing(corner, clock_delay, tx_delay, far_peak):
+# The bench launches the forwarded clock and the TX phases at one phase for every corner, chosen from the
+# delays of the tt run (clock source to ck, TX phase to pad, far launch to the far pulse's peak), so the
+# sampling point drifts with each corner's own clock path as it would in the product.
+TT_CLOCK_DELAY = 287.9e-12
+TT_TX_DELAY = 64.0e-12
+TT_FAR_PEAK = 522.1e-12
+
+
+def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_peak=TT_FAR_PEAK):
     """The forwarded clock lands on the far pulse's peak, and our pad edges half a UI from it."""
     ui = corner.ui
     far_launch = 4e-9
@@ -482,7 +491,9 @@ def say(name, value, digits=4):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--words", type=int, default=13)
+    parser.add_argument("--words", type=int, default=11)
+    parser.add_argument("--stages", choices=("blocks", "all"), default="all",
+                        help="blocks: block runs and adaptation only; all: then the transistor lane")
     arguments = parser.parse_args()
     corner = corner_from_environment(arguments.rate)
     ui, vdd = corner.ui, corner.vdd
@@ -500,14 +511,21 @@ def main():
     h_echo, echo_before = echo_cursors(corner, folders, echo_start)
     dac_step, vtt = tap_steps(first["tap"][1])
     far, far_peak = far_cursors(corner, first["far"][0], far_launch, step_at)
-    thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"][0]) for trim in trims}
+    try:
+        thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"][0]) for trim in trims}
+    except BenchError as error:
+        print(f"note: slicer thresholds not found ({error}); both slicers run untrimmed", file=sys.stderr)
+        thresholds = None
 
     # first-cut adaptation on the simulated cursors
     # A failed search still runs the lane at the codes where it stopped, and is printed as a failure.
     adaptation = adapt.adapt_echo(h_echo, dac_step, balance=16, tap=0)
     say("adaptation_failures", int(not adaptation.converged))
-    trim_codes = {}
+    trim_codes = {"even": adapt.TRIM_MID, "odd": adapt.TRIM_MID}
     for slicer in ("even", "odd"):
+        if thresholds is None:
+            say(f"trim_{slicer}_failures", 1)
+            continue
         step = (thresholds[40][slicer] - thresholds[24][slicer]) / 16 * 1e3
         trim = adapt.trim_code(thresholds[32][slicer] * 1e3, step)
         say(f"trim_{slicer}_failures", int(trim.failure is not None))
@@ -516,9 +534,12 @@ def main():
         say(f"trim_step_{slicer}_mv", step)
     codes = {"balance": adaptation.balance, "tap": adaptation.tap, "trim_even": trim_codes["even"],
              "trim_odd": trim_codes["odd"]}
+    block_figures(corner, codes, adaptation, echo_before, far, clock_delay, tx_delay, far_peak)
+    if arguments.stages == "blocks":
+        return
 
     # transistor lane, far end active and silent, and the DC hybrid
-    plan = plan_timing(corner, clock_delay, tx_delay, far_peak)
+    plan = plan_timing(corner)
     bit_count = int((plan.tx_first_rise + arguments.words * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
     words = prbs.prbs_words(7, arguments.words, NEAR_SEED)
@@ -533,7 +554,15 @@ def main():
     # rx_word changes just after rx_word_clock rises, so it is read on the falling edge
     received = measure.stream_from_words([waves[f"rx_word{bit}"] for bit in range(16)], waves["rx_word_clock"], vdd,
                                          edge="falling", start=start)
-    comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
+    # A stream too damaged to align is still compared, at its best lag, and printed as an alignment failure.
+    try:
+        comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
+        say("alignment_failures", 0)
+    except measure.AlignmentError as error:
+        print(f"note: {error}", file=sys.stderr)
+        comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64,
+                                             min_correlation=-1.0, max_side_ratio=1.0)
+        say("alignment_failures", 1)
 
     # eye, echo, supply, VTT
     differential = waves["sum_p"] - waves["sum_n"]
@@ -561,6 +590,11 @@ def main():
     say("vtt_even_mv", np.max(np.abs(vtt_wave.at(even) - vtt_mean)) * 1e3)
     say("vtt_odd_mv", np.max(np.abs(vtt_wave.at(odd) - vtt_mean)) * 1e3)
     say("hybrid_dc_mv", abs((dc_high[0] - dc_high[1]) - (dc_low[0] - dc_low[1])) * 1e3)
+
+
+def block_figures(corner, codes, adaptation, echo_before, far, clock_delay, tx_delay, far_peak):
+    ui = corner.ui
+    plan = plan_timing(corner)
     say("balance_code", codes["balance"])
     say("tap_code", codes["tap"])
     say("trim_even_code", codes["trim_even"])
@@ -576,6 +610,8 @@ def main():
     say("far_isi_abs_mv", far.isi_absolute * 1e3)
     say("far_dc_mv", (far.dc_level - far.dc_error) * 1e3)
     say("far_dc_error_mv", abs(far.dc_error) * 1e3)
+    sampling = (plan.clock_first_rise + clock_delay - plan.far_launch - far_peak + ui) % (2 * ui) - ui
+    say("sampling_offset_ps", sampling * 1e12)
     say("clock_delay_ps", clock_delay * 1e12)
     say("tx_delay_ps", tx_delay * 1e12)
     say("far_peak_ps", far_peak * 1e12)

@@ -118,6 +118,43 @@ Ripple divider in the deserialiser
    which both shift registers hold the same word. The divider is now a synchronous 3-bit counter with a
    delay cell before rx_word_clock.
 
+RX front end
+------------
+
+Memory in the first slicers
+   The first StrongARM slicers had small reset devices on P/Q (0.2 um) and X/Y, did not reset fully,
+   and on a slow input ramp the even slicer's decision toggled every cycle. Every internal node now has
+   a PMOS reset, and an equaliser joins X and Y.
+
+Lopsided reset and kickback
+   One slicer resets exactly when the other samples, and its kick onto the shared summing nodes depends
+   on what it last decided. With 32 to 48 um input pairs this was 8 to 18 mV differential and 60 mV
+   common mode. The input pair is now 4 um, which leaves 24 mV common mode and 5 mV differential peak
+   at tt, and about 3 mV at the other slicer's sampling instant. Neutralising devices cut that to
+   0.5 mV but cost 40 ps of decision time, so they are not fitted.
+
+Trim that was weak or not monotonic
+   Trim currents switched in during evaluation only moved the threshold by 0.15 mV a unit and were
+   not monotonic, and static currents fought the equaliser. MOS capacitors behind switches slowed P and
+   Q until no decision finished. The trim is now binary-weighted PMOS switch units on P (weights 1 to
+   32) against a fixed 32 units on Q, with dummies, so the imbalance is the code less 32. It gives
+   0.70 to 0.76 mV a code at tt and 0.93 mV at ff, with more than 20 mV of range either way.
+
+SR latch offset
+   The NAND's input capacitance depended on the stored state, which gave 2.6 mV of offset at code 32.
+   The set input now drives the bottom NMOS of the NAND, and the offset is about 0.3 mV.
+
+Data-dependent load on VTT from the tap
+   A differential tap DAC between sum_p and sum_n draws a data-dependent current from VTT through
+   sum_n's resistors. The DAC is now push-pull at sum_p alone, and a current that does not feed sum_p is
+   parked on a rail, so VTT carries a constant load.
+
+Slow decisions (not met)
+   With the input common mode at 0.6 V and both thresholds near 0.5 V, the latch has little overdrive.
+   A 3 mV decision takes about 620 ps at tt, and at ss the slicers do not decide within the period.
+   Wider input pairs reached 360 to 440 ps but brought back toggling near the threshold. The plan's
+   200 ps at ss needs another slicer (a double-tail latch, or a preamplifier), which is left open.
+
 Lane bench
 ----------
 
@@ -131,3 +168,14 @@ Word timing
    The bench first changed the words half a word after each rising edge of ck_word, which is where the
    serialiser takes them (on the falling edge). The words now change 1 ns after each rising edge, which
    leaves 3 ns of setup and 5 ns of hold.
+
+Run time of the transistor lane
+   The whole lane (about 3100 PSP devices with the channel ladder) runs at about 30 s of CPU for each
+   simulated ns at tt, against the plan's estimate of about one second a bit. The serialiser and the
+   deserialiser each hold about 1100 devices of kit flip-flops, and together they set both the device
+   count and most of the time points. Raising the step limit from 10 ps to 25 ps halved the time and
+   moved the far cursors by 0.05 mV, and KLU and looser tolerances gave nothing. A lane of 11 words
+   (90.7 ns, 144 received bits) still needs about 50 CPU minutes, which is more than the sign-off
+   bench's time budget, so sign-off runs the block stages alone (``--stages blocks``) and the lane stage
+   runs from ``make lane``. Lighter registers in the two SPICE blocks (latches for the word register,
+   no separate capture register in the serialiser) are the next step.

@@ -1,7 +1,7 @@
-* slicer decision time, +-5 mV alternating each sample, both slicers
+* slicer decision time, +-3 mV alternating each sample, both slicers
 .include ../../build/xschem/rx_front.spice
 
-.param vin=5m
+.param vin=3m
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -58,7 +58,7 @@ let decision_even_rise_ps = 1e12*(t_er - t_ck)
 let decision_even_fall_ps = 1e12*(t_ef - t_ck2)
 let decision_odd_rise_ps = 1e12*(t_or - t_ckb)
 let decision_odd_fall_ps = 1e12*(t_of - t_ckb2)
-* a decision that is wrong, late or missing leaves its time outside 0..900 ps
+* a wrong or missing decision leaves its time outside 0..900 ps, and 350 ps is the limit
 let worst = decision_even_rise_ps
 if decision_even_fall_ps gt worst
   let worst = decision_even_fall_ps
@@ -83,7 +83,7 @@ echo "decision_even_rise_ps $&decision_even_rise_ps"
 echo "decision_even_fall_ps $&decision_even_fall_ps"
 echo "decision_odd_rise_ps $&decision_odd_rise_ps"
 echo "decision_odd_fall_ps $&decision_odd_fall_ps"
-if (least lt 0) or (worst gt 900)
+if (least lt 0) or (worst gt 350)
   echo "decision failed"
   quit 1
 end

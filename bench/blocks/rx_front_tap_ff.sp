@@ -1,0 +1,4 @@
+* echo tap dac, ff
+.include ../corners/ff.spice
+.include rx_front_tap.sp
+.end

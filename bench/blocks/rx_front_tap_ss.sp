@@ -1,0 +1,4 @@
+* echo tap dac, ss
+.include ../corners/ss.spice
+.include rx_front_tap.sp
+.end

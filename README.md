@@ -23,7 +23,32 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice runs of the schematics with estimated wire loads (no layout is
+extracted yet). Runs: **B** is the lane bench's block stage at tt (`signoff sim signoff/lane.toml lane
+--corner tt`, the stage that sign-off runs); **C** is the channel's own run (`python3 channel/measure.py`);
+the block benches are named by their decks in `bench/blocks/`.
+
+| Figure | Value at tt | Limit | Run |
+|---|---|---|---|
+| Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | -4.0 +-0.2 dB | C |
+| Far pulse at the slicer: main cursor, signed ISI | 207.8 mV, 4.1 mV | | B |
+| Far pulse: main plus signed ISI against the step level | 0.07 mV | 1 mV (design review) | B |
+| Echo cursor r0 at start codes (balance 16, tap 0) | 60.0 mV | | B |
+| Echo cursors r0, r1, r2 after adaptation (balance 6, tap -2) | -0.4, -1.1, -1.4 mV | | B |
+| First-cut adaptation converged | 1840 UI | 20,000 UI (model row) | B |
+| Slicer offset at trim 32, even and odd | -0.8, +0.7 mV (nominal devices) | | B |
+| Trim step, even and odd | 0.80, 0.68 mV a code | about 1 mV | B |
+| Tap DAC range and step | +-64.3 mV, 1.9 to 2.3 mV a code | +-60 mV, about 2 mV | B |
+| Driver impedance at codes 16/16 (pull-up, pull-down) | 50.3, 49.8 ohm | 45 to 55 ohm | `driver_dc_tt.sp` |
+| Pad edge 20 to 80 % into 50 ohm and 180 fF | 32 ps | 60 ps (plan) | `driver_tran_tt.sp` |
+| Forwarded clock to ck (rx_clock) | 222 ps (+88 ps at ss, -74 ps at ff) | +-25 ps spread (plan) | `rx_clock_spread.sp` |
+| Transistor lane: errors, bits, eye, echo, energy | not measured in sign-off yet | | see below |
+
+The transistor lane deck (every block as transistors, PRBS7 sent while the far end sends PRBS15,
+channel and neighbours) takes about 50 CPU minutes a corner, so sign-off runs the block stages alone
+for now, and `make lane` runs the lane stage too. Its figures are recorded in `doc/open_limits.rst`
+with the run that made them. No low error rate is claimed from a transistor run: a run compares at
+most about 144 bits, and ngspice adds no device noise in transient.
 
 ## Use
 
