@@ -24,7 +24,8 @@ was fixed for each. A finding stays open until the test or run named against it 
        against the current bit.
      - Lane bench at each corner: echo cursors r0 to r10 before and after adaptation
        (``echo_r*_before_mv``, ``echo_r*_after_mv``) and the echo_residual row.
-     - run exists
+     - cursors run in sign-off (r0 60.0 mV before, -0.4 mV after at tt); echo_residual waits for the
+       lane stage
    * - R2
      - Sign-sign LMS on the previous bit alone walks the tap to a wrong code when the current-bit
        residue is larger than the tap error, and a dithering code is taken as converged.
@@ -42,7 +43,7 @@ was fixed for each. A finding stays open until the test or run named against it 
        the rest.
      - Lane bench, DC hybrid run with our data held high, then low, at the adapted balance code
        (``hybrid_dc_mv``, 2 mV or less).
-     - run exists
+     - open: the run follows the lane stage, and about 16 mV is expected at tt
    * - R4
      - No receive path into the logic, so a one-UI slip between decisions and sent bits drives the
        tap to the wrong sign.
@@ -59,7 +60,7 @@ was fixed for each. A finding stays open until the test or run named against it 
        summing network alone.
      - Lane bench prints VTT's deviation at both slicers' sampling instants (``vtt_even_mv``,
        ``vtt_odd_mv``, 2 mV or less).
-     - run exists
+     - open: needs the lane stage in sign-off
    * - R6
      - The model's slicer offset and calibration node did not depend on the code, so the searches
        run to a rail.
@@ -101,16 +102,16 @@ was fixed for each. A finding stays open until the test or run named against it 
      - breaks margin at ss
      - rx_clock is two buffer stages with a delay spread of 25 ps or less, and the bench launches one
        phase at every corner.
-     - rx_clock block bench at each corner (delay against tt), and the lane bench's sampling point at
-       ss and ff.
-     - partly covered
+     - rx_clock block bench at each corner (delay against tt), and the lane bench's sampling point
+       against the far pulse's peak (``sampling_offset_ps``) with the tt launch phase.
+     - open: +88 ps at ss and -74 ps at ff
    * - R12
      - The plan's ISI line was below what its own main cursor allows.
      - costs margin
      - The budget is a range up to full-tail ISI until simulated cursors replace it.
      - Lane bench prints the far pulse's main cursor, signed and absolute ISI, and main plus signed
        ISI against the simulated DC level (``far_dc_error_mv``, 1 mV or less).
-     - run exists
+     - met at every corner (0.07, 0.19 and 0.03 mV at tt, ss and ff)
    * - S1
      - A trained tap still injects its current while the driver idles, and offset trim removes it
        as if it were slicer offset (20 to 32 mV of threshold error in the link).
