@@ -15,7 +15,26 @@ active and far end silent. The lane stage has not completed inside the sign-off 
 2. Lane of 11 words with a 25 ps step limit, ``make lane`` at tt: stopped by the bench's 40-minute
    limit after 33 CPU minutes, with the lane stage not finished.
 3. Sign-off now runs the block stages alone, and ``make lane`` runs every stage with a 120-minute
-   limit. The figures of that run are in the README.
+   limit. Runs of every stage at tt, ss and ff (``signoff sim -D lane_stages=all signoff/lane.toml
+   lane --corner C``, schematic, about 65 CPU minutes each) gave:
+
+   ====================== ============ ============ =========
+   Figure                  tt           ss           limit
+   ====================== ============ ============ =========
+   errors / bits compared  15 / 160     30 / 71      0 / 127
+   far eye at the slicer   193.1 mV     -4.5 mV      60 mV
+   residual echo           12.0 mV      44.8 mV      40 mV
+   energy                  3.81 pJ/bit  3.18 pJ/bit  18 (tt)
+   VTT at even / odd       0.10 / 0.10  0.07 / 0.07  2 mV
+   hybrid DC move          7.4 mV       4.1 mV       2 mV
+   ====================== ============ ============ =========
+
+   At tt the eye at the slicer input is wide open, yet 15 of 160 bits are wrong. The slicers take
+   400 to 600 ps to decide at tt and the deserialiser takes q_even on ckb rising, 500 ps after the
+   decision edge, so the errors point at the slicer's decision time against the deserialiser's capture
+   edge. This has not been confirmed bit by bit yet. At ss the slicers do not decide, the alignment
+   fails, and the fallback alignment compares only 71 bits. The ff run had not finished when these
+   were recorded.
 
 Slicer decision time at ss
 --------------------------

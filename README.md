@@ -26,7 +26,7 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 Every figure below comes from ngspice runs of the schematics with estimated wire loads (no layout is
 extracted yet). Runs: **B** is the lane bench's block stage at tt (`signoff sim signoff/lane.toml lane
 --corner tt`, the stage that sign-off runs); **C** is the channel's own run (`python3 channel/measure.py`);
-the block benches are named by their decks in `bench/blocks/`.
+**L** is the lane stage at tt (`make lane`, that is `signoff sim -D lane_stages=all signoff/lane.toml lane --corner tt`); the block benches are named by their decks in `bench/blocks/`.
 
 | Figure | Value at tt | Limit | Run |
 |---|---|---|---|
@@ -42,12 +42,14 @@ the block benches are named by their decks in `bench/blocks/`.
 | Driver impedance at codes 16/16 (pull-up, pull-down) | 50.3, 49.8 ohm | 45 to 55 ohm | `driver_dc_tt.sp` |
 | Pad edge 20 to 80 % into 50 ohm and 180 fF | 32 ps | 60 ps (plan) | `driver_tran_tt.sp` |
 | Forwarded clock to ck (rx_clock) | 222 ps (+88 ps at ss, -74 ps at ff) | +-25 ps spread (plan) | `rx_clock_spread.sp` |
-| Transistor lane: errors, bits, eye, echo, energy | not measured in sign-off yet | | see below |
+| Transistor lane: errors of bits compared | 15 of 160 | 0 of at least 127 | L |
+| Transistor lane: far eye, residual echo | 193.1 mV, 12.0 mV | 60 mV min, 40 mV max | L |
+| Transistor lane: energy, one end | 3.81 pJ/bit | 18 pJ/bit | L |
 
 The transistor lane deck (every block as transistors, PRBS7 sent while the far end sends PRBS15,
 channel and neighbours) takes about 50 CPU minutes a corner, so sign-off runs the block stages alone
-for now, and `make lane` runs the lane stage too. Its figures are recorded in `doc/open_limits.rst`
-with the run that made them. No low error rate is claimed from a transistor run: a run compares at
+for now, and `make lane` runs the lane stage too. The lane does not carry data error-free yet (15 of
+160 bits wrong at tt with an open eye); `doc/open_limits.rst` records the runs and the suspected cause. No low error rate is claimed from a transistor run: a run compares at
 most about 144 bits, and ngspice adds no device noise in transient.
 
 ## Use
