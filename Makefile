@@ -3,14 +3,18 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS ?= $(shell nproc)
 
-LEAVES := tx_clock tx_mux4 tx_driver tx_replica pad_esd rx_front rx_clock bias
+LEAVES := tx_clock tx_mux4 tx_driver tx_replica pad_esd rx_front rx_clock bias tg_flop
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist channel test signoff check lane plots clean
+.PHONY: all deps netlist channel test signoff check lane plots clean
 
 all: netlist channel
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -27,20 +31,20 @@ channel/package_trace.spice: channel/trace.py
 	$(PYTHON) channel/trace.py --write $@
 
 # TESTS AND SIGN-OFF
-test: netlist channel
+test: deps netlist channel
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist channel
+signoff: deps netlist channel
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 # DESIGN RUNS
-lane: netlist channel
+lane: deps netlist channel
 	signoff sim -j $(JOBS) -D lane_stages=all signoff/lane.toml lane --corner $(CORNER)
 
-plots: netlist channel
+plots: deps netlist channel
 	$(PYTHON) channel/plot.py
 
 clean:

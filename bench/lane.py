@@ -80,30 +80,46 @@ def deck_head(corner, title, levels=False, channel=False):
         lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in ("tx", "rx", "slice")]
     if channel:
         lines.append(f'.include "{ROOT / "channel" / "package_trace.spice"}"')
-    return lines + [".option method=gear", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    # KLU alone moved an echo pulse by 1.3 uV against the default solver, at two thirds of the CPU time
+    return lines + [".option method=gear", ".options klu", "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
 
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|failed!|"
                     r"Unable to open|unknown subckt|Too (few|many) parameters")
 
 
+@dataclass
+class Run:
+    folder: Path
+    log: str
+    cpu_seconds: float
+
+
 def run_ngspice(corner, name, lines):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w+") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log_file.seek(0)
+        log = log_file.read()
     bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}): {bad[0] if bad else log[-300:]}")
-    return folder, log
+    if process.returncode or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {process.returncode}): {bad[0] if bad else log[-300:]}")
+    return Run(folder, log, usage.ru_utime + usage.ru_stime)
 
 
 def run_all(corner, jobs):
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def cpu_minutes(runs):
+    return sum(run.cpu_seconds for run in runs.values()) / 60
 
 
 def echoed(log, name):
@@ -275,6 +291,10 @@ def tap_steps(log):
 
 SLICER_CYCLES = 64
 SLICER_SPAN = 0.032
+# Decision-dependent kickback moves the input at the next sample by a few mV, so decisions may
+# change more than once where the ramp crosses the threshold. Up to four samples (4 mV of ramp) of
+# that are taken as the threshold's own width; more is a slicer fault.
+SLICER_TOGGLE_SAMPLES = 4
 
 
 def slicer_deck(corner, trim):
@@ -295,7 +315,7 @@ def slicer_deck(corner, trim):
 
 
 def slicer_thresholds(corner, folder):
-    """The differential input at the first decision of one on a rising ramp, for each slicer."""
+    """The differential input where a rising ramp turns the decisions from zeros to ones, for each slicer."""
     waves = read_wrdata(folder / "slicer.txt", ["sum_p", "sum_n", "ck", "ckb", "q_even", "q_odd"], single_scale=True)
     differential = waves["sum_p"] - waves["sum_n"]
     found = {}
@@ -305,11 +325,15 @@ def slicer_thresholds(corner, folder):
         read = instants + 1.8 * corner.ui
         read = read[read < waves[clock_name].stop]
         decisions = measure.sample_logic(waves[f"q_{slicer}"], read, corner.vdd)
-        ones = np.flatnonzero(decisions == 1)
-        if not len(ones) or ones[0] == 0 or not np.all(decisions[ones[0]:] == 1):
-            raise BenchError(f"{slicer} slicer: no single flip on the ramp ({''.join(map(str, decisions))})")
-        flip = ones[0]
-        found[slicer] = float(differential.at(instants[[flip - 1, flip]]).mean())
+        ones, zeros = np.flatnonzero(decisions == 1), np.flatnonzero(decisions == 0)
+        pattern = "".join(map(str, decisions))
+        if not len(ones) or not len(zeros) or ones[0] == 0 or zeros[-1] == len(decisions) - 1:
+            raise BenchError(f"{slicer} slicer: the ramp does not take it from zeros to ones ({pattern})")
+        if zeros[-1] - ones[0] + 1 > SLICER_TOGGLE_SAMPLES:
+            raise BenchError(f"{slicer} slicer: decisions change more than once over more than "
+                             f"{SLICER_TOGGLE_SAMPLES} samples ({pattern})")
+        # mean input from the last sure zero to the first sure one
+        found[slicer] = float(differential.at(instants[ones[0] - 1:zeros[-1] + 2]).mean())
     return found
 
 
@@ -445,7 +469,8 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     lines += clock("fwd", "ck_far", vdd, 2 * ui, plan.clock_first_rise, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire"]
 
-    # words from the logic, 1 ns after each rising edge of ck_word; the serialiser takes them on the falling edge
+    # words from the logic's output register, 1 ns after each rising edge of ck_word; the serialiser loads them
+    # 2.5 to 4.5 ns after that edge
     for bit in range(16):
         levels = [int(word >> bit) & 1 for word in words]
         lines += nrz(f"word{bit}", f"word{bit}", levels, plan.tx_first_rise + 1e-9, 16 * ui, vdd, WORD_SOURCE_OHM)
@@ -456,8 +481,9 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save " + " ".join(probes), "run",
-              "wrdata lane.txt " + " ".join(probes), ".endc"]
+    # KLU with reltol=2e-3 keeps the slicer input within 1 mV of the default settings at 1.8 times the speed
+    lines += [".options klu reltol=2e-3", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+              "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
 
@@ -491,7 +517,8 @@ def say(name, value, digits=4):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--words", type=int, default=11)
+    parser.add_argument("--words", type=int, default=10)
+    parser.add_argument("--silent-words", type=int, default=6)
     parser.add_argument("--stages", choices=("blocks", "all"), default="all",
                         help="blocks: block runs and adaptation only; all: then the transistor lane")
     arguments = parser.parse_args()
@@ -506,13 +533,14 @@ def main():
     jobs |= {f"echo_{code}": echo_deck(corner, code)[0] for code in range(adapt.BALANCE_CODES)}
     jobs |= {f"slicer_{trim}": slicer_deck(corner, trim) for trim in trims}
     first = run_all(corner, jobs)
-    clock_delay, tx_delay = delays(corner, first["timing"][0])
-    folders = [first[f"echo_{code}"][0] for code in range(adapt.BALANCE_CODES)]
+    say("blocks_cpu_minutes", cpu_minutes(first))
+    clock_delay, tx_delay = delays(corner, first["timing"].folder)
+    folders = [first[f"echo_{code}"].folder for code in range(adapt.BALANCE_CODES)]
     h_echo, echo_before = echo_cursors(corner, folders, echo_start)
-    dac_step, vtt = tap_steps(first["tap"][1])
-    far, far_peak = far_cursors(corner, first["far"][0], far_launch, step_at)
+    dac_step, vtt = tap_steps(first["tap"].log)
+    far, far_peak = far_cursors(corner, first["far"].folder, far_launch, step_at)
     try:
-        thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"][0]) for trim in trims}
+        thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"].folder) for trim in trims}
     except BenchError as error:
         print(f"note: slicer thresholds not found ({error}); both slicers run untrimmed", file=sys.stderr)
         thresholds = None
@@ -544,24 +572,26 @@ def main():
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
     words = prbs.prbs_words(7, arguments.words, NEAR_SEED)
     active_lines, stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)
-    silent_lines, _ = lane_deck(corner, plan, codes, words, far_bits, True, bit_count)
+    silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:arguments.silent_words], far_bits, True,
+                                          bit_count)
     last = run_all(corner, {"lane": active_lines, "lane_silent": silent_lines,
                             "hybrid_dc": hybrid_dc_deck(corner, codes["balance"])})
+    say("lane_cpu_minutes", cpu_minutes(last))
+    say("lane_cpu_s_per_ns", last["lane"].cpu_seconds / (stop * 1e9))
 
     # received bits
-    waves = lane_waves(last["lane"][0])
+    waves = lane_waves(last["lane"].folder)
     start = plan.tx_first_rise + START_UP_WORDS * 16 * ui
     # rx_word changes just after rx_word_clock rises, so it is read on the falling edge
     received = measure.stream_from_words([waves[f"rx_word{bit}"] for bit in range(16)], waves["rx_word_clock"], vdd,
                                          edge="falling", start=start)
-    # A stream too damaged to align is still compared, at its best lag, and printed as an alignment failure.
+    # A stream that can't be aligned gives no error count, so its rows fail as not measured.
     try:
         comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
         say("alignment_failures", 0)
     except measure.AlignmentError as error:
-        print(f"note: {error}", file=sys.stderr)
-        comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64,
-                                             min_correlation=-1.0, max_side_ratio=1.0)
+        print(f"lane bench: the received stream does not align ({error}); no error count", file=sys.stderr)
+        comparison = None
         say("alignment_failures", 1)
 
     # eye, echo, supply, VTT
@@ -569,18 +599,19 @@ def main():
     even, odd = sampling_instants(corner, waves, start, stop - ui)
     eye = measure.eye_height(differential, even, far_bits_at(plan, corner, even, far_bits),
                              odd, far_bits_at(plan, corner, odd, far_bits))
-    quiet = lane_waves(last["lane_silent"][0])
-    quiet_even, quiet_odd = sampling_instants(corner, quiet, start, stop - ui)
+    quiet = lane_waves(last["lane_silent"].folder)
+    quiet_even, quiet_odd = sampling_instants(corner, quiet, start, silent_stop - ui)
     echo = measure.echo_peak(quiet["sum_p"] - quiet["sum_n"], quiet_even, quiet_odd)
     energy = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
     vtt_wave = waves["vtt"]
     vtt_mean = measure.window_mean(vtt_wave, start, stop - ui)
-    dc_high, dc_low = echoed(last["hybrid_dc"][1], "dc_high"), echoed(last["hybrid_dc"][1], "dc_low")
+    dc_high, dc_low = echoed(last["hybrid_dc"].log, "dc_high"), echoed(last["hybrid_dc"].log, "dc_low")
 
     # figures
-    say("errors", comparison.errors)
-    say("bits", comparison.compared)
-    say("lag", comparison.lag)
+    if comparison is not None:
+        say("errors", comparison.errors)
+        say("bits", comparison.compared)
+        say("lag", comparison.lag)
     say("eye_mv", eye.worst * 1e3)
     say("eye_even_mv", eye.even * 1e3)
     say("eye_odd_mv", eye.odd * 1e3)

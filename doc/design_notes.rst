@@ -49,6 +49,14 @@ Clock duty in tx_clock
    The falling insertion delay was 8 to 10 ps longer than the rising one. The first-stage PMOS went
    from 2 to 2.3 times the NMOS, and rise and fall now agree within 1 to 4 ps.
 
+Serialiser without its word register
+   The serialiser now loads its shift registers straight from the logic's output register, with load
+   high from 2.5 to 4.5 ns after ck_word rises. Its select flops have no reset, and when they start in
+   the state of a word already loaded, d0's load_early is missed for the first word: the TX path bench
+   read bit 4 of word 0 wrong at ss and ff. Every later word was right, so the bench now checks from
+   word 1 on, as the lane bench already did, and the first word after the clocks start is taken as
+   start-up.
+
 TX analog front
 ---------------
 
@@ -118,6 +126,29 @@ Ripple divider in the deserialiser
    which both shift registers hold the same word. The divider is now a synchronous 3-bit counter with a
    delay cell before rx_word_clock.
 
+Capture one period after the decision
+   The first deserialiser took q_even on ckb, 500 ps after the even slicer's decision edge, while the
+   slicer and its latch needed 404 to 622 ps at tt, so slow decisions were captured before they were
+   made (15 errors in 160 bits at tt, every one a 0 read as 1). Each shift register now takes its own
+   slicer's output on that slicer's next decision edge, a full period later: the even register on ck
+   and the odd one on ckb. The divider counts on ckb, and the word register takes both registers
+   between the odd shift and the next even shift.
+
+Word clock too late at ss
+   With two delay cells after the divider, the capture edge came 725 ps after ckb at ss, 52 ps after
+   the even register had shifted again. With one delay cell the block bench
+   (``bench/blocks/deserialiser_*.sp``) gives a capture 407, 570 and 299 ps after ckb at tt, ss and
+   ff, which leaves 278, 397 and 202 ps after the odd shift and 222, 103 and 298 ps before the next
+   even shift, with every word of the stream right at the three corners.
+
+Slow falling output of the transmission-gate flop
+   The first flop without reset (0.45 um PMOS in its gates, keepers 0.4 um long) took 271 ps from
+   ck to a falling q at tt against 120 ps for a rising one, in a toggle with the divider's load. The
+   slave node rose through the gate's NMOS to about 0.6 V and then crept, because its PMOS was too
+   weak against the keeper's NMOS. The gate PMOS is now 0.9 um, the master inverter's pull-up 1 um
+   and each keeper NMOS 1 um long, which gives 121 and 130 ps at tt, 169 ps at ss and 89 and 99 ps at
+   ff.
+
 RX front end
 ------------
 
@@ -149,6 +180,16 @@ Data-dependent load on VTT from the tap
    sum_n's resistors. The DAC is now push-pull at sum_p alone, and a current that does not feed sum_p is
    parked on a rail, so VTT carries a constant load.
 
+Latch driven by partial-swing x and y
+   The NAND latch took 255 to 309 ps after x or y crossed vdd/2 at tt, because x and y fall slowly and
+   drove the NAND gates directly. Buffering them with inverters into a NOR latch sped the rising output
+   (412 ps from ck to q_even for a 20 mV input at tt) but slowed the falling one to 586 ps, because it
+   then went through two gates and a series PMOS pair. The latch is now a set-reset stage driven on
+   both sides at once: the buffered x pulls rb low while y itself pulls it high through a PMOS, the
+   mirror side does the same for s, and weak cross-coupled inverters hold the decision through reset.
+   At tt and 20 mV, q_even now follows x or y by 150 and 164 ps (rising and falling), against 280 ps
+   before, and ck to q_even is 412 and 469 ps (``bench/blocks/slicer_decision_tt.sp`` with vin = 20m).
+
 Slow decisions (not met)
    With the input common mode at 0.6 V and both thresholds near 0.5 V, the latch has little overdrive.
    A 3 mV decision takes about 620 ps at tt, and at ss the slicers do not decide within the period.
@@ -166,16 +207,15 @@ Balance sweep in one ngspice run
 
 Word timing
    The bench first changed the words half a word after each rising edge of ck_word, which is where the
-   serialiser takes them (on the falling edge). The words now change 1 ns after each rising edge, which
-   leaves 3 ns of setup and 5 ns of hold.
+   first serialiser took them (on the falling edge). The words now change 1 ns after each rising edge,
+   as from the logic's output register. The serialiser without a word register loads them 2.5 to
+   4.5 ns after that edge, which leaves 1.5 ns of setup and 4.5 ns of hold.
 
 Run time of the transistor lane
-   The whole lane (about 3100 PSP devices with the channel ladder) runs at about 30 s of CPU for each
-   simulated ns at tt, against the plan's estimate of about one second a bit. The serialiser and the
-   deserialiser each hold about 1100 devices of kit flip-flops, and together they set both the device
-   count and most of the time points. Raising the step limit from 10 ps to 25 ps halved the time and
-   moved the far cursors by 0.05 mV, and KLU and looser tolerances gave nothing. A lane of 11 words
-   (90.7 ns, 144 received bits) still needs about 50 CPU minutes, which is more than the sign-off
-   bench's time budget, so sign-off runs the block stages alone (``--stages blocks``) and the lane stage
-   runs from ``make lane``. Lighter registers in the two SPICE blocks (latches for the word register,
-   no separate capture register in the serialiser) are the next step.
+   The first lane (3016 devices, 2382 of them in 66 kit flops with reset in the serialiser and the
+   deserialiser) ran at about 30 s of CPU for each simulated ns at tt, so sign-off could run the block
+   stages alone. The two registers are now built from a transmission-gate flop without reset
+   (``tg_flop``, 12 devices), and the serialiser takes the word straight from the logic's output
+   register instead of holding a copy: 242 devices in the serialiser and 468 in the deserialiser,
+   1336 in the slice. The lane deck runs with ``.options klu reltol=2e-3`` and 10 words, the silent
+   run with 6, and every stage runs in sign-off at each corner.

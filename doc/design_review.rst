@@ -4,7 +4,9 @@ Design review
 The plan of the slice was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by reading and with small numeric models, and
 reported twelve faults (R1 to R12). A second reading of the plan added two more (S1 and S2). The plan
-was fixed for each. A finding stays open until the test or run named against it exists and passes.
+was fixed for each. The first transistor lane was then reviewed block by block (L1 to L10), and the
+changes that followed from it were reviewed once more (C1 to C5). A finding stays open until the test
+or run named against it exists and passes.
 
 .. list-table::
    :header-rows: 1

@@ -81,9 +81,11 @@ class Comparison:
     error_positions: np.ndarray
 
 
-# received[i] is compared with sent[i - lag]. The lag is the one whose overlap correlates
-# best in magnitude, so an inverted stream still aligns and then counts every bit as an
-# error. Polarity is never flipped.
+# received[i] is compared with sent[i - lag]. Each lag is scored by the magnitude of its
+# correlation times the square root of its overlap, which is how far the match stands out of
+# chance, so a side peak on a short overlap does not outweigh a clean match on a long one. An
+# inverted stream still aligns and then counts every bit as an error. Polarity is never
+# flipped.
 def compare_streams(received, sent, min_lag: int, max_lag: int, skip: int = 0,
                     min_overlap: int = 100, min_correlation: float = 0.5,
                     max_side_ratio: float = 0.5) -> Comparison:
@@ -94,25 +96,26 @@ def compare_streams(received, sent, min_lag: int, max_lag: int, skip: int = 0,
     if skip < 0:
         raise AlignmentError("skip must not be negative")
 
-    # correlation per lag
-    scores = {}
+    # correlation and significance per lag
+    scores, weights = {}, {}
     for lag in range(min_lag, max_lag + 1):
         first, last = _overlap(len(received), len(sent), lag, skip)
         if last - first < min_overlap:
             continue
         products = _signed(received[first:last]) * _signed(sent[first - lag:last - lag])
         scores[lag] = float(products.mean())
+        weights[lag] = abs(scores[lag]) * np.sqrt(last - first)
     if not scores:
         raise AlignmentError(
             f"no lag in {min_lag} .. {max_lag} overlaps {min_overlap} bits "
             f"({len(received)} received, {len(sent)} sent, {skip} skipped)")
 
     # exactly one best lag
-    ranked = sorted(scores, key=lambda lag: abs(scores[lag]), reverse=True)
+    ranked = sorted(scores, key=lambda lag: weights[lag], reverse=True)
     best = ranked[0]
     if abs(scores[best]) < min_correlation:
         raise AlignmentError(f"no lag matches: best |correlation| {abs(scores[best]):.2f} at lag {best}")
-    if len(ranked) > 1 and abs(scores[ranked[1]]) > max_side_ratio * abs(scores[best]):
+    if len(ranked) > 1 and weights[ranked[1]] > max_side_ratio * weights[best]:
         raise AlignmentError(
             f"ambiguous alignment: lag {best} ({scores[best]:+.2f}) and lag {ranked[1]} "
             f"({scores[ranked[1]]:+.2f})")

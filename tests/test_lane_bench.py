@@ -94,7 +94,7 @@ def test_plan_places_clock_on_peak_and_edges_between():
 
 # SLICER THRESHOLD
 
-def slicer_table(path, threshold_even, threshold_odd, toggle=False):
+def slicer_table(path, threshold_even, threshold_odd, toggle=False, flipped=()):
     time = np.arange(0, 3e-9 + 65e-9, 5e-12)
     span = lane.SLICER_SPAN
     ramp = np.interp(time, [3e-9, 3e-9 + lane.SLICER_CYCLES * 1e-9], [-span, span])
@@ -108,6 +108,8 @@ def slicer_table(path, threshold_even, threshold_odd, toggle=False):
             decision = np.interp(rise, time, ramp) > threshold
             if toggle:
                 decision = index % 2 == 0
+            if index in flipped:
+                decision = not decision
             q[time > rise + 150e-12] = VDD * decision
         columns[f"q_{slicer}"] = q
     write_table(path / "slicer.txt", time, [columns[name] for name in ("sum_p", "sum_n", "ck", "ckb", "q_even", "q_odd")])
@@ -124,6 +126,23 @@ def test_slicer_thresholds_found_for_each_slicer(tmp_path, even, odd):
 def test_slicer_that_toggles_fails(tmp_path):
     slicer_table(tmp_path, 0, 0, toggle=True)
     with pytest.raises(lane.BenchError):
+        lane.slicer_thresholds(corner(tmp_path), tmp_path)
+
+
+# The ramp rises 1 mV a period and crosses 0 V near the 36th clock edge. A zero read among the first
+# ones, or a one among the last zeros, is taken as the threshold's width, and the threshold is the
+# middle from the last sure zero to the first sure one (ck and ckb sample 0.5 mV apart).
+@pytest.mark.parametrize("flipped,even,odd", [((37,), 1.5e-3, 2.0e-3), ((33,), -1.0e-3, -0.5e-3)])
+def test_slicer_short_toggle_is_the_threshold_width(tmp_path, flipped, even, odd):
+    slicer_table(tmp_path, 0, 0, flipped=flipped)
+    found = lane.slicer_thresholds(corner(tmp_path), tmp_path)
+    assert found["even"] == pytest.approx(even, abs=0.3e-3)
+    assert found["odd"] == pytest.approx(odd, abs=0.3e-3)
+
+
+def test_slicer_wide_toggle_fails(tmp_path):
+    slicer_table(tmp_path, 0, 0, flipped=(26, 38))
+    with pytest.raises(lane.BenchError, match="more than once"):
         lane.slicer_thresholds(corner(tmp_path), tmp_path)
 
 

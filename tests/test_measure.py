@@ -223,6 +223,46 @@ def test_compare_ambiguous_period():
     assert measure.compare_streams(received, periodic, -20, 100).lag == -10
 
 
+# A clean lane at lag 0 over 150 bits, and a side peak of about +0.54 on a 64-bit overlap at
+# lag -99 or +99, as seen on a short run. The side peak must not make it ambiguous.
+@pytest.mark.parametrize("side_lag", [-99, 99])
+def test_compare_short_overlap_side_peak(side_lag):
+    rng = np.random.default_rng(11)
+    base = rng.integers(0, 2, 150).astype(np.uint8)
+    flips = rng.permutation(51)[:12]
+    for i in range(51):
+        base[99 + i] = base[i] ^ (1 if i in flips else 0)
+    tail = base[51:64] ^ (rng.random(13) < 0.23).astype(np.uint8)
+    if side_lag < 0:
+        received, sent = base, np.concatenate((base, tail))
+    else:
+        received, sent = np.concatenate((base, tail)), base
+    side = measure.compare_streams(received, sent, side_lag, side_lag, min_overlap=64, min_correlation=0.3)
+    assert side.compared == 64
+    assert 0.4 < side.correlation < 0.65
+    result = measure.compare_streams(received, sent, -120, 120, min_overlap=64)
+    assert result.lag == 0
+    assert result.errors == 0
+    assert result.compared == 150
+
+
+# A perfect match over 200 bits and another perfect match over only 40: the longer one wins,
+# whichever side of it the short one lies.
+@pytest.mark.parametrize("short_lag", [-200, 200])
+def test_compare_weighs_overlap(short_lag):
+    rng = np.random.default_rng(5)
+    base = rng.integers(0, 2, 200).astype(np.uint8)
+    if short_lag < 0:
+        received, sent = base, np.concatenate((base, base[:40]))
+    else:
+        received, sent = np.concatenate((base, base[:40])), base
+    short = measure.compare_streams(received, sent, short_lag, short_lag, min_overlap=20)
+    assert short.compared == 40 and short.errors == 0
+    result = measure.compare_streams(received, sent, -250, 250, min_overlap=20)
+    assert result.lag == 0
+    assert result.compared == 200
+
+
 def test_compare_stuck_receiver():
     with pytest.raises(AlignmentError):
         measure.compare_streams(np.zeros(300, dtype=np.uint8), SENT, -20, 20)

@@ -1,4 +1,5 @@
 .include ../../spice/rx_deserialiser.spice
+.include ../../build/xschem/tg_flop.spice
 .include sg13g2_stdcell.spice
 .csparam half={vdd/2}
 
@@ -71,20 +72,21 @@ let nbits = 120
 let failures = 0
 
 * CAPTURE TIMING
-* The first capture edge after ck rise 30 is timed from the ck rise just before it. The divider's own
-* clock to Q stands for that of the odd register, which shifts on the same ck edge.
+* The first capture edge after ck rise 30 is timed from the ckb rise just before it. The divider's own
+* clock-to-q stands for that of the odd register, which shifts on the same ckb edge, and the even
+* register shifts again on the next ck rise, 500 ps after ckb.
 let ck_edge = -1
 let capture_edge = -1
 let odd_shift = -1
-let ck_before = -1
+let ckb_before = -1
 meas tran ck_edge when v(ck)=$&half rise=30
 meas tran capture_edge when v(rx_word_clock)=$&half rise=1 td=$&ck_edge
 let window_start = capture_edge - 1n
-meas tran ck_before when v(ck)=$&half rise=1 td=$&window_start
-let capture_delay = capture_edge - ck_before
-meas tran odd_shift when v(xdut.count0)=$&half cross=1 td=$&ck_before
-let odd_settle = odd_shift - ck_before
-if ck_edge lt 0 | capture_edge lt 0 | ck_before lt 0 | odd_shift lt 0
+meas tran ckb_before when v(ckb)=$&half rise=1 td=$&window_start
+let capture_delay = capture_edge - ckb_before
+meas tran odd_shift when v(xdut.count0)=$&half cross=1 td=$&ckb_before
+let odd_settle = odd_shift - ckb_before
+if ck_edge lt 0 | capture_edge lt 0 | ckb_before lt 0 | odd_shift lt 0
   echo "capture timing not measured"
   let failures = failures + 1
 end
@@ -92,8 +94,8 @@ echo "capture_delay = $&capture_delay s"
 echo "divider_clock_to_q = $&odd_settle s"
 let setup_side = capture_delay - odd_settle
 let hold_side = 500p + odd_settle - capture_delay
-echo "capture_margin_after_ck_shift = $&setup_side s"
-echo "capture_margin_before_ckb_shift = $&hold_side s"
+echo "capture_margin_after_odd_shift = $&setup_side s"
+echo "capture_margin_before_even_shift = $&hold_side s"
 
 * WORD CHECK
 * Each word is read at a falling edge of rx_word_clock, from the third on, when both shift registers

@@ -3,6 +3,7 @@
 .include ../../build/xschem/tx_clock.spice
 .include ../../build/xschem/tx_mux4.spice
 .include ../../spice/tx_serialiser.spice
+.include ../../build/xschem/tg_flop.spice
 .include sg13g2_stdcell.spice
 
 .csparam vhalf={vdd/2}
@@ -109,23 +110,26 @@ let broken = 0
 
 * LATENCY
 * Word 0 ends in 1 1 1 and word 1 begins with 0 0, so the first falling edge of q after this point
-* starts word 1. It must land within 1 ns of the ck_word edge 16 UI after the launch.
-let search = t0 + 16n - 0.5n
+* starts word 1. It must land within 1 ns of the falling edge of ck_word that follows the next launch.
+let search = t0 + 12n - 0.5n
 let t_word1 = 0
 meas tran t_word1 when v(q)=$&vhalf fall=1 td=$&search
 let latency = t_word1 - (t0 + 8n)
-if ((t_word1 lt t0 + 16n) or (t_word1 gt t0 + 17n))
+if ((t_word1 lt t0 + 12n) or (t_word1 gt t0 + 13n))
   echo "latency measurement failed"
   let broken = 1
-  let latency = 8n + 0.25n
+  let latency = 4n + 0.25n
 end
 
 * SERIAL AND TAP BITS
-* q is sampled mid-bit. tap must carry the same bit one UI later.
+* q is sampled mid-bit. tap must carry the same bit one UI later. The serialiser has no reset, so the
+* word launched before its load select has seen a whole word of clocks is start-up, and the check
+* begins with word 1.
+let first = 16
 let errors = 0
 let tap_errors = 0
 let eye_low = vsupply
-let k = 0
+let k = first
 while k < nbits
   let ts = t0 + latency + (k + 0.5) * ui
   let vq = -1
@@ -157,7 +161,7 @@ let slew_max = 0
 let tap_early = 1
 let tap_late = -1
 let transitions = 0
-let k = 1
+let k = first + 1
 while k < nbits
   if (expect[k] ne expect[k - 1])
     let boundary = t0 + latency + k * ui
@@ -343,10 +347,11 @@ let power = -vsupply * (i_clock + i_serialiser + i_mux + i_tap)
 * FIGURES
 if ((broken ne 0) or (transitions lt 10) or (launches lt 10) or (word_delay le 0))
   echo "tx_path measurement failed"
-  let errors = nbits
-  let tap_errors = nbits
+  let errors = nbits - first
+  let tap_errors = nbits - first
 end
-echo "serial bits compared = $&nbits"
+let value = nbits - first
+echo "serial bits compared = $&value"
 echo "serial bit errors = $&errors"
 echo "tap bit errors = $&tap_errors"
 let value = latency * 1e12
