@@ -74,14 +74,16 @@ def corner_from_environment(rate):
 
 # NGSPICE
 
-def deck_head(corner, title, levels=False, channel=False):
+def deck_head(corner, title, levels=False, channel=False, klu=True):
     lines = [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     if levels:
         lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in ("tx", "rx", "slice")]
     if channel:
         lines.append(f'.include "{ROOT / "channel" / "package_trace.spice"}"')
-    # KLU alone moved an echo pulse by 1.3 uV against the default solver, at two thirds of the CPU time
-    return lines + [".option method=gear", ".options klu", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    # KLU alone moved an echo pulse by 1.3 uV against the default solver, at two thirds of the CPU time.
+    # Operating points stay on the default solver, because KLU needed gmin stepping for the tap DAC's at ff.
+    solver = [".options klu"] if klu else []
+    return lines + [".option method=gear"] + solver + ["vdd vdd 0 {vdd}", "vss vss 0 0"]
 
 
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|failed!|"
@@ -99,13 +101,16 @@ def run_ngspice(corner, name, lines):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
-    with open(folder / f"{name}.log", "w+") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # stdout and stderr go to files of their own, so that a warning never lands inside a printed line
+    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        log_file.seek(0)
-        log = log_file.read()
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
     if process.returncode or bad:
         raise BenchError(f"ngspice run {name} failed (exit {process.returncode}): {bad[0] if bad else log[-300:]}")
@@ -263,7 +268,7 @@ def echo_cursors(corner, folders, start):
 
 def tap_deck(corner):
     vdd = corner.vdd
-    lines = deck_head(corner, "tap step")
+    lines = deck_head(corner, "tap step", klu=False)
     lines += [f"v_pad src_pad 0 {vdd / 2:g}", "r_pad src_pad pad_rx 25", f"v_rep src_rep 0 {vdd / 2:g}",
               "r_rep src_rep rep_rx 100"]
     lines += front(corner)
@@ -368,7 +373,7 @@ def far_cursors(corner, folder, launch, step_at):
 def hybrid_dc_deck(corner, balance):
     """Our data held high, then low, at the adapted balance code, far end idle."""
     vdd = corner.vdd
-    lines = deck_head(corner, "hybrid DC balance", channel=True)
+    lines = deck_head(corner, "hybrid DC balance", channel=True, klu=False)
     lines += hybrid(corner, balance) + front(corner) + far_end(corner) + neighbours(corner)
     lines += [f"v_data src_data 0 {vdd:g}", "r_data src_data data 50", "v_data_b src_data_b 0 0", "r_data_b src_data_b data_b 50"]
     lines += [".control", "op", "echo dc_high = $&v(xfront.sum_p) $&v(xfront.sum_n)", "destroy all",

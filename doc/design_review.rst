@@ -26,8 +26,8 @@ or run named against it exists and passes.
        against the current bit.
      - Lane bench at each corner: echo cursors r0 to r10 before and after adaptation
        (``echo_r*_before_mv``, ``echo_r*_after_mv``) and the echo_residual row.
-     - cursors run in sign-off (r0 60.0 mV before, -0.4 mV after at tt); echo_residual waits for the
-       lane stage
+     - cursors run in sign-off (r0 60.0 mV before, -0.4 mV after at tt); echo_residual met at tt
+       (11.7 mV), open at ss
    * - R2
      - Sign-sign LMS on the previous bit alone walks the tap to a wrong code when the current-bit
        residue is larger than the tap error, and a dithering code is taken as converged.
@@ -45,7 +45,8 @@ or run named against it exists and passes.
        the rest.
      - Lane bench, DC hybrid run with our data held high, then low, at the adapted balance code
        (``hybrid_dc_mv``, 2 mV or less).
-     - open: the run follows the lane stage, and about 16 mV is expected at tt
+     - open: 7.4 mV at tt in sign-off; the trace's tail needs a replica load shaped like the
+       trace's impedance
    * - R4
      - No receive path into the logic, so a one-UI slip between decisions and sent bits drives the
        tap to the wrong sign.
@@ -62,7 +63,7 @@ or run named against it exists and passes.
        summing network alone.
      - Lane bench prints VTT's deviation at both slicers' sampling instants (``vtt_even_mv``,
        ``vtt_odd_mv``, 2 mV or less).
-     - open: needs the lane stage in sign-off
+     - met at tt in sign-off (0.09 mV at both slicers)
    * - R6
      - The model's slicer offset and calibration node did not depend on the code, so the searches
        run to a rail.
@@ -131,3 +132,109 @@ or run named against it exists and passes.
      - Logic bench with two sequencers: a first end failing in adaptation, and one end reset during
        the link.
      - open (logic)
+   * - L1
+     - Slicer input common mode at vdd/2 leaves the 4 um input NMOS 68 uA at ss and 21 uA at
+       slow-cold, so the slicers do not decide at ss.
+     - blocks ss and every crossing
+     - Lift both slicer inputs alike to about 0.8 V, or a preamplifier ahead of each slicer.
+     - Slicer bench: decision and latch within 300 ps for 5 mV at every corner and slow-cold.
+     - open (circuits)
+   * - L2
+     - The capacitive trim loads the integrating nodes and gives only 22 to 24 mV of range.
+     - blocks ss; slicer_offset
+     - A trim for each slicer that does not load its integrating nodes, 30 mV either way.
+     - Slicer bench: trim range at each corner, slicer_offset over 30 samples.
+     - open (circuits)
+   * - L3
+     - The SR latch alone takes 255 to 309 ps at tt, because the partial-swing x and y drive the
+       NAND gates directly.
+     - blocks the lane at tt with L4
+     - x and y are buffered by inverters, and the latch is a set-reset stage driven on both sides at
+       once, held by weak inverters.
+     - Slicer decision bench (``bench/blocks/slicer_decision_*.sp``): at tt and 20 mV, q follows x or
+       y by 150 and 164 ps (was 280 ps). The lane's prbs_tt.
+     - fixed; decision and latch at ss waits for L1
+   * - L4
+     - The deserialiser takes q_even on ckb, 500 ps after ck, while q_even is ready 404 to 622 ps after
+       ck at tt.
+     - blocks the lane at tt
+     - Each slicer's output is taken one period after its own decision edge, and the word register
+       between the odd shift and the next even shift.
+     - Deserialiser block bench (capture margins at tt, ss and ff, every word right) and prbs_tt.
+     - met: 0 errors in 144 bits at tt in sign-off
+   * - L5
+     - rx_clock's delay moves +88 ps at ss and -74 ps at ff against tt, and nothing tracks it.
+     - blocks the corners
+     - A 5-bit phase code in rx_clock, centred by the logic on the far end's PRBS.
+     - Lane bench prints the sampling instant against the far eye's centre at every corner; logic
+       bench case with no passing phase.
+     - open (circuits, logic)
+   * - L6
+     - The tap DAC's decode takes about 270 ps at ss and the tap settles in 242 to 326 ps against
+       150 ps.
+     - costs echo margin at ss
+     - Decode the steering one UI early and switch make-before-break.
+     - rx_front tap bench: settling at every corner.
+     - open (circuits)
+   * - L7
+     - Plain capacitors inside leaf cells are wire estimates that extraction would count again.
+     - blocks the layout
+     - Wire estimates live in the levels above; a capacitor meant as a device is cap_cmim.
+     - Netlist test: no plain capacitor inside a leaf.
+     - open: rx_front, tx_clock and tx_mux4 still carry them; tg_flop has none
+   * - L8
+     - The replica carries no share of the pad's 530 fF, about 5 ps of edge mismatch.
+     - costs echo margin
+     - A MIM capacitor on rep brings it to a quarter of the pad's whole capacitance.
+     - Echo cursors before and after adaptation at each corner.
+     - open (circuits)
+   * - L9
+     - The lane deck had 3016 devices, 2382 in kit flops, and cost 36 CPU s a simulated ns, so three
+       corners did not fit CI.
+     - blocks every lane row in CI
+     - Transmission-gate flops without reset, no word register in the serialiser, KLU with
+       reltol=2e-3, 10 words.
+     - The lane at every corner inside sign-off, with its CPU time printed (``lane_cpu_minutes``,
+       ``lane_cpu_s_per_ns``).
+     - met: 1336 devices (serialiser 242, deserialiser 468), 9.2 CPU s a simulated ns at tt
+   * - L10
+     - The fallback alignment took the lag of largest correlation, which can have a small overlap,
+       and a clean lane was flagged ambiguous by a short-overlap side peak.
+     - hides errors
+     - No fallback: a stream that does not align prints no error count. Lags are ranked by
+       correlation times the square root of the overlap.
+     - Measurement tests with short-overlap side peaks on either side (``tests/test_measure.py``).
+     - met
+   * - C1
+     - Pull-ups on sum_n returned to VTT push 0.4 mA into it, -120 mV of slicer offset before trim.
+     - breaks the design
+     - sum_n from its own divider of the same impedance, no current into VTT.
+     - Slicer bench offset before trim at each corner; VTT rows.
+     - open: comes with L1
+   * - C2
+     - A lift to 0.8 V with pull-ups costs a third of every cursor but not the offset or noise.
+     - costs margin
+     - Lift only as far as the slicer bench needs, or a preamplifier.
+     - margin and far_eye at ss; the lane bench prints main cursor and ISI at each corner.
+     - open: comes with L1
+   * - C3
+     - A single phase burst is missed with 10 us of reset skew, and after a mid-link reset the
+       surviving end never retrains.
+     - breaks logic_bench
+     - Steps 1 to 4 at both ends first, repeated burst-and-listen windows, "link lost" restarts
+       training in the end's own role.
+     - Logic bench: 10 us skew in both directions, a mid-link reset of each end.
+     - open (logic)
+   * - C4
+     - A 4-bit phase code cannot give 300 ps of range with 20 ps steps at every corner.
+     - breaks the centring check at ff
+     - 5-bit phase code, about 15 ps a step at tt.
+     - Lane bench prints the sampling instant against the far eye centre at every corner.
+     - open: comes with L5
+   * - C5
+     - Centring on the far eye moves the sampling instant towards our own TX edges at ss and
+       slow-cold.
+     - costs echo margin; breaks it at slow-cold
+     - A delay trim in tx_clock that follows the TX path's own spread, or has its own code.
+     - Lane bench prints our edge to the next sampling instant at every corner, 200 ps or more.
+     - open (circuits, logic)

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -32,6 +33,35 @@ def square(time, period, first_rise, edge=20e-12):
 def write_table(path, time, columns):
     rows = np.column_stack([time, *columns])
     path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+# NGSPICE RUNS
+
+def fake_ngspice(folder, script):
+    path = folder / "bin" / "ngspice"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return path.parent
+
+
+# A warning that ngspice writes to stderr in the middle of a printed line must not split it.
+def test_run_keeps_printed_lines_whole(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, "printf 'tap_0_0 = 0.5 '\nprintf 'Warning: singular matrix\\n' >&2\n"
+                                        "printf '0.6\\n'\n")
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    run = lane.run_ngspice(corner(tmp_path), "deck", ["* deck"])
+    assert lane.echoed(run.log, "tap_0_0") == [0.5, 0.6]
+    assert "singular matrix" in run.log
+    assert run.cpu_seconds >= 0
+
+
+@pytest.mark.parametrize("script", ["exit 3\n", "echo 'Error: unknown subckt x'\n"])
+def test_run_that_fails_raises(tmp_path, monkeypatch, script):
+    bin_folder = fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(lane.BenchError, match="failed"):
+        lane.run_ngspice(corner(tmp_path), "deck", ["* deck"])
 
 
 # PRINTED VALUES
