@@ -546,7 +546,7 @@ def main():
     far, far_peak = far_cursors(corner, first["far"].folder, far_launch, step_at)
     try:
         thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"].folder) for trim in trims}
-    except BenchError as error:
+    except (BenchError, measure.MeasurementError) as error:
         print(f"note: slicer thresholds not found ({error}); both slicers run untrimmed", file=sys.stderr)
         thresholds = None
 
