@@ -9,7 +9,7 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 
 ```
  word[15:0] --> tx_serialiser --> tx_mux4 --+--> tx_driver ----------- pad --+-- package trace (10 mm) -- far end
- @125 MHz      (16:4, kit cells)  (4:1)     |   (SST, pu/pd codes)   pad_esd |   with two neighbours
+ @125 MHz      (16:4)             (4:1)     |   (SST, pu/pd codes)   pad_esd |   with two neighbours
                                             +--> tx_replica -- rep           |
                                                  (balance code)              |
                       tx_mux4 (one UI later) --> tap_data                    |
@@ -24,42 +24,52 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 ## Results
 
 Every figure below comes from ngspice runs of the schematics with estimated wire loads (no layout is
-extracted yet). Runs: **B** is the lane bench's block stage at tt (`signoff sim signoff/lane.toml lane
---corner tt`, the stage that sign-off runs); **C** is the channel's own run (`python3 channel/measure.py`);
-**L** is the lane stage at tt (`make lane`, that is `signoff sim -D lane_stages=all signoff/lane.toml lane --corner tt`); the block benches are named by their decks in `bench/blocks/`.
+extracted yet). Runs **T**, **S** and **F** are the lane bench at tt, ss and ff
+(`signoff sim signoff/lane.toml lane --corner C`), the same bench that `signoff run` runs at each corner
+in CI: the block runs, the first-cut adaptation, then the transistor lane with the far end active and
+silent and the DC hybrid run. **C** is the channel's own run (`python3 channel/measure.py`). Block
+benches are named by their decks in `bench/blocks/`.
 
-| Figure | Value at tt | Limit | Run |
-|---|---|---|---|
-| Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | -4.0 +-0.2 dB | C |
-| Far pulse at the slicer: main cursor, signed ISI | 207.8 mV, 4.1 mV | | B |
-| Far pulse: main plus signed ISI against the step level | 0.07 mV | 1 mV (design review) | B |
-| Echo cursor r0 at start codes (balance 16, tap 0) | 60.0 mV | | B |
-| Echo cursors r0, r1, r2 after adaptation (balance 6, tap -2) | -0.4, -1.1, -1.4 mV | | B |
-| First-cut adaptation converged | 1840 UI | 20,000 UI (model row) | B |
-| Slicer offset at trim 32, even and odd | -0.8, +0.7 mV (nominal devices) | | B |
-| Trim step, even and odd | 0.80, 0.68 mV a code | about 1 mV | B |
-| Tap DAC range and step | +-64.3 mV, 1.9 to 2.3 mV a code | +-60 mV, about 2 mV | B |
-| Driver impedance at codes 16/16 (pull-up, pull-down) | 50.3, 49.8 ohm | 45 to 55 ohm | `driver_dc_tt.sp` |
-| Pad edge 20 to 80 % into 50 ohm and 180 fF | 32 ps | 60 ps (plan) | `driver_tran_tt.sp` |
-| Forwarded clock to ck (rx_clock) | 222 ps (+88 ps at ss, -74 ps at ff) | +-25 ps spread (plan) | `rx_clock_spread.sp` |
-| Transistor lane: errors of bits compared | 15 of 160 | 0 of at least 127 | L |
-| Transistor lane: far eye, residual echo | 193.1 mV, 12.0 mV | 60 mV min, 40 mV max | L |
-| Transistor lane: energy, one end | 3.81 pJ/bit | 18 pJ/bit | L |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Transistor lane: errors of bits compared | 0 of 144 | 2 of 143 | 0 of 144 | 0 of at least 127 | T S F |
+| Far eye at the slicer input, far end and own driver active | 191.6 mV | -13.5 mV | 170.7 mV | 60 mV min | T S F |
+| Residual echo, far end silent, adapted codes | 11.9 mV | 49.9 mV | 10.6 mV | 40 mV max | T S F |
+| One end's power over 2 Gb/s | 3.46 pJ/bit | 3.00 pJ/bit | 4.00 pJ/bit | 18 pJ/bit at tt | T S F |
+| VTT at the even and odd sampling instants | 0.09 mV | 0.07 mV | 0.13 mV | 2 mV (design review) | T S F |
+| Slicer input move with our data held high, then low | 7.4 mV | 4.1 mV | 7.5 mV | 2 mV (design review) | T S F |
+| Far pulse: main cursor, signed ISI | 207.8, 4.1 mV | 226.4, 4.1 mV | 195.0, 4.0 mV | | T S F |
+| Far pulse: main plus signed ISI against the step level | 0.07 mV | 0.19 mV | 0.04 mV | 1 mV (design review) | T S F |
+| Echo cursor r0 at start codes, after adaptation | 60.0, -0.4 mV | 41.9, 2.8 mV | 77.4, -0.7 mV | | T S F |
+| Balance and tap codes, first-cut adaptation | 6, -2 (1840 UI) | 9, -3 (896 UI) | 4, -3 (2512 UI) | 20,000 UI (model row) | T S F |
+| Slicer offset at trim 32, even and odd | -0.4, +1.8 mV | not found | -2.3, -1.8 mV | | T S F |
+| Sampling instant against the far pulse's peak, tt launch phase | -0.1 ps | +78.9 ps | -65.0 ps | | T S F |
+| Lane bench CPU: block stage, lane stage | 11.0, 18.1 min | 9.5, 15.3 min | 10.6, 19.5 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns | 9.2 s | 7.7 s | 9.6 s | | T S F |
+| Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
+| Slicer decision and latch, 20 mV, even rising and falling | 412, 469 ps | no decision | 274, 312 ps | | `slicer_decision_*.sp` |
+| Deserialiser capture after the odd shift, before the next even shift | 278, 222 ps | 397, 103 ps | 202, 298 ps | | `deserialiser_*.sp` |
+| TX path: serial bit errors, setup slack of d to its mux window | 0 of 48, 806 ps | 0 of 48, 732 ps | 0 of 48, 859 ps | | `tx_path*.sp` |
+| Driver impedance at codes 16/16 (pull-up, pull-down) | 50.3, 49.8 ohm | | | 45 to 55 ohm | `driver_dc_tt.sp` |
 
-The transistor lane deck (every block as transistors, PRBS7 sent while the far end sends PRBS15,
-channel and neighbours) takes about 50 CPU minutes a corner, so sign-off runs the block stages alone
-for now, and `make lane` runs the lane stage too. The lane does not carry data error-free yet (15 of
-160 bits wrong at tt with an open eye); `doc/open_limits.rst` records the runs and the suspected cause. No low error rate is claimed from a transistor run: a run compares at
-most about 144 bits, and ngspice adds no device noise in transient.
+The slice holds 1336 transistors: 242 in the serialiser and 468 in the deserialiser, both built from a
+transmission-gate flop without reset. At ss the slicers decide the lane's large signal but not a small
+one, so the trim search finds no threshold there, and the sampling instant lies 79 ps late because the
+forwarded clock is launched at the tt phase. The eye at the slicer input is closed at that instant, and
+two bits of 143 are wrong. `doc/open_limits.rst` records the attempts, and `signoff/pending` lists every
+row that is not met or not built. No low error rate is claimed from a transistor run: a run compares
+about 144 bits, and ngspice adds no device noise in transient.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of
-open items, `signoff/pending`.
+open items, `signoff/pending`. The Python packages that the benches and tests import are installed by
+`make deps`, which both commands below run first.
 
-Run the lane at the typical corner (block runs, adaptation, and the transistor lane):
+Run the lane at the typical corner (block runs, adaptation, and the transistor lane, about 30 CPU
+minutes):
 
     make lane
 
@@ -68,14 +78,14 @@ Run the tests and the sign-off of every configuration, then print the open items
     make check
 
 `make lane CORNER=ss` runs another corner. The block benches of each cell are in `bench/blocks/` and
-run by hand with ngspice (see the design notes of each block).
+run by hand with ngspice, with the kit's `.spiceinit` beside them (see the design notes of each block).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (xschem schematics) |
-| `spice/` | serialiser and deserialiser (kit standard cells), and the levels tx, rx and slice |
+| `spice/` | serialiser and deserialiser (transmission-gate flops and kit standard cells), and the levels tx, rx and slice |
 | `channel/` | the package trace model, its generator and its S-parameter and pulse checks |
 | `bench/` | the lane bench (`lane.py`), corner includes, block benches |
 | `noonecho/` | PRBS, waveform reading, measurements and the first-cut adaptation |
