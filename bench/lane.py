@@ -81,7 +81,7 @@ def deck_head(corner, title, levels=False, channel=False, klu=True):
     if channel:
         lines.append(f'.include "{ROOT / "channel" / "package_trace.spice"}"')
     # KLU alone moved an echo pulse by 1.3 uV against the default solver, at two thirds of the CPU time.
-    # Operating points stay on the default solver, because KLU needed gmin stepping for the tap DAC's at ff.
+    # Operating points stay on the default solver: under KLU the tap deck met a singular matrix at vtt at ff.
     solver = [".options klu"] if klu else []
     return lines + [".option method=gear"] + solver + ["vdd vdd 0 {vdd}", "vss vss 0 0"]
 
@@ -106,14 +106,14 @@ def run_ngspice(corner, name, lines):
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
                                    stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
         out.seek(0)
         err.seek(0)
         log = out.read() + err.read()
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
-    if process.returncode or bad:
-        raise BenchError(f"ngspice run {name} failed (exit {process.returncode}): {bad[0] if bad else log[-300:]}")
+    if code or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {code}): {bad[0] if bad else log[-300:]}")
     return Run(folder, log, usage.ru_utime + usage.ru_stime)
 
 
@@ -486,7 +486,7 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    # KLU with reltol=2e-3 keeps the slicer input within 1 mV of the default settings at 1.8 times the speed
+    # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed
     lines += [".options klu reltol=2e-3", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
