@@ -211,6 +211,20 @@ Word timing
    as from the logic's output register. The serialiser without a word register loads them 2.5 to
    4.5 ns after that edge, which leaves 1.5 ns of setup and 4.5 ns of hold.
 
+Warnings inside printed lines
+   With KLU in the block decks, the tap DAC's operating points at ss and ff made ngspice write gmin
+   stepping and singular-matrix warnings to stderr while a value line was half written to stdout, and
+   the two streams, merged into one log, split the line. The bench now keeps the two streams in files
+   of their own, and operating-point decks stay on the default solver.
+
+Slicer threshold under kickback
+   With the buffered latch, the even slicer at trim 24 read 0 0 1 0 1 1 where the ramp crossed its
+   threshold at tt, because each decision moves the summing node at the next sample by about 4 mV.
+   The threshold search now accepts decisions that change more than once within four samples (4 mV of
+   ramp) and takes the mean input over them. At ss the slicer's output was still between the levels
+   when read, which stopped the bench; that now leaves the slicers untrimmed, as a search that finds
+   no threshold does.
+
 Run time of the transistor lane
    The first lane (3016 devices, 2382 of them in 66 kit flops with reset in the serialiser and the
    deserialiser) ran at about 30 s of CPU for each simulated ns at tt, so sign-off could run the block
