@@ -17,7 +17,7 @@ xload_early_b load_early_b load_early vdd vss sg13g2_inv_1
 * SHIFT REGISTERS
 * d_i carries bits i, i+4, i+8 and i+12 and is launched on ck_(i+2), the edge that ends the second
 * window that reads it, so it has two UI to settle before tx_mux4 opens it again. Each mux is a pair
-* of transmission gates into the next flop's input gate, minimum width because that gate is light.
+* of transmission gates into the next flop's input gate, 0.3 um NMOS and 0.6 um PMOS, since that gate is light.
 
 * STREAM d0 ON CK2, BITS 0 4 8 12
 xn_next0_2 next0_2 load_early word8 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
