@@ -370,6 +370,47 @@ def far_cursors(corner, folder, launch, step_at):
     return cursors, peak - pulse_start
 
 
+XTALK_POST = 12
+XTALK_GAP = 24
+
+
+def crosstalk_deck(corner):
+    """A one-UI pulse from the near neighbour, later one from the far neighbour, both ends of our wire idle."""
+    vdd, ui = corner.vdd, corner.ui
+    launch = 1e-9
+    count = 2 * XTALK_GAP
+    pulse = [0, 1] + [0] * (count - 2)
+    lines = deck_head(corner, "crosstalk pulses", channel=True)
+    lines += hybrid(corner, 16, idle=1) + front(corner, idle=1) + far_end(corner)
+    lines += [f"v_data data 0 0", f"v_data_b data_b 0 {vdd:g}"]
+    lines += nrz("n_near1", "near1", pulse, launch, ui, vdd, 50)
+    lines += nrz("n_far1", "far1", [0] * XTALK_GAP + pulse[:XTALK_GAP], launch, ui, vdd, 50)
+    for node in ("near3", "far3"):
+        lines += [f"v_n_{node} src_n_{node} 0 {vdd / 2:g}", f"r_n_{node} src_n_{node} {node} 50"]
+    lines += [f"c_n_{node} {node} 0 {PAD_CAP}" for node in ("near1", "near3", "far1", "far3")]
+    stop = launch + count * ui
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+              "save v(xfront.sum_p) v(xfront.sum_n)", "run", "wrdata crosstalk.txt v(xfront.sum_p) v(xfront.sum_n)",
+              ".endc"]
+    return lines, launch
+
+
+def crosstalk_pulses(corner, folder, launch):
+    """Time from the pulse's edge and the differential response at the slicer input, for each neighbour.
+
+    The pulse swings from 0 V to VDD and back, so it is twice the response to one +-1 symbol.
+    """
+    ui = corner.ui
+    waves = read_wrdata(folder / "crosstalk.txt", ["sum_p", "sum_n"], single_scale=True)
+    differential = waves["sum_p"] - waves["sum_n"]
+    pulses = {}
+    for name, start in (("next", launch + ui), ("fext", launch + (XTALK_GAP + 1) * ui)):
+        baseline = differential.at([start - 0.6 * ui])[0]
+        grid = start - ui + np.arange(0, (XTALK_POST + 2) * ui, 10e-12)
+        pulses[name] = (grid - start, differential.at(grid) - baseline)
+    return pulses
+
+
 def hybrid_dc_deck(corner, balance):
     """Our data held high, then low, at the adapted balance code, far end idle."""
     vdd = corner.vdd

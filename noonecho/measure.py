@@ -185,6 +185,48 @@ def _opening(ones: np.ndarray, zeros: np.ndarray) -> float:
     return float(ones.min() - zeros.max())
 
 
+# Eye height against a shift of every sampling instant, and the centre of the shifts where the
+# eye is open to at least half its best. The sampling offset is then minus that centre: positive
+# when the instants lie after the eye's centre.
+@dataclass(frozen=True)
+class EyeScan:
+    shifts: np.ndarray
+    heights: np.ndarray
+    centre: float
+
+
+def eye_scan(differential: Wave, even_instants, even_far_bits, odd_instants, odd_far_bits,
+             shifts) -> EyeScan:
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or len(shifts) < 3 or np.any(np.diff(shifts) <= 0):
+        raise MeasurementError("the eye scan needs three or more rising shifts")
+    heights = np.array([eye_height(differential, np.asarray(even_instants) + shift, even_far_bits,
+                                   np.asarray(odd_instants) + shift, odd_far_bits).worst for shift in shifts])
+    best = heights.max()
+    if best <= 0:
+        raise MeasurementError("the eye is closed at every shift")
+    open_shifts = np.flatnonzero(heights >= best / 2)
+    if np.any(np.diff(open_shifts) != 1):
+        raise MeasurementError("the eye opens in more than one span of shifts")
+    if open_shifts[0] == 0 or open_shifts[-1] == len(shifts) - 1:
+        raise MeasurementError("the open span reaches the end of the scan")
+    centre = float((shifts[open_shifts[0]] + shifts[open_shifts[-1]]) / 2)
+    return EyeScan(shifts=shifts, heights=heights, centre=centre)
+
+
+# Least time from one of our pad edges to the next sampling instant of either slicer.
+def edge_clearance(edges, instants) -> float:
+    edges = np.sort(np.asarray(edges, dtype=float))
+    instants = np.sort(np.asarray(instants, dtype=float))
+    if not edges.size or not instants.size:
+        raise MeasurementError("edge clearance needs edges and sampling instants")
+    following = np.searchsorted(instants, edges, side="right")
+    inside = following < len(instants)
+    if not inside.any():
+        raise MeasurementError("no sampling instant follows any edge")
+    return float(np.min(instants[following[inside]] - edges[inside]))
+
+
 # ECHO
 
 @dataclass(frozen=True)
@@ -276,3 +318,32 @@ def pulse_cursors(pulse: Wave, t0: float, ui: float, post: int, pre: int = 2,
     return Cursors(offsets=offsets, values=values, main=main, isi_signed=float(isi.sum()),
                    isi_absolute=float(np.abs(isi).sum()), dc_level=dc_level,
                    dc_error=None if step_level is None else dc_level - step_level)
+
+
+# CODE TABLES
+
+# Rows simulated at a few codes, filled in at every code by a cubic through the four nearest
+# simulated codes (a line where fewer than four are given). Used where each code costs a
+# transient, such as the echo pulse at each balance code.
+def interpolate_codes(codes, rows, targets) -> np.ndarray:
+    codes = np.asarray(codes, dtype=float)
+    rows = np.asarray(rows, dtype=float)
+    if codes.ndim != 1 or len(codes) < 2 or rows.shape[0] != len(codes):
+        raise MeasurementError(f"need two or more codes, one row each: {codes.shape} codes, {rows.shape} rows")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasurementError("simulated codes must rise")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError("a simulated row is not finite")
+    targets = np.asarray(targets, dtype=float)
+    if targets.min() < codes[0] or targets.max() > codes[-1]:
+        raise MeasurementError(f"codes {targets.min():g} to {targets.max():g} lie outside the simulated "
+                               f"{codes[0]:g} to {codes[-1]:g}")
+    order = min(3, len(codes) - 1)
+    result = []
+    for target in targets:
+        nearest = np.sort(np.argsort(np.abs(codes - target), kind="stable")[:order + 1])
+        span = codes[nearest]
+        weights = [np.prod([(target - span[other]) / (span[index] - span[other])
+                            for other in range(len(span)) if other != index]) for index in range(len(span))]
+        result.append(np.tensordot(weights, rows[nearest], axes=1))
+    return np.array(result)

@@ -439,3 +439,95 @@ def test_cursors_baseline_and_window():
         measure.pulse_cursors(pulse, DELAY + UI, UI, 40)
     with pytest.raises(MeasurementError):
         measure.pulse_cursors(pulse, 0.5e-9, UI, 5)
+
+
+# CODE TABLES
+
+def test_interpolate_codes_is_exact_on_a_cubic():
+    codes = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+    def row(code):
+        return np.array([0.002 * code ** 3 - 0.1 * code + 3, -code, 7.0])
+    rows = [row(code) for code in codes]
+    filled = measure.interpolate_codes(codes, rows, range(32))
+    assert filled.shape == (32, 3)
+    for code in range(32):
+        assert filled[code] == pytest.approx(row(code), abs=1e-9)
+
+
+def test_interpolate_codes_keeps_simulated_rows():
+    codes = [0, 4, 8, 31]
+    rows = np.array([[1.0], [5.0], [-2.0], [9.0]])
+    filled = measure.interpolate_codes(codes, rows, codes)
+    assert filled[:, 0] == pytest.approx([1.0, 5.0, -2.0, 9.0])
+
+
+def test_interpolate_codes_two_codes_give_a_line():
+    filled = measure.interpolate_codes([0, 10], [[0.0], [20.0]], [5, 2.5])
+    assert filled[:, 0] == pytest.approx([10.0, 5.0])
+
+
+@pytest.mark.parametrize("codes, rows, targets", [
+    ([0, 8, 4], [[0.0], [1.0], [2.0]], [1]),
+    ([0, 8], [[0.0], [np.nan]], [1]),
+    ([0, 8], [[0.0], [1.0]], [9]),
+    ([0], [[0.0]], [0]),
+    ([0, 8, 16], [[0.0], [1.0]], [1]),
+])
+def test_interpolate_codes_refuses_bad_tables(codes, rows, targets):
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_codes(codes, rows, targets)
+
+
+# EYE SCAN AND EDGE CLEARANCE
+
+def _triangle_eye(ui=500e-12, centre=260e-12, bits=64, seed=5):
+    """Far bits as +-100 mV triangles peaking at centre within each UI, so the eye closes 250 ps either side."""
+    rng = np.random.default_rng(seed)
+    far = rng.integers(0, 2, bits)
+    time = np.arange(0, bits * ui, 5e-12)
+    slot = np.minimum(time // ui, bits - 1).astype(int)
+    phase = time - slot * ui
+    shape = np.clip(1 - np.abs(phase - centre) / (ui / 2), 0, None)
+    value = np.where(far[slot] == 1, 0.1, -0.1) * shape
+    return Wave(time, value), far
+
+
+@pytest.mark.parametrize("centre", [200e-12, 300e-12])
+def test_eye_scan_finds_the_centre(centre):
+    ui = 500e-12
+    wave, far = _triangle_eye(centre=centre)
+    slots = np.arange(2, 60)
+    nominal = slots * ui + 250e-12
+    even, odd = nominal[::2], nominal[1::2]
+    scan = measure.eye_scan(wave, even, far[slots][::2], odd, far[slots][1::2], np.arange(-200e-12, 201e-12, 10e-12))
+    assert scan.centre == pytest.approx(centre - 250e-12, abs=6e-12)
+    assert scan.heights.max() == pytest.approx(0.2, abs=0.01)
+
+
+def test_eye_scan_refuses_a_closed_eye_and_a_short_scan():
+    wave, far = _triangle_eye()
+    slots = np.arange(2, 60)
+    nominal = slots * 500e-12 + 250e-12
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(wave, nominal[::2], 1 - far[slots][::2], nominal[1::2], 1 - far[slots][1::2],
+                         np.arange(-100e-12, 101e-12, 10e-12))
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(wave, nominal[::2], far[slots][::2], nominal[1::2], far[slots][1::2], [0.0, 1e-12])
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(wave, nominal[::2], far[slots][::2], nominal[1::2], far[slots][1::2],
+                         np.arange(-20e-12, 21e-12, 10e-12))
+
+
+def test_edge_clearance_takes_the_next_instant():
+    edges = [0.0, 1.0e-9, 2.3e-9]
+    instants = [0.25e-9, 0.75e-9, 1.25e-9, 1.75e-9, 2.25e-9, 2.75e-9]
+    assert measure.edge_clearance(edges, instants) == pytest.approx(0.25e-9)
+    assert measure.edge_clearance(edges[::-1], instants[::-1]) == pytest.approx(0.25e-9)
+    assert measure.edge_clearance([0.2e-9, 2.3e-9], instants) == pytest.approx(0.05e-9)
+
+
+def test_edge_clearance_refuses_empty_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_clearance([], [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_clearance([3.0], [1.0, 2.0])
