@@ -30,6 +30,8 @@ MAX_STEP = "25p"
 # Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc_tt.sp).
 PULL_UP_CODE = 16
 PULL_DOWN_CODE = 16
+# Mid-scale phase codes for rx_clock and tx_clock until the logic sets them.
+PHASE_CODE = 16
 
 NEAR_SEED = 0x7F
 FAR_SEED = 0x1ACE
@@ -388,17 +390,18 @@ def timing_deck(corner):
     lines = deck_head(corner, "clock and TX timing", levels=True, channel=True)
     lines += clock("fwd", "ck_far", vdd, 2 * ui, 1e-9, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire", "xesd_clock ck_pad vdd vss pad_esd",
-              "xclock ck_pad ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
+              f"xclock ck_pad {pins('rx_phase', 5)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
     lines += code_sources("pu", PULL_UP_CODE, 5, vdd) + code_sources("pd", PULL_DOWN_CODE, 5, vdd)
-    lines += code_sources("balance", 16, 5, vdd) + level_source("idle", 0, vdd)
+    lines += code_sources("balance", 16, 5, vdd) + level_source("idle", 0, vdd) + level_source("tap_sign", 0, vdd)
+    lines += code_sources("rx_phase", PHASE_CODE, 5, vdd) + code_sources("tx_phase", PHASE_CODE, 5, vdd)
     lines += [f"v_word{bit} word{bit} 0 {vdd * (bit % 2):g}" for bit in range(16)]
     for phase in range(4):
         lines += clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 1e-9 + phase * ui, CLOCK_SOURCE_OHM)
     lines += clock("ck_word", "ck_word_in", vdd, 16 * ui, 1e-9, CLOCK_SOURCE_OHM)
     lines += [f"xtx {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
-              f"{pins('balance', 5)} idle pad_tx rep tap_data vdd vss tx",
+              f"{pins('balance', 5)} idle tap_sign {pins('tx_phase', 5)} pad_tx rep tap_data tap_data_b vdd vss tx",
               "r_pad_term pad_tx mid 50", f"v_mid mid 0 {vdd / 2:g}", "c_pad_tx pad_tx 0 100f", "c_rep rep 0 20f",
-              "c_tap tap_data 0 10f"]
+              "c_tap tap_data 0 10f", "c_tap_b tap_data_b 0 10f"]
     stop = 1e-9 + 32 * ui
     lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", "run",
               "wrdata timing.txt v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", ".endc"]
@@ -458,7 +461,7 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True)
     lines += [f"xslice {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
               f"{pins('balance', 5)} idle tap_sign {pins('tap', 5)} {pins('trim_even', 6)} {pins('trim_odd', 6)} "
-              f"iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
+              f"{pins('rx_phase', 5)} {pins('tx_phase', 5)} iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
               "i_ref iref 0 20u"]
     lines += [f"c_rx_word{bit} rx_word{bit} 0 5f" for bit in range(16)] + ["c_rx_word_clock rx_word_clock 0 5f"]
     sign, magnitude = adapt.tap_pins(codes["tap"])
@@ -466,6 +469,8 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     lines += code_sources("balance", codes["balance"], 5, vdd) + code_sources("tap", magnitude, 5, vdd)
     lines += code_sources("trim_even", codes["trim_even"], 6, vdd) + code_sources("trim_odd", codes["trim_odd"], 6, vdd)
     lines += level_source("tap_sign", sign, vdd) + level_source("idle", 0, vdd)
+    lines += code_sources("rx_phase", codes.get("rx_phase", PHASE_CODE), 5, vdd)
+    lines += code_sources("tx_phase", codes.get("tx_phase", PHASE_CODE), 5, vdd)
 
     # clocks
     for phase in range(4):

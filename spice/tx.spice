@@ -2,16 +2,25 @@
 
 .subckt tx word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word_in ck0_in ck1_in ck2_in ck3_in
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
-+ balance0 balance1 balance2 balance3 balance4 idle
-+ pad rep tap_data vdd vss
++ balance0 balance1 balance2 balance3 balance4 idle tap_sign
++ tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4
++ pad rep tap_data tap_data_b vdd vss
 
 * CLOCKS AND SERIALISER
-xclock ck0_in ck1_in ck2_in ck3_in ck_word_in ck0 ck1 ck2 ck3 ck_word vdd vss tx_clock
+xclock ck0_in ck1_in ck2_in ck3_in ck_word_in tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4 ck0 ck1 ck2 ck3 ck_word vdd vss tx_clock
 xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd vss tx_serialiser
+
+* TAP SIGN
+* The sign is applied to the serialiser's streams a UI ahead of the tap mux, so tap_data and
+* tap_data_b reach the tap DAC already signed and its steering needs no decode.
+xsign0 signed0 d0 tap_sign vdd vss sg13g2_xor2_1
+xsign1 signed1 d1 tap_sign vdd vss sg13g2_xor2_1
+xsign2 signed2 d2 tap_sign vdd vss sg13g2_xor2_1
+xsign3 signed3 d3 tap_sign vdd vss sg13g2_xor2_1
 
 * DATA AND TAP MUXES
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 data data_b vdd vss tx_mux4
-xmux_tap d3 d0 d1 d2 ck0 ck1 ck2 ck3 tap_data tap_data_b vdd vss tx_mux4
+xmux_tap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_data tap_data_b vdd vss tx_mux4
 
 * DRIVER, REPLICA AND PAD
 xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver
@@ -31,4 +40,14 @@ cw_d0 d0 vss 4f
 cw_d1 d1 vss 4f
 cw_d2 d2 vss 4f
 cw_d3 d3 vss 4f
+cw_signed0 signed0 vss 2f
+cw_signed1 signed1 vss 2f
+cw_signed2 signed2 vss 2f
+cw_signed3 signed3 vss 2f
+cw_sign tap_sign vss 4f
+* The core nodes of both muxes, about 10 um each.
+cw_mux_x xmux.x vss 2f
+cw_mux_y xmux.y vss 2f
+cw_tap_x xmux_tap.x vss 2f
+cw_tap_y xmux_tap.y vss 2f
 .ends tx

@@ -1,87 +1,471 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=ck_pad}
-C {opin.sym} -200 40 0 0 {name=p2 lab=ck}
-C {opin.sym} -200 80 0 0 {name=p3 lab=ckb}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=2e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {lab_pin.sym} 0 170 1 0 {name=l_R1_p lab=ck_pad}
-C {lab_pin.sym} 0 230 3 0 {name=l_R1_m lab=term}
-T {four 200 ohm legs: 50 ohm, wide for 6 mA peaks} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 300 170 1 0 {name=l_C1_p lab=term}
-C {lab_pin.sym} 300 230 3 0 {name=l_C1_m lab=vss}
-T {10 pF: 16 ohm at 1 GHz, 1.7 ns with the wire for the pad to settle} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 170 1 0 {name=l_C2_p lab=ck_pad}
-C {lab_pin.sym} 600 230 3 0 {name=l_C2_m lab=rx_in}
-T {290 fF: ten times the receiver input} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 1 0 {name=l_R2_p lab=rx_in}
-C {lab_pin.sym} 900 230 3 0 {name=l_R2_m lab=a}
-T {6.8 kohm: 2 ns with C2, 8 % feedback at 1 GHz} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M1 l=0.13u w=8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=l_M1_d lab=a}
-C {lab_pin.sym} 1180 200 0 0 {name=l_M1_g lab=rx_in}
-C {lab_pin.sym} 1220 170 0 1 {name=l_M1_s lab=vdd}
-C {lab_pin.sym} 1220 200 0 1 {name=l_M1_b lab=vdd}
-T {receiver, 2:1 puts its trip near vdd/2} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M2 l=0.13u w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l_M2_d lab=a}
-C {lab_pin.sym} 1480 200 0 0 {name=l_M2_g lab=rx_in}
-C {lab_pin.sym} 1520 230 0 1 {name=l_M2_s lab=vss}
-C {lab_pin.sym} 1520 200 0 1 {name=l_M2_b lab=vss}
-T {receiver, 4 um drives the 30 fF of stage 1 and the pass gate} 1540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M3 l=0.13u w=6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 1 {name=l_M3_d lab=b}
-C {lab_pin.sym} 1780 200 0 0 {name=l_M3_g lab=a}
-C {lab_pin.sym} 1820 170 0 1 {name=l_M3_s lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l_M3_b lab=vdd}
-T {stage 1, same ratio as the receiver} 1840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M4 l=0.13u w=3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l_M4_d lab=b}
-C {lab_pin.sym} 2080 200 0 0 {name=l_M4_g lab=a}
-C {lab_pin.sym} 2120 230 0 1 {name=l_M4_s lab=vss}
-C {lab_pin.sym} 2120 200 0 1 {name=l_M4_b lab=vss}
-T {stage 1, fanout 3} 2140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M5 l=0.13u w=6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l_M5_d lab=bt}
-C {lab_pin.sym} -20 500 0 0 {name=l_M5_g lab=vss}
-C {lab_pin.sym} 20 470 0 1 {name=l_M5_s lab=a}
-C {lab_pin.sym} 20 500 0 1 {name=l_M5_b lab=vdd}
-T {pass gate: stage 1 delay without the inversion} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M6 l=0.13u w=3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l_M6_d lab=bt}
-C {lab_pin.sym} 280 500 0 0 {name=l_M6_g lab=vdd}
-C {lab_pin.sym} 320 530 0 1 {name=l_M6_s lab=a}
-C {lab_pin.sym} 320 500 0 1 {name=l_M6_b lab=vss}
-T {pass gate, matched to M3 and M4} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=M11 l=0.13u w=12e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 1 {name=l_M11_d lab=ckb}
-C {lab_pin.sym} 580 500 0 0 {name=l_M11_g lab=b}
-C {lab_pin.sym} 620 470 0 1 {name=l_M11_s lab=vdd}
-C {lab_pin.sym} 620 500 0 1 {name=l_M11_b lab=vdd}
-T {stage 2, 100 fF of slicer, flops and wire} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M12 l=0.13u w=6e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 470 0 1 {name=l_M12_d lab=ckb}
-C {lab_pin.sym} 880 500 0 0 {name=l_M12_g lab=b}
-C {lab_pin.sym} 920 530 0 1 {name=l_M12_s lab=vss}
-C {lab_pin.sym} 920 500 0 1 {name=l_M12_b lab=vss}
-T {stage 2 of ckb} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M13 l=0.13u w=12e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l_M13_d lab=ck}
-C {lab_pin.sym} 1180 500 0 0 {name=l_M13_g lab=bt}
-C {lab_pin.sym} 1220 470 0 1 {name=l_M13_s lab=vdd}
-C {lab_pin.sym} 1220 500 0 1 {name=l_M13_b lab=vdd}
-T {stage 2 of ck} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M14 l=0.13u w=7e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l_M14_d lab=ck}
-C {lab_pin.sym} 1480 500 0 0 {name=l_M14_g lab=bt}
-C {lab_pin.sym} 1520 530 0 1 {name=l_M14_s lab=vss}
-C {lab_pin.sym} 1520 500 0 1 {name=l_M14_b lab=vss}
-T {7 um: the slower pass-gate fall gives ck equal halves} 1540 540 0 0 0.2 0.2 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=ck_pad}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=phase0}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=phase1}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=phase2}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=phase3}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=phase4}
+C {opin.sym} -400 240 0 0 {name=p7 lab=ck}
+C {opin.sym} -400 280 0 0 {name=p8 lab=ckb}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=2e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 0 570 0 0 {name=l1 lab=ck_pad}
+C {lab_pin.sym} 0 630 0 0 {name=l2 lab=term}
+T {four 200 ohm legs: 50 ohm, wide for 6 mA peaks} 40 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l3 lab=term}
+C {lab_pin.sym} 300 630 0 0 {name=l4 lab=vss}
+T {10 pF: 16 ohm at 1 GHz, 1.7 ns with the wire for the pad to settle} 340 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l5 lab=ck_pad}
+C {lab_pin.sym} 600 630 0 0 {name=l6 lab=rx_in}
+T {290 fF: ten times the receiver input} 640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R2 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 570 0 0 {name=l7 lab=rx_in}
+C {lab_pin.sym} 900 630 0 0 {name=l8 lab=a}
+T {6.8 kohm: 2 ns with C2, 8 % feedback at 1 GHz} 940 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M1 l=0.13u w=8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l10 lab=rx_in}
+C {lab_pin.sym} 1220 630 0 1 {name=l11 lab=a}
+C {lab_pin.sym} 1220 600 0 1 {name=l12 lab=vdd}
+T {receiver, 2:1 puts its trip near vdd/2} 1240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M2 l=0.13u w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l13 lab=a}
+C {lab_pin.sym} 1480 600 0 0 {name=l14 lab=rx_in}
+C {lab_pin.sym} 1520 630 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1520 600 0 1 {name=l16 lab=vss}
+T {receiver, drives the first delay stage} 1540 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MND1 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 1 {name=l17 lab=delay1_drive}
+C {lab_pin.sym} 1780 600 0 0 {name=l18 lab=a}
+C {lab_pin.sym} 1820 630 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1820 600 0 1 {name=l20 lab=vss}
+T {delay stage: 2.2x PMOS, equal edges} 1840 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPD1 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 2080 600 0 0 {name=l22 lab=a}
+C {lab_pin.sym} 2120 630 0 1 {name=l23 lab=delay1_drive}
+C {lab_pin.sym} 2120 600 0 1 {name=l24 lab=vdd}
+T {wide, so the poly resistor sets most of the step} 2140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RD1 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l25 lab=delay1_drive}
+C {lab_pin.sym} 0 830 0 0 {name=l26 lab=delay1}
+T {1 kohm of rppd: tracks the corners far less than the MOS} 40 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CD1_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l27 lab=delay1}
+C {lab_pin.sym} 300 830 0 0 {name=l28 lab=delay1_plate0}
+T {unit 2 fF, binary weights on every stage} 340 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MSD1_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l29 lab=delay1_plate0}
+C {lab_pin.sym} 580 800 0 0 {name=l30 lab=phase0}
+C {lab_pin.sym} 620 830 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 800 0 1 {name=l32 lab=vss}
+T {bottom-plate switch, 0.3 um a unit} 640 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CD1_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 900 770 0 0 {name=l33 lab=delay1}
+C {lab_pin.sym} 900 830 0 0 {name=l34 lab=delay1_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD1_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l35 lab=delay1_plate1}
+C {lab_pin.sym} 1180 800 0 0 {name=l36 lab=phase1}
+C {lab_pin.sym} 1220 830 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 800 0 0 {name=CD1_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1500 770 0 0 {name=l39 lab=delay1}
+C {lab_pin.sym} 1500 830 0 0 {name=l40 lab=delay1_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MSD1_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 1 {name=l41 lab=delay1_plate2}
+C {lab_pin.sym} 1780 800 0 0 {name=l42 lab=phase2}
+C {lab_pin.sym} 1820 830 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1820 800 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CD1_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 0 {name=l45 lab=delay1}
+C {lab_pin.sym} 2100 830 0 0 {name=l46 lab=delay1_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MSD1_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l47 lab=delay1_plate3}
+C {lab_pin.sym} -20 1000 0 0 {name=l48 lab=phase3}
+C {lab_pin.sym} 20 1030 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CD1_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 300 970 0 0 {name=l51 lab=delay1}
+C {lab_pin.sym} 300 1030 0 0 {name=l52 lab=delay1_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MSD1_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l53 lab=delay1_plate4}
+C {lab_pin.sym} 580 1000 0 0 {name=l54 lab=phase4}
+C {lab_pin.sym} 620 1030 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 620 1000 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MND2 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l57 lab=delay2_drive}
+C {lab_pin.sym} 880 1000 0 0 {name=l58 lab=delay1}
+C {lab_pin.sym} 920 1030 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 920 1000 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPD2 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1180 1000 0 0 {name=l62 lab=delay1}
+C {lab_pin.sym} 1220 1030 0 1 {name=l63 lab=delay2_drive}
+C {lab_pin.sym} 1220 1000 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=RD2 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 970 0 0 {name=l65 lab=delay2_drive}
+C {lab_pin.sym} 1500 1030 0 0 {name=l66 lab=delay2}
+C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CD2_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 0 {name=l67 lab=delay2}
+C {lab_pin.sym} 1800 1030 0 0 {name=l68 lab=delay2_plate0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MSD2_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l69 lab=delay2_plate0}
+C {lab_pin.sym} 2080 1000 0 0 {name=l70 lab=phase0}
+C {lab_pin.sym} 2120 1030 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2120 1000 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CD2_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l73 lab=delay2}
+C {lab_pin.sym} 0 1230 0 0 {name=l74 lab=delay2_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MSD2_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l75 lab=delay2_plate1}
+C {lab_pin.sym} 280 1200 0 0 {name=l76 lab=phase1}
+C {lab_pin.sym} 320 1230 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 320 1200 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CD2_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l79 lab=delay2}
+C {lab_pin.sym} 600 1230 0 0 {name=l80 lab=delay2_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MSD2_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 1 {name=l81 lab=delay2_plate2}
+C {lab_pin.sym} 880 1200 0 0 {name=l82 lab=phase2}
+C {lab_pin.sym} 920 1230 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 920 1200 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CD2_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l85 lab=delay2}
+C {lab_pin.sym} 1200 1230 0 0 {name=l86 lab=delay2_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MSD2_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l87 lab=delay2_plate3}
+C {lab_pin.sym} 1480 1200 0 0 {name=l88 lab=phase3}
+C {lab_pin.sym} 1520 1230 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1520 1200 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CD2_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l91 lab=delay2}
+C {lab_pin.sym} 1800 1230 0 0 {name=l92 lab=delay2_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MSD2_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=l93 lab=delay2_plate4}
+C {lab_pin.sym} 2080 1200 0 0 {name=l94 lab=phase4}
+C {lab_pin.sym} 2120 1230 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2120 1200 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MND3 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l97 lab=delay3_drive}
+C {lab_pin.sym} -20 1400 0 0 {name=l98 lab=delay2}
+C {lab_pin.sym} 20 1430 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MPD3 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 280 1400 0 0 {name=l102 lab=delay2}
+C {lab_pin.sym} 320 1430 0 1 {name=l103 lab=delay3_drive}
+C {lab_pin.sym} 320 1400 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RD3 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1370 0 0 {name=l105 lab=delay3_drive}
+C {lab_pin.sym} 600 1430 0 0 {name=l106 lab=delay3}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CD3_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l107 lab=delay3}
+C {lab_pin.sym} 900 1430 0 0 {name=l108 lab=delay3_plate0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MSD3_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l109 lab=delay3_plate0}
+C {lab_pin.sym} 1180 1400 0 0 {name=l110 lab=phase0}
+C {lab_pin.sym} 1220 1430 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1220 1400 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 1400 0 0 {name=CD3_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 0 {name=l113 lab=delay3}
+C {lab_pin.sym} 1500 1430 0 0 {name=l114 lab=delay3_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MSD3_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=l115 lab=delay3_plate1}
+C {lab_pin.sym} 1780 1400 0 0 {name=l116 lab=phase1}
+C {lab_pin.sym} 1820 1430 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1820 1400 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 1400 0 0 {name=CD3_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 0 {name=l119 lab=delay3}
+C {lab_pin.sym} 2100 1430 0 0 {name=l120 lab=delay3_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSD3_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l121 lab=delay3_plate2}
+C {lab_pin.sym} -20 1600 0 0 {name=l122 lab=phase2}
+C {lab_pin.sym} 20 1630 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CD3_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 300 1570 0 0 {name=l125 lab=delay3}
+C {lab_pin.sym} 300 1630 0 0 {name=l126 lab=delay3_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MSD3_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 1 {name=l127 lab=delay3_plate3}
+C {lab_pin.sym} 580 1600 0 0 {name=l128 lab=phase3}
+C {lab_pin.sym} 620 1630 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 620 1600 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=CD3_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 900 1570 0 0 {name=l131 lab=delay3}
+C {lab_pin.sym} 900 1630 0 0 {name=l132 lab=delay3_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MSD3_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l133 lab=delay3_plate4}
+C {lab_pin.sym} 1180 1600 0 0 {name=l134 lab=phase4}
+C {lab_pin.sym} 1220 1630 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 1600 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MND4 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1570 0 1 {name=l137 lab=delay4_drive}
+C {lab_pin.sym} 1480 1600 0 0 {name=l138 lab=delay3}
+C {lab_pin.sym} 1520 1630 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1520 1600 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPD4 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1570 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 1780 1600 0 0 {name=l142 lab=delay3}
+C {lab_pin.sym} 1820 1630 0 1 {name=l143 lab=delay4_drive}
+C {lab_pin.sym} 1820 1600 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2100 1600 0 0 {name=RD4 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1570 0 0 {name=l145 lab=delay4_drive}
+C {lab_pin.sym} 2100 1630 0 0 {name=l146 lab=delay4}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CD4_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l147 lab=delay4}
+C {lab_pin.sym} 0 1830 0 0 {name=l148 lab=delay4_plate0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MSD4_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 1 {name=l149 lab=delay4_plate0}
+C {lab_pin.sym} 280 1800 0 0 {name=l150 lab=phase0}
+C {lab_pin.sym} 320 1830 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 320 1800 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CD4_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 600 1770 0 0 {name=l153 lab=delay4}
+C {lab_pin.sym} 600 1830 0 0 {name=l154 lab=delay4_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MSD4_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=l155 lab=delay4_plate1}
+C {lab_pin.sym} 880 1800 0 0 {name=l156 lab=phase1}
+C {lab_pin.sym} 920 1830 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 920 1800 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CD4_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l159 lab=delay4}
+C {lab_pin.sym} 1200 1830 0 0 {name=l160 lab=delay4_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MSD4_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 1 {name=l161 lab=delay4_plate2}
+C {lab_pin.sym} 1480 1800 0 0 {name=l162 lab=phase2}
+C {lab_pin.sym} 1520 1830 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1520 1800 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CD4_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 1800 1770 0 0 {name=l165 lab=delay4}
+C {lab_pin.sym} 1800 1830 0 0 {name=l166 lab=delay4_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MSD4_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l167 lab=delay4_plate3}
+C {lab_pin.sym} 2080 1800 0 0 {name=l168 lab=phase3}
+C {lab_pin.sym} 2120 1830 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2120 1800 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CD4_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l171 lab=delay4}
+C {lab_pin.sym} 0 2030 0 0 {name=l172 lab=delay4_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MSD4_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l173 lab=delay4_plate4}
+C {lab_pin.sym} 280 2000 0 0 {name=l174 lab=phase4}
+C {lab_pin.sym} 320 2030 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 320 2000 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MND5 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 1 {name=l177 lab=delay5_drive}
+C {lab_pin.sym} 580 2000 0 0 {name=l178 lab=delay4}
+C {lab_pin.sym} 620 2030 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 620 2000 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=MPD5 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1970 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 880 2000 0 0 {name=l182 lab=delay4}
+C {lab_pin.sym} 920 2030 0 1 {name=l183 lab=delay5_drive}
+C {lab_pin.sym} 920 2000 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD5 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l185 lab=delay5_drive}
+C {lab_pin.sym} 1200 2030 0 0 {name=l186 lab=delay5}
+C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CD5_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1970 0 0 {name=l187 lab=delay5}
+C {lab_pin.sym} 1500 2030 0 0 {name=l188 lab=delay5_plate0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MSD5_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l189 lab=delay5_plate0}
+C {lab_pin.sym} 1780 2000 0 0 {name=l190 lab=phase0}
+C {lab_pin.sym} 1820 2030 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1820 2000 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 2000 0 0 {name=CD5_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 2100 1970 0 0 {name=l193 lab=delay5}
+C {lab_pin.sym} 2100 2030 0 0 {name=l194 lab=delay5_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MSD5_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l195 lab=delay5_plate1}
+C {lab_pin.sym} -20 2200 0 0 {name=l196 lab=phase1}
+C {lab_pin.sym} 20 2230 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 20 2200 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CD5_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 300 2170 0 0 {name=l199 lab=delay5}
+C {lab_pin.sym} 300 2230 0 0 {name=l200 lab=delay5_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MSD5_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l201 lab=delay5_plate2}
+C {lab_pin.sym} 580 2200 0 0 {name=l202 lab=phase2}
+C {lab_pin.sym} 620 2230 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 620 2200 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CD5_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 900 2170 0 0 {name=l205 lab=delay5}
+C {lab_pin.sym} 900 2230 0 0 {name=l206 lab=delay5_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MSD5_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l207 lab=delay5_plate3}
+C {lab_pin.sym} 1180 2200 0 0 {name=l208 lab=phase3}
+C {lab_pin.sym} 1220 2230 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 1220 2200 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 2200 0 0 {name=CD5_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1500 2170 0 0 {name=l211 lab=delay5}
+C {lab_pin.sym} 1500 2230 0 0 {name=l212 lab=delay5_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=MSD5_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2170 0 1 {name=l213 lab=delay5_plate4}
+C {lab_pin.sym} 1780 2200 0 0 {name=l214 lab=phase4}
+C {lab_pin.sym} 1820 2230 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1820 2200 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2200 0 0 {name=MND6 l=0.13u w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2170 0 1 {name=l217 lab=delay6_drive}
+C {lab_pin.sym} 2080 2200 0 0 {name=l218 lab=delay5}
+C {lab_pin.sym} 2120 2230 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 2120 2200 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPD6 l=0.13u w=17.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l222 lab=delay5}
+C {lab_pin.sym} 20 2430 0 1 {name=l223 lab=delay6_drive}
+C {lab_pin.sym} 20 2400 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/rppd.sym} 300 2400 0 0 {name=RD6 w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2370 0 0 {name=l225 lab=delay6_drive}
+C {lab_pin.sym} 300 2430 0 0 {name=l226 lab=delay6}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=CD6_0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2370 0 0 {name=l227 lab=delay6}
+C {lab_pin.sym} 600 2430 0 0 {name=l228 lab=delay6_plate0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MSD6_0 l=0.13u w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l229 lab=delay6_plate0}
+C {lab_pin.sym} 880 2400 0 0 {name=l230 lab=phase0}
+C {lab_pin.sym} 920 2430 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 920 2400 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CD6_1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l233 lab=delay6}
+C {lab_pin.sym} 1200 2430 0 0 {name=l234 lab=delay6_plate1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MSD6_1 l=0.13u w=0.3e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 1 {name=l235 lab=delay6_plate1}
+C {lab_pin.sym} 1480 2400 0 0 {name=l236 lab=phase1}
+C {lab_pin.sym} 1520 2430 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 1520 2400 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 2400 0 0 {name=CD6_2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1800 2370 0 0 {name=l239 lab=delay6}
+C {lab_pin.sym} 1800 2430 0 0 {name=l240 lab=delay6_plate2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=MSD6_2 l=0.13u w=0.3e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2370 0 1 {name=l241 lab=delay6_plate2}
+C {lab_pin.sym} 2080 2400 0 0 {name=l242 lab=phase2}
+C {lab_pin.sym} 2120 2430 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 2120 2400 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CD6_3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l245 lab=delay6}
+C {lab_pin.sym} 0 2630 0 0 {name=l246 lab=delay6_plate3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2600 0 0 {name=MSD6_3 l=0.13u w=0.3e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=l247 lab=delay6_plate3}
+C {lab_pin.sym} 280 2600 0 0 {name=l248 lab=phase3}
+C {lab_pin.sym} 320 2630 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 320 2600 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 2600 0 0 {name=CD6_4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 600 2570 0 0 {name=l251 lab=delay6}
+C {lab_pin.sym} 600 2630 0 0 {name=l252 lab=delay6_plate4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=MSD6_4 l=0.13u w=0.3e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 1 {name=l253 lab=delay6_plate4}
+C {lab_pin.sym} 880 2600 0 0 {name=l254 lab=phase4}
+C {lab_pin.sym} 920 2630 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 920 2600 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=MNE l=0.13u w=3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l257 lab=even}
+C {lab_pin.sym} 1180 2600 0 0 {name=l258 lab=delay6}
+C {lab_pin.sym} 1220 2630 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 1220 2600 0 1 {name=l260 lab=vss}
+T {squares the last RC edge before the split} 1240 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MPE l=0.13u w=6.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2570 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 1480 2600 0 0 {name=l262 lab=delay6}
+C {lab_pin.sym} 1520 2630 0 1 {name=l263 lab=even}
+C {lab_pin.sym} 1520 2600 0 1 {name=l264 lab=vdd}
+T {2.2x NMOS} 1540 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=MNX l=0.13u w=3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2570 0 1 {name=l265 lab=inverted}
+C {lab_pin.sym} 1780 2600 0 0 {name=l266 lab=even}
+C {lab_pin.sym} 1820 2630 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1820 2600 0 1 {name=l268 lab=vss}
+T {inverting branch} 1840 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2600 0 0 {name=MPX l=0.13u w=6.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2570 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 2080 2600 0 0 {name=l270 lab=even}
+C {lab_pin.sym} 2120 2630 0 1 {name=l271 lab=inverted}
+C {lab_pin.sym} 2120 2600 0 1 {name=l272 lab=vdd}
+T {2.2x NMOS} 2140 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNT l=0.13u w=3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l273 lab=passed}
+C {lab_pin.sym} -20 2800 0 0 {name=l274 lab=vdd}
+C {lab_pin.sym} 20 2830 0 1 {name=l275 lab=even}
+C {lab_pin.sym} 20 2800 0 1 {name=l276 lab=vss}
+T {pass gate: one inverter's delay, no inversion} 40 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MPT l=0.13u w=6.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2770 0 1 {name=l277 lab=even}
+C {lab_pin.sym} 280 2800 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 320 2830 0 1 {name=l279 lab=passed}
+C {lab_pin.sym} 320 2800 0 1 {name=l280 lab=vdd}
+T {pass gate, as the inverter's devices} 340 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MNKA l=0.13u w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2770 0 1 {name=l281 lab=passed}
+C {lab_pin.sym} 580 2800 0 0 {name=l282 lab=inverted}
+C {lab_pin.sym} 620 2830 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 620 2800 0 1 {name=l284 lab=vss}
+T {cross-coupled pair pulls the branches into step} 640 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MPKA l=0.13u w=2.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2770 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 880 2800 0 0 {name=l286 lab=inverted}
+C {lab_pin.sym} 920 2830 0 1 {name=l287 lab=passed}
+C {lab_pin.sym} 920 2800 0 1 {name=l288 lab=vdd}
+T {weak: a third of the branch} 940 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MNKB l=0.13u w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 1 {name=l289 lab=inverted}
+C {lab_pin.sym} 1180 2800 0 0 {name=l290 lab=passed}
+C {lab_pin.sym} 1220 2830 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 1220 2800 0 1 {name=l292 lab=vss}
+T {other half of the pair} 1240 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2800 0 0 {name=MPKB l=0.13u w=2.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2770 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 1480 2800 0 0 {name=l294 lab=passed}
+C {lab_pin.sym} 1520 2830 0 1 {name=l295 lab=inverted}
+C {lab_pin.sym} 1520 2800 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2800 0 0 {name=MNOK l=0.13u w=6e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2770 0 1 {name=l297 lab=ck}
+C {lab_pin.sym} 1780 2800 0 0 {name=l298 lab=inverted}
+C {lab_pin.sym} 1820 2830 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 1820 2800 0 1 {name=l300 lab=vss}
+T {drives 80 fF of slicer, flops and wire} 1840 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2800 0 0 {name=MPOK l=0.13u w=13.2e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2770 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 2080 2800 0 0 {name=l302 lab=inverted}
+C {lab_pin.sym} 2120 2830 0 1 {name=l303 lab=ck}
+C {lab_pin.sym} 2120 2800 0 1 {name=l304 lab=vdd}
+T {2.2x NMOS} 2140 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNOB l=0.13u w=6e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l305 lab=ckb}
+C {lab_pin.sym} -20 3000 0 0 {name=l306 lab=passed}
+C {lab_pin.sym} 20 3030 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l308 lab=vss}
+T {same driver for ckb} 40 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MPOB l=0.13u w=13.2e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 280 3000 0 0 {name=l310 lab=passed}
+C {lab_pin.sym} 320 3030 0 1 {name=l311 lab=ckb}
+C {lab_pin.sym} 320 3000 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MNLA l=0.13u w=1.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 1 {name=l313 lab=ck}
+C {lab_pin.sym} 580 3000 0 0 {name=l314 lab=ckb}
+C {lab_pin.sym} 620 3030 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 620 3000 0 1 {name=l316 lab=vss}
+T {cross-coupled pair at the outputs holds the skew at corners} 640 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=MPLA l=0.13u w=3.3e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 880 3000 0 0 {name=l318 lab=ckb}
+C {lab_pin.sym} 920 3030 0 1 {name=l319 lab=ck}
+C {lab_pin.sym} 920 3000 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNLB l=0.13u w=1.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=l321 lab=ckb}
+C {lab_pin.sym} 1180 3000 0 0 {name=l322 lab=ck}
+C {lab_pin.sym} 1220 3030 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 1220 3000 0 1 {name=l324 lab=vss}
+T {other half of the pair} 1240 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=MPLB l=0.13u w=3.3e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2970 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 1480 3000 0 0 {name=l326 lab=ck}
+C {lab_pin.sym} 1520 3030 0 1 {name=l327 lab=ckb}
+C {lab_pin.sym} 1520 3000 0 1 {name=l328 lab=vdd}

@@ -376,11 +376,3 @@ C {lab_pin.sym} 1520 1830 0 0 {name=l238 sig_type=std_logic lab=q_b}
 C {lab_pin.sym} 1480 1800 0 0 {name=l239 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 1520 1800 0 0 {name=l240 sig_type=std_logic lab=vdd}
 T {2x NMOS} 1540 1740 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 2000 0 0 {name=Cwire_x value=2f m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l241 sig_type=std_logic lab=x}
-C {lab_pin.sym} 0 2030 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {estimated wire load of the core node} 40 1940 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 2000 0 0 {name=Cwire_y value=2f m=1}
-C {lab_pin.sym} 300 1970 0 0 {name=l243 sig_type=std_logic lab=y}
-C {lab_pin.sym} 300 2030 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {estimated wire load of the core node} 340 1940 0 0 0.15 0.15 {}
