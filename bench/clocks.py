@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Clock tables at one corner: t_s and t_e at each phase code, and the ck to ckb skew."""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+
+import lane  # noqa: E402
+from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
+
+CODES = 32
+# A code is held for four forwarded-clock periods and read on the edges of the third, so that every
+# edge read was launched after the code was set and lands before the next one.
+HOLD_PERIODS = 4
+READ_PERIOD = 2
+SETTLE = 12e-9
+TX_MID_CODE = 16
+MIN_STEP = 2e-12
+
+
+class ClockError(ValueError):
+    pass
+
+
+@dataclass
+class Table:
+    delays: np.ndarray  # seconds, one a code, unwrapped
+    range: float
+    step_max: float
+    step_min: float
+
+
+@dataclass
+class ClockTables:
+    t_s: Table
+    t_e: Table
+    skew: float
+
+
+# MEASUREMENTS
+
+def code_delays(launches, arrivals, start, hold, read_offset, period, codes=CODES):
+    """The delay of each code from the first arrival after start + code * hold + read_offset.
+
+    launches are the source's edge times, arrivals the target's. A delay is taken from the latest
+    launch at or before the arrival, modulo the period, and unwrapped from code to code."""
+    launches, arrivals = np.sort(np.asarray(launches, float)), np.sort(np.asarray(arrivals, float))
+    if len(launches) < 2 or len(arrivals) < codes:
+        raise ClockError(f"too few edges: {len(launches)} launched, {len(arrivals)} arrived for {codes} codes")
+    delays = np.empty(codes)
+    for code in range(codes):
+        window = start + code * hold + read_offset
+        later = arrivals[(arrivals >= window) & (arrivals < window + period)]
+        if not len(later):
+            raise ClockError(f"code {code}: no edge between {window:.4g} and {window + period:.4g} s")
+        arrival = later[0]
+        before = launches[launches <= arrival]
+        if not len(before):
+            raise ClockError(f"code {code}: no launch before the edge at {arrival:.4g} s")
+        delays[code] = (arrival - before[-1]) % period
+    return unwrap(delays, period)
+
+
+def unwrap(delays, period):
+    delays = np.asarray(delays, float).copy()
+    for code in range(1, len(delays)):
+        while delays[code] < delays[code - 1] - period / 2:
+            delays[code:] += period
+        while delays[code] > delays[code - 1] + period / 2:
+            delays[code:] -= period
+    return delays
+
+
+def table(delays):
+    delays = np.asarray(delays, float)
+    if delays.ndim != 1 or len(delays) < 2 or not np.all(np.isfinite(delays)):
+        raise ClockError("a delay table needs two or more finite delays")
+    steps = np.diff(delays)
+    return Table(delays, float(delays[-1] - delays[0]), float(steps.max()), float(steps.min()))
+
+
+def worst_skew(ck_edges, ckb_edges):
+    """Largest distance from each ck edge to the nearest opposite edge of ckb, with its sign."""
+    ck_edges, ckb_edges = np.asarray(ck_edges, float), np.sort(np.asarray(ckb_edges, float))
+    if not len(ck_edges) or not len(ckb_edges):
+        raise ClockError("no ck or ckb edges")
+    index = np.clip(np.searchsorted(ckb_edges, ck_edges), 1, len(ckb_edges) - 1)
+    left, right = ckb_edges[index - 1], ckb_edges[index]
+    nearest = np.where(np.abs(ck_edges - left) <= np.abs(right - ck_edges), left, right)
+    skew = ck_edges - nearest
+    return float(skew[np.argmax(np.abs(skew))])
+
+
+# DECKS
+
+def code_counter(prefix, vdd, start, hold):
+    """Phase code pins driven as a binary counter from logic levels behind the code source resistance."""
+    lines = []
+    for bit in range(5):
+        width = 2 ** bit * hold
+        lines += [f"v_{prefix}{bit} src_{prefix}{bit} 0 pulse(0 {vdd:g} {start + width:.5e} 20p 20p "
+                  f"{width - 20e-12:.5e} {2 * width:.5e})",
+                  f"r_{prefix}{bit} src_{prefix}{bit} {prefix}{bit} {lane.CODE_SOURCE_OHM}"]
+    return lines
+
+
+def rx_deck(corner):
+    """The forwarded clock from its source through the wire and pad to ck and ckb, code stepped."""
+    vdd, period = corner.vdd, 2 * corner.ui
+    hold = HOLD_PERIODS * period
+    lines = lane.deck_head(corner, "rx clock table", channel=True)
+    lines += lane.clock("fwd", "ck_far", vdd, period, period, 50)
+    lines += [f"c_ck_far ck_far 0 {lane.PAD_CAP}", "xwire ck_far ck_pad 0 package_wire",
+              "xesd_clock ck_pad vdd vss pad_esd",
+              f"xclock ck_pad {lane.pins('phase', 5)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
+    lines += code_counter("phase", vdd, SETTLE, hold)
+    stop = SETTLE + (CODES + 1) * hold
+    lines += [f".tran 5p {stop:.5e}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(ckb)", "run",
+              "wrdata rx_table.txt v(src_fwd) v(ck) v(ckb)", ".endc"]
+    return lines
+
+
+def tx_deck(corner):
+    """The TX phases and word clock through tx_clock alone, code stepped, with the muxes' load."""
+    vdd, ui = corner.vdd, corner.ui
+    hold = 8 * ui
+    lines = lane.deck_head(corner, "tx clock table")
+    for phase in range(4):
+        lines += lane.clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 4 * ui + phase * ui, lane.CLOCK_SOURCE_OHM)
+    lines += lane.clock("ck_word", "ck_word_in", vdd, 16 * ui, 4 * ui, lane.CLOCK_SOURCE_OHM)
+    lines += [f"xclock ck0_in ck1_in ck2_in ck3_in ck_word_in {lane.pins('phase', 5)} ck0 ck1 ck2 ck3 ck_word "
+              "vdd vss tx_clock"] + [f"c_ck{phase} ck{phase} 0 110f" for phase in range(4)] + ["c_word ck_word 0 25f"]
+    lines += code_counter("phase", vdd, 4 * ui, hold)
+    stop = 4 * ui + (CODES + 1) * hold
+    lines += [f".tran 10p {stop:.5e}", ".control", "set wr_singlescale", "save v(src_ck0) v(ck0)", "run",
+              "wrdata tx_table.txt v(src_ck0) v(ck0)", ".endc"]
+    return lines
+
+
+# TABLES
+
+def clock_tables(corner, tx_delay_mid=None):
+    """t_s, t_e and the ck to ckb skew at one corner.
+
+    t_e at each code is the TX path's delay at the mid code (lane.delays on the timing deck, unless
+    given) moved by tx_clock's own change against that code."""
+    runs = lane.run_all(corner, {"rx_table": rx_deck(corner), "tx_table": tx_deck(corner)})
+    vdd, ui = corner.vdd, corner.ui
+    rx = read_wrdata(runs["rx_table"].folder / "rx_table.txt", ["src_fwd", "ck", "ckb"], single_scale=True)
+    period = 2 * ui
+    t_s = table(code_delays(crossings(rx["src_fwd"], vdd / 2, "rising"), crossings(rx["ck"], vdd / 2, "rising"),
+                            SETTLE, HOLD_PERIODS * period, READ_PERIOD * period, period))
+    settled = crossings(rx["ck"], vdd / 2, "rising")
+    settled = settled[settled > SETTLE]
+    skew = worst_skew(settled, crossings(rx["ckb"], vdd / 2, "falling"))
+    tx = read_wrdata(runs["tx_table"].folder / "tx_table.txt", ["src_ck0", "ck0"], single_scale=True)
+    clock_delays = code_delays(crossings(tx["src_ck0"], vdd / 2, "rising"), crossings(tx["ck0"], vdd / 2, "rising"),
+                               4 * ui, 8 * ui, 4 * ui, 4 * ui)
+    if tx_delay_mid is None:
+        timing = lane.run_all(corner, {"timing": lane.timing_deck(corner)})
+        tx_delay_mid = lane.delays(corner, timing["timing"].folder)[1]
+    t_e = table(tx_delay_mid + clock_delays - clock_delays[TX_MID_CODE])
+    return ClockTables(t_s, t_e, skew), sum(run.cpu_seconds for run in runs.values())
+
+
+def main():
+    corner = lane.corner_from_environment(2e9)
+    tables, cpu = clock_tables(corner)
+    for name, found in (("t_s", tables.t_s), ("t_e", tables.t_e)):
+        lane.say(f"{name}_range_ps", found.range * 1e12)
+        lane.say(f"{name}_step_max_ps", found.step_max * 1e12)
+        lane.say(f"{name}_step_min_ps", found.step_min * 1e12)
+        print(f"{name}_ps = " + " ".join(f"{value * 1e12:.1f}" for value in found.delays))
+    lane.say("skew_ps", tables.skew * 1e12)
+    lane.say("clock_table_cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ClockError, lane.BenchError, WaveformError) as error:
+        print(f"clock tables stopped: {error}", file=sys.stderr)
+        sys.exit(1)

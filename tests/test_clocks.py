@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import clocks  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD, HOLD, START, READ = 1e-9, 4e-9, 12e-9, 2e-9
+
+
+def known_edges():
+    columns = np.loadtxt(CASES / "clock_edges_known.txt")
+    launches, arrivals = columns[:, 0], columns[:, 1]
+    return launches[launches >= 0], arrivals[arrivals >= 0]
+
+
+# DELAYS AT EACH CODE
+
+def test_known_delays_are_unwrapped_past_one_period():
+    launches, arrivals = known_edges()
+    delays = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
+    assert delays[0] == pytest.approx(0.8e-9, abs=1e-13)
+    assert delays[31] == pytest.approx(0.8e-9 + 31 * 15e-12, abs=1e-13)
+    found = clocks.table(delays)
+    assert found.range == pytest.approx(465e-12, abs=1e-13)
+    assert found.step_max == pytest.approx(15e-12, abs=1e-14)
+    assert found.step_min == pytest.approx(15e-12, abs=1e-14)
+
+
+def test_edge_order_does_not_matter():
+    launches, arrivals = known_edges()
+    forward = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
+    backward = clocks.code_delays(launches[::-1], arrivals[::-1], START, HOLD, READ, PERIOD)
+    assert np.allclose(forward, backward)
+
+
+def test_a_late_target_reads_as_a_longer_delay():
+    launches, arrivals = known_edges()
+    later = clocks.code_delays(launches, arrivals + 40e-12, START, HOLD, READ, PERIOD)
+    earlier = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
+    assert np.allclose(later - earlier, 40e-12)
+
+
+def test_missing_code_fails():
+    launches, arrivals = known_edges()
+    window = START + 5 * HOLD + READ
+    gap = arrivals[(arrivals < window) | (arrivals >= window + PERIOD)]
+    with pytest.raises(clocks.ClockError):
+        clocks.code_delays(launches, gap, START, HOLD, READ, PERIOD)
+
+
+def test_empty_input_fails():
+    with pytest.raises(clocks.ClockError):
+        clocks.code_delays([], [], START, HOLD, READ, PERIOD)
+
+
+# TABLES
+
+def test_steps_pick_both_extremes_in_either_order():
+    rising = clocks.table([0, 10e-12, 30e-12, 35e-12])
+    assert rising.step_max == pytest.approx(20e-12)
+    assert rising.step_min == pytest.approx(5e-12)
+    falling = clocks.table([0, 5e-12, 25e-12, 35e-12])
+    assert falling.step_max == pytest.approx(20e-12)
+    assert falling.step_min == pytest.approx(5e-12)
+
+
+def test_a_backward_step_shows_as_negative():
+    found = clocks.table([0, 15e-12, 12e-12, 30e-12])
+    assert found.step_min == pytest.approx(-3e-12)
+    assert found.step_min < clocks.MIN_STEP
+
+
+def test_garbled_table_fails():
+    with pytest.raises(clocks.ClockError):
+        clocks.table([0, float("nan"), 1e-12])
+    with pytest.raises(clocks.ClockError):
+        clocks.table([1e-12])
+
+
+def test_unwrap_follows_a_descending_table():
+    period = 1e-9
+    wrapped = [(0.1e-9 - step * 20e-12) % period for step in range(10)]
+    assert np.allclose(np.diff(clocks.unwrap(wrapped, period)), -20e-12)
+
+
+# SKEW
+
+def test_skew_sign_and_worst():
+    ck = np.array([1e-9, 2e-9, 3e-9])
+    assert clocks.worst_skew(ck, ck - np.array([2e-12, -7e-12, 3e-12])) == pytest.approx(-7e-12)
+    assert clocks.worst_skew(ck, ck - np.array([9e-12, 1e-12, -3e-12])) == pytest.approx(9e-12)
+
+
+def test_skew_without_ckb_fails():
+    with pytest.raises(clocks.ClockError):
+        clocks.worst_skew([1e-9], [])
