@@ -1,6 +1,5 @@
-.include ../../spice/rx_deserialiser.spice
-.include ../../build/xschem/tg_flop.spice
-.include sg13g2_stdcell.spice
+rx_deserialiser: capture timing and words of a PRBS7 stream
+
 .csparam half={vdd/2}
 
 vsupply vdd 0 {vdd}
@@ -90,12 +89,16 @@ if ck_edge lt 0 | capture_edge lt 0 | ckb_before lt 0 | odd_shift lt 0
   echo "capture timing not measured"
   let failures = failures + 1
 end
-echo "capture_delay = $&capture_delay s"
-echo "divider_clock_to_q = $&odd_settle s"
 let setup_side = capture_delay - odd_settle
 let hold_side = 500p + odd_settle - capture_delay
-echo "capture_margin_after_odd_shift = $&setup_side s"
-echo "capture_margin_before_even_shift = $&hold_side s"
+let capture_delay_ps = capture_delay * 1e12
+let divider_clock_to_q_ps = odd_settle * 1e12
+let capture_after_odd_ps = setup_side * 1e12
+let capture_before_even_ps = hold_side * 1e12
+echo "capture_delay_ps = $&capture_delay_ps"
+echo "divider_clock_to_q_ps = $&divider_clock_to_q_ps"
+echo "capture_after_odd_ps = $&capture_after_odd_ps"
+echo "capture_before_even_ps = $&capture_before_even_ps"
 
 * WORD CHECK
 * Each word is read at a falling edge of rx_word_clock, from the third on, when both shift registers
@@ -151,3 +154,4 @@ if checked lt 3
 end
 echo "failures = $&failures"
 .endc
+.end

@@ -1,4 +1,0 @@
-deserialiser at ff
-.include ../corners/ff.spice
-.include deserialiser_common.sp
-.end

@@ -1,4 +1,0 @@
-deserialiser at ss
-.include ../corners/ss.spice
-.include deserialiser_common.sp
-.end

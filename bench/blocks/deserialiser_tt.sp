@@ -1,4 +1,0 @@
-deserialiser at tt
-.include ../corners/tt.spice
-.include deserialiser_common.sp
-.end

@@ -1,4 +1,0 @@
-rx_clock at ff
-.include ../corners/ff.spice
-.include rx_clock_common.sp
-.end

@@ -1,4 +1,0 @@
-rx_clock at tt
-.include ../corners/tt.spice
-.include rx_clock_common.sp
-.end
