@@ -210,12 +210,15 @@ def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=
     vdd = corner.vdd
     sign, magnitude = adapt.tap_pins(tap)
     lines = ["xbias iref vtt ibias vdd vss bias", "i_ref iref 0 20u",
-             f"xfront pad_rx rep_rx vtt tap_data tap_sign {pins('tap', 5)} idle_rx {pins('trim_even', 6)} "
+             f"xfront pad_rx rep_rx vtt tap_data tap_data_b {pins('tap', 5)} idle_rx {pins('trim_even', 6)} "
              f"{pins('trim_odd', 6)} ck ckb ibias q_even q_odd vdd vss rx_front",
              "c_q_even q_even 0 5f", "c_q_odd q_odd 0 5f"]
     lines += code_sources("trim_even", trim_even, 6, vdd) + code_sources("trim_odd", trim_odd, 6, vdd)
-    lines += code_sources("tap", magnitude, 5, vdd) + level_source("tap_sign", sign, vdd)
-    lines += level_source("tap_data", tap_data, vdd) + level_source("idle_rx", idle, vdd)
+    # the TX side applies the sign before the tap mux, so rx_front gets the signed level and its complement
+    signed = tap_data ^ sign
+    lines += code_sources("tap", magnitude, 5, vdd)
+    lines += level_source("tap_data", signed, vdd) + level_source("tap_data_b", 1 - signed, vdd)
+    lines += level_source("idle_rx", idle, vdd)
     if not clocked:
         lines += ["v_ck ck 0 0", "v_ckb ckb 0 0"]
     return lines
@@ -275,10 +278,9 @@ def tap_deck(corner):
     lines += [".control"]
     for tap in range(-adapt.TAP_MAX, adapt.TAP_MAX + 1):
         sign, magnitude = adapt.tap_pins(tap)
-        lines.append(f"alter v_tap_sign dc={vdd * sign:g}")
         lines += [f"alter v_tap{bit} dc={vdd * level:g}" for bit, level in enumerate(bits_of(magnitude, 5))]
         for data in (0, 1):
-            lines += [f"alter v_tap_data dc={vdd * data:g}", "op",
+            lines += [f"alter v_tap_data dc={vdd * (data ^ sign):g}", f"alter v_tap_data_b dc={vdd * (1 - (data ^ sign)):g}", "op",
                       f"echo tap_{tap + adapt.TAP_MAX}_{data} = $&v(xfront.sum_p) $&v(xfront.sum_n) $&v(vtt)",
                       "destroy all"]
     return lines + [".endc"]

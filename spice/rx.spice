@@ -1,6 +1,6 @@
 * Receive side of the slice: bias, clock receiver, front end and deserialiser
 
-.subckt rx pad rep iref ck_pad tap_data tap_sign tap0 tap1 tap2 tap3 tap4 idle
+.subckt rx pad rep iref ck_pad tap_data tap_data_b tap0 tap1 tap2 tap3 tap4 idle
 + trim_even0 trim_even1 trim_even2 trim_even3 trim_even4 trim_even5
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5
 + rx_word0 rx_word1 rx_word2 rx_word3 rx_word4 rx_word5 rx_word6 rx_word7 rx_word8 rx_word9 rx_word10 rx_word11 rx_word12 rx_word13 rx_word14 rx_word15 rx_word_clock vdd vss
@@ -8,7 +8,7 @@
 xbias iref vtt ibias vdd vss bias
 xclock ck_pad ck ckb vdd vss rx_clock
 xesd_clock ck_pad vdd vss pad_esd
-xfront pad rep vtt tap_data tap_sign tap0 tap1 tap2 tap3 tap4 idle
+xfront pad rep vtt tap_data tap_data_b tap0 tap1 tap2 tap3 tap4 idle
 + trim_even0 trim_even1 trim_even2 trim_even3 trim_even4 trim_even5
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5
 + ck ckb ibias q_even q_odd vdd vss rx_front
@@ -21,4 +21,10 @@ cw_ckb ckb vss 12f
 cw_vtt vtt vss 8f
 cw_q_even q_even vss 4f
 cw_q_odd q_odd vss 4f
+* sum_p and sum_n run about 150 um to both slicers, the tap dac and the trim cascodes, and each
+* slicer's q about 100 um to its buffer inside rx_front.
+cw_sum_p xfront.sum_p vss 15f
+cw_sum_n xfront.sum_n vss 15f
+cw_q_even_inner q_even vss 10f
+cw_q_odd_inner q_odd vss 10f
 .ends rx

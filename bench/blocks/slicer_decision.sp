@@ -1,7 +1,6 @@
-* slicer decision time, +-3 mV alternating each sample, both slicers
-.include ../../build/xschem/rx_front.spice
+* slicer decision and latch at +-5 mV about each slicer's threshold, both slicers
 
-.param vin=3m
+.param vin=5m shift=0
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -10,55 +9,103 @@ ibias vdd ibias 20u
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* CLOCKS, 1 GHz, 40 ps edges behind 100 ohm
+* CLOCKS
+* 1 GHz with 40 ps edges behind 100 ohm, ck rising at 0.22, 1.22, 2.22 ns and so on
 vck ck_src 0 pulse(0 {vdd} 200p 40p 40p 460p 1000p)
 vckb ckb_src 0 pulse({vdd} 0 200p 40p 40p 460p 1000p)
 rck ck_src ck 100
 rckb ckb_src ckb 100
 
 * INPUT
-* changes 250 ps before each even and each odd sample, so both alternate
-vtt_src vtt_src 0 {vdd/2}
-rtt vtt_src vtt 100
-ctt vtt 0 2p
-vin in 0 pulse({vdd/2-vin} {vdd/2+vin} 450p 20p 20p 980p 2000p)
+* pad and rep move together behind driver-like impedances. sum_p follows them by 6/7, and shift
+* cancels the resting difference, so each sample sees +vin or -vin. The level changes 250 ps before
+* every even and odd sample, so each slicer sees the two signs in turn.
+vin in 0 pulse({vdd/2+shift-7/6*vin} {vdd/2+shift+7/6*vin} 450p 20p 20p 980p 2000p)
 rpad in pad 25
+cpad pad 0 180f
 rrep in rep 100
+crep rep 0 45f
+vvtt vtt 0 {vdd/2}
 
-* DEVICE UNDER TEST, tap idle, trim at mid code
-xdut pad rep vtt low low low low low low low high
+* DEVICE UNDER TEST
+* tap idle, both trims at mid code
+xdut pad rep vtt low high low low low low low high
 + low low low low low high low low low low low high
 + ck ckb ibias q_even q_odd vdd vss rx_front
 
 * NEXT STAGE
-cq1 q_even 0 5f
-cq2 q_odd 0 5f
+* deserialiser flop input and 60 um of wire
+cq1 q_even 0 9f
+cq2 q_odd 0 9f
+cs1 xdut.sum_p 0 15f
+cs2 xdut.sum_n 0 15f
 
 .options method=gear
 .control
 set noinit
+
+* RESTING DIFFERENCE
+alterparam vin = 0
+reset
+op
+let rest = v(xdut.sum_p) - v(xdut.sum_n)
+set shift = $&rest
+let shift = -7/6*rest
+alterparam shift = $&shift
+set shift = $&shift
+
+* THRESHOLD
+* Both slicers share one input and their thresholds differ by a few mV at most, so the even slicer's
+* threshold serves both. Each trial reads the second even decision of a short run.
+set low = -0.02
+set high = 0.02
+foreach n 1 2 3 4 5 6
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  let level = $shift + 7/6*($middle)
+  alterparam shift = $&level
+  reset
+  tran 10p 2.2n 0 20p
+  meas tran q_read find v(q_even) at=2.15n
+  if q_read gt 0.5*v(vdd)[0]
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let center = ($low + $high)/2
+let level = $shift + 7/6*center
+alterparam shift = $&level
+alterparam vin = 5m
+reset
+
 tran 1p 5.3n
 let half = 0.5*v(vdd)[0]
-* even decides at 1.2 n (+), 2.2 n (-), 3.2 n (+), 4.2 n (-); odd at 1.7, 2.7, 3.7, 4.7 n
-let t_ck = -1
-let t_ckb = -1
-let t_er = -1
-let t_ef = -1
-let t_or = -1
-let t_of = -1
-meas tran t_ck when v(ck)=half rise=4
-meas tran t_er when v(q_even)=half rise=1 from=3.2n
-meas tran t_ckb when v(ckb)=half rise=3
-meas tran t_or when v(q_odd)=half rise=1 from=2.7n
-meas tran t_ck2 when v(ck)=half rise=5
-meas tran t_ef when v(q_even)=half fall=1 from=4.2n
-meas tran t_ckb2 when v(ckb)=half rise=4
-meas tran t_of when v(q_odd)=half fall=1 from=3.7n
-let decision_even_rise_ps = 1e12*(t_er - t_ck)
-let decision_even_fall_ps = 1e12*(t_ef - t_ck2)
-let decision_odd_rise_ps = 1e12*(t_or - t_ckb)
-let decision_odd_fall_ps = 1e12*(t_of - t_ckb2)
-* a wrong or missing decision leaves its time outside 0..900 ps, and 350 ps is the limit
+let diff = v(xdut.sum_p) - v(xdut.sum_n)
+
+* EDGES AND DECISIONS
+* even: - at 2.22 ns, + at 3.22 ns; odd: + at 2.72 ns, - at 3.72 ns
+meas tran t_even_fall when v(ck)=half rise=3
+meas tran t_even_rise when v(ck)=half rise=4
+meas tran t_odd_rise when v(ckb)=half rise=3
+meas tran t_odd_fall when v(ckb)=half rise=4
+meas tran in_even_rise find diff at=t_even_rise
+meas tran in_even_fall find diff at=t_even_fall
+meas tran q_even_rise when v(q_even)=half rise=1 from=t_even_rise
+meas tran q_even_fall when v(q_even)=half fall=1 from=t_even_fall
+meas tran q_odd_rise when v(q_odd)=half rise=1 from=t_odd_rise
+meas tran q_odd_fall when v(q_odd)=half fall=1 from=t_odd_fall
+let decision_even_rise_ps = 1e12*(q_even_rise - t_even_rise)
+let decision_even_fall_ps = 1e12*(q_even_fall - t_even_fall)
+let decision_odd_rise_ps = 1e12*(q_odd_rise - t_odd_rise)
+let decision_odd_fall_ps = 1e12*(q_odd_fall - t_odd_fall)
+let threshold_mv = 1000*center
+let input_even_rise_mv = 1000*in_even_rise
+let input_even_fall_mv = 1000*in_even_fall
+
+* WORST OF FOUR
+* An output that moves in the wrong cycle gives a time beyond the period and fails the row.
 let worst = decision_even_rise_ps
 if decision_even_fall_ps gt worst
   let worst = decision_even_fall_ps
@@ -69,23 +116,13 @@ end
 if decision_odd_fall_ps gt worst
   let worst = decision_odd_fall_ps
 end
-let least = decision_even_rise_ps
-if decision_even_fall_ps lt least
-  let least = decision_even_fall_ps
-end
-if decision_odd_rise_ps lt least
-  let least = decision_odd_rise_ps
-end
-if decision_odd_fall_ps lt least
-  let least = decision_odd_fall_ps
-end
-echo "decision_even_rise_ps $&decision_even_rise_ps"
-echo "decision_even_fall_ps $&decision_even_fall_ps"
-echo "decision_odd_rise_ps $&decision_odd_rise_ps"
-echo "decision_odd_fall_ps $&decision_odd_fall_ps"
-if (least lt 0) or (worst gt 350)
-  echo "decision failed"
-  quit 1
-end
-echo "decision_ps $&worst"
+echo "threshold_mv = $&threshold_mv"
+echo "input_even_rise_mv = $&input_even_rise_mv"
+echo "input_even_fall_mv = $&input_even_fall_mv"
+echo "decision_even_rise_ps = $&decision_even_rise_ps"
+echo "decision_even_fall_ps = $&decision_even_fall_ps"
+echo "decision_odd_rise_ps = $&decision_odd_rise_ps"
+echo "decision_odd_fall_ps = $&decision_odd_fall_ps"
+echo "decision_ps = $&worst"
 .endc
+.end

@@ -1,6 +1,4 @@
 * kickback of both slicers onto the summing nodes, zero input
-.include ../../build/xschem/rx_front.spice
-
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -15,10 +13,8 @@ rck ck_src ck 100
 rckb ckb_src ckb 100
 
 * INPUTS AT VTT
-* pad and rep through driver-like impedances, vtt through the bias divider's
-vtt_src vtt_src 0 {vdd/2}
-rtt vtt_src vtt 100
-ctt vtt 0 2p
+* pad and rep through driver-like impedances
+vtt vtt 0 {vdd/2}
 vin in 0 {vdd/2}
 rpad in pad 25
 cpad pad 0 180f
@@ -26,13 +22,15 @@ rrep in rep 100
 crep rep 0 45f
 
 * DEVICE UNDER TEST, tap idle, trim at mid code
-xdut pad rep vtt low low low low low low low high
+xdut pad rep vtt low high low low low low low high
 + low low low low low high low low low low low high
 + ck ckb ibias q_even q_odd vdd vss rx_front
 
 * NEXT STAGE
-cq1 q_even 0 5f
-cq2 q_odd 0 5f
+cq1 q_even 0 9f
+cq2 q_odd 0 9f
+cs1 xdut.sum_p 0 15f
+cs2 xdut.sum_n 0 15f
 
 .options method=gear
 .control
@@ -54,10 +52,10 @@ meas tran diff_at_even find vdiff at=t_even
 meas tran diff_at_odd find vdiff at=t_odd
 let kick_peak_mv = 1000*max(abs(diff_max - diff_rest), abs(diff_min - diff_rest))
 let kick_sum_p_mv = 1000*max(abs(sum_p_max - sum_p_rest), abs(sum_p_min - sum_p_rest))
-let kick_at_even_mv = 1000*(diff_at_even - diff_rest)
-let kick_at_odd_mv = 1000*(diff_at_odd - diff_rest)
-echo "kick_diff_peak_mv $&kick_peak_mv"
-echo "kick_sum_p_peak_mv $&kick_sum_p_mv"
-echo "kick_at_even_sample_mv $&kick_at_even_mv"
-echo "kick_at_odd_sample_mv $&kick_at_odd_mv"
+let kick_at_even_mv = 1000*abs(diff_at_even - diff_rest)
+let kick_at_odd_mv = 1000*abs(diff_at_odd - diff_rest)
+echo "kick_diff_peak_mv = $&kick_peak_mv"
+echo "kick_sum_p_peak_mv = $&kick_sum_p_mv"
+echo "kick_at_even_sample_mv = $&kick_at_even_mv"
+echo "kick_at_odd_sample_mv = $&kick_at_odd_mv"
 .endc

@@ -1,4 +1,0 @@
-bias at ff
-.include ../corners/ff.spice
-.include bias_common.sp
-.end

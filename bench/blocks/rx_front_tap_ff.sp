@@ -1,4 +1,0 @@
-* echo tap dac, ff
-.include ../corners/ff.spice
-.include rx_front_tap.sp
-.end

@@ -1,4 +1,0 @@
-* echo tap dac, ss
-.include ../corners/ss.spice
-.include rx_front_tap.sp
-.end

@@ -1,4 +1,0 @@
-* summing node time constant, ff
-.include ../corners/ff.spice
-.include rx_front_tau.sp
-.end

@@ -1,4 +1,0 @@
-* summing node time constant, ss
-.include ../corners/ss.spice
-.include rx_front_tau.sp
-.end

@@ -1,4 +1,0 @@
-* slicer decision time, tt
-.include ../corners/tt.spice
-.include slicer_decision.sp
-.end

@@ -1,4 +1,0 @@
-* slicer kickback, ff
-.include ../corners/ff.spice
-.include slicer_kickback.sp
-.end

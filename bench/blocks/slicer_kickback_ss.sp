@@ -1,4 +1,0 @@
-* slicer kickback, ss
-.include ../corners/ss.spice
-.include slicer_kickback.sp
-.end

@@ -1,4 +1,0 @@
-* slicer offset and trim, tt
-.include ../corners/tt.spice
-.include slicer_offset.sp
-.end
