@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +25,8 @@ CLOCK_SOURCE_OHM = 100
 WORD_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
 PARALLEL_RUNS = 4
+# every ngspice run of the bench takes a slot, whichever thread starts it
+NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
 # A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
 MAX_STEP = "25p"
 
@@ -104,7 +107,7 @@ def run_ngspice(corner, name, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
     # stdout and stderr go to files of their own, so that a warning never lands inside a printed line
-    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err:
+    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err, NGSPICE_SLOTS:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
                                    stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
@@ -427,34 +430,57 @@ def hybrid_dc_deck(corner, balance):
     return lines
 
 
+TIMING_WORDS = 3
+
+
 def timing_deck(corner):
-    """Delay from the bench clock's edge to ck at the slicers, and from a TX phase edge to our pad."""
+    """Delay from the bench clock's edge to ck at the slicers, and from a TX phase edge to our pad.
+
+    The TX side sends PRBS7 words into 50 ohm to VDD/2, and it and the clock receiver have supplies of
+    their own, so the same run gives their share of the energy budget.
+    """
     vdd, ui = corner.vdd, corner.ui
     lines = deck_head(corner, "clock and TX timing", levels=True, channel=True)
+    lines += [f"v_vdd_tx vdd_tx 0 {vdd:g}", f"v_vdd_clock vdd_clock 0 {vdd:g}"]
     lines += clock("fwd", "ck_far", vdd, 2 * ui, 1e-9, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire", "xesd_clock ck_pad vdd vss pad_esd",
-              f"xclock ck_pad {pins('rx_phase', 5)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
+              f"xclock ck_pad {pins('rx_phase', 5)} ck ckb vdd_clock vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
     lines += code_sources("pu", PULL_UP_CODE, 5, vdd) + code_sources("pd", PULL_DOWN_CODE, 5, vdd)
     lines += code_sources("balance", 16, 5, vdd) + level_source("idle", 0, vdd) + level_source("tap_sign", 0, vdd)
     lines += code_sources("rx_phase", PHASE_CODE, 5, vdd) + code_sources("tx_phase", PHASE_CODE, 5, vdd)
-    lines += [f"v_word{bit} word{bit} 0 {vdd * (bit % 2):g}" for bit in range(16)]
+    words = prbs.prbs_words(7, TIMING_WORDS, NEAR_SEED)
+    for bit in range(16):
+        lines += nrz(f"word{bit}", f"word{bit}", [int(word >> bit) & 1 for word in words], 2e-9, 16 * ui, vdd,
+                     WORD_SOURCE_OHM)
     for phase in range(4):
         lines += clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 1e-9 + phase * ui, CLOCK_SOURCE_OHM)
     lines += clock("ck_word", "ck_word_in", vdd, 16 * ui, 1e-9, CLOCK_SOURCE_OHM)
     lines += [f"xtx {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
-              f"{pins('balance', 5)} idle tap_sign {pins('tx_phase', 5)} pad_tx rep tap_data tap_data_b vdd vss tx",
+              f"{pins('balance', 5)} idle tap_sign {pins('tx_phase', 5)} pad_tx rep tap_data tap_data_b vdd_tx vss tx",
               "r_pad_term pad_tx mid 50", f"v_mid mid 0 {vdd / 2:g}", "c_pad_tx pad_tx 0 100f", "c_rep rep 0 20f",
               "c_tap tap_data 0 10f", "c_tap_b tap_data_b 0 10f"]
-    stop = 1e-9 + 32 * ui
-    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", "run",
-              "wrdata timing.txt v(src_fwd) v(ck) v(src_ck0) v(pad_tx)", ".endc"]
+    stop = 1e-9 + TIMING_WORDS * 16 * ui
+    probes = "v(src_fwd) v(ck) v(src_ck0) v(pad_tx) i(v_vdd_tx) i(v_vdd_clock)"
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", f"save {probes}", "run",
+              f"wrdata timing.txt {probes}", ".endc"]
     return lines
+
+
+TIMING_NAMES = ["src_fwd", "ck", "src_ck0", "pad_tx", "supply_tx", "supply_clock"]
+
+
+def timing_supplies(corner, folder):
+    """Mean power of the TX side and of the clock receiver over the settled words, in mW."""
+    waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
+    start, stop = 1e-9 + 16 * corner.ui, waves["supply_tx"].stop - corner.ui
+    return {name: measure.supply_power(waves[f"supply_{name}"], corner.vdd, start, stop) * 1e3
+            for name in ("tx", "clock")}
 
 
 def delays(corner, folder):
     """Both delays modulo their periods, from edges after the first 12 UI."""
     ui, vdd = corner.ui, corner.vdd
-    waves = read_wrdata(folder / "timing.txt", ["src_fwd", "ck", "src_ck0", "pad_tx"], single_scale=True)
+    waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
     settle = 1e-9 + 16 * ui
 
     def delay(source, target, period, target_level, direction="rising"):

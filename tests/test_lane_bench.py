@@ -104,10 +104,30 @@ def test_delays_recovered_modulo_period(tmp_path, clock_delay, tx_delay):
     ck = square(time, 2 * UI, 1e-9 + clock_delay)
     ck0 = square(time, 4 * UI, 1e-9)
     pad = 0.3 + square(time, 2 * UI, 1e-9 + tx_delay) / 2
-    write_table(tmp_path / "timing.txt", time, [fwd, ck, ck0, pad])
+    supply = -0.01 + 0 * time
+    write_table(tmp_path / "timing.txt", time, [fwd, ck, ck0, pad, supply, supply / 4])
     clock, tx = lane.delays(corner(tmp_path), tmp_path)
     assert clock == pytest.approx(clock_delay, abs=2e-12)
     assert (tx - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
+
+
+def test_timing_supplies_apart(tmp_path):
+    time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
+    tx = np.where(time > 5e-9, -0.010, -0.002)
+    clock = np.full_like(time, -0.001)
+    zeros = np.zeros_like(time)
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, tx, clock])
+    power = lane.timing_supplies(corner(tmp_path), tmp_path)
+    assert power["tx"] == pytest.approx(12.0, rel=1e-3)
+    assert power["clock"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_timing_supplies_refuse_a_supply_that_absorbs(tmp_path):
+    time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
+    zeros = np.zeros_like(time)
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, zeros + 0.01, zeros - 0.001])
+    with pytest.raises(Exception):
+        lane.timing_supplies(corner(tmp_path), tmp_path)
 
 
 def test_delays_missing_file_fails(tmp_path):
