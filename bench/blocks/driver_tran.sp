@@ -1,36 +1,38 @@
-.include ../../build/xschem/tx_driver.spice
-.include ../../build/xschem/tx_replica.spice
-.include ../../build/xschem/pad_esd.spice
-
-* CODE BITS FROM THE CALLING DECK'S PU_CODE, PD_CODE AND BALANCE_CODE
-.param pu0={vdd*(floor(pu_code/1)-2*floor(pu_code/2))} pu1={vdd*(floor(pu_code/2)-2*floor(pu_code/4))}
-.param pu2={vdd*(floor(pu_code/4)-2*floor(pu_code/8))} pu3={vdd*(floor(pu_code/8)-2*floor(pu_code/16))}
-.param pu4={vdd*(floor(pu_code/16)-2*floor(pu_code/32))}
-.param pd0={vdd*(floor(pd_code/1)-2*floor(pd_code/2))} pd1={vdd*(floor(pd_code/2)-2*floor(pd_code/4))}
-.param pd2={vdd*(floor(pd_code/4)-2*floor(pd_code/8))} pd3={vdd*(floor(pd_code/8)-2*floor(pd_code/16))}
-.param pd4={vdd*(floor(pd_code/16)-2*floor(pd_code/32))}
-.param bl0={vdd*(floor(balance_code/1)-2*floor(balance_code/2))} bl1={vdd*(floor(balance_code/2)-2*floor(balance_code/4))}
-.param bl2={vdd*(floor(balance_code/4)-2*floor(balance_code/8))} bl3={vdd*(floor(balance_code/8)-2*floor(balance_code/16))}
-.param bl4={vdd*(floor(balance_code/16)-2*floor(balance_code/32))}
-
+* tx_driver and tx_replica edges at the codes nearest 50 ohm
 * SUPPLIES AND CODES
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vpu0 pu0 0 {pu0}
-Vpu1 pu1 0 {pu1}
-Vpu2 pu2 0 {pu2}
-Vpu3 pu3 0 {pu3}
-Vpu4 pu4 0 {pu4}
-Vpd0 pd0 0 {pd0}
-Vpd1 pd1 0 {pd1}
-Vpd2 pd2 0 {pd2}
-Vpd3 pd3 0 {pd3}
-Vpd4 pd4 0 {pd4}
-Vbl0 balance0 0 {bl0}
-Vbl1 balance1 0 {bl1}
-Vbl2 balance2 0 {bl2}
-Vbl3 balance3 0 {bl3}
-Vbl4 balance4 0 {bl4}
+Vpu_code pu_code 0 16
+Vpd_code pd_code 0 16
+Vbalance_code balance_code 0 27
+Bpu0 pu0 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/1)-2*floor(floor(V(pu_code)+0.5)/2))
+Bpu1 pu1 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/2)-2*floor(floor(V(pu_code)+0.5)/4))
+Bpu2 pu2 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/4)-2*floor(floor(V(pu_code)+0.5)/8))
+Bpu3 pu3 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/8)-2*floor(floor(V(pu_code)+0.5)/16))
+Bpu4 pu4 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/16)-2*floor(floor(V(pu_code)+0.5)/32))
+Bpd0 pd0 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/1)-2*floor(floor(V(pd_code)+0.5)/2))
+Bpd1 pd1 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/2)-2*floor(floor(V(pd_code)+0.5)/4))
+Bpd2 pd2 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/4)-2*floor(floor(V(pd_code)+0.5)/8))
+Bpd3 pd3 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/8)-2*floor(floor(V(pd_code)+0.5)/16))
+Bpd4 pd4 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/16)-2*floor(floor(V(pd_code)+0.5)/32))
+Bbalance0 balance0 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/1)-2*floor(floor(V(balance_code)+0.5)/2))
+Bbalance1 balance1 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/2)-2*floor(floor(V(balance_code)+0.5)/4))
+Bbalance2 balance2 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/4)-2*floor(floor(V(balance_code)+0.5)/8))
+Bbalance3 balance3 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/8)-2*floor(floor(V(balance_code)+0.5)/16))
+Bbalance4 balance4 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/16)-2*floor(floor(V(balance_code)+0.5)/32))
+
+* CODE FINDER
+* A second driver, its pad held at vdd/2, finds the codes nearest 50 ohm at this corner, as the
+* calibration would, before the bench applies them to the driver under test.
+Vfind_code find_code 0 0
+Bfind0 find0 0 V={vdd}*(floor(floor(V(find_code)+0.5)/1)-2*floor(floor(V(find_code)+0.5)/2))
+Bfind1 find1 0 V={vdd}*(floor(floor(V(find_code)+0.5)/2)-2*floor(floor(V(find_code)+0.5)/4))
+Bfind2 find2 0 V={vdd}*(floor(floor(V(find_code)+0.5)/4)-2*floor(floor(V(find_code)+0.5)/8))
+Bfind3 find3 0 V={vdd}*(floor(floor(V(find_code)+0.5)/8)-2*floor(floor(V(find_code)+0.5)/16))
+Bfind4 find4 0 V={vdd}*(floor(floor(V(find_code)+0.5)/16)-2*floor(floor(V(find_code)+0.5)/32))
+Vfind_data find_data 0 {vdd}
+Vfind_pad find_pad 0 {vdd/2}
+Xfind find_data find0 find1 find2 find3 find4 find0 find1 find2 find3 find4 vss find_pad vdd vss tx_driver
 
 * DATA, 40 PS EDGES BEHIND 100 OHM
 * Long bits settle the levels, one single UI follows, and idle rises at 6 ns while data keeps toggling.
@@ -60,6 +62,39 @@ Rsum_rep rep sum 1.5k
 Csum sum 0 20f
 
 .control
+* CODES NEAREST 50 OHM
+op
+let level = v(vdd)
+set supply_value = "$&level"
+setplot const
+let supply = $supply_value
+let half = supply/2
+let rpu = -unitvec(32)
+let rpd = -unitvec(32)
+let pu_code = 0
+let pd_code = 0
+let code = 0
+dc vfind_code 0 31 1
+let rpu = (supply - half)/i(vfind_pad)
+alter vfind_data dc = 0
+dc vfind_code 0 31 1
+let rpd = -half/i(vfind_pad)
+setplot const
+while code < 32
+  if abs(rpu[code] - 50) < abs(rpu[pu_code] - 50)
+    let pu_code = code
+  end
+  if abs(rpd[code] - 50) < abs(rpd[pd_code] - 50)
+    let pd_code = code
+  end
+  let code = code + 1
+end
+echo "pu_code = $&pu_code"
+echo "pd_code = $&pd_code"
+alter vpu_code dc = $&pu_code
+alter vpd_code dc = $&pd_code
+
+* EDGES AND LEVELS
 tran 2p 9n
 let failures = 0
 meas tran pad_high avg v(pad) from=2.6n to=2.95n
@@ -77,7 +112,6 @@ let middle = pad_low + 0.5*swing
 let rep20 = rep_low + 0.2*rep_swing
 let rep80 = rep_low + 0.8*rep_swing
 let rep_middle = rep_low + 0.5*rep_swing
-let half = v(vdd)[0]/2
 let data_middle = half
 let rise = -1
 let fall = -1
@@ -116,6 +150,9 @@ echo "rep_fall_20_80_ps = $&rep_fall_ps"
 echo "rep_minus_pad_skew_ps = $&skew_ps"
 echo "pad_idle_v = $&idle_level"
 echo "pad_idle_ripple_v = $&idle_ripple"
+echo "pad_edge_ps = $&rise_ps"
+echo "pad_edge_ps = $&fall_ps"
+echo "pad_edge_ps = $&single_ps"
 if rise_ps > 60 or fall_ps > 60
   let failures = failures + 1
   echo "ERROR pad edge slower than 60 ps"
@@ -126,3 +163,4 @@ if swing < 0.4 or rep_swing < 0.4 or abs(idle_level - half) > 0.03 or idle_rippl
 end
 echo "driver_tran_failures = $&failures"
 .endc
+.end

@@ -1,3 +1,4 @@
+* pad_esd capacitance
 Xpad pad vdd vss pad_esd
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -38,3 +39,4 @@ if cmid < 170 or cmid > 190
 end
 echo "pad_esd_failures = $&failures"
 .endc
+.end
