@@ -1,0 +1,140 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "bench" / "blocks"
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+
+
+class DeckFailed(RuntimeError):
+    pass
+
+
+def run_deck(folder, deck, standins, parameters):
+    """A block deck on linear stand-ins, which need no kit models, and its printed figures."""
+    text = (BLOCKS / deck).read_text().splitlines()
+    body = [line for line in text[1:] if line.strip().lower() != ".end"]
+    lines = [f"* {deck} on stand-ins", f".param vdd={VDD} {parameters}"]
+    lines += [f'.include "{CASES / name}"' for name in standins] + body + [".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    if result.returncode or re.search(r"^\s*Error|unknown subckt|failed!", log, re.M):
+        raise DeckFailed(log[-500:])
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return figures, log
+
+
+def one(figures, name):
+    assert len(figures[name]) == 1, name
+    return figures[name][0]
+
+
+# DRIVER IMPEDANCE AGAINST CODE
+
+def test_driver_dc_known_answer(tmp_path):
+    figures, _ = run_deck(tmp_path, "driver_dc.sp", ["driver_standin.sp"],
+                          "rpu_zero=80 rpu_step=1.5 rpd_zero=62 rpd_step=0.5")
+    assert (one(figures, "pu_code"), one(figures, "pd_code")) == (20, 24)
+    assert one(figures, "rpu_code0_ohm") == pytest.approx(80, abs=0.01)
+    assert one(figures, "rpd_code0_ohm") == pytest.approx(62, abs=0.01)
+    assert one(figures, "rpu_code31_ohm") == pytest.approx(33.5, abs=0.01)
+    assert one(figures, "rpd_code31_ohm") == pytest.approx(46.5, abs=0.01)
+    # idle at code 20 on both sides: 100 ohm up and 2 x 52 ohm down in parallel, and its divider
+    assert one(figures, "idle_ohm") == pytest.approx(50.980, abs=0.01)
+    assert one(figures, "idle_open_v") == pytest.approx(0.61176, abs=1e-4)
+    assert one(figures, "code_margin") == 7
+    assert one(figures, "driver_dc_failures") == 0
+
+
+def test_driver_dc_sides_swapped(tmp_path):
+    figures, _ = run_deck(tmp_path, "driver_dc.sp", ["driver_standin.sp"],
+                          "rpu_zero=62 rpu_step=0.5 rpd_zero=80 rpd_step=1.5")
+    assert (one(figures, "pu_code"), one(figures, "pd_code")) == (24, 20)
+    assert one(figures, "rpu_code0_ohm") == pytest.approx(62, abs=0.01)
+    assert one(figures, "rpd_code0_ohm") == pytest.approx(80, abs=0.01)
+    assert one(figures, "code_margin") == 7
+    assert one(figures, "driver_dc_failures") == 0
+
+
+def test_driver_dc_out_of_range_fails(tmp_path):
+    # The pull-up never comes below 84 ohm, so the bench must count the range fault.
+    figures, _ = run_deck(tmp_path, "driver_dc.sp", ["driver_standin.sp"],
+                          "rpu_zero=100 rpu_step=0.5 rpd_zero=62 rpd_step=0.5")
+    assert one(figures, "pu_code") == 31
+    assert one(figures, "code_margin") == 0
+    assert one(figures, "driver_dc_failures") >= 1
+
+
+def test_driver_dc_without_the_driver_fails(tmp_path):
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "driver_dc.sp", [], "rpu_zero=80 rpu_step=1.5 rpd_zero=62 rpd_step=0.5")
+
+
+# REPLICA BALANCE
+
+def replica_swings(line, code, loaded):
+    """Pad and rep swings of the linear stand-ins by nodal analysis, with or without the 3 kohm summing path."""
+    termination = (5 + code) / 10000
+    bridge = 1 / 3000 if loaded else 0.0
+    levels = []
+    for data in (1, 0):
+        conductance = np.array([[1 / 50 + 1 / line + bridge, -bridge],
+                                [-bridge, 1 / 200 + 2 * termination + bridge]])
+        source = np.array([data * VDD / 50 + VDD / 2 / line, (1 - data) * VDD / 200 + termination * VDD])
+        levels.append(np.linalg.solve(conductance, source))
+    return levels[0][0] - levels[1][0], levels[1][1] - levels[0][1]
+
+
+def balance_errors(line, loaded):
+    errors = []
+    for code in range(32):
+        pad, rep = replica_swings(line, code, loaded)
+        errors.append(abs(rep - pad))
+    return np.array(errors)
+
+
+def test_replica_dc_known_answer(tmp_path):
+    figures, log = run_deck(tmp_path, "replica_dc.sp", ["driver_standin.sp", "replica_standin.sp"],
+                            "rpu_zero=50 rpu_step=0 rpd_zero=50 rpd_step=0")
+    # Termination 5 kohm / (5 + code): 1000 ohm at code 0 and 138.9 ohm at code 31.
+    assert one(figures, "rbal_code0_ohm") == pytest.approx(1000, abs=0.5)
+    assert one(figures, "rbal_code31_ohm") == pytest.approx(138.89, abs=0.1)
+    unloaded = [int(code) for code in re.findall(r"^line \S+ ohm: .* balance code (\d+),", log, re.M)]
+    assert unloaded == [20, 17, 5]
+    assert unloaded == [int(np.argmin(balance_errors(line, False))) for line in (50, 58, 125)]
+    # At 125 ohm codes 2 and 3 leave errors 0.4 mV apart, so the check allows a near tie.
+    loaded = [int(code) for code in figures["balance_code_loaded"]]
+    assert len(loaded) == 2
+    for code, line in zip(loaded, (58, 125)):
+        errors = balance_errors(line, True)
+        assert errors[code] <= errors.min() + 1e-3
+    assert loaded[0] > loaded[1] + 5
+    assert one(figures, "replica_dc_failures") == 0
+
+
+# CAPACITANCE OF PAD AND REP
+
+@pytest.mark.parametrize("pad_ff, rep_ff", [(400, 100), (100, 400)])
+def test_hybrid_cap_known_answer(tmp_path, pad_ff, rep_ff):
+    figures, _ = run_deck(tmp_path, "hybrid_cap.sp",
+                          ["driver_standin.sp", "pad_capacitor_standin.sp", "replica_capacitor_standin.sp"],
+                          f"rpu_zero=80 rpu_step=1.5 rpd_zero=62 rpd_step=0.5 pad_ff={pad_ff} rep_ff={rep_ff}")
+    assert (one(figures, "pu_code"), one(figures, "pd_code")) == (20, 24)
+    assert figures["pad_cap_ff"] == pytest.approx([pad_ff, pad_ff], rel=1e-3)
+    assert figures["rep_cap_ff"] == pytest.approx([rep_ff, rep_ff], rel=1e-3)
+    assert figures["rep_cap_share"] == pytest.approx([rep_ff / pad_ff] * 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("pad_ff, failures", [(180, 0), (100, 1)])
+def test_pad_esd_known_answer(tmp_path, pad_ff, failures):
+    figures, _ = run_deck(tmp_path, "pad_esd.sp", ["pad_capacitor_standin.sp"], f"pad_ff={pad_ff}")
+    assert one(figures, "pad_cap_at_half_vdd_ff") == pytest.approx(pad_ff, rel=1e-3)
+    assert one(figures, "pad_esd_failures") == failures
