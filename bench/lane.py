@@ -27,9 +27,9 @@ PARALLEL_RUNS = 4
 # A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
 MAX_STEP = "25p"
 
-# Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc_tt.sp).
+# Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc.sp).
 PULL_UP_CODE = 16
-PULL_DOWN_CODE = 16
+PULL_DOWN_CODE = 12
 
 NEAR_SEED = 0x7F
 FAR_SEED = 0x1ACE
