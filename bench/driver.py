@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Driver bench: impedance calibration on the calibration legs, then the driver's impedance at the chosen codes."""
 
 import argparse
 import sys
@@ -293,7 +292,8 @@ def main(corner, arguments):
 
 
 def arguments_parser():
-    return argparse.ArgumentParser(description=__doc__)
+    return argparse.ArgumentParser(description="calibration on the calibration legs, then the driver's impedance "
+                                               "at the chosen codes")
 
 
 if __name__ == "__main__":
