@@ -28,7 +28,7 @@ PARALLEL_RUNS = 4
 MAX_STEP = "25p"
 
 # Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc.sp).
-PULL_UP_CODE = 16
+PULL_UP_CODE = 13
 PULL_DOWN_CODE = 12
 
 NEAR_SEED = 0x7F
