@@ -30,7 +30,8 @@ in CI: the block runs, the first-cut adaptation, then the transistor lane with t
 silent and the DC hybrid run. **C** is the channel's own run (`python3 channel/measure.py`). Block
 benches are named by their decks in `bench/blocks/`. Rows named by a bench alone come from
 `signoff sim signoff/lane.toml BENCH --corner C`; `driver` is the driver bench (`bench/driver.py`). Runs T, S
-and F predate the pull-down legs of 1.2u a slice and the replica without a MIM on rep, which those rows include.
+and F predate the driver legs of 3u PMOS and 1.2u NMOS a slice and the replica without a MIM on rep, which
+those rows include.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -52,14 +53,14 @@ and F predate the pull-down legs of 1.2u a slice and the replica without a MIM o
 | Slicer decision and latch, 20 mV, even rising and falling | 412, 469 ps | no decision | 274, 312 ps | | `slicer_decision_*.sp` |
 | Deserialiser capture after the odd shift, before the next even shift | 278, 222 ps | 397, 103 ps | 202, 298 ps | | `deserialiser_*.sp` |
 | TX path: serial bit errors, setup slack of d to its mux window | 0 of 48, 806 ps | 0 of 48, 732 ps | 0 of 48, 859 ps | | `tx_path*.sp` |
-| Calibration codes on the calibration legs (pull-up, pull-down) | 16, 11 | 25, 18 | 8, 5 | flip at the final code | `driver` |
-| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.6, 51.6 ohm | 52.4, 52.6 ohm | 51.7, 52.5 ohm | 45 to 55 ohm | `driver` |
-| Driver after calibration, chord from the rail to vdd/2 (pull-up, pull-down) | 50.3, 50.8 ohm | 50.1, 51.0 ohm | 51.0, 52.0 ohm | | `driver` |
+| Calibration codes on the calibration legs (pull-up, pull-down) | 12, 11 | 19, 18 | 6, 6 | flip at the final code | `driver` |
+| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | `driver` |
+| Driver after calibration, chord from the rail to vdd/2 (pull-up, pull-down) | 50.6, 50.8 ohm | 50.8, 51.0 ohm | 50.4, 50.7 ohm | | `driver` |
 | Calibration comparator threshold against its reference, hysteresis | +1, 0 mV | +1, 0 mV | +1, 0 mV | +-3 mV | `driver` |
-| Driver code for 50 ohm, codes to spare to either end | 12 | 6 | 7 | 3 min | `driver_dc` |
-| Pad edge 20 to 80 %, worst of rise, fall and a single UI | 33.7 ps | 41.1 ps | 30.8 ps | 60 ps max | `driver_tran` |
+| Driver code for 50 ohm, codes to spare to either end | 12 | 11 | 6 | 3 min | `driver_dc` |
+| Pad edge 20 to 80 %, worst of rise, fall and a single UI | 36.8 ps | 41.9 ps | 34.1 ps | 60 ps max | `driver_tran` |
 | Pad and ESD capacitance at vdd/2 | 179.8 fF | 182.6 fF | 177.1 fF | 170 to 190 fF | `pad_esd` |
-| Rep capacitance over the pad's, data high and low | 0.32 to 0.35 | 0.31 to 0.34 | 0.32 to 0.33 | 0.225 to 0.275 | `hybrid_cap` |
+| Rep capacitance over the pad's, data high and low | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 | `hybrid_cap` |
 | Balance code matching 58 and 125 ohm lines, with the summing branch | 22, 4 | 26, 6 | 19, 3 | 2 to 29 | `replica_dc` |
 
 The slice holds 1336 transistors: 242 in the serialiser and 468 in the deserialiser, both built from a
