@@ -30,9 +30,9 @@ NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
 # A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
 MAX_STEP = "25p"
 
-# Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc_tt.sp).
-PULL_UP_CODE = 16
-PULL_DOWN_CODE = 16
+# Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc.sp).
+PULL_UP_CODE = 13
+PULL_DOWN_CODE = 12
 # Mid-scale phase codes for rx_clock and tx_clock until the logic sets them.
 PHASE_CODE = 16
 

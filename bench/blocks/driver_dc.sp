@@ -1,3 +1,4 @@
+* tx_driver output impedance against code
 * SUPPLIES AND CODE
 * One swept source sets the code, and the bench decodes it to the pull-up and pull-down bits.
 Vvdd vdd 0 {vdd}
@@ -40,6 +41,7 @@ let value = 0
 let ridle = 0
 let cout = 0
 let vidle = 0
+let margin = 0
 
 * PULL-UP
 let value = half
@@ -112,6 +114,17 @@ echo "rpu_code31_ohm = $&up"
 echo "rpd_code31_ohm = $&down"
 
 * The calibration needs the 50 ohm code inside the range with three codes to spare at each end.
+let margin = pu_code
+if pd_code < margin
+  let margin = pd_code
+end
+if 31 - pu_code < margin
+  let margin = 31 - pu_code
+end
+if 31 - pd_code < margin
+  let margin = 31 - pd_code
+end
+echo "code_margin = $&margin"
 if pu_code < 3 or pu_code > 28 or pd_code < 3 or pd_code > 28
   let failures = failures + 1
   echo "ERROR 50 ohm code within three codes of a rail"
@@ -152,3 +165,4 @@ if ridle < 40 or ridle > 60
 end
 echo "driver_dc_failures = $&failures"
 .endc
+.end

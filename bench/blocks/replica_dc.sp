@@ -1,25 +1,20 @@
-* CODE BITS FROM THE CALLING DECK'S PU_CODE AND PD_CODE
-.param pu0={vdd*(floor(pu_code/1)-2*floor(pu_code/2))} pu1={vdd*(floor(pu_code/2)-2*floor(pu_code/4))}
-.param pu2={vdd*(floor(pu_code/4)-2*floor(pu_code/8))} pu3={vdd*(floor(pu_code/8)-2*floor(pu_code/16))}
-.param pu4={vdd*(floor(pu_code/16)-2*floor(pu_code/32))}
-.param pd0={vdd*(floor(pd_code/1)-2*floor(pd_code/2))} pd1={vdd*(floor(pd_code/2)-2*floor(pd_code/4))}
-.param pd2={vdd*(floor(pd_code/4)-2*floor(pd_code/8))} pd3={vdd*(floor(pd_code/8)-2*floor(pd_code/16))}
-.param pd4={vdd*(floor(pd_code/16)-2*floor(pd_code/32))}
-
+* tx_replica balance termination and swing against the pad
 * SUPPLIES AND CODES
 * One swept source sets the balance code, and the bench decodes it to the five bits.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vpu0 pu0 0 {pu0}
-Vpu1 pu1 0 {pu1}
-Vpu2 pu2 0 {pu2}
-Vpu3 pu3 0 {pu3}
-Vpu4 pu4 0 {pu4}
-Vpd0 pd0 0 {pd0}
-Vpd1 pd1 0 {pd1}
-Vpd2 pd2 0 {pd2}
-Vpd3 pd3 0 {pd3}
-Vpd4 pd4 0 {pd4}
+Vpu_code pu_code 0 16
+Vpd_code pd_code 0 16
+Bpu0 pu0 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/1)-2*floor(floor(V(pu_code)+0.5)/2))
+Bpu1 pu1 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/2)-2*floor(floor(V(pu_code)+0.5)/4))
+Bpu2 pu2 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/4)-2*floor(floor(V(pu_code)+0.5)/8))
+Bpu3 pu3 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/8)-2*floor(floor(V(pu_code)+0.5)/16))
+Bpu4 pu4 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/16)-2*floor(floor(V(pu_code)+0.5)/32))
+Bpd0 pd0 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/1)-2*floor(floor(V(pd_code)+0.5)/2))
+Bpd1 pd1 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/2)-2*floor(floor(V(pd_code)+0.5)/4))
+Bpd2 pd2 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/4)-2*floor(floor(V(pd_code)+0.5)/8))
+Bpd3 pd3 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/8)-2*floor(floor(V(pd_code)+0.5)/16))
+Bpd4 pd4 0 V={vdd}*(floor(floor(V(pd_code)+0.5)/16)-2*floor(floor(V(pd_code)+0.5)/32))
 Vcode code 0 0
 Bbit0 balance0 0 V={vdd}*(floor(floor(V(code)+0.5)/1)-2*floor(floor(V(code)+0.5)/2))
 Bbit1 balance1 0 V={vdd}*(floor(floor(V(code)+0.5)/2)-2*floor(floor(V(code)+0.5)/4))
@@ -42,7 +37,53 @@ Rsum_pad pad sum 1e6
 Rsum_rep rep sum 1e6
 Iprobe 0 rep 0
 
+* CODE FINDER
+* A second driver, its pad held at vdd/2, finds the codes nearest 50 ohm at this corner, as the
+* calibration would, before the bench applies them to the driver under test.
+Vfind_code find_code 0 0
+Bfind0 find0 0 V={vdd}*(floor(floor(V(find_code)+0.5)/1)-2*floor(floor(V(find_code)+0.5)/2))
+Bfind1 find1 0 V={vdd}*(floor(floor(V(find_code)+0.5)/2)-2*floor(floor(V(find_code)+0.5)/4))
+Bfind2 find2 0 V={vdd}*(floor(floor(V(find_code)+0.5)/4)-2*floor(floor(V(find_code)+0.5)/8))
+Bfind3 find3 0 V={vdd}*(floor(floor(V(find_code)+0.5)/8)-2*floor(floor(V(find_code)+0.5)/16))
+Bfind4 find4 0 V={vdd}*(floor(floor(V(find_code)+0.5)/16)-2*floor(floor(V(find_code)+0.5)/32))
+Vfind_data find_data 0 {vdd}
+Vfind_pad find_pad 0 {vdd/2}
+Xfind find_data find0 find1 find2 find3 find4 find0 find1 find2 find3 find4 vss find_pad vdd vss tx_driver
+
 .control
+* CODES NEAREST 50 OHM
+op
+let level = v(vdd)
+set supply_value = "$&level"
+setplot const
+let supply = $supply_value
+let half = supply/2
+let rpu = -unitvec(32)
+let rpd = -unitvec(32)
+let pu_code = 0
+let pd_code = 0
+let code = 0
+dc vfind_code 0 31 1
+let rpu = (supply - half)/i(vfind_pad)
+alter vfind_data dc = 0
+dc vfind_code 0 31 1
+let rpd = -half/i(vfind_pad)
+setplot const
+while code < 32
+  if abs(rpu[code] - 50) < abs(rpu[pu_code] - 50)
+    let pu_code = code
+  end
+  if abs(rpd[code] - 50) < abs(rpd[pd_code] - 50)
+    let pd_code = code
+  end
+  let code = code + 1
+end
+echo "pu_code = $&pu_code"
+echo "pd_code = $&pd_code"
+alter vpu_code dc = $&pu_code
+alter vpd_code dc = $&pd_code
+
+* REPLICA
 op
 let level = v(vdd)
 set supply_value = "$&level"
@@ -78,6 +119,7 @@ let rpu = -unitvec(32)
 let rpd = -unitvec(32)
 let swing = -unitvec(32)
 let lines = -unitvec(3)
+let loaded_codes = -unitvec(3)
 let lines[0] = 50
 let lines[1] = 58
 let lines[2] = 125
@@ -212,8 +254,9 @@ while k < 3
   let padl = pad_a[best_loaded]
   let error = swing[best] - pad_swing[k]
   let error_loaded = rep_a[best_loaded] - pad_a[best_loaded]
-  echo "line_ohm = $&line: pad_swing_v = $&padv balance_code = $&best error_v = $&error"
-  echo "line_ohm = $&line with summing branch: pad_swing_v = $&padl balance_code = $&best_loaded error_v = $&error_loaded"
+  echo "line $&line ohm: pad swing $&padv V, balance code $&best, error $&error V"
+  echo "line $&line ohm with summing branch: pad swing $&padl V, balance code $&best_loaded, error $&error_loaded V"
+  let loaded_codes[k] = best_loaded
   if k > 0
     if best_loaded < 2 or best_loaded > 29
       let failures = failures + 1
@@ -222,6 +265,10 @@ while k < 3
   end
   let k = k + 1
 end
+let c1 = loaded_codes[1]
+let c2 = loaded_codes[2]
+echo "balance_code_loaded = $&c1"
+echo "balance_code_loaded = $&c2"
 let c1 = rbal[0]
 let c2 = rbal[31]
 echo "rbal_code0_ohm = $&c1"
@@ -232,3 +279,4 @@ if c1 < c2
 end
 echo "replica_dc_failures = $&failures"
 .endc
+.end
