@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: block runs, first-cut adaptation, and the transistor lane at one corner."""
+"""Bench of the slice: block runs, training on the model, and the transistor lane at one corner."""
 
 import argparse
 import concurrent.futures
@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from noonecho import adapt, measure, prbs  # noqa: E402
+from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 
 EDGE = 40e-12
@@ -62,6 +62,7 @@ class Corner:
     netlist: Path
     folder: Path
     rate: float
+    drive: tuple = None      # pull-up and pull-down codes of the block runs; the tt sweep's until calibrated
 
     @property
     def ui(self):
@@ -145,6 +146,17 @@ def echoed(log, name):
 
 # SOURCES
 
+TAP_MAX = 31
+
+
+# Tap code t >= 0 drives tap_sign 0, t < 0 drives tap_sign 1, and the magnitude is |t|. What each setting
+# does at the slicer is taken from the simulated tap steps, never from this mapping.
+def tap_pins(t):
+    if not -TAP_MAX <= t <= TAP_MAX:
+        raise BenchError(f"tap code {t} is outside -{TAP_MAX} .. {TAP_MAX}")
+    return int(t < 0), abs(t)
+
+
 def bits_of(code, width):
     if not 0 <= code < 2 ** width:
         raise BenchError(f"code {code} does not fit {width} bits")
@@ -213,7 +225,7 @@ def neighbours(corner, count=0, launch=0.0):
 
 def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=False):
     vdd = corner.vdd
-    sign, magnitude = adapt.tap_pins(tap)
+    sign, magnitude = tap_pins(tap)
     lines = ["xbias iref vtt ibias vdd vss bias", "i_ref iref 0 20u",
              f"xfront pad_rx rep_rx vtt tap_data tap_data_b {pins('tap', 5)} idle_rx {pins('trim_even', 6)} "
              f"{pins('trim_odd', 6)} ck ckb ibias q_even q_odd vdd vss rx_front",
@@ -229,9 +241,14 @@ def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=
     return lines
 
 
+def drive_sources(corner):
+    pull_up, pull_down = corner.drive or (PULL_UP_CODE, PULL_DOWN_CODE)
+    return code_sources("pu", pull_up, 5, corner.vdd) + code_sources("pd", pull_down, 5, corner.vdd)
+
+
 def hybrid(corner, balance, idle=0):
     vdd = corner.vdd
-    lines = code_sources("pu", PULL_UP_CODE, 5, vdd) + code_sources("pd", PULL_DOWN_CODE, 5, vdd)
+    lines = drive_sources(corner)
     lines += code_sources("balance", balance, 5, vdd) + level_source("idle", idle, vdd)
     lines += [f"xdriver data {pins('pu', 5)} {pins('pd', 5)} idle pad vdd vss tx_driver",
               f"xreplica data_b {pins('pu', 5)} {pins('pd', 5)} {pins('balance', 5)} idle rep vdd vss tx_replica",
@@ -256,24 +273,6 @@ def echo_deck(corner, balance):
     return lines, start
 
 
-def echo_cursors(corner, folders, start):
-    """h_echo[b][m]: the differential pulse at the slicer sampled UI/2 after our pad edge, plus m UI."""
-    ui, table, before = corner.ui, [], []
-    for code in range(adapt.BALANCE_CODES):
-        waves = read_wrdata(folders[code] / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
-        differential = waves["sum_p"] - waves["sum_n"]
-        pad = waves["pad"]
-        low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
-        edges = crossings(pad, (low + high) / 2, "rising")
-        if not len(edges):
-            raise BenchError(f"balance {code}: the pad never rose")
-        baseline = differential.at([start - 0.2e-9])[0]
-        cursors = measure.pulse_cursors(differential, edges[0] + ui / 2, ui, ECHO_POST, ECHO_PRE, baseline)
-        table.append(cursors.values[ECHO_PRE:])
-        before.append(cursors.values)
-    return np.array(table), np.array(before)
-
-
 def tap_deck(corner):
     vdd = corner.vdd
     lines = deck_head(corner, "tap step", klu=False)
@@ -281,72 +280,24 @@ def tap_deck(corner):
               "r_rep src_rep rep_rx 100"]
     lines += front(corner)
     lines += [".control"]
-    for tap in range(-adapt.TAP_MAX, adapt.TAP_MAX + 1):
-        sign, magnitude = adapt.tap_pins(tap)
+    for tap in range(-TAP_MAX, TAP_MAX + 1):
+        sign, magnitude = tap_pins(tap)
         lines += [f"alter v_tap{bit} dc={vdd * level:g}" for bit, level in enumerate(bits_of(magnitude, 5))]
         for data in (0, 1):
             lines += [f"alter v_tap_data dc={vdd * (data ^ sign):g}", f"alter v_tap_data_b dc={vdd * (1 - (data ^ sign)):g}", "op",
-                      f"echo tap_{tap + adapt.TAP_MAX}_{data} = $&v(xfront.sum_p) $&v(xfront.sum_n) $&v(vtt)",
+                      f"echo tap_{tap + TAP_MAX}_{data} = $&v(xfront.sum_p) $&v(xfront.sum_n) $&v(vtt)",
                       "destroy all"]
     return lines + [".endc"]
 
 
 def tap_steps(log):
-    """c[t] = (v(tap_data = 0) - v(tap_data = 1)) / 2, v = sum_p - sum_n, as the adaptation model takes it."""
+    """c[t] = (v(tap_data = 0) - v(tap_data = 1)) / 2, v = sum_p - sum_n, as the model takes it."""
     steps, vtt = [], []
-    for index in range(2 * adapt.TAP_MAX + 1):
+    for index in range(2 * TAP_MAX + 1):
         low, high = echoed(log, f"tap_{index}_0"), echoed(log, f"tap_{index}_1")
         steps.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
         vtt.append(low[2])
     return np.array(steps), float(np.mean(vtt))
-
-
-SLICER_CYCLES = 64
-SLICER_SPAN = 0.032
-# Decision-dependent kickback moves the input at the next sample by a few mV, so decisions may
-# change more than once where the ramp crosses the threshold. Up to four samples (4 mV of ramp) of
-# that are taken as the threshold's own width; more is a slicer fault.
-SLICER_TOGGLE_SAMPLES = 4
-
-
-def slicer_deck(corner, trim):
-    """Both slicers on a slow ramp of sum_p against sum_n, at one trim code for both."""
-    vdd, period = corner.vdd, 2 * corner.ui
-    ramp_start = 3e-9
-    ramp_stop = ramp_start + SLICER_CYCLES * period
-    lines = deck_head(corner, f"slicer threshold at trim {trim}")
-    low, high = vdd / 2 - SLICER_SPAN, vdd / 2 + SLICER_SPAN
-    for node, ohm in (("pad", 25), ("rep", 100)):
-        lines += [f"v_{node} src_{node} 0 pwl(0 {low:.5f} {ramp_start:.4e} {low:.5f} {ramp_stop:.4e} {high:.5f})",
-                  f"r_{node} src_{node} {node}_rx {ohm}"]
-    lines += front(corner, trim, trim, clocked=True)
-    lines += clock("ck", "ck", vdd, period, 0.5e-9, 50) + clock("ckb", "ckb", vdd, period, 0.5e-9 + period / 2, 50)
-    lines += [f".tran 10p {ramp_stop + period:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "run",
-              "wrdata slicer.txt v(xfront.sum_p) v(xfront.sum_n) v(ck) v(ckb) v(q_even) v(q_odd)", ".endc"]
-    return lines
-
-
-def slicer_thresholds(corner, folder):
-    """The differential input where a rising ramp turns the decisions from zeros to ones, for each slicer."""
-    waves = read_wrdata(folder / "slicer.txt", ["sum_p", "sum_n", "ck", "ckb", "q_even", "q_odd"], single_scale=True)
-    differential = waves["sum_p"] - waves["sum_n"]
-    found = {}
-    for slicer, clock_name in (("even", "ck"), ("odd", "ckb")):
-        instants = measure.clock_instants(waves[clock_name], corner.vdd, "rising", start=3e-9)
-        # read just before the next edge, so a slow decision is still taken in its own cycle
-        read = instants + 1.8 * corner.ui
-        read = read[read < waves[clock_name].stop]
-        decisions = measure.sample_logic(waves[f"q_{slicer}"], read, corner.vdd)
-        ones, zeros = np.flatnonzero(decisions == 1), np.flatnonzero(decisions == 0)
-        pattern = "".join(map(str, decisions))
-        if not len(ones) or not len(zeros) or ones[0] == 0 or zeros[-1] == len(decisions) - 1:
-            raise BenchError(f"{slicer} slicer: the ramp does not take it from zeros to ones ({pattern})")
-        if zeros[-1] - ones[0] + 1 > SLICER_TOGGLE_SAMPLES:
-            raise BenchError(f"{slicer} slicer: decisions change more than once over more than "
-                             f"{SLICER_TOGGLE_SAMPLES} samples ({pattern})")
-        # mean input from the last sure zero to the first sure one
-        found[slicer] = float(differential.at(instants[ones[0] - 1:zeros[-1] + 2]).mean())
-    return found
 
 
 def far_deck(corner):
@@ -418,11 +369,11 @@ def crosstalk_pulses(corner, folder, launch):
     return pulses
 
 
-def hybrid_dc_deck(corner, balance):
-    """Our data held high, then low, at the adapted balance code, far end idle."""
+def hybrid_dc_deck(corner, codes):
+    """Our data held high, then low, at the trained driver and balance codes, far end idle."""
     vdd = corner.vdd
     lines = deck_head(corner, "hybrid DC balance", channel=True, klu=False)
-    lines += hybrid(corner, balance) + front(corner) + far_end(corner) + neighbours(corner)
+    lines += hybrid(corner, codes["balance"]) + front(corner) + far_end(corner) + neighbours(corner)
     lines += [f"v_data src_data 0 {vdd:g}", "r_data src_data data 50", "v_data_b src_data_b 0 0", "r_data_b src_data_b data_b 50"]
     lines += [".control", "op", "echo dc_high = $&v(xfront.sum_p) $&v(xfront.sum_n)", "destroy all",
               f"alter v_data dc=0", f"alter v_data_b dc={vdd:g}", "op",
@@ -445,7 +396,7 @@ def timing_deck(corner):
     lines += clock("fwd", "ck_far", vdd, 2 * ui, 1e-9, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire", "xesd_clock ck_pad vdd vss pad_esd",
               f"xclock ck_pad {pins('rx_phase', 5)} ck ckb vdd_clock vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
-    lines += code_sources("pu", PULL_UP_CODE, 5, vdd) + code_sources("pd", PULL_DOWN_CODE, 5, vdd)
+    lines += drive_sources(corner)
     lines += code_sources("balance", 16, 5, vdd) + level_source("idle", 0, vdd) + level_source("tap_sign", 0, vdd)
     lines += code_sources("rx_phase", PHASE_CODE, 5, vdd) + code_sources("tx_phase", PHASE_CODE, 5, vdd)
     words = prbs.prbs_words(7, TIMING_WORDS, NEAR_SEED)
@@ -507,11 +458,13 @@ class Plan:
     tx_first_rise: float
 
 
-# The bench launches the forwarded clock and the TX phases at one phase for every corner, chosen from the
-# delays of the tt run (clock source to ck, TX phase to pad, far launch to the far pulse's peak), so the
-# sampling point drifts with each corner's own clock path as it would in the product.
-TT_CLOCK_DELAY = 287.9e-12
-TT_TX_DELAY = 64.0e-12
+# The bench launches the forwarded clock and the TX phases at one phase for every corner. At tt, rx phase
+# code 6 puts the sampling instant on the far pulse's peak and tx phase code 5 puts our pad edges half a UI
+# from it (delays from the tt clock tables and the tt far run). Both codes sit low because the clock paths'
+# own delay moves over corners (rx_clock +210 ps at ss and -160 ps at ff at code 0), and from there every
+# corner's centre lies inside both code ranges.
+TT_CLOCK_DELAY = 924.9e-12
+TT_TX_DELAY = 36.5e-12
 TT_FAR_PEAK = 522.1e-12
 
 
@@ -533,13 +486,12 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
               f"{pins('rx_phase', 5)} {pins('tx_phase', 5)} iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
               "i_ref iref 0 20u"]
     lines += [f"c_rx_word{bit} rx_word{bit} 0 5f" for bit in range(16)] + ["c_rx_word_clock rx_word_clock 0 5f"]
-    sign, magnitude = adapt.tap_pins(codes["tap"])
-    lines += code_sources("pu", PULL_UP_CODE, 5, vdd) + code_sources("pd", PULL_DOWN_CODE, 5, vdd)
+    sign, magnitude = tap_pins(codes["tap"])
+    lines += code_sources("pu", codes["pu"], 5, vdd) + code_sources("pd", codes["pd"], 5, vdd)
     lines += code_sources("balance", codes["balance"], 5, vdd) + code_sources("tap", magnitude, 5, vdd)
     lines += code_sources("trim_even", codes["trim_even"], 6, vdd) + code_sources("trim_odd", codes["trim_odd"], 6, vdd)
     lines += level_source("tap_sign", sign, vdd) + level_source("idle", 0, vdd)
-    lines += code_sources("rx_phase", codes.get("rx_phase", PHASE_CODE), 5, vdd)
-    lines += code_sources("tx_phase", codes.get("tx_phase", PHASE_CODE), 5, vdd)
+    lines += code_sources("rx_phase", codes["rx_phase"], 5, vdd) + code_sources("tx_phase", codes["tx_phase"], 5, vdd)
 
     # clocks
     for phase in range(4):
@@ -559,14 +511,14 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     lines += neighbours(corner, 0 if silent else neighbour_bits, plan.far_launch)
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
-              "v(xslice.xrx.vtt)", "i(vdd)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
+              "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
     # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed
     lines += [".options klu reltol=2e-3", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
 
-LANE_NAMES = ["sum_p", "sum_n", "ck", "ckb", "vtt", "supply", "rx_word_clock"] + [f"rx_word{bit}" for bit in range(16)]
+LANE_NAMES = ["sum_p", "sum_n", "ck", "ckb", "vtt", "supply", "pad", "rx_word_clock"] + [f"rx_word{bit}" for bit in range(16)]
 
 
 def lane_waves(folder):
@@ -587,74 +539,269 @@ def far_bits_at(plan, corner, instants, far_bits):
     return np.asarray(far_bits)[index]
 
 
-# MAIN
+# BLOCK STAGE
 
-def say(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
+# Balance codes simulated for the echo; the rest are interpolated (within 0.2 mV of all 32 at tt).
+ECHO_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+BALANCE_CODES = 32
+GRID = 10e-12
+FAR_START = -1e-9
+FAR_STOP_UI = 44
+ECHO_START = -1e-9
+ECHO_STOP_UI = 12
+XTALK_STOP_UI = 12
+ECHO_LEVEL_CURSORS = range(-1, 13)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--words", type=int, default=10)
-    parser.add_argument("--silent-words", type=int, default=6)
-    parser.add_argument("--stages", choices=("blocks", "all"), default="all",
-                        help="blocks: block runs and adaptation only; all: then the transistor lane")
-    arguments = parser.parse_args()
-    corner = corner_from_environment(arguments.rate)
-    ui, vdd = corner.ui, corner.vdd
+@dataclass
+class Blocks:
+    params: object
+    far: measure.Cursors
+    far_peak: float
+    echo_before: np.ndarray
+    clock: object
+    tx_delay: float
+    supplies: dict
+    slicers: dict
+    cpu_seconds: float
 
-    # block runs
-    echo_start = echo_deck(corner, 0)[1]
+
+def block_stage(corner):
+    """Every block run of the model: echo, far pulse, tap, crosstalk, timing, clocks, slicers, calibration legs."""
+    import clocks
+    import driver
+    import slicer
+
+    # the driver's codes come first, by the logic's rule on the calibration legs, so every run below drives
+    # the pad as the trained lane will
+    cal, cal_run = driver.cal_tables(corner)
+    calibration = driver.calibrate(cal)
+    corner.drive = (calibration.pull_up.code, calibration.pull_down.code)
+
     far_lines, far_launch, step_at = far_deck(corner)
-    trims = (24, 32, 40)
-    jobs = {"timing": timing_deck(corner), "far": far_lines, "tap": tap_deck(corner)}
-    jobs |= {f"echo_{code}": echo_deck(corner, code)[0] for code in range(adapt.BALANCE_CODES)}
-    jobs |= {f"slicer_{trim}": slicer_deck(corner, trim) for trim in trims}
-    first = run_all(corner, jobs)
-    say("blocks_cpu_minutes", cpu_minutes(first))
-    clock_delay, tx_delay = delays(corner, first["timing"].folder)
-    folders = [first[f"echo_{code}"].folder for code in range(adapt.BALANCE_CODES)]
-    h_echo, echo_before = echo_cursors(corner, folders, echo_start)
-    dac_step, vtt = tap_steps(first["tap"].log)
-    far, far_peak = far_cursors(corner, first["far"].folder, far_launch, step_at)
-    try:
-        thresholds = {trim: slicer_thresholds(corner, first[f"slicer_{trim}"].folder) for trim in trims}
-    except (BenchError, measure.MeasurementError) as error:
-        print(f"note: slicer thresholds not found ({error}); both slicers run untrimmed", file=sys.stderr)
-        thresholds = None
+    crosstalk_lines, crosstalk_launch = crosstalk_deck(corner)
+    echo_start = echo_deck(corner, 0)[1]
+    decks = {"timing": timing_deck(corner), "far": far_lines, "tap": tap_deck(corner), "crosstalk": crosstalk_lines}
+    decks |= {f"echo_{code}": echo_deck(corner, code)[0] for code in ECHO_CODES}
+    with concurrent.futures.ThreadPoolExecutor(len(decks) + 3) as pool:
+        futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in decks.items()}
 
-    # first-cut adaptation on the simulated cursors
-    # A failed search still runs the lane at the codes where it stopped, and is printed as a failure.
-    adaptation = adapt.adapt_echo(h_echo, dac_step, balance=16, tap=0)
-    say("adaptation_failures", int(not adaptation.converged))
-    trim_codes = {"even": adapt.TRIM_MID, "odd": adapt.TRIM_MID}
-    for slicer in ("even", "odd"):
-        if thresholds is None:
-            say(f"trim_{slicer}_failures", 1)
-            continue
-        step = (thresholds[40][slicer] - thresholds[24][slicer]) / 16 * 1e3
-        trim = adapt.trim_code(thresholds[32][slicer] * 1e3, step)
-        say(f"trim_{slicer}_failures", int(trim.failure is not None))
-        trim_codes[slicer] = trim.code
-        say(f"offset_{slicer}_mv", thresholds[32][slicer] * 1e3)
-        say(f"trim_step_{slicer}_mv", step)
-    codes = {"balance": adaptation.balance, "tap": adaptation.tap, "trim_even": trim_codes["even"],
-             "trim_odd": trim_codes["odd"]}
-    block_figures(corner, codes, adaptation, echo_before, far, clock_delay, tx_delay, far_peak)
-    if arguments.stages == "blocks":
-        return
+        def clock_job():
+            tx_delay = delays(corner, futures["timing"].result().folder)[1]
+            return clocks.clock_tables(corner, tx_delay)
 
-    # transistor lane, far end active and silent, and the DC hybrid
+        slicer_future = pool.submit(slicer.run, corner)
+        clock_future = pool.submit(clock_job)
+        runs = {name: future.result() for name, future in futures.items()}
+        slicer_results, slicer_cpu = slicer_future.result()
+        clock, clock_cpu = clock_future.result()
+    cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
+
+    clock_delay, tx_delay = delays(corner, runs["timing"].folder)
+    far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
+    pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
+                                              echo_start)
+    crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
+    slicers = slicer.model_terms(slicer_results)
+    params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
+    supplies = timing_supplies(corner, runs["timing"].folder)
+    return Blocks(params, far, far_peak, echo_before, clock, tx_delay, supplies, slicers, cpu)
+
+
+def echo_pulses(corner, folders, start):
+    """Our own pulse at every balance code from our pad edge on the model's grid, its level, and cursors r-1 to r10."""
+    ui = corner.ui
+    grid = np.arange(ECHO_START, ECHO_STOP_UI * ui + GRID / 2, GRID)
+    pulses, bases = [], []
+    for code in ECHO_CODES:
+        waves = read_wrdata(folders[code] / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+        differential = waves["sum_p"] - waves["sum_n"]
+        pad = waves["pad"]
+        low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
+        edges = crossings(pad, (low + high) / 2, "rising")
+        if not len(edges):
+            raise BenchError(f"balance {code}: the pad never rose")
+        base = differential.at([start - 0.2e-9])[0]
+        pulses.append(differential.at(edges[0] + grid) - base)
+        bases.append(base)
+    filled = measure.interpolate_codes(ECHO_CODES, pulses, range(BALANCE_CODES))
+    base = measure.interpolate_codes(ECHO_CODES, np.array(bases)[:, None], range(BALANCE_CODES))[:, 0]
+    offsets = np.arange(-ECHO_PRE, ECHO_POST + 1)
+    cursors = np.array([np.interp(ui / 2 + offsets * ui, grid, pulse) for pulse in filled])
+    levels = base + np.array([sum(np.interp(ui / 2 + m * ui, grid, pulse) for m in ECHO_LEVEL_CURSORS)
+                              for pulse in filled]) / 2
+    return filled, levels, cursors
+
+
+def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, crosstalk, clock, slicers, cal):
+    from noonecho import model
+
+    ui = corner.ui
+    log = runs["tap"].log
+    tap, tap_mid = [], []
+    for index in range(2 * TAP_MAX + 1):
+        low, high = echoed(log, f"tap_{index}_0"), echoed(log, f"tap_{index}_1")
+        tap.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
+        tap_mid.append(((low[0] - low[1]) + (high[0] - high[1])) / 2)
+    idle = tap_mid[TAP_MAX]
+
+    waves = read_wrdata(runs["far"].folder / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    differential = waves["sum_p"] - waves["sum_n"]
+    far_base = differential.at([far_launch + 1.5 * ui])[0]
+    far_grid = np.arange(FAR_START, FAR_STOP_UI * ui + GRID / 2, GRID)
+    far_pulse = differential.at(far_launch + 2 * ui + far_grid) - far_base
+    step_level = far.dc_level - far.dc_error
+
+    crosstalk_grid = np.arange(FAR_START, XTALK_STOP_UI * ui + GRID / 2, GRID)
+    next_pulse = np.interp(crosstalk_grid, *crosstalk["next"], left=0.0)
+    fext_pulse = np.interp(crosstalk_grid, *crosstalk["fext"], left=0.0)
+
+    sample, edge = phase_tables(corner, clock)
+    pull_up, pull_down = calibration_legs(cal, corner.vdd)
+    notes = [f"noonecho model parameters at {corner.name}, written by bench/lane.py from its block runs "
+             f"(echo at balance codes {', '.join(map(str, ECHO_CODES))}, the rest interpolated; far, tap, crosstalk, "
+             f"timing, clock tables, slicer trim search, calibration legs)",
+             f"far main {far.main * 1e3:.2f} mV, signed ISI {far.isi_signed * 1e3:.2f} mV"]
+    params = model.Params(
+        vdd=corner.vdd, ui_ps=ui * 1e12, grid_ps=GRID * 1e12, far_start_ps=FAR_START * 1e12,
+        far_pulse_mv=list(far_pulse * 1e3), echo_start_ps=ECHO_START * 1e12,
+        echo_pulse_mv=(np.asarray(echo) * 1e3).tolist(), idle_level_mv=idle * 1e3,
+        far_mid_mv=(far_base + step_level / 2 - idle) * 1e3, echo_mid_mv=list((echo_levels - idle) * 1e3),
+        tap_mv=list(np.array(tap) * 1e3), tap_mid_mv=list((np.array(tap_mid) - idle) * 1e3),
+        slicer_raw_mv=[slicers[name]["v_raw"] * 1e3 for name in ("even", "odd")],
+        slicer_trim_mv=[slicers[name]["g_trim"] * 1e3 for name in ("even", "odd")],
+        cal_pu_ohm=list(pull_up), cal_pd_ohm=list(pull_down), zq_ohm=CAL_ZQ_OHM,
+        sample_ps=list(sample * 1e12), edge_ps=list(edge * 1e12), xtalk_start_ps=FAR_START * 1e12,
+        next_pulse_mv=list(next_pulse * 1e3), fext_pulse_mv=list(fext_pulse * 1e3), notes=notes)
+    params.check()
+    return params
+
+
+CAL_ZQ_OHM = 200.0
+
+
+def calibration_legs(cal, vdd):
+    """Leg resistances that the model compares with ZQ, from the simulated calibration node and reference.
+
+    Each is chosen so that the model's comparison of resistances flips where the transistor node crosses
+    the comparator's reference: the pull-up against ZQ, the pull-down against the pull-up copy at the code
+    that calibration picks on these tables."""
+    import driver
+
+    reference = cal.reference
+    up = np.asarray(cal.up, dtype=float)
+    if np.any(up <= 0) or np.any(up >= vdd):
+        raise BenchError("a calibration node lies outside the rails")
+    pull_up = CAL_ZQ_OHM * (reference / up) * (vdd - up) / (vdd - reference)
+    chosen = driver.calibrate(cal).pull_up.code
+    down = np.asarray(cal.down[chosen], dtype=float)
+    if np.any(down <= 0) or np.any(down >= vdd):
+        raise BenchError("a calibration node lies outside the rails")
+    pull_down = pull_up[chosen] * (down / (vdd - down)) * (vdd - reference) / reference
+    return pull_up, pull_down
+
+
+def phase_tables(corner, clock):
+    """Sampling instant at each rx phase code and our pad edge at each tx phase code, from the far bit's launch.
+
+    The bench launches every corner at the phases that put the tt clock tables' codes TT_RX_CODE and TT_TX_CODE on
+    the far pulse's peak and half a UI from it, so each corner's own tables move them from there."""
+    ui = corner.ui
+    sample = TT_FAR_PEAK + np.asarray(clock.t_s.delays) - TT_CLOCK_DELAY
+    edge = TT_FAR_PEAK + ui / 2 + np.asarray(clock.t_e.delays) - TT_TX_DELAY
+    # the clock repeats every UI with the slicers swapped, and our edges every UI
+    sample -= np.round((sample[len(sample) // 2] - TT_FAR_PEAK) / ui) * ui
+    edge -= np.round((edge[len(edge) // 2] - TT_FAR_PEAK - ui / 2) / ui) * ui
+    return sample, edge
+
+
+# MODEL STAGE
+
+CODE_FIGURES = {"pu": "pu_code", "pd": "pd_code", "balance": "balance_code", "tap": "tap_code",
+                "trim_even": "trim_even_code", "trim_odd": "trim_odd_code", "rx_phase": "rx_phase_code",
+                "tx_phase": "tx_phase_code"}
+
+
+@dataclass
+class Trained:
+    codes: dict
+    params_path: Path
+    figures: dict
+
+
+def model_stage(corner, blocks, write_params=None):
+    """Both ends' training logic on the model at this corner; prints the model's figures and returns end A's codes."""
+    from noonecho import model
+
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.txt"
+    model.write_params(blocks.params, params_path)
+    if write_params:
+        model.write_params(blocks.params, write_params)
+    run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt")
+    figures = run.figures
+    codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
+    # the block runs drove the pad at the codes of the same rule on the same tables
+    mismatch = abs(codes["pu"] - corner.drive[0]) + abs(codes["pd"] - corner.drive[1])
+
+    say("blocks_cpu_minutes", blocks.cpu_seconds / 60)
+    say("model_cpu_minutes", run.cpu_seconds / 60)
+    say("cal_code_mismatch", mismatch)
+    for name in ("model_failures", "converge_ui", "margin_mv", "margin_noise_mv", "margin_jitter_ps"):
+        if name in figures:
+            say(name, figures[name])
+    for figure in CODE_FIGURES.values():
+        say(figure, figures[figure])
+    say("main_mv", figures["main_mv"])
+    say("isi_signed_mv", figures["isi_signed_mv"])
+    say("isi_abs_mv", figures["isi_abs_mv"])
+    block_figures(corner, blocks, codes)
+    return Trained(codes, params_path, figures)
+
+
+def block_figures(corner, blocks, codes):
+    ui = corner.ui
+    far = blocks.far
+    for index, value in enumerate(blocks.echo_before[16]):
+        say(f"echo_r{index - ECHO_PRE}_before_mv".replace("r-", "rm"), value * 1e3)
+    after = blocks.echo_before[codes["balance"]]
+    for index, value in enumerate(after):
+        say(f"echo_r{index - ECHO_PRE}_balanced_mv".replace("r-", "rm"), value * 1e3)
+    say("far_main_mv", far.main * 1e3)
+    say("far_isi_signed_mv", far.isi_signed * 1e3)
+    say("far_isi_abs_mv", far.isi_absolute * 1e3)
+    say("far_dc_mv", (far.dc_level - far.dc_error) * 1e3)
+    say("far_dc_error_mv", abs(far.dc_error) * 1e3)
+    say("far_peak_ps", blocks.far_peak * 1e12)
+    say("tx_delay_ps", blocks.tx_delay * 1e12)
+    say("rx_phase_range_ps", blocks.clock.t_s.range * 1e12)
+    say("tx_phase_range_ps", blocks.clock.t_e.range * 1e12)
+    say("clock_skew_ps", blocks.clock.skew * 1e12)
+    for name, terms in blocks.slicers.items():
+        say(f"slicer_{name}_raw_mv", terms["v_raw"] * 1e3)
+        say(f"slicer_{name}_trim_step_mv", terms["g_trim"] * 1e3)
+    # where the trained codes put the sampling instant against the far pulse's peak
+    sample = np.asarray(blocks.params.sample_ps)[codes["rx_phase"]] * 1e-12
+    say("model_sampling_offset_ps", ((sample - blocks.far_peak + ui / 2) % ui - ui / 2) * 1e12)
+
+
+# LANE STAGE
+
+def lane_stage(corner, blocks, trained, word_count, silent_word_count):
+    from noonecho import energy, model
+
+    ui, vdd = corner.ui, corner.vdd
+    codes = trained.codes
     plan = plan_timing(corner)
-    bit_count = int((plan.tx_first_rise + arguments.words * 16 * ui - plan.far_launch) / ui) + 4
+    corner.drive = (codes["pu"], codes["pd"])
+    bit_count = int((plan.tx_first_rise + word_count * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
-    words = prbs.prbs_words(7, arguments.words, NEAR_SEED)
+    words = prbs.prbs_words(7, word_count, NEAR_SEED)
     active_lines, stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)
-    silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:arguments.silent_words], far_bits, True,
-                                          bit_count)
+    silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True, bit_count)
     last = run_all(corner, {"lane": active_lines, "lane_silent": silent_lines,
-                            "hybrid_dc": hybrid_dc_deck(corner, codes["balance"])})
+                            "hybrid_dc": hybrid_dc_deck(corner, codes)})
     say("lane_cpu_minutes", cpu_minutes(last))
     say("lane_cpu_s_per_ns", last["lane"].cpu_seconds / (stop * 1e9))
 
@@ -672,64 +819,127 @@ def main():
         print(f"lane bench: the received stream does not align ({error}); no error count", file=sys.stderr)
         comparison = None
         say("alignment_failures", 1)
-
-    # eye, echo, supply, VTT
-    differential = waves["sum_p"] - waves["sum_n"]
-    even, odd = sampling_instants(corner, waves, start, stop - ui)
-    eye = measure.eye_height(differential, even, far_bits_at(plan, corner, even, far_bits),
-                             odd, far_bits_at(plan, corner, odd, far_bits))
-    quiet = lane_waves(last["lane_silent"].folder)
-    quiet_even, quiet_odd = sampling_instants(corner, quiet, start, silent_stop - ui)
-    echo = measure.echo_peak(quiet["sum_p"] - quiet["sum_n"], quiet_even, quiet_odd)
-    energy = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
-    vtt_wave = waves["vtt"]
-    vtt_mean = measure.window_mean(vtt_wave, start, stop - ui)
-    dc_high, dc_low = echoed(last["hybrid_dc"].log, "dc_high"), echoed(last["hybrid_dc"].log, "dc_low")
-
-    # figures
     if comparison is not None:
         say("errors", comparison.errors)
         say("bits", comparison.compared)
         say("lag", comparison.lag)
+
+    # eye and where the sampling instants sit in it
+    differential = waves["sum_p"] - waves["sum_n"]
+    even, odd = sampling_instants(corner, waves, start, stop - ui)
+    even_bits, odd_bits = far_bits_at(plan, corner, even, far_bits), far_bits_at(plan, corner, odd, far_bits)
+    eye = measure.eye_height(differential, even, even_bits, odd, odd_bits)
     say("eye_mv", eye.worst * 1e3)
     say("eye_even_mv", eye.even * 1e3)
     say("eye_odd_mv", eye.odd * 1e3)
+    try:
+        scan = measure.eye_scan(differential, even[1:-1], even_bits[1:-1], odd[1:-1], odd_bits[1:-1],
+                                np.arange(-0.45, 0.451, 0.025) * ui)
+        say("sampling_offset_ps", -scan.centre * 1e12)
+    except measure.MeasurementError as error:
+        print(f"lane bench: no eye centre ({error})", file=sys.stderr)
+
+    # echo and our own edges, far end silent
+    quiet = lane_waves(last["lane_silent"].folder)
+    quiet_even, quiet_odd = sampling_instants(corner, quiet, start, silent_stop - ui)
+    echo = measure.echo_peak(quiet["sum_p"] - quiet["sum_n"], quiet_even, quiet_odd)
     say("echo_mv", echo.worst * 1e3)
-    say("energy_pj", energy)
-    say("power_mw", energy * corner.rate * 1e-9)
+    pad = quiet["pad"]
+    pad_level = float((pad.value.max() + pad.value.min()) / 2)
+    edges = crossings(pad, pad_level, "both")
+    edges = edges[edges > start]
+    say("edge_to_sample_ps", measure.edge_clearance(edges, np.concatenate((quiet_even, quiet_odd))) * 1e12)
+
+    # supply and VTT
+    energy_pj = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
+    say("energy_pj", energy_pj)
+    say("power_mw", energy_pj * corner.rate * 1e-9)
+    vtt_wave = waves["vtt"]
+    vtt_mean = measure.window_mean(vtt_wave, start, stop - ui)
     say("vtt_even_mv", np.max(np.abs(vtt_wave.at(even) - vtt_mean)) * 1e3)
     say("vtt_odd_mv", np.max(np.abs(vtt_wave.at(odd) - vtt_mean)) * 1e3)
+    dc_high, dc_low = echoed(last["hybrid_dc"].log, "dc_high"), echoed(last["hybrid_dc"].log, "dc_low")
     say("hybrid_dc_mv", abs((dc_high[0] - dc_high[1]) - (dc_low[0] - dc_low[1])) * 1e3)
+    currents = {f"{name} (block run)": power / vdd for name, power in blocks.supplies.items()}
+    budget = energy.budget(currents, vdd, corner.rate, energy_pj)
+    print(energy.table(budget), file=sys.stderr)
+    for name, value in energy.figures(budget).items():
+        say(name, value)
+
+    # the model's eye over exactly these bits
+    replay = replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd, even_bits,
+                       odd_bits)
+    run = model.replay_eye(trained.params_path, replay, corner.folder / "replay")
+    say("model_eye_mv", run.figures["model_eye_mv"])
+    say("eye_error_pct", model.eye_error_pct(run.figures["model_eye_mv"], eye.worst * 1e3))
 
 
-def block_figures(corner, codes, adaptation, echo_before, far, clock_delay, tx_delay, far_peak):
-    ui = corner.ui
-    plan = plan_timing(corner)
-    say("balance_code", codes["balance"])
-    say("tap_code", codes["tap"])
-    say("trim_even_code", codes["trim_even"])
-    say("trim_odd_code", codes["trim_odd"])
-    if adaptation.converged:
-        say("converge_ui", adaptation.converged_ui)
-    for index, value in enumerate(echo_before[16]):
-        say(f"echo_r{index - ECHO_PRE}_before_mv".replace("r-", "rm"), value * 1e3)
-    for index, value in enumerate(adaptation.residual_cursors[:ECHO_POST + 1]):
-        say(f"echo_r{index}_after_mv", value * 1e3)
-    say("far_main_mv", far.main * 1e3)
-    say("far_isi_signed_mv", far.isi_signed * 1e3)
-    say("far_isi_abs_mv", far.isi_absolute * 1e3)
-    say("far_dc_mv", (far.dc_level - far.dc_error) * 1e3)
-    say("far_dc_error_mv", abs(far.dc_error) * 1e3)
-    sampling = (plan.clock_first_rise + clock_delay - plan.far_launch - far_peak + ui) % (2 * ui) - ui
-    say("sampling_offset_ps", sampling * 1e12)
-    say("clock_delay_ps", clock_delay * 1e12)
-    say("tx_delay_ps", tx_delay * 1e12)
-    say("far_peak_ps", far_peak * 1e12)
+def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd, even_bits, odd_bits):
+    """What the model needs to replay the lane's compared bits: their window and slicers, and our own bit's place."""
+    from noonecho import model
+
+    vdd = corner.vdd
+    even_index = np.round((even - plan.sample) / corner.ui).astype(int)
+    odd_index = np.round((odd - plan.sample) / corner.ui).astype(int)
+    indices = np.sort(np.concatenate((even_index, odd_index)))
+    if np.any(np.diff(indices) != 1):
+        raise BenchError("the sampling instants do not take every far bit once")
+    parity = int(odd_index[0] % 2 == 0)
+
+    # our own bit at each sampling instant, from the pad of the silent run
+    pad = quiet["pad"]
+    level = float((pad.value.max() + pad.value.min()) / 2)
+    instants = np.sort(np.concatenate((quiet_even, quiet_odd)))
+    pad_index = np.round((instants - plan.sample) / corner.ui).astype(int)
+    pad_bits = (pad.at(instants) > level).astype(int)
+    near_bits = prbs.bits_of_words(words) if hasattr(prbs, "bits_of_words") else \
+        np.array([(int(word) >> bit) & 1 for word in words for bit in range(16)])
+    own = measure.compare_streams(pad_bits, near_bits, -len(near_bits), 16, min_overlap=48)
+    if own.errors:
+        raise BenchError(f"our pad's bits disagree with the sent words in {own.errors} places")
+    own_offset = -int(pad_index[0]) - own.lag
+    return model.Replay(labels=list(np.asarray(far_bits)[indices]), first=int(indices[0]), parity=parity,
+                        own_offset=own_offset, near_seed=NEAR_SEED, far_seed=FAR_SEED, balance=codes["balance"],
+                        tap=codes["tap"], trim_even=codes["trim_even"], trim_odd=codes["trim_odd"],
+                        rx_phase=codes["rx_phase"], tx_phase=codes["tx_phase"])
+
+
+# MAIN
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=("lane", "model", "driver", "slicer"), default="lane")
+    parser.add_argument("--rate", type=float, default=2e9)
+    parser.add_argument("--words", type=int, default=10)
+    parser.add_argument("--silent-words", type=int, default=6)
+    parser.add_argument("--write-params", type=Path, help="also write the model's parameter file here")
+    arguments = parser.parse_args()
+    corner = corner_from_environment(arguments.rate)
+
+    # the block benches import this file as lane, and must share its ngspice slots
+    sys.modules.setdefault("lane", sys.modules[__name__])
+    import driver
+    import slicer
+
+    if arguments.bench == "driver":
+        driver.main(corner, arguments)
+        return
+    if arguments.bench == "slicer":
+        slicer.main(corner)
+        return
+    blocks = block_stage(corner)
+    trained = model_stage(corner, blocks, arguments.write_params)
+    if arguments.bench == "lane":
+        lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, WaveformError, ValueError) as error:
+    except (BenchError, measure.MeasurementError, WaveformError, ValueError, RuntimeError) as error:
         print(f"lane bench stopped: {error}", file=sys.stderr)
         sys.exit(1)

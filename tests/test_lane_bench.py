@@ -135,71 +135,19 @@ def test_delays_missing_file_fails(tmp_path):
         lane.delays(corner(tmp_path), tmp_path)
 
 
+def test_tap_pins_sign_and_magnitude():
+    assert lane.tap_pins(5) == (0, 5)
+    assert lane.tap_pins(-7) == (1, 7)
+    assert lane.tap_pins(0) == (0, 0)
+    with pytest.raises(lane.BenchError):
+        lane.tap_pins(32)
+
+
 def test_plan_places_clock_on_peak_and_edges_between():
     plan = lane.plan_timing(corner(Path(".")), 288e-12, 61e-12, 530e-12)
     assert (plan.clock_first_rise + 288e-12 - plan.sample) % (2 * UI) == pytest.approx(0, abs=1e-15)
     edge = (plan.tx_first_rise + 61e-12 - plan.sample) % UI
     assert edge == pytest.approx(UI / 2, abs=1e-15)
-
-
-# SLICER THRESHOLD
-
-def slicer_table(path, threshold_even, threshold_odd, toggle=False, flipped=()):
-    time = np.arange(0, 3e-9 + 65e-9, 5e-12)
-    span = lane.SLICER_SPAN
-    ramp = np.interp(time, [3e-9, 3e-9 + lane.SLICER_CYCLES * 1e-9], [-span, span])
-    ck = square(time, 1e-9, 0.5e-9)
-    ckb = square(time, 1e-9, 1e-9)
-    columns = {"sum_p": 0.6 + ramp, "sum_n": np.full_like(time, 0.6), "ck": ck, "ckb": ckb}
-    for slicer, threshold, clock in (("even", threshold_even, ck), ("odd", threshold_odd, ckb)):
-        rises = lane.crossings(lane.Wave(time, clock), VDD / 2, "rising")
-        q = np.zeros_like(time)
-        for index, rise in enumerate(rises):
-            decision = np.interp(rise, time, ramp) > threshold
-            if toggle:
-                decision = index % 2 == 0
-            if index in flipped:
-                decision = not decision
-            q[time > rise + 150e-12] = VDD * decision
-        columns[f"q_{slicer}"] = q
-    write_table(path / "slicer.txt", time, [columns[name] for name in ("sum_p", "sum_n", "ck", "ckb", "q_even", "q_odd")])
-
-
-@pytest.mark.parametrize("even,odd", [(3e-3, -5e-3), (-5e-3, 3e-3)])
-def test_slicer_thresholds_found_for_each_slicer(tmp_path, even, odd):
-    slicer_table(tmp_path, even, odd)
-    found = lane.slicer_thresholds(corner(tmp_path), tmp_path)
-    assert found["even"] == pytest.approx(even, abs=0.6e-3)
-    assert found["odd"] == pytest.approx(odd, abs=0.6e-3)
-
-
-def test_slicer_that_toggles_fails(tmp_path):
-    slicer_table(tmp_path, 0, 0, toggle=True)
-    with pytest.raises(lane.BenchError):
-        lane.slicer_thresholds(corner(tmp_path), tmp_path)
-
-
-# The ramp rises 1 mV a period and crosses 0 V near the 36th clock edge. A zero read among the first
-# ones, or a one among the last zeros, is taken as the threshold's width, and the threshold is the
-# middle from the last sure zero to the first sure one (ck and ckb sample 0.5 mV apart).
-@pytest.mark.parametrize("flipped,even,odd", [((37,), 1.5e-3, 2.0e-3), ((33,), -1.0e-3, -0.5e-3)])
-def test_slicer_short_toggle_is_the_threshold_width(tmp_path, flipped, even, odd):
-    slicer_table(tmp_path, 0, 0, flipped=flipped)
-    found = lane.slicer_thresholds(corner(tmp_path), tmp_path)
-    assert found["even"] == pytest.approx(even, abs=0.3e-3)
-    assert found["odd"] == pytest.approx(odd, abs=0.3e-3)
-
-
-def test_slicer_wide_toggle_fails(tmp_path):
-    slicer_table(tmp_path, 0, 0, flipped=(26, 38))
-    with pytest.raises(lane.BenchError, match="more than once"):
-        lane.slicer_thresholds(corner(tmp_path), tmp_path)
-
-
-def test_slicer_garbled_table_fails(tmp_path):
-    (tmp_path / "slicer.txt").write_text("0 0.6 0.6\n1e-9 x 0.6\n")
-    with pytest.raises(Exception):
-        lane.slicer_thresholds(corner(tmp_path), tmp_path)
 
 
 # FAR BITS AT THE SAMPLING INSTANTS
