@@ -42,7 +42,7 @@ check: test signoff
 
 # DESIGN RUNS
 lane: deps netlist channel
-	signoff sim -j $(JOBS) -D lane_stages=all signoff/lane.toml lane --corner $(CORNER)
+	signoff sim -j $(JOBS) signoff/lane.toml lane --corner $(CORNER)
 
 plots: deps netlist channel
 	$(PYTHON) channel/plot.py
