@@ -1,0 +1,891 @@
+`timescale 1ps/1ps
+// Real-number model of both ends of a noonecho link, one sample a UI at each slicer.
+module link_model #(parameter int LANES = 8) (
+  input  logic                   clk_a,
+  input  logic                   clk_b,
+
+  // END A
+  input  logic [LANES-1:0][15:0] tx_word_a,
+  input  logic [LANES-1:0]       idle_a,
+  input  logic [LANES-1:0][4:0]  pu_a, pd_a,
+  input  logic [LANES-1:0][4:0]  balance_a,
+  input  logic [LANES-1:0]       tap_sign_a,
+  input  logic [LANES-1:0][4:0]  tap_a,
+  input  logic [LANES-1:0][5:0]  trim_even_a, trim_odd_a,
+  input  logic [LANES-1:0][4:0]  rx_phase_a,
+  input  logic [LANES-1:0][4:0]  tx_phase_a,
+  input  logic [LANES-1:0]       cal_select_pd_a,
+  output logic [LANES-1:0]       cal_compare_a,
+  output logic [LANES-1:0]       rx_word_clock_a,
+  output logic [LANES-1:0][15:0] rx_word_a,
+
+  // END B
+  input  logic [LANES-1:0][15:0] tx_word_b,
+  input  logic [LANES-1:0]       idle_b,
+  input  logic [LANES-1:0][4:0]  pu_b, pd_b,
+  input  logic [LANES-1:0][4:0]  balance_b,
+  input  logic [LANES-1:0]       tap_sign_b,
+  input  logic [LANES-1:0][4:0]  tap_b,
+  input  logic [LANES-1:0][5:0]  trim_even_b, trim_odd_b,
+  input  logic [LANES-1:0][4:0]  rx_phase_b,
+  input  logic [LANES-1:0][4:0]  tx_phase_b,
+  input  logic [LANES-1:0]       cal_select_pd_b,
+  output logic [LANES-1:0]       cal_compare_b,
+  output logic [LANES-1:0]       rx_word_clock_b,
+  output logic [LANES-1:0][15:0] rx_word_b
+);
+
+  localparam int ENDS = 2;
+  localparam int SLOTS = ENDS * LANES;
+  localparam int HISTORY = 1024;                  // bits kept for each lane, a power of two
+  localparam int FLIGHT_BITS = 16;                // far bit j is sampled as our bit j + 16
+  localparam int PIPELINE_WORDS = 2;
+  localparam int FORWARD_PS = 1700;               // forwarded clock to the received word clock
+  localparam int FAR_PRE = 2;
+  localparam int FAR_POST = 40;
+  localparam int FAR_CURSORS = FAR_PRE + FAR_POST + 1;
+  localparam int ECHO_PRE = 1;
+  localparam int ECHO_POST = 11;
+  localparam int ECHO_CURSORS = ECHO_PRE + ECHO_POST + 1;
+  localparam int MAX_FAR_POINTS = 8192;
+  localparam int MAX_ECHO_POINTS = 4096;
+  localparam int TAP_MAX = 31;
+  localparam int CHUNK = 8;                       // cursors summed by one table look-up
+  localparam int PATTERNS = 1 << CHUNK;
+  localparam int FAR_CHUNKS = (FAR_CURSORS + CHUNK - 1) / CHUNK;
+  localparam int ECHO_CHUNKS = (ECHO_CURSORS + CHUNK - 1) / CHUNK;
+  localparam int GAUSS_POINTS = 4096;
+  localparam int BUFFER = 64;
+  localparam real SLICER_LIMIT_MV = 600.0;        // sum_p - sum_n cannot leave the supply
+
+  // PARAMETERS
+  real vdd, ui_ps, grid_ps, far_start_ps, echo_start_ps;
+  real far_pulse_mv [0:MAX_FAR_POINTS-1];
+  real echo_pulse_mv [0:32*MAX_ECHO_POINTS-1];
+  integer far_points, echo_points;
+  real idle_level_mv, far_mid_mv, zq_ohm, noise_mv, jitter_ps;
+  real echo_mid_mv [0:31];
+  real tap_mv [0:62];
+  real tap_mid_mv [0:62];
+  real slicer_raw_mv [0:1];
+  real slicer_trim_mv [0:1];
+  real cal_pu_ohm [0:31];
+  real cal_pd_ohm [0:31];
+  real sample_ps [0:31];
+  real edge_ps [0:31];
+  bit loaded = 0;
+
+  // KNOBS
+  integer zq_state [0:SLOTS-1];
+  real offset_knob_mv [0:2*SLOTS-1];
+  real tap_need_mv [0:SLOTS-1];
+  bit tap_need_on [0:SLOTS-1];
+  bit clock_stopped [0:SLOTS-1];
+  bit no_eye [0:SLOTS-1];
+  integer latency [0:SLOTS-1];
+  integer parity [0:SLOTS-1];
+  int unsigned noise_state [0:SLOTS-1];
+  int unsigned jitter_state [0:SLOTS-1];
+  integer compare_seed [0:SLOTS-1];
+  real gauss_table [0:GAUSS_POINTS-1];
+  real skew_ps = 0.0;
+  real noise_scale = 1.0;
+  real jitter_scale = 1.0;
+
+  // LANE STATE
+  integer words [0:ENDS-1];
+  integer symbol [0:SLOTS*HISTORY-1];             // +1, -1, or 0 while the driver idles
+  integer held [0:SLOTS*HISTORY-1];               // last bit sent up to here, as the tap sees it
+  integer pattern [0:SLOTS*HISTORY-1];            // bit t is bit k - t of the last CHUNK, 1 for a one
+  bit full [0:SLOTS*HISTORY-1];                   // all CHUNK sent with the driver on
+  integer run [0:SLOTS-1];
+  integer last_bit [0:SLOTS-1];
+  integer last_active [0:SLOTS-1];               // newest bit sent with the driver on
+  bit idle_known [0:SLOTS-1];
+  logic [15:0] received [0:SLOTS-1];
+  logic compare_out [0:SLOTS-1];
+
+  // cursors at the lane's present phase and balance
+  real far_cursor [0:SLOTS*FAR_CURSORS-1];
+  real far_slope [0:SLOTS*FAR_CURSORS-1];
+  real echo_cursor [0:SLOTS*ECHO_CURSORS-1];
+  real echo_slope [0:SLOTS*ECHO_CURSORS-1];
+  // sums of CHUNK neighbouring cursors for each pattern of their bits
+  real far_table [0:SLOTS*FAR_CHUNKS*PATTERNS-1];
+  real far_slope_table [0:SLOTS*FAR_CHUNKS*PATTERNS-1];
+  real echo_table [0:SLOTS*ECHO_CHUNKS*PATTERNS-1];
+  real echo_slope_table [0:SLOTS*ECHO_CHUNKS*PATTERNS-1];
+  integer far_list [0:SLOTS*FAR_CHUNKS-1];
+  integer echo_list [0:SLOTS*ECHO_CHUNKS-1];
+  integer far_used [0:SLOTS-1];
+  integer echo_used [0:SLOTS-1];
+  real input_buffer [0:SLOTS*BUFFER-1];
+  integer cached_rx [0:SLOTS-1];
+  integer cached_tx [0:SLOTS-1];
+  integer cached_balance [0:SLOTS-1];
+  real cached_skew [0:SLOTS-1];
+  bit cached_need [0:SLOTS-1];
+
+  // watch
+  integer assertion_failures = 0;
+  real peak_input_mv = 0.0;
+  longint samples_taken = 0;
+
+  // ASSERTIONS
+  function automatic void fail(input string message);
+    assertion_failures++;
+    if (assertion_failures <= 20) $display("ERROR link_model: %s (t = %0t)", message, $time);
+    if (assertion_failures == 20) $display("ERROR link_model: further assertion failures are counted, not shown");
+  endfunction
+
+  // PARAMETER FILE
+  task automatic read_values(input integer fd, input string key, input integer count);
+    integer status;
+    real value;
+    for (int i = 0; i < count; i++) begin
+      status = $fscanf(fd, "%f", value);
+      if (status != 1) begin
+        fail($sformatf("parameter %s: value %0d of %0d unreadable", key, i, count));
+        return;
+      end
+      if (key == "vdd") vdd = value;
+      else if (key == "ui_ps") ui_ps = value;
+      else if (key == "grid_ps") grid_ps = value;
+      else if (key == "far_start_ps") far_start_ps = value;
+      else if (key == "echo_start_ps") echo_start_ps = value;
+      else if (key == "idle_level_mv") idle_level_mv = value;
+      else if (key == "far_mid_mv") far_mid_mv = value;
+      else if (key == "zq_ohm") zq_ohm = value;
+      else if (key == "noise_mv") noise_mv = value;
+      else if (key == "jitter_ps") jitter_ps = value;
+      else if (key == "far_pulse_mv") far_pulse_mv[i] = value;
+      else if (key == "echo_pulse_mv") echo_pulse_mv[i] = value;
+      else if (key == "echo_mid_mv") echo_mid_mv[i] = value;
+      else if (key == "tap_mv") tap_mv[i] = value;
+      else if (key == "tap_mid_mv") tap_mid_mv[i] = value;
+      else if (key == "slicer_raw_mv") slicer_raw_mv[i] = value;
+      else if (key == "slicer_trim_mv") slicer_trim_mv[i] = value;
+      else if (key == "cal_pu_ohm") cal_pu_ohm[i] = value;
+      else if (key == "cal_pd_ohm") cal_pd_ohm[i] = value;
+      else if (key == "sample_ps") sample_ps[i] = value;
+      else if (key == "edge_ps") edge_ps[i] = value;
+    end
+  endtask
+
+  function automatic integer expected_count(input string key);
+    if (key == "far_pulse_mv") return -1;
+    if (key == "echo_pulse_mv") return -32;
+    if (key == "tap_mv" || key == "tap_mid_mv") return 63;
+    if (key == "slicer_raw_mv" || key == "slicer_trim_mv") return 2;
+    if (key == "echo_mid_mv" || key == "cal_pu_ohm" || key == "cal_pd_ohm" || key == "sample_ps" || key == "edge_ps") return 32;
+    if (key == "format" || key == "vdd" || key == "ui_ps" || key == "grid_ps" || key == "far_start_ps" || key == "echo_start_ps"
+        || key == "idle_level_mv" || key == "far_mid_mv" || key == "zq_ohm" || key == "noise_mv" || key == "jitter_ps"
+        || key == "end") return 1;
+    return 0;
+  endfunction
+
+  task automatic load_params();
+    string file, key, rest;
+    integer fd, status, count, expected, seen, format;
+    if (!$value$plusargs("params=%s", file)) begin
+      fail("no parameter file (+params=FILE)");
+      $finish(1);
+    end
+    fd = $fopen(file, "r");
+    if (fd == 0) begin
+      fail($sformatf("cannot open parameter file %s", file));
+      $finish(1);
+    end
+    seen = 0;
+    format = 0;
+    forever begin
+      status = $fscanf(fd, "%s", key);
+      if (status != 1) begin
+        fail($sformatf("%s ends without its end line", file));
+        break;
+      end
+      if (key.substr(0, 0) == "#") begin
+        status = $fgets(rest, fd);
+        continue;
+      end
+      status = $fscanf(fd, "%d", count);
+      expected = expected_count(key);
+      if (status != 1 || expected == 0) begin
+        fail($sformatf("%s: unknown key or missing count at '%s'", file, key));
+        break;
+      end
+      if (key == "end") break;
+      if (key == "format") begin
+        status = $fscanf(fd, "%d", format);
+        if (format != 1) fail($sformatf("%s: format %0d, expected 1", file, format));
+        continue;
+      end
+      if (expected > 0 && count != expected) fail($sformatf("%s: %s holds %0d values, expected %0d", file, key, count, expected));
+      if (key == "far_pulse_mv") begin
+        if (count > MAX_FAR_POINTS || count < 4) fail($sformatf("%s: far pulse of %0d points", file, count));
+        far_points = count;
+      end
+      if (key == "echo_pulse_mv") begin
+        if (count % 32 != 0 || count / 32 > MAX_ECHO_POINTS || count < 128)
+          fail($sformatf("%s: echo pulses of %0d points", file, count));
+        echo_points = count / 32;
+      end
+      read_values(fd, key, count);
+      seen++;
+    end
+    $fclose(fd);
+    if (seen != 21) fail($sformatf("%s: %0d of 21 keys", file, seen));
+    if (ui_ps <= 0.0 || grid_ps <= 0.0) fail("ui_ps and grid_ps must be positive");
+    if (pulse_far(sample_ps[16]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
+    for (int code = 1; code < 32; code++)
+      if (sample_ps[code] <= sample_ps[code - 1] || edge_ps[code] <= edge_ps[code - 1])
+        fail("phase tables must rise with code");
+    loaded = 1;
+  endtask
+
+  // PULSES ON THEIR GRID
+  function automatic real grid_value(input integer base, input integer points, input real start_ps, input real time_ps);
+    real position, fraction;
+    integer index;
+    position = (time_ps - start_ps) / grid_ps;
+    if (position < 0.0 || position >= points - 1) return 0.0;
+    index = $rtoi(position);
+    fraction = position - index;
+    if (base < 0) return far_pulse_mv[index] * (1.0 - fraction) + far_pulse_mv[index + 1] * fraction;
+    return echo_pulse_mv[base + index] * (1.0 - fraction) + echo_pulse_mv[base + index + 1] * fraction;
+  endfunction
+
+  function automatic real pulse_far(input real time_ps);
+    return grid_value(-1, far_points, far_start_ps, time_ps);
+  endfunction
+
+  function automatic real pulse_echo(input integer balance, input real time_ps);
+    return grid_value(balance * echo_points, echo_points, echo_start_ps, time_ps);
+  endfunction
+
+  // Time from our own last pad edge to the sampling instant, inside one UI.
+  function automatic real echo_phase(input integer rx_code, input integer tx_code, input real skew);
+    real delay;
+    delay = sample_ps[rx_code] + skew - edge_ps[tx_code];
+    return delay - ui_ps * $floor(delay / ui_ps);
+  endfunction
+
+  // RANDOM NUMBERS
+  // Noise and jitter draw from a table of 4096 normal values filled from a fixed seed, through a linear
+  // congruential index for each lane, because $dist_normal for every sample costs more than the sample.
+  // CODES OF A LANE
+  function automatic integer code_rx(input integer e, input integer l);
+    return e == 0 ? rx_phase_a[l] : rx_phase_b[l];
+  endfunction
+
+  function automatic integer code_tx(input integer e, input integer l);
+    return e == 0 ? tx_phase_a[l] : tx_phase_b[l];
+  endfunction
+
+  function automatic integer code_balance(input integer e, input integer l);
+    return e == 0 ? balance_a[l] : balance_b[l];
+  endfunction
+
+  function automatic integer code_tap(input integer e, input integer l);
+    logic sign;
+    logic [4:0] magnitude;
+    sign = e == 0 ? tap_sign_a[l] : tap_sign_b[l];
+    magnitude = e == 0 ? tap_a[l] : tap_b[l];
+    return sign ? -magnitude : magnitude;
+  endfunction
+
+  function automatic integer code_trim(input integer e, input integer l, input integer slicer);
+    if (e == 0) return slicer ? trim_odd_a[l] : trim_even_a[l];
+    return slicer ? trim_odd_b[l] : trim_even_b[l];
+  endfunction
+
+  // Icarus misreads $isunknown of a concatenation with variable indices, so the codes are gathered first.
+  function automatic bit codes_unknown(input integer e, input integer l);
+    logic [31:0] codes;
+    if (e == 0) codes = {balance_a[l], tap_sign_a[l], tap_a[l], trim_even_a[l], trim_odd_a[l], rx_phase_a[l], tx_phase_a[l]};
+    else codes = {balance_b[l], tap_sign_b[l], tap_b[l], trim_even_b[l], trim_odd_b[l], rx_phase_b[l], tx_phase_b[l]};
+    return $isunknown(codes);
+  endfunction
+
+  // CURSORS AT THE PRESENT CODES
+  function automatic real cursor_of(input bit far, input integer n, input integer i, input bit slope);
+    if (far) return i < FAR_CURSORS ? (slope ? far_slope[n * FAR_CURSORS + i] : far_cursor[n * FAR_CURSORS + i]) : 0.0;
+    return i < ECHO_CURSORS ? (slope ? echo_slope[n * ECHO_CURSORS + i] : echo_cursor[n * ECHO_CURSORS + i]) : 0.0;
+  endfunction
+
+  // A chunk whose cursors all stay below a microvolt, also under 4 sigma of jitter, is skipped in the
+  // sampled model; the statistical eye keeps every cursor.
+  function automatic bit chunk_significant(input bit far, input integer n, input integer q);
+    real cursor, swing;
+    for (int t = 0; t < CHUNK; t++) begin
+      cursor = cursor_of(far, n, CHUNK * q + t, 0);
+      swing = cursor_of(far, n, CHUNK * q + t, 1) * 4.0 * jitter_ps;
+      if (cursor > 1.0e-3 || cursor < -1.0e-3 || swing > 1.0e-3 || swing < -1.0e-3) return 1;
+    end
+    return 0;
+  endfunction
+
+  function automatic void fill_chunk(input bit far, input integer n, input integer q);
+    real sum, slope;
+    integer at;
+    real cursor [0:CHUNK-1];
+    real cursor_slope [0:CHUNK-1];
+    for (int t = 0; t < CHUNK; t++) begin
+      cursor[t] = cursor_of(far, n, CHUNK * q + t, 0);
+      cursor_slope[t] = cursor_of(far, n, CHUNK * q + t, 1);
+    end
+    for (int p = 0; p < PATTERNS; p++) begin
+      sum = 0.0;
+      slope = 0.0;
+      for (int t = 0; t < CHUNK; t++) begin
+        sum += (p >> t) & 1 ? cursor[t] : -cursor[t];
+        slope += (p >> t) & 1 ? cursor_slope[t] : -cursor_slope[t];
+      end
+      if (far) begin
+        at = (n * FAR_CHUNKS + q) * PATTERNS + p;
+        far_table[at] = sum;
+        far_slope_table[at] = slope;
+      end
+      else begin
+        at = (n * ECHO_CHUNKS + q) * PATTERNS + p;
+        echo_table[at] = sum;
+        echo_slope_table[at] = slope;
+      end
+    end
+  endfunction
+
+  function automatic void refresh_cursors(input integer e, input integer l, input real skew);
+    integer n, rx, tx, balance, m;
+    real far_time, echo_time, early, late;
+    n = e * LANES + l;
+    rx = code_rx(e, l);
+    tx = code_tx(e, l);
+    balance = code_balance(e, l);
+    if (rx == cached_rx[n] && tx == cached_tx[n] && balance == cached_balance[n] && skew == cached_skew[n]
+        && tap_need_on[n] == cached_need[n]) return;
+    for (int i = 0; i < FAR_CURSORS; i++) begin
+      m = i - FAR_PRE;
+      far_time = sample_ps[rx] + skew + m * ui_ps;
+      far_cursor[n * FAR_CURSORS + i] = pulse_far(far_time) / 2.0;
+      early = pulse_far(far_time - grid_ps);
+      late = pulse_far(far_time + grid_ps);
+      far_slope[n * FAR_CURSORS + i] = (late - early) / (4.0 * grid_ps);
+    end
+    echo_time = echo_phase(rx, tx, skew);
+    for (int i = 0; i < ECHO_CURSORS; i++) begin
+      m = i - ECHO_PRE;
+      echo_cursor[n * ECHO_CURSORS + i] = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
+      early = pulse_echo(balance, echo_time + m * ui_ps - grid_ps);
+      late = pulse_echo(balance, echo_time + m * ui_ps + grid_ps);
+      echo_slope[n * ECHO_CURSORS + i] = (late - early) / (4.0 * grid_ps);
+    end
+    if (tap_need_on[n]) begin
+      if (echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] != 0.0)
+        echo_slope[n * ECHO_CURSORS + ECHO_PRE + 1] *= tap_need_mv[n] / echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1];
+      echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] = tap_need_mv[n];
+    end
+    far_used[n] = 0;
+    for (int q = 0; q < FAR_CHUNKS; q++) begin
+      fill_chunk(1, n, q);
+      if (chunk_significant(1, n, q)) begin
+        far_list[n * FAR_CHUNKS + far_used[n]] = q;
+        far_used[n]++;
+      end
+    end
+    echo_used[n] = 0;
+    for (int q = 0; q < ECHO_CHUNKS; q++) begin
+      fill_chunk(0, n, q);
+      if (chunk_significant(0, n, q)) begin
+        echo_list[n * ECHO_CHUNKS + echo_used[n]] = q;
+        echo_used[n]++;
+      end
+    end
+    cached_rx[n] = rx;
+    cached_tx[n] = tx;
+    cached_balance[n] = balance;
+    cached_skew[n] = skew;
+    cached_need[n] = tap_need_on[n];
+  endfunction
+
+  // BIT HISTORY
+  function automatic integer own_symbol(input integer n, input integer k);
+    if (k < 0) return 0;
+    return symbol[n * HISTORY + (k & (HISTORY - 1))];
+  endfunction
+
+  function automatic integer held_bit(input integer n, input integer k);
+    if (k < 0) return 0;
+    return held[n * HISTORY + (k & (HISTORY - 1))];
+  endfunction
+
+  task automatic capture(input integer e);
+    integer n, k;
+    logic [15:0] word;
+    logic idle;
+    for (int l = 0; l < LANES; l++) begin
+      n = e * LANES + l;
+      word = e == 0 ? tx_word_a[l] : tx_word_b[l];
+      idle = e == 0 ? idle_a[l] : idle_b[l];
+      if ($isunknown(idle)) begin
+        if (idle_known[n]) fail($sformatf("end %0d lane %0d: idle is unknown", e, l));
+        idle = 1'b1;
+      end
+      else idle_known[n] = 1;
+      if (!idle && ($isunknown(word) || codes_unknown(e, l)))
+        fail($sformatf("end %0d lane %0d: the driver sends with an unknown word or code", e, l));
+      for (int i = 0; i < 16; i++) begin
+        k = 16 * words[e] + i;
+        if (!idle) begin
+          last_bit[n] = word[i] ? 1 : -1;
+          last_active[n] = k;
+          run[n]++;
+        end
+        else run[n] = 0;
+        pattern[n * HISTORY + (k & (HISTORY - 1))] =
+          ((pattern[n * HISTORY + ((k - 1) & (HISTORY - 1))] << 1) | (!idle && word[i])) & (PATTERNS - 1);
+        full[n * HISTORY + (k & (HISTORY - 1))] = run[n] >= CHUNK;
+        symbol[n * HISTORY + (k & (HISTORY - 1))] = idle ? 0 : (word[i] ? 1 : -1);
+        held[n * HISTORY + (k & (HISTORY - 1))] = last_bit[n];
+      end
+    end
+    words[e]++;
+  endtask
+
+  // SLICER INPUT
+  // sum_p - sum_n in mV at lane l of end e for our bits first .. first + count - 1, into input_buffer,
+  // at the cursors of the last refresh; random adds jitter to each sampling instant.
+  task automatic sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
+    integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s;
+    int unsigned state;
+    real jitter, y, own_level, tap_step;
+    n = e * LANES + l;
+    far = (1 - e) * LANES + l;
+    base = n * HISTORY;
+    far_base = far * HISTORY;
+    state = jitter_state[n];
+    balance = code_balance(e, l);
+    tap = code_tap(e, l);
+    own_level = echo_mid_mv[balance] + tap_mid_mv[tap + TAP_MAX];
+    tap_step = tap_mv[tap + TAP_MAX];
+    for (int i = 0; i < count; i++) begin
+      k = first + i;
+      state = state * 32'd1664525 + 32'd1013904223;
+      jitter = random ? jitter_scale * jitter_ps * gauss_table[state >> 20] : 0.0;
+      y = idle_level_mv;
+
+      // far signal
+      far_bit = k - FLIGHT_BITS;
+      if (!no_eye[n] && far_bit - FAR_POST <= last_active[far] && far_bit + FAR_PRE >= 0) begin
+        for (int u = 0; u < far_used[n]; u++) begin
+          q = far_list[n * FAR_CHUNKS + u];
+          position = far_bit + FAR_PRE - CHUNK * q;
+          if (position >= CHUNK - 1 && full[far_base + (position & (HISTORY - 1))]) begin
+            at = (n * FAR_CHUNKS + q) * PATTERNS + pattern[far_base + (position & (HISTORY - 1))];
+            y += far_table[at] + far_slope_table[at] * jitter;
+          end
+          else
+            for (int t = 0; t < CHUNK; t++)
+              if (position - t >= 0 && CHUNK * q + t < FAR_CURSORS) begin
+                s = symbol[far_base + ((position - t) & (HISTORY - 1))];
+                at = n * FAR_CURSORS + CHUNK * q + t;
+                if (s != 0) y += s * (far_cursor[at] + far_slope[at] * jitter);
+              end
+        end
+        if (far_bit >= 0 && symbol[far_base + (far_bit & (HISTORY - 1))] != 0) y += far_mid_mv;
+      end
+
+      // own signal and the tap
+      if (k - ECHO_POST <= last_active[n] && k + ECHO_PRE >= 0) begin
+        for (int u = 0; u < echo_used[n]; u++) begin
+          q = echo_list[n * ECHO_CHUNKS + u];
+          position = k + ECHO_PRE - CHUNK * q;
+          if (position >= CHUNK - 1 && full[base + (position & (HISTORY - 1))]) begin
+            at = (n * ECHO_CHUNKS + q) * PATTERNS + pattern[base + (position & (HISTORY - 1))];
+            y += echo_table[at] + echo_slope_table[at] * jitter;
+          end
+          else
+            for (int t = 0; t < CHUNK; t++)
+              if (position - t >= 0 && CHUNK * q + t < ECHO_CURSORS) begin
+                s = symbol[base + ((position - t) & (HISTORY - 1))];
+                at = n * ECHO_CURSORS + CHUNK * q + t;
+                if (s != 0) y += s * (echo_cursor[at] + echo_slope[at] * jitter);
+              end
+        end
+        if (k >= 1 && symbol[base + (k & (HISTORY - 1))] != 0)
+          y += own_level - tap_step * held[base + ((k - 1) & (HISTORY - 1))];
+      end
+      input_buffer[n * BUFFER + i] = y;
+    end
+    jitter_state[n] = state;
+  endtask
+
+  function automatic integer slicer_of(input integer n, input integer k);
+    return (k + parity[n]) & 1;
+  endfunction
+
+  function automatic real slicer_offset_mv(input integer e, input integer l, input integer slicer);
+    integer n;
+    n = e * LANES + l;
+    return slicer_raw_mv[slicer] + slicer_trim_mv[slicer] * (code_trim(e, l, slicer) - 32) + offset_knob_mv[2 * n + slicer];
+  endfunction
+
+  // RECEIVED WORDS
+  task automatic deliver(input integer e, input integer l);
+    integer n, first, slicer;
+    int unsigned state;
+    real offset [0:1];
+    real y;
+    logic [15:0] bits;
+    n = e * LANES + l;
+    if (!loaded) return;
+    first = 16 * (words[e] - PIPELINE_WORDS) - latency[n];
+    refresh_cursors(e, l, skew_ps);
+    sample_inputs(e, l, first, 16, 1);
+    offset[0] = slicer_offset_mv(e, l, 0);
+    offset[1] = slicer_offset_mv(e, l, 1);
+    state = noise_state[n];
+    for (int i = 0; i < 16; i++) begin
+      y = input_buffer[n * BUFFER + i];
+      if (y > peak_input_mv) peak_input_mv = y;
+      if (-y > peak_input_mv) peak_input_mv = -y;
+      slicer = slicer_of(n, first + i);
+      state = state * 32'd1664525 + 32'd1013904223;
+      bits[i] = y + offset[slicer] + noise_scale * noise_mv * gauss_table[state >> 20] > 0.0;
+    end
+    noise_state[n] = state;
+    if (peak_input_mv > SLICER_LIMIT_MV) fail($sformatf("end %0d lane %0d: %0.1f mV at the slicer input", e, l, peak_input_mv));
+    samples_taken += 16;
+    received[n] <= #1 bits;
+  endtask
+
+  // CALIBRATION COMPARATOR
+  // The pull-up leg works against the ZQ resistor to vss; the pull-down leg against the pull-up leg.
+  function automatic real calibration_node(input integer e, input integer l);
+    integer n, up, down;
+    logic select;
+    n = e * LANES + l;
+    up = e == 0 ? pu_a[l] : pu_b[l];
+    down = e == 0 ? pd_a[l] : pd_b[l];
+    select = e == 0 ? cal_select_pd_a[l] : cal_select_pd_b[l];
+    if (select) return vdd * cal_pd_ohm[down] / (cal_pu_ohm[up] + cal_pd_ohm[down]);
+    if (zq_state[n] == 1) return vdd;
+    if (zq_state[n] == 2) return 0.0;
+    return vdd * zq_ohm / (zq_ohm + cal_pu_ohm[up]);
+  endfunction
+
+  task automatic compare(input integer e);
+    integer n, seed;
+    real noise;
+    logic [10:0] legs;
+    for (int l = 0; l < LANES; l++) begin
+      n = e * LANES + l;
+      legs = e == 0 ? {pu_a[l], pd_a[l], cal_select_pd_a[l]} : {pu_b[l], pd_b[l], cal_select_pd_b[l]};
+      if (!loaded || $isunknown(legs))
+        compare_out[n] <= 1'b0;
+      else begin
+        seed = compare_seed[n];
+        noise = 1.0e-3 * noise_scale * noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        compare_seed[n] = seed;
+        compare_out[n] <= calibration_node(e, l) + noise > vdd / 2.0;
+      end
+    end
+  endtask
+
+  // CLOCKS
+  logic forwarded_from_a, forwarded_from_b;
+  assign #(FORWARD_PS) forwarded_from_a = clk_a;
+  assign #(FORWARD_PS) forwarded_from_b = clk_b;
+
+  always @(posedge clk_a) begin
+    capture(0);
+    compare(0);
+  end
+
+  always @(posedge clk_b) begin
+    capture(1);
+    compare(1);
+  end
+
+  for (genvar l = 0; l < LANES; l++) begin : lane
+    assign rx_word_clock_a[l] = forwarded_from_b & !clock_stopped[l];
+    assign rx_word_clock_b[l] = forwarded_from_a & !clock_stopped[LANES + l];
+    assign rx_word_a[l] = received[l];
+    assign rx_word_b[l] = received[LANES + l];
+    assign cal_compare_a[l] = compare_out[l];
+    assign cal_compare_b[l] = compare_out[LANES + l];
+    always @(posedge rx_word_clock_a[l]) deliver(0, l);
+    always @(posedge rx_word_clock_b[l]) deliver(1, l);
+  end
+
+  // STATISTICAL EYE
+  // The ISI of every far cursor and of the echo left after the tap is a discrete distribution on a fine
+  // voltage grid, for each of 15 sampling instants one sigma of jitter apart. Their weighted sum
+  // around the main cursor gives the level of a sent one (and of a sent zero), noise is added analytically,
+  // and the 1e-12 contour is found by bisection.
+  localparam int EYE_BINS = 401;
+  localparam int EYE_CENTRE = (EYE_BINS - 1) / 2;
+  localparam int LEVEL_BINS = 5 * EYE_BINS;
+  localparam int LEVEL_CENTRE = (LEVEL_BINS - 1) / 2;
+  localparam int JITTER_POINTS = 15;
+  localparam int EYE_CURSORS = FAR_CURSORS + ECHO_CURSORS;
+  localparam real TARGET_BER = 1.0e-12;
+  real eye_pmf [0:EYE_BINS-1];
+  real eye_next [0:EYE_BINS-1];
+  real level_pmf [0:2*LEVEL_BINS-1];              // ones, then zeros
+  real eye_main [0:JITTER_POINTS-1];
+  real eye_weight [0:JITTER_POINTS-1];
+  real eye_isi [0:JITTER_POINTS*EYE_CURSORS-1];
+  integer eye_low, eye_high;
+  integer level_low [0:1];
+  integer level_high [0:1];
+  real eye_bin_mv, eye_sigma_mv, eye_main_mid;
+
+  // P(N(0, 1) > x), from the Chebyshev fit of erfc (fractional error below 1.2e-7)
+  function automatic real upper_tail(input real x);
+    real z, t, value;
+    z = (x < 0.0 ? -x : x) / 1.4142135623730951;
+    t = 1.0 / (1.0 + 0.5 * z);
+    value = t * $exp(-z * z - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (-0.18628806
+            + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223 + t * 0.17087277)))))))));
+    return x >= 0.0 ? 0.5 * value : 1.0 - 0.5 * value;
+  endfunction
+
+  // far main cursor and the ISI cursors at one sampling instant, all for a +-1 symbol
+  function automatic void eye_cursors(input integer e, input integer l, input real skew, input integer point);
+    integer n, rx, tx, balance, tap, m, at;
+    real delay, echo_time, cursor;
+    n = e * LANES + l;
+    rx = code_rx(e, l);
+    tx = code_tx(e, l);
+    balance = code_balance(e, l);
+    tap = code_tap(e, l);
+    delay = skew + (point - (JITTER_POINTS - 1) / 2) * jitter_ps * jitter_scale;
+    eye_main[point] = no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay) / 2.0;
+    at = point * EYE_CURSORS;
+    for (int i = 0; i < FAR_CURSORS; i++) begin
+      m = i - FAR_PRE;
+      eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + m * ui_ps) / 2.0;
+    end
+    echo_time = echo_phase(rx, tx, delay);
+    for (int i = 0; i < ECHO_CURSORS; i++) begin
+      m = i - ECHO_PRE;
+      cursor = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
+      if (m == 1) cursor = (tap_need_on[n] ? tap_need_mv[n] : cursor) - tap_mv[tap + TAP_MAX];
+      eye_isi[at + FAR_CURSORS + i] = cursor;
+    end
+  endfunction
+
+  function automatic void eye_distribution(input integer point);
+    integer shift;
+    real cursor;
+    for (int i = 0; i < EYE_BINS; i++) eye_pmf[i] = 0.0;
+    eye_pmf[EYE_CENTRE] = 1.0;
+    eye_low = EYE_CENTRE;
+    eye_high = EYE_CENTRE;
+    for (int c = 0; c < EYE_CURSORS; c++) begin
+      cursor = eye_isi[point * EYE_CURSORS + c];
+      shift = $rtoi((cursor < 0.0 ? -cursor : cursor) / eye_bin_mv + 0.5);
+      if (shift == 0) continue;
+      for (int i = eye_low - shift; i <= eye_high + shift; i++) begin
+        eye_next[i] = 0.0;
+        if (i - shift >= eye_low && i - shift <= eye_high) eye_next[i] += 0.5 * eye_pmf[i - shift];
+        if (i + shift >= eye_low && i + shift <= eye_high) eye_next[i] += 0.5 * eye_pmf[i + shift];
+      end
+      eye_low -= shift;
+      eye_high += shift;
+      for (int i = eye_low; i <= eye_high; i++) eye_pmf[i] = eye_next[i];
+    end
+  endfunction
+
+  // Adds one sampling instant's distribution around its main cursor, for ones (side 0) and zeros (side 1).
+  function automatic void eye_accumulate(input integer point);
+    integer shift, at;
+    for (int side = 0; side < 2; side++) begin
+      shift = $rtoi($floor((side == 0 ? 1.0 : -1.0) * (eye_main[point] - eye_main_mid) / eye_bin_mv + 0.5));
+      for (int i = eye_low; i <= eye_high; i++) begin
+        at = LEVEL_CENTRE + i - EYE_CENTRE + shift;
+        if (at < 0 || at >= LEVEL_BINS) begin
+          fail("statistical eye: jitter moves the main cursor beyond the level grid");
+          return;
+        end
+        level_pmf[side * LEVEL_BINS + at] += eye_weight[point] * eye_pmf[i];
+        if (at < level_low[side]) level_low[side] = at;
+        if (at > level_high[side]) level_high[side] = at;
+      end
+    end
+  endfunction
+
+  // probability that a sent one lands below v (side 0), or a sent zero above v (side 1)
+  function automatic real eye_error(input integer side, input real v);
+    real total, level, z, p;
+    total = 0.0;
+    for (int i = level_low[side]; i <= level_high[side]; i++) begin
+      p = level_pmf[side * LEVEL_BINS + i];
+      if (p < 1.0e-30) continue;
+      level = (side == 0 ? eye_main_mid : -eye_main_mid) + (i - LEVEL_CENTRE) * eye_bin_mv;
+      z = (side == 0 ? level - v : v - level) / eye_sigma_mv;
+      if (z > 12.0) continue;
+      total += p * upper_tail(z);
+    end
+    return total;
+  endfunction
+
+  function automatic real eye_contour(input integer side);
+    real low, high, middle;
+    low = -SLICER_LIMIT_MV;
+    high = SLICER_LIMIT_MV;
+    for (int step = 0; step < 34; step++) begin
+      middle = (low + high) / 2.0;
+      // the error of the ones grows with v, that of the zeros falls
+      if ((eye_error(side, middle) > TARGET_BER) == (side == 0)) high = middle;
+      else low = middle;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  // Vertical margin at the 1e-12 contour from the decision threshold, worst of both slicers, at one skew.
+  // An offset only shifts both contours, so they are found once without it.
+  function automatic real margin_mv(input integer e, input integer l, input real skew);
+    integer n, balance, tap;
+    real spread, sum, total, base_offset, offset, worst, ones, zeros;
+    n = e * LANES + l;
+    balance = code_balance(e, l);
+    tap = code_tap(e, l);
+    spread = 0.0;
+    total = 0.0;
+    for (int j = 0; j < JITTER_POINTS; j++) begin
+      eye_cursors(e, l, skew, j);
+      eye_weight[j] = jitter_ps * jitter_scale > 0.0 || j == (JITTER_POINTS - 1) / 2 ?
+                      $exp(-0.5 * (j - (JITTER_POINTS - 1) / 2) ** 2) : 0.0;
+      total += eye_weight[j];
+      sum = 0.0;
+      for (int c = 0; c < EYE_CURSORS; c++)
+        sum += eye_isi[j * EYE_CURSORS + c] < 0.0 ? -eye_isi[j * EYE_CURSORS + c] : eye_isi[j * EYE_CURSORS + c];
+      if (sum > spread) spread = sum;
+    end
+    eye_bin_mv = spread / (EYE_CENTRE - EYE_CURSORS / 2 - 2);
+    if (eye_bin_mv < 1.0e-3) eye_bin_mv = 1.0e-3;
+    eye_sigma_mv = noise_mv * noise_scale > 1.0e-3 ? noise_mv * noise_scale : 1.0e-3;
+    eye_main_mid = eye_main[(JITTER_POINTS - 1) / 2];
+    for (int i = 0; i < 2 * LEVEL_BINS; i++) level_pmf[i] = 0.0;
+    for (int side = 0; side < 2; side++) begin
+      level_low[side] = LEVEL_BINS;
+      level_high[side] = -1;
+    end
+    for (int j = 0; j < JITTER_POINTS; j++) begin
+      eye_weight[j] /= total;
+      if (eye_weight[j] == 0.0) continue;
+      eye_distribution(j);
+      eye_accumulate(j);
+    end
+    ones = eye_contour(0);
+    zeros = eye_contour(1);
+    base_offset = idle_level_mv + (no_eye[n] ? 0.0 : far_mid_mv) + echo_mid_mv[balance] + tap_mid_mv[tap + TAP_MAX];
+    worst = SLICER_LIMIT_MV;
+    for (int slicer = 0; slicer < 2; slicer++) begin
+      offset = base_offset + slicer_offset_mv(e, l, slicer);
+      if (ones + offset < worst) worst = ones + offset;
+      if (-(zeros + offset) < worst) worst = -(zeros + offset);
+    end
+    return worst;
+  endfunction
+
+  // TEST KNOBS
+  function automatic integer slot(input integer e, input integer l);
+    if (e < 0 || e >= ENDS || l < 0 || l >= LANES) begin
+      fail($sformatf("knob on end %0d lane %0d, which does not exist", e, l));
+      return 0;
+    end
+    return e * LANES + l;
+  endfunction
+
+  task automatic set_zq(input integer e, input integer l, input integer state);
+    if (state < 0 || state > 2) fail($sformatf("ZQ state %0d", state));
+    zq_state[slot(e, l)] = state;
+  endtask
+
+  task automatic set_offset_mv(input integer e, input integer l, input integer slicer, input real mv);
+    if (slicer < 0 || slicer > 1) fail($sformatf("slicer %0d", slicer));
+    offset_knob_mv[2 * slot(e, l) + slicer] = mv;
+  endtask
+
+  task automatic set_tap_need_mv(input integer e, input integer l, input real mv);
+    tap_need_mv[slot(e, l)] = mv;
+    tap_need_on[slot(e, l)] = 1;
+  endtask
+
+  task automatic clear_tap_need(input integer e, input integer l);
+    tap_need_on[slot(e, l)] = 0;
+  endtask
+
+  task automatic stop_clock(input integer e, input integer l, input bit stopped);
+    clock_stopped[slot(e, l)] = stopped;
+  endtask
+
+  task automatic set_latency(input integer e, input integer l, input integer bits, input integer odd);
+    if (bits < 0 || bits > 31 || odd < 0 || odd > 1) fail($sformatf("latency %0d bits, parity %0d", bits, odd));
+    latency[slot(e, l)] = bits;
+    parity[slot(e, l)] = odd;
+  endtask
+
+  task automatic set_no_eye(input integer e, input integer l, input bit on);
+    no_eye[slot(e, l)] = on;
+  endtask
+
+  task automatic set_seed(input integer e, input integer l, input integer seed);
+    noise_state[slot(e, l)] = seed;
+    jitter_state[slot(e, l)] = seed ^ 32'h5a5a_1234;
+    compare_seed[slot(e, l)] = seed ^ 32'h0f0f_7777;
+  endtask
+
+  task automatic set_noise(input real noise, input real jitter);
+    noise_scale = noise;
+    jitter_scale = jitter;
+  endtask
+
+  task automatic set_skew_ps(input real skew);
+    skew_ps = skew;
+  endtask
+
+  // START-UP
+  initial begin
+    integer seed;
+    seed = 32'h2d1f;
+    words[0] = 0;
+    words[1] = 0;
+    for (int n = 0; n < SLOTS; n++) begin
+      zq_state[n] = 0;
+      offset_knob_mv[2 * n] = 0.0;
+      offset_knob_mv[2 * n + 1] = 0.0;
+      tap_need_on[n] = 0;
+      tap_need_mv[n] = 0.0;
+      clock_stopped[n] = 0;
+      no_eye[n] = 0;
+      latency[n] = {$random(seed)} % 32;
+      parity[n] = {$random(seed)} % 2;
+      noise_state[n] = 1000 + 17 * n;
+      jitter_state[n] = 5000 + 29 * n;
+      run[n] = 0;
+      compare_seed[n] = 9000 + 31 * n;
+      last_bit[n] = -1;
+      last_active[n] = -1000;
+      idle_known[n] = 0;
+      received[n] = 16'h0;
+      compare_out[n] = 1'b0;
+      cached_rx[n] = -1;
+      cached_tx[n] = -1;
+      cached_balance[n] = -1;
+      cached_skew[n] = 0.0;
+      cached_need[n] = 0;
+    end
+    for (int i = 0; i < SLOTS * HISTORY; i++) begin
+      symbol[i] = 0;
+      held[i] = -1;
+      pattern[i] = 0;
+      full[i] = 0;
+    end
+    for (int i = 0; i < GAUSS_POINTS; i++) gauss_table[i] = $dist_normal(seed, 0, 1000000) / 1.0e6;
+    load_params();
+  end
+
+endmodule

@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+
+BALANCE_CODES = 32
+TAP_CODES = 63
+PHASE_CODES = 32
+CAL_CODES = 32
+FORMAT = 1
+
+GRID_PS = 10.0
+FAR_START_PS = -1000.0
+FAR_STOP_UI = 44
+ECHO_START_PS = -1000.0
+ECHO_STOP_UI = 12
+ECHO_SUM_CURSORS = range(-1, 13)
+ZQ_OHM = 200.0
+LEG_SCALE = 4.0
+NOISE_MV = 2.0
+JITTER_PS = 15.0
+
+# The bench launches every corner at the tt phase (bench/lane.py, plan_timing), so code 16 of both
+# tables reproduces that plan and each corner moves it by its own measured delays.
+PHASE_MID = 16
+PHASE_STEP_TT_PS = 15.0
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass
+class Params:
+    vdd: float
+    ui_ps: float
+    grid_ps: float
+    far_start_ps: float
+    far_pulse_mv: list           # one-UI pulse of the far bits, less the all-zero level, from the far bit's launch
+    echo_start_ps: float
+    echo_pulse_mv: list          # [balance][point], our own one-UI pulse from our pad edge
+    idle_level_mv: float         # sum_p - sum_n with both drivers idle and the tap off
+    far_mid_mv: float            # mid-level of the far signal against the idle level
+    echo_mid_mv: list            # [balance], mid-level of our own signal against the idle level
+    tap_mv: list                 # c(t) for t = -31 .. 31
+    tap_mid_mv: list             # common move of the tap's two states against the tap off
+    slicer_raw_mv: list          # v_raw of the even and odd slicer (added to the input)
+    slicer_trim_mv: list         # g_trim, added for each trim code above 32
+    cal_pu_ohm: list             # quarter-scale calibration legs against code
+    cal_pd_ohm: list
+    zq_ohm: float
+    sample_ps: list              # sampling instant for each rx phase code, from the far bit's launch
+    edge_ps: list                # our pad edge for each tx phase code, same time origin
+    noise_mv: float = NOISE_MV
+    jitter_ps: float = JITTER_PS
+    notes: list = field(default_factory=list)
+
+    def check(self):
+        scalars = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "echo_start_ps", "idle_level_mv", "far_mid_mv",
+                   "zq_ohm", "noise_mv", "jitter_ps")
+        for name in scalars:
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"parameter {name} is not a finite number: {value!r}")
+        if self.ui_ps <= 0 or self.grid_ps <= 0 or self.vdd <= 0 or self.zq_ohm <= 0:
+            raise ModelError("vdd, ui_ps, grid_ps and zq_ohm must be positive")
+        if self.noise_mv < 0 or self.jitter_ps < 0:
+            raise ModelError("noise and jitter must not be negative")
+        sizes = {"tap_mv": TAP_CODES, "tap_mid_mv": TAP_CODES, "slicer_raw_mv": 2, "slicer_trim_mv": 2,
+                 "cal_pu_ohm": CAL_CODES, "cal_pd_ohm": CAL_CODES, "sample_ps": PHASE_CODES,
+                 "edge_ps": PHASE_CODES, "echo_mid_mv": BALANCE_CODES}
+        for name, size in sizes.items():
+            _finite(name, getattr(self, name), size)
+        if len(self.far_pulse_mv) < 4:
+            raise ModelError("far_pulse_mv needs at least four points")
+        _finite("far_pulse_mv", self.far_pulse_mv, len(self.far_pulse_mv))
+        echo = np.asarray(self.echo_pulse_mv, dtype=float)
+        if echo.ndim != 2 or echo.shape[0] != BALANCE_CODES or echo.shape[1] < 4:
+            raise ModelError(f"echo_pulse_mv must be {BALANCE_CODES} rows of at least four points, got {echo.shape}")
+        _finite("echo_pulse_mv", echo.ravel(), echo.size)
+        if min(self.cal_pu_ohm) <= 0 or min(self.cal_pd_ohm) <= 0:
+            raise ModelError("calibration leg resistances must be positive")
+
+
+def _finite(name, values, size):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size,):
+        raise ModelError(f"{name} must hold {size} values, holds {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds NaN or infinity")
+
+
+# Every line is a key, a count and that many numbers, so the model reads it with %s %d and %f.
+# Lines starting with # are notes, and `end 0` closes the file.
+KEYS = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start_ps", "echo_pulse_mv", "idle_level_mv",
+        "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
+        "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps")
+
+
+def write_params(params, path):
+    params.check()
+    lines = [f"# {note}" for note in params.notes]
+    lines.append(f"format 1 {FORMAT}")
+    for key in KEYS:
+        value = getattr(params, key)
+        values = np.ravel(np.asarray(value, dtype=float))
+        lines.append(f"{key} {values.size} " + " ".join(f"{number:.6g}" for number in values))
+    lines.append("end 0")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    found, notes = {}, []
+    ended = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            notes.append(line[1:].strip())
+            continue
+        if ended:
+            raise ModelError(f"{path}:{number}: text after the end line")
+        words = line.split()
+        try:
+            count = int(words[1])
+            values = [float(word) for word in words[2:]]
+        except (IndexError, ValueError):
+            raise ModelError(f"{path}:{number}: not a key, a count and numbers") from None
+        if len(values) != count:
+            raise ModelError(f"{path}:{number}: {words[0]} gives {count} values but holds {len(values)}")
+        if words[0] == "end":
+            ended = True
+        elif words[0] in found:
+            raise ModelError(f"{path}:{number}: {words[0]} given twice")
+        else:
+            found[words[0]] = values
+    if not ended:
+        raise ModelError(f"{path}: no end line (file cut short?)")
+    if found.pop("format", None) != [FORMAT]:
+        raise ModelError(f"{path}: format {FORMAT} expected")
+    missing = [key for key in KEYS if key not in found]
+    unknown = [key for key in found if key not in KEYS]
+    if missing or unknown:
+        raise ModelError(f"{path}: missing {missing}, unknown {unknown}")
+    scalars = {key: found[key][0] for key in KEYS if len(found[key]) == 1 and key not in ("far_pulse_mv",)}
+    echo = found["echo_pulse_mv"]
+    if len(echo) % BALANCE_CODES:
+        raise ModelError(f"{path}: echo_pulse_mv is not {BALANCE_CODES} equal rows")
+    arguments = {key: found[key] for key in KEYS}
+    arguments |= scalars
+    arguments["echo_pulse_mv"] = np.reshape(echo, (BALANCE_CODES, -1)).tolist()
+    params = Params(**arguments, notes=notes)
+    params.check()
+    return params
+
+
+# SIMULATION RUNS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+ALARM = re.compile(r"\b(ERROR|FATAL|Assertion|assertion failed)\b|error:|syntax error|Unable to", re.I)
+
+
+@dataclass
+class ModelRun:
+    figures: dict
+    output: str
+    cpu_seconds: float
+
+
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800):
+    """Compile a top with iverilog and run it with vvp; any alarm, bad exit or missing figure fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(Path(source).resolve()) for source in sources]
+    for source in files:
+        if not Path(source).is_file():
+            raise ModelError(f"{source}: no such source")
+    binary = folder / f"{top}.vvp"
+    compile_run = _run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + files, folder, timeout)
+    if compile_run.returncode or ALARM.search(compile_run.stdout):
+        raise ModelError(f"iverilog failed for {top}: {compile_run.stdout.strip()[-800:]}")
+    before = os.times()
+    simulation = _run(["vvp", "-n", str(binary)] + [f"+{argument}" for argument in plusargs], folder, timeout)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    output = simulation.stdout
+    (folder / f"{top}.log").write_text(output)
+    alarms = [line for line in output.splitlines() if ALARM.search(line)]
+    if simulation.returncode or alarms:
+        raise ModelError(f"{top} failed (exit {simulation.returncode}): "
+                         f"{alarms[0] if alarms else output.strip()[-800:]}")
+    figures = parse_figures(output)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise ModelError(f"{top} printed no {', '.join(missing)}")
+    return ModelRun(figures, output, cpu)
+
+
+def _run(command, folder, timeout):
+    try:
+        return subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              stdin=subprocess.DEVNULL, timeout=timeout)
+    except FileNotFoundError:
+        raise ModelError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{command[0]} did not finish within {timeout} s") from None
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise ModelError(f"unparsed figure line: {line.strip()}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise ModelError(f"figure {name} is {value}")
+        if name in figures:
+            raise ModelError(f"figure {name} printed twice")
+        figures[name] = number
+    return figures
+
+
+# BUILDER FROM BLOCK RUNS
+
+def _lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "bench" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_driver_table(path):
+    """Code, pull-up and pull-down chord impedance from the driver DC deck's printed table."""
+    rows = []
+    text = Path(path).read_text().splitlines()
+    try:
+        start = next(index for index, line in enumerate(text) if line.split()[:3] == ["code", "rpu_ohm", "rpd_ohm"])
+    except StopIteration:
+        raise ModelError(f"{path}: no driver table header") from None
+    for line in text[start + 1:start + 1 + CAL_CODES]:
+        words = line.split()
+        try:
+            rows.append([float(word) for word in words[:3]])
+        except ValueError:
+            raise ModelError(f"{path}: bad table line '{line}'") from None
+    table = np.array(rows)
+    if table.shape != (CAL_CODES, 3) or not np.array_equal(table[:, 0], np.arange(CAL_CODES)):
+        raise ModelError(f"{path}: the driver table does not hold codes 0 .. {CAL_CODES - 1} in order")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
+        raise ModelError(f"{path}: the driver table holds a bad impedance")
+    return table[:, 1], table[:, 2]
+
+
+def wrapped(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def phase_tables(ui, clock_delay, tx_delay, lane):
+    """Sampling instant and pad edge against code, synthesised from the measured delays and a linear step."""
+    step = PHASE_STEP_TT_PS * 1e-12 * clock_delay / lane.TT_CLOCK_DELAY
+    codes = np.arange(PHASE_CODES) - PHASE_MID
+    sample = lane.TT_FAR_PEAK + wrapped(clock_delay - lane.TT_CLOCK_DELAY, 2 * ui) + step * codes
+    edge = lane.TT_FAR_PEAK - ui / 2 + wrapped(tx_delay - lane.TT_TX_DELAY, ui) + step * codes
+    return sample * 1e12, edge * 1e12, step * 1e12
+
+
+def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
+    """Model parameters from the lane bench's block runs at one corner (echo_N, far, tap, slicer_N, timing)."""
+    lane = _lane_bench()
+    folder = Path(folder)
+    corner = lane.Corner(corner_name, vdd, Path("header.spice"), Path("cells.spice"), folder, rate)
+    ui = corner.ui
+    grid = GRID_PS * 1e-12
+
+    # idle level and tap
+    log_path = folder / "tap" / "tap.log"
+    if not log_path.is_file():
+        raise ModelError(f"{log_path}: no tap run")
+    log = log_path.read_text()
+    tap, tap_mid = [], []
+    for index in range(TAP_CODES):
+        low, high = lane.echoed(log, f"tap_{index}_0"), lane.echoed(log, f"tap_{index}_1")
+        tap.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
+        tap_mid.append(((low[0] - low[1]) + (high[0] - high[1])) / 2)
+    idle = tap_mid[lane.adapt.TAP_MAX]
+    tap_mid = [value - idle for value in tap_mid]
+
+    # far pulse and step
+    far_lines, launch, step_at = lane.far_deck(corner)
+    waves = lane.read_wrdata(folder / "far" / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    far = waves["sum_p"] - waves["sum_n"]
+    far_base = far.at([launch + 1.5 * ui])[0]
+    cursors, far_peak = lane.far_cursors(corner, folder / "far", launch, step_at)
+    step_level = cursors.dc_level - cursors.dc_error
+    far_grid = np.arange(FAR_START_PS * 1e-12, FAR_STOP_UI * ui + grid / 2, grid)
+    far_pulse = far.at(launch + 2 * ui + far_grid) - far_base
+
+    # own pulse at each balance code
+    start = lane.echo_deck(corner, 0)[1]
+    echo_grid = np.arange(ECHO_START_PS * 1e-12, ECHO_STOP_UI * ui + grid / 2, grid)
+    echo_pulse, echo_mid = [], []
+    for code in range(BALANCE_CODES):
+        waves = lane.read_wrdata(folder / f"echo_{code}" / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+        differential = waves["sum_p"] - waves["sum_n"]
+        pad = waves["pad"]
+        low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
+        edges = lane.crossings(pad, (low + high) / 2, "rising")
+        if not len(edges):
+            raise ModelError(f"balance {code}: the pad never rose")
+        base = differential.at([start - 0.2e-9])[0]
+        pulse = differential.at(edges[0] + echo_grid) - base
+        echo_pulse.append(pulse)
+        level = sum(np.interp(ui / 2 + m * ui, echo_grid, pulse) for m in ECHO_SUM_CURSORS)
+        echo_mid.append(base + level / 2 - idle)
+
+    # slicers
+    thresholds = {trim: lane.slicer_thresholds(corner, folder / f"slicer_{trim}") for trim in (24, 32, 40)}
+    raw = [-thresholds[32][slicer] for slicer in ("even", "odd")]
+    trim_step = [-(thresholds[40][slicer] - thresholds[24][slicer]) / 16 for slicer in ("even", "odd")]
+
+    # timing and calibration legs
+    clock_delay, tx_delay = lane.delays(corner, folder / "timing")
+    sample, edge, step = phase_tables(ui, clock_delay, tx_delay, lane)
+    pull_up, pull_down = read_driver_table(driver_table)
+
+    notes = [
+        f"noonecho model parameters at {corner_name}, written by noonecho/model.py build from the lane bench's block runs",
+        f"block runs: echo_0..31, far, tap, slicer_24/32/40, timing; calibration legs: {LEG_SCALE:g} x the driver DC deck's "
+        f"chord impedance",
+        f"far main {cursors.main * 1e3:.2f} mV, signed ISI {cursors.isi_signed * 1e3:.2f} mV, peak {far_peak * 1e12:.1f} ps "
+        f"after launch; clock delay {clock_delay * 1e12:.1f} ps, TX delay {tx_delay * 1e12:.1f} ps",
+        f"phase tables are synthetic: measured delays at code {PHASE_MID} and a linear step of {step:.2f} ps a code",
+    ]
+    params = Params(
+        vdd=vdd, ui_ps=ui * 1e12, grid_ps=GRID_PS, far_start_ps=FAR_START_PS, far_pulse_mv=list(far_pulse * 1e3),
+        echo_start_ps=ECHO_START_PS, echo_pulse_mv=(np.array(echo_pulse) * 1e3).tolist(), idle_level_mv=idle * 1e3,
+        far_mid_mv=(far_base + step_level / 2 - idle) * 1e3, echo_mid_mv=list(np.array(echo_mid) * 1e3),
+        tap_mv=list(np.array(tap) * 1e3), tap_mid_mv=list(np.array(tap_mid) * 1e3),
+        slicer_raw_mv=[value * 1e3 for value in raw], slicer_trim_mv=[value * 1e3 for value in trim_step],
+        cal_pu_ohm=list(LEG_SCALE * pull_up), cal_pd_ohm=list(LEG_SCALE * pull_down), zq_ohm=ZQ_OHM,
+        sample_ps=list(sample), edge_ps=list(edge), notes=notes)
+    params.check()
+    return params
+
+
+# COMMAND
+
+def main():
+    parser = argparse.ArgumentParser(description="noonecho model parameters and runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="parameters from the lane bench's block runs at one corner")
+    build.add_argument("runs", type=Path, help="folder holding echo_N, far, tap, slicer_N and timing")
+    build.add_argument("--corner", required=True)
+    build.add_argument("--vdd", type=float, required=True)
+    build.add_argument("--driver-table", type=Path, required=True, help="output of the driver DC deck")
+    build.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args()
+    params = build_params(arguments.runs, arguments.corner, arguments.vdd, arguments.driver_table)
+    params.notes.append(f"command: python3 -m noonecho.model build RUNS --corner {arguments.corner} "
+                        f"--vdd {arguments.vdd:g} --driver-table DRIVER_DC_LOG --out {arguments.out}")
+    write_params(params, arguments.out)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
