@@ -120,6 +120,7 @@ module link_model #(parameter int LANES = 8) (
   integer far_used [0:SLOTS-1];
   integer echo_used [0:SLOTS-1];
   real input_buffer [0:SLOTS*BUFFER-1];
+  integer lowest_bit [0:PATTERNS-1];
   integer cached_rx [0:SLOTS-1];
   integer cached_tx [0:SLOTS-1];
   integer cached_balance [0:SLOTS-1];
@@ -325,31 +326,39 @@ module link_model #(parameter int LANES = 8) (
     return 0;
   endfunction
 
+  // Each pattern differs from the one without its lowest one bit by twice that bit's cursor.
   function automatic void fill_chunk(input bit far, input integer n, input integer q);
-    real sum, slope;
-    integer at;
     real cursor [0:CHUNK-1];
     real cursor_slope [0:CHUNK-1];
+    real sum, slope;
+    integer base, lower, bit_index;
+    sum = 0.0;
+    slope = 0.0;
     for (int t = 0; t < CHUNK; t++) begin
       cursor[t] = cursor_of(far, n, CHUNK * q + t, 0);
       cursor_slope[t] = cursor_of(far, n, CHUNK * q + t, 1);
+      sum -= cursor[t];
+      slope -= cursor_slope[t];
     end
-    for (int p = 0; p < PATTERNS; p++) begin
-      sum = 0.0;
-      slope = 0.0;
-      for (int t = 0; t < CHUNK; t++) begin
-        sum += (p >> t) & 1 ? cursor[t] : -cursor[t];
-        slope += (p >> t) & 1 ? cursor_slope[t] : -cursor_slope[t];
-      end
+    base = far ? (n * FAR_CHUNKS + q) * PATTERNS : (n * ECHO_CHUNKS + q) * PATTERNS;
+    if (far) begin
+      far_table[base] = sum;
+      far_slope_table[base] = slope;
+    end
+    else begin
+      echo_table[base] = sum;
+      echo_slope_table[base] = slope;
+    end
+    for (int p = 1; p < PATTERNS; p++) begin
+      lower = p & (p - 1);
+      bit_index = lowest_bit[p];
       if (far) begin
-        at = (n * FAR_CHUNKS + q) * PATTERNS + p;
-        far_table[at] = sum;
-        far_slope_table[at] = slope;
+        far_table[base + p] = far_table[base + lower] + 2.0 * cursor[bit_index];
+        far_slope_table[base + p] = far_slope_table[base + lower] + 2.0 * cursor_slope[bit_index];
       end
       else begin
-        at = (n * ECHO_CHUNKS + q) * PATTERNS + p;
-        echo_table[at] = sum;
-        echo_slope_table[at] = slope;
+        echo_table[base + p] = echo_table[base + lower] + 2.0 * cursor[bit_index];
+        echo_slope_table[base + p] = echo_slope_table[base + lower] + 2.0 * cursor_slope[bit_index];
       end
     end
   endfunction
@@ -386,16 +395,16 @@ module link_model #(parameter int LANES = 8) (
     end
     far_used[n] = 0;
     for (int q = 0; q < FAR_CHUNKS; q++) begin
-      fill_chunk(1, n, q);
       if (chunk_significant(1, n, q)) begin
+        fill_chunk(1, n, q);
         far_list[n * FAR_CHUNKS + far_used[n]] = q;
         far_used[n]++;
       end
     end
     echo_used[n] = 0;
     for (int q = 0; q < ECHO_CHUNKS; q++) begin
-      fill_chunk(0, n, q);
       if (chunk_significant(0, n, q)) begin
+        fill_chunk(0, n, q);
         echo_list[n * ECHO_CHUNKS + echo_used[n]] = q;
         echo_used[n]++;
       end
@@ -539,8 +548,20 @@ module link_model #(parameter int LANES = 8) (
     n = e * LANES + l;
     if (!loaded) return;
     first = 16 * (words[e] - PIPELINE_WORDS) - latency[n];
-    refresh_cursors(e, l, skew_ps);
-    sample_inputs(e, l, first, 16, 1);
+
+    // Before the logic leaves reset its codes are unknown, and the slicers are taken to read zeros.
+    if (codes_unknown(e, l)) begin
+      received[n] <= #1 16'h0;
+      return;
+    end
+
+    // with both drivers idle over the whole span the input is the idle level
+    if (first - ECHO_POST > last_active[n] && first - FLIGHT_BITS - FAR_POST > last_active[(1 - e) * LANES + l])
+      for (int i = 0; i < 16; i++) input_buffer[n * BUFFER + i] = idle_level_mv;
+    else begin
+      refresh_cursors(e, l, skew_ps);
+      sample_inputs(e, l, first, 16, 1);
+    end
     offset[0] = slicer_offset_mv(e, l, 0);
     offset[1] = slicer_offset_mv(e, l, 1);
     state = noise_state[n];
@@ -639,6 +660,7 @@ module link_model #(parameter int LANES = 8) (
   integer level_low [0:1];
   integer level_high [0:1];
   real eye_bin_mv, eye_sigma_mv, eye_main_mid;
+  integer eye_outside;
 
   // P(N(0, 1) > x), from the Chebyshev fit of erfc (fractional error below 1.2e-7)
   function automatic real upper_tail(input real x);
@@ -704,13 +726,12 @@ module link_model #(parameter int LANES = 8) (
       shift = $rtoi($floor((side == 0 ? 1.0 : -1.0) * (eye_main[point] - eye_main_mid) / eye_bin_mv + 0.5));
       for (int i = eye_low; i <= eye_high; i++) begin
         at = LEVEL_CENTRE + i - EYE_CENTRE + shift;
-        if (at < 0 || at >= LEVEL_BINS) begin
-          fail("statistical eye: jitter moves the main cursor beyond the level grid");
-          return;
+        if (at < 0 || at >= LEVEL_BINS) eye_outside++;
+        else begin
+          level_pmf[side * LEVEL_BINS + at] += eye_weight[point] * eye_pmf[i];
+          if (at < level_low[side]) level_low[side] = at;
+          if (at > level_high[side]) level_high[side] = at;
         end
-        level_pmf[side * LEVEL_BINS + at] += eye_weight[point] * eye_pmf[i];
-        if (at < level_low[side]) level_low[side] = at;
-        if (at > level_high[side]) level_high[side] = at;
       end
     end
   endfunction
@@ -747,7 +768,7 @@ module link_model #(parameter int LANES = 8) (
   // An offset only shifts both contours, so they are found once without it.
   function automatic real margin_mv(input integer e, input integer l, input real skew);
     integer n, balance, tap;
-    real spread, sum, total, base_offset, offset, worst, ones, zeros;
+    real spread, sum, total, base_offset, offset, worst, ones, zeros, move;
     n = e * LANES + l;
     balance = code_balance(e, l);
     tap = code_tap(e, l);
@@ -763,10 +784,18 @@ module link_model #(parameter int LANES = 8) (
         sum += eye_isi[j * EYE_CURSORS + c] < 0.0 ? -eye_isi[j * EYE_CURSORS + c] : eye_isi[j * EYE_CURSORS + c];
       if (sum > spread) spread = sum;
     end
-    eye_bin_mv = spread / (EYE_CENTRE - EYE_CURSORS / 2 - 2);
-    if (eye_bin_mv < 1.0e-3) eye_bin_mv = 1.0e-3;
-    eye_sigma_mv = noise_mv * noise_scale > 1.0e-3 ? noise_mv * noise_scale : 1.0e-3;
+    // the grid holds the ISI's whole spread, and the level grid also the main cursor's move under jitter
     eye_main_mid = eye_main[(JITTER_POINTS - 1) / 2];
+    move = 0.0;
+    for (int j = 0; j < JITTER_POINTS; j++)
+      if (eye_weight[j] > 0.0 && (eye_main[j] - eye_main_mid) * (eye_main[j] - eye_main_mid) > move * move)
+        move = eye_main[j] > eye_main_mid ? eye_main[j] - eye_main_mid : eye_main_mid - eye_main[j];
+    eye_bin_mv = spread / (EYE_CENTRE - EYE_CURSORS / 2 - 2);
+    if ((spread + move) / (LEVEL_CENTRE - EYE_CURSORS / 2 - 2) > eye_bin_mv)
+      eye_bin_mv = (spread + move) / (LEVEL_CENTRE - EYE_CURSORS / 2 - 2);
+    if (eye_bin_mv < 1.0e-3) eye_bin_mv = 1.0e-3;
+    eye_outside = 0;
+    eye_sigma_mv = noise_mv * noise_scale > 1.0e-3 ? noise_mv * noise_scale : 1.0e-3;
     for (int i = 0; i < 2 * LEVEL_BINS; i++) level_pmf[i] = 0.0;
     for (int side = 0; side < 2; side++) begin
       level_low[side] = LEVEL_BINS;
@@ -778,6 +807,7 @@ module link_model #(parameter int LANES = 8) (
       eye_distribution(j);
       eye_accumulate(j);
     end
+    if (eye_outside > 0) fail("statistical eye: a level fell outside its grid");
     ones = eye_contour(0);
     zeros = eye_contour(1);
     base_offset = idle_level_mv + (no_eye[n] ? 0.0 : far_mid_mv) + echo_mid_mv[balance] + tap_mid_mv[tap + TAP_MAX];
@@ -884,6 +914,9 @@ module link_model #(parameter int LANES = 8) (
       pattern[i] = 0;
       full[i] = 0;
     end
+    for (int p = 1; p < PATTERNS; p++)
+      for (int t = CHUNK - 1; t >= 0; t--)
+        if ((p >> t) & 1) lowest_bit[p] = t;
     for (int i = 0; i < GAUSS_POINTS; i++) gauss_table[i] = $dist_normal(seed, 0, 1000000) / 1.0e6;
     load_params();
   end

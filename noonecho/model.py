@@ -243,6 +243,94 @@ def parse_figures(text):
     return figures
 
 
+# MODEL TOPS
+
+def rtl_sources():
+    rtl = ROOT / "rtl"
+    package = rtl / "noonecho_pkg.sv"
+    if not package.is_file():
+        raise ModelError(f"{package}: the training logic is missing")
+    return [package] + sorted(path for path in rtl.glob("*.sv") if path != package)
+
+
+BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_code", "trim_odd_code", "rx_phase_code",
+                 "tx_phase_code", "converge_ui", "model_failures", "main_mv", "isi_signed_mv", "isi_abs_mv", "margin_mv",
+                 "margin_noise_mv", "margin_jitter_ps", "model_assertions")
+
+
+def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
+    """Both ends of training logic on the model; the figures of end A."""
+    plusargs = [f"params={Path(params_path).resolve()}"]
+    if trace:
+        plusargs.append(f"trace={Path(trace).resolve()}")
+    if bathtub:
+        plusargs.append(f"bathtub={Path(bathtub).resolve()}")
+    run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
+                    plusargs, BENCH_FIGURES, timeout)
+    if run.figures["model_assertions"]:
+        raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
+    return run
+
+
+# REPLAY
+
+@dataclass
+class Replay:
+    labels: list          # far bits the lane compared, in order
+    first: int            # index of the first of them in the far PRBS15 stream
+    parity: int           # 1 when the odd slicer takes the even indices
+    own_offset: int       # index of our own PRBS7 bit current at far bit 0's sampling instant
+    near_seed: int
+    far_seed: int
+    balance: int
+    tap: int
+    trim_even: int = 32
+    trim_odd: int = 32
+    rx_phase: int = 16
+    tx_phase: int = 16
+
+
+def write_replay(replay, path):
+    labels = "".join(str(int(bit)) for bit in replay.labels)
+    if len(labels) != len(replay.labels) or set(labels) - {"0", "1"}:
+        raise ModelError("replay labels must be 0 and 1")
+    if not 0 < replay.near_seed < 128 or not 0 < replay.far_seed < 32768:
+        raise ModelError("replay seeds must be nonzero PRBS7 and PRBS15 states")
+    if replay.parity not in (0, 1) or replay.first < 0:
+        raise ModelError("replay parity must be 0 or 1 and its window must start at 0 or later")
+    Path(path).write_text(
+        f"near_seed {replay.near_seed} far_seed {replay.far_seed} own_offset {replay.own_offset} first {replay.first} "
+        f"count {len(labels)} parity {replay.parity}\n"
+        f"balance {replay.balance} tap {replay.tap} trim_even {replay.trim_even} trim_odd {replay.trim_odd} "
+        f"rx_phase {replay.rx_phase} tx_phase {replay.tx_phase}\n"
+        f"labels {labels}\n")
+
+
+def replay_eye(params_path, replay, folder, timeout=600):
+    """The model's noiseless eye over exactly the lane's bits, worst of the even and odd slicer, in mV."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = folder / "replay_bits.txt"
+    write_replay(replay, bits)
+    run = run_model("replay", folder, [MODEL / "link_model.sv", MODEL / "replay.sv"],
+                    [f"params={Path(params_path).resolve()}", f"bits={bits.resolve()}"],
+                    ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv", "replay_bits", "model_assertions"),
+                    timeout)
+    if run.figures["model_assertions"]:
+        raise ModelError(f"the replay met {run.figures['model_assertions']:g} assertion failures")
+    return run
+
+
+def eye_error_pct(model_eye_mv, lane_eye_mv):
+    """|model - lane| / lane in percent; a closed or missing lane eye gives no figure."""
+    for name, value in (("model", model_eye_mv), ("lane", lane_eye_mv)):
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"the {name} eye is not a number: {value!r}")
+    if lane_eye_mv <= 0:
+        raise ModelError(f"the lane eye is closed ({lane_eye_mv:g} mV), so the agreement has no reference")
+    return abs(model_eye_mv - lane_eye_mv) / lane_eye_mv * 100
+
+
 # BUILDER FROM BLOCK RUNS
 
 def _lane_bench():

@@ -1,0 +1,312 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noonecho import model, prbs
+
+CASES = Path(__file__).parent / "cases"
+TT = CASES / "model_params_tt.txt"
+PROBE = CASES / "model_probe.sv"
+LINK = model.MODEL / "link_model.sv"
+Q_1E12 = 7.034484
+NOISE = 2.0
+
+
+def synthetic(amplitude=100.0, flat_ps=200.0, ramp_ps=50.0):
+    """A far pulse flat at `amplitude` for +-flat_ps around the code-16 instant, no echo, no offsets."""
+    ui, grid = 500.0, 10.0
+    sample = 500.0 + 15.0 * (np.arange(32) - 16)
+    far_time = -1000.0 + grid * np.arange(2301)
+    distance = np.abs(far_time - 500.0)
+    far = amplitude * np.clip((flat_ps + ramp_ps - distance) / ramp_ps, 0.0, 1.0)
+    echo_points = 701
+    return model.Params(
+        vdd=1.2, ui_ps=ui, grid_ps=grid, far_start_ps=-1000.0, far_pulse_mv=list(far), echo_start_ps=-1000.0,
+        echo_pulse_mv=[[0.0] * echo_points for _ in range(32)], idle_level_mv=0.0, far_mid_mv=0.0,
+        echo_mid_mv=[0.0] * 32, tap_mv=list(2.0 * np.arange(-31, 32)), tap_mid_mv=[0.0] * 63,
+        slicer_raw_mv=[0.0, 0.0], slicer_trim_mv=[-1.0, -1.0], cal_pu_ohm=list(300.0 - 4.0 * np.arange(32)),
+        cal_pd_ohm=list(300.0 - 4.0 * np.arange(32)), zq_ohm=200.0, sample_ps=list(sample),
+        edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, notes=["synthetic test pulse"])
+
+
+def q_inverse(probability):
+    low, high = 0.0, 20.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if 0.5 * math.erfc(middle / math.sqrt(2)) > probability else (low, middle)
+    return low
+
+
+def probe(tmp_path, params, **plusargs):
+    path = params if isinstance(params, Path) else tmp_path / "params.txt"
+    if not isinstance(params, Path):
+        model.write_params(params, path)
+    arguments = [f"params={path}"] + [f"{key}={value}" for key, value in plusargs.items()]
+    return model.run_model("model_probe", tmp_path / "probe", [LINK, PROBE], arguments,
+                           ("margin_centre_mv", "model_assertions")).figures
+
+
+# PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    params = synthetic()
+    model.write_params(params, tmp_path / "p.txt")
+    again = model.read_params(tmp_path / "p.txt")
+    assert again.far_pulse_mv == pytest.approx(params.far_pulse_mv, abs=1e-4)
+    assert again.tap_mv[0] == pytest.approx(-62.0)
+    assert again.tap_mv[-1] == pytest.approx(62.0)
+    assert np.shape(again.echo_pulse_mv) == (32, 701)
+    assert again.notes == ["synthetic test pulse"]
+
+
+def test_tt_params_hold_the_measured_figures():
+    params = model.read_params(TT)
+    far = np.array(params.far_pulse_mv)
+    time = params.far_start_ps + params.grid_ps * np.arange(len(far))
+    # 207.8 mV far main cursor at the 522 ps peak of the tt block run
+    assert np.interp(params.sample_ps[16], time, far) == pytest.approx(207.75, abs=0.1)
+    assert params.tap_mv[31] == 0.0
+    assert params.tap_mv[62] > 0 > params.tap_mv[0]
+    assert params.edge_ps[16] == pytest.approx(params.sample_ps[16] - 250.0, abs=1.0)
+
+
+@pytest.mark.parametrize("damage", ["truncate", "text", "count", "repeat", "drop"])
+def test_damaged_params_fail(tmp_path, damage):
+    lines = TT.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("tap_mv "))
+    if damage == "truncate":
+        lines = lines[:index]
+    elif damage == "text":
+        lines[index] = lines[index].replace(" 0 ", " zero ", 1)
+    elif damage == "count":
+        lines[index] = lines[index].replace("tap_mv 63", "tap_mv 64", 1)
+    elif damage == "repeat":
+        lines.insert(index, lines[index])
+    else:
+        del lines[index]
+    path = tmp_path / "damaged.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "none.txt")
+
+
+def test_bad_params_are_not_written(tmp_path):
+    params = dataclasses.replace(synthetic(), tap_mv=[0.0] * 62)
+    with pytest.raises(model.ModelError):
+        model.write_params(params, tmp_path / "p.txt")
+
+
+# PHASE TABLES AND DRIVER TABLE
+
+class FakeLane:
+    TT_CLOCK_DELAY = 287.9e-12
+    TT_TX_DELAY = 64.0e-12
+    TT_FAR_PEAK = 522.1e-12
+
+
+def test_phase_tables_follow_the_delays():
+    sample, edge, step = model.phase_tables(500e-12, 287.9e-12, 64.0e-12, FakeLane)
+    assert sample[16] == pytest.approx(522.1)
+    assert edge[16] == pytest.approx(272.1)
+    assert step == pytest.approx(15.0)
+    # a clock path 80 ps slower samples 80 ps later; a TX path 150 ps faster moves our edge earlier
+    late, early_edge, slower = model.phase_tables(500e-12, 367.9e-12, 414.0e-12, FakeLane)
+    assert late[16] - sample[16] == pytest.approx(80.0)
+    assert early_edge[16] - edge[16] == pytest.approx(-150.0)
+    assert slower == pytest.approx(15.0 * 367.9 / 287.9)
+
+
+def test_driver_table(tmp_path):
+    rows = "\n".join(f"{code}  {74 - code:.1f}  {73 - code:.1f}  0  0" for code in range(32))
+    (tmp_path / "good.log").write_text("noise\ncode  rpu_ohm  rpd_ohm  slope_pu_ohm  slope_pd_ohm\n" + rows + "\n")
+    up, down = model.read_driver_table(tmp_path / "good.log")
+    assert up[0] == 74.0 and down[31] == 42.0
+    (tmp_path / "short.log").write_text("code  rpu_ohm  rpd_ohm\n" + "\n".join(rows.splitlines()[:20]) + "\n")
+    (tmp_path / "text.log").write_text("code  rpu_ohm  rpd_ohm\n" + rows.replace("60.0", "sixty") + "\n")
+    for name in ("short.log", "text.log"):
+        with pytest.raises(model.ModelError):
+            model.read_driver_table(tmp_path / name)
+
+
+# RUNNER
+
+def test_runner_parses_figures(tmp_path):
+    run = model.run_model("model_top_figures", tmp_path, [CASES / "model_top_figures.sv"], (), ("margin_mv",))
+    assert run.figures == {"margin_mv": -3.25, "converge_ui": 1840.0}
+
+
+@pytest.mark.parametrize("top", ["model_top_alarm", "model_top_fatal", "model_top_garbled"])
+def test_runner_fails_loudly(tmp_path, top):
+    with pytest.raises(model.ModelError):
+        model.run_model(top, tmp_path, [CASES / f"{top}.sv"], (), ("margin_mv",))
+
+
+def test_runner_wants_every_figure(tmp_path):
+    with pytest.raises(model.ModelError, match="printed no"):
+        model.run_model("model_top_figures", tmp_path, [CASES / "model_top_figures.sv"], (), ("eye_mv",))
+
+
+def test_figure_lines():
+    assert model.parse_figures("a = 1\nsome text\nb = -2.5e-3\n") == {"a": 1.0, "b": -0.0025}
+    for text in ("a = 1\na = 2\n", "a = one\n", "bad name = 3\n", "a = inf\n"):
+        with pytest.raises(model.ModelError):
+            model.parse_figures(text)
+
+
+# STATISTICAL EYE, KNOWN ANSWERS
+
+def test_main_cursor_alone(tmp_path):
+    figures = probe(tmp_path, synthetic(amplitude=100.0))
+    # +-1 symbol cursor is half the pulse, and the 1e-12 contour lies 7.03 sigma inside it
+    expected = 50.0 - Q_1E12 * NOISE
+    for name in ("margin_early_mv", "margin_centre_mv", "margin_late_mv"):
+        assert figures[name] == pytest.approx(expected, abs=0.05)
+    assert figures["model_assertions"] == 0
+
+
+def test_inverted_far_pulse_is_an_assertion(tmp_path):
+    with pytest.raises(model.ModelError, match="not positive"):
+        probe(tmp_path, synthetic(amplitude=-100.0))
+
+
+def with_echo_post_cursor(params, cursor_mv):
+    """Our own pulse at 2 * cursor_mv one UI after the code-16 sampling instant, zero at the other cursors."""
+    time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
+    pulse = 2.0 * cursor_mv * np.clip((250.0 - np.abs(time - 750.0)) / 50.0, 0.0, 1.0)
+    return dataclasses.replace(params, echo_pulse_mv=[list(pulse)] * 32)
+
+
+@pytest.mark.parametrize("tap, residual", [(5, 0.0), (-5, 20.0), (0, 10.0)])
+def test_tap_sign(tmp_path, tap, residual):
+    # The tap DAC gives 2 mV a code, so +5 cancels a 10 mV post-cursor and -5 doubles it. Half the
+    # ones sit at the low level, so the contour there is where the noise tail reaches 2e-12.
+    figures = probe(tmp_path, with_echo_post_cursor(synthetic(amplitude=100.0), 10.0), tap=tap, jitter_scale=0.0)
+    tail = Q_1E12 if residual == 0 else q_inverse(2e-12)
+    assert figures["margin_centre_mv"] == pytest.approx(50.0 - residual - tail * NOISE, abs=0.02)
+
+
+def test_phase_on_the_edge(tmp_path):
+    # code 30 samples 210 ps late, on the ramp at 80 % of the pulse; jitter off
+    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=30, jitter_scale=0.0)
+    assert figures["margin_centre_mv"] == pytest.approx(40.0 - Q_1E12 * NOISE, abs=0.1)
+    # with jitter, its tail crosses the ramp and costs more
+    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=30)
+    assert figures["margin_centre_mv"] < 40.0 - Q_1E12 * NOISE - 5.0
+
+
+def test_jitter_on_a_narrow_top(tmp_path):
+    # 15 ps rms at 1e-12 reaches past a +-60 ps top, so the margin drops below the noise-only figure
+    narrow = synthetic(amplitude=100.0, flat_ps=60.0, ramp_ps=100.0)
+    quiet = probe(tmp_path, narrow, jitter_scale=0.0)["margin_centre_mv"]
+    shaken = probe(tmp_path, narrow)["margin_centre_mv"]
+    assert quiet == pytest.approx(50.0 - Q_1E12 * NOISE, abs=0.05)
+    assert shaken < quiet - 10.0
+
+
+@pytest.mark.parametrize("even, odd", [(5.0, -3.0), (-3.0, 5.0)])
+def test_worst_slicer_in_both_orders(tmp_path, even, odd):
+    figures = probe(tmp_path, synthetic(amplitude=100.0), offset_even=even, offset_odd=odd)
+    assert figures["margin_centre_mv"] == pytest.approx(50.0 - Q_1E12 * NOISE - 5.0, abs=0.05)
+
+
+def test_trim_moves_the_offset(tmp_path):
+    # -1 mV a code: code 27 gives +5 mV, which the worst of ones and zeros takes off the margin
+    figures = probe(tmp_path, synthetic(amplitude=100.0), trim_even=27)
+    assert figures["margin_centre_mv"] == pytest.approx(50.0 - Q_1E12 * NOISE - 5.0, abs=0.05)
+
+
+# SAMPLED MODEL AGAINST A DIRECT SUM
+
+def direct_inputs(params, first, count, balance, tap, rx, tx):
+    ui = params.ui_ps
+    far = np.array(params.far_pulse_mv)
+    far_time = params.far_start_ps + params.grid_ps * np.arange(len(far))
+    echo = np.array(params.echo_pulse_mv[balance])
+    echo_time = params.echo_start_ps + params.grid_ps * np.arange(len(echo))
+    near = 2.0 * prbs.prbs_bits(7, first + count + 64, 0x7F) - 1.0
+    remote = 2.0 * prbs.prbs_bits(15, first + count + 64, 0x1ACE) - 1.0
+    sample = params.sample_ps[rx]
+    echo_phase = (sample - params.edge_ps[tx]) % ui
+    values = []
+    for k in range(first, first + count):
+        j = k - 16
+        y = params.idle_level_mv + params.far_mid_mv
+        y += sum(np.interp(sample + m * ui, far_time, far, left=0, right=0) / 2 * remote[j - m] for m in range(-2, 41))
+        y += sum(np.interp(echo_phase + m * ui, echo_time, echo, left=0, right=0) / 2 * near[k - m]
+                 for m in range(-1, 12))
+        y += params.echo_mid_mv[balance] + params.tap_mid_mv[tap + 31] - params.tap_mv[tap + 31] * near[k - 1]
+        values.append(y)
+    return np.array(values)
+
+
+@pytest.mark.parametrize("balance, tap, rx, tx", [(6, -1, 16, 16), (20, 5, 6, 9)])
+def test_samples_match_a_direct_sum(tmp_path, balance, tap, rx, tx):
+    figures = probe(tmp_path, TT, balance=balance, tap=tap, rx=rx, tx=tx)
+    sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
+    direct = direct_inputs(model.read_params(TT), 400, 48, balance, tap, rx, tx)
+    assert sampled == pytest.approx(direct, abs=0.01)
+
+
+def test_wrong_phase_moves_the_samples(tmp_path):
+    here = probe(tmp_path, TT, balance=6, tap=-1, rx=16)
+    there = probe(tmp_path, TT, balance=6, tap=-1, rx=22)
+    moved = [abs(here[f"input_{k}"] - there[f"input_{k}"]) for k in range(400, 448)]
+    assert max(moved) > 20.0
+
+
+# REPLAY
+
+def replay_case(params_path, tmp_path, far_seed=0x1ACE, first=64, count=160, parity=0, tap=-1):
+    labels = prbs.prbs_bits(15, first + count, 0x1ACE)[first:]
+    replay = model.Replay(labels=list(labels), first=first, parity=parity, own_offset=5, near_seed=0x7F,
+                          far_seed=far_seed, balance=6, tap=tap)
+    return model.replay_eye(params_path, replay, tmp_path / f"replay_{far_seed}_{parity}").figures
+
+
+def test_replay_known_eye(tmp_path):
+    model.write_params(synthetic(amplitude=100.0), tmp_path / "p.txt")
+    figures = replay_case(tmp_path / "p.txt", tmp_path, tap=0)
+    assert figures["model_eye_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["replay_bits"] == 160
+    # a tap of -1 (-2 mV) with no post-cursor to cancel adds +-2 mV and closes the eye by 4 mV
+    figures = replay_case(tmp_path / "p.txt", tmp_path, tap=-1)
+    assert figures["model_eye_mv"] == pytest.approx(96.0, abs=1e-3)
+
+
+def test_replay_shifted_seed_fails_the_comparison(tmp_path):
+    right = replay_case(TT, tmp_path)["model_eye_mv"]
+    shifted = replay_case(TT, tmp_path, far_seed=0x1ACF)["model_eye_mv"]
+    assert right > 150.0
+    assert model.eye_error_pct(right, right) == 0.0
+    assert model.eye_error_pct(shifted, right) > 20.0
+
+
+def test_replay_worst_slicer_either_parity(tmp_path):
+    even = replay_case(TT, tmp_path, parity=0)
+    odd = replay_case(TT, tmp_path, parity=1)
+    assert even["model_eye_even_mv"] == pytest.approx(odd["model_eye_odd_mv"], abs=1e-6)
+    assert even["model_eye_mv"] == pytest.approx(odd["model_eye_mv"], abs=1e-6)
+    assert even["model_eye_mv"] == min(even["model_eye_even_mv"], even["model_eye_odd_mv"])
+
+
+def test_eye_error():
+    assert model.eye_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert model.eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    for model_eye, lane_eye in ((100.0, 0.0), (100.0, -5.0), (float("nan"), 100.0), (None, 100.0)):
+        with pytest.raises(model.ModelError):
+            model.eye_error_pct(model_eye, lane_eye)
+
+
+def test_replay_refuses_bad_labels(tmp_path):
+    replay = model.Replay(labels=[0, 1, 2], first=64, parity=0, own_offset=0, near_seed=0x7F, far_seed=0x1ACE,
+                          balance=6, tap=0)
+    with pytest.raises(model.ModelError):
+        model.write_replay(replay, tmp_path / "bits.txt")
