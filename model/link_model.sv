@@ -102,6 +102,7 @@ module link_model #(parameter int LANES = 8) (
   integer last_bit [0:SLOTS-1];
   integer last_active [0:SLOTS-1];               // newest bit sent with the driver on
   bit idle_known [0:SLOTS-1];
+  longint linked_codes [0:SLOTS-1];               // codes seen while both ends send, -1 otherwise
   logic [15:0] received [0:SLOTS-1];
   logic compare_out [0:SLOTS-1];
 
@@ -538,6 +539,38 @@ module link_model #(parameter int LANES = 8) (
     return slicer_raw_mv[slicer] + slicer_trim_mv[slicer] * (code_trim(e, l, slicer) - 32) + offset_knob_mv[2 * n + slicer];
   endfunction
 
+  // CODES WHILE BOTH ENDS SEND
+  // With the far end sending, a slicer's sign carries no error information, so the logic freezes its
+  // codes, and none of them may sit at a rail.
+  function automatic bit both_sending(input integer e, input integer l, input integer first);
+    integer n, far;
+    n = e * LANES + l;
+    far = (1 - e) * LANES + l;
+    return first - 16 > 0 && first >= 0 && full[n * HISTORY + ((first + 15) & (HISTORY - 1))]
+           && full[n * HISTORY + ((first + 7) & (HISTORY - 1))]
+           && full[far * HISTORY + ((first - FLIGHT_BITS + 15) & (HISTORY - 1))]
+           && full[far * HISTORY + ((first - FLIGHT_BITS + 7) & (HISTORY - 1))];
+  endfunction
+
+  function automatic void check_link_codes(input integer e, input integer l);
+    integer n, tap;
+    longint codes;
+    logic [4:0] up, down;
+    n = e * LANES + l;
+    tap = code_tap(e, l);
+    up = e == 0 ? pu_a[l] : pu_b[l];
+    down = e == 0 ? pd_a[l] : pd_b[l];
+    codes = {31'd0, 5'(code_balance(e, l)), 6'(tap), 6'(code_trim(e, l, 0)), 6'(code_trim(e, l, 1)), up, down};
+    if (linked_codes[n] >= 0 && codes != linked_codes[n])
+      fail($sformatf("end %0d lane %0d: codes move while both ends send", e, l));
+    if (codes != linked_codes[n]
+        && (code_balance(e, l) == 0 || code_balance(e, l) == 31 || tap == 31 || tap == -31 || up == 0 || up == 31
+            || down == 0 || down == 31 || code_trim(e, l, 0) == 0 || code_trim(e, l, 0) == 63
+            || code_trim(e, l, 1) == 0 || code_trim(e, l, 1) == 63))
+      fail($sformatf("end %0d lane %0d: a code sits at its rail while both ends send", e, l));
+    linked_codes[n] = codes;
+  endfunction
+
   // RECEIVED WORDS
   task automatic deliver(input integer e, input integer l);
     integer n, first, slicer;
@@ -561,6 +594,8 @@ module link_model #(parameter int LANES = 8) (
     else begin
       refresh_cursors(e, l, skew_ps);
       sample_inputs(e, l, first, 16, 1);
+      if (both_sending(e, l, first)) check_link_codes(e, l);
+      else linked_codes[n] = -1;
     end
     offset[0] = slicer_offset_mv(e, l, 0);
     offset[1] = slicer_offset_mv(e, l, 1);
@@ -900,6 +935,7 @@ module link_model #(parameter int LANES = 8) (
       last_bit[n] = -1;
       last_active[n] = -1000;
       idle_known[n] = 0;
+      linked_codes[n] = -1;
       received[n] = 16'h0;
       compare_out[n] = 1'b0;
       cached_rx[n] = -1;

@@ -469,6 +469,9 @@ def main():
     params = build_params(arguments.runs, arguments.corner, arguments.vdd, arguments.driver_table)
     params.notes.append(f"command: python3 -m noonecho.model build RUNS --corner {arguments.corner} "
                         f"--vdd {arguments.vdd:g} --driver-table DRIVER_DC_LOG --out {arguments.out}")
+    params.notes.append("RUNS: the lane bench's block stage at that corner (signoff sim signoff/lane.toml lane "
+                        "--corner C -D lane_stages=blocks); DRIVER_DC_LOG: the printout of "
+                        "ngspice -b bench/blocks/driver_dc_C.sp")
     write_params(params, arguments.out)
 
 

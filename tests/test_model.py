@@ -1,5 +1,7 @@
 import dataclasses
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -310,3 +312,28 @@ def test_replay_refuses_bad_labels(tmp_path):
                           balance=6, tap=0)
     with pytest.raises(model.ModelError):
         model.write_replay(replay, tmp_path / "bits.txt")
+
+
+def test_rail_code_while_both_send_is_an_assertion(tmp_path):
+    with pytest.raises(model.ModelError, match="rail"):
+        probe(tmp_path, TT, balance=31, tap=-1)
+
+
+# PLOTS
+
+def test_plots(tmp_path):
+    trace = tmp_path / "trace.txt"
+    trace.write_text("256 16 16 16 0 32 32 16 16 1 0\n2544 16 15 6 -1 28 28 6 6 0 14\n")
+    bathtub = tmp_path / "bathtub.txt"
+    bathtub.write_text("\n".join(f"{skew} {80 - abs(skew) * 0.3:.2f}" for skew in range(-150, 151, 10)) + "\n")
+    for kind, table in (("trace", trace), ("bathtub", bathtub)):
+        output = tmp_path / f"{kind}.png"
+        run = subprocess.run([sys.executable, str(model.MODEL / "plot.py"), kind, str(table), "--output", str(output),
+                              "--run", "test"], capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        assert output.stat().st_size > 1000
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("256 16 16\n2544 16 x\n")
+    run = subprocess.run([sys.executable, str(model.MODEL / "plot.py"), "trace", str(garbled), "--output",
+                          str(tmp_path / "bad.png"), "--run", "test"], capture_output=True, text=True)
+    assert run.returncode != 0
