@@ -6,9 +6,11 @@ module model_bench;
   localparam int HALF_PERIOD_PS = 4000;
   localparam int CLOCK_SKEW_PS = 2900;            // clk_b against clk_a, any value
   localparam int RESET_WORDS = 16;
-  localparam int LIMIT_WORDS = 60000;
+  localparam int LIMIT_WORDS = 40000;
   localparam int SETTLE_WORDS = 64;               // kept in the link after the last lane is up
   localparam int ECHO_STATE = 14;
+  localparam int FAIL_STATE = 18;
+  localparam int STUCK_WORDS = 1024;              // every lane linked or failed at both ends this long ends the run
   localparam int UI_PS = 500;
   localparam real SKEW_PS = 30.0;                 // clock-to-data skew the margin must tolerate
 
@@ -64,9 +66,16 @@ module model_bench;
   integer echo_stop [0:LANES-1];
   logic [4:0] state [0:LANES-1];
 
+  logic [LANES-1:0] settled;
+  integer settled_words = 0;
+
   for (genvar l = 0; l < LANES; l++) begin : watch
     assign state[l] = end_a.lane[l].sequencer.state;
+    assign settled[l] = (link_up_a[l] || state[l] == FAIL_STATE)
+                        && (link_up_b[l] || end_b.lane[l].sequencer.state == FAIL_STATE);
   end
+
+  always @(posedge clk_a) settled_words <= &settled ? settled_words + 1 : 0;
 
   always @(posedge clk_a) begin
     words <= words + 1;
@@ -175,7 +184,7 @@ module model_bench;
     repeat (RESET_WORDS) @(posedge clk_a);
     rst_n_a = 1'b1;
     rst_n_b = 1'b1;
-    while (!(&link_up_a && &link_up_b) && words < LIMIT_WORDS) begin
+    while (!(&link_up_a && &link_up_b) && settled_words < STUCK_WORDS && words < LIMIT_WORDS) begin
       @(posedge clk_a);
       if (words % 2000 == 0) begin
         $display("word %0d: lane 0 states %0d and %0d, links %b and %b", words, state[0], end_b.lane[0].sequencer.state,

@@ -465,7 +465,19 @@ def main():
     build.add_argument("--vdd", type=float, required=True)
     build.add_argument("--driver-table", type=Path, required=True, help="output of the driver DC deck")
     build.add_argument("--out", type=Path, required=True)
+    bench = commands.add_parser("bench", help="both ends of training logic on the model, figures of end A")
+    bench.add_argument("params", type=Path)
+    bench.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
+    bench.add_argument("--trace", type=Path, help="codes of end A lane 0 against UI")
+    bench.add_argument("--bathtub", type=Path, help="margin of end A lane 0 against the sampling instant")
     arguments = parser.parse_args()
+    if arguments.command == "bench":
+        run = run_bench(arguments.params, arguments.folder, arguments.trace, arguments.bathtub)
+        for line in run.output.splitlines():
+            if " = " in line or line.startswith("lane ") or line.startswith("The margin"):
+                print(line)
+        print(f"model_cpu_s = {run.cpu_seconds:.1f}")
+        return
     params = build_params(arguments.runs, arguments.corner, arguments.vdd, arguments.driver_table)
     params.notes.append(f"command: python3 -m noonecho.model build RUNS --corner {arguments.corner} "
                         f"--vdd {arguments.vdd:g} --driver-table DRIVER_DC_LOG --out {arguments.out}")
