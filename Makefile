@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps netlist channel test signoff check lane plots clean
+.PHONY: all deps netlist channel test signoff check lane logic plots clean
 
 all: netlist channel
 
@@ -43,6 +43,10 @@ check: test signoff
 # DESIGN RUNS
 lane: deps netlist channel
 	signoff sim -j $(JOBS) -D lane_stages=all signoff/lane.toml lane --corner $(CORNER)
+
+# LOGIC
+logic:
+	$(PYTHON) bench/logic/run.py
 
 plots: deps netlist channel
 	$(PYTHON) channel/plot.py

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "logic"
+
+RTL = ["noonecho_pkg", "rx_fifo", "prbs", "impedance_cal", "offset_trim", "phase", "alignment", "echo_lms",
+       "sequencer", "registers", "noonecho_logic"]
+SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/link_model.sv", "bench/logic/logic_bench.sv"]
+PARAMS = "tests/cases/model_params_tt.txt"
+
+CASES = ("nominal", "skew_a_first", "skew_b_first", "reset_a_in_link", "reset_b_in_link", "retrain_from_tap",
+         "faults", "equal_roles", "far_never_idle")
+FLAG_CASE = "faults"
+
+RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
+                    r"model_assertions (\d+) time_us (\d+)$")
+FAIL_LINE = re.compile(r"^FAIL (\S+): ")
+MODEL_ERROR = re.compile(r"^ERROR link_model: ")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class CaseResult:
+    name: str
+    failures: int
+    x_outputs: int
+    cal_fail_flagged: int
+    time_us: int
+    messages: list = field(default_factory=list)
+
+
+# CASE OUTPUT
+
+def parse_case(name, text):
+    """Read one case's simulation output; a missing or inconsistent result line is an error."""
+    results = [RESULT.match(line) for line in text.splitlines()]
+    results = [match for match in results if match]
+    if len(results) != 1:
+        raise BenchError(f"case {name}: {len(results)} result lines, expected one")
+    result = results[0]
+    if result.group(1) != name:
+        raise BenchError(f"case {name}: result line names case {result.group(1)}")
+    failures, x_outputs, flag, assertions, time_us = (int(result.group(i)) for i in range(2, 7))
+
+    messages = [line for line in text.splitlines() if FAIL_LINE.match(line) or MODEL_ERROR.match(line)]
+    stray = [line for line in messages if FAIL_LINE.match(line) and FAIL_LINE.match(line).group(1) != name]
+    if stray:
+        raise BenchError(f"case {name}: failure line of another case: {stray[0]}")
+    fail_lines = sum(1 for line in messages if FAIL_LINE.match(line))
+    if fail_lines != failures - assertions:
+        raise BenchError(f"case {name}: {fail_lines} failure lines against {failures - assertions} counted")
+    if assertions and not any(MODEL_ERROR.match(line) for line in messages):
+        raise BenchError(f"case {name}: {assertions} model assertions and none printed")
+    return CaseResult(name, failures, x_outputs, flag, time_us, messages)
+
+
+def combine(results, expected=CASES):
+    """Sum failures and unknown outputs over the cases; the flag comes from the calibration case alone."""
+    names = [result.name for result in results]
+    if sorted(names) != sorted(expected):
+        raise BenchError(f"cases run {sorted(names)}, expected {sorted(expected)}")
+    failures = sum(result.failures for result in results)
+    x_outputs = sum(result.x_outputs for result in results)
+    flag = next(result.cal_fail_flagged for result in results if result.name == FLAG_CASE)
+    return failures, x_outputs, flag
+
+
+# SIMULATION
+
+def compile_bench():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for source in SOURCES:
+        if not (ROOT / source).is_file():
+            raise BenchError(f"{source}: no such file")
+    command = ["iverilog", "-g2012", "-o", str(BUILD / "bench.vvp"), "-s", "logic_bench"] + SOURCES
+    run = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    errors = [line for line in run.stdout.splitlines() if "error" in line.lower()]
+    if run.returncode or errors:
+        raise BenchError(f"iverilog failed: {(errors or run.stdout.splitlines() or ['no output'])[0]}")
+
+
+def run_case(name, timeout):
+    before = os.times()
+    try:
+        run = subprocess.run(["vvp", "-n", str(BUILD / "bench.vvp"), f"+params={PARAMS}", f"+case={name}"],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                             stdin=subprocess.DEVNULL, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"case {name} did not finish within {timeout} s") from None
+    after = os.times()
+    cpu = after.children_user - before.children_user + after.children_system - before.children_system
+    (BUILD / f"{name}.log").write_text(run.stdout)
+    if run.returncode:
+        raise BenchError(f"case {name}: vvp exit {run.returncode}")
+    return parse_case(name, run.stdout), cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench: both ends' training logic closed around the model")
+    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases (no figures)")
+    parser.add_argument("--timeout", type=int, default=1800, help="seconds for each case")
+    options = parser.parse_args()
+
+    try:
+        compile_bench()
+    except (BenchError, FileNotFoundError) as error:
+        print(f"logic bench: {error}")
+        return 1
+
+    # A case that cannot run counts as a failure and as an unknown output, never as a pass.
+    results, broken, total_cpu = [], 0, 0.0
+    for name in options.case or CASES:
+        try:
+            result, cpu = run_case(name, options.timeout)
+        except (BenchError, FileNotFoundError) as error:
+            print(f"logic bench: {error}")
+            broken += 1
+            results.append(CaseResult(name, 1, 1, 0, 0))
+            continue
+        total_cpu += cpu
+        for message in result.messages:
+            print(message)
+        print(f"case {name}: {result.failures} failures, {result.x_outputs} unknown output bits, "
+              f"{result.time_us} us simulated, {cpu:.0f} CPU s")
+        results.append(result)
+
+    print(f"logic bench: {len(results)} cases, {total_cpu / 60:.1f} CPU minutes")
+    if options.case:
+        return 1 if broken else 0
+    failures, x_outputs, flag = combine(results)
+    print(f"failures = {failures}")
+    print(f"x_outputs = {x_outputs}")
+    print(f"cal_fail_flagged = {flag}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

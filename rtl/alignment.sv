@@ -1,0 +1,202 @@
+// Finds which received bit holds the echo of which sent bit, and keeps a reference stream at that lag.
+module alignment
+  import noonecho_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        role,
+  input  logic [14:0] tx_state,
+  input  logic [15:0] tx_data,
+  input  logic [15:0] rx_data,
+  input  logic        rx_valid,
+  output logic [15:0] current,        // our bits at the found lag
+  output logic [15:0] previous,       // the bit before each of them
+  output logic        force_tap,      // tap at full scale while searching
+  output logic        force_negative,
+  output logic [7:0]  lag,
+  output logic        done,
+  output logic        fail,
+  output logic        beyond_tap       // with fail: a strong echo that the tap's full scale cannot move
+);
+
+  localparam int WINDOW_WORDS = 2;
+  localparam logic signed [8:0] THRESHOLD = 9'sd16;   // a quarter of the toggle's full swing
+  localparam logic [6:0]        STRONG    = 7'd16;    // half of a window's full agreement
+
+  // REFERENCE STREAM
+  // A load copies the generator, so the reference repeats tx_data at lag 0. A slip delays
+  // the stream by one bit: the next word starts with the last bit of the current one.
+  logic        load, slip;
+  logic [14:0] reference_state;
+  logic [30:0] word_step;
+  logic [29:0] slip_step;
+  logic [30:0] load_step;
+
+  assign word_step = prbs_word(reference_state, role);
+  assign slip_step = prbs_slip(reference_state, role);
+  assign load_step = prbs_word(tx_state, role);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reference_state <= '1;
+      current         <= '0;
+      previous        <= '0;
+    end else if (load) begin
+      reference_state <= load_step[30:16];
+      current         <= load_step[15:0];
+      previous        <= {load_step[14:0], tx_data[15]};
+    end else if (slip) begin
+      reference_state <= slip_step[29:15];
+      current         <= {slip_step[14:0], current[15]};
+      previous        <= {slip_step[13:0], current[15:14]};
+    end else begin
+      reference_state <= word_step[30:16];
+      current         <= word_step[15:0];
+      previous        <= {word_step[14:0], current[15]};
+    end
+
+  // SEARCH
+  // Pass 1 with the tap at +full scale and pass 2 at -full scale each keep the lag of the
+  // largest previous-bit agreement. A lag whose agreement follows the toggle is the echo's
+  // own, while the lag one bit earlier follows only the current bit and stays put. Both
+  // candidates are scored by the change between the passes, the first one's -full-scale
+  // value from pass 2 and the second one's +full-scale value from a third short pass.
+  typedef enum logic [2:0] {IDLE, SETTLE, PASS_PLUS, PASS_MINUS, CHECK_SETTLE, CHECK, FINAL_SLIP} step_t;
+
+  step_t              step;
+  logic [7:0]         timer;
+  logic signed [6:0]  sum;
+  logic signed [6:0]  total;
+  logic [7:0]         first_lag, second_lag, target;
+  logic signed [6:0]  first_plus, first_minus, second_minus;
+  logic signed [6:0]  first_peak, second_peak;
+  logic               window_end;
+
+  logic signed [8:0]  first_score, second_score;
+
+  assign total        = sum + 7'(agreement(rx_data, previous));
+  assign first_score  = 9'(first_minus) - 9'(first_plus);
+  assign second_score = 9'(second_minus) - 9'(total);
+  assign window_end = rx_valid && timer == 8'(WINDOW_WORDS - 1);
+
+  function automatic logic [6:0] magnitude(input logic signed [6:0] value);
+    return value < 0 ? 7'(-value) : 7'(value);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step           <= IDLE;
+      timer          <= '0;
+      sum            <= '0;
+      lag            <= '0;
+      {first_lag, second_lag, target} <= '0;
+      {first_plus, first_minus, second_minus, first_peak, second_peak} <= '0;
+      force_negative <= 1'b0;
+      beyond_tap     <= 1'b0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      case (step)
+        IDLE: ;
+
+        SETTLE: begin
+          if (rx_valid) timer <= timer + 8'd1;
+          if (rx_valid && timer == 8'(SETTLE_WORDS - 1)) begin
+            timer <= '0;
+            sum   <= '0;
+            if (force_negative) step <= PASS_MINUS;
+            else                step <= PASS_PLUS;
+          end
+        end
+
+        PASS_PLUS, PASS_MINUS: begin
+          if (rx_valid) begin
+            timer <= window_end ? '0 : timer + 8'd1;
+            sum   <= window_end ? '0 : total;
+          end
+          if (window_end) begin
+            if (step == PASS_PLUS && (lag == '0 || magnitude(total) > magnitude(first_peak))) begin
+              first_lag  <= lag;
+              first_peak <= total;
+              first_plus <= total;
+            end
+            if (step == PASS_MINUS && (lag == '0 || magnitude(total) > magnitude(second_peak))) begin
+              second_lag   <= lag;
+              second_peak  <= total;
+              second_minus <= total;
+            end
+            if (step == PASS_MINUS && lag == first_lag) first_minus <= total;
+            lag <= lag + 8'd1;
+            if (lag == 8'd255) begin
+              lag            <= '0;
+              force_negative <= step == PASS_PLUS;
+              target         <= step == PASS_PLUS ? 8'd0 : second_lag;
+              if (step == PASS_PLUS) step <= SETTLE;
+              else                   step <= CHECK_SETTLE;
+            end
+          end
+        end
+
+        CHECK_SETTLE: begin
+          if (lag != target) lag <= lag + 8'd1;
+          if (rx_valid && timer != 8'(SETTLE_WORDS)) timer <= timer + 8'd1;
+          if (lag == target && timer == 8'(SETTLE_WORDS)) begin
+            timer <= '0;
+            sum   <= '0;
+            step  <= CHECK;
+          end
+        end
+
+        CHECK: begin
+          if (rx_valid) begin
+            timer <= window_end ? '0 : timer + 8'd1;
+            sum   <= window_end ? '0 : total;
+          end
+          if (window_end) begin
+            target <= second_score > first_score ? second_lag : first_lag;
+            lag    <= '0;
+            // Without a lag that follows the toggle, an echo that agrees strongly with our data
+            // in both passes is larger than the tap can reach.
+            if (first_score < THRESHOLD && second_score < THRESHOLD) begin
+              step       <= IDLE;
+              fail       <= 1'b1;
+              beyond_tap <= magnitude(first_peak) >= STRONG && magnitude(second_peak) >= STRONG;
+            end else begin
+              step <= FINAL_SLIP;
+            end
+          end
+        end
+
+        FINAL_SLIP: begin
+          if (lag != target) lag <= lag + 8'd1;
+          else begin
+            step <= IDLE;
+            done <= 1'b1;
+          end
+        end
+
+        default: step <= IDLE;
+      endcase
+
+      if (start) begin
+        step           <= SETTLE;
+        timer          <= '0;
+        sum            <= '0;
+        lag            <= '0;
+        force_negative <= 1'b0;
+      end
+    end
+
+  // Every pass starts from a fresh copy of the generator at lag 0.
+  assign load      = start || (step == PASS_PLUS && window_end && lag == 8'd255)
+                   || (step == PASS_MINUS && window_end && lag == 8'd255)
+                   || (step == CHECK && window_end);
+  assign slip      = ((step == PASS_PLUS || step == PASS_MINUS) && window_end)
+                   || ((step == CHECK_SETTLE || step == FINAL_SLIP) && lag != target);
+  assign force_tap = step != IDLE;
+
+endmodule

@@ -1,0 +1,190 @@
+// Sign-sign adaptation of the replica balance and the echo tap of one lane.
+module echo_lms
+  import noonecho_pkg::*;
+(
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic [15:0]       rx_data,
+  input  logic              rx_valid,
+  input  logic [15:0]       current,
+  input  logic [15:0]       previous,
+  output logic [4:0]        balance,
+  output logic signed [5:0] tap,
+  output logic signed [5:0] echo_vote,
+  output logic              done,
+  output logic              fail
+);
+
+  localparam int PROBE_WORDS = 4;
+  // Votes are summed over four words, not one, because a single word's vote is mostly the
+  // echo tail and noise, and the codes then wander by more than one step.
+  localparam int VOTE_WORDS  = 4;
+  localparam int UPDATES     = 160;        // about 31,000 UI
+  localparam int STEADY      = 32;
+
+  logic signed [5:0] tap_vote;
+
+  assign echo_vote = agreement(rx_data, current);
+  assign tap_vote  = agreement(rx_data, previous);
+
+  // The balance code's sense is not assumed: the sign of the echo's agreement with our
+  // current bit is measured at both end codes first, and the updates step away from the
+  // end whose sign they still see. Equal signs at both ends leave no null in range.
+  typedef enum logic [2:0] {IDLE, PROBE_LOW, PROBE_HIGH, ADAPT} step_t;
+
+  step_t             step;
+  logic [4:0]        timer;
+  logic signed [8:0] probe_sum;
+  logic              low_sign;
+  logic [4:0]        start_balance;
+  logic [4:0]        balance_code, probe_code;
+  logic [7:0]        updates;
+  logic [5:0]        steady;
+  logic [4:0]        balance_low, balance_high, next_balance_low, next_balance_high;
+  logic signed [5:0] tap_low, tap_high, next_tap_low, next_tap_high;
+  logic              settled;
+  logic [4:0]        middle_balance;
+  logic signed [5:0] middle_tap;
+  logic              measured, updated;
+
+  assign measured = rx_valid && timer == 5'(SETTLE_WORDS + PROBE_WORDS - 1);
+  assign updated  = rx_valid && timer == 5'(SETTLE_WORDS + VOTE_WORDS - 1);
+
+  logic [4:0]        next_balance;
+  logic signed [5:0] next_tap;
+  logic signed [8:0] sum, tap_sum, next_tap_sum;
+
+  assign sum          = probe_sum + 9'(echo_vote);
+  assign next_tap_sum = tap_sum + 9'(tap_vote);
+
+  always_comb begin
+    next_balance = balance_code;
+    if (sum != 0 && (sum > 0) == low_sign && balance_code != 5'd31)
+      next_balance = balance_code + 5'd1;
+    if (sum != 0 && (sum > 0) != low_sign && balance_code != 5'd0)
+      next_balance = balance_code - 5'd1;
+    next_tap = tap;
+    if (next_tap_sum > 0 && tap != 6'sd31)  next_tap = tap + 6'sd1;
+    if (next_tap_sum < 0 && tap != -6'sd31) next_tap = tap - 6'sd1;
+  end
+
+  // Converged when both codes stay within one step of the middle of their range for STEADY
+  // updates, that is within a range of three codes.
+  always_comb begin
+    next_balance_low  = next_balance < balance_low  ? next_balance : balance_low;
+    next_balance_high = next_balance > balance_high ? next_balance : balance_high;
+    next_tap_low      = next_tap < tap_low  ? next_tap : tap_low;
+    next_tap_high     = next_tap > tap_high ? next_tap : tap_high;
+    middle_balance = 5'((6'(next_balance_low) + 6'(next_balance_high)) >> 1);
+    middle_tap     = 6'((7'(next_tap_low) + 7'(next_tap_high)) >>> 1);
+    settled = next_balance_high - next_balance_low <= 5'd2 && 7'(next_tap_high) - 7'(next_tap_low) <= 7'sd2;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step           <= IDLE;
+      timer          <= '0;
+      probe_sum      <= '0;
+      tap_sum        <= '0;
+      low_sign       <= 1'b0;
+      start_balance  <= 5'd16;
+      balance_code   <= 5'd16;
+      probe_code     <= '0;
+      tap            <= '0;
+      updates        <= '0;
+      steady         <= '0;
+      balance_low    <= '0;
+      balance_high   <= '0;
+      tap_low        <= '0;
+      tap_high       <= '0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      case (step)
+        IDLE: ;
+
+        PROBE_LOW, PROBE_HIGH: begin
+          if (rx_valid) timer <= measured ? '0 : timer + 5'd1;
+          if (rx_valid && timer >= 5'(SETTLE_WORDS)) probe_sum <= measured ? '0 : sum;
+          if (measured) begin
+            if (step == PROBE_LOW) begin
+              low_sign   <= sum >= 0;
+              probe_code <= 5'd31;
+              step       <= PROBE_HIGH;
+            end else if ((sum >= 0) == low_sign) begin
+              step <= IDLE;
+              fail <= 1'b1;
+            end else begin
+              balance_code <= start_balance;
+              balance_low  <= start_balance;
+              balance_high <= start_balance;
+              tap_low      <= tap;
+              tap_high     <= tap;
+              step         <= ADAPT;
+            end
+          end
+        end
+
+        ADAPT: begin
+          if (rx_valid) timer <= updated ? '0 : timer + 5'd1;
+          if (rx_valid && timer >= 5'(SETTLE_WORDS)) begin
+            probe_sum <= updated ? '0 : sum;
+            tap_sum   <= updated ? '0 : next_tap_sum;
+          end
+          if (updated) begin
+            balance_code <= next_balance;
+            tap          <= next_tap;
+            updates      <= updates + 8'd1;
+
+            if (settled) begin
+              steady       <= steady + 6'd1;
+              balance_low  <= next_balance_low;
+              balance_high <= next_balance_high;
+              tap_low      <= next_tap_low;
+              tap_high     <= next_tap_high;
+            end else begin
+              steady       <= '0;
+              balance_low  <= next_balance;
+              balance_high <= next_balance;
+              tap_low      <= next_tap;
+              tap_high     <= next_tap;
+            end
+
+            // The middle of the last range is kept, and a range that touches a rail fails.
+            if ((settled && steady == 6'(STEADY - 1)) || updates == 8'(UPDATES - 1)) begin
+              step          <= IDLE;
+              balance_code  <= middle_balance;
+              tap           <= middle_tap;
+              start_balance <= middle_balance;
+              if (settled && steady == 6'(STEADY - 1) && next_balance_low != 5'd0 && next_balance_high != 5'd31
+                  && next_tap_low != -6'sd31 && next_tap_high != 6'sd31)
+                done <= 1'b1;
+              else
+                fail <= 1'b1;
+            end
+          end
+        end
+
+        default: step <= IDLE;
+      endcase
+
+      // Adaptation starts from the codes kept from the last training.
+      if (start) begin
+        step       <= PROBE_LOW;
+        probe_code <= 5'd0;
+        timer      <= '0;
+        probe_sum  <= '0;
+        tap_sum    <= '0;
+        updates    <= '0;
+        steady     <= '0;
+        start_balance <= balance_code;
+      end
+    end
+
+  assign balance = step == PROBE_LOW || step == PROBE_HIGH ? probe_code : balance_code;
+
+endmodule

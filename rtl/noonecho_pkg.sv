@@ -1,0 +1,72 @@
+// Constants and word functions shared by the training logic.
+package noonecho_pkg;
+
+  // CAUSES
+  localparam logic [3:0] CAUSE_NONE       = 4'd0;
+  localparam logic [3:0] CAUSE_CAL_RANGE  = 4'd1;
+  localparam logic [3:0] CAUSE_NO_CLOCK   = 4'd2;
+  localparam logic [3:0] CAUSE_FAR_ACTIVE = 4'd3;
+  localparam logic [3:0] CAUSE_TRIM_RANGE = 4'd4;
+  localparam logic [3:0] CAUSE_NO_EYE     = 4'd5;
+  localparam logic [3:0] CAUSE_ALIGNMENT  = 4'd6;
+  localparam logic [3:0] CAUSE_ECHO_RANGE = 4'd7;
+  localparam logic [3:0] CAUSE_LINK_LOST  = 4'd8;
+  localparam logic [3:0] CAUSE_TIMEOUT    = 4'd9;
+
+  // STEP LENGTHS IN WORDS
+  localparam int SETTLE_WORDS = 8;      // code change to its first received word, 128 bits of lag
+  localparam int QUIET_WORDS  = 64;
+  localparam int BURST_WORDS  = 640;    // one phase sweep of the far end fits inside
+  localparam int GAP_WORDS    = 320;    // quiet check and trim of the far end fit inside
+  localparam int BURSTS       = 4;
+  localparam int PAUSE_WORDS  = 128;
+
+  // PRBS
+  // The state holds the last 15 bits sent, oldest in bit 0, so that a word and the state before
+  // it form one stream e[30:0] with e[15] the word's first bit. Each new bit is the xor of the
+  // bits 15 and 14 (PRBS15) or 7 and 6 (PRBS7) before it. The words are written as vector
+  // operations because simulators run them far faster than a loop over the bits.
+  function automatic logic [15:0] prbs_bits(input logic [14:0] state, input logic long_poly);
+    logic [15:0] bits;
+    if (long_poly) begin
+      bits[13:0] = state[13:0] ^ state[14:1];
+      bits[14]   = state[14] ^ bits[0];
+      bits[15]   = bits[0] ^ bits[1];
+    end else begin
+      bits[5:0]   = state[13:8] ^ state[14:9];
+      bits[6]     = state[14] ^ bits[0];
+      bits[12:7]  = bits[5:0] ^ bits[6:1];
+      bits[13]    = bits[6] ^ bits[7];
+      bits[15:14] = bits[8:7] ^ bits[9:8];
+    end
+    return bits;
+  endfunction
+
+  // Next state and the word sent from it.
+  function automatic logic [30:0] prbs_word(input logic [14:0] state, input logic long_poly);
+    logic [15:0] bits;
+    bits = prbs_bits(state, long_poly);
+    return {bits[15:1], bits};
+  endfunction
+
+  // Next state and the first 15 bits only, for a reference that falls one bit behind.
+  function automatic logic [29:0] prbs_slip(input logic [14:0] state, input logic long_poly);
+    logic [15:0] bits;
+    bits = prbs_bits(state, long_poly);
+    return {bits[14:0], bits[14:0]};
+  endfunction
+
+  // Self-synchronous check of a word against the 15 bits received before it, for both
+  // polynomials at once, PRBS15 in the upper half.
+  function automatic logic [31:0] prbs_errors(input logic [14:0] history, input logic [15:0] word);
+    logic [30:0] stream;
+    stream = {word, history};
+    return {word ^ stream[15:0] ^ stream[16:1], word ^ stream[23:8] ^ stream[24:9]};
+  endfunction
+
+  // Sum over a word of the agreement of a decision with a reference bit, -16 to +16.
+  function automatic logic signed [5:0] agreement(input logic [15:0] decisions, input logic [15:0] reference);
+    return 6'sd16 - 6'(signed'({1'b0, 5'($countones(decisions ^ reference)), 1'b0}));
+  endfunction
+
+endpackage

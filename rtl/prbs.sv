@@ -1,0 +1,78 @@
+// PRBS7 and PRBS15 generator and checkers of one lane.
+module prbs
+  import noonecho_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        role,            // 0 sends PRBS7 and checks PRBS15, 1 the reverse
+  output logic [15:0] tx_data,
+  output logic [14:0] tx_state,        // generator state after tx_data
+  input  logic [15:0] rx_data,
+  input  logic        rx_valid,
+  input  logic        count_errors,
+  output logic        lock7,
+  output logic        lock15,
+  output logic        far_good,        // this word passed the far polynomial
+  output logic [15:0] far_errors       // saturating bit-error count of the far polynomial
+);
+
+  // GENERATOR
+  logic [30:0] step;
+  logic        stuck;
+
+  assign step  = prbs_word(tx_state, role);
+  assign stuck = role ? step[30:16] == '0 : step[30:24] == '0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tx_state <= '1;
+      tx_data  <= '0;
+    end else begin
+      tx_state <= stuck ? '1 : step[30:16];
+      tx_data  <= step[15:0];
+    end
+
+  // CHECKERS
+  // No seed is needed, and an all-zero word, which passes the check, is refused separately.
+  logic [14:0] history;
+  logic [31:0] errors;
+  logic        good7, good15;
+  logic [1:0]  good_run7, bad_run7, good_run15, bad_run15;
+  logic [4:0]  word_errors;
+
+  assign errors      = prbs_errors(history, rx_data);
+  assign good7       = rx_valid && errors[15:0] == '0 && rx_data != '0;
+  assign good15      = rx_valid && errors[31:16] == '0 && rx_data != '0;
+  assign far_good    = role ? good7 : good15;
+  assign word_errors = 5'($countones(role ? errors[15:0] : errors[31:16]));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) history <= '0;
+    else if (rx_valid) history <= rx_data[15:1];
+
+  // LOCK
+  // Four good words in a row lock a checker, four words that fail or are missing unlock it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      {good_run7, bad_run7, good_run15, bad_run15} <= '0;
+      lock7  <= 1'b0;
+      lock15 <= 1'b0;
+    end else begin
+      good_run7  <= good7  ? (good_run7  == 2'd3 ? 2'd3 : good_run7  + 2'd1) : 2'd0;
+      bad_run7   <= good7  ? 2'd0 : (bad_run7  == 2'd3 ? 2'd3 : bad_run7  + 2'd1);
+      good_run15 <= good15 ? (good_run15 == 2'd3 ? 2'd3 : good_run15 + 2'd1) : 2'd0;
+      bad_run15  <= good15 ? 2'd0 : (bad_run15 == 2'd3 ? 2'd3 : bad_run15 + 2'd1);
+      if (good7 && good_run7 == 2'd3)        lock7 <= 1'b1;
+      else if (!good7 && bad_run7 == 2'd3)   lock7 <= 1'b0;
+      if (good15 && good_run15 == 2'd3)      lock15 <= 1'b1;
+      else if (!good15 && bad_run15 == 2'd3) lock15 <= 1'b0;
+    end
+
+  // ERROR COUNT
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) far_errors <= '0;
+    else if (!count_errors) far_errors <= '0;
+    else if (rx_valid) far_errors <= 17'(far_errors) + 17'(word_errors) > 17'hffff ? 16'hffff
+                                                                         : far_errors + 16'(word_errors);
+
+endmodule
