@@ -47,7 +47,12 @@ module link_model #(parameter int LANES = 8) (
   localparam int ECHO_PRE = 1;
   localparam int ECHO_POST = 11;
   localparam int ECHO_CURSORS = ECHO_PRE + ECHO_POST + 1;
+  localparam int XTALK_PRE = 2;
+  localparam int XTALK_POST = 12;
+  localparam int XTALK_CURSORS = XTALK_PRE + XTALK_POST + 1;
+  localparam int AGGRESSORS = 4;                  // neighbour below and above, at our end (NEXT) and the far end (FEXT)
   localparam int MAX_FAR_POINTS = 8192;
+  localparam int MAX_XTALK_POINTS = 4096;
   localparam int MAX_ECHO_POINTS = 4096;
   localparam int TAP_MAX = 31;
   localparam int CHUNK = 8;                       // cursors summed by one table look-up
@@ -62,7 +67,10 @@ module link_model #(parameter int LANES = 8) (
   real vdd, ui_ps, grid_ps, far_start_ps, echo_start_ps;
   real far_pulse_mv [0:MAX_FAR_POINTS-1];
   real echo_pulse_mv [0:32*MAX_ECHO_POINTS-1];
-  integer far_points, echo_points;
+  real next_pulse_mv [0:MAX_XTALK_POINTS-1];
+  real fext_pulse_mv [0:MAX_XTALK_POINTS-1];
+  real xtalk_start_ps;
+  integer far_points, echo_points, xtalk_points, fext_points;
   real idle_level_mv, far_mid_mv, zq_ohm, noise_mv, jitter_ps;
   real echo_mid_mv [0:31];
   real tap_mv [0:62];
@@ -122,6 +130,11 @@ module link_model #(parameter int LANES = 8) (
   integer echo_used [0:SLOTS-1];
   real input_buffer [0:SLOTS*BUFFER-1];
   integer lowest_bit [0:PATTERNS-1];
+  real xtalk_cursor [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  real xtalk_slope [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  integer xtalk_list [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  integer xtalk_used [0:SLOTS-1];
+  integer cached_neighbour_tx [0:2*SLOTS-1];
   integer cached_rx [0:SLOTS-1];
   integer cached_tx [0:SLOTS-1];
   integer cached_balance [0:SLOTS-1];
@@ -171,17 +184,21 @@ module link_model #(parameter int LANES = 8) (
       else if (key == "cal_pd_ohm") cal_pd_ohm[i] = value;
       else if (key == "sample_ps") sample_ps[i] = value;
       else if (key == "edge_ps") edge_ps[i] = value;
+      else if (key == "xtalk_start_ps") xtalk_start_ps = value;
+      else if (key == "next_pulse_mv") next_pulse_mv[i] = value;
+      else if (key == "fext_pulse_mv") fext_pulse_mv[i] = value;
     end
   endtask
 
   function automatic integer expected_count(input string key);
-    if (key == "far_pulse_mv") return -1;
+    if (key == "far_pulse_mv" || key == "next_pulse_mv" || key == "fext_pulse_mv") return -1;
     if (key == "echo_pulse_mv") return -32;
     if (key == "tap_mv" || key == "tap_mid_mv") return 63;
     if (key == "slicer_raw_mv" || key == "slicer_trim_mv") return 2;
     if (key == "echo_mid_mv" || key == "cal_pu_ohm" || key == "cal_pd_ohm" || key == "sample_ps" || key == "edge_ps") return 32;
     if (key == "format" || key == "vdd" || key == "ui_ps" || key == "grid_ps" || key == "far_start_ps" || key == "echo_start_ps"
         || key == "idle_level_mv" || key == "far_mid_mv" || key == "zq_ohm" || key == "noise_mv" || key == "jitter_ps"
+        || key == "xtalk_start_ps"
         || key == "end") return 1;
     return 0;
   endfunction
@@ -227,6 +244,11 @@ module link_model #(parameter int LANES = 8) (
         if (count > MAX_FAR_POINTS || count < 4) fail($sformatf("%s: far pulse of %0d points", file, count));
         far_points = count;
       end
+      if (key == "next_pulse_mv" || key == "fext_pulse_mv") begin
+        if (count > MAX_XTALK_POINTS || count < 4) fail($sformatf("%s: %s of %0d points", file, key, count));
+        if (key == "next_pulse_mv") xtalk_points = count;
+        else fext_points = count;
+      end
       if (key == "echo_pulse_mv") begin
         if (count % 32 != 0 || count / 32 > MAX_ECHO_POINTS || count < 128)
           fail($sformatf("%s: echo pulses of %0d points", file, count));
@@ -236,7 +258,8 @@ module link_model #(parameter int LANES = 8) (
       seen++;
     end
     $fclose(fd);
-    if (seen != 21) fail($sformatf("%s: %0d of 21 keys", file, seen));
+    if (seen != 24) fail($sformatf("%s: %0d of 24 keys", file, seen));
+    if (xtalk_points != fext_points) fail($sformatf("%s: NEXT and FEXT pulses of unequal length", file));
     if (ui_ps <= 0.0 || grid_ps <= 0.0) fail("ui_ps and grid_ps must be positive");
     if (pulse_far(sample_ps[16]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
     for (int code = 1; code < 32; code++)
@@ -253,12 +276,22 @@ module link_model #(parameter int LANES = 8) (
     if (position < 0.0 || position >= points - 1) return 0.0;
     index = $rtoi(position);
     fraction = position - index;
-    if (base < 0) return far_pulse_mv[index] * (1.0 - fraction) + far_pulse_mv[index + 1] * fraction;
+    if (base == -1) return far_pulse_mv[index] * (1.0 - fraction) + far_pulse_mv[index + 1] * fraction;
+    if (base == -2) return next_pulse_mv[index] * (1.0 - fraction) + next_pulse_mv[index + 1] * fraction;
+    if (base == -3) return fext_pulse_mv[index] * (1.0 - fraction) + fext_pulse_mv[index + 1] * fraction;
     return echo_pulse_mv[base + index] * (1.0 - fraction) + echo_pulse_mv[base + index + 1] * fraction;
   endfunction
 
   function automatic real pulse_far(input real time_ps);
     return grid_value(-1, far_points, far_start_ps, time_ps);
+  endfunction
+
+  function automatic real pulse_next(input real time_ps);
+    return grid_value(-2, xtalk_points, xtalk_start_ps, time_ps);
+  endfunction
+
+  function automatic real pulse_fext(input real time_ps);
+    return grid_value(-3, xtalk_points, xtalk_start_ps, time_ps);
   endfunction
 
   function automatic real pulse_echo(input integer balance, input real time_ps);
@@ -307,6 +340,30 @@ module link_model #(parameter int LANES = 8) (
     if (e == 0) codes = {balance_a[l], tap_sign_a[l], tap_a[l], trim_even_a[l], trim_odd_a[l], rx_phase_a[l], tx_phase_a[l]};
     else codes = {balance_b[l], tap_sign_b[l], tap_b[l], trim_even_b[l], trim_odd_b[l], rx_phase_b[l], tx_phase_b[l]};
     return $isunknown(codes);
+  endfunction
+
+  // CROSSTALK
+  // Aggressors 0 and 1 are the lanes below and above at our own end (NEXT), timed like our echo from
+  // their own pad edges; 2 and 3 are those lanes at the far end (FEXT), timed like the far data.
+  function automatic integer aggressor_slot(input integer e, input integer l, input integer a);
+    integer lane, side;
+    lane = a % 2 == 0 ? l - 1 : l + 1;
+    side = a < 2 ? e : 1 - e;
+    if (lane < 0 || lane >= LANES) return -1;
+    return side * LANES + lane;
+  endfunction
+
+  function automatic real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
+    if (a >= 2) return sample_ps[code_rx(e, l)] + skew + m * ui_ps;
+    return echo_phase(code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
+  endfunction
+
+  function automatic real pulse_xtalk(input integer a, input real time_ps);
+    return a < 2 ? pulse_next(time_ps) : pulse_fext(time_ps);
+  endfunction
+
+  function automatic bit significant(input real cursor, input real slope);
+    return cursor > 1.0e-3 || cursor < -1.0e-3 || slope * 4.0 * jitter_ps > 1.0e-3 || slope * 4.0 * jitter_ps < -1.0e-3;
   endfunction
 
   // CURSORS AT THE PRESENT CODES
@@ -365,14 +422,19 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   function automatic void refresh_cursors(input integer e, input integer l, input real skew);
-    integer n, rx, tx, balance, m;
-    real far_time, echo_time, early, late;
+    integer n, rx, tx, balance, m, below, above, at;
+    real far_time, echo_time, early, late, time_ps;
     n = e * LANES + l;
     rx = code_rx(e, l);
     tx = code_tx(e, l);
     balance = code_balance(e, l);
+    below = l > 0 ? code_tx(e, l - 1) : -1;
+    above = l < LANES - 1 ? code_tx(e, l + 1) : -1;
+    if ($isunknown(below)) below = -1;
+    if ($isunknown(above)) above = -1;
     if (rx == cached_rx[n] && tx == cached_tx[n] && balance == cached_balance[n] && skew == cached_skew[n]
-        && tap_need_on[n] == cached_need[n]) return;
+        && tap_need_on[n] == cached_need[n] && below == cached_neighbour_tx[2 * n]
+        && above == cached_neighbour_tx[2 * n + 1]) return;
     for (int i = 0; i < FAR_CURSORS; i++) begin
       m = i - FAR_PRE;
       far_time = sample_ps[rx] + skew + m * ui_ps;
@@ -410,6 +472,22 @@ module link_model #(parameter int LANES = 8) (
         echo_used[n]++;
       end
     end
+    xtalk_used[n] = 0;
+    for (int a = 0; a < AGGRESSORS; a++) begin
+      if (aggressor_slot(e, l, a) < 0 || (a == 0 && below < 0) || (a == 1 && above < 0)) continue;
+      for (int i = 0; i < XTALK_CURSORS; i++) begin
+        at = (n * AGGRESSORS + a) * XTALK_CURSORS + i;
+        time_ps = xtalk_time(e, l, a, i - XTALK_PRE, skew);
+        xtalk_cursor[at] = pulse_xtalk(a, time_ps) / 2.0;
+        xtalk_slope[at] = (pulse_xtalk(a, time_ps + grid_ps) - pulse_xtalk(a, time_ps - grid_ps)) / (4.0 * grid_ps);
+        if (significant(xtalk_cursor[at], xtalk_slope[at])) begin
+          xtalk_list[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = a * XTALK_CURSORS + i;
+          xtalk_used[n]++;
+        end
+      end
+    end
+    cached_neighbour_tx[2 * n] = below;
+    cached_neighbour_tx[2 * n + 1] = above;
     cached_rx[n] = rx;
     cached_tx[n] = tx;
     cached_balance[n] = balance;
@@ -466,6 +544,7 @@ module link_model #(parameter int LANES = 8) (
   // at the cursors of the last refresh; random adds jitter to each sampling instant.
   task automatic sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
     integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s;
+    integer aggressor [0:AGGRESSORS-1];
     int unsigned state;
     real jitter, y, own_level, tap_step;
     n = e * LANES + l;
@@ -477,6 +556,7 @@ module link_model #(parameter int LANES = 8) (
     tap = code_tap(e, l);
     own_level = echo_mid_mv[balance] + tap_mid_mv[tap + TAP_MAX];
     tap_step = tap_mv[tap + TAP_MAX];
+    for (int a = 0; a < AGGRESSORS; a++) aggressor[a] = aggressor_slot(e, l, a);
     for (int i = 0; i < count; i++) begin
       k = first + i;
       state = state * 32'd1664525 + 32'd1013904223;
@@ -523,6 +603,18 @@ module link_model #(parameter int LANES = 8) (
         end
         if (k >= 1 && symbol[base + (k & (HISTORY - 1))] != 0)
           y += own_level - tap_step * held[base + ((k - 1) & (HISTORY - 1))];
+      end
+
+      // crosstalk from the neighbours
+      for (int u = 0; u < xtalk_used[n]; u++) begin
+        at = xtalk_list[n * AGGRESSORS * XTALK_CURSORS + u];
+        q = at / XTALK_CURSORS;
+        position = (q < 2 ? k : k - FLIGHT_BITS) + XTALK_PRE - at % XTALK_CURSORS;
+        if (position >= 0) begin
+          s = symbol[aggressor[q] * HISTORY + (position & (HISTORY - 1))];
+          at += n * AGGRESSORS * XTALK_CURSORS;
+          if (s != 0) y += s * (xtalk_cursor[at] + xtalk_slope[at] * jitter);
+        end
       end
       input_buffer[n * BUFFER + i] = y;
     end
@@ -683,7 +775,7 @@ module link_model #(parameter int LANES = 8) (
   localparam int LEVEL_BINS = 5 * EYE_BINS;
   localparam int LEVEL_CENTRE = (LEVEL_BINS - 1) / 2;
   localparam int JITTER_POINTS = 15;
-  localparam int EYE_CURSORS = FAR_CURSORS + ECHO_CURSORS;
+  localparam int EYE_CURSORS = FAR_CURSORS + ECHO_CURSORS + AGGRESSORS * XTALK_CURSORS;
   localparam real TARGET_BER = 1.0e-12;
   real eye_pmf [0:EYE_BINS-1];
   real eye_next [0:EYE_BINS-1];
@@ -730,6 +822,10 @@ module link_model #(parameter int LANES = 8) (
       if (m == 1) cursor = (tap_need_on[n] ? tap_need_mv[n] : cursor) - tap_mv[tap + TAP_MAX];
       eye_isi[at + FAR_CURSORS + i] = cursor;
     end
+    for (int a = 0; a < AGGRESSORS; a++)
+      for (int i = 0; i < XTALK_CURSORS; i++)
+        eye_isi[at + FAR_CURSORS + ECHO_CURSORS + a * XTALK_CURSORS + i] = aggressor_slot(e, l, a) < 0 ? 0.0 :
+          pulse_xtalk(a, xtalk_time(e, l, a, i - XTALK_PRE, delay)) / 2.0;
   endfunction
 
   function automatic void eye_distribution(input integer point);
@@ -943,6 +1039,9 @@ module link_model #(parameter int LANES = 8) (
       cached_balance[n] = -1;
       cached_skew[n] = 0.0;
       cached_need[n] = 0;
+      cached_neighbour_tx[2 * n] = -2;
+      cached_neighbour_tx[2 * n + 1] = -2;
+      xtalk_used[n] = 0;
     end
     for (int i = 0; i < SLOTS * HISTORY; i++) begin
       symbol[i] = 0;

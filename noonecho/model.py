@@ -64,13 +64,16 @@ class Params:
     zq_ohm: float
     sample_ps: list              # sampling instant for each rx phase code, from the far bit's launch
     edge_ps: list                # our pad edge for each tx phase code, same time origin
+    xtalk_start_ps: float = FAR_START_PS
+    next_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a neighbour's pulse at our end, from its pad edge
+    fext_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a far neighbour's pulse, from its launch
     noise_mv: float = NOISE_MV
     jitter_ps: float = JITTER_PS
     notes: list = field(default_factory=list)
 
     def check(self):
         scalars = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "echo_start_ps", "idle_level_mv", "far_mid_mv",
-                   "zq_ohm", "noise_mv", "jitter_ps")
+                   "zq_ohm", "noise_mv", "jitter_ps", "xtalk_start_ps")
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -87,6 +90,10 @@ class Params:
         if len(self.far_pulse_mv) < 4:
             raise ModelError("far_pulse_mv needs at least four points")
         _finite("far_pulse_mv", self.far_pulse_mv, len(self.far_pulse_mv))
+        if len(self.next_pulse_mv) < 4 or len(self.next_pulse_mv) != len(self.fext_pulse_mv):
+            raise ModelError("next_pulse_mv and fext_pulse_mv need equal lengths of at least four points")
+        _finite("next_pulse_mv", self.next_pulse_mv, len(self.next_pulse_mv))
+        _finite("fext_pulse_mv", self.fext_pulse_mv, len(self.fext_pulse_mv))
         echo = np.asarray(self.echo_pulse_mv, dtype=float)
         if echo.ndim != 2 or echo.shape[0] != BALANCE_CODES or echo.shape[1] < 4:
             raise ModelError(f"echo_pulse_mv must be {BALANCE_CODES} rows of at least four points, got {echo.shape}")
@@ -107,7 +114,8 @@ def _finite(name, values, size):
 # Lines starting with # are notes, and `end 0` closes the file.
 KEYS = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start_ps", "echo_pulse_mv", "idle_level_mv",
         "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
-        "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps")
+        "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps", "xtalk_start_ps", "next_pulse_mv",
+        "fext_pulse_mv")
 
 
 def write_params(params, path):
@@ -158,7 +166,8 @@ def read_params(path):
     unknown = [key for key in found if key not in KEYS]
     if missing or unknown:
         raise ModelError(f"{path}: missing {missing}, unknown {unknown}")
-    scalars = {key: found[key][0] for key in KEYS if len(found[key]) == 1 and key not in ("far_pulse_mv",)}
+    scalars = {key: found[key][0] for key in KEYS
+               if len(found[key]) == 1 and key not in ("far_pulse_mv", "next_pulse_mv", "fext_pulse_mv")}
     echo = found["echo_pulse_mv"]
     if len(echo) % BALANCE_CODES:
         raise ModelError(f"{path}: echo_pulse_mv is not {BALANCE_CODES} equal rows")
@@ -183,7 +192,7 @@ class ModelRun:
     cpu_seconds: float
 
 
-def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800):
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None):
     """Compile a top with iverilog and run it with vvp; any alarm, bad exit or missing figure fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -192,7 +201,8 @@ def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800):
         if not Path(source).is_file():
             raise ModelError(f"{source}: no such source")
     binary = folder / f"{top}.vvp"
-    compile_run = _run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + files, folder, timeout)
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    compile_run = _run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files, folder, timeout)
     if compile_run.returncode or ALARM.search(compile_run.stdout):
         raise ModelError(f"iverilog failed for {top}: {compile_run.stdout.strip()[-800:]}")
     before = os.times()
@@ -398,8 +408,8 @@ def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
 
     # far pulse and step
     far_lines, launch, step_at = lane.far_deck(corner)
-    waves = lane.read_wrdata(folder / "far" / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
-    far = waves["sum_p"] - waves["sum_n"]
+    waves_far = lane.read_wrdata(folder / "far" / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    far = waves_far["sum_p"] - waves_far["sum_n"]
     far_base = far.at([launch + 1.5 * ui])[0]
     cursors, far_peak = lane.far_cursors(corner, folder / "far", launch, step_at)
     step_level = cursors.dc_level - cursors.dc_error
@@ -434,6 +444,12 @@ def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
     sample, edge, step = phase_tables(ui, clock_delay, tx_delay, lane)
     pull_up, pull_down = read_driver_table(driver_table)
 
+    # crosstalk, carried from the pad to the slicer by the far pulse's own gain at its peak
+    pad_wave = waves_far["pad"]
+    gain = (far.at([launch + 2 * ui + far_peak])[0] - far_base) / (
+        pad_wave.at([launch + 2 * ui + far_peak])[0] - pad_wave.at([launch + 1.5 * ui])[0])
+    next_pulse, fext_pulse = crosstalk_pulses(vdd, ui)
+
     notes = [
         f"noonecho model parameters at {corner_name}, written by noonecho/model.py build from the lane bench's block runs",
         f"block runs: echo_0..31, far, tap, slicer_24/32/40, timing; calibration legs: {LEG_SCALE:g} x the driver DC deck's "
@@ -441,6 +457,7 @@ def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
         f"far main {cursors.main * 1e3:.2f} mV, signed ISI {cursors.isi_signed * 1e3:.2f} mV, peak {far_peak * 1e12:.1f} ps "
         f"after launch; clock delay {clock_delay * 1e12:.1f} ps, TX delay {tx_delay * 1e12:.1f} ps",
         f"phase tables are synthetic: measured delays at code {PHASE_MID} and a linear step of {step:.2f} ps a code",
+        f"crosstalk: a transient run of the package trace alone, pad to slicer gain {gain:.3f} from the far run",
     ]
     params = Params(
         vdd=vdd, ui_ps=ui * 1e12, grid_ps=GRID_PS, far_start_ps=FAR_START_PS, far_pulse_mv=list(far_pulse * 1e3),
@@ -449,9 +466,59 @@ def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
         tap_mv=list(np.array(tap) * 1e3), tap_mid_mv=list(np.array(tap_mid) * 1e3),
         slicer_raw_mv=[value * 1e3 for value in raw], slicer_trim_mv=[value * 1e3 for value in trim_step],
         cal_pu_ohm=list(LEG_SCALE * pull_up), cal_pd_ohm=list(LEG_SCALE * pull_down), zq_ohm=ZQ_OHM,
-        sample_ps=list(sample), edge_ps=list(edge), notes=notes)
+        sample_ps=list(sample), edge_ps=list(edge), xtalk_start_ps=FAR_START_PS,
+        next_pulse_mv=list(gain * next_pulse * 1e3), fext_pulse_mv=list(gain * fext_pulse * 1e3), notes=notes)
     params.check()
     return params
+
+
+# CROSSTALK
+
+XTALK_STOP_UI = 16
+XTALK_SECOND_NS = 21.0
+
+
+def crosstalk_pulses(vdd, ui):
+    """NEXT and FEXT of one neighbour at our pad, from a transient run of the package trace alone.
+
+    Every end has 50 ohm and 180 fF, and the aggressor a one-UI pulse of vdd behind 50 ohm, first at
+    our end (NEXT) and 20 ns later at the far end (FEXT), as the lane bench drives its neighbours.
+    """
+    sys.path.insert(0, str(ROOT))
+    from channel import measure as channel
+
+    edge = 40e-12
+    starts = (1e-9, XTALK_SECOND_NS * 1e-9)
+
+    def pulse(start):
+        return (f"pwl(0 0 {start - edge / 2:.4e} 0 {start + edge / 2:.4e} {vdd:g} {start + ui - edge / 2:.4e} {vdd:g} "
+                f"{start + ui + edge / 2:.4e} 0)")
+
+    lines = ["* crosstalk pulses at the victim pad", f".include {channel.NETLIST}"]
+    nodes = ["near1", "near2", "near3", "far1", "far2", "far3"]
+    for node in nodes:
+        channel.port(lines, node, pulse(starts[0]) if node == "near1" else pulse(starts[1]) if node == "far1" else None)
+    lines.append(f"X1 {' '.join(nodes)} 0 package_trace")
+    stop = starts[1] + (XTALK_STOP_UI + 4) * ui
+    channel.control(lines, [f"tran 1p {stop:.4e} 0 5p"], [("xtalk.txt", ["v(near2)", "v(near1)"])])
+    try:
+        run = channel.run_deck("\n".join(lines) + "\n", "xtalk", ["xtalk.txt"])
+        table = channel.read_table(run / "xtalk.txt", ["v(near2)", "v(near1)"])
+    except channel.SimulationError as error:
+        raise ModelError(f"crosstalk run: {error}") from None
+    time, victim, aggressor = table["scale"], table["v(near2)"], table["v(near1)"]
+    # NEXT is timed from the aggressor's own pad edge, as our echo is from ours
+    rising = np.flatnonzero((aggressor[:-1] < aggressor.max() / 2) & (aggressor[1:] >= aggressor.max() / 2))
+    if not len(rising):
+        raise ModelError("crosstalk run: the aggressor pad never rose")
+    index = rising[0]
+    pad_edge = time[index] + (aggressor.max() / 2 - aggressor[index]) / (aggressor[index + 1] - aggressor[index]) * (
+        time[index + 1] - time[index])
+    grid = FAR_START_PS * 1e-12 + GRID_PS * 1e-12 * np.arange(int((XTALK_STOP_UI * ui - FAR_START_PS * 1e-12)
+                                                                     / (GRID_PS * 1e-12)) + 1)
+    near = np.interp(pad_edge + grid, time, victim)
+    far = np.interp(starts[1] + grid, time, victim)
+    return near, far
 
 
 # COMMAND

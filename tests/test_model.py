@@ -42,13 +42,13 @@ def q_inverse(probability):
     return low
 
 
-def probe(tmp_path, params, **plusargs):
+def probe(tmp_path, params, lanes=1, **plusargs):
     path = params if isinstance(params, Path) else tmp_path / "params.txt"
     if not isinstance(params, Path):
         model.write_params(params, path)
     arguments = [f"params={path}"] + [f"{key}={value}" for key, value in plusargs.items()]
     return model.run_model("model_probe", tmp_path / "probe", [LINK, PROBE], arguments,
-                           ("margin_centre_mv", "model_assertions")).figures
+                           ("margin_centre_mv", "model_assertions"), parameters={"LANES": lanes}).figures
 
 
 # PARAMETER FILE
@@ -227,24 +227,37 @@ def test_trim_moves_the_offset(tmp_path):
 
 # SAMPLED MODEL AGAINST A DIRECT SUM
 
-def direct_inputs(params, first, count, balance, tap, rx, tx):
+def direct_inputs(params, first, count, balance, tap, rx, tx, lane=0, lanes=1):
     ui = params.ui_ps
-    far = np.array(params.far_pulse_mv)
-    far_time = params.far_start_ps + params.grid_ps * np.arange(len(far))
-    echo = np.array(params.echo_pulse_mv[balance])
-    echo_time = params.echo_start_ps + params.grid_ps * np.arange(len(echo))
-    near = 2.0 * prbs.prbs_bits(7, first + count + 64, 0x7F) - 1.0
-    remote = 2.0 * prbs.prbs_bits(15, first + count + 64, 0x1ACE) - 1.0
+    grid = params.grid_ps
+
+    def pulse(values, start, instant):
+        values = np.asarray(values)
+        return np.interp(instant, start + grid * np.arange(len(values)), values, left=0, right=0)
+
+    # lane l sends from bit 16 l of each stream, as the probe does
+    span = first + count + 16 * lanes + 64
+    near_stream = 2.0 * prbs.prbs_bits(7, span, 0x7F) - 1.0
+    far_stream = 2.0 * prbs.prbs_bits(15, span, 0x1ACE) - 1.0
+    near = [near_stream[16 * l:] for l in range(lanes)]
+    remote = [far_stream[16 * l:] for l in range(lanes)]
+    neighbours = [l for l in (lane - 1, lane + 1) if 0 <= l < lanes]
     sample = params.sample_ps[rx]
     echo_phase = (sample - params.edge_ps[tx]) % ui
     values = []
     for k in range(first, first + count):
         j = k - 16
         y = params.idle_level_mv + params.far_mid_mv
-        y += sum(np.interp(sample + m * ui, far_time, far, left=0, right=0) / 2 * remote[j - m] for m in range(-2, 41))
-        y += sum(np.interp(echo_phase + m * ui, echo_time, echo, left=0, right=0) / 2 * near[k - m]
+        y += sum(pulse(params.far_pulse_mv, params.far_start_ps, sample + m * ui) / 2 * remote[lane][j - m]
+                 for m in range(-2, 41))
+        y += sum(pulse(params.echo_pulse_mv[balance], params.echo_start_ps, echo_phase + m * ui) / 2 * near[lane][k - m]
                  for m in range(-1, 12))
-        y += params.echo_mid_mv[balance] + params.tap_mid_mv[tap + 31] - params.tap_mv[tap + 31] * near[k - 1]
+        y += params.echo_mid_mv[balance] + params.tap_mid_mv[tap + 31] - params.tap_mv[tap + 31] * near[lane][k - 1]
+        for other in neighbours:
+            y += sum(pulse(params.next_pulse_mv, params.xtalk_start_ps, echo_phase + m * ui) / 2 * near[other][k - m]
+                     for m in range(-2, 13))
+            y += sum(pulse(params.fext_pulse_mv, params.xtalk_start_ps, sample + m * ui) / 2 * remote[other][j - m]
+                     for m in range(-2, 13))
         values.append(y)
     return np.array(values)
 
@@ -255,6 +268,19 @@ def test_samples_match_a_direct_sum(tmp_path, balance, tap, rx, tx):
     sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
     direct = direct_inputs(model.read_params(TT), 400, 48, balance, tap, rx, tx)
     assert sampled == pytest.approx(direct, abs=0.01)
+
+
+@pytest.mark.parametrize("lane, tx", [(1, 16), (0, 31), (2, 9)])
+def test_crosstalk_matches_a_direct_sum(tmp_path, lane, tx):
+    # tx 31 puts our edges 26 ps before the sampling instant, where the neighbours' NEXT spikes peak
+    figures = probe(tmp_path, TT, lanes=3, lane=lane, balance=6, tap=-1, rx=16, tx=tx)
+    sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
+    params = model.read_params(TT)
+    direct = direct_inputs(params, 400, 48, 6, -1, 16, tx, lane=lane, lanes=3)
+    alone = direct_inputs(params, 400, 48, 6, -1, 16, tx, lane=lane, lanes=1 if lane == 0 else lane + 1)
+    assert sampled == pytest.approx(direct, abs=0.01)
+    if tx == 31:
+        assert np.max(np.abs(direct - alone)) > 1.0
 
 
 def test_wrong_phase_moves_the_samples(tmp_path):
