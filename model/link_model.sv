@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Real-number model of both ends of a noonecho link, one sample a UI at each slicer.
+`timescale 1ps/1ps
 module link_model #(parameter int LANES = 8) (
   input  logic                   clk_a,
   input  logic                   clk_b,
@@ -37,8 +37,10 @@ module link_model #(parameter int LANES = 8) (
 
   localparam int ENDS = 2;
   localparam int SLOTS = ENDS * LANES;
+  // A received word holds the decisions on our bits 16 (w - 2) - L onwards, once w words of ours have
+  // gone out, and the far bit sampled with our bit k is the far end's bit k - 16.
   localparam int HISTORY = 1024;                  // bits kept for each lane, a power of two
-  localparam int FLIGHT_BITS = 16;                // far bit j is sampled as our bit j + 16
+  localparam int FLIGHT_BITS = 16;
   localparam int PIPELINE_WORDS = 2;
   localparam int FORWARD_PS = 1700;               // forwarded clock to the received word clock
   localparam int FAR_PRE = 2;
@@ -114,7 +116,7 @@ module link_model #(parameter int LANES = 8) (
   logic [15:0] received [0:SLOTS-1];
   logic compare_out [0:SLOTS-1];
 
-  // cursors at the lane's present phase and balance
+  // CURSORS AT THE LANE'S PRESENT CODES
   real far_cursor [0:SLOTS*FAR_CURSORS-1];
   real far_slope [0:SLOTS*FAR_CURSORS-1];
   real echo_cursor [0:SLOTS*ECHO_CURSORS-1];
@@ -141,7 +143,7 @@ module link_model #(parameter int LANES = 8) (
   real cached_skew [0:SLOTS-1];
   bit cached_need [0:SLOTS-1];
 
-  // watch
+  // CHECKS
   integer assertion_failures = 0;
   real peak_input_mv = 0.0;
   longint samples_taken = 0;
@@ -366,7 +368,7 @@ module link_model #(parameter int LANES = 8) (
     return cursor > 1.0e-3 || cursor < -1.0e-3 || slope * 4.0 * jitter_ps > 1.0e-3 || slope * 4.0 * jitter_ps < -1.0e-3;
   endfunction
 
-  // CURSORS AT THE PRESENT CODES
+  // CURSOR REFRESH
   function automatic real cursor_of(input bit far, input integer n, input integer i, input bit slope);
     if (far) return i < FAR_CURSORS ? (slope ? far_slope[n * FAR_CURSORS + i] : far_cursor[n * FAR_CURSORS + i]) : 0.0;
     return i < ECHO_CURSORS ? (slope ? echo_slope[n * ECHO_CURSORS + i] : echo_cursor[n * ECHO_CURSORS + i]) : 0.0;

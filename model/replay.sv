@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Replays the transistor lane's own bits through the link model, noiseless, and prints its eye height.
+`timescale 1ps/1ps
 module replay;
 
   localparam int LANES = 1;
