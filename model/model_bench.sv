@@ -87,8 +87,8 @@ module model_bench;
 
   // TRAINING TRACE
   integer trace = 0;
-  logic [39:0] last_codes = '1;
-  wire [39:0] codes_a0 = {pu_a[0], pd_a[0], balance_a[0], tap_sign_a[0], tap_a[0], trim_even_a[0], trim_odd_a[0],
+  logic [44:0] last_codes = '1;
+  wire [44:0] codes_a0 = {pu_a[0], pd_a[0], balance_a[0], tap_sign_a[0], tap_a[0], trim_even_a[0], trim_odd_a[0],
                          rx_phase_a[0], tx_phase_a[0], 1'b0, idle_a[0]};
 
   always @(posedge clk_a)
