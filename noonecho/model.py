@@ -1,0 +1,562 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+
+BALANCE_CODES = 32
+TAP_CODES = 63
+PHASE_CODES = 32
+CAL_CODES = 32
+FORMAT = 1
+
+GRID_PS = 10.0
+FAR_START_PS = -1000.0
+FAR_STOP_UI = 44
+ECHO_START_PS = -1000.0
+ECHO_STOP_UI = 12
+ECHO_SUM_CURSORS = range(-1, 13)
+ZQ_OHM = 200.0
+LEG_SCALE = 4.0
+NOISE_MV = 2.0
+JITTER_PS = 15.0
+
+# The bench launches every corner at the tt phase (bench/lane.py, plan_timing), so code 16 of both
+# tables reproduces that plan and each corner moves it by its own measured delays.
+PHASE_MID = 16
+PHASE_STEP_TT_PS = 15.0
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass
+class Params:
+    vdd: float
+    ui_ps: float
+    grid_ps: float
+    far_start_ps: float
+    far_pulse_mv: list           # one-UI pulse of the far bits, less the all-zero level, from the far bit's launch
+    echo_start_ps: float
+    echo_pulse_mv: list          # [balance][point], our own one-UI pulse from our pad edge
+    idle_level_mv: float         # sum_p - sum_n with both drivers idle and the tap off
+    far_mid_mv: float            # mid-level of the far signal against the idle level
+    echo_mid_mv: list            # [balance], mid-level of our own signal against the idle level
+    tap_mv: list                 # c(t) for t = -31 .. 31
+    tap_mid_mv: list             # common move of the tap's two states against the tap off
+    slicer_raw_mv: list          # v_raw of the even and odd slicer (added to the input)
+    slicer_trim_mv: list         # g_trim, added for each trim code above 32
+    cal_pu_ohm: list             # quarter-scale calibration legs against code
+    cal_pd_ohm: list
+    zq_ohm: float
+    sample_ps: list              # sampling instant for each rx phase code, from the far bit's launch
+    edge_ps: list                # our pad edge for each tx phase code, same time origin
+    xtalk_start_ps: float = FAR_START_PS
+    next_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a neighbour's pulse at our end, from its pad edge
+    fext_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a far neighbour's pulse, from its launch
+    noise_mv: float = NOISE_MV
+    jitter_ps: float = JITTER_PS
+    notes: list = field(default_factory=list)
+
+    def check(self):
+        scalars = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "echo_start_ps", "idle_level_mv", "far_mid_mv",
+                   "zq_ohm", "noise_mv", "jitter_ps", "xtalk_start_ps")
+        for name in scalars:
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"parameter {name} is not a finite number: {value!r}")
+        if self.ui_ps <= 0 or self.grid_ps <= 0 or self.vdd <= 0 or self.zq_ohm <= 0:
+            raise ModelError("vdd, ui_ps, grid_ps and zq_ohm must be positive")
+        if self.noise_mv < 0 or self.jitter_ps < 0:
+            raise ModelError("noise and jitter must not be negative")
+        sizes = {"tap_mv": TAP_CODES, "tap_mid_mv": TAP_CODES, "slicer_raw_mv": 2, "slicer_trim_mv": 2,
+                 "cal_pu_ohm": CAL_CODES, "cal_pd_ohm": CAL_CODES, "sample_ps": PHASE_CODES,
+                 "edge_ps": PHASE_CODES, "echo_mid_mv": BALANCE_CODES}
+        for name, size in sizes.items():
+            _finite(name, getattr(self, name), size)
+        if len(self.far_pulse_mv) < 4:
+            raise ModelError("far_pulse_mv needs at least four points")
+        _finite("far_pulse_mv", self.far_pulse_mv, len(self.far_pulse_mv))
+        if len(self.next_pulse_mv) < 4 or len(self.next_pulse_mv) != len(self.fext_pulse_mv):
+            raise ModelError("next_pulse_mv and fext_pulse_mv need equal lengths of at least four points")
+        _finite("next_pulse_mv", self.next_pulse_mv, len(self.next_pulse_mv))
+        _finite("fext_pulse_mv", self.fext_pulse_mv, len(self.fext_pulse_mv))
+        echo = np.asarray(self.echo_pulse_mv, dtype=float)
+        if echo.ndim != 2 or echo.shape[0] != BALANCE_CODES or echo.shape[1] < 4:
+            raise ModelError(f"echo_pulse_mv must be {BALANCE_CODES} rows of at least four points, got {echo.shape}")
+        _finite("echo_pulse_mv", echo.ravel(), echo.size)
+        if min(self.cal_pu_ohm) <= 0 or min(self.cal_pd_ohm) <= 0:
+            raise ModelError("calibration leg resistances must be positive")
+
+
+def _finite(name, values, size):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size,):
+        raise ModelError(f"{name} must hold {size} values, holds {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds NaN or infinity")
+
+
+# Every line is a key, a count and that many numbers, so the model reads it with %s %d and %f.
+# Lines starting with # are notes, and `end 0` closes the file.
+KEYS = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start_ps", "echo_pulse_mv", "idle_level_mv",
+        "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
+        "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps", "xtalk_start_ps", "next_pulse_mv",
+        "fext_pulse_mv")
+
+
+def write_params(params, path):
+    params.check()
+    lines = [f"# {note}" for note in params.notes]
+    lines.append(f"format 1 {FORMAT}")
+    for key in KEYS:
+        value = getattr(params, key)
+        values = np.ravel(np.asarray(value, dtype=float))
+        lines.append(f"{key} {values.size} " + " ".join(f"{number:.6g}" for number in values))
+    lines.append("end 0")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    found, notes = {}, []
+    ended = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            notes.append(line[1:].strip())
+            continue
+        if ended:
+            raise ModelError(f"{path}:{number}: text after the end line")
+        words = line.split()
+        try:
+            count = int(words[1])
+            values = [float(word) for word in words[2:]]
+        except (IndexError, ValueError):
+            raise ModelError(f"{path}:{number}: not a key, a count and numbers") from None
+        if len(values) != count:
+            raise ModelError(f"{path}:{number}: {words[0]} gives {count} values but holds {len(values)}")
+        if words[0] == "end":
+            ended = True
+        elif words[0] in found:
+            raise ModelError(f"{path}:{number}: {words[0]} given twice")
+        else:
+            found[words[0]] = values
+    if not ended:
+        raise ModelError(f"{path}: no end line (file cut short?)")
+    if found.pop("format", None) != [FORMAT]:
+        raise ModelError(f"{path}: format {FORMAT} expected")
+    missing = [key for key in KEYS if key not in found]
+    unknown = [key for key in found if key not in KEYS]
+    if missing or unknown:
+        raise ModelError(f"{path}: missing {missing}, unknown {unknown}")
+    scalars = {key: found[key][0] for key in KEYS
+               if len(found[key]) == 1 and key not in ("far_pulse_mv", "next_pulse_mv", "fext_pulse_mv")}
+    echo = found["echo_pulse_mv"]
+    if len(echo) % BALANCE_CODES:
+        raise ModelError(f"{path}: echo_pulse_mv is not {BALANCE_CODES} equal rows")
+    arguments = {key: found[key] for key in KEYS}
+    arguments |= scalars
+    arguments["echo_pulse_mv"] = np.reshape(echo, (BALANCE_CODES, -1)).tolist()
+    params = Params(**arguments, notes=notes)
+    params.check()
+    return params
+
+
+# SIMULATION RUNS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+ALARM = re.compile(r"\b(ERROR|FATAL|Assertion|assertion failed)\b|error:|syntax error|Unable to", re.I)
+
+
+@dataclass
+class ModelRun:
+    figures: dict
+    output: str
+    cpu_seconds: float
+
+
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None):
+    """Compile a top with iverilog and run it with vvp; any alarm, bad exit or missing figure fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(Path(source).resolve()) for source in sources]
+    for source in files:
+        if not Path(source).is_file():
+            raise ModelError(f"{source}: no such source")
+    binary = folder / f"{top}.vvp"
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    compile_run = _run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files, folder, timeout)
+    if compile_run.returncode or ALARM.search(compile_run.stdout):
+        raise ModelError(f"iverilog failed for {top}: {compile_run.stdout.strip()[-800:]}")
+    before = os.times()
+    simulation = _run(["vvp", "-n", str(binary)] + [f"+{argument}" for argument in plusargs], folder, timeout)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    output = simulation.stdout
+    (folder / f"{top}.log").write_text(output)
+    alarms = [line for line in output.splitlines() if ALARM.search(line)]
+    if simulation.returncode or alarms:
+        raise ModelError(f"{top} failed (exit {simulation.returncode}): "
+                         f"{alarms[0] if alarms else output.strip()[-800:]}")
+    figures = parse_figures(output)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise ModelError(f"{top} printed no {', '.join(missing)}")
+    return ModelRun(figures, output, cpu)
+
+
+def _run(command, folder, timeout):
+    try:
+        return subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              stdin=subprocess.DEVNULL, timeout=timeout)
+    except FileNotFoundError:
+        raise ModelError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{command[0]} did not finish within {timeout} s") from None
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise ModelError(f"unparsed figure line: {line.strip()}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise ModelError(f"figure {name} is {value}")
+        if name in figures:
+            raise ModelError(f"figure {name} printed twice")
+        figures[name] = number
+    return figures
+
+
+# MODEL TOPS
+
+def rtl_sources():
+    rtl = ROOT / "rtl"
+    package = rtl / "noonecho_pkg.sv"
+    if not package.is_file():
+        raise ModelError(f"{package}: the training logic is missing")
+    return [package] + sorted(path for path in rtl.glob("*.sv") if path != package)
+
+
+BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_code", "trim_odd_code", "rx_phase_code",
+                 "tx_phase_code", "converge_ui", "model_failures", "main_mv", "isi_signed_mv", "isi_abs_mv", "margin_mv",
+                 "margin_noise_mv", "margin_jitter_ps", "model_assertions")
+
+
+def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
+    """Both ends of training logic on the model; the figures of end A."""
+    plusargs = [f"params={Path(params_path).resolve()}"]
+    if trace:
+        plusargs.append(f"trace={Path(trace).resolve()}")
+    if bathtub:
+        plusargs.append(f"bathtub={Path(bathtub).resolve()}")
+    run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
+                    plusargs, BENCH_FIGURES, timeout)
+    if run.figures["model_assertions"]:
+        raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
+    return run
+
+
+# REPLAY
+
+@dataclass
+class Replay:
+    labels: list          # far bits the lane compared, in order
+    first: int            # index of the first of them in the far PRBS15 stream
+    parity: int           # 1 when the odd slicer takes the even indices
+    own_offset: int       # index of our own PRBS7 bit current at far bit 0's sampling instant
+    near_seed: int
+    far_seed: int
+    balance: int
+    tap: int
+    trim_even: int = 32
+    trim_odd: int = 32
+    rx_phase: int = 16
+    tx_phase: int = 16
+
+
+def write_replay(replay, path):
+    labels = "".join(str(int(bit)) for bit in replay.labels)
+    if len(labels) != len(replay.labels) or set(labels) - {"0", "1"}:
+        raise ModelError("replay labels must be 0 and 1")
+    if not 0 < replay.near_seed < 128 or not 0 < replay.far_seed < 32768:
+        raise ModelError("replay seeds must be nonzero PRBS7 and PRBS15 states")
+    if replay.parity not in (0, 1) or replay.first < 0:
+        raise ModelError("replay parity must be 0 or 1 and its window must start at 0 or later")
+    Path(path).write_text(
+        f"near_seed {replay.near_seed} far_seed {replay.far_seed} own_offset {replay.own_offset} first {replay.first} "
+        f"count {len(labels)} parity {replay.parity}\n"
+        f"balance {replay.balance} tap {replay.tap} trim_even {replay.trim_even} trim_odd {replay.trim_odd} "
+        f"rx_phase {replay.rx_phase} tx_phase {replay.tx_phase}\n"
+        f"labels {labels}\n")
+
+
+def replay_eye(params_path, replay, folder, timeout=600):
+    """The model's noiseless eye over exactly the lane's bits, worst of the even and odd slicer, in mV."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = folder / "replay_bits.txt"
+    write_replay(replay, bits)
+    run = run_model("replay", folder, [MODEL / "link_model.sv", MODEL / "replay.sv"],
+                    [f"params={Path(params_path).resolve()}", f"bits={bits.resolve()}"],
+                    ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv", "replay_bits", "model_assertions"),
+                    timeout)
+    if run.figures["model_assertions"]:
+        raise ModelError(f"the replay met {run.figures['model_assertions']:g} assertion failures")
+    return run
+
+
+def eye_error_pct(model_eye_mv, lane_eye_mv):
+    """|model - lane| / lane in percent; a closed or missing lane eye gives no figure."""
+    for name, value in (("model", model_eye_mv), ("lane", lane_eye_mv)):
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"the {name} eye is not a number: {value!r}")
+    if lane_eye_mv <= 0:
+        raise ModelError(f"the lane eye is closed ({lane_eye_mv:g} mV), so the agreement has no reference")
+    return abs(model_eye_mv - lane_eye_mv) / lane_eye_mv * 100
+
+
+# BUILDER FROM BLOCK RUNS
+
+def _lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "bench" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_driver_table(path):
+    """Code, pull-up and pull-down chord impedance from the driver DC deck's printed table."""
+    rows = []
+    text = Path(path).read_text().splitlines()
+    try:
+        start = next(index for index, line in enumerate(text) if line.split()[:3] == ["code", "rpu_ohm", "rpd_ohm"])
+    except StopIteration:
+        raise ModelError(f"{path}: no driver table header") from None
+    for line in text[start + 1:start + 1 + CAL_CODES]:
+        words = line.split()
+        try:
+            rows.append([float(word) for word in words[:3]])
+        except ValueError:
+            raise ModelError(f"{path}: bad table line '{line}'") from None
+    table = np.array(rows)
+    if table.shape != (CAL_CODES, 3) or not np.array_equal(table[:, 0], np.arange(CAL_CODES)):
+        raise ModelError(f"{path}: the driver table does not hold codes 0 .. {CAL_CODES - 1} in order")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
+        raise ModelError(f"{path}: the driver table holds a bad impedance")
+    return table[:, 1], table[:, 2]
+
+
+def wrapped(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def phase_tables(ui, clock_delay, tx_delay, lane):
+    """Sampling instant and pad edge against code, synthesised from the measured delays and a linear step."""
+    step = PHASE_STEP_TT_PS * 1e-12 * clock_delay / lane.TT_CLOCK_DELAY
+    codes = np.arange(PHASE_CODES) - PHASE_MID
+    sample = lane.TT_FAR_PEAK + wrapped(clock_delay - lane.TT_CLOCK_DELAY, 2 * ui) + step * codes
+    edge = lane.TT_FAR_PEAK - ui / 2 + wrapped(tx_delay - lane.TT_TX_DELAY, ui) + step * codes
+    return sample * 1e12, edge * 1e12, step * 1e12
+
+
+def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
+    """Model parameters from the lane bench's block runs at one corner (echo_N, far, tap, slicer_N, timing)."""
+    lane = _lane_bench()
+    folder = Path(folder)
+    corner = lane.Corner(corner_name, vdd, Path("header.spice"), Path("cells.spice"), folder, rate)
+    ui = corner.ui
+    grid = GRID_PS * 1e-12
+
+    # idle level and tap
+    log_path = folder / "tap" / "tap.log"
+    if not log_path.is_file():
+        raise ModelError(f"{log_path}: no tap run")
+    log = log_path.read_text()
+    tap, tap_mid = [], []
+    for index in range(TAP_CODES):
+        low, high = lane.echoed(log, f"tap_{index}_0"), lane.echoed(log, f"tap_{index}_1")
+        tap.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
+        tap_mid.append(((low[0] - low[1]) + (high[0] - high[1])) / 2)
+    idle = tap_mid[lane.adapt.TAP_MAX]
+    tap_mid = [value - idle for value in tap_mid]
+
+    # far pulse and step
+    far_lines, launch, step_at = lane.far_deck(corner)
+    waves_far = lane.read_wrdata(folder / "far" / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    far = waves_far["sum_p"] - waves_far["sum_n"]
+    far_base = far.at([launch + 1.5 * ui])[0]
+    cursors, far_peak = lane.far_cursors(corner, folder / "far", launch, step_at)
+    step_level = cursors.dc_level - cursors.dc_error
+    far_grid = np.arange(FAR_START_PS * 1e-12, FAR_STOP_UI * ui + grid / 2, grid)
+    far_pulse = far.at(launch + 2 * ui + far_grid) - far_base
+
+    # own pulse at each balance code
+    start = lane.echo_deck(corner, 0)[1]
+    echo_grid = np.arange(ECHO_START_PS * 1e-12, ECHO_STOP_UI * ui + grid / 2, grid)
+    echo_pulse, echo_mid = [], []
+    for code in range(BALANCE_CODES):
+        waves = lane.read_wrdata(folder / f"echo_{code}" / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+        differential = waves["sum_p"] - waves["sum_n"]
+        pad = waves["pad"]
+        low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
+        edges = lane.crossings(pad, (low + high) / 2, "rising")
+        if not len(edges):
+            raise ModelError(f"balance {code}: the pad never rose")
+        base = differential.at([start - 0.2e-9])[0]
+        pulse = differential.at(edges[0] + echo_grid) - base
+        echo_pulse.append(pulse)
+        level = sum(np.interp(ui / 2 + m * ui, echo_grid, pulse) for m in ECHO_SUM_CURSORS)
+        echo_mid.append(base + level / 2 - idle)
+
+    # slicers
+    thresholds = {trim: lane.slicer_thresholds(corner, folder / f"slicer_{trim}") for trim in (24, 32, 40)}
+    raw = [-thresholds[32][slicer] for slicer in ("even", "odd")]
+    trim_step = [-(thresholds[40][slicer] - thresholds[24][slicer]) / 16 for slicer in ("even", "odd")]
+
+    # timing and calibration legs
+    clock_delay, tx_delay = lane.delays(corner, folder / "timing")
+    sample, edge, step = phase_tables(ui, clock_delay, tx_delay, lane)
+    pull_up, pull_down = read_driver_table(driver_table)
+
+    # crosstalk, carried from the pad to the slicer by the far pulse's own gain at its peak
+    pad_wave = waves_far["pad"]
+    gain = (far.at([launch + 2 * ui + far_peak])[0] - far_base) / (
+        pad_wave.at([launch + 2 * ui + far_peak])[0] - pad_wave.at([launch + 1.5 * ui])[0])
+    next_pulse, fext_pulse = crosstalk_pulses(vdd, ui)
+
+    notes = [
+        f"noonecho model parameters at {corner_name}, written by noonecho/model.py build from the lane bench's block runs",
+        f"block runs: echo_0..31, far, tap, slicer_24/32/40, timing; calibration legs: {LEG_SCALE:g} x the driver DC deck's "
+        f"chord impedance",
+        f"far main {cursors.main * 1e3:.2f} mV, signed ISI {cursors.isi_signed * 1e3:.2f} mV, peak {far_peak * 1e12:.1f} ps "
+        f"after launch; clock delay {clock_delay * 1e12:.1f} ps, TX delay {tx_delay * 1e12:.1f} ps",
+        f"phase tables are synthetic: measured delays at code {PHASE_MID} and a linear step of {step:.2f} ps a code",
+        f"crosstalk: a transient run of the package trace alone, pad to slicer gain {gain:.3f} from the far run",
+    ]
+    params = Params(
+        vdd=vdd, ui_ps=ui * 1e12, grid_ps=GRID_PS, far_start_ps=FAR_START_PS, far_pulse_mv=list(far_pulse * 1e3),
+        echo_start_ps=ECHO_START_PS, echo_pulse_mv=(np.array(echo_pulse) * 1e3).tolist(), idle_level_mv=idle * 1e3,
+        far_mid_mv=(far_base + step_level / 2 - idle) * 1e3, echo_mid_mv=list(np.array(echo_mid) * 1e3),
+        tap_mv=list(np.array(tap) * 1e3), tap_mid_mv=list(np.array(tap_mid) * 1e3),
+        slicer_raw_mv=[value * 1e3 for value in raw], slicer_trim_mv=[value * 1e3 for value in trim_step],
+        cal_pu_ohm=list(LEG_SCALE * pull_up), cal_pd_ohm=list(LEG_SCALE * pull_down), zq_ohm=ZQ_OHM,
+        sample_ps=list(sample), edge_ps=list(edge), xtalk_start_ps=FAR_START_PS,
+        next_pulse_mv=list(gain * next_pulse * 1e3), fext_pulse_mv=list(gain * fext_pulse * 1e3), notes=notes)
+    params.check()
+    return params
+
+
+# CROSSTALK
+
+XTALK_STOP_UI = 16
+XTALK_SECOND_NS = 21.0
+
+
+def crosstalk_pulses(vdd, ui):
+    """NEXT and FEXT of one neighbour at our pad, from a transient run of the package trace alone.
+
+    Every end has 50 ohm and 180 fF, and the aggressor a one-UI pulse of vdd behind 50 ohm, first at
+    our end (NEXT) and 20 ns later at the far end (FEXT), as the lane bench drives its neighbours.
+    """
+    sys.path.insert(0, str(ROOT))
+    from channel import measure as channel
+
+    edge = 40e-12
+    starts = (1e-9, XTALK_SECOND_NS * 1e-9)
+
+    def pulse(start):
+        return (f"pwl(0 0 {start - edge / 2:.4e} 0 {start + edge / 2:.4e} {vdd:g} {start + ui - edge / 2:.4e} {vdd:g} "
+                f"{start + ui + edge / 2:.4e} 0)")
+
+    lines = ["* crosstalk pulses at the victim pad", f".include {channel.NETLIST}"]
+    nodes = ["near1", "near2", "near3", "far1", "far2", "far3"]
+    for node in nodes:
+        channel.port(lines, node, pulse(starts[0]) if node == "near1" else pulse(starts[1]) if node == "far1" else None)
+    lines.append(f"X1 {' '.join(nodes)} 0 package_trace")
+    stop = starts[1] + (XTALK_STOP_UI + 4) * ui
+    channel.control(lines, [f"tran 1p {stop:.4e} 0 5p"], [("xtalk.txt", ["v(near2)", "v(near1)"])])
+    try:
+        run = channel.run_deck("\n".join(lines) + "\n", "xtalk", ["xtalk.txt"])
+        table = channel.read_table(run / "xtalk.txt", ["v(near2)", "v(near1)"])
+    except channel.SimulationError as error:
+        raise ModelError(f"crosstalk run: {error}") from None
+    time, victim, aggressor = table["scale"], table["v(near2)"], table["v(near1)"]
+    # NEXT is timed from the aggressor's own pad edge, as our echo is from ours
+    rising = np.flatnonzero((aggressor[:-1] < aggressor.max() / 2) & (aggressor[1:] >= aggressor.max() / 2))
+    if not len(rising):
+        raise ModelError("crosstalk run: the aggressor pad never rose")
+    index = rising[0]
+    pad_edge = time[index] + (aggressor.max() / 2 - aggressor[index]) / (aggressor[index + 1] - aggressor[index]) * (
+        time[index + 1] - time[index])
+    grid = FAR_START_PS * 1e-12 + GRID_PS * 1e-12 * np.arange(int((XTALK_STOP_UI * ui - FAR_START_PS * 1e-12)
+                                                                     / (GRID_PS * 1e-12)) + 1)
+    near = np.interp(pad_edge + grid, time, victim)
+    far = np.interp(starts[1] + grid, time, victim)
+    return near, far
+
+
+# COMMAND
+
+def main():
+    parser = argparse.ArgumentParser(description="noonecho model parameters and runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="parameters from the lane bench's block runs at one corner")
+    build.add_argument("runs", type=Path, help="folder holding echo_N, far, tap, slicer_N and timing")
+    build.add_argument("--corner", required=True)
+    build.add_argument("--vdd", type=float, required=True)
+    build.add_argument("--driver-table", type=Path, required=True, help="output of the driver DC deck")
+    build.add_argument("--out", type=Path, required=True)
+    bench = commands.add_parser("bench", help="both ends of training logic on the model, figures of end A")
+    bench.add_argument("params", type=Path)
+    bench.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
+    bench.add_argument("--trace", type=Path, help="codes of end A lane 0 against UI")
+    bench.add_argument("--bathtub", type=Path, help="margin of end A lane 0 against the sampling instant")
+    arguments = parser.parse_args()
+    if arguments.command == "bench":
+        run = run_bench(arguments.params, arguments.folder, arguments.trace, arguments.bathtub)
+        for line in run.output.splitlines():
+            if " = " in line or line.startswith("lane ") or line.startswith("The margin"):
+                print(line)
+        print(f"model_cpu_s = {run.cpu_seconds:.1f}")
+        return
+    params = build_params(arguments.runs, arguments.corner, arguments.vdd, arguments.driver_table)
+    params.notes.append(f"command: python3 -m noonecho.model build RUNS --corner {arguments.corner} "
+                        f"--vdd {arguments.vdd:g} --driver-table DRIVER_DC_LOG --out {arguments.out}")
+    params.notes.append("RUNS: the lane bench's block stage at that corner (signoff sim signoff/lane.toml lane "
+                        "--corner C -D lane_stages=blocks); DRIVER_DC_LOG: the printout of "
+                        "ngspice -b bench/blocks/driver_dc_C.sp")
+    write_params(params, arguments.out)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
