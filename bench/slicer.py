@@ -15,14 +15,13 @@ TRIM_BITS = 6
 TRIM_MID = 32
 TRIM_TOP = 2 ** TRIM_BITS - 1
 SLICERS = ("even", "odd")
-BRACKET = 0.08
-MID_BRACKET = 0.04
-HALVINGS = 7
-TRIMMED_BRACKET = 0.01
-TRIMMED_HALVINGS = 5
-RANGE_HALVINGS = 5
-# Each run starts from an operating point in reset and reads the first decision of each slicer,
-# 50 ps before the next clock edge.
+# input brackets (V at the slicer) and halvings of each threshold search
+MID = (-0.04, 0.04, 6)
+BOTTOM = (0.0, 0.096, 5)
+TOP = (-0.096, 0.0, 5)
+TRIMMED = (-0.01, 0.01, 5)
+# Each trial starts from an operating point in reset and reads each slicer's second decision,
+# 50 ps before its next clock edge; the first one follows the operating point, not the other slicer.
 READ = {"even": 2.15, "odd": 2.65}
 STEP = "10p"
 MAX_STEP = "20p"
@@ -52,157 +51,141 @@ class Slicer:
 
 # DECK
 
-def instance(name, slicer, vdd):
-    """One rx_front for each slicer, so each searches its own input; the other slicer's code stays at mid."""
-    trims = {other: f"trim_{other}_{name}" if other == slicer else "mid" for other in SLICERS}
-    lines = [f"v_in_{name} rest_{name} 0 {{vdd/2+shift_{name}+dv_{name}/{FOLLOW:.6f}}}",
-             f"v_step_{name} in_{name} rest_{name} pulse({{-step_{name}}} {{step_{name}}} 450p 20p 20p 980p 2000p)",
-             f"r_pad_{name} in_{name} pad_{name} 25", f"c_pad_{name} pad_{name} 0 180f",
-             f"r_rep_{name} in_{name} rep_{name} 100", f"c_rep_{name} rep_{name} 0 45f"]
-    for bit in range(TRIM_BITS):
-        lines.append(f"v_trim_{name}{bit} trim_{slicer}_{name}{bit} 0 {{vdd*code_{name}{bit}}}")
-    pins = " ".join(f"{trims['even']}{bit}" if trims["even"] != "mid" else ("high" if bit == 5 else "low")
-                    for bit in range(TRIM_BITS))
-    pins += " " + " ".join(f"{trims['odd']}{bit}" if trims["odd"] != "mid" else ("high" if bit == 5 else "low")
-                           for bit in range(TRIM_BITS))
-    lines += [f"x_{name} pad_{name} rep_{name} vtt low high low low low low low high {pins} ck ckb ibias_{name} "
-              f"q_even_{name} q_odd_{name} vdd vss rx_front",
-              f"i_bias_{name} vdd ibias_{name} 20u",
-              f"c_q_even_{name} q_even_{name} 0 9f", f"c_q_odd_{name} q_odd_{name} 0 9f",
-              f"c_sum_p_{name} x_{name}.sum_p 0 15f", f"c_sum_n_{name} x_{name}.sum_n 0 15f"]
+def front(vdd):
+    """One rx_front. Its input takes the even slicer's trial level around even samples and the odd
+    slicer's around odd ones, switching 250 ps before each sample; a step source adds +-5 mV that
+    changes sign every clock period for the decision run."""
+    trims = " ".join(f"trim_{slicer}{bit}" for slicer in SLICERS for bit in range(TRIM_BITS))
+    lines = [f"v_in rest 0 pulse({{vdd/2+shift+dv_even/{FOLLOW:.6f}}} {{vdd/2+shift+dv_odd/{FOLLOW:.6f}}} "
+             "450p 20p 20p 480p 1000p)",
+             "v_step in rest pulse({-step} {step} 950p 20p 20p 980p 2000p)",
+             "r_pad in pad 25", "c_pad pad 0 180f", "r_rep in rep 100", "c_rep rep 0 45f",
+             f"x_front pad rep vtt low high low low low low low high {trims} ck ckb ibias q_even q_odd vdd vss rx_front",
+             "i_bias vdd ibias 20u", "c_q_even q_even 0 9f", "c_q_odd q_odd 0 9f",
+             "c_sum_p x_front.sum_p 0 15f", "c_sum_n x_front.sum_n 0 15f"]
+    for slicer in SLICERS:
+        lines += [f"v_trim_{slicer}{bit} trim_{slicer}{bit} 0 {{vdd*code_{slicer}{bit}}}" for bit in range(TRIM_BITS)]
     return lines
 
 
-def code_lines(name, code):
-    return [f"alterparam code_{name}{bit} = {(code >> bit) & 1}" for bit in range(TRIM_BITS)]
+def code_lines(slicer, code):
+    return [f"alterparam code_{slicer}{bit} = {(code >> bit) & 1}" for bit in range(TRIM_BITS)]
 
 
-def code_from(name, variable):
+def code_from(slicer, variable):
     """Trim bits of the code held in a shell variable."""
     lines = []
     for bit in range(TRIM_BITS):
         lines += [f"let bit = floor(${variable}/{2 ** bit}) - 2*floor(${variable}/{2 ** (bit + 1)})",
-                  f"alterparam code_{name}{bit} = $&bit"]
+                  f"alterparam code_{slicer}{bit} = $&bit"]
     return lines
 
 
-def decide(names):
-    """A short run; each slicer's last decision goes to the shell variable decision_NAME."""
+def decide():
+    """A short run; each slicer's decision goes to the shell variable decision_SLICER."""
     lines = ["reset", f"tran {STEP} {READ['odd'] + 0.01}n 0 {MAX_STEP}"]
-    for name, slicer in names.items():
-        lines += [f"meas tran level find v(q_{slicer}_{name}) at={READ[slicer]}n",
-                  "let level = level gt 0.5*v(vdd)[0]", f"set decision_{name} = $&level"]
+    for slicer in SLICERS:
+        lines += [f"meas tran level find v(q_{slicer}) at={READ[slicer]}n",
+                  "let level = level gt 0.5*v(vdd)[0]", f"set decision_{slicer} = $&level"]
     return lines + ["destroy all"]
 
 
-def bisection(names, label, halvings, bracket=None):
-    """Threshold of each slicer on its own input, within +-bracket; checks both ends first."""
-    bracket = bracket or BRACKET
+def bisection(label, bracket):
+    """Threshold of each slicer on its own input level. A threshold that ends within one resolution
+    of either end of the bracket is reported as a bracket failure."""
+    low, high, halvings = bracket
+    resolution = (high - low) / 2 ** halvings
     lines = []
-    for name in names:
-        lines += [f"set low_{name} = {-bracket}", f"set high_{name} = {bracket}",
-                  f"alterparam dv_{name} = {-bracket}"]
-    lines += decide(names)
-    lines += [f"if $decision_{name} = 1\n  echo bracket_failed_{label}_{name}\nend" for name in names]
-    lines += [f"alterparam dv_{name} = {bracket}" for name in names]
-    lines += decide(names)
-    lines += [f"if $decision_{name} = 0\n  echo bracket_failed_{label}_{name}\nend" for name in names]
+    for slicer in SLICERS:
+        lines += [f"set low_{slicer} = {low}", f"set high_{slicer} = {high}"]
     for _ in range(halvings):
-        for name in names:
-            lines += [f"let middle = ($low_{name} + $high_{name})/2", f"set middle_{name} = $&middle",
-                      f"alterparam dv_{name} = $middle_{name}"]
-        lines += decide(names)
-        for name in names:
-            lines += [f"if $decision_{name} = 1", f"  set high_{name} = $middle_{name}", "else",
-                      f"  set low_{name} = $middle_{name}", "end"]
-    for name in names:
-        lines += [f"let threshold = ($low_{name} + $high_{name})/2",
-                  f"echo threshold_{label}_{name} = $&threshold"]
+        for slicer in SLICERS:
+            lines += [f"let middle = ($low_{slicer} + $high_{slicer})/2", f"set middle_{slicer} = $&middle",
+                      f"alterparam dv_{slicer} = $middle_{slicer}"]
+        lines += decide()
+        for slicer in SLICERS:
+            lines += [f"if $decision_{slicer} = 1", f"  set high_{slicer} = $middle_{slicer}", "else",
+                      f"  set low_{slicer} = $middle_{slicer}", "end"]
+    for slicer in SLICERS:
+        lines += [f"let threshold = ($low_{slicer} + $high_{slicer})/2",
+                  f"echo threshold_{label}_{slicer} = $&threshold",
+                  f"if (threshold lt {low + resolution:.6g}) or (threshold gt {high - resolution:.6g})",
+                  f"  echo bracket_failed_{label}_{slicer}", "end"]
     return lines
 
 
-def search(names):
-    """The logic's offset_trim: MSB first, keep a bit when the slicer still reads ones at zero input."""
+def search():
+    """The logic's offset_trim: MSB first, keep a bit while the slicer still reads zeros at zero input."""
     lines = []
-    for name in names:
-        lines += [f"set code_{name} = 0", f"alterparam dv_{name} = 0"]
+    for slicer in SLICERS:
+        lines += [f"set code_{slicer} = 0", f"alterparam dv_{slicer} = 0"]
     for bit in reversed(range(TRIM_BITS)):
-        for name in names:
-            lines += [f"let trial = $code_{name} + {2 ** bit}", f"set trial_{name} = $&trial"]
-            lines += code_from(name, f"trial_{name}")
-        lines += decide(names)
+        for slicer in SLICERS:
+            lines += [f"let trial = $code_{slicer} + {2 ** bit}", f"set trial_{slicer} = $&trial"]
+            lines += code_from(slicer, f"trial_{slicer}")
+        lines += decide()
         # a higher code sinks more from p, so a one means the code is already too high
-        for name in names:
-            lines += [f"if $decision_{name} = 0", f"  set code_{name} = $trial_{name}", "end"]
+        for slicer in SLICERS:
+            lines += [f"if $decision_{slicer} = 0", f"  set code_{slicer} = $trial_{slicer}", "end"]
     return lines
 
 
 def slicer_deck(corner, title="slicer trim search"):
-    """Two rx_front instances: the even slicer of one and the odd slicer of the other are trimmed and measured."""
-    names = {"e": "even", "o": "odd"}
+    vdd = corner.vdd
     lines = [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              ".option method=gear"]
-    params = []
-    for name in names:
-        params += [f"shift_{name}=0", f"dv_{name}=0", f"step_{name}=0"] + [f"code_{name}{bit}={bit == 5:d}" for bit in range(TRIM_BITS)]
+    params = ["shift=0", "step=0"] + [f"dv_{slicer}=0" for slicer in SLICERS]
+    params += [f"code_{slicer}{bit}={bit == 5:d}" for slicer in SLICERS for bit in range(TRIM_BITS)]
     lines += [".param " + " ".join(params), "vdd vdd 0 {vdd}", "vss vss 0 0", "v_low low 0 0", "v_high high 0 {vdd}",
               "v_vtt vtt 0 {vdd/2}"]
-    lines += lane.clock("ck", "ck", corner.vdd, 1e-9, 0.2e-9, 100)
-    lines += lane.clock("ckb", "ckb", corner.vdd, 1e-9, 0.7e-9, 100)
-    for name, slicer in names.items():
-        lines += instance(name, slicer, corner.vdd)
+    lines += lane.clock("ck", "ck", vdd, 1e-9, 0.2e-9, 100) + lane.clock("ckb", "ckb", vdd, 1e-9, 0.7e-9, 100)
+    lines += front(vdd)
     lines += [".control", "set noinit"]
 
     # resting difference of pad and rep behind their impedances
-    lines += ["op"]
-    for name in names:
-        lines += [f"let shift = -(v(x_{name}.sum_p) - v(x_{name}.sum_n))/{FOLLOW:.6f}",
-                  f"alterparam shift_{name} = $&shift"]
-    lines += ["destroy all"]
+    lines += ["op", f"let shift = -(v(x_front.sum_p) - v(x_front.sum_n))/{FOLLOW:.6f}", "alterparam shift = $&shift",
+              "destroy all"]
 
-    lines += bisection(names, "mid", HALVINGS, MID_BRACKET)
-    for code, label in ((0, "bottom"), (TRIM_TOP, "top")):
-        for name in names:
-            lines += code_lines(name, code)
-        lines += bisection(names, label, RANGE_HALVINGS)
+    lines += bisection("mid", MID)
+    for code, label, bracket in ((0, "bottom", BOTTOM), (TRIM_TOP, "top", TOP)):
+        for slicer in SLICERS:
+            lines += code_lines(slicer, code)
+        lines += bisection(label, bracket)
 
-    lines += search(names)
-    for name in names:
-        lines += [f"echo code_{name} = $code_{name}"]
+    lines += search()
+    for slicer in SLICERS:
+        lines += [f"echo code_{slicer} = $code_{slicer}"]
     # accepted only with a flip between the final code and the next one up
-    for name in names:
-        lines += [f"let above = $code_{name} + 1", f"set above_{name} = $&above",
-                  f"if $code_{name} = {TRIM_TOP}", f"  set above_{name} = {TRIM_TOP}", "end"]
-        lines += code_from(name, f"above_{name}")
-    lines += decide(names)
-    for name in names:
-        lines += [f"echo flip_above_{name} = $decision_{name}"]
-    for name in names:
-        lines += code_from(name, f"code_{name}")
-    lines += decide(names)
-    for name in names:
-        lines += [f"echo flip_at_{name} = $decision_{name}"]
+    for slicer in SLICERS:
+        lines += [f"let above = $code_{slicer} + 1", f"set above_{slicer} = $&above",
+                  f"if $code_{slicer} = {TRIM_TOP}", f"  set above_{slicer} = {TRIM_TOP}", "end"]
+        lines += code_from(slicer, f"above_{slicer}")
+    lines += decide()
+    for slicer in SLICERS:
+        lines += [f"echo flip_above_{slicer} = $decision_{slicer}"]
+        lines += code_from(slicer, f"code_{slicer}")
+    lines += decide()
+    for slicer in SLICERS:
+        lines += [f"echo flip_at_{slicer} = $decision_{slicer}"]
 
-    lines += bisection(names, "trimmed", TRIMMED_HALVINGS, TRIMMED_BRACKET)
-    lines += decision_lines(names, corner)
-    return lines + [".endc", ".end"]
+    lines += bisection("trimmed", TRIMMED)
+    lines += decision_lines()
+    return lines + [".endc"]
 
 
-def decision_lines(names, corner):
-    """Input steps of +-5 mV about each trimmed threshold; time from the clock edge to the output's crossing."""
+def decision_lines():
+    """+-5 mV about each trimmed threshold, changing sign every period; clock edge to output crossing."""
     lines = []
-    for name in names:
-        lines += [f"let center = $low_{name}/2 + $high_{name}/2", f"alterparam dv_{name} = $&center",
-                  f"alterparam step_{name} = {DECISION_INPUT / FOLLOW:.6g}"]
-    lines += ["reset", f"tran {STEP} 4.3n 0 {MAX_STEP}", "let half = 0.5*v(vdd)[0]"]
-    # input - at the sample of 2.2 ns and + at 3.2 ns for even; + at 2.7 ns and - at 3.7 ns for odd
-    edges = {"even": ("ck", {"fall": 3, "rise": 4}), "odd": ("ckb", {"rise": 3, "fall": 4})}
-    for name, slicer in names.items():
-        clock_name, order = edges[slicer]
-        for direction, edge in order.items():
+    for slicer in SLICERS:
+        lines += [f"let center = $low_{slicer}/2 + $high_{slicer}/2", f"alterparam dv_{slicer} = $&center"]
+    lines += [f"alterparam step = {DECISION_INPUT / FOLLOW:.6g}", "reset", f"tran {STEP} 4.3n 0 {MAX_STEP}",
+              "let half = 0.5*v(vdd)[0]"]
+    # both slicers see - at their third sample and + at their fourth
+    for slicer, clock_name in (("even", "ck"), ("odd", "ckb")):
+        for direction, edge in (("fall", 3), ("rise", 4)):
             tag = f"{slicer}_{direction}"
             lines += [f"meas tran clock_{tag} when v({clock_name})=half rise={edge}",
-                      f"meas tran output_{tag} when v(q_{slicer}_{name})=half {direction}=1 from=clock_{tag}",
+                      f"meas tran output_{tag} when v(q_{slicer})=half {direction}=1 from=clock_{tag}",
                       f"let decision = 1e12*(output_{tag} - clock_{tag})",
                       f"echo decision_{tag}_ps = $&decision"]
     return lines
@@ -224,7 +207,8 @@ def read_log(log):
     """Both slicers' results; a bracket that did not hold, or a search without a flip, is kept as found."""
     failed = set(re.findall(r"^bracket_failed_(\w+)$", log, re.M))
     results = {}
-    for name, slicer in (("e", "even"), ("o", "odd")):
+    for slicer in SLICERS:
+        name = slicer
         bad = sorted(label for label in failed if label.endswith(f"_{name}"))
         if bad:
             raise lane.BenchError(f"{slicer} slicer: the input bracket did not hold for {', '.join(bad)}")
@@ -253,15 +237,20 @@ def figures(results):
 
 
 def run(corner):
-    result = lane.run_ngspice(corner, "slicer", slicer_deck(corner)[:-1])
+    result = lane.run_ngspice(corner, "slicer", slicer_deck(corner))
     return read_log(result.log), result.cpu_seconds
+
+
+def model_terms(results):
+    """The model adds v_raw + g_trim (trim - 32) to the slicer input, so both are the threshold's negatives."""
+    return {name: {"v_raw": -slicer.offset_before, "g_trim": slicer.trim_step, "decision_s": slicer.decision}
+            for name, slicer in results.items()}
 
 
 def offset_and_gain(corner):
     """For the model: raw offset at mid code (V), trim gain (V a code) and decision time (s) of each slicer."""
     results, _ = run(corner)
-    return {name: {"v_raw": slicer.offset_before, "g_trim": -slicer.trim_step, "decision_s": slicer.decision}
-            for name, slicer in results.items()}
+    return model_terms(results)
 
 
 def main(corner, arguments=()):
