@@ -465,7 +465,7 @@ class Plan:
 # corner's centre lies inside both code ranges.
 TT_CLOCK_DELAY = 924.9e-12
 TT_TX_DELAY = 36.5e-12
-TT_FAR_PEAK = 522.1e-12
+TT_FAR_PEAK = 520.7e-12
 
 
 def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_peak=TT_FAR_PEAK):
