@@ -369,6 +369,23 @@ def crosstalk_pulses(corner, folder, launch):
     return pulses
 
 
+def far_centre(corner, folder, launch):
+    """Midway between the half-height points of the far one-UI pulse, from the bit's launch."""
+    ui = corner.ui
+    waves = read_wrdata(folder / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    differential = waves["sum_p"] - waves["sum_n"]
+    baseline = differential.at([launch + 1.5 * ui])[0]
+    start = launch + 2 * ui
+    grid = start + np.arange(-0.5 * ui, 3 * ui, 1e-12)
+    pulse = differential.at(grid) - baseline
+    above = grid[pulse > pulse.max() / 2]
+    if not len(above) or pulse.max() <= 0:
+        raise BenchError("the far pulse never rises")
+    if np.any(np.diff(above) > 1.5e-12):
+        raise BenchError("the far pulse crosses half its height more than twice")
+    return float((above[0] + above[-1]) / 2 - start)
+
+
 def hybrid_dc_deck(corner, codes):
     """Our data held high, then low, at the trained driver and balance codes, far end idle."""
     vdd = corner.vdd
@@ -459,20 +476,21 @@ class Plan:
 
 
 # The bench launches the forwarded clock and the TX phases at one phase for every corner. At tt, rx phase
-# code 6 puts the sampling instant on the far pulse's peak and tx phase code 5 puts our pad edges half a UI
+# code 6 puts the sampling instant on the far pulse's centre (midway between its half-height points, 348 ps
+# after the bit's launch; its top is flat from 200 to 550 ps) and tx phase code 5 puts our pad edges half a UI
 # from it (delays from the tt clock tables and the tt far run). Both codes sit low because the clock paths'
 # own delay moves over corners (rx_clock +210 ps at ss and -160 ps at ff at code 0), and from there every
 # corner's centre lies inside both code ranges.
 TT_CLOCK_DELAY = 924.9e-12
 TT_TX_DELAY = 36.5e-12
-TT_FAR_PEAK = 520.7e-12
+TT_FAR_CENTRE = 347.5e-12
 
 
-def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_peak=TT_FAR_PEAK):
+def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_centre=TT_FAR_CENTRE):
     """The forwarded clock lands on the far pulse's peak, and our pad edges half a UI from it."""
     ui = corner.ui
     far_launch = 4e-9
-    sample = far_launch + far_peak
+    sample = far_launch + far_centre
     clock_first_rise = (sample - clock_delay) % (2 * ui) + 2 * ui
     tx_first_rise = (sample + ui / 2 - tx_delay) % (4 * ui) + 4 * ui
     return Plan(far_launch, sample, clock_first_rise, tx_first_rise)
@@ -558,6 +576,7 @@ class Blocks:
     params: object
     far: measure.Cursors
     far_peak: float
+    far_centre: float
     echo_before: np.ndarray
     clock: object
     tx_delay: float
@@ -599,13 +618,14 @@ def block_stage(corner):
 
     clock_delay, tx_delay = delays(corner, runs["timing"].folder)
     far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
+    centre = far_centre(corner, runs["far"].folder, far_launch)
     pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
                                               echo_start)
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
     slicers = slicer.model_terms(slicer_results)
     params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
     supplies = timing_supplies(corner, runs["timing"].folder)
-    return Blocks(params, far, far_peak, echo_before, clock, tx_delay, supplies, slicers, cpu)
+    return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers, cpu)
 
 
 def echo_pulses(corner, folders, start):
@@ -707,11 +727,11 @@ def phase_tables(corner, clock):
     The bench launches every corner at the phases that put the tt clock tables' codes TT_RX_CODE and TT_TX_CODE on
     the far pulse's peak and half a UI from it, so each corner's own tables move them from there."""
     ui = corner.ui
-    sample = TT_FAR_PEAK + np.asarray(clock.t_s.delays) - TT_CLOCK_DELAY
-    edge = TT_FAR_PEAK + ui / 2 + np.asarray(clock.t_e.delays) - TT_TX_DELAY
+    sample = TT_FAR_CENTRE + np.asarray(clock.t_s.delays) - TT_CLOCK_DELAY
+    edge = TT_FAR_CENTRE + ui / 2 + np.asarray(clock.t_e.delays) - TT_TX_DELAY
     # the clock repeats every UI with the slicers swapped, and our edges every UI
-    sample -= np.round((sample[len(sample) // 2] - TT_FAR_PEAK) / ui) * ui
-    edge -= np.round((edge[len(edge) // 2] - TT_FAR_PEAK - ui / 2) / ui) * ui
+    sample -= np.round((sample[len(sample) // 2] - TT_FAR_CENTRE) / ui) * ui
+    edge -= np.round((edge[len(edge) // 2] - TT_FAR_CENTRE - ui / 2) / ui) * ui
     return sample, edge
 
 
@@ -774,6 +794,7 @@ def block_figures(corner, blocks, codes):
     say("far_dc_mv", (far.dc_level - far.dc_error) * 1e3)
     say("far_dc_error_mv", abs(far.dc_error) * 1e3)
     say("far_peak_ps", blocks.far_peak * 1e12)
+    say("far_centre_ps", blocks.far_centre * 1e12)
     say("tx_delay_ps", blocks.tx_delay * 1e12)
     say("rx_phase_range_ps", blocks.clock.t_s.range * 1e12)
     say("tx_phase_range_ps", blocks.clock.t_e.range * 1e12)
@@ -781,9 +802,9 @@ def block_figures(corner, blocks, codes):
     for name, terms in blocks.slicers.items():
         say(f"slicer_{name}_raw_mv", terms["v_raw"] * 1e3)
         say(f"slicer_{name}_trim_step_mv", terms["g_trim"] * 1e3)
-    # where the trained codes put the sampling instant against the far pulse's peak
+    # where the trained codes put the sampling instant against the far pulse's centre
     sample = np.asarray(blocks.params.sample_ps)[codes["rx_phase"]] * 1e-12
-    say("model_sampling_offset_ps", ((sample - blocks.far_peak + ui / 2) % ui - ui / 2) * 1e12)
+    say("model_sampling_offset_ps", ((sample - blocks.far_centre + ui / 2) % ui - ui / 2) * 1e12)
 
 
 # LANE STAGE

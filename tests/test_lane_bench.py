@@ -143,7 +143,7 @@ def test_tap_pins_sign_and_magnitude():
         lane.tap_pins(32)
 
 
-def test_plan_places_clock_on_peak_and_edges_between():
+def test_plan_places_clock_on_centre_and_edges_between():
     plan = lane.plan_timing(corner(Path(".")), 288e-12, 61e-12, 530e-12)
     assert (plan.clock_first_rise + 288e-12 - plan.sample) % (2 * UI) == pytest.approx(0, abs=1e-15)
     edge = (plan.tx_first_rise + 61e-12 - plan.sample) % UI
@@ -163,3 +163,28 @@ def test_far_bits_outside_the_stream_fail():
     plan = lane.Plan(far_launch=4e-9, sample=4.53e-9, clock_first_rise=0, tx_first_rise=0)
     with pytest.raises(lane.BenchError):
         lane.far_bits_at(plan, corner(Path(".")), np.array([plan.sample - UI]), np.array([0, 1]))
+
+
+# FAR PULSE CENTRE
+
+def far_table(path, rise, fall, second=None):
+    time = np.arange(0, 4e-9, 1e-12)
+    start = 1e-9 + 2 * UI
+    pulse = np.interp(time, [start + rise - 50e-12, start + rise + 50e-12, start + fall - 50e-12,
+                             start + fall + 50e-12], [0, 0.2, 0.2, 0], left=0, right=0)
+    if second is not None:
+        pulse += np.interp(time, [start + second - 20e-12, start + second, start + second + 20e-12], [0, 0.2, 0],
+                           left=0, right=0)
+    write_table(path / "far.txt", time, [pulse + 0.6, np.full_like(time, 0.6), np.zeros_like(time)])
+
+
+@pytest.mark.parametrize("rise,fall", [(100e-12, 600e-12), (250e-12, 450e-12)])
+def test_far_centre_midway_between_half_height(tmp_path, rise, fall):
+    far_table(tmp_path, rise, fall)
+    assert lane.far_centre(corner(tmp_path), tmp_path, 1e-9) == pytest.approx((rise + fall) / 2, abs=2e-12)
+
+
+def test_far_centre_refuses_two_humps(tmp_path):
+    far_table(tmp_path, 100e-12, 400e-12, second=900e-12)
+    with pytest.raises(lane.BenchError):
+        lane.far_centre(corner(tmp_path), tmp_path, 1e-9)
