@@ -85,6 +85,22 @@ def table(delays):
     return Table(delays, float(delays[-1] - delays[0]), float(steps.max()), float(steps.min()))
 
 
+def read_edges(edges, start, hold, read_offset, period, codes=CODES):
+    """The edges that land in each code's read window, the same window as code_delays.
+
+    Edges in flight while the code changes are left out. The counter wraps from 31 to 0 after the
+    last code, and a ck edge caught by that jump once read as 25.8 ps of skew at ss."""
+    edges = np.sort(np.asarray(edges, float))
+    kept = []
+    for code in range(codes):
+        window = start + code * hold + read_offset
+        inside = edges[(edges >= window) & (edges < window + period)]
+        if not len(inside):
+            raise ClockError(f"code {code}: no edge between {window:.4g} and {window + period:.4g} s")
+        kept.append(inside)
+    return np.concatenate(kept)
+
+
 def worst_skew(ck_edges, ckb_edges):
     """Largest distance from each ck edge to the nearest opposite edge of ckb, with its sign."""
     ck_edges, ckb_edges = np.asarray(ck_edges, float), np.sort(np.asarray(ckb_edges, float))
@@ -156,9 +172,12 @@ def clock_tables(corner, tx_delay_mid=None):
     period = 2 * ui
     t_s = table(code_delays(crossings(rx["src_fwd"], vdd / 2, "rising"), crossings(rx["ck"], vdd / 2, "rising"),
                             SETTLE, HOLD_PERIODS * period, READ_PERIOD * period, period))
-    settled = crossings(rx["ck"], vdd / 2, "rising")
-    settled = settled[settled > SETTLE]
-    skew = worst_skew(settled, crossings(rx["ckb"], vdd / 2, "falling"))
+    skews = []
+    for ck_edge, ckb_edge in (("rising", "falling"), ("falling", "rising")):
+        read = read_edges(crossings(rx["ck"], vdd / 2, ck_edge), SETTLE, HOLD_PERIODS * period, READ_PERIOD * period,
+                          period)
+        skews.append(worst_skew(read, crossings(rx["ckb"], vdd / 2, ckb_edge)))
+    skew = max(skews, key=abs)
     tx = read_wrdata(runs["tx_table"].folder / "tx_table.txt", ["src_ck0", "ck0"], single_scale=True)
     clock_delays = code_delays(crossings(tx["src_ck0"], vdd / 2, "rising"), crossings(tx["ck0"], vdd / 2, "rising"),
                                4 * ui, 8 * ui, 4 * ui, 4 * ui)

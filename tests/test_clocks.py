@@ -100,3 +100,33 @@ def test_skew_sign_and_worst():
 def test_skew_without_ckb_fails():
     with pytest.raises(clocks.ClockError):
         clocks.worst_skew([1e-9], [])
+
+
+def window_edges(offsets):
+    """One ck edge in the read window of each code, at the given offsets into the window."""
+    return np.array([START + code * HOLD + READ + offset for code, offset in enumerate(offsets)])
+
+
+def test_edges_in_flight_at_a_code_change_are_not_read():
+    inside = window_edges([0.3e-9] * 32)
+    wrap = START + 32 * HOLD + 0.45e-9
+    ck = np.append(inside, wrap)
+    ckb = np.append(inside + 8e-12, wrap + 26e-12)
+    read = clocks.read_edges(ck, START, HOLD, READ, PERIOD)
+    assert len(read) == 32 and wrap not in read
+    assert clocks.worst_skew(read, ckb) == pytest.approx(-8e-12)
+    assert clocks.worst_skew(ck, ckb) == pytest.approx(-26e-12)
+
+
+def test_worst_window_skew_is_found_in_either_order():
+    ck = window_edges([0.3e-9] * 32)
+    for worst_code in (3, 28):
+        ckb = ck + np.where(np.arange(32) == worst_code, 12e-12, 5e-12)
+        read = clocks.read_edges(ck[::-1], START, HOLD, READ, PERIOD)
+        assert clocks.worst_skew(read, ckb) == pytest.approx(-12e-12)
+
+
+def test_a_code_without_an_edge_in_its_window_fails():
+    ck = np.delete(window_edges([0.3e-9] * 32), 17)
+    with pytest.raises(clocks.ClockError, match="code 17"):
+        clocks.read_edges(ck, START, HOLD, READ, PERIOD)
