@@ -1,6 +1,6 @@
 tx_clock: delay of the TX phases and the word clock at every phase code
 
-.param hold=4n
+.param hold=6n
 .param start=2n
 .csparam hold={hold}
 .csparam start={start}
@@ -25,7 +25,7 @@ rck3 ck3_source ck3_in 100
 rck_word ck_word_source ck_word_in 100
 
 * PHASE CODE
-* A binary counter from logic levels behind 1 kohm: the code steps from 0 to 31, every 4 ns.
+* A binary counter from logic levels behind 1 kohm: the code steps from 0 to 31, every 6 ns.
 vphase0 phase0_source 0 pulse(0 {vdd} {start+hold} 20p 20p {hold-20p} {2*hold})
 vphase1 phase1_source 0 pulse(0 {vdd} {start+2*hold} 20p 20p {2*hold-20p} {4*hold})
 vphase2 phase2_source 0 pulse(0 {vdd} {start+4*hold} 20p 20p {4*hold-20p} {8*hold})
@@ -47,12 +47,14 @@ cload3 ck3 0 110f
 cload_word ck_word 0 25f
 
 .control
-tran 10p 134n
+tran 10p 198n
 let failures = 0
 
 * EVERY CODE
-* Each code is read on the ck0 and word clock edges launched 2 ns after it was set, and on the other
-* phases' edges launched in between, so every edge read arrives before the next code. The delay is
+* Each code is read on the ck0 and word clock edges launched 2 ns after it was set and on the other
+* phases' edges launched in the next 1.5 ns. An edge launched sooner runs through stages whose
+* switch gates are still charging behind the code's 1 kohm, and read 14.8 ps of spread at ff where
+* the settled lines differ by 0.3 ps. Every edge read must land before the next code. The delay is
 * under 2 ns at every corner, so it needs no unwrapping.
 let delay = vector(32)
 let word_delay = vector(32)
@@ -70,13 +72,13 @@ while code lt 32
   let latest = 0
   let earliest = 1
   foreach phase 1 2 3
-    let from = launch - 2n + $phase * 0.5n
+    let from = launch + $phase * 0.5n
     let other = -1
     meas tran other when v(ck$phase)=$&half rise=1 td=$&from
-    let offset = other - edge + 2n - $phase * 0.5n
+    let offset = other - edge - $phase * 0.5n
     let latest = (offset gt latest) ? offset : latest
     let earliest = (offset lt earliest) ? offset : earliest
-    if other lt 0
+    if other lt 0 | other gt start + (code + 1) * hold
       let failures = failures + 1
     end
   end
