@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS ?= $(shell nproc)
 
-LEAVES := tx_clock tx_mux4 tx_driver tx_replica pad_esd rx_front rx_clock bias tg_flop impedance_cal
+LEAVES := tx_clock sign_gates tx_mux4 tx_driver tx_replica pad_esd rx_front rx_clock bias tg_flop impedance_cal
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt

@@ -13,10 +13,7 @@ xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 w
 * TAP SIGN
 * The sign is applied to the serialiser's streams a UI ahead of the tap mux, so tap_data and
 * tap_data_b reach the tap DAC already signed and its steering needs no decode.
-xsign0 signed0 d0 tap_sign vdd vss sg13g2_xor2_1
-xsign1 signed1 d1 tap_sign vdd vss sg13g2_xor2_1
-xsign2 signed2 d2 tap_sign vdd vss sg13g2_xor2_1
-xsign3 signed3 d3 tap_sign vdd vss sg13g2_xor2_1
+xsign d0 d1 d2 d3 tap_sign signed0 signed1 signed2 signed3 vdd vss sign_gates
 
 * DATA AND TAP MUXES
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 data data_b vdd vss tx_mux4

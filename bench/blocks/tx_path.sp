@@ -66,10 +66,7 @@ rword15 word15_source word15 100
 xclock ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4 ck0 ck1 ck2 ck3 ck_word vdd_clock 0 tx_clock
 xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd_serialiser 0 tx_serialiser
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 q q_b vdd_mux 0 tx_mux4
-xsign0 signed0 d0 tap_sign vdd_tap 0 sg13g2_xor2_1
-xsign1 signed1 d1 tap_sign vdd_tap 0 sg13g2_xor2_1
-xsign2 signed2 d2 tap_sign vdd_tap 0 sg13g2_xor2_1
-xsign3 signed3 d3 tap_sign vdd_tap 0 sg13g2_xor2_1
+xsign d0 d1 d2 d3 tap_sign signed0 signed1 signed2 signed3 vdd_tap 0 sign_gates
 xtap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap tap_b vdd_tap 0 tx_mux4
 
 * CODES
