@@ -63,7 +63,7 @@ those rows include.
 | Rep capacitance over the pad's, data high and low | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 | `hybrid_cap` |
 | Balance code matching 58 and 125 ohm lines, with the summing branch | 22, 4 | 26, 6 | 19, 3 | 2 to 29 | `replica_dc` |
 
-The slice holds 1336 transistors: 242 in the serialiser and 468 in the deserialiser, both built from a
+The slice holds 1493 transistors: 242 in the serialiser and 460 in the deserialiser, both built from a
 transmission-gate flop without reset. At ss the slicers decide the lane's large signal but not a small
 one, so the trim search finds no threshold there, and the sampling instant lies 79 ps late because the
 forwarded clock is launched at the tt phase. The eye at the slicer input is closed at that instant, and
