@@ -855,7 +855,7 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     say("eye_odd_mv", eye.odd * 1e3)
     try:
         scan = measure.eye_scan(differential, even[1:-1], even_bits[1:-1], odd[1:-1], odd_bits[1:-1],
-                                np.arange(-0.45, 0.451, 0.025) * ui)
+                                np.arange(-0.8, 0.801, 0.025) * ui)
         say("sampling_offset_ps", -scan.centre * 1e12)
     except measure.MeasurementError as error:
         print(f"lane bench: no eye centre ({error})", file=sys.stderr)
