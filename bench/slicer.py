@@ -155,18 +155,24 @@ def slicer_deck(corner, title="slicer trim search"):
     lines += search()
     for slicer in SLICERS:
         lines += [f"echo code_{slicer} = $code_{slicer}"]
-    # accepted only with a flip between the final code and the next one up
+    # Accepted only with a flip between the final code and a neighbour: the one above when the final
+    # code reads zero, else the one below. Each slicer is checked with the other at its final code,
+    # because a slicer's threshold moves by a fraction of a mV with the other's code through sum_p and
+    # sum_n, so a threshold within that of zero may flip one code lower than the search ended.
     for slicer in SLICERS:
-        lines += [f"let above = $code_{slicer} + 1", f"set above_{slicer} = $&above",
-                  f"if $code_{slicer} = {TRIM_TOP}", f"  set above_{slicer} = {TRIM_TOP}", "end"]
-        lines += code_from(slicer, f"above_{slicer}")
-    lines += decide()
-    for slicer in SLICERS:
-        lines += [f"echo flip_above_{slicer} = $decision_{slicer}"]
         lines += code_from(slicer, f"code_{slicer}")
     lines += decide()
     for slicer in SLICERS:
-        lines += [f"echo flip_at_{slicer} = $decision_{slicer}"]
+        lines += [f"echo flip_at_{slicer} = $decision_{slicer}", f"set at_{slicer} = $decision_{slicer}"]
+    for slicer in SLICERS:
+        lines += [f"let neighbour = $code_{slicer} + 1 - 2*$at_{slicer}",
+                  f"if neighbour gt {TRIM_TOP}", f"  let neighbour = {TRIM_TOP}", "end",
+                  "if neighbour lt 0", "  let neighbour = 0", "end", f"set neighbour_{slicer} = $&neighbour",
+                  f"echo neighbour_{slicer} = $neighbour_{slicer}"]
+        lines += code_from(slicer, f"neighbour_{slicer}")
+        lines += decide()
+        lines += [f"echo flip_neighbour_{slicer} = $decision_{slicer}"]
+        lines += code_from(slicer, f"code_{slicer}")
 
     lines += bisection("trimmed", TRIMMED)
     lines += decision_lines()
@@ -214,8 +220,10 @@ def read_log(log):
             raise lane.BenchError(f"{slicer} slicer: the input bracket did not hold for {', '.join(bad)}")
         decisions = [echoed_word(log, f"decision_{slicer}_{direction}_ps") * 1e-12 for direction in ("rise", "fall")]
         code = int(echoed_word(log, f"code_{name}"))
-        accepted = echoed_word(log, f"flip_at_{name}") == 0 and echoed_word(log, f"flip_above_{name}") == 1
-        results[slicer] = Slicer(code, accepted and code < TRIM_TOP, echoed_word(log, f"threshold_mid_{name}"),
+        at, neighbour = echoed_word(log, f"flip_at_{name}"), echoed_word(log, f"flip_neighbour_{name}")
+        step = echoed_word(log, f"neighbour_{name}") - code
+        accepted = at != neighbour and step == (1 if at == 0 else -1)
+        results[slicer] = Slicer(code, accepted, echoed_word(log, f"threshold_mid_{name}"),
                                  echoed_word(log, f"threshold_trimmed_{name}"),
                                  echoed_word(log, f"threshold_bottom_{name}"), echoed_word(log, f"threshold_top_{name}"),
                                  max(decisions))

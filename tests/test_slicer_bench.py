@@ -54,6 +54,11 @@ def test_model_terms_follow_the_threshold_sign():
     assert terms["odd"]["v_raw"] == pytest.approx(0.004)
 
 
+def test_flip_with_the_lower_neighbour_is_accepted():
+    assert slicer.figures(slicer.read_log(log("flip_below")))["trim_failures"] == 0
+    assert slicer.figures(slicer.read_log(log("flip_wrong_side")))["trim_failures"] == 1
+
+
 def test_search_without_flip_counts_as_failure():
     figures = slicer.figures(slicer.read_log(log("no_flip")))
     assert figures["trim_failures"] == 1
@@ -77,5 +82,5 @@ def test_deck_carries_both_searches():
     text = "\n".join(slicer.slicer_deck(corner))
     assert "trim_even0" in text and "trim_odd5" in text
     assert "setseed" not in text
-    # the bisections, the six search steps, the flip check and the decision run
-    assert sum(line.startswith("tran ") for line in text.splitlines()) == 6 + 5 + 5 + 6 + 2 + 5 + 1
+    # the bisections, the six search steps, the three flip checks and the decision run
+    assert sum(line.startswith("tran ") for line in text.splitlines()) == 6 + 5 + 5 + 6 + 3 + 5 + 1

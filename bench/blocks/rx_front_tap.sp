@@ -41,7 +41,7 @@ cs2 xdut.sum_n 0 15f
 .options method=gear
 .control
 set noinit
-let results = vector(3)
+let results = vector(4)
 foreach level 0 1
   alterparam idle_level = $level
   reset
@@ -59,6 +59,18 @@ foreach level 0 1
     let settle_ps = 1e12*(t_settle - 1.02n)
         let results[0] = step_mv
     let results[1] = settle_ps
+    * the higher steering gate through both edges: one switch is always on if it stays high
+    let higher = v(xdut.steer_p)
+    let index = 0
+    while index lt length(higher)
+      if v(xdut.steer_n)[index] gt higher[index]
+        let higher[index] = v(xdut.steer_n)[index]
+      end
+      let index = index + 1
+    end
+    meas tran overlap_rise min higher from=0.9n to=1.5n
+    meas tran overlap_fall min higher from=2.9n to=3.5n
+    let results[3] = min(overlap_rise, overlap_fall)
   else
     let results[2] = step_mv
   end
@@ -70,9 +82,11 @@ let tap_step_mv = results[0]
 let tap_full_scale_mv = -results[0]/2
 let tap_idle_step_mv = abs(results[2])
 let tap_settle_ps = results[1]
+let steer_gate_min_v = results[3]
 echo "tap_step_mv = $&tap_step_mv"
 echo "tap_full_scale_mv = $&tap_full_scale_mv"
 echo "tap_settle_ps = $&tap_settle_ps"
 echo "tap_idle_step_mv = $&tap_idle_step_mv"
+echo "steer_gate_min_v = $&steer_gate_min_v"
 .endc
 .end

@@ -1,6 +1,6 @@
 * slicer decision and latch at +-5 mV about each slicer's threshold, both slicers
 
-.param vin=5m shift=0
+.param vin=0 shift=0 level_even=0 level_odd=0
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -17,10 +17,12 @@ rck ck_src ck 100
 rckb ckb_src ckb 100
 
 * INPUT
-* pad and rep move together behind driver-like impedances. sum_p follows them by 6/7, and shift
-* cancels the resting difference, so each sample sees +vin or -vin. The level changes 250 ps before
-* every even and odd sample, so each slicer sees the two signs in turn.
-vin in 0 pulse({vdd/2+shift-7/6*vin} {vdd/2+shift+7/6*vin} 450p 20p 20p 980p 2000p)
+* pad and rep move together behind driver-like impedances, and sum_p follows them by 6/7. The input
+* takes the even slicer's level around even samples and the odd slicer's around odd ones, switching
+* 250 ps before each sample; shift cancels the resting difference, and the step adds +-vin with a
+* sign that changes every period.
+vin rest 0 pulse({vdd/2+shift+7/6*level_even} {vdd/2+shift+7/6*level_odd} 450p 20p 20p 480p 1000p)
+vstep in rest pulse({-7/6*vin} {7/6*vin} 950p 20p 20p 980p 2000p)
 rpad in pad 25
 cpad pad 0 180f
 rrep in rep 100
@@ -45,51 +47,55 @@ cs2 xdut.sum_n 0 15f
 set noinit
 
 * RESTING DIFFERENCE
-alterparam vin = 0
-reset
 op
-let rest = v(xdut.sum_p) - v(xdut.sum_n)
-set shift = $&rest
-let shift = -7/6*rest
+let shift = -7/6*(v(xdut.sum_p) - v(xdut.sum_n))
 alterparam shift = $&shift
-set shift = $&shift
 
-* THRESHOLD
-* Both slicers share one input and their thresholds differ by a few mV at most, so the even slicer's
-* threshold serves both. Each trial reads the second even decision of a short run.
-set low = -0.02
-set high = 0.02
+* THRESHOLDS
+* Each trial reads each slicer's second decision of a short run.
+set low_even = -0.02
+set high_even = 0.02
+set low_odd = -0.02
+set high_odd = 0.02
 foreach n 1 2 3 4 5 6
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  let level = $shift + 7/6*($middle)
-  alterparam shift = $&level
+  let middle = ($low_even + $high_even)/2
+  set middle_even = $&middle
+  alterparam level_even = $middle_even
+  let middle = ($low_odd + $high_odd)/2
+  set middle_odd = $&middle
+  alterparam level_odd = $middle_odd
   reset
-  tran 10p 2.2n 0 20p
-  meas tran q_read find v(q_even) at=2.15n
-  if q_read gt 0.5*v(vdd)[0]
-    set high = $middle
+  tran 10p 2.7n 0 20p
+  meas tran q_even_read find v(q_even) at=2.15n
+  meas tran q_odd_read find v(q_odd) at=2.65n
+  if q_even_read gt 0.5*v(vdd)[0]
+    set high_even = $middle_even
   else
-    set low = $middle
+    set low_even = $middle_even
+  end
+  if q_odd_read gt 0.5*v(vdd)[0]
+    set high_odd = $middle_odd
+  else
+    set low_odd = $middle_odd
   end
   destroy all
 end
-let center = ($low + $high)/2
-let level = $shift + 7/6*center
-alterparam shift = $&level
+let center = ($low_even + $high_even)/2
+alterparam level_even = $&center
+let center = ($low_odd + $high_odd)/2
+alterparam level_odd = $&center
 alterparam vin = 5m
 reset
-
-tran 1p 5.3n
+tran 1p 4.3n
 let half = 0.5*v(vdd)[0]
 let diff = v(xdut.sum_p) - v(xdut.sum_n)
 
 * EDGES AND DECISIONS
-* even: - at 2.22 ns, + at 3.22 ns; odd: + at 2.72 ns, - at 3.72 ns
+* both slicers see - at their third sample and + at their fourth
 meas tran t_even_fall when v(ck)=half rise=3
 meas tran t_even_rise when v(ck)=half rise=4
-meas tran t_odd_rise when v(ckb)=half rise=3
-meas tran t_odd_fall when v(ckb)=half rise=4
+meas tran t_odd_fall when v(ckb)=half rise=3
+meas tran t_odd_rise when v(ckb)=half rise=4
 meas tran in_even_rise find diff at=t_even_rise
 meas tran in_even_fall find diff at=t_even_fall
 meas tran q_even_rise when v(q_even)=half rise=1 from=t_even_rise
@@ -100,7 +106,8 @@ let decision_even_rise_ps = 1e12*(q_even_rise - t_even_rise)
 let decision_even_fall_ps = 1e12*(q_even_fall - t_even_fall)
 let decision_odd_rise_ps = 1e12*(q_odd_rise - t_odd_rise)
 let decision_odd_fall_ps = 1e12*(q_odd_fall - t_odd_fall)
-let threshold_mv = 1000*center
+let threshold_even_mv = 500*($low_even + $high_even)
+let threshold_odd_mv = 500*($low_odd + $high_odd)
 let input_even_rise_mv = 1000*in_even_rise
 let input_even_fall_mv = 1000*in_even_fall
 
@@ -116,7 +123,8 @@ end
 if decision_odd_fall_ps gt worst
   let worst = decision_odd_fall_ps
 end
-echo "threshold_mv = $&threshold_mv"
+echo "threshold_even_mv = $&threshold_even_mv"
+echo "threshold_odd_mv = $&threshold_odd_mv"
 echo "input_even_rise_mv = $&input_even_rise_mv"
 echo "input_even_fall_mv = $&input_even_fall_mv"
 echo "decision_even_rise_ps = $&decision_even_rise_ps"
