@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Slicer bench: trim search, offset before and after trim, trim range and decision time at one corner."""
-
 import re
 import sys
 from dataclasses import dataclass
