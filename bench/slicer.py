@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+
 import re
 import sys
 from dataclasses import dataclass
