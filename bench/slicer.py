@@ -89,14 +89,17 @@ def decide():
     return lines + ["destroy all"]
 
 
-def bisection(label, bracket):
-    """Threshold of each slicer on its own input level. A threshold that ends within one resolution
-    of either end of the bracket is reported as a bracket failure."""
+def bisection(label, bracket, around=False):
+    """Threshold of each slicer on its own input level, within the bracket or within the bracket about
+    the slicer's mid-code threshold. A threshold that ends within one resolution of either end of its
+    bracket is reported as a bracket failure."""
     low, high, halvings = bracket
     resolution = (high - low) / 2 ** halvings
     lines = []
     for slicer in SLICERS:
-        lines += [f"set low_{slicer} = {low}", f"set high_{slicer} = {high}"]
+        base = f"$mid_{slicer} + " if around else ""
+        lines += [f"let end = {base}{low}", f"set low_{slicer} = $&end", f"set start_{slicer} = $&end",
+                  f"let end = {base}{high}", f"set high_{slicer} = $&end", f"set stop_{slicer} = $&end"]
     for _ in range(halvings):
         for slicer in SLICERS:
             lines += [f"let middle = ($low_{slicer} + $high_{slicer})/2", f"set middle_{slicer} = $&middle",
@@ -108,8 +111,10 @@ def bisection(label, bracket):
     for slicer in SLICERS:
         lines += [f"let threshold = ($low_{slicer} + $high_{slicer})/2",
                   f"echo threshold_{label}_{slicer} = $&threshold",
-                  f"if (threshold lt {low + resolution:.6g}) or (threshold gt {high - resolution:.6g})",
+                  f"if (threshold lt $start_{slicer} + {resolution:.6g}) or (threshold gt $stop_{slicer} - {resolution:.6g})",
                   f"  echo bracket_failed_{label}_{slicer}", "end"]
+        if label == "mid":
+            lines += [f"set mid_{slicer} = $&threshold"]
     return lines
 
 
@@ -149,7 +154,7 @@ def slicer_deck(corner, title="slicer trim search"):
     for code, label, bracket in ((0, "bottom", BOTTOM), (TRIM_TOP, "top", TOP)):
         for slicer in SLICERS:
             lines += code_lines(slicer, code)
-        lines += bisection(label, bracket)
+        lines += bisection(label, bracket, around=True)
 
     lines += search()
     for slicer in SLICERS:
