@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Slicer bench: trim search, offset before and after trim, trim range and decision time at one corner."""
 
 import re
 import sys
@@ -90,14 +89,17 @@ def decide():
     return lines + ["destroy all"]
 
 
-def bisection(label, bracket):
-    """Threshold of each slicer on its own input level. A threshold that ends within one resolution
-    of either end of the bracket is reported as a bracket failure."""
+def bisection(label, bracket, around=False):
+    """Threshold of each slicer on its own input level, within the bracket or within the bracket about
+    the slicer's mid-code threshold. A threshold that ends within one resolution of either end of its
+    bracket is reported as a bracket failure."""
     low, high, halvings = bracket
     resolution = (high - low) / 2 ** halvings
     lines = []
     for slicer in SLICERS:
-        lines += [f"set low_{slicer} = {low}", f"set high_{slicer} = {high}"]
+        base = f"$mid_{slicer} + " if around else ""
+        lines += [f"let end = {base}{low}", f"set low_{slicer} = $&end", f"set start_{slicer} = $&end",
+                  f"let end = {base}{high}", f"set high_{slicer} = $&end", f"set stop_{slicer} = $&end"]
     for _ in range(halvings):
         for slicer in SLICERS:
             lines += [f"let middle = ($low_{slicer} + $high_{slicer})/2", f"set middle_{slicer} = $&middle",
@@ -109,8 +111,10 @@ def bisection(label, bracket):
     for slicer in SLICERS:
         lines += [f"let threshold = ($low_{slicer} + $high_{slicer})/2",
                   f"echo threshold_{label}_{slicer} = $&threshold",
-                  f"if (threshold lt {low + resolution:.6g}) or (threshold gt {high - resolution:.6g})",
+                  f"if (threshold lt $start_{slicer} + {resolution:.6g}) or (threshold gt $stop_{slicer} - {resolution:.6g})",
                   f"  echo bracket_failed_{label}_{slicer}", "end"]
+        if label == "mid":
+            lines += [f"set mid_{slicer} = $&threshold"]
     return lines
 
 
@@ -150,23 +154,29 @@ def slicer_deck(corner, title="slicer trim search"):
     for code, label, bracket in ((0, "bottom", BOTTOM), (TRIM_TOP, "top", TOP)):
         for slicer in SLICERS:
             lines += code_lines(slicer, code)
-        lines += bisection(label, bracket)
+        lines += bisection(label, bracket, around=True)
 
     lines += search()
     for slicer in SLICERS:
         lines += [f"echo code_{slicer} = $code_{slicer}"]
-    # accepted only with a flip between the final code and the next one up
+    # Accepted only with a flip between the final code and a neighbour: the one above when the final
+    # code reads zero, else the one below. Each slicer is checked with the other at its final code,
+    # because a slicer's threshold moves by a fraction of a mV with the other's code through sum_p and
+    # sum_n, so a threshold within that of zero may flip one code lower than the search ended.
     for slicer in SLICERS:
-        lines += [f"let above = $code_{slicer} + 1", f"set above_{slicer} = $&above",
-                  f"if $code_{slicer} = {TRIM_TOP}", f"  set above_{slicer} = {TRIM_TOP}", "end"]
-        lines += code_from(slicer, f"above_{slicer}")
-    lines += decide()
-    for slicer in SLICERS:
-        lines += [f"echo flip_above_{slicer} = $decision_{slicer}"]
         lines += code_from(slicer, f"code_{slicer}")
     lines += decide()
     for slicer in SLICERS:
-        lines += [f"echo flip_at_{slicer} = $decision_{slicer}"]
+        lines += [f"echo flip_at_{slicer} = $decision_{slicer}", f"set at_{slicer} = $decision_{slicer}"]
+    for slicer in SLICERS:
+        lines += [f"let neighbour = $code_{slicer} + 1 - 2*$at_{slicer}",
+                  f"if neighbour gt {TRIM_TOP}", f"  let neighbour = {TRIM_TOP}", "end",
+                  "if neighbour lt 0", "  let neighbour = 0", "end", f"set neighbour_{slicer} = $&neighbour",
+                  f"echo neighbour_{slicer} = $neighbour_{slicer}"]
+        lines += code_from(slicer, f"neighbour_{slicer}")
+        lines += decide()
+        lines += [f"echo flip_neighbour_{slicer} = $decision_{slicer}"]
+        lines += code_from(slicer, f"code_{slicer}")
 
     lines += bisection("trimmed", TRIMMED)
     lines += decision_lines()
@@ -214,8 +224,10 @@ def read_log(log):
             raise lane.BenchError(f"{slicer} slicer: the input bracket did not hold for {', '.join(bad)}")
         decisions = [echoed_word(log, f"decision_{slicer}_{direction}_ps") * 1e-12 for direction in ("rise", "fall")]
         code = int(echoed_word(log, f"code_{name}"))
-        accepted = echoed_word(log, f"flip_at_{name}") == 0 and echoed_word(log, f"flip_above_{name}") == 1
-        results[slicer] = Slicer(code, accepted and code < TRIM_TOP, echoed_word(log, f"threshold_mid_{name}"),
+        at, neighbour = echoed_word(log, f"flip_at_{name}"), echoed_word(log, f"flip_neighbour_{name}")
+        step = echoed_word(log, f"neighbour_{name}") - code
+        accepted = at != neighbour and step == (1 if at == 0 else -1)
+        results[slicer] = Slicer(code, accepted, echoed_word(log, f"threshold_mid_{name}"),
                                  echoed_word(log, f"threshold_trimmed_{name}"),
                                  echoed_word(log, f"threshold_bottom_{name}"), echoed_word(log, f"threshold_top_{name}"),
                                  max(decisions))
