@@ -899,7 +899,36 @@ module link_model #(parameter int LANES = 8) (
 
   // Vertical margin at the 1e-12 contour from the decision threshold, worst of both slicers, at one skew.
   // An offset only shifts both contours, so they are found once without it.
+  // Lanes with the same codes, knobs and neighbours share a margin, so recent results are kept.
+  localparam int MARGIN_CACHE = 32;
+  string margin_keys [0:MARGIN_CACHE-1];
+  real margin_values [0:MARGIN_CACHE-1];
+  integer margin_next = 0;
+
+  function automatic string margin_key(input integer e, input integer l, input real skew);
+    integer n;
+    n = e * LANES + l;
+    return $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %f %f %f %f %f %f %f", code_rx(e, l),
+                     code_tx(e, l), code_balance(e, l), code_tap(e, l), code_trim(e, l, 0), code_trim(e, l, 1),
+                     l > 0 ? code_tx(e, l - 1) : -1, l < LANES - 1 ? code_tx(e, l + 1) : -1, aggressor_slot(e, l, 2) >= 0,
+                     aggressor_slot(e, l, 3) >= 0, no_eye[n], tap_need_on[n], e, tap_need_mv[n], offset_knob_mv[2 * n],
+                     offset_knob_mv[2 * n + 1], skew, noise_scale, jitter_scale, 0.0);
+  endfunction
+
   function automatic real margin_mv(input integer e, input integer l, input real skew);
+    string key;
+    real value;
+    key = margin_key(e, l, skew);
+    for (int i = 0; i < MARGIN_CACHE; i++)
+      if (margin_keys[i] == key) return margin_values[i];
+    value = statistical_margin_mv(e, l, skew);
+    margin_keys[margin_next] = key;
+    margin_values[margin_next] = value;
+    margin_next = (margin_next + 1) % MARGIN_CACHE;
+    return value;
+  endfunction
+
+  function automatic real statistical_margin_mv(input integer e, input integer l, input real skew);
     integer n, balance, tap;
     real spread, sum, total, base_offset, offset, worst, ones, zeros, move;
     n = e * LANES + l;

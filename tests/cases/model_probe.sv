@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Drives the link model's lanes with fixed PRBS and codes, and prints one lane's samples and margins.
+`timescale 1ps/1ps
 module model_probe #(parameter int LANES = 1);
 
   localparam int WORDS = 40;
