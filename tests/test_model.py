@@ -363,3 +363,20 @@ def test_plots(tmp_path):
     run = subprocess.run([sys.executable, str(model.MODEL / "plot.py"), "trace", str(garbled), "--output",
                           str(tmp_path / "bad.png"), "--run", "test"], capture_output=True, text=True)
     assert run.returncode != 0
+
+
+# CROSSTALK RUN
+
+def test_crosstalk_pulses_from_the_trace():
+    near, far = model.crosstalk_pulses(1.2, 500e-12)
+    time = model.FAR_START_PS + model.GRID_PS * np.arange(len(near))
+    assert len(near) == len(far)
+    # coupling is capacitive and inductive, so each aggressor edge gives a spike of its own sign
+    rising = near[(time > 0) & (time < 150)]
+    falling = near[(time > 500) & (time < 650)]
+    assert 0.015 < rising.max() < 0.04
+    assert -0.04 < falling.min() < -0.015
+    assert abs(near[np.argmin(np.abs(time - 250))]) < 0.002
+    # FEXT arrives after the trace's delay and is smaller than NEXT here
+    assert np.abs(far[time < 40]).max() < 1e-4
+    assert 0.005 < np.abs(far).max() < np.abs(near).max()
