@@ -353,6 +353,8 @@ def _lane_bench():
 def read_driver_table(path):
     """Code, pull-up and pull-down chord impedance from the driver DC deck's printed table."""
     rows = []
+    if not Path(path).is_file():
+        raise ModelError(f"{path}: no driver table")
     text = Path(path).read_text().splitlines()
     try:
         start = next(index for index, line in enumerate(text) if line.split()[:3] == ["code", "rpu_ohm", "rpd_ohm"])
@@ -387,6 +389,15 @@ def phase_tables(ui, clock_delay, tx_delay, lane):
 
 def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
     """Model parameters from the lane bench's block runs at one corner (echo_N, far, tap, slicer_N, timing)."""
+    try:
+        return _build_params(folder, corner_name, vdd, driver_table, rate)
+    except ModelError:
+        raise
+    except (ValueError, RuntimeError, OSError) as error:
+        raise ModelError(f"block runs in {folder}: {error}") from None
+
+
+def _build_params(folder, corner_name, vdd, driver_table, rate):
     lane = _lane_bench()
     folder = Path(folder)
     corner = lane.Corner(corner_name, vdd, Path("header.spice"), Path("cells.spice"), folder, rate)

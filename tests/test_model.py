@@ -380,3 +380,116 @@ def test_crosstalk_pulses_from_the_trace():
     # FEXT arrives after the trace's delay and is smaller than NEXT here
     assert np.abs(far[time < 40]).max() < 1e-4
     assert 0.005 < np.abs(far).max() < np.abs(near).max()
+
+
+# BUILDER ON SYNTHETIC BLOCK RUNS
+
+def ramp(time, points):
+    """Piecewise-linear waveform through (time, value) points, flat outside them."""
+    instants, values = zip(*points)
+    return np.interp(time, instants, values)
+
+
+def trapezoid(time, start, rise, flat, height):
+    return ramp(time, [(start, 0.0), (start + rise, height), (start + rise + flat, height),
+                       (start + 2 * rise + flat, 0.0)])
+
+
+def clock_wave(time, period, first_rise, vdd=1.2, edge=20e-12):
+    phase = np.mod(time - first_rise + edge / 2, period)
+    wave = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * np.where(time < first_rise - edge / 2, 0.0, wave)
+
+
+def write_columns(path, time, *columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([time, *columns])
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def synthetic_runs(folder, idle=1e-3, threshold=1e-3, trim_step=0.5e-3):
+    ui, vdd = 500e-12, 1.2
+
+    # tap: 2 mV a code, no common move, idle level 1 mV
+    lines = []
+    for index in range(63):
+        step = 2e-3 * (index - 31)
+        for data in (0, 1):
+            lines.append(f"tap_{index}_{data} = {0.6 + idle + step * (1 - 2 * data):.9f} 0.6 0.6")
+    (folder / "tap").mkdir(parents=True)
+    (folder / "tap" / "tap.log").write_text("\n".join(lines) + "\n")
+
+    # far pulse of 200 mV from 2 ns, a step of 200 mV at 26 ns, 100 mV below zero for far zeros
+    time = np.arange(0, 50e-9 + 1e-12, 10e-12)
+    signal = trapezoid(time, 2.05e-9, 0.1e-9, 0.4e-9, 0.2) + ramp(time, [(26.05e-9, 0.0), (26.15e-9, 0.2)])
+    write_columns(folder / "far" / "far.txt", time, 0.5 + signal, np.full_like(time, 0.6), 0.3 + 2 * signal)
+
+    # our own pulse at balance b: b - 6 mV over most of the UI after our pad edge at 1.5 ns
+    time = np.arange(0, 8.6e-9, 10e-12)
+    pad = 0.3 + trapezoid(time, 1.48e-9, 0.04e-9, 0.46e-9, 0.6)
+    for balance in range(32):
+        pulse = trapezoid(time, 1.55e-9, 0.05e-9, 0.35e-9, (balance - 6) * 1e-3)
+        write_columns(folder / f"echo_{balance}" / "echo.txt", time, 0.6 - 0.5e-3 + pulse, np.full_like(time, 0.6), pad)
+
+    # slicers on a ramp of 1 mV a clock, threshold 1 mV at trim 32 and 0.5 mV a code
+    time = np.arange(0, 68e-9, 10e-12)
+    differential = ramp(time, [(3e-9, -0.032), (67e-9, 0.032)])
+    ck, ckb = clock_wave(time, 1e-9, 0.5e-9), clock_wave(time, 1e-9, 1e-9)
+    for trim in (24, 32, 40):
+        level = threshold + trim_step * (trim - 32)
+        outputs = []
+        for first in (0.5e-9, 1e-9):
+            edges = np.arange(first, 68e-9, 1e-9)
+            index = np.searchsorted(edges + 0.1e-9, time, side="right") - 1
+            held = np.where(index >= 0, np.interp(edges, time, differential)[np.maximum(index, 0)], -1.0)
+            outputs.append(np.where(held > level, vdd, 0.0))
+        write_columns(folder / f"slicer_{trim}" / "slicer.txt", time, 0.6 + differential, np.full_like(time, 0.6), ck,
+                      ckb, *outputs)
+
+    # forwarded clock to ck 287.9 ps, TX phase to pad 63.16 ps
+    time = np.arange(0, 17e-9, 2e-12)
+    source = clock_wave(time, 1e-9, 1e-9)
+    ck = clock_wave(time, 1e-9, 1e-9 + 287.9e-12)
+    phase = clock_wave(time, 2e-9, 1e-9)
+    pad_tx = 0.3 + 0.6 * clock_wave(time, 1e-9, 1e-9 + 63.16e-12, vdd=1.0)
+    write_columns(folder / "timing" / "timing.txt", time, source, ck, phase, pad_tx)
+
+    rows = "\n".join(f"{code}  {74 - code:.1f}  {73 - code:.1f}  0  0" for code in range(32))
+    (folder / "driver.log").write_text("code  rpu_ohm  rpd_ohm  slope_pu_ohm  slope_pd_ohm\n" + rows + "\n")
+
+
+def test_builder_on_synthetic_runs(tmp_path):
+    synthetic_runs(tmp_path)
+    params = model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
+    far_time = params.far_start_ps + params.grid_ps * np.arange(len(params.far_pulse_mv))
+    echo_time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
+    assert params.idle_level_mv == pytest.approx(1.0, abs=1e-6)
+    assert params.tap_mv[36] == pytest.approx(10.0, abs=1e-6)
+    assert params.tap_mv[26] == pytest.approx(-10.0, abs=1e-6)
+    assert max(abs(value) for value in params.tap_mid_mv) < 1e-6
+    assert np.interp(params.sample_ps[16], far_time, params.far_pulse_mv) == pytest.approx(200.0, abs=0.01)
+    assert params.far_mid_mv == pytest.approx(-100.0 + 100.0 - 1.0, abs=0.01)
+    assert np.interp(250.0, echo_time, params.echo_pulse_mv[16]) == pytest.approx(10.0, abs=0.01)
+    assert np.interp(250.0, echo_time, params.echo_pulse_mv[0]) == pytest.approx(-6.0, abs=0.01)
+    assert params.echo_mid_mv[16] == pytest.approx(-0.5 + 5.0 - 1.0, abs=0.01)
+    assert params.slicer_raw_mv == pytest.approx([-1.0, -1.0], abs=0.6)
+    assert params.slicer_trim_mv == pytest.approx([-0.5, -0.5], abs=0.07)
+    assert params.sample_ps[16] == pytest.approx(522.1, abs=0.5)
+    assert params.edge_ps[16] == pytest.approx(522.1 - 250.0 + 63.16 - 64.0, abs=0.5)
+    assert params.cal_pu_ohm[0] == pytest.approx(296.0)
+    # crosstalk carried to the slicer at the far run's gain of 0.5
+    assert 0.5 * 15 < max(params.next_pulse_mv) < 0.5 * 40
+
+
+@pytest.mark.parametrize("damage", ["slicer_40/slicer.txt", "tap/tap.log", "echo_7/echo.txt", "driver.log"])
+def test_builder_refuses_missing_runs(tmp_path, damage):
+    synthetic_runs(tmp_path)
+    (tmp_path / damage).unlink()
+    with pytest.raises(model.ModelError):
+        model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
+
+
+def test_builder_refuses_a_slicer_that_never_flips(tmp_path):
+    synthetic_runs(tmp_path, threshold=0.05)
+    with pytest.raises(model.ModelError):
+        model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
