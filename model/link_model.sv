@@ -53,6 +53,7 @@ module link_model #(parameter int LANES = 8) (
   localparam int XTALK_POST = 12;
   localparam int XTALK_CURSORS = XTALK_PRE + XTALK_POST + 1;
   localparam int AGGRESSORS = 4;                  // neighbour below and above, at our end (NEXT) and the far end (FEXT)
+  localparam real XTALK_FLOOR_MV = 0.01;          // smaller crosstalk cursors stay in the statistical eye only
   localparam int MAX_FAR_POINTS = 8192;
   localparam int MAX_XTALK_POINTS = 4096;
   localparam int MAX_ECHO_POINTS = 4096;
@@ -135,6 +136,8 @@ module link_model #(parameter int LANES = 8) (
   real xtalk_cursor [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
   real xtalk_slope [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
   integer xtalk_list [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  integer xtalk_base [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  integer xtalk_lag [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
   integer xtalk_used [0:SLOTS-1];
   integer cached_neighbour_tx [0:2*SLOTS-1];
   integer cached_rx [0:SLOTS-1];
@@ -482,8 +485,11 @@ module link_model #(parameter int LANES = 8) (
         time_ps = xtalk_time(e, l, a, i - XTALK_PRE, skew);
         xtalk_cursor[at] = pulse_xtalk(a, time_ps) / 2.0;
         xtalk_slope[at] = (pulse_xtalk(a, time_ps + grid_ps) - pulse_xtalk(a, time_ps - grid_ps)) / (4.0 * grid_ps);
-        if (significant(xtalk_cursor[at], xtalk_slope[at])) begin
-          xtalk_list[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = a * XTALK_CURSORS + i;
+        if (xtalk_cursor[at] > XTALK_FLOOR_MV || xtalk_cursor[at] < -XTALK_FLOOR_MV
+            || xtalk_slope[at] * 4.0 * jitter_ps > XTALK_FLOOR_MV || xtalk_slope[at] * 4.0 * jitter_ps < -XTALK_FLOOR_MV) begin
+          xtalk_list[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = at;
+          xtalk_base[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = aggressor_slot(e, l, a) * HISTORY;
+          xtalk_lag[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = (a < 2 ? 0 : FLIGHT_BITS) + i - XTALK_PRE;
           xtalk_used[n]++;
         end
       end
@@ -546,7 +552,6 @@ module link_model #(parameter int LANES = 8) (
   // at the cursors of the last refresh; random adds jitter to each sampling instant.
   task automatic sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
     integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s;
-    integer aggressor [0:AGGRESSORS-1];
     int unsigned state;
     real jitter, y, own_level, tap_step;
     n = e * LANES + l;
@@ -558,7 +563,6 @@ module link_model #(parameter int LANES = 8) (
     tap = code_tap(e, l);
     own_level = echo_mid_mv[balance] + tap_mid_mv[tap + TAP_MAX];
     tap_step = tap_mv[tap + TAP_MAX];
-    for (int a = 0; a < AGGRESSORS; a++) aggressor[a] = aggressor_slot(e, l, a);
     for (int i = 0; i < count; i++) begin
       k = first + i;
       state = state * 32'd1664525 + 32'd1013904223;
@@ -608,14 +612,11 @@ module link_model #(parameter int LANES = 8) (
       end
 
       // crosstalk from the neighbours
-      for (int u = 0; u < xtalk_used[n]; u++) begin
-        at = xtalk_list[n * AGGRESSORS * XTALK_CURSORS + u];
-        q = at / XTALK_CURSORS;
-        position = (q < 2 ? k : k - FLIGHT_BITS) + XTALK_PRE - at % XTALK_CURSORS;
+      for (int u = n * AGGRESSORS * XTALK_CURSORS; u < n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]; u++) begin
+        position = k - xtalk_lag[u];
         if (position >= 0) begin
-          s = symbol[aggressor[q] * HISTORY + (position & (HISTORY - 1))];
-          at += n * AGGRESSORS * XTALK_CURSORS;
-          if (s != 0) y += s * (xtalk_cursor[at] + xtalk_slope[at] * jitter);
+          s = symbol[xtalk_base[u] + (position & (HISTORY - 1))];
+          if (s != 0) y += s * (xtalk_cursor[xtalk_list[u]] + xtalk_slope[xtalk_list[u]] * jitter);
         end
       end
       input_buffer[n * BUFFER + i] = y;
