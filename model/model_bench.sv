@@ -8,8 +8,6 @@ module model_bench;
   localparam int RESET_WORDS = 16;
   localparam int LIMIT_WORDS = 40000;
   localparam int SETTLE_WORDS = 64;               // kept in the link after the last lane is up
-  localparam int ECHO_STATE = 14;
-  localparam int FAIL_STATE = 18;
   localparam int STUCK_WORDS = 1024;              // every lane linked or failed at both ends this long ends the run
   localparam int UI_PS = 500;
   localparam real SKEW_PS = 30.0;                 // clock-to-data skew the margin must tolerate
@@ -71,8 +69,8 @@ module model_bench;
 
   for (genvar l = 0; l < LANES; l++) begin : watch
     assign state[l] = end_a.lane[l].sequencer.state;
-    assign settled[l] = (link_up_a[l] || state[l] == FAIL_STATE)
-                        && (link_up_b[l] || end_b.lane[l].sequencer.state == FAIL_STATE);
+    assign settled[l] = (link_up_a[l] || state[l] == end_a.lane[0].sequencer.FAIL)
+                        && (link_up_b[l] || end_b.lane[l].sequencer.state == end_b.lane[0].sequencer.FAIL);
   end
 
   always @(posedge clk_a) settled_words <= &settled ? settled_words + 1 : 0;
@@ -80,8 +78,8 @@ module model_bench;
   always @(posedge clk_a) begin
     words <= words + 1;
     for (int l = 0; l < LANES; l++) begin
-      if (state[l] == ECHO_STATE && echo_start[l] < 0) echo_start[l] <= words;
-      if (state[l] != ECHO_STATE && echo_start[l] >= 0 && echo_stop[l] < 0 && cause_a[l] == 4'd0) echo_stop[l] <= words;
+      if (state[l] == end_a.lane[0].sequencer.ECHO && echo_start[l] < 0) echo_start[l] <= words;
+      if (state[l] != end_a.lane[0].sequencer.ECHO && echo_start[l] >= 0 && echo_stop[l] < 0 && cause_a[l] == 4'd0) echo_stop[l] <= words;
     end
   end
 
