@@ -17,7 +17,7 @@ package noonecho_pkg;
   localparam int SETTLE_WORDS = 8;      // code change to its first received word, 128 bits of lag
   localparam int QUIET_WORDS  = 64;
   localparam int BURST_WORDS  = 640;    // one phase sweep of the far end fits inside
-  localparam int GAP_WORDS    = 320;    // quiet check and trim of the far end fit inside
+  localparam int GAP_WORDS    = 480;    // quiet check and trim of the far end fit inside
   localparam int BURSTS       = 4;
   localparam int PAUSE_WORDS  = 128;
 

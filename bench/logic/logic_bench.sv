@@ -219,6 +219,13 @@ module logic_bench;
     return model.echo_phase(code_rx(e, l), code_tx(e, l), model.skew_ps);
   endfunction
 
+  // Time between our own pad edge and the sampling instant, whichever side is nearer.
+  function automatic real edge_margin(input int e, input int l);
+    real after;
+    after = echo_time(e, l);
+    return after < model.ui_ps - after ? after : model.ui_ps - after;
+  endfunction
+
   function automatic int expected_tap(input int e, input int l);
     int n, code;
     real cursor, best;
@@ -267,6 +274,7 @@ module logic_bench;
 
   task automatic check_trained(input int e, input int l);
     int want;
+    logic [31:0] errors;
     check(code_link(e, l) == 1, $sformatf("%s: no link (cause %0d)", where(e, l), code_cause(e, l)));
     check(code_cause(e, l) == 0, $sformatf("%s: cause %0d in link", where(e, l), code_cause(e, l)));
     want = expected_pu();
@@ -283,7 +291,13 @@ module logic_bench;
     want = expected_balance(e, l);
     check(near(code_balance(e, l), want), $sformatf("%s: balance %0d, null of r0 at %0d", where(e, l),
           code_balance(e, l), want));
+    check(edge_margin(e, l) >= 200.0, $sformatf("%s: our edge %0.0f ps from the sampling instant", where(e, l),
+          edge_margin(e, l)));
     check_status_register(e, l);
+    read_register(e, lane_register(l, 3), errors);
+    $display("INFO %s: pu %0d pd %0d trim %0d %0d rx %0d tx %0d edge %0.0f ps balance %0d tap %0d lag %0d", where(e, l),
+             code_pu(e, l), code_pd(e, l), code_trim(e, l, 0), code_trim(e, l, 1), code_rx(e, l), code_tx(e, l),
+             edge_margin(e, l), code_balance(e, l), code_tap(e, l), errors[31:24]);
   endtask
 
   task automatic check_link_errors(input int e, input int l);
@@ -373,19 +387,22 @@ module logic_bench;
     check_all_trained();
   endtask
 
-  task automatic reset_mid_link(input int index, input int e);
+  // Each end in turn is reset while both are in link, and both must train again.
+  task automatic reset_in_link(input int index);
     nominal(index, 0);
-    if (e == 0) rst_a = 1'b0;
-    else        rst_b = 1'b0;
-    #(PERIOD_PS * 8);
-    rst_a = 1'b1;
-    rst_b = 1'b1;
-    words(64);
-    check(!(|link_up_a) && !(|link_up_b), $sformatf("links stayed up after a reset of end %s (A %b, B %b)",
-          e == 0 ? "A" : "B", link_up_a, link_up_b));
-    wait_all_up(300);
-    words(LINK_WORDS);
-    check_all_trained();
+    for (int e = 0; e < 2; e++) begin
+      if (e == 0) rst_a = 1'b0;
+      else        rst_b = 1'b0;
+      #(PERIOD_PS * 8);
+      rst_a = 1'b1;
+      rst_b = 1'b1;
+      words(64);
+      check(!(|link_up_a) && !(|link_up_b), $sformatf("links stayed up after a reset of end %s (A %b, B %b)",
+            e == 0 ? "A" : "B", link_up_a, link_up_b));
+      wait_all_up(300);
+      words(LINK_WORDS);
+      check_all_trained();
+    end
   endtask
 
   // The zero-forcing tap is moved away from zero, then the first end is told to retrain
@@ -437,7 +454,7 @@ module logic_bench;
     set_latencies(3);
     set_seeds(400);
     release_resets(0);
-    #(40_000_000);
+    #(48_000_000);
     for (int l = 0; l < LANES; l++)
       for (int e = 0; e < 2; e++) begin
         check(code_link(e, l) == 0, $sformatf("%s: link up with equal roles", where(e, l)));
@@ -455,7 +472,7 @@ module logic_bench;
       write_register(1, lane_register(l, 5), 32'h0000_0000);
       write_register(1, lane_register(l, 4), 32'h0000_0100);
     end
-    #(25_000_000);
+    #(22_000_000);
     for (int l = 0; l < LANES; l++) check_failed(0, l, FAR_ACTIVE);
   endtask
 
@@ -467,8 +484,7 @@ module logic_bench;
     if      (case_name == "nominal")          nominal(0, 0);
     else if (case_name == "skew_a_first")     nominal(1, 10);
     else if (case_name == "skew_b_first")     nominal(2, -10);
-    else if (case_name == "reset_a_in_link")  reset_mid_link(3, 0);
-    else if (case_name == "reset_b_in_link")  reset_mid_link(0, 1);
+    else if (case_name == "reset_in_link")    reset_in_link(3);
     else if (case_name == "retrain_from_tap") retrain_from_tap(1);
     else if (case_name == "faults")           faults();
     else if (case_name == "equal_roles")      equal_roles();

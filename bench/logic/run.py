@@ -15,8 +15,8 @@ RTL = ["noonecho_pkg", "rx_fifo", "prbs", "impedance_cal", "offset_trim", "phase
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/link_model.sv", "bench/logic/logic_bench.sv"]
 PARAMS = "tests/cases/model_params_tt.txt"
 
-CASES = ("nominal", "skew_a_first", "skew_b_first", "reset_a_in_link", "reset_b_in_link", "retrain_from_tap",
-         "faults", "equal_roles", "far_never_idle")
+CASES = ("nominal", "skew_a_first", "skew_b_first", "reset_in_link", "retrain_from_tap", "faults", "equal_roles",
+         "far_never_idle")
 FLAG_CASE = "faults"
 
 RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
