@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -20,21 +19,9 @@ PHASE_CODES = 32
 CAL_CODES = 32
 FORMAT = 1
 
-GRID_PS = 10.0
 FAR_START_PS = -1000.0
-FAR_STOP_UI = 44
-ECHO_START_PS = -1000.0
-ECHO_STOP_UI = 12
-ECHO_SUM_CURSORS = range(-1, 13)
-ZQ_OHM = 200.0
-LEG_SCALE = 4.0
 NOISE_MV = 2.0
 JITTER_PS = 15.0
-
-# The bench launches every corner at the tt phase (bench/lane.py, plan_timing), so code 16 of both
-# tables reproduces that plan and each corner moves it by its own measured delays.
-PHASE_MID = 16
-PHASE_STEP_TT_PS = 15.0
 
 
 class ModelError(RuntimeError):
@@ -341,208 +328,11 @@ def eye_error_pct(model_eye_mv, lane_eye_mv):
     return abs(model_eye_mv - lane_eye_mv) / lane_eye_mv * 100
 
 
-# BUILDER FROM BLOCK RUNS
-
-def _lane_bench():
-    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "bench" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def read_driver_table(path):
-    """Code, pull-up and pull-down chord impedance from the driver DC deck's printed table."""
-    rows = []
-    if not Path(path).is_file():
-        raise ModelError(f"{path}: no driver table")
-    text = Path(path).read_text().splitlines()
-    try:
-        start = next(index for index, line in enumerate(text) if line.split()[:3] == ["code", "rpu_ohm", "rpd_ohm"])
-    except StopIteration:
-        raise ModelError(f"{path}: no driver table header") from None
-    for line in text[start + 1:start + 1 + CAL_CODES]:
-        words = line.split()
-        try:
-            rows.append([float(word) for word in words[:3]])
-        except ValueError:
-            raise ModelError(f"{path}: bad table line '{line}'") from None
-    table = np.array(rows)
-    if table.shape != (CAL_CODES, 3) or not np.array_equal(table[:, 0], np.arange(CAL_CODES)):
-        raise ModelError(f"{path}: the driver table does not hold codes 0 .. {CAL_CODES - 1} in order")
-    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
-        raise ModelError(f"{path}: the driver table holds a bad impedance")
-    return table[:, 1], table[:, 2]
-
-
-def wrapped(value, period):
-    return (value + period / 2) % period - period / 2
-
-
-def phase_tables(ui, clock_delay, tx_delay, lane):
-    """Sampling instant and pad edge against code, synthesised from the measured delays and a linear step."""
-    step = PHASE_STEP_TT_PS * 1e-12 * clock_delay / lane.TT_CLOCK_DELAY
-    codes = np.arange(PHASE_CODES) - PHASE_MID
-    sample = lane.TT_FAR_PEAK + wrapped(clock_delay - lane.TT_CLOCK_DELAY, 2 * ui) + step * codes
-    edge = lane.TT_FAR_PEAK - ui / 2 + wrapped(tx_delay - lane.TT_TX_DELAY, ui) + step * codes
-    return sample * 1e12, edge * 1e12, step * 1e12
-
-
-def build_params(folder, corner_name, vdd, driver_table, rate=2e9):
-    """Model parameters from the lane bench's block runs at one corner (echo_N, far, tap, slicer_N, timing)."""
-    try:
-        return _build_params(folder, corner_name, vdd, driver_table, rate)
-    except ModelError:
-        raise
-    except (ValueError, RuntimeError, OSError) as error:
-        raise ModelError(f"block runs in {folder}: {error}") from None
-
-
-def _build_params(folder, corner_name, vdd, driver_table, rate):
-    lane = _lane_bench()
-    folder = Path(folder)
-    corner = lane.Corner(corner_name, vdd, Path("header.spice"), Path("cells.spice"), folder, rate)
-    ui = corner.ui
-    grid = GRID_PS * 1e-12
-
-    # idle level and tap
-    log_path = folder / "tap" / "tap.log"
-    if not log_path.is_file():
-        raise ModelError(f"{log_path}: no tap run")
-    log = log_path.read_text()
-    tap, tap_mid = [], []
-    for index in range(TAP_CODES):
-        low, high = lane.echoed(log, f"tap_{index}_0"), lane.echoed(log, f"tap_{index}_1")
-        tap.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
-        tap_mid.append(((low[0] - low[1]) + (high[0] - high[1])) / 2)
-    idle = tap_mid[lane.adapt.TAP_MAX]
-    tap_mid = [value - idle for value in tap_mid]
-
-    # far pulse and step
-    far_lines, launch, step_at = lane.far_deck(corner)
-    waves_far = lane.read_wrdata(folder / "far" / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
-    far = waves_far["sum_p"] - waves_far["sum_n"]
-    far_base = far.at([launch + 1.5 * ui])[0]
-    cursors, far_peak = lane.far_cursors(corner, folder / "far", launch, step_at)
-    step_level = cursors.dc_level - cursors.dc_error
-    far_grid = np.arange(FAR_START_PS * 1e-12, FAR_STOP_UI * ui + grid / 2, grid)
-    far_pulse = far.at(launch + 2 * ui + far_grid) - far_base
-
-    # own pulse at each balance code
-    start = lane.echo_deck(corner, 0)[1]
-    echo_grid = np.arange(ECHO_START_PS * 1e-12, ECHO_STOP_UI * ui + grid / 2, grid)
-    echo_pulse, echo_mid = [], []
-    for code in range(BALANCE_CODES):
-        waves = lane.read_wrdata(folder / f"echo_{code}" / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
-        differential = waves["sum_p"] - waves["sum_n"]
-        pad = waves["pad"]
-        low, high = pad.at([start - 0.2e-9])[0], pad.value.max()
-        edges = lane.crossings(pad, (low + high) / 2, "rising")
-        if not len(edges):
-            raise ModelError(f"balance {code}: the pad never rose")
-        base = differential.at([start - 0.2e-9])[0]
-        pulse = differential.at(edges[0] + echo_grid) - base
-        echo_pulse.append(pulse)
-        level = sum(np.interp(ui / 2 + m * ui, echo_grid, pulse) for m in ECHO_SUM_CURSORS)
-        echo_mid.append(base + level / 2 - idle)
-
-    # slicers
-    thresholds = {trim: lane.slicer_thresholds(corner, folder / f"slicer_{trim}") for trim in (24, 32, 40)}
-    raw = [-thresholds[32][slicer] for slicer in ("even", "odd")]
-    trim_step = [-(thresholds[40][slicer] - thresholds[24][slicer]) / 16 for slicer in ("even", "odd")]
-
-    # timing and calibration legs
-    clock_delay, tx_delay = lane.delays(corner, folder / "timing")
-    sample, edge, step = phase_tables(ui, clock_delay, tx_delay, lane)
-    pull_up, pull_down = read_driver_table(driver_table)
-
-    # crosstalk, carried from the pad to the slicer by the far pulse's own gain at its peak
-    pad_wave = waves_far["pad"]
-    gain = (far.at([launch + 2 * ui + far_peak])[0] - far_base) / (
-        pad_wave.at([launch + 2 * ui + far_peak])[0] - pad_wave.at([launch + 1.5 * ui])[0])
-    next_pulse, fext_pulse = crosstalk_pulses(vdd, ui)
-
-    notes = [
-        f"noonecho model parameters at {corner_name}, written by noonecho/model.py build from the lane bench's block runs",
-        f"block runs: echo_0..31, far, tap, slicer_24/32/40, timing; calibration legs: {LEG_SCALE:g} x the driver DC deck's "
-        f"chord impedance",
-        f"far main {cursors.main * 1e3:.2f} mV, signed ISI {cursors.isi_signed * 1e3:.2f} mV, peak {far_peak * 1e12:.1f} ps "
-        f"after launch; clock delay {clock_delay * 1e12:.1f} ps, TX delay {tx_delay * 1e12:.1f} ps",
-        f"phase tables are synthetic: measured delays at code {PHASE_MID} and a linear step of {step:.2f} ps a code",
-        f"crosstalk: a transient run of the package trace alone, pad to slicer gain {gain:.3f} from the far run",
-    ]
-    params = Params(
-        vdd=vdd, ui_ps=ui * 1e12, grid_ps=GRID_PS, far_start_ps=FAR_START_PS, far_pulse_mv=list(far_pulse * 1e3),
-        echo_start_ps=ECHO_START_PS, echo_pulse_mv=(np.array(echo_pulse) * 1e3).tolist(), idle_level_mv=idle * 1e3,
-        far_mid_mv=(far_base + step_level / 2 - idle) * 1e3, echo_mid_mv=list(np.array(echo_mid) * 1e3),
-        tap_mv=list(np.array(tap) * 1e3), tap_mid_mv=list(np.array(tap_mid) * 1e3),
-        slicer_raw_mv=[value * 1e3 for value in raw], slicer_trim_mv=[value * 1e3 for value in trim_step],
-        cal_pu_ohm=list(LEG_SCALE * pull_up), cal_pd_ohm=list(LEG_SCALE * pull_down), zq_ohm=ZQ_OHM,
-        sample_ps=list(sample), edge_ps=list(edge), xtalk_start_ps=FAR_START_PS,
-        next_pulse_mv=list(gain * next_pulse * 1e3), fext_pulse_mv=list(gain * fext_pulse * 1e3), notes=notes)
-    params.check()
-    return params
-
-
-# CROSSTALK
-
-XTALK_STOP_UI = 16
-XTALK_SECOND_NS = 21.0
-
-
-def crosstalk_pulses(vdd, ui):
-    """NEXT and FEXT of one neighbour at our pad, from a transient run of the package trace alone.
-
-    Every end has 50 ohm and 180 fF, and the aggressor a one-UI pulse of vdd behind 50 ohm, first at
-    our end (NEXT) and 20 ns later at the far end (FEXT), as the lane bench drives its neighbours.
-    """
-    sys.path.insert(0, str(ROOT))
-    from channel import measure as channel
-
-    edge = 40e-12
-    starts = (1e-9, XTALK_SECOND_NS * 1e-9)
-
-    def pulse(start):
-        return (f"pwl(0 0 {start - edge / 2:.4e} 0 {start + edge / 2:.4e} {vdd:g} {start + ui - edge / 2:.4e} {vdd:g} "
-                f"{start + ui + edge / 2:.4e} 0)")
-
-    lines = ["* crosstalk pulses at the victim pad", f".include {channel.NETLIST}"]
-    nodes = ["near1", "near2", "near3", "far1", "far2", "far3"]
-    for node in nodes:
-        channel.port(lines, node, pulse(starts[0]) if node == "near1" else pulse(starts[1]) if node == "far1" else None)
-    lines.append(f"X1 {' '.join(nodes)} 0 package_trace")
-    stop = starts[1] + (XTALK_STOP_UI + 4) * ui
-    channel.control(lines, [f"tran 1p {stop:.4e} 0 5p"], [("xtalk.txt", ["v(near2)", "v(near1)"])])
-    try:
-        run = channel.run_deck("\n".join(lines) + "\n", "xtalk", ["xtalk.txt"])
-        table = channel.read_table(run / "xtalk.txt", ["v(near2)", "v(near1)"])
-    except channel.SimulationError as error:
-        raise ModelError(f"crosstalk run: {error}") from None
-    time, victim, aggressor = table["scale"], table["v(near2)"], table["v(near1)"]
-    # NEXT is timed from the aggressor's own pad edge, as our echo is from ours
-    rising = np.flatnonzero((aggressor[:-1] < aggressor.max() / 2) & (aggressor[1:] >= aggressor.max() / 2))
-    if not len(rising):
-        raise ModelError("crosstalk run: the aggressor pad never rose")
-    index = rising[0]
-    pad_edge = time[index] + (aggressor.max() / 2 - aggressor[index]) / (aggressor[index + 1] - aggressor[index]) * (
-        time[index + 1] - time[index])
-    grid = FAR_START_PS * 1e-12 + GRID_PS * 1e-12 * np.arange(int((XTALK_STOP_UI * ui - FAR_START_PS * 1e-12)
-                                                                     / (GRID_PS * 1e-12)) + 1)
-    near = np.interp(pad_edge + grid, time, victim)
-    far = np.interp(starts[1] + grid, time, victim)
-    return near, far
-
-
 # COMMAND
 
 def main():
     parser = argparse.ArgumentParser(description="noonecho model parameters and runs")
     commands = parser.add_subparsers(dest="command", required=True)
-    build = commands.add_parser("build", help="parameters from the lane bench's block runs at one corner")
-    build.add_argument("runs", type=Path, help="folder holding echo_N, far, tap, slicer_N and timing")
-    build.add_argument("--corner", required=True)
-    build.add_argument("--vdd", type=float, required=True)
-    build.add_argument("--driver-table", type=Path, required=True, help="output of the driver DC deck")
-    build.add_argument("--out", type=Path, required=True)
     bench = commands.add_parser("bench", help="both ends of training logic on the model, figures of end A")
     bench.add_argument("params", type=Path)
     bench.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
@@ -555,14 +345,6 @@ def main():
             if " = " in line or line.startswith("lane ") or line.startswith("The margin"):
                 print(line)
         print(f"model_cpu_s = {run.cpu_seconds:.1f}")
-        return
-    params = build_params(arguments.runs, arguments.corner, arguments.vdd, arguments.driver_table)
-    params.notes.append(f"command: python3 -m noonecho.model build RUNS --corner {arguments.corner} "
-                        f"--vdd {arguments.vdd:g} --driver-table DRIVER_DC_LOG --out {arguments.out}")
-    params.notes.append("RUNS: the lane bench's block stage at that corner (signoff sim signoff/lane.toml lane "
-                        "--corner C -D lane_stages=blocks); DRIVER_DC_LOG: the printout of "
-                        "ngspice -b bench/blocks/driver_dc_C.sp")
-    write_params(params, arguments.out)
 
 
 if __name__ == "__main__":

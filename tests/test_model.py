@@ -108,36 +108,6 @@ def test_bad_params_are_not_written(tmp_path):
 
 # PHASE TABLES AND DRIVER TABLE
 
-class FakeLane:
-    TT_CLOCK_DELAY = 287.9e-12
-    TT_TX_DELAY = 64.0e-12
-    TT_FAR_PEAK = 522.1e-12
-
-
-def test_phase_tables_follow_the_delays():
-    sample, edge, step = model.phase_tables(500e-12, 287.9e-12, 64.0e-12, FakeLane)
-    assert sample[16] == pytest.approx(522.1)
-    assert edge[16] == pytest.approx(272.1)
-    assert step == pytest.approx(15.0)
-    # a clock path 80 ps slower samples 80 ps later; a TX path 150 ps faster moves our edge earlier
-    late, early_edge, slower = model.phase_tables(500e-12, 367.9e-12, 414.0e-12, FakeLane)
-    assert late[16] - sample[16] == pytest.approx(80.0)
-    assert early_edge[16] - edge[16] == pytest.approx(-150.0)
-    assert slower == pytest.approx(15.0 * 367.9 / 287.9)
-
-
-def test_driver_table(tmp_path):
-    rows = "\n".join(f"{code}  {74 - code:.1f}  {73 - code:.1f}  0  0" for code in range(32))
-    (tmp_path / "good.log").write_text("noise\ncode  rpu_ohm  rpd_ohm  slope_pu_ohm  slope_pd_ohm\n" + rows + "\n")
-    up, down = model.read_driver_table(tmp_path / "good.log")
-    assert up[0] == 74.0 and down[31] == 42.0
-    (tmp_path / "short.log").write_text("code  rpu_ohm  rpd_ohm\n" + "\n".join(rows.splitlines()[:20]) + "\n")
-    (tmp_path / "text.log").write_text("code  rpu_ohm  rpd_ohm\n" + rows.replace("60.0", "sixty") + "\n")
-    for name in ("short.log", "text.log"):
-        with pytest.raises(model.ModelError):
-            model.read_driver_table(tmp_path / name)
-
-
 # RUNNER
 
 def test_runner_parses_figures(tmp_path):
@@ -368,21 +338,6 @@ def test_plots(tmp_path):
 
 # CROSSTALK RUN
 
-def test_crosstalk_pulses_from_the_trace():
-    near, far = model.crosstalk_pulses(1.2, 500e-12)
-    time = model.FAR_START_PS + model.GRID_PS * np.arange(len(near))
-    assert len(near) == len(far)
-    # coupling is capacitive and inductive, so each aggressor edge gives a spike of its own sign
-    rising = near[(time > 0) & (time < 150)]
-    falling = near[(time > 500) & (time < 650)]
-    assert 0.015 < rising.max() < 0.04
-    assert -0.04 < falling.min() < -0.015
-    assert abs(near[np.argmin(np.abs(time - 250))]) < 0.002
-    # FEXT arrives after the trace's delay and is smaller than NEXT here
-    assert np.abs(far[time < 40]).max() < 1e-4
-    assert 0.005 < np.abs(far).max() < np.abs(near).max()
-
-
 # BUILDER ON SYNTHETIC BLOCK RUNS
 
 def ramp(time, points):
@@ -408,89 +363,3 @@ def write_columns(path, time, *columns):
     path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def synthetic_runs(folder, idle=1e-3, threshold=1e-3, trim_step=0.5e-3):
-    ui, vdd = 500e-12, 1.2
-
-    # tap: 2 mV a code, no common move, idle level 1 mV
-    lines = []
-    for index in range(63):
-        step = 2e-3 * (index - 31)
-        for data in (0, 1):
-            lines.append(f"tap_{index}_{data} = {0.6 + idle + step * (1 - 2 * data):.9f} 0.6 0.6")
-    (folder / "tap").mkdir(parents=True)
-    (folder / "tap" / "tap.log").write_text("\n".join(lines) + "\n")
-
-    # far pulse of 200 mV from 2 ns, a step of 200 mV at 26 ns, 100 mV below zero for far zeros
-    time = np.arange(0, 50e-9 + 1e-12, 10e-12)
-    signal = trapezoid(time, 2.05e-9, 0.1e-9, 0.4e-9, 0.2) + ramp(time, [(26.05e-9, 0.0), (26.15e-9, 0.2)])
-    write_columns(folder / "far" / "far.txt", time, 0.5 + signal, np.full_like(time, 0.6), 0.3 + 2 * signal)
-
-    # our own pulse at balance b: b - 6 mV over most of the UI after our pad edge at 1.5 ns
-    time = np.arange(0, 8.6e-9, 10e-12)
-    pad = 0.3 + trapezoid(time, 1.48e-9, 0.04e-9, 0.46e-9, 0.6)
-    for balance in range(32):
-        pulse = trapezoid(time, 1.55e-9, 0.05e-9, 0.35e-9, (balance - 6) * 1e-3)
-        write_columns(folder / f"echo_{balance}" / "echo.txt", time, 0.6 - 0.5e-3 + pulse, np.full_like(time, 0.6), pad)
-
-    # slicers on a ramp of 1 mV a clock, threshold 1 mV at trim 32 and 0.5 mV a code
-    time = np.arange(0, 68e-9, 10e-12)
-    differential = ramp(time, [(3e-9, -0.032), (67e-9, 0.032)])
-    ck, ckb = clock_wave(time, 1e-9, 0.5e-9), clock_wave(time, 1e-9, 1e-9)
-    for trim in (24, 32, 40):
-        level = threshold + trim_step * (trim - 32)
-        outputs = []
-        for first in (0.5e-9, 1e-9):
-            edges = np.arange(first, 68e-9, 1e-9)
-            index = np.searchsorted(edges + 0.1e-9, time, side="right") - 1
-            held = np.where(index >= 0, np.interp(edges, time, differential)[np.maximum(index, 0)], -1.0)
-            outputs.append(np.where(held > level, vdd, 0.0))
-        write_columns(folder / f"slicer_{trim}" / "slicer.txt", time, 0.6 + differential, np.full_like(time, 0.6), ck,
-                      ckb, *outputs)
-
-    # forwarded clock to ck 287.9 ps, TX phase to pad 63.16 ps
-    time = np.arange(0, 17e-9, 2e-12)
-    source = clock_wave(time, 1e-9, 1e-9)
-    ck = clock_wave(time, 1e-9, 1e-9 + 287.9e-12)
-    phase = clock_wave(time, 2e-9, 1e-9)
-    pad_tx = 0.3 + 0.6 * clock_wave(time, 1e-9, 1e-9 + 63.16e-12, vdd=1.0)
-    write_columns(folder / "timing" / "timing.txt", time, source, ck, phase, pad_tx)
-
-    rows = "\n".join(f"{code}  {74 - code:.1f}  {73 - code:.1f}  0  0" for code in range(32))
-    (folder / "driver.log").write_text("code  rpu_ohm  rpd_ohm  slope_pu_ohm  slope_pd_ohm\n" + rows + "\n")
-
-
-def test_builder_on_synthetic_runs(tmp_path):
-    synthetic_runs(tmp_path)
-    params = model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
-    far_time = params.far_start_ps + params.grid_ps * np.arange(len(params.far_pulse_mv))
-    echo_time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
-    assert params.idle_level_mv == pytest.approx(1.0, abs=1e-6)
-    assert params.tap_mv[36] == pytest.approx(10.0, abs=1e-6)
-    assert params.tap_mv[26] == pytest.approx(-10.0, abs=1e-6)
-    assert max(abs(value) for value in params.tap_mid_mv) < 1e-6
-    assert np.interp(params.sample_ps[16], far_time, params.far_pulse_mv) == pytest.approx(200.0, abs=0.01)
-    assert params.far_mid_mv == pytest.approx(-100.0 + 100.0 - 1.0, abs=0.01)
-    assert np.interp(250.0, echo_time, params.echo_pulse_mv[16]) == pytest.approx(10.0, abs=0.01)
-    assert np.interp(250.0, echo_time, params.echo_pulse_mv[0]) == pytest.approx(-6.0, abs=0.01)
-    assert params.echo_mid_mv[16] == pytest.approx(-0.5 + 5.0 - 1.0, abs=0.01)
-    assert params.slicer_raw_mv == pytest.approx([-1.0, -1.0], abs=0.6)
-    assert params.slicer_trim_mv == pytest.approx([-0.5, -0.5], abs=0.07)
-    assert params.sample_ps[16] == pytest.approx(522.1, abs=0.5)
-    assert params.edge_ps[16] == pytest.approx(522.1 - 250.0 + 63.16 - 64.0, abs=0.5)
-    assert params.cal_pu_ohm[0] == pytest.approx(296.0)
-    # crosstalk carried to the slicer at the far run's gain of 0.5
-    assert 0.5 * 15 < max(params.next_pulse_mv) < 0.5 * 40
-
-
-@pytest.mark.parametrize("damage", ["slicer_40/slicer.txt", "tap/tap.log", "echo_7/echo.txt", "driver.log"])
-def test_builder_refuses_missing_runs(tmp_path, damage):
-    synthetic_runs(tmp_path)
-    (tmp_path / damage).unlink()
-    with pytest.raises(model.ModelError):
-        model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
-
-
-def test_builder_refuses_a_slicer_that_never_flips(tmp_path):
-    synthetic_runs(tmp_path, threshold=0.05)
-    with pytest.raises(model.ModelError):
-        model.build_params(tmp_path, "tt", 1.2, tmp_path / "driver.log")
