@@ -749,7 +749,7 @@ class Trained:
     figures: dict
 
 
-def model_stage(corner, blocks, write_params=None):
+def model_stage(corner, blocks):
     """Both ends' training logic on the model at this corner; prints the model's figures and returns end A's codes."""
     from noonecho import model
 
@@ -757,8 +757,6 @@ def model_stage(corner, blocks, write_params=None):
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.txt"
     model.write_params(blocks.params, params_path)
-    if write_params:
-        model.write_params(blocks.params, write_params)
     run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt")
     figures = run.figures
     codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
@@ -937,7 +935,6 @@ def main():
     parser.add_argument("--rate", type=float, default=2e9)
     parser.add_argument("--words", type=int, default=10)
     parser.add_argument("--silent-words", type=int, default=6)
-    parser.add_argument("--write-params", type=Path, help="also write the model's parameter file here")
     arguments = parser.parse_args()
     corner = corner_from_environment(arguments.rate)
 
@@ -953,7 +950,7 @@ def main():
         slicer.main(corner)
         return
     blocks = block_stage(corner)
-    trained = model_stage(corner, blocks, arguments.write_params)
+    trained = model_stage(corner, blocks)
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 
