@@ -149,6 +149,80 @@ Slow falling output of the transmission-gate flop
    and each keeper NMOS 1 um long, which gives 121 and 130 ps at tt, 169 ps at ss and 89 and 99 ps at
    ff.
 
+Phase codes and clock trims
+---------------------------
+
+Operating point lost in the switched-MIM stages
+   With a MIM capacitor's top plate on the switch node, the capacitor's internal 55 mohm series
+   resistance joined two nodes held only by gmin, and the operating point went to NaN once four stages
+   were in. The top plate now sits on the delay node and the switch on the bottom plate.
+
+Phase step spread over corners
+   Stages with MOS switches alone gave a step 2.5 times larger at ss than at ff, so 20 ps at ss and
+   300 ps of range at ff could not both hold. An rppd series resistor in each stage now sets most of
+   the step, which brings the ratio to about 1.9. Before that, the step at ss was 23.9 ps with MOS
+   alone, then 20.4 and 20.2 ps with 4.5 and 5.5 um rppd, and 19.2 ps (rx) and 18.4 ps (tx) in the
+   final sizing.
+
+False duty error and skew in the clock benches
+   Reading edges in the last period of each code's hold caught falling edges after the next code
+   change, which showed a 138 ps duty error at ff, and a ck edge in flight when the code counter
+   wrapped from 31 to 0 read as 25.8 ps of skew at ss. Each code is now read on the edges of the third
+   of four periods, and the skew only inside each code's window (9.1 ps at ss).
+
+Spread between the TX phases
+   The tx_clock spread of 14.8 ps at ff came from edges launched 0.5 ns after a code change, while the
+   trim switches' gates were still charging behind 1 kohm. Read 2 ns or more after the change, the
+   five lines agree within 1.4 ps at every corner.
+
+Trim switches in tx_clock
+   The first tx_clock had twenty trim switches a line (160 transistors). Merging bits onto fewer
+   stages moves the step, because a unit on the stage that drives the output buffer delays about 20 %
+   more and a unit on a loaded stage delays more again: bits 0 to 2 on the last stage gave a -3.1 ps
+   step at tt, whole bits on stages 1 to 3 gave -1.7 and 30.6 ps steps at ss, and bit 4 split in
+   thirds gave 25.5 ps. The final line has nine switches (bit 4 on every stage, bit 3 on stages 2 and
+   3, bit 2 on stage 1, bits 1 and 0 on stage 4) and tx_clock has 90 transistors.
+
+Duty error of rx_clock at slow and cold (not met)
+   At ss, 1.14 V and -40 C the duty error reaches 71.5 ps at code 31 (23 ps at code 0), because the
+   first delay stage turns the receiver's slow edges into 13 to 18 ps of error and every trim stage
+   grows it. A 2.2 times wider receiver PMOS gave 93.8 ps, 2.6 times wider delay-stage PMOS lost edges
+   at codes 28 to 31, 1.8 times gave 47.4 ps with a 21.0 ps step, and a receiver biased from a copy of
+   itself saturated. The phase step there is 20.7 ps.
+
+Driver calibration
+------------------
+
+Comparator deciding one way at every code
+   The calibration comparator's reference divider (two 10 kohm resistors and 600 fF) still carried
+   about 5 mV of each decision's reset kickback at the next decision, while zq had recovered. The
+   divider is now 2.7 kohm held by a 600 fF MIM, with a matched always-on switch in the reference path
+   and 600 fF on both comparator inputs.
+
+Hysteresis from the output latch
+   A NAND latch's input capacitance depends on its state, so the two StrongARM outputs saw different
+   loads and the comparator showed 10 mV of hysteresis. Equal inverters now sit between the StrongARM
+   and a NOR latch.
+
+Offset at slow and cold
+   The 2u/4u switch on the sense input was too resistive to settle within a word clock at slow-cold,
+   which gave -3 mV of offset and 4 mV of hysteresis. The switches are now 6u/12u, matched in the
+   reference path, and the offset is +1 mV at every corner (the ramp's resolution).
+
+Slope of the pull-down against its chord
+   Calibration sets the chord from the rail to VDD/2, while the line sees the slope at VDD/2. With
+   0.8u NMOS a slice, the pull-down's slope was 55.5 ohm at ss against a chord of 50.4 ohm. Twice the
+   width cut the difference to 1.5 % but moved the codes to 10 at tt, so the slices are 1.2u (52.6 ohm
+   at ss). A 3u PMOS a slice then took the pull-up at ss with bcs passives from 54.2 to 51.7 ohm, for
+   3 ps more on the pad edge at tt.
+
+Replica capacitance above a quarter of the pad's (not met)
+   The review expected rep to be short of a quarter of the pad's capacitance. The hybrid capacitance
+   deck shows the opposite: with the old 45 fF MIM, rep was 0.38 to 0.45 of the pad, and without it
+   0.29 to 0.37. The quarter-scale legs alone give 0.23 to 0.26, and the balance termination adds about
+   34 fF, so a MIM can only make it worse. The MIM was removed, and the termination's capacitance is
+   the open item.
+
 RX front end
 ------------
 
@@ -195,6 +269,28 @@ Slow decisions (not met)
    A 3 mV decision takes about 620 ps at tt, and at ss the slicers do not decide within the period.
    Wider input pairs reached 360 to 440 ps but brought back toggling near the threshold. The plan's
    200 ps at ss needs another slicer (a double-tail latch, or a preamplifier), which is left open.
+
+Real-number model
+-----------------
+
+Icarus and real-valued code
+   In Icarus 13 a ``case`` on a string fails at run time, ``$isunknown`` of a concatenation with
+   variable indices inside a function reads 1 for known codes, and a ``return`` from nested loops of a
+   void function crashed vvp (exit 139). The parameter reader uses if-chains, codes are gathered into
+   a variable before the check, and the eye's grid covers the main cursor's move under jitter so that
+   no early return is needed.
+
+Model speed
+   The first model cost 245 us of CPU a sample. A Gaussian table with an index for each lane, 8-bit
+   cursor-sum tables, a fast path for a quiet lane, and no cursor refresh while the codes are unknown
+   bring an active sample with neighbours to about 50 us. Crosstalk cursors under 10 uV stay in the
+   statistical eye only.
+
+Sampling plan on the pulse's edge
+   The far one-UI pulse at the slicer input is flat from about 200 to 550 ps after the bit's launch,
+   and its peak (520 ps) lies 30 ps before the falling edge. A plan that put the tt sampling instant on
+   the peak left the model a margin of -78 mV there. The bench now launches the forwarded clock for
+   the pulse's centre, midway between its half-height points (348 ps).
 
 Lane bench
 ----------
