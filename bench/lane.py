@@ -45,6 +45,7 @@ ECHO_POST = 10
 FAR_PRE = 2
 FAR_POST = 40
 START_UP_WORDS = 1
+RX_SETTLE = 12e-9
 LAG_WINDOW = 48
 
 
@@ -831,8 +832,12 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     received = measure.stream_from_words([waves[f"rx_word{bit}"] for bit in range(16)], waves["rx_word_clock"], vdd,
                                          edge="falling", start=start)
     # A stream that can't be aligned gives no error count, so its rows fail as not measured.
+    # Bits decided before the AC-coupled clock receiver has settled are aligned but not counted.
     try:
-        comparison = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
+        aligned = measure.compare_streams(received, far_bits, -len(far_bits), LAG_WINDOW, min_overlap=64)
+        settled = int(np.ceil((RX_SETTLE - plan.sample) / ui))
+        comparison = measure.compare_streams(received, far_bits, aligned.lag, aligned.lag,
+                                             skip=max(0, aligned.lag + settled), min_overlap=64)
         say("alignment_failures", 0)
     except measure.AlignmentError as error:
         print(f"lane bench: the received stream does not align ({error}); no error count", file=sys.stderr)
@@ -933,7 +938,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=("lane", "model", "driver", "slicer"), default="lane")
     parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--words", type=int, default=10)
+    parser.add_argument("--words", type=int, default=11)
     parser.add_argument("--silent-words", type=int, default=6)
     arguments = parser.parse_args()
     corner = corner_from_environment(arguments.rate)

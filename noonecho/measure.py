@@ -185,8 +185,8 @@ def _opening(ones: np.ndarray, zeros: np.ndarray) -> float:
     return float(ones.min() - zeros.max())
 
 
-# Eye height against a shift of every sampling instant, and the centre of the shifts where the
-# eye is open to at least half its best. The sampling offset is then minus that centre: positive
+# Eye height against a shift of every sampling instant, and the centre of the span of shifts around
+# the best one where the eye is open to at least half its best. The sampling offset is then minus that centre: positive
 # when the instants lie after the eye's centre.
 @dataclass(frozen=True)
 class EyeScan:
@@ -205,12 +205,16 @@ def eye_scan(differential: Wave, even_instants, even_far_bits, odd_instants, odd
     best = heights.max()
     if best <= 0:
         raise MeasurementError("the eye is closed at every shift")
-    open_shifts = np.flatnonzero(heights >= best / 2)
-    if np.any(np.diff(open_shifts) != 1):
-        raise MeasurementError("the eye opens in more than one span of shifts")
-    if open_shifts[0] == 0 or open_shifts[-1] == len(shifts) - 1:
+    # the span of shifts around the best one where the eye stays open to half its best
+    peak = int(np.argmax(heights))
+    low, high = peak, peak
+    while low > 0 and heights[low - 1] >= best / 2:
+        low -= 1
+    while high < len(heights) - 1 and heights[high + 1] >= best / 2:
+        high += 1
+    if low == 0 or high == len(shifts) - 1:
         raise MeasurementError("the open span reaches the end of the scan")
-    centre = float((shifts[open_shifts[0]] + shifts[open_shifts[-1]]) / 2)
+    centre = float((shifts[low] + shifts[high]) / 2)
     return EyeScan(shifts=shifts, heights=heights, centre=centre)
 
 

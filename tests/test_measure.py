@@ -504,6 +504,16 @@ def test_eye_scan_finds_the_centre(centre):
     assert scan.heights.max() == pytest.approx(0.2, abs=0.01)
 
 
+def test_eye_scan_centre_over_a_wide_scan():
+    heights_wave, far = _triangle_eye(centre=250e-12)
+    slots = np.arange(2, 60)
+    nominal = slots * 500e-12 + 250e-12
+    shifts = np.arange(-400e-12, 401e-12, 10e-12)
+    scan = measure.eye_scan(heights_wave, nominal[::2], far[slots][::2], nominal[1::2], far[slots][1::2], shifts)
+    assert scan.centre == pytest.approx(0.0, abs=6e-12)
+    assert scan.heights[np.argmin(np.abs(shifts))] == pytest.approx(0.2, abs=0.01)
+
+
 def test_eye_scan_refuses_a_closed_eye_and_a_short_scan():
     wave, far = _triangle_eye()
     slots = np.arange(2, 60)
