@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
 import lane  # noqa: E402
+from noonecho import measure  # noqa: E402
 from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 CODES = 32
@@ -22,6 +23,8 @@ READ_PERIOD = 2
 SETTLE = 12e-9
 TX_MID_CODE = 16
 MIN_STEP = 2e-12
+# Codes the tables simulate; the others are interpolated, as the steps are smooth in the code.
+TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 
 
 class ClockError(ValueError):
@@ -113,15 +116,25 @@ def worst_skew(ck_edges, ckb_edges):
     return float(skew[np.argmax(np.abs(skew))])
 
 
+def filled(delays):
+    """Delays at every code from those at TABLE_CODES."""
+    return measure.interpolate_codes(TABLE_CODES, np.asarray(delays)[:, None], range(CODES))[:, 0]
+
+
 # DECKS
 
-def code_counter(prefix, vdd, start, hold):
-    """Phase code pins driven as a binary counter from logic levels behind the code source resistance."""
+def code_counter(prefix, vdd, start, hold, codes=TABLE_CODES):
+    """Phase code pins stepped through the given codes, one every hold, behind the code source resistance."""
     lines = []
     for bit in range(5):
-        width = 2 ** bit * hold
-        lines += [f"v_{prefix}{bit} src_{prefix}{bit} 0 pulse(0 {vdd:g} {start + width:.5e} 20p 20p "
-                  f"{width - 20e-12:.5e} {2 * width:.5e})",
+        levels = [(code >> bit) & 1 for code in codes]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                time = start + index * hold
+                points += [(time, levels[index - 1]), (time + 20e-12, levels[index])]
+        text = " ".join(f"{time:.5e} {vdd * level:g}" for time, level in points)
+        lines += [f"v_{prefix}{bit} src_{prefix}{bit} 0 pwl({text})",
                   f"r_{prefix}{bit} src_{prefix}{bit} {prefix}{bit} {lane.CODE_SOURCE_OHM}"]
     return lines
 
@@ -136,7 +149,7 @@ def rx_deck(corner):
               "xesd_clock ck_pad vdd vss pad_esd",
               f"xclock ck_pad {lane.pins('phase', 5)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
     lines += code_counter("phase", vdd, SETTLE, hold)
-    stop = SETTLE + (CODES + 1) * hold
+    stop = SETTLE + (len(TABLE_CODES) + 1) * hold
     lines += [f".tran 5p {stop:.5e}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(ckb)", "run",
               "wrdata rx_table.txt v(src_fwd) v(ck) v(ckb)", ".endc"]
     return lines
@@ -153,7 +166,7 @@ def tx_deck(corner):
     lines += [f"xclock ck0_in ck1_in ck2_in ck3_in ck_word_in {lane.pins('phase', 5)} ck0 ck1 ck2 ck3 ck_word "
               "vdd vss tx_clock"] + [f"c_ck{phase} ck{phase} 0 110f" for phase in range(4)] + ["c_word ck_word 0 25f"]
     lines += code_counter("phase", vdd, 4 * ui, hold)
-    stop = 4 * ui + (CODES + 1) * hold
+    stop = 4 * ui + (len(TABLE_CODES) + 1) * hold
     lines += [f".tran 10p {stop:.5e}", ".control", "set wr_singlescale", "save v(src_ck0) v(ck0)", "run",
               "wrdata tx_table.txt v(src_ck0) v(ck0)", ".endc"]
     return lines
@@ -170,17 +183,18 @@ def clock_tables(corner, tx_delay_mid=None):
     vdd, ui = corner.vdd, corner.ui
     rx = read_wrdata(runs["rx_table"].folder / "rx_table.txt", ["src_fwd", "ck", "ckb"], single_scale=True)
     period = 2 * ui
-    t_s = table(code_delays(crossings(rx["src_fwd"], vdd / 2, "rising"), crossings(rx["ck"], vdd / 2, "rising"),
-                            SETTLE, HOLD_PERIODS * period, READ_PERIOD * period, period))
+    count = len(TABLE_CODES)
+    t_s = table(filled(code_delays(crossings(rx["src_fwd"], vdd / 2, "rising"), crossings(rx["ck"], vdd / 2, "rising"),
+                                   SETTLE, HOLD_PERIODS * period, READ_PERIOD * period, period, count)))
     skews = []
     for ck_edge, ckb_edge in (("rising", "falling"), ("falling", "rising")):
         read = read_edges(crossings(rx["ck"], vdd / 2, ck_edge), SETTLE, HOLD_PERIODS * period, READ_PERIOD * period,
-                          period)
+                          period, count)
         skews.append(worst_skew(read, crossings(rx["ckb"], vdd / 2, ckb_edge)))
     skew = max(skews, key=abs)
     tx = read_wrdata(runs["tx_table"].folder / "tx_table.txt", ["src_ck0", "ck0"], single_scale=True)
-    clock_delays = code_delays(crossings(tx["src_ck0"], vdd / 2, "rising"), crossings(tx["ck0"], vdd / 2, "rising"),
-                               4 * ui, 8 * ui, 4 * ui, 4 * ui)
+    clock_delays = filled(code_delays(crossings(tx["src_ck0"], vdd / 2, "rising"),
+                                      crossings(tx["ck0"], vdd / 2, "rising"), 4 * ui, 8 * ui, 4 * ui, 4 * ui, count))
     if tx_delay_mid is None:
         timing = lane.run_all(corner, {"timing": lane.timing_deck(corner)})
         tx_delay_mid = lane.delays(corner, timing["timing"].folder)[1]

@@ -130,3 +130,28 @@ def test_a_code_without_an_edge_in_its_window_fails():
     ck = np.delete(window_edges([0.3e-9] * 32), 17)
     with pytest.raises(clocks.ClockError, match="code 17"):
         clocks.read_edges(ck, START, HOLD, READ, PERIOD)
+
+
+def _pwl_level(line, time):
+    points = [float(word) for word in line[line.index("pwl(") + 4:line.index(")")].split()]
+    times, levels = points[0::2], points[1::2]
+    return float(np.interp(time, times, levels))
+
+
+def test_code_counter_visits_the_table_codes():
+    hold = 4e-9
+    lines = clocks.code_counter("phase", 1.2, 12e-9, hold)
+    sources = [line for line in lines if line.startswith("v_phase")]
+    assert len(sources) == 5
+    for slot, code in enumerate(clocks.TABLE_CODES):
+        time = 12e-9 + (slot + 0.5) * hold
+        found = sum((_pwl_level(sources[bit], time) > 0.6) << bit for bit in range(5))
+        assert found == code
+
+
+def test_filled_tables_follow_a_smooth_delay():
+    codes = np.array(clocks.TABLE_CODES)
+    delays = 800e-12 + 13e-12 * codes + 0.02e-12 * codes ** 2
+    full = clocks.filled(delays)
+    every = np.arange(32)
+    assert full == pytest.approx(800e-12 + 13e-12 * every + 0.02e-12 * every ** 2, abs=1e-15)
