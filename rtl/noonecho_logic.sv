@@ -74,6 +74,8 @@ module noonecho_logic
     logic              force_tap, force_negative;
     logic [7:0]        lag;
     logic              trained_sign;
+    logic [4:0]        sweep_balance;
+    logic              tx_sweeping;
     logic [4:0]        trained_tap;
 
     rx_fifo rx_fifo (
@@ -118,7 +120,7 @@ module noonecho_logic
       .cal_done, .cal_fail, .trim_done, .trim_fail, .phase_done, .phase_fail,
       .align_done, .align_fail, .beyond_tap, .echo_done, .echo_fail,
       .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .start_echo,
-      .send, .link_up(link_up[l]), .state, .cause(cause[l])
+      .tx_sweeping, .send, .link_up(link_up[l]), .state, .cause(cause[l])
     );
 
     assign count_errors = link_up[l];
@@ -126,14 +128,17 @@ module noonecho_logic
     // CODES WITH OVERRIDES
     // The alignment holds the tap at full scale. Idle turns the tap current off in the lane,
     // so the tap code is kept through idle.
-    assign trained_sign = force_tap ? force_negative : lms_tap < 0;
+    // The transmit sweep classes codes by the sign of the echo of our current bit, which a balance
+    // already nulled from an earlier training would leave to the noise, so it runs at mid-scale.
+    assign sweep_balance = tx_sweeping ? 5'd16 : lms_balance;
+    assign trained_sign  = force_tap ? force_negative : lms_tap < 0;
     assign trained_tap  = force_tap ? 5'd31 : lms_tap < 0 ? 5'(-lms_tap) : 5'(lms_tap);
 
     assign tx_word[l]   = tx_data;
     assign idle[l]      = override_enable[l][8] ? override_codes[l][24]     : !send;
     assign pu[l]        = override_enable[l][0] ? override_codes[l][4:0]    : cal_pu;
     assign pd[l]        = override_enable[l][1] ? override_codes[l][9:5]    : cal_pd;
-    assign balance[l]   = override_enable[l][2] ? override_codes[l][14:10]  : lms_balance;
+    assign balance[l]   = override_enable[l][2] ? override_codes[l][14:10]  : sweep_balance;
     assign tap_sign[l]  = override_enable[l][3] ? override_codes[l][15]     : trained_sign;
     assign tap[l]       = override_enable[l][3] ? override_codes[l][20:16]  : trained_tap;
     assign trim_even[l] = override_enable[l][4] ? override_codes2[l][5:0]   : trimmed_even;

@@ -22,6 +22,7 @@ module sequencer
   output logic       start_tx_sweep,
   output logic       start_align,
   output logic       start_echo,
+  output logic       tx_sweeping,
   output logic       send,
   output logic       link_up,
   output logic [4:0] state,
@@ -250,6 +251,8 @@ module sequencer
   assign start_tx_sweep = entered && state == TX_SWEEP;
   assign start_align    = entered && state == ALIGN;
   assign start_echo     = entered && state == ECHO;
+
+  assign tx_sweeping = state == TX_SWEEP;
 
   assign send = state == BURST || state == ANSWER || state == ALIGN || state == TX_SWEEP
              || state == ECHO || state == LINK;

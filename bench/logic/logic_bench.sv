@@ -434,7 +434,7 @@ module logic_bench;
     model.set_no_eye(1, 6, 1);
     model.set_tap_need_mv(0, 7, 80.0);
     release_resets(0);
-    #(70_000_000);
+    #(80_000_000);
     check_failed(0, 0, CAL_RANGE);
     cal_fail_flagged = code_cause(0, 0) == CAL_RANGE && code_link(0, 0) == 0 && code_link(1, 0) == 0
                        && logic_a.lane[0].sequencer.state == STATE_FAIL;
