@@ -689,7 +689,9 @@ module link_model #(parameter int LANES = 8) (
     else begin
       refresh_cursors(e, l, skew_ps);
       sample_inputs(e, l, first, 16, 1);
-      if (both_sending(e, l, first)) check_link_codes(e, l);
+      // A reset or a lost link idles a driver and moves its codes at once, so the check also wants both
+      // drivers sending now, not only over the words being sampled.
+      if (both_sending(e, l, first) && !idle_a[l] && !idle_b[l]) check_link_codes(e, l);
       else linked_codes[n] = -1;
     end
     offset[0] = slicer_offset_mv(e, l, 0);

@@ -56,7 +56,7 @@ module sequencer
   localparam int LINK_LIMIT     = 1024;
   localparam int CLOCK_WINDOW   = 64;
   // Our own PRBS is still locked for a few words after we stop sending.
-  localparam int OWN_BLIND      = SETTLE_WORDS + 4;
+  localparam int OWN_BLIND      = SETTLE_WORDS + 8;
 
   logic        far_lock, own_lock, any_lock;
   logic [12:0] timer;

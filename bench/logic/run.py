@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -90,25 +92,29 @@ def compile_bench():
 
 
 def run_case(name, timeout):
-    before = os.times()
-    try:
-        run = subprocess.run(["vvp", "-n", str(BUILD / "bench.vvp"), f"+params={PARAMS}", f"+case={name}"],
-                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                             stdin=subprocess.DEVNULL, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"case {name} did not finish within {timeout} s") from None
-    after = os.times()
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
-    (BUILD / f"{name}.log").write_text(run.stdout)
-    if run.returncode:
-        raise BenchError(f"case {name}: vvp exit {run.returncode}")
-    return parse_case(name, run.stdout), cpu
+    # CPU time of this case's own process, as several cases run at once
+    with open(BUILD / f"{name}.log", "w+") as log:
+        process = subprocess.Popen(["vvp", "-n", str(BUILD / "bench.vvp"), f"+params={PARAMS}", f"+case={name}"],
+                                   cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        output = log.read()
+    if process.returncode == -9:
+        raise BenchError(f"case {name} did not finish within {timeout} s")
+    if process.returncode:
+        raise BenchError(f"case {name}: vvp exit {process.returncode}")
+    return parse_case(name, output), usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description="logic bench: both ends' training logic closed around the model")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases (no figures)")
     parser.add_argument("--timeout", type=int, default=1800, help="seconds for each case")
+    parser.add_argument("--jobs", type=int, default=4, help="cases run at once")
     options = parser.parse_args()
 
     try:
@@ -118,10 +124,13 @@ def main():
         return 1
 
     # A case that cannot run counts as a failure and as an unknown output, never as a pass.
+    names = options.case or CASES
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        futures = {name: pool.submit(run_case, name, options.timeout) for name in names}
     results, broken, total_cpu = [], 0, 0.0
-    for name in options.case or CASES:
+    for name in names:
         try:
-            result, cpu = run_case(name, options.timeout)
+            result, cpu = futures[name].result()
         except (BenchError, FileNotFoundError) as error:
             print(f"logic bench: {error}")
             broken += 1
