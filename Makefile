@@ -42,14 +42,21 @@ check: test signoff
 
 # DESIGN RUNS
 lane: deps netlist channel
-	signoff sim -j $(JOBS) signoff/lane.toml lane --corner $(CORNER)
+	signoff sim -j $(JOBS) --out build/signoff/lane-$(CORNER) signoff/lane.toml lane --corner $(CORNER)
 
 # LOGIC
 logic:
 	$(PYTHON) bench/logic/run.py
 
+# The README's plots: the channel's own run, and the model and transistor lane of `make lane` at tt and ss
+# (run those first: make lane CORNER=tt, make lane CORNER=ss).
+RUNS ?= build/signoff
+
 plots: deps netlist channel
 	$(PYTHON) channel/plot.py
+	$(PYTHON) model/plot.py trace $(RUNS)/lane-tt/spec/lane/tt/model/trace.txt --output doc/training_trace.png --run "model at tt, make lane CORNER=tt"
+	$(PYTHON) model/plot.py bathtub $(RUNS)/lane-ss/spec/lane/ss/model/bathtub.txt --output doc/bathtub_ss.png --run "model at ss, make lane CORNER=ss"
+	$(PYTHON) bench/eye_plot.py $(RUNS)/lane-ss/spec/lane/ss/lane --corner ss --vdd 1.14 --skip 12e-9 --source "make lane CORNER=ss" --output doc/eye_ss.png
 
 clean:
 	rm -rf build
