@@ -55,20 +55,52 @@ active and far end silent.
    rx_clock, the TX delay trim and the slicer's common-mode lift (L1, L5, C4 and C5 of the design
    review) are the remedies, and prbs_corners, far_eye and echo_residual stay open at ss until then.
 
-Slicer decision time at ss
---------------------------
+Slicer decision and latch at ss (slicer_decision, a row of the project's own)
+------------------------------------------------------------------------------
 
-The StrongARM slicers at an input common mode of 0.6 V decide a 3 mV input in about 510 to 540 ps at
-tt and not at all within the period at ss (rx_front block bench ``bench/blocks/slicer_decision_ss.sp``,
-also at 20 mV). The buffered latch cut the time from x or y to q_even from about 280 to 150 to 164 ps
-at tt, but the decision itself is slow. At ss the lane bench's slicer ramp leaves q_even between the
-levels when it is read, so no threshold is found there and the lane runs untrimmed. The common-mode
-lift or a preamplifier (L1 of the design review) is the remedy.
+The slicers must decide and latch +-5 mV within 300 ps at every corner. The rx_front block deck
+``bench/blocks/slicer_decision.sp`` (``signoff sim signoff/lane.toml slicer_decision --corner C``,
+schematic) gives 286.0 ps at tt, 398.9 ps at ss and 206.4 ps at ff, 481 ps at slow and cold and 388 ps
+at ss with bcs passives. x and y fall together to about 0.6 V before they part (about 120 ps from
+0.57 to 0.3 V at ss), and the buffered latch adds about 130 ps. Attempts, on scratch copies of the
+deck and a bare slicer core:
 
-rx_clock delay spread
----------------------
+1. Common mode lifted from 0.665 to 0.76 V: the core moved by about 1 % (336/378 to 339/382 ps).
+2. Input pair from 4 to 6 um and tail from 8 to 12 um: the core went from 365/406 to 336/378 ps.
+   This is kept.
+3. Reset devices at 0.5 um gave 425 ps, at 2 um 402 ps.
+4. Latch PMOS at 2.5 um gave 409 ps. NMOS and PMOS latch at 2 um with 0.5 um reset gave no decision.
+5. A larger second buffer (1/2 um) with a 3 um pull-up gave 406 ps.
+6. A skewed first buffer (0.3/2 um) gave 377 ps at ss but 492 ps at slow and cold.
+7. A double-tail latch and a NOR set-reset latch were both slower (355 to 520 ps at slow and cold).
 
-ck moves by +88 ps at ss and -74 ps at ff against tt (``bench/blocks/rx_clock_spread.sp``), against
-25 ps in the plan. Seven sizings between 213 and 300 ps of delay at tt moved by the same proportion.
-The lane bench launches the forwarded clock at the tt phase at every corner and prints the sampling
-point against the far pulse's peak (``sampling_offset_ps``).
+The lane itself decides its larger signal in time at ss (see the PRBS rows). A preamplifier ahead of
+each slicer is the remedy left.
+
+Duty error and phase step of rx_clock at slow and cold (rx_clock_duty_cold, rx_phase_step_cold)
+-----------------------------------------------------------------------------------------------
+
+At ss, 1.14 V and -40 C the rx_clock block deck gives a duty error of 71.5 ps at code 31 (23 ps at
+code 0) against 15 ps, and a largest phase step of 20.7 ps against 20 ps. The first delay stage turns
+the receiver's slow edges into 13 to 18 ps of error, and every trim stage grows it with the code.
+
+1. Receiver PMOS 2.2 times wider: 93.8 ps.
+2. Delay-stage PMOS 2.6 times wider: edges lost at codes 28 to 31.
+3. Delay-stage PMOS 1.8 times wider: 47.4 ps, with a 21.0 ps step.
+4. Receiver biased from a copy of itself: the receiver saturated and edges were lost.
+
+The step is sized for 300 ps of range at ff (312 ps), which a smaller unit would lose.
+
+Replica capacitance share (replica_cap_share, a row of the project's own)
+-------------------------------------------------------------------------
+
+The row asks for rep at a quarter of the pad's whole capacitance (0.225 to 0.275), from the hybrid
+capacitance deck ``bench/blocks/hybrid_cap.sp``.
+
+1. With a 45 fF MIM on rep, as first drawn: 0.38 to 0.45 (hand deck at tt).
+2. With the MIM removed: 0.29 to 0.37 at tt, 0.29 to 0.37 at ss, 0.29 to 0.35 at ff.
+3. With the balance termination taken out of a scratch netlist: the quarter-scale legs alone give
+   0.23 to 0.26, and the termination adds about 34 fF.
+
+A MIM can only add capacitance, so the row needs a termination with less capacitance (smaller
+switches in its legs), which is left open.
