@@ -11,15 +11,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from noonecho import measure  # noqa: E402
-from noonecho.waves import read_wrdata  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench"))
 
-NAMES = ["sum_p", "sum_n", "ck", "ckb"]
+import lane  # noqa: E402
+from noonecho import measure  # noqa: E402
 
 
 def folded(folder, vdd, ui, skip):
     """Slices of sum_p - sum_n from one UI before to one UI after each sampling instant of both slicers."""
-    waves = read_wrdata(Path(folder) / "lane.txt", NAMES, single_scale=True)
+    waves = lane.lane_waves(Path(folder))
     differential = waves["sum_p"] - waves["sum_n"]
     start = differential.time[0] + skip
     traces = []

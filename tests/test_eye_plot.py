@@ -16,7 +16,9 @@ UI = 500e-12
 def lane_table(folder, value):
     time = np.arange(0, 20e-9, 5e-12)
     ck = np.where((time % (2 * UI)) < UI, 1.2, 0.0)
-    columns = [value(time), np.zeros_like(time), ck, 1.2 - ck]
+    # the lane deck's columns: sum_p sum_n ck ckb vtt supply pad rx_word_clock rx_word0..15
+    zeros = np.zeros_like(time)
+    columns = [value(time), zeros, ck, 1.2 - ck] + [zeros] * 20
     rows = np.column_stack([time, *columns])
     (folder / "lane.txt").write_text("\n".join(" ".join(f"{number:.9e}" for number in row) for row in rows) + "\n")
 

@@ -337,11 +337,11 @@ module logic_bench;
 
   // LATENCIES
   // Sets 0 to 3 together give every latency of 0 to 31 bits with both parities, the first
-  // end taking 0 to 15 and the second end 16 to 31.
+  // end taking 0 to 15 and the second end 16 to 31. Later sets repeat them.
   task automatic set_latencies(input int index);
     int n;
     for (int l = 0; l < LANES; l++) begin
-      n = LANES * index + l;
+      n = LANES * (index % 4) + l;
       model.set_latency(0, l, n >> 1, n & 1);
       model.set_latency(1, l, 16 + (n >> 1), n & 1);
     end
