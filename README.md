@@ -23,64 +23,69 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematics with estimated wire loads (no layout is
-extracted yet). Runs **T**, **S** and **F** are the lane bench at tt, ss and ff
-(`signoff sim signoff/lane.toml lane --corner C`), the same bench that `signoff run` runs at each corner
-in CI: the block runs, the first-cut adaptation, then the transistor lane with the far end active and
-silent and the DC hybrid run. **C** is the channel's own run (`python3 channel/measure.py`). Block
-benches are named by their decks in `bench/blocks/`. Rows named by a bench alone come from
-`signoff sim signoff/lane.toml BENCH --corner C`; `driver` is the driver bench (`bench/driver.py`). Runs T, S
-and F predate the driver legs of 3u PMOS and 1.2u NMOS a slice and the replica without a MIM on rep, which
-those rows include.
+Every figure below comes from ngspice runs of the schematics with estimated wire loads, or from the
+real-number model where the row says so (no layout is extracted yet). Runs **T**, **S** and **F** are
+the lane bench at tt, ss and ff (`signoff sim signoff/lane.toml lane --corner C`), the bench that
+`signoff run` runs at each corner: the block runs, the training logic of both ends on the model at
+that corner's parameters, and then the transistor lane at the codes that the logic found for end A,
+lane 0, with the far end active (11 words) and silent (6 words), and the DC hybrid run. **C** is the
+channel's own run (`python3 channel/measure.py`). Rows named by a bench come from
+`signoff sim signoff/lane.toml BENCH --corner C`.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 144 | 2 of 143 | 0 of 144 | 0 of at least 127 | T S F |
-| Far eye at the slicer input, far end and own driver active | 191.6 mV | -13.5 mV | 170.7 mV | 60 mV min | T S F |
-| Residual echo, far end silent, adapted codes | 11.9 mV | 49.9 mV | 10.6 mV | 40 mV max | T S F |
-| One end's power over 2 Gb/s | 3.46 pJ/bit | 3.00 pJ/bit | 4.00 pJ/bit | 18 pJ/bit at tt | T S F |
-| VTT at the even and odd sampling instants | 0.09 mV | 0.07 mV | 0.13 mV | 2 mV (design review) | T S F |
-| Slicer input move with our data held high, then low | 7.4 mV | 4.1 mV | 7.5 mV | 2 mV (design review) | T S F |
-| Far pulse: main cursor, signed ISI | 207.8, 4.1 mV | 226.4, 4.1 mV | 195.0, 4.0 mV | | T S F |
-| Far pulse: main plus signed ISI against the step level | 0.07 mV | 0.19 mV | 0.04 mV | 1 mV (design review) | T S F |
-| Echo cursor r0 at start codes, after adaptation | 60.0, -0.4 mV | 41.9, 2.8 mV | 77.4, -0.7 mV | | T S F |
-| Balance and tap codes, first-cut adaptation | 6, -2 (1840 UI) | 9, -3 (896 UI) | 4, -3 (2512 UI) | 20,000 UI (model row) | T S F |
-| Slicer offset at trim 32, even and odd | -0.4, +1.8 mV | not found | -2.3, -1.8 mV | | T S F |
-| Sampling instant against the far pulse's peak, tt launch phase | -0.1 ps | +78.9 ps | -65.0 ps | | T S F |
-| Lane bench CPU: block stage, lane stage | 11.0, 18.1 min | 9.5, 15.3 min | 10.6, 19.5 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns | 9.2 s | 7.7 s | 9.6 s | | T S F |
+| Transistor lane: errors of bits compared | 0 of 132 | 0 of 137 | 0 of 138 | 0 of at least 127 | schematic, T S F |
+| Far eye at the slicer input, far end and own driver active | 158.8 mV | 95.0 mV | 127.1 mV | 60 mV min | schematic, T S F |
+| Residual echo, far end silent, trained codes | 11.5 mV | 25.7 mV | 12.8 mV | 40 mV max | schematic, T S F |
+| One end's power over 2 Gb/s | 5.33 pJ/bit | 4.79 pJ/bit | 6.09 pJ/bit | 18 pJ/bit at tt | schematic, T S F |
+| Model eye against the transistor eye (model's replay) | 4.4 % (165.8 mV) | 64.6 % (156.4 mV) | 32.7 % (168.6 mV) | 20 % max | model and schematic, T S F |
+| Canceller converged | 8288 UI | 11940 UI | 8864 UI | 20,000 UI max | model, T S F |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 43.5 mV | 34.9 mV | 41.7 mV | 20 mV min | model (estimate), T S F |
+| Lanes of either end that did not link on the model | 1 | 0 | 0 | 0 (own row) | model, T S F |
+| Trained codes: pu, pd, balance, tap, trims, rx phase, tx phase | 13, 12, 6, -1, 31/30, 11, 14 | 20, 19, 9, -1, 31/31, 20, 15 | 6, 6, 4, -1, 31/31, 16, 15 | | model, T S F |
+| Sampling instant against the far eye's centre | -6 ps | -62 ps | -44 ps | 25 ps (own row) | schematic, T S F |
+| Our pad edge to the next sampling instant | 177 ps | 205 ps | 277 ps | 200 ps min (own row) | schematic, T S F |
+| Slicer input move with our data held high, then low | 6.3 mV | 3.2 mV | 6.7 mV | 2 mV (own row) | schematic, T S F |
+| Far pulse: main cursor, main plus signed ISI against the step | 174.9 mV, 0.01 mV | 167.9 mV, 0.03 mV | 182.7 mV, 0.01 mV | 1 mV (own row) | schematic, T S F |
+| Echo cursor r0 at balance 16, at the trained balance | 51.8, -0.7 mV | 34.9, 2.1 mV | 68.7, -0.9 mV | | schematic, T S F |
+| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.33 pJ/bit | 4.25 against 4.79 | 5.61 against 6.09 | | schematic, T S F |
+| Lane bench CPU: blocks, model, transistor lane | 4.7, 5.0, 15.5 min | 4.8, 2.7, 14.1 min | 5.5, 2.4, 17.2 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns | 7.2 s | 6.9 s | 7.9 s | | T S F |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
-| Slicer decision and latch, 20 mV, even rising and falling | 412, 469 ps | no decision | 274, 312 ps | | `slicer_decision_*.sp` |
-| Deserialiser capture after the odd shift, before the next even shift | 278, 222 ps | 397, 103 ps | 202, 298 ps | | `deserialiser_*.sp` |
-| TX path: serial bit errors, setup slack of d to its mux window | 0 of 48, 806 ps | 0 of 48, 732 ps | 0 of 48, 859 ps | | `tx_path*.sp` |
-| Calibration codes on the calibration legs (pull-up, pull-down) | 12, 11 | 19, 18 | 6, 6 | flip at the final code | `driver` |
-| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | `driver` |
-| Driver after calibration, chord from the rail to vdd/2 (pull-up, pull-down) | 50.6, 50.8 ohm | 50.8, 51.0 ohm | 50.4, 50.7 ohm | | `driver` |
-| Calibration comparator threshold against its reference, hysteresis | +1, 0 mV | +1, 0 mV | +1, 0 mV | +-3 mV | `driver` |
-| Driver code for 50 ohm, codes to spare to either end | 12 | 11 | 6 | 3 min | `driver_dc` |
-| Pad edge 20 to 80 %, worst of rise, fall and a single UI | 36.8 ps | 41.9 ps | 34.1 ps | 60 ps max | `driver_tran` |
-| Pad and ESD capacitance at vdd/2 | 179.8 fF | 182.6 fF | 177.1 fF | 170 to 190 fF | `pad_esd` |
-| Rep capacitance over the pad's, data high and low | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 | `hybrid_cap` |
-| Balance code matching 58 and 125 ohm lines, with the summing branch | 22, 4 | 26, 6 | 19, 3 | 2 to 29 | `replica_dc` |
+| rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
+| tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
+| Slicer decision and latch, +-5 mV | 286 ps | 399 ps | 206 ps | 300 ps (own row) | schematic, `slicer_decision` |
+| Slicer offset after trim, 30 mismatch samples, worst | 2.2 mV | 3.4 mV | | 12 mV max | schematic, `slicer` |
+| Slicer trim range, smaller side (nominal run) | 44.6 mV | 35.6 mV | 55.4 mV | 30 mV min (own row) | schematic, `slicer` |
+| Tap settled after the tap_data edge | 117 ps | 145 ps | 101 ps | 150 ps (own row) | schematic, `rx_front_tap` |
+| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, `driver` |
+| Pad edge 20 to 80 % | 36.8 ps | 41.9 ps | 34.1 ps | 60 ps (own row) | schematic, `driver_tran` |
+| Rep capacitance over the pad's | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 (own row) | schematic, `hybrid_cap` |
 
-The slice holds 1493 transistors: 242 in the serialiser and 460 in the deserialiser, both built from a
-transmission-gate flop without reset. At ss the slicers decide the lane's large signal but not a small
-one, so the trim search finds no threshold there, and the sampling instant lies 79 ps late because the
-forwarded clock is launched at the tt phase. The eye at the slicer input is closed at that instant, and
-two bits of 143 are wrong. `doc/open_limits.rst` records the attempts, and `signoff/pending` lists every
-row that is not met or not built. No low error rate is claimed from a transistor run: a run compares
-about 144 bits, and ngspice adds no device noise in transient.
+The slice holds 1493 transistors (counted after `make netlist`). At ss the transistor lane is now
+error-free: the slicers' common mode is lifted to 4/7 of vdd, each slicer has a trim pair on its own
+tail, and the trained rx and tx phase codes place the sampling instant and our own edges. The model
+agrees with the transistor eye at tt but reads 33 to 65 % high at ss and ff, and the lane samples
+44 to 62 ps before the far eye's centre there, so the model misses something that the transistor
+lane has at those corners; `doc/open_limits.rst` records it with the other unmet rows, and
+`signoff/pending` lists every row that is not met or not built. No low error rate is claimed from a
+transistor run: a run compares about 135 bits, and ngspice adds no device noise in transient. The
+margin is the model's estimate at 1e-12 with the noise and jitter above.
+
+![eye at ss](doc/eye_ss.png)
+![training trace](doc/training_trace.png)
+![bathtub at ss](doc/bathtub_ss.png)
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of
-open items, `signoff/pending`. The Python packages that the benches and tests import are installed by
-`make deps`, which both commands below run first.
+ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
+list of open items, `signoff/pending`. The Python packages that the benches and tests import are
+installed by `make deps`, which both commands below run first.
 
-Run the lane at the typical corner (block runs, adaptation, and the transistor lane, about 30 CPU
-minutes):
+Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
+25 CPU minutes):
 
     make lane
 
@@ -88,10 +93,9 @@ Run the tests and the sign-off of every configuration, then print the open items
 
     make check
 
-`make lane CORNER=ss` runs another corner. The block benches of each cell are in `bench/blocks/`. Those
-of the driver, replica, hybrid capacitance and pad run under signoff at one corner, as
-`signoff sim signoff/lane.toml driver_tran --corner ss`, and the others by hand with ngspice, with the
-kit's `.spiceinit` beside them (see the design notes of each block).
+`make lane CORNER=ss` runs another corner, `make logic` runs the logic bench, and `make plots` redraws
+the plots from the runs of `make lane` at tt and ss. The block decks in `bench/blocks/` run under
+signoff at one corner, as `signoff sim signoff/lane.toml driver_tran --corner ss`.
 
 ## Layout of the project
 
@@ -99,9 +103,11 @@ kit's `.spiceinit` beside them (see the design notes of each block).
 |---|---|
 | `xschem/` | leaf cells (xschem schematics) |
 | `spice/` | serialiser and deserialiser (transmission-gate flops and kit standard cells), and the levels tx, rx and slice |
+| `rtl/` | training logic of 8 lanes (SystemVerilog) |
+| `model/` | real-number model of both ends (SystemVerilog), its bench, replay and plots |
 | `channel/` | the package trace model, its generator and its S-parameter and pulse checks |
-| `bench/` | the lane bench (`lane.py`), corner includes, block benches |
-| `noonecho/` | PRBS, waveform reading, measurements and the first-cut adaptation |
+| `bench/` | the bench script of the slice (`lane.py`: lane, model, driver and slicer benches), the logic bench, block decks |
+| `noonecho/` | PRBS, waveform reading, measurements, the model's parameters and runner, the energy budget |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | review table, design notes, plots |
 | `tests/` | unit tests (`tests/cases/` holds inputs written for them) |
