@@ -137,7 +137,7 @@ Capture one period after the decision
 Word clock too late at ss
    With two delay cells after the divider, the capture edge came 725 ps after ckb at ss, 52 ps after
    the even register had shifted again. With one delay cell the block bench
-   (``bench/blocks/deserialiser_*.sp``) gives a capture 407, 570 and 299 ps after ckb at tt, ss and
+   (``bench/blocks/deserialiser.sp``) gives a capture 407, 570 and 299 ps after ckb at tt, ss and
    ff, which leaves 278, 397 and 202 ps after the odd shift and 222, 103 and 298 ps before the next
    even shift, with every word of the stream right at the three corners.
 
@@ -262,7 +262,7 @@ Latch driven by partial-swing x and y
    both sides at once: the buffered x pulls rb low while y itself pulls it high through a PMOS, the
    mirror side does the same for s, and weak cross-coupled inverters hold the decision through reset.
    At tt and 20 mV, q_even now follows x or y by 150 and 164 ps (rising and falling), against 280 ps
-   before, and ck to q_even is 412 and 469 ps (``bench/blocks/slicer_decision_tt.sp`` with vin = 20m).
+   before, and ck to q_even is 412 and 469 ps (the slicer decision deck at tt with 20 mV, since reworked).
 
 Slow decisions (not met)
    With the input common mode at 0.6 V and both thresholds near 0.5 V, the latch has little overdrive.

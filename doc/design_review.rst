@@ -26,8 +26,7 @@ or run named against it exists and passes.
        against the current bit.
      - Lane bench at each corner: echo cursors r0 to r10 before and after adaptation
        (``echo_r*_before_mv``, ``echo_r*_after_mv``) and the echo_residual row.
-     - cursors run in sign-off (r0 60.0 mV before, -0.4 mV after at tt); echo_residual met at tt
-       (11.7 mV), open at ss
+     - met: echo_residual 11.5, 25.7 and 12.8 mV at tt, ss and ff on the trained codes (lane bench)
    * - R2
      - Sign-sign LMS on the previous bit alone walks the tap to a wrong code when the current-bit
        residue is larger than the tap error, and a dithering code is taken as converged.
@@ -36,7 +35,8 @@ or run named against it exists and passes.
        and neither at a rail.
      - First-cut adaptation tests from start codes at both rails and mid-scale
        (``tests/test_adapt.py``). The model case on simulated cursors comes with the model.
-     - partly covered
+     - met on the model: all lanes converge in 8288 to 11940 UI at tt, ss and ff; one lane of the tt
+       model run did not link (model_training)
    * - R3
      - Equal summing resistors load the replica node four times more than the pad node, which leaves
        10 to 20 mV of static own-bit residue.
@@ -45,8 +45,8 @@ or run named against it exists and passes.
        the rest.
      - Lane bench, DC hybrid run with our data held high, then low, at the adapted balance code
        (``hybrid_dc_mv``, 2 mV or less).
-     - open: 7.4 mV at tt in sign-off; the trace's tail needs a replica load shaped like the
-       trace's impedance
+     - open: 6.3, 3.2 and 6.7 mV at tt, ss and ff; the trace's tail needs a replica load shaped like
+       its impedance
    * - R4
      - No receive path into the logic, so a one-UI slip between decisions and sent bits drives the
        tap to the wrong sign.
@@ -54,7 +54,8 @@ or run named against it exists and passes.
      - rx_deserialiser, received word clock, FIFO, clock check and an alignment step. The model
        passes decisions through L bits of latency.
      - Logic bench with L = 0 to 31 and both parities. The deserialiser is built; the logic is not.
-     - open (logic)
+     - met in the logic bench cases (latency sets 0 to 3, both parities) and on the transistor lane
+       (aligned at every corner)
    * - R5
      - The clock wire's termination returned to VTT ripples VTT by 20 to 36 mV at the sampling
        instants, opposite on the two slicers.
@@ -63,7 +64,8 @@ or run named against it exists and passes.
        summing network alone.
      - Lane bench prints VTT's deviation at both slicers' sampling instants (``vtt_even_mv``,
        ``vtt_odd_mv``, 2 mV or less).
-     - met at tt in sign-off (0.09 mV at both slicers)
+     - met: VTT no longer feeds the summing network (sum_n has its own divider), and its deviation is
+       under 0.01 mV
    * - R6
      - The model's slicer offset and calibration node did not depend on the code, so the searches
        run to a rail.
@@ -72,33 +74,36 @@ or run named against it exists and passes.
        follows the code.
      - Logic bench checks of the trim and calibration codes. The lane bench already takes trim from
        the simulated trim step.
-     - open (model, logic)
+     - met: the model takes offset and trim step from the slicer bench and the calibration legs from
+       the driver bench at each corner
    * - R7
      - A TX FFE, the plan's fallback for a short margin, only shapes what the far end receives.
      - breaks margin with no remedy
      - The fallback is on the receive side (balance code, a second tap, a shaped replica load).
      - Model margin against sampling phase at ss; far_eye on transistors.
-     - open (model)
+     - met: margin 43.5, 34.9 and 41.7 mV at tt, ss and ff (model estimate); far_eye 95.0 mV at ss
    * - R8
      - A statistical model eye compared with 150 noiseless transistor bits reads 38 to 55 % low.
      - breaks model_agreement
      - For agreement the model replays the lane's bits, seeds and phases with noise and jitter off.
      - Lane bench comparison, and a model run with one seed shifted that must fail it.
-     - open (model)
+     - open: 4.4 % at tt, 64.6 % at ss and 32.7 % at ff; the shifted-seed test fails the comparison as
+       it must
    * - R9
      - Every search ends in a fixed number of steps, so no time-out fires and an open ZQ pin reads as
        calibrated.
      - breaks logic_cal_failure
      - A search is accepted only with a flip between the final code and its neighbour.
      - Logic bench cases: ZQ open, ZQ shorted, slicer offset of 40 mV either way, a tap needing 80 mV.
-     - open (logic)
+     - logic bench cases ZQ open and shorted, offsets of 40 mV and a tap needing 80 mV; see logic_bench
    * - R10
      - The two ends share no hand-over, so trim and adaptation can run on far data.
      - breaks the design
      - Calibration first at both ends, a quiet check, role bit, and a waiting end that starts after
        the trainer's signal stops.
      - Logic bench with a second sequencer: reset skew, equal roles, a far end that never idles.
-     - open (logic)
+     - logic bench cases with two sequencers: 10 us skew both ways, equal roles, a far end that never
+       idles
    * - R11
      - The forwarded clock's receiver and buffers move the sampling point by +65 ps at ss and -40 ps
        at ff against a phase set at tt.
@@ -107,14 +112,15 @@ or run named against it exists and passes.
        phase at every corner.
      - rx_clock block bench at each corner (delay against tt), and the lane bench's sampling point
        against the far pulse's peak (``sampling_offset_ps``) with the tt launch phase.
-     - open: +88 ps at ss and -74 ps at ff
+     - met by the phase codes: the trained rx phase puts the sampling instant within -6, -62 and -44 ps
+       of the far eye's centre at tt, ss and ff (25 ps open at ss and ff)
    * - R12
      - The plan's ISI line was below what its own main cursor allows.
      - costs margin
      - The budget is a range up to full-tail ISI until simulated cursors replace it.
      - Lane bench prints the far pulse's main cursor, signed and absolute ISI, and main plus signed
        ISI against the simulated DC level (``far_dc_error_mv``, 1 mV or less).
-     - met at every corner (0.07, 0.19 and 0.03 mV at tt, ss and ff)
+     - met at every corner (0.01, 0.03 and 0.01 mV at tt, ss and ff)
    * - S1
      - A trained tap still injects its current while the driver idles, and offset trim removes it
        as if it were slicer offset (20 to 32 mV of threshold error in the link).
@@ -122,7 +128,8 @@ or run named against it exists and passes.
      - rx_front takes the idle signal and turns the tap DAC's tail off while it is high.
      - rx_front block bench (tap step with idle high is zero). The model's separate tap_data in idle
        and a retraining case from a non-zero tap come with the model and the logic.
-     - fixed in rx_front, open in model and logic
+     - met in rx_front (tap_idle row) and in the model; the logic bench's retraining case from a
+       non-zero tap
    * - S2
      - A first end that fails in adaptation looks to the second end like a finished trainer, and the
        link state has no exit, so neither end can retrain.
@@ -131,29 +138,32 @@ or run named against it exists and passes.
        time-out or is lost.
      - Logic bench with two sequencers: a first end failing in adaptation, and one end reset during
        the link.
-     - open (logic)
+     - the sequencer leaves the link with "link lost" and retrains; logic bench cases reset_in_link and
+       faults
    * - L1
      - Slicer input common mode at vdd/2 leaves the 4 um input NMOS 68 uA at ss and 21 uA at
        slow-cold, so the slicers do not decide at ss.
      - blocks ss and every crossing
      - Lift both slicer inputs alike to about 0.8 V, or a preamplifier ahead of each slicer.
      - Slicer bench: decision and latch within 300 ps for 5 mV at every corner and slow-cold.
-     - open (circuits)
+     - open at ss: 399 ps (286 at tt, 206 at ff), 481 ps at slow and cold; the lane decides its own
+       signal without error at ss
    * - L2
      - The capacitive trim loads the integrating nodes and gives only 22 to 24 mV of range.
      - blocks ss; slicer_offset
      - A trim for each slicer that does not load its integrating nodes, 30 mV either way.
      - Slicer bench: trim range at each corner, slicer_offset over 30 samples.
-     - open (circuits)
+     - met: trim range 44.6, 35.6 and 55.4 mV; offset after trim 2.2 mV at tt and 3.4 mV at ss over 30
+       samples
    * - L3
      - The SR latch alone takes 255 to 309 ps at tt, because the partial-swing x and y drive the
        NAND gates directly.
      - blocks the lane at tt with L4
      - x and y are buffered by inverters, and the latch is a set-reset stage driven on both sides at
        once, held by weak inverters.
-     - Slicer decision bench (``bench/blocks/slicer_decision_*.sp``): at tt and 20 mV, q follows x or
+     - Slicer decision bench (``bench/blocks/slicer_decision.sp``): at tt and 20 mV, q follows x or
        y by 150 and 164 ps (was 280 ps). The lane's prbs_tt.
-     - fixed; decision and latch at ss waits for L1
+     - met at tt and ff; decision and latch at ss is L1
    * - L4
      - The deserialiser takes q_even on ckb, 500 ps after ck, while q_even is ready 404 to 622 ps after
        ck at tt.
@@ -161,33 +171,35 @@ or run named against it exists and passes.
      - Each slicer's output is taken one period after its own decision edge, and the word register
        between the odd shift and the next even shift.
      - Deserialiser block bench (capture margins at tt, ss and ff, every word right) and prbs_tt.
-     - met: 0 errors in 144 bits at tt in sign-off
+     - met: 0 errors in 132 to 138 bits at tt, ss and ff
    * - L5
      - rx_clock's delay moves +88 ps at ss and -74 ps at ff against tt, and nothing tracks it.
      - blocks the corners
      - A 5-bit phase code in rx_clock, centred by the logic on the far end's PRBS.
      - Lane bench prints the sampling instant against the far eye's centre at every corner; logic
        bench case with no passing phase.
-     - open (circuits, logic)
+     - met on range and step at tt, ss and ff; duty error and step at slow and cold open (71.5 ps, 20.7
+       ps)
    * - L6
      - The tap DAC's decode takes about 270 ps at ss and the tap settles in 242 to 326 ps against
        150 ps.
      - costs echo margin at ss
      - Decode the steering one UI early and switch make-before-break.
      - rx_front tap bench: settling at every corner.
-     - open (circuits)
+     - met: tap settled in 117, 145 and 101 ps at tt, ss and ff
    * - L7
      - Plain capacitors inside leaf cells are wire estimates that extraction would count again.
      - blocks the layout
      - Wire estimates live in the levels above; a capacitor meant as a device is cap_cmim.
      - Netlist test: no plain capacitor inside a leaf.
-     - open: rx_front, tx_clock and tx_mux4 still carry them; tg_flop has none
+     - met: no plain capacitor in any leaf but pad_esd's bond pad (tests/test_leaf_netlists.py)
    * - L8
      - The replica carries no share of the pad's 530 fF, about 5 ps of edge mismatch.
      - costs echo margin
      - A MIM capacitor on rep brings it to a quarter of the pad's whole capacitance.
      - Echo cursors before and after adaptation at each corner.
-     - open (circuits)
+     - open the other way: rep carries 0.29 to 0.37 of the pad's capacitance without a MIM
+       (replica_cap_share)
    * - L9
      - The lane deck had 3016 devices, 2382 in kit flops, and cost 36 CPU s a simulated ns, so three
        corners did not fit CI.
@@ -196,7 +208,7 @@ or run named against it exists and passes.
        reltol=2e-3, 10 words.
      - The lane at every corner inside sign-off, with its CPU time printed (``lane_cpu_minutes``,
        ``lane_cpu_s_per_ns``).
-     - met: 1336 devices (serialiser 242, deserialiser 468), 9.2 CPU s a simulated ns at tt
+     - met: 1493 transistors in the slice; the lane deck costs 6.9 to 7.9 CPU s a simulated ns
    * - L10
      - The fallback alignment took the lag of largest correlation, which can have a small overlap,
        and a clean lane was flagged ambiguous by a short-overlap side peak.
@@ -210,13 +222,13 @@ or run named against it exists and passes.
      - breaks the design
      - sum_n from its own divider of the same impedance, no current into VTT.
      - Slicer bench offset before trim at each corner; VTT rows.
-     - open: comes with L1
+     - met: sum_n from R parallel 3R to vdd and R to vss, no current into VTT
    * - C2
      - A lift to 0.8 V with pull-ups costs a third of every cursor but not the offset or noise.
      - costs margin
      - Lift only as far as the slicer bench needs, or a preamplifier.
      - margin and far_eye at ss; the lane bench prints main cursor and ISI at each corner.
-     - open: comes with L1
+     - met: lift to 4/7 of vdd keeps 0.85 of the signal; far_eye 95.0 mV at ss
    * - C3
      - A single phase burst is missed with 10 us of reset skew, and after a mid-link reset the
        surviving end never retrains.
@@ -224,17 +236,63 @@ or run named against it exists and passes.
      - Steps 1 to 4 at both ends first, repeated burst-and-listen windows, "link lost" restarts
        training in the end's own role.
      - Logic bench: 10 us skew in both directions, a mid-link reset of each end.
-     - open (logic)
+     - logic bench cases skew_a_first, skew_b_first and reset_in_link
    * - C4
      - A 4-bit phase code cannot give 300 ps of range with 20 ps steps at every corner.
      - breaks the centring check at ff
      - 5-bit phase code, about 15 ps a step at tt.
      - Lane bench prints the sampling instant against the far eye centre at every corner.
-     - open: comes with L5
+     - met: 5-bit code, 403, 498 and 312 ps of range at tt, ss and ff
    * - C5
      - Centring on the far eye moves the sampling instant towards our own TX edges at ss and
        slow-cold.
      - costs echo margin; breaks it at slow-cold
      - A delay trim in tx_clock that follows the TX path's own spread, or has its own code.
      - Lane bench prints our edge to the next sampling instant at every corner, 200 ps or more.
-     - open (circuits, logic)
+     - open at tt: our edge 177 ps from the next sampling instant (205 and 277 ps at ss and ff)
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow: slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V, 125 C), and
+passives against transistors (ss transistors with bcs passives, ff with wcs passives). Figures are
+from the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Block
+     - slow and cold
+     - fast and hot, 1.14 V
+     - ss, bcs passives
+     - ff, wcs passives
+   * - rx_clock
+     - fails: duty error 71.5 ps (15), step 20.7 ps (20)
+     - passes
+     - passes
+     - passes
+   * - tx_clock, TX path, deserialiser
+     - passes (tx step 19.95 ps)
+     - passes
+     - passes
+     - passes
+   * - rx_front
+     - slicer decision 481 ps (300)
+     - passes (234 ps)
+     - slicer decision 388 ps; tap full scale 53.4 mV below 55 mV, mended by a 4.3 uA tap unit
+     - passes
+   * - driver, calibration, replica, pad
+     - passes (comparator offset of -3 mV with 4 mV hysteresis mended by wider switches)
+     - passes
+     - passes (pull-up 54.2 ohm mended by 3u PMOS slices, now 51.7 ohm)
+     - passes
+   * - replica capacitance share
+     - fails, as at every corner
+     - fails
+     - fails
+     - fails
+
+The rx_clock cases are kept as rows of the project's own (``rx_clock_duty_cold``,
+``rx_phase_step_cold``), and the slicer's as the slicer_decision row; all three stand in
+``signoff/pending`` with their attempts in ``doc/open_limits.rst``.
