@@ -145,7 +145,11 @@ def main():
 
     print(f"logic bench: {len(results)} cases, {total_cpu / 60:.1f} CPU minutes")
     if options.case:
-        return 1 if broken else 0
+        # a run of some cases prints no figures, and fails on any failed check
+        failed = sum(result.failures for result in results)
+        if failed:
+            print(f"logic bench: {failed} failed checks in the cases run")
+        return 1 if broken or failed else 0
     failures, x_outputs, flag = combine(results)
     print(f"failures = {failures}")
     print(f"x_outputs = {x_outputs}")
