@@ -55,6 +55,37 @@ active and far end silent.
    rx_clock, the TX delay trim and the slicer's common-mode lift (L1, L5, C4 and C5 of the design
    review) are the remedies, and prbs_corners, far_eye and echo_residual stay open at ss until then.
 
+5. The slicers' common mode is lifted to 4/7 of vdd, each slicer has a trim pair on its own tail, rx_clock
+   and tx_clock have 5-bit phase codes, and the lane runs at the codes that the training logic found on
+   the model at its corner (11 words, 6 silent). The lane bench (``signoff sim signoff/lane.toml lane
+   --corner C``, schematic) gave:
+
+   ====================== ============ ============ ============ =========
+   Figure                  tt           ss           ff           limit
+   ====================== ============ ============ ============ =========
+   errors / bits compared  0 / 132      0 / 137      0 / 138      0 / 127
+   far eye at the slicer   158.8 mV     95.0 mV      127.1 mV     60 mV
+   residual echo           11.5 mV      25.7 mV      12.8 mV      40 mV
+   energy                  5.33 pJ/bit  4.79 pJ/bit  6.09 pJ/bit  18 (tt)
+   CPU, blocks+model+lane  25.2 min     21.6 min     25.1 min
+   ====================== ============ ============ ============ =========
+
+   prbs_tt, prbs_corners, prbs_bits, far_eye, echo_residual and energy are met at every corner.
+
+Model agreement (model_agreement)
+---------------------------------
+
+The model replays the lane's compared bits, seeds and codes with noise and jitter off, and its eye is
+set against the transistor eye.
+
+1. Lane bench of the trained lane (the runs of attempt 5 above): 4.4 % at tt (model 165.8 mV, lane
+   158.8 mV), 64.6 % at ss (156.4 against 95.0 mV) and 32.7 % at ff (168.6 against 127.1 mV). At ss
+   and ff the lane also samples 62 and 44 ps before the far eye's centre, and its silent echo peaks at
+   25.7 mV at ss against a few mV of adapted echo cursors, so the model misses how the transistor
+   clock path and tap act in the lane at those corners (the clock tables load ck with 60 fF, the lane
+   with rx_front and the deserialiser; the model's tap is a static step). Not yet tried: clock tables
+   on the slice's own load, and the tap's settling in the model.
+
 Slicer decision and latch at ss (slicer_decision, a row of the project's own)
 ------------------------------------------------------------------------------
 
