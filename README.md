@@ -51,6 +51,7 @@ channel's own run (`python3 channel/measure.py`). Rows named by a bench come fro
 | Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.33 pJ/bit | 4.25 against 4.79 | 5.61 against 6.09 | | schematic, T S F |
 | Lane bench CPU: blocks, model, transistor lane | 4.7, 5.0, 15.5 min | 4.8, 2.7, 14.1 min | 5.5, 2.4, 17.2 min | | T S F |
 | Transistor lane deck, CPU for each simulated ns | 7.2 s | 6.9 s | 7.9 s | | T S F |
+| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged | 15, 0, 1 | | | 0, 0, 1 | model, `make logic` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
@@ -70,7 +71,9 @@ agrees with the transistor eye at tt but reads 33 to 65 % high at ss and ff, and
 lane has at those corners; `doc/open_limits.rst` records it with the other unmet rows, and
 `signoff/pending` lists every row that is not met or not built. No low error rate is claimed from a
 transistor run: a run compares about 135 bits, and ngspice adds no device noise in transient. The
-margin is the model's estimate at 1e-12 with the noise and jitter above.
+margin is the model's estimate at 1e-12 with the noise and jitter above. The logic bench closes both
+ends' training logic of 8 lanes around the model; its 15 failed checks are all in the case that
+retrains from a non-zero tap, where lane 0 of the first end ends its first training with "echo range".
 
 ![eye at ss](doc/eye_ss.png)
 ![training trace](doc/training_trace.png)
