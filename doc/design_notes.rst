@@ -264,11 +264,84 @@ Latch driven by partial-swing x and y
    At tt and 20 mV, q_even now follows x or y by 150 and 164 ps (rising and falling), against 280 ps
    before, and ck to q_even is 412 and 469 ps (the slicer decision deck at tt with 20 mV, since reworked).
 
+Trim current steered into the integrating nodes
+   The first per-slicer trim steered a mirror current into p and q. The mirror drains' capacitance
+   changed with the code and reached p and q, because p falls to 0.1 V within 80 ps and the cascodes
+   at vdd stop isolating. That gave an 11 to 19 mV jump between codes 31 and 32 and a dead LSB. Each
+   slicer now has a 1 um trim pair on its own tail, whose gates sit on two fixed-voltage nodes that a
+   6-bit steered DAC pulls into 8 kohm dividers, so only those nodes see the code.
+
+Trim pair in weak inversion
+   With the dividers at 0.55 of vdd, the trim pair's gates sat at 0.36 V at mid code, and the trim
+   was flat near mid code and steep at the ends. The dividers now sit at 0.79 of vdd.
+
+DAC switches of one width
+   The larger mirrors of the trim DAC left saturation behind switches of one width, which flattened
+   the steps at codes 15/16 and 31/32. The switches now scale with their weight.
+
+First decision after an operating point
+   A slicer's first decision after an operating point read ranges of +-30 mV against +-4 mV in steady
+   state with the earlier trim, and even and odd still disagreed by 6 mV with the final one. The
+   slicer bench reads each slicer's second decision.
+
+Slow tap settling through a NAND decode
+   With the tap's steering decoded by NAND gates in rx_front, the tap settled in 181 ps at ss. The
+   sign is now applied before the tap mux on the TX side (sign_gates), each steering gate is one skewed
+   inverter from tap_data or tap_data_b, so the pair makes before it breaks, and idle is a series
+   switch in the DAC: 145 ps at ss.
+
+Resting difference at the slicer input
+   The 150 uA of pull-up current through the summing resistors into the pad's and the replica's
+   impedances leaves 3.3 to 4.6 mV of difference at rest. The block benches take it out from an
+   operating point, and the trim absorbs it in the lane.
+
+Tap full scale at ss with bcs passives
+   At ss transistors with bcs passives the tap's full scale was 53.4 mV, under its 55 mV row. The tap
+   unit is now 4.3 uA (57.7 mV there).
+
 Slow decisions (not met)
    With the input common mode at 0.6 V and both thresholds near 0.5 V, the latch has little overdrive.
    A 3 mV decision takes about 620 ps at tt, and at ss the slicers do not decide within the period.
    Wider input pairs reached 360 to 440 ps but brought back toggling near the threshold. The plan's
    200 ps at ss needs another slicer (a double-tail latch, or a preamplifier), which is left open.
+
+Training logic
+--------------
+
+Clock check always failing
+   The clock check added a 4-bit pointer difference in 7 bits, so every lane failed with "no
+   forwarded clock". The difference is now taken in 4 bits first.
+
+Echo adaptation that did not settle
+   With the sign-sign votes of one word, the balance and tap codes wandered by +-2 and timed out on 5
+   of 8 lanes. The votes are now summed over 4 words after 8 settling words, and the codes count as
+   converged when each stays within three codes over 32 updates, the middle of that range being kept.
+
+Trim one or two codes off
+   The even slicer's trim step is 0.57 mV against 2 mV of noise, and 64 decisions a step left the
+   trim 1 to 2 codes off. The final pair and the codes just outside it are now measured again with 256
+   decisions, and the code nearest half is kept.
+
+A tap that needs 80 mV read as an alignment failure
+   A strong echo that does not follow the alignment toggle now gives "echo range", not "alignment".
+
+Reset skew longer than the listening gap
+   With 10 us of reset skew, the second end's quiet check and trim (368 words) did not fit the first
+   end's 320-word listening gap, which gave "far end active". The gap is now 480 words.
+
+Own PRBS seen after the burst
+   At 31 bits of latency, the first end's own PRBS7 checker was still locked on its own echo when the
+   listening window began to watch it, and the lane failed with "far end active". The end now ignores
+   its own PRBS for 16 words after it stops sending.
+
+Edge lost after a retraining
+   After a reset in the link, the surviving end's balance was already nulled, so the TX delay sweep saw
+   only noise and left the edge 101 to 189 ps from the sampling instant. The sweep now runs at
+   mid-scale balance.
+
+Unknown outputs at the reset edge
+   The unknown-output check raced the reset edge and counted 529 bits. It now starts on the second word
+   of a reset.
 
 Real-number model
 -----------------
