@@ -300,10 +300,10 @@ Tap full scale at ss with bcs passives
    unit is now 4.3 uA (57.7 mV there).
 
 Slow decisions (not met)
-   With the input common mode at 0.6 V and both thresholds near 0.5 V, the latch has little overdrive.
-   A 3 mV decision takes about 620 ps at tt, and at ss the slicers do not decide within the period.
-   Wider input pairs reached 360 to 440 ps but brought back toggling near the threshold. The plan's
-   200 ps at ss needs another slicer (a double-tail latch, or a preamplifier), which is left open.
+   With the input common mode at 0.6 V the first slicers did not decide within the period at ss. With
+   the lift to 4/7 of vdd and a 6 um input pair on a 12 um tail they decide +-5 mV in 286, 399 and
+   206 ps at tt, ss and ff. x and y fall together to about 0.6 V before they part, and the buffered
+   latch adds about 130 ps, so ss stays above 300 ps. The attempts are in the open limits.
 
 Training logic
 --------------
