@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-JOBS ?= $(shell nproc)
+# sign-off's parallel runs: the cores, at most 8, so that a large machine does not run out of memory
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 LEAVES := tx_clock sign_gates tx_mux4 tx_driver tx_replica pad_esd rx_front rx_clock bias tg_flop impedance_cal
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

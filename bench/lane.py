@@ -118,6 +118,7 @@ def run_ngspice(corner, name, lines):
         err.seek(0)
         log = out.read() + err.read()
     (folder / f"{name}.log").write_text(log)
+    print(f"ngspice run {name}: {usage.ru_utime + usage.ru_stime:.0f} CPU s", file=sys.stderr)
     bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
     if code or bad:
         raise BenchError(f"ngspice run {name} failed (exit {code}): {bad[0] if bad else log[-300:]}")
@@ -531,8 +532,11 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed
-    lines += [".options klu reltol=2e-3", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+    # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
+    # trtol=20 against the default 7 moved sum_p - sum_n at the sampling instants of the first 25 ns at tt by
+    # 0.8 mV at most (0.3 mV rms) and took 20 % off the run's CPU time; the whole lane's far eye moved by
+    # +1.0, -0.4 and -2.4 mV at tt, ss and ff.
+    lines += [".options klu reltol=2e-3 trtol=20", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 

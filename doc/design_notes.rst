@@ -325,6 +325,26 @@ Trim one or two codes off
 A tap that needs 80 mV read as an alignment failure
    A strong echo that does not follow the alignment toggle now gives "echo range", not "alignment".
 
+An untrained tap hid the balance's sense
+   In the case that retrains from a non-zero tap, lane 0 of the first end (a 30 mV post-cursor to
+   cancel, 4 bits of latency) ended its first training with "echo range". The balance probe at code 0
+   summed exactly zero over four words: with the tap still at zero, the previous bit's 30 mV held the
+   decisions, and a zero was read as a positive sign, equal to the +62 of the probe at code 31, which
+   means no null in range. A probe sum nearer zero than 16 (a quarter of full agreement) now shows no
+   sign, and the other end code's sign alone gives the sense; only two clear equal signs, or no clear
+   sign at all, fail. The lane then trains to balance 6 and tap 14, where the bench expects the null
+   of the current-bit echo at 6 and a zero-forcing tap of 14, and the whole case passes (``make
+   logic``).
+
+First end timed out while the second trained
+   On the model at tt, lane 4 did not link: the first end waited in its hand-over for 4096 words (32.8
+   us) from the end of its own adaptation, while the second end's quiet check, trim, alignment (11 us),
+   TX sweep and echo adaptation (15 us, to its last updates) took 33.6 us, so the first end failed
+   with "step time-out" 0.85 us before the second end finished, and the second end then found no eye.
+   The waiting end now allows 4096 words for the other end's quiet check and trim, and from when it
+   first hears the other end, a step limit each for its alignment, TX sweep and echo adaptation and two
+   quiet checks (6272 words).
+
 Reset skew longer than the listening gap
    With 10 us of reset skew, the second end's quiet check and trim (368 words) did not fit the first
    end's 320-word listening gap, which gave "far end active". The gap is now 480 words.
@@ -358,6 +378,15 @@ Model speed
    cursor-sum tables, a fast path for a quiet lane, and no cursor refresh while the codes are unknown
    bring an active sample with neighbours to about 50 us. Crosstalk cursors under 10 uV stay in the
    statistical eye only.
+
+   Icarus spent about a third of the logic bench in dynamic casts and string compares, which it makes
+   for every variable of an automatic function. The model's functions are now static; tasks that the
+   lanes' processes call at the same instant stay automatic, because a static task's arguments are
+   shared between callers that run at once (a probe with both clocks on one net sampled end A twice).
+   The crosstalk is summed from 8-cursor tables like the far and echo signals, an aggressor that idled
+   over a whole chunk is skipped, and the far, echo and crosstalk cursors are each refreshed only when
+   their own codes move. The nominal logic case went from 159 to 120 CPU s with the same trained codes
+   in every lane, and the model's tests against a direct sum still hold to 0.01 mV.
 
 Sampling plan on the pulse's edge
    The far one-UI pulse at the slicer input is flat from about 200 to 550 ps after the bit's launch,

@@ -128,8 +128,8 @@ or run named against it exists and passes.
      - rx_front takes the idle signal and turns the tap DAC's tail off while it is high.
      - rx_front block bench (tap step with idle high is zero). The model's separate tap_data in idle
        and a retraining case from a non-zero tap come with the model and the logic.
-     - met in rx_front (tap_idle row) and in the model; the logic bench's retraining case from a
-       non-zero tap
+     - met in rx_front (tap_idle row), in the model, and in the logic bench's retraining case from a
+       non-zero tap (retrain_from_tap, 0 failed checks in ``make logic``)
    * - S2
      - A first end that fails in adaptation looks to the second end like a finished trainer, and the
        link state has no exit, so neither end can retrain.

@@ -86,6 +86,10 @@ set against the transistor eye.
    with rx_front and the deserialiser; the model's tap is a static step). Not yet tried: clock tables
    on the slice's own load, and the tap's settling in the model.
 
+As it stands (not a further attempt): with the lane deck at trtol=20, the same bench gave 3.8 % at tt
+(model 165.8 mV, lane 159.8 mV), 65.2 % at ss (156.4 against 94.6 mV) and 35.2 % at ff (168.6 against
+124.7 mV), schematic, ``signoff sim signoff/lane.toml lane --corner C``.
+
 Slicer decision and latch at ss (slicer_decision, a row of the project's own)
 ------------------------------------------------------------------------------
 

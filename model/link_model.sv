@@ -62,6 +62,8 @@ module link_model #(parameter int LANES = 8) (
   localparam int PATTERNS = 1 << CHUNK;
   localparam int FAR_CHUNKS = (FAR_CURSORS + CHUNK - 1) / CHUNK;
   localparam int ECHO_CHUNKS = (ECHO_CURSORS + CHUNK - 1) / CHUNK;
+  localparam int XTALK_CHUNKS = (XTALK_CURSORS + CHUNK - 1) / CHUNK;
+  localparam int ECHO = 0, FAR = 1, XTALK = 2;   // cursor kinds
   localparam int GAUSS_POINTS = 4096;
   localparam int BUFFER = 64;
   localparam real SLICER_LIMIT_MV = 600.0;        // sum_p - sum_n cannot leave the supply
@@ -133,18 +135,30 @@ module link_model #(parameter int LANES = 8) (
   integer echo_used [0:SLOTS-1];
   real input_buffer [0:SLOTS*BUFFER-1];
   integer lowest_bit [0:PATTERNS-1];
+  // crosstalk cursors of aggressor a at lane slot n sit at (n AGGRESSORS + a) XTALK_CURSORS, and each
+  // significant chunk of them has a table, its aggressor's slot, its newest bit's place from ours, and
+  // its first cursor and count
   real xtalk_cursor [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
   real xtalk_slope [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
-  integer xtalk_list [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
-  integer xtalk_base [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
-  integer xtalk_lag [0:SLOTS*AGGRESSORS*XTALK_CURSORS-1];
+  real xtalk_table [0:SLOTS*AGGRESSORS*XTALK_CHUNKS*PATTERNS-1];
+  real xtalk_slope_table [0:SLOTS*AGGRESSORS*XTALK_CHUNKS*PATTERNS-1];
+  integer xtalk_list [0:SLOTS*AGGRESSORS*XTALK_CHUNKS-1];
+  integer xtalk_slot [0:SLOTS*AGGRESSORS*XTALK_CHUNKS-1];
+  integer xtalk_offset [0:SLOTS*AGGRESSORS*XTALK_CHUNKS-1];
+  integer xtalk_first [0:SLOTS*AGGRESSORS*XTALK_CHUNKS-1];
+  integer xtalk_count [0:SLOTS*AGGRESSORS*XTALK_CHUNKS-1];
   integer xtalk_used [0:SLOTS-1];
-  integer cached_neighbour_tx [0:2*SLOTS-1];
+  // each kind of cursor is refreshed only when a code or the skew that it depends on moves
+  integer cached_far_rx [0:SLOTS-1];
+  real cached_far_skew [0:SLOTS-1];
   integer cached_rx [0:SLOTS-1];
   integer cached_tx [0:SLOTS-1];
   integer cached_balance [0:SLOTS-1];
   real cached_skew [0:SLOTS-1];
   bit cached_need [0:SLOTS-1];
+  integer cached_xtalk_rx [0:SLOTS-1];
+  real cached_xtalk_skew [0:SLOTS-1];
+  integer cached_neighbour_tx [0:2*SLOTS-1];
 
   // CHECKS
   integer assertion_failures = 0;
@@ -152,7 +166,7 @@ module link_model #(parameter int LANES = 8) (
   longint samples_taken = 0;
 
   // ASSERTIONS
-  function automatic void fail(input string message);
+  function void fail(input string message);
     assertion_failures++;
     if (assertion_failures <= 20) $display("ERROR link_model: %s (t = %0t)", message, $time);
     if (assertion_failures == 20) $display("ERROR link_model: further assertion failures are counted, not shown");
@@ -195,7 +209,7 @@ module link_model #(parameter int LANES = 8) (
     end
   endtask
 
-  function automatic integer expected_count(input string key);
+  function integer expected_count(input string key);
     if (key == "far_pulse_mv" || key == "next_pulse_mv" || key == "fext_pulse_mv") return -1;
     if (key == "echo_pulse_mv") return -32;
     if (key == "tap_mv" || key == "tap_mid_mv") return 63;
@@ -274,7 +288,7 @@ module link_model #(parameter int LANES = 8) (
   endtask
 
   // PULSES ON THEIR GRID
-  function automatic real grid_value(input integer base, input integer points, input real start_ps, input real time_ps);
+  function real grid_value(input integer base, input integer points, input real start_ps, input real time_ps);
     real position, fraction;
     integer index;
     position = (time_ps - start_ps) / grid_ps;
@@ -287,24 +301,24 @@ module link_model #(parameter int LANES = 8) (
     return echo_pulse_mv[base + index] * (1.0 - fraction) + echo_pulse_mv[base + index + 1] * fraction;
   endfunction
 
-  function automatic real pulse_far(input real time_ps);
+  function real pulse_far(input real time_ps);
     return grid_value(-1, far_points, far_start_ps, time_ps);
   endfunction
 
-  function automatic real pulse_next(input real time_ps);
+  function real pulse_next(input real time_ps);
     return grid_value(-2, xtalk_points, xtalk_start_ps, time_ps);
   endfunction
 
-  function automatic real pulse_fext(input real time_ps);
+  function real pulse_fext(input real time_ps);
     return grid_value(-3, xtalk_points, xtalk_start_ps, time_ps);
   endfunction
 
-  function automatic real pulse_echo(input integer balance, input real time_ps);
+  function real pulse_echo(input integer balance, input real time_ps);
     return grid_value(balance * echo_points, echo_points, echo_start_ps, time_ps);
   endfunction
 
   // Time from our own last pad edge to the sampling instant, inside one UI.
-  function automatic real echo_phase(input integer rx_code, input integer tx_code, input real skew);
+  function real echo_phase(input integer rx_code, input integer tx_code, input real skew);
     real delay;
     delay = sample_ps[rx_code] + skew - edge_ps[tx_code];
     return delay - ui_ps * $floor(delay / ui_ps);
@@ -314,19 +328,19 @@ module link_model #(parameter int LANES = 8) (
   // Noise and jitter draw from a table of 4096 normal values filled from a fixed seed, through a linear
   // congruential index for each lane, because $dist_normal for every sample costs more than the sample.
   // CODES OF A LANE
-  function automatic integer code_rx(input integer e, input integer l);
+  function integer code_rx(input integer e, input integer l);
     return e == 0 ? rx_phase_a[l] : rx_phase_b[l];
   endfunction
 
-  function automatic integer code_tx(input integer e, input integer l);
+  function integer code_tx(input integer e, input integer l);
     return e == 0 ? tx_phase_a[l] : tx_phase_b[l];
   endfunction
 
-  function automatic integer code_balance(input integer e, input integer l);
+  function integer code_balance(input integer e, input integer l);
     return e == 0 ? balance_a[l] : balance_b[l];
   endfunction
 
-  function automatic integer code_tap(input integer e, input integer l);
+  function integer code_tap(input integer e, input integer l);
     logic sign;
     logic [4:0] magnitude;
     sign = e == 0 ? tap_sign_a[l] : tap_sign_b[l];
@@ -334,13 +348,13 @@ module link_model #(parameter int LANES = 8) (
     return sign ? -magnitude : magnitude;
   endfunction
 
-  function automatic integer code_trim(input integer e, input integer l, input integer slicer);
+  function integer code_trim(input integer e, input integer l, input integer slicer);
     if (e == 0) return slicer ? trim_odd_a[l] : trim_even_a[l];
     return slicer ? trim_odd_b[l] : trim_even_b[l];
   endfunction
 
   // Icarus misreads $isunknown of a concatenation with variable indices, so the codes are gathered first.
-  function automatic bit codes_unknown(input integer e, input integer l);
+  function bit codes_unknown(input integer e, input integer l);
     logic [31:0] codes;
     if (e == 0) codes = {balance_a[l], tap_sign_a[l], tap_a[l], trim_even_a[l], trim_odd_a[l], rx_phase_a[l], tx_phase_a[l]};
     else codes = {balance_b[l], tap_sign_b[l], tap_b[l], trim_even_b[l], trim_odd_b[l], rx_phase_b[l], tx_phase_b[l]};
@@ -350,7 +364,7 @@ module link_model #(parameter int LANES = 8) (
   // CROSSTALK
   // Aggressors 0 and 1 are the lanes below and above at our own end (NEXT), timed like our echo from
   // their own pad edges; 2 and 3 are those lanes at the far end (FEXT), timed like the far data.
-  function automatic integer aggressor_slot(input integer e, input integer l, input integer a);
+  function integer aggressor_slot(input integer e, input integer l, input integer a);
     integer lane, side;
     lane = a % 2 == 0 ? l - 1 : l + 1;
     side = a < 2 ? e : 1 - e;
@@ -358,39 +372,42 @@ module link_model #(parameter int LANES = 8) (
     return side * LANES + lane;
   endfunction
 
-  function automatic real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
+  function real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
     if (a >= 2) return sample_ps[code_rx(e, l)] + skew + m * ui_ps;
     return echo_phase(code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
   endfunction
 
-  function automatic real pulse_xtalk(input integer a, input real time_ps);
+  function real pulse_xtalk(input integer a, input real time_ps);
     return a < 2 ? pulse_next(time_ps) : pulse_fext(time_ps);
   endfunction
 
-  function automatic bit significant(input real cursor, input real slope);
+  function bit significant(input real cursor, input real slope);
     return cursor > 1.0e-3 || cursor < -1.0e-3 || slope * 4.0 * jitter_ps > 1.0e-3 || slope * 4.0 * jitter_ps < -1.0e-3;
   endfunction
 
   // CURSOR REFRESH
-  function automatic real cursor_of(input bit far, input integer n, input integer i, input bit slope);
-    if (far) return i < FAR_CURSORS ? (slope ? far_slope[n * FAR_CURSORS + i] : far_cursor[n * FAR_CURSORS + i]) : 0.0;
+  // n is the lane slot, or for crosstalk the slot's aggressor n AGGRESSORS + a
+  function real cursor_of(input integer kind, input integer n, input integer i, input bit slope);
+    if (kind == FAR) return i < FAR_CURSORS ? (slope ? far_slope[n * FAR_CURSORS + i] : far_cursor[n * FAR_CURSORS + i]) : 0.0;
+    if (kind == XTALK)
+      return i < XTALK_CURSORS ? (slope ? xtalk_slope[n * XTALK_CURSORS + i] : xtalk_cursor[n * XTALK_CURSORS + i]) : 0.0;
     return i < ECHO_CURSORS ? (slope ? echo_slope[n * ECHO_CURSORS + i] : echo_cursor[n * ECHO_CURSORS + i]) : 0.0;
   endfunction
 
   // A chunk whose cursors all stay below a microvolt, also under 4 sigma of jitter, is skipped in the
   // sampled model; the statistical eye keeps every cursor.
-  function automatic bit chunk_significant(input bit far, input integer n, input integer q);
+  function bit chunk_significant(input integer kind, input integer n, input integer q);
     real cursor, swing;
     for (int t = 0; t < CHUNK; t++) begin
-      cursor = cursor_of(far, n, CHUNK * q + t, 0);
-      swing = cursor_of(far, n, CHUNK * q + t, 1) * 4.0 * jitter_ps;
+      cursor = cursor_of(kind, n, CHUNK * q + t, 0);
+      swing = cursor_of(kind, n, CHUNK * q + t, 1) * 4.0 * jitter_ps;
       if (cursor > 1.0e-3 || cursor < -1.0e-3 || swing > 1.0e-3 || swing < -1.0e-3) return 1;
     end
     return 0;
   endfunction
 
   // Each pattern differs from the one without its lowest one bit by twice that bit's cursor.
-  function automatic void fill_chunk(input bit far, input integer n, input integer q);
+  function void fill_chunk(input integer kind, input integer n, input integer q);
     real cursor [0:CHUNK-1];
     real cursor_slope [0:CHUNK-1];
     real sum, slope;
@@ -398,15 +415,20 @@ module link_model #(parameter int LANES = 8) (
     sum = 0.0;
     slope = 0.0;
     for (int t = 0; t < CHUNK; t++) begin
-      cursor[t] = cursor_of(far, n, CHUNK * q + t, 0);
-      cursor_slope[t] = cursor_of(far, n, CHUNK * q + t, 1);
+      cursor[t] = cursor_of(kind, n, CHUNK * q + t, 0);
+      cursor_slope[t] = cursor_of(kind, n, CHUNK * q + t, 1);
       sum -= cursor[t];
       slope -= cursor_slope[t];
     end
-    base = far ? (n * FAR_CHUNKS + q) * PATTERNS : (n * ECHO_CHUNKS + q) * PATTERNS;
-    if (far) begin
+    base = kind == FAR ? (n * FAR_CHUNKS + q) * PATTERNS
+         : kind == XTALK ? (n * XTALK_CHUNKS + q) * PATTERNS : (n * ECHO_CHUNKS + q) * PATTERNS;
+    if (kind == FAR) begin
       far_table[base] = sum;
       far_slope_table[base] = slope;
+    end
+    else if (kind == XTALK) begin
+      xtalk_table[base] = sum;
+      xtalk_slope_table[base] = slope;
     end
     else begin
       echo_table[base] = sum;
@@ -415,9 +437,13 @@ module link_model #(parameter int LANES = 8) (
     for (int p = 1; p < PATTERNS; p++) begin
       lower = p & (p - 1);
       bit_index = lowest_bit[p];
-      if (far) begin
+      if (kind == FAR) begin
         far_table[base + p] = far_table[base + lower] + 2.0 * cursor[bit_index];
         far_slope_table[base + p] = far_slope_table[base + lower] + 2.0 * cursor_slope[bit_index];
+      end
+      else if (kind == XTALK) begin
+        xtalk_table[base + p] = xtalk_table[base + lower] + 2.0 * cursor[bit_index];
+        xtalk_slope_table[base + p] = xtalk_slope_table[base + lower] + 2.0 * cursor_slope[bit_index];
       end
       else begin
         echo_table[base + p] = echo_table[base + lower] + 2.0 * cursor[bit_index];
@@ -426,8 +452,8 @@ module link_model #(parameter int LANES = 8) (
     end
   endfunction
 
-  function automatic void refresh_cursors(input integer e, input integer l, input real skew);
-    integer n, rx, tx, balance, m, below, above, at;
+  function void refresh_cursors(input integer e, input integer l, input real skew);
+    integer n, rx, tx, balance, m, below, above, at, slot, u;
     real far_time, echo_time, early, late, time_ps;
     n = e * LANES + l;
     rx = code_rx(e, l);
@@ -437,84 +463,111 @@ module link_model #(parameter int LANES = 8) (
     above = l < LANES - 1 ? code_tx(e, l + 1) : -1;
     if ($isunknown(below)) below = -1;
     if ($isunknown(above)) above = -1;
-    if (rx == cached_rx[n] && tx == cached_tx[n] && balance == cached_balance[n] && skew == cached_skew[n]
-        && tap_need_on[n] == cached_need[n] && below == cached_neighbour_tx[2 * n]
-        && above == cached_neighbour_tx[2 * n + 1]) return;
-    for (int i = 0; i < FAR_CURSORS; i++) begin
-      m = i - FAR_PRE;
-      far_time = sample_ps[rx] + skew + m * ui_ps;
-      far_cursor[n * FAR_CURSORS + i] = pulse_far(far_time) / 2.0;
-      early = pulse_far(far_time - grid_ps);
-      late = pulse_far(far_time + grid_ps);
-      far_slope[n * FAR_CURSORS + i] = (late - early) / (4.0 * grid_ps);
-    end
-    echo_time = echo_phase(rx, tx, skew);
-    for (int i = 0; i < ECHO_CURSORS; i++) begin
-      m = i - ECHO_PRE;
-      echo_cursor[n * ECHO_CURSORS + i] = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
-      early = pulse_echo(balance, echo_time + m * ui_ps - grid_ps);
-      late = pulse_echo(balance, echo_time + m * ui_ps + grid_ps);
-      echo_slope[n * ECHO_CURSORS + i] = (late - early) / (4.0 * grid_ps);
-    end
-    if (tap_need_on[n]) begin
-      if (echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] != 0.0)
-        echo_slope[n * ECHO_CURSORS + ECHO_PRE + 1] *= tap_need_mv[n] / echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1];
-      echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] = tap_need_mv[n];
-    end
-    far_used[n] = 0;
-    for (int q = 0; q < FAR_CHUNKS; q++) begin
-      if (chunk_significant(1, n, q)) begin
-        fill_chunk(1, n, q);
-        far_list[n * FAR_CHUNKS + far_used[n]] = q;
-        far_used[n]++;
+
+    // far signal: the sampling instant alone
+    if (rx != cached_far_rx[n] || skew != cached_far_skew[n]) begin
+      for (int i = 0; i < FAR_CURSORS; i++) begin
+        m = i - FAR_PRE;
+        far_time = sample_ps[rx] + skew + m * ui_ps;
+        far_cursor[n * FAR_CURSORS + i] = pulse_far(far_time) / 2.0;
+        early = pulse_far(far_time - grid_ps);
+        late = pulse_far(far_time + grid_ps);
+        far_slope[n * FAR_CURSORS + i] = (late - early) / (4.0 * grid_ps);
       end
-    end
-    echo_used[n] = 0;
-    for (int q = 0; q < ECHO_CHUNKS; q++) begin
-      if (chunk_significant(0, n, q)) begin
-        fill_chunk(0, n, q);
-        echo_list[n * ECHO_CHUNKS + echo_used[n]] = q;
-        echo_used[n]++;
-      end
-    end
-    xtalk_used[n] = 0;
-    for (int a = 0; a < AGGRESSORS; a++) begin
-      if (aggressor_slot(e, l, a) < 0 || (a == 0 && below < 0) || (a == 1 && above < 0)) continue;
-      for (int i = 0; i < XTALK_CURSORS; i++) begin
-        at = (n * AGGRESSORS + a) * XTALK_CURSORS + i;
-        time_ps = xtalk_time(e, l, a, i - XTALK_PRE, skew);
-        xtalk_cursor[at] = pulse_xtalk(a, time_ps) / 2.0;
-        xtalk_slope[at] = (pulse_xtalk(a, time_ps + grid_ps) - pulse_xtalk(a, time_ps - grid_ps)) / (4.0 * grid_ps);
-        if (xtalk_cursor[at] > XTALK_FLOOR_MV || xtalk_cursor[at] < -XTALK_FLOOR_MV
-            || xtalk_slope[at] * 4.0 * jitter_ps > XTALK_FLOOR_MV || xtalk_slope[at] * 4.0 * jitter_ps < -XTALK_FLOOR_MV) begin
-          xtalk_list[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = at;
-          xtalk_base[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = aggressor_slot(e, l, a) * HISTORY;
-          xtalk_lag[n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]] = (a < 2 ? 0 : FLIGHT_BITS) + i - XTALK_PRE;
-          xtalk_used[n]++;
+      far_used[n] = 0;
+      for (int q = 0; q < FAR_CHUNKS; q++) begin
+        if (chunk_significant(FAR, n, q)) begin
+          fill_chunk(FAR, n, q);
+          far_list[n * FAR_CHUNKS + far_used[n]] = q;
+          far_used[n]++;
         end
       end
+      cached_far_rx[n] = rx;
+      cached_far_skew[n] = skew;
     end
-    cached_neighbour_tx[2 * n] = below;
-    cached_neighbour_tx[2 * n + 1] = above;
-    cached_rx[n] = rx;
-    cached_tx[n] = tx;
-    cached_balance[n] = balance;
-    cached_skew[n] = skew;
-    cached_need[n] = tap_need_on[n];
+
+    // own echo: our edge against the sampling instant, the balance and the tap need
+    if (rx != cached_rx[n] || tx != cached_tx[n] || balance != cached_balance[n] || skew != cached_skew[n]
+        || tap_need_on[n] != cached_need[n]) begin
+      echo_time = echo_phase(rx, tx, skew);
+      for (int i = 0; i < ECHO_CURSORS; i++) begin
+        m = i - ECHO_PRE;
+        echo_cursor[n * ECHO_CURSORS + i] = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
+        early = pulse_echo(balance, echo_time + m * ui_ps - grid_ps);
+        late = pulse_echo(balance, echo_time + m * ui_ps + grid_ps);
+        echo_slope[n * ECHO_CURSORS + i] = (late - early) / (4.0 * grid_ps);
+      end
+      if (tap_need_on[n]) begin
+        if (echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] != 0.0)
+          echo_slope[n * ECHO_CURSORS + ECHO_PRE + 1] *= tap_need_mv[n] / echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1];
+        echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] = tap_need_mv[n];
+      end
+      echo_used[n] = 0;
+      for (int q = 0; q < ECHO_CHUNKS; q++) begin
+        if (chunk_significant(ECHO, n, q)) begin
+          fill_chunk(ECHO, n, q);
+          echo_list[n * ECHO_CHUNKS + echo_used[n]] = q;
+          echo_used[n]++;
+        end
+      end
+      cached_rx[n] = rx;
+      cached_tx[n] = tx;
+      cached_balance[n] = balance;
+      cached_skew[n] = skew;
+      cached_need[n] = tap_need_on[n];
+    end
+
+    // crosstalk: the sampling instant and the neighbours' edges. A cursor under the floor is left to the
+    // statistical eye, so it is zero here and a chunk without one above the floor is skipped.
+    if (rx != cached_xtalk_rx[n] || skew != cached_xtalk_skew[n] || below != cached_neighbour_tx[2 * n]
+        || above != cached_neighbour_tx[2 * n + 1]) begin
+      xtalk_used[n] = 0;
+      for (int a = 0; a < AGGRESSORS; a++) begin
+        slot = aggressor_slot(e, l, a);
+        if (slot < 0 || (a == 0 && below < 0) || (a == 1 && above < 0)) continue;
+        for (int i = 0; i < XTALK_CURSORS; i++) begin
+          at = (n * AGGRESSORS + a) * XTALK_CURSORS + i;
+          time_ps = xtalk_time(e, l, a, i - XTALK_PRE, skew);
+          xtalk_cursor[at] = pulse_xtalk(a, time_ps) / 2.0;
+          xtalk_slope[at] = (pulse_xtalk(a, time_ps + grid_ps) - pulse_xtalk(a, time_ps - grid_ps)) / (4.0 * grid_ps);
+          if (!(xtalk_cursor[at] > XTALK_FLOOR_MV || xtalk_cursor[at] < -XTALK_FLOOR_MV
+                || xtalk_slope[at] * 4.0 * jitter_ps > XTALK_FLOOR_MV || xtalk_slope[at] * 4.0 * jitter_ps < -XTALK_FLOOR_MV)) begin
+            xtalk_cursor[at] = 0.0;
+            xtalk_slope[at] = 0.0;
+          end
+        end
+        for (int q = 0; q < XTALK_CHUNKS; q++) begin
+          if (chunk_significant(XTALK, n * AGGRESSORS + a, q)) begin
+            fill_chunk(XTALK, n * AGGRESSORS + a, q);
+            u = n * AGGRESSORS * XTALK_CHUNKS + xtalk_used[n];
+            xtalk_list[u] = (n * AGGRESSORS + a) * XTALK_CHUNKS + q;
+            xtalk_slot[u] = slot;
+            xtalk_offset[u] = XTALK_PRE - (a < 2 ? 0 : FLIGHT_BITS) - CHUNK * q;
+            xtalk_first[u] = (n * AGGRESSORS + a) * XTALK_CURSORS + CHUNK * q;
+            xtalk_count[u] = XTALK_CURSORS - CHUNK * q < CHUNK ? XTALK_CURSORS - CHUNK * q : CHUNK;
+            xtalk_used[n]++;
+          end
+        end
+      end
+      cached_xtalk_rx[n] = rx;
+      cached_xtalk_skew[n] = skew;
+      cached_neighbour_tx[2 * n] = below;
+      cached_neighbour_tx[2 * n + 1] = above;
+    end
   endfunction
 
   // BIT HISTORY
-  function automatic integer own_symbol(input integer n, input integer k);
+  function integer own_symbol(input integer n, input integer k);
     if (k < 0) return 0;
     return symbol[n * HISTORY + (k & (HISTORY - 1))];
   endfunction
 
-  function automatic integer held_bit(input integer n, input integer k);
+  function integer held_bit(input integer n, input integer k);
     if (k < 0) return 0;
     return held[n * HISTORY + (k & (HISTORY - 1))];
   endfunction
 
-  task automatic capture(input integer e);
+  function void capture(input integer e);
     integer n, k;
     logic [15:0] word;
     logic idle;
@@ -545,13 +598,13 @@ module link_model #(parameter int LANES = 8) (
       end
     end
     words[e]++;
-  endtask
+  endfunction
 
   // SLICER INPUT
   // sum_p - sum_n in mV at lane l of end e for our bits first .. first + count - 1, into input_buffer,
   // at the cursors of the last refresh; random adds jitter to each sampling instant.
-  task automatic sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
-    integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s;
+  function void sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
+    integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s, slot, history;
     int unsigned state;
     real jitter, y, own_level, tap_step;
     n = e * LANES + l;
@@ -612,23 +665,35 @@ module link_model #(parameter int LANES = 8) (
       end
 
       // crosstalk from the neighbours
-      for (int u = n * AGGRESSORS * XTALK_CURSORS; u < n * AGGRESSORS * XTALK_CURSORS + xtalk_used[n]; u++) begin
-        position = k - xtalk_lag[u];
-        if (position >= 0) begin
-          s = symbol[xtalk_base[u] + (position & (HISTORY - 1))];
-          if (s != 0) y += s * (xtalk_cursor[xtalk_list[u]] + xtalk_slope[xtalk_list[u]] * jitter);
+      for (int u = n * AGGRESSORS * XTALK_CHUNKS; u < n * AGGRESSORS * XTALK_CHUNKS + xtalk_used[n]; u++) begin
+        position = k + xtalk_offset[u];
+        slot = xtalk_slot[u];
+        // an aggressor idle over the whole chunk adds nothing
+        if (position >= 0 && position - (CHUNK - 1) <= last_active[slot]) begin
+          history = slot * HISTORY;
+          if (position >= CHUNK - 1 && full[history + (position & (HISTORY - 1))]) begin
+            at = xtalk_list[u] * PATTERNS + pattern[history + (position & (HISTORY - 1))];
+            y += xtalk_table[at] + xtalk_slope_table[at] * jitter;
+          end
+          else
+            for (int t = 0; t < xtalk_count[u]; t++)
+              if (position - t >= 0) begin
+                s = symbol[history + ((position - t) & (HISTORY - 1))];
+                at = xtalk_first[u] + t;
+                if (s != 0) y += s * (xtalk_cursor[at] + xtalk_slope[at] * jitter);
+              end
         end
       end
       input_buffer[n * BUFFER + i] = y;
     end
     jitter_state[n] = state;
-  endtask
+  endfunction
 
-  function automatic integer slicer_of(input integer n, input integer k);
+  function integer slicer_of(input integer n, input integer k);
     return (k + parity[n]) & 1;
   endfunction
 
-  function automatic real slicer_offset_mv(input integer e, input integer l, input integer slicer);
+  function real slicer_offset_mv(input integer e, input integer l, input integer slicer);
     integer n;
     n = e * LANES + l;
     return slicer_raw_mv[slicer] + slicer_trim_mv[slicer] * (code_trim(e, l, slicer) - 32) + offset_knob_mv[2 * n + slicer];
@@ -637,7 +702,7 @@ module link_model #(parameter int LANES = 8) (
   // CODES WHILE BOTH ENDS SEND
   // With the far end sending, a slicer's sign carries no error information, so the logic freezes its
   // codes, and none of them may sit at a rail.
-  function automatic bit both_sending(input integer e, input integer l, input integer first);
+  function bit both_sending(input integer e, input integer l, input integer first);
     integer n, far;
     n = e * LANES + l;
     far = (1 - e) * LANES + l;
@@ -647,7 +712,7 @@ module link_model #(parameter int LANES = 8) (
            && full[far * HISTORY + ((first - FLIGHT_BITS + 7) & (HISTORY - 1))];
   endfunction
 
-  function automatic void check_link_codes(input integer e, input integer l);
+  function void check_link_codes(input integer e, input integer l);
     integer n, tap;
     longint codes;
     logic [4:0] up, down;
@@ -667,21 +732,23 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // RECEIVED WORDS
+  // Tasks that the lanes' processes call at the same instant are automatic, as a static task's arguments
+  // would be shared between them; their work is done in functions, which run inside the caller's process.
   task automatic deliver(input integer e, input integer l);
+    if (loaded) received[e * LANES + l] <= #1 decisions(e, l);
+  endtask
+
+  function logic [15:0] decisions(input integer e, input integer l);
     integer n, first, slicer;
     int unsigned state;
     real offset [0:1];
     real y;
     logic [15:0] bits;
     n = e * LANES + l;
-    if (!loaded) return;
     first = 16 * (words[e] - PIPELINE_WORDS) - latency[n];
 
     // Before the logic leaves reset its codes are unknown, and the slicers are taken to read zeros.
-    if (codes_unknown(e, l)) begin
-      received[n] <= #1 16'h0;
-      return;
-    end
+    if (codes_unknown(e, l)) return 16'h0;
 
     // with both drivers idle over the whole span the input is the idle level
     if (first - ECHO_POST > last_active[n] && first - FLIGHT_BITS - FAR_POST > last_active[(1 - e) * LANES + l])
@@ -708,12 +775,12 @@ module link_model #(parameter int LANES = 8) (
     noise_state[n] = state;
     if (peak_input_mv > SLICER_LIMIT_MV) fail($sformatf("end %0d lane %0d: %0.1f mV at the slicer input", e, l, peak_input_mv));
     samples_taken += 16;
-    received[n] <= #1 bits;
-  endtask
+    return bits;
+  endfunction
 
   // CALIBRATION COMPARATOR
   // The pull-up leg works against the ZQ resistor to vss; the pull-down leg against the pull-up leg.
-  function automatic real calibration_node(input integer e, input integer l);
+  function real calibration_node(input integer e, input integer l);
     integer n, up, down;
     logic select;
     n = e * LANES + l;
@@ -795,7 +862,7 @@ module link_model #(parameter int LANES = 8) (
   integer eye_outside;
 
   // P(N(0, 1) > x), from the Chebyshev fit of erfc (fractional error below 1.2e-7)
-  function automatic real upper_tail(input real x);
+  function real upper_tail(input real x);
     real z, t, value;
     z = (x < 0.0 ? -x : x) / 1.4142135623730951;
     t = 1.0 / (1.0 + 0.5 * z);
@@ -805,7 +872,7 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // far main cursor and the ISI cursors at one sampling instant, all for a +-1 symbol
-  function automatic void eye_cursors(input integer e, input integer l, input real skew, input integer point);
+  function void eye_cursors(input integer e, input integer l, input real skew, input integer point);
     integer n, rx, tx, balance, tap, m, at;
     real delay, echo_time, cursor;
     n = e * LANES + l;
@@ -833,7 +900,7 @@ module link_model #(parameter int LANES = 8) (
           pulse_xtalk(a, xtalk_time(e, l, a, i - XTALK_PRE, delay)) / 2.0;
   endfunction
 
-  function automatic void eye_distribution(input integer point);
+  function void eye_distribution(input integer point);
     integer shift;
     real cursor;
     for (int i = 0; i < EYE_BINS; i++) eye_pmf[i] = 0.0;
@@ -856,7 +923,7 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // Adds one sampling instant's distribution around its main cursor, for ones (side 0) and zeros (side 1).
-  function automatic void eye_accumulate(input integer point);
+  function void eye_accumulate(input integer point);
     integer shift, at;
     for (int side = 0; side < 2; side++) begin
       shift = $rtoi($floor((side == 0 ? 1.0 : -1.0) * (eye_main[point] - eye_main_mid) / eye_bin_mv + 0.5));
@@ -873,7 +940,7 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // probability that a sent one lands below v (side 0), or a sent zero above v (side 1)
-  function automatic real eye_error(input integer side, input real v);
+  function real eye_error(input integer side, input real v);
     real total, level, z, p;
     total = 0.0;
     for (int i = level_low[side]; i <= level_high[side]; i++) begin
@@ -887,7 +954,7 @@ module link_model #(parameter int LANES = 8) (
     return total;
   endfunction
 
-  function automatic real eye_contour(input integer side);
+  function real eye_contour(input integer side);
     real low, high, middle;
     low = -SLICER_LIMIT_MV;
     high = SLICER_LIMIT_MV;
@@ -908,7 +975,7 @@ module link_model #(parameter int LANES = 8) (
   real margin_values [0:MARGIN_CACHE-1];
   integer margin_next = 0;
 
-  function automatic string margin_key(input integer e, input integer l, input real skew);
+  function string margin_key(input integer e, input integer l, input real skew);
     integer n;
     n = e * LANES + l;
     return $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %f %f %f %f %f %f %f", code_rx(e, l),
@@ -918,7 +985,7 @@ module link_model #(parameter int LANES = 8) (
                      offset_knob_mv[2 * n + 1], skew, noise_scale, jitter_scale, 0.0);
   endfunction
 
-  function automatic real margin_mv(input integer e, input integer l, input real skew);
+  function real margin_mv(input integer e, input integer l, input real skew);
     string key;
     real value;
     key = margin_key(e, l, skew);
@@ -931,7 +998,7 @@ module link_model #(parameter int LANES = 8) (
     return value;
   endfunction
 
-  function automatic real statistical_margin_mv(input integer e, input integer l, input real skew);
+  function real statistical_margin_mv(input integer e, input integer l, input real skew);
     integer n, balance, tap;
     real spread, sum, total, base_offset, offset, worst, ones, zeros, move;
     n = e * LANES + l;
@@ -986,7 +1053,7 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // TEST KNOBS
-  function automatic integer slot(input integer e, input integer l);
+  function integer slot(input integer e, input integer l);
     if (e < 0 || e >= ENDS || l < 0 || l >= LANES) begin
       fail($sformatf("knob on end %0d lane %0d, which does not exist", e, l));
       return 0;
@@ -1068,13 +1135,19 @@ module link_model #(parameter int LANES = 8) (
       linked_codes[n] = -1;
       received[n] = 16'h0;
       compare_out[n] = 1'b0;
+      cached_far_rx[n] = -1;
+      cached_far_skew[n] = 0.0;
       cached_rx[n] = -1;
       cached_tx[n] = -1;
       cached_balance[n] = -1;
       cached_skew[n] = 0.0;
       cached_need[n] = 0;
+      cached_xtalk_rx[n] = -1;
+      cached_xtalk_skew[n] = 0.0;
       cached_neighbour_tx[2 * n] = -2;
       cached_neighbour_tx[2 * n + 1] = -2;
+      far_used[n] = 0;
+      echo_used[n] = 0;
       xtalk_used[n] = 0;
     end
     for (int i = 0; i < SLOTS * HISTORY; i++) begin

@@ -22,6 +22,9 @@ module echo_lms
   localparam int VOTE_WORDS  = 4;
   localparam int UPDATES     = 160;        // about 31,000 UI
   localparam int STEADY      = 32;
+  // A probe sum nearer zero than a quarter of its full agreement (64) is taken as no sign:
+  // an untrained tap's previous-bit echo can hold the decisions at one end code.
+  localparam logic signed [8:0] PROBE_CLEAR = 9'sd16;
 
   logic signed [5:0] tap_vote;
 
@@ -30,13 +33,15 @@ module echo_lms
 
   // The balance code's sense is not assumed: the sign of the echo's agreement with our
   // current bit is measured at both end codes first, and the updates step away from the
-  // end whose sign they still see. Equal signs at both ends leave no null in range.
+  // end whose sign they still see. Equal signs at both ends leave no null in range. Where
+  // one end's sum is too near zero to show a sign, the other end's sign alone gives the sense;
+  // where neither shows a sign, there is no echo to null and the step fails.
   typedef enum logic [2:0] {IDLE, PROBE_LOW, PROBE_HIGH, ADAPT} step_t;
 
   step_t             step;
   logic [4:0]        timer;
   logic signed [8:0] probe_sum;
-  logic              low_sign;
+  logic              low_sign, low_clear, sum_clear;
   logic [4:0]        start_balance;
   logic [4:0]        balance_code, probe_code;
   logic [7:0]        updates;
@@ -56,6 +61,7 @@ module echo_lms
   logic signed [8:0] sum, tap_sum, next_tap_sum;
 
   assign sum          = probe_sum + 9'(echo_vote);
+  assign sum_clear   = sum >= PROBE_CLEAR || sum <= -PROBE_CLEAR;
   assign next_tap_sum = tap_sum + 9'(tap_vote);
 
   always_comb begin
@@ -88,6 +94,7 @@ module echo_lms
       probe_sum      <= '0;
       tap_sum        <= '0;
       low_sign       <= 1'b0;
+      low_clear      <= 1'b0;
       start_balance  <= 5'd16;
       balance_code   <= 5'd16;
       probe_code     <= '0;
@@ -113,12 +120,14 @@ module echo_lms
           if (measured) begin
             if (step == PROBE_LOW) begin
               low_sign   <= sum >= 0;
+              low_clear  <= sum_clear;
               probe_code <= 5'd31;
               step       <= PROBE_HIGH;
-            end else if ((sum >= 0) == low_sign) begin
+            end else if ((!low_clear && !sum_clear) || (low_clear && sum_clear && (sum >= 0) == low_sign)) begin
               step <= IDLE;
               fail <= 1'b1;
             end else begin
+              if (!low_clear) low_sign <= sum < 0;
               balance_code <= start_balance;
               balance_low  <= start_balance;
               balance_high <= start_balance;

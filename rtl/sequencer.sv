@@ -54,6 +54,10 @@ module sequencer
   localparam int STEP_LIMIT     = 2048;
   localparam int WAIT_LIMIT     = 4096;
   localparam int LINK_LIMIT     = 1024;
+  // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
+  // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, and a
+  // quiet check after them.
+  localparam int FINISH_LIMIT   = 3 * STEP_LIMIT + 2 * QUIET_WORDS;
   localparam int CLOCK_WINDOW   = 64;
   // Our own PRBS is still locked for a few words after we stop sending.
   localparam int OWN_BLIND      = SETTLE_WORDS + 8;
@@ -157,7 +161,7 @@ module sequencer
 
       WAIT_FIRST, HANDOVER:
         if (appeared && quiet_count == 7'(QUIET_WORDS)) next = state == WAIT_FIRST ? QUIET : LINK;
-        else if (timer == 13'(WAIT_LIMIT)) begin
+        else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
           next       = FAIL;
           next_cause = CAUSE_TIMEOUT;
         end
@@ -223,6 +227,8 @@ module sequencer
       link_up   <= next == LINK && state == LINK && far_lock;
 
       if (next != state) timer <= '0;
+      // the other end's own steps start when it is first heard
+      else if ((state == WAIT_FIRST || state == HANDOVER) && far_lock && !appeared) timer <= '0;
       else if (timer != '1) timer <= timer + 13'd1;
 
       if (next != state || any_lock) quiet_count <= '0;

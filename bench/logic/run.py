@@ -113,7 +113,8 @@ def run_case(name, timeout):
 def main():
     parser = argparse.ArgumentParser(description="logic bench: both ends' training logic closed around the model")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases (no figures)")
-    parser.add_argument("--timeout", type=int, default=1800, help="seconds for each case")
+    # a hang guard only: each case bounds its own simulated time, and a loaded 2-core machine is slow
+    parser.add_argument("--timeout", type=int, default=5400, help="seconds for each case")
     parser.add_argument("--jobs", type=int, default=4, help="cases run at once")
     options = parser.parse_args()
 

@@ -28,30 +28,32 @@ real-number model where the row says so (no layout is extracted yet). Runs **T**
 the lane bench at tt, ss and ff (`signoff sim signoff/lane.toml lane --corner C`), the bench that
 `signoff run` runs at each corner: the block runs, the training logic of both ends on the model at
 that corner's parameters, and then the transistor lane at the codes that the logic found for end A,
-lane 0, with the far end active (11 words) and silent (6 words), and the DC hybrid run. **C** is the
-channel's own run (`python3 channel/measure.py`). Rows named by a bench come from
+lane 0, with the far end active (11 words) and silent (6 words), and the DC hybrid run. **M** is the
+model bench at tt (`signoff sim signoff/lane.toml model --corner tt`), run after the first end's
+hand-over wait was lengthened (see the design notes); T ran before that change, which moves no trained
+code of lane 0. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come from
 `signoff sim signoff/lane.toml BENCH --corner C`.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Transistor lane: errors of bits compared | 0 of 132 | 0 of 137 | 0 of 138 | 0 of at least 127 | schematic, T S F |
-| Far eye at the slicer input, far end and own driver active | 158.8 mV | 95.0 mV | 127.1 mV | 60 mV min | schematic, T S F |
-| Residual echo, far end silent, trained codes | 11.5 mV | 25.7 mV | 12.8 mV | 40 mV max | schematic, T S F |
-| One end's power over 2 Gb/s | 5.33 pJ/bit | 4.79 pJ/bit | 6.09 pJ/bit | 18 pJ/bit at tt | schematic, T S F |
-| Model eye against the transistor eye (model's replay) | 4.4 % (165.8 mV) | 64.6 % (156.4 mV) | 32.7 % (168.6 mV) | 20 % max | model and schematic, T S F |
+| Far eye at the slicer input, far end and own driver active | 159.8 mV | 94.6 mV | 124.7 mV | 60 mV min | schematic, T S F |
+| Residual echo, far end silent, trained codes | 10.9 mV | 23.9 mV | 12.1 mV | 40 mV max | schematic, T S F |
+| One end's power over 2 Gb/s | 5.33 pJ/bit | 4.79 pJ/bit | 6.11 pJ/bit | 18 pJ/bit at tt | schematic, T S F |
+| Model eye against the transistor eye (model's replay) | 3.8 % (165.8 mV) | 65.2 % (156.4 mV) | 35.2 % (168.6 mV) | 20 % max | model and schematic, T S F |
 | Canceller converged | 8288 UI | 11940 UI | 8864 UI | 20,000 UI max | model, T S F |
 | Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 43.5 mV | 34.9 mV | 41.7 mV | 20 mV min | model (estimate), T S F |
-| Lanes of either end that did not link on the model | 1 | 0 | 0 | 0 (own row) | model, T S F |
+| Lanes of either end that did not link on the model | 0 (1 in T) | 0 | 0 | 0 (own row) | model, M S F |
 | Trained codes: pu, pd, balance, tap, trims, rx phase, tx phase | 13, 12, 6, -1, 31/30, 11, 14 | 20, 19, 9, -1, 31/31, 20, 15 | 6, 6, 4, -1, 31/31, 16, 15 | | model, T S F |
-| Sampling instant against the far eye's centre | -6 ps | -62 ps | -44 ps | 25 ps (own row) | schematic, T S F |
-| Our pad edge to the next sampling instant | 177 ps | 205 ps | 277 ps | 200 ps min (own row) | schematic, T S F |
+| Sampling instant against the far eye's centre | -12.5 ps | -62.5 ps | -43.8 ps | 25 ps (own row) | schematic, T S F |
+| Our pad edge to the next sampling instant | 172 ps | 204 ps | 269 ps | 200 ps min (own row) | schematic, T S F |
 | Slicer input move with our data held high, then low | 6.3 mV | 3.2 mV | 6.7 mV | 2 mV (own row) | schematic, T S F |
 | Far pulse: main cursor, main plus signed ISI against the step | 174.9 mV, 0.01 mV | 167.9 mV, 0.03 mV | 182.7 mV, 0.01 mV | 1 mV (own row) | schematic, T S F |
 | Echo cursor r0 at balance 16, at the trained balance | 51.8, -0.7 mV | 34.9, 2.1 mV | 68.7, -0.9 mV | | schematic, T S F |
-| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.33 pJ/bit | 4.25 against 4.79 | 5.61 against 6.09 | | schematic, T S F |
-| Lane bench CPU: blocks, model, transistor lane | 4.7, 5.0, 15.5 min | 4.8, 2.7, 14.1 min | 5.5, 2.4, 17.2 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns | 7.2 s | 6.9 s | 7.9 s | | T S F |
-| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged | 15, 0, 1 | | | 0, 0, 1 | model, `make logic` |
+| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.33 pJ/bit | 4.25 against 4.79 | 5.61 against 6.11 | | schematic, T S F |
+| Lane bench CPU: blocks, model, transistor lane | 4.3, 4.9, 12.1 min (model 1.9 min in M) | 4.7, 2.4, 11.0 min | 5.4, 2.2, 12.9 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns | 5.5 s | 5.2 s | 5.8 s | | T S F |
+| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (19.6 CPU min) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
@@ -66,14 +68,14 @@ channel's own run (`python3 channel/measure.py`). Rows named by a bench come fro
 The slice holds 1493 transistors (counted after `make netlist`). At ss the transistor lane is now
 error-free: the slicers' common mode is lifted to 4/7 of vdd, each slicer has a trim pair on its own
 tail, and the trained rx and tx phase codes place the sampling instant and our own edges. The model
-agrees with the transistor eye at tt but reads 33 to 65 % high at ss and ff, and the lane samples
+agrees with the transistor eye at tt but reads 35 to 65 % high at ss and ff, and the lane samples
 44 to 62 ps before the far eye's centre there, so the model misses something that the transistor
 lane has at those corners; `doc/open_limits.rst` records it with the other unmet rows, and
 `signoff/pending` lists every row that is not met or not built. No low error rate is claimed from a
 transistor run: a run compares about 135 bits, and ngspice adds no device noise in transient. The
 margin is the model's estimate at 1e-12 with the noise and jitter above. The logic bench closes both
-ends' training logic of 8 lanes around the model; its 15 failed checks are all in the case that
-retrains from a non-zero tap, where lane 0 of the first end ends its first training with "echo range".
+ends' training logic of 8 lanes around the model, and all its cases pass (`make logic`: 0 failed
+checks, 0 unknown outputs after reset, the calibration failure flagged; 20.9 CPU minutes).
 
 ![eye at ss](doc/eye_ss.png)
 ![training trace](doc/training_trace.png)
@@ -88,7 +90,7 @@ list of open items, `signoff/pending`. The Python packages that the benches and 
 installed by `make deps`, which both commands below run first.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-25 CPU minutes):
+21 CPU minutes):
 
     make lane
 
