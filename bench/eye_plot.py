@@ -41,6 +41,7 @@ def main():
     parser.add_argument("--rate", type=float, default=2e9)
     parser.add_argument("--skip", type=float, default=8e-9, help="start-up time left out, s")
     parser.add_argument("--source", required=True, help="the run that made the waveform, for the title")
+    parser.add_argument("--netlist", required=True, help="what the lane simulated, for the title")
     parser.add_argument("--output", type=Path, required=True)
     args = parser.parse_args()
 
@@ -52,7 +53,7 @@ def main():
     axes.axvline(0, color="k", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("sum_p - sum_n (mV)")
-    axes.set_title(f"slicer input at {args.corner}, both ends sending (schematic, {args.source})", fontsize=9)
+    axes.set_title(f"slicer input at {args.corner}, both ends sending ({args.netlist}, {args.source})", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)

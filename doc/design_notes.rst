@@ -394,6 +394,59 @@ Sampling plan on the pulse's edge
    the peak left the model a margin of -78 mV there. The bench now launches the forwarded clock for
    the pulse's centre, midway between its half-height points (348 ps).
 
+Drawn receive front end
+-----------------------
+
+rppd without its marking layer
+   Magic writes rppd without EXTBlock, and the kit's LVS then found no resistor at all. The first fix
+   put EXTBlock over the resistor's poly alone, which in Magic's GDS is only the two heads: the body
+   is drawn on the PolyRes marker. Magic then read two 0.43 um resistors at each end, both shorted.
+   ``layout/finish_gds.py`` now draws EXTBlock over the union of heads and body, 0.18 um larger,
+   inside each resistor's own cell, where a reader of the hierarchy looks for it.
+
+Gate vias of narrow devices
+   The MOS generator's own via on each gate contact came within 0.18 um of the source and drain vias
+   of the 0.15 and 0.3 um devices (V1.b, M2.b, M1.b, hundreds of each). A metal1 bar along the gate
+   contacts hit the source and drain pads just as badly. Each gate contact now drops through a metal1
+   tab to a via outside the device, and the vias are joined on metal2 below it.
+
+Pads below the area rule
+   The contact pads of the 0.15 and 0.3 um devices are 0.3 by 0.21 um, under the 0.09 um2 of M1.d.
+   Each is lengthened along its wire. On the 2.5 um trim sources the generator's contact row over the
+   whole gate length reached 0.15 um from the source and drain pads; half the length is drawn now.
+
+Half a grid step
+   Magic's findlabel returns a box one internal unit wide, and the script first took its centre, so
+   every terminal sat 2.5 nm off the grid and a wire 0.2 um wide came out 0.195 um (M2.a). The script
+   now takes the box's lower left corner.
+
+Fingers as devices
+   Magic extracts each finger as a transistor, 552 of them against 138 in the schematic, and the
+   trim sources alone would have tripled the front end's cost in every bench. Parallel fingers are
+   merged into multiplied devices with their junction areas summed (``layout/merge_fingers.py``);
+   the slicer deck gave the same figures to the last digit on both netlists.
+
+Steering inverters across the resistor row
+   In the first floorplan the steering inverters sat two rows away from the steering pair, and their
+   outputs crossed the 20 um row of resistors: 10.6 fF of wire on each, against the weak falling edge
+   kept for make before break. The tap settled in 168 ps at tt. The inverters now flank the pair in
+   the rows beside it, with 4.7 fF, and the tap settles in 110 ps.
+
+Slicer offset from its wiring
+   The first drawn slicers had an offset beyond the decision deck's 20 mV search at tt and decided
+   in 542 ps. The clock ran beside p and not beside q (1.05 against 0.34 fF), a tap_data_b wire passed
+   p, and the two latch nodes ran on neighbouring tracks with 3.3 fF between them. Each slicer is now
+   drawn symmetric about its own axis, the nets of a mirror pair share a track or keep a track
+   between them where they cross, the precharge devices take their clock from above, and tracks are
+   0.6 um apart. The thresholds came to 1.6 mV at tt and the decision to 412 ps, which is still
+   slower than the schematic's 286 ps: each latch node carries about 9 fF of wire.
+
+Decision outside the deck's window
+   At ss the drawn slicers took over 580 ps to decide +-5 mV, longer than the decision run left after
+   its fourth sample, and the measurement failure stopped the lane bench before the lane. The slicer
+   bench's decision run now goes on 1.1 ns past that sample, so a slow decision is timed and judged
+   rather than lost.
+
 Lane bench
 ----------
 

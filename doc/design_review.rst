@@ -296,3 +296,61 @@ from the schematics.
 The rx_clock cases are kept as rows of the project's own (``rx_clock_duty_cold``,
 ``rx_phase_step_cold``), and the slicer's as the slicer_decision row; all three stand in
 ``signoff/pending`` with their attempts in ``doc/open_limits.rst``.
+
+Drawn receive front end
+-----------------------
+
+rx_front was drawn by ``layout/rx_front.tcl`` and its extraction put back into every bench of the
+lane. The block passes the kit's DRC and LVS (``signoff run signoff/rx_front.toml``). The findings
+below came from its extraction and from the lane and block benches run on it
+(``signoff sim signoff/lane.toml BENCH --corner C``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 28 26 10
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - In the first drawn slicers one threshold lay beyond the decision deck's 20 mV search. The
+       clock, a tap_data_b wire and the other latch node ran beside one node of a mirror pair and
+       not beside its partner.
+     - Each slicer drawn symmetric about its own axis, mirror nets on one track or a track apart,
+       the precharge clock taken from above, tracks 0.6 um apart.
+     - ``slicer_decision`` thresholds at mid trim; the lane's trained trims.
+     - met: 1.6 and 1.6 mV at tt, -0.3 and 3.4 mV at ss
+   * - D2
+     - Each latch node carries about 9 fF of wire, and the slicers decide +-5 mV in 412, 619 and
+       292 ps at tt, ss and ff (286, 399 and 206 ps on the schematic).
+     - Six floorplan and wiring attempts, recorded in ``doc/open_limits.rst``.
+     - slicer_decision row at every corner.
+     - open (the lane decides its signal in time)
+   * - D3
+     - The steering inverters' outputs crossed the resistor row with 10.6 fF of wire, and the tap
+       settled in 168 ps at tt.
+     - The inverters flank the steering pair in the rows beside it (4.7 fF).
+     - tap_settle in ``signoff/rx_front.toml`` at every corner.
+     - met: 110, 135 and 95 ps
+   * - D4
+     - Magic extracts every finger as a device, 552 against 138, which would have tripled the front
+       end's cost in every bench.
+     - Parallel fingers are merged into multiplied devices with their junction areas summed.
+     - ``tests/test_merge_fingers.py``; the slicer deck gives equal figures on both netlists.
+     - met: 139 devices; the tt lane deck ran at 4.6 CPU s a simulated ns (5.5 on the schematic)
+   * - D5
+     - sum_p and sum_n carry 10.6 and 11.9 fF of wire, where the schematic's benches had assumed
+       15 fF, and the summing resistors' far ends see 1.8 fF.
+     - The estimated loads on the summing node and on the latches' outputs are removed from the
+       rx level and the block decks.
+     - sum_tau, far_eye and echo_residual at every corner.
+     - met: sum_tau 15.5, 17.0 and 14.2 ps; far eye 155.2, 94.4 and 127.5 mV
+   * - D6
+     - A summing resistor drawn one square short (6.6 um in place of 8.6 um) is a slip of one line
+       in the layout script's device table.
+     - The LVS compares resistor sizes within 1 %.
+     - The layout fault ``tests/faults/sum_resistor_short.patch`` in ``signoff/rx_front.toml``.
+     - met: caught by lvs
+

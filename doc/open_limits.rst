@@ -90,8 +90,8 @@ As it stands (not a further attempt): with the lane deck at trtol=20, the same b
 (model 165.8 mV, lane 159.8 mV), 65.2 % at ss (156.4 against 94.6 mV) and 35.2 % at ff (168.6 against
 124.7 mV), schematic, ``signoff sim signoff/lane.toml lane --corner C``.
 
-Slicer decision and latch at ss (slicer_decision, a row of the project's own)
-------------------------------------------------------------------------------
+Slicer decision and latch (slicer_decision, a row of the project's own)
+------------------------------------------------------------------------
 
 The slicers must decide and latch +-5 mV within 300 ps at every corner. The rx_front block deck
 ``bench/blocks/slicer_decision.sp`` (``signoff sim signoff/lane.toml slicer_decision --corner C``,
@@ -111,6 +111,29 @@ deck and a bare slicer core:
 
 The lane itself decides its larger signal in time at ss (see the PRBS rows). A preamplifier ahead of
 each slicer is the remedy left.
+
+Since rx_front is drawn, the deck simulates its extraction, and the wire on the latch and buffer
+nodes slows every corner: 412 ps at tt, 619 ps at ss and 292 ps at ff, with thresholds within 3.5 mV
+of zero. Attempts on the layout, each measured with the same deck at tt after ``make layout``:
+
+8. The first floorplan, devices in rows in the order of the schematic and tracks 0.3 um apart:
+   541.6 ps, and the even slicer's threshold beyond the deck's 20 mV search.
+9. Each slicer drawn symmetric about its own axis, its output stage in rows of its own, the
+   precharge clock taken from above, mirror nets sharing a track: 486 ps, thresholds 4.7 and -5.9 mV.
+10. The latch pair on the axis with the input pair outside it: 467 ps and +-10 mV. The first buffer
+    stage beside the latch as well: 456 ps and +-15 mV.
+11. Tracks 0.6 um apart on the floorplan of attempt 9: 412 ps and 1.6 mV. This is kept. At 0.8 um
+    apart the longer spines gave 429 ps.
+12. The latch's and the first buffer's gates wired out beside each device, so that the latch nodes
+    stay in the channel between the nmos and pmos rows: 472 to 503 ps, with about 8 fF still on each
+    node. Not kept.
+13. Scratch copies of the extracted netlist with the latch, the first and the second buffer stage
+    doubled: 343 ps at tt and 569 ps at ss. Larger devices load the summing node and move the
+    kickback rows, so this is not taken into the schematic without those rows run again.
+
+The channel-and-track wiring of the layout script leaves about 9 fF on each latch node. A slicer core
+drawn by hand, with the cross-coupled pair wired in metal1 and metal2 inside its own rows, is what is
+left to try, together with the preamplifier.
 
 Duty error and phase step of rx_clock at slow and cold (rx_clock_duty_cold, rx_phase_step_cold)
 -----------------------------------------------------------------------------------------------

@@ -22,10 +22,5 @@ cw_ckb ckb vss 12f
 cw_vtt vtt vss 8f
 cw_q_even q_even vss 4f
 cw_q_odd q_odd vss 4f
-* sum_p and sum_n run about 150 um to both slicers, the tap dac and the trim cascodes, and each
-* slicer's q about 100 um to its buffer inside rx_front.
-cw_sum_p xfront.sum_p vss 15f
-cw_sum_n xfront.sum_n vss 15f
-cw_q_even_inner q_even vss 10f
-cw_q_odd_inner q_odd vss 10f
+* rx_front's own wiring, the summing node and the latches included, comes with its extraction.
 .ends rx

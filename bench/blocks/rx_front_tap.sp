@@ -35,8 +35,6 @@ xdut pad rep vtt tap_data tap_data_b high high high high high idle
 + low low ibias q_even q_odd vdd vss rx_front
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
-cs1 xdut.sum_p 0 15f
-cs2 xdut.sum_n 0 15f
 
 .options method=gear
 .control

@@ -29,8 +29,6 @@ xdut pad rep vtt low high low low low low low high
 * NEXT STAGE
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
-cs1 xdut.sum_p 0 15f
-cs2 xdut.sum_n 0 15f
 
 .options method=gear
 .control

@@ -23,60 +23,70 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematics with estimated wire loads, or from the
-real-number model where the row says so (no layout is extracted yet). Runs **T**, **S** and **F** are
-the lane bench at tt, ss and ff (`signoff sim signoff/lane.toml lane --corner C`), the bench that
-`signoff run` runs at each corner: the block runs, the training logic of both ends on the model at
-that corner's parameters, and then the transistor lane at the codes that the logic found for end A,
-lane 0, with the far end active (11 words) and silent (6 words), and the DC hybrid run. **M** is the
-model bench at tt (`signoff sim signoff/lane.toml model --corner tt`), run after the first end's
-hand-over wait was lengthened (see the design notes); T ran before that change, which moves no trained
-code of lane 0. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come from
-`signoff sim signoff/lane.toml BENCH --corner C`.
+The receive front end, rx_front, is drawn: `layout/rx_front.tcl` places the kit's devices with
+Magic's generators and wires them on its own tracks, and the layout passes the kit's DRC and LVS in
+`signoff run signoff/rx_front.toml`. Its extraction (wiring capacitance only, with parallel fingers
+merged into multiplied devices) stands in for the schematic in every bench of the lane configuration.
+Every other block is simulated from its schematic with estimated wire loads, and rows marked model
+come from the real-number model.
+
+Runs **T**, **S** and **F** are the lane bench at tt, ss and ff (`signoff sim signoff/lane.toml lane
+--corner C`), the bench that `signoff run` runs at each corner: the block runs, the training logic of
+both ends on the model at that corner's parameters, and then the transistor lane at the codes that the
+logic found for end A, lane 0, with the far end active (11 words) and silent (6 words), and the DC
+hybrid run. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come
+from `signoff sim signoff/lane.toml BENCH --corner C`, or from `signoff/rx_front.toml` where that is
+named.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 132 | 0 of 137 | 0 of 138 | 0 of at least 127 | schematic, T S F |
-| Far eye at the slicer input, far end and own driver active | 159.8 mV | 94.6 mV | 124.7 mV | 60 mV min | schematic, T S F |
-| Residual echo, far end silent, trained codes | 10.9 mV | 23.9 mV | 12.1 mV | 40 mV max | schematic, T S F |
-| One end's power over 2 Gb/s | 5.33 pJ/bit | 4.79 pJ/bit | 6.11 pJ/bit | 18 pJ/bit at tt | schematic, T S F |
-| Model eye against the transistor eye (model's replay) | 3.8 % (165.8 mV) | 65.2 % (156.4 mV) | 35.2 % (168.6 mV) | 20 % max | model and schematic, T S F |
-| Canceller converged | 8288 UI | 11940 UI | 8864 UI | 20,000 UI max | model, T S F |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 43.5 mV | 34.9 mV | 41.7 mV | 20 mV min | model (estimate), T S F |
-| Lanes of either end that did not link on the model | 0 (1 in T) | 0 | 0 | 0 (own row) | model, M S F |
-| Trained codes: pu, pd, balance, tap, trims, rx phase, tx phase | 13, 12, 6, -1, 31/30, 11, 14 | 20, 19, 9, -1, 31/31, 20, 15 | 6, 6, 4, -1, 31/31, 16, 15 | | model, T S F |
-| Sampling instant against the far eye's centre | -12.5 ps | -62.5 ps | -43.8 ps | 25 ps (own row) | schematic, T S F |
-| Our pad edge to the next sampling instant | 172 ps | 204 ps | 269 ps | 200 ps min (own row) | schematic, T S F |
-| Slicer input move with our data held high, then low | 6.3 mV | 3.2 mV | 6.7 mV | 2 mV (own row) | schematic, T S F |
-| Far pulse: main cursor, main plus signed ISI against the step | 174.9 mV, 0.01 mV | 167.9 mV, 0.03 mV | 182.7 mV, 0.01 mV | 1 mV (own row) | schematic, T S F |
-| Echo cursor r0 at balance 16, at the trained balance | 51.8, -0.7 mV | 34.9, 2.1 mV | 68.7, -0.9 mV | | schematic, T S F |
-| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.33 pJ/bit | 4.25 against 4.79 | 5.61 against 6.11 | | schematic, T S F |
-| Lane bench CPU: blocks, model, transistor lane | 4.3, 4.9, 12.1 min (model 1.9 min in M) | 4.7, 2.4, 11.0 min | 5.4, 2.2, 12.9 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns | 5.5 s | 5.2 s | 5.8 s | | T S F |
+| Transistor lane: errors of bits compared | 0 of 144 | 0 of 137 | 0 of 146 | 0 of at least 127 | extracted rx_front, T S F |
+| Far eye at the slicer input, far end and own driver active | 155.2 mV | 94.4 mV | 127.5 mV | 60 mV min | extracted rx_front, T S F |
+| Residual echo, far end silent, trained codes | 12.9 mV | 26.0 mV | 15.1 mV | 40 mV max | extracted rx_front, T S F |
+| One end's power over 2 Gb/s | 5.37 pJ/bit | 4.80 pJ/bit | 6.16 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
+| Model eye against the transistor eye (model's replay) | 3.7 % (160.9 mV) | 63.8 % (154.6 mV) | 32.1 % (168.5 mV) | 20 % max | model and extracted rx_front, T S F |
+| Canceller converged | 17120 UI | 10210 UI | 16160 UI | 20,000 UI max | model, T S F |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 38.1 mV | 30.9 mV | 34.5 mV | 20 mV min | model (estimate), T S F |
+| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, T S F |
+| Trained codes: pu, pd, balance, tap, trims, rx phase, tx phase | 13, 12, 6, -2, 31/30, 11, 14 | 20, 19, 8, -1, 30/33, 20, 15 | 6, 6, 4, -1, 31/31, 17, 15 | | model, T S F |
+| Sampling instant against the far eye's centre | 0.0 ps | -56.3 ps | -31.3 ps | 25 ps (own row) | extracted rx_front, T S F |
+| Our pad edge to the next sampling instant | 172 ps | 204 ps | 280 ps | 200 ps min (own row) | extracted rx_front, T S F |
+| Slicer input move with our data held high, then low | 6.3 mV | 8.4 mV | 6.7 mV | 2 mV (own row) | extracted rx_front, T S F |
+| Far pulse: main cursor, main plus signed ISI against the step | 174.8 mV, 0.02 mV | 167.8 mV, 0.04 mV | 182.6 mV, 0.02 mV | 1 mV (own row) | extracted rx_front, T S F |
+| Echo cursor r0 at balance 16, at the trained balance | 51.7, -0.7 mV | 34.9, -3.0 mV | 68.6, -1.0 mV | | extracted rx_front, T S F |
+| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.37 pJ/bit | 4.25 against 4.80 | 5.61 against 6.16 | | extracted rx_front, T S F |
+| Lane bench CPU: blocks, model, transistor lane | 4.6, 2.1, 9.7 min | 4.6, 2.2, 9.2 min | 5.2, 2.2, 10.5 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns | 4.6 s | 4.3 s | 4.7 s | | T S F |
 | Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (19.6 CPU min) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
-| Slicer decision and latch, +-5 mV | 286 ps | 399 ps | 206 ps | 300 ps (own row) | schematic, `slicer_decision` |
-| Slicer offset after trim, 30 mismatch samples, worst | 2.2 mV | 3.4 mV | | 12 mV max | schematic, `slicer` |
-| Slicer trim range, smaller side (nominal run) | 44.6 mV | 35.6 mV | 55.4 mV | 30 mV min (own row) | schematic, `slicer` |
-| Tap settled after the tap_data edge | 117 ps | 145 ps | 101 ps | 150 ps (own row) | schematic, `rx_front_tap` |
+| Slicer decision and latch, +-5 mV | 412 ps | 619 ps | 292 ps | 300 ps (own row) | extracted rx_front, `slicer_decision` |
+| Slicer thresholds at mid trim, decision deck | 1.6, 1.6 mV | -0.3, 3.4 mV | 1.6, 1.6 mV | | extracted rx_front, `slicer_decision` |
+| Kickback left at the other slicer's sampling instant | 0.11 mV | 0.15 mV | 0.15 mV | 1 mV (own row) | extracted rx_front, `slicer_kickback` |
+| Tap settled after the tap_data edge | 110 ps | 135 ps | 95 ps | 150 ps | extracted rx_front, `rx_front_tap` and `signoff/rx_front.toml` |
+| Tap full scale, steering gates' lowest crossing | 65.7 mV, 0.91 V | 69.6 mV, 0.88 V | 62.2 mV, 0.97 V | 55 mV min, 0.8 V min (own rows) | extracted rx_front, `rx_front_tap` |
+| Summing node time constant | 15.5 ps | 17.0 ps | 14.2 ps | 40 ps (own row) | extracted rx_front, `rx_front_tau` |
 | Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, `driver` |
 | Pad edge 20 to 80 % | 36.8 ps | 41.9 ps | 34.1 ps | 60 ps (own row) | schematic, `driver_tran` |
 | Rep capacitance over the pad's | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 (own row) | schematic, `hybrid_cap` |
 
-The slice holds 1493 transistors (counted after `make netlist`). At ss the transistor lane is now
-error-free: the slicers' common mode is lifted to 4/7 of vdd, each slicer has a trim pair on its own
-tail, and the trained rx and tx phase codes place the sampling instant and our own edges. The model
-agrees with the transistor eye at tt but reads 35 to 65 % high at ss and ff, and the lane samples
-44 to 62 ps before the far eye's centre there, so the model misses something that the transistor
-lane has at those corners; `doc/open_limits.rst` records it with the other unmet rows, and
-`signoff/pending` lists every row that is not met or not built. No low error rate is claimed from a
-transistor run: a run compares about 135 bits, and ngspice adds no device noise in transient. The
-margin is the model's estimate at 1e-12 with the noise and jitter above. The logic bench closes both
-ends' training logic of 8 lanes around the model, and all its cases pass (`make logic`: 0 failed
-checks, 0 unknown outputs after reset, the calibration failure flagged; 20.9 CPU minutes).
+The drawn rx_front is 123 by 135 um. It holds 552 transistor fingers (the schematic's 537 with their
+multipliers, the widest split into fingers of 3 um or less, and a dummy on each side of each input
+pair) and 30 rppd segments, with 922 fF of extracted wiring; sum_p and sum_n carry 10.6 and 11.9 fF, against the 15 fF that the
+schematic's benches had assumed. The lane is error-free on it at every corner. The wire on the
+slicers' latch nodes, about 9 fF each, makes them decide +-5 mV in 412 ps at tt instead of the
+schematic's 286 ps; the larger signals of the lane are decided in time, and
+`doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt but reads
+32 to 64 % high at ss and ff, and the lane samples 31 to 56 ps before the far eye's centre there, so
+the model misses something that the transistor lane has at those corners; `signoff/pending` lists
+every row that is not met. No low error rate is claimed from a transistor run: a run compares about
+140 bits, and ngspice adds no device noise in transient. The margin is the model's estimate at
+1e-12 with the noise and jitter above. The logic bench closes both ends' training logic of 8 lanes
+around the model, and all its cases pass (`make logic`: 0 failed checks, 0 unknown outputs after
+reset, the calibration failure flagged; 20.9 CPU minutes).
 
+![rx_front layout](doc/rx_front_layout.png)
 ![eye at ss](doc/eye_ss.png)
 ![training trace](doc/training_trace.png)
 ![bathtub at ss](doc/bathtub_ss.png)
@@ -84,13 +94,14 @@ checks, 0 unknown outputs after reset, the calibration failure flagged; 20.9 CPU
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
+ngspice, xschem, Magic, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
 list of open items, `signoff/pending`. The Python packages that the benches and tests import are
-installed by `make deps`, which both commands below run first.
+installed by `make deps`, which both commands below run first, together with `make layout`, which
+draws rx_front and extracts it.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-21 CPU minutes):
+17 CPU minutes):
 
     make lane
 
@@ -107,12 +118,13 @@ signoff at one corner, as `signoff sim signoff/lane.toml driver_tran --corner ss
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (xschem schematics) |
+| `layout/` | rx_front's layout script (Magic), the GDS marks Magic leaves out, the finger merge of its extraction, the layout plot |
 | `spice/` | serialiser and deserialiser (transmission-gate flops and kit standard cells), and the levels tx, rx and slice |
 | `rtl/` | training logic of 8 lanes (SystemVerilog) |
 | `model/` | real-number model of both ends (SystemVerilog), its bench, replay and plots |
 | `channel/` | the package trace model, its generator and its S-parameter and pulse checks |
 | `bench/` | the bench script of the slice (`lane.py`: lane, model, driver and slicer benches), the logic bench, block decks |
 | `noonecho/` | PRBS, waveform reading, measurements, the model's parameters and runner, the energy budget |
-| `signoff/` | the locked limits, the configuration and the open items |
+| `signoff/` | the locked limits, the configurations of the lane and of the drawn rx_front, and the open items |
 | `doc/` | review table, design notes, plots |
 | `tests/` | unit tests (`tests/cases/` holds inputs written for them) |
