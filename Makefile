@@ -38,10 +38,12 @@ build/layout/rx_front.gds: layout/rx_front.tcl layout/finish_gds.py
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then grep -i error build/layout/magic.log; echo "Magic did not draw rx_front"; rm -f $@; exit 1; fi
 	$(PYTHON) layout/finish_gds.py $@
 
-build/extracted/magic/rx_front.spice: build/layout/rx_front.gds build/xschem/rx_front.spice signoff/rx_front.toml
-	signoff extract -D merged= --out build/extracted/log --to build/extracted/magic signoff/rx_front.toml rx_front
+# Magic's own netlist stays in sign-off's folder; the merged one is what the benches simulate.
+build/signoff/extract-rx_front/rx_front.spice: build/layout/rx_front.gds build/xschem/rx_front.spice signoff/rx_front.toml
+	signoff extract -D merged= --out build/signoff/extract-rx_front/log --to build/signoff/extract-rx_front signoff/rx_front.toml rx_front
 
-build/extracted/rx_front_merged.spice: build/extracted/magic/rx_front.spice layout/merge_fingers.py
+build/extracted/rx_front_merged.spice: build/signoff/extract-rx_front/rx_front.spice layout/merge_fingers.py
+	@mkdir -p build/extracted
 	$(PYTHON) layout/merge_fingers.py $< --output $@
 
 # CHANNEL

@@ -447,6 +447,12 @@ Decision outside the deck's window
    bench's decision run now goes on 1.1 ns past that sample, so a slow decision is timed and judged
    rather than lost.
 
+A circuit fault on the drawn block
+   The planted steering swap changed rx_front's schematic alone. Once the lane simulated the
+   extraction, that no longer matched the schematic, and the fault's row could not run at all,
+   which is no catch. The patch now swaps the pair in the layout script as well, and its build
+   draws and extracts the block again.
+
 Lane bench
 ----------
 

@@ -73,8 +73,10 @@ named.
 
 The drawn rx_front is 123 by 135 um. It holds 552 transistor fingers (the schematic's 537 with their
 multipliers, the widest split into fingers of 3 um or less, and a dummy on each side of each input
-pair) and 30 rppd segments, with 922 fF of extracted wiring; sum_p and sum_n carry 10.6 and 11.9 fF, against the 15 fF that the
-schematic's benches had assumed. The lane is error-free on it at every corner. The wire on the
+pair) and 30 rppd segments, with 922 fF of extracted wiring. Its fingers are merged into 139
+multiplied devices for simulation, so the slice simulates 1475 devices (1474 in its schematics,
+counted after `make netlist layout`). sum_p and sum_n carry 10.6 and 11.9 fF of wire, against the
+15 fF that the schematic's benches had assumed. The lane is error-free on it at every corner. The wire on the
 slicers' latch nodes, about 9 fF each, makes them decide +-5 mV in 412 ps at tt instead of the
 schematic's 286 ps; the larger signals of the lane are decided in time, and
 `doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt but reads
