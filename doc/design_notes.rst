@@ -447,6 +447,13 @@ Decision outside the deck's window
    bench's decision run now goes on 1.1 ns past that sample, so a slow decision is timed and judged
    rather than lost.
 
+Slow decisions under mismatch at ss
+   With the drawn slicers, the slicer bench's mismatch sample 2 at ss gave no value: after the
+   trimmed threshold was found, the even slicer did not bring q_even down for -5 mV about it within
+   the decision run, and the bench stopped as it must. The nominal runs and the other samples at tt
+   and ff decide in time. The cause is the same latch-node wire that slows slicer_decision, and it is
+   open with that row.
+
 A circuit fault on the drawn block
    The planted steering swap changed rx_front's schematic alone. Once the lane simulated the
    extraction, that no longer matched the schematic, and the fault's row could not run at all,

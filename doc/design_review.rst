@@ -324,9 +324,10 @@ below came from its extraction and from the lane and block benches run on it
      - met: 1.6 and 1.6 mV at tt, -0.3 and 3.4 mV at ss
    * - D2
      - Each latch node carries about 9 fF of wire, and the slicers decide +-5 mV in 412, 619 and
-       292 ps at tt, ss and ff (286, 399 and 206 ps on the schematic).
+       292 ps at tt, ss and ff (286, 399 and 206 ps on the schematic). In mismatch sample 2 of 30 at
+       ss the even slicer does not decide -5 mV at all, so slicer_offset has no value there.
      - Six floorplan and wiring attempts, recorded in ``doc/open_limits.rst``.
-     - slicer_decision row at every corner.
+     - slicer_decision at every corner; slicer_offset's mismatch samples.
      - open (the lane decides its signal in time)
    * - D3
      - The steering inverters' outputs crossed the resistor row with 10.6 fF of wire, and the tap

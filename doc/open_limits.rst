@@ -131,6 +131,11 @@ of zero. Attempts on the layout, each measured with the same deck at tt after ``
     doubled: 343 ps at tt and 569 ps at ss. Larger devices load the summing node and move the
     kickback rows, so this is not taken into the schematic without those rows run again.
 
+The slow decision also costs the slicer_offset row at ss: in mismatch sample 2 of 30 the even slicer
+does not bring q_even down for -5 mV about its trimmed threshold, so that sample gives no offset
+(``signoff sim signoff/lane.toml slicer --corner ss``). The 30 samples at tt and ff come to 1.6 mV at
+most.
+
 The channel-and-track wiring of the layout script leaves about 9 fF on each latch node. A slicer core
 drawn by hand, with the cross-coupled pair wired in metal1 and metal2 inside its own rows, is what is
 left to try, together with the preamplifier.

@@ -63,6 +63,8 @@ named.
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
 | Slicer decision and latch, +-5 mV | 412 ps | 619 ps | 292 ps | 300 ps (own row) | extracted rx_front, `slicer_decision` |
 | Slicer thresholds at mid trim, decision deck | 1.6, 1.6 mV | -0.3, 3.4 mV | 1.6, 1.6 mV | | extracted rx_front, `slicer_decision` |
+| Slicer offset after trim, 30 mismatch samples, worst | 1.6 mV | no value: sample 2 of 30 does not decide -5 mV | 1.6 mV | 12 mV max | extracted rx_front, `slicer` |
+| Slicer trim range, smaller side (nominal run) | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, `slicer` |
 | Kickback left at the other slicer's sampling instant | 0.11 mV | 0.15 mV | 0.15 mV | 1 mV (own row) | extracted rx_front, `slicer_kickback` |
 | Tap settled after the tap_data edge | 110 ps | 135 ps | 95 ps | 150 ps | extracted rx_front, `rx_front_tap` and `signoff/rx_front.toml` |
 | Tap full scale, steering gates' lowest crossing | 65.7 mV, 0.91 V | 69.6 mV, 0.88 V | 62.2 mV, 0.97 V | 55 mV min, 0.8 V min (own rows) | extracted rx_front, `rx_front_tap` |
