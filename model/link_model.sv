@@ -99,7 +99,7 @@ module link_model #(parameter int LANES = 8) (
   integer parity [0:SLOTS-1];
   int unsigned noise_state [0:SLOTS-1];
   int unsigned jitter_state [0:SLOTS-1];
-  integer compare_seed [0:SLOTS-1];
+  int unsigned compare_seed [0:SLOTS-1];
   real gauss_table [0:GAUSS_POINTS-1];
   real skew_ps = 0.0;
   real noise_scale = 1.0;
@@ -353,12 +353,12 @@ module link_model #(parameter int LANES = 8) (
     return slicer ? trim_odd_b[l] : trim_even_b[l];
   endfunction
 
-  // Icarus misreads $isunknown of a concatenation with variable indices, so the codes are gathered first.
+  // A reduction against x stands in for $isunknown, which costs a system call in every word.
   function bit codes_unknown(input integer e, input integer l);
     logic [31:0] codes;
     if (e == 0) codes = {balance_a[l], tap_sign_a[l], tap_a[l], trim_even_a[l], trim_odd_a[l], rx_phase_a[l], tx_phase_a[l]};
     else codes = {balance_b[l], tap_sign_b[l], tap_b[l], trim_even_b[l], trim_odd_b[l], rx_phase_b[l], tx_phase_b[l]};
-    return $isunknown(codes);
+    return ^codes === 1'bx;
   endfunction
 
   // CROSSTALK
@@ -461,8 +461,8 @@ module link_model #(parameter int LANES = 8) (
     balance = code_balance(e, l);
     below = l > 0 ? code_tx(e, l - 1) : -1;
     above = l < LANES - 1 ? code_tx(e, l + 1) : -1;
-    if ($isunknown(below)) below = -1;
-    if ($isunknown(above)) above = -1;
+    if (^below === 1'bx) below = -1;
+    if (^above === 1'bx) above = -1;
 
     // far signal: the sampling instant alone
     if (rx != cached_far_rx[n] || skew != cached_far_skew[n]) begin
@@ -575,12 +575,12 @@ module link_model #(parameter int LANES = 8) (
       n = e * LANES + l;
       word = e == 0 ? tx_word_a[l] : tx_word_b[l];
       idle = e == 0 ? idle_a[l] : idle_b[l];
-      if ($isunknown(idle)) begin
+      if (idle === 1'bx || idle === 1'bz) begin
         if (idle_known[n]) fail($sformatf("end %0d lane %0d: idle is unknown", e, l));
         idle = 1'b1;
       end
       else idle_known[n] = 1;
-      if (!idle && ($isunknown(word) || codes_unknown(e, l)))
+      if (!idle && (^word === 1'bx || codes_unknown(e, l)))
         fail($sformatf("end %0d lane %0d: the driver sends with an unknown word or code", e, l));
       for (int i = 0; i < 16; i++) begin
         k = 16 * words[e] + i;
@@ -732,12 +732,6 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   // RECEIVED WORDS
-  // Tasks that the lanes' processes call at the same instant are automatic, as a static task's arguments
-  // would be shared between them; their work is done in functions, which run inside the caller's process.
-  task automatic deliver(input integer e, input integer l);
-    if (loaded) received[e * LANES + l] <= #1 decisions(e, l);
-  endtask
-
   function logic [15:0] decisions(input integer e, input integer l);
     integer n, first, slicer;
     int unsigned state;
@@ -794,18 +788,19 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   task automatic compare(input integer e);
-    integer n, seed;
+    integer n;
+    int unsigned state;
     real noise;
     logic [10:0] legs;
     for (int l = 0; l < LANES; l++) begin
       n = e * LANES + l;
       legs = e == 0 ? {pu_a[l], pd_a[l], cal_select_pd_a[l]} : {pu_b[l], pd_b[l], cal_select_pd_b[l]};
-      if (!loaded || $isunknown(legs))
+      if (!loaded || ^legs === 1'bx)
         compare_out[n] <= 1'b0;
       else begin
-        seed = compare_seed[n];
-        noise = 1.0e-3 * noise_scale * noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        compare_seed[n] = seed;
+        state = compare_seed[n] * 32'd1664525 + 32'd1013904223;
+        noise = 1.0e-3 * noise_scale * noise_mv * gauss_table[state >> 20];
+        compare_seed[n] = state;
         compare_out[n] <= calibration_node(e, l) + noise > vdd / 2.0;
       end
     end
@@ -833,9 +828,27 @@ module link_model #(parameter int LANES = 8) (
     assign rx_word_b[l] = received[LANES + l];
     assign cal_compare_a[l] = compare_out[l];
     assign cal_compare_b[l] = compare_out[LANES + l];
-    always @(posedge rx_word_clock_a[l]) deliver(0, l);
-    always @(posedge rx_word_clock_b[l]) deliver(1, l);
   end
+
+  // The lanes of an end share the far end's forwarded clock, so one process delivers them all, a
+  // picosecond after the edge.
+  logic [15:0] delivered [0:SLOTS-1];
+
+  task automatic deliver(input integer e);
+    integer n;
+    for (int l = 0; l < LANES; l++) begin
+      n = e * LANES + l;
+      if (loaded && !clock_stopped[n]) delivered[n] = decisions(e, l);
+    end
+    #1;
+    for (int l = 0; l < LANES; l++) begin
+      n = e * LANES + l;
+      if (loaded && !clock_stopped[n]) received[n] = delivered[n];
+    end
+  endtask
+
+  always @(posedge forwarded_from_b) deliver(0);
+  always @(posedge forwarded_from_a) deliver(1);
 
   // STATISTICAL EYE
   // The ISI of every far cursor and of the echo left after the tap is a discrete distribution on a fine

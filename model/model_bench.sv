@@ -6,7 +6,7 @@ module model_bench;
   localparam int HALF_PERIOD_PS = 4000;
   localparam int CLOCK_SKEW_PS = 2900;            // clk_b against clk_a, any value
   localparam int RESET_WORDS = 16;
-  localparam int LIMIT_WORDS = 40000;
+  localparam int LIMIT_WORDS = 160000;            // eight lanes trained one after another
   localparam int SETTLE_WORDS = 64;               // kept in the link after the last lane is up
   localparam int STUCK_WORDS = 1024;              // every lane linked or failed at both ends this long ends the run
   localparam int UI_PS = 500;
@@ -67,10 +67,14 @@ module model_bench;
   logic [LANES-1:0] settled;
   integer settled_words = 0;
 
+  // A lane's status shows the engine's step while the engine trains it. Once both ends have given
+  // every lane its attempt, the lanes that are trained enter the link at once.
+  localparam logic [4:0] ECHO_STEP = 5'd14;
+  localparam logic [4:0] RETRY_STEP = 5'd18;
+
   for (genvar l = 0; l < LANES; l++) begin : watch
-    assign state[l] = end_a.lane[l].sequencer.state;
-    assign settled[l] = (link_up_a[l] || state[l] == end_a.lane[0].sequencer.FAIL)
-                        && (link_up_b[l] || end_b.lane[l].sequencer.state == end_b.lane[0].sequencer.FAIL);
+    assign state[l] = end_a.status[l][4:0];
+    assign settled[l] = (link_up_a[l] && link_up_b[l]) || (end_a.bundle_up && end_b.bundle_up);
   end
 
   always @(posedge clk_a) settled_words <= &settled ? settled_words + 1 : 0;
@@ -78,8 +82,8 @@ module model_bench;
   always @(posedge clk_a) begin
     words <= words + 1;
     for (int l = 0; l < LANES; l++) begin
-      if (state[l] == end_a.lane[0].sequencer.ECHO && echo_start[l] < 0) echo_start[l] <= words;
-      if (state[l] != end_a.lane[0].sequencer.ECHO && echo_start[l] >= 0 && echo_stop[l] < 0 && cause_a[l] == 4'd0) echo_stop[l] <= words;
+      if (state[l] == ECHO_STEP && echo_start[l] < 0) echo_start[l] <= words;
+      if (state[l] != ECHO_STEP && state[l] != RETRY_STEP && echo_start[l] >= 0 && echo_stop[l] < 0) echo_stop[l] <= words;
     end
   end
 
@@ -194,7 +198,7 @@ module model_bench;
     while (!(&link_up_a && &link_up_b) && settled_words < STUCK_WORDS && words < LIMIT_WORDS) begin
       @(posedge clk_a);
       if (words % 2000 == 0) begin
-        $display("word %0d: lane 0 states %0d and %0d, links %b and %b", words, state[0], end_b.lane[0].sequencer.state,
+        $display("word %0d: lane 0 states %0d and %0d, links %b and %b", words, state[0], end_b.status[0][4:0],
                  link_up_a, link_up_b);
         $fflush();
       end

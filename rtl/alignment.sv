@@ -6,8 +6,7 @@ module alignment
   input  logic        rst_n,
   input  logic        start,
   input  logic        role,
-  input  logic [14:0] tx_state,
-  input  logic [15:0] tx_data,
+  input  logic [15:0] tx_data,        // the lane's last word sent; its generator state is tx_data[15:1]
   input  logic [15:0] rx_data,
   input  logic        rx_valid,
   output logic [15:0] current,        // our bits at the found lag
@@ -27,33 +26,29 @@ module alignment
   // REFERENCE STREAM
   // A load copies the generator, so the reference repeats tx_data at lag 0. A slip delays
   // the stream by one bit: the next word starts with the last bit of the current one.
+  // The stream's own state is current[15:1].
   logic        load, slip;
-  logic [14:0] reference_state;
   logic [30:0] word_step;
   logic [29:0] slip_step;
   logic [30:0] load_step;
 
-  assign word_step = prbs_word(reference_state, role);
-  assign slip_step = prbs_slip(reference_state, role);
-  assign load_step = prbs_word(tx_state, role);
+  assign word_step = prbs_word(current[15:1], role);
+  assign slip_step = prbs_slip(current[15:1], role);
+  assign load_step = prbs_word(tx_data[15:1], role);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      reference_state <= '1;
-      current         <= '0;
-      previous        <= '0;
+      current  <= '1;
+      previous <= '1;
     end else if (load) begin
-      reference_state <= load_step[30:16];
-      current         <= load_step[15:0];
-      previous        <= {load_step[14:0], tx_data[15]};
+      current  <= load_step[15:0];
+      previous <= {load_step[14:0], tx_data[15]};
     end else if (slip) begin
-      reference_state <= slip_step[29:15];
-      current         <= {slip_step[14:0], current[15]};
-      previous        <= {slip_step[13:0], current[15:14]};
+      current  <= {slip_step[14:0], current[15]};
+      previous <= {slip_step[13:0], current[15:14]};
     end else begin
-      reference_state <= word_step[30:16];
-      current         <= word_step[15:0];
-      previous        <= {word_step[14:0], current[15]};
+      current  <= word_step[15:0];
+      previous <= {word_step[14:0], current[15]};
     end
 
   // SEARCH
@@ -62,36 +57,75 @@ module alignment
   // own, while the lag one bit earlier follows only the current bit and stays put. Both
   // candidates are scored by the change between the passes, the first one's -full-scale
   // value from pass 2 and the second one's +full-scale value from a third short pass.
-  typedef enum logic [2:0] {IDLE, SETTLE, PASS_PLUS, PASS_MINUS, CHECK_SETTLE, CHECK, FINAL_SLIP} step_t;
+  //
+  // Each word's agreement is registered before it is summed, so a window is scored a word
+  // after its last word came in, while the reference already runs at the next lag.
+  typedef enum logic [3:0] {IDLE, SETTLE, PASS_PLUS, PASS_MINUS, SCORE, CHECK_SETTLE, CHECK, DECIDE, FINAL_SLIP} step_t;
 
-  step_t              step;
+  step_t              step, vote_step;
   logic [7:0]         timer;
+  logic signed [5:0]  vote;
+  logic               vote_in, vote_last;
   logic signed [6:0]  sum;
   logic signed [6:0]  total;
-  logic [7:0]         first_lag, second_lag, target;
+  logic [7:0]         first_lag, second_lag, target, scored_lag;
   logic signed [6:0]  first_plus, first_minus, second_minus;
   logic signed [6:0]  first_peak, second_peak;
-  logic               window_end;
-
+  logic               window_end, counting;
   logic signed [8:0]  first_score, second_score;
 
-  assign total        = sum + 7'(agreement(rx_data, previous));
+  assign counting     = step == PASS_PLUS || step == PASS_MINUS || step == CHECK;
+  assign window_end   = counting && rx_valid && timer == 8'(WINDOW_WORDS - 1);
+  assign total        = sum + 7'(vote);
+  assign scored_lag   = lag - 8'd1;
   assign first_score  = 9'(first_minus) - 9'(first_plus);
   assign second_score = 9'(second_minus) - 9'(total);
-  assign window_end = rx_valid && timer == 8'(WINDOW_WORDS - 1);
 
   function automatic logic [6:0] magnitude(input logic signed [6:0] value);
     return value < 0 ? 7'(-value) : 7'(value);
   endfunction
 
+  // WORD VOTES AND WINDOW SUMS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      vote      <= '0;
+      vote_in   <= 1'b0;
+      vote_last <= 1'b0;
+      vote_step <= IDLE;
+      sum       <= '0;
+      {first_lag, second_lag} <= '0;
+      {first_plus, first_minus, second_minus, first_peak, second_peak} <= '0;
+    end else begin
+      vote      <= agreement(rx_data, previous);
+      vote_in   <= counting && rx_valid;
+      vote_last <= window_end;
+      vote_step <= step;
+
+      if (vote_in) sum <= vote_last ? '0 : total;
+
+      if (vote_in && vote_last) begin
+        if (vote_step == PASS_PLUS && (scored_lag == '0 || magnitude(total) > magnitude(first_peak))) begin
+          first_lag  <= scored_lag;
+          first_peak <= total;
+          first_plus <= total;
+        end
+        if (vote_step == PASS_MINUS && (scored_lag == '0 || magnitude(total) > magnitude(second_peak))) begin
+          second_lag   <= scored_lag;
+          second_peak  <= total;
+          second_minus <= total;
+        end
+        if (vote_step == PASS_MINUS && scored_lag == first_lag) first_minus <= total;
+      end
+      if (start) sum <= '0;
+    end
+
+  // STEPS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step           <= IDLE;
       timer          <= '0;
-      sum            <= '0;
       lag            <= '0;
-      {first_lag, second_lag, target} <= '0;
-      {first_plus, first_minus, second_minus, first_peak, second_peak} <= '0;
+      target         <= '0;
       force_negative <= 1'b0;
       beyond_tap     <= 1'b0;
       done           <= 1'b0;
@@ -107,38 +141,27 @@ module alignment
           if (rx_valid) timer <= timer + 8'd1;
           if (rx_valid && timer == 8'(SETTLE_WORDS - 1)) begin
             timer <= '0;
-            sum   <= '0;
             if (force_negative) step <= PASS_MINUS;
             else                step <= PASS_PLUS;
           end
         end
 
         PASS_PLUS, PASS_MINUS: begin
-          if (rx_valid) begin
-            timer <= window_end ? '0 : timer + 8'd1;
-            sum   <= window_end ? '0 : total;
-          end
+          if (rx_valid) timer <= window_end ? '0 : timer + 8'd1;
           if (window_end) begin
-            if (step == PASS_PLUS && (lag == '0 || magnitude(total) > magnitude(first_peak))) begin
-              first_lag  <= lag;
-              first_peak <= total;
-              first_plus <= total;
-            end
-            if (step == PASS_MINUS && (lag == '0 || magnitude(total) > magnitude(second_peak))) begin
-              second_lag   <= lag;
-              second_peak  <= total;
-              second_minus <= total;
-            end
-            if (step == PASS_MINUS && lag == first_lag) first_minus <= total;
             lag <= lag + 8'd1;
             if (lag == 8'd255) begin
-              lag            <= '0;
               force_negative <= step == PASS_PLUS;
-              target         <= step == PASS_PLUS ? 8'd0 : second_lag;
               if (step == PASS_PLUS) step <= SETTLE;
-              else                   step <= CHECK_SETTLE;
+              else                   step <= SCORE;
             end
           end
+        end
+
+        // the last window of pass 2 is scored in this word
+        SCORE: begin
+          target <= second_lag;
+          step   <= CHECK_SETTLE;
         end
 
         CHECK_SETTLE: begin
@@ -146,28 +169,28 @@ module alignment
           if (rx_valid && timer != 8'(SETTLE_WORDS)) timer <= timer + 8'd1;
           if (lag == target && timer == 8'(SETTLE_WORDS)) begin
             timer <= '0;
-            sum   <= '0;
             step  <= CHECK;
           end
         end
 
         CHECK: begin
-          if (rx_valid) begin
-            timer <= window_end ? '0 : timer + 8'd1;
-            sum   <= window_end ? '0 : total;
-          end
+          if (rx_valid) timer <= window_end ? '0 : timer + 8'd1;
           if (window_end) begin
-            target <= second_score > first_score ? second_lag : first_lag;
-            lag    <= '0;
-            // Without a lag that follows the toggle, an echo that agrees strongly with our data
-            // in both passes is larger than the tap can reach.
-            if (first_score < THRESHOLD && second_score < THRESHOLD) begin
-              step       <= IDLE;
-              fail       <= 1'b1;
-              beyond_tap <= magnitude(first_peak) >= STRONG && magnitude(second_peak) >= STRONG;
-            end else begin
-              step <= FINAL_SLIP;
-            end
+            lag  <= '0;
+            step <= DECIDE;
+          end
+        end
+
+        // Without a lag that follows the toggle, an echo that agrees strongly with our data
+        // in both passes is larger than the tap can reach.
+        DECIDE: begin
+          target <= second_score > first_score ? second_lag : first_lag;
+          if (first_score < THRESHOLD && second_score < THRESHOLD) begin
+            step       <= IDLE;
+            fail       <= 1'b1;
+            beyond_tap <= magnitude(first_peak) >= STRONG && magnitude(second_peak) >= STRONG;
+          end else begin
+            step <= FINAL_SLIP;
           end
         end
 
@@ -185,15 +208,13 @@ module alignment
       if (start) begin
         step           <= SETTLE;
         timer          <= '0;
-        sum            <= '0;
         lag            <= '0;
         force_negative <= 1'b0;
       end
     end
 
   // Every pass starts from a fresh copy of the generator at lag 0.
-  assign load      = start || (step == PASS_PLUS && window_end && lag == 8'd255)
-                   || (step == PASS_MINUS && window_end && lag == 8'd255)
+  assign load      = start || ((step == PASS_PLUS || step == PASS_MINUS) && window_end && lag == 8'd255)
                    || (step == CHECK && window_end);
   assign slip      = ((step == PASS_PLUS || step == PASS_MINUS) && window_end)
                    || ((step == CHECK_SETTLE || step == FINAL_SLIP) && lag != target);

@@ -1,9 +1,12 @@
-// Sign-sign adaptation of the replica balance and the echo tap of one lane.
+// Sign-sign adaptation of the replica balance and the echo tap of the lane in training.
 module echo_lms
   import noonecho_pkg::*;
 (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              load,             // the lane's kept codes, as a lane's training starts
+  input  logic [4:0]        load_balance,
+  input  logic signed [5:0] load_tap,
   input  logic              start,
   input  logic [15:0]       rx_data,
   input  logic              rx_valid,
@@ -11,7 +14,8 @@ module echo_lms
   input  logic [15:0]       previous,
   output logic [4:0]        balance,
   output logic signed [5:0] tap,
-  output logic signed [5:0] echo_vote,
+  output logic signed [5:0] echo_vote,        // last word's agreement with our current bit, a word late
+  output logic              busy,
   output logic              done,
   output logic              fail
 );
@@ -21,15 +25,28 @@ module echo_lms
   // echo tail and noise, and the codes then wander by more than one step.
   localparam int VOTE_WORDS  = 4;
   localparam int UPDATES     = 160;        // about 31,000 UI
+  // An update moves the codes by one step, so the votes after it are taken two words sooner
+  // than after a search's jump. A word still on the old codes only delays the next step.
+  localparam int UPDATE_SETTLE_WORDS = SETTLE_WORDS - 2;
   localparam int STEADY      = 32;
   // A probe sum nearer zero than a quarter of its full agreement (64) is taken as no sign:
   // an untrained tap's previous-bit echo can hold the decisions at one end code.
   localparam logic signed [8:0] PROBE_CLEAR = 9'sd16;
 
+  // WORD VOTES
   logic signed [5:0] tap_vote;
+  logic              valid_word;
 
-  assign echo_vote = agreement(rx_data, current);
-  assign tap_vote  = agreement(rx_data, previous);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      echo_vote  <= '0;
+      tap_vote   <= '0;
+      valid_word <= 1'b0;
+    end else begin
+      echo_vote  <= agreement(rx_data, current);
+      tap_vote   <= agreement(rx_data, previous);
+      valid_word <= rx_valid;
+    end
 
   // The balance code's sense is not assumed: the sign of the echo's agreement with our
   // current bit is measured at both end codes first, and the updates step away from the
@@ -40,30 +57,27 @@ module echo_lms
 
   step_t             step;
   logic [4:0]        timer;
-  logic signed [8:0] probe_sum;
+  logic signed [8:0] probe_sum, tap_sum;
   logic              low_sign, low_clear, sum_clear;
-  logic [4:0]        start_balance;
   logic [4:0]        balance_code, probe_code;
   logic [7:0]        updates;
   logic [5:0]        steady;
-  logic [4:0]        balance_low, balance_high, next_balance_low, next_balance_high;
-  logic signed [5:0] tap_low, tap_high, next_tap_low, next_tap_high;
-  logic              settled;
-  logic [4:0]        middle_balance;
-  logic signed [5:0] middle_tap;
-  logic              measured, updated;
-
-  assign measured = rx_valid && timer == 5'(SETTLE_WORDS + PROBE_WORDS - 1);
-  assign updated  = rx_valid && timer == 5'(SETTLE_WORDS + VOTE_WORDS - 1);
-
+  logic              updated_last;
+  logic [4:0]        balance_low, balance_high, range_balance_low, range_balance_high, middle_balance;
+  logic signed [5:0] tap_low, tap_high, range_tap_low, range_tap_high, middle_tap;
+  logic              settled, measured, updated, finished;
   logic [4:0]        next_balance;
   logic signed [5:0] next_tap;
-  logic signed [8:0] sum, tap_sum, next_tap_sum;
+  logic signed [8:0] sum, next_tap_sum;
+
+  assign measured = valid_word && timer == 5'(SETTLE_WORDS + PROBE_WORDS - 1);
+  assign updated  = valid_word && timer == 5'(UPDATE_SETTLE_WORDS + VOTE_WORDS - 1);
 
   assign sum          = probe_sum + 9'(echo_vote);
-  assign sum_clear   = sum >= PROBE_CLEAR || sum <= -PROBE_CLEAR;
+  assign sum_clear    = sum >= PROBE_CLEAR || sum <= -PROBE_CLEAR;
   assign next_tap_sum = tap_sum + 9'(tap_vote);
 
+  // STEP OF BOTH CODES
   always_comb begin
     next_balance = balance_code;
     if (sum != 0 && (sum > 0) == low_sign && balance_code != 5'd31)
@@ -75,48 +89,51 @@ module echo_lms
     if (next_tap_sum < 0 && tap != -6'sd31) next_tap = tap - 6'sd1;
   end
 
-  // Converged when both codes stay within one step of the middle of their range for STEADY
-  // updates, that is within a range of three codes.
+  // RANGE OF THE LAST UPDATES
+  // Taken a word after each update, from the registered codes. Converged when both codes stay
+  // within one step of the middle of their range for STEADY updates, that is within three codes.
   always_comb begin
-    next_balance_low  = next_balance < balance_low  ? next_balance : balance_low;
-    next_balance_high = next_balance > balance_high ? next_balance : balance_high;
-    next_tap_low      = next_tap < tap_low  ? next_tap : tap_low;
-    next_tap_high     = next_tap > tap_high ? next_tap : tap_high;
-    middle_balance = 5'((6'(next_balance_low) + 6'(next_balance_high)) >> 1);
-    middle_tap     = 6'((7'(next_tap_low) + 7'(next_tap_high)) >>> 1);
-    settled = next_balance_high - next_balance_low <= 5'd2 && 7'(next_tap_high) - 7'(next_tap_low) <= 7'sd2;
+    range_balance_low  = balance_code < balance_low  ? balance_code : balance_low;
+    range_balance_high = balance_code > balance_high ? balance_code : balance_high;
+    range_tap_low      = tap < tap_low  ? tap : tap_low;
+    range_tap_high     = tap > tap_high ? tap : tap_high;
+    middle_balance = 5'((6'(range_balance_low) + 6'(range_balance_high)) >> 1);
+    middle_tap     = 6'((7'(range_tap_low) + 7'(range_tap_high)) >>> 1);
+    settled  = range_balance_high - range_balance_low <= 5'd2 && 7'(range_tap_high) - 7'(range_tap_low) <= 7'sd2;
+    finished = (settled && steady == 6'(STEADY - 1)) || updates == 8'(UPDATES);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step           <= IDLE;
-      timer          <= '0;
-      probe_sum      <= '0;
-      tap_sum        <= '0;
-      low_sign       <= 1'b0;
-      low_clear      <= 1'b0;
-      start_balance  <= 5'd16;
-      balance_code   <= 5'd16;
-      probe_code     <= '0;
-      tap            <= '0;
-      updates        <= '0;
-      steady         <= '0;
-      balance_low    <= '0;
-      balance_high   <= '0;
-      tap_low        <= '0;
-      tap_high       <= '0;
-      done           <= 1'b0;
-      fail           <= 1'b0;
+      step         <= IDLE;
+      timer        <= '0;
+      probe_sum    <= '0;
+      tap_sum      <= '0;
+      low_sign     <= 1'b0;
+      low_clear    <= 1'b0;
+      balance_code <= 5'd16;
+      probe_code   <= '0;
+      tap          <= '0;
+      updates      <= '0;
+      steady       <= '0;
+      updated_last <= 1'b0;
+      balance_low  <= '0;
+      balance_high <= '0;
+      tap_low      <= '0;
+      tap_high     <= '0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
     end else begin
-      done <= 1'b0;
-      fail <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      updated_last <= 1'b0;
 
       case (step)
         IDLE: ;
 
         PROBE_LOW, PROBE_HIGH: begin
-          if (rx_valid) timer <= measured ? '0 : timer + 5'd1;
-          if (rx_valid && timer >= 5'(SETTLE_WORDS)) probe_sum <= measured ? '0 : sum;
+          if (valid_word) timer <= measured ? '0 : timer + 5'd1;
+          if (valid_word && timer >= 5'(SETTLE_WORDS)) probe_sum <= measured ? '0 : sum;
           if (measured) begin
             if (step == PROBE_LOW) begin
               low_sign   <= sum >= 0;
@@ -128,9 +145,8 @@ module echo_lms
               fail <= 1'b1;
             end else begin
               if (!low_clear) low_sign <= sum < 0;
-              balance_code <= start_balance;
-              balance_low  <= start_balance;
-              balance_high <= start_balance;
+              balance_low  <= balance_code;
+              balance_high <= balance_code;
               tap_low      <= tap;
               tap_high     <= tap;
               step         <= ADAPT;
@@ -139,8 +155,8 @@ module echo_lms
         end
 
         ADAPT: begin
-          if (rx_valid) timer <= updated ? '0 : timer + 5'd1;
-          if (rx_valid && timer >= 5'(SETTLE_WORDS)) begin
+          if (valid_word) timer <= updated ? '0 : timer + 5'd1;
+          if (valid_word && timer >= 5'(UPDATE_SETTLE_WORDS)) begin
             probe_sum <= updated ? '0 : sum;
             tap_sum   <= updated ? '0 : next_tap_sum;
           end
@@ -148,29 +164,31 @@ module echo_lms
             balance_code <= next_balance;
             tap          <= next_tap;
             updates      <= updates + 8'd1;
+            updated_last <= 1'b1;
+          end
 
+          if (updated_last) begin
             if (settled) begin
               steady       <= steady + 6'd1;
-              balance_low  <= next_balance_low;
-              balance_high <= next_balance_high;
-              tap_low      <= next_tap_low;
-              tap_high     <= next_tap_high;
+              balance_low  <= range_balance_low;
+              balance_high <= range_balance_high;
+              tap_low      <= range_tap_low;
+              tap_high     <= range_tap_high;
             end else begin
               steady       <= '0;
-              balance_low  <= next_balance;
-              balance_high <= next_balance;
-              tap_low      <= next_tap;
-              tap_high     <= next_tap;
+              balance_low  <= balance_code;
+              balance_high <= balance_code;
+              tap_low      <= tap;
+              tap_high     <= tap;
             end
 
             // The middle of the last range is kept, and a range that touches a rail fails.
-            if ((settled && steady == 6'(STEADY - 1)) || updates == 8'(UPDATES - 1)) begin
-              step          <= IDLE;
-              balance_code  <= middle_balance;
-              tap           <= middle_tap;
-              start_balance <= middle_balance;
-              if (settled && steady == 6'(STEADY - 1) && next_balance_low != 5'd0 && next_balance_high != 5'd31
-                  && next_tap_low != -6'sd31 && next_tap_high != 6'sd31)
+            if (finished) begin
+              step         <= IDLE;
+              balance_code <= middle_balance;
+              tap          <= middle_tap;
+              if (settled && steady == 6'(STEADY - 1) && range_balance_low != 5'd0 && range_balance_high != 5'd31
+                  && range_tap_low != -6'sd31 && range_tap_high != 6'sd31)
                 done <= 1'b1;
               else
                 fail <= 1'b1;
@@ -181,7 +199,12 @@ module echo_lms
         default: step <= IDLE;
       endcase
 
-      // Adaptation starts from the codes kept from the last training.
+      // Adaptation starts from the codes kept from the lane's last training.
+      if (load) begin
+        balance_code <= load_balance;
+        tap          <= load_tap;
+      end
+
       if (start) begin
         step       <= PROBE_LOW;
         probe_code <= 5'd0;
@@ -190,10 +213,10 @@ module echo_lms
         tap_sum    <= '0;
         updates    <= '0;
         steady     <= '0;
-        start_balance <= balance_code;
       end
     end
 
   assign balance = step == PROBE_LOW || step == PROBE_HIGH ? probe_code : balance_code;
+  assign busy    = step != IDLE;
 
 endmodule

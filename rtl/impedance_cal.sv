@@ -1,4 +1,4 @@
-// Pull-up, then pull-down code search of one lane against its calibration comparator.
+// Pull-up, then pull-down code search of the lane in training against its calibration comparator.
 module impedance_cal (
   input  logic       clk,
   input  logic       rst_n,
@@ -7,6 +7,7 @@ module impedance_cal (
   output logic [4:0] pu,
   output logic [4:0] pd,
   output logic       select_pd,
+  output logic       busy,
   output logic       done,
   output logic       fail
 );
@@ -89,11 +90,14 @@ module impedance_cal (
       done <= 1'b0;
       fail <= 1'b0;
 
+      // a search that fails leaves its lane at mid-scale
       if (start) begin
         running   <= 1'b1;
         step      <= LOW_END;
         select_pd <= 1'b0;
         probe     <= 5'd0;
+        pu_code   <= 5'd16;
+        pd_code   <= 5'd16;
       end else if (measured) begin
         case (step)
           LOW_END: begin
@@ -142,5 +146,6 @@ module impedance_cal (
   // The code under test drives its own leg while a search runs.
   assign pu = running && !select_pd ? probe : pu_code;
   assign pd = running && select_pd  ? probe : pd_code;
+  assign busy = running;
 
 endmodule

@@ -14,12 +14,22 @@ package noonecho_pkg;
   localparam logic [3:0] CAUSE_TIMEOUT    = 4'd9;
 
   // STEP LENGTHS IN WORDS
-  localparam int SETTLE_WORDS = 8;      // code change to its first received word, 128 bits of lag
+  // A code reaches its lane a word after the engine sets it, and each vote is registered before
+  // it is summed, so a code change takes two words more than the 128 bits of lag to show.
+  localparam int SETTLE_WORDS = 10;
   localparam int QUIET_WORDS  = 64;
   localparam int BURST_WORDS  = 640;    // one phase sweep of the far end fits inside
   localparam int GAP_WORDS    = 480;    // quiet check and trim of the far end fit inside
   localparam int BURSTS       = 4;
   localparam int PAUSE_WORDS  = 128;
+  localparam int RETRY_WORDS  = 256;    // failed lane to its next attempt
+  // A lane that still fails this long after its first attempt is set aside until the rest of the
+  // bundle is trained. Both ends keep to the same lane for the whole span, so it covers a reset
+  // skew of 40 us and the first end's next attempt after it.
+  localparam int ASIDE_WORDS  = 8192;
+  // A lane in link waits this long for the far checker's lock, so an end whose last lane was set
+  // aside one span later than ours is still found.
+  localparam int LINK_WORDS   = 12288;
 
   // PRBS
   // The state holds the last 15 bits sent, oldest in bit 0, so that a word and the state before

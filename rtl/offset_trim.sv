@@ -1,4 +1,4 @@
-// Offset trim of both slicers of one lane, with the lane's driver and the far end idle.
+// Offset trim of both slicers of the lane in training, with its driver and the far end idle.
 module offset_trim
   import noonecho_pkg::*;
 (
@@ -9,6 +9,7 @@ module offset_trim
   input  logic        rx_valid,
   output logic [5:0]  trim_even,
   output logic [5:0]  trim_odd,
+  output logic        busy,
   output logic        done,
   output logic        fail
 );
@@ -30,15 +31,29 @@ module offset_trim
   logic [1:0] decision;
   logic       running, measured, long_window;
   logic [7:0] even_bits, odd_bits;
+  logic [3:0] even_count, odd_count;
+  logic       valid_word;
 
   assign even_bits   = {rx_data[14], rx_data[12], rx_data[10], rx_data[8], rx_data[6], rx_data[4], rx_data[2], rx_data[0]};
   assign odd_bits    = {rx_data[15], rx_data[13], rx_data[11], rx_data[9], rx_data[7], rx_data[5], rx_data[3], rx_data[1]};
   assign long_window = step == REFINE;
 
-  assign total[0] = ones[0] + (rx_valid ? 9'($countones(even_bits)) : 9'd0);
-  assign total[1] = ones[1] + (rx_valid ? 9'($countones(odd_bits)) : 9'd0);
+  // WORD COUNTS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      even_count <= '0;
+      odd_count  <= '0;
+      valid_word <= 1'b0;
+    end else begin
+      even_count <= 4'($countones(even_bits));
+      odd_count  <= 4'($countones(odd_bits));
+      valid_word <= rx_valid;
+    end
+
+  assign total[0] = ones[0] + (valid_word ? 9'(even_count) : 9'd0);
+  assign total[1] = ones[1] + (valid_word ? 9'(odd_count) : 9'd0);
   assign decision = {total[1] > HALF, total[0] > HALF};
-  assign measured = running && rx_valid
+  assign measured = running && valid_word
                     && timer == 6'(SETTLE_WORDS - 1) + (long_window ? 6'(LONG_WORDS) : 6'(SHORT_WORDS));
 
   always_ff @(posedge clk or negedge rst_n)
@@ -50,7 +65,7 @@ module offset_trim
       timer   <= '0;
       ones[0] <= '0;
       ones[1] <= '0;
-    end else if (rx_valid) begin
+    end else if (valid_word) begin
       timer <= timer + 6'd1;
       if (timer >= 6'(SETTLE_WORDS)) begin
         ones[0] <= total[0];
@@ -142,6 +157,7 @@ module offset_trim
       done <= 1'b0;
       fail <= 1'b0;
 
+      // a trim that fails leaves its slicers at mid code
       if (start) begin
         running      <= 1'b1;
         retried      <= 1'b0;
@@ -149,6 +165,8 @@ module offset_trim
         step         <= BOTH_LOW;
         probe[0] <= 6'd0;
         probe[1] <= 6'd0;
+        code[0]  <= 6'd32;
+        code[1]  <= 6'd32;
       end else if (measured) begin
         case (step)
           BOTH_LOW: begin
@@ -218,5 +236,6 @@ module offset_trim
 
   assign trim_even = running ? probe[0] : code[0];
   assign trim_odd  = running ? probe[1] : code[1];
+  assign busy      = running;
 
 endmodule

@@ -7,10 +7,12 @@ module phase
   input  logic              start_rx,
   input  logic              start_tx,
   input  logic              rx_valid,
-  input  logic              far_good,        // word passed the far checker
-  input  logic signed [5:0] echo_vote,       // agreement of decisions with our current bit
+  input  logic              far_good,        // last word passed the far checker, a word late
+  input  logic signed [5:0] echo_vote,       // last word's agreement with our current bit, a word late
   output logic [4:0]        rx_phase,
   output logic [4:0]        tx_phase,
+  output logic              rx_write,        // rx_phase is the lane's
+  output logic              tx_write,        // tx_phase is the lane's
   output logic              done,
   output logic              fail
 );
@@ -23,12 +25,17 @@ module phase
   // keeps our own edge farthest from the sampling instant within the code's range.
 
   // WINDOW
+  // far_good and echo_vote come registered from their words, so the valid flag is delayed to match.
   logic [4:0]        timer;
   logic              all_good;
   logic signed [9:0] vote_sum;
-  logic              running, transmit, measured;
+  logic              running, transmit, measured, valid_word;
 
-  assign measured = running && rx_valid && timer == 5'(SETTLE_WORDS + WINDOW_WORDS - 1);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) valid_word <= 1'b0;
+    else        valid_word <= rx_valid;
+
+  assign measured = running && valid_word && timer == 5'(SETTLE_WORDS + WINDOW_WORDS - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -39,7 +46,7 @@ module phase
       timer    <= '0;
       all_good <= 1'b1;
       vote_sum <= '0;
-    end else if (rx_valid) begin
+    end else if (valid_word) begin
       timer <= timer + 5'd1;
       if (timer >= 5'(SETTLE_WORDS)) begin
         all_good <= all_good && far_good;
@@ -115,5 +122,7 @@ module phase
   // The swept code drives its clock while the sweep runs.
   assign rx_phase = running && !transmit ? probe : rx_code;
   assign tx_phase = running && transmit  ? probe : tx_code;
+  assign rx_write = (running || done || fail) && !transmit;
+  assign tx_write = (running || done || fail) && transmit;
 
 endmodule

@@ -1,32 +1,38 @@
-// Training steps, hand-over and link supervision of one lane.
+// Training steps of the lane in turn, and the hand-over between the two ends.
 module sequencer
   import noonecho_pkg::*;
-(
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       role,
-  input  logic       enable,
-  input  logic       restart,
-  input  logic       rx_valid,
-  input  logic [3:0] write_seen,
-  input  logic       lock7,
-  input  logic       lock15,
-  input  logic       cal_done,   cal_fail,
-  input  logic       trim_done,  trim_fail,
-  input  logic       phase_done, phase_fail,
-  input  logic       align_done, align_fail, beyond_tap,
-  input  logic       echo_done,  echo_fail,
-  output logic       start_cal,
-  output logic       start_trim,
-  output logic       start_rx_sweep,
-  output logic       start_tx_sweep,
-  output logic       start_align,
-  output logic       start_echo,
-  output logic       tx_sweeping,
-  output logic       send,
-  output logic       link_up,
-  output logic [4:0] state,
-  output logic [3:0] cause
+#(parameter int LANES = 8) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             role,
+  input  logic             enable,
+  input  logic             restart,
+  input  logic [LANES-1:0] need,          // lanes not trained and not held
+  input  logic             linked,        // a lane is in link
+  // THE LANE IN TRAINING
+  input  logic             rx_valid,
+  input  logic [3:0]       write_seen,
+  input  logic             lock7,
+  input  logic             lock15,
+  input  logic             cal_done,   cal_fail,
+  input  logic             trim_done,  trim_fail,
+  input  logic             phase_done, phase_fail,
+  input  logic             align_done, align_fail, beyond_tap,
+  input  logic             echo_done,  echo_fail,
+  output logic [2:0]       active,
+  output logic             start_lane,
+  output logic             start_cal,
+  output logic             start_trim,
+  output logic             start_rx_sweep,
+  output logic             start_tx_sweep,
+  output logic             start_align,
+  output logic             start_echo,
+  output logic             send,
+  output logic             trained,       // the active lane is trained
+  output logic             failed,        // the active lane failed with cause
+  output logic [3:0]       cause,
+  output logic             bundle_up,     // every lane has had its attempt since reset or restart
+  output logic [4:0]       state
 );
 
   // STATES
@@ -47,13 +53,12 @@ module sequencer
   localparam logic [4:0] ECHO       = 5'd14;
   localparam logic [4:0] HANDOVER   = 5'd15;
   localparam logic [4:0] PAUSE      = 5'd16;
-  localparam logic [4:0] LINK       = 5'd17;
-  localparam logic [4:0] FAIL       = 5'd18;
+  localparam logic [4:0] RETRY      = 5'd18;
+  localparam logic [4:0] SELECT     = 5'd19;
 
   // TIME-OUTS IN WORDS
   localparam int STEP_LIMIT     = 2048;
   localparam int WAIT_LIMIT     = 4096;
-  localparam int LINK_LIMIT     = 1024;
   // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
   // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, and a
   // quiet check after them.
@@ -61,35 +66,53 @@ module sequencer
   localparam int CLOCK_WINDOW   = 64;
   // Our own PRBS is still locked for a few words after we stop sending.
   localparam int OWN_BLIND      = SETTLE_WORDS + 8;
+  // The second end starts its own adaptation only after the first end has been quiet for longer than
+  // a failed first end takes to burst again (pause, calibration, clock and quiet checks, trim).
+  localparam int GUARD_WORDS    = RETRY_WORDS + 1024;
 
-  logic        far_lock, own_lock, any_lock;
-  logic [12:0] timer;
-  logic [11:0] quiet_timer;
-  logic [6:0]  quiet_count;
-  logic [2:0]  bursts;
-  logic [6:0]  edges;
-  logic [3:0]  last_seen, seen_step;
-  logic        entered, appeared, second_pass;
-  logic [4:0]  next;
-  logic [3:0]  next_cause;
+  logic             far_lock, own_lock, any_lock;
+  logic [12:0]      timer;
+  logic [13:0]      lane_timer;
+  logic [11:0]      quiet_timer;
+  logic [10:0]      quiet_count;
+  logic [2:0]       bursts;
+  logic [6:0]       edges;
+  logic [3:0]       last_seen, seen_step;
+  logic             entered, appeared, stopped, second_pass;
+  logic [4:0]       next;
+  logic [3:0]       next_cause;
+  logic [LANES-1:0] pending, waiting, need_last;
+  logic [2:0]       first_waiting;
+  logic             lane_done;
 
-  assign far_lock = role ? lock7 : lock15;
-  assign own_lock = role ? lock15 : lock7;
+  assign far_lock  = role ? lock7 : lock15;
+  assign own_lock  = role ? lock15 : lock7;
   assign any_lock  = lock7 || lock15;
   assign seen_step = write_seen - last_seen;
+  assign waiting   = pending & need;
+
+  always_comb begin
+    first_waiting = '0;
+    for (int l = LANES - 1; l >= 0; l--)
+      if (waiting[l]) first_waiting = 3'(l);
+  end
 
   // NEXT STATE
   always_comb begin
     next       = state;
-    next_cause = cause;
+    next_cause = CAUSE_NONE;
+    lane_done  = 1'b0;
 
     case (state)
       OFF:
-        if (enable) next = CAL;
+        if (enable) next = SELECT;
+
+      SELECT:
+        if (|waiting) next = CAL;
 
       CAL:
         if (cal_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_CAL_RANGE;
         end else if (cal_done) next = CLOCK;
 
@@ -98,22 +121,22 @@ module sequencer
         if (timer == 13'(CLOCK_WINDOW)) begin
           if (edges >= 7'(CLOCK_WINDOW - 1) && edges <= 7'(CLOCK_WINDOW + 1)) next = QUIET;
           else begin
-            next       = FAIL;
+            next       = RETRY;
             next_cause = CAUSE_NO_CLOCK;
           end
         end
 
       QUIET:
-        if (quiet_count == 7'(QUIET_WORDS)) next = TRIM;
+        if (quiet_count == 11'(QUIET_WORDS)) next = TRIM;
         else if (quiet_timer == 12'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end
 
       // A far end that starts sending during the trim sends the lane back to the quiet check.
       TRIM:
         if (trim_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_TRIM_RANGE;
         end else if (any_lock) next = QUIET;
         else if (trim_done) next = second_pass ? ALIGN : role ? WAIT_BURST : BURST;
@@ -124,11 +147,11 @@ module sequencer
       LISTEN:
         if (far_lock) next = PHASE_RX;
         else if (own_lock && timer >= 13'(OWN_BLIND)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end else if (timer == 13'(GAP_WORDS - 1)) begin
           if (bursts == 3'(BURSTS)) begin
-            next       = FAIL;
+            next       = RETRY;
             next_cause = CAUSE_NO_EYE;
           end else next = BURST;
         end
@@ -136,71 +159,81 @@ module sequencer
       WAIT_BURST:
         if (far_lock) next = PHASE_RX;
         else if (own_lock && timer >= 13'(OWN_BLIND)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end else if (timer == 13'(WAIT_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_NO_EYE;
         end
 
       PHASE_RX:
         if (phase_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_NO_EYE;
         end else if (phase_done) next = FAR_STOP;
 
       FAR_STOP:
-        if (quiet_count == 7'(QUIET_WORDS)) next = role ? ANSWER : ALIGN;
+        if (quiet_count == 11'(QUIET_WORDS)) next = role ? ANSWER : ALIGN;
         else if (timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end
 
       ANSWER:
         if (timer == 13'(BURST_WORDS - 1)) next = WAIT_FIRST;
 
-      WAIT_FIRST, HANDOVER:
-        if (appeared && quiet_count == 7'(QUIET_WORDS)) next = state == WAIT_FIRST ? QUIET : LINK;
-        else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
-          next       = FAIL;
+      // A first end that is heard again after it stopped has failed its adaptation and started over.
+      WAIT_FIRST:
+        if (appeared && quiet_count == 11'(GUARD_WORDS)) next = QUIET;
+        else if ((stopped && far_lock) || timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
+          next       = RETRY;
+          next_cause = CAUSE_TIMEOUT;
+        end
+
+      HANDOVER:
+        if (appeared && quiet_count == 11'(QUIET_WORDS)) begin
+          next      = SELECT;
+          lane_done = 1'b1;
+        end else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
+          next       = RETRY;
           next_cause = CAUSE_TIMEOUT;
         end
 
       ALIGN:
         if (align_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = align_fail && beyond_tap ? CAUSE_ECHO_RANGE : CAUSE_ALIGNMENT;
         end else if (align_done) next = TX_SWEEP;
 
       TX_SWEEP:
         if (phase_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_TIMEOUT;
         end else if (phase_done) next = ECHO;
 
       ECHO:
         if (echo_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = FAIL;
+          next       = RETRY;
           next_cause = CAUSE_ECHO_RANGE;
         end else if (echo_done) next = role ? PAUSE : HANDOVER;
 
       PAUSE:
-        if (timer == 13'(PAUSE_WORDS - 1)) next = LINK;
+        if (timer == 13'(PAUSE_WORDS - 1)) begin
+          next      = SELECT;
+          lane_done = 1'b1;
+        end
 
-      // A lost link restarts training in the lane's own role, so a retrained far end finds it training.
-      LINK:
-        if ((link_up && !far_lock) || (!link_up && timer == 13'(LINK_LIMIT))) begin
-          next       = CAL;
-          next_cause = CAUSE_LINK_LOST;
-        end else if (far_lock) next_cause = CAUSE_NONE;
+      // A failed lane tries again from calibration after a pause, until it has failed for longer
+      // than both ends give one lane. It is then set aside and tried again once the rest is trained.
+      RETRY:
+        if (timer == 13'(RETRY_WORDS - 1)) next = lane_timer >= 14'(ASIDE_WORDS) ? SELECT : CAL;
 
-      default: ;
+      default: next = SELECT;
     endcase
 
-    if (restart) begin
-      next       = CAL;
-      next_cause = CAUSE_NONE;
-    end
+    // A lane whose hold bit is set while it trains is left as written.
+    if (state != OFF && state != SELECT && !need[active]) next = SELECT;
+    if (restart) next = SELECT;
     if (!enable) next = OFF;
   end
 
@@ -208,31 +241,66 @@ module sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= OFF;
+      active      <= '0;
+      pending     <= '1;
+      need_last   <= '0;
+      bundle_up   <= 1'b0;
+      trained     <= 1'b0;
+      failed      <= 1'b0;
       cause       <= CAUSE_NONE;
       entered     <= 1'b0;
       timer       <= '0;
+      lane_timer  <= '0;
       quiet_timer <= '0;
       quiet_count <= '0;
       bursts      <= '0;
       edges       <= '0;
       last_seen   <= '0;
       appeared    <= 1'b0;
+      stopped     <= 1'b0;
       second_pass <= 1'b0;
-      link_up     <= 1'b0;
     end else begin
       state     <= next;
-      cause     <= next_cause;
       entered   <= next != state || restart;
       last_seen <= write_seen;
-      link_up   <= next == LINK && state == LINK && far_lock;
+      trained   <= lane_done && !restart && enable;
+      failed    <= next == RETRY && state != RETRY && !restart && enable;
+      if (next == RETRY && state != RETRY) cause <= next_cause;
 
+      need_last <= need;
       if (next != state) timer <= '0;
+      // lanes that drop out together start one pass, after the last of them
+      else if (state == SELECT && |(need & ~need_last)) timer <= '0;
       // the other end's own steps start when it is first heard
       else if ((state == WAIT_FIRST || state == HANDOVER) && far_lock && !appeared) timer <= '0;
       else if (timer != '1) timer <= timer + 13'd1;
 
+      // LANE ORDER
+      // Both ends take the lanes in the same order. A pass ends when every lane has been trained
+      // or set aside, and lanes that still need training start the next pass after a pause.
+      if (state == SELECT && next == CAL) begin
+        active     <= first_waiting;
+        lane_timer <= '0;
+      end else if (lane_timer != '1) lane_timer <= lane_timer + 14'd1;
+
+      if (restart || !enable) begin
+        pending   <= '1;
+        bundle_up <= 1'b0;
+      end else begin
+        if (lane_done) pending[active] <= 1'b0;
+        if (state == RETRY && next == SELECT) pending[active] <= 1'b0;
+        // With no lane left in link, as after the far end's reset, the next pass trains a new bundle.
+        if (state == SELECT && !(|waiting)) begin
+          bundle_up <= 1'b1;
+          if (|need && !(|(need & ~need_last)) && timer >= 13'(PAUSE_WORDS)) begin
+            pending <= need;
+            if (!linked) bundle_up <= 1'b0;
+          end
+        end
+      end
+
       if (next != state || any_lock) quiet_count <= '0;
-      else if (rx_valid && quiet_count != 7'(QUIET_WORDS)) quiet_count <= quiet_count + 7'd1;
+      else if (rx_valid && quiet_count != '1) quiet_count <= quiet_count + 11'd1;
 
       if (next == QUIET && state != QUIET && state != TRIM) quiet_timer <= '0;
       else if (quiet_timer != '1) quiet_timer <= quiet_timer + 12'd1;
@@ -240,17 +308,21 @@ module sequencer
       if (next == CLOCK && state != CLOCK) edges <= '0;
       else if (state == CLOCK) edges <= edges + 7'(seen_step);
 
-      if (state == CAL)                      bursts <= '0;
+      if (state == CAL)                         bursts <= '0;
       else if (next == BURST && state != BURST) bursts <= bursts + 3'd1;
 
       if (next != state && (next == WAIT_FIRST || next == HANDOVER)) appeared <= 1'b0;
       else if (far_lock) appeared <= 1'b1;
 
-      if (next == CAL)                          second_pass <= 1'b0;
+      if (next != state) stopped <= 1'b0;
+      else if (appeared && quiet_count == 11'(QUIET_WORDS)) stopped <= 1'b1;
+
+      if (next == CAL)                               second_pass <= 1'b0;
       else if (state == WAIT_FIRST && next == QUIET) second_pass <= 1'b1;
     end
 
   // STEP STARTS
+  assign start_lane     = entered && state == CAL;
   assign start_cal      = entered && state == CAL;
   assign start_trim     = entered && state == TRIM;
   assign start_rx_sweep = entered && state == PHASE_RX;
@@ -258,9 +330,6 @@ module sequencer
   assign start_align    = entered && state == ALIGN;
   assign start_echo     = entered && state == ECHO;
 
-  assign tx_sweeping = state == TX_SWEEP;
-
-  assign send = state == BURST || state == ANSWER || state == ALIGN || state == TX_SWEEP
-             || state == ECHO || state == LINK;
+  assign send = state == BURST || state == ANSWER || state == ALIGN || state == TX_SWEEP || state == ECHO;
 
 endmodule

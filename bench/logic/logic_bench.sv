@@ -6,7 +6,9 @@ module logic_bench;
   localparam int B_PHASE_PS = 3100;             // clk_b against clk_a, any phase will do
   localparam int X_WINDOW_WORDS = 256;
   localparam int LINK_WORDS = 256;
-  localparam logic [4:0] STATE_FAIL = 5'd18;
+  localparam int TRAIN_LIMIT_US = 1500;         // both ends' bundles trained lane by lane
+  localparam logic [4:0] STATE_LINK = 5'd17;
+  localparam logic [4:0] STATE_READY = 5'd21;
 
   // CAUSES
   localparam int CAL_RANGE = 1, NO_CLOCK = 2, FAR_ACTIVE = 3, TRIM_RANGE = 4, NO_EYE = 5;
@@ -115,12 +117,10 @@ module logic_bench;
   initial trace = $test$plusargs("trace");
 
   for (genvar l = 0; l < LANES; l++) begin : watch
-    always @(logic_a.lane[l].sequencer.state)
-      if (trace) $display("%0t ns A%0d state %0d cause %0d", $time / 1000, l, logic_a.lane[l].sequencer.state,
-                          logic_a.lane[l].sequencer.cause);
-    always @(logic_b.lane[l].sequencer.state)
-      if (trace) $display("%0t ns B%0d state %0d cause %0d", $time / 1000, l, logic_b.lane[l].sequencer.state,
-                          logic_b.lane[l].sequencer.cause);
+    always @(logic_a.status[l][4:0])
+      if (trace) $display("%0t ns A%0d state %0d cause %0d", $time / 1000, l, logic_a.status[l][4:0], cause_a[l]);
+    always @(logic_b.status[l][4:0])
+      if (trace) $display("%0t ns B%0d state %0d cause %0d", $time / 1000, l, logic_b.status[l][4:0], cause_b[l]);
   end
 
   // REGISTER ACCESS
@@ -310,7 +310,8 @@ module logic_bench;
     logic [31:0] status;
     read_register(e, lane_register(l, 0), status);
     check(code_cause(e, l) == cause, $sformatf("%s: cause %0d, expected %0d", where(e, l), code_cause(e, l), cause));
-    check(status[4:0] == STATE_FAIL, $sformatf("%s: state %0d, expected the failed state", where(e, l), status[4:0]));
+    check(status[4:0] != STATE_LINK && status[4:0] != STATE_READY,
+          $sformatf("%s: state %0d, a failed lane counted as trained", where(e, l), status[4:0]));
     check(code_link(0, l) == 0 && code_link(1, l) == 0, $sformatf("%s: link up on a failed lane", where(e, l)));
     check(e == 0 ? idle_a[l] : idle_b[l], $sformatf("%s: driver not idle after a failure", where(e, l)));
     check_status_register(e, l);
@@ -327,8 +328,17 @@ module logic_bench;
   endfunction
 
   task automatic wait_all_up(input int limit_us);
+    int started;
+    started = $time / 1_000_000;
     for (int t = 0; t < limit_us * 1000 && !all_up(); t += 100) #(100_000);
     check(all_up(), $sformatf("not every lane in link within %0d us (A %b, B %b)", limit_us, link_up_a, link_up_b));
+    $display("INFO %s: every lane in link %0d us after the wait began", case_name, $time / 1_000_000 - started);
+  endtask
+
+  // Both ends have given every lane its attempt, and the failed lanes are set aside.
+  task automatic wait_bundles(input int limit_us);
+    for (int t = 0; t < limit_us * 1000 && !(logic_a.bundle_up && logic_b.bundle_up); t += 100) #(100_000);
+    check(logic_a.bundle_up && logic_b.bundle_up, $sformatf("not every lane attempted within %0d us", limit_us));
   endtask
 
   task automatic words(input int count);
@@ -368,6 +378,23 @@ module logic_bench;
     end
   endtask
 
+  // The unknown-output test: both ends from reset, then each end reset again while the other runs.
+  // Icarus runs it, as its four-state values show an unknown output, which Verilator's cannot.
+  task automatic reset_only();
+    set_latencies(7);
+    set_seeds(700);
+    release_resets(0);
+    words(1000);
+    rst_a = 1'b0;
+    #(PERIOD_PS * 8);
+    rst_a = 1'b1;
+    words(500);
+    rst_b = 1'b0;
+    #(PERIOD_PS * 8);
+    rst_b = 1'b1;
+    words(500);
+  endtask
+
   task automatic check_all_trained();
     for (int l = 0; l < LANES; l++) begin
       check_trained(0, l);
@@ -382,7 +409,7 @@ module logic_bench;
     set_latencies(index);
     set_seeds(100 + index);
     release_resets(skew_us);
-    wait_all_up(300);
+    wait_all_up(TRAIN_LIMIT_US);
     words(LINK_WORDS);
     check_all_trained();
   endtask
@@ -399,7 +426,7 @@ module logic_bench;
       words(64);
       check(!(|link_up_a) && !(|link_up_b), $sformatf("links stayed up after a reset of end %s (A %b, B %b)",
             e == 0 ? "A" : "B", link_up_a, link_up_b));
-      wait_all_up(300);
+      wait_all_up(TRAIN_LIMIT_US);
       words(LINK_WORDS);
       check_all_trained();
     end
@@ -417,7 +444,7 @@ module logic_bench;
     write_register(0, 8'h00, 32'h3);
     words(16);
     check(!(|link_up_a), $sformatf("first end still in link after a restart (%b)", link_up_a));
-    wait_all_up(300);
+    wait_all_up(TRAIN_LIMIT_US);
     words(LINK_WORDS);
     check_all_trained();
   endtask
@@ -434,10 +461,13 @@ module logic_bench;
     model.set_no_eye(1, 6, 1);
     model.set_tap_need_mv(0, 7, 80.0);
     release_resets(0);
-    #(80_000_000);
+    wait_bundles(TRAIN_LIMIT_US);
+    // The second end cannot tell the first end's last failed adaptation from a good one, so it trains
+    // its own side of lane 7 and reports the lost link once its wait for the far lock runs out.
+    words(noonecho_pkg::LINK_WORDS + 256);
     check_failed(0, 0, CAL_RANGE);
     cal_fail_flagged = code_cause(0, 0) == CAL_RANGE && code_link(0, 0) == 0 && code_link(1, 0) == 0
-                       && logic_a.lane[0].sequencer.state == STATE_FAIL;
+                       && logic_a.status[0][4:0] != STATE_LINK && logic_a.status[0][4:0] != STATE_READY;
     check_failed(1, 1, CAL_RANGE);
     check_failed(0, 2, TRIM_RANGE);
     check_failed(1, 3, TRIM_RANGE);
@@ -454,7 +484,7 @@ module logic_bench;
     set_latencies(3);
     set_seeds(400);
     release_resets(0);
-    #(48_000_000);
+    wait_bundles(TRAIN_LIMIT_US);
     for (int l = 0; l < LANES; l++)
       for (int e = 0; e < 2; e++) begin
         check(code_link(e, l) == 0, $sformatf("%s: link up with equal roles", where(e, l)));
@@ -463,17 +493,68 @@ module logic_bench;
       end
   endtask
 
-  // The second end's drivers are held on by their override, so the first end never hears quiet.
+  // The second end's lanes are held sending by their hold bits, so the first end never hears quiet.
   task automatic far_never_idle();
     set_latencies(4);
     set_seeds(500);
     release_resets(0);
+    words(4);
     for (int l = 0; l < LANES; l++) begin
-      write_register(1, lane_register(l, 5), 32'h0000_0000);
-      write_register(1, lane_register(l, 4), 32'h0000_0100);
+      write_register(1, lane_register(l, 4), 32'h0000_0001);
+      write_register(1, lane_register(l, 1), 32'h0000_4210);
     end
-    #(22_000_000);
+    wait_bundles(TRAIN_LIMIT_US);
     for (int l = 0; l < LANES; l++) check_failed(0, l, FAR_ACTIVE);
+  endtask
+
+  // Every forwarded clock starts 5 us after the resets. The clock check fails at first, and each
+  // end tries the lane again.
+  task automatic late_clock();
+    set_latencies(5);
+    set_seeds(600);
+    for (int l = 0; l < LANES; l++) begin
+      model.stop_clock(0, l, 1);
+      model.stop_clock(1, l, 1);
+    end
+    fork
+      release_resets(0);
+      begin
+        #(PERIOD_PS * 8 + 1000 + 5_000_000);
+        for (int l = 0; l < LANES; l++) begin
+          model.stop_clock(0, l, 0);
+          model.stop_clock(1, l, 0);
+        end
+      end
+    join
+    wait_all_up(TRAIN_LIMIT_US);
+    words(LINK_WORDS);
+    check_all_trained();
+  endtask
+
+  // Lane 3 of the first end loses its forwarded clock for 2 us in link. Both ends retrain that
+  // lane alone, and every other lane stays in link throughout.
+  int drops = 0;
+  bit watch_drops = 0;
+
+  for (genvar l = 0; l < LANES; l++) begin : drop_watch
+    always @(negedge link_up_a[l] or negedge link_up_b[l])
+      if (watch_drops && l != 3) drops++;
+  end
+
+  task automatic lane_drop();
+    nominal(6, 0);
+    watch_drops = 1;
+    model.stop_clock(0, 3, 1);
+    #(2_000_000);
+    model.stop_clock(0, 3, 0);
+    words(64);
+    check(!link_up_a[3] && !link_up_b[3], $sformatf("lane 3 still in link after its clock stopped (A %b, B %b)",
+          link_up_a, link_up_b));
+    wait_all_up(TRAIN_LIMIT_US);
+    words(LINK_WORDS);
+    watch_drops = 0;
+    check(drops == 0, $sformatf("%0d drops of other lanes while lane 3 retrained", drops));
+    check_all_trained();
   endtask
 
   initial begin
@@ -484,6 +565,11 @@ module logic_bench;
     if      (case_name == "nominal")          nominal(0, 0);
     else if (case_name == "skew_a_first")     nominal(1, 10);
     else if (case_name == "skew_b_first")     nominal(2, -10);
+    else if (case_name == "skew_a_first_40")  nominal(4, 40);
+    else if (case_name == "skew_b_first_40")  nominal(5, -40);
+    else if (case_name == "late_clock")       late_clock();
+    else if (case_name == "lane_drop")        lane_drop();
+    else if (case_name == "reset")            reset_only();
     else if (case_name == "reset_in_link")    reset_in_link(3);
     else if (case_name == "retrain_from_tap") retrain_from_tap(1);
     else if (case_name == "faults")           faults();

@@ -12,13 +12,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic"
 
-RTL = ["noonecho_pkg", "rx_fifo", "prbs", "impedance_cal", "offset_trim", "phase", "alignment", "echo_lms",
+RTL = ["noonecho_pkg", "rx_fifo", "prbs", "impedance_cal", "offset_trim", "phase", "alignment", "echo_lms", "link_supervisor",
        "sequencer", "registers", "noonecho_logic"]
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/link_model.sv", "bench/logic/logic_bench.sv"]
 PARAMS = "tests/cases/model_params_tt.txt"
 
-CASES = ("nominal", "skew_a_first", "skew_b_first", "reset_in_link", "retrain_from_tap", "faults", "equal_roles",
-         "far_never_idle")
+# Verilator runs the training cases, the long ones. Its values have two states, so the unknown-output
+# test is the reset case in Icarus, and the outputs counted unknown come from that case alone.
+TRAINING_CASES = ("nominal", "skew_a_first", "skew_b_first", "skew_a_first_40", "skew_b_first_40", "late_clock",
+                  "lane_drop", "reset_in_link", "retrain_from_tap", "faults", "equal_roles", "far_never_idle")
+RESET_CASE = "reset"
+CASES = TRAINING_CASES + (RESET_CASE,)
 FLAG_CASE = "faults"
 
 RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
@@ -67,34 +71,53 @@ def parse_case(name, text):
 
 
 def combine(results, expected=CASES):
-    """Sum failures and unknown outputs over the cases; the flag comes from the calibration case alone."""
+    """Sum failures over the cases; unknown outputs come from the reset case, the flag from the calibration case."""
     names = [result.name for result in results]
     if sorted(names) != sorted(expected):
         raise BenchError(f"cases run {sorted(names)}, expected {sorted(expected)}")
     failures = sum(result.failures for result in results)
-    x_outputs = sum(result.x_outputs for result in results)
+    x_outputs = next(result.x_outputs for result in results if result.name == RESET_CASE)
     flag = next(result.cal_fail_flagged for result in results if result.name == FLAG_CASE)
     return failures, x_outputs, flag
 
 
 # SIMULATION
 
+VERILATED = BUILD / "verilator" / "Vlogic_bench"
+# Loops are not unrolled, which keeps the model's generated code and its build small.
+VERILATOR = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4",
+             "--unroll-stmts", "40", "--top-module", "logic_bench", "-j", "2"]
+
+
 def compile_bench():
+    """Both simulators' builds; each build's CPU seconds are returned."""
     BUILD.mkdir(parents=True, exist_ok=True)
     for source in SOURCES:
         if not (ROOT / source).is_file():
             raise BenchError(f"{source}: no such file")
+    before = os.times()
     command = ["iverilog", "-g2012", "-o", str(BUILD / "bench.vvp"), "-s", "logic_bench"] + SOURCES
     run = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     errors = [line for line in run.stdout.splitlines() if "error" in line.lower()]
     if run.returncode or errors:
         raise BenchError(f"iverilog failed: {(errors or run.stdout.splitlines() or ['no output'])[0]}")
+    folder = VERILATED.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    command = VERILATOR + ["--Mdir", str(folder), "-o", VERILATED.name] + [str(ROOT / source) for source in SOURCES]
+    run = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "build.log").write_text(run.stdout)
+    errors = [line for line in run.stdout.splitlines() if line.startswith("%Error")]
+    if run.returncode or errors or not VERILATED.is_file():
+        raise BenchError(f"verilator failed: {(errors or run.stdout.splitlines()[-1:] or ['no output'])[0]}")
+    after = os.times()
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def run_case(name, timeout):
     # CPU time of this case's own process, as several cases run at once
+    simulator = ["vvp", "-n", str(BUILD / "bench.vvp")] if name == RESET_CASE else [str(VERILATED)]
     with open(BUILD / f"{name}.log", "w+") as log:
-        process = subprocess.Popen(["vvp", "-n", str(BUILD / "bench.vvp"), f"+params={PARAMS}", f"+case={name}"],
+        process = subprocess.Popen(simulator + [f"+params={PARAMS}", f"+case={name}"],
                                    cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         timer = threading.Timer(timeout, process.kill)
         timer.start()
@@ -114,15 +137,16 @@ def main():
     parser = argparse.ArgumentParser(description="logic bench: both ends' training logic closed around the model")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases (no figures)")
     # a hang guard only: each case bounds its own simulated time, and a loaded 2-core machine is slow
-    parser.add_argument("--timeout", type=int, default=5400, help="seconds for each case")
+    parser.add_argument("--timeout", type=int, default=1800, help="seconds for each case")
     parser.add_argument("--jobs", type=int, default=4, help="cases run at once")
     options = parser.parse_args()
 
     try:
-        compile_bench()
+        build_cpu = compile_bench()
     except (BenchError, FileNotFoundError) as error:
         print(f"logic bench: {error}")
         return 1
+    print(f"logic bench: Icarus and Verilator builds, {build_cpu / 60:.1f} CPU minutes")
 
     # A case that cannot run counts as a failure and as an unknown output, never as a pass.
     names = options.case or CASES

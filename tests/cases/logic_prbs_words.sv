@@ -2,14 +2,13 @@
 module logic_prbs_words;
   logic        clk = 1'b0, rst_n = 1'b0, role = 1'b0;
   logic [15:0] tx_data, far_data, rx_data = '0, far_errors;
-  logic [14:0] tx_state, far_state;
   logic        rx_valid = 1'b0, lock7, lock15, far_good;
   int          flip = -1;
 
   // The far instance sends the other polynomial, which reaches this one with a flipped bit in the word +flip=N.
-  prbs near (.clk, .rst_n, .role, .tx_data, .tx_state, .rx_data, .rx_valid, .count_errors(role ? lock7 : lock15),
+  prbs near (.clk, .rst_n, .role, .tx_data, .rx_data, .rx_valid, .count_errors(role ? lock7 : lock15),
              .lock7, .lock15, .far_good, .far_errors);
-  prbs far (.clk, .rst_n, .role(!role), .tx_data(far_data), .tx_state(far_state), .rx_data(16'h0),
+  prbs far (.clk, .rst_n, .role(!role), .tx_data(far_data), .rx_data(16'h0),
             .rx_valid(1'b0), .count_errors(1'b0), .lock7(), .lock15(), .far_good(), .far_errors());
 
   always #4 clk = !clk;
