@@ -769,7 +769,7 @@ def model_stage(corner, blocks):
     mismatch = abs(codes["pu"] - corner.drive[0]) + abs(codes["pd"] - corner.drive[1])
 
     say("blocks_cpu_minutes", blocks.cpu_seconds / 60)
-    say("model_cpu_minutes", run.cpu_seconds / 60)
+    say("model_cpu_minutes", (run.build_cpu_seconds + run.cpu_seconds) / 60)
     say("cal_code_mismatch", mismatch)
     for name in ("model_failures", "converge_ui", "margin_mv", "margin_noise_mv", "margin_jitter_ps"):
         if name in figures:

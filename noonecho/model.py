@@ -177,25 +177,49 @@ class ModelRun:
     figures: dict
     output: str
     cpu_seconds: float
+    build_cpu_seconds: float = 0.0
 
 
-def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None):
-    """Compile a top with iverilog and run it with vvp; any alarm, bad exit or missing figure fails."""
-    folder = Path(folder)
+# Verilator runs the long training runs some hundred times faster than Icarus. Loops are not unrolled,
+# which keeps the model's generated code, and its build, small.
+VERILATOR = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4",
+             "--unroll-stmts", "40", "-j", "2"]
+
+
+def _cpu(before):
+    after = os.times()
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus"):
+    """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = [str(Path(source).resolve()) for source in sources]
     for source in files:
         if not Path(source).is_file():
             raise ModelError(f"{source}: no such source")
-    binary = folder / f"{top}.vvp"
-    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
-    compile_run = _run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files, folder, timeout)
-    if compile_run.returncode or ALARM.search(compile_run.stdout):
-        raise ModelError(f"iverilog failed for {top}: {compile_run.stdout.strip()[-800:]}")
     before = os.times()
-    simulation = _run(["vvp", "-n", str(binary)] + [f"+{argument}" for argument in plusargs], folder, timeout)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    if simulator == "icarus":
+        binary = folder / f"{top}.vvp"
+        overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+        command = ["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files
+        start = ["vvp", "-n", str(binary)]
+    elif simulator == "verilator":
+        binary = folder / "verilator" / f"V{top}"
+        overrides = [f"-G{name}={value}" for name, value in (parameters or {}).items()]
+        command = VERILATOR + ["--top-module", top, "--Mdir", str(binary.parent), "-o", binary.name] + overrides + files
+        start = [str(binary)]
+    else:
+        raise ModelError(f"unknown simulator {simulator}")
+    compile_run = _run(command, folder, timeout)
+    errors = [line for line in compile_run.stdout.splitlines() if line.startswith("%Error")]
+    if compile_run.returncode or errors or (simulator == "icarus" and ALARM.search(compile_run.stdout)):
+        raise ModelError(f"{command[0]} failed for {top}: {(errors or [compile_run.stdout.strip()[-800:]])[0]}")
+    build_cpu = _cpu(before)
+    before = os.times()
+    simulation = _run(start + [f"+{argument}" for argument in plusargs], folder, timeout)
+    cpu = _cpu(before)
     output = simulation.stdout
     (folder / f"{top}.log").write_text(output)
     alarms = [line for line in output.splitlines() if ALARM.search(line)]
@@ -206,7 +230,7 @@ def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, par
     missing = [name for name in expect if name not in figures]
     if missing:
         raise ModelError(f"{top} printed no {', '.join(missing)}")
-    return ModelRun(figures, output, cpu)
+    return ModelRun(figures, output, cpu, build_cpu)
 
 
 def _run(command, folder, timeout):
@@ -263,7 +287,7 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
     if bathtub:
         plusargs.append(f"bathtub={Path(bathtub).resolve()}")
     run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
-                    plusargs, BENCH_FIGURES, timeout)
+                    plusargs, BENCH_FIGURES, timeout, simulator="verilator")
     if run.figures["model_assertions"]:
         raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
     return run

@@ -47,6 +47,16 @@ def test_bad_output_fails(name, case):
         run.parse_case(case, case_text(name))
 
 
+def test_training_time_read():
+    assert run.parse_case("nominal", case_text("trained")).trained_us == [619]
+    assert run.parse_case("nominal", case_text("pass")).trained_us == []
+
+
+def test_training_line_of_another_case_fails():
+    with pytest.raises(run.BenchError):
+        run.parse_case("nominal", case_text("trained_other"))
+
+
 def test_empty_output_fails():
     with pytest.raises(run.BenchError):
         run.parse_case("nominal", "")
@@ -68,7 +78,20 @@ def test_totals_in_either_order(reverse):
     if reverse:
         made.reverse()
     count = len(run.CASES)
-    assert run.combine(made) == (count * (count - 1) // 2, count * (count - 1), 1)
+    reset_index = run.CASES.index(run.RESET_CASE)
+    assert run.combine(made) == (count * (count - 1) // 2, 2 * reset_index, 1)
+
+
+# Verilator's two-state values show no unknown output, so only the Icarus reset case counts them.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unknown_outputs_only_from_reset_case(reverse):
+    made = [run.CaseResult(name, 0, 0 if name == run.RESET_CASE else 5, 1 if name == run.FLAG_CASE else 0, 10)
+            for name in run.CASES]
+    if reverse:
+        made.reverse()
+    assert run.combine(made) == (0, 0, 1)
+    made = [run.CaseResult(name, 0, 3 if name == run.RESET_CASE else 0, 0, 10) for name in run.CASES]
+    assert run.combine(made)[1] == 3
 
 
 @pytest.mark.parametrize("reverse", [False, True])

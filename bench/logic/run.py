@@ -16,6 +16,7 @@ RTL = ["noonecho_pkg", "rx_fifo", "prbs", "impedance_cal", "offset_trim", "phase
        "sequencer", "registers", "noonecho_logic"]
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/link_model.sv", "bench/logic/logic_bench.sv"]
 PARAMS = "tests/cases/model_params_tt.txt"
+LANES = 8
 
 # Verilator runs the training cases, the long ones. Its values have two states, so the unknown-output
 # test is the reset case in Icarus, and the outputs counted unknown come from that case alone.
@@ -28,6 +29,8 @@ FLAG_CASE = "faults"
 RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
                     r"model_assertions (\d+) time_us (\d+)$")
 FAIL_LINE = re.compile(r"^FAIL (\S+): ")
+TRAINED = re.compile(r"^INFO (\S+): every lane in link (\d+) us after the wait began$")
+TRAINING_CASE = "nominal"
 MODEL_ERROR = re.compile(r"^ERROR link_model: ")
 
 
@@ -43,6 +46,7 @@ class CaseResult:
     cal_fail_flagged: int
     time_us: int
     messages: list = field(default_factory=list)
+    trained_us: list = field(default_factory=list)
 
 
 # CASE OUTPUT
@@ -67,7 +71,10 @@ def parse_case(name, text):
         raise BenchError(f"case {name}: {fail_lines} failure lines against {failures - assertions} counted")
     if assertions and not any(MODEL_ERROR.match(line) for line in messages):
         raise BenchError(f"case {name}: {assertions} model assertions and none printed")
-    return CaseResult(name, failures, x_outputs, flag, time_us, messages)
+    trained = [int(match.group(2)) for match in map(TRAINED.match, text.splitlines()) if match]
+    if any(match.group(1) != name for match in map(TRAINED.match, text.splitlines()) if match):
+        raise BenchError(f"case {name}: a training line of another case")
+    return CaseResult(name, failures, x_outputs, flag, time_us, messages, trained)
 
 
 def combine(results, expected=CASES):
@@ -176,6 +183,10 @@ def main():
             print(f"logic bench: {failed} failed checks in the cases run")
         return 1 if broken or failed else 0
     failures, x_outputs, flag = combine(results)
+    nominal = next(result for result in results if result.name == TRAINING_CASE)
+    if nominal.trained_us:
+        print(f"logic bench: both ends trained all {LANES} lanes in {nominal.trained_us[0]} us in the {TRAINING_CASE} case")
+        print(f"training_us = {nominal.trained_us[0]}")
     print(f"failures = {failures}")
     print(f"x_outputs = {x_outputs}")
     print(f"cal_fail_flagged = {flag}")
