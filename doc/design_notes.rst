@@ -359,6 +359,63 @@ Edge lost after a retraining
    only noise and left the edge 101 to 189 ps from the sampling instant. The sweep now runs at
    mid-scale balance.
 
+Logic ten times the plan's size
+   With five search engines in every lane the logic of 8 lanes came to 6,052 flops and 43,940 cells
+   and missed setup at the slow corner by 2.47 ns. One engine now trains the lanes in turn, each lane
+   keeping its codes, FIFO, PRBS and link supervisor, and the votes are registered before they are
+   summed. Synthesis of 8 lanes gives 2,914 flops and 16,770 cells (yosys with read_slang, abc on the
+   typical 1.2 V Liberty).
+
+A bundle too long for Icarus
+   Trained lane by lane, both ends' bundles link after about 620 us, and Icarus simulated the logic and
+   the model at 0.45 CPU s a simulated us, which would have made the logic bench about 40 CPU minutes.
+   A profile showed a third of the time in dynamic casts and string compares of variables in automatic
+   scopes. The training cases and the model bench now run in Verilator (about 0.004 CPU s a simulated
+   us); the unknown-output test stays in Icarus, whose four-state values show an unknown output.
+
+Verilator lost the delayed deliveries
+   The model delivered each lane's word with ``received[n] <= #1 decisions(e, l)`` from an automatic
+   task. Under Verilator the lanes did not link, because the delayed assignments of one instant did not
+   land on their own lanes. One process for each end now computes every lane's word, waits 1 ps, and
+   writes them.
+
+Verilator build of 178 MB
+   Each of the 16 delivery processes got its own inlined copy of the model's sampling functions, with
+   every cursor loop unrolled: 178 MB of C++ and 15 CPU minutes to build. With one process an end and
+   loops of more than four passes left rolled, the build is 8 MB and about 1.5 CPU minutes.
+
+PRBS errors counted in link under Icarus
+   Registering ``$countones(role ? errors[15:0] : errors[31:16])`` counted the other polynomial's
+   errors under Icarus, so a clean link ran up errors (``tests/test_logic_prbs.py``). The selection is
+   now a continuous assignment, and the count is taken of it.
+
+Adaptation longer than its row allows
+   The two new registers in each search loop would have called for two more settling words after every
+   LMS update too, which stretches convergence at tt from about 17,000 toward 20,000 UI. An update
+   moves a code by one step only, so its votes keep 8 settling words; the searches, which jump, take 10.
+
+Second end retrained into a link that was not there
+   After the first end's reset, the second end's lanes lost lock and were retrained one by one. Its
+   bundle was still up, so each lane entered the link as soon as it was trained, while the first end
+   held its trained lanes until its whole bundle was done. The second end's lanes timed out after
+   12,288 words and the ends fell out of step ("no eye" on every lane). Two causes: a pass started on
+   the first lane to drop, before its neighbours followed a few words later, and a pass with no lane
+   left in link kept the old bundle. Lanes that drop together now start one pass after the last of
+   them, and such a pass trains a new bundle.
+
+A failed first end taken for a finished one
+   When the first end failed its adaptation and started over, the second end saw its signal stop,
+   took the adaptation as done and adapted its own side. The first end's quiet check then timed out on
+   the second end's PRBS ("far end active"). The second end now waits 1,280 quiet words, longer than a
+   failed first end takes to burst again, and fails with "time-out" if it hears the first end in that
+   time. The first end's last failure before it sets the lane aside still looks like success, so the
+   second end trains its own side and reports "link lost" after its wait for the far lock (the fault
+   case's lane 7).
+
+A lane held while it trained
+   A hold bit set while the engine trained that lane stopped the code writes but not the engine, which
+   went on driving the lane's steps. The engine now leaves a lane as soon as its hold bit is set.
+
 Unknown outputs at the reset edge
    The unknown-output check raced the reset edge and counted 529 bits. It now starts on the second word
    of a reset.

@@ -112,8 +112,9 @@ or run named against it exists and passes.
        phase at every corner.
      - rx_clock block bench at each corner (delay against tt), and the lane bench's sampling point
        against the far pulse's peak (``sampling_offset_ps``) with the tt launch phase.
-     - met by the phase codes: the trained rx phase puts the sampling instant within -6, -62 and -44 ps
-       of the far eye's centre at tt, ss and ff (25 ps open at ss and ff)
+     - open: ``sampling_centre`` fails at ss and ff, where the trained rx phase samples 56.3 and
+       31.3 ps before the far eye's centre against 25 ps (0.0 ps at tt, the drawn lane's CI run); the
+       row stands in ``signoff/pending``
    * - R12
      - The plan's ISI line was below what its own main cursor allows.
      - costs margin
@@ -355,3 +356,92 @@ below came from its extraction and from the lane and block benches run on it
      - The layout fault ``tests/faults/sum_resistor_short.patch`` in ``signoff/rx_front.toml``.
      - met: caught by lvs
 
+
+Trained, drawn lane
+-------------------
+
+The trained, drawn lane was reviewed as a whole: the drawn block and the analog leaves at ss and
+slow-cold, the model against the transistor lane, the logic and the stock flow on it, the ss eye
+split into its causes, and the README run as a new user would. Rows T1 to T7 change circuits and the
+model and are not built yet; each stays open until its test or run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The phase codes' range is shorter than the eye plus the clock path's spread, so the rx search
+       centres on a cut run of passing codes (38 ps early at ss on the model).
+     - breaks sampling_centre, edge_clearance
+     - 6-bit lines covering one UI plus the spread; centre of the widest run bounded by failing codes.
+     - sampling_centre, edge_clearance; a model row on the sampling instant; a logic bench case
+     - open: not built
+   * - T2
+     - tap_data switches 55 ps before the sample at ss, and the tap's transient is sampled.
+     - costs 34 mV of eye at ss
+     - tap_data after a copy of the predrive; less steering feedthrough; the model carries the
+       transient.
+     - tap_data edge to the next sample, 200 ps or more; echo_residual
+     - open: not built
+   * - T3
+     - The model's replay has no neighbours, while the bench's aggressors cost 24 and 32 mV of eye at
+       ss and ff.
+     - breaks model_agreement
+     - The replay adds the bench's aggressors with their bits and timing.
+     - model_agreement at every corner
+     - open: not built
+   * - T4
+     - The slicer's output stage races the precharge, and nothing holds the decision.
+     - breaks the PRBS rows under mismatch at ss
+     - A set-reset latch of equal depth for both polarities behind each slicer.
+     - slicer_decision; slicer_offset_slow (10 samples at ss)
+     - open: slicer_offset_slow has no value in sample 2 of 10 at ss
+   * - T5
+     - The drawn slicer's latch nodes carry 9 to 10 fF of wire and regenerate slowly.
+     - breaks slicer_decision
+     - A compact hand-drawn core, then a preamplifier if ss still misses.
+     - slicer_decision at every corner on the extraction
+     - open: not built
+   * - T6
+     - rx_clock's duty error grows with the code at slow-cold (71.5 ps at code 31).
+     - breaks rx_clock_duty_cold
+     - A duty-cycle corrector or a cross-coupled pseudo-differential line.
+     - rx_clock_duty at every corner and rx_clock_duty_cold
+     - open: not built
+   * - T7
+     - One balance code moves sum_p by 5.6 mV at ss, and the balance switches load rep.
+     - breaks hybrid_dc, replica_cap_share
+     - A 7-bit balance code, smaller switches and a series-RC leg.
+     - hybrid_dc and replica_cap_share at every corner
+     - open: not built
+   * - T8
+     - The logic was about ten times the plan's size (6,052 flops and 43,940 cells for 8 lanes), with
+       five search engines in every lane, and setup failed at the slow corner by 2.47 ns on paths that
+       chained a popcount, a sum, a compare, a min/max and a mux in one cycle.
+     - breaks the flow rows and CI's time
+     - One training engine trains the lanes in turn, in the same order at both ends, while the other
+       lanes idle. Each lane keeps its codes, FIFO, PRBS and a link supervisor. Codes are writable
+       registers with a hold bit a lane. Word votes, popcounts and PRBS word errors are registered
+       before they are summed, and echo_lms takes its range and convergence a word after each update.
+       role is a static strap.
+     - ``logic_size`` on the flow's cells; flow_violations, flow_setup, flow_hold; the flow's CPU
+       minutes; every logic bench case.
+     - see ``signoff/pending`` and the README for the flow's figures; the synthesis of 8 lanes gives
+       2,914 flops and 16,770 cells (yosys, read_slang, abc on the typical Liberty)
+   * - T9
+     - Every cause but a lost link was final, so 40 us of reset skew left every lane of both ends
+       failed for good, as would a forwarded clock that starts 2.7 us after reset.
+     - breaks ordinary start-up
+     - A failed lane keeps its cause and retries from calibration after a pause. Both ends stay on
+       one lane for 8,192 words before setting it aside, so the first end's next attempt still meets
+       a second end that starts 40 us later. The second end waits 1,280 quiet words after the first
+       end's adaptation before its own, and a first end heard again in that time has started over.
+     - Logic bench cases ``skew_a_first_40``, ``skew_b_first_40``, ``late_clock`` (forwarded clock 5
+       us late) and ``lane_drop`` (one lane retrains alone while the others stay in link).
+     - met: every case ends with every lane of both ends linked and no failed check (``make logic``)

@@ -69,8 +69,6 @@ module model_bench;
 
   // A lane's status shows the engine's step while the engine trains it. Once both ends have given
   // every lane its attempt, the lanes that are trained enter the link at once.
-  localparam logic [4:0] ECHO_STEP = 5'd14;
-  localparam logic [4:0] RETRY_STEP = 5'd18;
 
   for (genvar l = 0; l < LANES; l++) begin : watch
     assign state[l] = end_a.status[l][4:0];
@@ -82,8 +80,8 @@ module model_bench;
   always @(posedge clk_a) begin
     words <= words + 1;
     for (int l = 0; l < LANES; l++) begin
-      if (state[l] == ECHO_STEP && echo_start[l] < 0) echo_start[l] <= words;
-      if (state[l] != ECHO_STEP && state[l] != RETRY_STEP && echo_start[l] >= 0 && echo_stop[l] < 0) echo_stop[l] <= words;
+      if (state[l] == noonecho_pkg::STATE_ECHO && echo_start[l] < 0) echo_start[l] <= words;
+      if (state[l] != noonecho_pkg::STATE_ECHO && state[l] != noonecho_pkg::STATE_RETRY && echo_start[l] >= 0 && echo_stop[l] < 0) echo_stop[l] <= words;
     end
   end
 

@@ -121,8 +121,8 @@ module noonecho_logic
   // the echo of our current bit, which a balance already nulled from an earlier training would leave
   // to the noise, so it runs at mid-scale. An attempt that fails before the echo step puts the kept
   // codes back.
-  assign codes_owned = engine_state == 5'd12 || engine_state == 5'd13 || engine_state == 5'd14
-                    || engine_state == 5'd18;
+  assign codes_owned = engine_state == STATE_ALIGN || engine_state == STATE_TX_SWEEP || engine_state == STATE_ECHO
+                    || engine_state == STATE_RETRY;
 
   assign engine = {lag, 13'd0, active, 3'd0, engine_state};
 
@@ -185,7 +185,7 @@ module noonecho_logic
             pd[l] <= cal_pd;
           end
           if (codes_owned) begin
-            balance[l]  <= engine_state == 5'd13 ? 5'd16 : lms_balance;
+            balance[l]  <= engine_state == STATE_TX_SWEEP ? 5'd16 : lms_balance;
             tap_sign[l] <= tap_negative;
             tap[l]      <= tap_magnitude;
           end
@@ -210,7 +210,7 @@ module noonecho_logic
 
     // STATUS WORDS
     assign status[l] = {17'd0, lock15[l], lock7[l], link_up[l], cause[l], 3'd0,
-                        training && engine_state != 5'd19 && engine_state != 5'd0 ? engine_state : lane_state[l]};
+                        training && engine_state != STATE_SELECT && engine_state != STATE_OFF ? engine_state : lane_state[l]};
     assign codes[l]  = {7'd0, idle[l], 3'd0, tap[l], tap_sign[l], balance[l], pd[l], pu[l]};
     assign codes2[l] = {3'd0, tx_phase[l], 3'd0, rx_phase[l], 2'd0, trim_odd[l], 2'd0, trim_even[l]};
     assign errors[l][31:16] = '0;

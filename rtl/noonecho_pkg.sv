@@ -13,6 +13,33 @@ package noonecho_pkg;
   localparam logic [3:0] CAUSE_LINK_LOST  = 4'd8;
   localparam logic [3:0] CAUSE_TIMEOUT    = 4'd9;
 
+  // STATES
+  // The engine's steps and a lane's own states share one numbering, so a lane's status field shows
+  // either: the engine's step while it trains that lane, the lane's state otherwise.
+  localparam logic [4:0] STATE_OFF        = 5'd0;
+  localparam logic [4:0] STATE_CAL        = 5'd1;
+  localparam logic [4:0] STATE_CLOCK      = 5'd2;
+  localparam logic [4:0] STATE_QUIET      = 5'd3;
+  localparam logic [4:0] STATE_TRIM       = 5'd4;
+  localparam logic [4:0] STATE_BURST      = 5'd5;
+  localparam logic [4:0] STATE_LISTEN     = 5'd6;
+  localparam logic [4:0] STATE_WAIT_BURST = 5'd7;
+  localparam logic [4:0] STATE_PHASE_RX   = 5'd8;
+  localparam logic [4:0] STATE_FAR_STOP   = 5'd9;
+  localparam logic [4:0] STATE_ANSWER     = 5'd10;
+  localparam logic [4:0] STATE_WAIT_FIRST = 5'd11;
+  localparam logic [4:0] STATE_ALIGN      = 5'd12;
+  localparam logic [4:0] STATE_TX_SWEEP   = 5'd13;
+  localparam logic [4:0] STATE_ECHO       = 5'd14;
+  localparam logic [4:0] STATE_HANDOVER   = 5'd15;
+  localparam logic [4:0] STATE_PAUSE      = 5'd16;
+  localparam logic [4:0] STATE_LINK       = 5'd17;
+  localparam logic [4:0] STATE_RETRY      = 5'd18;
+  localparam logic [4:0] STATE_SELECT     = 5'd19;
+  localparam logic [4:0] STATE_WAITING    = 5'd20;
+  localparam logic [4:0] STATE_READY      = 5'd21;
+  localparam logic [4:0] STATE_HELD       = 5'd22;
+
   // STEP LENGTHS IN WORDS
   // A code reaches its lane a word after the engine sets it, and each vote is registered before
   // it is summed, so a code change takes two words more than the 128 bits of lag to show.

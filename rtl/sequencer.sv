@@ -35,27 +35,6 @@ module sequencer
   output logic [4:0]       state
 );
 
-  // STATES
-  localparam logic [4:0] OFF        = 5'd0;
-  localparam logic [4:0] CAL        = 5'd1;
-  localparam logic [4:0] CLOCK      = 5'd2;
-  localparam logic [4:0] QUIET      = 5'd3;
-  localparam logic [4:0] TRIM       = 5'd4;
-  localparam logic [4:0] BURST      = 5'd5;
-  localparam logic [4:0] LISTEN     = 5'd6;
-  localparam logic [4:0] WAIT_BURST = 5'd7;
-  localparam logic [4:0] PHASE_RX   = 5'd8;
-  localparam logic [4:0] FAR_STOP   = 5'd9;
-  localparam logic [4:0] ANSWER     = 5'd10;
-  localparam logic [4:0] WAIT_FIRST = 5'd11;
-  localparam logic [4:0] ALIGN      = 5'd12;
-  localparam logic [4:0] TX_SWEEP   = 5'd13;
-  localparam logic [4:0] ECHO       = 5'd14;
-  localparam logic [4:0] HANDOVER   = 5'd15;
-  localparam logic [4:0] PAUSE      = 5'd16;
-  localparam logic [4:0] RETRY      = 5'd18;
-  localparam logic [4:0] SELECT     = 5'd19;
-
   // TIME-OUTS IN WORDS
   localparam int STEP_LIMIT     = 2048;
   localparam int WAIT_LIMIT     = 4096;
@@ -104,143 +83,143 @@ module sequencer
     lane_done  = 1'b0;
 
     case (state)
-      OFF:
-        if (enable) next = SELECT;
+      STATE_OFF:
+        if (enable) next = STATE_SELECT;
 
-      SELECT:
-        if (|waiting) next = CAL;
+      STATE_SELECT:
+        if (|waiting) next = STATE_CAL;
 
-      CAL:
+      STATE_CAL:
         if (cal_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_CAL_RANGE;
-        end else if (cal_done) next = CLOCK;
+        end else if (cal_done) next = STATE_CLOCK;
 
       // Exactly one received word-clock edge for each of our own words.
-      CLOCK:
+      STATE_CLOCK:
         if (timer == 13'(CLOCK_WINDOW)) begin
-          if (edges >= 7'(CLOCK_WINDOW - 1) && edges <= 7'(CLOCK_WINDOW + 1)) next = QUIET;
+          if (edges >= 7'(CLOCK_WINDOW - 1) && edges <= 7'(CLOCK_WINDOW + 1)) next = STATE_QUIET;
           else begin
-            next       = RETRY;
+            next       = STATE_RETRY;
             next_cause = CAUSE_NO_CLOCK;
           end
         end
 
-      QUIET:
-        if (quiet_count == 11'(QUIET_WORDS)) next = TRIM;
+      STATE_QUIET:
+        if (quiet_count == 11'(QUIET_WORDS)) next = STATE_TRIM;
         else if (quiet_timer == 12'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end
 
       // A far end that starts sending during the trim sends the lane back to the quiet check.
-      TRIM:
+      STATE_TRIM:
         if (trim_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_TRIM_RANGE;
-        end else if (any_lock) next = QUIET;
-        else if (trim_done) next = second_pass ? ALIGN : role ? WAIT_BURST : BURST;
+        end else if (any_lock) next = STATE_QUIET;
+        else if (trim_done) next = second_pass ? STATE_ALIGN : role ? STATE_WAIT_BURST : STATE_BURST;
 
-      BURST:
-        if (timer == 13'(BURST_WORDS - 1)) next = LISTEN;
+      STATE_BURST:
+        if (timer == 13'(BURST_WORDS - 1)) next = STATE_LISTEN;
 
-      LISTEN:
-        if (far_lock) next = PHASE_RX;
+      STATE_LISTEN:
+        if (far_lock) next = STATE_PHASE_RX;
         else if (own_lock && timer >= 13'(OWN_BLIND)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end else if (timer == 13'(GAP_WORDS - 1)) begin
           if (bursts == 3'(BURSTS)) begin
-            next       = RETRY;
+            next       = STATE_RETRY;
             next_cause = CAUSE_NO_EYE;
-          end else next = BURST;
+          end else next = STATE_BURST;
         end
 
-      WAIT_BURST:
-        if (far_lock) next = PHASE_RX;
+      STATE_WAIT_BURST:
+        if (far_lock) next = STATE_PHASE_RX;
         else if (own_lock && timer >= 13'(OWN_BLIND)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end else if (timer == 13'(WAIT_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_NO_EYE;
         end
 
-      PHASE_RX:
+      STATE_PHASE_RX:
         if (phase_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_NO_EYE;
-        end else if (phase_done) next = FAR_STOP;
+        end else if (phase_done) next = STATE_FAR_STOP;
 
-      FAR_STOP:
-        if (quiet_count == 11'(QUIET_WORDS)) next = role ? ANSWER : ALIGN;
+      STATE_FAR_STOP:
+        if (quiet_count == 11'(QUIET_WORDS)) next = role ? STATE_ANSWER : STATE_ALIGN;
         else if (timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
         end
 
-      ANSWER:
-        if (timer == 13'(BURST_WORDS - 1)) next = WAIT_FIRST;
+      STATE_ANSWER:
+        if (timer == 13'(BURST_WORDS - 1)) next = STATE_WAIT_FIRST;
 
       // A first end that is heard again after it stopped has failed its adaptation and started over.
-      WAIT_FIRST:
-        if (appeared && quiet_count == 11'(GUARD_WORDS)) next = QUIET;
+      STATE_WAIT_FIRST:
+        if (appeared && quiet_count == 11'(GUARD_WORDS)) next = STATE_QUIET;
         else if ((stopped && far_lock) || timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
         end
 
-      HANDOVER:
+      STATE_HANDOVER:
         if (appeared && quiet_count == 11'(QUIET_WORDS)) begin
-          next      = SELECT;
+          next      = STATE_SELECT;
           lane_done = 1'b1;
         end else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
         end
 
-      ALIGN:
+      STATE_ALIGN:
         if (align_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = align_fail && beyond_tap ? CAUSE_ECHO_RANGE : CAUSE_ALIGNMENT;
-        end else if (align_done) next = TX_SWEEP;
+        end else if (align_done) next = STATE_TX_SWEEP;
 
-      TX_SWEEP:
+      STATE_TX_SWEEP:
         if (phase_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
-        end else if (phase_done) next = ECHO;
+        end else if (phase_done) next = STATE_ECHO;
 
-      ECHO:
+      STATE_ECHO:
         if (echo_fail || timer == 13'(STEP_LIMIT)) begin
-          next       = RETRY;
+          next       = STATE_RETRY;
           next_cause = CAUSE_ECHO_RANGE;
-        end else if (echo_done) next = role ? PAUSE : HANDOVER;
+        end else if (echo_done) next = role ? STATE_PAUSE : STATE_HANDOVER;
 
-      PAUSE:
+      STATE_PAUSE:
         if (timer == 13'(PAUSE_WORDS - 1)) begin
-          next      = SELECT;
+          next      = STATE_SELECT;
           lane_done = 1'b1;
         end
 
       // A failed lane tries again from calibration after a pause, until it has failed for longer
       // than both ends give one lane. It is then set aside and tried again once the rest is trained.
-      RETRY:
-        if (timer == 13'(RETRY_WORDS - 1)) next = lane_timer >= 14'(ASIDE_WORDS) ? SELECT : CAL;
+      STATE_RETRY:
+        if (timer == 13'(RETRY_WORDS - 1)) next = lane_timer >= 14'(ASIDE_WORDS) ? STATE_SELECT : STATE_CAL;
 
-      default: next = SELECT;
+      default: next = STATE_SELECT;
     endcase
 
     // A lane whose hold bit is set while it trains is left as written.
-    if (state != OFF && state != SELECT && !need[active]) next = SELECT;
-    if (restart) next = SELECT;
-    if (!enable) next = OFF;
+    if (state != STATE_OFF && state != STATE_SELECT && !need[active]) next = STATE_SELECT;
+    if (restart) next = STATE_SELECT;
+    if (!enable) next = STATE_OFF;
   end
 
   // STATE AND COUNTERS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= OFF;
+      state       <= STATE_OFF;
       active      <= '0;
       pending     <= '1;
       need_last   <= '0;
@@ -264,21 +243,21 @@ module sequencer
       entered   <= next != state || restart;
       last_seen <= write_seen;
       trained   <= lane_done && !restart && enable;
-      failed    <= next == RETRY && state != RETRY && !restart && enable;
-      if (next == RETRY && state != RETRY) cause <= next_cause;
+      failed    <= next == STATE_RETRY && state != STATE_RETRY && !restart && enable;
+      if (next == STATE_RETRY && state != STATE_RETRY) cause <= next_cause;
 
       need_last <= need;
       if (next != state) timer <= '0;
       // lanes that drop out together start one pass, after the last of them
-      else if (state == SELECT && |(need & ~need_last)) timer <= '0;
+      else if (state == STATE_SELECT && |(need & ~need_last)) timer <= '0;
       // the other end's own steps start when it is first heard
-      else if ((state == WAIT_FIRST || state == HANDOVER) && far_lock && !appeared) timer <= '0;
+      else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && far_lock && !appeared) timer <= '0;
       else if (timer != '1) timer <= timer + 13'd1;
 
       // LANE ORDER
       // Both ends take the lanes in the same order. A pass ends when every lane has been trained
       // or set aside, and lanes that still need training start the next pass after a pause.
-      if (state == SELECT && next == CAL) begin
+      if (state == STATE_SELECT && next == STATE_CAL) begin
         active     <= first_waiting;
         lane_timer <= '0;
       end else if (lane_timer != '1) lane_timer <= lane_timer + 14'd1;
@@ -288,9 +267,9 @@ module sequencer
         bundle_up <= 1'b0;
       end else begin
         if (lane_done) pending[active] <= 1'b0;
-        if (state == RETRY && next == SELECT) pending[active] <= 1'b0;
+        if (state == STATE_RETRY && next == STATE_SELECT) pending[active] <= 1'b0;
         // With no lane left in link, as after the far end's reset, the next pass trains a new bundle.
-        if (state == SELECT && !(|waiting)) begin
+        if (state == STATE_SELECT && !(|waiting)) begin
           bundle_up <= 1'b1;
           if (|need && !(|(need & ~need_last)) && timer >= 13'(PAUSE_WORDS)) begin
             pending <= need;
@@ -302,34 +281,34 @@ module sequencer
       if (next != state || any_lock) quiet_count <= '0;
       else if (rx_valid && quiet_count != '1) quiet_count <= quiet_count + 11'd1;
 
-      if (next == QUIET && state != QUIET && state != TRIM) quiet_timer <= '0;
+      if (next == STATE_QUIET && state != STATE_QUIET && state != STATE_TRIM) quiet_timer <= '0;
       else if (quiet_timer != '1) quiet_timer <= quiet_timer + 12'd1;
 
-      if (next == CLOCK && state != CLOCK) edges <= '0;
-      else if (state == CLOCK) edges <= edges + 7'(seen_step);
+      if (next == STATE_CLOCK && state != STATE_CLOCK) edges <= '0;
+      else if (state == STATE_CLOCK) edges <= edges + 7'(seen_step);
 
-      if (state == CAL)                         bursts <= '0;
-      else if (next == BURST && state != BURST) bursts <= bursts + 3'd1;
+      if (state == STATE_CAL)                         bursts <= '0;
+      else if (next == STATE_BURST && state != STATE_BURST) bursts <= bursts + 3'd1;
 
-      if (next != state && (next == WAIT_FIRST || next == HANDOVER)) appeared <= 1'b0;
+      if (next != state && (next == STATE_WAIT_FIRST || next == STATE_HANDOVER)) appeared <= 1'b0;
       else if (far_lock) appeared <= 1'b1;
 
       if (next != state) stopped <= 1'b0;
       else if (appeared && quiet_count == 11'(QUIET_WORDS)) stopped <= 1'b1;
 
-      if (next == CAL)                               second_pass <= 1'b0;
-      else if (state == WAIT_FIRST && next == QUIET) second_pass <= 1'b1;
+      if (next == STATE_CAL)                               second_pass <= 1'b0;
+      else if (state == STATE_WAIT_FIRST && next == STATE_QUIET) second_pass <= 1'b1;
     end
 
   // STEP STARTS
-  assign start_lane     = entered && state == CAL;
-  assign start_cal      = entered && state == CAL;
-  assign start_trim     = entered && state == TRIM;
-  assign start_rx_sweep = entered && state == PHASE_RX;
-  assign start_tx_sweep = entered && state == TX_SWEEP;
-  assign start_align    = entered && state == ALIGN;
-  assign start_echo     = entered && state == ECHO;
+  assign start_lane     = entered && state == STATE_CAL;
+  assign start_cal      = entered && state == STATE_CAL;
+  assign start_trim     = entered && state == STATE_TRIM;
+  assign start_rx_sweep = entered && state == STATE_PHASE_RX;
+  assign start_tx_sweep = entered && state == STATE_TX_SWEEP;
+  assign start_align    = entered && state == STATE_ALIGN;
+  assign start_echo     = entered && state == STATE_ECHO;
 
-  assign send = state == BURST || state == ANSWER || state == ALIGN || state == TX_SWEEP || state == ECHO;
+  assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO;
 
 endmodule

@@ -1,5 +1,6 @@
 `timescale 1ps/1ps
 module logic_bench;
+  import noonecho_pkg::STATE_LINK, noonecho_pkg::STATE_READY;
 
   localparam int LANES = 8;
   localparam int PERIOD_PS = 8000;
@@ -7,8 +8,6 @@ module logic_bench;
   localparam int X_WINDOW_WORDS = 256;
   localparam int LINK_WORDS = 256;
   localparam int TRAIN_LIMIT_US = 1500;         // both ends' bundles trained lane by lane
-  localparam logic [4:0] STATE_LINK = 5'd17;
-  localparam logic [4:0] STATE_READY = 5'd21;
 
   // CAUSES
   localparam int CAL_RANGE = 1, NO_CLOCK = 2, FAR_ACTIVE = 3, TRIM_RANGE = 4, NO_EYE = 5;

@@ -98,8 +98,9 @@ reset, the calibration failure flagged; 20.9 CPU minutes).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, xschem, Magic, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
+ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
 list of open items, `signoff/pending`. The Python packages that the benches and tests import are
 installed by `make deps`, which both commands below run first, together with `make layout`, which
 draws rx_front and extracts it.
@@ -108,6 +109,12 @@ Run the lane at the typical corner (block runs, training on the model, and the t
 17 CPU minutes):
 
     make lane
+
+The run prints little until it ends. Its progress and every figure are written to the run folder's
+`command.log` (`build/signoff/lane-tt/spec/lane/tt/command.log` for `make lane`), and the table of rows
+to `build/signoff/lane-tt/spec/table.md`. `signoff sim` exits 1 when a printed figure misses its row,
+so `make lane` ends with a make error while a row of the lane bench is open (`signoff/pending` lists
+them); the figures are written all the same.
 
 Run the tests and the sign-off of every configuration, then print the open items:
 
