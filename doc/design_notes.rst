@@ -389,10 +389,15 @@ PRBS errors counted in link under Icarus
    errors under Icarus, so a clean link ran up errors (``tests/test_logic_prbs.py``). The selection is
    now a continuous assignment, and the count is taken of it.
 
-Adaptation longer than its row allows
-   The two new registers in each search loop would have called for two more settling words after every
-   LMS update too, which stretches convergence at tt from about 17,000 toward 20,000 UI. An update
-   moves a code by one step only, so its votes keep 8 settling words; the searches, which jump, take 10.
+Adaptation past its row
+   With the two new registers in its loop, the echo adaptation missed canceller_convergence on the
+   model: 21,424 UI at tt with 8 settling words an update, and 25,808 UI at ss and 36,880 UI at ff,
+   with two lanes that did not link, with 10. The codes dithered by one step at every update, and a
+   pattern-dependent second step now and then restarted the count of 32 steady updates. A vote sum
+   nearer zero than 8 (an eighth of its full agreement) now moves no code, and updates keep the
+   searches' 10 settling words. The worst lane of end A then converges in 9,680, 9,008 and 10,576 UI
+   at tt, ss and ff (model bench on the parameters of the lane runs at each corner), and every logic
+   bench case still ends within one step of the zero-forcing codes.
 
 Second end retrained into a link that was not there
    After the first end's reset, the second end's lanes lost lock and were retrained one by one. Its

@@ -25,13 +25,14 @@ module echo_lms
   // echo tail and noise, and the codes then wander by more than one step.
   localparam int VOTE_WORDS  = 4;
   localparam int UPDATES     = 160;        // about 31,000 UI
-  // An update moves the codes by one step, so the votes after it are taken two words sooner
-  // than after a search's jump. A word still on the old codes only delays the next step.
-  localparam int UPDATE_SETTLE_WORDS = SETTLE_WORDS - 2;
   localparam int STEADY      = 32;
   // A probe sum nearer zero than a quarter of its full agreement (64) is taken as no sign:
   // an untrained tap's previous-bit echo can hold the decisions at one end code.
   localparam logic signed [8:0] PROBE_CLEAR = 9'sd16;
+  // A vote sum nearer zero than an eighth of its full agreement moves no code. Without it, the
+  // codes dithered by one step at every update and a pattern-dependent second step now and then
+  // restarted the convergence count (up to 37,000 UI at ff on the model).
+  localparam logic signed [8:0] DEAD_ZONE = 9'sd8;
 
   // WORD VOTES
   logic signed [5:0] tap_vote;
@@ -71,7 +72,7 @@ module echo_lms
   logic signed [8:0] sum, next_tap_sum;
 
   assign measured = valid_word && timer == 5'(SETTLE_WORDS + PROBE_WORDS - 1);
-  assign updated  = valid_word && timer == 5'(UPDATE_SETTLE_WORDS + VOTE_WORDS - 1);
+  assign updated  = valid_word && timer == 5'(SETTLE_WORDS + VOTE_WORDS - 1);
 
   assign sum          = probe_sum + 9'(echo_vote);
   assign sum_clear    = sum >= PROBE_CLEAR || sum <= -PROBE_CLEAR;
@@ -80,13 +81,13 @@ module echo_lms
   // STEP OF BOTH CODES
   always_comb begin
     next_balance = balance_code;
-    if (sum != 0 && (sum > 0) == low_sign && balance_code != 5'd31)
-      next_balance = balance_code + 5'd1;
-    if (sum != 0 && (sum > 0) != low_sign && balance_code != 5'd0)
-      next_balance = balance_code - 5'd1;
+    if (sum >= DEAD_ZONE && low_sign && balance_code != 5'd31)    next_balance = balance_code + 5'd1;
+    if (sum <= -DEAD_ZONE && !low_sign && balance_code != 5'd31)  next_balance = balance_code + 5'd1;
+    if (sum >= DEAD_ZONE && !low_sign && balance_code != 5'd0)    next_balance = balance_code - 5'd1;
+    if (sum <= -DEAD_ZONE && low_sign && balance_code != 5'd0)    next_balance = balance_code - 5'd1;
     next_tap = tap;
-    if (next_tap_sum > 0 && tap != 6'sd31)  next_tap = tap + 6'sd1;
-    if (next_tap_sum < 0 && tap != -6'sd31) next_tap = tap - 6'sd1;
+    if (next_tap_sum >= DEAD_ZONE && tap != 6'sd31)  next_tap = tap + 6'sd1;
+    if (next_tap_sum <= -DEAD_ZONE && tap != -6'sd31) next_tap = tap - 6'sd1;
   end
 
   // RANGE OF THE LAST UPDATES
@@ -156,7 +157,7 @@ module echo_lms
 
         ADAPT: begin
           if (valid_word) timer <= updated ? '0 : timer + 5'd1;
-          if (valid_word && timer >= 5'(UPDATE_SETTLE_WORDS)) begin
+          if (valid_word && timer >= 5'(SETTLE_WORDS)) begin
             probe_sum <= updated ? '0 : sum;
             tap_sum   <= updated ? '0 : next_tap_sum;
           end

@@ -95,6 +95,32 @@ reset, the calibration failure flagged; 20.9 CPU minutes).
 ![training trace](doc/training_trace.png)
 ![bathtub at ss](doc/bathtub_ss.png)
 
+## Training logic
+
+The logic of one end (`rtl/`, top `noonecho_logic`, 125 MHz word clock) serves 8 lanes with one
+training engine. The engine trains the lanes one after another, in the same order at both ends, while
+the other lanes idle, so no lane's trim or adaptation sees a neighbour's crosstalk. When every lane
+has had its attempt, the trained lanes enter the link together. A lane that later drops out of the
+link is retrained alone while the others stay in it. A lane that fails keeps its cause in its status
+register and is tried again from calibration after 256 words. Both ends stay on a failing lane for
+8,192 words before it is set aside, and set-aside lanes are tried again once the rest is trained.
+`role` is a static strap that picks which end trains first and which PRBS each end sends.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0x00 | control | 0 enable (reset 1), 1 restart training of the whole bundle (write 1) |
+| 0x04 | engine, read only | 4:0 engine step, 10:8 lane in training, 31:24 echo lag found |
+| 0x10 + 8 l | status of lane l, read only | 4:0 state, 11:8 cause, 12 link up, 13 PRBS7 lock, 14 PRBS15 lock |
+| 0x11 + 8 l | codes of lane l | 4:0 pu, 9:5 pd, 14:10 balance, 15 tap sign, 20:16 tap, 24 idle (read: the driver's idle; write: idle while held) |
+| 0x12 + 8 l | codes of lane l | 5:0 trim_even, 13:8 trim_odd, 20:16 rx phase, 28:24 tx phase |
+| 0x13 + 8 l | errors of lane l, read only | 15:0 bit errors of the far PRBS in link, saturating |
+| 0x14 + 8 l | hold of lane l | 0 hold: the lane's codes and idle stay as written, and the engine leaves the lane |
+
+A write to a code register sets the code at once. The engine overwrites the codes of the lane it
+trains unless that lane's hold bit is set. The causes are 1 calibration range (a ZQ pin open or
+shorted), 2 no forwarded clock, 3 far end active, 4 trim range, 5 no eye, 6 alignment, 7 echo range,
+8 link lost and 9 time-out.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
