@@ -34,30 +34,35 @@ Runs **T**, **S** and **F** are the lane bench at tt, ss and ff (`signoff sim si
 --corner C`), the bench that `signoff run` runs at each corner: the block runs, the training logic of
 both ends on the model at that corner's parameters, and then the transistor lane at the codes that the
 logic found for end A, lane 0, with the far end active (11 words) and silent (6 words), and the DC
-hybrid run. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come
+hybrid run. The transistor lane's figures come from these runs. **M** is the model bench of the final
+training logic on the parameters that runs T, S and F wrote (`python3 -m noonecho.model bench
+build/signoff/lane-C/spec/lane/C/model/params.txt`), which found the same codes for end A lane 0 as
+those runs. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come
 from `signoff sim signoff/lane.toml BENCH --corner C`, or from `signoff/rx_front.toml` where that is
 named.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 144 | 0 of 137 | 0 of 146 | 0 of at least 127 | extracted rx_front, T S F |
-| Far eye at the slicer input, far end and own driver active | 155.2 mV | 94.4 mV | 127.5 mV | 60 mV min | extracted rx_front, T S F |
-| Residual echo, far end silent, trained codes | 12.9 mV | 26.0 mV | 15.1 mV | 40 mV max | extracted rx_front, T S F |
-| One end's power over 2 Gb/s | 5.37 pJ/bit | 4.80 pJ/bit | 6.16 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
-| Model eye against the transistor eye (model's replay) | 3.7 % (160.9 mV) | 63.8 % (154.6 mV) | 32.1 % (168.5 mV) | 20 % max | model and extracted rx_front, T S F |
-| Canceller converged | 17120 UI | 10210 UI | 16160 UI | 20,000 UI max | model, T S F |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 38.1 mV | 30.9 mV | 34.5 mV | 20 mV min | model (estimate), T S F |
-| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, T S F |
-| Trained codes: pu, pd, balance, tap, trims, rx phase, tx phase | 13, 12, 6, -2, 31/30, 11, 14 | 20, 19, 8, -1, 30/33, 20, 15 | 6, 6, 4, -1, 31/31, 17, 15 | | model, T S F |
+| Transistor lane: errors of bits compared | 0 of 132 | 0 of 137 | 0 of 146 | 0 of at least 127 | extracted rx_front, T S F |
+| Far eye at the slicer input, far end and own driver active | 162.4 mV | 98.6 mV | 127.5 mV | 60 mV min | extracted rx_front, T S F |
+| Residual echo, far end silent, trained codes | 9.9 mV | 23.5 mV | 15.1 mV | 40 mV max | extracted rx_front, T S F |
+| One end's power over 2 Gb/s | 5.35 pJ/bit | 4.83 pJ/bit | 6.16 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
+| Model eye against the transistor eye (model's replay) | 2.0 % (165.7 mV) | 58.3 % (156.0 mV) | 32.1 % (168.5 mV) | 20 % max | model and extracted rx_front, T S F |
+| Canceller converged, worst lane of end A | 9680 UI | 9008 UI | 10576 UI | 20,000 UI max | model, M |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 39.4 mV | 34.2 mV | 42.4 mV | 20 mV min | model (estimate), M |
+| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, M |
+| Trained codes of end A lane 0: pu, pd, balance, tap, trims, rx phase, tx phase | 12, 11, 6, -1, 31/31, 11, 14 | 20, 19, 9, -1, 30/33, 20, 15 | 6, 6, 4, -1, 31/31, 17, 15 | | model, T S F |
 | Sampling instant against the far eye's centre | 0.0 ps | -56.3 ps | -31.3 ps | 25 ps (own row) | extracted rx_front, T S F |
-| Our pad edge to the next sampling instant | 172 ps | 204 ps | 280 ps | 200 ps min (own row) | extracted rx_front, T S F |
-| Slicer input move with our data held high, then low | 6.3 mV | 8.4 mV | 6.7 mV | 2 mV (own row) | extracted rx_front, T S F |
+| Our pad edge to the next sampling instant | 172 ps | 205 ps | 280 ps | 200 ps min (own row) | extracted rx_front, T S F |
+| Slicer input move with our data held high, then low | 6.3 mV | 3.2 mV | 6.7 mV | 2 mV (own row) | extracted rx_front, T S F |
 | Far pulse: main cursor, main plus signed ISI against the step | 174.8 mV, 0.02 mV | 167.8 mV, 0.04 mV | 182.6 mV, 0.02 mV | 1 mV (own row) | extracted rx_front, T S F |
-| Echo cursor r0 at balance 16, at the trained balance | 51.7, -0.7 mV | 34.9, -3.0 mV | 68.6, -1.0 mV | | extracted rx_front, T S F |
-| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.37 pJ/bit | 4.25 against 4.80 | 5.61 against 6.16 | | extracted rx_front, T S F |
-| Lane bench CPU: blocks, model, transistor lane | 4.6, 2.1, 9.7 min | 4.6, 2.2, 9.2 min | 5.2, 2.2, 10.5 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns | 4.6 s | 4.3 s | 4.7 s | | T S F |
-| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (19.6 CPU min) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
+| Echo cursor r0 at balance 16, at the trained balance | 51.7, -0.7 mV | 34.9, 2.1 mV | 68.6, -1.0 mV | | extracted rx_front, T S F |
+| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.35 pJ/bit | 4.25 against 4.83 | 5.61 against 6.16 | | extracted rx_front, T S F |
+| Lane bench CPU: blocks, model, transistor lane (three corners and other work on 8 cores at once) | 7.4, 0.9, 16.3 min | 7.4, 0.9, 15.7 min | 8.4, 0.8, 18.1 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns (loaded machine, as above) | 7.7 s | 7.3 s | 8.1 s | | T S F |
+| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (13 cases; 2.4 CPU min to build, 1.4 to run) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
+| Both ends' bundles of 8 lanes trained, lane by lane, from reset | 622 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
+| Logic of 8 lanes: flops, cells after synthesis | 2,914, 16,770 | | | | yosys with read_slang and abc on the typical 1.2 V Liberty |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
@@ -82,13 +87,14 @@ counted after `make netlist layout`). sum_p and sum_n carry 10.6 and 11.9 fF of 
 slicers' latch nodes, about 9 fF each, makes them decide +-5 mV in 412 ps at tt instead of the
 schematic's 286 ps; the larger signals of the lane are decided in time, and
 `doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt but reads
-32 to 64 % high at ss and ff, and the lane samples 31 to 56 ps before the far eye's centre there, so
-the model misses something that the transistor lane has at those corners; `signoff/pending` lists
-every row that is not met. No low error rate is claimed from a transistor run: a run compares about
-140 bits, and ngspice adds no device noise in transient. The margin is the model's estimate at
-1e-12 with the noise and jitter above. The logic bench closes both ends' training logic of 8 lanes
-around the model, and all its cases pass (`make logic`: 0 failed checks, 0 unknown outputs after
-reset, the calibration failure flagged; 20.9 CPU minutes).
+32 to 58 % high at ss and ff, and the lane samples 31 to 56 ps before the far eye's centre there. The
+design review traced the gap to the tap's switching transient at the sampling instant and to the
+bench's neighbours, which the model's replay leaves out; `signoff/pending` lists every row that is
+not met. No low error rate is claimed from a transistor run: a run compares about 140 bits, and
+ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
+noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the
+model, and all 13 of its cases pass (`make logic`: 0 failed checks, 0 unknown outputs after reset,
+the calibration failure flagged). Its training cases run in Verilator and its reset test in Icarus.
 
 ![rx_front layout](doc/rx_front_layout.png)
 ![eye at ss](doc/eye_ss.png)
@@ -157,7 +163,8 @@ signoff at one corner, as `signoff sim signoff/lane.toml driver_tran --corner ss
 | `xschem/` | leaf cells (xschem schematics) |
 | `layout/` | rx_front's layout script (Magic), the GDS marks Magic leaves out, the finger merge of its extraction, the layout plot |
 | `spice/` | serialiser and deserialiser (transmission-gate flops and kit standard cells), and the levels tx, rx and slice |
-| `rtl/` | training logic of 8 lanes (SystemVerilog) |
+| `rtl/` | training logic of 8 lanes with one shared training engine (SystemVerilog) |
+| `flow/` | the logic through the kit's stock OpenROAD flow: configuration, constraints, hooks, the run and its measurement |
 | `model/` | real-number model of both ends (SystemVerilog), its bench, replay and plots |
 | `channel/` | the package trace model, its generator and its S-parameter and pulse checks |
 | `bench/` | the bench script of the slice (`lane.py`: lane, model, driver and slicer benches), the logic bench, block decks |
