@@ -77,7 +77,7 @@ RUNS ?= build/signoff
 plots: deps netlist layout channel
 	$(PYTHON) channel/plot.py
 	$(PYTHON) layout/plot.py build/layout/rx_front.gds --output doc/rx_front_layout.png
-	$(PYTHON) model/plot.py trace $(RUNS)/lane-tt/spec/lane/tt/model/trace.txt --output doc/training_trace.png --run "model at tt, make lane CORNER=tt"
+	$(PYTHON) model/plot.py trace $(RUNS)/lane-tt/spec/lane/tt/model/trace.txt --output doc/training_trace.png --until 100000 --run "make lane CORNER=tt, first 1e5 UI"
 	$(PYTHON) model/plot.py bathtub $(RUNS)/lane-ss/spec/lane/ss/model/bathtub.txt --output doc/bathtub_ss.png --run "model at ss, make lane CORNER=ss"
 	$(PYTHON) bench/eye_plot.py $(RUNS)/lane-ss/spec/lane/ss/lane --corner ss --vdd 1.14 --skip 12e-9 --source "make lane CORNER=ss" --netlist "rx_front extracted" --output doc/eye_ss.png
 

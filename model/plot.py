@@ -38,10 +38,14 @@ def read_table(path, columns):
     return np.array(rows)
 
 
-def plot_trace(path, output, run):
+def plot_trace(path, output, run, until=None):
     table = read_table(path, len(TRACE_COLUMNS))
+    if until is not None:
+        table = table[table[:, 0] <= until]
+        if len(table) < 2:
+            raise PlotError(f"{path}: fewer than two rows before UI {until:g}")
     ui = table[:, 0]
-    stop = ui[-1] * 1.02 + 1
+    stop = until if until is not None else ui[-1] * 1.02 + 1
     figure, axes = plt.subplots(3, 1, figsize=(8, 6.5), dpi=90, sharex=True)
     groups = (("pu", "pd", "balance"), ("tap", "trim_even", "trim_odd"), ("rx_phase", "tx_phase"))
     for axis, names in zip(axes, groups):
@@ -78,9 +82,10 @@ def main():
     parser.add_argument("table", type=Path)
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--run", required=True, help="names the run that made the table, for the title")
+    parser.add_argument("--until", type=float, help="last UI of the trace shown")
     arguments = parser.parse_args()
     if arguments.kind == "trace":
-        plot_trace(arguments.table, arguments.output, arguments.run)
+        plot_trace(arguments.table, arguments.output, arguments.run, arguments.until)
     else:
         plot_bathtub(arguments.table, arguments.output, arguments.run)
 
