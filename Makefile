@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps netlist layout channel test signoff check lane logic plots clean
+.PHONY: all deps netlist layout channel test signoff check lane logic flow plots clean
 
 all: netlist layout channel
 
@@ -69,6 +69,13 @@ lane: deps netlist layout channel
 # LOGIC
 logic:
 	$(PYTHON) bench/logic/run.py
+
+# The logic through the kit's stock OpenROAD flow, in build/flow/lanes_$(LANES)_$(STAGE). Sign-off stops
+# after global routing (STAGE=grt); detailed routing (STAGE=route) is run outside CI.
+LANES ?= 8
+STAGE ?= route
+flow:
+	$(PYTHON) flow/run.py --lanes $(LANES) --stage $(STAGE)
 
 # The README's plots: the channel's own run, and the model and transistor lane of `make lane` at tt and ss
 # (run those first: make lane CORNER=tt, make lane CORNER=ss).

@@ -363,7 +363,7 @@ Logic ten times the plan's size
    With five search engines in every lane the logic of 8 lanes came to 6,052 flops and 43,940 cells
    and missed setup at the slow corner by 2.47 ns. One engine now trains the lanes in turn, each lane
    keeping its codes, FIFO, PRBS and link supervisor, and the votes are registered before they are
-   summed. Synthesis of 8 lanes gives 2,914 flops and 16,770 cells (yosys with read_slang, abc on the
+   summed. Synthesis of 8 lanes gives 2,783 flops and 15,469 cells (yosys with read_slang, abc on the
    typical 1.2 V Liberty).
 
 A bundle too long for Icarus
@@ -559,3 +559,102 @@ Run time of the transistor lane
    register instead of holding a copy: 242 devices in the serialiser and 468 in the deserialiser,
    1336 in the slice. The lane deck runs with ``.options klu reltol=2e-3`` and 10 words, the silent
    run with 6, and every stage runs in sign-off at each corner.
+
+Stock flow of the logic
+-----------------------
+
+``make flow`` (``flow/run.py``) takes whatever ``rtl/`` holds through the kit's stock OpenROAD flow,
+in ``build/flow/lanes_N_STAGE``, with four threads. Yosys reads the SystemVerilog with read_slang.
+The script synthesises once and sizes a square core at 45 % of the synthesised area less the
+buffers that ABC inserts. It then places, builds the clock tree and routes, globally
+(``STAGE=grt``, the sign-off bench) or to detailed routing (``STAGE=route``). An openroad session
+times the result at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with
+``flow/constraint.sdc``: 8 ns, a 5 % derate, port budgets from the tree's mean arrival, and the word
+clocks in asynchronous groups. After detailed routing it extracts with the kit's rules; after global
+routing it takes the global routes' parasitics. The settings that differ from the platform's are:
+
+- CORNERS = slow fast, a hold margin of 0.1 ns, and the repair after the clock tree in POST_CTS_TCL,
+  once the constraints are read again with the tree built.
+- Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, and 30 % of each layer held back from
+  the global router.
+- CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100, because Liberty's fanout limit of 8 holds on the
+  clock nets too, and no dummy loads in the tree.
+- No port buffers, as the logic is a block whose ports meet the analog lanes and the register bus.
+- Fill cells without decap.
+- Repair of the worst 5 % of the failing endpoints without the last-gasp pass, and one free site on
+  each side of every cell.
+
+The logic of 8 lanes with one shared engine gives, after global routing (``make flow STAGE=grt``,
+the machine shared with other runs): 312,871 um2 synthesised, 289,552 um2 without ABC's buffers, a
+core of 803 by 805 um, 19,917 cells, worst setup slack 0.096 ns at the slow corner, worst hold slack
+0.107 ns at the fast corner, 19.0 CPU minutes. The first flow runs, on the logic with an engine in
+every lane, gave:
+
+======================= ================= =================
+Figure                  make flow LANES=1 make flow LANES=2
+======================= ================= =================
+synthesised area        98,889 um2        199,734 um2
+less ABC's buffers      91,463 um2        183,038 um2
+core                    451 by 454 um     638 by 639 um
+cells after routing     7,885             15,667
+flops                   759               1,514
+routing violations      0                 0
+worst setup slack       -1.517 ns (slow)  -1.944 ns (slow)
+worst hold slack        0.111 ns (fast)   0.107 ns (fast)
+CPU                     46.3 min          91.0 min
+CPU of detailed routing 32.7 min          74.0 min
+======================= ================= =================
+
+Word clocks of a single lane
+   With one lane, rx_word_clock and cal_compare are scalar ports, and ``get_ports
+   {rx_word_clock[*]}`` stopped OpenSTA ("stoi") while it read the constraints. The constraints now
+   find both by name without an index.
+
+Timing repair of every failing endpoint
+   On one lane, the repair after global routing worked on all 166 failing endpoints for 2,169
+   iterations (the step took 20 CPU minutes) and left the worst slack at -2.07 ns. The incremental
+   global route after it ended in congestion (GRT-0116). The flow now repairs the worst 5 % of the
+   failing endpoints, and the same lane routed without violations.
+
+Last-gasp repair and pin access
+   On two lanes, the repair after the clock tree took 260 s, and its last-gasp pass moved the worst
+   slack by 3 ps in 140 iterations. Pin access before global routing took 188 s with the cells
+   abutted. Without the last gasp and with a free site beside every cell, the same steps took 23 s
+   and 13 s. With the platform's own tracks, pin access of two lanes took 630 s.
+
+Setup at the slow corner with an engine in every lane
+   The first logic updated echo_lms's codes in the cycle in which a word arrived. The worst path ran
+   from the FIFO's word register through the 16 agreements of the vote, the vote sum and its sign
+   into the balance code's registers, about 45 cells, and missed by 1.52 ns on one lane and 1.94 ns
+   on two at the slow corner. The shared engine registers every word's vote before it is summed.
+
+Cells above the row of 20,000
+   The shared engine of 8 lanes first came to 21,748 cells after global routing. Synthesis gave
+   19,620 cells, 2,801 of them ABC's buffers, which global placement removes; the flow then added
+   730 port buffers, 2,090 buffers in 595 nets over Liberty's fanout limit of 8, and a clock tree of
+   sg13g2_buf_16 with about 360 dummy loads. Without port buffers and dummy loads, and with the
+   FIFO's word read from its entry instead of a copy (128 flops) and the lanes' link time-outs
+   counted in ticks of 256 words from one shared counter, it came to 19,917. Area-oriented ABC
+   mapping was tried and gave 22,078 cells and -0.036 ns of setup slack, so it is not used.
+
+Register reads through the block
+   Reading the FIFO's word from its entry made the read path from reg_address to reg_read_data the
+   worst at the slow corner (-0.058 ns): 2 ns of input and 2 ns of output budget leave 4 ns for the
+   address decode and the read multiplexer. The read data is now registered, a clock after its
+   address, and the worst setup slack is 0.096 ns.
+
+Gray pointer under the clock groups
+   A set_max_delay on the Gray pointer from the word clock into clk matched no path once the clocks
+   were in asynchronous groups (OpenSTA: "No paths found"), because the groups cut every path between
+   them. The constraints keep the groups, so the pointer's skew is not bounded. A bound would need
+   set_max_delay -ignore_clock_latency with set_false_path -hold between the clocks in place of the
+   groups.
+
+Cost of detailed routing (not met)
+   The plan allows 25 CPU minutes for the flow of 8 lanes. The detailed router's first pass leaves
+   about 2,000 violations a lane, most of them Metal2 spacing faults and shorts at via landings
+   (Metal2's minimum area is 0.144 um2), and needs three more passes of similar cost. A placement
+   density of 0.5, free sites beside the cells, or holding back 50 % of every layer or 60 % of
+   Metal2 at the global router left 1,475 to 2,030 violations after the first pass on one lane, so
+   none removes a pass. On the shared engine of 8 lanes the first pass alone took 35.2 CPU minutes,
+   so the sign-off bench stops after global routing; the attempts are in the open limits.

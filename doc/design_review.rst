@@ -432,8 +432,9 @@ model and are not built yet; each stays open until its test or run exists and pa
        role is a static strap.
      - ``logic_size`` on the flow's cells; flow_violations, flow_setup, flow_hold; the flow's CPU
        minutes; every logic bench case.
-     - see ``signoff/pending`` and the README for the flow's figures; the synthesis of 8 lanes gives
-       2,914 flops and 16,770 cells (yosys, read_slang, abc on the typical Liberty)
+     - met in part: after global routing the 8 lanes come to 19,917 cells with 0.096 ns of setup and
+       0.107 ns of hold slack in 19.0 CPU minutes (``make flow STAGE=grt``); detailed routing is too
+       costly for CI, so flow_violations stays open in ``signoff/pending``
    * - T9
      - Every cause but a lost link was final, so 40 us of reset skew left every lane of both ends
        failed for good, as would a forwarded clock that starts 2.7 us after reset.

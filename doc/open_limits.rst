@@ -167,3 +167,30 @@ capacitance deck ``bench/blocks/hybrid_cap.sp``.
 
 A MIM can only add capacitance, so the row needs a termination with less capacitance (smaller
 switches in its legs), which is left open.
+
+Routing violations of the logic (flow_violations)
+-------------------------------------------------
+
+The logic of 8 lanes goes through the kit's stock OpenROAD flow (``flow/run.py``). In sign-off the
+flow bench stops after global routing and its repairs (``make flow STAGE=grt``), times the result at
+the slow and fast Liberty with global-route parasitics, and counts the cells; it prints no routing
+violations, so the row fails. Detailed routing was tried outside sign-off, each run with four threads
+while other runs shared the machine:
+
+1. 8 lanes of the shared engine at 50 % of the unbuffered synthesis area, tracks on the cells' grid
+   (0.48 by 0.42 um) and 30 % of each layer held back from the global router: the router's first
+   pass left 7,712 violations, most of them Metal2 shorts and spacing faults. The flow had used 24.8
+   CPU minutes before detailed routing. The run was stopped in the second pass.
+2. The same at 30 %: the first pass took 35.2 CPU minutes and left 7,173 violations (Metal2 shorts
+   2,458, spacing 1,952, rechecks 1,720). Stopped in the second pass.
+3. 2 lanes of the shared engine at 50 % with two free sites beside every cell in global placement
+   and one in detailed placement: routed with no violation after four passes and a second routing
+   after the antenna repair, in 47 CPU minutes of detailed routing (13.3 for the first pass, which
+   left 3,350 violations).
+
+On the logic with an engine in every lane, one and two lanes routed with no violation in 32.7 and
+74.0 CPU minutes of detailed routing (``make flow LANES=1`` and ``LANES=2``). The router's cost grows
+with the Metal2 faults that its first pass leaves at the via landings over the cells' pins, and none
+of density, padding or layer adjustments removed a pass. From attempt 3, 8 lanes would take several
+times 47 CPU minutes, against 25 for the whole flow and 200 for all of CI, so the row stays open
+with the detailed route run outside sign-off.

@@ -11,6 +11,7 @@ module link_supervisor
   input  logic       failed,        // the engine's attempt on this lane failed with fail_cause
   input  logic [3:0] fail_cause,
   input  logic       bundle_up,
+  input  logic       tick,          // one word in LINK_TICK_WORDS, shared by the lanes
   input  logic       far_lock,
   output logic       need,
   output logic       in_link,
@@ -19,12 +20,14 @@ module link_supervisor
   output logic [4:0] state
 );
 
-  logic [13:0] timer;
+  logic [5:0]  timer;                // ticks in link without the far lock
   logic        lost;
 
-  // A lane in link sends and checks the far end's PRBS. A lost lock, or none within LINK_WORDS,
-  // returns it to training in its own role, so that a retrained far end always finds it training.
-  assign lost = state == STATE_LINK && ((link_up && !far_lock) || (!link_up && timer == 14'(LINK_WORDS)));
+  // A lane in link sends and checks the far end's PRBS. A lost lock, or none within LINK_WORDS
+  // (to a tick), returns it to training in its own role, so that a retrained far end always finds
+  // it training.
+  assign lost = state == STATE_LINK
+                && ((link_up && !far_lock) || (!link_up && timer == 6'(LINK_WORDS / LINK_TICK_WORDS)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -35,7 +38,7 @@ module link_supervisor
     end else begin
       link_up <= state == STATE_LINK && far_lock && !lost;
       if (state != STATE_LINK || lost) timer <= '0;
-      else if (timer != '1)      timer <= timer + 14'd1;
+      else if (tick && timer != '1)    timer <= timer + 6'd1;
 
       if (failed) cause <= fail_cause;
 

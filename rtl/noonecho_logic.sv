@@ -126,6 +126,16 @@ module noonecho_logic
 
   assign engine = {lag, 13'd0, active, 3'd0, engine_state};
 
+  // LINK TIME-OUT TICK
+  logic [7:0] tick_count;
+  logic       tick;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) tick_count <= '0;
+    else          tick_count <= tick_count + 8'd1;
+
+  assign tick = tick_count == '1;
+
   // LANES
   for (genvar l = 0; l < LANES; l++) begin : lane
     logic training;
@@ -146,7 +156,7 @@ module noonecho_logic
     link_supervisor link_supervisor (
       .clk, .rst_n(reset_n), .enable, .restart, .hold(hold[l]),
       .trained(trained && training), .failed(failed && training), .fail_cause(engine_cause),
-      .bundle_up, .far_lock(role ? lock7[l] : lock15[l]),
+      .bundle_up, .tick, .far_lock(role ? lock7[l] : lock15[l]),
       .need(need[l]), .in_link(in_link[l]), .link_up(link_up[l]), .cause(cause[l]), .state(lane_state[l])
     );
 

@@ -57,6 +57,7 @@ package noonecho_pkg;
   // A lane in link waits this long for the far checker's lock, so an end whose last lane was set
   // aside one span later than ours is still found.
   localparam int LINK_WORDS   = 12288;
+  localparam int LINK_TICK_WORDS = 256;
 
   // PRBS
   // The state holds the last 15 bits sent, oldest in bit 0, so that a word and the state before

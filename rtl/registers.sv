@@ -63,19 +63,26 @@ module registers #(parameter int LANES = 8) (
   end
 
   // READS
+  // Read data is registered, a clock after its address, so no path runs from the bus in to out.
+  logic [31:0] selected;
+
   always_comb begin
-    read_data = '0;
-    if (address == CONTROL) read_data = {31'd0, enable};
-    else if (address == ENGINE) read_data = engine;
+    selected = '0;
+    if (address == CONTROL) selected = {31'd0, enable};
+    else if (address == ENGINE) selected = engine;
     else if (lane_hit)
       case (offset)
-        STATUS: read_data = status[lane];
-        CODES:  read_data = codes[lane];
-        CODES2: read_data = codes2[lane];
-        ERRORS: read_data = errors[lane];
-        HOLD:   read_data = {31'd0, hold[lane]};
+        STATUS: selected = status[lane];
+        CODES:  selected = codes[lane];
+        CODES2: selected = codes2[lane];
+        ERRORS: selected = errors[lane];
+        HOLD:   selected = {31'd0, hold[lane]};
         default: ;
       endcase
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) read_data <= '0;
+    else        read_data <= selected;
 
 endmodule

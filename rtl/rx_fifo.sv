@@ -46,25 +46,28 @@ module rx_fifo (
 
   // READ SIDE
   // Reading starts two words behind the crossed pointer, so the writer stays at least two
-  // entries clear of the word being read at any phase of the two clocks.
+  // entries clear of the word being read at any phase of the two clocks. The word read stays
+  // in its entry until the writer comes round again, so it is not copied into a register.
   logic [3:0] read_binary;
+  logic [2:0] read_last;
   logic       running;
   logic [3:0] level;
 
   assign level = write_seen - read_binary;
+  assign word  = memory[read_last];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       read_binary <= '0;
+      read_last   <= '0;
       running     <= 1'b0;
-      word        <= '0;
       valid       <= 1'b0;
     end else begin
       if (!running)          running <= level >= 4'd2;
       else if (level == '0)  running <= 1'b0;
       valid <= running && level != '0;
       if (running && level != '0) begin
-        word        <= memory[read_binary[2:0]];
+        read_last   <= read_binary[2:0];
         read_binary <= read_binary + 4'd1;
       end
     end

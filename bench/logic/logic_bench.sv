@@ -137,15 +137,18 @@ module logic_bench;
     end
   endtask
 
+  // Read data follows its address by one clock.
   task automatic read_register(input int e, input logic [7:0] address, output logic [31:0] data);
     if (e == 0) begin
       @(negedge clk_a);
       address_a = address;
-      #1 data = read_data_a;
+      @(negedge clk_a);
+      data = read_data_a;
     end else begin
       @(negedge clk_b);
       address_b = address;
-      #1 data = read_data_b;
+      @(negedge clk_b);
+      data = read_data_b;
     end
   endtask
 

@@ -62,7 +62,9 @@ named.
 | Transistor lane deck, CPU for each simulated ns (loaded machine, as above) | 7.7 s | 7.3 s | 8.1 s | | T S F |
 | Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (13 cases; 2.4 CPU min to build, 1.4 to run) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 622 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes: flops, cells after synthesis | 2,914, 16,770 | | | | yosys with read_slang and abc on the typical 1.2 V Liberty |
+| Logic of 8 lanes: flops, cells after synthesis | 2,783, 15,469 | | | | yosys with read_slang and abc on the typical 1.2 V Liberty |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (19.0 CPU min) | 19,917, 0.096 ns, 0.107 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, `make flow STAGE=grt` |
+| Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
 | tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
@@ -122,7 +124,7 @@ register and is tried again from calibration after 256 words. Both ends stay on 
 | 0x13 + 8 l | errors of lane l, read only | 15:0 bit errors of the far PRBS in link, saturating |
 | 0x14 + 8 l | hold of lane l | 0 hold: the lane's codes and idle stay as written, and the engine leaves the lane |
 
-A write to a code register sets the code at once. The engine overwrites the codes of the lane it
+Read data follows its address by one clock. A write to a code register sets the code at once. The engine overwrites the codes of the lane it
 trains unless that lane's hold bit is set. The causes are 1 calibration range (a ZQ pin open or
 shorted), 2 no forwarded clock, 3 far end active, 4 trim range, 5 no eye, 6 alignment, 7 echo range,
 8 link lost and 9 time-out.
