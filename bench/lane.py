@@ -3,12 +3,18 @@
 
 import argparse
 import concurrent.futures
+import contextlib
+import fcntl
+import hashlib
+import io
 import os
+import pickle
 import re
+import shutil
 import subprocess
 import sys
 import threading
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +30,9 @@ PAD_CAP = "180f"
 CLOCK_SOURCE_OHM = 100
 WORD_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
-PARALLEL_RUNS = 4
+# Sign-off runs a bench on each core, so a bench's own runs take at most half the cores: on two cores
+# more runs than cores only add the cost of switching between them.
+PARALLEL_RUNS = max(1, min(4, (os.cpu_count() or 2) // 2))
 # every ngspice run of the bench takes a slot, whichever thread starts it
 NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
 # A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
@@ -225,7 +233,7 @@ def neighbours(corner, count=0, launch=0.0):
 
 # BLOCKS AROUND THE HYBRID
 
-def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=False):
+def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=False, tap_sources=True):
     vdd = corner.vdd
     sign, magnitude = tap_pins(tap)
     lines = ["xbias iref vtt ibias vdd vss bias", "i_ref iref 0 20u",
@@ -234,9 +242,10 @@ def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=
              "c_q_even q_even 0 5f", "c_q_odd q_odd 0 5f"]
     lines += code_sources("trim_even", trim_even, 6, vdd) + code_sources("trim_odd", trim_odd, 6, vdd)
     # the TX side applies the sign before the tap mux, so rx_front gets the signed level and its complement
-    signed = tap_data ^ sign
-    lines += code_sources("tap", magnitude, 5, vdd)
-    lines += level_source("tap_data", signed, vdd) + level_source("tap_data_b", 1 - signed, vdd)
+    if tap_sources:
+        signed = tap_data ^ sign
+        lines += code_sources("tap", magnitude, 5, vdd)
+        lines += level_source("tap_data", signed, vdd) + level_source("tap_data_b", 1 - signed, vdd)
     lines += level_source("idle_rx", idle, vdd)
     if not clocked:
         lines += ["v_ck ck 0 0", "v_ckb ckb 0 0"]
@@ -275,20 +284,40 @@ def echo_deck(corner, balance):
     return lines, start
 
 
+def tap_sweep_sources(vdd):
+    """Tap pins driven from a swept index: index = 2 (t + TAP_MAX) + tap_data, for every tap code t."""
+    index = "v(tap_index)"
+    code = f"(floor(({index}+0.25)/2)-{TAP_MAX})"
+    data = f"({index}-2*floor(({index}+0.25)/2))"
+    sign = f"u(-{code}-0.5)"
+    magnitude = f"abs({code})"
+    signed = f"({data}+{sign}-2*{data}*{sign})"
+    lines = ["v_tap_index tap_index 0 0"]
+    for bit in range(5):
+        level = f"floor(({magnitude}+0.25)/{2 ** bit})-2*floor(({magnitude}+0.25)/{2 ** (bit + 1)})"
+        lines += [f"b_tap{bit} src_tap{bit} 0 v = {vdd:g}*({level})", f"r_tap{bit} src_tap{bit} tap{bit} {CODE_SOURCE_OHM}"]
+    lines += [f"b_tap_data src_tap_data 0 v = {vdd:g}*{signed}", f"r_tap_data src_tap_data tap_data {CODE_SOURCE_OHM}",
+              f"b_tap_data_b src_tap_data_b 0 v = {vdd:g}*(1-{signed})",
+              f"r_tap_data_b src_tap_data_b tap_data_b {CODE_SOURCE_OHM}"]
+    return lines
+
+
 def tap_deck(corner):
+    """The summing node at every tap code and both tap_data levels, as one DC sweep.
+
+    Each point starts from the last one's solution. Against a separate operating point for each of the
+    126 settings, sum_p - sum_n moved by 3 uV at most at tt, at a sixth of the CPU time."""
     vdd = corner.vdd
+    settings = 2 * (2 * TAP_MAX + 1)
     lines = deck_head(corner, "tap step", klu=False)
     lines += [f"v_pad src_pad 0 {vdd / 2:g}", "r_pad src_pad pad_rx 25", f"v_rep src_rep 0 {vdd / 2:g}",
               "r_rep src_rep rep_rx 100"]
-    lines += front(corner)
-    lines += [".control"]
-    for tap in range(-TAP_MAX, TAP_MAX + 1):
-        sign, magnitude = tap_pins(tap)
-        lines += [f"alter v_tap{bit} dc={vdd * level:g}" for bit, level in enumerate(bits_of(magnitude, 5))]
-        for data in (0, 1):
-            lines += [f"alter v_tap_data dc={vdd * (data ^ sign):g}", f"alter v_tap_data_b dc={vdd * (1 - (data ^ sign)):g}", "op",
-                      f"echo tap_{tap + TAP_MAX}_{data} = $&v(xfront.sum_p) $&v(xfront.sum_n) $&v(vtt)",
-                      "destroy all"]
+    lines += front(corner, tap_sources=False) + tap_sweep_sources(vdd)
+    lines += [".control", f"dc v_tap_index 0 {settings - 1} 1", "let sum_p = v(xfront.sum_p)",
+              "let sum_n = v(xfront.sum_n)", "let level = v(vtt)"]
+    for point in range(settings):
+        lines += [f"let p = sum_p[{point}]", f"let n = sum_n[{point}]", f"let t = level[{point}]",
+                  f"echo tap_{point // 2}_{point % 2} = $&p $&n $&t"]
     return lines + [".endc"]
 
 
@@ -587,6 +616,7 @@ class Blocks:
     tx_delay: float
     supplies: dict
     slicers: dict
+    slicer_range: dict
     cpu_seconds: float
 
 
@@ -614,10 +644,10 @@ def block_stage(corner):
             tx_delay = delays(corner, futures["timing"].result().folder)[1]
             return clocks.clock_tables(corner, tx_delay)
 
-        slicer_future = pool.submit(slicer.run, corner)
+        slicer_future = pool.submit(slicer.run_range, corner)
         clock_future = pool.submit(clock_job)
         runs = {name: future.result() for name, future in futures.items()}
-        slicer_results, slicer_cpu = slicer_future.result()
+        slicer_ranges, slicer_cpu = slicer_future.result()
         clock, clock_cpu = clock_future.result()
     cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
 
@@ -627,10 +657,11 @@ def block_stage(corner):
     pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
                                               echo_start)
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
-    slicers = slicer.model_terms(slicer_results)
+    slicers = slicer.model_terms(slicer_ranges)
     params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
     supplies = timing_supplies(corner, runs["timing"].folder)
-    return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers, cpu)
+    return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers,
+                  slicer.range_figures(slicer_ranges), cpu)
 
 
 def echo_pulses(corner, folders, start):
@@ -685,7 +716,7 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
     pull_up, pull_down = calibration_legs(cal, corner.vdd)
     notes = [f"noonecho model parameters at {corner.name}, written by bench/lane.py from its block runs "
              f"(echo at balance codes {', '.join(map(str, ECHO_CODES))}, the rest interpolated; far, tap, crosstalk, "
-             f"timing, clock tables, slicer trim search, calibration legs)",
+             f"timing, clock tables, slicer trim range, calibration legs)",
              f"far main {far.main * 1e3:.2f} mV, signed ISI {far.isi_signed * 1e3:.2f} mV"]
     params = model.Params(
         vdd=corner.vdd, ui_ps=ui * 1e12, grid_ps=GRID * 1e12, far_start_ps=FAR_START * 1e12,
@@ -805,6 +836,8 @@ def block_figures(corner, blocks, codes):
     for name, terms in blocks.slicers.items():
         say(f"slicer_{name}_raw_mv", terms["v_raw"] * 1e3)
         say(f"slicer_{name}_trim_step_mv", terms["g_trim"] * 1e3)
+    for name, value in blocks.slicer_range.items():
+        say(name, value)
     # where the trained codes put the sampling instant against the far pulse's centre
     sample = np.asarray(blocks.params.sample_ps)[codes["rx_phase"]] * 1e-12
     say("model_sampling_offset_ps", ((sample - blocks.far_centre + ui / 2) % ui - ui / 2) * 1e12)
@@ -823,9 +856,15 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
     words = prbs.prbs_words(7, word_count, NEAR_SEED)
     active_lines, stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)
-    silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True, bit_count)
-    last = run_all(corner, {"lane": active_lines, "lane_silent": silent_lines,
-                            "hybrid_dc": hybrid_dc_deck(corner, codes)})
+    decks = {"lane": active_lines}
+    if silent_word_count:
+        silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True,
+                                              bit_count)
+        decks |= {"lane_silent": silent_lines, "hybrid_dc": hybrid_dc_deck(corner, codes)}
+    else:
+        print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not measured",
+              file=sys.stderr)
+    last = run_all(corner, decks)
     say("lane_cpu_minutes", cpu_minutes(last))
     say("lane_cpu_s_per_ns", last["lane"].cpu_seconds / (stop * 1e9))
 
@@ -867,6 +906,22 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     except measure.MeasurementError as error:
         print(f"lane bench: no eye centre ({error})", file=sys.stderr)
 
+    # supply and VTT
+    energy_pj = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
+    say("energy_pj", energy_pj)
+    say("power_mw", energy_pj * corner.rate * 1e-9)
+    vtt_wave = waves["vtt"]
+    vtt_mean = measure.window_mean(vtt_wave, start, stop - ui)
+    say("vtt_even_mv", np.max(np.abs(vtt_wave.at(even) - vtt_mean)) * 1e3)
+    say("vtt_odd_mv", np.max(np.abs(vtt_wave.at(odd) - vtt_mean)) * 1e3)
+    currents = {f"{name} (block run)": power / vdd for name, power in blocks.supplies.items()}
+    budget = energy.budget(currents, vdd, corner.rate, energy_pj)
+    print(energy.table(budget), file=sys.stderr)
+    for name, value in energy.figures(budget).items():
+        say(name, value)
+    if not silent_word_count:
+        return
+
     # echo and our own edges, far end silent
     quiet = lane_waves(last["lane_silent"].folder)
     quiet_even, quiet_odd = sampling_instants(corner, quiet, start, silent_stop - ui)
@@ -878,21 +933,8 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     edges = edges[edges > start]
     say("edge_to_sample_ps", measure.edge_clearance(edges, np.concatenate((quiet_even, quiet_odd))) * 1e12)
 
-    # supply and VTT
-    energy_pj = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
-    say("energy_pj", energy_pj)
-    say("power_mw", energy_pj * corner.rate * 1e-9)
-    vtt_wave = waves["vtt"]
-    vtt_mean = measure.window_mean(vtt_wave, start, stop - ui)
-    say("vtt_even_mv", np.max(np.abs(vtt_wave.at(even) - vtt_mean)) * 1e3)
-    say("vtt_odd_mv", np.max(np.abs(vtt_wave.at(odd) - vtt_mean)) * 1e3)
     dc_high, dc_low = echoed(last["hybrid_dc"].log, "dc_high"), echoed(last["hybrid_dc"].log, "dc_low")
     say("hybrid_dc_mv", abs((dc_high[0] - dc_high[1]) - (dc_low[0] - dc_low[1])) * 1e3)
-    currents = {f"{name} (block run)": power / vdd for name, power in blocks.supplies.items()}
-    budget = energy.budget(currents, vdd, corner.rate, energy_pj)
-    print(energy.table(budget), file=sys.stderr)
-    for name, value in energy.figures(budget).items():
-        say(name, value)
 
     # the model's eye over exactly these bits
     replay = replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd, even_bits,
@@ -932,6 +974,87 @@ def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd
                         rx_phase=codes["rx_phase"], tx_phase=codes["tx_phase"])
 
 
+# SHARED STAGES
+# The model and lane benches run the same block and model stages at a corner. The first of them to take
+# the folder's lock runs the stages and keeps what they printed and returned; the other waits for the lock
+# and reads them. The key covers the corner, the contents of both included netlists and every source that
+# the stages read, so a changed circuit or a planted fault never reads another circuit's stages.
+STAGES = ROOT / "build" / "stages"
+STAGE_SOURCES = ("bench/*.py", "bench/spiceinit/.spiceinit", "noonecho/*.py", "model/*.sv", "rtl/*.sv",
+                 "channel/package_trace.spice", "spice/*.spice")
+OWN_PATHS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+CPU_FIGURES = ("blocks_cpu_minutes", "model_cpu_minutes")
+
+
+def stage_key(corner, root=ROOT):
+    digest = hashlib.sha256()
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in OWN_PATHS:
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    digest.update(f"{corner.name} {corner.vdd!r} {corner.rate!r}\n".encode())
+    # sign-off heads each bench's copy of the cells with a comment that names the bench
+    for label, path in (("header", corner.header), ("netlist", corner.netlist)):
+        if not Path(path).is_file():
+            raise BenchError(f"the {label} {path} is missing")
+        lines = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+        digest.update(f"{label}\n".encode() + "\n".join(lines).encode())
+    sources = sorted({path for pattern in STAGE_SOURCES for path in root.glob(pattern) if path.is_file()})
+    if not sources:
+        raise BenchError(f"no source of the stages under {root}")
+    for path in sources:
+        digest.update(f"{path.relative_to(root)}\n".encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+class Tee(io.TextIOBase):
+    def __init__(self, *streams):
+        self.streams = streams
+
+    def write(self, text):
+        for stream in self.streams:
+            stream.write(text)
+        return len(text)
+
+    def flush(self):
+        for stream in self.streams:
+            stream.flush()
+
+
+def replayed(printed):
+    """What the first bench printed, with the stages' CPU given as none spent in this bench."""
+    lines = []
+    for line in printed.splitlines():
+        name = line.split(" = ")[0]
+        lines.append(f"{name} = 0" if name in CPU_FIGURES else line)
+    return "\n".join(lines) + "\n"
+
+
+def shared_stages(corner, cache=STAGES):
+    folder = cache / f"{corner.name}-{stage_key(corner)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = folder / "stages.pickle"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            blocks, trained, printed = pickle.loads(kept.read_bytes())
+            print(f"lane bench: block and model stages read from {folder}, where the other bench at this corner "
+                  "ran them", file=sys.stderr)
+            sys.stdout.write(replayed(printed))
+            shutil.copytree(folder / "model", corner.folder / "model", dirs_exist_ok=True)
+            return blocks, replace(trained, params_path=corner.folder / "model" / trained.params_path.name)
+
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(Tee(sys.stdout, printed)):
+            blocks = block_stage(corner)
+            trained = model_stage(corner, blocks)
+        shutil.copytree(corner.folder / "model", folder / "model", dirs_exist_ok=True,
+                        ignore=shutil.ignore_patterns("verilator"))
+        partial = folder / "stages.pickle.partial"
+        partial.write_bytes(pickle.dumps((blocks, trained, printed.getvalue())))
+        partial.rename(kept)
+        return blocks, trained
+
+
 # MAIN
 
 def say(name, value, digits=4):
@@ -958,8 +1081,7 @@ def main():
     if arguments.bench == "slicer":
         slicer.main(corner)
         return
-    blocks = block_stage(corner)
-    trained = model_stage(corner, blocks)
+    blocks, trained = shared_stages(corner)
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

@@ -35,9 +35,14 @@ class Slicer:
     accepted: bool
     offset_before: float
     offset_after: float
+    decision: float
+
+
+@dataclass
+class Range:
+    offset_before: float
     threshold_low: float
     threshold_high: float
-    decision: float
 
     @property
     def trim_range(self):
@@ -133,7 +138,7 @@ def search():
     return lines
 
 
-def slicer_deck(corner, title="slicer trim search"):
+def deck_start(corner, title):
     vdd = corner.vdd
     lines = [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              ".option method=gear"]
@@ -148,13 +153,12 @@ def slicer_deck(corner, title="slicer trim search"):
     # resting difference of pad and rep behind their impedances
     lines += ["op", f"let shift = -(v(x_front.sum_p) - v(x_front.sum_n))/{FOLLOW:.6f}", "alterparam shift = $&shift",
               "destroy all"]
+    return lines + bisection("mid", MID)
 
-    lines += bisection("mid", MID)
-    for code, label, bracket in ((0, "bottom", BOTTOM), (TRIM_TOP, "top", TOP)):
-        for slicer in SLICERS:
-            lines += code_lines(slicer, code)
-        lines += bisection(label, bracket, around=True)
 
+def slicer_deck(corner, title="slicer trim search"):
+    """Offset before and after the logic's trim search, the flip check and the decision time."""
+    lines = deck_start(corner, title)
     lines += search()
     for slicer in SLICERS:
         lines += [f"echo code_{slicer} = $code_{slicer}"]
@@ -179,6 +183,16 @@ def slicer_deck(corner, title="slicer trim search"):
 
     lines += bisection("trimmed", TRIMMED)
     lines += decision_lines()
+    return lines + [".endc"]
+
+
+def range_deck(corner, title="slicer trim range"):
+    """Thresholds at mid code and at both ends of the trim code, for the trim range and the model's trim gain."""
+    lines = deck_start(corner, title)
+    for code, label, bracket in ((0, "bottom", BOTTOM), (TRIM_TOP, "top", TOP)):
+        for slicer in SLICERS:
+            lines += code_lines(slicer, code)
+        lines += bisection(label, bracket, around=True)
     return lines + [".endc"]
 
 
@@ -213,25 +227,36 @@ def echoed_word(log, name):
         raise lane.BenchError(f"'{name}' is not numeric: {found[0]}") from None
 
 
-def read_log(log):
-    """Both slicers' results; a bracket that did not hold, or a search without a flip, is kept as found."""
+def failed_brackets(log, slicer):
     failed = set(re.findall(r"^bracket_failed_(\w+)$", log, re.M))
+    bad = sorted(label for label in failed if label.endswith(f"_{slicer}"))
+    if bad:
+        raise lane.BenchError(f"{slicer} slicer: the input bracket did not hold for {', '.join(bad)}")
+
+
+def read_log(log):
+    """Both slicers' trim results; a bracket that did not hold fails, a search without a flip is kept as found."""
     results = {}
-    for slicer in SLICERS:
-        name = slicer
-        bad = sorted(label for label in failed if label.endswith(f"_{name}"))
-        if bad:
-            raise lane.BenchError(f"{slicer} slicer: the input bracket did not hold for {', '.join(bad)}")
-        decisions = [echoed_word(log, f"decision_{slicer}_{direction}_ps") * 1e-12 for direction in ("rise", "fall")]
+    for name in SLICERS:
+        failed_brackets(log, name)
+        decisions = [echoed_word(log, f"decision_{name}_{direction}_ps") * 1e-12 for direction in ("rise", "fall")]
         code = int(echoed_word(log, f"code_{name}"))
         at, neighbour = echoed_word(log, f"flip_at_{name}"), echoed_word(log, f"flip_neighbour_{name}")
         step = echoed_word(log, f"neighbour_{name}") - code
         accepted = at != neighbour and step == (1 if at == 0 else -1)
-        results[slicer] = Slicer(code, accepted, echoed_word(log, f"threshold_mid_{name}"),
-                                 echoed_word(log, f"threshold_trimmed_{name}"),
-                                 echoed_word(log, f"threshold_bottom_{name}"), echoed_word(log, f"threshold_top_{name}"),
-                                 max(decisions))
+        results[name] = Slicer(code, accepted, echoed_word(log, f"threshold_mid_{name}"),
+                               echoed_word(log, f"threshold_trimmed_{name}"), max(decisions))
     return results
+
+
+def read_range(log):
+    """Both slicers' thresholds at mid code and at the ends of the code."""
+    ranges = {}
+    for name in SLICERS:
+        failed_brackets(log, name)
+        ranges[name] = Range(echoed_word(log, f"threshold_mid_{name}"), echoed_word(log, f"threshold_bottom_{name}"),
+                             echoed_word(log, f"threshold_top_{name}"))
+    return ranges
 
 
 def figures(results):
@@ -242,10 +267,17 @@ def figures(results):
             raise lane.BenchError(f"a decision time of {slicer.decision * 1e12:.0f} ps is outside the clock period")
     return {"offset_mv": max(abs(slicer.offset_after) for slicer in slicers) * 1e3,
             "offset_before_mv": max(abs(slicer.offset_before) for slicer in slicers) * 1e3,
-            "trim_range_mv": min(slicer.trim_range for slicer in slicers) * 1e3,
-            "trim_step_mv": max(slicer.trim_step for slicer in slicers) * 1e3,
             "decision_ps": max(slicer.decision for slicer in slicers) * 1e12,
             "trim_failures": sum(not slicer.accepted for slicer in slicers)}
+
+
+def range_figures(ranges):
+    """Trim range on the smaller side and the coarser step, over both slicers, in mV."""
+    for name, found in ranges.items():
+        if not found.threshold_high < found.offset_before < found.threshold_low:
+            raise lane.BenchError(f"{name} slicer: the code's ends do not lie either side of its mid-code threshold")
+    return {"trim_range_mv": min(found.trim_range for found in ranges.values()) * 1e3,
+            "trim_step_mv": max(found.trim_step for found in ranges.values()) * 1e3}
 
 
 def run(corner):
@@ -253,16 +285,14 @@ def run(corner):
     return read_log(result.log), result.cpu_seconds
 
 
-def model_terms(results):
+def run_range(corner):
+    result = lane.run_ngspice(corner, "slicer_range", range_deck(corner))
+    return read_range(result.log), result.cpu_seconds
+
+
+def model_terms(ranges):
     """The model adds v_raw + g_trim (trim - 32) to the slicer input, so both are the threshold's negatives."""
-    return {name: {"v_raw": -slicer.offset_before, "g_trim": slicer.trim_step, "decision_s": slicer.decision}
-            for name, slicer in results.items()}
-
-
-def offset_and_gain(corner):
-    """For the model: raw offset at mid code (V), trim gain (V a code) and decision time (s) of each slicer."""
-    results, _ = run(corner)
-    return model_terms(results)
+    return {name: {"v_raw": -found.offset_before, "g_trim": found.trim_step} for name, found in ranges.items()}
 
 
 def main(corner, arguments=()):

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -191,6 +193,36 @@ def _cpu(before):
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
+def build(command, top, folder, timeout, simulator):
+    compile_run = _run(command, folder, timeout)
+    errors = [line for line in compile_run.stdout.splitlines() if line.startswith("%Error")]
+    if compile_run.returncode or errors or (simulator == "icarus" and ALARM.search(compile_run.stdout)):
+        raise ModelError(f"{command[0]} failed for {top}: {(errors or [compile_run.stdout.strip()[-800:]])[0]}")
+
+
+# Verilator builds are kept under build/verilator by a key of the command and the sources' contents, so
+# the benches at every corner build the same model once. The first bench to take a build's lock builds it.
+BUILDS = ROOT / "build" / "verilator"
+
+
+def verilator_build(top, files, overrides, timeout):
+    digest = hashlib.sha256("\n".join(VERILATOR + [top] + overrides).encode())
+    for source in files:
+        digest.update(f"\n{Path(source).name}\n".encode() + Path(source).read_bytes())
+    kept = BUILDS / f"{top}-{digest.hexdigest()[:24]}"
+    kept.mkdir(parents=True, exist_ok=True)
+    binary = kept / "obj" / f"V{top}"
+    with open(kept / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (kept / "built").is_file():
+            command = VERILATOR + ["--top-module", top, "--Mdir", str(binary.parent), "-o", binary.name] + overrides + files
+            build(command, top, kept, timeout, "verilator")
+            if not binary.is_file():
+                raise ModelError(f"verilator wrote no {binary}")
+            (kept / "built").write_text(f"{binary}\n")
+    return binary
+
+
 def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus"):
     """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails."""
     folder = Path(folder).resolve()
@@ -203,19 +235,13 @@ def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, par
     if simulator == "icarus":
         binary = folder / f"{top}.vvp"
         overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
-        command = ["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files
+        build(["iverilog", "-g2012", "-o", str(binary), "-s", top] + overrides + files, top, folder, timeout, simulator)
         start = ["vvp", "-n", str(binary)]
     elif simulator == "verilator":
-        binary = folder / "verilator" / f"V{top}"
         overrides = [f"-G{name}={value}" for name, value in (parameters or {}).items()]
-        command = VERILATOR + ["--top-module", top, "--Mdir", str(binary.parent), "-o", binary.name] + overrides + files
-        start = [str(binary)]
+        start = [str(verilator_build(top, files, overrides, timeout))]
     else:
         raise ModelError(f"unknown simulator {simulator}")
-    compile_run = _run(command, folder, timeout)
-    errors = [line for line in compile_run.stdout.splitlines() if line.startswith("%Error")]
-    if compile_run.returncode or errors or (simulator == "icarus" and ALARM.search(compile_run.stdout)):
-        raise ModelError(f"{command[0]} failed for {top}: {(errors or [compile_run.stdout.strip()[-800:]])[0]}")
     build_cpu = _cpu(before)
     before = os.times()
     simulation = _run(start + [f"+{argument}" for argument in plusargs], folder, timeout)

@@ -188,3 +188,107 @@ def test_far_centre_refuses_two_humps(tmp_path):
     far_table(tmp_path, 100e-12, 400e-12, second=900e-12)
     with pytest.raises(lane.BenchError):
         lane.far_centre(corner(tmp_path), tmp_path, 1e-9)
+
+
+# TAP SWEEP
+
+def test_tap_sweep_sources_give_every_code_and_level():
+    """The B-source expressions, evaluated as ngspice would, give tap_pins' bits and the signed level."""
+    import math
+
+    lines = lane.tap_sweep_sources(1.2)
+    expressions = {line.split()[0]: line.split(" v = ", 1)[1] for line in lines if line.startswith("b_")}
+    for index in range(2 * (2 * lane.TAP_MAX + 1)):
+        scope = {"floor": math.floor, "abs": abs, "u": lambda x: 1.0 if x > 0 else 0.0, "v": lambda node: index}
+        values = {name: eval(text.replace("v(tap_index)", "v('tap_index')"), scope) for name, text in expressions.items()}
+        tap, data = index // 2 - lane.TAP_MAX, index % 2
+        sign, magnitude = lane.tap_pins(tap)
+        bits = [round(values[f"b_tap{bit}"] / 1.2) for bit in range(5)]
+        assert sum(bit << place for place, bit in enumerate(bits)) == magnitude
+        assert round(values["b_tap_data"] / 1.2) == data ^ sign
+        assert round(values["b_tap_data_b"] / 1.2) == 1 - (data ^ sign)
+
+
+def test_tap_deck_echoes_every_setting_once():
+    text = "\n".join(lane.tap_deck(corner(Path("."))))
+    assert "dc v_tap_index 0 125 1" in text
+    for code in (0, 31, 62):
+        for data in (0, 1):
+            assert text.count(f"echo tap_{code}_{data} = ") == 1
+
+
+# SHARED STAGES
+
+def stage_corner(folder, netlist_text="x1 a b inv\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(".temp 25\n")
+    (folder / "cells.spice").write_text(netlist_text)
+    return lane.Corner("tt", 1.2, folder / "header.spice", folder / "cells.spice", folder, 2e9)
+
+
+def test_stage_key_follows_contents_not_folders(tmp_path):
+    first = stage_corner(tmp_path / "model", "* The cells of bench model\nx1 a b inv\n")
+    second = stage_corner(tmp_path / "lane", "* The cells of bench lane\nx1 a b inv\n")
+    assert lane.stage_key(first) == lane.stage_key(second)
+    changed = stage_corner(tmp_path / "fault", "x1 b a inv\n")
+    assert lane.stage_key(changed) != lane.stage_key(first)
+    other = lane.Corner("ss", 1.14, first.header, first.netlist, first.folder, 2e9)
+    assert lane.stage_key(other) != lane.stage_key(first)
+
+
+def test_stage_key_missing_netlist_fails(tmp_path):
+    corner_ = stage_corner(tmp_path / "model")
+    corner_.netlist.unlink()
+    with pytest.raises(lane.BenchError):
+        lane.stage_key(corner_)
+
+
+def test_second_bench_reads_the_first_ones_stages(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def block_stage(corner_):
+        calls.append(corner_.folder.name)
+        lane.say("blocks_cpu_minutes", 7.5)
+        lane.say("far_main_mv", 167.8)
+        return {"far": 167.8}
+
+    def model_stage(corner_, blocks):
+        folder = corner_.folder / "model"
+        folder.mkdir()
+        (folder / "params.txt").write_text("far 167.8\n")
+        (folder / "trace.txt").write_text("0 1\n")
+        lane.say("model_cpu_minutes", 0.9)
+        lane.say("tap_code", -1)
+        return lane.Trained({"tap": -1}, folder / "params.txt", {"tap_code": -1})
+
+    monkeypatch.setattr(lane, "block_stage", block_stage)
+    monkeypatch.setattr(lane, "model_stage", model_stage)
+    cache = tmp_path / "stages"
+    first = lane.shared_stages(stage_corner(tmp_path / "model"), cache)
+    printed_first = capsys.readouterr().out
+    second = lane.shared_stages(stage_corner(tmp_path / "lane"), cache)
+    printed_second = capsys.readouterr().out
+
+    assert calls == ["model"]
+    assert first[0] == second[0] and first[1].codes == second[1].codes
+    assert second[1].params_path == tmp_path / "lane" / "model" / "params.txt"
+    assert (tmp_path / "lane" / "model" / "trace.txt").read_text() == "0 1\n"
+    assert "blocks_cpu_minutes = 7.5" in printed_first and "blocks_cpu_minutes = 0" in printed_second
+    assert "model_cpu_minutes = 0" in printed_second
+    assert "far_main_mv = 167.8" in printed_second and "tap_code = -1" in printed_second
+
+    # another circuit runs its own stages
+    lane.shared_stages(stage_corner(tmp_path / "fault", "x1 b a inv\n"), cache)
+    assert calls == ["model", "fault"]
+
+
+def test_failed_stages_leave_nothing_to_read(tmp_path, monkeypatch):
+    def broken(corner_):
+        raise lane.BenchError("no far pulse")
+
+    monkeypatch.setattr(lane, "block_stage", broken)
+    cache = tmp_path / "stages"
+    for name in ("model", "lane"):
+        with pytest.raises(lane.BenchError):
+            lane.shared_stages(stage_corner(tmp_path / name), cache)
+    assert not list(cache.glob("*/stages.pickle"))

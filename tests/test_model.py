@@ -121,6 +121,33 @@ def test_runner_fails_loudly(tmp_path, top):
         model.run_model(top, tmp_path, [CASES / f"{top}.sv"], (), ("margin_mv",))
 
 
+def test_verilator_build_is_kept_and_shared(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BUILDS", tmp_path / "builds")
+    source = tmp_path / "model_top_figures.sv"
+    source.write_text((CASES / "model_top_figures.sv").read_text())
+    first = model.run_model("model_top_figures", tmp_path / "a", [source], (), ("margin_mv",), simulator="verilator")
+    second = model.run_model("model_top_figures", tmp_path / "b", [source], (), ("margin_mv",), simulator="verilator")
+    assert first.figures == second.figures == {"margin_mv": -3.25, "converge_ui": 1840.0}
+    assert first.build_cpu_seconds > 0.5 and second.build_cpu_seconds < 0.1
+    assert len(list((tmp_path / "builds").iterdir())) == 1
+
+    # a changed source is built anew
+    source.write_text(source.read_text().replace("-3.25", "-3.5"))
+    third = model.run_model("model_top_figures", tmp_path / "c", [source], (), ("margin_mv",), simulator="verilator")
+    assert third.figures["margin_mv"] == -3.5
+    assert len(list((tmp_path / "builds").iterdir())) == 2
+
+
+def test_failed_verilator_build_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BUILDS", tmp_path / "builds")
+    source = tmp_path / "broken.sv"
+    source.write_text("module broken; initial begin $display(\"margin_mv = 1\") end endmodule\n")
+    for folder in ("a", "b"):
+        with pytest.raises(model.ModelError):
+            model.run_model("broken", tmp_path / folder, [source], (), ("margin_mv",), simulator="verilator")
+    assert not list((tmp_path / "builds").glob("*/built"))
+
+
 def test_runner_wants_every_figure(tmp_path):
     with pytest.raises(model.ModelError, match="printed no"):
         model.run_model("model_top_figures", tmp_path, [CASES / "model_top_figures.sv"], (), ("eye_mv",))
