@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel import measure, trace  # noqa: E402
+from channel import eddy, measure, trace  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -50,9 +50,13 @@ def test_netlist_structure():
     assert {line[0].upper() for line in body} <= set("RLCK")
     trace_part = text.split(".subckt package_wire")[0]
     assert len(re.findall(r"^\* shunt \d+$", trace_part, re.M)) == 20
-    assert len(re.findall(r"^K\S+ ", trace_part, re.M)) == 3 * 21
+    assert len(re.findall(r"^Ks\d+w\dw\d ", trace_part, re.M)) == 3 * 21
     for line in body:
-        assert float(line.split()[-1]) > 0, line
+        value = float(line.split()[-1])
+        if line[0] == "K":
+            assert 0 < abs(value) < 1, line
+        else:
+            assert value > 0, line
 
 
 # FIELD SOLVER AND BRANCH FITS
@@ -83,12 +87,51 @@ def test_coupled_matrices_are_physical(lines):
     assert 0.5 * trace.CrossSection().loss_tangent < ratio < trace.CrossSection().loss_tangent
 
 
-def test_skin_ladder_follows_formula(lines):
-    coupled, _ = lines
-    frequency = np.logspace(8, 10, 41)
-    fitted = np.real(trace.skin_resistance(coupled, frequency))
-    assert np.all(np.abs(fitted / coupled.resistance(frequency) - 1) < 0.03)
-    assert np.real(trace.skin_resistance(coupled, 1.0)) == pytest.approx(coupled.dc_resistance, rel=1e-6)
+def test_series_ladder_follows_current_solve(lines):
+    frequency = np.logspace(8, np.log10(20e9), 41)
+    for parameters in lines:
+        solved = parameters.impedance(frequency)
+        fitted = trace.fit_series(parameters).impedance(frequency)
+        count = len(parameters.inductance)
+        for i in range(count):
+            assert np.all(np.abs(fitted[:, i, i].real / solved[:, i, i].real - 1) < 0.02)
+            assert np.all(np.abs(fitted[:, i, i].imag / solved[:, i, i].imag - 1) < 0.02)
+            for j in range(i + 1, count):
+                assert np.all(np.abs(fitted[:, i, j].real / solved[:, i, j].real - 1) < 0.05)
+                assert np.all(np.abs(fitted[:, i, j].imag / solved[:, i, j].imag - 1) < 0.05)
+        at_dc = trace.fit_series(parameters).impedance(0.0)[0]
+        assert np.allclose(at_dc, np.diag(np.diag(parameters.dc_resistance)), rtol=1e-12, atol=0)
+
+
+def test_series_ladder_is_passive(lines):
+    for parameters in lines:
+        fit = trace.fit_series(parameters)
+        assert np.all(fit.time_constants > 0)
+        for branch in fit.branches:
+            assert np.allclose(branch, branch.T)
+            assert np.linalg.eigvalsh(branch).min() >= -1e-9 * np.abs(fit.branches).max()
+
+        # the inductance matrix of traces and loops together, as the K elements describe it
+        loops = trace.secondaries(fit)
+        primary = fit.inductance + np.einsum("kij,k->ij", fit.branches, fit.time_constants)
+        coupling = np.array([value * tau * vector for tau, value, vector in loops])
+        own = np.array([value * tau for tau, value, _ in loops])
+        whole = np.block([[primary, coupling.T], [coupling, np.diag(own)]])
+        assert np.linalg.eigvalsh(whole).min() > 0
+        schur = primary - coupling.T @ np.diag(1 / own) @ coupling
+        assert np.allclose(schur, fit.inductance, rtol=1e-9, atol=0)
+
+
+def test_mode_directions():
+    odd, *even = trace.mode_directions(3)
+    assert odd == pytest.approx([np.sqrt(0.5), 0, -np.sqrt(0.5)])
+    assert len(even) == trace.MODE_ANGLES
+    for vector in even:
+        assert np.linalg.norm(vector) == pytest.approx(1)
+        assert vector[0] == pytest.approx(vector[2])
+    assert [list(v) for v in trace.mode_directions(1)] == [[1.0]]
+    with pytest.raises(ValueError):
+        trace.mode_directions(5)
 
 
 def test_dielectric_branches_follow_loss_tangent():
@@ -97,6 +140,176 @@ def test_dielectric_branches_follow_loss_tangent():
     x = frequency[:, None] / np.array(trace.DEBYE_CORNERS)[None, :]
     ratio = np.sum(weights * x / (1 + x**2), axis=1)
     assert np.all(np.abs(ratio - 1) < 0.06)
+
+
+# CURRENT SOLVE
+def quadrature_mean_log(a, b, count=40):
+    def points(box):
+        x = box[0] + (np.arange(count) + 0.5) / count * (box[1] - box[0])
+        y = box[2] + (np.arange(count) + 0.5) / count * (box[3] - box[2])
+        grid_x, grid_y = np.meshgrid(x, y)
+        return grid_x.ravel(), grid_y.ravel()
+
+    xa, ya = points(a)
+    xb, yb = points(b)
+    return np.mean(np.log(np.hypot(xa[:, None] - xb[None, :], ya[:, None] - yb[None, :])))
+
+
+def test_mean_log_distance_against_quadrature():
+    # touching, overlapping in y, just inside and just beyond the near limit, and far
+    boxes = np.array([[0, 1, 0, 0.5], [1, 2, 0, 0.5], [2, 2.3, 1, 3], [4.5, 5, 0, 0.5],
+                      [6.5, 7, 0, 0.5], [40, 41, -3, -2]]) * 1e-6
+    exact = eddy.mean_log_distance(boxes, boxes)
+    assert np.allclose(exact, exact.T, rtol=0, atol=1e-12)
+    for i in range(len(boxes)):
+        for j in range(i + 1, len(boxes)):
+            assert exact[i, j] == pytest.approx(quadrature_mean_log(boxes[i], boxes[j]), abs=2e-4), (i, j)
+
+
+def test_mean_log_distance_of_a_square():
+    # the geometric mean distance of a square from itself is 0.44705 of its side
+    side = 1.3e-6
+    square = np.array([[0, side, 0, side]])
+    assert eddy.mean_log_distance(square, square)[0, 0] == pytest.approx(np.log(0.447049 * side), abs=1e-5)
+
+
+COARSE = eddy.Mesh(surface=0.2e-6, largest=0.5e-6, plane_step=1e-6, plane_depth=1e-6, plane_largest=40e-6)
+
+
+def three_traces(mesh=COARSE, width=1.6e-6, plane_width=200e-6):
+    pitch = 7.6e-6
+    traces = [[c - width / 2, c + width / 2, 1.6e-6, 3.6e-6] for c in (-pitch, 0.0, pitch)]
+    return eddy.CurrentSolve(traces, [-plane_width / 2, plane_width / 2, -5e-6, 0.0], 5.8e7, mesh)
+
+
+def whole_impedance(solve, frequency):
+    """The same filaments mirrored into the whole cross-section and solved at once."""
+    half = solve.filaments
+    image = half[:, [1, 0, 2, 3]] * np.array([-1, -1, 1, 1])
+    boxes = np.vstack([half, image])
+    owners = []
+    for mirrored in (False, True):
+        for piece in solve.owner:
+            if piece == solve.plane_piece:
+                owners.append(solve.count)
+            else:
+                k = solve.right[piece]
+                owners.append(solve.mirror[k] if mirrored else k)
+    owners = np.array(owners)
+    resistance = 1 / (solve.conductivity * (boxes[:, 1] - boxes[:, 0]) * (boxes[:, 3] - boxes[:, 2]))
+    inductance = -eddy.MU0 / (2 * np.pi) * eddy.mean_log_distance(boxes, boxes)
+    incidence = (owners[:, None] == np.arange(solve.count + 1)[None, :]).astype(float)
+    size, conductors = len(boxes), solve.count + 1
+    result = np.zeros((solve.count, solve.count), dtype=complex)
+    system = np.zeros((size + conductors, size + conductors), dtype=complex)
+    system[:size, :size] = np.diag(resistance) + 2j * np.pi * frequency * inductance
+    system[:size, size:] = -incidence
+    system[size:, :size] = incidence.T
+    for driven in range(solve.count):
+        right = np.zeros(size + conductors, dtype=complex)
+        right[size + driven] = 1.0
+        right[size + solve.count] = -1.0
+        drop = np.linalg.solve(system, right)[size:]
+        result[:, driven] = drop[:solve.count] - drop[solve.count]
+    return result
+
+
+def test_mirror_halves_match_whole_solve():
+    solve = three_traces()
+    for frequency in (0.0, 1e8, 1e9, 2e10):
+        halves = solve.impedance(frequency)[0]
+        whole = whole_impedance(solve, frequency)
+        assert np.allclose(halves, whole, rtol=1e-7, atol=1e-9 * np.abs(whole).max()), frequency
+
+
+def parallel_plates(width, frequency, gap=0.5e-6, thickness=2e-6, conductivity=5.8e7):
+    """Impedance of two wide plates carrying opposite currents, current on their inner faces."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    gamma = np.sqrt(1j * omega * eddy.MU0 * conductivity)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        surface = np.where(omega > 0, gamma / conductivity / np.tanh(gamma * thickness), 1 / (conductivity * thickness))
+    return 2 * surface / width + 1j * omega * eddy.MU0 * gap / width
+
+
+def strip_over_plane(width, frequency, gap=0.5e-6, thickness=2e-6):
+    mesh = eddy.Mesh(largest=5e-6, plane_step=5e-6, reach=0.0)
+    solve = eddy.CurrentSolve([[-width / 2, width / 2, gap, gap + thickness]],
+                              [-width / 2, width / 2, -thickness, 0.0], 5.8e7, mesh)
+    return solve.impedance(frequency)[:, 0, 0]
+
+
+def test_wide_strip_over_plane_matches_parallel_plates():
+    frequency = np.array([0.0, 1e3, 1e8, 1e9, 1e10, 1e11])
+    narrow = strip_over_plane(200e-6, frequency) / parallel_plates(200e-6, frequency).real
+    wide = strip_over_plane(400e-6, frequency) / parallel_plates(400e-6, frequency).real
+    reference = parallel_plates(400e-6, frequency) / parallel_plates(400e-6, frequency).real
+    assert wide[0].real == pytest.approx(1, rel=1e-9)
+
+    # The edges add a share that falls as 1/width, so the two widths extrapolate to the plates.
+    extrapolated = 2 * wide - narrow
+    assert np.all(np.abs(extrapolated.real / reference.real - 1) < 0.01)
+    assert np.all(np.abs(extrapolated[1:].imag / reference[1:].imag - 1) < 0.01)
+    assert np.all(np.abs(wide.real / reference.real - 1) < 0.02)
+    assert np.all(np.abs(wide[1:].imag / reference[1:].imag - 1) < 0.02)
+
+
+def test_trace_resistance_at_dc_and_low_frequency(lines):
+    coupled, single = lines
+    section = trace.CrossSection()
+    own = 1 / (section.conductivity * section.width * section.thickness * trace.MICRON**2)
+    plane = 1 / (section.conductivity * section.plane_width * section.plane_thickness * trace.MICRON**2)
+    assert np.allclose(coupled.dc_resistance, own * np.eye(3) + plane, rtol=1e-9, atol=0)
+    assert single.dc_resistance[0, 0] == pytest.approx(own + plane, rel=1e-9)
+    low = coupled.resistance(1e4)[0]
+    assert np.allclose(low, coupled.dc_resistance, rtol=1e-3, atol=0)
+
+
+def test_trace_resistance_in_skin_limit(lines):
+    coupled, _ = lines
+    quarter, top = coupled.impedance([25e9, 100e9])
+    # the resistance grows as the root of frequency once the skin depth is small
+    assert np.diag(top.real / quarter.real) == pytest.approx([2, 2, 2], rel=0.05)
+    # and the internal reactance equals it, so X - R is the external inductance of the solve
+    omega = 2 * np.pi * np.array([50e9, 100e9])
+    half, top = coupled.impedance([50e9, 100e9])
+    external = [(z.imag - z.real) / w for z, w in zip((half, top), omega)]
+    assert np.allclose(external[0], external[1], rtol=0.01, atol=0)
+    assert np.allclose(np.diag(external[1]), np.diag(coupled.inductance), rtol=0.02, atol=0)
+    assert external[1][0, 1] == pytest.approx(coupled.inductance[0, 1], rel=0.05)
+
+
+def test_trace_resistance_rises_and_inductance_falls(lines):
+    coupled, _ = lines
+    frequency = np.logspace(6, 10, 17)
+    impedance = coupled.impedance(frequency)
+    inductance = impedance.imag / (2 * np.pi * frequency[:, None, None])
+    assert np.all(np.diff(impedance[:, 1, 1].real) > 0)
+    assert np.all(np.diff(inductance[:, 1, 1]) < 0)
+    at_1ghz = coupled.resistance(1e9)[0]
+    # neighbours share the plane's return, the nearer one more
+    assert 0 < at_1ghz[0, 2] < at_1ghz[0, 1] < 0.1 * at_1ghz[1, 1]
+    assert at_1ghz[0, 1] == pytest.approx(at_1ghz[1, 2], rel=1e-9)
+
+
+@pytest.mark.parametrize("traces, plane", [
+    ([[-3e-6, -1e-6, 1e-6, 3e-6], [0.5e-6, 2.5e-6, 1e-6, 3e-6]], [-1e-4, 1e-4, -5e-6, 0]),
+    ([[-2e-6, 1e-6, 1e-6, 3e-6], [-1e-6, 2e-6, 1e-6, 3e-6]], [-1e-4, 1e-4, -5e-6, 0]),
+    ([[-1e-6, 1e-6, 1e-6, 1e-6]], [-1e-4, 1e-4, -5e-6, 0]),
+    ([[-1e-6, 1e-6, -1e-6, 1e-6]], [-1e-4, 1e-4, -5e-6, 0]),
+    ([[-1e-6, 1e-6, 1e-6, 3e-6]], [-0.5e-6, 0.5e-6, -5e-6, 0]),
+    ([[-1e-6, 1e-6, 1e-6, 3e-6]], [-1e-4, 2e-4, -5e-6, 0]),
+    ([-1e-6, 1e-6, 1e-6, 3e-6], [-1e-4, 1e-4, -5e-6, 0]),
+])
+def test_current_solve_rejects_bad_cross_sections(traces, plane):
+    with pytest.raises(ValueError):
+        eddy.CurrentSolve(traces, plane, 5.8e7, COARSE)
+
+
+def test_current_solve_rejects_bad_frequencies():
+    solve = three_traces()
+    for frequency in (-1.0, np.nan, np.inf):
+        with pytest.raises(ValueError):
+            solve.impedance(frequency)
 
 
 # S-PARAMETERS
