@@ -172,7 +172,9 @@ class CurrentSolve:
         mirrored = mean_log_distance(self.filaments, image)
         incidence = (self.owner[:, None] == np.arange(len(self.right) + 1)[None, :]).astype(float)
 
-        # odd currents: the centre trace and the plane carry no net current and have no drop
+        # Partial inductances leave out the constant of the log kernel, which is exact only because
+        # the currents of every solve sum to zero. Odd currents: the centre trace and the plane carry
+        # no net current and have no drop.
         self.odd_right = [piece for piece, k in enumerate(self.right) if self.mirror[k] != k]
         self.even = _Mode(resistance, -MU0 / (2 * np.pi) * (direct + mirrored), incidence)
         self.odd = (_Mode(resistance, -MU0 / (2 * np.pi) * (direct - mirrored), incidence[:, self.odd_right])
