@@ -49,7 +49,7 @@ build/extracted/rx_front_merged.spice: build/signoff/extract-rx_front/rx_front.s
 # CHANNEL
 channel: channel/package_trace.spice
 
-channel/package_trace.spice: channel/trace.py
+channel/package_trace.spice: channel/trace.py channel/eddy.py
 	$(PYTHON) channel/trace.py --write $@
 
 # TESTS AND SIGN-OFF

@@ -21,6 +21,25 @@ Pulse peak used as a delay
    The top of the pulse creeps slowly, so its peak time is a poor measure of delay. The pulse check
    compares the half-height crossing on the rising edge instead.
 
+Series resistance from a skin-depth formula
+   The trace's R was first the DC resistance plus a surface resistance over the perimeter, with the
+   plane's return spread over w + 2 pi h. That holds only where the skin depth is small against the
+   trace, and at 1 GHz it is 2.1 um on a trace of 1.7 by 2.0 um. The formula also left out the
+   resistance that neighbours share through the plane. R and L now come from a filament solve of the
+   current in the three traces and a 5 um plane (``channel/eddy.py``): 5.74 ohm/mm at 1 GHz against
+   the formula's 6.22, and a mutual resistance of 0.175 ohm/mm to the next trace and 0.068 ohm/mm to
+   the one beyond. The internal inductance is large on so small a trace (449 nH/m at 1 GHz against
+   301 nH/m external), and at 100 GHz the solve lies within 0.9 % of the Laplace solve's external L.
+   The ladder carries the solved impedance matrix with R-L loops shared by the traces through K
+   elements, fitted to stay passive.
+
+   With the new R the old section lost only 3.82 dB, so the trace was narrowed to 1.60 um (-4.03 dB
+   at 1 GHz) and the film under it thinned to 1.6 um (Z0 50.1 ohm). On the model bench at tt
+   (``signoff sim signoff/lane.toml model --corner tt``, before and after) the far ISI fell from 3.5
+   to 1.6 mV, the first echo cursor from -3.0 to -0.6 mV, and the margin from 39.4 to 37.8 mV, with a
+   lower far-end DC level (178.3 to 174.6 mV) and a slower echo tail. Neighbour crosstalk at 10 MHz
+   rose from -69 to -57 dB, because at low frequency the traces share the return across the plane.
+
 TX digital path
 ---------------
 
