@@ -48,8 +48,21 @@ class ClockTables:
 
 # MEASUREMENTS
 
+# An edge is read within this fraction of a period from its window's centre. A window of exactly one period
+# missed both edges of a code whose edges fell a picosecond either side of its bounds (the rx table at 2.5 Gb/s).
+REACH = 0.55
+
+
+def centred(edges, window, period):
+    """The edge nearest the centre of the window that starts at window, or None."""
+    centre = window + period / 2
+    near = edges[np.abs(edges - centre) < REACH * period]
+    return near[np.argmin(np.abs(near - centre))] if len(near) else None
+
+
 def code_delays(launches, arrivals, start, hold, read_offset, period, codes=CODES):
-    """The delay of each code from the first arrival after start + code * hold + read_offset.
+    """The delay of each code from the arrival nearest the centre of its read window, one period from
+    start + code * hold + read_offset.
 
     launches are the source's edge times, arrivals the target's. A delay is taken from the latest
     launch at or before the arrival, modulo the period, and unwrapped from code to code."""
@@ -59,10 +72,9 @@ def code_delays(launches, arrivals, start, hold, read_offset, period, codes=CODE
     delays = np.empty(codes)
     for code in range(codes):
         window = start + code * hold + read_offset
-        later = arrivals[(arrivals >= window) & (arrivals < window + period)]
-        if not len(later):
+        arrival = centred(arrivals, window, period)
+        if arrival is None:
             raise ClockError(f"code {code}: no edge between {window:.4g} and {window + period:.4g} s")
-        arrival = later[0]
         before = launches[launches <= arrival]
         if not len(before):
             raise ClockError(f"code {code}: no launch before the edge at {arrival:.4g} s")
@@ -89,7 +101,7 @@ def table(delays):
 
 
 def read_edges(edges, start, hold, read_offset, period, codes=CODES):
-    """The edges that land in each code's read window, the same window as code_delays.
+    """The edge nearest the centre of each code's read window, the same window as code_delays.
 
     Edges in flight while the code changes are left out. The counter wraps from 31 to 0 after the
     last code, and a ck edge caught by that jump once read as 25.8 ps of skew at ss."""
@@ -97,11 +109,11 @@ def read_edges(edges, start, hold, read_offset, period, codes=CODES):
     kept = []
     for code in range(codes):
         window = start + code * hold + read_offset
-        inside = edges[(edges >= window) & (edges < window + period)]
-        if not len(inside):
+        edge = centred(edges, window, period)
+        if edge is None:
             raise ClockError(f"code {code}: no edge between {window:.4g} and {window + period:.4g} s")
-        kept.append(inside)
-    return np.concatenate(kept)
+        kept.append(edge)
+    return np.array(kept)
 
 
 def worst_skew(ck_edges, ckb_edges):

@@ -155,3 +155,22 @@ def test_filled_tables_follow_a_smooth_delay():
     full = clocks.filled(delays)
     every = np.arange(32)
     assert full == pytest.approx(800e-12 + 13e-12 * every + 0.02e-12 * every ** 2, abs=1e-15)
+
+
+# READ WINDOWS
+
+def test_edges_either_side_of_a_window_are_still_read():
+    # a stretched period puts one edge just before a window and the next just after it, as the rx
+    # table met at 2.5 Gb/s
+    ck = np.array([START + code * HOLD + READ + edge for code in range(32) for edge in (-1e-12, PERIOD + 1e-12)])
+    assert len(clocks.read_edges(ck, START, HOLD, READ, PERIOD)) == 32
+    launches = np.arange(0, START + 33 * HOLD, PERIOD)
+    delays = clocks.code_delays(launches, ck, START, HOLD, READ, PERIOD)
+    assert np.allclose(delays % PERIOD, PERIOD - 1e-12) or np.allclose(delays % PERIOD, 1e-12)
+
+
+def test_the_edge_nearest_the_centre_is_read():
+    ck = np.concatenate([window_edges([0.45e-9] * 32), window_edges([0.45e-9 + PERIOD] * 32)])
+    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.45e-9] * 32))
+    ck = np.concatenate([window_edges([0.95e-9] * 32), window_edges([0.95e-9 - PERIOD] * 32)])
+    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.95e-9] * 32))
