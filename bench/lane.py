@@ -564,8 +564,10 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
     # trtol=20 against the default 7 moved sum_p - sum_n at the sampling instants of the first 25 ns at tt by
     # 0.8 mV at most (0.3 mV rms) and took 20 % off the run's CPU time; the whole lane's far eye moved by
-    # +1.0, -0.4 and -2.4 mV at tt, ss and ff.
-    lines += [".options klu reltol=2e-3 trtol=20", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+    # +1.0, -0.4 and -2.4 mV at tt, ss and ff. KLU missed the operating point of the 2.5 Gb/s lane at its
+    # trained codes (every stepping failed at the TX pad's ESD diode); a teraohm from each node finds it and
+    # moved sum_p - sum_n by under 1 uV over the first 12 ns at tt.
+    lines += [".options klu reltol=2e-3 trtol=20 rshunt=1e12", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
