@@ -13,7 +13,9 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 BUILD = ROOT / "build" / "flow"
 
-CORES = 4
+# Threads for each stage. To global routing, one thread gave the same design as four at 80 % of the CPU
+# (16.5 against 20.8 minutes), and sign-off runs the flow beside other benches; detailed routing keeps four.
+THREADS = {"grt": 1, "route": 4}
 CORNERS = ("slow", "fast")
 STAGES = ("route", "grt")
 SITE_UM = (0.48, 3.78)              # site width, row height
@@ -189,9 +191,10 @@ class Flow:
             raise FlowError(f"unknown stage {stage}")
         self.lanes = lanes
         self.stage = stage
+        self.threads = THREADS[stage]
         self.work = BUILD / f"lanes_{lanes}_{stage}"
         self.measure_dir = self.work / "measure"
-        self.env = dict(os.environ, WORK_HOME=str(self.work), LANES=str(lanes), NUM_CORES=str(CORES),
+        self.env = dict(os.environ, WORK_HOME=str(self.work), LANES=str(lanes), NUM_CORES=str(self.threads),
                         TMPDIR="/tmp")
         self.makefile = Path(os.environ["FLOW_HOME"]) / "Makefile"
 
@@ -245,7 +248,7 @@ class Flow:
                            PLATFORM_DIR=self.variable("PLATFORM_DIR"))
         log = self.work / "measure.log"
         with open(log, "w") as stream:
-            result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(CORES),
+            result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(self.threads),
                                      str(FLOW / "measure.tcl")],
                                     env=measure_env, stdout=stream, stderr=subprocess.STDOUT, cwd=self.measure_dir)
         if result.returncode:
