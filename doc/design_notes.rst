@@ -583,8 +583,9 @@ Stock flow of the logic
 -----------------------
 
 ``make flow`` (``flow/run.py``) takes whatever ``rtl/`` holds through the kit's stock OpenROAD flow,
-in ``build/flow/lanes_N_STAGE``, with four threads. Yosys reads the SystemVerilog with read_slang.
-The script synthesises once and sizes a square core at 45 % of the synthesised area less the
+in ``build/flow/lanes_N_STAGE``, with one thread to global routing and four for detailed routing. One
+thread gave the same design as four at 16.5 against 20.8 CPU minutes. Yosys reads the SystemVerilog
+with read_slang. The script synthesises once and sizes a square core at 45 % of the synthesised area less the
 buffers that ABC inserts. It then places, builds the clock tree and routes, globally
 (``STAGE=grt``, the sign-off bench) or to detailed routing (``STAGE=route``). An openroad session
 times the result at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with
