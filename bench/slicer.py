@@ -140,8 +140,11 @@ def search():
 
 def deck_start(corner, title):
     vdd = corner.vdd
+    # KLU gave the same thresholds, codes and decision times as the default solver to the last printed digit
+    # at tt and ff (mismatch sample 2) at 74 % of the CPU. At ss the slow latch leaves a marginal sample's
+    # trimmed threshold dependent on the solver's rounding (3 mV in sample 5), with either solver.
     lines = [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             ".option method=gear"]
+             ".option method=gear", ".options klu"]
     params = ["shift=0", "step=0"] + [f"dv_{slicer}=0" for slicer in SLICERS]
     params += [f"code_{slicer}{bit}={bit == 5:d}" for slicer in SLICERS for bit in range(TRIM_BITS)]
     lines += [".param " + " ".join(params), "vdd vdd 0 {vdd}", "vss vss 0 0", "v_low low 0 0", "v_high high 0 {vdd}",
