@@ -533,7 +533,9 @@ Slow decisions under mismatch at ss
    trimmed threshold was found, the even slicer did not bring q_even down for -5 mV about it within
    the decision run, and the bench stopped as it must. The nominal runs and the other samples at tt
    and ff decide in time. The cause is the same latch-node wire that slows slicer_decision, and it is
-   open with that row.
+   open with that row. Once the trim-range bisections moved from the slicer deck to the block stage,
+   the same sample decided in 634 ps. Each trial starts from a new operating point, yet at ss the
+   outcome depends on what the deck ran before the search; why is not settled.
 
 A circuit fault on the drawn block
    The planted steering swap changed rx_front's schematic alone. Once the lane simulated the

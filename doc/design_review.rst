@@ -401,7 +401,9 @@ model and are not built yet; each stays open until its test or run exists and pa
      - breaks the PRBS rows under mismatch at ss
      - A set-reset latch of equal depth for both polarities behind each slicer.
      - slicer_decision; slicer_offset_slow (10 samples at ss)
-     - open: slicer_offset_slow has no value in sample 2 of 10 at ss
+     - open: the latch is not built. slicer_offset_slow gives 4.06 mV at most over its 10 samples since
+       the trim range left the slicer deck (sample 2 of 10 had no value before), but decisions at ss
+       take 594 to 674 ps and a marginal sample's threshold still depends on the solver
    * - T5
      - The drawn slicer's latch nodes carry 9 to 10 fF of wire and regenerate slowly.
      - breaks slicer_decision

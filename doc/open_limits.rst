@@ -131,10 +131,16 @@ of zero. Attempts on the layout, each measured with the same deck at tt after ``
     doubled: 343 ps at tt and 569 ps at ss. Larger devices load the summing node and move the
     kickback rows, so this is not taken into the schematic without those rows run again.
 
-The slow decision also costs the slicer_offset row at ss: in mismatch sample 2 of 30 the even slicer
-does not bring q_even down for -5 mV about its trimmed threshold, so that sample gives no offset
-(``signoff sim signoff/lane.toml slicer --corner ss``). The 30 samples at tt and ff come to 1.6 mV at
-most.
+The slow decision also made the slicer bench's results at ss fragile. With the trim-range
+bisections still in the slicer deck, mismatch sample 2 of 10 at ss did not bring q_even down for -5
+mV about its trimmed threshold, so that sample gave no offset and slicer_offset_slow failed. Without
+those bisections (the trim range is now measured in the block stage), sample 2 decides in 634 ps on
+either solver, and all 10 samples give an offset: 4.06 mV at most, in sample 5
+(``signoff sim signoff/lane.toml slicer``, KLU, 38 CPU minutes for the 40 samples). In that sample the
+odd slicer's trimmed threshold reads 4.06 mV under KLU and 0.94 mV under the default solver at the
+same code, and its flip check fails under both. The decisions at ss take 594 to 674 ps, beyond the
+half period, and nothing holds a decision through the precharge, so which way a marginal sample goes
+still depends on the solver's rounding. The 30 samples at tt come to 1.56 mV at most.
 
 The channel-and-track wiring of the layout script leaves about 9 fF on each latch node. A slicer core
 drawn by hand, with the cross-coupled pair wired in metal1 and metal2 inside its own rows, is what is
