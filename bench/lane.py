@@ -133,6 +133,22 @@ def run_ngspice(corner, name, lines):
     return Run(folder, log, usage.ru_utime + usage.ru_stime)
 
 
+def run_lane_deck(corner, name, make):
+    """A lane deck under each of LANE_SOLVERS in turn while KLU misses its operating point."""
+    for solver in range(len(LANE_SOLVERS)):
+        try:
+            run = run_ngspice(corner, name, make(solver))
+        except BenchError:
+            log = corner.folder / name / f"{name}.log"
+            if solver == len(LANE_SOLVERS) - 1 or not log.is_file() or OP_FAILED not in log.read_text():
+                raise
+            print(f"lane bench: {name} found no operating point with .options {LANE_SOLVERS[solver]}, "
+                  f"so it runs again with .options {LANE_SOLVERS[solver + 1]}", file=sys.stderr)
+            continue
+        say(f"{name}_solver", solver)
+        return run
+
+
 def run_all(corner, jobs):
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in jobs.items()}
@@ -527,9 +543,23 @@ def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_ce
     return Plan(far_launch, sample, clock_first_rise, tx_first_rise)
 
 
-def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
+# KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
+# trtol=20 against the default 7 moved sum_p - sum_n at the sampling instants of the first 25 ns at tt by
+# 0.8 mV at most (0.3 mV rms) and took 20 % off the run's CPU time; the whole lane's far eye moved by
+# +1.0, -0.4 and -2.4 mV at tt, ss and ff. KLU can miss the transient's operating point (every stepping
+# failed at the TX pad's ESD diode, at tt for the silent lane and for the 2.5 Gb/s lane), and which small
+# change lets it through differs from deck to deck. A lane deck therefore tries these in turn; a teraohm
+# from each node and a gmin of 1e-10 each moved sum_p - sum_n by under 1 uV over the first 12 ns at tt.
+LANE_SOLVERS = ("klu reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12 gmin=1e-10",
+                "reltol=2e-3 trtol=20 rshunt=1e12")
+OP_FAILED = "Transient op failed"
+
+
+def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0):
     vdd, ui = corner.vdd, corner.ui
-    lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True)
+    options = LANE_SOLVERS[solver]
+    lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True,
+                      klu="klu" in options)
     lines += [f"xslice {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
               f"{pins('balance', 5)} idle tap_sign {pins('tap', 5)} {pins('trim_even', 6)} {pins('trim_odd', 6)} "
               f"{pins('rx_phase', 5)} {pins('tx_phase', 5)} iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
@@ -561,13 +591,7 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits):
     stop = plan.tx_first_rise + len(words) * 16 * ui
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
-    # trtol=20 against the default 7 moved sum_p - sum_n at the sampling instants of the first 25 ns at tt by
-    # 0.8 mV at most (0.3 mV rms) and took 20 % off the run's CPU time; the whole lane's far eye moved by
-    # +1.0, -0.4 and -2.4 mV at tt, ss and ff. KLU missed the operating point of the 2.5 Gb/s lane at its
-    # trained codes (every stepping failed at the TX pad's ESD diode); a teraohm from each node finds it and
-    # moved sum_p - sum_n by under 1 uV over the first 12 ns at tt.
-    lines += [".options klu reltol=2e-3 trtol=20 rshunt=1e12", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+    lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
@@ -857,16 +881,19 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     bit_count = int((plan.tx_first_rise + word_count * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
     words = prbs.prbs_words(7, word_count, NEAR_SEED)
-    active_lines, stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)
-    decks = {"lane": active_lines}
+    stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)[1]
+    decks = {"lane": lambda solver: lane_deck(corner, plan, codes, words, far_bits, False, bit_count, solver)[0]}
     if silent_word_count:
-        silent_lines, silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True,
-                                              bit_count)
-        decks |= {"lane_silent": silent_lines, "hybrid_dc": hybrid_dc_deck(corner, codes)}
+        silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True, bit_count)[1]
+        decks["lane_silent"] = lambda solver: lane_deck(corner, plan, codes, words[:silent_word_count], far_bits,
+                                                        True, bit_count, solver)[0]
+        decks["hybrid_dc"] = lambda solver: hybrid_dc_deck(corner, codes)
     else:
         print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not measured",
               file=sys.stderr)
-    last = run_all(corner, decks)
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_lane_deck, corner, name, make) for name, make in decks.items()}
+        last = {name: future.result() for name, future in futures.items()}
     say("lane_cpu_minutes", cpu_minutes(last))
     say("lane_cpu_s_per_ns", last["lane"].cpu_seconds / (stop * 1e9))
 

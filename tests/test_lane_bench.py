@@ -292,3 +292,53 @@ def test_failed_stages_leave_nothing_to_read(tmp_path, monkeypatch):
         with pytest.raises(lane.BenchError):
             lane.shared_stages(stage_corner(tmp_path / name), cache)
     assert not list(cache.glob("*/stages.pickle"))
+
+
+# LANE SOLVERS
+
+def test_lane_deck_tries_the_next_solver_when_klu_misses_the_operating_point(tmp_path, monkeypatch, capsys):
+    tried = []
+
+    def run(corner_, name, lines):
+        tried.append(lines[0])
+        folder = corner_.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(tried) < 3:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise lane.BenchError("ngspice run lane failed")
+        (folder / f"{name}.log").write_text("ok\n")
+        return lane.Run(folder, "ok", 1.0)
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    found = lane.run_lane_deck(corner(tmp_path), "lane", lambda solver: [lane.LANE_SOLVERS[solver]])
+    assert tried == list(lane.LANE_SOLVERS) and found.log == "ok"
+    assert "lane_solver = 2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", ["Error: no such vector v(pad)\n", "Error: Transient op failed, timestep too small\n"])
+def test_lane_deck_stops_on_other_errors_and_after_the_last_solver(tmp_path, monkeypatch, log):
+    tried = []
+
+    def run(corner_, name, lines):
+        tried.append(lines[0])
+        folder = corner_.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(log)
+        raise lane.BenchError("ngspice run lane failed")
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    with pytest.raises(lane.BenchError):
+        lane.run_lane_deck(corner(tmp_path), "lane", lambda solver: [lane.LANE_SOLVERS[solver]])
+    assert len(tried) == (1 if "vector" in log else len(lane.LANE_SOLVERS))
+
+
+def test_lane_deck_options_follow_the_solver():
+    corner_ = corner(Path("."))
+    plan = lane.plan_timing(corner_)
+    codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
+             "tx_phase": 14}
+    words = [0x1234, 0x5678]
+    for solver, options in enumerate(lane.LANE_SOLVERS):
+        text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver)[0])
+        assert f".options {options}" in text
+        assert (".options klu\n" in text) == ("klu" in options)
