@@ -19,12 +19,17 @@ PROBE_V = 0.025
 WORD_PERIOD = 8e-9
 RAMP_STEPS = 10
 RAMP_STEP_V = 1e-3
+# With KLU and a 100 ps maximum step the ramp gave the same 40 decisions as the 20 ps step at tt, ss and
+# ff, at a third of the CPU. The decision 0.5 mV above the reference on the falling ramp sits at the
+# comparator's threshold and flips with the step (200 ps at tt, 50 ps at ff), so a change of step must be
+# checked against every decision.
+RAMP_MAX_STEP = 100e-12
 
 
 @dataclass
 class CalTables:
     up: np.ndarray
-    down: np.ndarray
+    down: object       # pull-down node against the pull-down code, indexed by the pull-up code
     reference: float
 
 
@@ -58,45 +63,66 @@ def code_decoder(pin, control, vdd):
     return lines
 
 
-def cal_deck(corner):
+def cal_deck_head(corner, title, pull_up_code):
     vdd = corner.vdd
-    lines = lane.deck_head(corner, "impedance_cal node against code", klu=False)
-    lines += ["v_pu_code pu_code 0 0", "v_pd_code pd_code 0 0"]
+    lines = lane.deck_head(corner, title, klu=False)
+    lines += [f"v_pu_code pu_code 0 {pull_up_code}", "v_pd_code pd_code 0 0"]
     lines += code_decoder("pu", "pu_code", vdd) + code_decoder("pd", "pd_code", vdd)
     lines += ["v_select select_pd 0 0", "v_ck ck_word 0 0", f"r_zq zq 0 {ZQ_OHM}",
-              f"xcal {lane.pins('pu', 5)} {lane.pins('pd', 5)} select_pd ck_word compare zq vdd vss impedance_cal",
-              ".control",
-              "dc v_pu_code 0 31 1",
-              "let up = v(zq)",
-              "let reference = v(xcal.reference)",
-              "echo cal_up = $&up",
-              "echo cal_reference = $&reference",
-              f"alter v_select dc = {vdd:g}",
-              "dc v_pd_code 0 31 1 v_pu_code 0 31 1",
-              "let down = v(xcal.pd_node)",
-              "echo cal_down = $&down",
-              ".endc"]
+              f"xcal {lane.pins('pu', 5)} {lane.pins('pd', 5)} select_pd ck_word compare zq vdd vss impedance_cal"]
     return lines
 
 
-def cal_tables_from_log(log):
-    up = np.array(lane.echoed(log, "cal_up"))
-    reference = np.array(lane.echoed(log, "cal_reference"))
-    down = np.array(lane.echoed(log, "cal_down"))
-    if up.size != CODES or reference.size != CODES or down.size != CODES * CODES:
-        raise lane.BenchError(f"calibration tables hold {up.size}, {reference.size} and {down.size} values, "
-                              f"not {CODES}, {CODES} and {CODES * CODES}")
-    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down)) and np.all(np.isfinite(reference))):
-        raise lane.BenchError("a calibration table holds a value that is not finite")
+def cal_up_deck(corner):
+    return cal_deck_head(corner, "impedance_cal node against the pull-up code", 0) + [
+        ".control",
+        "dc v_pu_code 0 31 1",
+        "let up = v(zq)",
+        "let reference = v(xcal.reference)",
+        "echo cal_up = $&up",
+        "echo cal_reference = $&reference",
+        ".endc"]
+
+
+def cal_down_deck(corner, pull_up_code):
+    """The pull-down node at every pull-down code, with the pull-up copy at the code that calibration picked."""
+    return cal_deck_head(corner, "impedance_cal node against the pull-down code", pull_up_code) + [
+        ".control",
+        f"alter v_select dc = {corner.vdd:g}",
+        "dc v_pd_code 0 31 1",
+        "let down = v(xcal.pd_node)",
+        "echo cal_down = $&down",
+        ".endc"]
+
+
+def finite_values(log, name):
+    values = np.array(lane.echoed(log, name))
+    if values.size != CODES:
+        raise lane.BenchError(f"{name} holds {values.size} values, not {CODES}")
+    if not np.all(np.isfinite(values)):
+        raise lane.BenchError(f"{name} holds a value that is not finite")
+    return values
+
+
+def cal_up_from_log(log):
+    up = finite_values(log, "cal_up")
+    reference = finite_values(log, "cal_reference")
     if np.ptp(reference) > 1e-3:
         raise lane.BenchError(f"the reference moves by {np.ptp(reference) * 1e3:.2g} mV with the code")
-    # The outer sweep is the pull-up code, so each row is one pull-up code.
-    return CalTables(up, down.reshape(CODES, CODES), float(np.mean(reference)))
+    return up, float(np.mean(reference))
 
 
 def cal_tables(corner):
-    run = lane.run_ngspice(corner, "cal_tables", cal_deck(corner))
-    return cal_tables_from_log(run.log), run
+    """The pull-up table, then the pull-down table at the pull-up code that the search picks on it.
+
+    The pull-down step only ever reads that one row, so the other 31 rows are not simulated, and
+    tables.down holds the row under its pull-up code."""
+    up_run = lane.run_ngspice(corner, "cal_up", cal_up_deck(corner))
+    up, reference = cal_up_from_log(up_run.log)
+    pull_up = pull_up_search(up, reference)
+    down_run = lane.run_ngspice(corner, "cal_down", cal_down_deck(corner, pull_up.code))
+    tables = CalTables(up, {pull_up.code: finite_values(down_run.log, "cal_down")}, reference)
+    return tables, lane.Run(down_run.folder, up_run.log + down_run.log, up_run.cpu_seconds + down_run.cpu_seconds)
 
 
 # SEARCH
@@ -118,13 +144,16 @@ def search(compares, keep):
     return Search(code, int(compares[code]), neighbour, int(compares[neighbour]), bool(failed))
 
 
+def pull_up_search(up, reference):
+    return search([int(value > reference) for value in up], keep=0)
+
+
 def calibrate(tables):
     """The logic's two steps on the tables: compare is 1 when the node is above the reference.
 
     A stronger pull-up raises the node, so its code grows while compare stays 0. A stronger pull-down
     lowers it, so its code grows while compare stays 1, with the pull-up copy at the calibrated code."""
-    up = [int(value > tables.reference) for value in tables.up]
-    pull_up = search(up, keep=0)
+    pull_up = pull_up_search(tables.up, tables.reference)
     down = [int(value > tables.reference) for value in tables.down[pull_up.code]]
     pull_down = search(down, keep=1)
     return Calibration(pull_up, pull_down)
@@ -139,13 +168,13 @@ def ramp_deck(corner, reference):
     stop = 4 * RAMP_STEPS * WORD_PERIOD
     points = [(0.0, reference - half_span), (stop / 2, reference + half_span), (stop, reference - half_span)]
     text = " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
-    lines = lane.deck_head(corner, "impedance_cal comparator threshold", klu=False)
+    lines = lane.deck_head(corner, "impedance_cal comparator threshold")
     lines += lane.code_sources("pu", 16, 5, vdd) + lane.code_sources("pd", 16, 5, vdd)
     lines += lane.level_source("select_pd", 0, vdd)
     lines += lane.clock("ck", "ck_word", vdd, WORD_PERIOD, WORD_PERIOD / 2, lane.CLOCK_SOURCE_OHM)
     lines += [f"v_zq zq 0 pwl({text})",
               f"xcal {lane.pins('pu', 5)} {lane.pins('pd', 5)} select_pd ck_word compare zq vdd vss impedance_cal",
-              "c_compare compare 0 5f", ".control", f"tran 20p {stop + WORD_PERIOD:.5e}",
+              "c_compare compare 0 5f", ".control", f"tran 20p {stop + WORD_PERIOD:.5e} 0 {RAMP_MAX_STEP:g}",
               "setplot const",
               f"let decided = unitvec({4 * RAMP_STEPS})",
               f"let level = unitvec({4 * RAMP_STEPS})",

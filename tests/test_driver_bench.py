@@ -119,35 +119,70 @@ def test_search_needs_every_code():
 
 # TABLES FROM THE LOG
 
-def table_log(up, reference, down):
+def table_log(up, reference):
     return "\n".join(["cal_up = " + " ".join(f"{value:g}" for value in up),
-                      "cal_reference = " + " ".join(f"{value:g}" for value in reference),
-                      "cal_down = " + " ".join(f"{value:g}" for value in down)]) + "\n"
+                      "cal_reference = " + " ".join(f"{value:g}" for value in reference)]) + "\n"
 
 
-def test_tables_rows_are_pull_up_codes():
+def test_up_table_and_reference_from_the_log():
     codes = np.arange(driver.CODES)
-    down = [pull_up * 100 + pull_down for pull_up in codes for pull_down in codes]
-    tables = driver.cal_tables_from_log(table_log(codes * 0.01, [0.6] * 32, down))
-    assert tables.down[3][5] == 305
-    assert tables.down[5][3] == 503
-    assert tables.up[7] == pytest.approx(0.07)
-    assert tables.reference == pytest.approx(0.6)
+    up, reference = driver.cal_up_from_log(table_log(codes * 0.01, [0.6] * 16 + [0.6004] * 16))
+    assert up[7] == pytest.approx(0.07)
+    assert up[31] == pytest.approx(0.31)
+    assert reference == pytest.approx(0.6002)
 
 
-@pytest.mark.parametrize("up, reference, down", [
-    ([0.5] * 31, [0.6] * 32, [0.5] * 1024),
-    ([0.5] * 32, [0.6] * 32, [0.5] * 1000),
-    ([0.5] * 31 + [float("nan")], [0.6] * 32, [0.5] * 1024),
-    ([0.5] * 32, [0.6] * 31 + [0.61], [0.5] * 1024)])
-def test_bad_tables_fail(up, reference, down):
+@pytest.mark.parametrize("up, reference", [
+    ([0.5] * 31, [0.6] * 32),
+    ([0.5] * 32, [0.6] * 33),
+    ([0.5] * 31 + [float("nan")], [0.6] * 32),
+    ([0.5] * 32, [0.6] * 31 + [0.61])])
+def test_bad_tables_fail(up, reference):
     with pytest.raises(lane.BenchError):
-        driver.cal_tables_from_log(table_log(up, reference, down))
+        driver.cal_up_from_log(table_log(up, reference))
 
 
-def test_tables_missing_fail():
+@pytest.mark.parametrize("log", ["cal_up = 0.5\n", "cal_down = " + "0.5 " * 31 + "\n",
+                                 "cal_down = " + "0.5 " * 31 + "x\n"])
+def test_tables_missing_or_garbled_fail(log):
     with pytest.raises(lane.BenchError):
-        driver.cal_tables_from_log("cal_up = 0.5\n")
+        if log.startswith("cal_up"):
+            driver.cal_up_from_log(log)
+        else:
+            driver.finite_values(log, "cal_down")
+
+
+def corner_for_decks(tmp_path):
+    return lane.Corner("tt", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 2e9)
+
+
+@pytest.mark.parametrize("code", [5, 26])
+def test_down_deck_holds_the_pull_up_code(tmp_path, code):
+    # The pull-down row is simulated at the pull-up code that the search chose, with the pull-up copy on.
+    lines = driver.cal_down_deck(corner_for_decks(tmp_path), code)
+    assert f"v_pu_code pu_code 0 {code}" in lines
+    assert "alter v_select dc = 1.2" in lines
+    assert [line for line in lines if line.startswith("dc ")] == ["dc v_pd_code 0 31 1"]
+
+
+def test_up_deck_sweeps_the_pull_up_code_alone(tmp_path):
+    lines = driver.cal_up_deck(corner_for_decks(tmp_path))
+    assert [line for line in lines if line.startswith("dc ")] == ["dc v_pu_code 0 31 1"]
+    assert not any(line.startswith("alter v_select") for line in lines)
+
+
+def test_calibration_reads_the_down_row_under_its_pull_up_code():
+    tables = ladder_tables(20, 9)
+    only_row = driver.CalTables(tables.up, {20: tables.down[20]}, tables.reference)
+    result = driver.calibrate(only_row)
+    assert (result.pull_up.code, result.pull_down.code) == (20, 9)
+    assert driver.pull_up_search(tables.up, tables.reference).code == 20
+
+
+def test_a_down_row_under_another_pull_up_code_is_not_read():
+    tables = ladder_tables(20, 9)
+    with pytest.raises(KeyError):
+        driver.calibrate(driver.CalTables(tables.up, {21: tables.down[21]}, tables.reference))
 
 
 # COMPARATOR THRESHOLD

@@ -64,8 +64,14 @@ cload14 rx_word14 0 10f
 cload15 rx_word15 0 10f
 cload_clock rx_word_clock 0 50f
 
+* SOLVER AND STEP
+* A 10 ps maximum step with KLU and reltol=2e-3 moved the capture margins by 0.7 ps at most against the
+* 5 ps step (signoff sim, tt, ss, ff), at about half the CPU. The last word is read at 40.6 ns at ss,
+* so the run stops at 42 ns.
+.options klu reltol=2e-3 trtol=20
+
 .control
-tran 5p 44n
+tran 5p 42n 0 10p
 compose stream values 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1
 let nbits = 120
 let failures = 0

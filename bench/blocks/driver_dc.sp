@@ -15,14 +15,12 @@ Vpad pad 0 dc {vdd/2} ac 1
 
 Xdriver data pu0 pu1 pu2 pu3 pu4 pu0 pu1 pu2 pu3 pu4 idle pad vdd vss tx_driver
 
+.options klu
 .control
 * The impedance is the chord from the active rail to the pad held at vdd/2, as the
 * calibration compares it, and the slope is the incremental value over +-10 mV there.
-op
-let level = v(vdd)
-set supply_value = "$&level"
-setplot const
-let supply = $supply_value
+let supply = @vvdd[dc]
+set supply_value = "$&supply"
 let half = supply/2
 let failures = 0
 let rpu = -unitvec(32)
@@ -43,34 +41,23 @@ let cout = 0
 let vidle = 0
 let margin = 0
 
-* PULL-UP
+* PULL-UP AND PULL-DOWN
+* Each sweep takes every code with data low, for the pull-down, and then with data high.
 let value = half
 alter vpad dc = $&value
-dc vcode 0 31 1
-let rpu = (supply - half)/i(vpad)
+dc vcode 0 31 1 vdata 0 $supply_value $supply_value
+let rpd = -half/i(vpad)[0,31]
+let rpu = (supply - half)/i(vpad)[32,63]
 let value = half + 0.01
 alter vpad dc = $&value
-dc vcode 0 31 1
+dc vcode 0 31 1 vdata 0 $supply_value $supply_value
 let current = i(vpad)
 let value = half - 0.01
 alter vpad dc = $&value
-dc vcode 0 31 1
-let spu = 0.02/(i(vpad) - current)
-
-* PULL-DOWN
+dc vcode 0 31 1 vdata 0 $supply_value $supply_value
+let spd = 0.02/(i(vpad)[0,31] - current[0,31])
+let spu = 0.02/(i(vpad)[32,63] - current[32,63])
 alter vdata dc = 0
-let value = half
-alter vpad dc = $&value
-dc vcode 0 31 1
-let rpd = -half/i(vpad)
-let value = half + 0.01
-alter vpad dc = $&value
-dc vcode 0 31 1
-let current = i(vpad)
-let value = half - 0.01
-alter vpad dc = $&value
-dc vcode 0 31 1
-let spd = 0.02/(i(vpad) - current)
 setplot const
 
 echo "code  rpu_ohm  rpd_ohm  slope_pu_ohm  slope_pd_ohm"

@@ -61,24 +61,23 @@ Rsum_pad pad sum 1.5k
 Rsum_rep rep sum 1.5k
 Csum sum 0 20f
 
+.options klu
 .control
 * CODES NEAREST 50 OHM
-op
-let level = v(vdd)
-set supply_value = "$&level"
-setplot const
-let supply = $supply_value
+* One sweep takes every code with the finder's data low and then high, since each analysis begins
+* with its own operating point.
+let supply = @vvdd[dc]
+set supply_value = "$&supply"
 let half = supply/2
 let rpu = -unitvec(32)
 let rpd = -unitvec(32)
 let pu_code = 0
 let pd_code = 0
 let code = 0
-dc vfind_code 0 31 1
-let rpu = (supply - half)/i(vfind_pad)
+dc vfind_code 0 31 1 vfind_data 0 $supply_value $supply_value
+let rpd = -half/i(vfind_pad)[0,31]
+let rpu = (supply - half)/i(vfind_pad)[32,63]
 alter vfind_data dc = 0
-dc vfind_code 0 31 1
-let rpd = -half/i(vfind_pad)
 setplot const
 while code < 32
   if abs(rpu[code] - 50) < abs(rpu[pu_code] - 50)
@@ -95,7 +94,9 @@ alter vpu_code dc = $&pu_code
 alter vpd_code dc = $&pd_code
 
 * EDGES AND LEVELS
-tran 2p 9n
+* An 8 ps maximum step moved the pad edges by 0.4 ps at most against the 2 ps step (signoff sim, tt,
+* ss, ff), at 40 % of the CPU. 12 ps moved the data to pad delay by 1.2 ps.
+tran 2p 9n 0 8p
 let failures = 0
 meas tran pad_high avg v(pad) from=2.6n to=2.95n
 meas tran pad_low avg v(pad) from=4.6n to=4.95n

@@ -47,24 +47,23 @@ Vfind_data find_data 0 {vdd}
 Vfind_pad find_pad 0 {vdd/2}
 Xfind find_data find0 find1 find2 find3 find4 find0 find1 find2 find3 find4 vss find_pad vdd vss tx_driver
 
+.options klu
 .control
 * CODES NEAREST 50 OHM
-op
-let level = v(vdd)
-set supply_value = "$&level"
-setplot const
-let supply = $supply_value
+* One sweep takes every code with the finder's data low and then high, since each analysis begins
+* with its own operating point.
+let supply = @vvdd[dc]
+set supply_value = "$&supply"
 let half = supply/2
 let rpu = -unitvec(32)
 let rpd = -unitvec(32)
 let pu_code = 0
 let pd_code = 0
 let code = 0
-dc vfind_code 0 31 1
-let rpu = (supply - half)/i(vfind_pad)
+dc vfind_code 0 31 1 vfind_data 0 $supply_value $supply_value
+let rpd = -half/i(vfind_pad)[0,31]
+let rpu = (supply - half)/i(vfind_pad)[32,63]
 alter vfind_data dc = 0
-dc vfind_code 0 31 1
-let rpd = -half/i(vfind_pad)
 setplot const
 while code < 32
   if abs(rpu[code] - 50) < abs(rpu[pu_code] - 50)

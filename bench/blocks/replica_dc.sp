@@ -50,24 +50,23 @@ Vfind_data find_data 0 {vdd}
 Vfind_pad find_pad 0 {vdd/2}
 Xfind find_data find0 find1 find2 find3 find4 find0 find1 find2 find3 find4 vss find_pad vdd vss tx_driver
 
+.options klu
 .control
 * CODES NEAREST 50 OHM
-op
-let level = v(vdd)
-set supply_value = "$&level"
-setplot const
-let supply = $supply_value
+* One sweep takes every code with the finder's data low and then high, since each analysis begins
+* with its own operating point.
+let supply = @vvdd[dc]
+set supply_value = "$&supply"
 let half = supply/2
 let rpu = -unitvec(32)
 let rpd = -unitvec(32)
 let pu_code = 0
 let pd_code = 0
 let code = 0
-dc vfind_code 0 31 1
-let rpu = (supply - half)/i(vfind_pad)
+dc vfind_code 0 31 1 vfind_data 0 $supply_value $supply_value
+let rpd = -half/i(vfind_pad)[0,31]
+let rpu = (supply - half)/i(vfind_pad)[32,63]
 alter vfind_data dc = 0
-dc vfind_code 0 31 1
-let rpd = -half/i(vfind_pad)
 setplot const
 while code < 32
   if abs(rpu[code] - 50) < abs(rpu[pu_code] - 50)
@@ -84,11 +83,6 @@ alter vpu_code dc = $&pu_code
 alter vpd_code dc = $&pd_code
 
 * REPLICA
-op
-let level = v(vdd)
-set supply_value = "$&level"
-setplot const
-let supply = $supply_value
 let probe = 100e-6
 let failures = 0
 let code = 0
@@ -137,17 +131,13 @@ let pad_125 = -unitvec(32)
 * Each state of the replica is solved with and without a forced 100 uA into rep, and
 * the two conductances and two levels give the termination's resistance and voltage.
 alter vdata_b dc = $supply_value
-dc vcode 0 31 1
-let high = v(rep)
-alter iprobe dc = 100e-6
-dc vcode 0 31 1
-let high_probe = v(rep)
+dc vcode 0 31 1 iprobe 0 100e-6 100e-6
+let high = v(rep)[0,31]
+let high_probe = v(rep)[32,63]
 alter vdata_b dc = 0
-dc vcode 0 31 1
-let low_probe = v(rep)
-alter iprobe dc = 0
-dc vcode 0 31 1
-let low = v(rep)
+dc vcode 0 31 1 iprobe 0 100e-6 100e-6
+let low = v(rep)[0,31]
+let low_probe = v(rep)[32,63]
 setplot const
 let gup = probe/(high_probe - high)
 let gdown = probe/(low_probe - low)
@@ -160,16 +150,14 @@ let rpd = 1/(gdown - gbal)
 let swing = high - low
 
 * PAD SWING INTO EACH LINE, NO SUMMING BRANCH
+* Data low and then high in one sweep
 let k = 0
 while k < 3
   let value = lines[k]
   alter rline = $&value
-  alter vdata dc = $supply_value
-  op
-  let c1 = v(pad)
+  dc vdata 0 $supply_value $supply_value
+  let pad_swing[k] = v(pad)[1] - v(pad)[0]
   alter vdata dc = 0
-  op
-  let pad_swing[k] = c1 - v(pad)
   let k = k + 1
 end
 

@@ -40,8 +40,14 @@ rphase4 phase4_source phase4 1k
 cload_ck ck 0 80f
 cload_ckb ckb 0 80f
 
+* SOLVER AND STEP
+* A 10 ps maximum step with KLU moved the largest phase step by 0.06 ps at most (slow and cold) against
+* the 5 ps step, and every other edge figure by 0.8 ps or less (signoff sim, every corner), at about
+* 40 % of the CPU. A 20 ps step moved the phase step by 0.16 ps at ss.
+.options klu
+
 .control
-tran 5p 141n
+tran 5p 141n 0 10p
 let failures = 0
 
 * SETTLING AT CODE 0

@@ -36,20 +36,24 @@ xdut pad rep vtt tap_data tap_data_b high high high high high idle
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
-.options method=gear
+.options method=gear klu
 .control
 set noinit
 let results = vector(4)
 foreach level 0 1
   alterparam idle_level = $level
   reset
-  tran 1p 5n
+  * Each run stops after the last instant it reads. The idle run reads two settled levels only, so
+  * its step may grow to 4 ps, which moved tap_idle_step_mv by 0.00002 mV (signoff sim, tt, ss, ff).
+  if $level = 0
+    tran 1p 3.6n
+  else
+    tran 1p 3n 0 4p
+  end
   let vdiff = v(xdut.sum_p) - v(xdut.sum_n)
   meas tran low_before find vdiff at=0.95n
   meas tran high_after find vdiff at=2.9n
-  meas tran low_after find vdiff at=4.9n
   let step_mv = 1000*(high_after - low_before)
-  let return_mv = 1000*(low_after - low_before)
   if $level = 0
     let target = high_after + 0.002
     let t_settle = 10n
@@ -58,14 +62,7 @@ foreach level 0 1
         let results[0] = step_mv
     let results[1] = settle_ps
     * the higher steering gate through both edges: one switch is always on if it stays high
-    let higher = v(xdut.steer_p)
-    let index = 0
-    while index lt length(higher)
-      if v(xdut.steer_n)[index] gt higher[index]
-        let higher[index] = v(xdut.steer_n)[index]
-      end
-      let index = index + 1
-    end
+    let higher = v(xdut.steer_p) + (v(xdut.steer_n) gt v(xdut.steer_p))*(v(xdut.steer_n) - v(xdut.steer_p))
     meas tran overlap_rise min higher from=0.9n to=1.5n
     meas tran overlap_fall min higher from=2.9n to=3.5n
     let results[3] = min(overlap_rise, overlap_fall)

@@ -14,7 +14,9 @@ vckb ckb 0 0
 * INPUT
 vtt_src vtt_src 0 {vdd/2}
 rtt vtt_src vtt 100
-vin in 0 pwl(0 {vdd/2} 1.5n {vdd/2} 1.51n {vdd/2+0.02})
+* The run starts from its operating point with the clocks stopped, so 0.5 ns before the step is enough:
+* the 1.5 ns lead-in gave the same sum_tau_ps within 0.001 ps (signoff sim, tt, ss, ff).
+vin in 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.51n {vdd/2+0.02})
 rpad in pad 25
 rrep in rep 100
 
@@ -25,16 +27,16 @@ xdut pad rep vtt low high low low low low high low
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
-.options method=gear
+.options method=gear klu
 .control
 set noinit
-tran 1p 1.8n
+tran 1p 0.8n
 let vdiff = v(xdut.sum_p) - v(xdut.sum_n)
-meas tran start find vdiff at=1.5n
-meas tran final find vdiff at=1.72n
+meas tran start find vdiff at=0.5n
+meas tran final find vdiff at=0.72n
 let level = start + 0.632*(final - start)
-meas tran t63 when vdiff=level rise=1 from=1.5n
-let tau_ps = 1e12*(t63 - 1.505n)
+meas tran t63 when vdiff=level rise=1 from=0.5n
+let tau_ps = 1e12*(t63 - 0.505n)
 * a step that does not reach the slicers gives no figure
 let gain = (final - start)/0.02
 if gain gt 0.7

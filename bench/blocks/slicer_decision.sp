@@ -40,7 +40,7 @@ xdut pad rep vtt low high low low low low low high
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
-.options method=gear
+.options method=gear klu
 .control
 set noinit
 
@@ -84,7 +84,9 @@ let center = ($low_odd + $high_odd)/2
 alterparam level_odd = $&center
 alterparam vin = 5m
 reset
-tran 1p 4.3n
+* A 2 ps maximum step moved each decision time by 0.2 ps at most against 1 ps (signoff sim, tt, ss,
+* ff), at about 60 % of the CPU.
+tran 1p 4.3n 0 2p
 let half = 0.5*v(vdd)[0]
 let diff = v(xdut.sum_p) - v(xdut.sum_n)
 

@@ -30,7 +30,9 @@ xdut pad rep vtt low high low low low low low high
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
-.options method=gear
+* The kickback peaks are sampled maxima, so the 1 ps step stays: 1.5 ps moved kick_sum_p_peak_mv by
+* 0.5 mV at ff.
+.options method=gear klu
 .control
 set noinit
 tran 1p 4.1n
