@@ -30,9 +30,9 @@ PAD_CAP = "180f"
 CLOCK_SOURCE_OHM = 100
 WORD_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
-# Sign-off runs a bench on each core, so a bench's own runs take at most half the cores: on two cores
-# more runs than cores only add the cost of switching between them.
-PARALLEL_RUNS = max(1, min(4, (os.cpu_count() or 2) // 2))
+# Sign-off runs a bench on each core, so a bench's own runs take at most a quarter of the cores (two on
+# eight, one on fewer): more runs than cores only add the cost of switching between them.
+PARALLEL_RUNS = max(1, min(4, (os.cpu_count() or 2) // 4))
 # every ngspice run of the bench takes a slot, whichever thread starts it
 NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
 # A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.

@@ -680,3 +680,47 @@ Cost of detailed routing (not met)
    Metal2 at the global router left 1,475 to 2,030 violations after the first pass on one lane, so
    none removes a pass. On the shared engine of 8 lanes the first pass alone took 35.2 CPU minutes,
    so the sign-off bench stops after global routing; the attempts are in the open limits.
+
+Simulation cost
+---------------
+
+The whole of CI must stay within 200 CPU minutes, so that a 2-core machine finishes inside 120
+minutes. The clean-clone run of the shared-engine logic took 307 CPU minutes. Per-bench CPU below
+was measured here with ``signoff sim`` while other runs shared the machine, which adds 10 to 20 %.
+
+Block and model stages run twice
+   The model bench and the lane bench each ran the same block runs and training on the model at a
+   corner, 6.7 and about 1 CPU minute. The first of the two to take a lock on the corner's stage
+   folder (``build/stages``, keyed by the corner, both netlists' contents and every source that the
+   stages read) now runs them, and the other reads what they printed and returned. Verilator builds
+   are kept the same way by their sources (``build/verilator``), 67 CPU s each. ``make clean`` empties
+   both.
+
+Trim range in every mismatch sample
+   Each slicer sample also measured the trim range, which only the nominal row reads: 31 transients a
+   sample. The range now comes from the block stage's slicer deck, where the model takes its trim
+   gain, and the sample deck runs 21 transients. With KLU, which gave the same thresholds, codes and
+   decision times to the last digit at tt and ff, a sample costs 50 to 60 CPU s against 91 to 99.
+
+Tap table as 126 operating points
+   The tap table was 126 separate operating points of rx_front, 75 CPU s a corner. One DC sweep, each
+   point starting from the last, gives the same steps within 3 uV in 13 CPU s.
+
+More runs than cores
+   Each lane or model bench ran up to four ngspice at once beside sign-off's own parallel runs, on
+   any machine. A bench now runs at most a quarter of the machine's cores at once, one on fewer than
+   eight. The flow
+   runs one thread to global routing, which gave the same design as four threads at 16.5 against
+   20.8 CPU minutes.
+
+Swapped-steering fault at three corners
+   The fault on the tap's steering was caught by the canceller row, whose model bench ran at tt, ss
+   and ff in the fault's copy, about 21 CPU minutes. A row of the project's own holds the same limit
+   at tt alone, and the fault is aimed at it.
+
+Operating point of the lane deck under KLU
+   With the solved channel, the silent lane at tt found no transient operating point under KLU (every
+   stepping method failed at the TX pad's ESD diode), and neither did the 2.5 Gb/s lane. A teraohm
+   from each node let the 2.5 Gb/s lane through but stopped the silent lane, while a gmin of 1e-10
+   let both through. The lane bench now tries three settings in turn on that failure and prints which
+   one ran (``lane_solver``); the first two moved sum_p - sum_n by under 1 uV over 12 ns at tt.

@@ -26,7 +26,7 @@ or run named against it exists and passes.
        against the current bit.
      - Lane bench at each corner: echo cursors r0 to r10 before and after adaptation
        (``echo_r*_before_mv``, ``echo_r*_after_mv``) and the echo_residual row.
-     - met: echo_residual 11.5, 25.7 and 12.8 mV at tt, ss and ff on the trained codes (lane bench)
+     - met: echo_residual 10.7, 21.5 and 12.0 mV at tt, ss and ff on the trained codes (runs T S F)
    * - R2
      - Sign-sign LMS on the previous bit alone walks the tap to a wrong code when the current-bit
        residue is larger than the tap error, and a dithering code is taken as converged.
@@ -45,8 +45,8 @@ or run named against it exists and passes.
        the rest.
      - Lane bench, DC hybrid run with our data held high, then low, at the adapted balance code
        (``hybrid_dc_mv``, 2 mV or less).
-     - open: 6.3, 3.2 and 6.7 mV at tt, ss and ff; the trace's tail needs a replica load shaped like
-       its impedance
+     - open: 2.7, 0.2 and 3.0 mV at tt, ss and ff (runs T S F); the trace's tail needs a replica
+       load shaped like its impedance
    * - R4
      - No receive path into the logic, so a one-UI slip between decisions and sent bits drives the
        tap to the wrong sign.
@@ -87,8 +87,8 @@ or run named against it exists and passes.
      - breaks model_agreement
      - For agreement the model replays the lane's bits, seeds and phases with noise and jitter off.
      - Lane bench comparison, and a model run with one seed shifted that must fail it.
-     - open: 4.4 % at tt, 64.6 % at ss and 32.7 % at ff; the shifted-seed test fails the comparison as
-       it must
+     - open: 5.6 % at tt, 47.2 % at ss and 35.3 % at ff (runs T S F); the shifted-seed test fails the
+       comparison as it must
    * - R9
      - Every search ends in a fixed number of steps, so no time-out fires and an open ZQ pin reads as
        calibrated.
@@ -112,9 +112,9 @@ or run named against it exists and passes.
        phase at every corner.
      - rx_clock block bench at each corner (delay against tt), and the lane bench's sampling point
        against the far pulse's peak (``sampling_offset_ps``) with the tt launch phase.
-     - open: ``sampling_centre`` fails at ss and ff, where the trained rx phase samples 56.3 and
-       31.3 ps before the far eye's centre against 25 ps (0.0 ps at tt, the drawn lane's CI run); the
-       row stands in ``signoff/pending``
+     - open: ``sampling_centre`` fails at ss, where the trained rx phase samples 50.0 ps before the
+       far eye's centre against 25 ps (-12.5 ps at tt, -18.8 ps at ff, runs T S F); the row stands in
+       ``signoff/pending``
    * - R12
      - The plan's ISI line was below what its own main cursor allows.
      - costs margin
@@ -250,7 +250,8 @@ or run named against it exists and passes.
      - costs echo margin; breaks it at slow-cold
      - A delay trim in tx_clock that follows the TX path's own spread, or has its own code.
      - Lane bench prints our edge to the next sampling instant at every corner, 200 ps or more.
-     - open at tt: our edge 177 ps from the next sampling instant (205 and 277 ps at ss and ff)
+     - open at tt: our edge 174 ps from the next sampling instant (207 and 283 ps at ss and ff)
+
 Crossed corners
 ---------------
 
@@ -435,7 +436,7 @@ model and are not built yet; each stays open until its test or run exists and pa
      - ``logic_size`` on the flow's cells; flow_violations, flow_setup, flow_hold; the flow's CPU
        minutes; every logic bench case.
      - met in part: after global routing the 8 lanes come to 19,917 cells with 0.096 ns of setup and
-       0.107 ns of hold slack in 19.0 CPU minutes (``make flow STAGE=grt``); detailed routing is too
+       0.107 ns of hold slack in 16.5 CPU minutes (``make flow STAGE=grt``); detailed routing is too
        costly for CI, so flow_violations stays open in ``signoff/pending``
    * - T9
      - Every cause but a lost link was final, so 40 us of reset skew left every lane of both ends
@@ -448,3 +449,45 @@ model and are not built yet; each stays open until its test or run exists and pa
      - Logic bench cases ``skew_a_first_40``, ``skew_b_first_40``, ``late_clock`` (forwarded clock 5
        us late) and ``lane_drop`` (one lane retrains alone while the others stay in link).
      - met: every case ends with every lane of both ends linked and no failed check (``make logic``)
+
+Simulation cost and the channel
+-------------------------------
+
+The clean-clone CI run of the shared-engine logic, and the channel's resistance, were reviewed
+against the plan's budgets and the specification's channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 28 26 10
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - CI took 307 CPU minutes against 200. The model and lane benches each ran a corner's block
+       runs and training; every slicer sample also bisected the trim range; the tap table was 126
+       operating points; benches ran four ngspice each beside sign-off's own jobs; the steering
+       fault ran the model bench at three corners.
+     - Shared stages and Verilator builds, the trim range in the block stage, the tap table as one
+       DC sweep, KLU on the slicer decks, block decks cut to about half, a quarter of the cores for
+       a bench's own runs, the flow on one thread to global routing, the fault on a typical-corner
+       row.
+     - ``time make check`` in CI; each bench's CPU in ``doc/datasheet.rst``.
+     - the benches add up to about 200 CPU minutes as measured on a shared machine; CI's own
+       figure decides
+   * - E2
+     - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
+       1 GHz) is about the trace's size, and the neighbours shared no return resistance.
+     - R and L from a filament solve of the traces and the plane, with mutual resistance; the
+       trace narrowed to 1.60 um and the film under it to 1.6 um for -4.03 dB and 50.1 ohm.
+     - ``tests/test_channel.py`` (known answers at DC, in the skin limit and for a wide strip);
+       ``python3 channel/measure.py``; runs T, S and F of the lane bench.
+     - met: -4.03 dB; the lane is error-free at every corner on the new channel
+   * - E3
+     - KLU found no transient operating point for the silent lane at tt on the new channel, nor
+       for the 2.5 Gb/s lane.
+     - The lane bench tries three solver settings in turn on that failure and prints which ran.
+     - ``tests/test_lane_bench.py``; runs T and R25 (``lane_silent_solver = 1`` at tt).
+     - met

@@ -90,6 +90,12 @@ As it stands (not a further attempt): with the lane deck at trtol=20, the same b
 (model 165.8 mV, lane 159.8 mV), 65.2 % at ss (156.4 against 94.6 mV) and 35.2 % at ff (168.6 against
 124.7 mV), schematic, ``signoff sim signoff/lane.toml lane --corner C``.
 
+On the solved channel (not an attempt at this row): 5.6 % at tt (model 167.8 mV, lane 158.9 mV),
+47.2 % at ss (159.2 against 108.2 mV) and 35.3 % at ff (172.3 against 127.3 mV), extracted rx_front,
+``make lane CORNER=C``. The design review attributes the gap at ss and ff to the tap's switching
+transient at the sampling instant and to the bench's neighbours, which the replay leaves out; both
+are the next changes to the model and the tap's timing.
+
 Slicer decision and latch (slicer_decision, a row of the project's own)
 ------------------------------------------------------------------------
 

@@ -1,0 +1,237 @@
+noonecho-lane datasheet
+=======================
+
+noonecho-lane is a simultaneous bidirectional die-to-die data slice in IHP SG13G2 1.2 V CMOS. One
+package wire carries 2 Gb/s NRZ in both directions at once, and each end removes its own signal
+before its slicers. A quarter-scale replica driver with a 5-bit balance termination forms the hybrid,
+a resistive summing node subtracts the replica from the pad, and one current-DAC tap cancels the first
+post-cursor of what remains. Two half-rate StrongARM slicers sample the summing node on both edges of
+a forwarded 1 GHz clock. The training logic of one end serves 8 lanes with one shared training engine
+and sets every code of the slice.
+
+Every figure below names its source (the real-number model, the schematic, or the extracted layout of
+rx_front, which stands in for the schematic in every bench) and the run that made it. No low error
+rate is claimed from a transistor run: a run compares about 130 bits, and ngspice adds no device
+noise in transient. A margin is the model's estimate at 1e-12 with the noise and jitter it states.
+
+Ports
+-----
+
+The slice (``spice/slice.spice``, subcircuit ``slice``) is one lane of one end.
+
+=================================== ========= ===========================================================
+Port                                Direction Function
+=================================== ========= ===========================================================
+pad                                 inout     the package wire, driven and received at once
+ck_pad                              in        forwarded 1 GHz clock wire, terminated in 50 ohm
+word[15:0], ck_word_in              in        word from the logic's output register, 125 MHz word clock
+ck0_in to ck3_in                    in        four 500 MHz TX phases one UI apart
+pu[4:0], pd[4:0]                    in        driver pull-up and pull-down codes (impedance calibration)
+balance[4:0]                        in        replica termination code
+idle                                in        driver in idle: half the legs up, half down, 50 ohm to VDD/2
+tap_sign, tap[4:0]                  in        echo tap sign and magnitude
+trim_even[5:0], trim_odd[5:0]       in        slicer offset trims
+rx_phase[4:0], tx_phase[4:0]        in        delay codes of rx_clock and tx_clock
+iref                                in        20 uA reference current for the bias block
+rx_word[15:0], rx_word_clock        out       received word and its clock (ck divided by 8)
+vdd, vss                            supply    1.2 V +-5 %
+=================================== ========= ===========================================================
+
+The training logic (``rtl/``, top ``noonecho_logic``, parameter LANES = 8) runs on the 125 MHz word
+clock ``clk`` with an asynchronous active-low reset ``rst_n``.
+
+=================================== ========= ===========================================================
+Port                                Direction Function
+=================================== ========= ===========================================================
+clk, rst_n                          in        word clock and reset
+role                                in        static strap: which end trains first, which PRBS it sends
+reg_address[7:0], reg_write,        in        register port
+reg_write_data[31:0]
+reg_read_data[31:0]                 out       read data, one clock after its address
+tx_word[l][15:0]                    out       word to lane l's serialiser
+idle, pu, pd, balance, tap_sign,    out       codes of each lane
+tap, trim_even, trim_odd, rx_phase,
+tx_phase
+cal_select_pd[l], cal_compare[l]    out, in   impedance calibration leg select and comparator
+rx_word_clock[l], rx_word[l][15:0]  in        received words, through a FIFO on each lane's word clock
+link_up[l], cause[l][3:0]           out       link state and failure cause of each lane
+=================================== ========= ===========================================================
+
+Registers
+---------
+
+============== ============================ ===================================================================
+Address        Register                     Bits
+============== ============================ ===================================================================
+0x00           control                      0 enable (reset 1), 1 restart training of the whole bundle (write 1)
+0x04           engine, read only            4:0 engine step, 10:8 lane in training, 31:24 echo lag found
+0x10 + 8 l     status of lane l, read only  4:0 state, 11:8 cause, 12 link up, 13 PRBS7 lock, 14 PRBS15 lock
+0x11 + 8 l     codes of lane l              4:0 pu, 9:5 pd, 14:10 balance, 15 tap sign, 20:16 tap, 24 idle
+0x12 + 8 l     codes of lane l              5:0 trim_even, 13:8 trim_odd, 20:16 rx phase, 28:24 tx phase
+0x13 + 8 l     errors of lane l, read only  15:0 bit errors of the far PRBS in link, saturating
+0x14 + 8 l     hold of lane l               0 hold: the lane's codes and idle stay as written
+============== ============================ ===================================================================
+
+A write to a code register sets the code at once. The engine overwrites the codes of the lane that it
+trains unless that lane's hold bit is set, and a held lane is left at once.
+
+Training
+--------
+
+The engine trains the lanes one after another, in the same order at both ends, while the other lanes
+idle. When every lane has had its attempt the trained lanes enter the link together, and a lane that
+drops out later is retrained alone while the others stay in it. For the lane in training:
+
+#. Impedance calibration of the pull-up code against the external 200 ohm, then of the pull-down code
+   against the calibrated pull-up, majority of 16 decisions a step, accepted only with a flip at the
+   final code.
+#. Clock check: exactly one received word-clock edge for every 8 ck periods.
+#. Quiet check: neither PRBS checker may lock for 64 words.
+#. Offset trim of both slicers with both drivers idle, majority of 64 decisions a step, accepted only
+   with a flip at the final code.
+#. Burst and listen: the first end sends bursts of its PRBS, the second centres its rx phase on a
+   burst and answers, and the first centres on the answer. The rx phase is centred on the passing
+   run of the far checker's error counts with our driver idle.
+#. Alignment: the lag at which the received sign follows our toggled full-scale tap.
+#. Transmit sweep of the tx phase, with the far end idle, for our edges clear of the sampling instant.
+#. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
+   the previous bit, converged when both stay within one code over 32 updates off the rails.
+#. Hand-over to the second end, which adapts likewise, then link: both ends send and each counts the
+   far PRBS's errors.
+
+A failed lane keeps its cause in its status register and is tried again from calibration after 256
+words. Both ends stay on a failing lane for 8,192 words before it is set aside; set-aside lanes are
+tried again once the rest is trained. Only the enable bit or the lane's hold bit stops a lane.
+
+===== ================== ========================================================================
+Cause Name               Meaning
+===== ================== ========================================================================
+1     calibration range  a calibration search ended at a rail without a flip (ZQ open or shorted)
+2     no forwarded clock no received word clock
+3     far end active     a PRBS checker locked during the quiet check until its time-out
+4     trim range         a trim search ended without a flip
+5     no eye             no rx phase code passed the far PRBS
+6     alignment          no lag followed the toggled tap
+7     echo range         balance or tap adapted to a rail
+8     link lost          the far checker lost lock, or did not lock, in the link
+9     time-out           a step or a wait ran past its time-out
+===== ================== ========================================================================
+
+Results
+-------
+
+Runs T, S and F are the lane bench at tt, ss and ff (``make lane CORNER=C``): the block runs, the
+training logic of both ends on the model at that corner's parameters, then the transistor lane of
+end A, lane 0, at the codes that the logic found, far end active for 11 words and silent for 6. The
+corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow passives) and ff (1.26 V, -40 C, fast passives).
+Run R25 is the 2.5 Gb/s lane at tt (``signoff sim signoff/lane.toml lane25 --corner tt``). Block rows
+come from the block decks' own runs (``signoff sim signoff/lane.toml BENCH``, every corner).
+
+======================================================= ============== ============== ============== ================== =======================
+Figure                                                  tt             ss             ff             Limit              Source, run
+======================================================= ============== ============== ============== ================== =======================
+Errors of bits compared, transistor lane                0 of 136       0 of 137       0 of 138       0 of 127 or more   extracted, T S F
+Far eye at the slicer input, both ends sending          158.9 mV       108.2 mV       127.3 mV       60 mV min          extracted, T S F
+Residual echo, far end silent                           10.7 mV        21.5 mV        12.0 mV        40 mV max          extracted, T S F
+Energy, one end                                         5.35 pJ/bit    4.84 pJ/bit    6.17 pJ/bit    18 pJ/bit at tt    extracted, T S F
+Model eye against the transistor eye                    5.6 %          47.2 %         35.3 %         20 % max           model, extracted, T S F
+Canceller converged, worst lane of end A                9680 UI        9008 UI        10580 UI       20,000 UI max      model, T S F
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps skew)     37.8 mV        33.4 mV        43.1 mV        20 mV min          model estimate, T S F
+Sampling instant against the far eye's centre           -12.5 ps       -50.0 ps       -18.8 ps       25 ps              extracted, T S F
+Our pad edge to the next sampling instant               174 ps         207 ps         283 ps         200 ps min         extracted, T S F
+Slicer input move, our data high then low               2.7 mV         0.2 mV         3.0 mV         2 mV               extracted, T S F
+Trained codes: pu, pd, balance, tap                     12, 11, 6, 0   20, 19, 9, 0   6, 6, 4, 0                        model, T S F
+Trained codes: trims, rx phase, tx phase                31/31, 11, 14  29/33, 20, 15  31/31, 17, 15                     model, T S F
+Slicer offset after trim, worst mismatch sample         1.56 mV (30)   4.06 mV (10)                  12 mV max          extracted, ``slicer``
+Slicer decision and latch, +-5 mV                       412 ps         619 ps         292 ps         300 ps             extracted, ``slicer_decision``
+Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, T S F
+Driver after calibration, pull-up and pull-down         51.2, 51.6 ohm 51.8, 52.6 ohm 50.7, 51.2 ohm 45 to 55 ohm       schematic, ``driver``
+Pad edge, 20 to 80 %                                    37.1 ps        42.4 ps        34.4 ps        60 ps              schematic, ``driver_tran``
+rx phase range, largest step                            403, 14.5 ps   498, 19.2 ps   312, 10.8 ps   300 ps, 20 ps      schematic, ``rx_clock``
+tx phase range, largest step                            405, 15.3 ps   522, 19.1 ps   308, 13.2 ps   300 ps, 20 ps      schematic, ``tx_clock``
+Tap settled after the tap_data edge                     110 ps         135 ps         95 ps          150 ps             extracted, ``rx_front_tap``
+2.5 Gb/s: errors of bits compared, far eye              0 of 132,                                    0 errors (stretch) extracted, R25
+                                                        136.4 mV
+2.5 Gb/s: model margin at 1e-12                         -25.5 mV                                                        model estimate, R25
+======================================================= ============== ============== ============== ================== =======================
+
+Limits of 2 mV, 25 ps, 200 ps, 300 ps and the trim range are the project's own; the others are the
+specification's. The rows that are not met (model agreement at ss and ff, sampling centre at ss,
+edge clearance at tt, hybrid DC at tt and ff, slicer decision at tt and ss) stand in
+``signoff/pending`` with their analysis, and ``doc/open_limits.rst`` records the attempts. At slow
+and cold (ss, 1.14 V, -40 C), beyond the specification's corners, rx_clock's duty error reaches 71.5
+ps and its largest phase step 20.8 ps.
+
+The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 6, 0, 31/31, 8, 20) and is
+error-free on transistors over 132 bits, while the model's margin with its noise and jitter is
+negative at that rate: 15 ps rms of jitter and +-30 ps of skew take a larger share of a 400 ps UI.
+
+Energy
+------
+
+One end at 2 Gb/s and tt, from run T and the ``tx_path`` deck at tt. The TX side and the clock
+receiver have supplies of their own in the block stage's timing run; the lane's measured total less
+those is the receive path.
+
+===================================================== ======== ==========
+Block                                                 mW       pJ/bit
+===================================================== ======== ==========
+tx_clock, the four TX phases and the word clock       1.65     0.83
+tx_serialiser                                         0.09     0.04
+tx_mux4, data and tap                                 0.29     0.15
+tx_driver, tx_replica and the rest of the TX side     6.11     3.06
+rx_clock, forwarded-clock receiver and delay line     1.71     0.85
+rx_front, bias and rx_deserialiser (lane less above)  0.85     0.42
+Lane, measured                                        10.69    5.35
+===================================================== ======== ==========
+
+The driver's share follows from its 50 ohm into the line's 50 ohm from both ends. The split of the
+TX side comes from the ``tx_path`` deck, whose loads are that deck's own.
+
+Simulation cost
+---------------
+
+CPU minutes of each bench, measured here with ``signoff sim`` while other runs shared the machine
+(10 to 20 % above a quiet machine). Sign-off runs every bench below once; ``time make check`` in CI
+prints the whole run's CPU.
+
+===================================================== =========================== ================
+Bench                                                 Runs in sign-off            CPU min
+===================================================== =========================== ================
+model: block runs and training on the model           tt, ss, ff                  6.4, 6.8, 7.9
+Verilator build of the model, kept for every corner   once                        1.1
+lane: transistor lane, active and silent, hybrid DC   tt, ss, ff (stages shared)  17.0, 16.2, 20.9
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          21.0
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  38
+block decks and the driver bench                      every corner, rx_clock cold 25.7
+flow: stock OpenROAD flow to global routing           once, one thread            16.5
+logic bench: builds and 13 cases                      once                        4.7
+faults: steering swap (model at tt), driver leg, trim once each                   about 11
+===================================================== =========================== ================
+
+The block decks' share: tx_path 5.4, deserialiser 4.5, tx_clock 4.1, rx_clock 2.6, replica_dc 1.9,
+driver 1.5, driver_tran 1.4, slicer_decision 1.2, and the rest 2.5 CPU minutes. The transistor lane
+costs 7.4 to 9.3 CPU s a simulated ns.
+
+Plots
+-----
+
+.. image:: channel_loss.png
+
+Channel loss, from the channel's own run (``python3 channel/plot.py``).
+
+.. image:: eye_ss.png
+
+Eye at the slicer input at ss, extracted rx_front (``make lane CORNER=ss``, then ``make plots``).
+
+.. image:: bathtub_ss.png
+
+Bathtub at ss, model estimate with 2 mV rms noise and 15 ps rms jitter (``make lane CORNER=ss``).
+
+.. image:: training_trace.png
+
+Training trace of end A lane 0 on the model at tt (``make lane CORNER=tt``).
+
+.. image:: rx_front_layout.png
+
+Layout of rx_front (``layout/rx_front.tcl``, ``make layout``).

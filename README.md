@@ -30,54 +30,54 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Runs **T**, **S** and **F** are the lane bench at tt, ss and ff (`signoff sim signoff/lane.toml lane
---corner C`), the bench that `signoff run` runs at each corner: the block runs, the training logic of
-both ends on the model at that corner's parameters, and then the transistor lane at the codes that the
-logic found for end A, lane 0, with the far end active (11 words) and silent (6 words), and the DC
-hybrid run. The transistor lane's figures come from these runs. **M** is the model bench of the final
-training logic on the parameters that runs T, S and F wrote (`python3 -m noonecho.model bench
-build/signoff/lane-C/spec/lane/C/model/params.txt`), which found the same codes for end A lane 0 as
-those runs. **C** is the channel's own run (`python3 channel/measure.py`). Rows named by a bench come
-from `signoff sim signoff/lane.toml BENCH --corner C`, or from `signoff/rx_front.toml` where that is
-named.
+Runs **T**, **S** and **F** are the lane bench at tt, ss and ff (`make lane CORNER=C`, that is
+`signoff sim signoff/lane.toml lane --corner C`), the bench that `signoff run` runs at each corner:
+the block runs, the training logic of both ends on the model at that corner's parameters, and then the
+transistor lane at the codes that the logic found for end A, lane 0, with the far end active (11
+words) and silent (6 words), and the DC hybrid run. The model bench at tt on the final sources printed
+the same model figures and codes as run T. **C** is the channel's own run (`python3
+channel/measure.py`). Rows named by a bench come from `signoff sim signoff/lane.toml BENCH --corner C`,
+or from `signoff/rx_front.toml` where that is named; the block decks' rows are from their runs after
+their cost was cut (`signoff sim signoff/lane.toml BENCH`, every corner).
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 132 | 0 of 137 | 0 of 146 | 0 of at least 127 | extracted rx_front, T S F |
-| Far eye at the slicer input, far end and own driver active | 162.4 mV | 98.6 mV | 127.5 mV | 60 mV min | extracted rx_front, T S F |
-| Residual echo, far end silent, trained codes | 9.9 mV | 23.5 mV | 15.1 mV | 40 mV max | extracted rx_front, T S F |
-| One end's power over 2 Gb/s | 5.35 pJ/bit | 4.83 pJ/bit | 6.16 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
-| Model eye against the transistor eye (model's replay) | 2.0 % (165.7 mV) | 58.3 % (156.0 mV) | 32.1 % (168.5 mV) | 20 % max | model and extracted rx_front, T S F |
-| Canceller converged, worst lane of end A | 9680 UI | 9008 UI | 10576 UI | 20,000 UI max | model, M |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 39.4 mV | 34.2 mV | 42.4 mV | 20 mV min | model (estimate), M |
-| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, M |
-| Trained codes of end A lane 0: pu, pd, balance, tap, trims, rx phase, tx phase | 12, 11, 6, -1, 31/31, 11, 14 | 20, 19, 9, -1, 30/33, 20, 15 | 6, 6, 4, -1, 31/31, 17, 15 | | model, T S F |
-| Sampling instant against the far eye's centre | 0.0 ps | -56.3 ps | -31.3 ps | 25 ps (own row) | extracted rx_front, T S F |
-| Our pad edge to the next sampling instant | 172 ps | 205 ps | 280 ps | 200 ps min (own row) | extracted rx_front, T S F |
-| Slicer input move with our data held high, then low | 6.3 mV | 3.2 mV | 6.7 mV | 2 mV (own row) | extracted rx_front, T S F |
-| Far pulse: main cursor, main plus signed ISI against the step | 174.8 mV, 0.02 mV | 167.8 mV, 0.04 mV | 182.6 mV, 0.02 mV | 1 mV (own row) | extracted rx_front, T S F |
-| Echo cursor r0 at balance 16, at the trained balance | 51.7, -0.7 mV | 34.9, 2.1 mV | 68.6, -1.0 mV | | extracted rx_front, T S F |
-| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.35 pJ/bit | 4.25 against 4.83 | 5.61 against 6.16 | | extracted rx_front, T S F |
-| Lane bench CPU: blocks, model, transistor lane (three corners and other work on 8 cores at once) | 7.4, 0.9, 16.3 min | 7.4, 0.9, 15.7 min | 8.4, 0.8, 18.1 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns (loaded machine, as above) | 7.7 s | 7.3 s | 8.1 s | | T S F |
+| Transistor lane: errors of bits compared | 0 of 136 | 0 of 137 | 0 of 138 | 0 of at least 127 | extracted rx_front, T S F |
+| Far eye at the slicer input, far end and own driver active | 158.9 mV | 108.2 mV | 127.3 mV | 60 mV min | extracted rx_front, T S F |
+| Residual echo, far end silent, trained codes | 10.7 mV | 21.5 mV | 12.0 mV | 40 mV max | extracted rx_front, T S F |
+| One end's power over 2 Gb/s | 5.35 pJ/bit | 4.84 pJ/bit | 6.17 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
+| Model eye against the transistor eye (model's replay) | 5.6 % (167.8 mV) | 47.2 % (159.2 mV) | 35.3 % (172.3 mV) | 20 % max | model and extracted rx_front, T S F |
+| Canceller converged, worst lane of end A | 9680 UI | 9008 UI | 10580 UI | 20,000 UI max | model, T S F |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 37.8 mV | 33.4 mV | 43.1 mV | 20 mV min | model (estimate), T S F |
+| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, T S F |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 132, 136.4 mV, -25.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, `signoff sim signoff/lane.toml lane25 --corner tt` (21 CPU min) |
+| Trained codes of end A lane 0: pu, pd, balance, tap, trims, rx phase, tx phase | 12, 11, 6, 0, 31/31, 11, 14 | 20, 19, 9, 0, 29/33, 20, 15 | 6, 6, 4, 0, 31/31, 17, 15 | | model, T S F |
+| Sampling instant against the far eye's centre | -12.5 ps | -50.0 ps | -18.8 ps | 25 ps (own row) | extracted rx_front, T S F |
+| Our pad edge to the next sampling instant | 174 ps | 207 ps | 283 ps | 200 ps min (own row) | extracted rx_front, T S F |
+| Slicer input move with our data held high, then low | 2.7 mV | 0.2 mV | 3.0 mV | 2 mV (own row) | extracted rx_front, T S F |
+| Far pulse: main cursor, main plus signed ISI against the step | 173.0 mV, 0.02 mV | 166.1 mV, 0.03 mV | 180.7 mV, 0.01 mV | 1 mV (own row) | extracted rx_front, T S F |
+| Echo cursor r0 at balance 16, at the trained balance | 51.6, -0.7 mV | 34.8, 2.1 mV | 68.5, -1.0 mV | | extracted rx_front, T S F |
+| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.35 pJ/bit | 4.25 against 4.84 | 5.61 against 6.17 | | extracted rx_front, T S F |
+| Lane bench CPU: block runs, model, transistor lane (three corners at once, beside other runs) | 6.4, 0.0, 17.0 min | 6.8, 0.0, 16.2 min | 7.9, 0.0, 20.9 min | | T S F |
+| Transistor lane deck, CPU for each simulated ns (as above) | 7.9 s | 7.4 s | 9.3 s | | T S F |
 | Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (13 cases; 2.4 CPU min to build, 1.4 to run) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 622 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
 | Logic of 8 lanes: flops, cells after synthesis | 2,783, 15,469 | | | | yosys with read_slang and abc on the typical 1.2 V Liberty |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (19.0 CPU min) | 19,917, 0.096 ns, 0.107 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, `make flow STAGE=grt` |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (16.5 CPU min, one thread) | 19,917, 0.096 ns, 0.107 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, `make flow STAGE=grt` |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
-| Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.05 dB | | | -4.0 +-0.2 dB | C |
-| rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.8 ps | 498 ps, 19.2 ps, 10.1 ps | 312 ps, 10.7 ps, 6.0 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
-| tx phase code range, largest step | 406 ps, 15.4 ps | 523 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
+| Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
+| rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.7 ps | 498 ps, 19.2 ps, 9.9 ps | 312 ps, 10.8 ps, 5.7 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
+| tx phase code range, largest step | 405 ps, 15.3 ps | 522 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
 | Slicer decision and latch, +-5 mV | 412 ps | 619 ps | 292 ps | 300 ps (own row) | extracted rx_front, `slicer_decision` |
 | Slicer thresholds at mid trim, decision deck | 1.6, 1.6 mV | -0.3, 3.4 mV | 1.6, 1.6 mV | | extracted rx_front, `slicer_decision` |
-| Slicer offset after trim, 30 mismatch samples, worst | 1.6 mV | no value: sample 2 of 30 does not decide -5 mV | 1.6 mV | 12 mV max | extracted rx_front, `slicer` |
-| Slicer trim range, smaller side (nominal run) | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, `slicer` |
+| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 1.56 mV | 4.06 mV | | 12 mV max | extracted rx_front, `signoff sim signoff/lane.toml slicer` (38 CPU min) |
+| Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, T S F |
 | Kickback left at the other slicer's sampling instant | 0.11 mV | 0.15 mV | 0.15 mV | 1 mV (own row) | extracted rx_front, `slicer_kickback` |
 | Tap settled after the tap_data edge | 110 ps | 135 ps | 95 ps | 150 ps | extracted rx_front, `rx_front_tap` and `signoff/rx_front.toml` |
 | Tap full scale, steering gates' lowest crossing | 65.7 mV, 0.91 V | 69.6 mV, 0.88 V | 62.2 mV, 0.97 V | 55 mV min, 0.8 V min (own rows) | extracted rx_front, `rx_front_tap` |
 | Summing node time constant | 15.5 ps | 17.0 ps | 14.2 ps | 40 ps (own row) | extracted rx_front, `rx_front_tau` |
 | Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, `driver` |
-| Pad edge 20 to 80 % | 36.8 ps | 41.9 ps | 34.1 ps | 60 ps (own row) | schematic, `driver_tran` |
+| Pad edge 20 to 80 % | 37.1 ps | 42.4 ps | 34.4 ps | 60 ps (own row) | schematic, `driver_tran` |
 | Rep capacitance over the pad's | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 (own row) | schematic, `hybrid_cap` |
 
 The drawn rx_front is 123 by 135 um. It holds 552 transistor fingers (the schematic's 537 with their
@@ -88,15 +88,21 @@ counted after `make netlist layout`). sum_p and sum_n carry 10.6 and 11.9 fF of 
 15 fF that the schematic's benches had assumed. The lane is error-free on it at every corner. The wire on the
 slicers' latch nodes, about 9 fF each, makes them decide +-5 mV in 412 ps at tt instead of the
 schematic's 286 ps; the larger signals of the lane are decided in time, and
-`doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt but reads
-32 to 58 % high at ss and ff, and the lane samples 31 to 56 ps before the far eye's centre there. The
-design review traced the gap to the tap's switching transient at the sampling instant and to the
+`doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt (5.6 %)
+but reads 35 to 47 % high at ff and ss, and the lane samples 50 ps before the far eye's centre at ss.
+The design review traced the gap to the tap's switching transient at the sampling instant and to the
 bench's neighbours, which the model's replay leaves out; `signoff/pending` lists every row that is
-not met. No low error rate is claimed from a transistor run: a run compares about 140 bits, and
+not met. The channel's resistance comes from a current solve of its cross-section (see
+`channel/README.rst`), and the figures above are on that channel. The 2.5 Gb/s lane is error-free
+at tt on transistors, while the model's margin there is negative. No low error rate is claimed from
+a transistor run: a run compares about 140 bits, and
 ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
 noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the
 model, and all 13 of its cases pass (`make logic`: 0 failed checks, 0 unknown outputs after reset,
 the calibration failure flagged). Its training cases run in Verilator and its reset test in Icarus.
+
+The datasheet (`doc/datasheet.rst`) gathers the ports, registers, training, results, energy and
+simulation cost.
 
 ![rx_front layout](doc/rx_front_layout.png)
 ![eye at ss](doc/eye_ss.png)
@@ -140,7 +146,7 @@ installed by `make deps`, which both commands below run first, together with `ma
 draws rx_front and extracts it.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-17 CPU minutes):
+24 CPU minutes):
 
     make lane
 
@@ -172,5 +178,5 @@ signoff at one corner, as `signoff sim signoff/lane.toml driver_tran --corner ss
 | `bench/` | the bench script of the slice (`lane.py`: lane, model, driver and slicer benches), the logic bench, block decks |
 | `noonecho/` | PRBS, waveform reading, measurements, the model's parameters and runner, the energy budget |
 | `signoff/` | the locked limits, the configurations of the lane and of the drawn rx_front, and the open items |
-| `doc/` | review table, design notes, plots |
+| `doc/` | datasheet, review table, design notes, open limits, plots |
 | `tests/` | unit tests (`tests/cases/` holds inputs written for them) |
