@@ -702,6 +702,13 @@ Trim range in every mismatch sample
    gain, and the sample deck runs 21 transients. With KLU, which gave the same thresholds, codes and
    decision times to the last digit at tt and ff, a sample costs 50 to 60 CPU s against 91 to 99.
 
+Block decks
+   The block decks and the driver bench took about 50 CPU minutes over their corners. They now run on
+   KLU, with larger maximum steps where every figure held, nested DC sweeps in place of separate
+   analyses, runs that stop at the last instant read, and the calibration's pull-down table simulated
+   at the chosen pull-up code alone: 25.7 CPU minutes, with each deck's reasons in comments beside
+   its settings.
+
 Tap table as 126 operating points
    The tap table was 126 separate operating points of rx_front, 75 CPU s a corner. One DC sweep, each
    point starting from the last, gives the same steps within 3 uV in 13 CPU s.
