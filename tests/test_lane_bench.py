@@ -296,36 +296,37 @@ def test_failed_stages_leave_nothing_to_read(tmp_path, monkeypatch):
 
 # LANE SOLVERS
 
-def test_lane_deck_tries_the_next_solver_when_klu_misses_the_operating_point(tmp_path, monkeypatch, capsys):
+def fake_runs(logs):
+    """An ngspice stand-in whose n-th run writes logs[n] and fails, or succeeds where logs[n] is None."""
     tried = []
 
     def run(corner_, name, lines):
+        log = logs[len(tried)]
         tried.append(lines[0])
         folder = corner_.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        if len(tried) < 3:
-            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        (folder / f"{name}.log").write_text(log or "ok\n")
+        if log:
             raise lane.BenchError("ngspice run lane failed")
-        (folder / f"{name}.log").write_text("ok\n")
         return lane.Run(folder, "ok", 1.0)
 
+    return run, tried
+
+
+OP_LOG = "Error: Transient op failed, timestep too small\n"
+
+
+def test_lane_deck_tries_the_next_solver_when_klu_misses_the_operating_point(tmp_path, monkeypatch, capsys):
+    run, tried = fake_runs([OP_LOG, OP_LOG, None])
     monkeypatch.setattr(lane, "run_ngspice", run)
     found = lane.run_lane_deck(corner(tmp_path), "lane", lambda solver: [lane.LANE_SOLVERS[solver]])
     assert tried == list(lane.LANE_SOLVERS) and found.log == "ok"
     assert "lane_solver = 2" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("log", ["Error: no such vector v(pad)\n", "Error: Transient op failed, timestep too small\n"])
+@pytest.mark.parametrize("log", ["Error: no such vector v(pad)\n", OP_LOG])
 def test_lane_deck_stops_on_other_errors_and_after_the_last_solver(tmp_path, monkeypatch, log):
-    tried = []
-
-    def run(corner_, name, lines):
-        tried.append(lines[0])
-        folder = corner_.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.log").write_text(log)
-        raise lane.BenchError("ngspice run lane failed")
-
+    run, tried = fake_runs([log] * len(lane.LANE_SOLVERS))
     monkeypatch.setattr(lane, "run_ngspice", run)
     with pytest.raises(lane.BenchError):
         lane.run_lane_deck(corner(tmp_path), "lane", lambda solver: [lane.LANE_SOLVERS[solver]])
