@@ -20,7 +20,7 @@ WORD_PERIOD = 8e-9
 RAMP_STEPS = 10
 RAMP_STEP_V = 1e-3
 # With KLU and a 100 ps maximum step the ramp gave the same 40 decisions as the 20 ps step at tt, ss and
-# ff, at a third of the CPU. The decision 0.5 mV above the reference on the falling ramp sits at the
+# ff, at 40 % of the CPU. The decision 0.5 mV above the reference on the falling ramp sits at the
 # comparator's threshold and flips with the step (200 ps at tt, 50 ps at ff), so a change of step must be
 # checked against every decision.
 RAMP_MAX_STEP = 100e-12

@@ -14,33 +14,23 @@ rckb ckb_source ckb 50
 
 * SLICER LATCH OUTPUTS
 * A PRBS7 stream, bit 2k on q_even in cycle k and bit 2k+1 on q_odd. Each latch output moves from
-* 100 to 200 ps after its own clock edge, through 200 ohm.
-vq_even q_even_source 0 pwl( 0 0 0.6n 0 0.7n {vdd} 1.6n {vdd} 1.7n 0 2.6n 0 2.7n 0 3.6n 0 3.7n 0
-+ 4.6n 0 4.7n 0 5.6n 0 5.7n 0 6.6n 0 6.7n 0 7.6n 0 7.7n {vdd} 8.6n {vdd} 8.7n 0 9.6n 0 9.7n 0 10.6n 0
-+ 10.7n 0 11.6n 0 11.7n 0 12.6n 0 12.7n 0 13.6n 0 13.7n {vdd} 14.6n {vdd} 14.7n {vdd} 15.6n {vdd}
-+ 15.7n 0 16.6n 0 16.7n 0 17.6n 0 17.7n 0 18.6n 0 18.7n 0 19.6n 0 19.7n {vdd} 20.6n {vdd} 20.7n 0
-+ 21.6n 0 21.7n {vdd} 22.6n {vdd} 22.7n 0 23.6n 0 23.7n 0 24.6n 0 24.7n 0 25.6n 0 25.7n {vdd}
-+ 26.6n {vdd} 26.7n {vdd} 27.6n {vdd} 27.7n {vdd} 28.6n {vdd} 28.7n {vdd} 29.6n {vdd} 29.7n 0 30.6n 0
-+ 30.7n 0 31.6n 0 31.7n {vdd} 32.6n {vdd} 32.7n 0 33.6n 0 33.7n 0 34.6n 0 34.7n 0 35.6n 0 35.7n {vdd}
-+ 36.6n {vdd} 36.7n 0 37.6n 0 37.7n {vdd} 38.6n {vdd} 38.7n {vdd} 39.6n {vdd} 39.7n 0 40.6n 0 40.7n 0
-+ 41.6n 0 41.7n {vdd} 42.6n {vdd} 42.7n {vdd} 43.6n {vdd} 43.7n {vdd} 44.6n {vdd} 44.7n 0 45.6n 0
-+ 45.7n {vdd} 46.6n {vdd} 46.7n 0 47.6n 0 47.7n {vdd} 48.6n {vdd} 48.7n 0 49.6n 0 49.7n 0 50.6n 0
-+ 50.7n {vdd} 51.6n {vdd} 51.7n {vdd} 52.6n {vdd} 52.7n {vdd} 53.6n {vdd} 53.7n {vdd} 54.6n {vdd}
-+ 54.7n {vdd} 55.6n {vdd} 55.7n 0 56.6n 0 56.7n {vdd} 57.6n {vdd} 57.7n 0 58.6n 0 58.7n 0 59.6n 0
-+ 59.7n 0)
-vq_odd q_odd_source 0 pwl( 0 0 1.1n 0 1.2n 0 2.1n 0 2.2n 0 3.1n 0 3.2n 0 4.1n 0 4.2n {vdd} 5.1n {vdd}
-+ 5.2n 0 6.1n 0 6.2n 0 7.1n 0 7.2n {vdd} 8.1n {vdd} 8.2n 0 9.1n 0 9.2n 0 10.1n 0 10.2n {vdd}
-+ 11.1n {vdd} 11.2n {vdd} 12.1n {vdd} 12.2n 0 13.1n 0 13.2n {vdd} 14.1n {vdd} 14.2n {vdd} 15.1n {vdd}
-+ 15.2n 0 16.1n 0 16.2n {vdd} 17.1n {vdd} 17.2n 0 18.1n 0 18.2n {vdd} 19.1n {vdd} 19.2n {vdd}
-+ 20.1n {vdd} 20.2n 0 21.1n 0 21.2n {vdd} 22.1n {vdd} 22.2n {vdd} 23.1n {vdd} 23.2n {vdd} 24.1n {vdd}
-+ 24.2n {vdd} 25.1n {vdd} 25.2n 0 26.1n 0 26.2n {vdd} 27.1n {vdd} 27.2n {vdd} 28.1n {vdd} 28.2n 0
-+ 29.1n 0 29.2n 0 30.1n 0 30.2n 0 31.1n 0 31.2n {vdd} 32.1n {vdd} 32.2n {vdd} 33.1n {vdd} 33.2n 0
-+ 34.1n 0 34.2n {vdd} 35.1n {vdd} 35.2n 0 36.1n 0 36.2n 0 37.1n 0 37.2n {vdd} 38.1n {vdd} 38.2n 0
-+ 39.1n 0 39.2n {vdd} 40.1n {vdd} 40.2n {vdd} 41.1n {vdd} 41.2n {vdd} 42.1n {vdd} 42.2n 0 43.1n 0
-+ 43.2n {vdd} 44.1n {vdd} 44.2n {vdd} 45.1n {vdd} 45.2n {vdd} 46.1n {vdd} 46.2n 0 47.1n 0 47.2n 0
-+ 48.1n 0 48.2n {vdd} 49.1n {vdd} 49.2n {vdd} 50.1n {vdd} 50.2n 0 51.1n 0 51.2n 0 52.1n 0 52.2n {vdd}
-+ 53.1n {vdd} 53.2n 0 54.1n 0 54.2n {vdd} 55.1n {vdd} 55.2n 0 56.1n 0 56.2n {vdd} 57.1n {vdd} 57.2n 0
-+ 58.1n 0 58.2n {vdd} 59.1n {vdd} 59.2n {vdd} 60.1n {vdd} 60.2n {vdd})
+* 100 to 200 ps after its own clock edge, through 200 ohm. Only the points of a change are listed,
+* since every PWL point is a breakpoint that restarts the time step.
+vq_even q_even_source 0 pwl( 0 0 0.6n 0 0.7n {vdd} 1.6n {vdd} 1.7n 0 7.6n 0 7.7n {vdd} 8.6n {vdd}
++ 8.7n 0 13.6n 0 13.7n {vdd} 15.6n {vdd} 15.7n 0 19.6n 0 19.7n {vdd} 20.6n {vdd} 20.7n 0 21.6n 0
++ 21.7n {vdd} 22.6n {vdd} 22.7n 0 25.6n 0 25.7n {vdd} 29.6n {vdd} 29.7n 0 31.6n 0 31.7n {vdd}
++ 32.6n {vdd} 32.7n 0 35.6n 0 35.7n {vdd} 36.6n {vdd} 36.7n 0 37.6n 0 37.7n {vdd} 39.6n {vdd}
++ 39.7n 0 41.6n 0 41.7n {vdd} 44.6n {vdd} 44.7n 0 45.6n 0 45.7n {vdd} 46.6n {vdd} 46.7n 0 47.6n 0
++ 47.7n {vdd} 48.6n {vdd} 48.7n 0 50.6n 0 50.7n {vdd} 55.6n {vdd} 55.7n 0 56.6n 0 56.7n {vdd}
++ 57.6n {vdd} 57.7n 0 59.7n 0)
+vq_odd q_odd_source 0 pwl( 0 0 4.1n 0 4.2n {vdd} 5.1n {vdd} 5.2n 0 7.1n 0 7.2n {vdd} 8.1n {vdd}
++ 8.2n 0 10.1n 0 10.2n {vdd} 12.1n {vdd} 12.2n 0 13.1n 0 13.2n {vdd} 15.1n {vdd} 15.2n 0 16.1n 0
++ 16.2n {vdd} 17.1n {vdd} 17.2n 0 18.1n 0 18.2n {vdd} 20.1n {vdd} 20.2n 0 21.1n 0 21.2n {vdd}
++ 25.1n {vdd} 25.2n 0 26.1n 0 26.2n {vdd} 28.1n {vdd} 28.2n 0 31.1n 0 31.2n {vdd} 33.1n {vdd}
++ 33.2n 0 34.1n 0 34.2n {vdd} 35.1n {vdd} 35.2n 0 37.1n 0 37.2n {vdd} 38.1n {vdd} 38.2n 0 39.1n 0
++ 39.2n {vdd} 42.1n {vdd} 42.2n 0 43.1n 0 43.2n {vdd} 46.1n {vdd} 46.2n 0 48.1n 0 48.2n {vdd}
++ 50.1n {vdd} 50.2n 0 52.1n 0 52.2n {vdd} 53.1n {vdd} 53.2n 0 54.1n 0 54.2n {vdd} 55.1n {vdd}
++ 55.2n 0 56.1n 0 56.2n {vdd} 57.1n {vdd} 57.2n 0 58.1n 0 58.2n {vdd} 60.2n {vdd})
 rq_even q_even_source q_even 200
 rq_odd q_odd_source q_odd 200
 
@@ -65,9 +55,9 @@ cload15 rx_word15 0 10f
 cload_clock rx_word_clock 0 50f
 
 * SOLVER AND STEP
-* A 10 ps maximum step with KLU and reltol=2e-3 moved the capture margins by 0.7 ps at most against the
-* 5 ps step (signoff sim, tt, ss, ff), at about half the CPU. The last word is read at 40.6 ns at ss,
-* so the run stops at 42 ns.
+* A 10 ps maximum step with KLU and reltol=2e-3 moved the capture margins by 0.61 ps at most against
+* the 5 ps step (signoff sim, tt, ss, ff), with 55 % of the Newton iterations. 15 ps moved them by
+* 1.35 ps. The last word is read at 40.6 ns at ss, so the run stops at 42 ns.
 .options klu reltol=2e-3 trtol=20
 
 .control

@@ -61,6 +61,7 @@ Rsum_pad pad sum 1.5k
 Rsum_rep rep sum 1.5k
 Csum sum 0 20f
 
+* KLU left the codes and levels as they were (signoff sim, tt, ss, ff).
 .options klu
 .control
 * CODES NEAREST 50 OHM
@@ -94,8 +95,8 @@ alter vpu_code dc = $&pu_code
 alter vpd_code dc = $&pd_code
 
 * EDGES AND LEVELS
-* An 8 ps maximum step moved the pad edges by 0.4 ps at most against the 2 ps step (signoff sim, tt,
-* ss, ff), at 40 % of the CPU. 12 ps moved the data to pad delay by 1.2 ps.
+* An 8 ps maximum step moved the pad edges by 0.56 ps at most against the 2 ps step (signoff sim, tt,
+* ss, ff), with 35 % of the Newton iterations. 12 ps moved the data to pad delay by 1.2 ps.
 tran 2p 9n 0 8p
 let failures = 0
 meas tran pad_high avg v(pad) from=2.6n to=2.95n

@@ -42,8 +42,8 @@ cload_ckb ckb 0 80f
 
 * SOLVER AND STEP
 * A 10 ps maximum step with KLU moved the largest phase step by 0.06 ps at most (slow and cold) against
-* the 5 ps step, and every other edge figure by 0.8 ps or less (signoff sim, every corner), at about
-* 40 % of the CPU. A 20 ps step moved the phase step by 0.16 ps at ss.
+* the 5 ps step, and every other edge figure by 0.8 ps or less (signoff sim, every corner), with 58 %
+* of the Newton iterations. A 20 ps step moved the phase step by 0.16 ps at ss.
 .options klu
 
 .control

@@ -36,6 +36,7 @@ xdut pad rep vtt tap_data tap_data_b high high high high high idle
 cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
+* KLU alone left every figure as it was at tt.
 .options method=gear klu
 .control
 set noinit

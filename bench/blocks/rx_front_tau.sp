@@ -15,7 +15,7 @@ vckb ckb 0 0
 vtt_src vtt_src 0 {vdd/2}
 rtt vtt_src vtt 100
 * The run starts from its operating point with the clocks stopped, so 0.5 ns before the step is enough:
-* the 1.5 ns lead-in gave the same sum_tau_ps within 0.001 ps (signoff sim, tt, ss, ff).
+* with KLU it gave the same sum_tau_ps as the 1.5 ns lead-in within 0.001 ps (signoff sim, tt, ss, ff).
 vin in 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.51n {vdd/2+0.02})
 rpad in pad 25
 rrep in rep 100

@@ -84,9 +84,9 @@ let center = ($low_odd + $high_odd)/2
 alterparam level_odd = $&center
 alterparam vin = 5m
 reset
-* A 2 ps maximum step moved each decision time by 0.2 ps at most against 1 ps (signoff sim, tt, ss,
-* ff), at about 60 % of the CPU.
-tran 1p 4.3n 0 2p
+* With KLU, a 4 ps maximum step moved each decision time by 0.65 ps at most against 1 ps, and
+* decision_ps at ff by 0.42 ps (signoff sim, tt, ss, ff).
+tran 1p 4.3n 0 4p
 let half = 0.5*v(vdd)[0]
 let diff = v(xdut.sum_p) - v(xdut.sum_n)
 

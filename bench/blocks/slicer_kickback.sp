@@ -31,7 +31,7 @@ cq1 q_even 0 9f
 cq2 q_odd 0 9f
 
 * The kickback peaks are sampled maxima, so the 1 ps step stays: 1.5 ps moved kick_sum_p_peak_mv by
-* 0.5 mV at ff.
+* 0.5 mV at ff. KLU alone left every figure as it was at 93 % of the CPU (signoff sim, tt, ss, ff).
 .options method=gear klu
 .control
 set noinit

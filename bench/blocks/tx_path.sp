@@ -108,9 +108,10 @@ cwire_q_b q_b 0 5f
 cwire_tap tap 0 5f
 
 * SOLVER AND STEP
-* An 8 ps maximum step with reltol=2e-3 takes 70 % of the CPU of the 5 ps step. It read the slowest q
-* edge (edge_20_80_ps) 0.65 ps slower at tt and moved every other edge by 0.2 ps or less (signoff sim,
-* tt, ss, ff). Without a maximum step ngspice would hold the step to TSTEP.
+* An 8 ps maximum step with reltol=2e-3 takes 68 % of the Newton iterations of the 5 ps step. It read
+* the slowest q edge (edge_20_80_ps) 0.65 ps slower at tt and moved every other figure by 0.45 ps or
+* less (signoff sim, tt, ss, ff). 10 ps moved edge_20_80_ps by 1.15 ps at ff. Without a maximum step
+* ngspice would hold the step to TSTEP.
 .options klu reltol=2e-3 trtol=20
 .save v(q) v(q_b) v(tap) v(ck_word_in) v(ck_word) v(ck0_in) v(ck0) v(ck1_in) v(ck1) v(ck2_in) v(ck2) v(ck3_in) v(ck3) v(d0) v(d1) v(d2) v(d3) i(vdd_clock) i(vdd_serialiser) i(vdd_mux) i(vdd_tap)
 .tran 5p 43.0n 0 8p
