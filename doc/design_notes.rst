@@ -703,11 +703,15 @@ Trim range in every mismatch sample
    decision times to the last digit at tt and ff, a sample costs 50 to 60 CPU s against 91 to 99.
 
 Block decks
-   The block decks and the driver bench took about 50 CPU minutes over their corners. They now run on
-   KLU, with larger maximum steps where every figure held, nested DC sweeps in place of separate
-   analyses, runs that stop at the last instant read, and the calibration's pull-down table simulated
-   at the chosen pull-up code alone: 25.7 CPU minutes, with each deck's reasons in comments beside
-   its settings.
+   The block decks and the driver bench took 43.4 CPU minutes over their corners, timed deck by deck
+   with the old and new decks side by side. Their cost follows the Newton iterations, about three a
+   time point, and a step limit equal to TSTEP fixed the number of points. Each transient now gives
+   the largest maximum step that keeps every figure within a tenth of its distance to its limit and
+   within 1 ps, on KLU; the clock decks stay near 10 ps because the tx and rx phase steps at ss are
+   under 1 ps from their limit. DC analyses are merged into nested sweeps, since each begins with its
+   own operating point, runs stop at the last instant read, and the calibration simulates the
+   pull-down row only at the pull-up code that the search picks. The set now takes 25.6 CPU minutes,
+   two thirds of it in tx_path, the deserialiser and the two clock decks.
 
 Tap table as 126 operating points
    The tap table was 126 separate operating points of rx_front, 75 CPU s a corner. One DC sweep, each
