@@ -193,7 +193,8 @@ Simulation cost
 
 CPU minutes of each bench, measured here with ``signoff sim`` while other runs shared the machine
 (10 to 20 % above a quiet machine). Sign-off runs every bench below once; ``time make check`` in CI
-prints the whole run's CPU.
+prints the whole run's CPU. The clean-clone CI run of commit 8582fa2 took 206.7 CPU minutes in all,
+38.5 minutes on 8 cores, against the plan's 200.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
