@@ -555,6 +555,10 @@ LANE_SOLVERS = ("klu reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=2
 OP_FAILED = "Transient op failed"
 
 
+def lane_stop(corner, plan, word_count):
+    return plan.tx_first_rise + word_count * 16 * corner.ui
+
+
 def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0):
     vdd, ui = corner.vdd, corner.ui
     options = LANE_SOLVERS[solver]
@@ -588,7 +592,7 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     # channel and bench ends
     lines += far_end(corner, None if silent else far_bits, plan.far_launch)
     lines += neighbours(corner, 0 if silent else neighbour_bits, plan.far_launch)
-    stop = plan.tx_first_rise + len(words) * 16 * ui
+    stop = lane_stop(corner, plan, len(words))
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
     lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
@@ -881,18 +885,19 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     bit_count = int((plan.tx_first_rise + word_count * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
     words = prbs.prbs_words(7, word_count, NEAR_SEED)
-    stop = lane_deck(corner, plan, codes, words, far_bits, False, bit_count)[1]
-    decks = {"lane": lambda solver: lane_deck(corner, plan, codes, words, far_bits, False, bit_count, solver)[0]}
-    if silent_word_count:
-        silent_stop = lane_deck(corner, plan, codes, words[:silent_word_count], far_bits, True, bit_count)[1]
-        decks["lane_silent"] = lambda solver: lane_deck(corner, plan, codes, words[:silent_word_count], far_bits,
-                                                        True, bit_count, solver)[0]
-        decks["hybrid_dc"] = lambda solver: hybrid_dc_deck(corner, codes)
-    else:
-        print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not measured",
-              file=sys.stderr)
+    stop = lane_stop(corner, plan, len(words))
+    silent_words = words[:silent_word_count]
+    silent_stop = lane_stop(corner, plan, len(silent_words))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(run_lane_deck, corner, name, make) for name, make in decks.items()}
+        futures = {"lane": pool.submit(run_lane_deck, corner, "lane", lambda solver: lane_deck(
+            corner, plan, codes, words, far_bits, False, bit_count, solver)[0])}
+        if silent_word_count:
+            futures["lane_silent"] = pool.submit(run_lane_deck, corner, "lane_silent", lambda solver: lane_deck(
+                corner, plan, codes, silent_words, far_bits, True, bit_count, solver)[0])
+            futures["hybrid_dc"] = pool.submit(run_ngspice, corner, "hybrid_dc", hybrid_dc_deck(corner, codes))
+        else:
+            print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not "
+                  "measured", file=sys.stderr)
         last = {name: future.result() for name, future in futures.items()}
     say("lane_cpu_minutes", cpu_minutes(last))
     say("lane_cpu_s_per_ns", last["lane"].cpu_seconds / (stop * 1e9))
