@@ -724,6 +724,12 @@ More runs than cores
    runs one thread to global routing, which gave the same design as four threads at 16.5 against
    20.8 CPU minutes.
 
+Clock table windows at 2.5 Gb/s
+   The 2.5 Gb/s lane's block stage stopped in the rx clock table: at code 31 one ck edge fell a
+   picosecond before its read window and the next exactly on the window's end, so the window of one
+   period held none. Each code now reads the edge nearest its window's centre, within 0.55 of a
+   period, and the 2 Gb/s tables came out the same.
+
 Swapped-steering fault at three corners
    The fault on the tap's steering was caught by the canceller row, whose model bench ran at tt, ss
    and ff in the fault's copy, about 21 CPU minutes. A row of the project's own holds the same limit
