@@ -193,8 +193,8 @@ Simulation cost
 
 CPU minutes of each bench, measured here with ``signoff sim`` while other runs shared the machine
 (10 to 20 % above a quiet machine). Sign-off runs every bench below once; ``time make check`` in CI
-prints the whole run's CPU. The clean-clone CI run of commit 8582fa2 took 206.7 CPU minutes in all,
-38.5 minutes on 8 cores, against the plan's 200.
+prints the whole run's CPU. The clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes in all,
+35.0 minutes on 8 cores, against the plan's 200; an earlier run of the same benches took 206.7.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min

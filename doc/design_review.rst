@@ -475,9 +475,10 @@ against the plan's budgets and the specification's channel.
        a bench's own runs, the flow on one thread to global routing, the fault on a typical-corner
        row.
      - ``time make check`` in CI; each bench's CPU in ``doc/datasheet.rst``.
-     - open: the clean-clone CI run of commit 8582fa2 took 206.7 CPU minutes (38.5 minutes on 8
-       cores), down from 307; the lanes' transients (58.5), the block and model stages (19.9), the
-       slicer samples (36.4), the 2.5 Gb/s lane (19.4) and the flow (16.9) are the largest shares
+     - met, with little margin: the clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes (35.0
+       minutes on 8 cores), down from 307, while the run of commit 8582fa2, the same benches, took
+       206.7; the lanes' transients, the slicer samples, the block and model stages, the 2.5 Gb/s
+       lane and the flow are the largest shares
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
