@@ -2,12 +2,12 @@
 
 .subckt tx word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word_in ck0_in ck1_in ck2_in ck3_in
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
-+ balance0 balance1 balance2 balance3 balance4 idle tap_sign
-+ tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4
++ balance0 balance1 balance2 balance3 balance4 balance5 balance6 idle tap_sign
++ tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4 tx_phase5
 + pad rep tap_data tap_data_b vdd vss
 
 * CLOCKS AND SERIALISER
-xclock ck0_in ck1_in ck2_in ck3_in ck_word_in tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4 ck0 ck1 ck2 ck3 ck_word vdd vss tx_clock
+xclock ck0_in ck1_in ck2_in ck3_in ck_word_in tx_phase0 tx_phase1 tx_phase2 tx_phase3 tx_phase4 tx_phase5 ck0 ck1 ck2 ck3 ck_word vdd vss tx_clock
 xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd vss tx_serialiser
 
 * TAP SIGN
@@ -21,7 +21,7 @@ xmux_tap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_data tap_data_b vdd
 
 * DRIVER, REPLICA AND PAD
 xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver
-xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 idle rep vdd vss tx_replica
+xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 balance5 balance6 idle rep vdd vss tx_replica
 xesd pad vdd vss pad_esd
 
 * ESTIMATED WIRE LOADS

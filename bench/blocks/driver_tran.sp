@@ -20,6 +20,8 @@ Bbalance1 balance1 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/2)-2*floor(floor(
 Bbalance2 balance2 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/4)-2*floor(floor(V(balance_code)+0.5)/8))
 Bbalance3 balance3 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/8)-2*floor(floor(V(balance_code)+0.5)/16))
 Bbalance4 balance4 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/16)-2*floor(floor(V(balance_code)+0.5)/32))
+Bbalance5 balance5 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/32)-2*floor(floor(V(balance_code)+0.5)/64))
+Bbalance6 balance6 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/64)-2*floor(floor(V(balance_code)+0.5)/128))
 
 * CODE FINDER
 * A second driver, its pad held at vdd/2, finds the codes nearest 50 ohm at this corner, as the
@@ -48,7 +50,7 @@ Ridle idle_source idle 100
 * DEVICES UNDER TEST
 Xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver
 Xpad pad vdd vss pad_esd
-Xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 idle rep
+Xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 balance5 balance6 idle rep
 + vdd vss tx_replica
 
 * LOADS
