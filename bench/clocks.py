@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
-import lane  # noqa: E402
+import common as lane  # noqa: E402
 from noonecho import measure  # noqa: E402
 from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 

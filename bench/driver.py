@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
-import lane  # noqa: E402
+import common as lane  # noqa: E402
 
 CODES = 32
 ZQ_OHM = 200

@@ -4,16 +4,12 @@
 import argparse
 import concurrent.futures
 import contextlib
-import fcntl
 import hashlib
 import io
 import os
 import pickle
-import re
 import shutil
-import subprocess
 import sys
-import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -21,32 +17,22 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
+from common import (BALANCE_BITS, BALANCE_MID, CLOCK_SOURCE_OHM, CODE_SOURCE_OHM, DRIVE_BITS, EDGE,  # noqa: E402
+                    MAX_STEP, NEAR_SEED, NGSPICE_SLOTS, PAD_CAP, PARALLEL_RUNS, PHASE_CODE, PULL_DOWN_CODE,
+                    PULL_UP_CODE, RX_PHASE_BITS, RX_PHASE_CODE, TAP_BITS, TAP_TIMING_NAMES, TIMING_NAMES,
+                    TIMING_WORDS, TRIM_BITS, TRIM_MID, TX_PHASE_BITS, TX_PHASE_CODE, WORD_SOURCE_OHM, BenchError,
+                    Corner, Run, bits_of, clock, code_count, code_sources, corner_from_environment, cpu_minutes,
+                    deck_head, delays, drive_sources, echoed, held_lock, level_source, nrz, pins, run_all,
+                    run_ngspice, say, timing_deck, timing_supplies)
 from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 
-EDGE = 40e-12
-PAD_CAP = "180f"
-CLOCK_SOURCE_OHM = 100
-WORD_SOURCE_OHM = 200
-CODE_SOURCE_OHM = 1000
-# Sign-off runs a bench on each core, so a bench's own runs take at most a quarter of the cores (two on
-# eight, one on fewer): more runs than cores only add the cost of switching between them.
-PARALLEL_RUNS = max(1, min(4, (os.cpu_count() or 2) // 4))
-# every ngspice run of the bench takes a slot, whichever thread starts it
-NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
-# A 25 ps step limit moved the far cursors by 0.05 mV against 10 ps, at half the run time.
-MAX_STEP = "25p"
-
-# Codes for 50 ohm from the driver's DC sweep at tt (bench/blocks/driver_dc.sp).
-PULL_UP_CODE = 13
-PULL_DOWN_CODE = 12
-# Mid-scale phase codes for rx_clock and tx_clock until the logic sets them.
-PHASE_CODE = 16
-
-NEAR_SEED = 0x7F
 FAR_SEED = 0x1ACE
 NEIGHBOUR_SEEDS = {"near1": (7, 0x11), "near3": (7, 0x5B), "far1": (15, 0x2D77), "far3": (15, 0x0F0F)}
+# the bench launches every neighbour this far into each far UI
+NEIGHBOUR_PHASE = 1 / 3
 
 ECHO_PRE = 1
 ECHO_POST = 10
@@ -55,82 +41,6 @@ FAR_POST = 40
 START_UP_WORDS = 1
 RX_SETTLE = 12e-9
 LAG_WINDOW = 48
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# SETTINGS
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-    rate: float
-    drive: tuple = None      # pull-up and pull-down codes of the block runs; the tt sweep's until calibrated
-
-    @property
-    def ui(self):
-        return 1.0 / self.rate
-
-
-def corner_from_environment(rate):
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"this bench runs under signoff, and {', '.join(missing)} is not set")
-    values = [os.environ[name] for name in names]
-    return Corner(values[0], float(values[1]), Path(values[2]), Path(values[3]), Path(values[4]), rate)
-
-
-# NGSPICE
-
-def deck_head(corner, title, levels=False, channel=False, klu=True):
-    lines = [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    if levels:
-        lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in ("tx", "rx", "slice")]
-    if channel:
-        lines.append(f'.include "{ROOT / "channel" / "package_trace.spice"}"')
-    # KLU alone moved an echo pulse by 1.3 uV against the default solver, at two thirds of the CPU time.
-    # Operating points stay on the default solver: under KLU the tap deck met a singular matrix at vtt at ff.
-    solver = [".options klu"] if klu else []
-    return lines + [".option method=gear"] + solver + ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-
-
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|failed!|"
-                    r"Unable to open|unknown subckt|Too (few|many) parameters")
-
-
-@dataclass
-class Run:
-    folder: Path
-    log: str
-    cpu_seconds: float
-
-
-def run_ngspice(corner, name, lines):
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
-    # stdout and stderr go to files of their own, so that a warning never lands inside a printed line
-    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err, NGSPICE_SLOTS:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
-                                   stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = code = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        log = out.read() + err.read()
-    (folder / f"{name}.log").write_text(log)
-    print(f"ngspice run {name}: {usage.ru_utime + usage.ru_stime:.0f} CPU s", file=sys.stderr)
-    bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
-    if code or bad:
-        raise BenchError(f"ngspice run {name} failed (exit {code}): {bad[0] if bad else log[-300:]}")
-    return Run(folder, log, usage.ru_utime + usage.ru_stime)
 
 
 def run_lane_deck(corner, name, make):
@@ -149,30 +59,9 @@ def run_lane_deck(corner, name, make):
         return run
 
 
-def run_all(corner, jobs):
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def cpu_minutes(runs):
-    return sum(run.cpu_seconds for run in runs.values()) / 60
-
-
-def echoed(log, name):
-    """Values that a deck printed with `echo NAME = a b ...`."""
-    found = re.findall(rf"^{re.escape(name)} = (.*)$", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"expected one line '{name} = ...' in the log, found {len(found)}")
-    try:
-        return [float(word) for word in found[0].split()]
-    except ValueError:
-        raise BenchError(f"'{name}' is not numeric: {found[0]}") from None
-
-
 # SOURCES
 
-TAP_MAX = 31
+TAP_MAX = code_count(TAP_BITS) - 1
 
 
 # Tap code t >= 0 drives tap_sign 0, t < 0 drives tap_sign 1, and the magnitude is |t|. What each setting
@@ -181,48 +70,6 @@ def tap_pins(t):
     if not -TAP_MAX <= t <= TAP_MAX:
         raise BenchError(f"tap code {t} is outside -{TAP_MAX} .. {TAP_MAX}")
     return int(t < 0), abs(t)
-
-
-def bits_of(code, width):
-    if not 0 <= code < 2 ** width:
-        raise BenchError(f"code {code} does not fit {width} bits")
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def code_sources(pin, code, width, vdd):
-    lines = []
-    for bit, level in enumerate(bits_of(code, width)):
-        lines += [f"v_{pin}{bit} src_{pin}{bit} 0 {vdd * level:g}", f"r_{pin}{bit} src_{pin}{bit} {pin}{bit} {CODE_SOURCE_OHM}"]
-    return lines
-
-
-def level_source(pin, level, vdd):
-    return [f"v_{pin} src_{pin} 0 {vdd * level:g}", f"r_{pin} src_{pin} {pin} {CODE_SOURCE_OHM}"]
-
-
-def nrz(name, node, bits, start, ui, vdd, source_ohm, low=0.0):
-    """A bench driver whose edges are centred on start + n ui, behind its source resistance."""
-    swing = vdd - 2 * low
-    points = [(0.0, low + swing * bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            time = start + index * ui
-            points += [(time - EDGE / 2, low + swing * bits[index - 1]), (time + EDGE / 2, low + swing * bits[index])]
-    text = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
-    return [f"v_{name} src_{name} 0 pwl({text})", f"r_{name} src_{name} {node} {source_ohm}"]
-
-
-def clock(name, node, vdd, period, first_rise, source_ohm):
-    high = period / 2 - EDGE
-    delay = first_rise - EDGE / 2
-    if delay < 0:
-        raise BenchError(f"clock {name} would rise before t = 0")
-    return [f"v_{name} src_{name} 0 pulse(0 {vdd:g} {delay:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})",
-            f"r_{name} src_{name} {node} {source_ohm}"]
-
-
-def pins(name, width):
-    return " ".join(f"{name}{bit}" for bit in range(width))
 
 
 # CHANNEL ENDS
@@ -249,18 +96,18 @@ def neighbours(corner, count=0, launch=0.0):
 
 # BLOCKS AROUND THE HYBRID
 
-def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=False, tap_sources=True):
+def front(corner, trim_even=TRIM_MID, trim_odd=TRIM_MID, tap=0, tap_data=0, idle=0, clocked=False, tap_sources=True):
     vdd = corner.vdd
     sign, magnitude = tap_pins(tap)
     lines = ["xbias iref vtt ibias vdd vss bias", "i_ref iref 0 20u",
-             f"xfront pad_rx rep_rx vtt tap_data tap_data_b {pins('tap', 5)} idle_rx {pins('trim_even', 6)} "
-             f"{pins('trim_odd', 6)} ck ckb ibias q_even q_odd vdd vss rx_front",
+             f"xfront pad_rx rep_rx vtt tap_data tap_data_b {pins('tap', TAP_BITS)} idle_rx {pins('trim_even', TRIM_BITS)} "
+             f"{pins('trim_odd', TRIM_BITS)} ck ckb ibias q_even q_odd vdd vss rx_front",
              "c_q_even q_even 0 5f", "c_q_odd q_odd 0 5f"]
-    lines += code_sources("trim_even", trim_even, 6, vdd) + code_sources("trim_odd", trim_odd, 6, vdd)
+    lines += code_sources("trim_even", trim_even, TRIM_BITS, vdd) + code_sources("trim_odd", trim_odd, TRIM_BITS, vdd)
     # the TX side applies the sign before the tap mux, so rx_front gets the signed level and its complement
     if tap_sources:
         signed = tap_data ^ sign
-        lines += code_sources("tap", magnitude, 5, vdd)
+        lines += code_sources("tap", magnitude, TAP_BITS, vdd)
         lines += level_source("tap_data", signed, vdd) + level_source("tap_data_b", 1 - signed, vdd)
     lines += level_source("idle_rx", idle, vdd)
     if not clocked:
@@ -268,17 +115,13 @@ def front(corner, trim_even=32, trim_odd=32, tap=0, tap_data=0, idle=0, clocked=
     return lines
 
 
-def drive_sources(corner):
-    pull_up, pull_down = corner.drive or (PULL_UP_CODE, PULL_DOWN_CODE)
-    return code_sources("pu", pull_up, 5, corner.vdd) + code_sources("pd", pull_down, 5, corner.vdd)
-
-
 def hybrid(corner, balance, idle=0):
     vdd = corner.vdd
     lines = drive_sources(corner)
-    lines += code_sources("balance", balance, 5, vdd) + level_source("idle", idle, vdd)
-    lines += [f"xdriver data {pins('pu', 5)} {pins('pd', 5)} idle pad vdd vss tx_driver",
-              f"xreplica data_b {pins('pu', 5)} {pins('pd', 5)} {pins('balance', 5)} idle rep vdd vss tx_replica",
+    lines += code_sources("balance", balance, BALANCE_BITS, vdd) + level_source("idle", idle, vdd)
+    lines += [f"xdriver data {pins('pu', DRIVE_BITS)} {pins('pd', DRIVE_BITS)} idle pad vdd vss tx_driver",
+              f"xreplica data_b {pins('pu', DRIVE_BITS)} {pins('pd', DRIVE_BITS)} {pins('balance', BALANCE_BITS)} idle rep "
+              "vdd vss tx_replica",
               "xesd pad vdd vss pad_esd",
               "r_pad_wire pad pad_rx 10", "c_pad_wire pad_rx 0 6f", "r_rep_wire rep rep_rx 10", "c_rep_wire rep_rx 0 6f"]
     return lines
@@ -309,7 +152,7 @@ def tap_sweep_sources(vdd):
     magnitude = f"abs({code})"
     signed = f"({data}+{sign}-2*{data}*{sign})"
     lines = ["v_tap_index tap_index 0 0"]
-    for bit in range(5):
+    for bit in range(TAP_BITS):
         level = f"floor(({magnitude}+0.25)/{2 ** bit})-2*floor(({magnitude}+0.25)/{2 ** (bit + 1)})"
         lines += [f"b_tap{bit} src_tap{bit} 0 v = {vdd:g}*({level})", f"r_tap{bit} src_tap{bit} tap{bit} {CODE_SOURCE_OHM}"]
     lines += [f"b_tap_data src_tap_data 0 v = {vdd:g}*{signed}", f"r_tap_data src_tap_data tap_data {CODE_SOURCE_OHM}",
@@ -354,7 +197,7 @@ def far_deck(corner):
     step_at = 2 + FAR_POST + 8
     bits = [0, 0, 1] + [0] * (step_at - 3) + [1] * (FAR_POST + 8)
     lines = deck_head(corner, "far pulse", channel=True)
-    lines += hybrid(corner, 16, idle=1) + front(corner, idle=1) + far_end(corner, bits, launch) + neighbours(corner)
+    lines += hybrid(corner, BALANCE_MID, idle=1) + front(corner, idle=1) + far_end(corner, bits, launch) + neighbours(corner)
     lines += [f"v_data data 0 0", f"v_data_b data_b 0 {vdd:g}"]
     stop = launch + len(bits) * ui
     lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad)", "run",
@@ -386,7 +229,7 @@ def crosstalk_deck(corner):
     count = 2 * XTALK_GAP
     pulse = [0, 1] + [0] * (count - 2)
     lines = deck_head(corner, "crosstalk pulses", channel=True)
-    lines += hybrid(corner, 16, idle=1) + front(corner, idle=1) + far_end(corner)
+    lines += hybrid(corner, BALANCE_MID, idle=1) + front(corner, idle=1) + far_end(corner)
     lines += [f"v_data data 0 0", f"v_data_b data_b 0 {vdd:g}"]
     lines += nrz("n_near1", "near1", pulse, launch, ui, vdd, 50)
     lines += nrz("n_far1", "far1", [0] * XTALK_GAP + pulse[:XTALK_GAP], launch, ui, vdd, 50)
@@ -445,73 +288,6 @@ def hybrid_dc_deck(corner, codes):
     return lines
 
 
-TIMING_WORDS = 3
-
-
-def timing_deck(corner):
-    """Delay from the bench clock's edge to ck at the slicers, and from a TX phase edge to our pad.
-
-    The TX side sends PRBS7 words into 50 ohm to VDD/2, and it and the clock receiver have supplies of
-    their own, so the same run gives their share of the energy budget.
-    """
-    vdd, ui = corner.vdd, corner.ui
-    lines = deck_head(corner, "clock and TX timing", levels=True, channel=True)
-    lines += [f"v_vdd_tx vdd_tx 0 {vdd:g}", f"v_vdd_clock vdd_clock 0 {vdd:g}"]
-    lines += clock("fwd", "ck_far", vdd, 2 * ui, 1e-9, 50)
-    lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire", "xesd_clock ck_pad vdd vss pad_esd",
-              f"xclock ck_pad {pins('rx_phase', 5)} ck ckb vdd_clock vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
-    lines += drive_sources(corner)
-    lines += code_sources("balance", 16, 5, vdd) + level_source("idle", 0, vdd) + level_source("tap_sign", 0, vdd)
-    lines += code_sources("rx_phase", PHASE_CODE, 5, vdd) + code_sources("tx_phase", PHASE_CODE, 5, vdd)
-    words = prbs.prbs_words(7, TIMING_WORDS, NEAR_SEED)
-    for bit in range(16):
-        lines += nrz(f"word{bit}", f"word{bit}", [int(word >> bit) & 1 for word in words], 2e-9, 16 * ui, vdd,
-                     WORD_SOURCE_OHM)
-    for phase in range(4):
-        lines += clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 1e-9 + phase * ui, CLOCK_SOURCE_OHM)
-    lines += clock("ck_word", "ck_word_in", vdd, 16 * ui, 1e-9, CLOCK_SOURCE_OHM)
-    lines += [f"xtx {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
-              f"{pins('balance', 5)} idle tap_sign {pins('tx_phase', 5)} pad_tx rep tap_data tap_data_b vdd_tx vss tx",
-              "r_pad_term pad_tx mid 50", f"v_mid mid 0 {vdd / 2:g}", "c_pad_tx pad_tx 0 100f", "c_rep rep 0 20f",
-              "c_tap tap_data 0 10f", "c_tap_b tap_data_b 0 10f"]
-    stop = 1e-9 + TIMING_WORDS * 16 * ui
-    probes = "v(src_fwd) v(ck) v(src_ck0) v(pad_tx) i(v_vdd_tx) i(v_vdd_clock)"
-    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", f"save {probes}", "run",
-              f"wrdata timing.txt {probes}", ".endc"]
-    return lines
-
-
-TIMING_NAMES = ["src_fwd", "ck", "src_ck0", "pad_tx", "supply_tx", "supply_clock"]
-
-
-def timing_supplies(corner, folder):
-    """Mean power of the TX side and of the clock receiver over the settled words, in mW."""
-    waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
-    start, stop = 1e-9 + 16 * corner.ui, waves["supply_tx"].stop - corner.ui
-    return {name: measure.supply_power(waves[f"supply_{name}"], corner.vdd, start, stop) * 1e3
-            for name in ("tx", "clock")}
-
-
-def delays(corner, folder):
-    """Both delays modulo their periods, from edges after the first 12 UI."""
-    ui, vdd = corner.ui, corner.vdd
-    waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
-    settle = 1e-9 + 16 * ui
-
-    def delay(source, target, period, target_level, direction="rising"):
-        launched = crossings(waves[source], vdd / 2, "rising")
-        arrived = crossings(waves[target], target_level, direction)
-        arrived = arrived[arrived > settle]
-        if len(launched) < 2 or len(arrived) < 4:
-            raise BenchError(f"timing: too few edges of {source} or {target}")
-        phase = np.exp(2j * np.pi * ((arrived - launched[0]) % period) / period)
-        return float(np.angle(phase.mean()) % (2 * np.pi) / (2 * np.pi) * period)
-
-    pad = waves["pad_tx"]
-    level = float((pad.value.max() + pad.value.min()) / 2)
-    return delay("src_fwd", "ck", 2 * ui, vdd / 2), delay("src_ck0", "pad_tx", ui, level, "both")
-
-
 # TRANSISTOR LANE
 
 @dataclass
@@ -564,17 +340,21 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     options = LANE_SOLVERS[solver]
     lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True,
                       klu="klu" in options)
-    lines += [f"xslice {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', 5)} {pins('pd', 5)} "
-              f"{pins('balance', 5)} idle tap_sign {pins('tap', 5)} {pins('trim_even', 6)} {pins('trim_odd', 6)} "
-              f"{pins('rx_phase', 5)} {pins('tx_phase', 5)} iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
+    lines += [f"xslice {pins('word', 16)} ck_word_in ck0_in ck1_in ck2_in ck3_in {pins('pu', DRIVE_BITS)} "
+              f"{pins('pd', DRIVE_BITS)} {pins('balance', BALANCE_BITS)} idle tap_sign {pins('tap', TAP_BITS)} "
+              f"{pins('trim_even', TRIM_BITS)} {pins('trim_odd', TRIM_BITS)} {pins('rx_phase', RX_PHASE_BITS)} "
+              f"{pins('tx_phase', TX_PHASE_BITS)} iref ck_pad pad {pins('rx_word', 16)} rx_word_clock vdd vss slice",
               "i_ref iref 0 20u"]
     lines += [f"c_rx_word{bit} rx_word{bit} 0 5f" for bit in range(16)] + ["c_rx_word_clock rx_word_clock 0 5f"]
     sign, magnitude = tap_pins(codes["tap"])
-    lines += code_sources("pu", codes["pu"], 5, vdd) + code_sources("pd", codes["pd"], 5, vdd)
-    lines += code_sources("balance", codes["balance"], 5, vdd) + code_sources("tap", magnitude, 5, vdd)
-    lines += code_sources("trim_even", codes["trim_even"], 6, vdd) + code_sources("trim_odd", codes["trim_odd"], 6, vdd)
+    lines += code_sources("pu", codes["pu"], DRIVE_BITS, vdd) + code_sources("pd", codes["pd"], DRIVE_BITS, vdd)
+    lines += code_sources("balance", codes["balance"], BALANCE_BITS, vdd)
+    lines += code_sources("tap", magnitude, TAP_BITS, vdd)
+    lines += code_sources("trim_even", codes["trim_even"], TRIM_BITS, vdd)
+    lines += code_sources("trim_odd", codes["trim_odd"], TRIM_BITS, vdd)
     lines += level_source("tap_sign", sign, vdd) + level_source("idle", 0, vdd)
-    lines += code_sources("rx_phase", codes["rx_phase"], 5, vdd) + code_sources("tx_phase", codes["tx_phase"], 5, vdd)
+    lines += code_sources("rx_phase", codes["rx_phase"], RX_PHASE_BITS, vdd)
+    lines += code_sources("tx_phase", codes["tx_phase"], TX_PHASE_BITS, vdd)
 
     # clocks
     for phase in range(4):
@@ -623,9 +403,17 @@ def far_bits_at(plan, corner, instants, far_bits):
 
 # BLOCK STAGE
 
-# Balance codes simulated for the echo; the rest are interpolated (within 0.2 mV of all 32 at tt).
-ECHO_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-BALANCE_CODES = 32
+BALANCE_CODES = code_count(BALANCE_BITS)
+
+
+def echo_codes(count=BALANCE_CODES, simulated=9):
+    """Balance codes simulated for the echo: every (count / (simulated - 1))-th and the top one."""
+    step = max(1, count // (simulated - 1))
+    return tuple(sorted(set(range(0, count, step)) | {count - 1}))
+
+
+# Nine codes of 32 left every interpolated echo within 0.2 mV of its own run at tt.
+ECHO_CODES = echo_codes()
 GRID = 10e-12
 FAR_START = -1e-9
 FAR_STOP_UI = 44
@@ -847,7 +635,7 @@ def model_stage(corner, blocks):
 def block_figures(corner, blocks, codes):
     ui = corner.ui
     far = blocks.far
-    for index, value in enumerate(blocks.echo_before[16]):
+    for index, value in enumerate(blocks.echo_before[BALANCE_MID]):
         say(f"echo_r{index - ECHO_PRE}_before_mv".replace("r-", "rm"), value * 1e3)
     after = blocks.echo_before[codes["balance"]]
     for index, value in enumerate(after):
@@ -1065,10 +853,8 @@ def replayed(printed):
 
 def shared_stages(corner, cache=STAGES):
     folder = cache / f"{corner.name}-{stage_key(corner)}"
-    folder.mkdir(parents=True, exist_ok=True)
     kept = folder / "stages.pickle"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with held_lock(folder):
         if kept.is_file():
             blocks, trained, printed = pickle.loads(kept.read_bytes())
             print(f"lane bench: block and model stages read from {folder}, where the other bench at this corner "
@@ -1091,10 +877,6 @@ def shared_stages(corner, cache=STAGES):
 
 # MAIN
 
-def say(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=("lane", "model", "driver", "slicer"), default="lane")
@@ -1104,8 +886,6 @@ def main():
     arguments = parser.parse_args()
     corner = corner_from_environment(arguments.rate)
 
-    # the block benches import this file as lane, and must share its ngspice slots
-    sys.modules.setdefault("lane", sys.modules[__name__])
     import driver
     import slicer
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
-import lane  # noqa: E402
+import common as lane  # noqa: E402
 
 TRIM_BITS = 6
 TRIM_MID = 32

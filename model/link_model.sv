@@ -58,6 +58,8 @@ module link_model #(parameter int LANES = 8) (
   localparam int MAX_XTALK_POINTS = 4096;
   localparam int MAX_ECHO_POINTS = 4096;
   localparam int TAP_MAX = 31;
+  localparam int MAX_TAP_POINTS = 1024;
+  localparam int TAP_EDGES = 5;                   // tap_data edges of bits k .. k - 4 that can move sample k
   localparam int CHUNK = 8;                       // cursors summed by one table look-up
   localparam int PATTERNS = 1 << CHUNK;
   localparam int FAR_CHUNKS = (FAR_CURSORS + CHUNK - 1) / CHUNK;
@@ -86,6 +88,10 @@ module link_model #(parameter int LANES = 8) (
   real cal_pd_ohm [0:31];
   real sample_ps [0:31];
   real edge_ps [0:31];
+  real tap_lag_ps, tap_wave_start_ps, xtalk_launch_ps;
+  real tap_rise_mv [0:2*MAX_TAP_POINTS-1];        // off, then full scale, from the level before the edge
+  real tap_fall_mv [0:2*MAX_TAP_POINTS-1];
+  integer tap_points = 0, tap_fall_points = 0, params_format = 0;
   bit loaded = 0;
 
   // KNOBS
@@ -159,6 +165,13 @@ module link_model #(parameter int LANES = 8) (
   integer cached_xtalk_rx [0:SLOTS-1];
   real cached_xtalk_skew [0:SLOTS-1];
   integer cached_neighbour_tx [0:2*SLOTS-1];
+  // tap transient of the edge o bits back, falling then rising tap_data, at the lane's present codes
+  real tap_edge_mv [0:SLOTS*TAP_EDGES*2-1];
+  real tap_edge_slope [0:SLOTS*TAP_EDGES*2-1];
+  integer cached_tap_rx [0:SLOTS-1];
+  integer cached_tap_tx [0:SLOTS-1];
+  integer cached_tap_code [0:SLOTS-1];
+  real cached_tap_skew [0:SLOTS-1];
 
   // CHECKS
   integer assertion_failures = 0;
@@ -206,18 +219,24 @@ module link_model #(parameter int LANES = 8) (
       else if (key == "xtalk_start_ps") xtalk_start_ps = value;
       else if (key == "next_pulse_mv") next_pulse_mv[i] = value;
       else if (key == "fext_pulse_mv") fext_pulse_mv[i] = value;
+      else if (key == "tap_lag_ps") tap_lag_ps = value;
+      else if (key == "tap_wave_start_ps") tap_wave_start_ps = value;
+      else if (key == "xtalk_launch_ps") xtalk_launch_ps = value;
+      else if (key == "tap_rise_mv") tap_rise_mv[i] = value;
+      else if (key == "tap_fall_mv") tap_fall_mv[i] = value;
     end
   endtask
 
   function integer expected_count(input string key);
     if (key == "far_pulse_mv" || key == "next_pulse_mv" || key == "fext_pulse_mv") return -1;
     if (key == "echo_pulse_mv") return -32;
+    if (key == "tap_rise_mv" || key == "tap_fall_mv") return -2;
     if (key == "tap_mv" || key == "tap_mid_mv") return 63;
     if (key == "slicer_raw_mv" || key == "slicer_trim_mv") return 2;
     if (key == "echo_mid_mv" || key == "cal_pu_ohm" || key == "cal_pd_ohm" || key == "sample_ps" || key == "edge_ps") return 32;
     if (key == "format" || key == "vdd" || key == "ui_ps" || key == "grid_ps" || key == "far_start_ps" || key == "echo_start_ps"
         || key == "idle_level_mv" || key == "far_mid_mv" || key == "zq_ohm" || key == "noise_mv" || key == "jitter_ps"
-        || key == "xtalk_start_ps"
+        || key == "xtalk_start_ps" || key == "tap_lag_ps" || key == "tap_wave_start_ps" || key == "xtalk_launch_ps"
         || key == "end") return 1;
     return 0;
   endfunction
@@ -255,7 +274,8 @@ module link_model #(parameter int LANES = 8) (
       if (key == "end") break;
       if (key == "format") begin
         status = $fscanf(fd, "%d", format);
-        if (format != 1) fail($sformatf("%s: format %0d, expected 1", file, format));
+        if (format != 1 && format != 2) fail($sformatf("%s: format %0d, expected 1 or 2", file, format));
+        params_format = format;
         continue;
       end
       if (expected > 0 && count != expected) fail($sformatf("%s: %s holds %0d values, expected %0d", file, key, count, expected));
@@ -273,11 +293,20 @@ module link_model #(parameter int LANES = 8) (
           fail($sformatf("%s: echo pulses of %0d points", file, count));
         echo_points = count / 32;
       end
+      if (key == "tap_rise_mv" || key == "tap_fall_mv") begin
+        if (count % 2 != 0 || count / 2 > MAX_TAP_POINTS || count < 8)
+          fail($sformatf("%s: %s of %0d points", file, key, count));
+        if (key == "tap_rise_mv") tap_points = count / 2;
+        else tap_fall_points = count / 2;
+      end
       read_values(fd, key, count);
       seen++;
     end
     $fclose(fd);
-    if (seen != 24) fail($sformatf("%s: %0d of 24 keys", file, seen));
+    // format 1 has no tap waveform, so its tap is settled at every sample
+    if (seen != (params_format == 2 ? 29 : 24))
+      fail($sformatf("%s: %0d of %0d keys", file, seen, params_format == 2 ? 29 : 24));
+    if (tap_points != tap_fall_points) fail($sformatf("%s: tap waveforms of unequal length", file));
     if (xtalk_points != fext_points) fail($sformatf("%s: NEXT and FEXT pulses of unequal length", file));
     if (ui_ps <= 0.0 || grid_ps <= 0.0) fail("ui_ps and grid_ps must be positive");
     if (pulse_far(sample_ps[16]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
@@ -315,6 +344,44 @@ module link_model #(parameter int LANES = 8) (
 
   function real pulse_echo(input integer balance, input real time_ps);
     return grid_value(balance * echo_points, echo_points, echo_start_ps, time_ps);
+  endfunction
+
+  // TAP TRANSIENT
+  // The tap's move after a tap_data edge, from the level before it, at tap magnitude 0 .. TAP_MAX. The
+  // runs at magnitude 0 (feedthrough alone) and full scale are mixed by the settled steps' ratio.
+  function real tap_wave(input bit rising, input integer magnitude, input real time_ps);
+    real position, fraction, ratio, off, full, span;
+    integer index;
+    if (tap_points < 2) return 0.0;
+    position = (time_ps - tap_wave_start_ps) / grid_ps;
+    if (position < 0.0) return 0.0;
+    index = position >= tap_points - 1 ? tap_points - 2 : $rtoi(position);
+    fraction = position >= tap_points - 1 ? 1.0 : position - index;
+    if (rising) begin
+      off = tap_rise_mv[index] * (1.0 - fraction) + tap_rise_mv[index + 1] * fraction;
+      full = tap_rise_mv[tap_points + index] * (1.0 - fraction) + tap_rise_mv[tap_points + index + 1] * fraction;
+    end
+    else begin
+      off = tap_fall_mv[index] * (1.0 - fraction) + tap_fall_mv[index + 1] * fraction;
+      full = tap_fall_mv[tap_points + index] * (1.0 - fraction) + tap_fall_mv[tap_points + index + 1] * fraction;
+    end
+    span = tap_mv[2 * TAP_MAX] - tap_mv[TAP_MAX];
+    ratio = span == 0.0 ? 1.0 * magnitude / TAP_MAX : (tap_mv[TAP_MAX + magnitude] - tap_mv[TAP_MAX]) / span;
+    return off + ratio * (full - off);
+  endfunction
+
+  // Edges of bits before k are already in the settled term -c d(k-1), so only their distance from the
+  // settled level is added; the edge of bit k itself adds its whole move.
+  function real tap_edge(input bit rising, input integer magnitude, input real time_ps, input bit settled);
+    real wave;
+    wave = tap_wave(rising, magnitude, time_ps);
+    if (settled) wave -= tap_wave(rising, magnitude, tap_wave_start_ps + (tap_points - 1) * grid_ps);
+    return wave;
+  endfunction
+
+  // time from the tap_data edge of our bit k - o to the sampling instant of bit k
+  function real tap_time(input integer rx_code, input integer tx_code, input real skew, input integer o);
+    return echo_phase(rx_code, tx_code, skew) + o * ui_ps - tap_lag_ps;
   endfunction
 
   // Time from our own last pad edge to the sampling instant, inside one UI.
@@ -379,6 +446,13 @@ module link_model #(parameter int LANES = 8) (
 
   function real pulse_xtalk(input integer a, input real time_ps);
     return a < 2 ? pulse_next(time_ps) : pulse_fext(time_ps);
+  endfunction
+
+  // The margin takes every neighbour at the bench's launch, xtalk_launch_ps after the far bit, where the
+  // parameters give it, so that it sees the crosstalk that the lane bench sees.
+  function real margin_xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
+    if (params_format < 2) return xtalk_time(e, l, a, m, skew);
+    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps + m * ui_ps;
   endfunction
 
   function bit significant(input real cursor, input real slope);
@@ -453,7 +527,7 @@ module link_model #(parameter int LANES = 8) (
   endfunction
 
   function void refresh_cursors(input integer e, input integer l, input real skew);
-    integer n, rx, tx, balance, m, below, above, at, slot, u;
+    integer n, rx, tx, balance, m, below, above, at, slot, u, tap;
     real far_time, echo_time, early, late, time_ps;
     n = e * LANES + l;
     rx = code_rx(e, l);
@@ -515,6 +589,23 @@ module link_model #(parameter int LANES = 8) (
       cached_balance[n] = balance;
       cached_skew[n] = skew;
       cached_need[n] = tap_need_on[n];
+    end
+
+    // tap transient: the sampling instant, our edges and the tap code
+    tap = code_tap(e, l);
+    if (rx != cached_tap_rx[n] || tx != cached_tap_tx[n] || tap != cached_tap_code[n] || skew != cached_tap_skew[n]) begin
+      for (int o = 0; o < TAP_EDGES; o++)
+        for (int r = 0; r < 2; r++) begin
+          at = (n * TAP_EDGES + o) * 2 + r;
+          time_ps = tap_time(rx, tx, skew, o);
+          tap_edge_mv[at] = tap_edge(r, tap < 0 ? -tap : tap, time_ps, o > 0);
+          tap_edge_slope[at] = (tap_edge(r, tap < 0 ? -tap : tap, time_ps + grid_ps, o > 0)
+                                - tap_edge(r, tap < 0 ? -tap : tap, time_ps - grid_ps, o > 0)) / (2.0 * grid_ps);
+        end
+      cached_tap_rx[n] = rx;
+      cached_tap_tx[n] = tx;
+      cached_tap_code[n] = tap;
+      cached_tap_skew[n] = skew;
     end
 
     // crosstalk: the sampling instant and the neighbours' edges. A cursor under the floor is left to the
@@ -604,7 +695,7 @@ module link_model #(parameter int LANES = 8) (
   // sum_p - sum_n in mV at lane l of end e for our bits first .. first + count - 1, into input_buffer,
   // at the cursors of the last refresh; random adds jitter to each sampling instant.
   function void sample_inputs(input integer e, input integer l, input integer first, input integer count, input bit random);
-    integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s, slot, history;
+    integer n, far, base, far_base, at, q, position, balance, tap, k, far_bit, s, slot, history, step;
     int unsigned state;
     real jitter, y, own_level, tap_step;
     n = e * LANES + l;
@@ -660,8 +751,17 @@ module link_model #(parameter int LANES = 8) (
                 if (s != 0) y += s * (echo_cursor[at] + echo_slope[at] * jitter);
               end
         end
-        if (k >= 1 && symbol[base + (k & (HISTORY - 1))] != 0)
+        if (k >= 1 && symbol[base + (k & (HISTORY - 1))] != 0) begin
           y += own_level - tap_step * held[base + ((k - 1) & (HISTORY - 1))];
+          // tap_data follows d XOR sign
+          for (int o = 0; o < TAP_EDGES && k - o - 1 >= 0; o++) begin
+            step = held[base + ((k - o) & (HISTORY - 1))] - held[base + ((k - o - 1) & (HISTORY - 1))];
+            if (step != 0) begin
+              at = (n * TAP_EDGES + o) * 2 + ((step > 0) != (tap < 0));
+              y += tap_edge_mv[at] + tap_edge_slope[at] * jitter;
+            end
+          end
+        end
       end
 
       // crosstalk from the neighbours
@@ -860,7 +960,7 @@ module link_model #(parameter int LANES = 8) (
   localparam int LEVEL_BINS = 5 * EYE_BINS;
   localparam int LEVEL_CENTRE = (LEVEL_BINS - 1) / 2;
   localparam int JITTER_POINTS = 15;
-  localparam int EYE_CURSORS = FAR_CURSORS + ECHO_CURSORS + AGGRESSORS * XTALK_CURSORS;
+  localparam int EYE_CURSORS = FAR_CURSORS + ECHO_CURSORS + AGGRESSORS * XTALK_CURSORS + TAP_EDGES;
   localparam real TARGET_BER = 1.0e-12;
   real eye_pmf [0:EYE_BINS-1];
   real eye_next [0:EYE_BINS-1];
@@ -886,8 +986,8 @@ module link_model #(parameter int LANES = 8) (
 
   // far main cursor and the ISI cursors at one sampling instant, all for a +-1 symbol
   function void eye_cursors(input integer e, input integer l, input real skew, input integer point);
-    integer n, rx, tx, balance, tap, m, at;
-    real delay, echo_time, cursor;
+    integer n, rx, tx, balance, tap, m, at, magnitude;
+    real delay, echo_time, cursor, up, down;
     n = e * LANES + l;
     rx = code_rx(e, l);
     tx = code_tx(e, l);
@@ -910,7 +1010,17 @@ module link_model #(parameter int LANES = 8) (
     for (int a = 0; a < AGGRESSORS; a++)
       for (int i = 0; i < XTALK_CURSORS; i++)
         eye_isi[at + FAR_CURSORS + ECHO_CURSORS + a * XTALK_CURSORS + i] = aggressor_slot(e, l, a) < 0 ? 0.0 :
-          pulse_xtalk(a, xtalk_time(e, l, a, i - XTALK_PRE, delay)) / 2.0;
+          pulse_xtalk(a, margin_xtalk_time(e, l, a, i - XTALK_PRE, delay)) / 2.0;
+    // The tap transient of edge o is (d(k-o) - d(k-o-1)) (up - down) / 4 + |d(k-o) - d(k-o-1)| (up + down) / 4.
+    // Its odd part joins the echo cursors o and o + 1, and its even part counts as one more +-1 cursor.
+    magnitude = tap < 0 ? -tap : tap;
+    for (int o = 0; o < TAP_EDGES; o++) begin
+      up = tap_edge(tap >= 0, magnitude, tap_time(rx, tx, delay, o), o > 0);
+      down = tap_edge(tap < 0, magnitude, tap_time(rx, tx, delay, o), o > 0);
+      if (o + ECHO_PRE < ECHO_CURSORS) eye_isi[at + FAR_CURSORS + o + ECHO_PRE] += (up - down) / 4.0;
+      if (o + 1 + ECHO_PRE < ECHO_CURSORS) eye_isi[at + FAR_CURSORS + o + 1 + ECHO_PRE] -= (up - down) / 4.0;
+      eye_isi[at + FAR_CURSORS + ECHO_CURSORS + AGGRESSORS * XTALK_CURSORS + o] = (up + down) / 4.0;
+    end
   endfunction
 
   function void eye_distribution(input integer point);
@@ -1159,6 +1269,10 @@ module link_model #(parameter int LANES = 8) (
       cached_xtalk_skew[n] = 0.0;
       cached_neighbour_tx[2 * n] = -2;
       cached_neighbour_tx[2 * n + 1] = -2;
+      cached_tap_rx[n] = -1;
+      cached_tap_tx[n] = -1;
+      cached_tap_code[n] = -TAP_MAX - 1;
+      cached_tap_skew[n] = 0.0;
       far_used[n] = 0;
       echo_used[n] = 0;
       xtalk_used[n] = 0;

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import fcntl
 import hashlib
 import math
 import os
@@ -14,12 +13,22 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+if str(ROOT / "bench") not in sys.path:
+    sys.path.insert(0, str(ROOT / "bench"))
 
-BALANCE_CODES = 32
-TAP_CODES = 63
-PHASE_CODES = 32
-CAL_CODES = 32
-FORMAT = 1
+from common import (BALANCE_BITS, DRIVE_BITS, RX_PHASE_BITS, TAP_BITS, TX_PHASE_BITS, code_count,  # noqa: E402
+                    held_lock)
+
+BALANCE_CODES = code_count(BALANCE_BITS)
+TAP_CODES = 2 * code_count(TAP_BITS) - 1
+RX_PHASE_CODES = code_count(RX_PHASE_BITS)
+TX_PHASE_CODES = code_count(TX_PHASE_BITS)
+PHASE_CODES = RX_PHASE_CODES
+CAL_CODES = code_count(DRIVE_BITS)
+# Format 2 adds the tap's switching waveform, the tap edge's place and the bench's aggressor phase. The
+# fixed parameter sets of format 1 still read, with the tap settled at every sample and the neighbours
+# launched with the far data.
+FORMAT = 2
 
 FAR_START_PS = -1000.0
 NOISE_MV = 2.0
@@ -58,11 +67,18 @@ class Params:
     fext_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a far neighbour's pulse, from its launch
     noise_mv: float = NOISE_MV
     jitter_ps: float = JITTER_PS
+    tap_lag_ps: float = 0.0      # tap_data edge after our pad edge of the same bit
+    tap_wave_start_ps: float = -200.0
+    tap_rise_mv: list = field(default_factory=lambda: [[0.0] * 4, [0.0] * 4])   # [off, full scale][point]
+    tap_fall_mv: list = field(default_factory=lambda: [[0.0] * 4, [0.0] * 4])   # from the level before the edge
+    xtalk_launch_ps: float = 0.0  # the bench's neighbours, launched this long after the far bit
     notes: list = field(default_factory=list)
+    format: int = FORMAT
 
     def check(self):
         scalars = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "echo_start_ps", "idle_level_mv", "far_mid_mv",
-                   "zq_ohm", "noise_mv", "jitter_ps", "xtalk_start_ps")
+                   "zq_ohm", "noise_mv", "jitter_ps", "xtalk_start_ps", "tap_lag_ps", "tap_wave_start_ps",
+                   "xtalk_launch_ps")
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -71,9 +87,11 @@ class Params:
             raise ModelError("vdd, ui_ps, grid_ps and zq_ohm must be positive")
         if self.noise_mv < 0 or self.jitter_ps < 0:
             raise ModelError("noise and jitter must not be negative")
+        if self.format not in (1, FORMAT):
+            raise ModelError(f"parameter format {self.format} is neither 1 nor {FORMAT}")
         sizes = {"tap_mv": TAP_CODES, "tap_mid_mv": TAP_CODES, "slicer_raw_mv": 2, "slicer_trim_mv": 2,
-                 "cal_pu_ohm": CAL_CODES, "cal_pd_ohm": CAL_CODES, "sample_ps": PHASE_CODES,
-                 "edge_ps": PHASE_CODES, "echo_mid_mv": BALANCE_CODES}
+                 "cal_pu_ohm": CAL_CODES, "cal_pd_ohm": CAL_CODES, "sample_ps": RX_PHASE_CODES,
+                 "edge_ps": TX_PHASE_CODES, "echo_mid_mv": BALANCE_CODES}
         for name, size in sizes.items():
             _finite(name, getattr(self, name), size)
         if len(self.far_pulse_mv) < 4:
@@ -89,6 +107,13 @@ class Params:
         _finite("echo_pulse_mv", echo.ravel(), echo.size)
         if min(self.cal_pu_ohm) <= 0 or min(self.cal_pd_ohm) <= 0:
             raise ModelError("calibration leg resistances must be positive")
+        waves = [np.asarray(getattr(self, name), dtype=float) for name in ("tap_rise_mv", "tap_fall_mv")]
+        if any(wave.ndim != 2 or wave.shape[0] != 2 or wave.shape[1] < 4 for wave in waves) \
+                or waves[0].shape != waves[1].shape:
+            raise ModelError("tap_rise_mv and tap_fall_mv must be two equal rows each, off and full scale, "
+                             "of at least four points")
+        for name, wave in zip(("tap_rise_mv", "tap_fall_mv"), waves):
+            _finite(name, wave.ravel(), wave.size)
 
 
 def _finite(name, values, size):
@@ -101,14 +126,18 @@ def _finite(name, values, size):
 
 # Every line is a key, a count and that many numbers, so the model reads it with %s %d and %f.
 # Lines starting with # are notes, and `end 0` closes the file.
-KEYS = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start_ps", "echo_pulse_mv", "idle_level_mv",
-        "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
-        "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps", "xtalk_start_ps", "next_pulse_mv",
-        "fext_pulse_mv")
+KEYS_1 = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start_ps", "echo_pulse_mv", "idle_level_mv",
+          "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
+          "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps", "xtalk_start_ps", "next_pulse_mv",
+          "fext_pulse_mv")
+KEYS = KEYS_1 + ("tap_lag_ps", "tap_wave_start_ps", "tap_rise_mv", "tap_fall_mv", "xtalk_launch_ps")
+VECTORS = ("far_pulse_mv", "next_pulse_mv", "fext_pulse_mv", "tap_rise_mv", "tap_fall_mv")
 
 
 def write_params(params, path):
     params.check()
+    if params.format != FORMAT:
+        raise ModelError(f"only format {FORMAT} is written")
     lines = [f"# {note}" for note in params.notes]
     lines.append(f"format 1 {FORMAT}")
     for key in KEYS:
@@ -149,21 +178,27 @@ def read_params(path):
             found[words[0]] = values
     if not ended:
         raise ModelError(f"{path}: no end line (file cut short?)")
-    if found.pop("format", None) != [FORMAT]:
-        raise ModelError(f"{path}: format {FORMAT} expected")
-    missing = [key for key in KEYS if key not in found]
-    unknown = [key for key in found if key not in KEYS]
+    form = found.pop("format", None)
+    if form not in ([1], [FORMAT]):
+        raise ModelError(f"{path}: format 1 or {FORMAT} expected")
+    keys = KEYS if form == [FORMAT] else KEYS_1
+    missing = [key for key in keys if key not in found]
+    unknown = [key for key in found if key not in keys]
     if missing or unknown:
         raise ModelError(f"{path}: missing {missing}, unknown {unknown}")
-    scalars = {key: found[key][0] for key in KEYS
-               if len(found[key]) == 1 and key not in ("far_pulse_mv", "next_pulse_mv", "fext_pulse_mv")}
+    scalars = {key: found[key][0] for key in keys if len(found[key]) == 1 and key not in VECTORS}
     echo = found["echo_pulse_mv"]
     if len(echo) % BALANCE_CODES:
         raise ModelError(f"{path}: echo_pulse_mv is not {BALANCE_CODES} equal rows")
-    arguments = {key: found[key] for key in KEYS}
+    arguments = {key: found[key] for key in keys}
     arguments |= scalars
     arguments["echo_pulse_mv"] = np.reshape(echo, (BALANCE_CODES, -1)).tolist()
-    params = Params(**arguments, notes=notes)
+    for key in ("tap_rise_mv", "tap_fall_mv"):
+        if key in arguments:
+            if len(arguments[key]) % 2:
+                raise ModelError(f"{path}: {key} is not two equal rows")
+            arguments[key] = np.reshape(arguments[key], (2, -1)).tolist()
+    params = Params(**arguments, notes=notes, format=form[0])
     params.check()
     return params
 
@@ -210,10 +245,8 @@ def verilator_build(top, files, overrides, timeout):
     for source in files:
         digest.update(f"\n{Path(source).name}\n".encode() + Path(source).read_bytes())
     kept = BUILDS / f"{top}-{digest.hexdigest()[:24]}"
-    kept.mkdir(parents=True, exist_ok=True)
     binary = kept / "obj" / f"V{top}"
-    with open(kept / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with held_lock(kept):
         if not (kept / "built").is_file():
             command = VERILATOR + ["--top-module", top, "--Mdir", str(binary.parent), "-o", binary.name] + overrides + files
             build(command, top, kept, timeout, "verilator")
