@@ -86,8 +86,8 @@ def neighbours(corner, count=0, launch=0.0):
     lines = []
     for node, (order, seed) in NEIGHBOUR_SEEDS.items():
         if count:
-            lines += nrz(f"n_{node}", node, prbs.prbs_bits(order, count, seed), launch + corner.ui / 3, corner.ui,
-                         corner.vdd, 50)
+            lines += nrz(f"n_{node}", node, prbs.prbs_bits(order, count, seed), launch + NEIGHBOUR_PHASE * corner.ui,
+                         corner.ui, corner.vdd, 50)
         else:
             lines += [f"v_n_{node} src_n_{node} 0 {corner.vdd / 2:g}", f"r_n_{node} src_n_{node} {node} 50"]
         lines.append(f"c_n_{node} {node} 0 {PAD_CAP}")
@@ -188,6 +188,80 @@ def tap_steps(log):
         steps.append(((low[0] - low[1]) - (high[0] - high[1])) / 2)
         vtt.append(low[2])
     return np.array(steps), float(np.mean(vtt))
+
+
+# TAP TRANSIENT
+# rx_front's tap DAC switched by the TX side's own tap_data edges, replayed from the timing deck's TX port
+# through the slice's tap wire. The time origin is the edge's crossing at the port, where the timing deck
+# also places it against our pad edge.
+TAP_RISE = 1.5e-9
+TAP_FALL = 3.5e-9
+TAP_WAVE_START = -200e-12
+TAP_WAVE_STOP = 1500e-12
+TAP_SHAPE = (-150e-12, 350e-12)
+
+
+def tap_lag(corner, folder):
+    """tap_data's edge after our pad's edge of the same bit, at the TX level's ports."""
+    ui, vdd = corner.ui, corner.vdd
+    waves = read_wrdata(folder / "tap_timing.txt", TAP_TIMING_NAMES, single_scale=True)
+    pad = waves["pad_tx"]
+    level = float((pad.value.max() + pad.value.min()) / 2)
+    start = 1e-9 + 18 * ui
+    return measure.edge_lag(pad, waves["tap_data"], level, vdd / 2, start, pad.stop - 4 * ui, ui, -ui, 3 * ui)
+
+
+def tap_edge_shapes(corner, folder):
+    """tap_data and tap_data_b around one rising and one falling edge of tap_data that stand alone."""
+    ui, vdd = corner.ui, corner.vdd
+    waves = read_wrdata(folder / "tap_timing.txt", TAP_TIMING_NAMES, single_scale=True)
+    every = crossings(waves["tap_data"], vdd / 2, "both")
+    shapes = {}
+    times = np.arange(TAP_SHAPE[0], TAP_SHAPE[1] + 1e-13, 10e-12)
+    for direction in ("rising", "falling"):
+        for edge in crossings(waves["tap_data"], vdd / 2, direction):
+            others = every[np.abs(every - edge) > 1e-13]
+            if edge > 1e-9 + 16 * ui and edge + TAP_SHAPE[1] < waves["tap_data"].stop and \
+                    np.min(np.abs(others - edge)) > 1.5 * ui:
+                shapes[direction] = (times, waves["tap_data"].at(edge + times), waves["tap_data_b"].at(edge + times))
+                break
+        else:
+            raise BenchError(f"the timing deck's tap_data has no {direction} edge two UI clear of its neighbours")
+    return shapes
+
+
+def tap_wave_deck(corner, magnitude, shapes):
+    """The summing node through one rise and one fall of tap_data at one tap magnitude, slicers in reset."""
+    vdd = corner.vdd
+    lines = deck_head(corner, f"tap transient at magnitude {magnitude}")
+    lines += [f"v_pad src_pad 0 {vdd / 2:g}", "r_pad src_pad pad_rx 25", f"v_rep src_rep 0 {vdd / 2:g}",
+              "r_rep src_rep rep_rx 100"]
+    lines += front(corner, tap_sources=False) + code_sources("tap", magnitude, TAP_BITS, vdd)
+    for index, node in ((1, "tap_data"), (2, "tap_data_b")):
+        points = [(0.0, shapes["rising"][index][0])]
+        for at, direction in ((TAP_RISE, "rising"), (TAP_FALL, "falling")):
+            points += [(at + time, value) for time, value in zip(shapes[direction][0], shapes[direction][index])]
+        text = " ".join(f"{time:.5e} {value:.5g}" for time, value in points)
+        lines += [f"v_{node} port_{node} 0 pwl({text})", f"r_{node}_wire port_{node} {node} 20",
+                  f"c_{node}_wire {node} 0 4f"]
+    stop = TAP_FALL + TAP_WAVE_STOP + 0.1e-9
+    lines += [f".tran 5p {stop:.5e} 0 10p", ".control", "set wr_singlescale",
+              "save v(xfront.sum_p) v(xfront.sum_n) v(tap_data)", "run",
+              "wrdata tap_wave.txt v(xfront.sum_p) v(xfront.sum_n) v(tap_data)", ".endc"]
+    return lines
+
+
+def tap_waves(folder):
+    """The slicer input's move after the rising and the falling edge, from the level before each, in V."""
+    waves = read_wrdata(folder / "tap_wave.txt", ["sum_p", "sum_n", "tap_data"], single_scale=True)
+    differential = waves["sum_p"] - waves["sum_n"]
+    grid = np.arange(TAP_WAVE_START, TAP_WAVE_STOP + GRID / 2, GRID)
+    found = {}
+    for name, at in (("rising", TAP_RISE), ("falling", TAP_FALL)):
+        if at + grid[-1] > differential.stop:
+            raise BenchError(f"the tap transient stops before the {name} edge has settled")
+        found[name] = differential.at(at + grid) - differential.at([at + grid[0]])[0]
+    return found
 
 
 def far_deck(corner):
@@ -375,12 +449,14 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     stop = lane_stop(corner, plan, len(words))
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
+    probes.append("v(xslice.tap_data_rx)")
     lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
     return lines, stop
 
 
 LANE_NAMES = ["sum_p", "sum_n", "ck", "ckb", "vtt", "supply", "pad", "rx_word_clock"] + [f"rx_word{bit}" for bit in range(16)]
+LANE_NAMES.append("tap_data")
 
 
 def lane_waves(folder):
@@ -455,18 +531,25 @@ def block_stage(corner):
     echo_start = echo_deck(corner, 0)[1]
     decks = {"timing": timing_deck(corner), "far": far_lines, "tap": tap_deck(corner), "crosstalk": crosstalk_lines}
     decks |= {f"echo_{code}": echo_deck(corner, code)[0] for code in ECHO_CODES}
-    with concurrent.futures.ThreadPoolExecutor(len(decks) + 3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(decks) + 4) as pool:
         futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in decks.items()}
 
         def clock_job():
             tx_delay = delays(corner, futures["timing"].result().folder)[1]
             return clocks.clock_tables(corner, tx_delay)
 
+        def tap_job():
+            shapes = tap_edge_shapes(corner, futures["timing"].result().folder)
+            return run_all(corner, {f"tap_wave_{magnitude}": tap_wave_deck(corner, magnitude, shapes)
+                                    for magnitude in (0, TAP_MAX)})
+
         slicer_future = pool.submit(slicer.run_range, corner)
         clock_future = pool.submit(clock_job)
+        tap_future = pool.submit(tap_job)
         runs = {name: future.result() for name, future in futures.items()}
         slicer_ranges, slicer_cpu = slicer_future.result()
         clock, clock_cpu = clock_future.result()
+        runs |= tap_future.result()
     cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
 
     clock_delay, tx_delay = delays(corner, runs["timing"].folder)
@@ -482,12 +565,17 @@ def block_stage(corner):
                   slicer.range_figures(slicer_ranges), cpu)
 
 
-def echo_pulses(corner, folders, start):
-    """Our own pulse at every balance code from our pad edge on the model's grid, its level, and cursors r-1 to r10."""
+def echo_pulses(corner, folders, start, count=BALANCE_CODES):
+    """Our own pulse at every balance code from our pad edge on the model's grid, its level, and cursors r-1 to r10.
+
+    folders holds the run of each simulated code, and the other codes below count are interpolated."""
     ui = corner.ui
     grid = np.arange(ECHO_START, ECHO_STOP_UI * ui + GRID / 2, GRID)
+    simulated = sorted(folders)
+    if not simulated or simulated[0] != 0 or simulated[-1] != count - 1:
+        raise BenchError(f"the echo runs must span balance codes 0 to {count - 1}, not {simulated}")
     pulses, bases = [], []
-    for code in ECHO_CODES:
+    for code in simulated:
         waves = read_wrdata(folders[code] / "echo.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
         differential = waves["sum_p"] - waves["sum_n"]
         pad = waves["pad"]
@@ -498,8 +586,8 @@ def echo_pulses(corner, folders, start):
         base = differential.at([start - 0.2e-9])[0]
         pulses.append(differential.at(edges[0] + grid) - base)
         bases.append(base)
-    filled = measure.interpolate_codes(ECHO_CODES, pulses, range(BALANCE_CODES))
-    base = measure.interpolate_codes(ECHO_CODES, np.array(bases)[:, None], range(BALANCE_CODES))[:, 0]
+    filled = measure.interpolate_codes(simulated, pulses, range(count))
+    base = measure.interpolate_codes(simulated, np.array(bases)[:, None], range(count))[:, 0]
     offsets = np.arange(-ECHO_PRE, ECHO_POST + 1)
     cursors = np.array([np.interp(ui / 2 + offsets * ui, grid, pulse) for pulse in filled])
     levels = base + np.array([sum(np.interp(ui / 2 + m * ui, grid, pulse) for m in ECHO_LEVEL_CURSORS)
@@ -532,10 +620,13 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
 
     sample, edge = phase_tables(corner, clock)
     pull_up, pull_down = calibration_legs(cal, corner.vdd)
+    lag = tap_lag(corner, runs["timing"].folder)
+    off, full = tap_waves(runs["tap_wave_0"].folder), tap_waves(runs[f"tap_wave_{TAP_MAX}"].folder)
     notes = [f"noonecho model parameters at {corner.name}, written by bench/lane.py from its block runs "
              f"(echo at balance codes {', '.join(map(str, ECHO_CODES))}, the rest interpolated; far, tap, crosstalk, "
-             f"timing, clock tables, slicer trim range, calibration legs)",
-             f"far main {far.main * 1e3:.2f} mV, signed ISI {far.isi_signed * 1e3:.2f} mV"]
+             f"timing, clock tables, slicer trim range, calibration legs, tap transient at magnitudes 0 and {TAP_MAX})",
+             f"far main {far.main * 1e3:.2f} mV, signed ISI {far.isi_signed * 1e3:.2f} mV, "
+             f"tap_data edge {lag * 1e12:.1f} ps after our pad edge of the same bit"]
     params = model.Params(
         vdd=corner.vdd, ui_ps=ui * 1e12, grid_ps=GRID * 1e12, far_start_ps=FAR_START * 1e12,
         far_pulse_mv=list(far_pulse * 1e3), echo_start_ps=ECHO_START * 1e12,
@@ -546,7 +637,11 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
         slicer_trim_mv=[slicers[name]["g_trim"] * 1e3 for name in ("even", "odd")],
         cal_pu_ohm=list(pull_up), cal_pd_ohm=list(pull_down), zq_ohm=CAL_ZQ_OHM,
         sample_ps=list(sample * 1e12), edge_ps=list(edge * 1e12), xtalk_start_ps=FAR_START * 1e12,
-        next_pulse_mv=list(next_pulse * 1e3), fext_pulse_mv=list(fext_pulse * 1e3), notes=notes)
+        next_pulse_mv=list(next_pulse * 1e3), fext_pulse_mv=list(fext_pulse * 1e3), tap_lag_ps=lag * 1e12,
+        tap_wave_start_ps=TAP_WAVE_START * 1e12,
+        tap_rise_mv=[list(off["rising"] * 1e3), list(full["rising"] * 1e3)],
+        tap_fall_mv=[list(off["falling"] * 1e3), list(full["falling"] * 1e3)],
+        xtalk_launch_ps=NEIGHBOUR_PHASE * ui * 1e12, notes=notes)
     params.check()
     return params
 
@@ -658,7 +753,8 @@ def block_figures(corner, blocks, codes):
         say(name, value)
     # where the trained codes put the sampling instant against the far pulse's centre
     sample = np.asarray(blocks.params.sample_ps)[codes["rx_phase"]] * 1e-12
-    say("model_sampling_offset_ps", ((sample - blocks.far_centre + ui / 2) % ui - ui / 2) * 1e12)
+    say("model_sampling_offset_ps", measure.sampling_offset(sample, blocks.far_centre, ui) * 1e12)
+    say("tap_lag_ps", blocks.params.tap_lag_ps)
 
 
 # LANE STAGE
@@ -728,6 +824,12 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     except measure.MeasurementError as error:
         print(f"lane bench: no eye centre ({error})", file=sys.stderr)
 
+    # the tap's own edges at rx_front against the next sampling instant
+    tap_edges = measure.edge_clearance_both(waves["tap_data"], vdd / 2, np.concatenate((even, odd)), start)
+    say("tap_rise_to_sample_ps", tap_edges.rising * 1e12)
+    say("tap_fall_to_sample_ps", tap_edges.falling * 1e12)
+    say("tap_edge_to_sample_ps", tap_edges.worst * 1e12)
+
     # supply and VTT
     energy_pj = measure.energy_per_bit(waves["supply"], vdd, start, stop - ui, corner.rate)
     say("energy_pj", energy_pj)
@@ -758,25 +860,41 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     dc_high, dc_low = echoed(last["hybrid_dc"].log, "dc_high"), echoed(last["hybrid_dc"].log, "dc_low")
     say("hybrid_dc_mv", abs((dc_high[0] - dc_high[1]) - (dc_low[0] - dc_low[1])) * 1e3)
 
-    # the model's eye over exactly these bits
-    replay = replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd, even_bits,
-                       odd_bits)
+    # the model's eye over exactly these bits and neighbours, and its echo over the silent run's
+    replay, silent = replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd)
+    run = model.replay_eye(trained.params_path, silent, corner.folder / "replay_silent")
+    say("model_echo_mv", run.figures["model_echo_mv"])
+    say("silent_echo_error_pct", model.eye_error_pct(run.figures["model_echo_mv"], echo.worst * 1e3, "echo"))
     run = model.replay_eye(trained.params_path, replay, corner.folder / "replay")
     say("model_eye_mv", run.figures["model_eye_mv"])
     say("eye_error_pct", model.eye_error_pct(run.figures["model_eye_mv"], eye.worst * 1e3))
 
 
-def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd, even_bits, odd_bits):
-    """What the model needs to replay the lane's compared bits: their window and slicers, and our own bit's place."""
+def bench_aggressors(corner):
+    """The lane deck's neighbours as the model's replay takes them."""
     from noonecho import model
 
-    vdd = corner.vdd
-    even_index = np.round((even - plan.sample) / corner.ui).astype(int)
-    odd_index = np.round((odd - plan.sample) / corner.ui).astype(int)
+    return tuple(model.Aggressor("next" if node.startswith("near") else "fext", order, seed,
+                                 NEIGHBOUR_PHASE * corner.ui * 1e12)
+                 for node, (order, seed) in NEIGHBOUR_SEEDS.items())
+
+
+def window_of(plan, corner, even, odd):
+    """The far bits that the sampling instants take, in order, and 1 when the odd slicer takes the even ones."""
+    even_index = np.round((np.asarray(even) - plan.sample) / corner.ui).astype(int)
+    odd_index = np.round((np.asarray(odd) - plan.sample) / corner.ui).astype(int)
     indices = np.sort(np.concatenate((even_index, odd_index)))
-    if np.any(np.diff(indices) != 1):
+    if not len(even_index) or not len(odd_index) or np.any(np.diff(indices) != 1):
         raise BenchError("the sampling instants do not take every far bit once")
-    parity = int(odd_index[0] % 2 == 0)
+    return indices, int(odd_index[0] % 2 == 0)
+
+
+def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd):
+    """What the model needs to replay the lane's compared bits with the bench's neighbours, and the silent run."""
+    from noonecho import model
+
+    indices, parity = window_of(plan, corner, even, odd)
+    quiet_indices, quiet_parity = window_of(plan, corner, quiet_even, quiet_odd)
 
     # our own bit at each sampling instant, from the pad of the silent run
     pad = quiet["pad"]
@@ -784,16 +902,20 @@ def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd
     instants = np.sort(np.concatenate((quiet_even, quiet_odd)))
     pad_index = np.round((instants - plan.sample) / corner.ui).astype(int)
     pad_bits = (pad.at(instants) > level).astype(int)
-    near_bits = prbs.bits_of_words(words) if hasattr(prbs, "bits_of_words") else \
-        np.array([(int(word) >> bit) & 1 for word in words for bit in range(16)])
+    near_bits = np.array([(int(word) >> bit) & 1 for word in words for bit in range(16)])
     own = measure.compare_streams(pad_bits, near_bits, -len(near_bits), 16, min_overlap=48)
     if own.errors:
         raise BenchError(f"our pad's bits disagree with the sent words in {own.errors} places")
     own_offset = -int(pad_index[0]) - own.lag
-    return model.Replay(labels=list(np.asarray(far_bits)[indices]), first=int(indices[0]), parity=parity,
-                        own_offset=own_offset, near_seed=NEAR_SEED, far_seed=FAR_SEED, balance=codes["balance"],
-                        tap=codes["tap"], trim_even=codes["trim_even"], trim_odd=codes["trim_odd"],
-                        rx_phase=codes["rx_phase"], tx_phase=codes["tx_phase"])
+    codes_kept = dict(near_seed=NEAR_SEED, far_seed=FAR_SEED, balance=codes["balance"], tap=codes["tap"],
+                      trim_even=codes["trim_even"], trim_odd=codes["trim_odd"], rx_phase=codes["rx_phase"],
+                      tx_phase=codes["tx_phase"], own_offset=own_offset)
+    far_bits = np.asarray(far_bits)
+    active = model.Replay(labels=list(far_bits[indices]), first=int(indices[0]), parity=parity,
+                          aggressors=bench_aggressors(corner), **codes_kept)
+    silent = model.Replay(labels=list(far_bits[quiet_indices]), first=int(quiet_indices[0]), parity=quiet_parity,
+                          silent=True, **codes_kept)
+    return active, silent
 
 
 # SHARED STAGES

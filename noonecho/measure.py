@@ -231,6 +231,73 @@ def edge_clearance(edges, instants) -> float:
     return float(np.min(instants[following[inside]] - edges[inside]))
 
 
+@dataclass(frozen=True)
+class Clearance:
+    rising: float
+    falling: float
+    worst: float
+
+
+def edge_clearance_both(wave: Wave, level: float, instants, start: float | None = None) -> Clearance:
+    """Each direction's edges of wave to the next sampling instant, and the worse of the two."""
+    found = []
+    for direction in ("rising", "falling"):
+        edges = crossings(wave, level, direction)
+        if start is not None:
+            edges = edges[edges > start]
+        if not len(edges):
+            raise MeasurementError(f"{wave.name or 'waveform'}: no {direction} edge")
+        found.append(edge_clearance(edges, instants))
+    return Clearance(found[0], found[1], min(found))
+
+
+def edge_lag(reference: Wave, follower: Wave, reference_level: float, follower_level: float, start: float,
+             stop: float, ui: float, earliest: float, latest: float) -> float:
+    """Time from an edge of reference to the edge of follower that carries the same bit, mean of all.
+
+    Both carry the same bits, so the follower's bit is found by the best agreement of the two streams over
+    lags from earliest to latest, which tells a lag of whole UIs apart; each edge is then paired with the
+    follower's edge of the same direction nearest that lag."""
+    if not start < stop or not earliest < latest or ui <= 0:
+        raise MeasurementError("edge lag needs a window, a range of lags and a positive UI")
+    step = ui / 50
+    grid = np.arange(start, stop, step)
+    if len(grid) < 100 or grid[0] < reference.start or grid[-1] + latest > follower.stop or \
+            grid[0] + earliest < follower.start:
+        raise MeasurementError("edge lag: the window and lags reach outside the waveforms")
+    ones = reference.at(grid) > reference_level
+    shifts = np.arange(int(np.floor(earliest / step)), int(np.ceil(latest / step)) + 1)
+    agreement = np.array([np.mean(ones == (follower.at(grid + shift * step) > follower_level)) for shift in shifts])
+    best = int(np.argmax(agreement))
+    if agreement[best] < 0.9:
+        raise MeasurementError(f"edge lag: the two streams agree in {agreement[best]:.0%} at best, so they do "
+                               "not carry the same bits")
+    coarse = shifts[best] * step
+    lags = []
+    for direction in ("rising", "falling"):
+        own = crossings(reference, reference_level, direction)
+        own = own[(own >= start) & (own <= stop)]
+        other = crossings(follower, follower_level, direction)
+        for edge in own:
+            if len(other):
+                nearest = other[np.argmin(np.abs(other - edge - coarse))]
+                if abs(nearest - edge - coarse) < ui / 3:
+                    lags.append(nearest - edge)
+    if len(lags) < 4:
+        raise MeasurementError(f"edge lag: {len(lags)} edges paired, four or more needed")
+    return float(np.mean(lags))
+
+
+def sampling_offset(sample: float, centre: float, ui: float) -> float:
+    """Sampling instant against an eye's centre, folded into -ui/2 .. ui/2."""
+    for name, value in (("sampling instant", sample), ("centre", centre), ("UI", ui)):
+        if value is None or not np.isfinite(value):
+            raise MeasurementError(f"the {name} is not a number: {value!r}")
+    if ui <= 0:
+        raise MeasurementError("the UI must be positive")
+    return float((sample - centre + ui / 2) % ui - ui / 2)
+
+
 # ECHO
 
 @dataclass(frozen=True)

@@ -354,6 +354,14 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
 
 # REPLAY
 
+@dataclass(frozen=True)
+class Aggressor:
+    kind: str             # next (a neighbour at our end) or fext (one at the far end)
+    order: int            # PRBS order of its bits
+    seed: int
+    launch_ps: float      # its bit n's edge after far bit n's launch
+
+
 @dataclass
 class Replay:
     labels: list          # far bits the lane compared, in order
@@ -368,6 +376,8 @@ class Replay:
     trim_odd: int = 32
     rx_phase: int = 16
     tx_phase: int = 16
+    silent: bool = False  # far end idle: the replay gives the echo instead of the eye
+    aggressors: tuple = ()
 
 
 def write_replay(replay, path):
@@ -378,36 +388,47 @@ def write_replay(replay, path):
         raise ModelError("replay seeds must be nonzero PRBS7 and PRBS15 states")
     if replay.parity not in (0, 1) or replay.first < 0:
         raise ModelError("replay parity must be 0 or 1 and its window must start at 0 or later")
+    lines = []
+    for aggressor in replay.aggressors:
+        if aggressor.kind not in ("next", "fext") or aggressor.order not in (7, 15) \
+                or not 0 < aggressor.seed < 2 ** aggressor.order or not math.isfinite(aggressor.launch_ps):
+            raise ModelError(f"replay aggressor {aggressor} is not a NEXT or FEXT PRBS7 or PRBS15 neighbour")
+        lines.append(f"{aggressor.kind} {aggressor.order} {aggressor.seed} {aggressor.launch_ps:.3f}\n")
+    if len(lines) > 4:
+        raise ModelError("the replay takes four aggressors at most")
     Path(path).write_text(
         f"near_seed {replay.near_seed} far_seed {replay.far_seed} own_offset {replay.own_offset} first {replay.first} "
         f"count {len(labels)} parity {replay.parity}\n"
         f"balance {replay.balance} tap {replay.tap} trim_even {replay.trim_even} trim_odd {replay.trim_odd} "
         f"rx_phase {replay.rx_phase} tx_phase {replay.tx_phase}\n"
+        f"far {int(not replay.silent)} aggressors {len(lines)}\n" + "".join(lines) +
         f"labels {labels}\n")
 
 
 def replay_eye(params_path, replay, folder, timeout=600):
-    """The model's noiseless eye over exactly the lane's bits, worst of the even and odd slicer, in mV."""
+    """The model's noiseless eye over exactly the lane's bits, worst of the even and odd slicer, in mV; with
+    the far end silent, the largest input at either slicer instead, as the lane's echo."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bits = folder / "replay_bits.txt"
     write_replay(replay, bits)
+    kind = "echo" if replay.silent else "eye"
     run = run_model("replay", folder, [MODEL / "link_model.sv", MODEL / "replay.sv"],
                     [f"params={Path(params_path).resolve()}", f"bits={bits.resolve()}"],
-                    ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv", "replay_bits", "model_assertions"),
-                    timeout)
+                    (f"model_{kind}_mv", f"model_{kind}_even_mv", f"model_{kind}_odd_mv", "replay_bits",
+                     "model_assertions"), timeout)
     if run.figures["model_assertions"]:
         raise ModelError(f"the replay met {run.figures['model_assertions']:g} assertion failures")
     return run
 
 
-def eye_error_pct(model_eye_mv, lane_eye_mv):
-    """|model - lane| / lane in percent; a closed or missing lane eye gives no figure."""
+def eye_error_pct(model_eye_mv, lane_eye_mv, what="eye"):
+    """|model - lane| / lane in percent; a closed or missing lane eye (or echo) gives no figure."""
     for name, value in (("model", model_eye_mv), ("lane", lane_eye_mv)):
         if value is None or not math.isfinite(value):
-            raise ModelError(f"the {name} eye is not a number: {value!r}")
+            raise ModelError(f"the {name} {what} is not a number: {value!r}")
     if lane_eye_mv <= 0:
-        raise ModelError(f"the lane eye is closed ({lane_eye_mv:g} mV), so the agreement has no reference")
+        raise ModelError(f"the lane {what} is {lane_eye_mv:g} mV, so the agreement has no reference")
     return abs(model_eye_mv - lane_eye_mv) / lane_eye_mv * 100
 
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import lane  # noqa: E402
+from noonecho import prbs  # noqa: E402
 
 UI = 500e-12
 VDD = 1.2
@@ -343,3 +344,186 @@ def test_lane_deck_options_follow_the_solver():
         text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver)[0])
         assert f".options {options}" in text
         assert (".options klu\n" in text) == ("klu" in options)
+
+
+# CODE WIDTHS
+
+def test_echo_codes_span_every_width():
+    assert lane.echo_codes(32) == (0, 4, 8, 12, 16, 20, 24, 28, 31)
+    assert lane.echo_codes(128) == (0, 16, 32, 48, 64, 80, 96, 112, 127)
+    assert lane.ECHO_CODES == lane.echo_codes(2 ** lane.BALANCE_BITS)
+
+
+@pytest.mark.parametrize("phase_bits, balance_bits", [(5, 5), (6, 7)])
+def test_lane_deck_pins_follow_the_widths(monkeypatch, phase_bits, balance_bits):
+    for name, bits in (("RX_PHASE_BITS", phase_bits), ("TX_PHASE_BITS", phase_bits), ("BALANCE_BITS", balance_bits)):
+        monkeypatch.setattr(lane, name, bits)
+    corner_ = corner(Path("."))
+    codes = {"pu": 12, "pd": 11, "balance": 2 ** balance_bits - 1, "tap": -1, "trim_even": 31, "trim_odd": 31,
+             "rx_phase": 2 ** phase_bits - 1, "tx_phase": 14}
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    pins = text.split("xslice ", 1)[1].split(" slice\n", 1)[0]
+    for name, bits in (("balance", balance_bits), ("rx_phase", phase_bits), ("tx_phase", phase_bits)):
+        assert f" {name}{bits - 1} " in pins and f" {name}{bits} " not in pins
+        assert f"v_{name}{bits - 1} " in text and f"v_{name}{bits} " not in text
+    assert f"v_balance{balance_bits - 1} src_balance{balance_bits - 1} 0 1.2" in text
+    hybrid = "\n".join(lane.hybrid(corner_, 2 ** balance_bits - 1))
+    assert f"balance{balance_bits - 1} idle rep" in hybrid
+    with pytest.raises(lane.BenchError):
+        lane.hybrid(corner_, 2 ** balance_bits)
+
+
+def echo_table(folder, amplitude, start=1e-9):
+    """Our pad rising at start, and a one-UI echo pulse of the given height at the slicer input."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.arange(0, start + 8e-9, 5e-12)
+    pad = np.interp(time, [start - 20e-12, start + 20e-12, start + UI - 20e-12, start + UI + 20e-12], [0.3, 0.9, 0.9, 0.3])
+    pulse = amplitude * np.interp(time, [start, start + 100e-12, start + UI, start + UI + 100e-12], [0, 1, 1, 0])
+    write_table(folder / "echo.txt", time, [0.6 + pulse, np.full_like(time, 0.6), pad])
+
+
+def test_echo_tables_interpolate_across_seven_bits(tmp_path):
+    codes = lane.echo_codes(128)
+    folders = {}
+    for code in codes:
+        folders[code] = tmp_path / f"echo_{code}"
+        echo_table(folders[code], 0.001 * (code - 64))
+    filled, levels, cursors = lane.echo_pulses(corner(tmp_path), folders, 1e-9, count=128)
+    assert filled.shape[0] == len(levels) == len(cursors) == 128
+    # r0 sits half a UI after our edge, on the pulse's top
+    assert cursors[100][lane.ECHO_PRE] == pytest.approx(0.036, abs=1e-6)
+    assert cursors[5][lane.ECHO_PRE] == pytest.approx(-0.059, abs=1e-6)
+    with pytest.raises(lane.BenchError):
+        lane.echo_pulses(corner(tmp_path), {code: folders[code] for code in codes[:-1]}, 1e-9, count=128)
+
+
+# TAP TIMING AND TRANSIENT
+
+def tap_timing(folder, lag, period=UI, isolated=True):
+    """Our pad and tap_data carrying one PRBS7 stream, tap_data lag later, tap_data_b its complement."""
+    time = np.arange(0, 30e-9, 2e-12)
+    bits = prbs.prbs_bits(7, 60, 0x7F) if isolated else np.arange(60) % 2
+
+    def nrz(first, low, high, edge):
+        points_t, points_v = [0.0], [low + (high - low) * bits[0]]
+        for index in range(1, len(bits)):
+            at = first + index * period
+            points_t += [at - edge / 2, at + edge / 2]
+            points_v += [low + (high - low) * bits[index - 1], low + (high - low) * bits[index]]
+        return np.interp(time, points_t, points_v)
+
+    tap = nrz(1e-9 + lag, 0.0, VDD, 70e-12)
+    write_table(folder / "tap_timing.txt", time, [nrz(1e-9, 0.3, 0.9, 40e-12), tap, VDD - tap])
+
+
+@pytest.mark.parametrize("lag", [UI + 160e-12, UI - 80e-12])
+def test_tap_lag_read_from_the_timing_deck(tmp_path, lag):
+    tap_timing(tmp_path, lag)
+    assert lane.tap_lag(corner(tmp_path), tmp_path) == pytest.approx(lag, abs=1e-12)
+
+
+def test_tap_lag_missing_file_fails(tmp_path):
+    with pytest.raises(Exception):
+        lane.tap_lag(corner(tmp_path), tmp_path)
+
+
+def test_tap_edge_shapes_want_an_edge_alone(tmp_path):
+    tap_timing(tmp_path, UI + 100e-12)
+    shapes = lane.tap_edge_shapes(corner(tmp_path), tmp_path)
+    times, rising, rising_b = shapes["rising"]
+    assert rising[0] == pytest.approx(0.0) and rising[-1] == pytest.approx(VDD)
+    assert rising_b[0] == pytest.approx(VDD) and rising_b[-1] == pytest.approx(0.0)
+    assert np.interp(0.0, times, rising) == pytest.approx(VDD / 2, abs=0.01)
+    assert shapes["falling"][1][0] == pytest.approx(VDD) and shapes["falling"][1][-1] == pytest.approx(0.0)
+    tap_timing(tmp_path, UI + 100e-12, isolated=False)
+    with pytest.raises(lane.BenchError, match="clear"):
+        lane.tap_edge_shapes(corner(tmp_path), tmp_path)
+
+
+def test_tap_wave_deck_replays_both_edges_at_its_magnitude():
+    times = np.array([-150e-12, 0.0, 350e-12])
+    shapes = {"rising": (times, np.array([0.0, 0.6, 1.2]), np.array([1.2, 0.6, 0.0])),
+              "falling": (times, np.array([1.2, 0.6, 0.0]), np.array([0.0, 0.6, 1.2]))}
+    text = "\n".join(lane.tap_wave_deck(corner(Path(".")), 5, shapes))
+    assert "v_tap_data port_tap_data 0 pwl(0.00000e+00 0 1.35000e-09 0 1.50000e-09 0.6 1.85000e-09 1.2 " \
+           "3.35000e-09 1.2 3.50000e-09 0.6 3.85000e-09 0)" in text
+    assert "v_tap_data_b port_tap_data_b 0 pwl(0.00000e+00 1.2 " in text
+    assert "v_tap0 src_tap0 0 1.2" in text and "v_tap1 src_tap1 0 0" in text and "v_tap2 src_tap2 0 1.2" in text
+    assert "wrdata tap_wave.txt" in text
+
+
+def tap_wave_table(folder, stop=6e-9):
+    """The slicer input at 10 mV, stepping -120 mV after the rise with a 50 ps time constant and back after the fall."""
+    time = np.arange(0, stop, 2e-12)
+    after_rise = np.clip(time - lane.TAP_RISE, 0, None)
+    after_fall = np.clip(time - lane.TAP_FALL, 0, None)
+    differential = 0.010 - 0.120 * (1 - np.exp(-after_rise / 50e-12)) + 0.120 * (1 - np.exp(-after_fall / 50e-12))
+    write_table(folder / "tap_wave.txt", time, [0.6 + differential, np.full_like(time, 0.6), np.zeros_like(time)])
+
+
+def test_tap_waves_from_the_level_before_each_edge(tmp_path):
+    tap_wave_table(tmp_path)
+    found = lane.tap_waves(tmp_path)
+    grid = np.arange(lane.TAP_WAVE_START, lane.TAP_WAVE_STOP + lane.GRID / 2, lane.GRID)
+    at_100 = int(np.argmin(np.abs(grid - 100e-12)))
+    assert found["rising"][0] == 0.0 and found["falling"][0] == 0.0
+    assert found["rising"][at_100] == pytest.approx(-0.120 * (1 - np.exp(-2)), abs=1e-4)
+    assert found["falling"][at_100] == pytest.approx(0.120 * (1 - np.exp(-2)), abs=1e-4)
+    assert found["rising"][-1] == pytest.approx(-0.120, abs=1e-6)
+
+
+def test_tap_waves_refuse_a_short_or_missing_run(tmp_path):
+    tap_wave_table(tmp_path, stop=4.5e-9)
+    with pytest.raises(lane.BenchError, match="settled"):
+        lane.tap_waves(tmp_path)
+    with pytest.raises(Exception):
+        lane.tap_waves(tmp_path / "none")
+
+
+# REPLAY WINDOWS
+
+def test_window_of_takes_every_bit_once_and_the_parity():
+    plan = lane.Plan(far_launch=4e-9, sample=4.35e-9, clock_first_rise=0, tx_first_rise=0)
+    even = plan.sample + UI * np.arange(10, 30, 2) + 3e-12
+    odd = plan.sample + UI * np.arange(11, 31, 2) - 4e-12
+    indices, parity = lane.window_of(plan, corner(Path(".")), even, odd)
+    assert list(indices) == list(range(10, 30)) and parity == 0
+    assert lane.window_of(plan, corner(Path(".")), odd, even)[1] == 1
+    with pytest.raises(lane.BenchError):
+        lane.window_of(plan, corner(Path(".")), even[:-2], odd)
+    with pytest.raises(lane.BenchError):
+        lane.window_of(plan, corner(Path(".")), even, [])
+
+
+def test_bench_aggressors_are_the_lane_decks_neighbours():
+    aggressors = lane.bench_aggressors(corner(Path(".")))
+    assert [(a.kind, a.order, a.seed) for a in aggressors] == [("next", 7, 0x11), ("next", 7, 0x5B),
+                                                              ("fext", 15, 0x2D77), ("fext", 15, 0x0F0F)]
+    assert all(a.launch_ps == pytest.approx(UI / 3 * 1e12) for a in aggressors)
+    text = "\n".join(lane.neighbours(corner(Path(".")), 8, 4e-9))
+    assert f"{4e-9 + UI / 3 + UI - lane.EDGE / 2:.5e}" in text or f"{4e-9 + UI / 3 + 2 * UI - lane.EDGE / 2:.5e}" in text
+
+
+# LOCKS
+
+def test_held_lock_lets_one_holder_in_at_a_time(tmp_path):
+    import threading
+    import common
+
+    order = []
+    inside = threading.Event()
+
+    def second():
+        inside.wait()
+        with common.held_lock(tmp_path / "kept"):
+            order.append("second")
+
+    thread = threading.Thread(target=second)
+    thread.start()
+    with common.held_lock(tmp_path / "kept") as folder:
+        inside.set()
+        thread.join(0.3)
+        order.append("first")
+        assert folder == tmp_path / "kept" and (folder / "lock").is_file()
+    thread.join(5)
+    assert order == ["first", "second"]

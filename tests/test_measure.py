@@ -541,3 +541,72 @@ def test_edge_clearance_refuses_empty_input():
         measure.edge_clearance([], [1.0])
     with pytest.raises(measure.MeasurementError):
         measure.edge_clearance([3.0], [1.0, 2.0])
+
+
+# TAP EDGES
+
+def test_edge_clearance_both_picks_the_worse_direction_in_either_order():
+    instants = 0.3e-9 + UI * np.arange(40)
+    rise_only = Wave(np.array([0.0, 0.5e-9, 0.54e-9, 3e-9]), np.array([0.0, 0.0, VDD, VDD]))
+    with pytest.raises(MeasurementError, match="falling"):
+        measure.edge_clearance_both(rise_only, VDD / 2, instants)
+
+    # rising edges 250 ps before an instant and falling ones 120 ps before, then the other way round
+    time = np.array([0.0, 1.03e-9, 1.07e-9, 2.16e-9, 2.20e-9, 4e-9])
+    late_fall = Wave(time, np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0]))
+    late_rise = Wave(time, np.array([VDD, VDD, 0.0, 0.0, VDD, VDD]))
+    one = measure.edge_clearance_both(late_fall, VDD / 2, instants)
+    other = measure.edge_clearance_both(late_rise, VDD / 2, instants)
+    assert one.rising == pytest.approx(250e-12, abs=1e-13) and one.falling == pytest.approx(120e-12, abs=1e-13)
+    assert other.rising == pytest.approx(120e-12, abs=1e-13) and other.falling == pytest.approx(250e-12, abs=1e-13)
+    assert one.worst == other.worst == pytest.approx(120e-12, abs=1e-13)
+
+
+def test_edge_clearance_both_leaves_out_edges_before_start():
+    time = np.array([0.0, 0.26e-9, 0.30e-9, 1.03e-9, 1.07e-9, 2.16e-9, 2.20e-9, 4e-9])
+    wave = Wave(time, np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD]))
+    instants = 0.3e-9 + UI * np.arange(8)
+    assert measure.edge_clearance_both(wave, VDD / 2, instants).worst == pytest.approx(20e-12, abs=1e-13)
+    assert measure.edge_clearance_both(wave, VDD / 2, instants, start=0.5e-9).worst == \
+        pytest.approx(120e-12, abs=1e-13)
+
+
+@pytest.mark.parametrize("lag", [560e-12, 180e-12, -90e-12])
+def test_edge_lag_finds_the_same_bit(lag):
+    bits = list(prbs.prbs_bits(7, 60, 0x7F))
+    reference = logic_wave(bits, UI, 1e-9, name="pad")
+    follower = logic_wave(bits, UI, 1e-9 + lag, edge=70e-12, name="tap")
+    found = measure.edge_lag(reference, follower, VDD / 2, VDD / 2, 5e-9, 25e-9, UI, -UI, 3 * UI)
+    assert found == pytest.approx(lag, abs=1e-12)
+
+
+def test_edge_lag_tells_whole_ui_apart():
+    # the follower carries the bit before, so its edges sit one UI plus 60 ps after the same bit's
+    bits = list(prbs.prbs_bits(7, 60, 0x7F))
+    reference = logic_wave(bits, UI, 1e-9)
+    follower = logic_wave(bits, UI, 1e-9 + UI + 60e-12)
+    found = measure.edge_lag(reference, follower, VDD / 2, VDD / 2, 5e-9, 25e-9, UI, -UI, 3 * UI)
+    assert found == pytest.approx(UI + 60e-12, abs=1e-12)
+
+
+def test_edge_lag_refuses_other_bits_and_short_windows():
+    reference = logic_wave(list(prbs.prbs_bits(7, 60, 0x7F)), UI, 1e-9)
+    inverted = logic_wave([1 - bit for bit in prbs.prbs_bits(7, 60, 0x7F)], UI, 1e-9)
+    other = logic_wave(list(prbs.prbs_bits(15, 60, 0x1ACE)), UI, 1e-9)
+    for follower in (inverted, other):
+        with pytest.raises(MeasurementError, match="agree"):
+            measure.edge_lag(reference, follower, VDD / 2, VDD / 2, 5e-9, 25e-9, UI, -UI, 3 * UI)
+    with pytest.raises(MeasurementError):
+        measure.edge_lag(reference, reference, VDD / 2, VDD / 2, 5e-9, 40e-9, UI, -UI, 3 * UI)
+    with pytest.raises(MeasurementError):
+        measure.edge_lag(reference, reference, VDD / 2, VDD / 2, 25e-9, 5e-9, UI, -UI, 3 * UI)
+
+
+def test_sampling_offset_folds_into_one_ui():
+    assert measure.sampling_offset(360e-12, 340e-12, UI) == pytest.approx(20e-12)
+    assert measure.sampling_offset(340e-12, 360e-12, UI) == pytest.approx(-20e-12)
+    assert measure.sampling_offset(360e-12 + 3 * UI, 340e-12, UI) == pytest.approx(20e-12)
+    assert measure.sampling_offset(100e-12, 580e-12, UI) == pytest.approx(20e-12)
+    for sample, centre, ui in ((float("nan"), 0.0, UI), (0.0, None, UI), (0.0, 0.0, 0.0)):
+        with pytest.raises(MeasurementError):
+            measure.sampling_offset(sample, centre, ui)

@@ -390,3 +390,146 @@ def write_columns(path, time, *columns):
     path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
+
+
+# TAP TRANSIENT
+
+TAP_GRID = np.arange(-200.0, 1500.0 + 5.0, 10.0)
+
+
+def tap_rows(spike, step):
+    """Off and full-scale moves after an edge: a feedthrough spike of 30 ps and a 60 ps settling of the step."""
+    after = np.clip(TAP_GRID, 0.0, None)
+    lit = TAP_GRID >= 0.0
+    feed = spike * np.exp(-after / 30.0) * lit
+    return [list(feed), list(feed + step * (1.0 - np.exp(-after / 60.0)) * lit)]
+
+
+def with_tap_wave(params, lag_ps):
+    full = params.tap_mv[-1] - params.tap_mv[31]
+    return dataclasses.replace(params, format=model.FORMAT, tap_lag_ps=lag_ps, tap_wave_start_ps=-200.0,
+                               tap_rise_mv=tap_rows(8.0, -2.0 * full), tap_fall_mv=tap_rows(-5.0, 2.0 * full))
+
+
+def tap_transient(params, first, count, tap, rx, tx):
+    """The tap's moves at our samples by direct sum over the edges of bits k .. k - 4."""
+    ui = params.ui_ps
+    near = 2.0 * prbs.prbs_bits(7, first + count + 64, 0x7F) - 1.0
+    phase = (params.sample_ps[rx] - params.edge_ps[tx]) % ui
+    magnitude = abs(tap)
+    ratio = (params.tap_mv[31 + magnitude] - params.tap_mv[31]) / (params.tap_mv[62] - params.tap_mv[31])
+
+    def wave(rows, time):
+        off, full = (np.interp(time, TAP_GRID, row, left=0.0, right=row[-1]) for row in rows)
+        return off + ratio * (full - off)
+
+    values = []
+    for k in range(first, first + count):
+        y = 0.0
+        for o in range(5):
+            if near[k - o] == near[k - o - 1]:
+                continue
+            rows = params.tap_rise_mv if (near[k - o] > near[k - o - 1]) != (tap < 0) else params.tap_fall_mv
+            time = phase + o * ui - params.tap_lag_ps
+            y += wave(rows, time) - (wave(rows, 1e9) if o > 0 else 0.0)
+        values.append(y)
+    return np.array(values)
+
+
+@pytest.mark.parametrize("tap, late", [(-9, 60.0), (12, 160.0), (12, -40.0)])
+def test_tap_transient_matches_a_direct_sum(tmp_path, tap, late):
+    settled = model.read_params(TT)
+    phase = (settled.sample_ps[16] - settled.edge_ps[16]) % settled.ui_ps
+    # the edge of bit k - 1 lands `late` ps before the sample of bit k
+    params = with_tap_wave(settled, phase + settled.ui_ps - late)
+    figures = probe(tmp_path, params, balance=6, tap=tap, rx=16, tx=16)
+    sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
+    moves = tap_transient(params, 400, 48, tap, 16, 16)
+    assert sampled == pytest.approx(direct_inputs(settled, 400, 48, 6, tap, 16, 16) + moves, abs=0.01)
+    assert np.max(np.abs(moves)) > 1.0
+
+
+def test_format_one_reads_with_the_tap_settled(tmp_path):
+    params = model.read_params(TT)
+    assert params.format == 1 and params.tap_lag_ps == 0.0 and params.xtalk_launch_ps == 0.0
+    with pytest.raises(model.ModelError):
+        model.write_params(params, tmp_path / "p.txt")
+    model.write_params(with_tap_wave(params, 600.0), tmp_path / "p.txt")
+    again = model.read_params(tmp_path / "p.txt")
+    assert again.format == model.FORMAT and again.tap_lag_ps == 600.0
+    assert np.shape(again.tap_rise_mv) == (2, len(TAP_GRID))
+
+
+@pytest.mark.parametrize("damage", ["drop", "odd"])
+def test_damaged_tap_wave_fails(tmp_path, damage):
+    model.write_params(with_tap_wave(model.read_params(TT), 600.0), tmp_path / "p.txt")
+    lines = (tmp_path / "p.txt").read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("tap_fall_mv "))
+    if damage == "drop":
+        del lines[index]
+    else:
+        words = lines[index].split()
+        lines[index] = " ".join([words[0], str(int(words[1]) - 1)] + words[2:-1])
+    (tmp_path / "damaged.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "damaged.txt")
+    # the model refuses it too
+    with pytest.raises(model.ModelError):
+        probe(tmp_path, tmp_path / "damaged.txt")
+
+
+# REPLAY WITH NEIGHBOURS AND SILENT
+
+def with_next_pulse(params, height=8.0, width_ps=200.0):
+    time = params.far_start_ps + params.grid_ps * np.arange(len(params.far_pulse_mv))
+    pulse = list(np.where((time >= 0.0) & (time < width_ps), height, 0.0))
+    return dataclasses.replace(params, xtalk_start_ps=params.far_start_ps, next_pulse_mv=pulse,
+                               fext_pulse_mv=[0.0] * len(pulse))
+
+
+@pytest.mark.parametrize("launch, eye", [(400.0, 92.0), (250.0, 100.0), (-100.0, 92.0)])
+def test_replay_neighbour_at_its_phase(tmp_path, launch, eye):
+    # the 8 mV pulse lasts 200 ps from the neighbour's edge, and our sample is 500 ps after the far bit's
+    model.write_params(with_next_pulse(synthetic(amplitude=100.0)), tmp_path / "p.txt")
+    labels = prbs.prbs_bits(15, 224, 0x1ACE)[64:]
+    replay = model.Replay(labels=list(labels), first=64, parity=0, own_offset=5, near_seed=0x7F, far_seed=0x1ACE,
+                          balance=6, tap=0, aggressors=(model.Aggressor("next", 7, 0x11, launch),))
+    figures = model.replay_eye(tmp_path / "p.txt", replay, tmp_path / f"replay_{launch:g}").figures
+    assert figures["model_eye_mv"] == pytest.approx(eye, abs=1e-3)
+
+
+def test_replay_silent_gives_the_largest_echo(tmp_path):
+    params = synthetic(amplitude=100.0)
+    time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
+    echo = list(np.where((time >= 0.0) & (time < 500.0), 20.0, 0.0))
+    model.write_params(dataclasses.replace(params, echo_pulse_mv=[echo] * 32), tmp_path / "p.txt")
+    for tap, expected in ((0, 10.0), (-1, 12.0), (1, 12.0)):
+        replay = model.Replay(labels=[0] * 96, first=64, parity=1, own_offset=5, near_seed=0x7F, far_seed=0x1ACE,
+                              balance=6, tap=tap, silent=True)
+        figures = model.replay_eye(tmp_path / "p.txt", replay, tmp_path / f"silent_{tap}").figures
+        assert figures["model_echo_mv"] == pytest.approx(expected, abs=1e-3)
+        assert "model_eye_mv" not in figures
+
+
+def test_replay_refuses_a_garbled_aggressor(tmp_path):
+    for aggressor in (model.Aggressor("xtalk", 7, 0x11, 0.0), model.Aggressor("next", 9, 0x11, 0.0),
+                      model.Aggressor("fext", 15, 0, 0.0), model.Aggressor("next", 7, 0x11, float("nan"))):
+        replay = model.Replay(labels=[0, 1] * 40, first=64, parity=0, own_offset=0, near_seed=0x7F, far_seed=0x1ACE,
+                              balance=6, tap=0, aggressors=(aggressor,))
+        with pytest.raises(model.ModelError):
+            model.write_replay(replay, tmp_path / "bits.txt")
+    text = (tmp_path / "bits.txt")
+    replay = model.Replay(labels=[0, 1] * 40, first=64, parity=0, own_offset=0, near_seed=0x7F, far_seed=0x1ACE,
+                          balance=6, tap=0, aggressors=(model.Aggressor("next", 7, 0x11, 0.0),))
+    model.write_replay(replay, text)
+    damaged = text.read_text().replace("next 7 17", "next 7 x")
+    text.write_text(damaged)
+    with pytest.raises(model.ModelError):
+        model.run_model("replay", tmp_path / "garbled", [LINK, model.MODEL / "replay.sv"],
+                        [f"params={TT}", f"bits={text}"], ("model_eye_mv",))
+
+
+def test_silent_echo_error():
+    assert model.eye_error_pct(12.0, 10.0, "echo") == pytest.approx(20.0)
+    with pytest.raises(model.ModelError, match="echo"):
+        model.eye_error_pct(12.0, 0.0, "echo")
