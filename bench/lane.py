@@ -862,12 +862,12 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
 
     # the model's eye over exactly these bits and neighbours, and its echo over the silent run's
     replay, silent = replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd, even, odd)
-    run = model.replay_eye(trained.params_path, silent, corner.folder / "replay_silent")
-    say("model_echo_mv", run.figures["model_echo_mv"])
-    say("silent_echo_error_pct", model.eye_error_pct(run.figures["model_echo_mv"], echo.worst * 1e3, "echo"))
     run = model.replay_eye(trained.params_path, replay, corner.folder / "replay")
     say("model_eye_mv", run.figures["model_eye_mv"])
     say("eye_error_pct", model.eye_error_pct(run.figures["model_eye_mv"], eye.worst * 1e3))
+    run = model.replay_eye(trained.params_path, silent, corner.folder / "replay_silent")
+    say("model_echo_mv", run.figures["model_echo_mv"])
+    say("silent_echo_error_pct", model.eye_error_pct(run.figures["model_echo_mv"], echo.worst * 1e3, "echo"))
 
 
 def bench_aggressors(corner):
