@@ -824,6 +824,11 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     except measure.MeasurementError as error:
         print(f"lane bench: no eye centre ({error})", file=sys.stderr)
 
+    # where the lane samples against where the model samples, from the far bits' launch
+    lane_sample = measure.mean_instant(np.concatenate((even, odd)), plan.far_launch, ui)
+    model_sample = np.asarray(blocks.params.sample_ps)[codes["rx_phase"]] * 1e-12
+    say("lane_sample_offset_ps", measure.sampling_offset(lane_sample, model_sample, ui) * 1e12)
+
     # the tap's own edges at rx_front against the next sampling instant
     tap_edges = measure.edge_clearance_both(waves["tap_data"], vdd / 2, np.concatenate((even, odd)), start)
     say("tap_rise_to_sample_ps", tap_edges.rising * 1e12)

@@ -288,6 +288,16 @@ def edge_lag(reference: Wave, follower: Wave, reference_level: float, follower_l
     return float(np.mean(lags))
 
 
+def mean_instant(instants, origin: float, ui: float) -> float:
+    """Mean place of the instants within their UI from origin, folded about the first one's place."""
+    instants = np.asarray(instants, dtype=float)
+    if not instants.size or not np.all(np.isfinite(instants)) or ui <= 0:
+        raise MeasurementError("a mean instant needs finite instants and a positive UI")
+    places = (instants - origin) % ui
+    reference = places[0]
+    return float(reference + np.mean((places - reference + ui / 2) % ui - ui / 2))
+
+
 def sampling_offset(sample: float, centre: float, ui: float) -> float:
     """Sampling instant against an eye's centre, folded into -ui/2 .. ui/2."""
     for name, value in (("sampling instant", sample), ("centre", centre), ("UI", ui)):

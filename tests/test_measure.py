@@ -610,3 +610,14 @@ def test_sampling_offset_folds_into_one_ui():
     for sample, centre, ui in ((float("nan"), 0.0, UI), (0.0, None, UI), (0.0, 0.0, 0.0)):
         with pytest.raises(MeasurementError):
             measure.sampling_offset(sample, centre, ui)
+
+
+def test_mean_instant_folds_about_the_first():
+    instants = 4e-9 + 480e-12 + UI * np.arange(10) + np.tile([-6e-12, 6e-12], 5)
+    assert measure.mean_instant(instants, 4e-9, UI) == pytest.approx(480e-12, abs=1e-15)
+    # instants either side of the UI's boundary stay together
+    across = 4e-9 + UI * np.arange(10) + np.tile([-10e-12, 10e-12], 5)
+    assert measure.sampling_offset(measure.mean_instant(across, 4e-9, UI), 0.0, UI) == pytest.approx(0.0, abs=1e-15)
+    for bad in ([], [float("nan")]):
+        with pytest.raises(MeasurementError):
+            measure.mean_instant(bad, 4e-9, UI)
