@@ -449,18 +449,22 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     stop = lane_stop(corner, plan, len(words))
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    probes.append("v(xslice.tap_data_rx)")
     lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
-              "save " + " ".join(probes), "run", "wrdata lane.txt " + " ".join(probes), ".endc"]
+              "save " + " ".join(probes) + " v(xslice.tap_data_rx)", "run", "wrdata lane.txt " + " ".join(probes),
+              "wrdata lane_tap.txt v(xslice.tap_data_rx)", ".endc"]
     return lines, stop
 
 
 LANE_NAMES = ["sum_p", "sum_n", "ck", "ckb", "vtt", "supply", "pad", "rx_word_clock"] + [f"rx_word{bit}" for bit in range(16)]
-LANE_NAMES.append("tap_data")
 
 
 def lane_waves(folder):
     return read_wrdata(folder / "lane.txt", LANE_NAMES, single_scale=True)
+
+
+def lane_tap_data(folder):
+    """tap_data at rx_front's input, written beside the lane's own waveforms."""
+    return read_wrdata(folder / "lane_tap.txt", ["tap_data"], single_scale=True)["tap_data"]
 
 
 def sampling_instants(corner, waves, start, stop):
@@ -830,7 +834,8 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     say("lane_sample_offset_ps", measure.sampling_offset(lane_sample, model_sample, ui) * 1e12)
 
     # the tap's own edges at rx_front against the next sampling instant
-    tap_edges = measure.edge_clearance_both(waves["tap_data"], vdd / 2, np.concatenate((even, odd)), start)
+    tap_edges = measure.edge_clearance_both(lane_tap_data(last["lane"].folder), vdd / 2, np.concatenate((even, odd)),
+                                            start)
     say("tap_rise_to_sample_ps", tap_edges.rising * 1e12)
     say("tap_fall_to_sample_ps", tap_edges.falling * 1e12)
     say("tap_edge_to_sample_ps", tap_edges.worst * 1e12)

@@ -475,6 +475,63 @@ Sampling plan on the pulse's edge
    the peak left the model a margin of -78 mV there. The bench now launches the forwarded clock for
    the pulse's centre, midway between its half-height points (348 ps).
 
+Model: tap waveform and neighbours
+----------------------------------
+
+The model now carries the tap's switching transient and the bench's neighbours, which the design
+review found missing from it. Figures below are from ``signoff sim signoff/lane.toml model --corner C
+--out build/signoff/model-C`` (model and schematic block decks).
+
+Benches importing each other
+   ``bench/lane.py`` imported the clock, driver and slicer benches, and they imported it back for its
+   deck helpers, so the lane bench had to register itself under the name ``lane`` before they loaded,
+   or they would have had ngspice slots of their own. The settings, code widths, sources, ngspice
+   runs, the timing deck and the folder lock now live in ``bench/common.py``, under all four. The
+   stage cache and the Verilator builds take the same lock helper.
+
+Tap as a settled step
+   The model applied the tap as its DC step -c d(k-1) at every sample, while the lane's tap_data edge
+   lands close to the sampling instant at ss. The block stage now runs rx_front's tap DAC through one
+   rising and one falling tap_data edge, at magnitude 0 (feedthrough alone) and at full scale, with the
+   edges taken from the timing deck's TX port and replayed through the slice's tap wire. The model
+   mixes the two runs by the ratio of the settled steps at the trained code and adds, for each of
+   the last five tap_data edges, its move from the level before it (the edge of bit k), or its
+   distance from the settled level (earlier edges, whose settled part is already in -c d(k-1)). The
+   statistical eye takes the odd part of each edge's move into the echo cursors and the even part,
+   which the feedthrough makes large, as one more random cursor. The two transient decks take 6 to
+   7 CPU s each a corner.
+
+   ============================================ ================ ================
+   Tap transient at the slicer input            tt               ss
+   ============================================ ================ ================
+   feedthrough peak at magnitude 0, rise / fall +23.7 / -24.2 mV +18.5 / -18.3 mV
+   full-scale step after a rise                 -132.1 mV        -139.3 mV
+   full scale settled within 2 mV               250 to 270 ps    290 to 330 ps
+   tap_data edge after our pad edge, same bit   249.5 ps         158.6 ps
+   ============================================ ================ ================
+
+   The tap_data edge is read from the timing deck, never assumed: the TX level's tap_data port is
+   paired with the pad edge that carries the same bit, by the best agreement of the two streams. At
+   the trained codes the edge of the current bit lands 59.6 ps after the sample at tt and 61.3 ps
+   before it at ss, as the review found on the lane (55 ps before at ss).
+
+Replay without neighbours
+   The replay ran one lane alone, while the lane deck's four neighbours switch a third of a UI after
+   the far data. The replay now adds each neighbour's PRBS at the bench's phase through the crosstalk
+   pulses that the model already holds (NEXT for the two at our end, FEXT for the two at the far
+   end), and it replays the silent run as well, whose largest slicer input is set against the lane's
+   silent echo. The margin's statistical eye takes the neighbours at the same phase.
+
+Fixed parameter sets
+   The logic bench's fixed tt parameter set has no tap waveform. The parameter file is now format 2;
+   format 1 still reads, with the tap settled at every sample and the neighbours launched with the
+   far data, so the logic bench's cases stay as they were.
+
+The model's sampling instant
+   At the trained rx phase code the model samples 62.9 ps after the far pulse's centre at tt and
+   39.3 ps before it at ss (``model_sampling_offset_ps``). The 5-bit phase code's range cuts the run of
+   passing codes, so the centre of the run is not the centre of the eye.
+
 Drawn receive front end
 -----------------------
 

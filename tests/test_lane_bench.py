@@ -527,3 +527,17 @@ def test_held_lock_lets_one_holder_in_at_a_time(tmp_path):
         assert folder == tmp_path / "kept" and (folder / "lock").is_file()
     thread.join(5)
     assert order == ["first", "second"]
+
+
+def test_lane_deck_writes_tap_data_apart(tmp_path):
+    corner_ = corner(Path("."))
+    codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
+             "tx_phase": 14}
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    assert "wrdata lane_tap.txt v(xslice.tap_data_rx)" in text
+    assert "tap_data" not in text.split("wrdata lane.txt", 1)[1].split("\n", 1)[0]
+    with pytest.raises(Exception):
+        lane.lane_tap_data(tmp_path)
+    time = np.arange(0, 2e-9, 1e-12)
+    write_table(tmp_path / "lane_tap.txt", time, [square(time, 2 * UI, 0.3e-9)])
+    assert lane.lane_tap_data(tmp_path).at([0.8e-9])[0] == pytest.approx(VDD)
