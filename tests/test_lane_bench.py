@@ -540,4 +540,4 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
         lane.lane_tap_data(tmp_path)
     time = np.arange(0, 2e-9, 1e-12)
     write_table(tmp_path / "lane_tap.txt", time, [square(time, 2 * UI, 0.3e-9)])
-    assert lane.lane_tap_data(tmp_path).at([0.8e-9])[0] == pytest.approx(VDD)
+    assert lane.lane_tap_data(tmp_path).at([0.6e-9])[0] == pytest.approx(VDD)
