@@ -480,7 +480,9 @@ Model: tap waveform and neighbours
 
 The model now carries the tap's switching transient and the bench's neighbours, which the design
 review found missing from it. Figures below are from ``signoff sim signoff/lane.toml model --corner C
---out build/signoff/model-C`` (model and schematic block decks).
+--out build/signoff/model-C``, with the extracted rx_front and the other blocks on schematic. With both
+changes the lane at ss (``make lane CORNER=ss``) and its replay agree within 3.9 % on the far eye and
+1.3 % on the silent echo.
 
 Benches importing each other
    ``bench/lane.py`` imported the clock, driver and slicer benches, and they imported it back for its

@@ -96,6 +96,19 @@ On the solved channel (not an attempt at this row): 5.6 % at tt (model 167.8 mV,
 transient at the sampling instant and to the bench's neighbours, which the replay leaves out; both
 are the next changes to the model and the tap's timing.
 
+2. The model carries the tap's switching waveform from a transient tap deck at the corner (magnitude
+   0 and full scale, the TX port's real tap_data edges), placed by the tap_data edge that the timing
+   deck gives (249.5 ps after our pad edge of the same bit at tt, 158.6 ps at ss), and the replay adds
+   the bench's four neighbours with their PRBS and their phase, a third of a UI after the far data.
+   The margin's crosstalk is taken at the same phase. At ss, ``make lane CORNER=ss`` (extracted
+   rx_front, the other blocks on schematic, the blocks of this branch's base) gave 3.9 % (model
+   104.6 mV against the lane's 100.7 mV, 0 errors in 137 bits), with the trained codes balance 9,
+   tap -1, rx phase 20 and tx phase 15. The replay of the silent run gave 25.24 mV against the lane's
+   silent echo of 24.92 mV (1.3 %), and the lane sampled 2.2 ps after the model's sampling instant.
+   The lane at tt and ff was not run with these changes; the model bench at tt
+   (``signoff sim signoff/lane.toml model --corner tt``) trained tap 0, balance 6, rx phase 11 and tx
+   phase 14 with a margin of 40.7 mV.
+
 Slicer decision and latch (slicer_decision, a row of the project's own)
 ------------------------------------------------------------------------
 
