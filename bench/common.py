@@ -55,7 +55,6 @@ PULL_DOWN_CODE = 12
 # Mid-scale phase codes for rx_clock and tx_clock until the logic sets them.
 RX_PHASE_CODE = mid_code(RX_PHASE_BITS)
 TX_PHASE_CODE = mid_code(TX_PHASE_BITS)
-PHASE_CODE = TX_PHASE_CODE
 BALANCE_MID = mid_code(BALANCE_BITS)
 TRIM_MID = mid_code(TRIM_BITS)
 

@@ -20,12 +20,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from common import (BALANCE_BITS, BALANCE_MID, CLOCK_SOURCE_OHM, CODE_SOURCE_OHM, DRIVE_BITS, EDGE,  # noqa: E402
-                    MAX_STEP, NEAR_SEED, NGSPICE_SLOTS, PAD_CAP, PARALLEL_RUNS, PHASE_CODE, PULL_DOWN_CODE,
-                    PULL_UP_CODE, RX_PHASE_BITS, RX_PHASE_CODE, TAP_BITS, TAP_TIMING_NAMES, TIMING_NAMES,
-                    TIMING_WORDS, TRIM_BITS, TRIM_MID, TX_PHASE_BITS, TX_PHASE_CODE, WORD_SOURCE_OHM, BenchError,
-                    Corner, Run, bits_of, clock, code_count, code_sources, corner_from_environment, cpu_minutes,
-                    deck_head, delays, drive_sources, echoed, held_lock, level_source, nrz, pins, run_all,
-                    run_ngspice, say, timing_deck, timing_supplies)
+                    MAX_STEP, NEAR_SEED, PAD_CAP, PARALLEL_RUNS, RX_PHASE_BITS, TAP_BITS, TAP_TIMING_NAMES,
+                    TRIM_BITS, TRIM_MID, TX_PHASE_BITS, WORD_SOURCE_OHM, BenchError, Corner, Run, clock, code_count,
+                    code_sources, corner_from_environment, cpu_minutes, deck_head, delays, drive_sources, echoed,
+                    held_lock, level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies)
 from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 

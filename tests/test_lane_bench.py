@@ -541,3 +541,29 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     time = np.arange(0, 2e-9, 1e-12)
     write_table(tmp_path / "lane_tap.txt", time, [square(time, 2 * UI, 0.3e-9)])
     assert lane.lane_tap_data(tmp_path).at([0.6e-9])[0] == pytest.approx(VDD)
+
+
+def test_phase_tables_take_every_code():
+    from types import SimpleNamespace
+
+    for count in (32, 64):
+        steps = np.linspace(0, 420e-12, count)
+        clock = SimpleNamespace(t_s=SimpleNamespace(delays=lane.TT_CLOCK_DELAY - 200e-12 + steps),
+                                t_e=SimpleNamespace(delays=lane.TT_TX_DELAY - 150e-12 + steps))
+        sample, edge = lane.phase_tables(corner(Path(".")), clock)
+        assert len(sample) == len(edge) == count
+        assert np.all(np.diff(sample) > 0)
+        assert sample[count // 2] - lane.TT_FAR_CENTRE == pytest.approx(steps[count // 2] - 200e-12)
+
+
+def test_timing_deck_follows_the_widths(monkeypatch):
+    import common
+
+    for name, value in (("RX_PHASE_BITS", 6), ("TX_PHASE_BITS", 6), ("BALANCE_BITS", 7), ("RX_PHASE_CODE", 32),
+                        ("TX_PHASE_CODE", 32), ("BALANCE_MID", 64)):
+        monkeypatch.setattr(common, name, value)
+    text = "\n".join(common.timing_deck(corner(Path("."))))
+    assert "v_rx_phase5 src_rx_phase5 0 1.2" in text and "v_tx_phase5 src_tx_phase5 0 1.2" in text
+    assert "v_balance6 src_balance6 0 1.2" in text and "v_balance7 " not in text
+    assert " tx_phase5 pad_tx rep tap_data tap_data_b " in text
+    assert "wrdata tap_timing.txt v(pad_tx) v(tap_data) v(tap_data_b)" in text
