@@ -235,12 +235,77 @@ Slope of the pull-down against its chord
    at ss). A 3u PMOS a slice then took the pull-up at ss with bcs passives from 54.2 to 51.7 ohm, for
    3 ps more on the pad edge at tt.
 
-Replica capacitance above a quarter of the pad's (not met)
+Replica capacitance above a quarter of the pad's
    The review expected rep to be short of a quarter of the pad's capacitance. The hybrid capacitance
    deck shows the opposite: with the old 45 fF MIM, rep was 0.38 to 0.45 of the pad, and without it
    0.29 to 0.37. The quarter-scale legs alone give 0.23 to 0.26, and the balance termination adds about
-   34 fF, so a MIM can only make it worse. The MIM was removed, and the termination's capacitance is
-   the open item.
+   34 fF, so a MIM can only make it worse. The MIM was removed. The Replica section below has the fix.
+
+Replica
+-------
+
+tx_replica now has a 7-bit balance code. The termination is a fixed 2.1 kohm from rep to each rail
+and seven switched legs, each a switch at the rail and a resistor to rep on both sides. The unit is
+38 uS of Thevenin conductance (52.6 kohm each side). Bits 2 to 6 are rppd with their switches at
+40 to 45 % of the leg, bits 0 and 1 are rhigh at 0.85 and 1.7 units. The switches total 14.2 um of
+PMOS and 9.5 um of NMOS, against 57 and 19 um before. Bits 0 and 1 of pu and pd drive one leg for
+both halves, which is off in idle, and the replica has 154 transistors (168 before). The figures
+below are from ``signoff sim signoff/lane.toml replica_dc`` and ``hybrid_cap`` at each corner, on
+the schematic.
+
+=================================== ================ ================ ================
+Figure                              tt               ss               ff
+=================================== ================ ================ ================
+Thevenin, code 0 to 127             1050 to 191 ohm  1165 to 244 ohm  948 to 157 ohm
+codes for 125 and 58 ohm lines      16, 83           25, 113          11, 65
+summing-node step at those codes    2.25, 1.26 mV    1.77, 1.02 mV    3.05, 1.38 mV
+codes where the resistance rises    0                0                0
+rep's share of the pad's capacitance 0.241 to 0.261  0.252 to 0.273   0.229 to 0.261
+CPU, replica_dc and hybrid_cap      46 and 15 s      41 and 12 s      38 and 11 s
+=================================== ================ ================ ================
+
+The summing node of the deck sits halfway between pad and rep. Scaled by the old unit (132 uS), the
+step at ss near 480 ohm is the 5.6 mV a code that the lane showed at the slicer, so the deck's step is
+about the slicer's: 1.0 to 1.8 mV a code over 200 to 450 ohm, and up to 3 mV at ff near 800 ohm.
+
+Long LSB resistors on rep
+   The first 7-bit cut had every leg in rppd. Bit 0 needed 109 um of 0.5 um poly on each side, and
+   the termination put 44 fF on rep at code 0 (28 fF at code 127). Bits 0 to 2 went to rhigh, which
+   took it to 24 fF.
+
+NMOS switches weaker than expected
+   With the NMOS at a third of the PMOS width, as in the old legs, the NMOS switch was 74 % of a bit
+   3 leg and vth moved from 0.60 to 0.66 V across the code. A 0.5u NMOS switch is about 3.1 kohm and
+   a 1.5u PMOS about 1.6 kohm at tt, so the NMOS switches are now two thirds of the PMOS width.
+
+Code not monotonic at ss
+   At ss (125 C) rhigh barely moves while an rppd leg with a 40 % switch loses 25 %, and bit 2 then
+   weighed less than bits 0 and 1 together at rep's 0.3 and 0.9 V. The resistance rose at 14 to 30
+   codes. Bit 2 went back to rppd with its switch in the same ratio as bits 3 to 6, and bits 0 and 1
+   were cut to 0.85 and 1.7 units, which keeps 1.5 units of margin under bit 2.
+
+Range short at ss
+   The same loss at ss left the 58 ohm line at code 127 (279 ohm at the top). The unit went from 33
+   to 38 uS and the fixed part from 2.35 to 2.1 kohm a side.
+
+Rep's capacitance in the wrong state
+   Measured again without the termination, the quarter-scale legs gave 0.306 and 0.228 of the pad at
+   tt, not 0.23 to 0.26. The pad has 76 fF more with its pull-down on (its PMOS legs off and seen
+   behind their resistors), and rep has 17 to 22 fF more in the same state of its own legs. Rep runs
+   on the inverted data, so the two shares move apart and cannot both fit 0.225 to 0.275. A MIM of
+   3.6 by 3.6 um on each half's base pull-down node, seen on rep only while the pull-down is off,
+   now gives rep its larger capacitance with its pull-up on (151 against 131 fF at tt), as the pad's
+   falling edge has it. The 16 kohm quarter slices (0.5 by 30.8 um) were replaced by 8 kohm half
+   slices in rhigh and by the merged bits 0 and 1, which took about 6 fF off rep.
+
+Idle level of rep
+   With bits 0 and 1 off in idle, rep idles 5.5 mV lower than before at tt (0.596 V), 2.4 mV below the
+   middle of its two data levels. The slicer trims absorb it if they are set with our TX idle.
+
+Edges against the old replica
+   Into 1.5 kohm and 6 fF at the code nearest the old trained one, rep crosses its middle 2.6 ps
+   earlier at tt and 2.9 ps earlier at ss. Its fall (20 to 80 %) is 39 ps against 52 ps and its rise
+   45 against 48 ps, which is the pad's order of edges mirrored.
 
 RX front end
 ------------

@@ -180,6 +180,53 @@ capacitance deck ``bench/blocks/hybrid_cap.sp``.
 A MIM can only add capacitance, so the row needs a termination with less capacitance (smaller
 switches in its legs), which is left open.
 
+4. Measured again, the quarter-scale legs without the termination give 0.306 and 0.228 at tt (a
+   scratch netlist through the deck), so the legs alone miss the row as well: rep has its larger
+   capacitance in the same state of its own legs as the pad, and rep runs on the inverted data.
+5. The 7-bit replica (switches 14.2 and 9.5 um in all, rhigh half slices, a 3.6 by 3.6 um MIM on
+   each half's base pull-down node) gives 0.241 to 0.261 at tt, 0.252 to 0.273 at ss and 0.229 to
+   0.261 at ff, at balance codes 8, 64 and 119 and both data states (``signoff sim signoff/lane.toml
+   hybrid_cap --corner C``, schematic). The row is met. The margins are 0.002 (ss, code 64, data
+   high) and 0.004 (ff, code 119, data high): the pad's own capacitance moves by 6 % from ss to ff
+   and the termination's by about 10 fF over the code, and rep follows neither.
+
+Hybrid DC move (hybrid_dc, a row of the project's own)
+------------------------------------------------------
+
+The lane bench prints this row, and the 7-bit replica has not been through it. The figures below
+are estimates from the replica deck and from design runs outside the decks.
+
+1. The 5-bit code, with the extracted rx_front (``make lane CORNER=C``): 2.7, 0.15 and 3.0 mV at tt,
+   ss and ff, with about 5.6 mV a code at ss.
+2. The 7-bit code: the replica deck's step at the summing node is 1.0 to 2.3 mV a code at tt, 1.0
+   to 1.8 mV at ss and 1.4 to 3.1 mV at ff between the codes of the 58 and 125 ohm lines
+   (``signoff sim signoff/lane.toml replica_dc --corner C``, schematic). Near the codes that the
+   lane trained before (about 590, 480 and 690 ohm at tt, ss and ff) half a code leaves at most
+   1.0, 0.8 and 1.4 mV.
+3. The part that no balance code removes comes from the trace. A linear step run (50 ohm and 540 fF
+   at the pad, the package trace model, far end 50 ohm and 180 fF) gives the pad an effective
+   impedance of 51 ohm at the edge, 102 ohm 200 ps later, 105.4 ohm at 300 to 400 ps and 103.9 ohm
+   at DC, the slow fall being the trace's skin effect. The lane samples 174, 207 and 283 ps after
+   our pad edge at tt, ss and ff, where the pad sits about 2.1 % below, 0.9 % below and 1.4 % above
+   its DC impedance. The balance code nulls the current bit there, so a held bit leaves about 2.8,
+   1.2 and 1.8 mV at the summing node. Our estimate of hybrid_dc is therefore 2 to 4 mV at tt, 0.4
+   to 2 mV at ss and 0.4 to 3 mV at ff, with tt still above the row.
+4. A series-RC leg on rep was sized against the trace. An AC run at tt (tx_driver, pad_esd and the
+   trace model at the pad, tx_replica at balance code 52, 1 A into each node, schematic) shows rep's
+   impedance at a quarter of the pad's within 1.4 % from 10 MHz to 1.2 GHz, then 4.5 % high at 1.9
+   GHz and 11 % at 3.1 GHz, because the trace looks like about 100 ohm with 300 fF at 1.2 GHz. The
+   trace's own input impedance (AC run of the model alone, far end 50 ohm and 180 fF) is 103.9 ohm
+   at DC, 104.7 ohm at 150 to 300 MHz, 97.5 ohm at 1.2 GHz, 81 ohm at 2.5 GHz and 64 ohm at 5 GHz,
+   so the 55 ohm that the pad sees belongs to the first 50 ps of an edge, not to 1 GHz. Following
+   it to 3 GHz needs about 45 fF more on rep with a time constant near 50 ps. The hybrid capacitance
+   deck counts that at 1 GHz (0.08 of the pad), against margins of 0.002 to 0.004, and a leg slow
+   enough to look resistive at 1 GHz does not reach the edge. The leg was therefore not built. No
+   resistor-capacitor load can follow the rise from 103.9 ohm at DC to 104.7 ohm at 200 MHz.
+
+What is left is the trace's mismatch at the sampling instant (about 1 to 3 mV) and half a code. A
+leg that follows the trace can only be built once the capacitance row counts it on rep against the
+trace on the pad.
+
 Routing violations of the logic (flow_violations)
 -------------------------------------------------
 

@@ -80,9 +80,13 @@ def test_driver_dc_without_the_driver_fails(tmp_path):
 
 # REPLICA BALANCE
 
-def replica_swings(line, code, loaded):
+STANDIN = "rpu_zero=50 rpu_step=0 rpd_zero=50 rpd_step=0"
+
+
+def replica_swings(line, code, loaded, bit2_weight=4):
     """Pad and rep swings of the linear stand-ins by nodal analysis, with or without the 3 kohm summing path."""
-    termination = (5 + code) / 10000
+    units = code - 4 * ((code >> 2) & 1) + bit2_weight * ((code >> 2) & 1)
+    termination = (20 + units) / 40000
     bridge = 1 / 3000 if loaded else 0.0
     levels = []
     for data in (1, 0):
@@ -95,7 +99,7 @@ def replica_swings(line, code, loaded):
 
 def balance_errors(line, loaded):
     errors = []
-    for code in range(32):
+    for code in range(128):
         pad, rep = replica_swings(line, code, loaded)
         errors.append(abs(rep - pad))
     return np.array(errors)
@@ -103,34 +107,60 @@ def balance_errors(line, loaded):
 
 def test_replica_dc_known_answer(tmp_path):
     figures, log = run_deck(tmp_path, "replica_dc.sp", ["driver_standin.sp", "replica_standin.sp"],
-                            "rpu_zero=50 rpu_step=0 rpd_zero=50 rpd_step=0")
-    # Termination 5 kohm / (5 + code): 1000 ohm at code 0 and 138.9 ohm at code 31.
+                            STANDIN + " bit2_weight=4")
+    # Termination 20 kohm / (20 + code): 1000 ohm at code 0 and 136.05 ohm at code 127.
     assert one(figures, "rbal_code0_ohm") == pytest.approx(1000, abs=0.5)
-    assert one(figures, "rbal_code31_ohm") == pytest.approx(138.89, abs=0.1)
+    assert one(figures, "rbal_code127_ohm") == pytest.approx(136.05, abs=0.1)
+    assert one(figures, "balance_rises") == 0
     unloaded = [int(code) for code in re.findall(r"^line \S+ ohm: .* balance code (\d+),", log, re.M)]
-    assert unloaded == [20, 17, 5]
     assert unloaded == [int(np.argmin(balance_errors(line, False))) for line in (50, 58, 125)]
-    # At 125 ohm codes 2 and 3 leave errors 0.4 mV apart, so the check allows a near tie.
+    assert unloaded[0] > unloaded[1] > unloaded[2] + 20
+    # Neighbouring codes leave errors a fraction of a mV apart, so the check allows a near tie.
     loaded = [int(code) for code in figures["balance_code_loaded"]]
     assert len(loaded) == 2
     for code, line in zip(loaded, (58, 125)):
         errors = balance_errors(line, True)
-        assert errors[code] <= errors.min() + 1e-3
-    assert loaded[0] > loaded[1] + 5
+        assert errors[code] <= errors.min() + 2e-4
+    assert loaded[0] > loaded[1] + 20
+    # The summing node moves by half of rep's swing, so a code's step there is a quarter of the
+    # swing across the two codes around the loaded one.
+    every = [int(code) for code in re.findall(r"^line \S+ ohm with summing branch: .* balance code (\d+),", log, re.M)]
+    assert every[1:] == loaded
+    steps = figures["balance_step_mv"]
+    assert len(steps) == 3
+    for step, code, line in zip(steps, every, (50, 58, 125)):
+        expected = (replica_swings(line, code - 1, True)[1] - replica_swings(line, code + 1, True)[1]) / 4 * 1e3
+        assert step == pytest.approx(expected, rel=1e-3)
     assert one(figures, "replica_dc_failures") == 0
+
+
+def test_replica_dc_weak_bit_fails(tmp_path):
+    # Bit 2 weighs 2.5 units, less than bits 0 and 1 together, so the resistance rises wherever bit 2
+    # turns on as they turn off (codes 4, 12, 20 and so on).
+    figures, _ = run_deck(tmp_path, "replica_dc.sp", ["driver_standin.sp", "replica_standin.sp"],
+                          STANDIN + " bit2_weight=2.5")
+    assert one(figures, "balance_rises") == 16
+    assert one(figures, "replica_dc_failures") >= 1
+
+
+def test_replica_dc_without_the_replica_fails(tmp_path):
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "replica_dc.sp", ["driver_standin.sp"], STANDIN + " bit2_weight=4")
 
 
 # CAPACITANCE OF PAD AND REP
 
 @pytest.mark.parametrize("pad_ff, rep_ff", [(400, 100), (100, 400)])
 def test_hybrid_cap_known_answer(tmp_path, pad_ff, rep_ff):
-    figures, _ = run_deck(tmp_path, "hybrid_cap.sp",
+    figures, log = run_deck(tmp_path, "hybrid_cap.sp",
                           ["driver_standin.sp", "pad_capacitor_standin.sp", "replica_capacitor_standin.sp"],
                           f"rpu_zero=80 rpu_step=1.5 rpd_zero=62 rpd_step=0.5 pad_ff={pad_ff} rep_ff={rep_ff}")
     assert (one(figures, "pu_code"), one(figures, "pd_code")) == (20, 24)
-    assert figures["pad_cap_ff"] == pytest.approx([pad_ff, pad_ff], rel=1e-3)
-    assert figures["rep_cap_ff"] == pytest.approx([rep_ff, rep_ff], rel=1e-3)
-    assert figures["rep_cap_share"] == pytest.approx([rep_ff / pad_ff] * 2, rel=1e-3)
+    assert figures["pad_cap_ff"] == pytest.approx([pad_ff] * 6, rel=1e-3)
+    assert figures["rep_cap_ff"] == pytest.approx([rep_ff] * 6, rel=1e-3)
+    assert figures["rep_cap_share"] == pytest.approx([rep_ff / pad_ff] * 6, rel=1e-3)
+    cases = [(int(code), int(state)) for code, state in re.findall(r"^balance (\d+), data_b (\d)$", log, re.M)]
+    assert cases == [(8, 0), (8, 1), (64, 0), (64, 1), (119, 0), (119, 1)]
 
 
 @pytest.mark.parametrize("pad_ff, failures", [(180, 0), (100, 1)])

@@ -4,7 +4,7 @@ Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vpu_code pu_code 0 16
 Vpd_code pd_code 0 16
-Vbalance_code balance_code 0 16
+Vbalance_code balance_code 0 64
 Bpu0 pu0 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/1)-2*floor(floor(V(pu_code)+0.5)/2))
 Bpu1 pu1 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/2)-2*floor(floor(V(pu_code)+0.5)/4))
 Bpu2 pu2 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/4)-2*floor(floor(V(pu_code)+0.5)/8))
@@ -20,6 +20,8 @@ Bbalance1 balance1 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/2)-2*floor(floor(
 Bbalance2 balance2 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/4)-2*floor(floor(V(balance_code)+0.5)/8))
 Bbalance3 balance3 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/8)-2*floor(floor(V(balance_code)+0.5)/16))
 Bbalance4 balance4 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/16)-2*floor(floor(V(balance_code)+0.5)/32))
+Bbalance5 balance5 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/32)-2*floor(floor(V(balance_code)+0.5)/64))
+Bbalance6 balance6 0 V={vdd}*(floor(floor(V(balance_code)+0.5)/64)-2*floor(floor(V(balance_code)+0.5)/128))
 Vdata data 0 {vdd}
 Vdata_b data_b 0 0
 Vidle idle 0 0
@@ -31,8 +33,8 @@ Vpad pad 0 dc {vdd/2} ac 1
 Vrep rep 0 dc {vdd/2} ac 1
 Xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver
 Xpad pad vdd vss pad_esd
-Xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4 idle rep
-+ vdd vss tx_replica
+Xreplica data_b pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 balance0 balance1 balance2 balance3 balance4
++ balance5 balance6 idle rep vdd vss tx_replica
 
 * CODE FINDER
 * A second driver, its pad held at vdd/2, finds the codes nearest 50 ohm at this corner, as the
@@ -80,28 +82,41 @@ echo "pd_code = $&pd_code"
 alter vpu_code dc = $&pu_code
 alter vpd_code dc = $&pd_code
 
-* BOTH DATA STATES, REPLICA OPPOSITE
+* BOTH DATA STATES, REPLICA OPPOSITE, AT BOTH ENDS AND THE MIDDLE OF THE BALANCE RANGE
+* The range is that of replica_balance_range, codes 8 to 119.
 let value = 0
+let balance = 0
+let codes = vector(3)
+let codes[0] = 8
+let codes[1] = 64
+let codes[2] = 119
 let pad_cap = unitvec(2)
 let rep_cap = unitvec(2)
 let share = unitvec(2)
-let k = 0
-while k < 2
-  let value = supply*(1 - k)
-  alter vdata dc = $&value
-  let value = supply*k
-  alter vdata_b dc = $&value
-  ac lin 1 1g 1g
-  let pad_cap[k] = -imag(i(vpad))/(2*pi*1e9)*1e15
-  let rep_cap[k] = -imag(i(vrep))/(2*pi*1e9)*1e15
-  let share[k] = rep_cap[k]/pad_cap[k]
-  let value = pad_cap[k]
-  echo "pad_cap_ff = $&value"
-  let value = rep_cap[k]
-  echo "rep_cap_ff = $&value"
-  let value = share[k]
-  echo "rep_cap_share = $&value"
-  let k = k + 1
+let j = 0
+while j < 3
+  let balance = codes[j]
+  alter vbalance_code dc = $&balance
+  let k = 0
+  while k < 2
+    let value = supply*(1 - k)
+    alter vdata dc = $&value
+    let value = supply*k
+    alter vdata_b dc = $&value
+    ac lin 1 1g 1g
+    let pad_cap[k] = -imag(i(vpad))/(2*pi*1e9)*1e15
+    let rep_cap[k] = -imag(i(vrep))/(2*pi*1e9)*1e15
+    let share[k] = rep_cap[k]/pad_cap[k]
+    echo "balance $&balance, data_b $&k"
+    let value = pad_cap[k]
+    echo "pad_cap_ff = $&value"
+    let value = rep_cap[k]
+    echo "rep_cap_ff = $&value"
+    let value = share[k]
+    echo "rep_cap_share = $&value"
+    let k = k + 1
+  end
+  let j = j + 1
 end
 .endc
 .end
