@@ -305,7 +305,9 @@ Idle level of rep
 Edges against the old replica
    Into 1.5 kohm and 6 fF at the code nearest the old trained one, rep crosses its middle 2.6 ps
    earlier at tt and 2.9 ps earlier at ss. Its fall (20 to 80 %) is 39 ps against 52 ps and its rise
-   45 against 48 ps, which is the pad's order of edges mirrored.
+   45 against 48 ps, which is the pad's order of edges mirrored. A copy of the driver edge deck with
+   the 7-bit code (balance 91, about the old 27) gives rep 5.4, 5.9 and 6.3 ps ahead of the pad at
+   tt, ss and ff (5.5, 6.9 and 5.1 ps before) and no failure.
 
 RX front end
 ------------
