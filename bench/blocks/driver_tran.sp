@@ -4,7 +4,7 @@ Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vpu_code pu_code 0 16
 Vpd_code pd_code 0 16
-Vbalance_code balance_code 0 27
+Vbalance_code balance_code 0 91
 Bpu0 pu0 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/1)-2*floor(floor(V(pu_code)+0.5)/2))
 Bpu1 pu1 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/2)-2*floor(floor(V(pu_code)+0.5)/4))
 Bpu2 pu2 0 V={vdd}*(floor(floor(V(pu_code)+0.5)/4)-2*floor(floor(V(pu_code)+0.5)/8))
