@@ -741,3 +741,33 @@ Operating point of the lane deck under KLU
    from each node let the 2.5 Gb/s lane through but stopped the silent lane, while a gmin of 1e-10
    let both through. The lane bench now tries three settings in turn on that failure and prints which
    one ran (``lane_solver``); the first two moved sum_p - sum_n by under 1 uV over 12 ns at tt.
+
+Tap timing
+----------
+
+tap_data ahead of our pad edge
+   tap_data came straight from the second tx_mux4, while our pad lags the data mux by the driver's
+   predrive: the tap edge led the pad by 239 to 252 ps at tt, 324 to 343 ps at ss and 178 to 194 ps at
+   ff (tap_timing deck with the mux outputs wired through, schematic). At ss the tap then switched
+   55 ps before the sample. tap_predrive now delays tap_data and tap_data_b by a copy of that delay.
+   With signoff sim signoff/lane.toml tap_timing --schematic, the tap edge sits -20.3 ps (tt), +38.1 ps
+   (ss) and -38.5 ps (ff) from our pad edge, worst pairing of rising and falling edges.
+
+Few stages, slow edges
+   Two inverting stages with the tap mux's output stage as a third, all loaded by MIM, cost 8
+   transistors against the driver predrive's five stages. Loading the mux output with 300 to 350 fF so
+   that one inverter a rail would do (4 transistors) left the mux edge unfinished after an isolated bit:
+   the tap edge moved by 36 ps with the pattern at tt (proto runs of the tap path alone, schematic).
+
+MIM loads spread more than the driver
+   MIM follows the cap corner (+10 % at ss, -10 % at ff), while the pad's delay holds a part from the
+   output legs' poly and the pad capacitance. With the loads as MIM the tap path moved 1.55 times its
+   tt delay at ss against 1.37 for the pad, and the offset reached +61 ps at ss and -33 ps at ff. A
+   smaller input load, a stronger last-stage PMOS and a last stage without its own MIM (wire and DAC
+   input only) brought the spread to the figures above. An rppd RC to take up part of the delay was
+   dropped: the tap path's operating point failed under KLU with the resistor in it.
+
+Steering feedthrough
+   The last stage's 75 to 90 ps edge (tt) slows the DAC's steering gates, so the opposite swing at the
+   summing node fell from 25.0 to 7.6 mV at tt (6.4 mV at ss, 12.4 mV at ff, against 21.1 and 30.9), with
+   the tap settled to 2 mV 92 ps after our pad edge at tt (170 ps at ss, 55 ps at ff) (tap_timing, schematic, rx_front schematic with its slicers in reset).

@@ -17,7 +17,11 @@ xsign d0 d1 d2 d3 tap_sign signed0 signed1 signed2 signed3 vdd vss sign_gates
 
 * DATA AND TAP MUXES
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 data data_b vdd vss tx_mux4
-xmux_tap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_data tap_data_b vdd vss tx_mux4
+xmux_tap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_q tap_q_b vdd vss tx_mux4
+
+* TAP PREDRIVE
+* tap_data must switch with the pad, which lags the data mux by the driver's predrive.
+xtap_predrive tap_q tap_q_b tap_data tap_data_b vdd vss tap_predrive
 
 * DRIVER, REPLICA AND PAD
 xdriver data pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 idle pad vdd vss tx_driver

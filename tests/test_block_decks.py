@@ -138,3 +138,29 @@ def test_pad_esd_known_answer(tmp_path, pad_ff, failures):
     figures, _ = run_deck(tmp_path, "pad_esd.sp", ["pad_capacitor_standin.sp"], f"pad_ff={pad_ff}")
     assert one(figures, "pad_cap_at_half_vdd_ff") == pytest.approx(pad_ff, rel=1e-3)
     assert one(figures, "pad_esd_failures") == failures
+
+
+# TAP EDGE AGAINST OUR PAD EDGE
+
+@pytest.mark.parametrize("tap_rise, tap_fall, pad_rise, pad_fall", [(480, 460, 470, 455), (440, 470, 455, 490)])
+def test_tap_timing_known_answer(tmp_path, tap_rise, tap_fall, pad_rise, pad_fall):
+    figures, _ = run_deck(tmp_path, "tap_timing.sp", ["tap_timing_standin.sp"],
+                          f"tap_rise={tap_rise}p tap_fall={tap_fall}p pad_rise={pad_rise}p pad_fall={pad_fall}p")
+    late = max(tap_rise, tap_fall) - min(pad_rise, pad_fall)
+    early = min(tap_rise, tap_fall) - max(pad_rise, pad_fall)
+    assert one(figures, "tap_offset_late_ps") == pytest.approx(late, abs=1)
+    assert one(figures, "tap_offset_early_ps") == pytest.approx(early, abs=1)
+    assert one(figures, "tap_offset_ps") == pytest.approx(late if abs(late) >= abs(early) else early, abs=1)
+    assert one(figures, "tap_pair_skew_ps") < 1
+    # the stand-in's pulse against the step, 20 mV x 0.4725, and its step settled 100 ps + 20 ps x ln(60) after the tap edge
+    assert one(figures, "tap_feedthrough_mv") == pytest.approx(9.45, rel=0.05)
+    pad_middle = (pad_rise + pad_fall) / 2
+    assert one(figures, "tap_settle_after_pad_ps") == pytest.approx(max(tap_rise, tap_fall) - pad_middle + 181.9, abs=3)
+
+
+def test_tap_timing_without_the_dac_fails(tmp_path):
+    text = (CASES / "tap_timing_standin.sp").read_text()
+    (tmp_path / "standin.sp").write_text(text.split(".subckt rx_front")[0])
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "tap_timing.sp", [tmp_path / "standin.sp"],
+                 "tap_rise=460p tap_fall=460p pad_rise=460p pad_fall=460p")

@@ -67,7 +67,8 @@ xclock ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4
 xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd_serialiser 0 tx_serialiser
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 q q_b vdd_mux 0 tx_mux4
 xsign d0 d1 d2 d3 tap_sign signed0 signed1 signed2 signed3 vdd_tap 0 sign_gates
-xtap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap tap_b vdd_tap 0 tx_mux4
+xtap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_q tap_q_b vdd_tap 0 tx_mux4
+xpredrive tap_q tap_q_b tap tap_b vdd_tap 0 tap_predrive
 
 * CODES
 * Phase code 16 (mid-scale) and a negative tap sign, both logic levels behind 1 kohm. With the sign
@@ -82,14 +83,17 @@ rphase4 code_high phase4 1k
 rtap_sign code_high tap_sign 1k
 
 * LOADS
-* q and q_b drive copies of the input inverters of tx_driver and tx_replica (about 15 fF each), tap a
-* 5 fF inverter for the tap DAC steering. Routing between the blocks as plain C (estimated wire loads).
+* q and q_b drive copies of the input inverters of tx_driver and tx_replica (about 15 fF each), tap and
+* tap_b a 5 fF inverter each for the tap DAC steering. Routing between the blocks as plain C (estimated
+* wire loads).
 xload_q_n q_load q 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
 xload_q_p q_load q vdd_mux vdd_mux sg13_lv_pmos w=5.4u l=0.13u ng=1 m=1
 xload_qb_n q_b_load q_b 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
 xload_qb_p q_b_load q_b vdd_mux vdd_mux sg13_lv_pmos w=5.4u l=0.13u ng=1 m=1
 xload_tap_n tap_load tap 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 xload_tap_p tap_load tap vdd_tap vdd_tap sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+xload_tapb_n tap_b_load tap_b 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xload_tapb_p tap_b_load tap_b vdd_tap vdd_tap sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 cwire_ck0 ck0 0 20f
 cwire_ck1 ck1 0 20f
 cwire_ck2 ck2 0 20f
@@ -106,6 +110,7 @@ cwire_signed3 signed3 0 2f
 cwire_q q 0 5f
 cwire_q_b q_b 0 5f
 cwire_tap tap 0 5f
+cwire_tap_b tap_b 0 5f
 
 * SOLVER AND STEP
 * An 8 ps maximum step with reltol=2e-3 takes 68 % of the Newton iterations of the 5 ps step. It read
@@ -145,9 +150,10 @@ if ((t_word1 lt t0 + 12n + word_delay - 0.4n) or (t_word1 gt t0 + 13n + word_del
 end
 
 * SERIAL AND TAP BITS
-* q is sampled mid-bit. tap must carry the same bit one UI later. The serialiser has no reset, so the
-* word launched before its load select has seen a whole word of clocks is start-up, and the check
-* begins with word 1.
+* q is sampled mid-bit. tap must carry the same bit one UI later, and is read half a UI later again,
+* because the tap predrive holds it back by the driver's predrive delay (190 to 340 ps). The
+* serialiser has no reset, so the word launched before its load select has seen a whole word of
+* clocks is start-up, and the check begins with word 1.
 let first = 16
 let errors = 0
 let tap_errors = 0
@@ -157,7 +163,7 @@ while k < nbits
   let ts = t0 + latency + (k + 0.5) * ui
   let vq = -1
   meas tran vq find v(q) at=$&ts
-  let ts = ts + ui
+  let ts = ts + 1.5 * ui
   let vtap = -1
   meas tran vtap find v(tap) at=$&ts
   if ((vq lt -0.5) or (vtap lt -0.5))
@@ -200,9 +206,9 @@ while k < nbits
     else
       meas tran slew trig v(q) val=$&v80 fall=1 td=$&td targ v(q) val=$&v20 fall=1 td=$&td
     end
-    let td = td + ui
+    let td = td + 1.5 * ui
     meas tran ttap when v(tap)=$&vhalf cross=1 td=$&td
-    if ((tq lt td - ui) or (tqb lt td - ui) or (ttap lt td) or (slew le 0))
+    if ((tq lt td - 1.5 * ui) or (tqb lt td - 1.5 * ui) or (ttap lt td) or (slew le 0))
       let broken = 1
     end
     let offset = tq - boundary

@@ -1,0 +1,73 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=in_b}
+C {opin.sym} -400 80 0 0 {name=p3 lab=out}
+C {opin.sym} -400 120 0 0 {name=p4 lab=out_b}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+T {INPUT LOADS} 0 -200 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=CIN model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -130 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 -70 0 0 {name=l2 sig_type=std_logic lab=vss}
+T {47 fF: the tap mux's output stage is the first delay stage} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=CIN_B model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 0 {name=l3 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 400 -70 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {FIRST STAGE} 0 100 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=in}
+C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {2x NMOS, equal rise and fall} 50 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=in}
+C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l13 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 380 200 0 0 {name=l14 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 420 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l17 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 380 300 0 0 {name=l18 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 420 330 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CMID model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {40 fF: second delay stage} 840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=CMID_B model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 220 0 0 {name=l23 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 1100 280 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {LAST STAGE} 0 500 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l25 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 570 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {half the first stage: an 80 ps edge at tt into the wire and the steering inverters cuts feedthrough} 50 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l29 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 700 0 0 {name=l30 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 730 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 700 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2B l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l33 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 420 570 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 600 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l37 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 420 730 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 700 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {Three loaded stages, counting the mux's own, delay tap_data by the driver's predrive at tt.} 0 900 0 0 0.2 0.2 {}
+T {MIM loads keep the count low, so the copy spreads a little more than the driver over corners.} 0 930 0 0 0.2 0.2 {}
