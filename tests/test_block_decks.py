@@ -142,15 +142,16 @@ def test_pad_esd_known_answer(tmp_path, pad_ff, failures):
 
 # TAP EDGE AGAINST OUR PAD EDGE
 
-@pytest.mark.parametrize("tap_rise, tap_fall, pad_rise, pad_fall", [(480, 460, 470, 455), (440, 470, 455, 490)])
+@pytest.mark.parametrize("tap_rise, tap_fall, pad_rise, pad_fall", [(300, 280, 290, 275), (260, 290, 275, 310)])
 def test_tap_timing_known_answer(tmp_path, tap_rise, tap_fall, pad_rise, pad_fall):
     figures, _ = run_deck(tmp_path, "tap_timing.sp", ["tap_timing_standin.sp"],
                           f"tap_rise={tap_rise}p tap_fall={tap_fall}p pad_rise={pad_rise}p pad_fall={pad_fall}p")
     late = max(tap_rise, tap_fall) - min(pad_rise, pad_fall)
     early = min(tap_rise, tap_fall) - max(pad_rise, pad_fall)
-    assert one(figures, "tap_offset_late_ps") == pytest.approx(late, abs=1)
-    assert one(figures, "tap_offset_early_ps") == pytest.approx(early, abs=1)
-    assert one(figures, "tap_offset_ps") == pytest.approx(late if abs(late) >= abs(early) else early, abs=1)
+    # the stand-ins' thresholds leave up to 1.5 ps between a rising and a falling edge of the same delay
+    assert one(figures, "tap_offset_late_ps") == pytest.approx(late, abs=2)
+    assert one(figures, "tap_offset_early_ps") == pytest.approx(early, abs=2)
+    assert one(figures, "tap_offset_ps") == pytest.approx(late if abs(late) >= abs(early) else early, abs=2)
     assert one(figures, "tap_pair_skew_ps") < 1
     # the stand-in's pulse against the step, 20 mV x 0.4725, and its step settled 100 ps + 20 ps x ln(60) after the tap edge
     assert one(figures, "tap_feedthrough_mv") == pytest.approx(9.45, rel=0.05)
@@ -163,4 +164,15 @@ def test_tap_timing_without_the_dac_fails(tmp_path):
     (tmp_path / "standin.sp").write_text(text.split(".subckt rx_front")[0])
     with pytest.raises(DeckFailed):
         run_deck(tmp_path, "tap_timing.sp", [tmp_path / "standin.sp"],
-                 "tap_rise=460p tap_fall=460p pad_rise=460p pad_fall=460p")
+                 "tap_rise=280p tap_fall=280p pad_rise=280p pad_fall=280p")
+
+
+def test_tap_timing_stuck_tap_fails(tmp_path):
+    text = (CASES / "tap_timing_standin.sp").read_text()
+    stuck = text.replace("xout in out vdd edge_delay rise={tap_rise} fall={tap_fall}", "rout out vss 1k")
+    assert stuck != text
+    (tmp_path / "standin.sp").write_text(stuck)
+    # tap_data never crosses, so its measures fail and the run is void
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "tap_timing.sp", [tmp_path / "standin.sp"],
+                 "tap_rise=280p tap_fall=280p pad_rise=280p pad_fall=280p")

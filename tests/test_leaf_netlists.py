@@ -46,3 +46,11 @@ def test_capacitors_are_found():
 def test_bond_pad_is_the_only_exception():
     assert ("pad", "vss") in ALLOWED["pad_esd"]
     assert set(ALLOWED) == {"pad_esd"}
+
+
+def test_tap_data_comes_through_the_predrive():
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "tx.spice").read_text())
+    instances = {line.split()[-1]: line.split() for line in text.splitlines() if line.startswith("x")}
+    mux_outputs = [line.split()[9:11] for line in text.splitlines() if line.startswith("xmux_tap ")]
+    assert mux_outputs == [["tap_q", "tap_q_b"]]
+    assert instances["tap_predrive"][1:5] == ["tap_q", "tap_q_b", "tap_data", "tap_data_b"]

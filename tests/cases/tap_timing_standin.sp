@@ -1,5 +1,8 @@
-* Linear stand-ins for the tap timing deck. Each delay path thresholds its input, delays the rising
-* edge by one line and the falling edge by the other, and smooths the result with 1 ps.
+* Stand-ins for the tap timing deck. Each delay path thresholds its input, delays the rising edge by
+* one line and the falling edge by the other, and smooths the result through 20 ps. Thresholds are steep
+* tanh curves rather than comparisons, which KLU does not follow.
+.func above(x, supply) {0.5*(1+tanh(8*(x-supply/2)))}
+.func steep(x, supply) {0.5*(1+tanh(40*(x-supply/2)))}
 .subckt sign_gates d0 d1 d2 d3 sign signed0 signed1 signed2 signed3 vdd vss
 r0 d0 signed0 1
 r1 d1 signed1 1
@@ -8,23 +11,34 @@ r3 d3 signed3 1
 .ends
 
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck1 ck2 ck3 q q_b vdd vss
-Bq raw 0 V=V(vdd)*(((V(ck0)>V(vdd)/2)&&(V(ck1)<V(vdd)/2)) ? (V(d0)>V(vdd)/2) : (((V(ck1)>V(vdd)/2)&&(V(ck2)<V(vdd)/2)) ? (V(d1)>V(vdd)/2) : (((V(ck2)>V(vdd)/2)&&(V(ck3)<V(vdd)/2)) ? (V(d2)>V(vdd)/2) : (V(d3)>V(vdd)/2))))
-rq raw q 1k
-cq q 0 20f
-Bqb q_b 0 V=V(vdd)-V(q)
+Bq raw 0 V=V(vdd)*(above(V(ck0),V(vdd))*(1-above(V(ck1),V(vdd)))*above(V(d0),V(vdd))
++ + above(V(ck1),V(vdd))*(1-above(V(ck2),V(vdd)))*above(V(d1),V(vdd))
++ + above(V(ck2),V(vdd))*(1-above(V(ck3),V(vdd)))*above(V(d2),V(vdd))
++ + above(V(ck3),V(vdd))*(1-above(V(ck0),V(vdd)))*above(V(d3),V(vdd)))
+rq raw smooth 1k
+cq smooth 0 20f
+eq q 0 smooth 0 1
+Bqb q_b 0 V=V(vdd)-V(smooth)
+rsupply vdd vss 100k
 .ends
 
 .subckt edge_delay in out vdd rise=100p fall=100p
-Bin logic 0 V=V(vdd)*(V(in)>V(vdd)/2)
+Bin logic 0 V=V(vdd)*above(V(in),V(vdd))
 rin logic sharp 1k
-cin sharp 0 1f
-trise sharp 0 late_rise 0 z0=50 td={rise}
+cin sharp 0 5f
+esource source 0 sharp 0 2
+rsource_rise source rise_in 50
+trise rise_in 0 late_rise 0 z0=50 td={rise}
 rrise late_rise 0 50
-tfall sharp 0 late_fall 0 z0=50 td={fall}
+rsource_fall source fall_in 50
+tfall fall_in 0 late_fall 0 z0=50 td={fall}
 rfall late_fall 0 50
-Bout raw 0 V=V(vdd)*(({rise}>={fall}) ? ((V(late_rise)>V(vdd)/2)&&(V(late_fall)>V(vdd)/2)) : ((V(late_rise)>V(vdd)/2)||(V(late_fall)>V(vdd)/2)))
-rout raw out 1k
-cout out 0 1f
+Band and 0 V=above(V(late_rise),V(vdd))*above(V(late_fall),V(vdd))
+Bor or 0 V=1-(1-above(V(late_rise),V(vdd)))*(1-above(V(late_fall),V(vdd)))
+Bout raw 0 V=V(vdd)*(0.5*(1+sgn({rise-fall}+1e-16))*V(and)+0.5*(1-sgn({rise-fall}+1e-16))*V(or))
+rout raw smooth 1k
+cout smooth 0 20f
+eout out 0 smooth 0 1
 .ends
 
 .subckt tap_predrive in in_b out out_b vdd vss
@@ -54,7 +68,7 @@ r d s 1meg
 .subckt rx_front pad rep vtt tap_data tap_data_b tap0 tap1 tap2 tap3 tap4 idle trim_even0 trim_even1
 + trim_even2 trim_even3 trim_even4 trim_even5 trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5
 + ck ckb ibias q_even q_odd vdd vss
-Bx x 0 V=(V(tap_data)>V(vdd)/2)
+Bx x 0 V=steep(V(tap_data),V(vdd))
 tmain x 0 later 0 z0=50 td=100p
 rmain_end later 0 50
 rmain later main 20k
@@ -67,4 +81,5 @@ Bsum_p sum_p 0 V=0.6-0.06*(2*V(main)-1)+0.02*(V(fast)-V(slow))
 vsum_n sum_n 0 0.6
 rq_even q_even 0 1meg
 rq_odd q_odd 0 1meg
+ribias ibias vss 10k
 .ends
