@@ -15,16 +15,19 @@ import lane  # noqa: E402
 from noonecho import measure  # noqa: E402
 from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
-CODES = 32
+CODE_BITS = 6
+CODES = 1 << CODE_BITS
 # A code is held for four forwarded-clock periods and read on the edges of the third, so that every
 # edge read was launched after the code was set and lands before the next one.
 HOLD_PERIODS = 4
 READ_PERIOD = 2
 SETTLE = 12e-9
-TX_MID_CODE = 16
+TX_MID_CODE = CODES // 2
 MIN_STEP = 2e-12
-# Codes the tables simulate; the others are interpolated, as the steps are smooth in the code.
-TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# Codes the tables simulate; the others are interpolated, as the steps are smooth in the code on
+# either side of the top bit's carry. Each half holds its own ends, as the line's largest step error
+# sits at that carry.
+TABLE_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
 
 
 class ClockError(ValueError):
@@ -103,8 +106,8 @@ def table(delays):
 def read_edges(edges, start, hold, read_offset, period, codes=CODES):
     """The edge nearest the centre of each code's read window, the same window as code_delays.
 
-    Edges in flight while the code changes are left out. The counter wraps from 31 to 0 after the
-    last code, and a ck edge caught by that jump once read as 25.8 ps of skew at ss."""
+    Edges in flight while the code changes are left out. The counter wraps to code 0 after the last
+    code, and a ck edge caught by that jump once read as 25.8 ps of skew at ss."""
     edges = np.sort(np.asarray(edges, float))
     kept = []
     for code in range(codes):
@@ -129,8 +132,19 @@ def worst_skew(ck_edges, ckb_edges):
 
 
 def filled(delays):
-    """Delays at every code from those at TABLE_CODES."""
-    return measure.interpolate_codes(TABLE_CODES, np.asarray(delays)[:, None], range(CODES))[:, 0]
+    """Delays at every code from those at TABLE_CODES, each half of the code on its own.
+
+    A polynomial through the top carry spreads its step error over the codes either side of it."""
+    delays = np.asarray(delays, float)
+    if delays.shape != (len(TABLE_CODES),):
+        raise ClockError(f"{delays.shape} delays for {len(TABLE_CODES)} table codes")
+    codes = np.array(TABLE_CODES)
+    half = CODES // 2
+    parts = []
+    for low, high in ((0, half), (half, CODES)):
+        inside = (codes >= low) & (codes < high)
+        parts.append(measure.interpolate_codes(codes[inside], delays[inside, None], range(low, high))[:, 0])
+    return np.concatenate(parts)
 
 
 # DECKS
@@ -138,7 +152,7 @@ def filled(delays):
 def code_counter(prefix, vdd, start, hold, codes=TABLE_CODES):
     """Phase code pins stepped through the given codes, one every hold, behind the code source resistance."""
     lines = []
-    for bit in range(5):
+    for bit in range(CODE_BITS):
         levels = [(code >> bit) & 1 for code in codes]
         points = [(0.0, levels[0])]
         for index in range(1, len(codes)):
@@ -159,7 +173,7 @@ def rx_deck(corner):
     lines += lane.clock("fwd", "ck_far", vdd, period, period, 50)
     lines += [f"c_ck_far ck_far 0 {lane.PAD_CAP}", "xwire ck_far ck_pad 0 package_wire",
               "xesd_clock ck_pad vdd vss pad_esd",
-              f"xclock ck_pad {lane.pins('phase', 5)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
+              f"xclock ck_pad {lane.pins('phase', CODE_BITS)} ck ckb vdd vss rx_clock", "c_ck ck 0 60f", "c_ckb ckb 0 60f"]
     lines += code_counter("phase", vdd, SETTLE, hold)
     stop = SETTLE + (len(TABLE_CODES) + 1) * hold
     lines += [f".tran 5p {stop:.5e}", ".control", "set wr_singlescale", "save v(src_fwd) v(ck) v(ckb)", "run",
@@ -175,7 +189,7 @@ def tx_deck(corner):
     for phase in range(4):
         lines += lane.clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 4 * ui + phase * ui, lane.CLOCK_SOURCE_OHM)
     lines += lane.clock("ck_word", "ck_word_in", vdd, 16 * ui, 4 * ui, lane.CLOCK_SOURCE_OHM)
-    lines += [f"xclock ck0_in ck1_in ck2_in ck3_in ck_word_in {lane.pins('phase', 5)} ck0 ck1 ck2 ck3 ck_word "
+    lines += [f"xclock ck0_in ck1_in ck2_in ck3_in ck_word_in {lane.pins('phase', CODE_BITS)} ck0 ck1 ck2 ck3 ck_word "
               "vdd vss tx_clock"] + [f"c_ck{phase} ck{phase} 0 110f" for phase in range(4)] + ["c_word ck_word 0 25f"]
     lines += code_counter("phase", vdd, 4 * ui, hold)
     stop = 4 * ui + (len(TABLE_CODES) + 1) * hold

@@ -11,6 +11,8 @@ import clocks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD, HOLD, START, READ = 1e-9, 4e-9, 12e-9, 2e-9
+# the known edges cover 32 codes
+KNOWN = 32
 
 
 def known_edges():
@@ -23,7 +25,7 @@ def known_edges():
 
 def test_known_delays_are_unwrapped_past_one_period():
     launches, arrivals = known_edges()
-    delays = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
+    delays = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD, KNOWN)
     assert delays[0] == pytest.approx(0.8e-9, abs=1e-13)
     assert delays[31] == pytest.approx(0.8e-9 + 31 * 15e-12, abs=1e-13)
     found = clocks.table(delays)
@@ -34,15 +36,15 @@ def test_known_delays_are_unwrapped_past_one_period():
 
 def test_edge_order_does_not_matter():
     launches, arrivals = known_edges()
-    forward = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
-    backward = clocks.code_delays(launches[::-1], arrivals[::-1], START, HOLD, READ, PERIOD)
+    forward = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD, KNOWN)
+    backward = clocks.code_delays(launches[::-1], arrivals[::-1], START, HOLD, READ, PERIOD, KNOWN)
     assert np.allclose(forward, backward)
 
 
 def test_a_late_target_reads_as_a_longer_delay():
     launches, arrivals = known_edges()
-    later = clocks.code_delays(launches, arrivals + 40e-12, START, HOLD, READ, PERIOD)
-    earlier = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD)
+    later = clocks.code_delays(launches, arrivals + 40e-12, START, HOLD, READ, PERIOD, KNOWN)
+    earlier = clocks.code_delays(launches, arrivals, START, HOLD, READ, PERIOD, KNOWN)
     assert np.allclose(later - earlier, 40e-12)
 
 
@@ -51,7 +53,7 @@ def test_missing_code_fails():
     window = START + 5 * HOLD + READ
     gap = arrivals[(arrivals < window) | (arrivals >= window + PERIOD)]
     with pytest.raises(clocks.ClockError):
-        clocks.code_delays(launches, gap, START, HOLD, READ, PERIOD)
+        clocks.code_delays(launches, gap, START, HOLD, READ, PERIOD, KNOWN)
 
 
 def test_empty_input_fails():
@@ -108,27 +110,27 @@ def window_edges(offsets):
 
 
 def test_edges_in_flight_at_a_code_change_are_not_read():
-    inside = window_edges([0.3e-9] * 32)
-    wrap = START + 32 * HOLD + 0.45e-9
+    inside = window_edges([0.3e-9] * clocks.CODES)
+    wrap = START + clocks.CODES * HOLD + 0.45e-9
     ck = np.append(inside, wrap)
     ckb = np.append(inside + 8e-12, wrap + 26e-12)
     read = clocks.read_edges(ck, START, HOLD, READ, PERIOD)
-    assert len(read) == 32 and wrap not in read
+    assert len(read) == clocks.CODES and wrap not in read
     assert clocks.worst_skew(read, ckb) == pytest.approx(-8e-12)
     assert clocks.worst_skew(ck, ckb) == pytest.approx(-26e-12)
 
 
 def test_worst_window_skew_is_found_in_either_order():
-    ck = window_edges([0.3e-9] * 32)
-    for worst_code in (3, 28):
-        ckb = ck + np.where(np.arange(32) == worst_code, 12e-12, 5e-12)
+    ck = window_edges([0.3e-9] * clocks.CODES)
+    for worst_code in (3, 60):
+        ckb = ck + np.where(np.arange(clocks.CODES) == worst_code, 12e-12, 5e-12)
         read = clocks.read_edges(ck[::-1], START, HOLD, READ, PERIOD)
         assert clocks.worst_skew(read, ckb) == pytest.approx(-12e-12)
 
 
 def test_a_code_without_an_edge_in_its_window_fails():
-    ck = np.delete(window_edges([0.3e-9] * 32), 17)
-    with pytest.raises(clocks.ClockError, match="code 17"):
+    ck = np.delete(window_edges([0.3e-9] * clocks.CODES), 47)
+    with pytest.raises(clocks.ClockError, match="code 47"):
         clocks.read_edges(ck, START, HOLD, READ, PERIOD)
 
 
@@ -142,10 +144,10 @@ def test_code_counter_visits_the_table_codes():
     hold = 4e-9
     lines = clocks.code_counter("phase", 1.2, 12e-9, hold)
     sources = [line for line in lines if line.startswith("v_phase")]
-    assert len(sources) == 5
+    assert len(sources) == clocks.CODE_BITS == 6
     for slot, code in enumerate(clocks.TABLE_CODES):
         time = 12e-9 + (slot + 0.5) * hold
-        found = sum((_pwl_level(sources[bit], time) > 0.6) << bit for bit in range(5))
+        found = sum((_pwl_level(sources[bit], time) > 0.6) << bit for bit in range(clocks.CODE_BITS))
         assert found == code
 
 
@@ -153,7 +155,8 @@ def test_filled_tables_follow_a_smooth_delay():
     codes = np.array(clocks.TABLE_CODES)
     delays = 800e-12 + 13e-12 * codes + 0.02e-12 * codes ** 2
     full = clocks.filled(delays)
-    every = np.arange(32)
+    every = np.arange(clocks.CODES)
+    assert len(full) == 64
     assert full == pytest.approx(800e-12 + 13e-12 * every + 0.02e-12 * every ** 2, abs=1e-15)
 
 
@@ -162,15 +165,51 @@ def test_filled_tables_follow_a_smooth_delay():
 def test_edges_either_side_of_a_window_are_still_read():
     # a stretched period puts one edge just before a window and the next just after it, as the rx
     # table met at 2.5 Gb/s
-    ck = np.array([START + code * HOLD + READ + edge for code in range(32) for edge in (-1e-12, PERIOD + 1e-12)])
-    assert len(clocks.read_edges(ck, START, HOLD, READ, PERIOD)) == 32
-    launches = np.arange(0, START + 33 * HOLD, PERIOD)
+    ck = np.array([START + code * HOLD + READ + edge for code in range(clocks.CODES)
+                   for edge in (-1e-12, PERIOD + 1e-12)])
+    assert len(clocks.read_edges(ck, START, HOLD, READ, PERIOD)) == clocks.CODES
+    launches = np.arange(0, START + (clocks.CODES + 1) * HOLD, PERIOD)
     delays = clocks.code_delays(launches, ck, START, HOLD, READ, PERIOD)
     assert np.allclose(delays % PERIOD, PERIOD - 1e-12) or np.allclose(delays % PERIOD, 1e-12)
 
 
 def test_the_edge_nearest_the_centre_is_read():
-    ck = np.concatenate([window_edges([0.45e-9] * 32), window_edges([0.45e-9 + PERIOD] * 32)])
-    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.45e-9] * 32))
-    ck = np.concatenate([window_edges([0.95e-9] * 32), window_edges([0.95e-9 - PERIOD] * 32)])
-    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.95e-9] * 32))
+    codes = clocks.CODES
+    ck = np.concatenate([window_edges([0.45e-9] * codes), window_edges([0.45e-9 + PERIOD] * codes)])
+    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.45e-9] * codes))
+    ck = np.concatenate([window_edges([0.95e-9] * codes), window_edges([0.95e-9 - PERIOD] * codes)])
+    assert np.allclose(clocks.read_edges(ck, START, HOLD, READ, PERIOD), window_edges([0.95e-9] * codes))
+
+
+# SIX-BIT CODES
+
+def test_table_codes_span_the_six_bit_code():
+    codes = clocks.TABLE_CODES
+    assert clocks.CODES == 64
+    assert codes[0] == 0 and codes[-1] == clocks.CODES - 1
+    assert list(codes) == sorted(set(codes))
+    assert 31 in codes and 32 in codes
+
+
+def test_filled_tables_keep_the_step_at_the_top_carry():
+    # a line whose top bit delivers 6 ps more than the lower bits' sum, 10 ps a code otherwise
+    every = np.arange(clocks.CODES)
+    truth = 500e-12 + 10e-12 * every + np.where(every >= 32, 6e-12, 0)
+    full = clocks.filled(truth[list(clocks.TABLE_CODES)])
+    assert full == pytest.approx(truth, abs=1e-15)
+    found = clocks.table(full)
+    assert found.step_max == pytest.approx(16e-12)
+    assert found.step_min == pytest.approx(10e-12)
+
+
+def test_filled_table_of_the_wrong_length_fails():
+    with pytest.raises(clocks.ClockError):
+        clocks.filled(np.zeros(len(clocks.TABLE_CODES) - 1))
+
+
+def test_counter_sets_the_top_bit_only_from_code_32():
+    hold = 4e-9
+    sources = [line for line in clocks.code_counter("phase", 1.2, 12e-9, hold) if line.startswith("v_phase")]
+    for slot, code in enumerate(clocks.TABLE_CODES):
+        time = 12e-9 + (slot + 0.5) * hold
+        assert (_pwl_level(sources[5], time) > 0.6) == (code >= 32)

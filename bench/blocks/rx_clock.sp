@@ -1,7 +1,7 @@
 rx_clock: delay, duty cycle and ck to ckb skew at every phase code
 
 .param period=1n
-.param hold=4n
+.param hold=3.5n
 .param start=12n
 .csparam period={period}
 .csparam hold={hold}
@@ -18,21 +18,23 @@ ctrace ck_pad 0 0.5p
 cpad ck_pad 0 180f
 
 vsupply vdd 0 {vdd}
-xdut ck_pad phase0 phase1 phase2 phase3 phase4 ck ckb vdd 0 rx_clock
+xdut ck_pad phase0 phase1 phase2 phase3 phase4 phase5 ck ckb vdd 0 rx_clock
 
 * PHASE CODE
-* Each bit toggles as a binary counter, so the code steps from 0 to 31 once every hold time after the
+* Each bit toggles as a binary counter, so the code steps from 0 to 63 once every hold time after the
 * receiver has settled. The bits come from logic levels behind 1 kohm with 20 ps edges.
 vphase0 phase0_source 0 pulse(0 {vdd} {start+hold} 20p 20p {hold-20p} {2*hold})
 vphase1 phase1_source 0 pulse(0 {vdd} {start+2*hold} 20p 20p {2*hold-20p} {4*hold})
 vphase2 phase2_source 0 pulse(0 {vdd} {start+4*hold} 20p 20p {4*hold-20p} {8*hold})
 vphase3 phase3_source 0 pulse(0 {vdd} {start+8*hold} 20p 20p {8*hold-20p} {16*hold})
 vphase4 phase4_source 0 pulse(0 {vdd} {start+16*hold} 20p 20p {16*hold-20p} {32*hold})
+vphase5 phase5_source 0 pulse(0 {vdd} {start+32*hold} 20p 20p {32*hold-20p} {64*hold})
 rphase0 phase0_source phase0 1k
 rphase1 phase1_source phase1 1k
 rphase2 phase2_source phase2 1k
 rphase3 phase3_source phase3 1k
 rphase4 phase4_source phase4 1k
+rphase5 phase5_source phase5 1k
 
 * LOAD OF EACH PHASE
 * A slicer clock input (20 fF), nine flop clock pins (30 fF) and the routing to rx_front and
@@ -47,7 +49,7 @@ cload_ckb ckb 0 80f
 .options klu
 
 .control
-tran 5p 141n 0 10p
+tran 5p 237n 0 10p
 let failures = 0
 
 * SETTLING AT CODE 0
@@ -59,16 +61,17 @@ meas tran late when v(ck)=$&half rise=1 td=14n
 let settle_drift = abs((late - 2n) - early)
 
 * EVERY CODE
-* Each code is read over the third period of its four, so every edge measured was launched after the
-* code changed and has passed before the next change. The delay is known modulo the period and is
-* unwrapped from code to code.
-let delay = vector(32)
-let duty = vector(32)
-let skew = vector(32)
+* Each code is read on the ck rise in the window from 2 ns to 3 ns after the change and the edges that
+* follow it. The path from ck_pad to ck takes up to 1.7 ns (slow and cold, code 63), so every edge
+* read was launched after the change, and the last one lands before the next change. The delay is
+* known modulo the period and is unwrapped from code to code.
+let delay = vector(64)
+let duty = vector(64)
+let skew = vector(64)
 let unwrap = 0
 let code = 0
-while code lt 32
-  let window = start + code * hold + hold - 2 * period
+while code lt 64
+  let window = start + code * hold + 2n
   let ck_rise = -1
   let ck_fall = -1
   let ckb_fall = -1
@@ -99,8 +102,8 @@ while code lt 32
 end
 
 * FIGURES
-let steps = delay[1,31] - delay[0,30]
-let phase_range_ps = (delay[31] - delay[0]) * 1e12
+let steps = delay[1,63] - delay[0,62]
+let phase_range_ps = (delay[63] - delay[0]) * 1e12
 let phase_step_max_ps = maximum(steps) * 1e12
 let phase_step_min_ps = minimum(steps) * 1e12
 let duty_error_ps = maximum(abs(duty)) * 1e12

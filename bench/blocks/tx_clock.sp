@@ -7,7 +7,7 @@ tx_clock: delay of the TX phases and the word clock at every phase code
 .csparam half={vdd/2}
 
 vsupply vdd 0 {vdd}
-xdut ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4 ck0 ck1 ck2 ck3 ck_word vdd 0 tx_clock
+xdut ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4 phase5 ck0 ck1 ck2 ck3 ck_word vdd 0 tx_clock
 
 * CLOCKS
 * Four 500 MHz phases one UI apart, 40 ps edges behind 100 ohm. The word clock input runs at the
@@ -25,17 +25,19 @@ rck3 ck3_source ck3_in 100
 rck_word ck_word_source ck_word_in 100
 
 * PHASE CODE
-* A binary counter from logic levels behind 1 kohm: the code steps from 0 to 31, every 6 ns.
+* A binary counter from logic levels behind 1 kohm: the code steps from 0 to 63, one code every hold.
 vphase0 phase0_source 0 pulse(0 {vdd} {start+hold} 20p 20p {hold-20p} {2*hold})
 vphase1 phase1_source 0 pulse(0 {vdd} {start+2*hold} 20p 20p {2*hold-20p} {4*hold})
 vphase2 phase2_source 0 pulse(0 {vdd} {start+4*hold} 20p 20p {4*hold-20p} {8*hold})
 vphase3 phase3_source 0 pulse(0 {vdd} {start+8*hold} 20p 20p {8*hold-20p} {16*hold})
 vphase4 phase4_source 0 pulse(0 {vdd} {start+16*hold} 20p 20p {16*hold-20p} {32*hold})
+vphase5 phase5_source 0 pulse(0 {vdd} {start+32*hold} 20p 20p {32*hold-20p} {64*hold})
 rphase0 phase0_source phase0 1k
 rphase1 phase1_source phase1 1k
 rphase2 phase2_source phase2 1k
 rphase3 phase3_source phase3 1k
 rphase4 phase4_source phase4 1k
+rphase5 phase5_source phase5 1k
 
 * LOADS
 * Each phase: two muxes, three to five serialiser flops and about 40 um of wire. The word clock: one
@@ -54,7 +56,7 @@ cload_word ck_word 0 25f
 .options klu
 
 .control
-tran 10p 198n 0 12p
+tran 10p 390n 0 12p
 let failures = 0
 
 * EVERY CODE
@@ -63,12 +65,12 @@ let failures = 0
 * switch gates are still charging behind the code's 1 kohm, and read 14.8 ps of spread at ff where
 * the settled lines differ by 0.3 ps. Every edge read must land before the next code. The delay is
 * under 2 ns at every corner, so it needs no unwrapping.
-let delay = vector(32)
-let word_delay = vector(32)
-let duty = vector(32)
-let spread = vector(32)
+let delay = vector(64)
+let word_delay = vector(64)
+let duty = vector(64)
+let spread = vector(64)
 let code = 0
-while code lt 32
+while code lt 64
   let launch = start + code * hold + 2n
   let edge = -1
   let word_edge = -1
@@ -101,15 +103,15 @@ while code lt 32
 end
 
 * FIGURES
-let steps = delay[1,31] - delay[0,30]
-let phase_range_ps = (delay[31] - delay[0]) * 1e12
+let steps = delay[1,63] - delay[0,62]
+let phase_range_ps = (delay[63] - delay[0]) * 1e12
 let phase_step_max_ps = maximum(steps) * 1e12
 let phase_step_min_ps = minimum(steps) * 1e12
 let duty_error_ps = maximum(abs(duty)) * 1e12
 let phase_spread_ps = maximum(spread) * 1e12
 let word_offset_ps = maximum(abs(word_delay - delay)) * 1e12
 let delay_code0_ps = delay[0] * 1e12
-let delay_code16_ps = delay[16] * 1e12
+let delay_code32_ps = delay[32] * 1e12
 echo "phase_range_ps = $&phase_range_ps"
 echo "phase_step_max_ps = $&phase_step_max_ps"
 echo "phase_step_min_ps = $&phase_step_min_ps"
@@ -117,7 +119,7 @@ echo "duty_error_ps = $&duty_error_ps"
 echo "phase_spread_ps = $&phase_spread_ps"
 echo "word_offset_ps = $&word_offset_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
-echo "delay_code16_ps = $&delay_code16_ps"
+echo "delay_code32_ps = $&delay_code32_ps"
 echo "failures = $&failures"
 .endc
 .end
