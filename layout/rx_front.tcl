@@ -108,8 +108,8 @@ slicer_dev Me2  n 3 0.13 2 0 {e_q sum_n e_tail}
 slicer_dev Med1 n 3 0.13 1 0 {vss vss vss}
 slicer_dev Med2 n 3 0.13 1 0 {vss vss vss}
 slicer_dev Me3  n 3 0.13 4 0 {e_tail ck vss}
-slicer_dev Me4  n 1.5 0.13 1 0 {e_x e_y e_p}
-slicer_dev Me5  n 1.5 0.13 1 0 {e_q e_x e_y}
+slicer_dev Me4  n 1.5 0.13 1 1 {e_x e_y e_p}
+slicer_dev Me5  n 1.5 0.13 1 1 {e_q e_x e_y}
 slicer_dev Me6  p 1.5 0.13 1 0 {e_x e_y vdd}
 slicer_dev Me7  p 1.5 0.13 1 0 {vdd e_x e_y}
 slicer_dev Me8  p 1 0.13 1 1 {e_x ck vdd}
@@ -146,31 +146,27 @@ for {set bit 0} {$bit < 6} {incr bit} {
 foreach piece {a b} {slicer_dev Me44$piece n 0.15 2.5 8 0 {e_ts4 ibias vss}}
 foreach piece {a b c d} {slicer_dev Me45$piece n 0.15 2.5 8 0 {e_ts5 ibias vss}}
 
-# buffered latch; e_dummy loads the q side as q_even loads the p side
-slicer_dev Me90p p 1 0.13 1 0 {e_xb e_x vdd}
-slicer_dev Me90n n 0.5 0.13 1 0 {e_xb e_x vss}
-slicer_dev Me91p p 1 0.13 1 0 {vdd e_y e_yb}
-slicer_dev Me91n n 0.5 0.13 1 0 {vss e_y e_yb}
-slicer_dev Me92p p 1 0.13 1 0 {e_xbb e_xb vdd}
-slicer_dev Me92n n 0.5 0.13 1 0 {e_xbb e_xb vss}
-slicer_dev Me93p p 1 0.13 1 0 {vdd e_yb e_ybb}
-slicer_dev Me93n n 0.5 0.13 1 0 {vss e_yb e_ybb}
-slicer_dev Me94  p 2 0.13 1 0 {q_even e_xbb vdd}
-slicer_dev Me95  n 1 0.13 1 0 {q_even e_yb vss}
-slicer_dev Me96  p 2 0.13 1 0 {vdd e_ybb e_dummy}
-slicer_dev Me97  n 1 0.13 1 0 {vss e_xb e_dummy}
-slicer_dev Me98p p 0.3 0.26 1 0 {vdd q_even e_hold}
-slicer_dev Me98n n 0.3 0.26 1 0 {vss q_even e_hold}
-slicer_dev Me99p p 0.3 0.26 1 0 {q_even e_hold vdd}
-slicer_dev Me99n n 0.3 0.26 1 0 {q_even e_hold vss}
+# buffers and set-reset latch; the y side lists source and drain the other way round
+slicer_dev Me90p p 1 0.13 1 0 {vdd e_x e_xb}
+slicer_dev Me90n n 0.5 0.13 1 1 {vss e_x e_xb}
+slicer_dev Me91p p 1 0.13 1 0 {e_yb e_y vdd}
+slicer_dev Me91n n 0.5 0.13 1 1 {e_yb e_y vss}
+slicer_dev Me94  n 1 0.13 1 0 {vss e_yb q_even}
+slicer_dev Me95  n 1 0.13 1 0 {vdd e_xb q_even}
+slicer_dev Me96  n 1 0.13 1 0 {e_qb e_xb vss}
+slicer_dev Me97  n 1 0.13 1 0 {e_qb e_yb vdd}
+slicer_dev Me98p p 1 0.13 1 0 {e_qb q_even vdd}
+slicer_dev Me98n n 0.3 0.13 1 0 {e_qb q_even vss}
+slicer_dev Me99p p 1 0.13 1 0 {vdd e_qb q_even}
+slicer_dev Me99n n 0.3 0.13 1 0 {vss e_qb q_even}
 
 # FLOORPLAN
 # Rows from the bottom, each the even slicer's part (outer end first), the middle, and the odd
 # slicer's part as its mirror. The trim, its static inverters and the tap dac sources sit below
-# the summing network, the slicers above it. A slicer's nmos and pmos face each other in two rows,
-# latch above latch and buffer above buffer, so that the regenerating nodes stay short; its output
-# stage and hold latch take two rows of their own above. The steering inverters flank the steering pair for the same
-# reason: their slow falling edge, kept for make before break, must not see much wire.
+# the summing network, the slicers above it: tail, input pair, then the latch core (marked core),
+# whose nmos, pmos and reset rows are wired by hand further down, and the set-reset latch on top.
+# The steering inverters flank the steering pair, because their slow falling edge, kept for make
+# before break, must not see much wire.
 set rows {
     {n {Me45a Me45b} {M140}}
     {n {Me45c Me45d} {M130 M120 M110 M100}}
@@ -181,11 +177,13 @@ set rows {
     {n {Me30n Me31n Me32n Me33n Me34n Me35n} {}}
     {p {Me30p Me31p Me32p Me33p Me34p Me35p} {}}
     {r {Re1 Re2a Re2b Re2c Re2d Re3 Re4a Re4b Re4c Re4d} {R3a R3b R3c R1 R2 R6 R4 R5c R5b R5a}}
-    {n {Me21 Me3 Me20} {M43n M32 M40n M44n} aligned}
-    {n {Me93n Me91n Me5 Med2 Me2 Me1 Med1 Me4 Me90n Me92n} {M30 M31} aligned}
-    {p {Me93p Me91p Me7 Me9 Me11 Me10 Me8 Me6 Me90p Me92p} {M43p M40p M44p} aligned}
-    {n {Me98n Me99n Me95 Me97} {} aligned}
-    {p {Me98p Me99p Me94 Me96} {} aligned}
+    {n {Me21 Me3 Me20} {} aligned}
+    {n {Med2 Me2 Me1 Med1} {M43n M32 M40n M44n} aligned}
+    {n {Me90n Me5 Me4 Me91n} {M30 M31} core}
+    {p {Me90p Me7 Me6 Me91p} {M43p M40p M44p} core}
+    {p {Me11 Me9 Me8 Me10} {} core}
+    {n {Me99n Me97 Me94 Me96 Me95 Me98n} {} aligned}
+    {p {Me99p Me98p} {} aligned}
 }
 
 set ports {pad rep vtt tap_data tap_data_b tap0 tap1 tap2 tap3 tap4 idle
@@ -324,10 +322,29 @@ proc place_from {x items spacing} {
     return $placed
 }
 
+# The latch core's columns about the slicer's axis, a cell centred on each: the cross-coupled pair
+# inside, the buffers outside, and the nmos, pmos and reset rows stacked column on column.
+set core_columns {-2.115 -0.705 0.705 2.115}
+set core_tie 3.43
+proc place_core {centre even} {
+    global core_columns core_tie tap_width
+    set placed [list [list tap [snap [expr {$centre - $core_tie - $tap_width}]]]]
+    foreach name $even column $core_columns {
+        lappend placed [list $name [snap [expr {$centre + $column - [width_of $name] / 2}]]]
+    }
+    lappend placed [list tap [snap [expr {$centre + $core_tie}]]]
+    return $placed
+}
+
 # the slicers' axis: as close to the middle as the widest aligned row allows
 set axis 0
 foreach row $rows {
     lassign $row kind even middle aligned
+    if {$aligned eq "core"} {
+        set need [expr {$core_tie + $tap_width + $gap + [span_of $middle $gap] / 2}]
+        set axis [expr {max($axis, $need)}]
+        continue
+    }
     if {$aligned ne "aligned"} continue
     set need [expr {([span_of [concat tap $even tap] $gap] + [span_of $middle $gap]) / 2 + $gap}]
     set axis [expr {max($axis, $need)}]
@@ -339,6 +356,13 @@ foreach row $rows {
     lassign $row kind even middle aligned
     # resistors further apart, for the 0.31 um space between their EXTBlock marks
     set spacing [expr {$kind eq "r" ? 1.0 : $gap}]
+    if {$aligned eq "core"} {
+        set placed [place_core [expr {-$axis}] $even]
+        set placed [concat $placed [place_from [expr {-[span_of $middle $spacing] / 2}] $middle $spacing]]
+        set placed [concat $placed [place_core $axis [odd_group $even]]]
+        lappend row_x $placed
+        continue
+    }
     if {$aligned eq "aligned"} {
         set group [concat tap $even tap]
         set half [expr {[span_of $group $spacing] / 2}]
@@ -364,6 +388,12 @@ foreach row $rows {
     lappend row_x [place_from [expr {-[span_of $items $spacing] / 2}] $items $spacing]
 }
 
+# x and y never leave the core, and the buffers' outputs leave it from the nmos alone
+proc core_internal {name net} {
+    if {$net in {e_x e_y o_x o_y}} {return 1}
+    return [expr {[string match M?9?p $name] && $net in {e_xb e_yb o_xb o_yb}}]
+}
+
 # ZONES AND TRACKS
 # Channel c lies between rows c and c+1, with c = -1 below the first row. Wires leaving row c
 # upwards end on tracks of its lower zone, wires leaving row c+1 downwards on its upper zone, so
@@ -384,7 +414,10 @@ for {set r 0} {$r < $nrows} {incr r} {
             lappend terms [list $net [expr {$x + $tap_width / 2}] 0 1 tap tap]
             continue
         }
-        foreach t [terminals $name $x 0] {lappend terms [concat $t [list $name]]}
+        foreach t [terminals $name $x 0] {
+            if {[lindex $rows $r 3] eq "core" && [core_internal $name [lindex $t 0]]} continue
+            lappend terms [concat $t [list $name]]
+        }
     }
     lappend row_terms $terms
     foreach t $terms {
@@ -412,7 +445,7 @@ dict for {zone nets} $zones {
 # images, and its nets share a track where they do not cross, so that both see the same neighbours.
 set partner [dict create]
 set axial [dict create]
-foreach {a b} {e_p e_q e_x e_y e_xb e_yb e_xbb e_ybb q_even e_dummy e_aim_p e_aim_q} {
+foreach {a b} {e_p e_q e_x e_y e_xb e_yb q_even e_qb e_aim_p e_aim_q} {
     dict set partner $a $b
     dict set partner $b $a
     dict set partner [odd_net $a] [odd_net $b]
@@ -685,6 +718,91 @@ for {set r 0} {$r < $nrows} {incr r} {
         set yt_end $far
         rect m2 [expr {$tx - 0.1}] [expr {min($ty, $yt_end)}] [expr {$tx + 0.1}] [expr {max($ty, $yt_end)}]
         rect via2 [expr {$tx - 0.1}] [expr {$yt - 0.1}] [expr {$tx + 0.1}] [expr {$yt + 0.1}]
+    }
+}
+
+# CORE WIRING
+# In each slicer's core a column's gates join on metal1 between the nmos and pmos rows, and its
+# drains on metal2 straight up the column to the reset row. The cross-coupling takes a metal2 jog
+# from each drain towards the axis and a metal1 bar across it, x's bar below y's, so that both
+# latch nodes stay inside the core.
+set core_rows {}
+for {set r 0} {$r < $nrows} {incr r} {
+    if {[lindex $rows $r 3] eq "core"} {lappend core_rows $r}
+}
+lassign $core_rows row_n row_p row_reset
+proc pin {r name net} {
+    global row_x row_y
+    foreach item [lindex $row_x $r] {
+        lassign $item placed x
+        if {$placed ne $name} continue
+        foreach t [terminals $name $x [lindex $row_y $r]] {
+            lassign $t tnet tx ty
+            if {$tnet eq $net} {return [list [snap $tx] [snap $ty]]}
+        }
+    }
+    error "core: no terminal $net on $name"
+}
+# a via with 0.05 um of metal on every side, the endcap rule's
+proc via {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+set bar_low [snap [expr {[lindex $row_y $row_n] + [row_height $row_n] + 0.75}]]
+set bar_high [snap [expr {$bar_low + 0.55}]]
+foreach odd {0 1} centre [list [expr {-$axis}] $axis] {
+    # even or odd names: x, y, the x-side inverter (drain x), the y-side one, and the buffers
+    set names {}
+    foreach name {Me4 Me5 Me6 Me7 Me8 Me9 Me90n Me90p Me91n Me91p} {
+        lappend names [expr {$odd ? [odd_name $name] : $name}]
+    }
+    lassign $names n_x n_y p_x p_y reset_x reset_y buffer_xn buffer_xp buffer_yn buffer_yp
+    set x [expr {$odd ? "o_x" : "e_x"}]
+    set y [expr {$odd ? "o_y" : "e_y"}]
+    set xb [expr {$odd ? "o_xb" : "e_xb"}]
+    set yb [expr {$odd ? "o_yb" : "e_yb"}]
+
+    # Gates of each column. The pair's gate wire steps 0.3 um out, away from its own drain's metal2,
+    # which would otherwise run beside it all the way between the rows and couple x to y.
+    set gate_wire [dict create]
+    foreach {lower upper net step} [list $n_y $p_y $x 0.3 $n_x $p_x $y 0.3 $buffer_xn $buffer_xp $x 0 $buffer_yn $buffer_yp $y 0] {
+        lassign [pin $row_n $lower $net] gx gy1
+        lassign [pin $row_p $upper $net] gx2 gy2
+        if {abs($gx - $gx2) > 0.001} {error "core: gates of $lower and $upper not aligned"}
+        set out [expr {$gx + ($gx > $centre ? 1 : -1) * $step}]
+        foreach gy [list $gy1 $gy2] {
+            rect m1 [expr {min($gx, $out) - 0.13}] [expr {$gy - 0.08}] [expr {max($gx, $out) + 0.13}] [expr {$gy + 0.08}]
+        }
+        rect m1 [expr {$out - 0.13}] $gy1 [expr {$out + 0.13}] $gy2
+        dict set gate_wire $lower $out
+    }
+
+    # drains up each column
+    foreach {lower upper top net} [list $n_x $p_x $reset_x $x $n_y $p_y $reset_y $y] {
+        lassign [pin $row_n $lower $net] dx dy1
+        lassign [pin $row_reset $top $net] dx2 dy2
+        rect m2 [expr {$dx - 0.1}] $dy1 [expr {$dx + 0.1}] $dy2
+    }
+    foreach {lower upper net} [list $buffer_xn $buffer_xp $xb $buffer_yn $buffer_yp $yb] {
+        lassign [pin $row_n $lower $net] dx dy1
+        lassign [pin $row_p $upper $net] dx2 dy2
+        rect m2 [expr {$dx - 0.1}] $dy1 [expr {$dx + 0.1}] $dy2
+    }
+
+    # cross-coupling: each drain jogs on metal2 to a via near the axis, and a metal1 bar carries it
+    # across to the other inverter's gate and on to its own buffer's gate
+    foreach {drain_dev net level far_dev} [list $n_x $x $bar_low $buffer_xn $n_y $y $bar_high $buffer_yn] {
+        lassign [pin $row_n $drain_dev $net] dx
+        lassign [pin $row_n $far_dev $net] fx
+        set reach [expr {max(abs($fx - $centre), abs([dict get $gate_wire [expr {$net eq $x ? $n_y : $n_x}]] - $centre))}]
+        set fx [expr {$centre + ($fx > $centre ? 1 : -1) * $reach}]
+        set toward [expr {$fx > $dx ? 1 : -1}]
+        set vx [snap [expr {$dx + $toward * 0.25}]]
+        # the jog as tall as the via's pad, which would otherwise leave a notch against the drain
+        rect m2 [expr {min($dx, $vx) - 0.1}] [expr {$level - 0.15}] [expr {max($dx, $vx) + 0.1}] [expr {$level + 0.15}]
+        via $vx $level
+        rect m1 [expr {min($vx, $fx) - 0.13}] [expr {$level - 0.1}] [expr {max($vx, $fx) + 0.13}] [expr {$level + 0.1}]
     }
 }
 

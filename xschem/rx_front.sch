@@ -421,92 +421,70 @@ C {lab_pin.sym} 1740 3600 0 0 {name=l279 lab=e_trimb5}
 C {lab_pin.sym} 1780 3600 2 0 {name=l280 lab=vss}
 T {EVEN LATCH} 0 3920 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 4000 0 0 {name=Me90p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 3970 2 0 {name=l281 lab=vdd}
-C {lab_pin.sym} 80 4030 2 0 {name=l282 lab=e_xb}
-C {lab_pin.sym} 40 4000 0 0 {name=l283 lab=e_x}
-C {lab_pin.sym} 80 4000 2 0 {name=l284 lab=vdd}
+C {lab_pin.sym} 80 3970 2 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} 80 4030 2 0 {name=l2002 lab=e_xb}
+C {lab_pin.sym} 40 4000 0 0 {name=l2003 lab=e_x}
+C {lab_pin.sym} 80 4000 2 0 {name=l2004 lab=vdd}
 T {buffers: x and y see one small gate each} 100 4040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4000 0 0 {name=Me90n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3970 2 0 {name=l285 lab=e_xb}
-C {lab_pin.sym} 420 4030 2 0 {name=l286 lab=vss}
-C {lab_pin.sym} 380 4000 0 0 {name=l287 lab=e_x}
-C {lab_pin.sym} 420 4000 2 0 {name=l288 lab=vss}
+C {lab_pin.sym} 420 3970 2 0 {name=l2005 lab=e_xb}
+C {lab_pin.sym} 420 4030 2 0 {name=l2006 lab=vss}
+C {lab_pin.sym} 380 4000 0 0 {name=l2007 lab=e_x}
+C {lab_pin.sym} 420 4000 2 0 {name=l2008 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 4000 0 0 {name=Me91p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 3970 2 0 {name=l289 lab=vdd}
-C {lab_pin.sym} 760 4030 2 0 {name=l290 lab=e_yb}
-C {lab_pin.sym} 720 4000 0 0 {name=l291 lab=e_y}
-C {lab_pin.sym} 760 4000 2 0 {name=l292 lab=vdd}
+C {lab_pin.sym} 760 3970 2 0 {name=l2009 lab=vdd}
+C {lab_pin.sym} 760 4030 2 0 {name=l2010 lab=e_yb}
+C {lab_pin.sym} 720 4000 0 0 {name=l2011 lab=e_y}
+C {lab_pin.sym} 760 4000 2 0 {name=l2012 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4000 0 0 {name=Me91n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 3970 2 0 {name=l293 lab=e_yb}
-C {lab_pin.sym} 1100 4030 2 0 {name=l294 lab=vss}
-C {lab_pin.sym} 1060 4000 0 0 {name=l295 lab=e_y}
-C {lab_pin.sym} 1100 4000 2 0 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 4000 0 0 {name=Me92p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 3970 2 0 {name=l297 lab=vdd}
-C {lab_pin.sym} 1440 4030 2 0 {name=l298 lab=e_xbb}
-C {lab_pin.sym} 1400 4000 0 0 {name=l299 lab=e_xb}
-C {lab_pin.sym} 1440 4000 2 0 {name=l300 lab=vdd}
-T {second stage: a falling edge for the pull-up} 1460 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 4000 0 0 {name=Me92n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3970 2 0 {name=l301 lab=e_xbb}
-C {lab_pin.sym} 1780 4030 2 0 {name=l302 lab=vss}
-C {lab_pin.sym} 1740 4000 0 0 {name=l303 lab=e_xb}
-C {lab_pin.sym} 1780 4000 2 0 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 4200 0 0 {name=Me93p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 4170 2 0 {name=l305 lab=vdd}
-C {lab_pin.sym} 80 4230 2 0 {name=l306 lab=e_ybb}
-C {lab_pin.sym} 40 4200 0 0 {name=l307 lab=e_yb}
-C {lab_pin.sym} 80 4200 2 0 {name=l308 lab=vdd}
-T {dummy stage, balances y against x} 100 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4200 0 0 {name=Me93n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4170 2 0 {name=l309 lab=e_ybb}
-C {lab_pin.sym} 420 4230 2 0 {name=l310 lab=vss}
-C {lab_pin.sym} 380 4200 0 0 {name=l311 lab=e_yb}
-C {lab_pin.sym} 420 4200 2 0 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 4200 0 0 {name=Me94 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 4170 2 0 {name=l313 lab=vdd}
-C {lab_pin.sym} 760 4230 2 0 {name=l314 lab=q_even}
-C {lab_pin.sym} 720 4200 0 0 {name=l315 lab=e_xbb}
-C {lab_pin.sym} 760 4200 2 0 {name=l316 lab=vdd}
-T {x decided: output pulled high} 780 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4200 0 0 {name=Me95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 4170 2 0 {name=l317 lab=q_even}
-C {lab_pin.sym} 1100 4230 2 0 {name=l318 lab=vss}
-C {lab_pin.sym} 1060 4200 0 0 {name=l319 lab=e_yb}
-C {lab_pin.sym} 1100 4200 2 0 {name=l320 lab=vss}
-T {y decided: output pulled low} 1120 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 4200 0 0 {name=Me96 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 4170 2 0 {name=l321 lab=vdd}
-C {lab_pin.sym} 1440 4230 2 0 {name=l322 lab=e_dummy}
-C {lab_pin.sym} 1400 4200 0 0 {name=l323 lab=e_ybb}
-C {lab_pin.sym} 1440 4200 2 0 {name=l324 lab=vdd}
-T {dummy output stage, same loads on both sides} 1460 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 4200 0 0 {name=Me97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 4170 2 0 {name=l325 lab=e_dummy}
-C {lab_pin.sym} 1780 4230 2 0 {name=l326 lab=vss}
-C {lab_pin.sym} 1740 4200 0 0 {name=l327 lab=e_xb}
-C {lab_pin.sym} 1780 4200 2 0 {name=l328 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 4400 0 0 {name=Me98p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 4370 2 0 {name=l329 lab=vdd}
-C {lab_pin.sym} 80 4430 2 0 {name=l330 lab=e_hold}
-C {lab_pin.sym} 40 4400 0 0 {name=l331 lab=q_even}
-C {lab_pin.sym} 80 4400 2 0 {name=l332 lab=vdd}
-T {weak keeper, holds the decision through reset} 100 4440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4400 0 0 {name=Me98n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4370 2 0 {name=l333 lab=e_hold}
-C {lab_pin.sym} 420 4430 2 0 {name=l334 lab=vss}
-C {lab_pin.sym} 380 4400 0 0 {name=l335 lab=q_even}
-C {lab_pin.sym} 420 4400 2 0 {name=l336 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 4400 0 0 {name=Me99p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 4370 2 0 {name=l337 lab=vdd}
-C {lab_pin.sym} 760 4430 2 0 {name=l338 lab=q_even}
-C {lab_pin.sym} 720 4400 0 0 {name=l339 lab=e_hold}
-C {lab_pin.sym} 760 4400 2 0 {name=l340 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4400 0 0 {name=Me99n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 4370 2 0 {name=l341 lab=q_even}
-C {lab_pin.sym} 1100 4430 2 0 {name=l342 lab=vss}
-C {lab_pin.sym} 1060 4400 0 0 {name=l343 lab=e_hold}
-C {lab_pin.sym} 1100 4400 2 0 {name=l344 lab=vss}
+C {lab_pin.sym} 1100 3970 2 0 {name=l2013 lab=e_yb}
+C {lab_pin.sym} 1100 4030 2 0 {name=l2014 lab=vss}
+C {lab_pin.sym} 1060 4000 0 0 {name=l2015 lab=e_y}
+C {lab_pin.sym} 1100 4000 2 0 {name=l2016 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 4200 0 0 {name=Me94 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 4170 2 0 {name=l2017 lab=q_even}
+C {lab_pin.sym} 80 4230 2 0 {name=l2018 lab=vss}
+C {lab_pin.sym} 40 4200 0 0 {name=l2019 lab=e_yb}
+C {lab_pin.sym} 80 4200 2 0 {name=l2020 lab=vss}
+T {y decided: output pulled low} 100 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4200 0 0 {name=Me95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 4170 2 0 {name=l2021 lab=vdd}
+C {lab_pin.sym} 420 4230 2 0 {name=l2022 lab=q_even}
+C {lab_pin.sym} 380 4200 0 0 {name=l2023 lab=e_xb}
+C {lab_pin.sym} 420 4200 2 0 {name=l2024 lab=vss}
+T {x decided: output lifted, as fast as the pull-down} 440 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 4200 0 0 {name=Me96 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 4170 2 0 {name=l2025 lab=e_qb}
+C {lab_pin.sym} 760 4230 2 0 {name=l2026 lab=vss}
+C {lab_pin.sym} 720 4200 0 0 {name=l2027 lab=e_xb}
+C {lab_pin.sym} 760 4200 2 0 {name=l2028 lab=vss}
+T {mirror side, same loads on xb and yb} 780 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4200 0 0 {name=Me97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 4170 2 0 {name=l2029 lab=vdd}
+C {lab_pin.sym} 1100 4230 2 0 {name=l2030 lab=e_qb}
+C {lab_pin.sym} 1060 4200 0 0 {name=l2031 lab=e_yb}
+C {lab_pin.sym} 1100 4200 2 0 {name=l2032 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 4400 0 0 {name=Me98p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 4370 2 0 {name=l2033 lab=vdd}
+C {lab_pin.sym} 80 4430 2 0 {name=l2034 lab=e_qb}
+C {lab_pin.sym} 40 4400 0 0 {name=l2035 lab=q_even}
+C {lab_pin.sym} 80 4400 2 0 {name=l2036 lab=vdd}
+T {cross-coupled pair: completes the swing and holds through reset} 100 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4400 0 0 {name=Me98n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 4370 2 0 {name=l2037 lab=e_qb}
+C {lab_pin.sym} 420 4430 2 0 {name=l2038 lab=vss}
+C {lab_pin.sym} 380 4400 0 0 {name=l2039 lab=q_even}
+C {lab_pin.sym} 420 4400 2 0 {name=l2040 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 4400 0 0 {name=Me99p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 4370 2 0 {name=l2041 lab=vdd}
+C {lab_pin.sym} 760 4430 2 0 {name=l2042 lab=q_even}
+C {lab_pin.sym} 720 4400 0 0 {name=l2043 lab=e_qb}
+C {lab_pin.sym} 760 4400 2 0 {name=l2044 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4400 0 0 {name=Me99n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 4370 2 0 {name=l2045 lab=q_even}
+C {lab_pin.sym} 1100 4430 2 0 {name=l2046 lab=vss}
+C {lab_pin.sym} 1060 4400 0 0 {name=l2047 lab=e_qb}
+C {lab_pin.sym} 1100 4400 2 0 {name=l2048 lab=vss}
 T {ODD SLICER} 0 4720 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 4800 0 0 {name=Mo1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 4770 2 0 {name=l345 lab=o_p}
@@ -749,89 +727,67 @@ C {lab_pin.sym} 1740 6400 0 0 {name=l523 lab=o_trimb5}
 C {lab_pin.sym} 1780 6400 2 0 {name=l524 lab=vss}
 T {ODD LATCH} 0 6720 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 6800 0 0 {name=Mo90p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 6770 2 0 {name=l525 lab=vdd}
-C {lab_pin.sym} 80 6830 2 0 {name=l526 lab=o_xb}
-C {lab_pin.sym} 40 6800 0 0 {name=l527 lab=o_x}
-C {lab_pin.sym} 80 6800 2 0 {name=l528 lab=vdd}
+C {lab_pin.sym} 80 6770 2 0 {name=l2049 lab=vdd}
+C {lab_pin.sym} 80 6830 2 0 {name=l2050 lab=o_xb}
+C {lab_pin.sym} 40 6800 0 0 {name=l2051 lab=o_x}
+C {lab_pin.sym} 80 6800 2 0 {name=l2052 lab=vdd}
 T {buffers: x and y see one small gate each} 100 6840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 6800 0 0 {name=Mo90n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 6770 2 0 {name=l529 lab=o_xb}
-C {lab_pin.sym} 420 6830 2 0 {name=l530 lab=vss}
-C {lab_pin.sym} 380 6800 0 0 {name=l531 lab=o_x}
-C {lab_pin.sym} 420 6800 2 0 {name=l532 lab=vss}
+C {lab_pin.sym} 420 6770 2 0 {name=l2053 lab=o_xb}
+C {lab_pin.sym} 420 6830 2 0 {name=l2054 lab=vss}
+C {lab_pin.sym} 380 6800 0 0 {name=l2055 lab=o_x}
+C {lab_pin.sym} 420 6800 2 0 {name=l2056 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 6800 0 0 {name=Mo91p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 6770 2 0 {name=l533 lab=vdd}
-C {lab_pin.sym} 760 6830 2 0 {name=l534 lab=o_yb}
-C {lab_pin.sym} 720 6800 0 0 {name=l535 lab=o_y}
-C {lab_pin.sym} 760 6800 2 0 {name=l536 lab=vdd}
+C {lab_pin.sym} 760 6770 2 0 {name=l2057 lab=vdd}
+C {lab_pin.sym} 760 6830 2 0 {name=l2058 lab=o_yb}
+C {lab_pin.sym} 720 6800 0 0 {name=l2059 lab=o_y}
+C {lab_pin.sym} 760 6800 2 0 {name=l2060 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 6800 0 0 {name=Mo91n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 6770 2 0 {name=l537 lab=o_yb}
-C {lab_pin.sym} 1100 6830 2 0 {name=l538 lab=vss}
-C {lab_pin.sym} 1060 6800 0 0 {name=l539 lab=o_y}
-C {lab_pin.sym} 1100 6800 2 0 {name=l540 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 6800 0 0 {name=Mo92p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 6770 2 0 {name=l541 lab=vdd}
-C {lab_pin.sym} 1440 6830 2 0 {name=l542 lab=o_xbb}
-C {lab_pin.sym} 1400 6800 0 0 {name=l543 lab=o_xb}
-C {lab_pin.sym} 1440 6800 2 0 {name=l544 lab=vdd}
-T {second stage: a falling edge for the pull-up} 1460 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 6800 0 0 {name=Mo92n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 6770 2 0 {name=l545 lab=o_xbb}
-C {lab_pin.sym} 1780 6830 2 0 {name=l546 lab=vss}
-C {lab_pin.sym} 1740 6800 0 0 {name=l547 lab=o_xb}
-C {lab_pin.sym} 1780 6800 2 0 {name=l548 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 7000 0 0 {name=Mo93p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 6970 2 0 {name=l549 lab=vdd}
-C {lab_pin.sym} 80 7030 2 0 {name=l550 lab=o_ybb}
-C {lab_pin.sym} 40 7000 0 0 {name=l551 lab=o_yb}
-C {lab_pin.sym} 80 7000 2 0 {name=l552 lab=vdd}
-T {dummy stage, balances y against x} 100 7040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 7000 0 0 {name=Mo93n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 6970 2 0 {name=l553 lab=o_ybb}
-C {lab_pin.sym} 420 7030 2 0 {name=l554 lab=vss}
-C {lab_pin.sym} 380 7000 0 0 {name=l555 lab=o_yb}
-C {lab_pin.sym} 420 7000 2 0 {name=l556 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 7000 0 0 {name=Mo94 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 6970 2 0 {name=l557 lab=vdd}
-C {lab_pin.sym} 760 7030 2 0 {name=l558 lab=q_odd}
-C {lab_pin.sym} 720 7000 0 0 {name=l559 lab=o_xbb}
-C {lab_pin.sym} 760 7000 2 0 {name=l560 lab=vdd}
-T {x decided: output pulled high} 780 7040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 7000 0 0 {name=Mo95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 6970 2 0 {name=l561 lab=q_odd}
-C {lab_pin.sym} 1100 7030 2 0 {name=l562 lab=vss}
-C {lab_pin.sym} 1060 7000 0 0 {name=l563 lab=o_yb}
-C {lab_pin.sym} 1100 7000 2 0 {name=l564 lab=vss}
-T {y decided: output pulled low} 1120 7040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 7000 0 0 {name=Mo96 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 6970 2 0 {name=l565 lab=vdd}
-C {lab_pin.sym} 1440 7030 2 0 {name=l566 lab=o_dummy}
-C {lab_pin.sym} 1400 7000 0 0 {name=l567 lab=o_ybb}
-C {lab_pin.sym} 1440 7000 2 0 {name=l568 lab=vdd}
-T {dummy output stage, same loads on both sides} 1460 7040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 7000 0 0 {name=Mo97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 6970 2 0 {name=l569 lab=o_dummy}
-C {lab_pin.sym} 1780 7030 2 0 {name=l570 lab=vss}
-C {lab_pin.sym} 1740 7000 0 0 {name=l571 lab=o_xb}
-C {lab_pin.sym} 1780 7000 2 0 {name=l572 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 7200 0 0 {name=Mo98p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 7170 2 0 {name=l573 lab=vdd}
-C {lab_pin.sym} 80 7230 2 0 {name=l574 lab=o_hold}
-C {lab_pin.sym} 40 7200 0 0 {name=l575 lab=q_odd}
-C {lab_pin.sym} 80 7200 2 0 {name=l576 lab=vdd}
-T {weak keeper, holds the decision through reset} 100 7240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 7200 0 0 {name=Mo98n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 7170 2 0 {name=l577 lab=o_hold}
-C {lab_pin.sym} 420 7230 2 0 {name=l578 lab=vss}
-C {lab_pin.sym} 380 7200 0 0 {name=l579 lab=q_odd}
-C {lab_pin.sym} 420 7200 2 0 {name=l580 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 7200 0 0 {name=Mo99p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 7170 2 0 {name=l581 lab=vdd}
-C {lab_pin.sym} 760 7230 2 0 {name=l582 lab=q_odd}
-C {lab_pin.sym} 720 7200 0 0 {name=l583 lab=o_hold}
-C {lab_pin.sym} 760 7200 2 0 {name=l584 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 7200 0 0 {name=Mo99n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 7170 2 0 {name=l585 lab=q_odd}
-C {lab_pin.sym} 1100 7230 2 0 {name=l586 lab=vss}
-C {lab_pin.sym} 1060 7200 0 0 {name=l587 lab=o_hold}
-C {lab_pin.sym} 1100 7200 2 0 {name=l588 lab=vss}
+C {lab_pin.sym} 1100 6770 2 0 {name=l2061 lab=o_yb}
+C {lab_pin.sym} 1100 6830 2 0 {name=l2062 lab=vss}
+C {lab_pin.sym} 1060 6800 0 0 {name=l2063 lab=o_y}
+C {lab_pin.sym} 1100 6800 2 0 {name=l2064 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 7000 0 0 {name=Mo94 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 6970 2 0 {name=l2065 lab=q_odd}
+C {lab_pin.sym} 80 7030 2 0 {name=l2066 lab=vss}
+C {lab_pin.sym} 40 7000 0 0 {name=l2067 lab=o_yb}
+C {lab_pin.sym} 80 7000 2 0 {name=l2068 lab=vss}
+T {y decided: output pulled low} 100 7040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 7000 0 0 {name=Mo95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 6970 2 0 {name=l2069 lab=vdd}
+C {lab_pin.sym} 420 7030 2 0 {name=l2070 lab=q_odd}
+C {lab_pin.sym} 380 7000 0 0 {name=l2071 lab=o_xb}
+C {lab_pin.sym} 420 7000 2 0 {name=l2072 lab=vss}
+T {x decided: output lifted, as fast as the pull-down} 440 7040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 7000 0 0 {name=Mo96 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 6970 2 0 {name=l2073 lab=o_qb}
+C {lab_pin.sym} 760 7030 2 0 {name=l2074 lab=vss}
+C {lab_pin.sym} 720 7000 0 0 {name=l2075 lab=o_xb}
+C {lab_pin.sym} 760 7000 2 0 {name=l2076 lab=vss}
+T {mirror side, same loads on xb and yb} 780 7040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 7000 0 0 {name=Mo97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 6970 2 0 {name=l2077 lab=vdd}
+C {lab_pin.sym} 1100 7030 2 0 {name=l2078 lab=o_qb}
+C {lab_pin.sym} 1060 7000 0 0 {name=l2079 lab=o_yb}
+C {lab_pin.sym} 1100 7000 2 0 {name=l2080 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 7200 0 0 {name=Mo98p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 7170 2 0 {name=l2081 lab=vdd}
+C {lab_pin.sym} 80 7230 2 0 {name=l2082 lab=o_qb}
+C {lab_pin.sym} 40 7200 0 0 {name=l2083 lab=q_odd}
+C {lab_pin.sym} 80 7200 2 0 {name=l2084 lab=vdd}
+T {cross-coupled pair: completes the swing and holds through reset} 100 7240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 7200 0 0 {name=Mo98n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 7170 2 0 {name=l2085 lab=o_qb}
+C {lab_pin.sym} 420 7230 2 0 {name=l2086 lab=vss}
+C {lab_pin.sym} 380 7200 0 0 {name=l2087 lab=q_odd}
+C {lab_pin.sym} 420 7200 2 0 {name=l2088 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 7200 0 0 {name=Mo99p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 7170 2 0 {name=l2089 lab=vdd}
+C {lab_pin.sym} 760 7230 2 0 {name=l2090 lab=q_odd}
+C {lab_pin.sym} 720 7200 0 0 {name=l2091 lab=o_qb}
+C {lab_pin.sym} 760 7200 2 0 {name=l2092 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 7200 0 0 {name=Mo99n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 7170 2 0 {name=l2093 lab=q_odd}
+C {lab_pin.sym} 1100 7230 2 0 {name=l2094 lab=vss}
+C {lab_pin.sym} 1060 7200 0 0 {name=l2095 lab=o_qb}
+C {lab_pin.sym} 1100 7200 2 0 {name=l2096 lab=vss}
