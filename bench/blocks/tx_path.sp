@@ -1,4 +1,4 @@
-TX digital path: serialiser, sign gates, both muxes and clock buffers at phase code 16
+TX digital path: serialiser, sign gates, both muxes and clock buffers at phase code 32
 
 
 .csparam vhalf={vdd/2}
@@ -63,7 +63,7 @@ vword15 word15_source 0 pwl(0 0 1.50n 0 1.55n {vdd} 25.50n {vdd} 25.55n 0)
 rword15 word15_source word15 100
 
 * TX PATH
-xclock ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4 ck0 ck1 ck2 ck3 ck_word vdd_clock 0 tx_clock
+xclock ck0_in ck1_in ck2_in ck3_in ck_word_in phase0 phase1 phase2 phase3 phase4 phase5 ck0 ck1 ck2 ck3 ck_word vdd_clock 0 tx_clock
 xserialiser word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd_serialiser 0 tx_serialiser
 xmux d0 d1 d2 d3 ck0 ck1 ck2 ck3 q q_b vdd_mux 0 tx_mux4
 xsign d0 d1 d2 d3 tap_sign signed0 signed1 signed2 signed3 vdd_tap 0 sign_gates
@@ -79,7 +79,8 @@ rphase0 code_low phase0 1k
 rphase1 code_low phase1 1k
 rphase2 code_low phase2 1k
 rphase3 code_low phase3 1k
-rphase4 code_high phase4 1k
+rphase4 code_low phase4 1k
+rphase5 code_high phase5 1k
 rtap_sign code_high tap_sign 1k
 
 * LOADS
