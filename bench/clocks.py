@@ -17,10 +17,14 @@ from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 CODE_BITS = 6
 CODES = 1 << CODE_BITS
-# A code is held for four forwarded-clock periods and read on the edges of the third, so that every
-# edge read was launched after the code was set and lands before the next one.
-HOLD_PERIODS = 4
-READ_PERIOD = 2
+# A code is held for five forwarded-clock periods and read on the edges of the fourth, so that every
+# edge read was launched after the code was set and lands before the next one. The rx path takes up to
+# 1.7 ns at code 63, which left the third of four periods too early at 2.5 Gb/s.
+HOLD_PERIODS = 5
+READ_PERIOD = 3
+# The tx table holds a code for ten UI and reads the ck0 edges launched from six UI on, for the same reason.
+TX_HOLD_UI = 10
+TX_READ_UI = 6
 SETTLE = 12e-9
 TX_MID_CODE = CODES // 2
 MIN_STEP = 2e-12
@@ -184,7 +188,7 @@ def rx_deck(corner):
 def tx_deck(corner):
     """The TX phases and word clock through tx_clock alone, code stepped, with the muxes' load."""
     vdd, ui = corner.vdd, corner.ui
-    hold = 8 * ui
+    hold = TX_HOLD_UI * ui
     lines = lane.deck_head(corner, "tx clock table")
     for phase in range(4):
         lines += lane.clock(f"ck{phase}", f"ck{phase}_in", vdd, 4 * ui, 4 * ui + phase * ui, lane.CLOCK_SOURCE_OHM)
@@ -220,7 +224,8 @@ def clock_tables(corner, tx_delay_mid=None):
     skew = max(skews, key=abs)
     tx = read_wrdata(runs["tx_table"].folder / "tx_table.txt", ["src_ck0", "ck0"], single_scale=True)
     clock_delays = filled(code_delays(crossings(tx["src_ck0"], vdd / 2, "rising"),
-                                      crossings(tx["ck0"], vdd / 2, "rising"), 4 * ui, 8 * ui, 4 * ui, 4 * ui, count))
+                                      crossings(tx["ck0"], vdd / 2, "rising"), 4 * ui, TX_HOLD_UI * ui, TX_READ_UI * ui,
+                                      4 * ui, count))
     if tx_delay_mid is None:
         timing = lane.run_all(corner, {"timing": lane.timing_deck(corner)})
         tx_delay_mid = lane.delays(corner, timing["timing"].folder)[1]

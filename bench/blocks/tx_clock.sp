@@ -49,10 +49,11 @@ cload3 ck3 0 110f
 cload_word ck_word 0 25f
 
 * SOLVER AND STEP
-* The phase step at ss lies 0.9 ps from its limit. A 12 ps maximum step moved it by 0.03 ps, and every
-* other delay figure by 0.25 ps or less, against the 10 ps step (signoff sim, tt, ss, ff), with 84 % of
-* the time points. A 15 ps step moved it by 0.1 ps and 20 ps by 0.21 ps. KLU left every figure as it
-* was, and reltol=2e-3 saved only 3 % of the iterations, so it is not used.
+* On the 5-bit line a 12 ps maximum step moved the phase step by 0.03 ps, and every other delay figure
+* by 0.25 ps or less, against the 10 ps step (signoff sim, tt, ss, ff), with 84 % of the time points.
+* On the 6-bit line 15 ps moved every figure by 0.2 ps or less and saved no CPU at ss or ff, and 20 ps
+* saved none at tt. KLU left every figure as it was, and reltol=2e-3 saved only 3 % of the iterations,
+* so it is not used.
 .options klu
 
 .control
