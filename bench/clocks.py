@@ -18,8 +18,8 @@ from noonecho.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 CODE_BITS = 6
 CODES = 1 << CODE_BITS
 # A code is held for five forwarded-clock periods and read on the edges of the fourth, so that every
-# edge read was launched after the code was set and lands before the next one. The rx path takes up to
-# 1.7 ns at code 63, which left the third of four periods too early at 2.5 Gb/s.
+# edge read was launched after the code was set and lands before the next one. The rx path takes 1.6 ns
+# at code 63 at ss, which left the third of four periods too early at 2.5 Gb/s.
 HOLD_PERIODS = 5
 READ_PERIOD = 3
 # The tx table holds a code for ten UI and reads the ck0 edges launched from six UI on, for the same reason.

@@ -209,6 +209,86 @@ Duty error of rx_clock at slow and cold (not met)
    at codes 28 to 31, 1.8 times gave 47.4 ps with a 21.0 ps step, and a receiver biased from a copy of
    itself saturated. The phase step there is 20.7 ps.
 
+Phase lines
+-----------
+
+Both phase codes have 6 bits. rx_clock delays the forwarded clock through eight RC stages (an
+inverter, 1 kohm of rppd and switched 2 fF MIM units), and a 7 kohm rppd from each stage's output
+back to its input node holds that node's mean at the stage's trip. It has 67 transistors. tx_clock
+has four 2.1 kohm stages a clock with bit 5 alone on stages 1 and 2, and 100 transistors. The block
+decks sweep all 64 codes. The figures below come from ``signoff sim signoff/lane.toml rx_clock`` and
+``tx_clock`` with ``--corner tt``, ``ss`` and ``ff`` (schematic). Slow and cold is ss at 1.14 V and
+-40 C, run by the rx deck's cold rows.
+
+======================== ======== ======== ======== =========== ============
+Figure (ps)              tt       ss       ff       slow-cold   limit
+======================== ======== ======== ======== =========== ============
+rx phase range           400.3    512.3    302.1    569.2       650 or more
+rx largest step          12.5     17.2     9.5      17.1        20
+rx smallest step         4.3      5.0      3.6      5.5         2 or more
+rx duty error            4.6      13.5     7.0      12.3        15
+rx ck to ckb skew        7.8      10.1     5.8      12.5        15
+tx phase range           795.7    930.1    653.8               650 or more
+tx largest step          19.1     20.8     19.5                20
+tx smallest step         9.1      5.3      8.1                 2 or more
+tx spread of ck1 to ck3  3.7      6.2      2.2                 10
+tx word clock offset     43.0     46.8     39.0                100
+======================== ======== ======== ======== =========== ============
+
+rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
+duty error at slow and cold fell from 71.5 to 12.3 ps and the step there from 20.76 to 17.1 ps. The rx
+deck costs 98 CPU s at ss with its cold run, against 83 s for the 5-bit deck. The tx deck costs 87 CPU
+s at ss against 82 s, and 113 s at tt against 59 s, as its 64 codes double the simulated time.
+
+Pulses lost at slow and cold in a longer rx line
+   Bit 5 as 32 more units on each of the six stages stopped ck at slow and cold from code 32, and ten
+   stages with up to 43 units a stage stopped at code 47. A loaded node does not settle within half a
+   period there, so its next edge starts nearer the threshold and the pulse error grows from stage to
+   stage. In a chain of twelve stages with 28 units each, fed a clean clock with 20 ps of duty error,
+   the error reached 250 to 340 ps at the last stage, against 1.9 times with 14 units and nearly none
+   unloaded (hand deck of the chain at slow and cold, schematic). The 5-bit line's 71.5 ps at code 31
+   was this growth acting on the receiver's own 20 ps.
+
+Feedback resistor on each rx stage
+   A resistor from each stage's output back to its input node pulls the node's mean to that stage's
+   trip. With 10 kohm the chain above ends at 90 ps instead of 340, and the six-stage line's duty
+   error at slow and cold fell from 74 to 19 ps on sampled codes. The eight-stage line uses 7 kohm.
+   The resistor also shortens the step, so the line keeps the 5-bit range.
+
+Duty set at the split
+   The duty error at code 0 came from the receiver and the split into ck and ckb, about -16 ps at slow
+   and cold and -3 ps at ff. The PMOS of the inverter after the last stage sets it: 7.0 um instead of
+   6.8 um moved it by about 5 ps at ss and at slow and cold alike, while the error grows with the code
+   in opposite directions there. 6.7 um leaves 12.3 ps at slow and cold and 13.5 ps at ss.
+
+Carries of the rx line
+   A unit on every stage delays about 20 % more than one on a few stages, so bit 3 (four units on all
+   eight stages) gave a 20.8 ps step at ss from code 7 to 8 against about 8 ps for the codes below.
+   Bit 3 now has three units on stages 1 and 2, bit 4 seven units on stages 1 to 4 and bit 5 fifteen
+   units on stages 1 to 7, which gives 17.2 ps.
+
+Read window of the 64-code rx deck
+   The path from ck_pad to ck takes up to 1.8 ns (slow and cold, code 63, from a skipped pulse), so a
+   read that starts 1 ns after a code change takes edges launched before it. The deck holds each code
+   3.5 ns and reads from 2 ns after the change. The clock table deck now holds a code five periods and
+   reads the fourth, and the tx table reads from six UI of ten, so that 2.5 Gb/s keeps the same order.
+
+Bit 4 beside bit 5 in tx_clock
+   The 5-bit layout with every unit doubled and a new bit 0 gave 21.67 ps and -3.8 ps steps at ss
+   (code 47 to 48), where bit 4 joined bit 5 on stages 2 and 3. A unit delays less on a stage that is
+   already loaded, and the node does not settle within half a period at ss. Bit 5 now sits alone on
+   stages 1 and 2, with bits 4 and 3 on stage 3 and bits 4 and 2 to 0 on stage 4, and each line has
+   eight switches. The range at ff then needed 2.1 kohm a stage instead of 1.6 kohm (584 to 654 ps).
+
+Five stages in tx_clock
+   A fifth stage inverts the clocks, and with the input inverter removed to keep the polarity the
+   heavy neighbouring stages interacted at ss and gave steps of -69 ps. The line stays at four stages.
+
+Clock table across the top carry
+   The model's clock table interpolated all codes with one cubic, which spread the step at the top
+   carry over the codes either side. Each half of the code is now interpolated on its own, from
+   codes 0, 8, 16, 24 and 31 and from 32, 40, 48, 56 and 63.
+
 Driver calibration
 ------------------
 

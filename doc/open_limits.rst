@@ -166,6 +166,66 @@ the receiver's slow edges into 13 to 18 ps of error, and every trim stage grows 
 
 The step is sized for 300 ps of range at ff (312 ps), which a smaller unit would lose.
 
+5. The 6-bit line of eight stages, each with a 7 kohm feedback resistor to its input node, meets
+   both rows: 12.3 ps of duty error and a 17.1 ps step (``signoff sim signoff/lane.toml rx_clock
+   --corner ss``, schematic). The cause and the fix are in the design notes under Phase lines.
+
+Phase range of rx_clock (rx_phase_range)
+----------------------------------------
+
+The row asks for 650 ps or more from code 0 to 63 at every corner, least at ff. The 6-bit line of
+eight stages with feedback resistors gives 400.3 ps at tt, 512.3 ps at ss, 302.1 ps at ff and 569.2 ps
+at slow and cold (``signoff sim signoff/lane.toml rx_clock --corner C``, schematic). The range is held
+back at slow and cold, where a loaded RC node does not settle within half a period and the duty error
+grows from stage to stage until pulses are lost. Attempts 1 to 4 and 6 to 8 are hand decks of sampled
+codes with sign-off's corner headers (schematic).
+
+1. The 5-bit line with bit 5 added as 32 units on each of its six stages: ck stopped at slow and cold
+   from code 32.
+2. Ten stages, bit 5 on every stage and the lower bits spread, up to 43 units a stage: ck stopped at
+   slow and cold at code 47.
+3. Sixteen stages with one 28-unit switch each: ck stopped at slow and cold at code 32, and at code
+   62 with the loaded stages between unloaded ones.
+4. Sixteen stages with 20 units a switch: no pulse lost, but a 98 ps step at the top carry and 96 ps
+   of duty error at slow and cold.
+5. A duty-cycle corrector of six transistors around the whole line: ck and ckb low-passed by 10 kohm
+   and 100 fF, a tailless NMOS pair with a PMOS mirror into a 50 fF integrator, and a weak inverter
+   from the integrator into the receiver's input. The loop held up to 1.8 ns of line delay and ran
+   in a relaxation oscillation of about 10 ns at slow and cold, far from settling in a few ns.
+6. Sixteen stages with feedback resistors (10 kohm): 22 units a switch gave 454 ps at ff with 46 ps
+   of duty error and a 59 ps step at slow and cold, and 30 units gave 579 ps at ff with 130 ps of duty
+   error and a step of -73 ps at slow and cold.
+7. The final eight stages with 1.25 times the units: 376 ps at ff, 45 ps of duty error at slow and
+   cold at codes 62 and 63. With 1.5 times, ck stopped at slow and cold.
+8. Twelve 2 kohm stages with 20 kohm feedback resistors: ck stopped at slow and cold.
+
+A line that reaches 650 ps at ff needs about twice the present load, at slow and cold with duty held
+within 15 ps. What is left to try: a corrector on each group of two or three stages, where its loop
+holds a few hundred picoseconds, a pseudo-differential line cross-coupled at each node (about twice
+the transistors of the present line), or a delay-locked line whose range is one clock period.
+
+Phase step of tx_clock at ss (tx_phase_step)
+--------------------------------------------
+
+The row asks for 20 ps or less between neighbouring codes at every corner, largest at ss. The 6-bit
+tx_clock gives 19.1 ps at tt, 20.8 ps at ss (code 40 to 41) and 19.5 ps at ff, with 653.8 ps of range
+at ff (``signoff sim signoff/lane.toml tx_clock --corner C``, schematic). At ss the steps fall from
+18.6 to 15.7 ps across each group of eight codes, because a unit on stage 4 delays less as its stage
+fills, and they are about 1.4 ps larger while bit 3 loads stage 3. Attempts 2 to 5 are hand decks of
+sampled codes with sign-off's corner headers (schematic).
+
+1. The 5-bit layout with every unit doubled and a new bit 0: 21.67 ps and a -3.8 ps step at ss, 584
+   ps of range at ff (``signoff sim``, and a hand deck at ff).
+2. Bit 5 alone on stages 1 and 2 with 1.9 kohm stages: 19.9 ps at ss, 632 ps at ff.
+3. 2.1 kohm stages with bit 3 at 28 units: a 32.5 ps step at ss from code 15 to 16.
+4. Bits 0 and 1 moved beside bit 5 on stages 1 and 2: -1.2 ps at ss from code 32 to 33.
+5. Five stages with the input inverter removed: steps of -69 ps at ss.
+6. The final line (2.1 kohm, 63, 31 and 31 units for bits 5, 4 and 3 on their first stages): 20.8 ps.
+
+Scaled from the runs above (not run), a 7.8 um rppd would bring the step under 20 ps and the range
+at ff to about 620 ps, so the two rows do not both hold with this layout. A fifth stage, which keeps
+each node lighter, needs two more transistors a clock and an inversion elsewhere.
+
 Replica capacitance share (replica_cap_share, a row of the project's own)
 -------------------------------------------------------------------------
 

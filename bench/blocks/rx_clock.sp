@@ -62,7 +62,7 @@ let settle_drift = abs((late - 2n) - early)
 
 * EVERY CODE
 * Each code is read on the ck rise in the window from 2 ns to 3 ns after the change and the edges that
-* follow it. The path from ck_pad to ck takes up to 1.7 ns (slow and cold, code 63), so every edge
+* follow it. The path from ck_pad to ck takes up to 1.8 ns (slow and cold, code 63), so every edge
 * read was launched after the change, and the last one lands before the next change. The delay is
 * known modulo the period and is unwrapped from code to code.
 let delay = vector(64)
