@@ -444,6 +444,58 @@ Unknown outputs at the reset edge
    The unknown-output check raced the reset edge and counted 529 bits. It now starts on the second word
    of a reset.
 
+Phase search
+------------
+
+The rx and tx phase codes are now 6 bits and the balance code 7 bits. The logic bench runs on the tt
+parameter set widened by ``tests/cases/widen_params.py`` (model figures throughout this section), where
+the rx line spans 837 ps in steps of 13.3 ps (1.67 UI) and the far data's crossings close 2 to 3 codes
+of it. Each sweep centres on the widest run that is bounded on both sides, by failing codes (rx) or by
+codes of the other echo sign (tx), unless a cut run is wider. Where no run is bounded, the widest run
+is taken. Both ends train all 8 lanes in 867 us in the nominal case, against about 620 us with 5-bit
+codes, as each sweep now takes 1,152 words.
+
+Centre of a cut run
+   The sweep took the centre of the widest passing run even where the range cut it (design review row
+   T1). It now prefers a run bounded on both sides. With a skew of +285 ps (eye centred on code 21,
+   the next eye cut by the top of the range) and +14 ps (centred on code 42, the eye before it cut by
+   code 0), every lane end lands within 1.1 codes (15 ps) of the eye's centre (logic bench cases
+   phase_low and phase_high). The centre is found from the model's far pulse, midway between the
+   crossings before and after the trained instant.
+
+Short bounded run taken over the eye
+   With the rule first written as "the widest bounded run, else the widest run", the tx sweep at a skew
+   of -94 ps chose tx code 26, our edge 3 ps from the sampling instant. At mid-scale balance the echo
+   agrees with our current bit over the whole UI except 2 to 3 codes around our own edge, and the
+   range cut the long run at both ends, so the short run of the other sign was the only bounded one.
+   The balance then ran to its rail and six lanes failed with "echo range". A bounded run narrower
+   than a cut one cannot be a whole eye (it is the run around our own edge, or errors inside the eye),
+   so the widest run now wins in that case, and a bounded run wins only when no cut run is wider.
+
+No lock with the middle code on a crossing
+   At the same skew the crossing fell between codes 31 and 32. The rx code stays at mid-scale while a
+   lane waits for the far end's burst, so the far checker never locked and every lane failed with "no
+   eye". While a lane listens (its first quiet check and trim, the first end's gaps, the second end's
+   wait) the rx code now takes code 32 and code 16 in turns of 32 words. At 10 to 20 ps a step they lie
+   0.3 to 0.65 UI apart, so one crossing cannot close both. The second pass of the quiet check keeps
+   the trained code, because the first version of this rewrote it and failed the nominal case.
+
+Ends out of step with longer bursts
+   One rx sweep of 64 codes takes 1,152 words, so the bursts grew from 640 to 1,280 words. With four
+   bursts the first end's failed attempt took about 7,600 words, against 4,500 before, while the second
+   end still gave up on a lane after two waits of 4,096 words. Over the failing lanes of the fault case
+   the ends drifted apart, lanes 4 and 7 reported "no eye" instead of "echo range", and not every lane
+   was attempted within 1,500 us. Two bursts an attempt keep the attempt near its old length.
+
+Range with one crossing
+   The bounded eye exists only if the range covers one UI, the eye and two steps, about 970 ps on these
+   parameters. The widened lines cover 837 ps, so at about a third of launch phases the range holds a
+   single crossing and both passing runs are cut. The sweep then centres on the wider cut run, whose
+   centre lies half the cut away from the eye's. At a skew of -94 ps (case phase_cut) every lane links,
+   but 3 of 16 lane ends sample 2.1 codes (28 ps) early against the bench's check of 2 codes, so that
+   case stays a miss. Failing the lane with "no eye" instead would drop lanes whose eye is wide open,
+   so the logic keeps the cut run.
+
 Real-number model
 -----------------
 

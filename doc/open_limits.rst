@@ -206,3 +206,20 @@ with the Metal2 faults that its first pass leaves at the via landings over the c
 of density, padding or layer adjustments removed a pass. From attempt 3, 8 lanes would take several
 times 47 CPU minutes, against 25 for the whole flow and 200 for all of CI, so the row stays open
 with the detailed route run outside sign-off.
+
+Logic bench (logic_bench)
+-------------------------
+
+The bench's phase_cut case moves every sampling instant by -94 ps, so that the rx range holds a single
+crossing of the far data and no run of passing codes is bounded.
+
+1. Widest bounded run, else the widest run, 6-bit codes on the widened tt parameters (``python3
+   bench/logic/run.py --case phase_cut``, model): no lane linked. The crossing lay between codes 31 and 32, and with the rx code held at
+   mid-scale while waiting, the far checker never locked ("no eye").
+2. As 1, with the rx code alternating between codes 32 and 16 while a lane listens: the tx sweep
+   centred on the short run of the other echo sign around our own edge, and lanes 0 to 5 of the first
+   end failed with "echo range".
+3. As 2, with the widest run taken unless a bounded run is as wide (``make logic``, model): every
+   lane links, and 3 of 16 lane ends sample 2.1 codes (28 ps) before the eye's centre against the
+   check of 2 codes, so ``failures = 3``. The rx line's range (837 ps, 1.67 UI) is shorter than the
+   970 ps that a bounded eye needs at every launch phase.

@@ -1,6 +1,6 @@
 // Real-number model of both ends of a noonecho link, one sample a UI at each slicer.
 `timescale 1ps/1ps
-module link_model #(parameter int LANES = 8) (
+module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, parameter int BALANCE_BITS = 7) (
   input  logic                   clk_a,
   input  logic                   clk_b,
 
@@ -8,12 +8,12 @@ module link_model #(parameter int LANES = 8) (
   input  logic [LANES-1:0][15:0] tx_word_a,
   input  logic [LANES-1:0]       idle_a,
   input  logic [LANES-1:0][4:0]  pu_a, pd_a,
-  input  logic [LANES-1:0][4:0]  balance_a,
+  input  logic [LANES-1:0][BALANCE_BITS-1:0] balance_a,
   input  logic [LANES-1:0]       tap_sign_a,
   input  logic [LANES-1:0][4:0]  tap_a,
   input  logic [LANES-1:0][5:0]  trim_even_a, trim_odd_a,
-  input  logic [LANES-1:0][4:0]  rx_phase_a,
-  input  logic [LANES-1:0][4:0]  tx_phase_a,
+  input  logic [LANES-1:0][PHASE_BITS-1:0] rx_phase_a,
+  input  logic [LANES-1:0][PHASE_BITS-1:0] tx_phase_a,
   input  logic [LANES-1:0]       cal_select_pd_a,
   output logic [LANES-1:0]       cal_compare_a,
   output logic [LANES-1:0]       rx_word_clock_a,
@@ -23,12 +23,12 @@ module link_model #(parameter int LANES = 8) (
   input  logic [LANES-1:0][15:0] tx_word_b,
   input  logic [LANES-1:0]       idle_b,
   input  logic [LANES-1:0][4:0]  pu_b, pd_b,
-  input  logic [LANES-1:0][4:0]  balance_b,
+  input  logic [LANES-1:0][BALANCE_BITS-1:0] balance_b,
   input  logic [LANES-1:0]       tap_sign_b,
   input  logic [LANES-1:0][4:0]  tap_b,
   input  logic [LANES-1:0][5:0]  trim_even_b, trim_odd_b,
-  input  logic [LANES-1:0][4:0]  rx_phase_b,
-  input  logic [LANES-1:0][4:0]  tx_phase_b,
+  input  logic [LANES-1:0][PHASE_BITS-1:0] rx_phase_b,
+  input  logic [LANES-1:0][PHASE_BITS-1:0] tx_phase_b,
   input  logic [LANES-1:0]       cal_select_pd_b,
   output logic [LANES-1:0]       cal_compare_b,
   output logic [LANES-1:0]       rx_word_clock_b,
@@ -58,6 +58,8 @@ module link_model #(parameter int LANES = 8) (
   localparam int MAX_XTALK_POINTS = 4096;
   localparam int MAX_ECHO_POINTS = 4096;
   localparam int TAP_MAX = 31;
+  localparam int PHASE_CODES = 1 << PHASE_BITS;
+  localparam int BALANCE_CODES = 1 << BALANCE_BITS;
   localparam int CHUNK = 8;                       // cursors summed by one table look-up
   localparam int PATTERNS = 1 << CHUNK;
   localparam int FAR_CHUNKS = (FAR_CURSORS + CHUNK - 1) / CHUNK;
@@ -71,21 +73,21 @@ module link_model #(parameter int LANES = 8) (
   // PARAMETERS
   real vdd, ui_ps, grid_ps, far_start_ps, echo_start_ps;
   real far_pulse_mv [0:MAX_FAR_POINTS-1];
-  real echo_pulse_mv [0:32*MAX_ECHO_POINTS-1];
+  real echo_pulse_mv [0:BALANCE_CODES*MAX_ECHO_POINTS-1];
   real next_pulse_mv [0:MAX_XTALK_POINTS-1];
   real fext_pulse_mv [0:MAX_XTALK_POINTS-1];
   real xtalk_start_ps;
   integer far_points, echo_points, xtalk_points, fext_points;
   real idle_level_mv, far_mid_mv, zq_ohm, noise_mv, jitter_ps;
-  real echo_mid_mv [0:31];
+  real echo_mid_mv [0:BALANCE_CODES-1];
   real tap_mv [0:62];
   real tap_mid_mv [0:62];
   real slicer_raw_mv [0:1];
   real slicer_trim_mv [0:1];
   real cal_pu_ohm [0:31];
   real cal_pd_ohm [0:31];
-  real sample_ps [0:31];
-  real edge_ps [0:31];
+  real sample_ps [0:PHASE_CODES-1];
+  real edge_ps [0:PHASE_CODES-1];
   bit loaded = 0;
 
   // KNOBS
@@ -211,10 +213,12 @@ module link_model #(parameter int LANES = 8) (
 
   function integer expected_count(input string key);
     if (key == "far_pulse_mv" || key == "next_pulse_mv" || key == "fext_pulse_mv") return -1;
-    if (key == "echo_pulse_mv") return -32;
+    if (key == "echo_pulse_mv") return -BALANCE_CODES;
     if (key == "tap_mv" || key == "tap_mid_mv") return 63;
     if (key == "slicer_raw_mv" || key == "slicer_trim_mv") return 2;
-    if (key == "echo_mid_mv" || key == "cal_pu_ohm" || key == "cal_pd_ohm" || key == "sample_ps" || key == "edge_ps") return 32;
+    if (key == "cal_pu_ohm" || key == "cal_pd_ohm") return 32;
+    if (key == "echo_mid_mv") return BALANCE_CODES;
+    if (key == "sample_ps" || key == "edge_ps") return PHASE_CODES;
     if (key == "format" || key == "vdd" || key == "ui_ps" || key == "grid_ps" || key == "far_start_ps" || key == "echo_start_ps"
         || key == "idle_level_mv" || key == "far_mid_mv" || key == "zq_ohm" || key == "noise_mv" || key == "jitter_ps"
         || key == "xtalk_start_ps"
@@ -269,9 +273,9 @@ module link_model #(parameter int LANES = 8) (
         else fext_points = count;
       end
       if (key == "echo_pulse_mv") begin
-        if (count % 32 != 0 || count / 32 > MAX_ECHO_POINTS || count < 128)
+        if (count % BALANCE_CODES != 0 || count / BALANCE_CODES > MAX_ECHO_POINTS || count < 4 * BALANCE_CODES)
           fail($sformatf("%s: echo pulses of %0d points", file, count));
-        echo_points = count / 32;
+        echo_points = count / BALANCE_CODES;
       end
       read_values(fd, key, count);
       seen++;
@@ -280,8 +284,8 @@ module link_model #(parameter int LANES = 8) (
     if (seen != 24) fail($sformatf("%s: %0d of 24 keys", file, seen));
     if (xtalk_points != fext_points) fail($sformatf("%s: NEXT and FEXT pulses of unequal length", file));
     if (ui_ps <= 0.0 || grid_ps <= 0.0) fail("ui_ps and grid_ps must be positive");
-    if (pulse_far(sample_ps[16]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
-    for (int code = 1; code < 32; code++)
+    if (pulse_far(sample_ps[PHASE_CODES / 2]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
+    for (int code = 1; code < PHASE_CODES; code++)
       if (sample_ps[code] <= sample_ps[code - 1] || edge_ps[code] <= edge_ps[code - 1])
         fail("phase tables must rise with code");
     loaded = 1;
@@ -355,7 +359,7 @@ module link_model #(parameter int LANES = 8) (
 
   // A reduction against x stands in for $isunknown, which costs a system call in every word.
   function bit codes_unknown(input integer e, input integer l);
-    logic [31:0] codes;
+    logic [63:0] codes;
     if (e == 0) codes = {balance_a[l], tap_sign_a[l], tap_a[l], trim_even_a[l], trim_odd_a[l], rx_phase_a[l], tx_phase_a[l]};
     else codes = {balance_b[l], tap_sign_b[l], tap_b[l], trim_even_b[l], trim_odd_b[l], rx_phase_b[l], tx_phase_b[l]};
     return ^codes === 1'bx;
@@ -720,11 +724,11 @@ module link_model #(parameter int LANES = 8) (
     tap = code_tap(e, l);
     up = e == 0 ? pu_a[l] : pu_b[l];
     down = e == 0 ? pd_a[l] : pd_b[l];
-    codes = {31'd0, 5'(code_balance(e, l)), 6'(tap), 6'(code_trim(e, l, 0)), 6'(code_trim(e, l, 1)), up, down};
+    codes = {29'd0, 7'(code_balance(e, l)), 6'(tap), 6'(code_trim(e, l, 0)), 6'(code_trim(e, l, 1)), up, down};
     if (linked_codes[n] >= 0 && codes != linked_codes[n])
       fail($sformatf("end %0d lane %0d: codes move while both ends send", e, l));
     if (codes != linked_codes[n]
-        && (code_balance(e, l) == 0 || code_balance(e, l) == 31 || tap == 31 || tap == -31 || up == 0 || up == 31
+        && (code_balance(e, l) == 0 || code_balance(e, l) == BALANCE_CODES - 1 || tap == 31 || tap == -31 || up == 0 || up == 31
             || down == 0 || down == 31 || code_trim(e, l, 0) == 0 || code_trim(e, l, 0) == 63
             || code_trim(e, l, 1) == 0 || code_trim(e, l, 1) == 63))
       fail($sformatf("end %0d lane %0d: a code sits at its rail while both ends send", e, l));

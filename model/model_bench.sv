@@ -25,8 +25,9 @@ module model_bench;
   logic [LANES-1:0][15:0] tx_word_a, tx_word_b, rx_word_a, rx_word_b;
   logic [LANES-1:0]       idle_a, idle_b, tap_sign_a, tap_sign_b, cal_select_pd_a, cal_select_pd_b;
   logic [LANES-1:0]       cal_compare_a, cal_compare_b, rx_word_clock_a, rx_word_clock_b, link_up_a, link_up_b;
-  logic [LANES-1:0][4:0]  pu_a, pd_a, pu_b, pd_b, balance_a, balance_b, tap_a, tap_b;
-  logic [LANES-1:0][4:0]  rx_phase_a, rx_phase_b, tx_phase_a, tx_phase_b;
+  logic [LANES-1:0][4:0]  pu_a, pd_a, pu_b, pd_b, tap_a, tap_b;
+  logic [LANES-1:0][noonecho_pkg::BALANCE_BITS-1:0] balance_a, balance_b;
+  logic [LANES-1:0][noonecho_pkg::PHASE_BITS-1:0]   rx_phase_a, rx_phase_b, tx_phase_a, tx_phase_b;
   logic [LANES-1:0][5:0]  trim_even_a, trim_even_b, trim_odd_a, trim_odd_b;
   logic [LANES-1:0][3:0]  cause_a, cause_b;
   logic [31:0]            read_a, read_b;
@@ -87,8 +88,8 @@ module model_bench;
 
   // TRAINING TRACE
   integer trace = 0;
-  logic [44:0] last_codes = '1;
-  wire [44:0] codes_a0 = {pu_a[0], pd_a[0], balance_a[0], tap_sign_a[0], tap_a[0], trim_even_a[0], trim_odd_a[0],
+  logic [48:0] last_codes = '1;
+  wire [48:0] codes_a0 = {pu_a[0], pd_a[0], balance_a[0], tap_sign_a[0], tap_a[0], trim_even_a[0], trim_odd_a[0],
                          rx_phase_a[0], tx_phase_a[0], 1'b0, idle_a[0]};
 
   always @(posedge clk_a)

@@ -5,14 +5,14 @@ module echo_lms
   input  logic              clk,
   input  logic              rst_n,
   input  logic              load,             // the lane's kept codes, as a lane's training starts
-  input  logic [4:0]        load_balance,
+  input  logic [BALANCE_BITS-1:0] load_balance,
   input  logic signed [5:0] load_tap,
   input  logic              start,
   input  logic [15:0]       rx_data,
   input  logic              rx_valid,
   input  logic [15:0]       current,
   input  logic [15:0]       previous,
-  output logic [4:0]        balance,
+  output logic [BALANCE_BITS-1:0] balance,
   output logic signed [5:0] tap,
   output logic signed [5:0] echo_vote,        // last word's agreement with our current bit, a word late
   output logic              busy,
@@ -60,14 +60,14 @@ module echo_lms
   logic [4:0]        timer;
   logic signed [8:0] probe_sum, tap_sum;
   logic              low_sign, low_clear, sum_clear;
-  logic [4:0]        balance_code, probe_code;
+  logic [BALANCE_BITS-1:0] balance_code, probe_code;
   logic [7:0]        updates;
   logic [5:0]        steady;
   logic              updated_last;
-  logic [4:0]        balance_low, balance_high, range_balance_low, range_balance_high, middle_balance;
+  logic [BALANCE_BITS-1:0] balance_low, balance_high, range_balance_low, range_balance_high, middle_balance;
   logic signed [5:0] tap_low, tap_high, range_tap_low, range_tap_high, middle_tap;
   logic              settled, measured, updated, finished;
-  logic [4:0]        next_balance;
+  logic [BALANCE_BITS-1:0] next_balance;
   logic signed [5:0] next_tap;
   logic signed [8:0] sum, next_tap_sum;
 
@@ -81,10 +81,10 @@ module echo_lms
   // STEP OF BOTH CODES
   always_comb begin
     next_balance = balance_code;
-    if (sum >= DEAD_ZONE && low_sign && balance_code != 5'd31)    next_balance = balance_code + 5'd1;
-    if (sum <= -DEAD_ZONE && !low_sign && balance_code != 5'd31)  next_balance = balance_code + 5'd1;
-    if (sum >= DEAD_ZONE && !low_sign && balance_code != 5'd0)    next_balance = balance_code - 5'd1;
-    if (sum <= -DEAD_ZONE && low_sign && balance_code != 5'd0)    next_balance = balance_code - 5'd1;
+    if (sum >= DEAD_ZONE && low_sign && balance_code != BALANCE_TOP)   next_balance = balance_code + 1'b1;
+    if (sum <= -DEAD_ZONE && !low_sign && balance_code != BALANCE_TOP) next_balance = balance_code + 1'b1;
+    if (sum >= DEAD_ZONE && !low_sign && balance_code != '0)           next_balance = balance_code - 1'b1;
+    if (sum <= -DEAD_ZONE && low_sign && balance_code != '0)           next_balance = balance_code - 1'b1;
     next_tap = tap;
     if (next_tap_sum >= DEAD_ZONE && tap != 6'sd31)  next_tap = tap + 6'sd1;
     if (next_tap_sum <= -DEAD_ZONE && tap != -6'sd31) next_tap = tap - 6'sd1;
@@ -98,9 +98,9 @@ module echo_lms
     range_balance_high = balance_code > balance_high ? balance_code : balance_high;
     range_tap_low      = tap < tap_low  ? tap : tap_low;
     range_tap_high     = tap > tap_high ? tap : tap_high;
-    middle_balance = 5'((6'(range_balance_low) + 6'(range_balance_high)) >> 1);
+    middle_balance = BALANCE_BITS'(({1'b0, range_balance_low} + {1'b0, range_balance_high}) >> 1);
     middle_tap     = 6'((7'(range_tap_low) + 7'(range_tap_high)) >>> 1);
-    settled  = range_balance_high - range_balance_low <= 5'd2 && 7'(range_tap_high) - 7'(range_tap_low) <= 7'sd2;
+    settled  = range_balance_high - range_balance_low <= BALANCE_BITS'(2) && 7'(range_tap_high) - 7'(range_tap_low) <= 7'sd2;
     finished = (settled && steady == 6'(STEADY - 1)) || updates == 8'(UPDATES);
   end
 
@@ -112,7 +112,7 @@ module echo_lms
       tap_sum      <= '0;
       low_sign     <= 1'b0;
       low_clear    <= 1'b0;
-      balance_code <= 5'd16;
+      balance_code <= BALANCE_MID;
       probe_code   <= '0;
       tap          <= '0;
       updates      <= '0;
@@ -139,7 +139,7 @@ module echo_lms
             if (step == PROBE_LOW) begin
               low_sign   <= sum >= 0;
               low_clear  <= sum_clear;
-              probe_code <= 5'd31;
+              probe_code <= BALANCE_BITS'(BALANCE_TOP);
               step       <= PROBE_HIGH;
             end else if ((!low_clear && !sum_clear) || (low_clear && sum_clear && (sum >= 0) == low_sign)) begin
               step <= IDLE;
@@ -188,7 +188,7 @@ module echo_lms
               step         <= IDLE;
               balance_code <= middle_balance;
               tap          <= middle_tap;
-              if (settled && steady == 6'(STEADY - 1) && range_balance_low != 5'd0 && range_balance_high != 5'd31
+              if (settled && steady == 6'(STEADY - 1) && range_balance_low != '0 && range_balance_high != BALANCE_TOP
                   && range_tap_low != -6'sd31 && range_tap_high != 6'sd31)
                 done <= 1'b1;
               else
@@ -208,7 +208,7 @@ module echo_lms
 
       if (start) begin
         step       <= PROBE_LOW;
-        probe_code <= 5'd0;
+        probe_code <= '0;
         timer      <= '0;
         probe_sum  <= '0;
         tap_sum    <= '0;

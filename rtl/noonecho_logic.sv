@@ -14,12 +14,12 @@ module noonecho_logic
   output logic [LANES-1:0][15:0]       tx_word,
   output logic [LANES-1:0]             idle,
   output logic [LANES-1:0][4:0]        pu, pd,
-  output logic [LANES-1:0][4:0]        balance,
+  output logic [LANES-1:0][BALANCE_BITS-1:0] balance,
   output logic [LANES-1:0]             tap_sign,
   output logic [LANES-1:0][4:0]        tap,
   output logic [LANES-1:0][5:0]        trim_even, trim_odd,
-  output logic [LANES-1:0][4:0]        rx_phase,
-  output logic [LANES-1:0][4:0]        tx_phase,
+  output logic [LANES-1:0][PHASE_BITS-1:0]   rx_phase,
+  output logic [LANES-1:0][PHASE_BITS-1:0]   tx_phase,
   output logic [LANES-1:0]             cal_select_pd,
   input  logic [LANES-1:0]             cal_compare,
   // FROM THE ANALOG LANES
@@ -64,18 +64,21 @@ module noonecho_logic
   logic [4:0]        engine_state;
   logic [3:0]        engine_cause;
   logic              start_lane, start_cal, start_trim, start_rx_sweep, start_tx_sweep, start_align, start_echo;
-  logic              send, trained, failed, bundle_up;
+  logic              send, acquire, trained, failed, bundle_up;
   logic              cal_busy, cal_done, cal_fail, select_pd;
   logic              trim_busy, trim_done, trim_fail;
   logic              rx_write, tx_write, phase_done, phase_fail;
   logic              align_done, align_fail, beyond_tap, force_tap, force_negative;
   logic              echo_busy, echo_done, echo_fail;
-  logic [4:0]        cal_pu, cal_pd, swept_rx_phase, swept_tx_phase, lms_balance;
+  logic [4:0]        cal_pu, cal_pd;
+  logic [PHASE_BITS-1:0]   swept_rx_phase, swept_tx_phase;
+  logic [BALANCE_BITS-1:0] lms_balance;
   logic [5:0]        trimmed_even, trimmed_odd;
   logic signed [5:0] lms_tap, kept_tap, echo_vote;
   logic [15:0]       current, previous;
   logic [7:0]        lag;
   logic              codes_owned;
+  logic [7:0]        tick_count;
 
   sequencer #(.LANES(LANES)) sequencer (
     .clk, .rst_n(reset_n), .role, .enable, .restart, .need, .linked(|in_link),
@@ -83,7 +86,7 @@ module noonecho_logic
     .cal_done, .cal_fail, .trim_done, .trim_fail, .phase_done, .phase_fail,
     .align_done, .align_fail, .beyond_tap, .echo_done, .echo_fail,
     .active, .start_lane, .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .start_echo,
-    .send, .trained, .failed, .cause(engine_cause), .bundle_up, .state(engine_state)
+    .send, .acquire, .trained, .failed, .cause(engine_cause), .bundle_up, .state(engine_state)
   );
 
   impedance_cal impedance_cal (
@@ -97,7 +100,7 @@ module noonecho_logic
   );
 
   phase phase (
-    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep),
+    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .acquire, .alternate(tick_count[5]),
     .rx_valid(rx_valid[active]), .far_good(far_good[active]), .echo_vote,
     .rx_phase(swept_rx_phase), .tx_phase(swept_tx_phase), .rx_write, .tx_write, .done(phase_done), .fail(phase_fail)
   );
@@ -127,8 +130,7 @@ module noonecho_logic
   assign engine = {lag, 13'd0, active, 3'd0, engine_state};
 
   // LINK TIME-OUT TICK
-  logic [7:0] tick_count;
-  logic       tick;
+  logic tick;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) tick_count <= '0;
@@ -175,19 +177,19 @@ module noonecho_logic
         idle_written    <= 1'b1;
         pu[l]           <= 5'd16;
         pd[l]           <= 5'd16;
-        balance[l]      <= 5'd16;
+        balance[l]      <= BALANCE_MID;
         tap_sign[l]     <= 1'b0;
         tap[l]          <= 5'd0;
         trim_even[l]    <= 6'd32;
         trim_odd[l]     <= 6'd32;
-        rx_phase[l]     <= 5'd16;
-        tx_phase[l]     <= 5'd16;
+        rx_phase[l]     <= PHASE_MID;
+        tx_phase[l]     <= PHASE_MID;
       end else begin
         if (hold_write[l]) hold[l] <= reg_write_data[0];
 
         if (codes_write[l]) begin
           {idle_written, tap[l], tap_sign[l], balance[l], pd[l], pu[l]}
-            <= {reg_write_data[24], reg_write_data[20:16], reg_write_data[15], reg_write_data[14:10],
+            <= {reg_write_data[24], reg_write_data[22:18], reg_write_data[17], reg_write_data[16:10],
                 reg_write_data[9:5], reg_write_data[4:0]};
         end else if (training) begin
           if (cal_busy || cal_done || cal_fail) begin
@@ -195,7 +197,7 @@ module noonecho_logic
             pd[l] <= cal_pd;
           end
           if (codes_owned) begin
-            balance[l]  <= engine_state == STATE_TX_SWEEP ? 5'd16 : lms_balance;
+            balance[l]  <= engine_state == STATE_TX_SWEEP ? BALANCE_MID : lms_balance;
             tap_sign[l] <= tap_negative;
             tap[l]      <= tap_magnitude;
           end
@@ -203,7 +205,7 @@ module noonecho_logic
 
         if (codes2_write[l]) begin
           {tx_phase[l], rx_phase[l], trim_odd[l], trim_even[l]}
-            <= {reg_write_data[28:24], reg_write_data[20:16], reg_write_data[13:8], reg_write_data[5:0]};
+            <= {reg_write_data[29:24], reg_write_data[21:16], reg_write_data[13:8], reg_write_data[5:0]};
         end else if (training) begin
           if (trim_busy || trim_done || trim_fail) begin
             trim_even[l] <= trimmed_even;
@@ -221,8 +223,8 @@ module noonecho_logic
     // STATUS WORDS
     assign status[l] = {17'd0, lock15[l], lock7[l], link_up[l], cause[l], 3'd0,
                         training && engine_state != STATE_SELECT && engine_state != STATE_OFF ? engine_state : lane_state[l]};
-    assign codes[l]  = {7'd0, idle[l], 3'd0, tap[l], tap_sign[l], balance[l], pd[l], pu[l]};
-    assign codes2[l] = {3'd0, tx_phase[l], 3'd0, rx_phase[l], 2'd0, trim_odd[l], 2'd0, trim_even[l]};
+    assign codes[l]  = {7'd0, idle[l], 1'b0, tap[l], tap_sign[l], balance[l], pd[l], pu[l]};
+    assign codes2[l] = {2'd0, tx_phase[l], 2'd0, rx_phase[l], 2'd0, trim_odd[l], 2'd0, trim_even[l]};
     assign errors[l][31:16] = '0;
   end
 

@@ -1,6 +1,14 @@
 // Constants and word functions shared by the training logic.
 package noonecho_pkg;
 
+  // CODE WIDTHS
+  localparam int PHASE_BITS   = 6;
+  localparam int BALANCE_BITS = 7;
+  localparam int PHASE_TOP    = (1 << PHASE_BITS) - 1;
+  localparam int BALANCE_TOP  = (1 << BALANCE_BITS) - 1;
+  localparam logic [PHASE_BITS-1:0]   PHASE_MID   = 1 << (PHASE_BITS - 1);
+  localparam logic [BALANCE_BITS-1:0] BALANCE_MID = 1 << (BALANCE_BITS - 1);
+
   // CAUSES
   localparam logic [3:0] CAUSE_NONE       = 4'd0;
   localparam logic [3:0] CAUSE_CAL_RANGE  = 4'd1;
@@ -45,9 +53,11 @@ package noonecho_pkg;
   // it is summed, so a code change takes two words more than the 128 bits of lag to show.
   localparam int SETTLE_WORDS = 10;
   localparam int QUIET_WORDS  = 64;
-  localparam int BURST_WORDS  = 640;    // one phase sweep of the far end fits inside
+  localparam int BURST_WORDS  = 1280;   // one phase sweep of the far end fits inside
   localparam int GAP_WORDS    = 480;    // quiet check and trim of the far end fit inside
-  localparam int BURSTS       = 4;
+  // The first end's attempt, bursts and gaps, must stay near half the span below, as the second end's
+  // wait for it does, or the two ends drift apart over the lanes that fail.
+  localparam int BURSTS       = 2;
   localparam int PAUSE_WORDS  = 128;
   localparam int RETRY_WORDS  = 256;    // failed lane to its next attempt
   // A lane that still fails this long after its first attempt is set aside until the rest of the

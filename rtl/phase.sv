@@ -6,11 +6,13 @@ module phase
   input  logic              rst_n,
   input  logic              start_rx,
   input  logic              start_tx,
+  input  logic              acquire,         // the lane waits for the far end's PRBS
+  input  logic              alternate,       // toggles every 32 words
   input  logic              rx_valid,
   input  logic              far_good,        // last word passed the far checker, a word late
   input  logic signed [5:0] echo_vote,       // last word's agreement with our current bit, a word late
-  output logic [4:0]        rx_phase,
-  output logic [4:0]        tx_phase,
+  output logic [PHASE_BITS-1:0] rx_phase,
+  output logic [PHASE_BITS-1:0] tx_phase,
   output logic              rx_write,        // rx_phase is the lane's
   output logic              tx_write,        // tx_phase is the lane's
   output logic              done,
@@ -19,10 +21,17 @@ module phase
 
   localparam int WINDOW_WORDS = 8;
 
-  // The receive sweep passes a code whose every word passes the far checker, and centres on
-  // the widest run of passing codes. The transmit sweep classes each code by the sign of the
-  // echo's agreement with our current bit, and centres on the widest run of one sign, which
-  // keeps our own edge farthest from the sampling instant within the code's range.
+  // The receive sweep passes a code whose every word passes the far checker. The transmit sweep
+  // classes each code by the sign of the echo's agreement with our current bit, and its widest run
+  // of one sign keeps our own edge farthest from the sampling instant. Both centre on the widest
+  // run with a failing code, or a code of the other sign, at each end. A run that meets an end of
+  // the range is an eye cut by the range, and its centre is not the eye's.
+  //
+  // A bounded run narrower than a cut one is not a whole eye. It is a burst of errors inside the
+  // eye, or in the transmit sweep the short run of the other sign around our own edge, the worst
+  // place of all. The widest run is then taken, cut or not, as it is where no run is bounded (every
+  // code passes, or the range holds only one crossing). Its centre still passes, so a lane with an
+  // open eye is not failed for it.
 
   // WINDOW
   // far_good and echo_vote come registered from their words, so the valid flag is delayed to match.
@@ -55,34 +64,43 @@ module phase
     end
 
   // SWEEP
-  logic [4:0] probe, run_start, best_start;
-  logic [5:0] run_length, best_length;
-  logic       run_sign;
-  logic [4:0] rx_code, tx_code;
-  logic       pass, sign, extend;
-  logic [4:0] next_start, centre;
-  logic [5:0] next_length;
+  // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
+  // place, and a bounded run of the same width replaces a cut one as it ends.
+  logic [PHASE_BITS-1:0] probe, run_start, best_start;
+  logic [PHASE_BITS:0]   run_length, best_length;
+  logic                  run_sign, run_best, best_bounded;
+  logic [PHASE_BITS-1:0] rx_code, tx_code;
+  logic                  pass, sign, extend, bounded, take_run, take_bounded;
+  logic [PHASE_BITS-1:0] next_start, last_start, centre;
+  logic [PHASE_BITS:0]   next_length, last_length;
 
   always_comb begin
     sign        = vote_sum + 10'(echo_vote) >= 0;
     pass        = transmit || (all_good && far_good);
-    extend      = run_length != '0 && (!transmit || sign == run_sign);
+    extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
     next_start  = extend ? run_start : probe;
-    next_length = !pass ? 6'd0 : extend ? run_length + 6'd1 : 6'd1;
-    if (next_length > best_length) centre = 5'(6'(next_start) + ((next_length - 6'd1) >> 1));
-    else                           centre = 5'(6'(best_start) + ((best_length - 6'd1) >> 1));
+    next_length = !pass ? '0 : extend ? run_length + 1'b1 : {{PHASE_BITS{1'b0}}, 1'b1};
+
+    // the run before this code ends here, bounded below unless it began at code 0
+    bounded      = run_length != '0 && !extend && run_start != '0;
+    take_run     = next_length > best_length;
+    take_bounded = bounded && !run_best && !best_bounded && run_length == best_length;
+
+    last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
+    last_length = take_run ? next_length : best_length;
+    centre      = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      running     <= 1'b0;
-      transmit    <= 1'b0;
-      probe       <= '0;
-      {run_start, best_start, run_length, best_length, run_sign} <= '0;
-      rx_code     <= 5'd16;
-      tx_code     <= 5'd16;
-      done        <= 1'b0;
-      fail        <= 1'b0;
+      running  <= 1'b0;
+      transmit <= 1'b0;
+      probe    <= '0;
+      {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
+      rx_code  <= PHASE_MID;
+      tx_code  <= PHASE_MID;
+      done     <= 1'b0;
+      fail     <= 1'b0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -94,35 +112,51 @@ module phase
         run_length  <= '0;
         best_length <= '0;
       end else if (measured) begin
-        run_start   <= next_start;
-        run_length  <= next_length;
-        run_sign    <= sign;
-        if (next_length > best_length) begin
-          best_start  <= next_start;
-          best_length <= next_length;
+        run_start  <= next_start;
+        run_length <= next_length;
+        run_sign   <= sign;
+        run_best   <= take_run || (run_best && extend);
+        if (take_run) begin
+          best_start   <= next_start;
+          best_length  <= next_length;
+          best_bounded <= 1'b0;
+        end else if (bounded && run_best) begin
+          best_bounded <= 1'b1;
+        end else if (take_bounded) begin
+          best_start   <= run_start;
+          best_bounded <= 1'b1;
         end
 
-        if (probe == 5'd31) begin
+        if (probe == PHASE_BITS'(PHASE_TOP)) begin
           running <= 1'b0;
-          if (next_length == '0 && best_length == '0) begin
+          if (last_length == '0) begin
             fail <= 1'b1;
-            if (transmit) tx_code <= 5'd16;
-            else          rx_code <= 5'd16;
+            if (transmit) tx_code <= PHASE_MID;
+            else          rx_code <= PHASE_MID;
           end else begin
             done <= 1'b1;
             if (transmit) tx_code <= centre;
             else          rx_code <= centre;
           end
         end else begin
-          probe <= probe + 5'd1;
+          probe <= probe + 1'b1;
         end
       end
     end
 
+  // ACQUISITION
+  // While the lane listens for the far end, the receive code takes the middle code and the code a
+  // quarter of the range below it in turns of 32 words. The two lie 0.3 to 0.65 UI apart at every
+  // corner, so the far data's crossing cannot close both, and the far checker locks wherever the
+  // launch phase puts the eye.
+  logic [PHASE_BITS-1:0] listen_code;
+
+  assign listen_code = alternate ? PHASE_MID - PHASE_MID / 2 : PHASE_MID;
+
   // The swept code drives its clock while the sweep runs.
-  assign rx_phase = running && !transmit ? probe : rx_code;
+  assign rx_phase = running && !transmit ? probe : acquire ? listen_code : rx_code;
   assign tx_phase = running && transmit  ? probe : tx_code;
-  assign rx_write = (running || done || fail) && !transmit;
+  assign rx_write = ((running || done || fail) && !transmit) || acquire;
   assign tx_write = (running || done || fail) && transmit;
 
 endmodule

@@ -28,6 +28,7 @@ module sequencer
   output logic             start_align,
   output logic             start_echo,
   output logic             send,
+  output logic             acquire,       // the lane listens for the far end's PRBS
   output logic             trained,       // the active lane is trained
   output logic             failed,        // the active lane failed with cause
   output logic [3:0]       cause,
@@ -308,6 +309,10 @@ module sequencer
   assign start_tx_sweep = entered && state == STATE_TX_SWEEP;
   assign start_align    = entered && state == STATE_ALIGN;
   assign start_echo     = entered && state == STATE_ECHO;
+
+  // The second pass of the quiet check and trim keeps the trained receive phase.
+  assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !second_pass) || state == STATE_LISTEN
+                || state == STATE_WAIT_BURST;
 
   assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO;
 

@@ -105,3 +105,78 @@ def test_flag_only_from_calibration_case(reverse):
 def test_missing_case_fails():
     with pytest.raises(run.BenchError):
         run.combine(results(1, 0)[1:])
+
+
+# WIDENED PARAMETER FILE
+
+widen_spec = importlib.util.spec_from_file_location("widen_params", CASES / "widen_params.py")
+widen = importlib.util.module_from_spec(widen_spec)
+widen_spec.loader.exec_module(widen)
+
+
+def five_bit_text(points=4):
+    """A 5-bit file whose tables are their own code numbers: echo row b holds b at every point."""
+    lines = ["# made for the test", "format 1 1", "ui_ps 1 500"]
+    lines.append("sample_ps 32 " + " ".join(str(100 + 15 * code) for code in range(32)))
+    lines.append("edge_ps 32 " + " ".join(str(-150 + 15 * code) for code in range(32)))
+    lines.append("echo_mid_mv 32 " + " ".join(str(code) for code in range(32)))
+    lines.append(f"echo_pulse_mv {32 * points} " + " ".join(str(code) for code in range(32) for _ in range(points)))
+    lines.append("cal_pu_ohm 32 " + " ".join(str(300 - code) for code in range(32)))
+    lines.append("end 0")
+    return "\n".join(lines) + "\n"
+
+
+def widened_tables(text):
+    _, keys = widen.read_params(widen.widen(text))
+    return {name: [float(value) for value in values] for name, _, values in keys}
+
+
+def test_phase_tables_span_more_at_a_finer_step():
+    tables = widened_tables(five_bit_text())
+    sample = tables["sample_ps"]
+    assert len(sample) == 64 and len(tables["edge_ps"]) == 64
+    # 1.8 times the 465 ps of the 5-bit line, from the same code 0, 13.29 ps a code
+    assert sample[0] == pytest.approx(100.0)
+    assert sample[63] - sample[0] == pytest.approx(1.8 * 465.0, abs=0.01)
+    assert sample[1] - sample[0] == pytest.approx(1.8 * 465.0 / 63, abs=0.01)
+    assert tables["edge_ps"][63] - tables["edge_ps"][0] == pytest.approx(1.8 * 465.0, abs=0.01)
+
+
+def test_balance_tables_at_a_quarter_step():
+    tables = widened_tables(five_bit_text(points=4))
+    middle = tables["echo_mid_mv"]
+    assert len(middle) == 128
+    assert (middle[0], middle[127]) == (pytest.approx(0.0), pytest.approx(31.0))
+    assert middle[4] == pytest.approx(4 * 31 / 127, abs=1e-5)
+    pulses = tables["echo_pulse_mv"]
+    assert len(pulses) == 128 * 4
+    assert pulses[4 * 100:4 * 101] == pytest.approx([100 * 31 / 127] * 4, abs=1e-4)
+
+
+def test_other_keys_copied():
+    tables = widened_tables(five_bit_text())
+    assert tables["cal_pu_ohm"] == [300.0 - code for code in range(32)]
+    assert tables["ui_ps"] == [500.0]
+
+
+def test_committed_file_is_the_generator_output():
+    source = (CASES / "model_params_tt_5bit.txt").read_text()
+    assert (CASES / "model_params_tt.txt").read_text() == widen.widen(source)
+
+
+@pytest.mark.parametrize("damage", ["count", "text", "end", "short_table", "repeat"])
+def test_damaged_source_fails(damage):
+    lines = five_bit_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("sample_ps "))
+    if damage == "count":
+        lines[index] = lines[index].replace("sample_ps 32", "sample_ps 33", 1)
+    elif damage == "text":
+        lines[index] = lines[index].replace(" 115 ", " x ", 1)
+    elif damage == "end":
+        lines = lines[:-1]
+    elif damage == "short_table":
+        lines[index] = "sample_ps 31 " + " ".join(lines[index].split()[3:])
+    else:
+        lines.insert(index, lines[index])
+    with pytest.raises(widen.ParamError):
+        widen.widen("\n".join(lines) + "\n")

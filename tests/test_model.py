@@ -18,17 +18,17 @@ NOISE = 2.0
 
 
 def synthetic(amplitude=100.0, flat_ps=200.0, ramp_ps=50.0):
-    """A far pulse flat at `amplitude` for +-flat_ps around the code-16 instant, no echo, no offsets."""
+    """A far pulse flat at `amplitude` for +-flat_ps around the code-32 instant, no echo, no offsets."""
     ui, grid = 500.0, 10.0
-    sample = 500.0 + 15.0 * (np.arange(32) - 16)
+    sample = 500.0 + 15.0 * (np.arange(model.PHASE_CODES) - model.PHASE_CODES // 2)
     far_time = -1000.0 + grid * np.arange(2301)
     distance = np.abs(far_time - 500.0)
     far = amplitude * np.clip((flat_ps + ramp_ps - distance) / ramp_ps, 0.0, 1.0)
     echo_points = 701
     return model.Params(
         vdd=1.2, ui_ps=ui, grid_ps=grid, far_start_ps=-1000.0, far_pulse_mv=list(far), echo_start_ps=-1000.0,
-        echo_pulse_mv=[[0.0] * echo_points for _ in range(32)], idle_level_mv=0.0, far_mid_mv=0.0,
-        echo_mid_mv=[0.0] * 32, tap_mv=list(2.0 * np.arange(-31, 32)), tap_mid_mv=[0.0] * 63,
+        echo_pulse_mv=[[0.0] * echo_points for _ in range(model.BALANCE_CODES)], idle_level_mv=0.0, far_mid_mv=0.0,
+        echo_mid_mv=[0.0] * model.BALANCE_CODES, tap_mv=list(2.0 * np.arange(-31, 32)), tap_mid_mv=[0.0] * 63,
         slicer_raw_mv=[0.0, 0.0], slicer_trim_mv=[-1.0, -1.0], cal_pu_ohm=list(300.0 - 4.0 * np.arange(32)),
         cal_pd_ohm=list(300.0 - 4.0 * np.arange(32)), zq_ohm=200.0, sample_ps=list(sample),
         edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, notes=["synthetic test pulse"])
@@ -60,7 +60,7 @@ def test_params_round_trip(tmp_path):
     assert again.far_pulse_mv == pytest.approx(params.far_pulse_mv, abs=1e-4)
     assert again.tap_mv[0] == pytest.approx(-62.0)
     assert again.tap_mv[-1] == pytest.approx(62.0)
-    assert np.shape(again.echo_pulse_mv) == (32, 701)
+    assert np.shape(again.echo_pulse_mv) == (128, 701)
     assert again.notes == ["synthetic test pulse"]
 
 
@@ -68,11 +68,14 @@ def test_tt_params_hold_the_measured_figures():
     params = model.read_params(TT)
     far = np.array(params.far_pulse_mv)
     time = params.far_start_ps + params.grid_ps * np.arange(len(far))
-    # 207.8 mV far main cursor at the 522 ps peak of the tt block run
-    assert np.interp(params.sample_ps[16], time, far) == pytest.approx(207.75, abs=0.1)
+    # 207.8 mV far main cursor at the 522 ps peak of the tt block run, which code 18 samples within a picosecond
+    assert params.sample_ps[18] == pytest.approx(522.0, abs=1.0)
+    assert np.interp(params.sample_ps[18], time, far) == pytest.approx(207.75, abs=0.1)
+    assert len(params.sample_ps) == len(params.edge_ps) == 64
+    assert len(params.echo_mid_mv) == 128
     assert params.tap_mv[31] == 0.0
     assert params.tap_mv[62] > 0 > params.tap_mv[0]
-    assert params.edge_ps[16] == pytest.approx(params.sample_ps[16] - 250.0, abs=1.0)
+    assert params.edge_ps[18] == pytest.approx(params.sample_ps[18] - 250.0, abs=1.0)
 
 
 @pytest.mark.parametrize("damage", ["truncate", "text", "count", "repeat", "drop"])
@@ -177,10 +180,10 @@ def test_inverted_far_pulse_is_an_assertion(tmp_path):
 
 
 def with_echo_post_cursor(params, cursor_mv):
-    """Our own pulse at 2 * cursor_mv one UI after the code-16 sampling instant, zero at the other cursors."""
+    """Our own pulse at 2 * cursor_mv one UI after the code-32 sampling instant, zero at the other cursors."""
     time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
     pulse = 2.0 * cursor_mv * np.clip((250.0 - np.abs(time - 750.0)) / 50.0, 0.0, 1.0)
-    return dataclasses.replace(params, echo_pulse_mv=[list(pulse)] * 32)
+    return dataclasses.replace(params, echo_pulse_mv=[list(pulse)] * model.BALANCE_CODES)
 
 
 @pytest.mark.parametrize("tap, residual", [(5, 0.0), (-5, 20.0), (0, 10.0)])
@@ -193,11 +196,11 @@ def test_tap_sign(tmp_path, tap, residual):
 
 
 def test_phase_on_the_edge(tmp_path):
-    # code 30 samples 210 ps late, on the ramp at 80 % of the pulse; jitter off
-    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=30, jitter_scale=0.0)
+    # code 46 samples 210 ps late, on the ramp at 80 % of the pulse; jitter off
+    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=46, jitter_scale=0.0)
     assert figures["margin_centre_mv"] == pytest.approx(40.0 - Q_1E12 * NOISE, abs=0.1)
     # with jitter, its tail crosses the ramp and costs more
-    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=30)
+    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=46)
     assert figures["margin_centre_mv"] < 40.0 - Q_1E12 * NOISE - 5.0
 
 
@@ -259,7 +262,7 @@ def direct_inputs(params, first, count, balance, tap, rx, tx, lane=0, lanes=1):
     return np.array(values)
 
 
-@pytest.mark.parametrize("balance, tap, rx, tx", [(6, -1, 16, 16), (20, 5, 6, 9)])
+@pytest.mark.parametrize("balance, tap, rx, tx", [(25, -1, 18, 18), (82, 5, 7, 10)])
 def test_samples_match_a_direct_sum(tmp_path, balance, tap, rx, tx):
     figures = probe(tmp_path, TT, balance=balance, tap=tap, rx=rx, tx=tx)
     sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
@@ -267,23 +270,23 @@ def test_samples_match_a_direct_sum(tmp_path, balance, tap, rx, tx):
     assert sampled == pytest.approx(direct, abs=0.01)
 
 
-@pytest.mark.parametrize("lane, tx", [(1, 16), (0, 31), (2, 9)])
+@pytest.mark.parametrize("lane, tx", [(1, 18), (0, 35), (2, 10)])
 def test_crosstalk_matches_a_direct_sum(tmp_path, lane, tx):
-    # tx 31 puts our edges 26 ps before the sampling instant, where the neighbours' NEXT spikes peak
-    figures = probe(tmp_path, TT, lanes=3, lane=lane, balance=6, tap=-1, rx=16, tx=tx)
+    # tx 35 puts our edges 25 ps before the sampling instant, where the neighbours' NEXT spikes peak
+    figures = probe(tmp_path, TT, lanes=3, lane=lane, balance=25, tap=-1, rx=18, tx=tx)
     sampled = np.array([figures[f"input_{k}"] for k in range(400, 448)])
     params = model.read_params(TT)
-    direct = direct_inputs(params, 400, 48, 6, -1, 16, tx, lane=lane, lanes=3)
-    alone = direct_inputs(params, 400, 48, 6, -1, 16, tx, lane=lane, lanes=1 if lane == 0 else lane + 1)
+    direct = direct_inputs(params, 400, 48, 25, -1, 18, tx, lane=lane, lanes=3)
+    alone = direct_inputs(params, 400, 48, 25, -1, 18, tx, lane=lane, lanes=1 if lane == 0 else lane + 1)
     # the sampled model leaves out crosstalk cursors below 10 uV, a few tens of uV in all
     assert sampled == pytest.approx(direct, abs=0.1)
-    if tx == 31:
+    if tx == 35:
         assert np.max(np.abs(direct - alone)) > 1.0
 
 
 def test_wrong_phase_moves_the_samples(tmp_path):
-    here = probe(tmp_path, TT, balance=6, tap=-1, rx=16)
-    there = probe(tmp_path, TT, balance=6, tap=-1, rx=22)
+    here = probe(tmp_path, TT, balance=25, tap=-1, rx=18)
+    there = probe(tmp_path, TT, balance=25, tap=-1, rx=25)
     moved = [abs(here[f"input_{k}"] - there[f"input_{k}"]) for k in range(400, 448)]
     assert max(moved) > 20.0
 
@@ -340,7 +343,7 @@ def test_replay_refuses_bad_labels(tmp_path):
 
 def test_rail_code_while_both_send_is_an_assertion(tmp_path):
     with pytest.raises(model.ModelError, match="rail"):
-        probe(tmp_path, TT, balance=31, tap=-1)
+        probe(tmp_path, TT, balance=127, tap=-1)
 
 
 # PLOTS

@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 module logic_bench;
-  import noonecho_pkg::STATE_LINK, noonecho_pkg::STATE_READY;
+  import noonecho_pkg::STATE_LINK, noonecho_pkg::STATE_READY, noonecho_pkg::PHASE_BITS, noonecho_pkg::BALANCE_BITS;
 
   localparam int LANES = 8;
   localparam int PERIOD_PS = 8000;
@@ -8,6 +8,8 @@ module logic_bench;
   localparam int X_WINDOW_WORDS = 256;
   localparam int LINK_WORDS = 256;
   localparam int TRAIN_LIMIT_US = 1500;         // both ends' bundles trained lane by lane
+  localparam int PHASE_CODES = 1 << PHASE_BITS;
+  localparam int BALANCE_CODES = 1 << BALANCE_BITS;
 
   // CAUSES
   localparam int CAL_RANGE = 1, NO_CLOCK = 2, FAR_ACTIVE = 3, TRIM_RANGE = 4, NO_EYE = 5;
@@ -31,9 +33,10 @@ module logic_bench;
   logic [31:0]             read_data_a, read_data_b;
   logic [LANES-1:0][15:0]  tx_word_a, tx_word_b, rx_word_a, rx_word_b;
   logic [LANES-1:0]        idle_a, idle_b, tap_sign_a, tap_sign_b;
-  logic [LANES-1:0][4:0]   pu_a, pd_a, pu_b, pd_b, balance_a, balance_b, tap_a, tap_b;
+  logic [LANES-1:0][4:0]   pu_a, pd_a, pu_b, pd_b, tap_a, tap_b;
+  logic [LANES-1:0][BALANCE_BITS-1:0] balance_a, balance_b;
   logic [LANES-1:0][5:0]   trim_even_a, trim_odd_a, trim_even_b, trim_odd_b;
-  logic [LANES-1:0][4:0]   rx_phase_a, tx_phase_a, rx_phase_b, tx_phase_b;
+  logic [LANES-1:0][PHASE_BITS-1:0]   rx_phase_a, tx_phase_a, rx_phase_b, tx_phase_b;
   logic [LANES-1:0]        cal_select_pd_a, cal_select_pd_b, cal_compare_a, cal_compare_b;
   logic [LANES-1:0]        rx_word_clock_a, rx_word_clock_b, link_up_a, link_up_b;
   logic [LANES-1:0][3:0]   cause_a, cause_b;
@@ -80,7 +83,7 @@ module logic_bench;
   // UNKNOWN OUTPUTS
   // Every output bit of both ends is watched from the second word of a reset to
   // X_WINDOW_WORDS after its release, and each bit found unknown once counts once.
-  localparam int OUTPUT_BITS = 32 + LANES * (16 + 1 + 5 + 5 + 5 + 1 + 5 + 6 + 6 + 5 + 5 + 1 + 1 + 4);
+  localparam int OUTPUT_BITS = 32 + LANES * (16 + 1 + 5 + 5 + BALANCE_BITS + 1 + 5 + 6 + 6 + 2 * PHASE_BITS + 1 + 1 + 4);
 
   logic [OUTPUT_BITS-1:0] outputs_a, outputs_b;
   bit   [OUTPUT_BITS-1:0] unknown_a = '0, unknown_b = '0;
@@ -247,7 +250,7 @@ module logic_bench;
     int code;
     real cursor, best;
     best = 1.0e9;
-    for (int b = 0; b < 32; b++) begin
+    for (int b = 0; b < BALANCE_CODES; b++) begin
       cursor = model.pulse_echo(b, echo_time(e, l)) / 2.0;
       if (magnitude(cursor) < best) begin
         best = magnitude(cursor);
@@ -259,6 +262,47 @@ module logic_bench;
 
   function automatic bit near(input int a, input int b);
     return a - b <= 1 && b - a <= 1;
+  endfunction
+
+  // EYE CENTRE
+  // The far eye's opening at an instant is its largest cursor less the others, so it closes once a UI,
+  // where the far data cross. The eye's centre lies midway between the crossings before and after the
+  // trained sampling instant.
+  localparam real EYE_STEP_PS = 2.0;
+  localparam real CENTRE_CODES = 2.0;
+
+  function automatic real far_opening(input real at);
+    real cursor, largest, sum;
+    largest = 0.0;
+    sum = 0.0;
+    for (int m = -2; m <= 40; m++) begin
+      cursor = magnitude(model.pulse_far(at + m * model.ui_ps));
+      sum += cursor;
+      if (cursor > largest) largest = cursor;
+    end
+    return 2.0 * largest - sum;
+  endfunction
+
+  function automatic real crossing(input real from, input real direction);
+    real least, found, at, opening;
+    least = 1.0e9;
+    found = from;
+    for (at = 0.0; at <= model.ui_ps; at += EYE_STEP_PS) begin
+      opening = far_opening(from + direction * at);
+      if (opening < least) begin
+        least = opening;
+        found = from + direction * at;
+      end
+    end
+    return found;
+  endfunction
+
+  // Offset of the trained sampling instant from the eye's centre, in phase steps.
+  function automatic real centre_offset(input int e, input int l);
+    real instant, step;
+    instant = model.sample_ps[code_rx(e, l)] + model.skew_ps;
+    step = (model.sample_ps[PHASE_CODES - 1] - model.sample_ps[0]) / (PHASE_CODES - 1);
+    return (instant - (crossing(instant, -1.0) + crossing(instant, 1.0)) / 2.0) / step;
   endfunction
 
   // CHECKS OF A LANE
@@ -295,11 +339,13 @@ module logic_bench;
           code_balance(e, l), want));
     check(edge_margin(e, l) >= 200.0, $sformatf("%s: our edge %0.0f ps from the sampling instant", where(e, l),
           edge_margin(e, l)));
+    check(magnitude(centre_offset(e, l)) <= CENTRE_CODES, $sformatf("%s: rx phase %0d is %0.1f codes from the eye's centre",
+          where(e, l), code_rx(e, l), centre_offset(e, l)));
     check_status_register(e, l);
     read_register(e, lane_register(l, 3), errors);
-    $display("INFO %s: pu %0d pd %0d trim %0d %0d rx %0d tx %0d edge %0.0f ps balance %0d tap %0d lag %0d", where(e, l),
-             code_pu(e, l), code_pd(e, l), code_trim(e, l, 0), code_trim(e, l, 1), code_rx(e, l), code_tx(e, l),
-             edge_margin(e, l), code_balance(e, l), code_tap(e, l), errors[31:24]);
+    $display("INFO %s: pu %0d pd %0d trim %0d %0d rx %0d (%0.1f from centre) tx %0d edge %0.0f ps balance %0d tap %0d lag %0d",
+             where(e, l), code_pu(e, l), code_pd(e, l), code_trim(e, l, 0), code_trim(e, l, 1), code_rx(e, l),
+             centre_offset(e, l), code_tx(e, l), edge_margin(e, l), code_balance(e, l), code_tap(e, l), errors[31:24]);
   endtask
 
   task automatic check_link_errors(input int e, input int l);
@@ -416,6 +462,14 @@ module logic_bench;
     check_all_trained();
   endtask
 
+  // Every sampling instant is moved late by the same skew, so that one eye's centre sits near an end
+  // of the phase range and the range cuts the next eye (phase_low, phase_high), or so that the range
+  // holds a single crossing of the far data and no run of passing codes is bounded (phase_cut).
+  task automatic phase_end(input int index, input real skew);
+    model.set_skew_ps(skew);
+    nominal(index, 0);
+  endtask
+
   // Each end in turn is reset while both are in link, and both must train again.
   task automatic reset_in_link(input int index);
     nominal(index, 0);
@@ -503,7 +557,7 @@ module logic_bench;
     words(4);
     for (int l = 0; l < LANES; l++) begin
       write_register(1, lane_register(l, 4), 32'h0000_0001);
-      write_register(1, lane_register(l, 1), 32'h0000_4210);
+      write_register(1, lane_register(l, 1), 32'h0001_0210);
     end
     wait_bundles(TRAIN_LIMIT_US);
     for (int l = 0; l < LANES; l++) check_failed(0, l, FAR_ACTIVE);
@@ -571,6 +625,9 @@ module logic_bench;
     else if (case_name == "skew_b_first_40")  nominal(5, -40);
     else if (case_name == "late_clock")       late_clock();
     else if (case_name == "lane_drop")        lane_drop();
+    else if (case_name == "phase_low")        phase_end(7, 285.0);
+    else if (case_name == "phase_high")       phase_end(6, 14.0);
+    else if (case_name == "phase_cut")        phase_end(5, -94.0);
     else if (case_name == "reset")            reset_only();
     else if (case_name == "reset_in_link")    reset_in_link(3);
     else if (case_name == "retrain_from_tap") retrain_from_tap(1);
