@@ -3,6 +3,8 @@
 module replay;
 
   localparam int LANES = 1;
+  localparam int PHASE_BITS = 6;
+  localparam int BALANCE_BITS = 7;
   localparam int HALF_PERIOD_PS = 4000;
   localparam int FLIGHT_BITS = 16;
   localparam int CHUNK = 64;
@@ -114,10 +116,12 @@ module replay;
   logic clk_a = 1'b0, clk_b = 1'b0;
   logic [LANES-1:0][15:0] tx_word_a = '0, tx_word_b = '0, rx_word_a, rx_word_b;
   logic [LANES-1:0] idle = '0, far_idle = '0, cal_select = '0, tap_sign, compare_a, compare_b, word_clock_a, word_clock_b;
-  logic [LANES-1:0][4:0] pu = 5'd16, pd = 5'd16, balance_code, tap_code, rx_code, tx_code;
+  logic [LANES-1:0][4:0] pu = 5'd16, pd = 5'd16, tap_code;
+  logic [LANES-1:0][BALANCE_BITS-1:0] balance_code;
+  logic [LANES-1:0][PHASE_BITS-1:0] rx_code, tx_code;
   logic [LANES-1:0][5:0] even_code, odd_code;
 
-  link_model #(.LANES(LANES)) model (
+  link_model #(.LANES(LANES), .PHASE_BITS(PHASE_BITS), .BALANCE_BITS(BALANCE_BITS)) model (
     .clk_a, .clk_b,
     .tx_word_a, .idle_a(idle), .pu_a(pu), .pd_a(pd), .balance_a(balance_code), .tap_sign_a(tap_sign), .tap_a(tap_code),
     .trim_even_a(even_code), .trim_odd_a(odd_code), .rx_phase_a(rx_code), .tx_phase_a(tx_code),

@@ -374,8 +374,8 @@ class Replay:
     tap: int
     trim_even: int = 32
     trim_odd: int = 32
-    rx_phase: int = 16
-    tx_phase: int = 16
+    rx_phase: int = RX_PHASE_CODES // 2
+    tx_phase: int = TX_PHASE_CODES // 2
     silent: bool = False  # far end idle: the replay gives the echo instead of the eye
     aggressors: tuple = ()
 
