@@ -238,7 +238,9 @@ tx word clock offset     43.0     46.8     39.0                100
 rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
 duty error at slow and cold fell from 71.5 to 12.3 ps and the step there from 20.76 to 17.1 ps. The rx
 deck costs 98 CPU s at ss with its cold run, against 83 s for the 5-bit deck. The tx deck costs 87 CPU
-s at ss against 82 s, and 113 s at tt against 59 s, as its 64 codes double the simulated time.
+s at ss against 82 s, and 113 s at tt against 59 s (the 5-bit tx deck run by hand with sign-off's
+header), as its 64 codes double the simulated time at the same hold. Repeated runs on the loaded
+machine differed by up to a quarter.
 
 Pulses lost at slow and cold in a longer rx line
    Bit 5 as 32 more units on each of the six stages stopped ck at slow and cold from code 32, and ten
