@@ -244,12 +244,13 @@ machine differed by up to a quarter.
 
 Pulses lost at slow and cold in a longer rx line
    Bit 5 as 32 more units on each of the six stages stopped ck at slow and cold from code 32, and ten
-   stages with up to 43 units a stage stopped at code 47. A loaded node does not settle within half a
+   stages with up to 43 units a stage stopped at code 47 (hand decks of sampled codes with sign-off's
+   corner headers, schematic, as for the other figures below that name no sign-off run). A loaded node does not settle within half a
    period there, so its next edge starts nearer the threshold and the pulse error grows from stage to
    stage. In a chain of twelve stages with 28 units each, fed a clean clock with 20 ps of duty error,
    the error reached 250 to 340 ps at the last stage, against 1.9 times with 14 units and nearly none
    unloaded (hand deck of the chain at slow and cold, schematic). The 5-bit line's 71.5 ps at code 31
-   was this growth acting on the receiver's own 20 ps.
+   is most likely this growth acting on the receiver's own 20 ps.
 
 Feedback resistor on each rx stage
    A resistor from each stage's output back to its input node pulls the node's mean to that stage's
@@ -265,7 +266,8 @@ Duty set at the split
 
 Carries of the rx line
    A unit on every stage delays about 20 % more than one on a few stages, so bit 3 (four units on all
-   eight stages) gave a 20.8 ps step at ss from code 7 to 8 against about 8 ps for the codes below.
+   eight stages) gave a 20.8 ps step at ss from code 7 to 8 against about 8 ps for the codes below
+   (``signoff sim``, ss).
    Bit 3 now has three units on stages 1 and 2, bit 4 seven units on stages 1 to 4 and bit 5 fifteen
    units on stages 1 to 7, which gives 17.2 ps.
 
@@ -277,7 +279,7 @@ Read window of the 64-code rx deck
 
 Bit 4 beside bit 5 in tx_clock
    The 5-bit layout with every unit doubled and a new bit 0 gave 21.67 ps and -3.8 ps steps at ss
-   (code 47 to 48), where bit 4 joined bit 5 on stages 2 and 3. A unit delays less on a stage that is
+   (code 47 to 48, ``signoff sim``), where bit 4 joined bit 5 on stages 2 and 3. A unit delays less on a stage that is
    already loaded, and the node does not settle within half a period at ss. Bit 5 now sits alone on
    stages 1 and 2, with bits 4 and 3 on stage 3 and bits 4 and 2 to 0 on stage 4, and each line has
    eight switches. The range at ff then needed 2.1 kohm a stage instead of 1.6 kohm (584 to 654 ps).
