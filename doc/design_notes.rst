@@ -543,6 +543,78 @@ A circuit fault on the drawn block
    which is no catch. The patch now swaps the pair in the layout script as well, and its build
    draws and extracts the block again.
 
+Slicer latch and core
+---------------------
+
+Each slicer's x and y now drive a set-reset latch through one buffer each (1/0.5 um). The buffered
+x pulls the latch's q_b node down and lifts q through an nmos follower, the buffered y does the
+mirror image, and a cross-coupled inverter pair (1 um pmos, 0.3 um nmos) completes the swing and
+holds the decision while the slicer precharges. q rises and falls through the same two stages. At
+ss the held q_even sits at 1.139 V 950 ps after its edge, after ck has fallen (slicer decision deck,
+extracted rx_front). The latch has 12 devices a slicer where the buffered output stage had 16, so
+rx_front has 130 transistors in its schematic.
+
+The latch core of each slicer (latch pair, x and y reset devices and buffers) is drawn by hand in
+three rows that stand column on column: the nmos row with its gates on top, the pmos row with its
+gates below, and the reset row. A column's gates join on metal1 between the nmos and pmos rows, its
+drains join on metal2 straight up to the reset row, and the cross-coupling takes a short metal2
+jog and a metal1 bar on each side of the axis. x and y never reach the channel router. The rest of
+the block is still placed in rows and wired through the channels.
+
+Latch nodes in the channel router
+   The new latch, drawn at first through the channels like the rest of the block and with the
+   buffers of 2/0.3 um below, gave thresholds of -9.1 and +14.7 mV and 791 ps at ss on the
+   extraction. First fit had put e_y's track beside
+   vss and e_x's beside sum_p. A rule that kept the tracks on either side of a crossing net empty
+   brought the thresholds to -5.3 and +7.8 mV but doubled the channels and left 619 ps at ss. Each
+   latch node still carried about 10 fF, most of it a metal4 spine over three channels, because a
+   cross-coupled pair always puts one node's drain and the other's gate on opposite sides of its
+   row. The hand-drawn core leaves 5.9 fF on each of x and y (5.87 to 5.93 fF), and the thresholds
+   within 3 mV at every corner.
+
+Gate wire beside the drain
+   The gate wire of each latch column first ran straight up between the rows, 0.25 um beside its
+   own drain's metal2, which is the other latch node. It now steps 0.3 um out before it rises.
+
+Via pads at the jogs
+   The vias of the cross-coupling first had 0.03 um of metal around them, and the jog met the drain
+   narrower than the via's pad (M2.c1, V1.c1 and M2.b, four to eight of each). Pads now have 0.05 um
+   on every side and the jog is as tall as the pad.
+
+Skewed latch buffers
+   Buffers of 2/0.3 um, whose threshold lies above the common-mode dip of x and y, decided 346 ps
+   at ss on the schematic against 367 ps, but on the extraction the even slicer's bisection read
+   q_even at 0.58 V in one trial and gave no decision at ss. Both buffers then start to switch in
+   the dip and pull both latch nodes down together. The buffers are 1/0.5 um.
+
+Summing-node tracks under the core
+   With the steering pair in the core's nmos row, the tracks of sum_p and sum_n under that row ran
+   out to spines at the ends of the block, beside the buffer outputs and p and q of each core. The
+   odd slicer's decision then kicked sum_n, and slicer_kickback read 3.7 mV at tt. The spines now
+   stand at the inner ends of the cores (+-3.3 um). Spines at +-1.5 and +-2.5 um pushed the
+   steering wires out to 8.4 fF, and tap_settle went to 175 to 178 ps at ss. The kickback row is still missed (see
+   the open limits).
+
+Buffer outputs across the core
+   The x buffer sits on the y side of its core, where x's bar ends. With the latch's xb half on the
+   other side, xb and yb crossed each other under the core on tracks of unequal length (5.6 and 6.5
+   fF), and the odd threshold was +5.3 mV at ss. The latch's xb half now sits on the x buffer's
+   side, and xb and yb leave the core from the pmos buffers: 4.1 fF each, and thresholds of 2.2 mV
+   or less at ss.
+
+Flip check of the trim
+   With the held decisions, the slicer bench's flip check still fails for one or both slicers in
+   18 of the 30 mismatch samples at tt and 8 of the 10 at ss, while every residual offset is 2.2 mV
+   or less (``signoff sim -j 2 signoff/lane.toml slicer``, extracted). A slicer's threshold moves
+   with the other slicer's code by more than one step of its own. In sample 2 at tt the odd slicer's
+   threshold at code 31 is +1.34 mV with the even slicer at code 42 and -0.84 mV with it at 43 (the
+   bench's deck run by hand with the sample's seed), where one odd code is about 0.7 mV. The search
+   tries both slicers' next codes at once, so at its last step the odd slicer read 1 at code 31
+   while the even slicer tried 43, and 0 in the flip check, with the even slicer back at 42. The
+   check allows for a fraction of a mV from the other slicer's code. How the code reaches the other
+   slicer is not measured; its precharge starts at this slicer's sampling instant, as in the
+   kickback row.
+
 Lane bench
 ----------
 

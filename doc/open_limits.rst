@@ -152,6 +152,68 @@ The channel-and-track wiring of the layout script leaves about 9 fF on each latc
 drawn by hand, with the cross-coupled pair wired in metal1 and metal2 inside its own rows, is what is
 left to try, together with the preamplifier.
 
+Set-reset latch and hand-drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slicer now has a set-reset latch behind its buffered x and y, and its latch core is drawn by
+hand (see the design notes). The decision deck gives, with the schematic netlist in place of the
+extraction (the sign-off deck run by hand), 266.0 ps at tt, 366.9 ps at ss and 197.7 ps at ff, and
+on the extraction (``signoff sim signoff/lane.toml slicer_decision --corner C``) 373.6, 519.9 and
+263.9 ps, with thresholds of 2.2 mV or less at tt and ss and 2.8 mV at ff. ff is met, and tt and ss
+are not. At ss on attempt 18's extraction x and y reach their common-mode dip about 150 ps after
+ck, are 0.2 V apart at 290 ps, xb crosses half supply at 370 ps and q_even at 530 ps. Attempts,
+each on the decision deck:
+
+14. The set-reset latch drawn through the channels with the rest of the slicer: 415.4, 618.8 and
+    299.9 ps on the extraction (tt, ss, ff), thresholds -5.3 and +7.8 mV at ss.
+15. Latch buffers of 2/0.3 um: 345.7 ps at ss on the schematic, but on the extraction the even
+    slicer gave no decision at ss. Not kept.
+16. Latch pull-ups cut off by a pmos on the opposite buffer's output: 444.6 ps at ss on the
+    schematic, against 366.9. Not kept.
+17. Follower of 2 or 3 um, keeper pmos of 0.6 to 1.5 um, pull-downs of 2 um: 364 to 373 ps at ss
+    on the schematic. Not kept.
+18. The latch core drawn by hand, with the set-reset latch still in the channels: 372.7, 535.1 and
+    265.7 ps on the extraction. The current layout differs from it in where the summing nodes'
+    spines and the buffer outputs run (see the kickback row below).
+19. Latch pair of 2.25 um on the hand-drawn core: 359.1, 542.8 and 254.8 ps. Not kept.
+20. Buffers of 2/1 um on the hand-drawn core: 554.1 ps at ss. Not kept.
+21. Scratch copies of an extraction of attempt 18 (534.5 ps at ss): with the wire of the buffer
+    outputs and the set-reset latch at 30 %, 443.9 ps at ss; with the wire of p and q at 50 %,
+    524.0 ps. The set-reset latch and its inputs, still in the channels, are the next part to draw
+    by hand.
+
+The slicer bench (``signoff sim -j 2 signoff/lane.toml slicer``, extracted, 28.8 CPU minutes)
+gives a residual offset of 1.56 mV at most over the 30 samples at tt and 2.19 mV over the 10 at ss,
+where every sample decides, in 497 to 531 ps. slicer_offset and slicer_offset_slow are met.
+
+No preamplifier is fitted. A gain of 3 to 4 ahead of each slicer would divide the trim's range at
+the input by the same factor, below the 30 mV of slicer_trim_range, so the trim has to move to the
+preamplifier with it. The summing nodes sit at 4/7 of vdd, which leaves an nmos pair no room for a
+tail at ss, so the preamplifier would also need a tailless or wide input pair.
+
+Kickback at the sampling instant (slicer_kickback)
+--------------------------------------------------
+
+The row takes the difference of the summing nodes at the even slicer's sampling instant, zero input,
+against its resting value, at most 1 mV. With the slicers of the first drawn layout it read 0.11,
+0.15 and 0.15 mV at tt, ss and ff (the deck run by hand on that layout's extraction; 0.37 mV on
+either schematic), and 1.60 mV at the odd instant at ss. With the set-reset latch and the hand-drawn cores it reads 3.09, 2.22 and 2.77 mV
+(``signoff sim signoff/lane.toml slicer_kickback --corner C``, extracted). At zero input both slicers
+decide 1 in every cycle at tt, in both layouts. Each evaluation pushes the summing nodes apart by a
+few mV for a few tens of ps (kick_diff_peak_mv 2.6 at tt in the first layout, 5.7 now), and the
+other slicer starts its precharge exactly at the sampling instant, so the figure is what is left of
+these transients at that instant. It moved between 1.7 and 3.7 mV with each change of the wiring
+below. Attempts, on the extraction at tt unless stated:
+
+1. The summing nodes' spines at the ends of the block, their tracks under the core beside the buffer
+   outputs and p and q: 3.70 mV (3.57 mV at the odd instant).
+2. Spines at +-1.5 um: 1.69 mV, but tap_settle 178 ps at ss.
+3. Spines at +-2.5 um: 1.77 mV, tap_settle 175 ps at ss.
+4. Spines at +-3.3 um, buffer outputs leaving the core from the nmos: 2.19 mV, 2.81 mV at ss.
+5. As 4 with the buffer outputs leaving from the pmos, which is kept for its decision time: 3.09 mV.
+
+A preamplifier ahead of each slicer would keep the slicers' precharge off the summing nodes.
+
 Duty error and phase step of rx_clock at slow and cold (rx_clock_duty_cold, rx_phase_step_cold)
 -----------------------------------------------------------------------------------------------
 

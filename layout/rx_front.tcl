@@ -146,19 +146,20 @@ for {set bit 0} {$bit < 6} {incr bit} {
 foreach piece {a b} {slicer_dev Me44$piece n 0.15 2.5 8 0 {e_ts4 ibias vss}}
 foreach piece {a b c d} {slicer_dev Me45$piece n 0.15 2.5 8 0 {e_ts5 ibias vss}}
 
-# buffers and set-reset latch; the y side lists source and drain the other way round
+# Buffers and set-reset latch. The x buffer sits on the y side of the core, where x's bar ends, so
+# the latch's xb half sits there too; that side lists source and drain the other way round.
 slicer_dev Me90p p 1 0.13 1 0 {vdd e_x e_xb}
 slicer_dev Me90n n 0.5 0.13 1 1 {vss e_x e_xb}
 slicer_dev Me91p p 1 0.13 1 0 {e_yb e_y vdd}
 slicer_dev Me91n n 0.5 0.13 1 1 {e_yb e_y vss}
-slicer_dev Me94  n 1 0.13 1 0 {vss e_yb q_even}
-slicer_dev Me95  n 1 0.13 1 0 {vdd e_xb q_even}
-slicer_dev Me96  n 1 0.13 1 0 {e_qb e_xb vss}
-slicer_dev Me97  n 1 0.13 1 0 {e_qb e_yb vdd}
-slicer_dev Me98p p 1 0.13 1 0 {e_qb q_even vdd}
-slicer_dev Me98n n 0.3 0.13 1 0 {e_qb q_even vss}
-slicer_dev Me99p p 1 0.13 1 0 {vdd e_qb q_even}
-slicer_dev Me99n n 0.3 0.13 1 0 {vss e_qb q_even}
+slicer_dev Me94  n 1 0.13 1 0 {q_even e_yb vss}
+slicer_dev Me95  n 1 0.13 1 0 {q_even e_xb vdd}
+slicer_dev Me96  n 1 0.13 1 0 {vss e_xb e_qb}
+slicer_dev Me97  n 1 0.13 1 0 {vdd e_yb e_qb}
+slicer_dev Me98p p 1 0.13 1 0 {vdd q_even e_qb}
+slicer_dev Me98n n 0.3 0.13 1 0 {vss q_even e_qb}
+slicer_dev Me99p p 1 0.13 1 0 {q_even e_qb vdd}
+slicer_dev Me99n n 0.3 0.13 1 0 {q_even e_qb vss}
 
 # FLOORPLAN
 # Rows from the bottom, each the even slicer's part (outer end first), the middle, and the odd
@@ -182,8 +183,8 @@ set rows {
     {n {Me90n Me5 Me4 Me91n} {M30 M31} core}
     {p {Me90p Me7 Me6 Me91p} {M43p M40p M44p} core}
     {p {Me11 Me9 Me8 Me10} {} core}
-    {n {Me99n Me97 Me94 Me96 Me95 Me98n} {} aligned}
-    {p {Me99p Me98p} {} aligned}
+    {n {Me98n Me95 Me96 Me94 Me97 Me99n} {} aligned}
+    {p {Me98p Me99p} {} aligned}
 }
 
 set ports {pad rep vtt tap_data tap_data_b tap0 tap1 tap2 tap3 tap4 idle
@@ -388,10 +389,11 @@ foreach row $rows {
     lappend row_x [place_from [expr {-[span_of $items $spacing] / 2}] $items $spacing]
 }
 
-# x and y never leave the core, and the buffers' outputs leave it from the nmos alone
+# x and y never leave the core, and the buffers' outputs leave it from the pmos alone, up towards
+# the set-reset latch
 proc core_internal {name net} {
     if {$net in {e_x e_y o_x o_y}} {return 1}
-    return [expr {[string match M?9?p $name] && $net in {e_xb e_yb o_xb o_yb}}]
+    return [expr {[string match M?9?n $name] && $net in {e_xb e_yb o_xb o_yb}}]
 }
 
 # ZONES AND TRACKS
@@ -455,6 +457,11 @@ foreach net {ck e_tail} {
     dict set axial $net [expr {-$axis}]
     dict set axial [odd_net $net] $axis
 }
+# The summing nodes' spines stand at the inner ends of the slicers, so that their tracks under the
+# latch cores end there. Run out to the ends of the block, they passed the cores' buffer outputs and
+# p and q on the next tracks. Any nearer the middle, they push the steering wires out.
+dict set axial sum_p -3.3
+dict set axial sum_n 3.3
 proc axis_of {net} {
     global axis
     return [expr {[string match o_* $net] || [string match *odd* $net] || $net eq "ckb" ? $axis : -$axis}]
