@@ -452,7 +452,7 @@ C {lab_pin.sym} 420 4170 2 0 {name=l2021 lab=vdd}
 C {lab_pin.sym} 420 4230 2 0 {name=l2022 lab=q_even}
 C {lab_pin.sym} 380 4200 0 0 {name=l2023 lab=e_xb}
 C {lab_pin.sym} 420 4200 2 0 {name=l2024 lab=vss}
-T {x decided: output lifted, as fast as the pull-down} 440 4240 0 0 0.2 0.2 {}
+T {x decided: output lifted, same depth as the pull-down} 440 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 4200 0 0 {name=Me96 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 4170 2 0 {name=l2025 lab=e_qb}
 C {lab_pin.sym} 760 4230 2 0 {name=l2026 lab=vss}
@@ -758,7 +758,7 @@ C {lab_pin.sym} 420 6970 2 0 {name=l2069 lab=vdd}
 C {lab_pin.sym} 420 7030 2 0 {name=l2070 lab=q_odd}
 C {lab_pin.sym} 380 7000 0 0 {name=l2071 lab=o_xb}
 C {lab_pin.sym} 420 7000 2 0 {name=l2072 lab=vss}
-T {x decided: output lifted, as fast as the pull-down} 440 7040 0 0 0.2 0.2 {}
+T {x decided: output lifted, same depth as the pull-down} 440 7040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 7000 0 0 {name=Mo96 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 6970 2 0 {name=l2073 lab=o_qb}
 C {lab_pin.sym} 760 7030 2 0 {name=l2074 lab=vss}
