@@ -212,6 +212,11 @@ below. Attempts, on the extraction at tt unless stated:
 4. Spines at +-3.3 um, buffer outputs leaving the core from the nmos: 2.19 mV, 2.81 mV at ss.
 5. As 4 with the buffer outputs leaving from the pmos, which is kept for its decision time: 3.09 mV.
 
+6. A scratch copy of the kept extraction with the summing nodes' coupling to ck and ckb (0.09 and
+   0.11 fF, against 0.01 and 0.03 fF in the first layout) cut to 0.01 fF: 1.61 mV. With sum_p's
+   coupling to p (0.46 fF, against 0.10 fF) cut as well: 1.33 mV. The clock edge at the sampling
+   instant is about half the figure; where the clocks pass the summing nodes' wires is not yet found.
+
 A preamplifier ahead of each slicer would keep the slicers' precharge off the summing nodes.
 
 Duty error and phase step of rx_clock at slow and cold (rx_clock_duty_cold, rx_phase_step_cold)
