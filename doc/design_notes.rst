@@ -496,6 +496,15 @@ Range with one crossing
    case stays a miss. Failing the lane with "no eye" instead would drop lanes whose eye is wide open,
    so the logic keeps the cut run.
 
+Cells and setup after the widening (not met)
+   The flow after global routing (``make flow STAGE=grt LANES=8``) gave 19,917 cells and 0.096 ns of
+   setup slack before the widening and 20,286 cells and -0.072 ns after it. Keeping only the widest
+   run with a flag that it is bounded, and taking the listening code's turns from the link tick's
+   counter, gave 20,253 cells (2,832 flops) and -0.194 ns. The worst paths run from the register
+   port's address (2 ns of input budget) to the read data and to a lane's balance register, which had
+   only 0.096 ns to spare before. The 4 more code bits of each lane, the wider adaptation and the
+   sweep's bookkeeping cost about 340 cells against the row's 20,000.
+
 Real-number model
 -----------------
 

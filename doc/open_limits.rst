@@ -223,3 +223,15 @@ crossing of the far data and no run of passing codes is bounded.
    lane links, and 3 of 16 lane ends sample 2.1 codes (28 ps) before the eye's centre against the
    check of 2 codes, so ``failures = 3``. The rx line's range (837 ps, 1.67 UI) is shorter than the
    970 ps that a bounded eye needs at every launch phase.
+
+Logic size and setup (logic_size, flow_setup)
+---------------------------------------------
+
+Both rows held before the phase codes grew to 6 bits and the balance code to 7 bits: 19,917 cells
+and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``, 13.4 CPU minutes).
+
+1. The widened logic: 20,286 cells and -0.072 ns, from ``reg_address`` to the registered read data
+   (``make flow STAGE=grt LANES=8``, 10.3 CPU minutes).
+2. The sweep keeps one widest run with a bounded flag, and the listening code's turns come from the
+   link tick's counter: 20,253 cells (2,832 flops) and -0.194 ns, from ``reg_address`` to a lane's
+   balance register (11.0 CPU minutes).
