@@ -466,8 +466,9 @@ Centre of a cut run
 Short bounded run taken over the eye
    With the rule first written as "the widest bounded run, else the widest run", the tx sweep at a skew
    of -94 ps chose tx code 26, our edge 3 ps from the sampling instant. At mid-scale balance the echo
-   agrees with our current bit over the whole UI except 2 to 3 codes around our own edge, and the
-   range cut the long run at both ends, so the short run of the other sign was the only bounded one.
+   agrees with our current bit over the whole UI except 2 to 3 codes around our own edge. The range
+   held one such edge, so both long runs were cut and the short run of the other sign was the only
+   bounded one.
    The balance then ran to its rail and six lanes failed with "echo range". A bounded run narrower
    than a cut one cannot be a whole eye (it is the run around our own edge, or errors inside the eye),
    so the widest run now wins in that case, and a bounded run wins only when no cut run is wider.
