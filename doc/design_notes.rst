@@ -617,8 +617,9 @@ Centre of a cut run
 Short bounded run taken over the eye
    With the rule first written as "the widest bounded run, else the widest run", the tx sweep at a skew
    of -94 ps chose tx code 26, our edge 3 ps from the sampling instant. At mid-scale balance the echo
-   agrees with our current bit over the whole UI except 2 to 3 codes around our own edge, and the
-   range cut the long run at both ends, so the short run of the other sign was the only bounded one.
+   agrees with our current bit over the whole UI except 2 to 3 codes around our own edge. The range
+   held one such edge, so both long runs were cut and the short run of the other sign was the only
+   bounded one.
    The balance then ran to its rail and six lanes failed with "echo range". A bounded run narrower
    than a cut one cannot be a whole eye (it is the run around our own edge, or errors inside the eye),
    so the widest run now wins in that case, and a bounded run wins only when no cut run is wider.
@@ -646,6 +647,15 @@ Range with one crossing
    but 3 of 16 lane ends sample 2.1 codes (28 ps) early against the bench's check of 2 codes, so that
    case stays a miss. Failing the lane with "no eye" instead would drop lanes whose eye is wide open,
    so the logic keeps the cut run.
+
+Cells and setup after the widening (not met)
+   The flow after global routing (``make flow STAGE=grt LANES=8``) gave 19,917 cells and 0.096 ns of
+   setup slack before the widening and 20,286 cells and -0.072 ns after it. Keeping only the widest
+   run with a flag that it is bounded, and taking the listening code's turns from the link tick's
+   counter, gave 20,253 cells (2,832 flops) and -0.194 ns. The worst paths run from the register
+   port's address (2 ns of input budget) to the read data and to a lane's balance register, which had
+   only 0.096 ns to spare before. The 4 more code bits of each lane, the wider adaptation and the
+   sweep's bookkeeping cost about 340 cells against the row's 20,000.
 
 Real-number model
 -----------------
