@@ -33,6 +33,9 @@ module echo_lms
   // codes dithered by one step at every update and a pattern-dependent second step now and then
   // restarted the convergence count (up to 37,000 UI at ff on the model).
   localparam logic signed [8:0] DEAD_ZONE = 9'sd8;
+  // The balance code first moves four codes an update, until its step turns back; from mid-scale the
+  // 7-bit code otherwise needed up to 64 updates of 224 UI before the steady count could begin.
+  localparam int COARSE_STEP = 4;
 
   // WORD VOTES
   logic signed [5:0] tap_vote;
@@ -67,7 +70,8 @@ module echo_lms
   logic [BALANCE_BITS-1:0] balance_low, balance_high, range_balance_low, range_balance_high, middle_balance;
   logic signed [5:0] tap_low, tap_high, range_tap_low, range_tap_high, middle_tap;
   logic              settled, measured, updated, finished;
-  logic [BALANCE_BITS-1:0] next_balance;
+  logic [BALANCE_BITS-1:0] next_balance, fine_balance;
+  logic              coarse, rising, last_rising, moved;
   logic signed [5:0] next_tap;
   logic signed [8:0] sum, next_tap_sum;
 
@@ -80,11 +84,17 @@ module echo_lms
 
   // STEP OF BOTH CODES
   always_comb begin
-    next_balance = balance_code;
-    if (sum >= DEAD_ZONE && low_sign && balance_code != BALANCE_TOP)   next_balance = balance_code + 1'b1;
-    if (sum <= -DEAD_ZONE && !low_sign && balance_code != BALANCE_TOP) next_balance = balance_code + 1'b1;
-    if (sum >= DEAD_ZONE && !low_sign && balance_code != '0)           next_balance = balance_code - 1'b1;
-    if (sum <= -DEAD_ZONE && low_sign && balance_code != '0)           next_balance = balance_code - 1'b1;
+    rising = (sum >= DEAD_ZONE) == low_sign;
+    moved  = sum >= DEAD_ZONE || sum <= -DEAD_ZONE;
+    fine_balance = balance_code;
+    if (moved && rising && balance_code != BALANCE_TOP) fine_balance = balance_code + 1'b1;
+    if (moved && !rising && balance_code != '0)         fine_balance = balance_code - 1'b1;
+    next_balance = fine_balance;
+    if (coarse && moved && rising)
+      next_balance = balance_code > BALANCE_BITS'(BALANCE_TOP - COARSE_STEP) ? BALANCE_BITS'(BALANCE_TOP)
+                                                                             : balance_code + BALANCE_BITS'(COARSE_STEP);
+    if (coarse && moved && !rising)
+      next_balance = balance_code < BALANCE_BITS'(COARSE_STEP) ? '0 : balance_code - BALANCE_BITS'(COARSE_STEP);
     next_tap = tap;
     if (next_tap_sum >= DEAD_ZONE && tap != 6'sd31)  next_tap = tap + 6'sd1;
     if (next_tap_sum <= -DEAD_ZONE && tap != -6'sd31) next_tap = tap - 6'sd1;
@@ -113,6 +123,8 @@ module echo_lms
       low_sign     <= 1'b0;
       low_clear    <= 1'b0;
       balance_code <= BALANCE_MID;
+      coarse       <= 1'b0;
+      last_rising  <= 1'b0;
       probe_code   <= '0;
       tap          <= '0;
       updates      <= '0;
@@ -163,6 +175,12 @@ module echo_lms
           end
           if (updated) begin
             balance_code <= next_balance;
+            // coarse steps end where the balance step turns back or no step is taken
+            if (coarse && (!moved || (updates != '0 && rising != last_rising))) begin
+              coarse       <= 1'b0;
+              balance_code <= fine_balance;
+            end
+            if (moved) last_rising <= rising;
             tap          <= next_tap;
             updates      <= updates + 8'd1;
             updated_last <= 1'b1;
@@ -208,6 +226,7 @@ module echo_lms
 
       if (start) begin
         step       <= PROBE_LOW;
+        coarse     <= 1'b1;
         probe_code <= '0;
         timer      <= '0;
         probe_sum  <= '0;

@@ -293,10 +293,15 @@ def test_wrong_phase_moves_the_samples(tmp_path):
 
 # REPLAY
 
-def replay_case(params_path, tmp_path, far_seed=0x1ACE, first=64, count=160, parity=0, tap=-1):
+# In the widened tt table, code 17 sits where the 5-bit table's mid code sat (507 ps, our edge at 257 ps).
+TT_PHASE = 17
+
+
+def replay_case(params_path, tmp_path, far_seed=0x1ACE, first=64, count=160, parity=0, tap=-1, phase=None):
     labels = prbs.prbs_bits(15, first + count, 0x1ACE)[first:]
+    phase = model.RX_PHASE_CODES // 2 if phase is None else phase
     replay = model.Replay(labels=list(labels), first=first, parity=parity, own_offset=5, near_seed=0x7F,
-                          far_seed=far_seed, balance=6, tap=tap)
+                          far_seed=far_seed, balance=6, tap=tap, rx_phase=phase, tx_phase=phase)
     return model.replay_eye(params_path, replay, tmp_path / f"replay_{far_seed}_{parity}").figures
 
 
@@ -311,16 +316,16 @@ def test_replay_known_eye(tmp_path):
 
 
 def test_replay_shifted_seed_fails_the_comparison(tmp_path):
-    right = replay_case(TT, tmp_path)["model_eye_mv"]
-    shifted = replay_case(TT, tmp_path, far_seed=0x1ACF)["model_eye_mv"]
+    right = replay_case(TT, tmp_path, phase=TT_PHASE)["model_eye_mv"]
+    shifted = replay_case(TT, tmp_path, far_seed=0x1ACF, phase=TT_PHASE)["model_eye_mv"]
     assert right > 150.0
     assert model.eye_error_pct(right, right) == 0.0
     assert model.eye_error_pct(shifted, right) > 20.0
 
 
 def test_replay_worst_slicer_either_parity(tmp_path):
-    even = replay_case(TT, tmp_path, parity=0)
-    odd = replay_case(TT, tmp_path, parity=1)
+    even = replay_case(TT, tmp_path, parity=0, phase=TT_PHASE)
+    odd = replay_case(TT, tmp_path, parity=1, phase=TT_PHASE)
     assert even["model_eye_even_mv"] == pytest.approx(odd["model_eye_odd_mv"], abs=1e-6)
     assert even["model_eye_mv"] == pytest.approx(odd["model_eye_mv"], abs=1e-6)
     assert even["model_eye_mv"] == min(even["model_eye_even_mv"], even["model_eye_odd_mv"])
@@ -505,7 +510,7 @@ def test_replay_silent_gives_the_largest_echo(tmp_path):
     params = synthetic(amplitude=100.0)
     time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
     echo = list(np.where((time >= 0.0) & (time < 500.0), 20.0, 0.0))
-    model.write_params(dataclasses.replace(params, echo_pulse_mv=[echo] * 32), tmp_path / "p.txt")
+    model.write_params(dataclasses.replace(params, echo_pulse_mv=[echo] * model.BALANCE_CODES), tmp_path / "p.txt")
     for tap, expected in ((0, 10.0), (-1, 12.0), (1, 12.0)):
         replay = model.Replay(labels=[0] * 96, first=64, parity=1, own_offset=5, near_seed=0x7F, far_seed=0x1ACE,
                               balance=6, tap=tap, silent=True)
