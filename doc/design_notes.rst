@@ -745,29 +745,62 @@ Operating point of the lane deck under KLU
 Tap timing
 ----------
 
+tap_predrive delays tap_data and tap_data_b by the driver's predrive, so that the tap switches with
+our pad edge. The figures below come from ``signoff sim signoff/lane.toml tap_timing --corner C``
+with the TX blocks as schematics and rx_front extracted, and the slice's estimated wire (20 ohm and
+2 x 4 fF) on each of tap_data and tap_data_b. The offset is the worst pairing of a rising or falling
+tap_data edge with a rising or falling pad edge.
+
+=========  ==============  ================  ===================  ====================
+Corner     Tap edge (ps)   Late, early (ps)  Feedthrough (mV)     Settled after pad (ps)
+=========  ==============  ================  ===================  ====================
+tt         -18.2           -1.0, -18.2       8.9                  109
+ss         +37.9           +37.9, +13.5      8.1                  198
+ff         -38.3           -22.7, -38.3      14.6                 73
+=========  ==============  ================  ===================  ====================
+
+At slow and cold (ss, -40 C) the offset is +38.4 ps, and at fast and hot (ff, 125 C) -46.9 ps, outside
+the 40 ps row (same deck with ``--at temp=...``).
+
 tap_data ahead of our pad edge
    tap_data came straight from the second tx_mux4, while our pad lags the data mux by the driver's
    predrive: the tap edge led the pad by 239 to 252 ps at tt, 324 to 343 ps at ss and 178 to 194 ps at
-   ff (tap_timing deck with the mux outputs wired through, schematic). At ss the tap then switched
-   55 ps before the sample. tap_predrive now delays tap_data and tap_data_b by a copy of that delay.
-   With signoff sim signoff/lane.toml tap_timing --schematic, the tap edge sits -20.3 ps (tt), +38.1 ps
-   (ss) and -38.5 ps (ff) from our pad edge, worst pairing of rising and falling edges.
+   ff (the tap_timing deck by hand with the mux outputs wired through and rx_front as a schematic). At
+   ss the tap then switched 55 ps before the sample.
 
-Few stages, slow edges
-   Two inverting stages with the tap mux's output stage as a third, all loaded by MIM, cost 8
-   transistors against the driver predrive's five stages. Loading the mux output with 300 to 350 fF so
-   that one inverter a rail would do (4 transistors) left the mux edge unfinished after an isolated bit:
-   the tap edge moved by 36 ps with the pattern at tt (proto runs of the tap path alone, schematic).
+One stage a rail was not enough
+   Loading the tap mux's output with 300 to 350 fF so that one inverter a rail would do (4
+   transistors) left the mux edge unfinished after an isolated bit: the tap edge moved by 36 ps with
+   the pattern at tt (hand runs of the tap path alone, schematic). Two inverting stages a rail with the
+   mux's output stage as a third, 8 transistors, keep the pattern's effect under 5 ps.
 
 MIM loads spread more than the driver
-   MIM follows the cap corner (+10 % at ss, -10 % at ff), while the pad's delay holds a part from the
-   output legs' poly and the pad capacitance. With the loads as MIM the tap path moved 1.55 times its
-   tt delay at ss against 1.37 for the pad, and the offset reached +61 ps at ss and -33 ps at ff. A
-   smaller input load, a stronger last-stage PMOS and a last stage without its own MIM (wire and DAC
-   input only) brought the spread to the figures above. An rppd RC to take up part of the delay was
-   dropped: the tap path's operating point failed under KLU with the resistor in it.
+   MIM follows the cap corner (+10 % at ss, -10 % at ff), while part of the pad's delay lies in the
+   output legs' poly and the pad capacitance. With every stage loaded by MIM the tap path moved 1.55
+   times its tt delay at ss against 1.37 for the pad, and the offset reached +61 ps at ss and -33 ps
+   at ff. The last stage now has no MIM of its own (its load is the wire and the DAC's steering
+   inverters), and its PMOS is a little over twice its NMOS so that the rising edge does not trail
+   the falling one at ss. This cut the spread from ss to ff by about 13 ps, and the 8 transistors
+   bring the tx side to 811. An rppd RC to take up part of the delay was dropped: with the resistor in
+   the tap path the hand deck found no operating point under KLU.
+
+Extracted DAC input
+   rx_front's extraction adds 5.2 fF of wire on tap_data and 4.3 fF on tap_data_b. Tuned on the
+   schematic, a weaker last stage put the tap edge 77 ps late at ss with the extraction. The stronger
+   last stage and a 47 fF second load were set with the extraction and the slice's wire in place. The
+   offset moves by about 2.3 ps at tt, 3.9 ps at ss and 1.5 ps at ff for each fF on the second load.
+   The slice's wire model (8 fF a line in place of a first guess of 10 fF) with the mux core wires
+   added moved it by -4.5 ps at tt, -7.9 ps at ss and -3.2 ps at ff, so the row's margin (2.1 ps at
+   ss, 1.7 ps at ff) rests on the wire estimate.
 
 Steering feedthrough
-   The last stage's 75 to 90 ps edge (tt) slows the DAC's steering gates, so the opposite swing at the
-   summing node fell from 25.0 to 7.6 mV at tt (6.4 mV at ss, 12.4 mV at ff, against 21.1 and 30.9), with
-   the tap settled to 2 mV 92 ps after our pad edge at tt (170 ps at ss, 55 ps at ff) (tap_timing, schematic, rx_front schematic with its slicers in reset).
+   The slower tap_data edge slows the DAC's steering gates: the opposite swing at the summing node fell
+   from 25.0 mV at tt (21.1 at ss, 30.9 at ff) with the mux driving the DAC directly to the figures in
+   the table. The tap settles within 2 mV 199 ps after our pad edge at ss, past the plan's 150 ps
+   (the DAC's own settling at ss), and 52 ps before a sample placed 250 ps after the edge.
+
+tx_path with the predrive
+   The tap bit now arrives 190 to 340 ps after its UI, so tx_path reads tap half a UI later than
+   before, and its tap_lag figures include the predrive (198 to 217 ps at tt, 313 to 334 ps at ss).
+   Its rows hold at tt, ss and ff (signoff sim signoff/lane.toml tx_path, with a 45 fF second load at
+   tt and ff and the final 47 fF at ss).

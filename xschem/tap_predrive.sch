@@ -40,34 +40,34 @@ C {lab_pin.sym} 420 270 0 0 {name=l17 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 380 300 0 0 {name=l18 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 420 330 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CMID model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CMID model=cap_cmim w=5.58e-6 l=5.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {40 fF: second delay stage} 840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=CMID_B model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+T {47 fF: second delay stage, sets the delay at tt} 840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=CMID_B model=cap_cmim w=5.58e-6 l=5.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 220 0 0 {name=l23 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1100 280 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {LAST STAGE} 0 500 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2 l=0.13u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 570 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {half the first stage: an 80 ps edge at tt into the wire and the steering inverters cuts feedthrough} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {no MIM of its own: the wire and the steering inverters load it, which keeps its edge slow and tracks better; PMOS above 2x so the rise does not lag the fall at ss} 50 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 700 0 0 {name=l30 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 730 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2B l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2B l=0.13u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l33 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 420 570 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l37 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 420 730 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 700 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Three loaded stages, counting the mux's own, delay tap_data by the driver's predrive at tt.} 0 900 0 0 0.2 0.2 {}
-T {MIM loads keep the count low, so the copy spreads a little more than the driver over corners.} 0 930 0 0 0.2 0.2 {}
+T {Three loaded stages, counting the mux's own, delay tap_data by the driver's predrive.} 0 900 0 0 0.2 0.2 {}
+T {MIM follows the cap corner, so the copy spreads more than the driver over corners: tuned with rx_front extracted and 10 fF of wire on tap_data.} 0 930 0 0 0.2 0.2 {}

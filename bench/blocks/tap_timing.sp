@@ -44,7 +44,8 @@ xdriver data high low low low low high low low low low low pad vdd vss tx_driver
 xesd pad vdd vss pad_esd
 
 * WIRES
-* The estimated loads of the tx level. data_b drives a copy of the replica's input inverter.
+* The estimated loads of the tx and slice levels. data_b drives a copy of the replica's input
+* inverter, and tap_data and tap_data_b cross to the receive front as in the slice.
 cwire_ck0 ck0 0 8f
 cwire_ck1 ck1 0 8f
 cwire_ck2 ck2 0 8f
@@ -55,8 +56,20 @@ cwire_d2 d2 0 4f
 cwire_d3 d3 0 4f
 cwire_data data 0 6f
 cwire_data_b data_b 0 6f
-cwire_tap tap_data 0 10f
-cwire_tap_b tap_data_b 0 10f
+cwire_signed0 signed0 0 2f
+cwire_signed1 signed1 0 2f
+cwire_signed2 signed2 0 2f
+cwire_signed3 signed3 0 2f
+cwire_mux_x xmux.x 0 2f
+cwire_mux_y xmux.y 0 2f
+cwire_tap_x xmux_tap.x 0 2f
+cwire_tap_y xmux_tap.y 0 2f
+rwire_tap tap_data tap_data_rx 20
+cwire_tap tap_data 0 4f
+cwire_tap_rx tap_data_rx 0 4f
+rwire_tap_b tap_data_b tap_data_b_rx 20
+cwire_tap_b tap_data_b 0 4f
+cwire_tap_b_rx tap_data_b_rx 0 4f
 xload_n data_b_load data_b 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
 xload_p data_b_load data_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=1 m=1
 
@@ -75,7 +88,7 @@ crest_pad rx_pad 0 180f
 rrest_rep rest rep 100
 crest_rep rep 0 45f
 rtt rest vtt 100
-xfront rx_pad rep vtt tap_data tap_data_b high high high high high low
+xfront rx_pad rep vtt tap_data_rx tap_data_b_rx high high high high high low
 + low low low low low high low low low low low high
 + low low ibias q_even q_odd vdd vss rx_front
 cq_even q_even 0 9f

@@ -19,6 +19,8 @@ rq raw smooth 1k
 cq smooth 0 20f
 eq q 0 smooth 0 1
 Bqb q_b 0 V=V(vdd)-V(smooth)
+rcore_x x vss 1meg
+rcore_y y vss 1meg
 rsupply vdd vss 100k
 .ends
 
