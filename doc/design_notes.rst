@@ -800,7 +800,7 @@ Steering feedthrough
    (the DAC's own settling at ss), and 52 ps before a sample placed 250 ps after the edge.
 
 tx_path with the predrive
-   The tap bit now arrives 140 to 340 ps after its UI, so tx_path reads tap half a UI later than
+   The tap bit now arrives 137 to 334 ps after its UI, so tx_path reads tap half a UI later than
    before, and its tap_lag figures include the predrive (203 to 221 ps at tt, 313 to 334 ps at ss,
    137 to 140 ps at ff, with tap's light load in that deck). Its rows hold at tt, ss and ff (signoff
    sim signoff/lane.toml tx_path).

@@ -151,7 +151,7 @@ end
 
 * SERIAL AND TAP BITS
 * q is sampled mid-bit. tap must carry the same bit one UI later, and is read half a UI later again,
-* because the tap predrive holds it back by the driver's predrive delay (190 to 340 ps). The
+* because the tap predrive holds it back by the driver's predrive delay (140 to 340 ps). The
 * serialiser has no reset, so the word launched before its load select has seen a whole word of
 * clocks is start-up, and the check begins with word 1.
 let first = 16
