@@ -63,6 +63,8 @@ def test_empty_output_fails():
 
 
 # ALL CASES
+# Every listed miss must fail, so the made-up results give each case at least one failure where a
+# test wants none elsewhere.
 
 def results(flag_in_faults, flag_elsewhere):
     made = []
@@ -72,6 +74,11 @@ def results(flag_in_faults, flag_elsewhere):
     return made
 
 
+def clean(name, failures=0, x_outputs=0, flag=0):
+    missed = 1 if name in run.KNOWN_MISSES else 0
+    return run.CaseResult(name, failures or missed, x_outputs, flag, 10)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_totals_in_either_order(reverse):
     made = results(1, 0)
@@ -79,18 +86,19 @@ def test_totals_in_either_order(reverse):
         made.reverse()
     count = len(run.CASES)
     reset_index = run.CASES.index(run.RESET_CASE)
-    assert run.combine(made) == (count * (count - 1) // 2, 2 * reset_index, 1)
+    cut_index = run.CASES.index("phase_cut")
+    assert run.combine(made) == (count * (count - 1) // 2 - cut_index, 2 * reset_index, 1, cut_index)
 
 
 # Verilator's two-state values show no unknown output, so only the Icarus reset case counts them.
 @pytest.mark.parametrize("reverse", [False, True])
 def test_unknown_outputs_only_from_reset_case(reverse):
-    made = [run.CaseResult(name, 0, 0 if name == run.RESET_CASE else 5, 1 if name == run.FLAG_CASE else 0, 10)
+    made = [clean(name, x_outputs=0 if name == run.RESET_CASE else 5, flag=1 if name == run.FLAG_CASE else 0)
             for name in run.CASES]
     if reverse:
         made.reverse()
-    assert run.combine(made) == (0, 0, 1)
-    made = [run.CaseResult(name, 0, 3 if name == run.RESET_CASE else 0, 0, 10) for name in run.CASES]
+    assert run.combine(made) == (0, 0, 1, 1)
+    made = [clean(name, x_outputs=3 if name == run.RESET_CASE else 0) for name in run.CASES]
     assert run.combine(made)[1] == 3
 
 
@@ -105,6 +113,55 @@ def test_flag_only_from_calibration_case(reverse):
 def test_missing_case_fails():
     with pytest.raises(run.BenchError):
         run.combine(results(1, 0)[1:])
+
+
+# KNOWN MISSES
+# The cut-eye case's log holds three failed checks, the faults case's two.
+
+def with_logs(logs):
+    made = [clean(name) for name in run.CASES if name not in logs]
+    return made + [run.parse_case(name, case_text(log)) for name, log in logs.items()]
+
+
+def test_phase_cut_is_listed():
+    assert "phase_cut" in run.KNOWN_MISSES
+    assert set(run.KNOWN_MISSES) <= set(run.CASES)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_listed_miss_counted_apart(reverse):
+    made = with_logs({"phase_cut": "phase_cut", "faults": "two_fails"})
+    if reverse:
+        made.reverse()
+    failures, _, _, missed = run.combine(made)
+    assert (failures, missed) == (2, 3)
+
+
+def test_listed_miss_that_passes_fails():
+    made = with_logs({"phase_cut": "phase_cut_pass"})
+    with pytest.raises(run.BenchError, match="listed miss phase_cut passes"):
+        run.combine(made)
+
+
+def test_listed_miss_not_run_fails():
+    made = [result for result in with_logs({"phase_cut": "phase_cut"}) if result.name != "phase_cut"]
+    expected = tuple(name for name in run.CASES if name != "phase_cut")
+    with pytest.raises(run.BenchError, match="listed miss phase_cut was not run"):
+        run.combine(made, expected)
+
+
+def test_unlisted_case_counts_in_failures():
+    made = with_logs({"phase_cut": "phase_cut", "faults": "two_fails"})
+    assert run.combine(made, misses=())[0] == 5
+    assert run.combine(made, misses=())[3] == 0
+
+
+def test_miss_list_checked_on_its_own():
+    made = with_logs({"phase_cut": "phase_cut"})
+    assert run.listed_misses(made) == 3
+    assert run.listed_misses(made, ()) == 0
+    with pytest.raises(run.BenchError):
+        run.listed_misses(made, ("phase_cut", "nominal"))
 
 
 # WIDENED PARAMETER FILE
