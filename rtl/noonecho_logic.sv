@@ -45,10 +45,11 @@ module noonecho_logic
   logic [LANES-1:0]       codes_write, codes2_write, hold_write, hold;
   logic [LANES-1:0][31:0] status, codes, codes2, errors;
   logic [31:0]            engine;
+  logic [29:0]            written;
 
   registers #(.LANES(LANES)) registers (
     .clk, .rst_n(reset_n),
-    .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
+    .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data), .written,
     .enable, .restart, .codes_write, .codes2_write, .hold_write,
     .engine, .status, .codes, .codes2, .errors, .hold
   );
@@ -185,12 +186,12 @@ module noonecho_logic
         rx_phase[l]     <= PHASE_MID;
         tx_phase[l]     <= PHASE_MID;
       end else begin
-        if (hold_write[l]) hold[l] <= reg_write_data[0];
+        if (hold_write[l]) hold[l] <= written[0];
 
         if (codes_write[l]) begin
           {idle_written, tap[l], tap_sign[l], balance[l], pd[l], pu[l]}
-            <= {reg_write_data[24], reg_write_data[22:18], reg_write_data[17], reg_write_data[16:10],
-                reg_write_data[9:5], reg_write_data[4:0]};
+            <= {written[24], written[22:18], written[17], written[16:10],
+                written[9:5], written[4:0]};
         end else if (training) begin
           if (cal_busy || cal_done || cal_fail) begin
             pu[l] <= cal_pu;
@@ -205,7 +206,7 @@ module noonecho_logic
 
         if (codes2_write[l]) begin
           {tx_phase[l], rx_phase[l], trim_odd[l], trim_even[l]}
-            <= {reg_write_data[29:24], reg_write_data[21:16], reg_write_data[13:8], reg_write_data[5:0]};
+            <= {written[29:24], written[21:16], written[13:8], written[5:0]};
         end else if (training) begin
           if (trim_busy || trim_done || trim_fail) begin
             trim_even[l] <= trimmed_even;

@@ -45,13 +45,14 @@ module offset_trim
       odd_count  <= '0;
       valid_word <= 1'b0;
     end else begin
-      even_count <= 4'($countones(even_bits));
-      odd_count  <= 4'($countones(odd_bits));
+      even_count <= rx_valid ? 4'($countones(even_bits)) : 4'd0;
+      odd_count  <= rx_valid ? 4'($countones(odd_bits)) : 4'd0;
       valid_word <= rx_valid;
     end
 
-  assign total[0] = ones[0] + (valid_word ? 9'(even_count) : 9'd0);
-  assign total[1] = ones[1] + (valid_word ? 9'(odd_count) : 9'd0);
+  // A missing word counts zero ones, so the valid flag stays out of the window's last sum.
+  assign total[0] = ones[0] + 9'(even_count);
+  assign total[1] = ones[1] + 9'(odd_count);
   assign decision = {total[1] > HALF, total[0] > HALF};
   assign measured = running && valid_word
                     && timer == 6'(SETTLE_WORDS - 1) + (long_window ? 6'(LONG_WORDS) : 6'(SHORT_WORDS));

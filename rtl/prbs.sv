@@ -76,10 +76,13 @@ module prbs
     end
 
   // ERROR COUNT
+  logic [16:0] error_sum;
+
+  assign error_sum = 17'(far_errors) + 17'(word_errors);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) far_errors <= '0;
     else if (!count_errors) far_errors <= '0;
-    else if (valid_word) far_errors <= 17'(far_errors) + 17'(word_errors) > 17'hffff ? 16'hffff
-                                                                          : far_errors + 16'(word_errors);
+    else if (valid_word) far_errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
 
 endmodule

@@ -10,22 +10,30 @@ module rx_fifo (
 );
 
   // WRITE SIDE
-  // Words are taken on the falling edge, where the deserialiser holds them stable.
+  // Words are taken on the falling edge, where the deserialiser holds them stable. Only the word
+  // register runs on that edge, because the kit has no falling-edge flop and the flow gives every
+  // such flop a clock inverter of its own. The entries and the pointer follow on the rising edge,
+  // half a word later.
+  logic [15:0]      taken;
   logic [1:0]       write_reset;
   logic [3:0]       write_binary, write_gray;
   logic [7:0][15:0] memory;
 
   always_ff @(negedge rx_word_clock or negedge rst_n)
+    if (!rst_n) taken <= '0;
+    else        taken <= rx_word;
+
+  always_ff @(posedge rx_word_clock or negedge rst_n)
     if (!rst_n) write_reset <= '0;
     else        write_reset <= {write_reset[0], 1'b1};
 
-  always_ff @(negedge rx_word_clock or negedge write_reset[1])
+  always_ff @(posedge rx_word_clock or negedge write_reset[1])
     if (!write_reset[1]) begin
       write_binary <= '0;
       write_gray   <= '0;
       memory       <= '0;
     end else begin
-      memory[write_binary[2:0]] <= rx_word;
+      memory[write_binary[2:0]] <= taken;
       write_binary <= write_binary + 4'd1;
       write_gray   <= (write_binary + 4'd1) ^ ((write_binary + 4'd1) >> 1);
     end

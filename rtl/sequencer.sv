@@ -285,8 +285,9 @@ module sequencer
       if (next == STATE_QUIET && state != STATE_QUIET && state != STATE_TRIM) quiet_timer <= '0;
       else if (quiet_timer != '1) quiet_timer <= quiet_timer + 12'd1;
 
-      if (next == STATE_CLOCK && state != STATE_CLOCK) edges <= '0;
-      else if (state == STATE_CLOCK) edges <= edges + 7'(seen_step);
+      // edges is read in the clock check alone, so it is held at zero outside it
+      if (state != STATE_CLOCK) edges <= '0;
+      else                      edges <= edges + 7'(seen_step);
 
       if (state == STATE_CAL)                         bursts <= '0;
       else if (next == STATE_BURST && state != STATE_BURST) bursts <= bursts + 3'd1;
