@@ -497,7 +497,7 @@ Range with one crossing
    case stays a miss. Failing the lane with "no eye" instead would drop lanes whose eye is wide open,
    so the logic keeps the cut run.
 
-Cells and setup after the widening (not met)
+Cells and setup after the widening
    The flow after global routing (``make flow STAGE=grt LANES=8``) gave 19,917 cells and 0.096 ns of
    setup slack before the widening and 20,286 cells and -0.072 ns after it. Keeping only the widest
    run with a flag that it is bounded, and taking the listening code's turns from the link tick's
@@ -505,6 +505,8 @@ Cells and setup after the widening (not met)
    port's address (2 ns of input budget) to the read data and to a lane's balance register, which had
    only 0.096 ns to spare before. The 4 more code bits of each lane, the wider adaptation and the
    sweep's bookkeeping cost about 340 cells against the row's 20,000.
+   Both rows are met again with a registered write port and the FIFO entries on the rising edge
+   (notes of the stock flow below).
 
 Real-number model
 -----------------
@@ -742,6 +744,31 @@ Cost of detailed routing (not met)
    Metal2 at the global router left 1,475 to 2,030 violations after the first pass on one lane, so
    none removes a pass. On the shared engine of 8 lanes the first pass alone took 35.2 CPU minutes,
    so the sign-off bench stops after global routing; the attempts are in the open limits.
+
+Setup of the register write port
+   After the widening, the worst setup path at the slow corner ran from ``reg_address`` through the
+   decode of a write into a lane's balance register (-0.194 ns). The address arrives 2 ns into the
+   clock, and the decode drove the write enables of all 8 lanes' codes through chains of small
+   buffers. The write port (address, data and strobe) is now registered before it is decoded, so the
+   bus reaches no code register in the clock in which it changes. A written code lands a clock later
+   than before, and reads are unchanged.
+
+Clock inverters of the FIFO entries
+   Every flop of a FIFO's write side (8 entries of 16 bits, the pointer and its reset, 138 a lane) took
+   the falling edge of the word clock. The kit has no falling-edge flop, so synthesis put one inverter
+   into each word clock, and the flow's clock tree step (``repair_clock_inverters``) gave each of those
+   flops its own copy, about 1,100 inverters over 8 lanes. Only a 16-bit word register now takes the
+   word on the falling edge, and the entries and the pointer follow on the next rising edge, half a
+   word later. The words reach the logic clock in the same order, and the flow's inverters fell from
+   1,789 to 859 (``make flow STAGE=grt LANES=8``).
+
+Engine paths at the slow corner
+   With the write port registered, the worst path ran from the training lane's valid flag through the
+   offset trim's window sum and bisection into its probe code (0.012 ns), and the clock check's edge
+   count took the whole next-state logic into its path. The trim's word counts are now zero for a
+   missing word, so the valid flag leaves the sum, and the edge count is held at zero outside the
+   clock check, where nothing reads it. Neither changes what the logic does. The worst path then ran
+   from a FIFO's read pointer through the entry and lane selects and the echo vote (0.005 ns).
 
 Simulation cost
 ---------------
