@@ -370,13 +370,14 @@ class Plan:
     tx_first_rise: float
 
 
-# The bench launches the forwarded clock and the TX phases at one phase for every corner. At tt, rx phase
-# code 6 puts the sampling instant on the far pulse's centre (midway between its half-height points, 348 ps
-# after the bit's launch; its top is flat from 200 to 550 ps) and tx phase code 5 puts our pad edges half a UI
-# from it (delays from the tt clock tables and the tt far run). Both codes sit low because the clock paths'
-# own delay moves over corners (rx_clock +210 ps at ss and -160 ps at ff at code 0), and from there every
-# corner's centre lies inside both code ranges.
-TT_CLOCK_DELAY = 924.9e-12
+# The bench launches the forwarded clock and the TX phases at one phase for every corner. The rx line's
+# range (400, 512 and 302 ps at tt, ss and ff) is shorter than the eye plus the clock path's spread over
+# corners, so no launch centres every corner. The launch was chosen from the model at every corner, with the
+# rx clock moved in steps of 15 to 30 ps from the first 6-bit launch (sampling instant at the far pulse's
+# centre at tt code 7): 15 ps later trained every lane at every corner with margins of 24.8, 41.7 and
+# 31.8 mV at tt, ss and ff, and samples 92 ps late at tt and 45 ps early at ff. The first launch lost two lanes
+# at ff, and one 30 ps later than this lost a lane at ff and all the margin at tt.
+TT_CLOCK_DELAY = 909.9e-12
 TT_TX_DELAY = 36.5e-12
 TT_FAR_CENTRE = 347.5e-12
 
