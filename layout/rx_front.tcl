@@ -462,6 +462,9 @@ foreach net {ck e_tail} {
 # p and q on the next tracks. Any nearer the middle, they push the steering wires out.
 dict set axial sum_p -3.3
 dict set axial sum_n 3.3
+# tap_data_b's spine stands at the block's end, as tap_data's does on the other side. Placed by its
+# terminals it fell between ck and e_q and screened e_q from the clock, not e_p.
+dict set axial tap_data_b -13.37
 proc axis_of {net} {
     global axis
     return [expr {[string match o_* $net] || [string match *odd* $net] || $net eq "ckb" ? $axis : -$axis}]
@@ -814,6 +817,9 @@ foreach odd {0 1} centre [list [expr {-$axis}] $axis] {
 }
 
 # tracks and spines
+# The summing nodes' spines rise to metal5 over a pad of metal4 at each track. On metal4 they ran
+# beside e_p's and o_p's spines and took the clocks' edge from the gate wires below.
+set upper_spines {sum_p sum_n}
 set first_track [dict create]
 set spine_ys [dict create]
 dict for {zone placed} $tracks {
@@ -825,6 +831,10 @@ dict for {zone placed} $tracks {
         if {[dict exists $spines $net]} {
             set xs [dict get $spines $net]
             rect via3 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+            if {$net in $upper_spines} {
+                rect m4 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$yt + 0.65}]
+                rect via4 [expr {$xs - 0.1}] [expr {$yt + 0.4}] [expr {$xs + 0.1}] [expr {$yt + 0.6}]
+            }
             dict lappend spine_ys $net $yt
         }
     }
@@ -833,7 +843,11 @@ dict for {net xs} $spines {
     set ys [dict get $spine_ys $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-    rect m4 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    if {$net in $upper_spines} {
+        rect m5 [expr {$xs - 0.15}] [expr {$y1 + 0.4}] [expr {$xs + 0.15}] [expr {$y2 + 0.6}]
+    } else {
+        rect m4 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    }
 }
 
 # LABELS
