@@ -462,9 +462,6 @@ foreach net {ck e_tail} {
 # p and q on the next tracks. Any nearer the middle, they push the steering wires out.
 dict set axial sum_p -3.3
 dict set axial sum_n 3.3
-# tap_data_b's spine stands at the block's end, as tap_data's does on the other side. Placed by its
-# terminals it fell between ck and e_q and screened e_q from the clock, not e_p.
-dict set axial tap_data_b -13.37
 proc axis_of {net} {
     global axis
     return [expr {[string match o_* $net] || [string match *odd* $net] || $net eq "ckb" ? $axis : -$axis}]
@@ -817,9 +814,10 @@ foreach odd {0 1} centre [list [expr {-$axis}] $axis] {
 }
 
 # tracks and spines
-# The summing nodes' spines rise to metal5 over a pad of metal4 at each track. On metal4 they ran
-# beside e_p's and o_p's spines and took the clocks' edge from the gate wires below.
-set upper_spines {sum_p sum_n}
+# The summing nodes' and the tap data's spines rise to metal5 over a pad of metal4 at each track.
+# On metal4 the summing nodes ran beside e_p's and o_p's spines, and tap_data_b's spine stood
+# between ck and e_q, screening e_q from the clock but not e_p.
+set upper_spines {sum_p sum_n tap_data tap_data_b}
 set first_track [dict create]
 set spine_ys [dict create]
 dict for {zone placed} $tracks {
