@@ -592,8 +592,7 @@ Summing-node tracks under the core
    out to spines at the ends of the block, beside the buffer outputs and p and q of each core. The
    odd slicer's decision then kicked sum_n, and slicer_kickback read 3.7 mV at tt. The spines now
    stand at the inner ends of the cores (+-3.3 um). Spines at +-1.5 and +-2.5 um pushed the
-   steering wires out to 8.4 fF, and tap_settle went to 175 to 178 ps at ss. The kickback row is still missed (see
-   the open limits).
+   steering wires out to 8.4 fF, and tap_settle went to 175 to 178 ps at ss.
 
 Buffer outputs across the core
    The x buffer sits on the y side of its core, where x's bar ends. With the latch's xb half on the
@@ -614,6 +613,23 @@ Flip check of the trim
    check allows for a fraction of a mV from the other slicer's code. How the code reaches the other
    slicer is not measured; its precharge starts at this slicer's sampling instant, as in the
    kickback row.
+
+Summing-node spines beside p
+   The spines of sum_p and sum_n, on metal4 at +-3.3 um, ran 2.2 um from those of e_p and o_p over
+   the input pair's channels. They took 0.46 and 0.39 fF from e_p and o_p, and 0.09 and 0.11 fF from
+   ck and ckb, and the kickback read 3.09 mV at tt. Each slicer's p and q move together at its
+   sampling instant and at its precharge, so a coupling to one summing node alone is a differential
+   kick. The two spines now run on metal5, above a metal4 pad at each track: 0.19 and 0.12 fF from p,
+   0.02 and 0.05 fF from the clocks, and 1.45 mV. On the schematic the figure is 0.37 mV with either
+   latch, so the latch itself adds nothing.
+
+Clock screened on one side
+   tap_data_b's spine stood between ck's and e_q's, so ck coupled 0.46 fF to e_p and 0.15 fF to e_q,
+   and each clock edge pushed p against q. The spines of tap_data and tap_data_b now run on metal5
+   in the same places, and the kickback is 0.69, 0.41 and 0.58 mV at tt, ss and ff. Moving
+   tap_data_b's spine to the end of the block instead gave 0.60 mV, but it moved vdd's spine and
+   reordered the tracks of vdd and the buffer outputs above the core, and the odd slicer's threshold
+   went from 2.2 to 5.3 mV at ss.
 
 Lane bench
 ----------

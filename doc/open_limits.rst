@@ -191,6 +191,16 @@ the input by the same factor, below the 30 mV of slicer_trim_range, so the trim 
 preamplifier with it. The summing nodes sit at 4/7 of vdd, which leaves an nmos pair no room for a
 tail at ss, so the preamplifier would also need a tailless or wide input pair.
 
+Decision with the spines on metal5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the summing nodes' and the tap data's spines on metal5 (kickback attempt 10), the deck gives
+357.4, 524.3 and 249.9 ps at tt, ss and ff on the extraction (``signoff sim signoff/lane.toml
+slicer_decision --corner C``), thresholds from -2.2 to +2.8 mV. ff is met, and tt and ss are not.
+The layouts of kickback attempts 7 and 9 gave 510.7 ps at ss (thresholds 0.9 and 2.2 mV, the deck
+run by hand) and 350.1, 534.2 and 249.9 ps (odd threshold 5.3 mV at ss). The set-reset latch and its
+inputs are still wired through the channels.
+
 Kickback at the sampling instant (slicer_kickback)
 --------------------------------------------------
 
@@ -218,6 +228,42 @@ below. Attempts, on the extraction at tt unless stated:
    instant is about half the figure; where the clocks pass the summing nodes' wires is not yet found.
 
 A preamplifier ahead of each slicer would keep the slicers' precharge off the summing nodes.
+
+Summing-node spines on metal5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row is met again: 0.69, 0.41 and 0.58 mV at tt, ss and ff (``signoff sim signoff/lane.toml
+slicer_kickback --corner C``, extracted), with 0.51 mV at the odd instant at tt. We first ran the deck
+by hand on other netlists at tt:
+
+- On the schematic netlist it reads 0.371 mV with the set-reset latch and 0.371 mV with the
+  buffered latch before it (kick_diff_peak_mv 2.56 and 2.57). The latch's buffers load x and y as
+  the first buffer stage did, and the input pair's drain swing and its kick are unchanged.
+- On the layout before the latch (rebuilt in a scratch folder) it reads 0.11 mV, against 3.09 mV on
+  the layout with the hand-drawn cores. The couplings to the summing nodes that grew are e_p to sum_p
+  (0.10 to 0.46 fF) and o_p to sum_n (0.05 to 0.39 fF), from the spines of sum_p and sum_n at
+  +-3.3 um, 2.2 um from those of e_p and o_p, and ck to sum_p and ckb to sum_n (0.09 and 0.11 fF).
+  The couplings to x and y (0.4 to 0.5 fF before) are gone.
+- Scratch copies of the extracted netlist with couplings cut to 0.001 fF: the summing nodes to p and
+  q of both slicers, 2.60 mV; to p, q and the clocks, 1.10 mV; to the slicers' and the tap's nets
+  and vdd, 1.11 mV; the clocks to p and q alone, 2.55 mV; the summing nodes to p, q and the clocks
+  together with the clocks to p and q, 0.67 mV. ck couples 0.46 fF to e_p and 0.15 fF to e_q (0.10
+  and 0.37 fF before), because tap_data_b's spine stood between ck's and e_q's and screened e_q from
+  the clock, not e_p.
+
+Attempts, each on the extraction at tt unless stated:
+
+7. The summing nodes' spines on metal5, over a pad of metal4 at each track: 1.45 mV. e_p to sum_p
+   fell to 0.19 fF, o_p to sum_n to 0.12 fF, ck to sum_p to 0.02 fF and ckb to sum_n to 0.05 fF.
+   Kept. A scratch copy of it with ck to e_p set to ck to e_q's 0.15 fF gave 1.02 mV.
+8. The clocks' spines on metal5 as well: 6.36 mV. Nothing screens the clock from the summing node's
+   spine on metal5, and ck to sum_p rose to 0.28 fF. Not kept.
+9. As 7 with tap_data_b's spine at the end of the block (-13.37 um, mirror of tap_data's): 0.60,
+   0.72 and 0.52 mV at tt, ss and ff, but the vdd tracks and the buffer outputs' tracks above the
+   core changed places, and the odd slicer's threshold at ss went to 5.3 mV (slicer decision deck);
+   at -12.86 and -15.37 um, 0.61 and 0.63 mV with the same 5.3 mV. Not kept.
+10. As 7 with the spines of tap_data and tap_data_b on metal5 in their old places: 0.69, 0.41 and
+    0.58 mV at tt, ss and ff, thresholds of 2.8 mV or less at every corner. Kept.
 
 Duty error and phase step of rx_clock at slow and cold (rx_clock_duty_cold, rx_phase_step_cold)
 -----------------------------------------------------------------------------------------------
