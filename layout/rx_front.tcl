@@ -166,6 +166,8 @@ slicer_dev Me99n n 0.3 0.13 1 0 {q_even e_qb vss}
 # slicer's part as its mirror. The trim, its static inverters and the tap dac sources sit below
 # the summing network, the slicers above it: tail, input pair, then the latch core (marked core),
 # whose nmos, pmos and reset rows are wired by hand further down, and the set-reset latch on top.
+# The latch's xb gates sit at the outer end under the x buffer and its yb gates at the inner end,
+# with the cross-coupled pair between them.
 # The steering inverters flank the steering pair, because their slow falling edge, kept for make
 # before break, must not see much wire.
 set rows {
@@ -183,7 +185,7 @@ set rows {
     {n {Me90n Me5 Me4 Me91n} {M30 M31} core}
     {p {Me90p Me7 Me6 Me91p} {M43p M40p M44p} core}
     {p {Me11 Me9 Me8 Me10} {} core}
-    {n {Me98n Me95 Me96 Me94 Me97 Me99n} {} aligned}
+    {n {Me95 Me96 Me98n Me99n Me94 Me97} {} aligned}
     {p {Me98p Me99p} {} aligned}
 }
 
