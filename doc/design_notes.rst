@@ -626,7 +626,7 @@ Summing-node spines beside p
 Clock screened on one side
    tap_data_b's spine stood between ck's and e_q's, so ck coupled 0.46 fF to e_p and 0.15 fF to e_q,
    and each clock edge pushed p against q. The spines of tap_data and tap_data_b now run on metal5
-   in the same places, and the kickback is 0.69, 0.41 and 0.58 mV at tt, ss and ff. Moving
+   in the same places, and the kickback is 0.69, 0.40 and 0.58 mV at tt, ss and ff. Moving
    tap_data_b's spine to the end of the block instead gave 0.60 mV, but it moved vdd's spine and
    reordered the tracks of vdd and the buffer outputs above the core, and the odd slicer's threshold
    went from 2.2 to 5.3 mV at ss.

@@ -196,10 +196,21 @@ Decision with the spines on metal5
 
 With the summing nodes' and the tap data's spines on metal5 (kickback attempt 10), the deck gives
 357.4, 524.3 and 249.9 ps at tt, ss and ff on the extraction (``signoff sim signoff/lane.toml
-slicer_decision --corner C``), thresholds from -2.2 to +2.8 mV. ff is met, and tt and ss are not.
-The layouts of kickback attempts 7 and 9 gave 510.7 ps at ss (thresholds 0.9 and 2.2 mV, the deck
-run by hand) and 350.1, 534.2 and 249.9 ps (odd threshold 5.3 mV at ss). The set-reset latch and its
-inputs are still wired through the channels.
+slicer_decision --corner C``), thresholds from -2.2 to +2.8 mV. The layouts of kickback attempts 7
+and 9 gave 510.7 ps at ss (thresholds 0.9 and 2.2 mV, the deck run by hand) and 350.1, 534.2 and
+249.9 ps (odd threshold 5.3 mV at ss). Attempts on that layout:
+
+22. The spines of the buffer outputs and of q and q_b on metal5 as well: 526.9 ps at ss (hand run),
+    with no less than 4.1 fF on xb and yb. Not kept.
+23. The set-reset latch row ordered by latch node, the followers and pull-downs of q at the outer
+    end and those of q_b at the inner end: 517.7 ps at ss (hand run), but xb and yb rose to 4.5 to
+    4.7 fF while q and q_b fell to 5.6 to 6.1 fF. Not kept.
+24. The row ordered by input, the xb devices at the outer end under the x buffer and the yb devices
+    at the inner end, the cross-coupled pair between: 354.5, 518.7 and 247.9 ps at tt, ss and ff,
+    thresholds from -2.2 to +2.8 mV, 3.9 fF on xb and yb and 6.0 to 6.4 fF on q and q_b. Kept.
+
+ff is met, and tt and ss are not. The set-reset latch and its inputs are still wired through the
+channels, and drawing them by hand (attempt 21's 444 ps at ss) is the next step.
 
 Kickback at the sampling instant (slicer_kickback)
 --------------------------------------------------
@@ -232,8 +243,9 @@ A preamplifier ahead of each slicer would keep the slicers' precharge off the su
 Summing-node spines on metal5
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The row is met again: 0.69, 0.41 and 0.58 mV at tt, ss and ff (``signoff sim signoff/lane.toml
-slicer_kickback --corner C``, extracted), with 0.51 mV at the odd instant at tt. We first ran the deck
+The row is met again: 0.69, 0.40 and 0.58 mV at tt, ss and ff (``signoff sim signoff/lane.toml
+slicer_kickback --corner C``, extracted, the layout of decision attempt 24), with 0.51 mV at the odd
+instant at tt. We first ran the deck
 by hand on other netlists at tt:
 
 - On the schematic netlist it reads 0.371 mV with the set-reset latch and 0.371 mV with the
