@@ -212,6 +212,11 @@ and 9 gave 510.7 ps at ss (thresholds 0.9 and 2.2 mV, the deck run by hand) and 
 ff is met, and tt and ss are not. The set-reset latch and its inputs are still wired through the
 channels, and drawing them by hand (attempt 21's 444 ps at ss) is the next step.
 
+On the layout of attempt 24 the slicer bench (``signoff sim -j 2 signoff/lane.toml slicer``,
+extracted, 34.4 CPU minutes) gives a residual offset of 2.19 mV at most over the 30 samples at tt and
+2.81 mV over the 10 at ss, with decisions of 334 to 385 ps at tt and 485 to 527 ps at ss.
+slicer_offset and slicer_offset_slow are met.
+
 Kickback at the sampling instant (slicer_kickback)
 --------------------------------------------------
 
