@@ -166,6 +166,8 @@ slicer_dev Me99n n 0.3 0.13 1 0 {q_even e_qb vss}
 # slicer's part as its mirror. The trim, its static inverters and the tap dac sources sit below
 # the summing network, the slicers above it: tail, input pair, then the latch core (marked core),
 # whose nmos, pmos and reset rows are wired by hand further down, and the set-reset latch on top.
+# The latch's xb gates sit at the outer end under the x buffer and its yb gates at the inner end,
+# with the cross-coupled pair between them.
 # The steering inverters flank the steering pair, because their slow falling edge, kept for make
 # before break, must not see much wire.
 set rows {
@@ -183,7 +185,7 @@ set rows {
     {n {Me90n Me5 Me4 Me91n} {M30 M31} core}
     {p {Me90p Me7 Me6 Me91p} {M43p M40p M44p} core}
     {p {Me11 Me9 Me8 Me10} {} core}
-    {n {Me98n Me95 Me96 Me94 Me97 Me99n} {} aligned}
+    {n {Me95 Me96 Me98n Me99n Me94 Me97} {} aligned}
     {p {Me98p Me99p} {} aligned}
 }
 
@@ -814,6 +816,10 @@ foreach odd {0 1} centre [list [expr {-$axis}] $axis] {
 }
 
 # tracks and spines
+# The summing nodes' and the tap data's spines rise to metal5 over a pad of metal4 at each track.
+# On metal4 the summing nodes ran beside e_p's and o_p's spines, and tap_data_b's spine stood
+# between ck and e_q, screening e_q from the clock but not e_p.
+set upper_spines {sum_p sum_n tap_data tap_data_b}
 set first_track [dict create]
 set spine_ys [dict create]
 dict for {zone placed} $tracks {
@@ -825,6 +831,10 @@ dict for {zone placed} $tracks {
         if {[dict exists $spines $net]} {
             set xs [dict get $spines $net]
             rect via3 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+            if {$net in $upper_spines} {
+                rect m4 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$yt + 0.65}]
+                rect via4 [expr {$xs - 0.1}] [expr {$yt + 0.4}] [expr {$xs + 0.1}] [expr {$yt + 0.6}]
+            }
             dict lappend spine_ys $net $yt
         }
     }
@@ -833,7 +843,11 @@ dict for {net xs} $spines {
     set ys [dict get $spine_ys $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-    rect m4 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    if {$net in $upper_spines} {
+        rect m5 [expr {$xs - 0.15}] [expr {$y1 + 0.4}] [expr {$xs + 0.15}] [expr {$y2 + 0.6}]
+    } else {
+        rect m4 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    }
 }
 
 # LABELS
