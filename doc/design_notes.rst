@@ -228,11 +228,11 @@ rx largest step          12.5     17.2     9.5      17.1        20
 rx smallest step         4.3      5.0      3.6      5.5         2 or more
 rx duty error            4.6      13.5     7.0      12.3        15
 rx ck to ckb skew        7.8      10.1     5.8      12.5        15
-tx phase range           795.7    930.1    653.8               650 or more
-tx largest step          19.1     20.8     19.5                20
-tx smallest step         9.1      5.3      8.1                 2 or more
-tx spread of ck1 to ck3  3.7      6.2      2.2                 10
-tx word clock offset     43.0     46.8     39.0                100
+tx phase range           795.7    930.1    653.8    -           650 or more
+tx largest step          19.1     20.8     19.5     -           20
+tx smallest step         9.1      5.3      8.1      -           2 or more
+tx spread of ck1 to ck3  3.7      6.2      2.2      -           10
+tx word clock offset     43.0     46.8     39.0     -           100
 ======================== ======== ======== ======== =========== ============
 
 rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
@@ -344,7 +344,7 @@ Thevenin, code 0 to 127             1050 to 191 ohm  1165 to 244 ohm  948 to 157
 codes for 125 and 58 ohm lines      16, 83           25, 113          11, 65
 summing-node step at those codes    2.25, 1.26 mV    1.77, 1.02 mV    3.05, 1.38 mV
 codes where the resistance rises    0                0                0
-rep's share of the pad's capacitance 0.241 to 0.261  0.252 to 0.273   0.229 to 0.261
+share of the pad's capacitance     0.241 to 0.261   0.252 to 0.273   0.229 to 0.261
 CPU, replica_dc and hybrid_cap      46 and 15 s      41 and 12 s      38 and 11 s
 =================================== ================ ================ ================
 
@@ -659,6 +659,37 @@ Cells and setup after the widening
    Both rows are met again with a registered write port and the FIFO entries on the rising edge
    (notes of the stock flow below).
 
+Convergence with the 7-bit balance code
+   With one code an update, the 7-bit balance code took 42 updates from mid-scale to its code at tt
+   before the 32 steady updates could begin, and the model bench gave 20,880 UI against the 20,000 of
+   canceller_convergence. The balance code now moves four codes an update from the start of adaptation
+   until its step turns back or a vote falls in the dead zone, then one code. The model bench then gave
+   16,850, 10,130 and 10,350 UI at tt, ss and ff (``signoff sim signoff/lane.toml model --corner C``).
+
+Launch phase with the 6-bit lines
+   The bench's one launch phase was first kept as it was on the 5-bit lines. On the model, the rx line's
+   code 7 then sampled the far pulse's centre at tt, so the passing run was cut at code 0 and the logic
+   sampled 90 ps late, and at ff two lanes failed with "no eye". Moving the rx sampling instants of the
+   model's parameter files by -80 to +90 ps and running the model again at each corner (``python3
+   noonecho/model.py bench``) gave these offsets of the trained instant from the far pulse's centre
+   (five of the nine shifts tried):
+
+   ======  ==================  ==================  ==========================
+   shift   tt                  ss                  ff
+   ======  ==================  ==================  ==========================
+   -50 ps  +60 ps, 43.9 mV     -32 ps, 43.7 mV     -86 ps, two lanes failed
+   0       +90 ps, 41.4 mV     -6 ps, 43.4 mV      -60 ps, two lanes failed
+   +15 ps  +92 ps, 24.8 mV     +9 ps, 41.7 mV      -45 ps, 31.8 mV
+   +30 ps  +100 ps, 21.3 mV    +8 ps, 43.4 mV      -30 ps, 31.3 mV
+   +60 ps  +117 ps, -16.0 mV   +13 ps, 43.1 mV     0 ps, 34.7 mV
+   ======  ==================  ==================  ==========================
+
+   Each figure is the offset and the model's margin at 1e-12. Counted modulo one UI, the middle of the
+   tt range lies about 220 ps from those of ss and ff, so no launch centres all three while the rx line
+   at ff (302 ps) is shorter than the eye. The bench launches 15 ps later than before. Of the shifts
+   tried, +15 and +30 ps alone kept every lane and 20 mV of margin at every corner, and +15 ps keeps
+   more at tt.
+
 Real-number model
 -----------------
 
@@ -748,6 +779,11 @@ The model's sampling instant
    At the trained rx phase code the model samples 62.9 ps after the far pulse's centre at tt and
    39.3 ps before it at ss (``model_sampling_offset_ps``). The 5-bit phase code's range cuts the run of
    passing codes, so the centre of the run is not the centre of the eye.
+
+Replay at the wider codes
+   The replay kept 5-bit code nets when the codes grew, so rx phase code 32 reached the model as 0 and
+   a synthetic pulse with a known eye of 100 mV gave 20 mV. The replay now takes both widths as
+   parameters and hands them to the model.
 
 Drawn receive front end
 -----------------------
