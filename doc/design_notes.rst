@@ -344,7 +344,7 @@ Thevenin, code 0 to 127             1050 to 191 ohm  1165 to 244 ohm  948 to 157
 codes for 125 and 58 ohm lines      16, 83           25, 113          11, 65
 summing-node step at those codes    2.25, 1.26 mV    1.77, 1.02 mV    3.05, 1.38 mV
 codes where the resistance rises    0                0                0
-share of the pad's capacitance     0.241 to 0.261   0.252 to 0.273   0.229 to 0.261
+share of the pad's capacitance      0.241 to 0.261   0.252 to 0.273   0.229 to 0.261
 CPU, replica_dc and hybrid_cap      46 and 15 s      41 and 12 s      38 and 11 s
 =================================== ================ ================ ================
 
