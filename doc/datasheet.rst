@@ -3,7 +3,7 @@ noonecho-lane datasheet
 
 noonecho-lane is a simultaneous bidirectional die-to-die data slice in IHP SG13G2 1.2 V CMOS. One
 package wire carries 2 Gb/s NRZ in both directions at once, and each end removes its own signal
-before its slicers. A quarter-scale replica driver with a 5-bit balance termination forms the hybrid,
+before its slicers. A quarter-scale replica driver with a 7-bit balance termination forms the hybrid,
 a resistive summing node subtracts the replica from the pad, and one current-DAC tap cancels the first
 post-cursor of what remains. Two half-rate StrongARM slicers sample the summing node on both edges of
 a forwarded 1 GHz clock. The training logic of one end serves 8 lanes with one shared training engine
@@ -27,11 +27,11 @@ ck_pad                              in        forwarded 1 GHz clock wire, termin
 word[15:0], ck_word_in              in        word from the logic's output register, 125 MHz word clock
 ck0_in to ck3_in                    in        four 500 MHz TX phases one UI apart
 pu[4:0], pd[4:0]                    in        driver pull-up and pull-down codes (impedance calibration)
-balance[4:0]                        in        replica termination code
+balance[6:0]                        in        replica termination code
 idle                                in        driver in idle: half the legs up, half down, 50 ohm to VDD/2
 tap_sign, tap[4:0]                  in        echo tap sign and magnitude
 trim_even[5:0], trim_odd[5:0]       in        slicer offset trims
-rx_phase[4:0], tx_phase[4:0]        in        delay codes of rx_clock and tx_clock
+rx_phase[5:0], tx_phase[5:0]        in        delay codes of rx_clock and tx_clock
 iref                                in        20 uA reference current for the bias block
 rx_word[15:0], rx_word_clock        out       received word and its clock (ck divided by 8)
 vdd, vss                            supply    1.2 V +-5 %
@@ -66,13 +66,13 @@ Address        Register                     Bits
 0x00           control                      0 enable (reset 1), 1 restart training of the whole bundle (write 1)
 0x04           engine, read only            4:0 engine step, 10:8 lane in training, 31:24 echo lag found
 0x10 + 8 l     status of lane l, read only  4:0 state, 11:8 cause, 12 link up, 13 PRBS7 lock, 14 PRBS15 lock
-0x11 + 8 l     codes of lane l              4:0 pu, 9:5 pd, 14:10 balance, 15 tap sign, 20:16 tap, 24 idle
-0x12 + 8 l     codes of lane l              5:0 trim_even, 13:8 trim_odd, 20:16 rx phase, 28:24 tx phase
+0x11 + 8 l     codes of lane l              4:0 pu, 9:5 pd, 16:10 balance, 17 tap sign, 22:18 tap, 24 idle
+0x12 + 8 l     codes of lane l              5:0 trim_even, 13:8 trim_odd, 21:16 rx phase, 29:24 tx phase
 0x13 + 8 l     errors of lane l, read only  15:0 bit errors of the far PRBS in link, saturating
 0x14 + 8 l     hold of lane l               0 hold: the lane's codes and idle stay as written
 ============== ============================ ===================================================================
 
-A write to a code register sets the code at once. The engine overwrites the codes of the lane that it
+A write to a code register sets the code one clock later. The engine overwrites the codes of the lane that it
 trains unless that lane's hold bit is set, and a held lane is left at once.
 
 Training

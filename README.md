@@ -12,12 +12,12 @@ slicers sample the summing node on the edges of a forwarded 1 GHz clock.
  @125 MHz      (16:4)             (4:1)     |   (SST, pu/pd codes)   pad_esd |   with two neighbours
                                             +--> tx_replica -- rep           |
                                                  (balance code)              |
-                      tx_mux4 (one UI later) --> tap_data                    |
+         tx_mux4 (one UI later) --> tap_predrive --> tap_data                |
                                                       |                      |
   forwarded clock wire --> rx_clock -- ck, ckb        v                      |
                                |            +--> rx_front <--- pad ----------+
                                +----------->|   (summing node, echo tap DAC,
-                                            |    two slicers, offset trim)
+                                            |    two slicers, trims, latches)
                                             +--> rx_deserialiser --> rx_word[15:0] @ ck/8
 ```
 
@@ -125,12 +125,12 @@ register and is tried again from calibration after 256 words. Both ends stay on 
 | 0x00 | control | 0 enable (reset 1), 1 restart training of the whole bundle (write 1) |
 | 0x04 | engine, read only | 4:0 engine step, 10:8 lane in training, 31:24 echo lag found |
 | 0x10 + 8 l | status of lane l, read only | 4:0 state, 11:8 cause, 12 link up, 13 PRBS7 lock, 14 PRBS15 lock |
-| 0x11 + 8 l | codes of lane l | 4:0 pu, 9:5 pd, 14:10 balance, 15 tap sign, 20:16 tap, 24 idle (read: the driver's idle; write: idle while held) |
-| 0x12 + 8 l | codes of lane l | 5:0 trim_even, 13:8 trim_odd, 20:16 rx phase, 28:24 tx phase |
+| 0x11 + 8 l | codes of lane l | 4:0 pu, 9:5 pd, 16:10 balance, 17 tap sign, 22:18 tap, 24 idle (read: the driver's idle; write: idle while held) |
+| 0x12 + 8 l | codes of lane l | 5:0 trim_even, 13:8 trim_odd, 21:16 rx phase, 29:24 tx phase |
 | 0x13 + 8 l | errors of lane l, read only | 15:0 bit errors of the far PRBS in link, saturating |
 | 0x14 + 8 l | hold of lane l | 0 hold: the lane's codes and idle stay as written, and the engine leaves the lane |
 
-Read data follows its address by one clock. A write to a code register sets the code at once. The engine overwrites the codes of the lane it
+Read data follows its address by one clock. A write to a code register sets the code one clock later. The engine overwrites the codes of the lane it
 trains unless that lane's hold bit is set. The causes are 1 calibration range (a ZQ pin open or
 shorted), 2 no forwarded clock, 3 far end active, 4 trim range, 5 no eye, 6 alignment, 7 echo range,
 8 link lost and 9 time-out.
