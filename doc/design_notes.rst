@@ -665,6 +665,12 @@ Convergence with the 7-bit balance code
    canceller_convergence. The balance code now moves four codes an update from the start of adaptation
    until its step turns back or a vote falls in the dead zone, then one code. The model bench then gave
    16,850, 10,130 and 10,350 UI at tt, ss and ff (``signoff sim signoff/lane.toml model --corner C``).
+   On the lane bench's later runs single lanes still took 20,432 UI at tt and 26,928 UI at ff, while
+   the others took about 10,000: near its null one code moves the echo by about 1.4 mV, so 2 mV of
+   noise moved the code across a three-code window now and then and restarted the steady count. The
+   window is now five balance codes (about 5.6 mV, half the span that three 5-bit codes had), and the
+   same parameter files gave 9,904, 12,592 and 10,352 UI (``python3 noonecho/model.py bench`` on each
+   lane run's ``model/params.txt``).
 
 Launch phase with the 6-bit lines
    The bench's one launch phase was first kept as it was on the 5-bit lines. On the model, the rx line's

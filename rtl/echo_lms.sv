@@ -101,8 +101,12 @@ module echo_lms
   end
 
   // RANGE OF THE LAST UPDATES
-  // Taken a word after each update, from the registered codes. Converged when both codes stay
-  // within one step of the middle of their range for STEADY updates, that is within three codes.
+  // Taken a word after each update, from the registered codes. Converged when both codes stay within
+  // their window for STEADY updates: five balance codes (about 5.6 mV at the slicer, half the window of
+  // three 5-bit codes) and three tap codes. At one balance code's width, 2 mV of noise restarted the
+  // count now and then and doubled a lane's convergence on the model.
+  localparam int BALANCE_WINDOW = 4;
+
   always_comb begin
     range_balance_low  = balance_code < balance_low  ? balance_code : balance_low;
     range_balance_high = balance_code > balance_high ? balance_code : balance_high;
@@ -110,7 +114,7 @@ module echo_lms
     range_tap_high     = tap > tap_high ? tap : tap_high;
     middle_balance = BALANCE_BITS'(({1'b0, range_balance_low} + {1'b0, range_balance_high}) >> 1);
     middle_tap     = 6'((7'(range_tap_low) + 7'(range_tap_high)) >>> 1);
-    settled  = range_balance_high - range_balance_low <= BALANCE_BITS'(2) && 7'(range_tap_high) - 7'(range_tap_low) <= 7'sd2;
+    settled  = range_balance_high - range_balance_low <= BALANCE_BITS'(BALANCE_WINDOW) && 7'(range_tap_high) - 7'(range_tap_low) <= 7'sd2;
     finished = (settled && steady == 6'(STEADY - 1)) || updates == 8'(UPDATES);
   end
 
