@@ -109,6 +109,12 @@ are the next changes to the model and the tap's timing.
    (``signoff sim signoff/lane.toml model --corner tt``) trained tap 0, balance 6, rx phase 11 and tx
    phase 14 with a margin of 40.7 mV.
 
+3. The whole slice with the tap predrive, the 6-bit phase lines, the 7-bit replica, the slicers'
+   set-reset latches and the model of attempt 2 (``make lane CORNER=C`` on commit 9ed1d57, extracted
+   rx_front): 2.3 % at tt (model 165.0 mV against the lane's 161.2 mV), 3.6 % at ss (148.7 against
+   143.5 mV) and 0.6 % at ff (139.5 against 138.7 mV), 0 errors in 144, 135 and 146 bits. The row
+   is met at every corner and has left ``signoff/pending``.
+
 Slicer decision and latch (slicer_decision, a row of the project's own)
 ------------------------------------------------------------------------
 
@@ -431,6 +437,97 @@ are estimates from the replica deck and from design runs outside the decks.
 What is left is the trace's mismatch at the sampling instant (about 1 to 3 mV) and half a code. A
 leg that follows the trace can only be built once the capacitance row counts it on rep against the
 trace on the pad.
+
+On the lane, the 7-bit replica gives 2.33, 1.77 and 2.93 mV at tt, ss and ff (``make lane CORNER=C``
+on commit 9ed1d57, trained balance codes 22, 36 and 16), against 2.7, 0.15 and 3.0 mV with the 5-bit
+replica. The row is met at ss, and the residue at tt and ff is the trace's mismatch at the sampling
+instant that the estimate above gives.
+
+Sampling instant (sampling_centre, model_sampling_centre)
+---------------------------------------------------------
+
+sampling_centre is the lane's own eye scan and model_sampling_centre the model's instant at the
+trained rx code, each against the far pulse's centre, 25 ps or less at every corner. Both follow
+from the rx line's range. The eye's passing run is about 400 ps wide, and the rx clock path's delay
+moves by about +270 and -220 ps at ss and ff from tt, so a code range that holds the eye bounded on
+both sides at every corner with the bench's one launch phase needs about 900 ps. The 6-bit line
+reaches 400, 512 and 302 ps at tt, ss and ff (see rx_phase_range below). Where the run is cut, the
+logic takes the centre of the widest run, which lies off the eye's centre by up to half the cut.
+
+1. 5-bit lines (403, 497 and 311 ps), centre of the widest passing run: -12.5, -50.0 and -18.75 ps
+   at tt, ss and ff on the lane (``make lane CORNER=C`` on the solved channel).
+2. 6-bit lines and the widest run bounded by failing codes on both sides, with the 5-bit bench's
+   launch phase: on the model +90, -6 and -60 ps, and two lanes failed with "no eye" at ff (model
+   bench at each corner on the merged slice, before the launch moved).
+3. The launch phase moved in nine steps from -80 to +90 ps on the model at every corner (the table
+   in the design notes, "Launch phase with the 6-bit lines"), and the bench launched 15 ps later than
+   in attempt 2. On the lane (``make lane CORNER=C`` on commit dae74e1): +56.25, -12.5 and -62.5 ps,
+   and on the layout with the summing-node spines on metal5 (commit 9ed1d57) +43.75, -12.5 and
+   -62.5 ps, with the model at +91.6, +9.1 and -45.1 ps, every lane trained and margins of 24.9,
+   44.4 and 30.6 mV. No launch centres tt and ff together, because the middles of their ranges lie about
+   220 ps apart modulo a UI while the ff range is shorter than the eye.
+
+The rows need a longer rx line (or a delay-locked line whose range is one clock period) before any
+change of the search can help.
+
+Our edge to the next sampling instant (edge_clearance)
+------------------------------------------------------
+
+The row asks for 200 ps or more between our pad edge and the next sampling instant at every corner.
+The tx line now reaches 796, 930 and 652 ps at tt, ss and ff. At ff that is 1.3 UI, so our edge
+crosses the sampling instant once in the range (tx code 33 on the model), both runs of one echo sign
+are cut by the range's ends, and the centre of the wider run (code 16) leaves 187 ps on the model.
+
+1. 5-bit tx line (308 ps at ff): 174.4, 207.0 and 282.5 ps at tt, ss and ff (``make lane CORNER=C``
+   on the solved channel).
+2. 6-bit tx line, with the rx launch of sampling_centre's attempt 3: 260.9, 236.1 and 174.1 ps
+   (``make lane CORNER=C`` on commit dae74e1). A run bounded on both sides, where one exists, is the
+   short run of the other echo sign around our own edge, so the logic keeps the widest run (design
+   notes, "Short bounded run taken over the eye").
+3. Not aimed at this row: the same on the layout with the summing-node spines on metal5, 244.4,
+   236.0 and 174.0 ps (``make lane CORNER=C`` on commit 9ed1d57).
+
+Not yet tried: place our edge half a UI from the crossing that the sweep finds, which on the ff
+tables gives tx code 9 or 57 and about 250 ps.
+
+Silent replay (silent_replay)
+-----------------------------
+
+The model's replay of the silent run must come within 20 % of the lane's silent echo. Once the tap
+switches clear of the sample the silent echo is a few millivolts, and the model leaves out 3 to 4 mV
+of it at tt and ss: about the current bit's residue at the trained balance code that hybrid_dc
+measures (2.33, 1.77 and 2.93 mV), which the model takes from echo runs at 9 of the 128 codes with
+the rest interpolated (its r0 after balance is -0.76 mV at tt).
+
+1. The tap's waveform and the neighbours in the replay, on the 5-bit slice: 1.3 % at ss (model
+   25.24 mV against the lane's 24.92 mV), when the tap's transient at the sample made most of the
+   echo (``make lane CORNER=ss``, commit 87548e2).
+2. The slice with the tap predrive and the 7-bit replica, with the first rx_front latch layout: 38.1,
+   50.3 and 22.6 % at tt, ss and ff (model 6.78, 4.33 and 10.17 mV against 10.96, 8.71 and
+   13.15 mV; ``make lane CORNER=C`` on commit dae74e1).
+3. The same on the layout with the summing-node spines on metal5: 29.1, 47.8 and 16.6 % (6.78, 4.33
+   and 10.18 mV against 9.55, 8.30 and 12.20 mV; ``make lane CORNER=C`` on commit 9ed1d57).
+
+Not yet tried: echo runs at more balance codes near the trained one, so that the model's residue of
+the current bit follows the lane's.
+
+Tap edge against our pad edge (tap_edge_offset)
+-----------------------------------------------
+
+The block deck ``bench/blocks/tap_timing.sp`` holds the tap_data edge within 40 ps of our pad edge,
+so that the tap edge keeps 200 ps from the sampling instant. The lane's own row, tap_edge_clearance,
+reads 268.1, 238.6 and 215.9 ps at tt, ss and ff (``make lane CORNER=C`` on commit 9ed1d57).
+
+1. tap_predrive as drawn into the first latch layout of rx_front: -18.2, +37.9 and -38.3 ps at tt,
+   ss and ff.
+2. The same on the layout with the summing-node and tap_data spines on metal5: -22.3, +31.1 and
+   -41.4 ps (``signoff sim signoff/lane.toml tap_timing --corner C``).
+3. The predrive's second stage loaded with 50 fF instead of 47 fF: -15.6, +42.2 and -37.0 ps. The
+   MIM units follow the capacitor corner, so more of them widens the spread (79 against 73 ps). Not
+   kept.
+
+The spread over corners comes from the MIM loads (+-10 %) that the driver's predrive does not have.
+A predrive copy loaded by devices that follow the driver's own corner is what is left.
 
 Routing violations of the logic (flow_violations)
 -------------------------------------------------
