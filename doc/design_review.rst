@@ -363,8 +363,8 @@ Trained, drawn lane
 
 The trained, drawn lane was reviewed as a whole: the drawn block and the analog leaves at ss and
 slow-cold, the model against the transistor lane, the logic and the stock flow on it, the ss eye
-split into its causes, and the README run as a new user would. Rows T1 to T7 change circuits and the
-model and are not built yet; each stays open until its test or run exists and passes.
+split into its causes, and the README run as a new user would. Rows T1 to T7 changed circuits, the
+logic and the model; each stays open until its test or run exists and passes.
 
 .. list-table::
    :header-rows: 1
@@ -382,47 +382,60 @@ model and are not built yet; each stays open until its test or run exists and pa
      - breaks sampling_centre, edge_clearance
      - 6-bit lines covering one UI plus the spread; centre of the widest run bounded by failing codes.
      - sampling_centre, edge_clearance; a model row on the sampling instant; a logic bench case
-     - open: not built
+     - open: both lines have 6 bits and the search takes the widest bounded run (logic bench cases
+       ``phase_low`` and ``phase_high`` within 1.1 codes of the eye's centre; ``phase_cut`` a listed
+       miss). The rx line reaches 400, 512 and 302 ps at tt, ss and ff, short of 650 ps, so
+       sampling_centre reads +43.75 and -62.5 ps at tt and ff, model_sampling_centre +91.6 and -45.1
+       ps, and edge_clearance 174.0 ps at ff (``make lane CORNER=C`` on commit 9ed1d57)
    * - T2
      - tap_data switches 55 ps before the sample at ss, and the tap's transient is sampled.
      - costs 34 mV of eye at ss
      - tap_data after a copy of the predrive; less steering feedthrough; the model carries the
        transient.
      - tap_data edge to the next sample, 200 ps or more; echo_residual
-     - open: not built
+     - met: tap_predrive puts tap_data with our pad edge; tap_edge_clearance 268.1, 238.6 and 215.9 ps
+       and echo_residual 9.6, 8.3 and 12.2 mV at tt, ss and ff (``make lane CORNER=C`` on commit
+       9ed1d57). The model carries the tap's waveform. Its replay of the silent run (silent_replay)
+       misses at tt and ss, and the block row tap_edge_offset at ff, both in ``signoff/pending``
    * - T3
      - The model's replay has no neighbours, while the bench's aggressors cost 24 and 32 mV of eye at
        ss and ff.
      - breaks model_agreement
      - The replay adds the bench's aggressors with their bits and timing.
      - model_agreement at every corner
-     - open: not built
+     - met: 2.3, 3.6 and 0.6 % at tt, ss and ff (``make lane CORNER=C`` on commit 9ed1d57)
    * - T4
      - The slicer's output stage races the precharge, and nothing holds the decision.
      - breaks the PRBS rows under mismatch at ss
      - A set-reset latch of equal depth for both polarities behind each slicer.
      - slicer_decision; slicer_offset_slow (10 samples at ss)
-     - open: the latch is not built. slicer_offset_slow gives 4.06 mV at most over its 10 samples since
-       the trim range left the slicer deck (sample 2 of 10 had no value before), but decisions at ss
-       take 594 to 674 ps and a marginal sample's threshold still depends on the solver
+     - met in part: the latch holds q through the precharge (q_even at 1.139 V 950 ps after its edge
+       at ss), and every one of the 10 samples at ss decides, with 2.81 mV of offset at most (``signoff
+       sim signoff/lane.toml slicer``). slicer_decision stays open (T5)
    * - T5
      - The drawn slicer's latch nodes carry 9 to 10 fF of wire and regenerate slowly.
      - breaks slicer_decision
      - A compact hand-drawn core, then a preamplifier if ss still misses.
      - slicer_decision at every corner on the extraction
-     - open: not built
+     - open: the cores are drawn by hand (5.9 fF on x and y against about 10 fF), and the extraction
+       decides in 354.5, 518.7 and 247.9 ps at tt, ss and ff; no preamplifier is fitted
    * - T6
      - rx_clock's duty error grows with the code at slow-cold (71.5 ps at code 31).
      - breaks rx_clock_duty_cold
      - A duty-cycle corrector or a cross-coupled pseudo-differential line.
      - rx_clock_duty at every corner and rx_clock_duty_cold
-     - open: not built
+     - met: a feedback resistor on each rx stage holds each node's mean at the next stage's trip; duty
+       error 4.6, 13.5 and 7.0 ps at tt, ss and ff and 12.3 ps at slow and cold (``signoff sim
+       signoff/lane.toml rx_clock``), on a line whose range is still short (T1)
    * - T7
      - One balance code moves sum_p by 5.6 mV at ss, and the balance switches load rep.
      - breaks hybrid_dc, replica_cap_share
      - A 7-bit balance code, smaller switches and a series-RC leg.
      - hybrid_dc and replica_cap_share at every corner
-     - open: not built
+     - met in part: 7 bits with switches at 40 to 45 % of their legs; replica_cap_share 0.229 to 0.273
+       at every corner; hybrid_dc 2.33, 1.77 and 2.93 mV at tt, ss and ff (``make lane CORNER=C`` on
+       commit 9ed1d57), open at tt and ff. The series-RC leg was not built: the trace reads 104 ohm
+       at DC and 97.5 ohm at 1.2 GHz, and a leg that follows its edge would break the capacitance row
    * - T8
      - The logic was about ten times the plan's size (6,052 flops and 43,940 cells for 8 lanes), with
        five search engines in every lane, and setup failed at the slow corner by 2.47 ns on paths that
