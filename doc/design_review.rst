@@ -432,7 +432,8 @@ logic and the model; each stays open until its test or run exists and passes.
      - breaks hybrid_dc, replica_cap_share
      - A 7-bit balance code, smaller switches and a series-RC leg.
      - hybrid_dc and replica_cap_share at every corner
-     - met in part: 7 bits with switches at 40 to 45 % of their legs; replica_cap_share 0.229 to 0.273
+     - met in part: 7 bits, with 14.2 um of PMOS and 9.5 um of NMOS switches in all against 57 and 19 um
+       before; replica_cap_share 0.229 to 0.273
        at every corner; hybrid_dc 2.33, 1.77 and 2.93 mV at tt, ss and ff (``make lane CORNER=C`` on
        commit 9ed1d57), open at tt and ff. The series-RC leg was not built: the trace reads 104 ohm
        at DC and 97.5 ohm at 1.2 GHz, and a leg that follows its edge would break the capacitance row
