@@ -264,6 +264,12 @@ module logic_bench;
     return a - b <= 1 && b - a <= 1;
   endfunction
 
+  // A 7-bit balance code settles within a five-code window, and its step is a quarter of the 5-bit
+  // code's, so two codes (about 2.8 mV at the slicer) are half the 5-bit code's one.
+  function automatic bit near_balance(input int a, input int b);
+    return a - b <= 2 && b - a <= 2;
+  endfunction
+
   // EYE CENTRE
   // The far eye's opening at an instant is its largest cursor less the others, so it closes once a UI,
   // where the far data cross. The eye's centre lies midway between the crossings before and after the
@@ -335,7 +341,7 @@ module logic_bench;
     want = expected_tap(e, l);
     check(near(code_tap(e, l), want), $sformatf("%s: tap %0d, zero-forcing %0d", where(e, l), code_tap(e, l), want));
     want = expected_balance(e, l);
-    check(near(code_balance(e, l), want), $sformatf("%s: balance %0d, null of r0 at %0d", where(e, l),
+    check(near_balance(code_balance(e, l), want), $sformatf("%s: balance %0d, null of r0 at %0d", where(e, l),
           code_balance(e, l), want));
     check(edge_margin(e, l) >= 200.0, $sformatf("%s: our edge %0.0f ps from the sampling instant", where(e, l),
           edge_margin(e, l)));
