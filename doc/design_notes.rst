@@ -670,7 +670,11 @@ Convergence with the 7-bit balance code
    noise moved the code across a three-code window now and then and restarted the steady count. The
    window is now five balance codes (about 5.6 mV, half the span that three 5-bit codes had), and the
    same parameter files gave 9,904, 12,592 and 10,352 UI (``python3 noonecho/model.py bench`` on each
-   lane run's ``model/params.txt``).
+   lane run's ``model/params.txt``). The logic bench's check of the trained balance code against
+   the null of r0 allowed one code, sized for the 5-bit code's 5.6 mV step, and the retrain_from_tap
+   case then failed by two codes in the clean-clone CI run of commit fc94852. It now allows two 7-bit
+   codes (about 2.8 mV at the slicer, half the 5-bit allowance), and every case passes (``make
+   logic``).
 
 Launch phase with the 6-bit lines
    The bench's one launch phase was first kept as it was on the 5-bit lines. On the model, the rx line's
