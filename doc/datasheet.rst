@@ -120,99 +120,105 @@ Cause Name               Meaning
 Results
 -------
 
-Runs T, S and F are the lane bench at tt, ss and ff (``make lane CORNER=C``): the block runs, the
-training logic of both ends on the model at that corner's parameters, then the transistor lane of
-end A, lane 0, at the codes that the logic found, far end active for 11 words and silent for 6. The
-corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow passives) and ff (1.26 V, -40 C, fast passives).
-Run R25 is the 2.5 Gb/s lane at tt (``signoff sim signoff/lane.toml lane25 --corner tt``). Block rows
-come from the block decks' own runs (``signoff sim signoff/lane.toml BENCH``, every corner).
+Run CI is the clean-clone CI run of commit 5d97522 (``bash .ci/run``), whose ``signoff run`` ran
+the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
+logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
+0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
+is the 2.5 Gb/s lane at tt. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow passives) and
+ff (1.26 V, -40 C, fast passives). Block rows come from the block decks of the same run.
 
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
-Errors of bits compared, transistor lane                0 of 136       0 of 137       0 of 138       0 of 127 or more   extracted, T S F
-Far eye at the slicer input, both ends sending          158.9 mV       108.2 mV       127.3 mV       60 mV min          extracted, T S F
-Residual echo, far end silent                           10.7 mV        21.5 mV        12.0 mV        40 mV max          extracted, T S F
-Energy, one end                                         5.35 pJ/bit    4.84 pJ/bit    6.17 pJ/bit    18 pJ/bit at tt    extracted, T S F
-Model eye against the transistor eye                    5.6 %          47.2 %         35.3 %         20 % max           model, extracted, T S F
-Canceller converged, worst lane of end A                9680 UI        9008 UI        10580 UI       20,000 UI max      model, T S F
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps skew)     37.8 mV        33.4 mV        43.1 mV        20 mV min          model estimate, T S F
-Sampling instant against the far eye's centre           -12.5 ps       -50.0 ps       -18.8 ps       25 ps              extracted, T S F
-Our pad edge to the next sampling instant               174 ps         207 ps         283 ps         200 ps min         extracted, T S F
-Slicer input move, our data high then low               2.7 mV         0.2 mV         3.0 mV         2 mV               extracted, T S F
-Trained codes: pu, pd, balance, tap                     12, 11, 6, 0   20, 19, 9, 0   6, 6, 4, 0                        model, T S F
-Trained codes: trims, rx phase, tx phase                31/31, 11, 14  29/33, 20, 15  31/31, 17, 15                     model, T S F
-Slicer offset after trim, worst mismatch sample         1.56 mV (30)   4.06 mV (10)                  12 mV max          extracted, ``slicer``
-Slicer decision and latch, +-5 mV                       412 ps         619 ps         292 ps         300 ps             extracted, ``slicer_decision``
-Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, T S F
+Errors of bits compared, transistor lane                0 of 144       0 of 135       0 of 146       0 of 127 or more   extracted, CI
+Far eye at the slicer input, both ends sending          161.2 mV       141.5 mV       138.7 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           9.6 mV         9.9 mV         12.2 mV        40 mV max          extracted, CI
+Energy, one end                                         6.11 pJ/bit    5.37 pJ/bit    6.92 pJ/bit    18 pJ/bit at tt    extracted, CI
+Model eye against the transistor eye                    2.3 %          4.4 %          0.6 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    29.1 %         39.7 %         16.6 %         20 %               model, extracted, CI
+Canceller converged, worst lane of end A                9904 UI        12590 UI       10350 UI       20,000 UI max      model, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps skew)     24.3 mV        43.0 mV        28.4 mV        20 mV min          model estimate, CI
+Sampling instant against the far eye's centre           +43.8 ps       -18.8 ps       -62.5 ps       25 ps              extracted, CI
+The model's sampling instant against the far centre     +98.3 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
+Our pad edge to the next sampling instant               244 ps         236 ps         174 ps         200 ps min         extracted, CI
+tap_data edge to the next sampling instant              268 ps         237 ps         216 ps         200 ps min         extracted, CI
+Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
+Trained codes: pu, pd, balance, tap                     12, 11, 22, 0  20, 19, 36, -1 6, 6, 16, 0                       model, CI
+Trained codes: trims, rx phase, tx phase                30/31, 19, 40  29/33, 37, 40  30/31, 31, 16                     model, CI
+Slicer offset after trim, worst mismatch sample         2.19 mV (30)   2.81 mV (10)                  12 mV max          extracted, ``slicer``
+Slicer decision and latch, +-5 mV                       354.5 ps       518.7 ps       247.9 ps       300 ps             extracted, ``slicer_decision``
+Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, CI
+Kickback at the other slicer's sampling instant         0.69 mV        0.40 mV        0.58 mV        1 mV               extracted, ``slicer_kickback``
 Driver after calibration, pull-up and pull-down         51.2, 51.6 ohm 51.8, 52.6 ohm 50.7, 51.2 ohm 45 to 55 ohm       schematic, ``driver``
-Pad edge, 20 to 80 %                                    37.1 ps        42.4 ps        34.4 ps        60 ps              schematic, ``driver_tran``
-rx phase range, largest step                            403, 14.5 ps   498, 19.2 ps   312, 10.8 ps   300 ps, 20 ps      schematic, ``rx_clock``
-tx phase range, largest step                            405, 15.3 ps   522, 19.1 ps   308, 13.2 ps   300 ps, 20 ps      schematic, ``tx_clock``
-Tap settled after the tap_data edge                     110 ps         135 ps         95 ps          150 ps             extracted, ``rx_front_tap``
-2.5 Gb/s: errors of bits compared, far eye              0 of 132,                                    0 errors (stretch) extracted, R25
-                                                        136.4 mV
-2.5 Gb/s: model margin at 1e-12                         -25.5 mV                                                        model estimate, R25
+Pad edge, 20 to 80 %                                    34.5 ps        39.9 ps        31.6 ps        60 ps              schematic, ``driver_tran``
+rx phase range, largest step                            400, 12.5 ps   512, 17.2 ps   302, 9.5 ps    650 ps, 20 ps      schematic, ``rx_clock``
+tx phase range, largest step                            796, 19.1 ps   930, 20.8 ps   654, 19.5 ps   650 ps, 20 ps      schematic, ``tx_clock``
+tap_data edge against our pad edge                      -22.3 ps       +31.1 ps       -41.4 ps       40 ps              extracted, ``tap_timing``
+Tap settled after the tap_data edge                     109 ps         135 ps         96 ps          150 ps             extracted, ``rx_front_tap``
+Rep capacitance over the pad's                          0.243          0.252          0.239          0.225 to 0.275     schematic, ``hybrid_cap``
+2.5 Gb/s: errors of bits compared, far eye              0 of 135,                                    0 errors (stretch) extracted, CI lane25
+                                                        122 mV
+2.5 Gb/s: model margin at 1e-12                         -125.3 mV                                                       model estimate, CI lane25
 ======================================================= ============== ============== ============== ================== =======================
 
-Limits of 2 mV, 25 ps, 200 ps, 300 ps and the trim range are the project's own; the others are the
-specification's. The rows that are not met (model agreement at ss and ff, sampling centre at ss,
-edge clearance at tt, hybrid DC at tt and ff, slicer decision at tt and ss) stand in
-``signoff/pending`` with their analysis, and ``doc/open_limits.rst`` records the attempts. At slow
-and cold (ss, 1.14 V, -40 C), beyond the specification's corners, rx_clock's duty error reaches 71.5
-ps and its largest phase step 20.8 ps.
+Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
+the project's own; the others are the specification's. The rows that are not met (the sampling
+instant on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt and ss,
+hybrid DC at tt and ff, the tap edge's offset at ff, the slicer decision at tt and ss, the rx phase
+range and the tx phase step at ss) stand in ``signoff/pending`` with their analysis, and
+``doc/open_limits.rst`` records the attempts. At slow and cold (ss, 1.14 V, -40 C), beyond the
+specification's corners, rx_clock's duty error is 12.3 ps and its largest phase step 17.1 ps.
 
-The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 6, 0, 31/31, 8, 20) and is
-error-free on transistors over 132 bits, while the model's margin with its noise and jitter is
+The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 22, 0, 30/31, 47, 34) and is
+error-free on transistors over 135 bits, while the model's margin with its noise and jitter is
 negative at that rate: 15 ps rms of jitter and +-30 ps of skew take a larger share of a 400 ps UI.
 
 Energy
 ------
 
-One end at 2 Gb/s and tt, from run T and the ``tx_path`` deck at tt. The TX side and the clock
-receiver have supplies of their own in the block stage's timing run; the lane's measured total less
-those is the receive path.
+One end at 2 Gb/s and tt, from run CI's lane bench and ``tx_path`` deck at tt. The TX side and the
+clock receiver have supplies of their own in the block stage's timing run; the lane's measured total
+less those is the receive path.
 
 ===================================================== ======== ==========
 Block                                                 mW       pJ/bit
 ===================================================== ======== ==========
-tx_clock, the four TX phases and the word clock       1.65     0.83
+tx_clock, the four TX phases and the word clock       2.08     1.04
 tx_serialiser                                         0.09     0.04
-tx_mux4, data and tap                                 0.29     0.15
-tx_driver, tx_replica and the rest of the TX side     6.11     3.06
-rx_clock, forwarded-clock receiver and delay line     1.71     0.85
-rx_front, bias and rx_deserialiser (lane less above)  0.85     0.42
-Lane, measured                                        10.69    5.35
+tx_mux4 (data and tap), sign gates, tap predrive      0.44     0.22
+tx_driver, tx_replica and the rest of the TX side     6.04     3.02
+rx_clock, forwarded-clock receiver and delay line     2.53     1.26
+rx_front, bias and rx_deserialiser (lane less above)  1.05     0.52
+Lane, measured                                        12.22    6.11
 ===================================================== ======== ==========
 
-The driver's share follows from its 50 ohm into the line's 50 ohm from both ends. The split of the
+One end takes 0.76 pJ/bit more than before the 6-bit lines and the tap predrive (5.35 pJ/bit), 0.41
+of it in rx_clock and 0.21 in tx_clock. The driver's share follows from its 50 ohm into the line's 50 ohm from both ends. The split of the
 TX side comes from the ``tx_path`` deck, whose loads are that deck's own.
 
 Simulation cost
 ---------------
 
-CPU minutes of each bench, measured here with ``signoff sim`` while other runs shared the machine
-(10 to 20 % above a quiet machine). Sign-off runs every bench below once; ``time make check`` in CI
-prints the whole run's CPU. The clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes in all,
-35.0 minutes on 8 cores, against the plan's 200; an earlier run of the same benches took 206.7.
+CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
+``bash .ci/run`` took 200.1 CPU minutes (``time make check`` 199.8), 34.6 minutes on 8 cores,
+against the plan's 200: the run meets the budget with no margin, and an earlier run of nearly the
+same benches (commit fc94852) took 207.9.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-model: block runs and training on the model           tt, ss, ff                  6.4, 6.8, 7.9
-Verilator build of the model, kept for every corner   once                        1.1
-lane: transistor lane, active and silent, hybrid DC   tt, ss, ff (stages shared)  17.0, 16.2, 20.9
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          21.0
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  38
-block decks and the driver bench                      every corner, rx_clock cold 25.7
-flow: stock OpenROAD flow to global routing           once, one thread            16.5
-logic bench: builds and 13 cases                      once                        4.7
-faults: steering swap (model at tt), driver leg, trim once each                   about 11
+lane: block runs, then the transistor lane (active,   tt, ss, ff                  6.7 + 18.2,
+silent, hybrid DC); the model bench shares the stages                             6.3 + 15.5,
+                                                                                  6.9 + 17.7
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          17.9
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  32.8
+flow: stock OpenROAD flow to global routing           once, one thread            12.5
+logic bench: builds and 16 cases                      once                        5.6
+faults: steering swap (model at tt), driver leg, trim once each                   about 12
 ===================================================== =========================== ================
 
-The block decks' share: tx_path 5.4, deserialiser 4.5, tx_clock 4.1, rx_clock 2.6, replica_dc 1.9,
-driver 1.5, driver_tran 1.4, slicer_decision 1.2, and the rest 2.5 CPU minutes. The transistor lane
-costs 7.4 to 9.3 CPU s a simulated ns.
+The block decks, the driver bench and the tests make up the rest. The transistor lane costs 7.2 to
+8.3 CPU s a simulated ns.
 
 Plots
 -----
@@ -223,15 +229,15 @@ Channel loss, from the channel's own run (``python3 channel/plot.py``).
 
 .. image:: eye_ss.png
 
-Eye at the slicer input at ss, extracted rx_front (``make lane CORNER=ss``, then ``make plots``).
+Eye at the slicer input at ss, extracted rx_front (``make lane CORNER=ss`` on commit 9ed1d57, then ``make plots``).
 
 .. image:: bathtub_ss.png
 
-Bathtub at ss, model estimate with 2 mV rms noise and 15 ps rms jitter (``make lane CORNER=ss``).
+Bathtub at ss, model estimate with 2 mV rms noise and 15 ps rms jitter (``make lane CORNER=ss`` on commit 9ed1d57).
 
 .. image:: training_trace.png
 
-Training trace of end A lane 0 on the model at tt (``make lane CORNER=tt``).
+Training trace of end A lane 0 on the model at tt (``make lane CORNER=tt`` on commit 9ed1d57).
 
 .. image:: rx_front_layout.png
 

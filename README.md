@@ -30,76 +30,75 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Runs **T**, **S** and **F** are the lane bench at tt, ss and ff (`make lane CORNER=C`, that is
-`signoff sim signoff/lane.toml lane --corner C`), the bench that `signoff run` runs at each corner:
-the block runs, the training logic of both ends on the model at that corner's parameters, and then the
-transistor lane at the codes that the logic found for end A, lane 0, with the far end active (11
-words) and silent (6 words), and the DC hybrid run. The model bench at tt on the final sources printed
-the same model figures and codes as run T. **C** is the channel's own run (`python3
-channel/measure.py`). Rows named by a bench come from `signoff sim signoff/lane.toml BENCH --corner C`,
-or from `signoff/rx_front.toml` where that is named; the block decks' rows are from their runs after
-their cost was cut (`signoff sim signoff/lane.toml BENCH`, every corner).
+Run **CI** is the clean-clone CI run of commit 5d97522 (`bash .ci/run`), whose `signoff run` ran
+every bench below at tt, ss and ff. Its lane bench (the same as `make lane CORNER=C`, that is
+`signoff sim signoff/lane.toml lane --corner C`) runs the block runs, the training logic of both
+ends on the model at that corner's parameters, and then the transistor lane at the codes that the
+logic found for end A, lane 0, with the far end active (11 words) and silent (6 words), and the DC
+hybrid run. Its lane25 bench does the same at 2.5 Gb/s and tt without the silent run. **C** is the
+channel's own run (`python3 channel/measure.py`). Block rows come from the block decks of the same
+run, or from `signoff/rx_front.toml` where that is named.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 136 | 0 of 137 | 0 of 138 | 0 of at least 127 | extracted rx_front, T S F |
-| Far eye at the slicer input, far end and own driver active | 158.9 mV | 108.2 mV | 127.3 mV | 60 mV min | extracted rx_front, T S F |
-| Residual echo, far end silent, trained codes | 10.7 mV | 21.5 mV | 12.0 mV | 40 mV max | extracted rx_front, T S F |
-| One end's power over 2 Gb/s | 5.35 pJ/bit | 4.84 pJ/bit | 6.17 pJ/bit | 18 pJ/bit at tt | extracted rx_front, T S F |
-| Model eye against the transistor eye (model's replay) | 5.6 % (167.8 mV) | 47.2 % (159.2 mV) | 35.3 % (172.3 mV) | 20 % max | model and extracted rx_front, T S F |
-| Canceller converged, worst lane of end A | 9680 UI | 9008 UI | 10580 UI | 20,000 UI max | model, T S F |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 37.8 mV | 33.4 mV | 43.1 mV | 20 mV min | model (estimate), T S F |
-| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, T S F |
-| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 132, 136.4 mV, -25.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, `signoff sim signoff/lane.toml lane25 --corner tt` (21 CPU min) |
-| Trained codes of end A lane 0: pu, pd, balance, tap, trims, rx phase, tx phase | 12, 11, 6, 0, 31/31, 11, 14 | 20, 19, 9, 0, 29/33, 20, 15 | 6, 6, 4, 0, 31/31, 17, 15 | | model, T S F |
-| Sampling instant against the far eye's centre | -12.5 ps | -50.0 ps | -18.8 ps | 25 ps (own row) | extracted rx_front, T S F |
-| Our pad edge to the next sampling instant | 174 ps | 207 ps | 283 ps | 200 ps min (own row) | extracted rx_front, T S F |
-| Slicer input move with our data held high, then low | 2.7 mV | 0.2 mV | 3.0 mV | 2 mV (own row) | extracted rx_front, T S F |
-| Far pulse: main cursor, main plus signed ISI against the step | 173.0 mV, 0.02 mV | 166.1 mV, 0.03 mV | 180.7 mV, 0.01 mV | 1 mV (own row) | extracted rx_front, T S F |
-| Echo cursor r0 at balance 16, at the trained balance | 51.6, -0.7 mV | 34.8, 2.1 mV | 68.5, -1.0 mV | | extracted rx_front, T S F |
-| Energy from the block runs (TX side, clock receiver) against the lane | 4.93 against 5.35 pJ/bit | 4.25 against 4.84 | 5.61 against 6.17 | | extracted rx_front, T S F |
-| Lane bench CPU: block runs, model, transistor lane (three corners at once, beside other runs) | 6.4, 0.0, 17.0 min | 6.8, 0.0, 16.2 min | 7.9, 0.0, 20.9 min | | T S F |
-| Transistor lane deck, CPU for each simulated ns (as above) | 7.9 s | 7.4 s | 9.3 s | | T S F |
-| Logic bench: failed checks, outputs unknown after reset, failing calibration flagged (13 cases; 2.4 CPU min to build, 1.4 to run) | 0, 0, 1 | | | 0, 0, 1 | model, `make logic` |
-| Both ends' bundles of 8 lanes trained, lane by lane, from reset | 622 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes: flops, cells after synthesis | 2,783, 15,469 | | | | yosys with read_slang and abc on the typical 1.2 V Liberty |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (16.5 CPU min, one thread) | 19,917, 0.096 ns, 0.107 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, `make flow STAGE=grt` |
+| Transistor lane: errors of bits compared | 0 of 144 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
+| Far eye at the slicer input, far end and own driver active | 161.2 mV | 141.5 mV | 138.7 mV | 60 mV min | extracted rx_front, CI |
+| Residual echo, far end silent, trained codes | 9.6 mV | 9.9 mV | 12.2 mV | 40 mV max | extracted rx_front, CI |
+| One end's power over 2 Gb/s | 6.11 pJ/bit | 5.37 pJ/bit | 6.92 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
+| Model eye against the transistor eye (model's replay) | 2.3 % (165.0 mV) | 4.4 % (147.6 mV) | 0.6 % (139.5 mV) | 20 % max | model and extracted rx_front, CI |
+| Model's replay of the silent run against the lane's silent echo | 29.1 % (6.8 mV) | 39.7 % (5.9 mV) | 16.6 % (10.2 mV) | 20 % (own row) | model and extracted rx_front, CI |
+| Canceller converged, worst lane of end A | 9904 UI | 12590 UI | 10350 UI | 20,000 UI max | model, CI |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 24.3 mV | 43.0 mV | 28.4 mV | 20 mV min | model (estimate), CI |
+| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, CI |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 135, 122 mV, -125.3 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (17.9 CPU min) |
+| Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, 0, 30/31, 19, 40 | 20, 19, 36, -1, 29/33, 37, 40 | 6, 6, 16, 0, 30/31, 31, 16 | | model, CI |
+| Sampling instant against the far eye's centre, lane's eye scan | +43.75 ps | -18.75 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
+| The model's sampling instant against the far pulse's centre | +98.3 ps | +9.1 ps | -45.1 ps | 25 ps (own row) | model, CI |
+| Our pad edge to the next sampling instant | 244.4 ps | 235.8 ps | 174.0 ps | 200 ps min (own row) | extracted rx_front, CI |
+| tap_data edge to the next sampling instant | 268.1 ps | 236.7 ps | 215.9 ps | 200 ps min (own row) | extracted rx_front, CI |
+| Slicer input move with our data held high, then low | 2.33 mV | 1.77 mV | 2.93 mV | 2 mV (own row) | extracted rx_front, CI |
+| Far pulse: main cursor, signed ISI | 173.0 mV, 1.64 mV | 166.4 mV, 1.58 mV | 180.6 mV, 1.69 mV | | extracted rx_front, CI |
+| Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.8 mV | 29.7, -0.5 mV | 82.0, 4.3 mV | | extracted rx_front, CI |
+| Energy from the block runs (TX side, clock receiver) against the lane | 5.59 against 6.11 pJ/bit | 4.72 against 5.37 | 6.69 against 6.92 | | extracted rx_front, CI |
+| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 6.7, 18.2 min | 6.3, 15.5 min | 6.9, 17.7 min | | CI |
+| Transistor lane deck, CPU for each simulated ns (as above) | 8.3 s | 7.2 s | 8.2 s | | CI |
+| Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases; 4.2 CPU min to build, 1.4 to run) | 0, 3 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
+| Both ends' bundles of 8 lanes trained, lane by lane, from reset | 815 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (12.5 CPU min, one thread) | 19,232, 0.074 ns, 0.098 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
-| rx phase code range, largest step, ck to ckb skew | 403 ps, 14.5 ps, 7.7 ps | 498 ps, 19.2 ps, 9.9 ps | 312 ps, 10.8 ps, 5.7 ps | 300 ps min, 20 ps, 15 ps | schematic, `rx_clock` |
-| tx phase code range, largest step | 405 ps, 15.3 ps | 522 ps, 19.1 ps | 308 ps, 13.2 ps | 300 ps min, 20 ps | schematic, `tx_clock` |
-| Slicer decision and latch, +-5 mV | 412 ps | 619 ps | 292 ps | 300 ps (own row) | extracted rx_front, `slicer_decision` |
-| Slicer thresholds at mid trim, decision deck | 1.6, 1.6 mV | -0.3, 3.4 mV | 1.6, 1.6 mV | | extracted rx_front, `slicer_decision` |
-| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 1.56 mV | 4.06 mV | | 12 mV max | extracted rx_front, `signoff sim signoff/lane.toml slicer` (38 CPU min) |
-| Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, T S F |
-| Kickback left at the other slicer's sampling instant | 0.11 mV | 0.15 mV | 0.15 mV | 1 mV (own row) | extracted rx_front, `slicer_kickback` |
-| Tap settled after the tap_data edge | 110 ps | 135 ps | 95 ps | 150 ps | extracted rx_front, `rx_front_tap` and `signoff/rx_front.toml` |
-| Tap full scale, steering gates' lowest crossing | 65.7 mV, 0.91 V | 69.6 mV, 0.88 V | 62.2 mV, 0.97 V | 55 mV min, 0.8 V min (own rows) | extracted rx_front, `rx_front_tap` |
-| Summing node time constant | 15.5 ps | 17.0 ps | 14.2 ps | 40 ps (own row) | extracted rx_front, `rx_front_tau` |
-| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, `driver` |
-| Pad edge 20 to 80 % | 37.1 ps | 42.4 ps | 34.4 ps | 60 ps (own row) | schematic, `driver_tran` |
-| Rep capacitance over the pad's | 0.29 to 0.37 | 0.29 to 0.37 | 0.29 to 0.35 | 0.225 to 0.275 (own row) | schematic, `hybrid_cap` |
+| rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
+| rx_clock at slow and cold (ss, 1.14 V, -40 C): duty error, largest step | 12.3 ps, 17.1 ps | | | 15 ps, 20 ps (own rows) | schematic, CI `rx_clock` |
+| tx phase code range, largest step | 795.7 ps, 19.1 ps | 930.1 ps, 20.8 ps | 653.8 ps, 19.5 ps | 650 ps min, 20 ps | schematic, CI `tx_clock` |
+| tap_data edge against our pad edge | -22.3 ps | +31.1 ps | -41.4 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
+| Slicer decision and latch, +-5 mV | 354.5 ps | 518.7 ps | 247.9 ps | 300 ps (own row) | extracted rx_front, CI `slicer_decision` |
+| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (32.8 CPU min) |
+| Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, CI |
+| Kickback left at the other slicer's sampling instant | 0.69 mV | 0.40 mV | 0.58 mV | 1 mV (own row) | extracted rx_front, CI `slicer_kickback` |
+| Tap settled after the tap_data edge | 109 ps | 135 ps | 96 ps | 150 ps | extracted rx_front, CI `rx_front_tap` |
+| Tap full scale, steering gates' lowest crossing | 65.7 mV, 0.88 V | 69.6 mV, 0.85 V | 62.2 mV, 0.94 V | 55 mV min, 0.8 V min (own rows) | extracted rx_front, CI `rx_front_tap` |
+| Summing node time constant | 15.8 ps | 17.4 ps | 14.4 ps | 40 ps (own row) | extracted rx_front, CI `rx_front_tau` |
+| Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, CI `driver` |
+| Pad edge 20 to 80 % | 34.5 ps | 39.9 ps | 31.6 ps | 60 ps (own row) | schematic, CI `driver_tran` |
+| Balance codes for 125 and 58 ohm lines (loaded) | 16 | 25 | 11 | 8 to 119 (own row) | schematic, CI `replica_dc` |
+| Rep capacitance over the pad's, worst of codes 8, 64 and 119 | 0.243 | 0.252 | 0.239 | 0.225 to 0.275 (own row) | schematic, CI `hybrid_cap` |
 
-The drawn rx_front is 123 by 135 um. It holds 552 transistor fingers (the schematic's 537 with their
-multipliers, the widest split into fingers of 3 um or less, and a dummy on each side of each input
-pair) and 30 rppd segments, with 922 fF of extracted wiring. Its fingers are merged into 139
-multiplied devices for simulation, so the slice simulates 1475 devices (1474 in its schematics,
-counted after `make netlist layout`). sum_p and sum_n carry 10.6 and 11.9 fF of wire, against the
-15 fF that the schematic's benches had assumed. The lane is error-free on it at every corner. The wire on the
-slicers' latch nodes, about 9 fF each, makes them decide +-5 mV in 412 ps at tt instead of the
-schematic's 286 ps; the larger signals of the lane are decided in time, and
-`doc/open_limits.rst` records the attempts. The model agrees with the transistor eye at tt (5.6 %)
-but reads 35 to 47 % high at ff and ss, and the lane samples 50 ps before the far eye's centre at ss.
-The design review traced the gap to the tap's switching transient at the sampling instant and to the
-bench's neighbours, which the model's replay leaves out; `signoff/pending` lists every row that is
-not met. The channel's resistance comes from a current solve of its cross-section (see
-`channel/README.rst`), and the figures above are on that channel. The 2.5 Gb/s lane is error-free
-at tt on transistors, while the model's margin there is negative. No low error rate is claimed from
-a transistor run: a run compares about 140 bits, and
-ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
-noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the
-model, and all 13 of its cases pass (`make logic`: 0 failed checks, 0 unknown outputs after reset,
-the calibration failure flagged). Its training cases run in Verilator and its reset test in Icarus.
+The drawn rx_front is 131 multiplied devices for simulation (its extraction's fingers merged), and
+the slice simulates 1461 devices (counted after `make netlist layout`). Each slicer drives a
+set-reset latch that holds its decision through the precharge, and each slicer's latch core is drawn
+by hand; the extraction still decides +-5 mV in 355 ps at tt and 519 ps at ss, against the
+schematic's 266 and 367 ps, while the larger signals of the lane are decided in time. The tap_data
+edge now follows our pad edge through a copy of the driver's predrive, and the model carries the
+tap's switching waveform and the bench's neighbours, so the model's eye agrees with the lane within
+5 % at every corner. The phase codes have 6 bits and the balance code 7. The rx line's range (302 ps
+at ff) is still shorter than the eye plus the clock path's spread, so the lane samples 44 ps late at
+tt and 63 ps early at ff. `signoff/pending` lists every row that is not met, and `doc/open_limits.rst`
+records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, while the model's margin
+there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
+and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
+noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the model,
+and 15 of its 16 cases pass; phase_cut, whose eye's centre leaves one crossing inside the rx range, is
+a listed miss. Its training cases run in Verilator and its reset test in Icarus.
 
 The datasheet (`doc/datasheet.rst`) gathers the ports, registers, training, results, energy and
 simulation cost.
@@ -146,7 +145,7 @@ installed by `make deps`, which both commands below run first, together with `ma
 draws rx_front and extracts it.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-24 CPU minutes):
+25 CPU minutes):
 
     make lane
 
