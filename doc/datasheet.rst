@@ -201,7 +201,7 @@ Simulation cost
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
 ``bash .ci/run`` took 200.1 CPU minutes (``time make check`` 199.8), 34.6 minutes on 8 cores,
-against the plan's 200: the run meets the budget with no margin, and an earlier run of nearly the
+against the plan's 200: the run is 0.1 CPU minute over the budget, and an earlier run of nearly the
 same benches (commit fc94852) took 207.9.
 
 ===================================================== =========================== ================

@@ -489,11 +489,12 @@ against the plan's budgets and the specification's channel.
        a bench's own runs, the flow on one thread to global routing, the fault on a typical-corner
        row.
      - ``time make check`` in CI; each bench's CPU in ``doc/datasheet.rst``.
-     - met with no margin: the clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes (35.0
+     - open: the clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes (35.0
        minutes on 8 cores), down from 307, while the run of commit 8582fa2, the same benches, took
        206.7. With the 6-bit lines, the tap predrive, the slicer latches and the model's tap and
        neighbours, the run of commit 5d97522 took 200.1 CPU minutes in all (``time make check``
-       199.8, 34.6 minutes on 8 cores) and that of commit fc94852 207.9; the lanes' transients, the
+       199.8, 34.6 minutes on 8 cores), 0.1 over the budget, and that of commit fc94852 207.9; the
+       lanes' transients, the
        slicer samples, the block stages, the 2.5 Gb/s lane and the flow are the largest shares
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
