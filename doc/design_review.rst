@@ -494,8 +494,8 @@ against the plan's budgets and the specification's channel.
        206.7. With the 6-bit lines, the tap predrive, the slicer latches and the model's tap and
        neighbours, the run of commit 5d97522 took 200.1 CPU minutes in all (``time make check``
        199.8, 34.6 minutes on 8 cores), 0.1 over the budget, and that of commit fc94852 207.9; the
-       lanes' transients, the
-       slicer samples, the block stages, the 2.5 Gb/s lane and the flow are the largest shares
+       lanes' transients, the slicer samples, the block stages, the 2.5 Gb/s lane and the flow are
+       the largest shares
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
