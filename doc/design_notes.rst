@@ -293,6 +293,47 @@ Clock table across the top carry
    carry over the codes either side. Each half of the code is now interpolated on its own, from
    codes 0, 8, 16, 24 and 31 and from 32, 40, 48, 56 and 63.
 
+Longer and pseudo-differential rx lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried a pseudo-differential rx line and a single line of sixteen stages to reach 650 ps at ff
+(attempts 9 to 16 under rx_phase_range in the open limits, hand decks at ff and at slow and cold,
+schematic). Neither was adopted. The notes below give what failed.
+
+Duty error in a pseudo-differential line
+   Cross-coupled inverter pairs between the ck line and its complement keep the two lines in step,
+   but with twice the present load ck still stopped at slow and cold from code 41. Most likely both
+   lines carry the same narrow phase and their nodes settle alike, so the pairs cannot correct it.
+   Not fixed.
+
+Cross-coupling on every second stage
+   With the pairs on the even stages only and the lower bits on the first six stages, the duty error
+   at slow and cold was -5 ps at code 32, where bit 5 loads every stage alike, and -56 ps at code 31.
+   Most likely the odd and even stages no longer cancel each other's rise and fall errors. Equal loads
+   and a pair on every stage held 9.9 ps at ff.
+
+Low bits on the last stage
+   A unit on the sixteenth stage, which drives only the squaring inverter, delayed about 1.6 times as
+   much as one on the earlier stages at ff (bit 1 on stages 15 and 16 gave 23.0 ps against 9.4 ps for
+   bit 0 on stage 15). The low bits were moved off the last stage.
+
+Sixteen stages without feedback resistors
+   With every bit on whole pairs of stages, the duty error at slow and cold still grew with the code,
+   from -22 ps at code 0 to -143 ps at code 63, so the growth comes from unsettled nodes rather than
+   from unequal stages. With 7 or 14 kohm feedback resistors and more units to make up the range they
+   cost, ck stopped at slow and cold from code 44 or 57.
+
+Corner spread of the unit delay
+   In every line tried a unit delays 1.73 to 1.94 times as long at slow and cold as at ff, and the kit's
+   rppd and MIM corners alone give 1.49. With 650 ps at ff the mean step at slow and cold is then
+   17.9 ps or more, which leaves too little for the carries under the 20 ps row. A delay-locked line
+   avoids this, since its range is set by the clock period.
+
+Cost of the longer decks
+   The block deck took 94 to 164 CPU s a run with the pseudo-differential lines and 87 to 110 s with
+   sixteen stages, against 49 s for the present line (on the loaded machine), so every one of them was
+   also over 1.5 times the present figure.
+
 Driver calibration
 ------------------
 

@@ -204,6 +204,46 @@ within 15 ps. What is left to try: a corrector on each group of two or three sta
 holds a few hundred picoseconds, a pseudo-differential line cross-coupled at each node (about twice
 the transistors of the present line), or a delay-locked line whose range is one clock period.
 
+Pseudo-differential and sixteen-stage rx lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts below are hand decks: the rx_clock block deck with sign-off's headers for ff and for ss
+at 1.14 V and -40 C (slow and cold), with a hand-written netlist in place of the schematic's
+(schematic level, no sign-off run). None meets the rows, so rx_clock keeps the eight-stage line and
+its figures above.
+
+9. Pseudo-differential line: two matched eight-stage lines carrying ck and its complement, the
+   present units on both, a cross-coupled inverter pair (1 um and 2.2 um) at every node and no
+   feedback resistors, 138 transistors. 431.3 ps at ff, and at slow and cold 747.3 ps with a 16.2 ps
+   step and 20.2 ps of duty error.
+10. As 9 with 7 kohm feedback resistors, the cross-coupled pairs on every second stage and 390 units
+    a line, 104 transistors. 493.4 ps at ff with a 33.7 ps step from code 31 to 32. At slow and
+    cold the duty error grew to -56 ps at code 31 and ck stopped from code 43.
+11. As 9 with equal loads (24 units of bit 5 and 12 of bit 4 on every stage, the lower bits on pairs
+    of stages), 384 units a line and 126 transistors. 669.3 ps at ff with a 13.2 ps step and 9.9 ps of
+    duty error, but at slow and cold the steps below code 31 reached 23.7 ps and ck stopped from code
+    41.
+12. One line of sixteen 1 kohm stages without feedback resistors, 11 units a switch and every bit on
+    whole pairs of stages, 85 transistors. 558.2 ps at ff, and at slow and cold 1036.5 ps with a
+    34.9 ps step and 143.4 ps of duty error, which grew with the load on every stage alike.
+13. As 12 with 14 kohm feedback resistors and 15 units a switch: ck stopped at slow and cold from
+    code 57, and the first step was 20.7 ps.
+14. As 12 with 7 kohm feedback resistors and 18 units a switch: ck stopped at slow and cold from code
+    44, with steps of 15 to 25 ps below code 16.
+15. As 12 with 2 kohm stages and 6 units a switch: 466.8 ps at ff, ck stopped at slow and cold from
+    code 41.
+16. The present line with the delay-stage inverters twice as wide: 260.2 ps at ff, and no ck at all
+    at slow and cold.
+
+Across these lines a unit delays 1.73 to 1.94 times as long at slow and cold as at ff (the whole range
+where no pulse was lost, or bit 5 alone), and the present line gives 1.88. The kit's passives alone
+account for 1.49 of it (rppd at 286 against 234 ohm a square, MIM at 1.1 against 0.9 times nominal).
+650 ps at ff therefore means at least 1120 ps at slow and cold, a mean step of 17.9 ps, while the
+largest step in these runs was 1.24 to 2.1 times the mean. So the range row at ff and the step row at
+slow and cold cannot both hold for a line whose unit delay follows the corner. A duty-cycle corrector
+on every two or three stages was not tried, because it would hold the duty but not this ratio. The
+line that remains is a delay-locked one, whose range is set by the clock period.
+
 Phase step of tx_clock at ss (tx_phase_step)
 --------------------------------------------
 
