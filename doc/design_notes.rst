@@ -296,9 +296,9 @@ Clock table across the top carry
 Longer and pseudo-differential rx lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We tried a pseudo-differential rx line and a single line of sixteen stages to reach 650 ps at ff
-(attempts 9 to 16 under rx_phase_range in the open limits, hand decks at ff and at slow and cold,
-schematic). Neither was adopted. The notes below give what failed.
+We tried a pseudo-differential rx line, a single line of sixteen stages and MOS gate units to reach
+650 ps at ff (attempts 9 to 18 under rx_phase_range in the open limits, hand decks at ff and at slow
+and cold, schematic). None was adopted. The notes below give what failed.
 
 Duty error in a pseudo-differential line
    Cross-coupled inverter pairs between the ck line and its complement keep the two lines in step,
@@ -324,10 +324,16 @@ Sixteen stages without feedback resistors
    cost, ck stopped at slow and cold from code 44 or 57.
 
 Corner spread of the unit delay
-   In every line tried a unit delays 1.73 to 1.94 times as long at slow and cold as at ff, and the kit's
-   rppd and MIM corners alone give 1.49. With 650 ps at ff the mean step at slow and cold is then
-   17.9 ps or more, which leaves too little for the carries under the 20 ps row. A delay-locked line
-   avoids this, since its range is set by the clock period.
+   In every line of MIM units a unit delays 1.73 to 1.94 times as long at slow and cold as at ff, and
+   the kit's rppd and MIM corners alone give 1.49. With 650 ps at ff the mean step at slow and cold is
+   then 17.9 ps or more, which leaves too little for the carries under the 20 ps row. A delay-locked
+   line avoids this, since its range is set by the clock period.
+
+MOS gate units
+   With NMOS gates in place of the MIM units the delay of a unit at slow and cold was 1.21 times that
+   at ff, since the gate only loads the node above its threshold. The same non-linearity made a unit
+   on stage 1 or 2 worth about 0.57 of one on stage 7 or 8, let the duty error grow with the code
+   (35 ps at code 63 at ff) and stopped ck at slow and cold at the load 650 ps needs. Not fixed.
 
 Cost of the longer decks
    The block deck took 94 to 164 CPU s a run with the pseudo-differential lines and 87 to 110 s with

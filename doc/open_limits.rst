@@ -234,15 +234,30 @@ its figures above.
     code 41.
 16. The present line with the delay-stage inverters twice as wide: 260.2 ps at ff, and no ck at all
     at slow and cold.
+17. The present line with every MIM unit replaced by an NMOS gate (1 um by 0.15 um, channel on the
+    switch), 98 transistors: 239.9 ps at ff and 291.1 ps at slow and cold, a ratio of 1.21, with a
+    27.5 ps step at slow and cold (the bits were not retuned) and duty error of 15.7 ps at ff and 8.9
+    ps at slow and cold.
+18. As 17 with 2 um by 0.2 um gates and the lower bits on pairs of stages, 100 transistors: 572.0 ps
+    at ff, where bit 1 (8 units on stages 1 and 2) gave 18.8 ps against 16.4 ps for bit 0 (4 units on
+    stages 7 and 8) and the duty error grew to 35 ps at code 63. At slow and cold the line broke down
+    from code 32 (a 111.8 ps step and -98 ps of duty error) and ck stopped from code 45.
 
 Across these lines a unit delays 1.73 to 1.94 times as long at slow and cold as at ff (the whole range
 where no pulse was lost, or bit 5 alone), and the present line gives 1.88. The kit's passives alone
 account for 1.49 of it (rppd at 286 against 234 ohm a square, MIM at 1.1 against 0.9 times nominal).
 650 ps at ff therefore means at least 1120 ps at slow and cold, a mean step of 17.9 ps, while the
 largest step in these runs was 1.24 to 2.1 times the mean. So the range row at ff and the step row at
-slow and cold cannot both hold for a line whose unit delay follows the corner. A duty-cycle corrector
-on every two or three stages was not tried, because it would hold the duty but not this ratio. The
-line that remains is a delay-locked one, whose range is set by the clock period.
+slow and cold cannot both hold for a line of MIM units whose delay follows the corner. A duty-cycle
+corrector on every two or three stages was not tried, because it would hold the duty but not this
+ratio.
+
+MOS gate units are the one lead found. Their capacitance counts only once the node passes the
+threshold, which comes later in the swing at slow and cold, and that offsets the slower drive (1.21
+in attempt 17). They are strongly non-linear, so a unit's delay depends on its stage and the duty
+error grows with the code, and at the load that 650 ps needs the line failed at slow and cold.
+What is left to try: MOS units on stages that all carry the same load, paired with PMOS units so
+that the load is even over the swing, or a delay-locked line, whose range is set by the clock period.
 
 Phase step of tx_clock at ss (tx_phase_step)
 --------------------------------------------
