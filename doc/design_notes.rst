@@ -399,6 +399,13 @@ The summing node of the deck sits halfway between pad and rep. Scaled by the old
 step at ss near 480 ohm is the 5.6 mV a code that the lane showed at the slicer, so the deck's step is
 about the slicer's: 1.0 to 1.8 mV a code over 200 to 450 ohm, and up to 3 mV at ff near 800 ohm.
 
+Capacitance row on one state of six
+   The capacitance deck prints rep's share at codes 8, 64 and 119 in both data states, and sign-off
+   takes the last line it prints, so the row judges code 119 with data_b high alone. In the
+   clean-clone CI run of commit 5d97522 all six lie inside 0.225 to 0.275 (0.241 to 0.261 at tt,
+   0.252 to 0.273 at ss, 0.229 to 0.261 at ff). The deck must print the worst of the six as its
+   figure; that change is not made yet.
+
 Long LSB resistors on rep
    The first 7-bit cut had every leg in rppd. Bit 0 needed 109 um of 0.5 um poly on each side, and
    the termination put 44 fF on rep at code 0 (28 fF at code 127). Bits 0 to 2 went to rhigh, which

@@ -81,7 +81,7 @@ run, or from `signoff/rx_front.toml` where that is named.
 | Driver after calibration, slope over vdd/2 +-25 mV (pull-up, pull-down) | 51.2, 51.6 ohm | 51.8, 52.6 ohm | 50.7, 51.2 ohm | 45 to 55 ohm | schematic, CI `driver` |
 | Pad edge 20 to 80 % | 34.5 ps | 39.9 ps | 31.6 ps | 60 ps (own row) | schematic, CI `driver_tran` |
 | Balance codes for 125 and 58 ohm lines (loaded) | 16 | 25 | 11 | 8 to 119 (own row) | schematic, CI `replica_dc` |
-| Rep capacitance over the pad's, worst of codes 8, 64 and 119 | 0.243 | 0.252 | 0.239 | 0.225 to 0.275 (own row) | schematic, CI `hybrid_cap` |
+| Rep capacitance over the pad's at codes 8, 64 and 119, both data states (the row reads the last of the six) | 0.241 to 0.261 | 0.252 to 0.273 | 0.229 to 0.261 | 0.225 to 0.275 (own row) | schematic, CI `hybrid_cap` |
 
 The drawn rx_front is 131 multiplied devices for simulation (its extraction's fingers merged), and
 the slice simulates 1461 devices (counted after `make netlist layout`). Each slicer drives a
