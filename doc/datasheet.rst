@@ -155,7 +155,7 @@ rx phase range, largest step                            400, 12.5 ps   512, 17.2
 tx phase range, largest step                            796, 19.1 ps   930, 20.8 ps   654, 19.5 ps   650 ps, 20 ps      schematic, ``tx_clock``
 tap_data edge against our pad edge                      -22.3 ps       +31.1 ps       -41.4 ps       40 ps              extracted, ``tap_timing``
 Tap settled after the tap_data edge                     109 ps         135 ps         96 ps          150 ps             extracted, ``rx_front_tap``
-Rep capacitance over the pad's, six states             0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
+Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
 2.5 Gb/s: errors of bits compared, far eye              0 of 135,                                    0 errors (stretch) extracted, CI lane25
                                                         122 mV
 2.5 Gb/s: model margin at 1e-12                         -125.3 mV                                                       model estimate, CI lane25
