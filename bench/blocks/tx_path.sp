@@ -191,6 +191,8 @@ let slew_max = 0
 let tap_early = 1
 let tap_late = -1
 let transitions = 0
+let start_early = vector(4) * 0 + 1
+let start_late = vector(4) * 0 - 1
 let k = first + 1
 while k < nbits
   if (expect[k] ne expect[k - 1])
@@ -215,6 +217,9 @@ while k < nbits
     let offset = tq - boundary
     let edge_early = (offset lt edge_early) ? offset : edge_early
     let edge_late = (offset gt edge_late) ? offset : edge_late
+    let window = k - 4 * floor(k / 4)
+    let start_early[window] = (offset lt start_early[window]) ? offset : start_early[window]
+    let start_late[window] = (offset gt start_late[window]) ? offset : start_late[window]
     let skew = abs(tqb - tq)
     let skew_max = (skew gt skew_max) ? skew : skew_max
     let slew_max = (slew gt slew_max) ? slew : slew_max
@@ -224,6 +229,23 @@ while k < nbits
     let transitions = transitions + 1
   end
   let k = k + 1
+end
+
+* UI WIDTHS
+* The UI of bit k begins at boundary k and ends at boundary k + 1. Its width against one UI is read
+* over every pairing of the edges seen at its two boundaries, rising and falling alike, and kept as
+* the signed deviation of larger size. A boundary that saw no edge voids the run.
+let ui_width = vector(4)
+let window = 0
+while window < 4
+  let next = (window + 1) - 4 * floor((window + 1) / 4)
+  if ((start_early[window] gt start_late[window]) or (start_early[next] gt start_late[next]))
+    let broken = 1
+  end
+  let wide = start_late[next] - start_early[window]
+  let narrow = start_early[next] - start_late[window]
+  let ui_width[window] = (abs(wide) ge abs(narrow)) ? wide : narrow
+  let window = window + 1
 end
 
 * SERIALISER OUTPUTS
@@ -408,6 +430,7 @@ if ((broken ne 0) or (transitions lt 10) or (launches lt 10) or (word_delay le 0
   echo "tx_path measurement failed"
   let errors = nbits - first
   let tap_errors = nbits - first
+  let ui_width = vector(4) * 0 + ui
 end
 let value = nbits - first
 echo "bits = $&value"
@@ -421,6 +444,17 @@ let value = slew_max * 1e12
 echo "edge_20_80_ps = $&value"
 let value = skew_max * 1e12
 echo "q_skew_ps = $&value"
+let ui_width_ps = ui_width * 1e12
+let value = ui_width_ps[0]
+echo "ui_width0_ps = $&value"
+let value = ui_width_ps[1]
+echo "ui_width1_ps = $&value"
+let value = ui_width_ps[2]
+echo "ui_width2_ps = $&value"
+let value = ui_width_ps[3]
+echo "ui_width3_ps = $&value"
+let value = maximum(abs(ui_width_ps))
+echo "ui_width_error_ps = $&value"
 let value = (edge_late - edge_early) * 1e12
 echo "edge_spread_ps = $&value"
 let value = eye_low / vsupply
