@@ -1291,3 +1291,68 @@ tx_path with the predrive
    before, and its tap_lag figures include the predrive (203 to 221 ps at tt, 313 to 334 ps at ss,
    137 to 140 ps at ff, with tap's light load in that deck). Its rows hold at tt, ss and ff (signoff
    sim signoff/lane.toml tx_path).
+
+TX phase line at slow and cold
+------------------------------
+
+tx_clock keeps its four 2.1 kohm stages and 100 transistors. Bit 4 now has 27 units on stage 3 and
+36 smaller units on stage 4, the stage 4 inverter's PMOS is 16 um and the phase buffers' PMOS 12 um.
+The figures below come from ``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose
+tx_phase_step_cold row runs ss at 1.14 V and -40 C.
+
+RESULTS_TABLE
+
+Steps that follow the stage's load
+   A stage's delay grows more slowly than its load, because a loaded node does not settle within the
+   half period of 1 ns. With an 8 ns clock the same line reaches 1337 ps at slow and cold instead of
+   1016 ps, and its small steps are alike in every group (a hand deck of the ck0 line alone at the
+   sign-off corner's libraries, supply and temperature, schematic). The shortfall is largest at slow
+   and cold, which holds that corner's range to 1.56 times the range at ff, while a unit on a lightly
+   loaded stage keeps its whole delay there (1.9 to 2.0 times its ff delay). The largest step at ss
+   and at slow and cold is therefore a small step while bit 4 is off and stage 4 is light, and the
+   small steps while bit 4 loads stage 4 are a third smaller. The fourteen attempts at the step are
+   in the open limits under the phase step of tx_clock.
+
+Duty error that grew with the code
+   The duty error of the phase lines grew with the load on stages 3 and 4, to 36.5 ps at ss and 45.6 ps
+   at slow and cold (codes 16 to 31), because the buffer's trip sat high on the slow stage 4 node. A
+   12 um buffer PMOS and a 16 um stage 4 PMOS lower the one trip and raise the other, and the two
+   shifts grow with the node's slope as the error did.
+
+Bit 3 lost under bit 4 at slow and cold
+   With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
+   bit 3 switches on beside bit 4 on stage 3. Four of bit 4's units moved from stage 3 to stage 4 (as
+   five smaller ones), which left the smallest step at 6.6 ps there (hand deck of one line).
+
+No operating point at slow and cold
+   With the 12 um buffer PMOS the tx_clock deck found no operating point at ss and -40 C under KLU
+   (a singular matrix at ck1_delay4, and every stepping method failed). A 1 Tohm shunt on every node
+   (``rshunt``) lets source stepping through, as it did for the lane deck.
+
+UI widths and the phase lines' duty
+   Each window of tx_mux4 is two transmission gates in series. The output gate of window i has its
+   NMOS on ck_i and its PMOS on ck_(i+2), and the data gate of window i-1, which lets go of the node
+   at the same boundary, has its NMOS on ck_(i+2) and its PMOS on ck_i. The PMOS carries most of a
+   rising edge onto the core node and the NMOS most of a falling one, so a rising data edge follows
+   the falling edge of ck_(i+2), and a falling data edge the rising edge of ck_i. ck_(i+2) is ck_i
+   inverted at tx_clock's input, and each line's falling edge lags its rising edge by the line's duty
+   error, so rising and falling edges at the mux output move apart by part of it. The serialiser
+   launches d_i on the rising edge of ck_(i+2) with two UI to settle, and sets no boundary.
+
+   The UI widths therefore depend on tx_clock's duty. The TX path deck now prints each UI's width
+   against 500 ps, over every pairing of the edges seen at its two boundaries, and the tx_ui_width row
+   holds the worst to 20 ps at every corner. Our edge is placed 250 ps from the next sampling instant
+   and must stay 200 ps or more from it. Of the 50 ps between, half a 20 ps TX step takes 10 ps and
+   a UI's width error takes up to 20 ps, which leaves 20 ps for the clock paths' own spread.
+
+UI_TABLE
+
+   The deck runs at code 32, and the other codes are hand copies of it with the code's sources moved
+   (schematic). The widths follow the polarity of the edges, not the window: every UI that begins
+   with a falling edge and ends with a rising one is wide by the same amount, so the sign of the four
+   printed widths reflects the pairing chosen, and all four agree in size.
+
+UI widths read from an unset vector
+   The first UI width figures read 1e12 and 2e12 ps. ngspice's ``vector(4)`` holds 0 to 3, not
+   zeros, so the running bounds of the edge offsets started at 1 to 4 s. The bounds now start from
+   ``vector(4) * 0``.

@@ -408,8 +408,8 @@ error grows with the code, and at the load that 650 ps needs the line failed at 
 What is left to try: MOS units on stages that all carry the same load, paired with PMOS units so
 that the load is even over the swing, or a delay-locked line, whose range is set by the clock period.
 
-Phase step of tx_clock at ss (tx_phase_step)
---------------------------------------------
+Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_cold)
+------------------------------------------------------------------------------------
 
 The row asks for 20 ps or less between neighbouring codes at every corner, largest at ss. The 6-bit
 tx_clock gives 19.1 ps at tt, 20.8 ps at ss (code 40 to 41) and 19.5 ps at ff, with 653.8 ps of range
@@ -429,6 +429,57 @@ sampled codes with sign-off's corner headers (schematic).
 Scaled from the runs above (not run), a 7.8 um rppd would bring the step under 20 ps and the range
 at ff to about 620 ps, so the two rows do not both hold with this layout. A fifth stage, which keeps
 each node lighter, needs two more transistors a clock and an inversion elsewhere.
+
+At slow and cold the same line gives 22.7 ps (code 40 to 41) with 1018.2 ps of range (``signoff sim
+signoff/lane.toml tx_clock --corner ss``, whose tx_phase_step_cold row runs ss at -40 C, schematic).
+Attempts 7 to 14 are hand decks of the ck0 line alone over all 64 codes, with the kit's corner
+libraries at the sign-off corners' supply and temperature (schematic). On the present line this deck
+reads 22.8 ps and 1016.4 ps at slow and cold and 20.1 ps and 653.0 ps at ff, against 22.7, 1018.2,
+19.5 and 653.8 ps from the block deck. Slow and cold is called sc below.
+
+7. Bit 4 whole on stage 3 beside bit 3, and stage 4 for bits 0 to 2 alone, weights unchanged: the
+   small steps became alike in every group (23.5 to 18.4 ps at sc), but bit 3 delayed half as much
+   with bit 4 on, and the step from code 55 to 56 was -92.4 ps at sc and -24.4 ps at ff.
+8. Bit 3 split over stages 1 and 2 beside bit 5, bit 4 whole on stage 3: -67.3 ps at sc from code
+   55 to 56, for the same reason.
+9. The present line with 16, 32 and 48 fixed 1.7 fF units on stage 4: the small steps' ratio of sc
+   to ff fell from 1.86 to 1.70 and 1.57, but the range at ff fell to 637.2, 620.6 and 604.3 ps, the
+   delay at code 0 at sc rose by 95, 177 and 245 ps, and the duty error at sc grew to 54.5, 63.0 and
+   71.3 ps. With 32 units the steps in the groups with bit 4 on were still 31 % smaller at sc.
+10. Fixed units on stages 3 and 4 (12 and 16) with the bits reweighted twice toward equal ratios at
+    sc and ff: 610.0 ps at ff, 83.5 ps from code 31 to 32 at sc and -2.8 ps from code 39 to 40.
+11. Five stages, with the input inverter removed to keep the polarity, and every bit on its own
+    stages (bit 5 on stages 1 and 2, bit 4 on stage 3, bit 3 on stage 4, bits 0 to 2 on stage 5),
+    95 transistors in all: no bit changes another's step, and the small steps were 18.2 to 27.6 ps at
+    sc against 10.2 to 13.2 ps at ff in every group, with 668.3 ps of range at ff. The carries were
+    not yet weighted (-75.1 ps from code 31 to 32 at sc, and 52.0 ps from 32 to 33).
+12. As 11 with fixed units on stages 4 and 5 (20 and 36), then with 0.7 times the resistor and 1.43
+    times the unit area on every stage (fixed units 16 and 24) or on stages 1 to 3 (32 and 40): the
+    small steps' ratio of sc to ff fell to 1.70 to 1.75, but the delay at code 0 at sc rose to 966 to
+    1186 ps, the highest codes passed the deck's 2 ns read window, and the duty error at sc reached 81
+    to 96 ps.
+13. As 11 with inverters half as wide and fixed units on stages 4 and 5: 1234 ps at code 0 at sc,
+    and the read window was passed from code 55.
+14. Bottom-plate switches 1 and 5 um long on bits 0 to 2, so that a unit counts less where the
+    switch is slower: 22.3 ps at sc with 1 um, and with 5 um the code was no longer monotonic
+    (-58.4 ps at sc).
+
+A stage's delay grows more slowly than its load, because a loaded node does not settle within the
+half period of 1 ns, and most of all at sc: with an 8 ns clock period the same line reaches 1337.2
+ps at sc instead of 1016.4 ps, and its small steps are alike in every group (hand deck as above).
+This is what holds the range at sc to 1.56 times that at ff, while the kit's passives alone give
+1.49 and the inverters more. A unit switched on a lightly loaded stage keeps its whole delay at sc
+(1.86 to 2.0 times its ff delay), a unit on a loaded stage does not (1.5 times). The largest step at
+sc is therefore a small step on a light stage 4, and the steps on a loaded stage 4 are about two
+thirds of it. Every line tried that meets 650 ps at ff either shares a stage between two bits, which
+makes one bit's step depend on the other (attempts 7, 8 and the present line), or gives the low bits
+a light stage whose step at sc is 1.9 to 2.0 times its ff step (attempt 11). Loading the light stages
+with fixed units evens the ratios but moves the code-0 delay at sc past what the 2 ns read window
+and the word clock leave (attempts 9, 12 and 13).
+
+What is left to try: an interpolator between neighbouring TX phases, which are one UI apart at every
+corner, so that its range follows the clock rather than the kit's corners, or a delay-locked line.
+Either needs more transistors than the slice's 1600 leave to this block.
 
 Replica capacitance share (replica_cap_share, a row of the project's own)
 -------------------------------------------------------------------------

@@ -15,8 +15,9 @@ class DeckFailed(RuntimeError):
     pass
 
 
-def run_deck(folder, deck, standins, parameters):
-    """A block deck on linear stand-ins, which need no kit models, and its printed figures."""
+def run_deck(folder, deck, standins, parameters, may_fail=()):
+    """A block deck on linear stand-ins, which need no kit models, and its printed figures. Measures
+    named in may_fail may fail, as the deck's may_fail list in the configuration allows."""
     text = (BLOCKS / deck).read_text().splitlines()
     body = [line for line in text[1:] if line.strip().lower() != ".end"]
     lines = [f"* {deck} on stand-ins", f".param vdd={VDD} {parameters}"]
@@ -24,8 +25,10 @@ def run_deck(folder, deck, standins, parameters):
     (folder / "deck.sp").write_text("\n".join(lines))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
-    if result.returncode or re.search(r"^\s*Error|unknown subckt|failed!", log, re.M):
-        raise DeckFailed(log[-500:])
+    faults = [line for line in log.splitlines() if re.search(r"^\s*Error|unknown subckt|failed!", line)
+              and not any(re.search(rf"\bmeas(ure)?\s+(tran\s+)?{name}\s", line) for name in may_fail)]
+    if result.returncode or faults:
+        raise DeckFailed("\n".join(faults[-5:]) or log[-500:])
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
         figures.setdefault(name, []).append(float(value))
@@ -206,3 +209,68 @@ def test_tap_timing_stuck_tap_fails(tmp_path):
     with pytest.raises(DeckFailed):
         run_deck(tmp_path, "tap_timing.sp", [tmp_path / "standin.sp"],
                  "tap_rise=280p tap_fall=280p pad_rise=280p pad_fall=280p")
+
+
+# UI WIDTHS AT THE TX MUX OUTPUT
+
+# A serialiser output that holds its value to the end of the run has no crossing to find.
+TX_PATH_MAY_FAIL = ("tchange",)
+
+def serialiser_standin(folder, stuck=False):
+    """d0 to d3 as the serialiser would launch the deck's bits, 300 ps after ck_(i+2) rises."""
+    deck = (BLOCKS / "tx_path.sp").read_text()
+    bits = [int(bit) for bit in re.search(r"compose expect values ([01 ]+)", deck).group(1).split()]
+    words = " ".join(f"word{index}" for index in range(16))
+    lines = [f".subckt tx_serialiser {words} ck_word ck0 ck1 ck2 ck3 d0 d1 d2 d3 vdd vss"]
+    for lane in range(4):
+        points = ["0 0"]
+        level = 0
+        for group in range(len(bits) // 4):
+            bit = 0 if stuck else bits[4 * group + lane]
+            start = 4.3 + 0.5 * lane + 2 * group
+            value = "{vdd}" if bit else "0"
+            points.append(f"{start:.2f}n {'{vdd}' if level else '0'} {start + 0.05:.2f}n {value}")
+            level = bit
+        lines.append(f"vd{lane} d{lane} vss pwl({' '.join(points)})")
+    lines.append(".ends")
+    path = folder / "serialiser.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("ck1_extra, ck3_extra, widths", [(30, 0, (30, -30, 0, 0)), (0, 30, (0, 0, 30, -30))])
+def test_tx_path_ui_width_known_answer(tmp_path, ck1_extra, ck3_extra, widths):
+    serialiser = serialiser_standin(tmp_path)
+    figures, _ = run_deck(tmp_path, "tx_path.sp", ["tx_path_standin.sp", serialiser],
+                          f"clock_delay=100p ck1_extra={ck1_extra}p ck3_extra={ck3_extra}p", TX_PATH_MAY_FAIL)
+    assert one(figures, "errors") == 0
+    # a late ck1 holds window 0 open longer and opens window 1 later; the stand-ins' smoothing takes
+    # about 2 ps off a 30 ps shift
+    for window, width in enumerate(widths):
+        assert one(figures, f"ui_width{window}_ps") == pytest.approx(width, abs=3)
+    assert one(figures, "ui_width_error_ps") == pytest.approx(30, abs=3)
+
+
+def test_tx_path_ui_width_even_clocks(tmp_path):
+    serialiser = serialiser_standin(tmp_path)
+    figures, _ = run_deck(tmp_path, "tx_path.sp", ["tx_path_standin.sp", serialiser],
+                          "clock_delay=100p ck1_extra=0 ck3_extra=0", TX_PATH_MAY_FAIL)
+    assert one(figures, "errors") == 0
+    assert one(figures, "ui_width_error_ps") < 2
+
+
+def test_tx_path_stuck_data_fails(tmp_path):
+    serialiser = serialiser_standin(tmp_path, stuck=True)
+    # q never moves, so the latency and edge measures fail and the run is void
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "tx_path.sp", ["tx_path_standin.sp", serialiser],
+                 "clock_delay=100p ck1_extra=0 ck3_extra=0", TX_PATH_MAY_FAIL)
+
+
+def test_tx_path_without_the_clock_fails(tmp_path):
+    text = (CASES / "tx_path_standin.sp").read_text()
+    (tmp_path / "standin.sp").write_text(text.split(".subckt tx_clock")[0] + text.split(".ends", 2)[2])
+    serialiser = serialiser_standin(tmp_path)
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "tx_path.sp", [tmp_path / "standin.sp", serialiser],
+                 "clock_delay=100p ck1_extra=0 ck3_extra=0", TX_PATH_MAY_FAIL)

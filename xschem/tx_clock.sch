@@ -53,7 +53,7 @@ T {2.1 kohm of rppd: tracks the corners far less than the MOS} 1240 540 0 0 0.15
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CD1_ck0_5 model=cap_cmim w=1.16e-6 l=1.16e-6 m=63 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l19 lab=ck0_delay1}
 C {lab_pin.sym} 1500 630 0 0 {name=l20 lab=ck0_delay1_plate5}
-T {2.1 fF units. Bit 5 sits alone on stages 1 and 2, bits 4 and 3 share stage 3, and bit 4 shares stage 4 with bits 2 to 0, so that bit 5 never shares a stage. A unit delays less on a stage that is already loaded, so bit 3, bit 4 on stage 3 and bit 5 carry one unit less than binary} 1540 540 0 0 0.15 0.15 {}
+T {2.1 fF units. Bit 5 sits alone on stages 1 and 2, bits 4 and 3 share stage 3, and bit 4 shares stage 4 with bits 2 to 0, so that bit 5 never shares a stage. A unit delays less on a stage that is already loaded, so bit 3 and bit 5 carry one unit less than binary. Bit 4 has 27 units on stage 3 and 36 smaller ones on stage 4, because bit 4 on stage 3 shrank the step of bit 3 to -0.2 ps at slow and cold} 1540 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MSD1_ck0_5 l=0.13u w=0.3e-6 ng=1 m=63 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l21 lab=ck0_delay1_plate5}
 C {lab_pin.sym} 1780 600 0 0 {name=l22 lab=phase5}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 1520 800 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RD3_ck0 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l49 lab=ck0_delay3_drive}
 C {lab_pin.sym} 1800 830 0 0 {name=l50 lab=ck0_delay3}
-C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CD3_ck0_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=31 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CD3_ck0_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 2100 770 0 0 {name=l51 lab=ck0_delay3}
 C {lab_pin.sym} 2100 830 0 0 {name=l52 lab=ck0_delay3_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MSD3_ck0_4 l=0.13u w=0.3e-6 ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MSD3_ck0_4 l=0.13u w=0.3e-6 ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l53 lab=ck0_delay3_plate4}
 C {lab_pin.sym} -20 1000 0 0 {name=l54 lab=phase4}
 C {lab_pin.sym} 20 1030 0 1 {name=l55 lab=vss}
@@ -115,7 +115,8 @@ C {lab_pin.sym} 920 970 0 1 {name=l63 lab=ck0_delay4_drive}
 C {lab_pin.sym} 880 1000 0 0 {name=l64 lab=ck0_delay3}
 C {lab_pin.sym} 920 1030 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPD4_ck0 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPD4_ck0 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.7x NMOS. With the buffer, its trip on the slow stage 3 node holds the duty error within 20 ps at every corner} 1240 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 970 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l68 lab=ck0_delay3}
 C {lab_pin.sym} 1220 1030 0 1 {name=l69 lab=ck0_delay4_drive}
@@ -123,11 +124,11 @@ C {lab_pin.sym} 1220 1000 0 1 {name=l70 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=RD4_ck0 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 970 0 0 {name=l71 lab=ck0_delay4_drive}
 C {lab_pin.sym} 1500 1030 0 0 {name=l72 lab=ck0_delay4}
-C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CD4_ck0_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CD4_ck0_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 1800 970 0 0 {name=l73 lab=ck0_delay4}
 C {lab_pin.sym} 1800 1030 0 0 {name=l74 lab=ck0_delay4_plate4}
 T {1.7 fF units on stage 4, which drives the output buffer and so delays about 20 % more a unit} 1840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MSD4_ck0_4 l=0.13u w=0.3e-6 ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MSD4_ck0_4 l=0.13u w=0.3e-6 ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 1 {name=l75 lab=ck0_delay4_plate4}
 C {lab_pin.sym} 2080 1000 0 0 {name=l76 lab=phase4}
 C {lab_pin.sym} 2120 1030 0 1 {name=l77 lab=vss}
@@ -162,12 +163,12 @@ C {lab_pin.sym} 1780 1200 0 0 {name=l98 lab=ck0_delay4}
 C {lab_pin.sym} 1820 1230 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1200 0 1 {name=l100 lab=vss}
 T {about 110 fF: two muxes, 3 to 5 flops, wire} 1840 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MPB_ck0 l=0.13u w=13.2e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MPB_ck0 l=0.13u w=12e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2080 1200 0 0 {name=l102 lab=ck0_delay4}
 C {lab_pin.sym} 2120 1230 0 1 {name=l103 lab=ck0}
 C {lab_pin.sym} 2120 1200 0 1 {name=l104 lab=vdd}
-T {2.2x NMOS, equal edges} 2140 1140 0 0 0.15 0.15 {}
+T {2x NMOS. Its low trip on the slow node keeps the duty error near zero as the code loads stage 4} 2140 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNA_ck1 l=0.13u w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l105 lab=ck1_input}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 lab=ck1_in}
@@ -233,10 +234,10 @@ C {lab_pin.sym} 1520 1600 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RD3_ck1 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1570 0 0 {name=l153 lab=ck1_delay3_drive}
 C {lab_pin.sym} 1800 1630 0 0 {name=l154 lab=ck1_delay3}
-C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=CD3_ck1_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=31 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=CD3_ck1_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 2100 1570 0 0 {name=l155 lab=ck1_delay3}
 C {lab_pin.sym} 2100 1630 0 0 {name=l156 lab=ck1_delay3_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSD3_ck1_4 l=0.13u w=0.3e-6 ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSD3_ck1_4 l=0.13u w=0.3e-6 ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l157 lab=ck1_delay3_plate4}
 C {lab_pin.sym} -20 1800 0 0 {name=l158 lab=phase4}
 C {lab_pin.sym} 20 1830 0 1 {name=l159 lab=vss}
@@ -254,7 +255,7 @@ C {lab_pin.sym} 920 1770 0 1 {name=l167 lab=ck1_delay4_drive}
 C {lab_pin.sym} 880 1800 0 0 {name=l168 lab=ck1_delay3}
 C {lab_pin.sym} 920 1830 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 920 1800 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPD4_ck1 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPD4_ck1 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=ck1_delay3}
 C {lab_pin.sym} 1220 1830 0 1 {name=l173 lab=ck1_delay4_drive}
@@ -262,10 +263,10 @@ C {lab_pin.sym} 1220 1800 0 1 {name=l174 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RD4_ck1 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1770 0 0 {name=l175 lab=ck1_delay4_drive}
 C {lab_pin.sym} 1500 1830 0 0 {name=l176 lab=ck1_delay4}
-C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CD4_ck1_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CD4_ck1_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 1800 1770 0 0 {name=l177 lab=ck1_delay4}
 C {lab_pin.sym} 1800 1830 0 0 {name=l178 lab=ck1_delay4_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MSD4_ck1_4 l=0.13u w=0.3e-6 ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MSD4_ck1_4 l=0.13u w=0.3e-6 ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=l179 lab=ck1_delay4_plate4}
 C {lab_pin.sym} 2080 1800 0 0 {name=l180 lab=phase4}
 C {lab_pin.sym} 2120 1830 0 1 {name=l181 lab=vss}
@@ -299,7 +300,7 @@ C {lab_pin.sym} 1820 1970 0 1 {name=l201 lab=ck1}
 C {lab_pin.sym} 1780 2000 0 0 {name=l202 lab=ck1_delay4}
 C {lab_pin.sym} 1820 2030 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1820 2000 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MPB_ck1 l=0.13u w=13.2e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MPB_ck1 l=0.13u w=12e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 2080 2000 0 0 {name=l206 lab=ck1_delay4}
 C {lab_pin.sym} 2120 2030 0 1 {name=l207 lab=ck1}
@@ -369,10 +370,10 @@ C {lab_pin.sym} 1520 2400 0 1 {name=l256 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RD3_ck2 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 2370 0 0 {name=l257 lab=ck2_delay3_drive}
 C {lab_pin.sym} 1800 2430 0 0 {name=l258 lab=ck2_delay3}
-C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CD3_ck2_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=31 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CD3_ck2_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 0 {name=l259 lab=ck2_delay3}
 C {lab_pin.sym} 2100 2430 0 0 {name=l260 lab=ck2_delay3_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MSD3_ck2_4 l=0.13u w=0.3e-6 ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MSD3_ck2_4 l=0.13u w=0.3e-6 ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l261 lab=ck2_delay3_plate4}
 C {lab_pin.sym} -20 2600 0 0 {name=l262 lab=phase4}
 C {lab_pin.sym} 20 2630 0 1 {name=l263 lab=vss}
@@ -390,7 +391,7 @@ C {lab_pin.sym} 920 2570 0 1 {name=l271 lab=ck2_delay4_drive}
 C {lab_pin.sym} 880 2600 0 0 {name=l272 lab=ck2_delay3}
 C {lab_pin.sym} 920 2630 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 920 2600 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPD4_ck2 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPD4_ck2 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 1180 2600 0 0 {name=l276 lab=ck2_delay3}
 C {lab_pin.sym} 1220 2630 0 1 {name=l277 lab=ck2_delay4_drive}
@@ -398,10 +399,10 @@ C {lab_pin.sym} 1220 2600 0 1 {name=l278 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1500 2600 0 0 {name=RD4_ck2 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 2570 0 0 {name=l279 lab=ck2_delay4_drive}
 C {lab_pin.sym} 1500 2630 0 0 {name=l280 lab=ck2_delay4}
-C {sg13g2_pr/cap_cmim.sym} 1800 2600 0 0 {name=CD4_ck2_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2600 0 0 {name=CD4_ck2_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 1800 2570 0 0 {name=l281 lab=ck2_delay4}
 C {lab_pin.sym} 1800 2630 0 0 {name=l282 lab=ck2_delay4_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2600 0 0 {name=MSD4_ck2_4 l=0.13u w=0.3e-6 ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2600 0 0 {name=MSD4_ck2_4 l=0.13u w=0.3e-6 ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2570 0 1 {name=l283 lab=ck2_delay4_plate4}
 C {lab_pin.sym} 2080 2600 0 0 {name=l284 lab=phase4}
 C {lab_pin.sym} 2120 2630 0 1 {name=l285 lab=vss}
@@ -435,7 +436,7 @@ C {lab_pin.sym} 1820 2770 0 1 {name=l305 lab=ck2}
 C {lab_pin.sym} 1780 2800 0 0 {name=l306 lab=ck2_delay4}
 C {lab_pin.sym} 1820 2830 0 1 {name=l307 lab=vss}
 C {lab_pin.sym} 1820 2800 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2800 0 0 {name=MPB_ck2 l=0.13u w=13.2e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2800 0 0 {name=MPB_ck2 l=0.13u w=12e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2770 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 2080 2800 0 0 {name=l310 lab=ck2_delay4}
 C {lab_pin.sym} 2120 2830 0 1 {name=l311 lab=ck2}
@@ -505,10 +506,10 @@ C {lab_pin.sym} 1520 3200 0 1 {name=l360 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 3200 0 0 {name=RD3_ck3 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 3170 0 0 {name=l361 lab=ck3_delay3_drive}
 C {lab_pin.sym} 1800 3230 0 0 {name=l362 lab=ck3_delay3}
-C {sg13g2_pr/cap_cmim.sym} 2100 3200 0 0 {name=CD3_ck3_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=31 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 3200 0 0 {name=CD3_ck3_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 2100 3170 0 0 {name=l363 lab=ck3_delay3}
 C {lab_pin.sym} 2100 3230 0 0 {name=l364 lab=ck3_delay3_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MSD3_ck3_4 l=0.13u w=0.3e-6 ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MSD3_ck3_4 l=0.13u w=0.3e-6 ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l365 lab=ck3_delay3_plate4}
 C {lab_pin.sym} -20 3400 0 0 {name=l366 lab=phase4}
 C {lab_pin.sym} 20 3430 0 1 {name=l367 lab=vss}
@@ -526,7 +527,7 @@ C {lab_pin.sym} 920 3370 0 1 {name=l375 lab=ck3_delay4_drive}
 C {lab_pin.sym} 880 3400 0 0 {name=l376 lab=ck3_delay3}
 C {lab_pin.sym} 920 3430 0 1 {name=l377 lab=vss}
 C {lab_pin.sym} 920 3400 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPD4_ck3 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPD4_ck3 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3370 0 1 {name=l379 lab=vdd}
 C {lab_pin.sym} 1180 3400 0 0 {name=l380 lab=ck3_delay3}
 C {lab_pin.sym} 1220 3430 0 1 {name=l381 lab=ck3_delay4_drive}
@@ -534,10 +535,10 @@ C {lab_pin.sym} 1220 3400 0 1 {name=l382 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1500 3400 0 0 {name=RD4_ck3 w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3370 0 0 {name=l383 lab=ck3_delay4_drive}
 C {lab_pin.sym} 1500 3430 0 0 {name=l384 lab=ck3_delay4}
-C {sg13g2_pr/cap_cmim.sym} 1800 3400 0 0 {name=CD4_ck3_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 3400 0 0 {name=CD4_ck3_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 1800 3370 0 0 {name=l385 lab=ck3_delay4}
 C {lab_pin.sym} 1800 3430 0 0 {name=l386 lab=ck3_delay4_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3400 0 0 {name=MSD4_ck3_4 l=0.13u w=0.3e-6 ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3400 0 0 {name=MSD4_ck3_4 l=0.13u w=0.3e-6 ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3370 0 1 {name=l387 lab=ck3_delay4_plate4}
 C {lab_pin.sym} 2080 3400 0 0 {name=l388 lab=phase4}
 C {lab_pin.sym} 2120 3430 0 1 {name=l389 lab=vss}
@@ -571,7 +572,7 @@ C {lab_pin.sym} 1820 3570 0 1 {name=l409 lab=ck3}
 C {lab_pin.sym} 1780 3600 0 0 {name=l410 lab=ck3_delay4}
 C {lab_pin.sym} 1820 3630 0 1 {name=l411 lab=vss}
 C {lab_pin.sym} 1820 3600 0 1 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3600 0 0 {name=MPB_ck3 l=0.13u w=13.2e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3600 0 0 {name=MPB_ck3 l=0.13u w=12e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3570 0 1 {name=l413 lab=vdd}
 C {lab_pin.sym} 2080 3600 0 0 {name=l414 lab=ck3_delay4}
 C {lab_pin.sym} 2120 3630 0 1 {name=l415 lab=ck3}
@@ -641,10 +642,10 @@ C {lab_pin.sym} 1520 4000 0 1 {name=l464 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 4000 0 0 {name=RD3_ck_word w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 3970 0 0 {name=l465 lab=ck_word_delay3_drive}
 C {lab_pin.sym} 1800 4030 0 0 {name=l466 lab=ck_word_delay3}
-C {sg13g2_pr/cap_cmim.sym} 2100 4000 0 0 {name=CD3_ck_word_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=31 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 4000 0 0 {name=CD3_ck_word_4 model=cap_cmim w=1.16e-6 l=1.16e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 2100 3970 0 0 {name=l467 lab=ck_word_delay3}
 C {lab_pin.sym} 2100 4030 0 0 {name=l468 lab=ck_word_delay3_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MSD3_ck_word_4 l=0.13u w=0.3e-6 ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MSD3_ck_word_4 l=0.13u w=0.3e-6 ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 0 1 {name=l469 lab=ck_word_delay3_plate4}
 C {lab_pin.sym} -20 4200 0 0 {name=l470 lab=phase4}
 C {lab_pin.sym} 20 4230 0 1 {name=l471 lab=vss}
@@ -662,7 +663,7 @@ C {lab_pin.sym} 920 4170 0 1 {name=l479 lab=ck_word_delay4_drive}
 C {lab_pin.sym} 880 4200 0 0 {name=l480 lab=ck_word_delay3}
 C {lab_pin.sym} 920 4230 0 1 {name=l481 lab=vss}
 C {lab_pin.sym} 920 4200 0 1 {name=l482 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4200 0 0 {name=MPD4_ck_word l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4200 0 0 {name=MPD4_ck_word l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4170 0 1 {name=l483 lab=vdd}
 C {lab_pin.sym} 1180 4200 0 0 {name=l484 lab=ck_word_delay3}
 C {lab_pin.sym} 1220 4230 0 1 {name=l485 lab=ck_word_delay4_drive}
@@ -670,10 +671,10 @@ C {lab_pin.sym} 1220 4200 0 1 {name=l486 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1500 4200 0 0 {name=RD4_ck_word w=1e-6 l=8.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 4170 0 0 {name=l487 lab=ck_word_delay4_drive}
 C {lab_pin.sym} 1500 4230 0 0 {name=l488 lab=ck_word_delay4}
-C {sg13g2_pr/cap_cmim.sym} 1800 4200 0 0 {name=CD4_ck_word_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 4200 0 0 {name=CD4_ck_word_4 model=cap_cmim w=1.06e-6 l=1.06e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 1800 4170 0 0 {name=l489 lab=ck_word_delay4}
 C {lab_pin.sym} 1800 4230 0 0 {name=l490 lab=ck_word_delay4_plate4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4200 0 0 {name=MSD4_ck_word_4 l=0.13u w=0.3e-6 ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4200 0 0 {name=MSD4_ck_word_4 l=0.13u w=0.3e-6 ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 4170 0 1 {name=l491 lab=ck_word_delay4_plate4}
 C {lab_pin.sym} 2080 4200 0 0 {name=l492 lab=phase4}
 C {lab_pin.sym} 2120 4230 0 1 {name=l493 lab=vss}

@@ -53,8 +53,9 @@ cload_word ck_word 0 25f
 * by 0.25 ps or less, against the 10 ps step (signoff sim, tt, ss, ff), with 84 % of the time points.
 * On the 6-bit line 15 ps moved every figure by 0.2 ps or less and saved no CPU at ss or ff, and 20 ps
 * saved none at tt. KLU left every figure as it was, and reltol=2e-3 saved only 3 % of the iterations,
-* so it is not used.
-.options klu
+* so it is not used. At slow and cold KLU found no operating point (a singular matrix at ck1_delay4,
+* every stepping method failed), and a 1 Tohm shunt on every node lets source stepping through.
+.options klu rshunt=1e12
 
 .control
 tran 10p 390n 0 12p
