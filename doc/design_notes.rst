@@ -218,7 +218,8 @@ back to its input node holds that node's mean at the stage's trip. It has 67 tra
 has four 2.1 kohm stages a clock with bit 5 alone on stages 1 and 2, and 100 transistors. The block
 decks sweep all 64 codes. The figures below come from ``signoff sim signoff/lane.toml rx_clock`` and
 ``tx_clock`` with ``--corner tt``, ``ss`` and ``ff`` (schematic). Slow and cold is ss at 1.14 V and
--40 C, run by the rx deck's cold rows.
+-40 C, run by each deck's cold rows. The tx figures are those of the line described under TX phase
+line at slow and cold.
 
 ======================== ======== ======== ======== =========== ============
 Figure (ps)              tt       ss       ff       slow-cold   limit
@@ -228,11 +229,12 @@ rx largest step          12.5     17.2     9.5      17.1        20
 rx smallest step         4.3      5.0      3.6      5.5         2 or more
 rx duty error            4.6      13.5     7.0      12.3        15
 rx ck to ckb skew        7.8      10.1     5.8      12.5        15
-tx phase range           795.7    930.1    653.8    -           650 or more
-tx largest step          19.1     20.8     19.5     -           20
-tx smallest step         9.1      5.3      8.1      -           2 or more
-tx spread of ck1 to ck3  3.7      6.2      2.2      -           10
-tx word clock offset     43.0     46.8     39.0     -           100
+tx phase range           799.7    937.1    656.3    1023.5      650 or more
+tx largest step          16.7     21.1     17.6     23.0        20
+tx smallest step         9.1      9.3      8.0      6.7         2 or more
+tx duty error            8.1      17.7     10.7     19.5        -
+tx spread of ck1 to ck3  3.6      6.5      2.1      7.6         10
+tx word clock offset     43.4     47.9     39.0     54.6        100
 ======================== ======== ======== ======== =========== ============
 
 rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
@@ -1300,7 +1302,22 @@ tx_clock keeps its four 2.1 kohm stages and 100 transistors. Bit 4 now has 27 un
 The figures below come from ``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose
 tx_phase_step_cold row runs ss at 1.14 V and -40 C.
 
-RESULTS_TABLE
+================================ ======== ======== ======== ===========
+Figure (ps)                      tt       ss       ff       slow-cold
+================================ ======== ======== ======== ===========
+tx phase range                   799.7    937.1    656.3    1023.5
+tx largest step                  16.7     21.1     17.6     23.0
+tx smallest step                 9.1      9.3      8.0      6.7
+tx duty error, worst code        8.1      17.7     10.7     19.5
+largest step before              19.1     20.8     19.5     22.7
+duty error before                -        36.5     -        45.6
+================================ ======== ======== ======== ===========
+
+The rows before come from the clean-clone CI run (steps at tt, ss and ff) and from the same command
+on the line before this change (ss and slow and cold). The step at ss and at slow and cold is 0.3
+ps larger than before and still misses the 20 ps rows, while the steps at tt and ff, the range at ff
+and the duty error all improved. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and
+slow and cold together before the change).
 
 Steps that follow the stage's load
    A stage's delay grows more slowly than its load, because a loaded node does not settle within the
@@ -1310,24 +1327,26 @@ Steps that follow the stage's load
    and cold, which holds that corner's range to 1.56 times the range at ff, while a unit on a lightly
    loaded stage keeps its whole delay there (1.9 to 2.0 times its ff delay). The largest step at ss
    and at slow and cold is therefore a small step while bit 4 is off and stage 4 is light, and the
-   small steps while bit 4 loads stage 4 are a third smaller. The fourteen attempts at the step are
+   small steps while bit 4 loads stage 4 are a third smaller. The sixteen attempts at the step are
    in the open limits under the phase step of tx_clock.
 
 Duty error that grew with the code
    The duty error of the phase lines grew with the load on stages 3 and 4, to 36.5 ps at ss and 45.6 ps
-   at slow and cold (codes 16 to 31), because the buffer's trip sat high on the slow stage 4 node. A
-   12 um buffer PMOS and a 16 um stage 4 PMOS lower the one trip and raise the other, and the two
-   shifts grow with the node's slope as the error did.
+   at slow and cold (worst at codes 23 and 55). Stages 3 and 4 drive the stage 4 inverter and the
+   buffer with slow edges, so each trip away from the middle of the swing moves one edge against the
+   other by more as the node slows. A 12 um buffer PMOS lowers the buffer's trip and a 16 um stage 4
+   PMOS raises that inverter's, which brought the duty error to 8.1 to 19.5 ps over the corners.
 
 Bit 3 lost under bit 4 at slow and cold
    With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
    bit 3 switches on beside bit 4 on stage 3. Four of bit 4's units moved from stage 3 to stage 4 (as
-   five smaller ones), which left the smallest step at 6.6 ps there (hand deck of one line).
+   four of its smaller units), which left the smallest step at 6.7 ps there.
 
 No operating point at slow and cold
    With the 12 um buffer PMOS the tx_clock deck found no operating point at ss and -40 C under KLU
-   (a singular matrix at ck1_delay4, and every stepping method failed). A 1 Tohm shunt on every node
-   (``rshunt``) lets source stepping through, as it did for the lane deck.
+   (a singular matrix at ck1_delay4, and every stepping method failed), and a gmin of 1e-10 did not
+   help. A 1 Tohm shunt on every node (``rshunt``) lets source stepping through, and left every figure
+   at ss as it was.
 
 UI widths and the phase lines' duty
    Each window of tx_mux4 is two transmission gates in series. The output gate of window i has its
@@ -1345,12 +1364,36 @@ UI widths and the phase lines' duty
    and must stay 200 ps or more from it. Of the 50 ps between, half a 20 ps TX step takes 10 ps and
    a UI's width error takes up to 20 ps, which leaves 20 ps for the clock paths' own spread.
 
-UI_TABLE
+   ========== ====== ====== ========================= ======================
+   Line       Code   Corner Fall minus rise delay (ps) Worst UI width (ps)
+   ========== ====== ====== ========================= ======================
+   before     32     tt     +10.3                     8.4
+   before     32     ss     +11.2                     8.9
+   before     32     ff     +6.1                      2.8
+   before     52     ss     +29.9                     18.9
+   before     52     ff     +15.3                     5.4
+   before     23     ss     +37.0                     25.2
+   before     23     ff     +20.4                     8.4
+   present    32     tt     -4.0                      2.6
+   present    32     ss     -6.4                      5.8
+   present    32     ff     -6.2                      8.7
+   present    23     ss     +6.2                      8.1
+   present    56     ss     -15.8                     11.1
+   present    40     ff     -12.5                     11.9
+   ========== ====== ====== ========================= ======================
+
+   The delays are the TX path deck's clock insertion delays, worst of the four phases, and code 23
+   held the largest duty error of the line before at ss and ff, codes 56 and 40 that of the present
+   line (tx_clock deck, and a hand deck of one line for the code). The code-32 rows come from
+   ``signoff sim signoff/lane.toml tx_path --corner C`` (schematic, about 2 CPU minutes each).
 
    The deck runs at code 32, and the other codes are hand copies of it with the code's sources moved
-   (schematic). The widths follow the polarity of the edges, not the window: every UI that begins
-   with a falling edge and ends with a rising one is wide by the same amount, so the sign of the four
-   printed widths reflects the pairing chosen, and all four agree in size.
+   (schematic). Before the change the widths grew with the duty error, to 25.2 ps at ss at the worst
+   code, past the row. The mux and the driver's inputs add a few ps of their own, which at ff now
+   adds to the small negative duty error instead of cancelling it (8.7 against 2.8 ps at code 32).
+   The widths follow the polarity of the edges, not the window: every UI that begins with an edge of
+   one polarity and ends with the other is off by about the same amount, so the sign of each printed
+   width reflects the pairing chosen, and all four agree in size.
 
 UI widths read from an unset vector
    The first UI width figures read 1e12 and 2e12 ps. ngspice's ``vector(4)`` holds 0 to 3, not

@@ -411,9 +411,11 @@ that the load is even over the swing, or a delay-locked line, whose range is set
 Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_cold)
 ------------------------------------------------------------------------------------
 
-The row asks for 20 ps or less between neighbouring codes at every corner, largest at ss. The 6-bit
-tx_clock gives 19.1 ps at tt, 20.8 ps at ss (code 40 to 41) and 19.5 ps at ff, with 653.8 ps of range
-at ff (``signoff sim signoff/lane.toml tx_clock --corner C``, schematic). At ss the steps fall from
+The rows ask for 20 ps or less between neighbouring codes at every corner, largest at ss, and at
+slow and cold. The present tx_clock gives 16.7 ps at tt, 21.1 ps at ss, 17.6 ps at ff and 23.0 ps at
+slow and cold, with 656.3 ps of range at ff (attempt 16). Before it, the 6-bit tx_clock gave 19.1 ps
+at tt, 20.8 ps at ss (code 40 to 41) and 19.5 ps at ff, with 653.8 ps of range at ff (``signoff sim
+signoff/lane.toml tx_clock --corner C``, schematic). At ss the steps fall from
 18.6 to 15.7 ps across each group of eight codes, because a unit on stage 4 delays less as its stage
 fills, and they are about 1.4 ps larger while bit 3 loads stage 3. Attempts 2 to 5 are hand decks of
 sampled codes with sign-off's corner headers (schematic).
@@ -424,17 +426,17 @@ sampled codes with sign-off's corner headers (schematic).
 3. 2.1 kohm stages with bit 3 at 28 units: a 32.5 ps step at ss from code 15 to 16.
 4. Bits 0 and 1 moved beside bit 5 on stages 1 and 2: -1.2 ps at ss from code 32 to 33.
 5. Five stages with the input inverter removed: steps of -69 ps at ss.
-6. The final line (2.1 kohm, 63, 31 and 31 units for bits 5, 4 and 3 on their first stages): 20.8 ps.
+6. 2.1 kohm, 63, 31 and 31 units for bits 5, 4 and 3 on their first stages: 20.8 ps.
 
 Scaled from the runs above (not run), a 7.8 um rppd would bring the step under 20 ps and the range
 at ff to about 620 ps, so the two rows do not both hold with this layout. A fifth stage, which keeps
 each node lighter, needs two more transistors a clock and an inversion elsewhere.
 
-At slow and cold the same line gives 22.7 ps (code 40 to 41) with 1018.2 ps of range (``signoff sim
+At slow and cold the line of attempt 6 gives 22.7 ps (code 40 to 41) with 1018.2 ps of range (``signoff sim
 signoff/lane.toml tx_clock --corner ss``, whose tx_phase_step_cold row runs ss at -40 C, schematic).
 Attempts 7 to 14 are hand decks of the ck0 line alone over all 64 codes, with the kit's corner
-libraries at the sign-off corners' supply and temperature (schematic). On the present line this deck
-reads 22.8 ps and 1016.4 ps at slow and cold and 20.1 ps and 653.0 ps at ff, against 22.7, 1018.2,
+libraries at the sign-off corners' supply and temperature (schematic). On the line of attempt 6 this
+deck reads 22.8 ps and 1016.4 ps at slow and cold and 20.1 ps and 653.0 ps at ff, against 22.7, 1018.2,
 19.5 and 653.8 ps from the block deck. Slow and cold is called sc below.
 
 7. Bit 4 whole on stage 3 beside bit 3, and stage 4 for bits 0 to 2 alone, weights unchanged: the
@@ -476,6 +478,18 @@ makes one bit's step depend on the other (attempts 7, 8 and the present line), o
 a light stage whose step at sc is 1.9 to 2.0 times its ff step (attempt 11). Loading the light stages
 with fixed units evens the ratios but moves the code-0 delay at sc past what the 2 ns read window
 and the word clock leave (attempts 9, 12 and 13).
+
+Attempts 15 and 16 move the trips of stage 4 and the buffer to hold the duty error, which the UI
+widths at the mux output follow (design notes, TX phase line at slow and cold).
+
+15. The phase buffers' PMOS at 12 um instead of 13.2 um: 21.4 ps at ss and 23.3 ps at slow and cold
+    (block deck), with -0.2 ps from code 55 to 56 at slow and cold. At 10 um the hand deck gave 22.5
+    ps at ss and -6.0 ps from code 31 to 32.
+16. The present line: 12 um buffer PMOS, 16 um stage 4 PMOS, and bit 4 as 27 units on stage 3 and
+    36 on stage 4. 16.7, 21.1 and 17.6 ps at tt, ss and ff, 23.0 ps at slow and cold, and 656.3 ps
+    of range at ff (``signoff sim signoff/lane.toml tx_clock --corner C``, schematic). With the 13.2
+    um buffer and the same stage 4 the hand deck gave 20.6 ps at ss and 22.4 ps at slow and cold, but
+    22.2 ps at ff with 651.4 ps of range.
 
 What is left to try: an interpolator between neighbouring TX phases, which are one UI apart at every
 corner, so that its range follows the clock rather than the kit's corners, or a delay-locked line.
