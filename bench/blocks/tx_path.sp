@@ -71,7 +71,7 @@ xtap signed3 signed0 signed1 signed2 ck0 ck1 ck2 ck3 tap_q tap_q_b vdd_tap 0 tx_
 xpredrive tap_q tap_q_b tap tap_b vdd_tap 0 tap_predrive
 
 * CODES
-* Phase code 16 (mid-scale) and a negative tap sign, both logic levels behind 1 kohm. With the sign
+* Phase code 32 (mid-scale) and a negative tap sign, both logic levels behind 1 kohm. With the sign
 * set, tap carries the inverted bit one UI after q.
 vcode_low code_low 0 0
 vcode_high code_high 0 {vdd}
