@@ -229,12 +229,12 @@ rx largest step          12.5     17.2     9.5      17.1        20
 rx smallest step         4.3      5.0      3.6      5.5         2 or more
 rx duty error            4.6      13.5     7.0      12.3        15
 rx ck to ckb skew        7.8      10.1     5.8      12.5        15
-tx phase range           799.7    937.1    656.3    1023.5      650 or more
-tx largest step          16.7     21.1     17.6     23.0        20
-tx smallest step         9.1      9.3      8.0      6.7         2 or more
-tx duty error            8.1      17.7     10.7     19.5        -
-tx spread of ck1 to ck3  3.6      6.5      2.1      7.6         10
-tx word clock offset     43.4     47.9     39.0     54.6        100
+tx phase range           800.9    938.0    656.9    1026.7      650 or more
+tx largest step          19.2     21.4     18.1     23.2        20
+tx smallest step         8.9      9.5      8.0      10.3        2 or more
+tx duty error            20.3     23.5     15.1     34.8        -
+tx spread of ck1 to ck3  3.6      6.1      1.9      7.3         10
+tx word clock offset     43.6     48.1     39.2     54.9        100
 ======================== ======== ======== ======== =========== ============
 
 rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
@@ -1298,25 +1298,26 @@ TX phase line at slow and cold
 ------------------------------
 
 tx_clock keeps its four 2.1 kohm stages and 100 transistors. Bit 4 now has 27 units on stage 3 and
-36 smaller units on stage 4, the stage 4 inverter's PMOS is 16 um and the phase buffers' PMOS 12 um.
+36 smaller units on stage 4, and the phase buffers' PMOS is 12 um.
 The figures below come from ``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose
 tx_phase_step_cold row runs ss at 1.14 V and -40 C.
 
 ================================ ======== ======== ======== ===========
 Figure (ps)                      tt       ss       ff       slow-cold
 ================================ ======== ======== ======== ===========
-tx phase range                   799.7    937.1    656.3    1023.5
-tx largest step                  16.7     21.1     17.6     23.0
-tx smallest step                 9.1      9.3      8.0      6.7
-tx duty error, worst code        8.1      17.7     10.7     19.5
+tx phase range                   800.9    938.0    656.9    1026.7
+tx largest step                  19.2     21.4     18.1     23.2
+tx smallest step                 8.9      9.5      8.0      10.3
+tx duty error, worst code        20.3     23.5     15.1     34.8
 largest step before              19.1     20.8     19.5     22.7
 duty error before                -        36.5     -        45.6
 ================================ ======== ======== ======== ===========
 
 The rows before come from the clean-clone CI run (steps at tt, ss and ff) and from the same command
-on the line before this change (ss and slow and cold). The step at ss and at slow and cold is 0.3
-ps larger than before and still misses the 20 ps rows, while the steps at tt and ff, the range at ff
-and the duty error all improved. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and
+on the line before this change (ss and slow and cold). The step at ss and at slow and cold is 0.5
+to 0.6 ps larger than before and still misses the 20 ps rows, the step at tt is 0.1 ps larger, and
+the step at ff, the range at ff and the duty error improved. The delay at code 0 moved by 2 ps or
+less. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and
 slow and cold together before the change).
 
 Steps that follow the stage's load
@@ -1327,20 +1328,30 @@ Steps that follow the stage's load
    and cold, which holds that corner's range to 1.56 times the range at ff, while a unit on a lightly
    loaded stage keeps its whole delay there (1.9 to 2.0 times its ff delay). The largest step at ss
    and at slow and cold is therefore a small step while bit 4 is off and stage 4 is light, and the
-   small steps while bit 4 loads stage 4 are a third smaller. The sixteen attempts at the step are
+   small steps while bit 4 loads stage 4 are a third smaller. The seventeen attempts at the step are
    in the open limits under the phase step of tx_clock.
 
 Duty error that grew with the code
    The duty error of the phase lines grew with the load on stages 3 and 4, to 36.5 ps at ss and 45.6 ps
    at slow and cold (worst at codes 23 and 55). Stages 3 and 4 drive the stage 4 inverter and the
    buffer with slow edges, so each trip away from the middle of the swing moves one edge against the
-   other by more as the node slows. A 12 um buffer PMOS lowers the buffer's trip and a 16 um stage 4
-   PMOS raises that inverter's, which brought the duty error to 8.1 to 19.5 ps over the corners.
+   other by more as the node slows. A 12 um buffer PMOS lowers the buffer's trip, which brought the
+   duty error to 15.1 to 34.8 ps over the corners.
+
+Training at ff moved with the TX delay
+   A 16 um stage 4 PMOS as well raised that inverter's trip and brought the duty error to 8.1 to 19.5
+   ps, but it made every code 13 to 20 ps slower. The model bench at ff then trained tx code 31 and
+   balance 41 and printed a margin of 11.94 mV, against tx code 16, balance 16 and 28.37 mV with the
+   line before (``signoff sim signoff/lane.toml model --corner ff``, schematic TX blocks). At ff the tx
+   range (about 655 ps) holds our edge's crossing of the sampling instant near one end, and a small
+   move of the TX delay changes which run of one echo sign the sweep takes. The stage 4 PMOS stays at
+   13.2 um, and with the 12 um buffer alone the same bench trains tx code 16, balance 15 and a margin
+   of 29.03 mV.
 
 Bit 3 lost under bit 4 at slow and cold
    With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
    bit 3 switches on beside bit 4 on stage 3. Four of bit 4's units moved from stage 3 to stage 4 (as
-   four of its smaller units), which left the smallest step at 6.7 ps there.
+   four of its smaller units), which left the smallest step at 10.3 ps there.
 
 No operating point at slow and cold
    With the 12 um buffer PMOS the tx_clock deck found no operating point at ss and -40 C under KLU

@@ -412,12 +412,12 @@ Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_
 ------------------------------------------------------------------------------------
 
 The rows ask for 20 ps or less between neighbouring codes at every corner, largest at ss, and at
-slow and cold. The present tx_clock gives 16.7 ps at tt, 21.1 ps at ss, 17.6 ps at ff and 23.0 ps at
-slow and cold, with 656.3 ps of range at ff (attempt 16). Before it, the 6-bit tx_clock gave 19.1 ps
+slow and cold. The present tx_clock gives 19.2 ps at tt, 21.4 ps at ss, 18.1 ps at ff and 23.2 ps at
+slow and cold, with 656.9 ps of range at ff (attempt 17). Before it, the 6-bit tx_clock gave 19.1 ps
 at tt, 20.8 ps at ss (code 40 to 41) and 19.5 ps at ff, with 653.8 ps of range at ff (``signoff sim
-signoff/lane.toml tx_clock --corner C``, schematic). At ss the steps fall from
-18.6 to 15.7 ps across each group of eight codes, because a unit on stage 4 delays less as its stage
-fills, and they are about 1.4 ps larger while bit 3 loads stage 3. Attempts 2 to 5 are hand decks of
+signoff/lane.toml tx_clock --corner C``, schematic). On that line the steps at ss fall from 18.6 to
+15.7 ps across each group of eight codes, because a unit on stage 4 delays less as its stage fills,
+and they are about 1.4 ps larger while bit 3 loads stage 3. Attempts 2 to 5 are hand decks of
 sampled codes with sign-off's corner headers (schematic).
 
 1. The 5-bit layout with every unit doubled and a new bit 0: 21.67 ps and a -3.8 ps step at ss, 584
@@ -432,7 +432,7 @@ Scaled from the runs above (not run), a 7.8 um rppd would bring the step under 2
 at ff to about 620 ps, so the two rows do not both hold with this layout. A fifth stage, which keeps
 each node lighter, needs two more transistors a clock and an inversion elsewhere.
 
-At slow and cold the line of attempt 6 gives 22.7 ps (code 40 to 41) with 1018.2 ps of range (``signoff sim
+At slow and cold the line of attempt 6 gives 22.7 ps with 1018.2 ps of range (``signoff sim
 signoff/lane.toml tx_clock --corner ss``, whose tx_phase_step_cold row runs ss at -40 C, schematic).
 Attempts 7 to 14 are hand decks of the ck0 line alone over all 64 codes, with the kit's corner
 libraries at the sign-off corners' supply and temperature (schematic). On the line of attempt 6 this
@@ -444,7 +444,7 @@ deck reads 22.8 ps and 1016.4 ps at slow and cold and 20.1 ps and 653.0 ps at ff
    with bit 4 on, and the step from code 55 to 56 was -92.4 ps at sc and -24.4 ps at ff.
 8. Bit 3 split over stages 1 and 2 beside bit 5, bit 4 whole on stage 3: -67.3 ps at sc from code
    55 to 56, for the same reason.
-9. The present line with 16, 32 and 48 fixed 1.7 fF units on stage 4: the small steps' ratio of sc
+9. The line of attempt 6 with 16, 32 and 48 fixed 1.7 fF units on stage 4: the small steps' ratio of sc
    to ff fell from 1.86 to 1.70 and 1.57, but the range at ff fell to 637.2, 620.6 and 604.3 ps, the
    delay at code 0 at sc rose by 95, 177 and 245 ps, and the duty error at sc grew to 54.5, 63.0 and
    71.3 ps. With 32 units the steps in the groups with bit 4 on were still 31 % smaller at sc.
@@ -474,22 +474,26 @@ This is what holds the range at sc to 1.56 times that at ff, while the kit's pas
 (1.86 to 2.0 times its ff delay), a unit on a loaded stage does not (1.5 times). The largest step at
 sc is therefore a small step on a light stage 4, and the steps on a loaded stage 4 are about two
 thirds of it. Every line tried that meets 650 ps at ff either shares a stage between two bits, which
-makes one bit's step depend on the other (attempts 7, 8 and the present line), or gives the low bits
+makes one bit's step depend on the other (attempts 6, 7 and 8), or gives the low bits
 a light stage whose step at sc is 1.9 to 2.0 times its ff step (attempt 11). Loading the light stages
 with fixed units evens the ratios but moves the code-0 delay at sc past what the 2 ns read window
 and the word clock leave (attempts 9, 12 and 13).
 
-Attempts 15 and 16 move the trips of stage 4 and the buffer to hold the duty error, which the UI
+Attempts 15 to 17 move the trips of stage 4 and the buffer to hold the duty error, which the UI
 widths at the mux output follow (design notes, TX phase line at slow and cold).
 
 15. The phase buffers' PMOS at 12 um instead of 13.2 um: 21.4 ps at ss and 23.3 ps at slow and cold
     (block deck), with -0.2 ps from code 55 to 56 at slow and cold. At 10 um the hand deck gave 22.5
     ps at ss and -6.0 ps from code 31 to 32.
-16. The present line: 12 um buffer PMOS, 16 um stage 4 PMOS, and bit 4 as 27 units on stage 3 and
-    36 on stage 4. 16.7, 21.1 and 17.6 ps at tt, ss and ff, 23.0 ps at slow and cold, and 656.3 ps
-    of range at ff (``signoff sim signoff/lane.toml tx_clock --corner C``, schematic). With the 13.2
-    um buffer and the same stage 4 the hand deck gave 20.6 ps at ss and 22.4 ps at slow and cold, but
-    22.2 ps at ff with 651.4 ps of range.
+16. 12 um buffer PMOS, 16 um stage 4 PMOS, and bit 4 as 27 units on stage 3 and 36 on stage 4:
+    16.7, 21.1 and 17.6 ps at tt, ss and ff, 23.0 ps at slow and cold, and 656.3 ps of range at ff
+    (``signoff sim signoff/lane.toml tx_clock --corner C``, schematic), but every code 13 to 20 ps
+    slower, which moved the training at ff (design notes). With the 13.2 um buffer and the same stage
+    4 the hand deck gave 20.6 ps at ss and 22.4 ps at slow and cold, but 22.2 ps at ff with 651.4 ps
+    of range.
+17. The present line: as 16 with the stage 4 PMOS at 13.2 um. 19.2, 21.4 and 18.1 ps at tt, ss and
+    ff, 23.2 ps at slow and cold, and 656.9 ps of range at ff (``signoff sim signoff/lane.toml
+    tx_clock --corner C``, schematic).
 
 What is left to try: an interpolator between neighbouring TX phases, which are one UI apart at every
 corner, so that its range follows the clock rather than the kit's corners, or a delay-locked line.

@@ -115,8 +115,7 @@ C {lab_pin.sym} 920 970 0 1 {name=l63 lab=ck0_delay4_drive}
 C {lab_pin.sym} 880 1000 0 0 {name=l64 lab=ck0_delay3}
 C {lab_pin.sym} 920 1030 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPD4_ck0 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2.7x NMOS. With the buffer, its trip on the slow stage 3 node holds the duty error within 20 ps at every corner} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPD4_ck0 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l68 lab=ck0_delay3}
 C {lab_pin.sym} 1220 1030 0 1 {name=l69 lab=ck0_delay4_drive}
@@ -255,7 +254,7 @@ C {lab_pin.sym} 920 1770 0 1 {name=l167 lab=ck1_delay4_drive}
 C {lab_pin.sym} 880 1800 0 0 {name=l168 lab=ck1_delay3}
 C {lab_pin.sym} 920 1830 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 920 1800 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPD4_ck1 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPD4_ck1 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=ck1_delay3}
 C {lab_pin.sym} 1220 1830 0 1 {name=l173 lab=ck1_delay4_drive}
@@ -391,7 +390,7 @@ C {lab_pin.sym} 920 2570 0 1 {name=l271 lab=ck2_delay4_drive}
 C {lab_pin.sym} 880 2600 0 0 {name=l272 lab=ck2_delay3}
 C {lab_pin.sym} 920 2630 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 920 2600 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPD4_ck2 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPD4_ck2 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 1180 2600 0 0 {name=l276 lab=ck2_delay3}
 C {lab_pin.sym} 1220 2630 0 1 {name=l277 lab=ck2_delay4_drive}
@@ -527,7 +526,7 @@ C {lab_pin.sym} 920 3370 0 1 {name=l375 lab=ck3_delay4_drive}
 C {lab_pin.sym} 880 3400 0 0 {name=l376 lab=ck3_delay3}
 C {lab_pin.sym} 920 3430 0 1 {name=l377 lab=vss}
 C {lab_pin.sym} 920 3400 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPD4_ck3 l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPD4_ck3 l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3370 0 1 {name=l379 lab=vdd}
 C {lab_pin.sym} 1180 3400 0 0 {name=l380 lab=ck3_delay3}
 C {lab_pin.sym} 1220 3430 0 1 {name=l381 lab=ck3_delay4_drive}
@@ -663,7 +662,7 @@ C {lab_pin.sym} 920 4170 0 1 {name=l479 lab=ck_word_delay4_drive}
 C {lab_pin.sym} 880 4200 0 0 {name=l480 lab=ck_word_delay3}
 C {lab_pin.sym} 920 4230 0 1 {name=l481 lab=vss}
 C {lab_pin.sym} 920 4200 0 1 {name=l482 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4200 0 0 {name=MPD4_ck_word l=0.13u w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4200 0 0 {name=MPD4_ck_word l=0.13u w=13.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4170 0 1 {name=l483 lab=vdd}
 C {lab_pin.sym} 1180 4200 0 0 {name=l484 lab=ck_word_delay3}
 C {lab_pin.sym} 1220 4230 0 1 {name=l485 lab=ck_word_delay4_drive}
