@@ -1371,7 +1371,7 @@ UI widths and the phase lines' duty
 
    The UI widths therefore depend on tx_clock's duty. The TX path deck now prints each UI's width
    against 500 ps, over every pairing of the edges seen at its two boundaries, and the tx_ui_width row
-   holds the worst to 20 ps at every corner. Our edge is placed 250 ps from the next sampling instant
+   holds the worst at the deck's code 32 to 20 ps at every corner. Our edge is placed 250 ps from the next sampling instant
    and must stay 200 ps or more from it. Of the 50 ps between, half a 20 ps TX step takes 10 ps and
    a UI's width error takes up to 20 ps, which leaves 20 ps for the clock paths' own spread.
 
@@ -1385,23 +1385,22 @@ UI widths and the phase lines' duty
    before     52     ff     +15.3                     5.4
    before     23     ss     +37.0                     25.2
    before     23     ff     +20.4                     8.4
-   present    32     tt     -4.0                      2.6
-   present    32     ss     -6.4                      5.8
-   present    32     ff     -6.2                      8.7
-   present    23     ss     +6.2                      8.1
-   present    56     ss     -15.8                     11.1
-   present    40     ff     -12.5                     11.9
+   present    32     tt     +4.1                      5.3
+   present    32     ss     +3.3                      5.1
+   present    32     ff     +1.0                      5.3
+   present    23     ss     +25.1                     18.0
+   present    23     ff     +13.3                     4.3
    ========== ====== ====== ========================= ======================
 
-   The delays are the TX path deck's clock insertion delays, worst of the four phases, and code 23
-   held the largest duty error of the line before at ss and ff, codes 56 and 40 that of the present
-   line (tx_clock deck, and a hand deck of one line for the code). The code-32 rows come from
-   ``signoff sim signoff/lane.toml tx_path --corner C`` (schematic, about 2 CPU minutes each).
+   The delays are the TX path deck's clock insertion delays, worst of the four phases. Code 23 holds
+   the largest duty error at ss and ff of both lines (tx_clock deck, and a hand deck of one line for
+   the code). The code-32 rows come from ``signoff sim signoff/lane.toml tx_path --corner C``
+   (schematic, about 2 CPU minutes each).
 
    The deck runs at code 32, and the other codes are hand copies of it with the code's sources moved
    (schematic). Before the change the widths grew with the duty error, to 25.2 ps at ss at the worst
-   code, past the row. The mux and the driver's inputs add a few ps of their own, which at ff now
-   adds to the small negative duty error instead of cancelling it (8.7 against 2.8 ps at code 32).
+   code, past the row, and now reach 18.0 ps there. With the 16 um stage 4 PMOS of the training note
+   the worst was 11.9 ps (code 40 at ff, a hand copy).
    The widths follow the polarity of the edges, not the window: every UI that begins with an edge of
    one polarity and ends with the other is off by about the same amount, so the sign of each printed
    width reflects the pairing chosen, and all four agree in size.
