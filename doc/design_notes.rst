@@ -1298,9 +1298,9 @@ TX phase line at slow and cold
 ------------------------------
 
 tx_clock keeps its four 2.1 kohm stages and 100 transistors. Bit 4 now has 27 units on stage 3 and
-36 smaller units on stage 4, and the phase buffers' PMOS is 12 um.
-The figures below come from ``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose
-tx_phase_step_cold row runs ss at 1.14 V and -40 C.
+36 smaller units on stage 4, and the phase buffers' PMOS is 12 um. The figures below come from
+``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose tx_phase_step_cold row runs
+ss at 1.14 V and -40 C.
 
 ================================ ======== ======== ======== ===========
 Figure (ps)                      tt       ss       ff       slow-cold
@@ -1317,8 +1317,8 @@ The rows before come from the clean-clone CI run (steps at tt, ss and ff) and fr
 on the line before this change (ss and slow and cold). The step at ss and at slow and cold is 0.5
 to 0.6 ps larger than before and still misses the 20 ps rows, the step at tt is 0.1 ps larger, and
 the step at ff, the range at ff and the duty error improved. The delay at code 0 moved by 2 ps or
-less. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and
-slow and cold together before the change).
+less. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and slow and cold together
+before the change).
 
 Steps that follow the stage's load
    A stage's delay grows more slowly than its load, because a loaded node does not settle within the
@@ -1342,11 +1342,11 @@ Training at ff moved with the TX delay
    A 16 um stage 4 PMOS as well raised that inverter's trip and brought the duty error to 8.1 to 19.5
    ps, but it made every code 13 to 20 ps slower. The model bench at ff then trained tx code 31 and
    balance 41 and printed a margin of 11.94 mV, against tx code 16, balance 16 and 28.37 mV with the
-   line before (``signoff sim signoff/lane.toml model --corner ff``, schematic TX blocks). At ff the tx
-   range (about 655 ps) holds our edge's crossing of the sampling instant near one end, and a small
-   move of the TX delay changes which run of one echo sign the sweep takes. The stage 4 PMOS stays at
-   13.2 um, and with the 12 um buffer alone the same bench trains tx code 16, balance 15 and a margin
-   of 29.03 mV.
+   line before (``signoff sim signoff/lane.toml model --corner ff``, schematic TX blocks and extracted
+   rx_front). At ff the tx range (about 655 ps) cuts both runs of one echo sign, as the record of
+   edge_clearance in the open limits shows, so a small move of the TX delay can change the run that
+   the sweep takes. The stage 4 PMOS stays at 13.2 um, and with the 12 um buffer alone the same bench
+   trains tx code 16, balance 15 and a margin of 29.03 mV.
 
 Bit 3 lost under bit 4 at slow and cold
    With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
