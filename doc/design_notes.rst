@@ -1346,7 +1346,8 @@ Training at ff moved with the TX delay
    rx_front). At ff the tx range (about 655 ps) cuts both runs of one echo sign, as the record of
    edge_clearance in the open limits shows, so a small move of the TX delay can change the run that
    the sweep takes. The stage 4 PMOS stays at 13.2 um, and with the 12 um buffer alone the same bench
-   trains tx code 16, balance 15 and a margin of 29.03 mV.
+   trains tx code 16, balance 15 and a margin of 29.03 mV, and at tt and ss the codes of the clean-clone
+   CI run with margins of 24.09 and 44.4 mV. The lane bench was not run on this line.
 
 Bit 3 lost under bit 4 at slow and cold
    With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
