@@ -1410,3 +1410,54 @@ UI widths read from an unset vector
    The first UI width figures read 1e12 and 2e12 ps. ngspice's ``vector(4)`` holds 0 to 3, not
    zeros, so the running bounds of the edge offsets started at 1 to 4 s. The bounds now start from
    ``vector(4) * 0``.
+
+Interpolator held back
+----------------------
+
+rx_clock keeps its RC line in the project, because the delay-locked line and phase interpolator that
+are to replace it do not meet their block rows yet. The work is kept in the history of the main
+branch (a merge that keeps this tree, named in the merge commit) so that it can be taken up again.
+It has three parts, and the two that do not touch the circuit were built and run.
+
+- **rx_clock.** Ten current-starved stages, of which the loop locks d1 to d9 to one clock period with
+  a detector pair and a charge pump, give taps a quarter period apart. Transmission-gate trees pick
+  the quadrant's two taps, and binary legs (weights 1, 2, 4 and 8 plus a unit always on the lower
+  tap), each starved by a copy of the line's bias, mix them on one node, behind which sit a squaring
+  stage, a duty loop and the matched split into ck and ckb. 178 transistors, so the slice would have
+  1572. At tt its codes span 989.6 ps with steps of -12.5 to 41.1 ps, 37.8 ps of duty error and taps
+  7.9 ps from a quarter period; ck runs at every code at every corner, but the loop rings at ff (steps
+  up to 93.7 ps) and is still 22 ps from lock at ss after 80 ns (``signoff sim signoff/lane.toml
+  rx_clock --corner C`` on that circuit, schematic).
+- **Search on the circle.** The rx sweep takes the centre of the widest passing run on the circle of
+  64 codes (a run may wrap from 63 to 0, the first of equal runs from code 0 wins, and a sweep with
+  no passing code or with every code passing fails with "no eye"). A tx sweep whose one-sign run
+  spans the whole range fails and retries, and a widest run cut by an end of the range is placed 18
+  codes (about half a UI at the slowest step) from its bounded end. The logic bench trains both ends
+  at eight launch phases over one clock period on an interpolator's table (quadrature sine mixing,
+  steps of 10.6 to 19.8 ps): all 22 cases passed, every lane linked within 0.8 codes of the eye's
+  centre with our edge 231 ps or more from the sample (``python3 bench/logic/run.py``). The stock
+  flow took 19,752 cells with +0.409 ns setup and +0.087 ns hold slack after three setup misses on
+  the way, each fixed by registering a sum a clock earlier (``make flow STAGE=grt``).
+- **Folding model and edge-aligned launch.** The forwarded clock is launched on the far data's edges
+  and every corner's tables come from its own runs. Each slicer's instant is folded modulo one UI
+  around the far pulse's centre measured at that corner and rate, the model asserts the folded
+  instant within 25 ps of it, and the model bench retrains at eight launches over one clock period.
+  On the tt parameters with a circle of codes every lane linked at all eight launches within 10.4 ps
+  of the far centre, worst margin 76.1 mV (``python3 noonecho/model.py launches`` on a test file).
+  The 2.5 Gb/s model on its own far centre gave a main cursor of 171.2 mV and a margin of +20.3 mV,
+  against 6.1 mV and -125.3 mV with the 2 Gb/s centre (tt, on the RC line's tables).
+
+On the RC line the folded search and the edge-aligned launch sample up to 127 ps from the far centre
+at tt (model bench), so these parts land together with the interpolator and not before it.
+
+Interpolator quadrants and the mixing node
+   Within a quadrant the delay first ran flat and then steep, and each quadrant's first code landed
+   10 to 58 ps before the previous quadrant's last. The legs were plain inverters fed by full-swing
+   buffers through pass gates, and the mixing node's slew followed each corner's drive (about 30 %
+   either way) while the quarter period did not. Legs starved by the line's own bias, a node held at
+   the squaring inverter's trip by a resistor, and stronger buffers brought the in-quadrant steps to
+   10 to 20 ps at tt, but the quadrant changes still step backwards, where the lower tree switches to
+   a new tap while the node holds the old quadrant's charge. A block deck that holds each code six
+   periods instead of two reads quadrants 0 and 1 within 20 ps and the change from code 47 to 48 at
+   -24 ps (hand copy of the tt deck), so part of the error is settling, which the lane, with a fixed
+   code, does not see.

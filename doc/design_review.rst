@@ -510,3 +510,73 @@ against the plan's budgets and the specification's channel.
      - The lane bench tries three solver settings in turn on that failure and prints which ran.
      - ``tests/test_lane_bench.py``; runs T and R25 (``lane_silent_solver = 1`` at tt).
      - met
+
+Redesigned lane
+---------------
+
+The redesigned lane (shared engine, 6-bit lines, tap predrive, slicer latches, 7-bit replica) was
+reviewed with held-out training runs at other clock-to-data skews. The rows below change rx_clock,
+the phase search, the model and the bench launch. Each stays open until its test or run exists in
+the project and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - Training depends on the bench's launch phase: at ff, clock shifts of -15 to -60 ps linked 0 to
+       5 lanes of 8, and at tt shifts of +15 to +125 ps took the margin down to -119 mV. The rx line
+       (302 to 512 ps) is shorter than the eye plus the path's spread.
+     - breaks the design for any package skew
+     - rx_clock becomes a delay-locked quadrature line and a 6-bit phase interpolator whose 64 codes
+       go round one clock period; the search takes the widest passing run on that circle; the bench
+       launches the forwarded clock edge-aligned with the far data.
+     - Logic bench at eight launch phases; the model bench's eight launches
+       (``model_launch_training``, ``launch_margin``); rx_phase_step with the wrap,
+       sampling_centre, model_sampling_centre and margin at every corner.
+     - open: the interpolator does not yet meet its block rows (largest step 41.1 ps at tt and 93.7
+       ps at ff, steps backwards at the quadrant changes, the loop ringing at ff and unsettled at ss),
+       so the project keeps the RC line; the search on the circle, the folding model, the edge-aligned launch and both
+       eight-launch benches are built and wait for it (design notes, Interpolator held back)
+   * - U2
+     - The tx sweep lands on code 31 when every code falls in one run of one echo sign, which put our
+       edge 1.5 ps from the sample at ff with the clock 30 ps early.
+     - breaks training at some skews
+     - A run over the whole tx range fails and retries; a widest run cut by an end of the range is
+       placed half a UI from its bounded end.
+     - Logic bench launches; edge_clearance at every corner.
+     - open: built and passing in the logic bench at eight launch phases on an interpolator's table,
+       held back with U1
+   * - V3
+     - An RC-CR network is in quadrature only for a sine: on the receiver's near-square clock its
+       outputs cross 117 to 229 ps apart, and the interpolator's largest step reaches 22.6 to 50 ps.
+     - breaks the rx step row
+     - Quadrature from a quarter-period delay-locked line.
+     - rx_phase_step with the wrap; rx_iq_spacing (5 ps) at 1 GHz and 1.25 GHz.
+     - open: the delay-locked line locks within 0.3 ps at tt, but its 0 and 90 degree taps lie 7.9,
+       22.8 and 36.1 ps from a quarter period at tt, ff and ss, and at ss it is still 22 ps from lock
+       after 80 ns (held back with U1)
+   * - V4
+     - On the circle of 64 codes both slicers pass in two runs one UI apart, and a table wrapped
+       modulo a clock period puts the main cursor one UI off for about half the launches.
+     - breaks the model bench at half the launches
+     - Each slicer's instant is folded modulo one UI around the far centre in the model and the lane
+       bench; the model asserts the folded instant within 25 ps of the centre.
+     - Model and logic benches at eight launch phases; ``model_assertions``.
+     - open: built with its tests, held back with U1
+   * - V6
+     - A tx range of 650 to 711 ps at ff cuts the one-UI run of one echo sign at an end of the range
+       for 9 to 15 % of skews, and centring the visible part leaves our edge 162 to 178 ps from the
+       sample.
+     - costs edge_clearance at some skews
+     - A tx sweep whose widest run touches an end of its range sets the code half a UI from the run's
+       bounded end.
+     - edge_clearance at the eight launch phases (logic bench).
+     - open: built (18 codes from the bounded end) and passing at the eight launches on the model,
+       held back with U1

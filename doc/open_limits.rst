@@ -408,6 +408,103 @@ error grows with the code, and at the load that 650 ps needs the line failed at 
 What is left to try: MOS units on stages that all carry the same load, paired with PMOS units so
 that the load is even over the swing, or a delay-locked line, whose range is set by the clock period.
 
+Delay-locked rx_clock, held back (rx_phase_range and the interpolator's rows)
+-----------------------------------------------------------------------------
+
+The rx line's row asks for 650 ps at ff, and a delay-locked line with a phase interpolator gets it
+from the clock period itself (about 1000 ps at every corner). That circuit also has to meet the
+interpolator's rows: steps of 2 to 20 ps over the 64 codes with the wrap from code 63 back to 0
+included, at every corner and at 1 GHz and 1.25 GHz, the line's 0 and 90 degree taps within 5 ps of a
+quarter period, 15 ps of duty error and no missing edge, with the loop settled before the sweep. It
+does not meet them yet, so it is kept in the history of the main branch and not in the tree (design
+notes, Interpolator held back), and the commands below ran on that circuit with its own block decks
+and rows. All figures are from the schematic.
+
+1. Detector pair into 2 um diodes, one average a clock, a weak inverter from the duty loop into the
+   mixing node (hand lock deck at tt, 100 ns): the duty loop ran out of range at 36 ps and the loop
+   rang; the tap spacing was -4.6 ps at tt.
+2. Switched stacks as detector: the lock moved by 110 to 200 ps at tt and ff (hand detector sweeps
+   with vcp forced), from charge shared on the stacks' inner nodes.
+3. Pair with 8 um by 0.5 um diodes, bleeds and a current floor, ``signoff sim signoff/lane.toml
+   rx_clock --corner C``: at tt a range of 1020.6 ps, steps from -57.9 to 35.9 ps
+   (wrap -20.7 ps), tap spacing 9.9 ps, duty 993.8 ps at code 15 (one crossing missed where the trees
+   hand over), skew 7.2 ps, the lock error still moving by 3.4 ps in the last 10 ns (1 failure); at ff
+   1016.0 ps, steps -16.0 to 33.1 ps, spacing 8.2 ps, duty 53.2 ps, skew 4.4 ps, 2 failures; at ss
+   ck stopped for runs of codes (duty read 13111 ps, steps -370.9 to 393.9 ps) and the loop was 82 ps
+   from lock at 80 ns. The 1.25 GHz deck at tt gave a largest step of 106.4 ps and 10.8 ps of spacing.
+4. The same deck at tt with vduty held by a source: the same steps within 2 ps, so the duty loop does
+   not cause them. Within a quadrant the delay is flat over the first codes and steep over the last,
+   and every quadrant's first code lands 10 to 33 ps before the previous quadrant's last.
+5. Slower leg inputs (b1 and b2 at a fifth or a third of their width) with a 13 or 20 fF mixing node,
+   and a 250 fF mixing node with the present buffers (hand runs of the tt deck): edges missing at
+   several codes, and steps from -1154 to 920 ps with the 250 fF node.
+6. Duty loop with the squaring inverter's mean held half way to mid-supply, and a 60 uA detector tail
+   (``signoff sim``, ss): ck still stopped for runs of codes at ss and at slow and cold. At ff the
+   larger tail set the loop ringing (tap spacing 26.9 ps, delays jumping by up to 50 ps from code to
+   code), so the tail went back to about 40 uA.
+7. The first complete design (4 um by 0.2 um diodes, the limited duty loop, the 40 uA tail),
+   ``signoff sim signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.3 ps, steps from
+   -58.4 to 37.1 ps (wrap -20.3 ps), tap spacing 10.1 ps, duty 980.7 ps at code 15, skew 8.0 ps and 1
+   failure (the lock error still moving by 3.6 ps); at ff 1011.7 ps, steps -16.9 to 31.6 ps, spacing
+   8.3 ps, duty 50.2 ps, skew 5.2 ps and 2 failures. At 1.25 GHz and tt (``signoff sim
+   signoff/lane.toml rx_clock_2g5 --corner tt``) the steps run from -116.7 to 101.8 ps and the tap
+   spacing is 9.5 ps.
+
+8. Legs as current-starved inverters on the line's vbp and vbn, the squaring inverter AC-coupled as
+   before (``signoff sim -j 1 --out build/signoff/rxpi2_a signoff/lane.toml rx_clock --corner tt``):
+   no ck edge after lock, so no figure. The mixing node had no DC path and drifted to a rail.
+9. The same legs with the node's mean held by 10 kohm around a first squaring inverter and trimmed by
+   vduty, 1.5 um tap buffers (``signoff sim -j 2 --out build/signoff/rxpi2 signoff/lane.toml rx_clock
+   --corner tt``): range 999.6 ps, steps from -14.9 to 37.3 ps (wrap 6.1 ps), duty 40.1 ps, skew
+   4.3 ps, tap spacing 12.2 ps, no failure; at tt and -40 C steps to 36.4 ps and duty 44.6 ps at code
+   16. The largest steps and the backward ones sit at the quadrant changes, where the lower tree's output
+   is switched to a new tap in mid-edge and the node keeps the charge (design notes, Interpolator
+   held back).
+10. 7.5 kohm in place of 10 kohm, the same command: at tt range 995.8 ps, steps from -8.6 to 29.1 ps
+    (wrap 4.2 ps), duty 44.6 ps at code 16, skew 5.7 ps, tap spacing 9.5 ps, lock error 0.3 ps, no
+    failure; at tt and -40 C steps -10.4 to 27.9 ps, duty 42.6 ps. At ff (``--corner ff``) the loop rang:
+    the lock error moved by 69 ps in the last 10 ns, the unwrap broke (steps to 984 ps) and 2 failures;
+    with 100 fF on vbn it still moved by 13.8 ps (steps -71.2 to 112.7 ps, 2 failures).
+11. Detector tail at about 30 uA, the legs on their own bias copy (``signoff sim -j 2 --out
+    build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C``): at tt range 1018.8 ps, steps -18.8
+    to 27.0 ps, duty 37.5 ps, tap spacing 22.4 ps, no failure, and the lock 35.8 ps off at -40 C; at ff
+    range 988.4 ps, steps -5.8 to 33.7 ps (wrap 11.6 ps), duty 33.3 ps, tap spacing 9.0 ps, the lock still
+    moving by 10.8 ps (2 failures); at ss ck stopped for runs of codes (duty read 11441 ps).
+12. The same with the first squaring inverter at 3 um by 9 um, the same command: at tt range 1003.7 ps,
+    steps -12.9 to 40.1 ps, duty 38.5 ps, skew 3.1 ps, tap spacing 22.3 ps, 1 failure (the ck edge moved
+    by 3.3 ps in the last 10 ns); at ff range 979.8 ps, steps -18.0 to 39.6 ps (wrap 20.2 ps), duty
+    43.9 ps, tap spacing 9.4 ps, the lock moving by 12.1 ps (1 failure); at ss range 1105.8 ps, steps
+    -105.8 to 53.1 ps, one crossing missed at code 31 (duty read 1102 ps), tap spacing 67.2 ps with the
+    loop 16.6 ps from lock and still moving (2 failures); at ss and -40 C steps -25.2 to 34.0 ps, duty
+    68.0 ps, skew 14.7 ps, tap spacing 28.2 ps (1 failure).
+13. Detector tail back at about 40 uA and 100 fF on the legs' vbpl, the same command: at tt range 989.6 ps, steps -12.5 to 41.1 ps (wrap 10.4 ps), duty 37.8 ps at
+    code 16, skew 3.0 ps, tap spacing 7.9 ps, no failure; at tt and -40 C steps -14.0 to 40.3 ps, duty
+    36.9 ps, spacing 6.6 ps; at ff range 951.6 ps, steps -57.1 to 93.7 ps, duty 51.2 ps, spacing
+    22.8 ps, the loop ringing (its lock error moved by 49.8 ps in the last 10 ns, 2 failures); at ss
+    range 1018.8 ps, steps -28.8 to 51.1 ps, duty 54.9 ps, spacing 36.1 ps, the loop 21.8 ps from lock
+    and moving (2 failures); at ss and -40 C steps -15.8 to 37.3 ps, duty 38.8 ps, spacing 18.5 ps, 1
+    failure (the ck edge moved by 2.2 ps). ck runs at every code at every corner. At 1.25 GHz and tt
+    (``signoff sim -j 2 --out build/signoff/rxpi2_2g5 signoff/lane.toml rx_clock_2g5 --corner tt``)
+    range 802.4 ps, steps -16.1 to 34.2 ps, duty 44.4 ps, spacing 14.1 ps, no failure.
+
+14. The first squaring inverter at 2 um by 6 um, a smaller load on the mixing node (``signoff sim -j 2
+    --out build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C``): at tt range 994.2 ps, steps
+    -6.0 to 33.6 ps (wrap 5.8 ps), duty 32.9 ps at code 16, skew 3.3 ps, tap spacing 8.0 ps, no
+    failure; at tt and -40 C steps -7.4 to 32.2 ps, duty 32.9 ps; at ss steps -22.6 to 41.5 ps, duty
+    61.5 ps, skew 13.6 ps, 2 failures; at ss and -40 C one code read a period off at a quadrant change
+    (steps -1005.3 to 963.9 ps), duty 61.8 ps at code 31, skew 22.4 ps. ff and 1.25 GHz were not run.
+    Better at tt and worse at slow and cold, so the inverter went back to 3 um by 9 um.
+
+Not yet tried: trees that keep the tap carrying most legs at a quadrant change (one tree on t1 and t5,
+the other on t3 and t7, each leg's select its weight bit exclusive-or phase4), which removes the charge
+that the mixing node keeps from a quadrant change; a loop filter without the 10 kohm and 100 fF pole,
+against the ringing at ff; and a trim of the detector's static offset against the tap spacing.
+
+15. Record 12's circuit with each code held six periods instead of two and read in its last period
+    (a hand copy of the tt deck): quadrants 0 and 1 within 13 to 20 ps a step, the change from code
+    47 to 48 at -24.1 ps and duty 29.4 ps, so part of the quadrant-change error is the mixing node's
+    settling after a code change, which a lane with a fixed code does not see.
+
 Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_cold)
 ------------------------------------------------------------------------------------
 
