@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noonecho import model, prbs
+from noonecho import measure, model, prbs
 
 CASES = Path(__file__).parent / "cases"
 TT = CASES / "model_params_tt.txt"
@@ -31,7 +31,7 @@ def synthetic(amplitude=100.0, flat_ps=200.0, ramp_ps=50.0):
         echo_mid_mv=[0.0] * model.BALANCE_CODES, tap_mv=list(2.0 * np.arange(-31, 32)), tap_mid_mv=[0.0] * 63,
         slicer_raw_mv=[0.0, 0.0], slicer_trim_mv=[-1.0, -1.0], cal_pu_ohm=list(300.0 - 4.0 * np.arange(32)),
         cal_pd_ohm=list(300.0 - 4.0 * np.arange(32)), zq_ohm=200.0, sample_ps=list(sample),
-        edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, notes=["synthetic test pulse"])
+        edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, far_centre_ps=500.0, notes=["synthetic test pulse"])
 
 
 def q_inverse(probability):
@@ -242,7 +242,7 @@ def direct_inputs(params, first, count, balance, tap, rx, tx, lane=0, lanes=1):
     near = [near_stream[16 * l:] for l in range(lanes)]
     remote = [far_stream[16 * l:] for l in range(lanes)]
     neighbours = [l for l in (lane - 1, lane + 1) if 0 <= l < lanes]
-    sample = params.sample_ps[rx]
+    sample = measure.fold(params.sample_ps[rx], params.far_centre_ps, ui)
     echo_phase = (sample - params.edge_ps[tx]) % ui
     values = []
     for k in range(first, first + count):
