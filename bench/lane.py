@@ -370,26 +370,21 @@ class Plan:
     tx_first_rise: float
 
 
-# The bench launches the forwarded clock and the TX phases at one phase for every corner. The rx line's
-# range (400, 512 and 302 ps at tt, ss and ff) is shorter than the eye plus the clock path's spread over
-# corners, so no launch centres every corner. The launch was chosen from the model at every corner, with the
-# rx clock moved in steps of 15 to 30 ps from the first 6-bit launch (sampling instant at the far pulse's
-# centre at tt code 7): 15 ps later trained every lane at every corner with margins of 24.8, 41.7 and
-# 31.8 mV at tt, ss and ff, and samples 92 ps late at tt and 45 ps early at ff. The first launch lost two lanes
-# at ff, and one 30 ps later than this lost a lane at ff and all the margin at tt.
-TT_CLOCK_DELAY = 909.9e-12
-TT_TX_DELAY = 36.5e-12
-TT_FAR_CENTRE = 347.5e-12
+# The forwarded clock is launched edge-aligned with the far end's data at every corner, its source rising
+# on a far bit's launch edge, as a transmitter forwards it. Our own ck0 rises on the same edges. Neither is
+# tuned: the phase codes that the logic finds place the sampling instant and our edge, as in the product.
+# launch moves the forwarded clock alone against both.
+FAR_LAUNCH = 4e-9
 
 
-def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_centre=TT_FAR_CENTRE):
-    """The forwarded clock lands on the far pulse's peak, and our pad edges half a UI from it."""
+def plan_timing(corner, far_centre, launch=0.0):
+    """Source edges of the forwarded clock and of ck0 on the far data's launch edges; far bit n is taken
+    at the sampling instant nearest far_launch + far_centre + n ui, which folds every instant into one UI."""
     ui = corner.ui
-    far_launch = 4e-9
-    sample = far_launch + far_centre
-    clock_first_rise = (sample - clock_delay) % (2 * ui) + 2 * ui
-    tx_first_rise = (sample + ui / 2 - tx_delay) % (4 * ui) + 4 * ui
-    return Plan(far_launch, sample, clock_first_rise, tx_first_rise)
+    sample = FAR_LAUNCH + far_centre
+    clock_first_rise = (FAR_LAUNCH + launch) % (2 * ui) + 2 * ui
+    tx_first_rise = FAR_LAUNCH % (4 * ui) + 4 * ui
+    return Plan(FAR_LAUNCH, sample, clock_first_rise, tx_first_rise)
 
 
 # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
@@ -555,14 +550,15 @@ def block_stage(corner):
         runs |= tap_future.result()
     cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
 
-    clock_delay, tx_delay = delays(corner, runs["timing"].folder)
+    tx_delay = delays(corner, runs["timing"].folder)[1]
     far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
     centre = far_centre(corner, runs["far"].folder, far_launch)
     pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
                                               echo_start)
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
     slicers = slicer.model_terms(slicer_ranges)
-    params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
+    params = model_params(corner, runs, far_launch, step_at, far, centre, pulses, levels, crosstalk, clock, slicers,
+                          cal)
     supplies = timing_supplies(corner, runs["timing"].folder)
     return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers,
                   slicer.range_figures(slicer_ranges), cpu)
@@ -598,7 +594,7 @@ def echo_pulses(corner, folders, start, count=BALANCE_CODES):
     return filled, levels, cursors
 
 
-def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, crosstalk, clock, slicers, cal):
+def model_params(corner, runs, far_launch, step_at, far, centre, echo, echo_levels, crosstalk, clock, slicers, cal):
     from noonecho import model
 
     ui = corner.ui
@@ -644,7 +640,7 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
         tap_wave_start_ps=TAP_WAVE_START * 1e12,
         tap_rise_mv=[list(off["rising"] * 1e3), list(full["rising"] * 1e3)],
         tap_fall_mv=[list(off["falling"] * 1e3), list(full["falling"] * 1e3)],
-        xtalk_launch_ps=NEIGHBOUR_PHASE * ui * 1e12, notes=notes)
+        xtalk_launch_ps=NEIGHBOUR_PHASE * ui * 1e12, far_centre_ps=centre * 1e12, notes=notes)
     params.check()
     return params
 
@@ -676,14 +672,13 @@ def calibration_legs(cal, vdd):
 def phase_tables(corner, clock):
     """Sampling instant at each rx phase code and our pad edge at each tx phase code, from the far bit's launch.
 
-    The bench launches every corner at the phases that put the tt clock tables' codes TT_RX_CODE and TT_TX_CODE on
-    the far pulse's peak and half a UI from it, so each corner's own tables move them from there."""
-    ui = corner.ui
-    sample = TT_FAR_CENTRE + np.asarray(clock.t_s.delays) - TT_CLOCK_DELAY
-    edge = TT_FAR_CENTRE + ui / 2 + np.asarray(clock.t_e.delays) - TT_TX_DELAY
-    # the clock repeats every UI with the slicers swapped, and our edges every UI
-    sample -= np.round((sample[len(sample) // 2] - TT_FAR_CENTRE) / ui) * ui
-    edge -= np.round((edge[len(edge) // 2] - TT_FAR_CENTRE - ui / 2) / ui) * ui
+    The plan puts the forwarded clock's source edge and ck0's on the far bit's launch edge, so
+    the clock path's delays t_s and the TX path's t_e are the instants themselves. The rx table stays a
+    circle of rising instants over one clock period, which the model folds around the far centre."""
+    sample = np.asarray(clock.t_s.delays, dtype=float)
+    edge = np.asarray(clock.t_e.delays, dtype=float)
+    if np.any(np.diff(sample) <= 0) or sample[-1] - sample[0] >= 2 * corner.ui:
+        raise BenchError("the rx clock table does not rise within one clock period")
     return sample, edge
 
 
@@ -760,6 +755,71 @@ def block_figures(corner, blocks, codes):
     say("tap_lag_ps", blocks.params.tap_lag_ps)
 
 
+# LAUNCH STAGE
+# The forwarded clock moved against the far data by k period / 8, k = 0 .. 7, as a package's skew would
+# move it, and both ends retrained on the model from the block runs at hand. Our TX clocks keep their
+# relation to the forwarded clock, as in the lane deck, so once the rx code has found the far centre our
+# edge sits at a new place for each launch and the tx sweep is tried at eight places as well.
+LAUNCHES = 8
+
+
+@dataclass
+class Launch:
+    shift_ps: float
+    figures: dict
+    offset_ps: float
+
+
+def launch_params(params, shift_ps):
+    """The parameters with every rx code's instant and every tx code's edge moved by shift_ps."""
+    sample = np.asarray(params.sample_ps, dtype=float) + shift_ps
+    edge = np.asarray(params.edge_ps, dtype=float) + shift_ps
+    notes = params.notes + [f"forwarded clock and our TX clocks launched {shift_ps:.1f} ps after the far data's edge"]
+    return replace(params, sample_ps=list(sample), edge_ps=list(edge), notes=notes)
+
+
+def launch_stage(corner, blocks):
+    from noonecho import model
+
+    period_ps = 2 * corner.ui * 1e12
+    folder = corner.folder / "launches"
+    launches, cpu = [], 0.0
+    for k in range(LAUNCHES):
+        shift_ps = k * period_ps / LAUNCHES
+        params = launch_params(blocks.params, shift_ps)
+        run_folder = folder / f"launch_{k}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        model.write_params(params, run_folder / "params.txt")
+        run = model.run_bench(run_folder / "params.txt", run_folder, assertions_fail=False)
+        cpu += run.build_cpu_seconds + run.cpu_seconds
+        code = int(run.figures["rx_phase_code"])
+        offset = measure.sampling_offset(params.sample_ps[code], params.far_centre_ps, params.ui_ps)
+        launches.append(Launch(shift_ps, run.figures, offset))
+    return launches, cpu
+
+
+def launch_figures(launches):
+    """Each launch's record, then the failures and the worst margin over all of them; the last two only when
+    no launch met an assertion, so that an unmeasured launch fails its rows."""
+    if len(launches) != LAUNCHES:
+        raise BenchError(f"{len(launches)} launches of {LAUNCHES}")
+    for k, launch in enumerate(launches):
+        figures = launch.figures
+        say(f"launch_{k}_shift_ps", launch.shift_ps)
+        for name in ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "balance_code", "tap_code",
+                     "model_assertions"):
+            say(f"launch_{k}_{name}", figures[name])
+        say(f"launch_{k}_sampling_offset_ps", launch.offset_ps)
+    assertions = sum(launch.figures["model_assertions"] for launch in launches)
+    say("launch_assertions", assertions)
+    if assertions:
+        print(f"lane bench: the launches met {assertions:g} model assertions, so launch_failures and "
+              "launch_margin_mv are not given", file=sys.stderr)
+        return
+    say("launch_failures", sum(launch.figures["model_failures"] for launch in launches))
+    say("launch_margin_mv", min(launch.figures["margin_mv"] for launch in launches))
+
+
 # LANE STAGE
 
 def lane_stage(corner, blocks, trained, word_count, silent_word_count):
@@ -767,7 +827,7 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
 
     ui, vdd = corner.ui, corner.vdd
     codes = trained.codes
-    plan = plan_timing(corner)
+    plan = plan_timing(corner, blocks.far_centre)
     corner.drive = (codes["pu"], codes["pd"])
     bit_count = int((plan.tx_first_rise + word_count * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
@@ -1027,6 +1087,10 @@ def main():
         slicer.main(corner)
         return
     blocks, trained = shared_stages(corner)
+    if arguments.bench == "model":
+        launches, cpu = launch_stage(corner, blocks)
+        say("launch_cpu_minutes", cpu / 60)
+        launch_figures(launches)
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

@@ -362,8 +362,10 @@ BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_co
                  "margin_noise_mv", "margin_jitter_ps", "model_assertions")
 
 
-def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
-    """Both ends of training logic on the model; the figures of end A."""
+def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, assertions_fail=True):
+    """Both ends of training logic on the model; the figures of end A.
+
+    A caller that counts the assertions itself passes assertions_fail=False."""
     plusargs = [f"params={Path(params_path).resolve()}"]
     if trace:
         plusargs.append(f"trace={Path(trace).resolve()}")
@@ -371,7 +373,7 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
         plusargs.append(f"bathtub={Path(bathtub).resolve()}")
     run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
                     plusargs, BENCH_FIGURES, timeout, simulator="verilator")
-    if run.figures["model_assertions"]:
+    if assertions_fail and run.figures["model_assertions"]:
         raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
     return run
 

@@ -144,11 +144,19 @@ def test_tap_pins_sign_and_magnitude():
         lane.tap_pins(32)
 
 
-def test_plan_places_clock_on_centre_and_edges_between():
-    plan = lane.plan_timing(corner(Path(".")), 288e-12, 61e-12, 530e-12)
-    assert (plan.clock_first_rise + 288e-12 - plan.sample) % (2 * UI) == pytest.approx(0, abs=1e-15)
-    edge = (plan.tx_first_rise + 61e-12 - plan.sample) % UI
-    assert edge == pytest.approx(UI / 2, abs=1e-15)
+@pytest.mark.parametrize("rate", [2e9, 2.5e9])
+def test_plan_launches_both_clocks_on_the_far_edges(rate):
+    corner_ = lane.Corner("tt", VDD, Path("header.spice"), Path("cells.spice"), Path("."), rate)
+    ui = 1 / rate
+    plan = lane.plan_timing(corner_, 306e-12)
+    assert plan.sample - plan.far_launch == pytest.approx(306e-12, abs=1e-16)
+    # the forwarded clock's source rises on a far launch edge, not on the far centre, and ck0 likewise
+    assert (plan.far_launch - plan.clock_first_rise) % (2 * ui) == pytest.approx(0, abs=1e-15)
+    assert (plan.far_launch - plan.tx_first_rise) % (4 * ui) == pytest.approx(0, abs=1e-15)
+    assert 0 < plan.clock_first_rise < plan.far_launch and 0 < plan.tx_first_rise < plan.far_launch
+    moved = lane.plan_timing(corner_, 306e-12, launch=125e-12)
+    assert (moved.clock_first_rise - plan.clock_first_rise) % (2 * ui) == pytest.approx(125e-12, abs=1e-15)
+    assert moved.tx_first_rise == plan.tx_first_rise and moved.sample == plan.sample
 
 
 # FAR BITS AT THE SAMPLING INSTANTS
@@ -336,7 +344,7 @@ def test_lane_deck_stops_on_other_errors_and_after_the_last_solver(tmp_path, mon
 
 def test_lane_deck_options_follow_the_solver():
     corner_ = corner(Path("."))
-    plan = lane.plan_timing(corner_)
+    plan = lane.plan_timing(corner_, 347.5e-12)
     codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
              "tx_phase": 14}
     words = [0x1234, 0x5678]
@@ -361,7 +369,7 @@ def test_lane_deck_pins_follow_the_widths(monkeypatch, phase_bits, balance_bits)
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 2 ** balance_bits - 1, "tap": -1, "trim_even": 31, "trim_odd": 31,
              "rx_phase": 2 ** phase_bits - 1, "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80)[0])
     pins = text.split("xslice ", 1)[1].split(" slice\n", 1)[0]
     for name, bits in (("balance", balance_bits), ("rx_phase", phase_bits), ("tx_phase", phase_bits)):
         assert f" {name}{bits - 1} " in pins and f" {name}{bits} " not in pins
@@ -533,7 +541,7 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
              "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80)[0])
     assert "wrdata lane_tap.txt v(xslice.tap_data_rx)" in text
     assert "tap_data" not in text.split("wrdata lane.txt", 1)[1].split("\n", 1)[0]
     with pytest.raises(Exception):
@@ -543,17 +551,72 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     assert lane.lane_tap_data(tmp_path).at([0.6e-9])[0] == pytest.approx(VDD)
 
 
-def test_phase_tables_take_every_code():
+def clock_tables(t_s, t_e):
     from types import SimpleNamespace
 
+    return SimpleNamespace(t_s=SimpleNamespace(delays=np.asarray(t_s)), t_e=SimpleNamespace(delays=np.asarray(t_e)))
+
+
+def test_phase_tables_take_the_clock_paths_own_delays():
+    # a circle of 64 codes over one clock period less one step, and a tx line over one UI plus spread
+    t_s = 610e-12 + 2 * UI / 64 * np.arange(64)
+    t_e = 40e-12 + 11e-12 * np.arange(64)
+    sample, edge = lane.phase_tables(corner(Path(".")), clock_tables(t_s, t_e))
+    assert sample == pytest.approx(t_s, abs=1e-18) and edge == pytest.approx(t_e, abs=1e-18)
     for count in (32, 64):
         steps = np.linspace(0, 420e-12, count)
-        clock = SimpleNamespace(t_s=SimpleNamespace(delays=lane.TT_CLOCK_DELAY - 200e-12 + steps),
-                                t_e=SimpleNamespace(delays=lane.TT_TX_DELAY - 150e-12 + steps))
-        sample, edge = lane.phase_tables(corner(Path(".")), clock)
+        sample, edge = lane.phase_tables(corner(Path(".")), clock_tables(700e-12 + steps, 30e-12 + steps))
         assert len(sample) == len(edge) == count
-        assert np.all(np.diff(sample) > 0)
-        assert sample[count // 2] - lane.TT_FAR_CENTRE == pytest.approx(steps[count // 2] - 200e-12)
+
+
+@pytest.mark.parametrize("t_s", [np.linspace(0, 2 * UI, 64), np.linspace(400e-12, 0, 64)])
+def test_phase_tables_refuse_a_table_that_is_no_circle(t_s):
+    with pytest.raises(lane.BenchError):
+        lane.phase_tables(corner(Path(".")), clock_tables(t_s, np.linspace(0, 600e-12, 64)))
+
+
+# EIGHT LAUNCHES
+
+def test_launch_params_move_both_tables():
+    from noonecho import model
+
+    params = model.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
+    moved = lane.launch_params(params, 375.0)
+    assert np.asarray(moved.sample_ps) - np.asarray(params.sample_ps) == pytest.approx(375.0)
+    assert np.asarray(moved.edge_ps) - np.asarray(params.edge_ps) == pytest.approx(375.0)
+    assert moved.far_centre_ps == params.far_centre_ps and moved.far_pulse_mv == params.far_pulse_mv
+
+
+def launch(failures, margin, assertions=0, code=20):
+    figures = {"model_failures": failures, "margin_mv": margin, "rx_phase_code": code, "tx_phase_code": 30,
+               "balance_code": 25, "tap_code": -1, "model_assertions": assertions}
+    return lane.Launch(0.0, figures, 3.0)
+
+
+def said(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("margins", [(31.0, 12.5), (12.5, 31.0)])
+def test_launch_figures_take_the_sum_and_the_worst(capsys, margins):
+    launches = [launch(0, 40.0)] * 6 + [launch(2, margins[0]), launch(1, margins[1])]
+    lane.launch_figures(launches)
+    figures = said(capsys)
+    assert float(figures["launch_failures"]) == 3
+    assert float(figures["launch_margin_mv"]) == 12.5
+    assert float(figures["launch_6_margin_mv"]) == margins[0]
+
+
+def test_launch_figures_leave_the_rows_unmeasured_after_an_assertion(capsys):
+    lane.launch_figures([launch(0, 40.0)] * 7 + [launch(0, 40.0, assertions=1)])
+    figures = said(capsys)
+    assert float(figures["launch_assertions"]) == 1
+    assert "launch_failures" not in figures and "launch_margin_mv" not in figures
+
+
+def test_launch_figures_want_eight_launches():
+    with pytest.raises(lane.BenchError):
+        lane.launch_figures([launch(0, 40.0)] * 7)
 
 
 def test_timing_deck_follows_the_widths(monkeypatch):
