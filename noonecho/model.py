@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -280,8 +280,15 @@ def verilator_build(top, files, overrides, timeout):
     return binary
 
 
-def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus"):
-    """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails."""
+# the model's own assertion messages, which it also counts in model_assertions
+ASSERTION = "ERROR link_model: "
+
+
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus",
+              assertions_counted=False):
+    """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails.
+
+    With assertions_counted the model's assertion messages are left to the caller, which reads their count."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = [str(Path(source).resolve()) for source in sources]
@@ -305,7 +312,8 @@ def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, par
     cpu = _cpu(before)
     output = simulation.stdout
     (folder / f"{top}.log").write_text(output)
-    alarms = [line for line in output.splitlines() if ALARM.search(line)]
+    alarms = [line for line in output.splitlines()
+              if ALARM.search(line) and not (assertions_counted and line.startswith(ASSERTION))]
     if simulation.returncode or alarms:
         raise ModelError(f"{top} failed (exit {simulation.returncode}): "
                          f"{alarms[0] if alarms else output.strip()[-800:]}")
@@ -329,7 +337,7 @@ def _run(command, folder, timeout):
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
-        if " = " not in line:
+        if " = " not in line or line.startswith(ASSERTION):
             continue
         match = FIGURE.match(line)
         if not match:
@@ -372,10 +380,79 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, asser
     if bathtub:
         plusargs.append(f"bathtub={Path(bathtub).resolve()}")
     run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
-                    plusargs, BENCH_FIGURES, timeout, simulator="verilator")
+                    plusargs, BENCH_FIGURES, timeout, simulator="verilator", assertions_counted=not assertions_fail)
     if assertions_fail and run.figures["model_assertions"]:
         raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
     return run
+
+
+# EIGHT LAUNCHES
+# The forwarded clock moved against the far data by k period / 8, k = 0 .. 7, as a package's skew would
+# move it, and both ends retrained. Our TX clocks keep their relation to the forwarded clock, as in the
+# lane deck, so once the rx code has found the far centre our edge sits at a new place for each launch
+# and the tx sweep is tried at eight places as well.
+LAUNCHES = 8
+
+
+@dataclass
+class Launch:
+    shift_ps: float
+    figures: dict
+    offset_ps: float      # folded instant at the trained rx code against the far centre
+
+
+def launch_params(params, shift_ps):
+    """The parameters with every rx code's instant and every tx code's edge moved by shift_ps."""
+    sample = np.asarray(params.sample_ps, dtype=float) + shift_ps
+    edge = np.asarray(params.edge_ps, dtype=float) + shift_ps
+    notes = params.notes + [f"forwarded clock and our TX clocks launched {shift_ps:.1f} ps after the far data's edge"]
+    return replace(params, sample_ps=list(sample), edge_ps=list(edge), format=FORMAT, notes=notes)
+
+
+def folded_offset(sample_ps, centre_ps, ui_ps):
+    return (sample_ps - centre_ps + ui_ps / 2) % ui_ps - ui_ps / 2
+
+
+def run_launches(params, folder, timeout=3600):
+    """Both ends trained at each launch; the model's assertions are counted in each launch's figures."""
+    folder = Path(folder)
+    period_ps = 2 * params.ui_ps
+    launches, cpu = [], 0.0
+    for k in range(LAUNCHES):
+        shift_ps = k * period_ps / LAUNCHES
+        moved = launch_params(params, shift_ps)
+        run_folder = folder / f"launch_{k}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        write_params(moved, run_folder / "params.txt")
+        run = run_bench(run_folder / "params.txt", run_folder, timeout=timeout, assertions_fail=False)
+        cpu += run.build_cpu_seconds + run.cpu_seconds
+        code = int(run.figures["rx_phase_code"])
+        offset = folded_offset(moved.sample_ps[code], moved.far_centre_ps, moved.ui_ps)
+        launches.append(Launch(shift_ps, run.figures, offset))
+    return launches, cpu
+
+
+LAUNCH_FIGURES = ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "balance_code", "tap_code",
+                  "model_assertions")
+
+
+def launch_figures(launches):
+    """Each launch's record, then the failures and the worst margin over all of them, as name and value pairs.
+
+    The last two are left out when a launch met an assertion, so that its rows fail as not measured."""
+    if len(launches) != LAUNCHES:
+        raise ModelError(f"{len(launches)} launches of {LAUNCHES}")
+    figures = []
+    for k, launch in enumerate(launches):
+        figures.append((f"launch_{k}_shift_ps", launch.shift_ps))
+        figures += [(f"launch_{k}_{name}", launch.figures[name]) for name in LAUNCH_FIGURES]
+        figures.append((f"launch_{k}_sampling_offset_ps", launch.offset_ps))
+    assertions = sum(launch.figures["model_assertions"] for launch in launches)
+    figures.append(("launch_assertions", assertions))
+    if not assertions:
+        figures.append(("launch_failures", sum(launch.figures["model_failures"] for launch in launches)))
+        figures.append(("launch_margin_mv", min(launch.figures["margin_mv"] for launch in launches)))
+    return figures
 
 
 # REPLAY
@@ -468,7 +545,15 @@ def main():
     bench.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
     bench.add_argument("--trace", type=Path, help="codes of end A lane 0 against UI")
     bench.add_argument("--bathtub", type=Path, help="margin of end A lane 0 against the sampling instant")
+    launches = commands.add_parser("launches", help="both ends trained at eight launches of the forwarded clock")
+    launches.add_argument("params", type=Path)
+    launches.add_argument("--folder", type=Path, default=ROOT / "build" / "model_launches")
     arguments = parser.parse_args()
+    if arguments.command == "launches":
+        found, cpu = run_launches(read_params(arguments.params), arguments.folder)
+        for name, value in launch_figures(found):
+            print(f"{name} = {value:.4g}")
+        print(f"launch_cpu_s = {cpu:.1f}")
     if arguments.command == "bench":
         run = run_bench(arguments.params, arguments.folder, arguments.trace, arguments.bathtub)
         for line in run.output.splitlines():
