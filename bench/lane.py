@@ -373,16 +373,15 @@ class Plan:
 # The forwarded clock is launched edge-aligned with the far end's data at every corner, its source rising
 # on a far bit's launch edge, as a transmitter forwards it. Our own ck0 rises on the same edges. Neither is
 # tuned: the phase codes that the logic finds place the sampling instant and our edge, as in the product.
-# launch moves the forwarded clock alone against both.
 FAR_LAUNCH = 4e-9
 
 
-def plan_timing(corner, far_centre, launch=0.0):
+def plan_timing(corner, far_centre):
     """Source edges of the forwarded clock and of ck0 on the far data's launch edges; far bit n is taken
     at the sampling instant nearest far_launch + far_centre + n ui, which folds every instant into one UI."""
     ui = corner.ui
     sample = FAR_LAUNCH + far_centre
-    clock_first_rise = (FAR_LAUNCH + launch) % (2 * ui) + 2 * ui
+    clock_first_rise = FAR_LAUNCH % (2 * ui) + 2 * ui
     tx_first_rise = FAR_LAUNCH % (4 * ui) + 4 * ui
     return Plan(FAR_LAUNCH, sample, clock_first_rise, tx_first_rise)
 
@@ -704,7 +703,12 @@ def model_stage(corner, blocks):
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.txt"
     model.write_params(blocks.params, params_path)
-    run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt")
+    # Assertions stop the bench only once every figure is printed, for the record; see main.
+    run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt",
+                          assertions_fail=False)
+    for line in run.output.splitlines():
+        if line.startswith(model.ASSERTION):
+            print(f"lane bench: {line}", file=sys.stderr)
     figures = run.figures
     codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
     # the block runs drove the pad at the codes of the same rule on the same tables
@@ -721,6 +725,7 @@ def model_stage(corner, blocks):
     say("main_mv", figures["main_mv"])
     say("isi_signed_mv", figures["isi_signed_mv"])
     say("isi_abs_mv", figures["isi_abs_mv"])
+    say("model_assertions", figures["model_assertions"])
     block_figures(corner, blocks, codes)
     return Trained(codes, params_path, figures)
 
@@ -756,68 +761,18 @@ def block_figures(corner, blocks, codes):
 
 
 # LAUNCH STAGE
-# The forwarded clock moved against the far data by k period / 8, k = 0 .. 7, as a package's skew would
-# move it, and both ends retrained on the model from the block runs at hand. Our TX clocks keep their
-# relation to the forwarded clock, as in the lane deck, so once the rx code has found the far centre our
-# edge sits at a new place for each launch and the tx sweep is tried at eight places as well.
-LAUNCHES = 8
-
-
-@dataclass
-class Launch:
-    shift_ps: float
-    figures: dict
-    offset_ps: float
-
-
-def launch_params(params, shift_ps):
-    """The parameters with every rx code's instant and every tx code's edge moved by shift_ps."""
-    sample = np.asarray(params.sample_ps, dtype=float) + shift_ps
-    edge = np.asarray(params.edge_ps, dtype=float) + shift_ps
-    notes = params.notes + [f"forwarded clock and our TX clocks launched {shift_ps:.1f} ps after the far data's edge"]
-    return replace(params, sample_ps=list(sample), edge_ps=list(edge), notes=notes)
-
 
 def launch_stage(corner, blocks):
+    """Both ends retrained on the model at eight launches of the forwarded clock over one clock period."""
     from noonecho import model
 
-    period_ps = 2 * corner.ui * 1e12
-    folder = corner.folder / "launches"
-    launches, cpu = [], 0.0
-    for k in range(LAUNCHES):
-        shift_ps = k * period_ps / LAUNCHES
-        params = launch_params(blocks.params, shift_ps)
-        run_folder = folder / f"launch_{k}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        model.write_params(params, run_folder / "params.txt")
-        run = model.run_bench(run_folder / "params.txt", run_folder, assertions_fail=False)
-        cpu += run.build_cpu_seconds + run.cpu_seconds
-        code = int(run.figures["rx_phase_code"])
-        offset = measure.sampling_offset(params.sample_ps[code], params.far_centre_ps, params.ui_ps)
-        launches.append(Launch(shift_ps, run.figures, offset))
-    return launches, cpu
-
-
-def launch_figures(launches):
-    """Each launch's record, then the failures and the worst margin over all of them; the last two only when
-    no launch met an assertion, so that an unmeasured launch fails its rows."""
-    if len(launches) != LAUNCHES:
-        raise BenchError(f"{len(launches)} launches of {LAUNCHES}")
-    for k, launch in enumerate(launches):
-        figures = launch.figures
-        say(f"launch_{k}_shift_ps", launch.shift_ps)
-        for name in ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "balance_code", "tap_code",
-                     "model_assertions"):
-            say(f"launch_{k}_{name}", figures[name])
-        say(f"launch_{k}_sampling_offset_ps", launch.offset_ps)
-    assertions = sum(launch.figures["model_assertions"] for launch in launches)
-    say("launch_assertions", assertions)
-    if assertions:
-        print(f"lane bench: the launches met {assertions:g} model assertions, so launch_failures and "
-              "launch_margin_mv are not given", file=sys.stderr)
-        return
-    say("launch_failures", sum(launch.figures["model_failures"] for launch in launches))
-    say("launch_margin_mv", min(launch.figures["margin_mv"] for launch in launches))
+    launches, cpu = model.run_launches(blocks.params, corner.folder / "launches")
+    say("launch_cpu_minutes", cpu / 60)
+    for name, value in model.launch_figures(launches):
+        say(name, value)
+    if any(launch.figures["model_assertions"] for launch in launches):
+        print("lane bench: a launch met model assertions, so launch_failures and launch_margin_mv are not given",
+              file=sys.stderr)
 
 
 # LANE STAGE
@@ -1088,9 +1043,9 @@ def main():
         return
     blocks, trained = shared_stages(corner)
     if arguments.bench == "model":
-        launches, cpu = launch_stage(corner, blocks)
-        say("launch_cpu_minutes", cpu / 60)
-        launch_figures(launches)
+        launch_stage(corner, blocks)
+    if trained.figures["model_assertions"]:
+        raise BenchError(f"the model bench met {trained.figures['model_assertions']:g} assertion failures")
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

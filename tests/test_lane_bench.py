@@ -154,9 +154,6 @@ def test_plan_launches_both_clocks_on_the_far_edges(rate):
     assert (plan.far_launch - plan.clock_first_rise) % (2 * ui) == pytest.approx(0, abs=1e-15)
     assert (plan.far_launch - plan.tx_first_rise) % (4 * ui) == pytest.approx(0, abs=1e-15)
     assert 0 < plan.clock_first_rise < plan.far_launch and 0 < plan.tx_first_rise < plan.far_launch
-    moved = lane.plan_timing(corner_, 306e-12, launch=125e-12)
-    assert (moved.clock_first_rise - plan.clock_first_rise) % (2 * ui) == pytest.approx(125e-12, abs=1e-15)
-    assert moved.tx_first_rise == plan.tx_first_rise and moved.sample == plan.sample
 
 
 # FAR BITS AT THE SAMPLING INSTANTS
@@ -573,50 +570,6 @@ def test_phase_tables_take_the_clock_paths_own_delays():
 def test_phase_tables_refuse_a_table_that_is_no_circle(t_s):
     with pytest.raises(lane.BenchError):
         lane.phase_tables(corner(Path(".")), clock_tables(t_s, np.linspace(0, 600e-12, 64)))
-
-
-# EIGHT LAUNCHES
-
-def test_launch_params_move_both_tables():
-    from noonecho import model
-
-    params = model.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
-    moved = lane.launch_params(params, 375.0)
-    assert np.asarray(moved.sample_ps) - np.asarray(params.sample_ps) == pytest.approx(375.0)
-    assert np.asarray(moved.edge_ps) - np.asarray(params.edge_ps) == pytest.approx(375.0)
-    assert moved.far_centre_ps == params.far_centre_ps and moved.far_pulse_mv == params.far_pulse_mv
-
-
-def launch(failures, margin, assertions=0, code=20):
-    figures = {"model_failures": failures, "margin_mv": margin, "rx_phase_code": code, "tx_phase_code": 30,
-               "balance_code": 25, "tap_code": -1, "model_assertions": assertions}
-    return lane.Launch(0.0, figures, 3.0)
-
-
-def said(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-
-
-@pytest.mark.parametrize("margins", [(31.0, 12.5), (12.5, 31.0)])
-def test_launch_figures_take_the_sum_and_the_worst(capsys, margins):
-    launches = [launch(0, 40.0)] * 6 + [launch(2, margins[0]), launch(1, margins[1])]
-    lane.launch_figures(launches)
-    figures = said(capsys)
-    assert float(figures["launch_failures"]) == 3
-    assert float(figures["launch_margin_mv"]) == 12.5
-    assert float(figures["launch_6_margin_mv"]) == margins[0]
-
-
-def test_launch_figures_leave_the_rows_unmeasured_after_an_assertion(capsys):
-    lane.launch_figures([launch(0, 40.0)] * 7 + [launch(0, 40.0, assertions=1)])
-    figures = said(capsys)
-    assert float(figures["launch_assertions"]) == 1
-    assert "launch_failures" not in figures and "launch_margin_mv" not in figures
-
-
-def test_launch_figures_want_eight_launches():
-    with pytest.raises(lane.BenchError):
-        lane.launch_figures([launch(0, 40.0)] * 7)
 
 
 def test_timing_deck_follows_the_widths(monkeypatch):
