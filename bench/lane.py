@@ -467,7 +467,8 @@ def sampling_instants(corner, waves, start, stop):
 
 
 def far_bits_at(plan, corner, instants, far_bits):
-    """The far bit that each sampling instant belongs to, from the planned arrival."""
+    """The far bit whose centre lies within half a UI of each sampling instant: every instant is folded
+    around the far centre, so the slicers' order on the rx circle does not matter."""
     index = np.round((instants - plan.sample) / corner.ui).astype(int)
     if index.min() < 0 or index.max() >= len(far_bits):
         raise BenchError("a sampling instant falls outside the far end's bits")

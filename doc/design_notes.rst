@@ -1291,3 +1291,86 @@ tx_path with the predrive
    before, and its tap_lag figures include the predrive (203 to 221 ps at tt, 313 to 334 ps at ss,
    137 to 140 ps at ff, with tap's light load in that deck). Its rows hold at tt, ss and ff (signoff
    sim signoff/lane.toml tx_path).
+
+Launch, folding and training at any skew
+----------------------------------------
+
+The lane bench launches the forwarded clock edge-aligned with the far end's data at every corner: the
+clock's source rises on a far bit's launch edge, and our own ck0 rises on the same edges. Nothing is
+tuned on the model. Each corner's model tables come from that corner's own clock tables, so the
+sampling instant of rx code c is the clock path's delay t_s(c) from the forwarded clock's source edge,
+and our pad edge at tx code c is the TX path's delay t_e(c) from ck0's source edge, both counted from
+the far bit's launch. The far centre (midway between the far pulse's half-height points) is measured
+in the far run at the same corner and rate and is written to the model's parameters
+(``far_centre_ps``, parameter format 3). Formats 1 and 2 take it from their own far pulse.
+
+The rx table is a circle: 64 rising instants over at most one clock period, with code 63 to code 0 one
+more step. The circle passes every instant twice, one UI apart with the even and odd slicers swapped,
+and the search may end on either run. We therefore fold each instant modulo one UI around the far
+centre:
+
+- the model folds its rx table at start-up and takes the folded instant for the far cursors, the
+  crosstalk, the statistical margin (with its -30, 0 and +30 ps skews) and the replay. The echo and the
+  tap already took their phase modulo one UI.
+- the model asserts, for every lane linked at both ends, that the folded instant at the trained rx
+  code lies within 25 ps of the far centre. The assertion is counted with the model's others, and
+  the bench prints all its figures before it stops on it.
+- the lane bench gives each sampling instant the far bit whose centre lies within half a UI of it, so
+  ``sampling_offset_ps``, ``edge_to_sample_ps`` and ``tap_edge_to_sample_ps`` are taken on folded
+  instants. ``measure.sampling_offset`` folds both slicers' instants together, in either order.
+
+The start-up checks follow the circle. The rx table must rise with the code and span less than one
+clock period, and the far pulse must be positive at its centre (instead of at the mid code). The tx
+table stays a line of 64 codes over one UI plus the path's spread.
+
+Eight launch phases
+   The model bench also retrains both ends at eight launches over one clock period, the forwarded clock
+   moved by k period / 8 (k = 0 to 7) against the far data, on its own block runs (about 3 CPU s a
+   launch). Our TX clocks keep their relation to the forwarded clock, as in the lane deck, so our edge
+   lands at a new place against the far data at each launch and the tx sweep is tried at eight places
+   too. ``launch_failures`` sums the lanes that did not link over the eight launches, and
+   ``launch_margin_mv`` is the worst margin, for the rows model_launch_training and launch_margin. A
+   launch that meets an assertion leaves both figures unprinted, so the rows fail as not measured.
+   Launches k and k + 4 differ by one UI, which the folding maps onto the same instants, so on a
+   uniform circle they give the same figures.
+
+The table below gives the eight launches on two parameter sets. The circle is the tt parameter file of
+the logic bench with its rx table replaced by 64 codes of 15.6 ps from 282 ps
+(``tests/cases/model_params_tt_circle.txt``, run with ``python3 noonecho/model.py launches``). Its far
+pulse and echo come from the 5-bit front end, so its margins are not the lane's. The RC line is the
+model bench at tt with this bench's own block runs (``signoff sim -j 2 --out build/signoff/fold -D
+lane_bench=model signoff/lane.toml model --corner tt``), on the present 400 ps rx line. Each entry is
+the rx code, the folded offset from the far centre and the margin at 1e-12, all of the model.
+
+======  =====================  ========================================
+Launch  Circle                 RC line at tt
+======  =====================  ========================================
+0       36, -10.4 ps, 79.5 mV  14, +127.3 ps, -37.2 mV, 16 assertions
+1       29, +5.2 ps, 80.8 mV   40, -77.5 ps, 32.7 mV, 16 assertions
+2       20, -10.4 ps, 80.0 mV  31, -16.2 ps, 34.7 mV
+3       45, +5.2 ps, 76.1 mV   23, +62.0 ps, -51.6 mV, 8 lanes failed
+4 to 7  as 0 to 3              as 0 to 3
+======  =====================  ========================================
+
+On the circle every lane of both ends links at every launch, within 10.4 ps of the far centre, and
+launches 0 and 3 end on runs 32 codes apart. On the RC line the launch rows are not measured (64
+assertions), and the model bench stops at its own launch (k = 0) with 16 assertions.
+
+RC line short of the far centre with the edge-aligned launch
+   With the forwarded clock edge-aligned, the tt rx line's 64 instants run from 889 to 1289 ps after
+   the far bit's launch. Folded around the far centre (356.5 ps) they cover 389 to 603 ps and 110 to
+   289 ps, so no code comes nearer the centre than code 0, 33 ps late, and the logic trained code 14,
+   127 ps late, at the end of a run cut by the range. The line covers 400 of the 1000 ps of a clock
+   period. The fix is the rx clock that goes round one whole clock period (a delay-locked quadrature
+   source and a 6-bit phase interpolator), which is being built in rx_clock.
+
+Assertion stopped the bench before its figures
+   The first model bench run with the centre assertion stopped with no figure at all: the model runner
+   treats any assertion message as an alarm, so the bench lost its record of the codes and the margin.
+   The runner can now leave the model's counted assertion messages to the caller, and the bench prints
+   every figure, the launches included, before it exits on the count.
+
+Assertion message read as a figure
+   The model's assertion messages end with "(t = ...)", which the figure parser then refused as a
+   garbled figure line. The parser now passes over the model's assertion lines, which the runner
+   counts or fails on by themselves.

@@ -525,6 +525,30 @@ logic takes the centre of the widest run, which lies off the eye's centre by up 
 The rows need a longer rx line (or a delay-locked line whose range is one clock period) before any
 change of the search can help.
 
+4. The forwarded clock edge-aligned with the far data at every corner, each corner's tables from its
+   own runs, and each instant folded modulo one UI around the far centre (design notes, "Launch,
+   folding and training at any skew"). On the 400 ps line at tt the model trains code 14, +127.3 ps
+   from the far centre (margin -37.2 mV), and its centre assertion stops the model bench with 16
+   assertions (``signoff sim -j 2 --out build/signoff/fold -D lane_bench=model signoff/lane.toml
+   model --corner tt``, 6.6 CPU minutes). The nearest of the line's folded instants is code 0, 33 ps
+   late. The lane was not run.
+
+Training at eight launches (model_launch_training, launch_margin)
+-----------------------------------------------------------------
+
+The model bench retrains both ends with the forwarded clock moved by k period / 8 against the far
+data (k = 0 to 7). Every lane must link at every launch, and the worst margin over the eight must
+keep 20 mV with the margin row's noise, jitter and skew.
+
+1. The 400 ps rx line at tt, edge-aligned launch (the run of attempt 4 above): launches 0, 1, 4
+   and 5 link every lane but sample up to 127 ps from the far centre (64 assertions in all), and
+   launches 3 and 7 leave all 8 lanes unlinked, so neither row is measured. The margins are -37.2,
+   32.7, 34.7 and -51.6 mV for launches 0 to 3 (4 to 7 repeat them). On a circle of 64 codes over
+   one clock period in place of the line (``python3 noonecho/model.py launches
+   tests/cases/model_params_tt_circle.txt``, model, 0.4 CPU minutes) every lane links at every
+   launch within 10.4 ps of the centre, with 76.1 mV at worst on that older parameter set. The rows
+   wait for the delay-locked rx_clock.
+
 Our edge to the next sampling instant (edge_clearance)
 ------------------------------------------------------
 
