@@ -1356,6 +1356,16 @@ On the circle every lane of both ends links at every launch, within 10.4 ps of t
 launches 0 and 3 end on runs 32 codes apart. On the RC line the launch rows are not measured (64
 assertions), and the model bench stops at its own launch (k = 0) with 16 assertions.
 
+The 2.5 Gb/s model now samples on its own far centre (306 ps, against the 347.5 ps that the 2 Gb/s
+bench used to carry). Its main cursor is 171.2 mV with 2.96 mV of signed ISI, beside the far block
+run's 172.6 and 1.98 mV, and its margin 20.3 mV at the trained code, 13.0 ps after the centre. Before,
+the main cursor fell one UI late (6.1 mV) and the margin read -125.3 mV. These figures come from the
+model and the block runs of lane25's stages (rx_front extracted), run by hand at tt as ``python3
+bench/lane.py --bench model --rate 2.5e9`` with the header and netlist of the tt model bench run above
+(6.1 CPU minutes). The transistor lane was not run. Its eight launches at 2.5 Gb/s gave margins of
+20.3, 22.9, -42.8 and 12.2 mV with offsets of +13.0, +31.5, +79.7 and -39.7 ps for launches 0 to 3 (4
+to 7 repeat them), so on the 380 ps line only launch 0 keeps the centre.
+
 RC line short of the far centre with the edge-aligned launch
    With the forwarded clock edge-aligned, the tt rx line's 64 instants run from 889 to 1289 ps after
    the far bit's launch. Folded around the far centre (356.5 ps) they cover 389 to 603 ps and 110 to
