@@ -165,6 +165,17 @@ def test_far_bits_follow_the_plan():
     assert list(lane.far_bits_at(plan, corner(Path(".")), instants, bits)) == [0, 1, 1, 0]
 
 
+def test_far_bits_fold_around_the_far_centre():
+    # 260 ps after far bit 2's centre is 240 ps before bit 3's, and either slicer's order gives the same bits
+    plan = lane.Plan(far_launch=4e-9, sample=4.3565e-9, clock_first_rise=0, tx_first_rise=0)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    late = plan.sample + np.array([2, 3]) * UI + 260e-12
+    assert list(lane.far_bits_at(plan, corner(Path(".")), late, bits)) == [0, 1]
+    assert list(lane.far_bits_at(plan, corner(Path(".")), late[::-1], bits)) == [1, 0]
+    early = plan.sample + np.array([2, 3]) * UI - 240e-12
+    assert list(lane.far_bits_at(plan, corner(Path(".")), early, bits)) == [1, 0]
+
+
 def test_far_bits_outside_the_stream_fail():
     plan = lane.Plan(far_launch=4e-9, sample=4.53e-9, clock_first_rise=0, tx_first_rise=0)
     with pytest.raises(lane.BenchError):
