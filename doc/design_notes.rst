@@ -1384,3 +1384,10 @@ Assertion message read as a figure
    The model's assertion messages end with "(t = ...)", which the figure parser then refused as a
    garbled figure line. The parser now passes over the model's assertion lines, which the runner
    counts or fails on by themselves.
+
+Logic bench on the folded model
+   The logic bench's widened tt table spans 837 ps, so with the folding its far cursors, margins and
+   crosstalk now take codes past half a UI from the far centre as the run one UI earlier. Its cases
+   were run again (``python3 bench/logic/run.py --jobs 2``, model, 5.7 CPU minutes): 0 failures, 0
+   unknown output bits, the failing calibration flagged, and 2 failed checks in the listed miss
+   phase_cut (two lane ends 2.1 codes early, against three before).
