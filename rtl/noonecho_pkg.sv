@@ -8,6 +8,11 @@ package noonecho_pkg;
   localparam int BALANCE_TOP  = (1 << BALANCE_BITS) - 1;
   localparam logic [PHASE_BITS-1:0]   PHASE_MID   = 1 << (PHASE_BITS - 1);
   localparam logic [BALANCE_BITS-1:0] BALANCE_MID = 1 << (BALANCE_BITS - 1);
+  // Half a UI of tx_clock codes, for a transmit run cut by its range. The step runs from 10.4 ps
+  // (ff) to 14.8 ps (ss), half a UI from 24 to 17 codes. The sign change lies about 15 ps outside
+  // the run from our edge, so 18 codes put our edge about 200 ps from the sample at ff and from the
+  // next edge at ss.
+  localparam int TX_HALF_UI_CODES = 18;
 
   // CAUSES
   localparam logic [3:0] CAUSE_NONE       = 4'd0;

@@ -21,17 +21,21 @@ module phase
 
   localparam int WINDOW_WORDS = 8;
 
-  // The receive sweep passes a code whose every word passes the far checker. The transmit sweep
-  // classes each code by the sign of the echo's agreement with our current bit, and its widest run
-  // of one sign keeps our own edge farthest from the sampling instant. Both centre on the widest
-  // run with a failing code, or a code of the other sign, at each end. A run that meets an end of
-  // the range is an eye cut by the range, and its centre is not the eye's.
+  // The receive sweep passes a code whose every word passes the far checker. Its 64 codes go round
+  // one clock period, so the passing runs lie on a circle, and a run through code 63 goes on at code
+  // 0. The circle holds two runs one UI apart, the same instants with the slicers swapped, and
+  // either will do. Of equal widest runs the one found first from code 0 is kept, a run across the
+  // wrap counting as found last.
   //
-  // A bounded run narrower than a cut one is not a whole eye. It is a burst of errors inside the
-  // eye, or in the transmit sweep the short run of the other sign around our own edge, the worst
-  // place of all. The widest run is then taken, cut or not, as it is where no run is bounded (every
-  // code passes, or the range holds only one crossing). Its centre still passes, so a lane with an
-  // open eye is not failed for it.
+  // A circle on which every code passes shows no crossing of the far data, which an eye narrower
+  // than one UI cannot give. The checker then passes words that are not the far data's (a stuck or
+  // looped input), so the sweep fails like one with no passing code, and the lane retries.
+  //
+  // The transmit sweep classes each code by the sign of the echo's agreement with our current bit.
+  // The sign flickers near our own edge and holds for most of the UI elsewhere, so the widest run of
+  // one sign is centred. Its range is a line, not a circle. A run that spans the whole range has seen
+  // no edge and fails. A widest run cut by an end of the range is placed TX_HALF_UI_CODES from its
+  // bounded end, as the range holds no second crossing of that kind to measure a UI by.
 
   // WINDOW
   // far_good and echo_vote come registered from their words, so the valid flag is delayed to match.
@@ -65,14 +69,18 @@ module phase
 
   // SWEEP
   // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
-  // place, and a bounded run of the same width replaces a cut one as it ends.
+  // place, and in the transmit sweep a bounded run of the same width replaces a cut one as it ends.
+  // head_length counts the passing codes from code 0, for the receive run across the wrap.
+  localparam int CODES = PHASE_TOP + 1;
+  localparam logic [PHASE_BITS:0] HALF_UI = (PHASE_BITS + 1)'(TX_HALF_UI_CODES);
+
   logic [PHASE_BITS-1:0] probe, run_start, best_start;
-  logic [PHASE_BITS:0]   run_length, best_length;
+  logic [PHASE_BITS:0]   run_length, best_length, head_length;
   logic                  run_sign, run_best, best_bounded;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
-  logic                  pass, sign, extend, bounded, take_run, take_bounded;
+  logic                  pass, sign, extend, bounded, take_run, take_bounded, wrap, whole, cut_low, cut_high;
   logic [PHASE_BITS-1:0] next_start, last_start, centre;
-  logic [PHASE_BITS:0]   next_length, last_length;
+  logic [PHASE_BITS:0]   next_length, last_length, wrap_length, high_code;
 
   always_comb begin
     sign        = vote_sum + 10'(echo_vote) >= 0;
@@ -84,11 +92,25 @@ module phase
     // the run before this code ends here, bounded below unless it began at code 0
     bounded      = run_length != '0 && !extend && run_start != '0;
     take_run     = next_length > best_length;
-    take_bounded = bounded && !run_best && !best_bounded && run_length == best_length;
+    take_bounded = transmit && bounded && !run_best && !best_bounded && run_length == best_length;
 
-    last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
-    last_length = take_run ? next_length : best_length;
-    centre      = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
+    // at the last code, the receive run through it joins the run from code 0
+    whole       = next_length == (PHASE_BITS + 1)'(CODES);
+    wrap_length = next_length + head_length;
+    wrap        = !transmit && probe == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0 && head_length != '0
+               && wrap_length > (take_run ? next_length : best_length);
+
+    last_start  = wrap ? next_start : take_run ? next_start : take_bounded ? run_start : best_start;
+    last_length = wrap ? wrap_length : take_run ? next_length : best_length;
+
+    // a cut transmit run is placed from its bounded end
+    cut_low  = transmit && last_start == '0;
+    cut_high = transmit && (PHASE_BITS + 1)'(last_start) + last_length == (PHASE_BITS + 1)'(CODES);
+    high_code = {1'b0, last_start} + HALF_UI - 1'b1;
+    if (cut_low)       centre = last_length > HALF_UI ? PHASE_BITS'(last_length - HALF_UI) : '0;
+    else if (cut_high) centre = high_code[PHASE_BITS] ? '1 : high_code[PHASE_BITS-1:0];
+    else
+      centre = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -96,7 +118,7 @@ module phase
       running  <= 1'b0;
       transmit <= 1'b0;
       probe    <= '0;
-      {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
+      {run_start, best_start, run_length, best_length, head_length, run_sign, run_best, best_bounded} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -111,11 +133,13 @@ module phase
         probe       <= '0;
         run_length  <= '0;
         best_length <= '0;
+        head_length <= '0;
       end else if (measured) begin
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
         run_best   <= take_run || (run_best && extend);
+        if (pass && head_length == (PHASE_BITS + 1)'(probe)) head_length <= head_length + 1'b1;
         if (take_run) begin
           best_start   <= next_start;
           best_length  <= next_length;
@@ -129,7 +153,7 @@ module phase
 
         if (probe == PHASE_BITS'(PHASE_TOP)) begin
           running <= 1'b0;
-          if (last_length == '0) begin
+          if (last_length == '0 || whole) begin
             fail <= 1'b1;
             if (transmit) tx_code <= PHASE_MID;
             else          rx_code <= PHASE_MID;
@@ -146,9 +170,10 @@ module phase
 
   // ACQUISITION
   // While the lane listens for the far end, the receive code takes the middle code and the code a
-  // quarter of the range below it in turns of 32 words. The two lie 0.3 to 0.65 UI apart at every
-  // corner, so the far data's crossing cannot close both, and the far checker locks wherever the
-  // launch phase puts the eye.
+  // quarter of the circle below it in turns of 32 words. An interpolator places codes 16 and 32
+  // exactly half a UI apart at every corner, so the far data's crossing closes both only if the
+  // checker's eye is narrower than half a UI, and the far checker locks wherever the launch phase
+  // puts the eye.
   logic [PHASE_BITS-1:0] listen_code;
 
   assign listen_code = alternate ? PHASE_MID - PHASE_MID / 2 : PHASE_MID;

@@ -22,7 +22,7 @@ LANES = 8
 # test is the reset case in Icarus, and the outputs counted unknown come from that case alone.
 TRAINING_CASES = ("nominal", "skew_a_first", "skew_b_first", "skew_a_first_40", "skew_b_first_40", "late_clock",
                   "lane_drop", "reset_in_link", "retrain_from_tap", "faults", "equal_roles", "far_never_idle",
-                  "phase_low", "phase_high", "phase_cut")
+                  "phase_cut") + tuple(f"launch_{k}" for k in range(8))
 RESET_CASE = "reset"
 CASES = TRAINING_CASES + (RESET_CASE,)
 FLAG_CASE = "faults"
