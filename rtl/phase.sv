@@ -108,7 +108,7 @@ module phase
     cut_high = transmit && (PHASE_BITS + 1)'(last_start) + last_length == (PHASE_BITS + 1)'(CODES);
     high_code = {1'b0, last_start} + HALF_UI - 1'b1;
     if (cut_low)       centre = last_length > HALF_UI ? PHASE_BITS'(last_length - HALF_UI) : '0;
-    else if (cut_high) centre = high_code[PHASE_BITS] ? '1 : high_code[PHASE_BITS-1:0];
+    else if (cut_high) centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
     else
       centre = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
   end

@@ -30,11 +30,7 @@ FLAG_CASE = "faults"
 # KNOWN MISSES
 # A listed case runs with the rest, and its failures are counted apart from the bench's. It must
 # still run and fail, so the bench stops when one is fixed or gone, and the list cannot go stale.
-KNOWN_MISSES = (
-    # Only one crossing of the far data lies inside the rx range, so no run is bounded and the
-    # sweep takes the widest run, which the range cuts. Three of 16 lane ends sample 2.1 codes early.
-    "phase_cut",
-)
+KNOWN_MISSES = ()
 
 RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
                     r"model_assertions (\d+) time_us (\d+)$")
