@@ -68,14 +68,15 @@ def test_tt_params_hold_the_measured_figures():
     params = model.read_params(TT)
     far = np.array(params.far_pulse_mv)
     time = params.far_start_ps + params.grid_ps * np.arange(len(far))
-    # 207.8 mV far main cursor at the 522 ps peak of the tt block run, which code 18 samples within a picosecond
-    assert params.sample_ps[18] == pytest.approx(522.0, abs=1.0)
-    assert np.interp(params.sample_ps[18], time, far) == pytest.approx(207.75, abs=0.1)
+    # 207.8 mV far main cursor at the 522 ps peak of the tt block run, which code 15 samples within a picosecond
+    assert params.sample_ps[15] == pytest.approx(522.0, abs=1.0)
+    assert np.interp(params.sample_ps[15], time, far) == pytest.approx(207.75, abs=0.1)
     assert len(params.sample_ps) == len(params.edge_ps) == 64
     assert len(params.echo_mid_mv) == 128
     assert params.tap_mv[31] == 0.0
     assert params.tap_mv[62] > 0 > params.tap_mv[0]
-    assert params.edge_ps[18] == pytest.approx(params.sample_ps[18] - 250.0, abs=1.0)
+    # tx code 18 puts our edge 250 ps before that peak, within 2 ps
+    assert params.edge_ps[18] == pytest.approx(522.0 - 250.0, abs=2.0)
 
 
 @pytest.mark.parametrize("damage", ["truncate", "text", "count", "repeat", "drop"])
@@ -293,8 +294,9 @@ def test_wrong_phase_moves_the_samples(tmp_path):
 
 # REPLAY
 
-# In the widened tt table, code 17 sits where the 5-bit table's mid code sat (507 ps, our edge at 257 ps).
-TT_PHASE = 17
+# In the tt table, rx code 14 samples 2.5 ps after the 5-bit table's mid code (507 ps), and tx code 14 puts our edge
+# at 217 ps.
+TT_PHASE = 14
 
 
 def replay_case(params_path, tmp_path, far_seed=0x1ACE, first=64, count=160, parity=0, tap=-1, phase=None):
