@@ -491,9 +491,13 @@ module logic_bench;
   endtask
 
   // Launch k moves the instants by k eighths of a clock period. A move of k eighths less one period
-  // is the same clock edge, and keeps the model's instants inside its pulse tables.
+  // is the same clock edge, and keeps the model's instants inside its pulse tables. Once the rx code
+  // has followed the far eye, the model's skew leaves our own edge where it was against the sample,
+  // while in the product the two ends' clocks have any phase. Launch k therefore also moves our edges
+  // by k eighths of a UI, so that the run of one echo sign lies at eight places in the tx range.
   task automatic launch_phase(input int k);
     wait (model.loaded);
+    for (int c = 0; c < PHASE_CODES; c++) model.edge_ps[c] += k * model.ui_ps / 8.0;
     launch(k, k == 0 ? 0.0 : 2.0 * model.ui_ps * (k / 8.0 - 1.0));
   endtask
 
