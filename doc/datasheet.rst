@@ -90,10 +90,13 @@ drops out later is retrained alone while the others stay in it. For the lane in 
 #. Offset trim of both slicers with both drivers idle, majority of 64 decisions a step, accepted only
    with a flip at the final code.
 #. Burst and listen: the first end sends bursts of its PRBS, the second centres its rx phase on a
-   burst and answers, and the first centres on the answer. The rx phase is centred on the passing
-   run of the far checker's error counts with our driver idle.
+   burst and answers, and the first centres on the answer. The rx phase is centred on the widest
+   passing run of the far checker's error counts with our driver idle, on the circle of 64 codes
+   that go round one clock period.
 #. Alignment: the lag at which the received sign follows our toggled full-scale tap.
-#. Transmit sweep of the tx phase, with the far end idle, for our edges clear of the sampling instant.
+#. Transmit sweep of the tx phase, with the far end idle, for our edges clear of the sampling instant:
+   the centre of the widest run of one echo sign, or 18 codes from the bounded end of a run cut by the
+   range.
 #. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
    the previous bit, converged when both stay within one code over 32 updates off the rails.
 #. Hand-over to the second end, which adapts likewise, then link: both ends send and each counts the
@@ -110,7 +113,7 @@ Cause Name               Meaning
 2     no forwarded clock no received word clock
 3     far end active     a PRBS checker locked during the quiet check until its time-out
 4     trim range         a trim search ended without a flip
-5     no eye             no rx phase code passed the far PRBS
+5     no eye             no rx phase code passed the far PRBS, or every code did
 6     alignment          no lag followed the toggled tap
 7     echo range         balance or tap adapted to a rail
 8     link lost          the far checker lost lock, or did not lock, in the link

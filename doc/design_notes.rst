@@ -1291,3 +1291,106 @@ tx_path with the predrive
    before, and its tap_lag figures include the predrive (203 to 221 ps at tt, 313 to 334 ps at ss,
    137 to 140 ps at ff, with tap's light load in that deck). Its rows hold at tt, ss and ff (signoff
    sim signoff/lane.toml tx_path).
+
+Phase search on the circle
+--------------------------
+
+The rx phase code now drives an interpolator whose 64 codes go round one whole clock period (two UI),
+so code 63 is followed by code 0 one step later. The rx sweep measures every code as before (a code
+passes when every word of its window passes the far checker) and takes the centre of the widest
+passing run on that circle. A run that passes code 63 and code 0 is one run. The sweep counts the
+passing codes from code 0 as it goes, and at the last code it adds them to the run that ends there.
+Because the circle has no ends, every eye's run is bounded by failing codes on both sides whatever the
+clock-to-data skew, and the old preference for bounded runs is gone from the rx search.
+
+The circle holds two passing runs one UI (32 codes) apart, the same instants with the even and odd
+slicers swapped. Either is taken, as alignment and the latency absorb the swap. Of two equally wide
+runs the one found first from code 0 is kept, and a run across the wrap counts as found last.
+
+- A sweep with no passing code fails with "no eye", as before.
+- A sweep in which every code passes also fails with "no eye", and the lane retries. An eye narrower
+  than one UI always leaves a crossing on the circle, so a whole passing circle means that the checker
+  is passing words that are not the far data's (a stuck or looped input). There is no eye centre to
+  take in that case.
+
+While a lane listens for the far end, the rx code still takes codes 32 and 16 in turns of 32 words.
+On an interpolator those two codes are quadrant boundaries, exactly half a UI apart at every corner,
+so the far data's crossing can close both only if the checker's eye is narrower than half a UI.
+
+Transmit sweep
+   tx_clock stays a delay line whose range is one UI plus the TX path's spread (650 to about 930 ps
+   over the corners). The sweep classes each code by the sign of the echo's agreement with our
+   current bit. At mid-scale balance the sign holds over most of the UI and flickers over 2 to 3 codes
+   around our own edge, so the widest run of one sign is the one to centre. The rules are:
+
+   - A widest run bounded on both sides by codes of the other sign is centred.
+   - A run that spans the whole range has seen no edge. The sweep fails (cause "time-out", as for its
+     other failures) and the lane retries. It never takes the range's centre.
+   - A widest run that touches an end of the range is placed ``TX_HALF_UI_CODES`` (18 codes) from its
+     bounded end, inside the run, counted from the first code of the other sign.
+
+   Half a UI in codes comes from a constant in ``noonecho_pkg`` and not from the sweep. A sweep that
+   sees two sign changes of the same kind one UI apart also sees the whole run between them, and that
+   bounded run is wider than either end run unless the range covers two UI (it covers at most 1.86
+   UI). So whenever the widest run is cut, the range holds only one change of each kind, and the
+   sweep has nothing to measure a UI by. Near our edge the sign flickers, so changes of the same kind
+   a few codes apart are not a UI either. The tx step runs from 10.4 ps (ff, 654 ps over 63 steps) to
+   14.8 ps (ss, 930 ps), half a UI from 24 to 17 codes, and the sign change lies about 15 ps outside
+   the run from our edge on the model at tt. Sized for the slowest step alone (17 codes), the cut rule
+   would put our edge about 190 ps from the sample at ff. 18 codes give about 200 ps at ff and about
+   220 ps from the next edge at ss. These corner figures are estimates from the tx_clock ranges in the
+   results table, not runs.
+
+Interpolator table of the logic bench
+   ``tests/cases/widen_params.py`` now writes sample_ps as an interpolator's table: 64 codes over
+   exactly 1000 ps from the 5-bit table's code 0 (282.1 ps). Each quadrant of 16 codes mixes two sine
+   clocks in quadrature with linear weights, so its code j lies atan(j / (16 - j)) past the quadrant's
+   start. The step is 10.6 ps at a quadrant's ends and 19.8 ps in its middle. Sine inputs give the
+   widest spread of step that such an interpolator has, so this is the harder shape for a search that
+   counts codes. edge_ps keeps the widened line (837 ps, 13.3 ps a code).
+
+Eight launch phases
+   The logic bench trains both ends at eight launch phases (cases launch_0 to launch_7). Launch k
+   moves every sampling instant of both ends by k eighths of the 1000 ps clock period. The move is
+   applied as k eighths less one period, the same clock edge, which keeps the model's instants inside
+   its pulse tables. Each launch must link every lane of both ends, centre within 2 codes of the eye's
+   centre (either of the two) and leave our edge 200 ps or more from the sampling instant.
+   The results below come from ``python3 bench/logic/run.py --case launch_K`` (model, tt parameters
+   above). The worst centre offset is in codes, the edge is the worst of the 16 lane ends.
+
+   ======  ================  ==============  ==========  =========
+   Launch  rx codes taken    Centre offset   tx codes    Edge (ps)
+   ======  ================  ==============  ==========  =========
+   0       37, 5             -0.2            42 to 43    239
+   1       28, 60            +0.1            38 to 39    243
+   2       21, 53            -0.2            32 to 34    231
+   3       44, 43, 12        -1.0            28 to 30    235
+   4       37, 5             -0.2            24 to 25    237
+   5       28, 60            +0.1            19 to 20    240
+   6       21                -0.2            14 to 16    231
+   7       44, 12            +0.1            48          249
+   ======  ================  ==============  ==========  =========
+
+   Both eyes of the circle are taken at six launches. At launch 6 the widest run of one echo sign is
+   cut at code 0 and at launch 7 at code 63, and the cut rule places the code. The phase_cut case
+   (-94 ps, the cut-eye case of the line) now passes, 0.1 codes from the centre, and has left the
+   list of misses. The phase_low and phase_high cases were dropped. They set an eye's centre near an
+   end of the line's range, which the circle no longer has, and their skews (+285 and +14 ps) lie
+   within 40 ps of launches 2 and 0.
+
+Edges that did not move with the launch
+   The first launches moved only the sampling instants, and every launch ended at tx code 42 to 44
+   with the same edge margin. The model has one skew, which moves the sample against the far data and
+   our own edges together, so once the rx code follows the far eye our edge is back where it was. In
+   the product the two ends' clocks have any phase, and the run of one echo sign can lie anywhere in
+   the tx range. Launch k now also moves our edges by k eighths of a UI (62.5 ps steps) in the
+   bench, and launches 6 and 7 reach the cut rule.
+
+Model tests tied to code 18
+   ``tests/test_model.py`` read the tt peak at rx code 18 of the widened line. On the interpolator
+   table the peak (522 ps) lies at code 15 (521.5 ps), and the replay tests use code 14 (509.5 ps)
+   in place of 17 (507 ps on the line).
+
+Icarus and a bit select in the sweep
+   The cut rule first took the top bit of a 7-bit sum inside ``always_comb``, and Icarus warned that
+   it does not support constant selects there. The sum is now compared with the top code.

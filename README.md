@@ -97,8 +97,9 @@ records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, whil
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
 noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the model,
-and 15 of its 16 cases pass; phase_cut, whose eye's centre leaves one crossing inside the rx range, is
-a listed miss. Its training cases run in Verilator and its reset test in Icarus.
+and all 22 of its cases pass, among them training at eight launch phases spread over one clock period
+on an interpolator's table of rx codes. Its training cases run in Verilator and its reset test in
+Icarus.
 
 The datasheet (`doc/datasheet.rst`) gathers the ports, registers, training, results, energy and
 simulation cost.
@@ -118,6 +119,15 @@ link is retrained alone while the others stay in it. A lane that fails keeps its
 register and is tried again from calibration after 256 words. Both ends stay on a failing lane for
 8,192 words before it is set aside, and set-aside lanes are tried again once the rest is trained.
 `role` is a static strap that picks which end trains first and which PRBS each end sends.
+
+The rx phase search sweeps the 64 rx codes, which go round one clock period, and takes the centre of
+the widest run of codes whose words all pass the far checker. The codes form a circle, so a run may
+wrap from code 63 to code 0. The circle holds two such runs one UI apart, the same instants with the
+slicers swapped, and either is taken (of two equal runs, the first from code 0). A sweep in which no
+code passes, or every code passes, fails with "no eye". The tx sweep runs over tx_clock's line of
+codes, classes each code by the sign of the echo's agreement with our current bit, and centres on the
+widest run of one sign. A run over the whole range fails, and a widest run cut by an end of the range
+is placed 18 codes (about half a UI) from its bounded end.
 
 | Address | Register | Bits |
 |---|---|---|
