@@ -635,6 +635,12 @@ port and the FIFO's rising-edge entries, ``make logic`` gives ``failures = 0``, 
 = 3`` (the same three lane ends, 2.1 codes early), ``x_outputs = 0`` and training in 867 us
 (``python3 bench/logic/run.py --jobs 2``, model, 6.8 CPU minutes).
 
+4. rx codes on a circle of one clock period (an interpolator's table in the bench's parameters) and
+   the centre of the widest passing run on that circle: every lane end of phase_cut samples 0.1
+   codes from the eye's centre (``python3 bench/logic/run.py --jobs 1``, model, 4.3 CPU minutes to
+   build and 2.0 to run the 22 cases). The case passes and has left the list of misses, and the
+   eight launch cases pass with it.
+
 Logic size and setup (logic_size, flow_setup)
 ---------------------------------------------
 

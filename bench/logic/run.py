@@ -218,7 +218,10 @@ def main():
     if nominal.trained_us:
         print(f"logic bench: both ends trained all {LANES} lanes in {nominal.trained_us[0]} us in the {TRAINING_CASE} case")
         print(f"training_us = {nominal.trained_us[0]}")
-    print(f"logic bench: listed misses {', '.join(KNOWN_MISSES)}, {missed} failed checks")
+    if KNOWN_MISSES:
+        print(f"logic bench: listed misses {', '.join(KNOWN_MISSES)}, {missed} failed checks")
+    else:
+        print("logic bench: no listed misses")
     print(f"failures = {failures}")
     print(f"listed_miss_failures = {missed}")
     print(f"x_outputs = {x_outputs}")
