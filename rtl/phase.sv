@@ -97,8 +97,8 @@ module phase
     // at the last code, the receive run through it joins the run from code 0
     whole       = next_length == (PHASE_BITS + 1)'(CODES);
     wrap_length = next_length + head_length;
-    wrap        = !transmit && probe == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0 && head_length != '0
-               && wrap_length > (take_run ? next_length : best_length);
+    wrap        = !transmit && probe == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0
+               && head_length != '0 && wrap_length > (take_run ? next_length : best_length);
 
     last_start  = wrap ? next_start : take_run ? next_start : take_bounded ? run_start : best_start;
     last_length = wrap ? wrap_length : take_run ? next_length : best_length;
@@ -107,8 +107,10 @@ module phase
     cut_low  = transmit && last_start == '0;
     cut_high = transmit && (PHASE_BITS + 1)'(last_start) + last_length == (PHASE_BITS + 1)'(CODES);
     high_code = {1'b0, last_start} + HALF_UI - 1'b1;
-    if (cut_low)       centre = last_length > HALF_UI ? PHASE_BITS'(last_length - HALF_UI) : '0;
-    else if (cut_high) centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
+    if (cut_low)
+      centre = last_length > HALF_UI ? PHASE_BITS'(last_length - HALF_UI) : '0;
+    else if (cut_high)
+      centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
     else
       centre = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
   end
