@@ -68,25 +68,26 @@ module phase
     end
 
   // SWEEP
+  // A code's pass and sign are registered as its window ends, and its run is updated a clock later,
+  // because the far checker's result comes through the lane multiplexer and the run's sums would not
+  // fit behind it in one clock. The probe moves on at once, so the next window settles as before.
   // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
   // place, and in the transmit sweep a bounded run of the same width replaces a cut one as it ends.
   // head_length counts the passing codes from code 0, for the receive run across the wrap.
   localparam int CODES = PHASE_TOP + 1;
   localparam logic [PHASE_BITS:0] HALF_UI = (PHASE_BITS + 1)'(TX_HALF_UI_CODES);
 
-  logic [PHASE_BITS-1:0] probe, run_start, best_start;
+  logic [PHASE_BITS-1:0] probe, code, run_start, best_start;
   logic [PHASE_BITS:0]   run_length, best_length, head_length;
-  logic                  run_sign, run_best, best_bounded;
+  logic                  run_sign, run_best, best_bounded, update;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
   logic                  pass, sign, extend, bounded, take_run, take_bounded, wrap, whole, cut_low, cut_high;
   logic [PHASE_BITS-1:0] next_start, last_start, centre;
   logic [PHASE_BITS:0]   next_length, last_length, wrap_length, high_code;
 
   always_comb begin
-    sign        = vote_sum + 10'(echo_vote) >= 0;
-    pass        = transmit || (all_good && far_good);
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
-    next_start  = extend ? run_start : probe;
+    next_start  = extend ? run_start : code;
     next_length = !pass ? '0 : extend ? run_length + 1'b1 : {{PHASE_BITS{1'b0}}, 1'b1};
 
     // the run before this code ends here, bounded below unless it began at code 0
@@ -97,7 +98,7 @@ module phase
     // at the last code, the receive run through it joins the run from code 0
     whole       = next_length == (PHASE_BITS + 1)'(CODES);
     wrap_length = next_length + head_length;
-    wrap        = !transmit && probe == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0
+    wrap        = !transmit && code == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0
                && head_length != '0 && wrap_length > (take_run ? next_length : best_length);
 
     last_start  = wrap ? next_start : take_run ? next_start : take_bounded ? run_start : best_start;
@@ -120,14 +121,16 @@ module phase
       running  <= 1'b0;
       transmit <= 1'b0;
       probe    <= '0;
+      {code, pass, sign, update} <= '0;
       {run_start, best_start, run_length, best_length, head_length, run_sign, run_best, best_bounded} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
       fail     <= 1'b0;
     end else begin
-      done <= 1'b0;
-      fail <= 1'b0;
+      done   <= 1'b0;
+      fail   <= 1'b0;
+      update <= measured && !(start_rx || start_tx);
 
       if (start_rx || start_tx) begin
         running     <= 1'b1;
@@ -137,11 +140,16 @@ module phase
         best_length <= '0;
         head_length <= '0;
       end else if (measured) begin
+        pass <= transmit || (all_good && far_good);
+        sign <= vote_sum + 10'(echo_vote) >= 0;
+        code <= probe;
+        if (probe != PHASE_BITS'(PHASE_TOP)) probe <= probe + 1'b1;
+      end else if (update) begin
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
         run_best   <= take_run || (run_best && extend);
-        if (pass && head_length == (PHASE_BITS + 1)'(probe)) head_length <= head_length + 1'b1;
+        if (pass && head_length == (PHASE_BITS + 1)'(code)) head_length <= head_length + 1'b1;
         if (take_run) begin
           best_start   <= next_start;
           best_length  <= next_length;
@@ -153,7 +161,7 @@ module phase
           best_bounded <= 1'b1;
         end
 
-        if (probe == PHASE_BITS'(PHASE_TOP)) begin
+        if (code == PHASE_BITS'(PHASE_TOP)) begin
           running <= 1'b0;
           if (last_length == '0 || whole) begin
             fail <= 1'b1;
@@ -164,8 +172,6 @@ module phase
             if (transmit) tx_code <= centre;
             else          rx_code <= centre;
           end
-        end else begin
-          probe <= probe + 1'b1;
         end
       end
     end
