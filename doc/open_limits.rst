@@ -637,8 +637,8 @@ port and the FIFO's rising-edge entries, ``make logic`` gives ``failures = 0``, 
 
 4. rx codes on a circle of one clock period (an interpolator's table in the bench's parameters) and
    the centre of the widest passing run on that circle: every lane end of phase_cut samples 0.1
-   codes from the eye's centre (``python3 bench/logic/run.py --jobs 1``, model, 4.3 CPU minutes to
-   build and 2.0 to run the 22 cases). The case passes and has left the list of misses, and the
+   codes from the eye's centre (``python3 bench/logic/run.py --jobs 1``, model, 3.7 CPU minutes to
+   build and 1.7 to run the 22 cases, with the registered sweep below). The case passes and has left the list of misses, and the
    eight launch cases pass with it.
 
 Logic size and setup (logic_size, flow_setup)

@@ -117,9 +117,15 @@ package noonecho_pkg;
     return {word ^ stream[15:0] ^ stream[16:1], word ^ stream[23:8] ^ stream[24:9]};
   endfunction
 
-  // Sum over a word of the agreement of a decision with a reference bit, -16 to +16.
+  // Sum over a word of the agreement of a decision with a reference bit, -16 to +16. It is taken as
+  // twice the count of agreeing bits less 8, because subtracting 8 touches only the count's top two
+  // bits, while 16 less twice the disagreeing count took a carry chain behind the count.
   function automatic logic signed [5:0] agreement(input logic [15:0] decisions, input logic [15:0] reference);
-    return 6'sd16 - 6'(signed'({1'b0, 5'($countones(decisions ^ reference)), 1'b0}));
+    logic [15:0] same;
+    logic [4:0]  count;
+    same  = ~(decisions ^ reference);
+    count = 5'($countones(same));
+    return {count - 5'd8, 1'b0};
   endfunction
 
 endpackage
