@@ -1392,6 +1392,19 @@ Model tests tied to code 18
    table the peak (522 ps) lies at code 15 (521.5 ps), and the replay tests use code 14 (509.5 ps)
    in place of 17 (507 ps on the line).
 
+Setup after the search on the circle
+   The first flow run of the circle search (``make flow STAGE=grt``, one thread) gave 19,124 cells and
+   -0.039 ns of setup at the slow corner, from a lane's PRBS15 good flag through the lane multiplexer,
+   the code's pass, the run's length and the wrap's sum to ``rx_code``. The sweep now registers a
+   code's pass and sign as its window ends and updates its run a clock later. The probe still moves
+   on at once, so the next code's window settles as before. The next run gave 19,540 cells and -0.041
+   ns on another path, from a lane's FIFO read pointer through the FIFO's read multiplexer, the lane
+   multiplexer and the word's agreement count to the echo tap's vote. That path had held 5 ps before
+   this change, so the new placement alone moved it. The agreement of a word was written as 16 less
+   twice the disagreeing count, a carry chain behind the count. It is now twice the agreeing count
+   less 8, where subtracting 8 touches only the count's top two bits. The results are the same for
+   every word (checked for all 65,536 words against two references in Icarus).
+
 Icarus and a bit select in the sweep
    The cut rule first took the top bit of a 7-bit sum inside ``always_comb``, and Icarus warned that
    it does not support constant selects there. The sum is now compared with the top code.

@@ -663,3 +663,9 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
    to the echo vote, with 0.100 ns of hold (14.3 CPU minutes). Both rows are met, with 5 ps of setup
    to spare. Synthesis alone gave 18,850 and 19,194 cells for runs 3 and 4, so most of the 472 cells
    between them come from the mapping of two small changes.
+5. The rx search on the circle of 64 codes and the tx sweep's rules for a whole or cut run: 19,124
+   cells and -0.039 ns, from a lane's PRBS15 good flag through the lane multiplexer and the run's sums
+   to ``rx_code``, with 0.101 ns of hold (``make flow STAGE=grt``, 12.6 CPU minutes).
+6. As 5, with a code's pass and sign registered and its run updated a clock later: 19,540 cells and
+   -0.041 ns, from a lane's FIFO read pointer to the echo tap's vote, with 0.099 ns of hold (12.6 CPU
+   minutes).

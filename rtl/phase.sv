@@ -73,17 +73,19 @@ module phase
   // fit behind it in one clock. The probe moves on at once, so the next window settles as before.
   // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
   // place, and in the transmit sweep a bounded run of the same width replaces a cut one as it ends.
-  // head_length counts the passing codes from code 0, for the receive run across the wrap.
+  // head_length counts the passing codes from code 0, for the receive run across the wrap. After
+  // the last code, one clock joins that run to the run through code 63, and the next takes the
+  // centre, so that no sum follows another within a clock.
   localparam int CODES = PHASE_TOP + 1;
   localparam logic [PHASE_BITS:0] HALF_UI = (PHASE_BITS + 1)'(TX_HALF_UI_CODES);
 
   logic [PHASE_BITS-1:0] probe, code, run_start, best_start;
   logic [PHASE_BITS:0]   run_length, best_length, head_length;
-  logic                  run_sign, run_best, best_bounded, update;
+  logic                  run_sign, run_best, best_bounded, update, joining, ending;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
   logic                  pass, sign, extend, bounded, take_run, take_bounded, wrap, whole, cut_low, cut_high;
-  logic [PHASE_BITS-1:0] next_start, last_start, centre;
-  logic [PHASE_BITS:0]   next_length, last_length, wrap_length, high_code;
+  logic [PHASE_BITS-1:0] next_start, centre;
+  logic [PHASE_BITS:0]   next_length, wrap_length, high_code;
 
   always_comb begin
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
@@ -95,25 +97,21 @@ module phase
     take_run     = next_length > best_length;
     take_bounded = transmit && bounded && !run_best && !best_bounded && run_length == best_length;
 
-    // at the last code, the receive run through it joins the run from code 0
-    whole       = next_length == (PHASE_BITS + 1)'(CODES);
-    wrap_length = next_length + head_length;
-    wrap        = !transmit && code == PHASE_BITS'(PHASE_TOP) && !whole && next_length != '0
-               && head_length != '0 && wrap_length > (take_run ? next_length : best_length);
-
-    last_start  = wrap ? next_start : take_run ? next_start : take_bounded ? run_start : best_start;
-    last_length = wrap ? wrap_length : take_run ? next_length : best_length;
+    // after the last code, the receive run through it joins the run from code 0
+    whole       = run_length == (PHASE_BITS + 1)'(CODES);
+    wrap_length = run_length + head_length;
+    wrap        = !transmit && !whole && run_length != '0 && head_length != '0 && wrap_length > best_length;
 
     // a cut transmit run is placed from its bounded end
-    cut_low  = transmit && last_start == '0;
-    cut_high = transmit && (PHASE_BITS + 1)'(last_start) + last_length == (PHASE_BITS + 1)'(CODES);
-    high_code = {1'b0, last_start} + HALF_UI - 1'b1;
+    cut_low   = transmit && best_start == '0;
+    cut_high  = transmit && (PHASE_BITS + 1)'(best_start) + best_length == (PHASE_BITS + 1)'(CODES);
+    high_code = {1'b0, best_start} + HALF_UI - 1'b1;
     if (cut_low)
-      centre = last_length > HALF_UI ? PHASE_BITS'(last_length - HALF_UI) : '0;
+      centre = best_length > HALF_UI ? PHASE_BITS'(best_length - HALF_UI) : '0;
     else if (cut_high)
       centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
     else
-      centre = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
+      centre = PHASE_BITS'(best_start + ((best_length - 1'b1) >> 1));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -121,16 +119,18 @@ module phase
       running  <= 1'b0;
       transmit <= 1'b0;
       probe    <= '0;
-      {code, pass, sign, update} <= '0;
+      {code, pass, sign, update, joining, ending} <= '0;
       {run_start, best_start, run_length, best_length, head_length, run_sign, run_best, best_bounded} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
       fail     <= 1'b0;
     end else begin
-      done   <= 1'b0;
-      fail   <= 1'b0;
-      update <= measured && !(start_rx || start_tx);
+      done    <= 1'b0;
+      fail    <= 1'b0;
+      update  <= measured && !(start_rx || start_tx);
+      joining <= update && code == PHASE_BITS'(PHASE_TOP) && !(start_rx || start_tx);
+      ending  <= joining && !(start_rx || start_tx);
 
       if (start_rx || start_tx) begin
         running     <= 1'b1;
@@ -160,18 +160,21 @@ module phase
           best_start   <= run_start;
           best_bounded <= 1'b1;
         end
-
-        if (code == PHASE_BITS'(PHASE_TOP)) begin
-          running <= 1'b0;
-          if (last_length == '0 || whole) begin
-            fail <= 1'b1;
-            if (transmit) tx_code <= PHASE_MID;
-            else          rx_code <= PHASE_MID;
-          end else begin
-            done <= 1'b1;
-            if (transmit) tx_code <= centre;
-            else          rx_code <= centre;
-          end
+      end else if (joining) begin
+        if (wrap) begin
+          best_start  <= run_start;
+          best_length <= wrap_length;
+        end
+      end else if (ending) begin
+        running <= 1'b0;
+        if (best_length == '0 || whole) begin
+          fail <= 1'b1;
+          if (transmit) tx_code <= PHASE_MID;
+          else          rx_code <= PHASE_MID;
+        end else begin
+          done <= 1'b1;
+          if (transmit) tx_code <= centre;
+          else          rx_code <= centre;
         end
       end
     end
