@@ -1403,7 +1403,11 @@ Setup after the search on the circle
    this change, so the new placement alone moved it. The agreement of a word was written as 16 less
    twice the disagreeing count, a carry chain behind the count. It is now twice the agreeing count
    less 8, where subtracting 8 touches only the count's top two bits. The results are the same for
-   every word (checked for all 65,536 words against two references in Icarus).
+   every word (checked for all 65,536 words against two references in Icarus). The third run gave
+   19,152 cells and -0.113 ns, from the run's length to ``rx_code``: at the last code the new run's
+   length, its compare with the widest, the wrap's sum, a second compare and the centre's sum all
+   fell in one clock. The run across the wrap is now joined one clock after the last code, and the
+   centre is taken from the registered widest run the clock after that.
 
 Icarus and a bit select in the sweep
    The cut rule first took the top bit of a 7-bit sum inside ``always_comb``, and Icarus warned that

@@ -669,3 +669,6 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
 6. As 5, with a code's pass and sign registered and its run updated a clock later: 19,540 cells and
    -0.041 ns, from a lane's FIFO read pointer to the echo tap's vote, with 0.099 ns of hold (12.6 CPU
    minutes).
+7. As 6, with a word's agreement taken as twice the agreeing count less 8: 19,152 cells and -0.113
+   ns, from the sweep's run length through the wrap's sum and the centre's sum to ``rx_code``, with
+   0.099 ns of hold (14.0 CPU minutes).
