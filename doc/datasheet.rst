@@ -215,8 +215,8 @@ silent, hybrid DC); the model bench shares the stages                           
                                                                                   6.9 + 17.7
 lane25: block runs, model and active lane at 2.5 Gb/s tt                          17.9
 slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  32.8
-flow: stock OpenROAD flow to global routing           once, one thread            12.5
-logic bench: builds and 22 cases                      once                        5.4
+flow: stock OpenROAD flow to global routing           once, one thread            13.7
+logic bench: builds and 22 cases                      once                        5.7
 faults: steering swap (model at tt), driver leg, trim once each                   about 12
 ===================================================== =========================== ================
 

@@ -1355,24 +1355,24 @@ Eight launch phases
    applied as k eighths less one period, the same clock edge, which keeps the model's instants inside
    its pulse tables. Each launch must link every lane of both ends, centre within 2 codes of the eye's
    centre (either of the two) and leave our edge 200 ps or more from the sampling instant.
-   The results below come from ``python3 bench/logic/run.py --jobs 1`` (model, tt parameters above,
-   the logic as committed with the registered sweep). The worst centre offset is in codes, the edge is
-   the worst of the 16 lane ends.
+   The results below come from ``python3 bench/logic/run.py --jobs 2`` (model, tt parameters above,
+   the logic as committed). The worst centre offset is in codes, the edge is the worst of the 16 lane
+   ends.
 
    ======  ================  ==============  ==========  =========
    Launch  rx codes taken    Centre offset   tx codes    Edge (ps)
    ======  ================  ==============  ==========  =========
-   0       37, 5             -0.2            42 to 43    239
-   1       28                +0.1            38 to 39    243
-   2       21                -0.2            32 to 34    231
+   0       37, 38, 5         +0.8            42 to 44    239
+   1       28, 60            +0.1            38 to 39    243
+   2       21, 53            -0.2            32 to 34    231
    3       44, 12            +0.1            28 to 30    235
    4       37, 5             -0.2            23 to 24    237
    5       28, 60            +0.1            19 to 20    240
    6       21                -0.2            14 to 16    231
-   7       44, 12            +0.1            48          249
+   7       44, 12            +0.1            48 to 49    236
    ======  ================  ==============  ==========  =========
 
-   Both eyes of the circle are taken at five launches. At launch 6 the widest run of one echo sign is
+   Both eyes of the circle are taken at seven launches. At launch 6 the widest run of one echo sign is
    cut at code 0 and at launch 7 at code 63, and the cut rule places the code. The phase_cut case
    (-94 ps, the cut-eye case of the line) now passes, 0.1 codes from the centre, and has left the
    list of misses. The phase_low and phase_high cases were dropped. They set an eye's centre near an
@@ -1407,7 +1407,10 @@ Setup after the search on the circle
    19,152 cells and -0.113 ns, from the run's length to ``rx_code``: at the last code the new run's
    length, its compare with the widest, the wrap's sum, a second compare and the centre's sum all
    fell in one clock. The run across the wrap is now joined one clock after the last code, and the
-   centre is taken from the registered widest run the clock after that.
+   centre is taken from the registered widest run the clock after that. The fourth run gave 19,752
+   cells, 0.409 ns of setup at the slow corner (from a lane's FIFO read pointer to the echo tap's
+   vote) and 0.087 ns of hold at the fast corner (``make flow STAGE=grt``, 13.7 CPU minutes), and
+   both rows are met.
 
 Icarus and a bit select in the sweep
    The cut rule first took the top bit of a 7-bit sum inside ``always_comb``, and Icarus warned that

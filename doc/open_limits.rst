@@ -637,8 +637,8 @@ port and the FIFO's rising-edge entries, ``make logic`` gives ``failures = 0``, 
 
 4. rx codes on a circle of one clock period (an interpolator's table in the bench's parameters) and
    the centre of the widest passing run on that circle: every lane end of phase_cut samples 0.1
-   codes from the eye's centre (``python3 bench/logic/run.py --jobs 1``, model, 3.7 CPU minutes to
-   build and 1.7 to run the 22 cases, with the registered sweep below). The case passes and has left the list of misses, and the
+   codes from the eye's centre (``python3 bench/logic/run.py --jobs 2``, model, 3.7 CPU minutes to
+   build and 2.0 to run the 22 cases, the logic as committed). The case passes and has left the list of misses, and the
    eight launch cases pass with it.
 
 Logic size and setup (logic_size, flow_setup)
@@ -672,3 +672,7 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
 7. As 6, with a word's agreement taken as twice the agreeing count less 8: 19,152 cells and -0.113
    ns, from the sweep's run length through the wrap's sum and the centre's sum to ``rx_code``, with
    0.099 ns of hold (14.0 CPU minutes).
+8. As 7, with the run across the wrap joined a clock after the last code and the centre taken the
+   clock after, the logic as committed: 19,752 cells and 0.409 ns, from a lane's FIFO read pointer to
+   the echo tap's vote, with 0.087 ns of hold (``make flow STAGE=grt``, 13.7 CPU minutes). Both rows
+   are met.

@@ -62,9 +62,9 @@ run, or from `signoff/rx_front.toml` where that is named.
 | Energy from the block runs (TX side, clock receiver) against the lane | 5.59 against 6.11 pJ/bit | 4.72 against 5.37 | 6.69 against 6.92 | | extracted rx_front, CI |
 | Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 6.7, 18.2 min | 6.3, 15.5 min | 6.9, 17.7 min | | CI |
 | Transistor lane deck, CPU for each simulated ns (as above) | 8.3 s | 7.2 s | 8.2 s | | CI |
-| Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (22 cases; 3.7 CPU min to build, 1.7 to run) | 0, 0 (none listed), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
+| Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (22 cases; 3.7 CPU min to build, 2.0 to run) | 0, 0 (none listed), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 815 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (12.5 CPU min, one thread) | 19,232, 0.074 ns, 0.098 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (13.7 CPU min, one thread) | 19,752, 0.409 ns, 0.087 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
