@@ -1338,7 +1338,7 @@ Transmit sweep
    14.8 ps (ss, 930 ps), half a UI from 24 to 17 codes, and the sign change lies about 15 ps outside
    the run from our edge on the model at tt. Sized for the slowest step alone (17 codes), the cut rule
    would put our edge about 190 ps from the sample at ff. 18 codes give about 200 ps at ff and about
-   220 ps from the next edge at ss. These corner figures are estimates from the tx_clock ranges in the
+   225 ps from the next sample at ss. These corner figures are estimates from the tx_clock ranges in the
    results table, not runs.
 
 Interpolator table of the logic bench

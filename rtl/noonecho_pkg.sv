@@ -10,8 +10,8 @@ package noonecho_pkg;
   localparam logic [BALANCE_BITS-1:0] BALANCE_MID = 1 << (BALANCE_BITS - 1);
   // Half a UI of tx_clock codes, for a transmit run cut by its range. The step runs from 10.4 ps
   // (ff) to 14.8 ps (ss), half a UI from 24 to 17 codes. The sign change lies about 15 ps outside
-  // the run from our edge, so 18 codes put our edge about 200 ps from the sample at ff and from the
-  // next edge at ss.
+  // the run from our edge, so 18 codes put our edge about 200 ps from the sample at ff and about
+  // 225 ps from the next sample at ss.
   localparam int TX_HALF_UI_CODES = 18;
 
   // CAUSES
