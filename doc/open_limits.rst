@@ -659,6 +659,12 @@ port and the FIFO's rising-edge entries, ``make logic`` gives ``failures = 0``, 
 = 3`` (the same three lane ends, 2.1 codes early), ``x_outputs = 0`` and training in 867 us
 (``python3 bench/logic/run.py --jobs 2``, model, 6.8 CPU minutes).
 
+4. rx codes on a circle of one clock period (an interpolator's table in the bench's parameters) and
+   the centre of the widest passing run on that circle: every lane end of phase_cut samples 0.1
+   codes from the eye's centre (``python3 bench/logic/run.py --jobs 2``, model, 3.7 CPU minutes to
+   build and 2.0 to run the 22 cases, the logic as committed). The case passes and has left the list of misses, and the
+   eight launch cases pass with it.
+
 Logic size and setup (logic_size, flow_setup)
 ---------------------------------------------
 
@@ -681,3 +687,16 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
    to the echo vote, with 0.100 ns of hold (14.3 CPU minutes). Both rows are met, with 5 ps of setup
    to spare. Synthesis alone gave 18,850 and 19,194 cells for runs 3 and 4, so most of the 472 cells
    between them come from the mapping of two small changes.
+5. The rx search on the circle of 64 codes and the tx sweep's rules for a whole or cut run: 19,124
+   cells and -0.039 ns, from a lane's PRBS15 good flag through the lane multiplexer and the run's sums
+   to ``rx_code``, with 0.101 ns of hold (``make flow STAGE=grt``, 12.6 CPU minutes).
+6. As 5, with a code's pass and sign registered and its run updated a clock later: 19,540 cells and
+   -0.041 ns, from a lane's FIFO read pointer to the echo tap's vote, with 0.099 ns of hold (12.6 CPU
+   minutes).
+7. As 6, with a word's agreement taken as twice the agreeing count less 8: 19,152 cells and -0.113
+   ns, from the sweep's run length through the wrap's sum and the centre's sum to ``rx_code``, with
+   0.099 ns of hold (14.0 CPU minutes).
+8. As 7, with the run across the wrap joined a clock after the last code and the centre taken the
+   clock after, the logic as committed: 19,752 cells and 0.409 ns, from a lane's FIFO read pointer to
+   the echo tap's vote, with 0.087 ns of hold (``make flow STAGE=grt``, 13.7 CPU minutes). Both rows
+   are met.

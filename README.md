@@ -62,9 +62,9 @@ run, or from `signoff/rx_front.toml` where that is named.
 | Energy from the block runs (TX side, clock receiver) against the lane | 5.59 against 6.11 pJ/bit | 4.72 against 5.37 | 6.69 against 6.92 | | extracted rx_front, CI |
 | Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 6.7, 18.2 min | 6.3, 15.5 min | 6.9, 17.7 min | | CI |
 | Transistor lane deck, CPU for each simulated ns (as above) | 8.3 s | 7.2 s | 8.2 s | | CI |
-| Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases; 4.2 CPU min to build, 1.4 to run) | 0, 3 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
+| Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (22 cases; 3.7 CPU min to build, 2.0 to run) | 0, 0 (none listed), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 815 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (12.5 CPU min, one thread) | 19,232, 0.074 ns, 0.098 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (13.7 CPU min, one thread) | 19,752, 0.409 ns, 0.087 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
@@ -97,8 +97,9 @@ records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, whil
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
 noise and jitter above. The logic bench closes both ends' training logic of 8 lanes around the model,
-and 15 of its 16 cases pass; phase_cut, whose eye's centre leaves one crossing inside the rx range, is
-a listed miss. Its training cases run in Verilator and its reset test in Icarus.
+and all 22 of its cases pass, among them training at eight launch phases spread over one clock period
+on an interpolator's table of rx codes. Its training cases run in Verilator and its reset test in
+Icarus.
 
 The datasheet (`doc/datasheet.rst`) gathers the ports, registers, training, results, energy and
 simulation cost.
@@ -118,6 +119,15 @@ link is retrained alone while the others stay in it. A lane that fails keeps its
 register and is tried again from calibration after 256 words. Both ends stay on a failing lane for
 8,192 words before it is set aside, and set-aside lanes are tried again once the rest is trained.
 `role` is a static strap that picks which end trains first and which PRBS each end sends.
+
+The rx phase search sweeps the 64 rx codes, which go round one clock period, and takes the centre of
+the widest run of codes whose words all pass the far checker. The codes form a circle, so a run may
+wrap from code 63 to code 0. The circle holds two such runs one UI apart, the same instants with the
+slicers swapped, and either is taken (of two equal runs, the first from code 0). A sweep in which no
+code passes, or every code passes, fails with "no eye". The tx sweep runs over tx_clock's line of
+codes, classes each code by the sign of the echo's agreement with our current bit, and centres on the
+widest run of one sign. A run over the whole range fails, and a widest run cut by an end of the range
+is placed 18 codes (about half a UI) from its bounded end.
 
 | Address | Register | Bits |
 |---|---|---|
