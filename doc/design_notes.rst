@@ -218,7 +218,8 @@ back to its input node holds that node's mean at the stage's trip. It has 67 tra
 has four 2.1 kohm stages a clock with bit 5 alone on stages 1 and 2, and 100 transistors. The block
 decks sweep all 64 codes. The figures below come from ``signoff sim signoff/lane.toml rx_clock`` and
 ``tx_clock`` with ``--corner tt``, ``ss`` and ``ff`` (schematic). Slow and cold is ss at 1.14 V and
--40 C, run by the rx deck's cold rows.
+-40 C, run by each deck's cold rows. The tx figures are those of the line described under TX phase
+line at slow and cold.
 
 ======================== ======== ======== ======== =========== ============
 Figure (ps)              tt       ss       ff       slow-cold   limit
@@ -228,11 +229,12 @@ rx largest step          12.5     17.2     9.5      17.1        20
 rx smallest step         4.3      5.0      3.6      5.5         2 or more
 rx duty error            4.6      13.5     7.0      12.3        15
 rx ck to ckb skew        7.8      10.1     5.8      12.5        15
-tx phase range           795.7    930.1    653.8    -           650 or more
-tx largest step          19.1     20.8     19.5     -           20
-tx smallest step         9.1      5.3      8.1      -           2 or more
-tx spread of ck1 to ck3  3.7      6.2      2.2      -           10
-tx word clock offset     43.0     46.8     39.0     -           100
+tx phase range           800.9    938.0    656.9    1026.7      650 or more
+tx largest step          19.2     21.4     18.1     23.2        20
+tx smallest step         8.9      9.5      8.0      10.3        2 or more
+tx duty error            20.3     23.5     15.1     34.8        -
+tx spread of ck1 to ck3  3.6      6.1      1.9      7.3         10
+tx word clock offset     43.6     48.1     39.2     54.9        100
 ======================== ======== ======== ======== =========== ============
 
 rx_clock keeps about the 5-bit line's range (311 ps at ff before), so rx_phase_range stays open. The
@@ -1515,3 +1517,120 @@ Setup after the search on the circle
 Icarus and a bit select in the sweep
    The cut rule first took the top bit of a 7-bit sum inside ``always_comb``, and Icarus warned that
    it does not support constant selects there. The sum is now compared with the top code.
+
+TX phase line at slow and cold
+------------------------------
+
+tx_clock keeps its four 2.1 kohm stages and 100 transistors. Bit 4 now has 27 units on stage 3 and
+36 smaller units on stage 4, and the phase buffers' PMOS is 12 um. The figures below come from
+``signoff sim signoff/lane.toml tx_clock --corner C`` (schematic), whose tx_phase_step_cold row runs
+ss at 1.14 V and -40 C.
+
+================================ ======== ======== ======== ===========
+Figure (ps)                      tt       ss       ff       slow-cold
+================================ ======== ======== ======== ===========
+tx phase range                   800.9    938.0    656.9    1026.7
+tx largest step                  19.2     21.4     18.1     23.2
+tx smallest step                 8.9      9.5      8.0      10.3
+tx duty error, worst code        20.3     23.5     15.1     34.8
+largest step before              19.1     20.8     19.5     22.7
+duty error before                -        36.5     -        45.6
+================================ ======== ======== ======== ===========
+
+The rows before come from the clean-clone CI run (steps at tt, ss and ff) and from the same command
+on the line before this change (ss and slow and cold). The step at ss and at slow and cold is 0.5
+to 0.6 ps larger than before and still misses the 20 ps rows, the step at tt is 0.1 ps larger, and
+the step at ff, the range at ff and the duty error improved. The delay at code 0 moved by 2 ps or
+less. The deck costs about 2 CPU minutes a corner (244 CPU s for ss and slow and cold together
+before the change).
+
+Steps that follow the stage's load
+   A stage's delay grows more slowly than its load, because a loaded node does not settle within the
+   half period of 1 ns. With an 8 ns clock the same line reaches 1337 ps at slow and cold instead of
+   1016 ps, and its small steps are alike in every group (a hand deck of the ck0 line alone at the
+   sign-off corner's libraries, supply and temperature, schematic). The shortfall is largest at slow
+   and cold, which holds that corner's range to 1.56 times the range at ff, while a unit on a lightly
+   loaded stage keeps its whole delay there (1.9 to 2.0 times its ff delay). The largest step at ss
+   and at slow and cold is therefore a small step while bit 4 is off and stage 4 is light, and the
+   small steps while bit 4 loads stage 4 are a third smaller. The seventeen attempts at the step are
+   in the open limits under the phase step of tx_clock.
+
+Duty error that grew with the code
+   The duty error of the phase lines grew with the load on stages 3 and 4, to 36.5 ps at ss and 45.6 ps
+   at slow and cold (worst at codes 23 and 55). Stages 3 and 4 drive the stage 4 inverter and the
+   buffer with slow edges, so each trip away from the middle of the swing moves one edge against the
+   other by more as the node slows. A 12 um buffer PMOS lowers the buffer's trip, which brought the
+   duty error to 15.1 to 34.8 ps over the corners.
+
+Training at ff moved with the TX delay
+   A 16 um stage 4 PMOS as well raised that inverter's trip and brought the duty error to 8.1 to 19.5
+   ps, but it made every code 13 to 20 ps slower. The model bench at ff then trained tx code 31 and
+   balance 41 and printed a margin of 11.94 mV, against tx code 16, balance 16 and 28.37 mV with the
+   line before (``signoff sim signoff/lane.toml model --corner ff``, schematic TX blocks and extracted
+   rx_front). At ff the tx range (about 655 ps) cuts both runs of one echo sign, as the record of
+   edge_clearance in the open limits shows, so a small move of the TX delay can change the run that
+   the sweep takes. The stage 4 PMOS stays at 13.2 um, and with the 12 um buffer alone the same bench
+   trains tx code 16, balance 15 and a margin of 29.03 mV, and at tt and ss the codes of the clean-clone
+   CI run with margins of 24.09 and 44.4 mV. The lane bench was not run on this line.
+
+Bit 3 lost under bit 4 at slow and cold
+   With the 12 um buffer alone the step from code 55 to 56 fell to -0.2 ps at slow and cold, where
+   bit 3 switches on beside bit 4 on stage 3. Four of bit 4's units moved from stage 3 to stage 4 (as
+   four of its smaller units), which left the smallest step at 10.3 ps there.
+
+No operating point at slow and cold
+   With the 12 um buffer PMOS the tx_clock deck found no operating point at ss and -40 C under KLU
+   (a singular matrix at ck1_delay4, and every stepping method failed), and a gmin of 1e-10 did not
+   help. A 1 Tohm shunt on every node (``rshunt``) lets source stepping through, and left every figure
+   at ss as it was.
+
+UI widths and the phase lines' duty
+   Each window of tx_mux4 is two transmission gates in series. The output gate of window i has its
+   NMOS on ck_i and its PMOS on ck_(i+2), and the data gate of window i-1, which lets go of the node
+   at the same boundary, has its NMOS on ck_(i+2) and its PMOS on ck_i. The PMOS carries most of a
+   rising edge onto the core node and the NMOS most of a falling one, so a rising data edge follows
+   the falling edge of ck_(i+2), and a falling data edge the rising edge of ck_i. ck_(i+2) is ck_i
+   inverted at tx_clock's input, and each line's falling edge lags its rising edge by the line's duty
+   error, so rising and falling edges at the mux output move apart by part of it. The serialiser
+   launches d_i on the rising edge of ck_(i+2) with two UI to settle, and sets no boundary.
+
+   The UI widths therefore depend on tx_clock's duty. The TX path deck now prints each UI's width
+   against 500 ps, over every pairing of the edges seen at its two boundaries, and the tx_ui_width row
+   holds the worst at the deck's code 32 to 20 ps at every corner. Our edge is placed 250 ps from the next sampling instant
+   and must stay 200 ps or more from it. Of the 50 ps between, half a 20 ps TX step takes 10 ps and
+   a UI's width error takes up to 20 ps, which leaves 20 ps for the clock paths' own spread.
+
+   ========== ====== ====== ========================= ======================
+   Line       Code   Corner Fall minus rise delay (ps) Worst UI width (ps)
+   ========== ====== ====== ========================= ======================
+   before     32     tt     +10.3                     8.4
+   before     32     ss     +11.2                     8.9
+   before     32     ff     +6.1                      2.8
+   before     52     ss     +29.9                     18.9
+   before     52     ff     +15.3                     5.4
+   before     23     ss     +37.0                     25.2
+   before     23     ff     +20.4                     8.4
+   present    32     tt     +4.1                      5.3
+   present    32     ss     +3.3                      5.1
+   present    32     ff     +1.0                      5.3
+   present    23     ss     +25.1                     18.0
+   present    23     ff     +13.3                     4.3
+   ========== ====== ====== ========================= ======================
+
+   The delays are the TX path deck's clock insertion delays, worst of the four phases. Code 23 holds
+   the largest duty error at ss and ff of both lines (tx_clock deck, and a hand deck of one line for
+   the code). The code-32 rows come from ``signoff sim signoff/lane.toml tx_path --corner C``
+   (schematic, about 2 CPU minutes each).
+
+   The deck runs at code 32, and the other codes are hand copies of it with the code's sources moved
+   (schematic). Before the change the widths grew with the duty error, to 25.2 ps at ss at the worst
+   code, past the row, and now reach 18.0 ps there. With the 16 um stage 4 PMOS of the training note
+   the worst was 11.9 ps (code 40 at ff, a hand copy).
+   The widths follow the polarity of the edges, not the window: every UI that begins with an edge of
+   one polarity and ends with the other is off by about the same amount, so the sign of each printed
+   width reflects the pairing chosen, and all four agree in size.
+
+UI widths read from an unset vector
+   The first UI width figures read 1e12 and 2e12 ps. ngspice's ``vector(4)`` holds 0 to 3, not
+   zeros, so the running bounds of the edge offsets started at 1 to 4 s. The bounds now start from
+   ``vector(4) * 0``.
