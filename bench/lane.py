@@ -22,8 +22,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 from common import (BALANCE_BITS, BALANCE_MID, CLOCK_SOURCE_OHM, CODE_SOURCE_OHM, DRIVE_BITS, EDGE,  # noqa: E402
                     MAX_STEP, NEAR_SEED, PAD_CAP, PARALLEL_RUNS, RX_PHASE_BITS, TAP_BITS, TAP_TIMING_NAMES,
                     TRIM_BITS, TRIM_MID, TX_PHASE_BITS, WORD_SOURCE_OHM, BenchError, Corner, Run, clock, code_count,
-                    code_sources, corner_from_environment, cpu_minutes, deck_head, delays, drive_sources, echoed,
-                    held_lock, level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies)
+                    code_sources, corner_from_environment, cpu_minutes, deck_head, drive_sources, echoed,
+                    held_lock, level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies,
+                    tx_path_delay)
 from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 
@@ -408,7 +409,9 @@ def lane_stop(corner, plan, word_count):
     return plan.tx_first_rise + word_count * 16 * corner.ui
 
 
-def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0):
+def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0, *, settled):
+    import clocks
+
     vdd, ui = corner.vdd, corner.ui
     options = LANE_SOLVERS[solver]
     lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True,
@@ -435,6 +438,8 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     lines += clock("ck_word", "ck_word_in", vdd, 16 * ui, plan.tx_first_rise, CLOCK_SOURCE_OHM)
     lines += clock("fwd", "ck_far", vdd, 2 * ui, plan.clock_first_rise, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire"]
+    # rx_clock's loops start where the clock table's run left them, as locking takes longer than the lane
+    lines.append(clocks.rx_initial_conditions("xslice.xrx.xclock", settled))
 
     # words from the logic's output register, 1 ns after each rising edge of ck_word; the serialiser loads them
     # 2.5 to 4.5 ns after that edge
@@ -538,7 +543,7 @@ def block_stage(corner):
         futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in decks.items()}
 
         def clock_job():
-            tx_delay = delays(corner, futures["timing"].result().folder)[1]
+            tx_delay = tx_path_delay(corner, futures["timing"].result().folder)
             return clocks.clock_tables(corner, tx_delay)
 
         def tap_job():
@@ -555,7 +560,7 @@ def block_stage(corner):
         runs |= tap_future.result()
     cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
 
-    clock_delay, tx_delay = delays(corner, runs["timing"].folder)
+    tx_delay = tx_path_delay(corner, runs["timing"].folder)
     far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
     centre = far_centre(corner, runs["far"].folder, far_launch)
     pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
@@ -563,7 +568,7 @@ def block_stage(corner):
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
     slicers = slicer.model_terms(slicer_ranges)
     params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
-    supplies = timing_supplies(corner, runs["timing"].folder)
+    supplies = timing_supplies(corner, runs["timing"].folder) | {"clock": clock.supply_mw}
     return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers,
                   slicer.range_figures(slicer_ranges), cpu)
 
@@ -777,10 +782,10 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     silent_stop = lane_stop(corner, plan, len(silent_words))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {"lane": pool.submit(run_lane_deck, corner, "lane", lambda solver: lane_deck(
-            corner, plan, codes, words, far_bits, False, bit_count, solver)[0])}
+            corner, plan, codes, words, far_bits, False, bit_count, solver, settled=blocks.clock.settled)[0])}
         if silent_word_count:
             futures["lane_silent"] = pool.submit(run_lane_deck, corner, "lane_silent", lambda solver: lane_deck(
-                corner, plan, codes, silent_words, far_bits, True, bit_count, solver)[0])
+                corner, plan, codes, silent_words, far_bits, True, bit_count, solver, settled=blocks.clock.settled)[0])
             futures["hybrid_dc"] = pool.submit(run_ngspice, corner, "hybrid_dc", hybrid_dc_deck(corner, codes))
         else:
             print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not "

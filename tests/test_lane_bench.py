@@ -12,6 +12,9 @@ import lane  # noqa: E402
 from noonecho import prbs  # noqa: E402
 
 UI = 500e-12
+# rx_clock's loops as a clock table leaves them
+SETTLED = {"vcp": 0.6, "vctrl": 0.6, "vduty": 0.55, "square": 0.55, "avg1_ck": 0.6, "avg_ck": 0.6,
+           "avg1_ckb": 0.6, "avg_ckb": 0.6}
 VDD = 1.2
 
 
@@ -98,42 +101,37 @@ def test_tap_steps_missing_code_fails():
 
 # TIMING
 
-@pytest.mark.parametrize("clock_delay,tx_delay", [(288e-12, 61e-12), (995e-12, 5e-12), (3e-12, 497e-12)])
-def test_delays_recovered_modulo_period(tmp_path, clock_delay, tx_delay):
+@pytest.mark.parametrize("tx_delay", [61e-12, 5e-12, 497e-12])
+def test_tx_delay_recovered_modulo_ui(tmp_path, tx_delay):
     time = np.arange(0, 1e-9 + 32 * UI, 1e-12)
-    fwd = square(time, 2 * UI, 1e-9)
-    ck = square(time, 2 * UI, 1e-9 + clock_delay)
     ck0 = square(time, 4 * UI, 1e-9)
     pad = 0.3 + square(time, 2 * UI, 1e-9 + tx_delay) / 2
     supply = -0.01 + 0 * time
-    write_table(tmp_path / "timing.txt", time, [fwd, ck, ck0, pad, supply, supply / 4])
-    clock, tx = lane.delays(corner(tmp_path), tmp_path)
-    assert clock == pytest.approx(clock_delay, abs=2e-12)
-    assert (tx - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
+    write_table(tmp_path / "timing.txt", time, [ck0, pad, supply])
+    found = lane.tx_path_delay(corner(tmp_path), tmp_path)
+    assert (found - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
 
 
-def test_timing_supplies_apart(tmp_path):
+def test_timing_supply_of_the_tx_side(tmp_path):
     time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
     tx = np.where(time > 5e-9, -0.010, -0.002)
-    clock = np.full_like(time, -0.001)
     zeros = np.zeros_like(time)
-    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, tx, clock])
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, tx])
     power = lane.timing_supplies(corner(tmp_path), tmp_path)
-    assert power["tx"] == pytest.approx(12.0, rel=1e-3)
-    assert power["clock"] == pytest.approx(1.2, rel=1e-3)
+    assert power == {"tx": pytest.approx(12.0, rel=1e-3)}
 
 
 def test_timing_supplies_refuse_a_supply_that_absorbs(tmp_path):
     time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
     zeros = np.zeros_like(time)
-    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, zeros + 0.01, zeros - 0.001])
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros + 0.01])
     with pytest.raises(Exception):
         lane.timing_supplies(corner(tmp_path), tmp_path)
 
 
-def test_delays_missing_file_fails(tmp_path):
+def test_tx_delay_missing_file_fails(tmp_path):
     with pytest.raises(Exception):
-        lane.delays(corner(tmp_path), tmp_path)
+        lane.tx_path_delay(corner(tmp_path), tmp_path)
 
 
 def test_tap_pins_sign_and_magnitude():
@@ -341,7 +339,7 @@ def test_lane_deck_options_follow_the_solver():
              "tx_phase": 14}
     words = [0x1234, 0x5678]
     for solver, options in enumerate(lane.LANE_SOLVERS):
-        text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver)[0])
+        text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver, settled=SETTLED)[0])
         assert f".options {options}" in text
         assert (".options klu\n" in text) == ("klu" in options)
 
@@ -361,7 +359,7 @@ def test_lane_deck_pins_follow_the_widths(monkeypatch, phase_bits, balance_bits)
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 2 ** balance_bits - 1, "tap": -1, "trim_even": 31, "trim_odd": 31,
              "rx_phase": 2 ** phase_bits - 1, "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80, settled=SETTLED)[0])
     pins = text.split("xslice ", 1)[1].split(" slice\n", 1)[0]
     for name, bits in (("balance", balance_bits), ("rx_phase", phase_bits), ("tx_phase", phase_bits)):
         assert f" {name}{bits - 1} " in pins and f" {name}{bits} " not in pins
@@ -533,7 +531,7 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
              "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80, settled=SETTLED)[0])
     assert "wrdata lane_tap.txt v(xslice.tap_data_rx)" in text
     assert "tap_data" not in text.split("wrdata lane.txt", 1)[1].split("\n", 1)[0]
     with pytest.raises(Exception):
@@ -563,7 +561,19 @@ def test_timing_deck_follows_the_widths(monkeypatch):
                         ("TX_PHASE_CODE", 32), ("BALANCE_MID", 64)):
         monkeypatch.setattr(common, name, value)
     text = "\n".join(common.timing_deck(corner(Path("."))))
-    assert "v_rx_phase5 src_rx_phase5 0 1.2" in text and "v_tx_phase5 src_tx_phase5 0 1.2" in text
+    assert "v_tx_phase5 src_tx_phase5 0 1.2" in text
+    assert " rx_clock" not in text and "v_rx_phase" not in text
     assert "v_balance6 src_balance6 0 1.2" in text and "v_balance7 " not in text
     assert " tx_phase5 pad_tx rep tap_data tap_data_b " in text
     assert "wrdata tap_timing.txt v(pad_tx) v(tap_data) v(tap_data_b)" in text
+
+
+def test_lane_deck_starts_rx_clock_settled():
+    corner_ = corner(Path("."))
+    codes = {"pu": 13, "pd": 12, "balance": 64, "tap": 0, "trim_even": 32, "trim_odd": 32, "rx_phase": 32,
+             "tx_phase": 32}
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80,
+                                    settled=SETTLED)[0])
+    assert "v(xslice.xrx.xclock.vctrl)=0.6" in text and "v(xslice.xrx.xclock.avg_ckb)=0.6" in text
+    with pytest.raises(Exception):
+        lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80, settled={})

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Writes xschem/rx_clock.sch from the device list below."""
+
+import sys
+from pathlib import Path
+
+PORTS = [("iopin", "ck_pad")] + [("ipin", f"phase{bit}") for bit in range(6)] + \
+        [("opin", "ck"), ("opin", "ckb"), ("iopin", "vdd"), ("iopin", "vss")]
+
+# SIZES
+STAGES = 9
+LINE_N = "0.6e-06"          # inverter of a line stage
+LINE_P = "1.2e-06"
+STARVE_N = "1.3e-06"          # starving devices, l=0.26u
+STARVE_P = "2.8e-06"
+LEG_N = "3e-07"             # unit leg of the interpolator, l=0.3u
+LEG_P = "9e-07"
+
+
+def nmos(name, drain, gate, source, w, l="0.13u", m=1, ng=1):
+    return ("nmos", name, {"D": drain, "G": gate, "S": source, "B": "vss"}, f"l={l} w={w} ng={ng} m={m}")
+
+
+def pmos(name, drain, gate, source, w, l="0.13u", m=1, ng=1):
+    return ("pmos", name, {"D": drain, "G": gate, "S": source, "B": "vdd"}, f"l={l} w={w} ng={ng} m={m}")
+
+
+def rppd(name, plus, minus, w, l, m=1):
+    return ("rppd", name, {"P": plus, "M": minus}, f"w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m={m}")
+
+
+def cmim(name, top, bottom, w, l, m=1):
+    return ("cmim", name, {"P": top, "M": bottom}, f"model=cap_cmim w={w} l={l} m={m} spiceprefix=X")
+
+
+def inverter(name, output, source, wn, wp, l="0.13u", m=1):
+    return [nmos(f"MN{name}", output, source, "vss", wn, l, m), pmos(f"MP{name}", output, source, "vdd", wp, l, m)]
+
+
+def gate_pair(name, a, b, gate_n, gate_p, wn="6e-07", wp="1.2e-06", m=1):
+    return [nmos(f"MN{name}", b, gate_n, a, wn, m=m), pmos(f"MP{name}", b, gate_p, a, wp, m=m)]
+
+
+def devices():
+    found = []
+
+    def add(text, *items):
+        found.append(("text", text))
+        for item in items:
+            found.extend(item if isinstance(item, list) else [item])
+
+    # TERMINATION AND RECEIVER
+    add("four 200 ohm legs: 50 ohm, wide for 6 mA peaks", rppd("R1", "ck_pad", "term", "2e-06", "1.27e-06", 4))
+    add("10 pF: 16 ohm at 1 GHz, 1.7 ns with the wire for the pad to settle",
+        cmim("C1", "term", "vss", "5.8e-05", "5.8e-05", 2))
+    add("290 fF: ten times the receiver input", cmim("C2", "ck_pad", "rx_in", "1.4e-05", "1.4e-05"))
+    add("6.8 kohm: 2 ns with C2, 8 % feedback at 1 GHz", rppd("R2", "rx_in", "a", "5e-07", "1.3e-05"))
+    add("receiver, 2:1 puts its trip near vdd/2", pmos("M1", "a", "rx_in", "vdd", "8e-06", ng=2))
+    add("receiver, drives the first line stage", nmos("M2", "a", "rx_in", "vss", "4e-06"))
+
+    # DELAY-LOCKED LINE
+    add("starving bias: the PMOS copies the NMOS current", nmos("MNB", "vbp", "vctrl", "vss", STARVE_N, "0.26u"),
+        pmos("MPB", "vbp", "vbp", "vdd", STARVE_P, "0.26u"))
+    add("100 fF holds vbp against the kicks of the switching stages", cmim("CBP", "vbp", "vdd", "8e-06", "8e-06"))
+    for stage in range(STAGES + 1):
+        source, output = ("a" if stage == 0 else f"d{stage - 1}"), f"d{stage}"
+        note = ("stages 0 and 1 shape the receiver's edge like the others'; the line locks d1 to d9"
+                if stage == 0 else "")
+        add(note, pmos(f"MPS{stage}", f"p{stage}", "vbp", "vdd", STARVE_P, "0.26u"),
+            pmos(f"MPI{stage}", output, source, f"p{stage}", LINE_P),
+            nmos(f"MNI{stage}", output, source, f"n{stage}", LINE_N),
+            nmos(f"MNS{stage}", f"n{stage}", "vctrl", "vss", STARVE_N, "0.26u"))
+    # odd taps feed the interpolator and the detector through equal buffers, and d9 drives a stage input
+    # as the others do, so every stage carries the same load
+    for tap in (1, 3, 5, 7, 9):
+        add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "5e-07", "8e-07"))
+    add("", inverter("D10", "d10", "d9", LINE_N, LINE_P))
+    add("matches t9's load to t1's multiplexer inputs", cmim("CT9", "t9", "vss", "1.6e-06", "1.6e-06"))
+
+    # PHASE DETECTOR AND CHARGE PUMP
+    add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
+        "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
+    add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
+    add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
+        "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "8e-06", "0.5u"),
+        pmos("MPPB", "push_diode", "push_diode", "vdd", "8e-06", "0.5u"))
+    add("1 uA bleeds keep both diodes on, so the mirrors' idle currents cancel",
+        nmos("MNBA", "pull_diode", "vdd", "vss", "1.5e-07", "8u"), nmos("MNBB", "push_diode", "vdd", "vss", "1.5e-07", "8u"))
+    add("t9's share pushes", pmos("MPPO", "vcp", "push_diode", "vdd", "8e-06", "0.5u"))
+    add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "8e-06", "0.5u"),
+        nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "4e-06", "0.5u"),
+        nmos("MNPO", "vcp", "pull_mirror", "vss", "4e-06", "0.5u"))
+    add("300 fF: the loop settles in about 20 periods", cmim("CP1", "vcp", "vss", "1.4e-05", "1.4e-05"))
+    add("10 kohm and 100 fF take the pump's ripple and the stages' kicks off the line", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-05"))
+    add("", cmim("CP2", "vctrl", "vss", "8e-06", "8e-06"))
+
+    # CODE COMPLEMENTS
+    for bit in range(6):
+        add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07"))
+
+    # QUADRANT MULTIPLEXERS
+    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4"),
+        gate_pair("X2B", "t3", "x2", "phase4", "phase4b"), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4"),
+        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b"), gate_pair("R2A", "x2", "r2", "phase5b", "phase5"),
+        gate_pair("R2B", "y2", "r2", "phase5", "phase5b"))
+    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4"),
+        gate_pair("X1B", "t5", "x1", "phase4", "phase4b"), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4"),
+        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b"), gate_pair("R1A", "x1", "r1", "phase5b", "phase5"),
+        gate_pair("R1B", "y1", "r1", "phase5", "phase5b"))
+    add("buffers keep the legs' load off the taps", inverter("B1", "b1", "r1", "1.5e-06", "2.2e-06"),
+        inverter("B2", "b2", "r2", "1.5e-06", "2.2e-06"))
+
+    # INTERPOLATOR LEGS
+    for bit in range(4):
+        weight = 1 << bit
+        add(f"leg of weight {weight}: upper phase when the bit is set",
+            gate_pair(f"L{bit}A", "b1", f"leg{bit}", f"phase{bit}", f"phase{bit}b", "3e-07", "6e-07", weight),
+            gate_pair(f"L{bit}B", "b2", f"leg{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07", weight),
+            inverter(f"LEG{bit}", "mix", f"leg{bit}", LEG_N, LEG_P, "0.3u", weight))
+    add("sixteenth unit always on the lower phase", inverter("LEGU", "mix", "b2", LEG_N, LEG_P, "0.3u"))
+    add("mixing node edges about 300 ps, longer than the 250 ps between the phases",
+        cmim("CMIX", "mix", "vss", "7.3e-06", "7.3e-06"))
+
+    # DUTY-CYCLE CORRECTOR
+    add("ck and ckb averaged by two 2 ns sections each, which leave about 10 mV of ripple at the pair",
+        rppd("RDA1", "ck", "avg1_ck", "5e-07", "1.9e-05"), cmim("CDA1", "avg1_ck", "vss", "1.15e-05", "1.15e-05"),
+        rppd("RDA2", "avg1_ck", "avg_ck", "5e-07", "1.9e-05"), cmim("CDA2", "avg_ck", "vss", "1.15e-05", "1.15e-05"),
+        rppd("RDB1", "ckb", "avg1_ckb", "5e-07", "1.9e-05"), cmim("CDB1", "avg1_ckb", "vss", "1.15e-05", "1.15e-05"),
+        rppd("RDB2", "avg1_ckb", "avg_ckb", "5e-07", "1.9e-05"), cmim("CDB2", "avg_ckb", "vss", "1.15e-05", "1.15e-05"))
+    add("transconductor: ck high too long pushes current into vduty",
+        nmos("MNDA", "vduty", "avg_ckb", "duty_tail", "1e-06", "0.5u"),
+        nmos("MNDB", "duty_mirror", "avg_ck", "duty_tail", "1e-06", "0.5u"),
+        nmos("MNDT", "duty_tail", "vdd", "vss", "3e-07", "2u"),
+        pmos("MPDM", "duty_mirror", "duty_mirror", "vdd", "1e-06", "0.5u"),
+        pmos("MPDO", "vduty", "duty_mirror", "vdd", "1e-06", "0.5u"))
+    add("1 pF integrates that current", cmim("CDO", "vduty", "vss", "2.6e-05", "2.6e-05"))
+    add("vduty sets the mean of the squaring inverter's input through 20 kohm, so both crossings of the slow "
+        "mixing node move; 150 fF passes the clock and keeps that pole near 3 ns",
+        rppd("RDC", "vduty", "square", "5e-07", "3.8e-05"), cmim("CDC", "mix", "square", "1e-05", "1e-05"))
+
+    # SPLIT INTO CK AND CKB
+    add("squares the mixing node", inverter("E", "even", "square", "3e-06", "5e-06"))
+    add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
+    add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
+    add("cross-coupled pair pulls the branches into step", inverter("KA", "passed", "inverted", "1e-06", "2.2e-06"),
+        inverter("KB", "inverted", "passed", "1e-06", "2.2e-06"))
+    add("drives 80 fF of slicer, flops and wire", inverter("OK", "ck", "inverted", "6e-06", "1.32e-05", m=1),
+        inverter("OB", "ckb", "passed", "6e-06", "1.32e-05", m=1))
+    add("cross-coupled pair at the outputs holds the skew at corners", inverter("LA", "ck", "ckb", "1.5e-06", "3.3e-06"),
+        inverter("LB", "ckb", "ck", "1.5e-06", "3.3e-06"))
+    return found
+
+
+SYMBOLS = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
+           "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
+PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+        "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+        "rppd": {"P": (0, -30), "M": (0, 30)}, "cmim": {"P": (0, -30), "M": (0, 30)}}
+
+
+def schematic():
+    lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "T {Written by xschem/draw_rx_clock.py from its device list; edit the script, not this file} "
+             "-400 -100 0 0 0.2 0.2 {}"]
+    for index, (kind, name) in enumerate(PORTS):
+        lines.append(f"C {{{kind}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={name}}}")
+    label = 0
+    column, row = 0, 600
+    for item in devices():
+        if item[0] == "text":
+            if item[1]:
+                lines.append(f"T {{{item[1]}}} {column + 40} {row - 60} 0 0 0.15 0.15 {{}}")
+            continue
+        kind, name, nodes, params = item
+        model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}.get(kind)
+        attributes = f"name={name} {params}" + (f" model={model} spiceprefix=X" if model else "")
+        lines.append(f"C {{{SYMBOLS[kind]}}} {column} {row} 0 0 {{{attributes}}}")
+        for pin, (dx, dy) in PINS[kind].items():
+            label += 1
+            flip = 1 if dx > 0 else 0
+            lines.append(f"C {{lab_pin.sym}} {column + dx} {row + dy} 0 {flip} {{name=l{label} lab={nodes[pin]}}}")
+        column += 300
+        if column > 2100:
+            column, row = 0, row + 200
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("rx_clock.sch")
+    target.write_text(schematic())
