@@ -59,8 +59,11 @@ def devices():
     add("receiver, drives the first line stage", nmos("M2", "a", "rx_in", "vss", "4e-06"))
 
     # DELAY-LOCKED LINE
-    add("starving bias: the PMOS copies the NMOS current", nmos("MNB", "vbp", "vctrl", "vss", STARVE_N, "0.26u"),
-        pmos("MPB", "vbp", "vbp", "vdd", STARVE_P, "0.26u"))
+    add("starving bias: vctrl sets the current, vbp and vbn carry it to every stage",
+        nmos("MNB", "vbp", "vctrl", "vss", STARVE_N, "0.26u"), pmos("MPB", "vbp", "vbp", "vdd", STARVE_P, "0.26u"),
+        pmos("MPBN", "vbn", "vbp", "vdd", STARVE_P, "0.26u"), nmos("MNBN", "vbn", "vbn", "vss", STARVE_N, "0.26u"))
+    add("floor of about 27 uA at ff, three quarters of the current at lock there: the line's delay stays under "
+        "1.3 periods, so an overshoot never stalls the line", nmos("MNF", "vbp", "vdd", "vss", "5e-07", "4u"))
     add("100 fF holds vbp against the kicks of the switching stages", cmim("CBP", "vbp", "vdd", "8e-06", "8e-06"))
     for stage in range(STAGES + 1):
         source, output = ("a" if stage == 0 else f"d{stage - 1}"), f"d{stage}"
@@ -69,7 +72,7 @@ def devices():
         add(note, pmos(f"MPS{stage}", f"p{stage}", "vbp", "vdd", STARVE_P, "0.26u"),
             pmos(f"MPI{stage}", output, source, f"p{stage}", LINE_P),
             nmos(f"MNI{stage}", output, source, f"n{stage}", LINE_N),
-            nmos(f"MNS{stage}", f"n{stage}", "vctrl", "vss", STARVE_N, "0.26u"))
+            nmos(f"MNS{stage}", f"n{stage}", "vbn", "vss", STARVE_N, "0.26u"))
     # odd taps feed the interpolator and the detector through equal buffers, and d9 drives a stage input
     # as the others do, so every stage carries the same load
     for tap in (1, 3, 5, 7, 9):
