@@ -85,14 +85,14 @@ def devices():
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
     add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
-        "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "8e-06", "0.5u"),
-        pmos("MPPB", "push_diode", "push_diode", "vdd", "8e-06", "0.5u"))
+        "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
+        pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
     add("1 uA bleeds keep both diodes on, so the mirrors' idle currents cancel",
         nmos("MNBA", "pull_diode", "vdd", "vss", "1.5e-07", "8u"), nmos("MNBB", "push_diode", "vdd", "vss", "1.5e-07", "8u"))
-    add("t9's share pushes", pmos("MPPO", "vcp", "push_diode", "vdd", "8e-06", "0.5u"))
-    add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "8e-06", "0.5u"),
-        nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "4e-06", "0.5u"),
-        nmos("MNPO", "vcp", "pull_mirror", "vss", "4e-06", "0.5u"))
+    add("t9's share pushes", pmos("MPPO", "vcp", "push_diode", "vdd", "4e-06", "0.2u"))
+    add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "4e-06", "0.2u"),
+        nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "2e-06", "0.2u"),
+        nmos("MNPO", "vcp", "pull_mirror", "vss", "2e-06", "0.2u"))
     add("300 fF: the loop settles in about 20 periods", cmim("CP1", "vcp", "vss", "1.4e-05", "1.4e-05"))
     add("10 kohm and 100 fF take the pump's ripple and the stages' kicks off the line", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-05"))
     add("", cmim("CP2", "vctrl", "vss", "8e-06", "8e-06"))

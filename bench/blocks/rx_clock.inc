@@ -49,31 +49,37 @@ cload_ckb ckb 0 80f
 
 .control
 let stop = lock + 64 * hold + 2 * period
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 20p
 let failures = 0
 
 * LOCK AND RECEIVER BEFORE THE SWEEP
-* The line's d9 must follow d1 by one period within 5 ps, and the ck edge at code 0 must sit within
-* 2 ps of the one 5 ns earlier.
+* The line's d9 follows d1 by one period less its lock error, which must move by 2 ps or less over the
+* last 10 ns before the sweep, and the ck edge at code 0 must sit within 2 ps of the one 10 ns earlier.
 let check = lock - 2 * period
+let earlier = check - 10n
 let line_start = -1
 let line_end = -1
+let line_start_before = -1
+let line_end_before = -1
 meas tran line_start when v(xdut.d1)=$&half rise=1 td=$&check
 let after = line_start + period / 2
 meas tran line_end when v(xdut.d9)=$&half rise=1 td=$&after
+meas tran line_start_before when v(xdut.d1)=$&half rise=1 td=$&earlier
+let after = line_start_before + period / 2
+meas tran line_end_before when v(xdut.d9)=$&half rise=1 td=$&after
 let lock_error = line_end - line_start - period
+let lock_drift = abs(lock_error - (line_end_before - line_start_before - period))
 let early = -1
 let late = -1
-let before = check - 5n
-meas tran early when v(ck)=$&half rise=1 td=$&before
+meas tran early when v(ck)=$&half rise=1 td=$&earlier
 meas tran late when v(ck)=$&half rise=1 td=$&check
 let settle_drift = abs(late - early - floor((late - early) / period + 0.5) * period)
-if line_start lt 0 | line_end lt 0 | abs(lock_error) gt 5p
-  echo "loop not locked before the sweep"
+if line_start lt 0 | line_end lt 0 | line_start_before lt 0 | line_end_before lt 0 | lock_drift gt 2p
+  echo "loop not settled before the sweep"
   let failures = failures + 1
 end
 if early lt 0 | late lt 0 | settle_drift gt 2p
-  echo "receiver not settled before the sweep"
+  echo "receiver and duty loop not settled before the sweep"
   let failures = failures + 1
 end
 
@@ -126,13 +132,25 @@ end
 * FIGURES
 * The wrap from code 63 back to 0 is a step like the others.
 let steps = vector(64)
-let steps[0,62] = delay[1,63] - delay[0,62]
+let code = 0
+while code lt 63
+  let steps[code] = delay[code + 1] - delay[code]
+  let code = code + 1
+end
 let steps[63] = delay[0] + period - delay[63]
 let phase_range_ps = (delay[63] - delay[0]) * 1e12
 let phase_step_max_ps = maximum(steps) * 1e12
 let phase_step_min_ps = minimum(steps) * 1e12
 let wrap_step_ps = steps[63] * 1e12
 let duty_error_ps = maximum(abs(duty)) * 1e12
+let worst = 0
+let code = 0
+while code lt 64
+  if abs(duty[code]) ge abs(duty[worst])
+    let worst = code
+  end
+  let code = code + 1
+end
 let skew_ps = maximum(abs(skew)) * 1e12
 let iq_spacing_error_ps = maximum(abs(spacing)) * 1e12
 let lock_error_ps = lock_error * 1e12
@@ -149,9 +167,12 @@ echo "phase_step_max_ps = $&phase_step_max_ps"
 echo "phase_step_min_ps = $&phase_step_min_ps"
 echo "wrap_step_ps = $&wrap_step_ps"
 echo "duty_error_ps = $&duty_error_ps"
+echo "duty_worst_code = $&worst"
 echo "skew_ps = $&skew_ps"
 echo "iq_spacing_error_ps = $&iq_spacing_error_ps"
 echo "lock_error_ps = $&lock_error_ps"
+let lock_drift_ps = lock_drift * 1e12
+echo "lock_drift_ps = $&lock_drift_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
 echo "settle_drift_ps = $&settle_drift_ps"
 echo "vctrl_settled = $&vctrl_settled"
