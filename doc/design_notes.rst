@@ -1291,3 +1291,122 @@ tx_path with the predrive
    before, and its tap_lag figures include the predrive (203 to 221 ps at tt, 313 to 334 ps at ss,
    137 to 140 ps at ff, with tap's light load in that deck). Its rows hold at tt, ss and ff (signoff
    sim signoff/lane.toml tx_path).
+
+Delay-locked rx_clock
+---------------------
+
+rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and the AC-coupled,
+self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
+period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
+the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
+from its device list, and the cell has 159 transistors (``count_transistors.py rx_clock`` after ``make
+netlist layout``), 92 more than the RC line. The slice comes to 1553.
+
+Delay-locked line
+   Ten current-starved inverters (stages 0 to 9) follow the receiver. Stages 0 and 1 only shape the
+   receiver's sharp edge like the others', so that every timed stage sees the same input edge; with one
+   shaping stage the first two timed stages were 5 % faster than the rest. The loop locks d1 to d9, eight
+   stages, to one period, so d1, d3, d5 and d7 rise at 0, 90, 180 and 270 degrees whatever the
+   receiver's duty. vctrl sets the current of an NMOS whose copy in vbp and vbn starves every stage's
+   PMOS and NMOS alike. A 27 uA floor into vbp holds the line's delay under about 1.3 periods at ff.
+   Every odd tap drives a buffer (t1 to t9) and the next stage, and d9 a dummy stage input, so every stage
+   carries about the same load.
+
+Phase detector and pump
+   A pair of NMOS compares t1 with t9 while t3 is high, a window around d1's rising edge that leaves the
+   falling edges out. Whichever input rises first (falls first in t) steers the tail alone until the
+   other follows; both then split it through equal PMOS diodes. t1's share is mirrored twice and pulls
+   vcp down (more delay), t9's share is mirrored once and pushes it up, so the pump's charge each period
+   is the tail current times the edges' distance. vcp has 300 fF, and 10 kohm with 100 fF take the
+   ripple off vctrl. The loop starts from vcp at vdd, the line's shortest delay, which is below one
+   period at every corner and rate; from there the detector only lengthens the line until it locks.
+
+Interpolator
+   Two trees of transmission gates pick the quadrant's lower phase (t at 90q degrees) and upper phase
+   (t at 90(q+1) degrees) from phase[5:4], and buffers b1 and b2 drive the legs. Each weight bit
+   switches a leg of weight 1, 2, 4 or 8 (device multipliers) between b2 and b1, and a sixteenth unit
+   stays on b2, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code 63
+   is one step short of code 0 a period later. The legs drive the mixing node with 80 fF of MIM.
+
+Duty-cycle corrector
+   ck and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
+   difference into a 1 pF MIM (vduty). vduty sets the mean of the squaring inverter's input through
+   20 kohm behind a 150 fF coupling capacitor from the mixing node, which moves both crossings of the
+   slow mixing node: 0.1 V moves the duty by about 75 ps at tt. With the mixing node wired straight to
+   the inverter and a weak inverter from vduty injecting current into it, the corrector ran out of
+   range at 36 ps of duty error.
+
+Settled start in the lane
+   Locking takes about 80 ns, too long for every lane deck. The rx clock table (``bench/clocks.py``)
+   locks the loop from its defined start, and returns the mean of vcp, vctrl, vduty, square and the
+   four average nodes over the 5 ns before its code sweep. The lane deck starts rx_clock at
+   ``xslice.xrx.xclock`` from that state by ``.ic``. The clock receiver's power for the energy budget
+   now comes from the same run, over the same 5 ns, so the timing deck no longer holds rx_clock; it keeps
+   the TX side alone.
+
+Block decks
+   ``bench/blocks/rx_clock.sp`` (1 GHz) and ``rx_clock_2g5.sp`` (1.25 GHz) set the period and share
+   ``rx_clock.inc``. The deck locks the loop for 80 ns, checks that the lock error moved by 2 ps or less
+   and the ck edge by 2 ps or less over the last 10 ns, then holds each code two periods and reads it on
+   the first ck rise from one period after the change. The largest and smallest steps include the wrap
+   from code 63 back to 0, and iq_spacing_error_ps is the worst distance of d3's rise from d1's plus a
+   quarter period over the read edges.
+
+Figures
+   ``signoff sim -j 2 --out build/signoff/rxclk signoff/lane.toml rx_clock --corner tt``, schematic:
+
+   ========================== ========== =========== ============
+   Figure                     tt         tt, -40 C   limit
+   ========================== ========== =========== ============
+   phase range                1020.6 ps  993.0 ps    650 ps min
+   largest step (with wrap)   35.9 ps    34.2 ps     20 ps
+   smallest step (with wrap)  -57.9 ps   0 ps        2 ps min
+   duty error                 993.8 ps   989.9 ps    15 ps
+   ck to ckb skew             7.2 ps     7.9 ps      15 ps
+   tap spacing error          9.9 ps     19.1 ps     5 ps
+   lock error, drift          -4.9, 3.4  41.5, -     -
+   failures                   1          2           0
+   power                      1.50 mW    1.47 mW     -
+   ========================== ========== =========== ============
+
+   The deck costs about 105 CPU s a run at tt, against about 61 s for the RC line's deck.
+
+Quadrant steps of the interpolator (not met)
+   Within a quadrant the delay is flat over the first codes and steep over the last (585 to 871 ps over
+   codes 0 to 15 at tt, steps of 0 to 36 ps), and each quadrant's first code lands 12 to 58 ps before
+   its neighbour's last. The b1 and b2 buffers switch the legs in about 50 ps, so the mixing node sees
+   one phase's full drive before the other's instead of a sum of two slow ramps. A 250 fF mixing node
+   (hand run of the same deck at tt) left the node unswung and the steps worse (-1154 to 920 ps). Slower
+   leg inputs (a weak last buffer or RC on the leg inputs) with the present mixing node are the next
+   step. Not fixed.
+
+Duty error at code 15
+   ck's pulse at code 15 reads 1.49 ns at tt: the code change from 15 to 16 swaps the lower and upper
+   trees at once, and the mixing node misses one crossing. Not fixed; the read window reads the edge
+   in that code's second period.
+
+Loop still settling at 80 ns
+   The lock error moved by 3.4 ps in the last 10 ns before the sweep at tt, so the deck counts a
+   failure. With the detector's diodes and mirrors at 8 um by 0.5 um the loop rang for over 100 ns
+   (hand lock deck at tt), and with them at 4 um by 0.2 um it settles to within 1 ps by about 90 ns.
+
+Failures met on the way
+   * Detector pair into 2 um diodes: with t1 and t9 at the gates the tail node sits about 0.75 V up, and
+     the diodes' drains fell below it, so the pair carried almost nothing and the loop took over 100 ns
+     at ff. The diodes and the pair were widened.
+   * Diodes without a bleed: each diode's gate relaxed for nanoseconds after a pulse, and the two
+     mirrors' tails differed, which pulled 3 to 6 uA all period. 1 uA bleeds keep both diodes on.
+   * Switched stacks in place of the pair: charge left on the stacks' inner nodes pushed 1 to 2 uA each
+     period and moved the lock by 110 to 200 ps. The pair came back.
+   * Line stalls at ff: below about 0.5 V of vctrl a stage's ramp outlasts half a period and the pulse
+     dies, and the loop's overshoot reached it. The current floor keeps the line running.
+   * Degeneration of the control device by 6 kohm made the current about linear in vctrl but left the
+     line at 1.11 ns at slow and cold with vctrl at vdd, above the 0.8 ns period of 1.25 GHz.
+   * MIM of about a buffer's input on the even taps slowed the line by 30 % and put the shortest delay at
+     slow and cold (815 ps) above the 1.25 GHz period. Smaller tap buffers evened the loads instead.
+   * Duty loop from a single average into a weak inverter at the mixing node: out of range at tt. Then
+     with the coupling capacitor as integrator and no capacitor on vduty, vduty followed the clock through
+     20 kohm and the transconductor averaged nothing; 1 pF on vduty fixed it. Single 1.5 ns averages
+     carried 0.2 V of ripple and left the pair 65 mV apart in balance; two 2 ns sections each fixed it.
+   * The operating point under KLU failed with vduty and square left free; the decks give both a start
+     by ``.ic``.
