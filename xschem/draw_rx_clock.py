@@ -83,7 +83,7 @@ def devices():
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
+    add("about 60 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "8e-07", "1u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
@@ -137,9 +137,11 @@ def devices():
         pmos("MPDM", "duty_mirror", "duty_mirror", "vdd", "1e-06", "0.5u"),
         pmos("MPDO", "vduty", "duty_mirror", "vdd", "1e-06", "0.5u"))
     add("1 pF integrates that current", cmim("CDO", "vduty", "vss", "2.6e-05", "2.6e-05"))
-    add("vduty sets the mean of the squaring inverter's input through 20 kohm, so both crossings of the slow "
-        "mixing node move; 150 fF passes the clock and keeps that pole near 3 ns",
-        rppd("RDC", "vduty", "square", "5e-07", "3.8e-05"), cmim("CDC", "mix", "square", "1e-05", "1e-05"))
+    add("vduty sets half of the mean of the squaring inverter's input, and 60 kohm to each rail the other "
+        "half, so that the mean stays inside the mixing node's swing whatever vduty does: a stopped clock "
+        "once drove vduty to a rail and held it there. 150 fF passes the clock",
+        rppd("RDC", "vduty", "square", "5e-07", "5.8e-05"), rppd("RDH", "vdd", "square", "5e-07", "1.15e-04"),
+        rppd("RDL", "square", "vss", "5e-07", "1.15e-04"), cmim("CDC", "mix", "square", "1e-05", "1e-05"))
 
     # SPLIT INTO CK AND CKB
     add("squares the mixing node", inverter("E", "even", "square", "3e-06", "5e-06"))
