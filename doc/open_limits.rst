@@ -657,3 +657,39 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
    to the echo vote, with 0.100 ns of hold (14.3 CPU minutes). Both rows are met, with 5 ps of setup
    to spare. Synthesis alone gave 18,850 and 19,194 cells for runs 3 and 4, so most of the 472 cells
    between them come from the mapping of two small changes.
+
+Delay-locked rx_clock (rx_phase_step, rx_phase_monotonic, rx_iq_spacing, rx_clock_duty, rx_clock_failures)
+-----------------------------------------------------------------------------------------------------------
+
+The rows ask, at every corner and at 1 GHz and 1.25 GHz, for steps of 2 to 20 ps over the 64 codes with
+the wrap from code 63 back to 0 included, the line's 0 and 90 degree taps within 5 ps of a quarter
+period, 15 ps of duty error and no missing edge, with the loop settled before the sweep. The
+delay-locked line, the interpolator and the duty-cycle corrector are described in the design notes
+(Delay-locked rx_clock). All figures are from the schematic.
+
+1. Detector pair into 2 um diodes, one average a clock, a weak inverter from the duty loop into the
+   mixing node (hand lock deck at tt, 100 ns): the duty loop ran out of range at 36 ps and the loop
+   rang; the tap spacing was -4.6 ps at tt.
+2. Switched stacks as detector: the lock moved by 110 to 200 ps at tt and ff (hand detector sweeps
+   with vcp forced), from charge shared on the stacks' inner nodes.
+3. Pair with 8 um diodes, bleeds and a current floor (commit of 19:10 on this branch), ``signoff sim
+   signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.6 ps, steps from -57.9 to 35.9 ps
+   (wrap -20.7 ps), tap spacing 9.9 ps, duty 993.8 ps at code 15 (one crossing missed where the trees
+   hand over), skew 7.2 ps, the lock error still moving by 3.4 ps in the last 10 ns (1 failure); at ff
+   1016.0 ps, steps -16.0 to 33.1 ps, spacing 8.2 ps, duty 53.2 ps, skew 4.4 ps, 2 failures; at ss
+   ck stopped for runs of codes (duty read 13111 ps, steps -370.9 to 393.9 ps) and the loop was 82 ps
+   from lock at 80 ns. The 1.25 GHz deck at tt gave a largest step of 106.4 ps and 10.8 ps of spacing.
+4. The same deck at tt with vduty held by a source: the same steps within 2 ps, so the duty loop does
+   not cause them. Within a quadrant the delay is flat over the first codes and steep over the last,
+   and every quadrant's first code lands 10 to 33 ps before the previous quadrant's last.
+5. Slower leg inputs (b1 and b2 at a fifth or a third of their width) with a 13 or 20 fF mixing node,
+   and a 250 fF mixing node with the present buffers (hand runs of the tt deck): edges missing at
+   several codes, and steps from -1154 to 920 ps with the 250 fF node.
+6. Duty loop with the squaring inverter's mean held half way to mid-supply, and a 60 uA detector tail
+   (``signoff sim``, ss, at the end of this branch): ck still stopped for runs of codes at ss and at
+   slow and cold.
+
+Not yet tried: a current-mode mixing stage (a tail current steered between the two phases, so the
+mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
+resistive load so that it swings less and always crosses, and a trim of the b1 and b2 paths against
+the quadrant boundaries' backward step.

@@ -83,7 +83,7 @@ def devices():
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 60 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "8e-07", "1u"))
+    add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
