@@ -1330,11 +1330,11 @@ Interpolator
 
 Duty-cycle corrector
    ck and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
-   difference into a 1 pF MIM (vduty). vduty sets the mean of the squaring inverter's input through
-   20 kohm behind a 150 fF coupling capacitor from the mixing node, which moves both crossings of the
-   slow mixing node: 0.1 V moves the duty by about 75 ps at tt. With the mixing node wired straight to
-   the inverter and a weak inverter from vduty injecting current into it, the corrector ran out of
-   range at 36 ps of duty error.
+   difference into a 1 pF MIM (vduty). Through 30 kohm, against 60 kohm to each rail, vduty sets half
+   of the mean of the squaring inverter's input behind a 150 fF coupling capacitor from the mixing
+   node, which moves both crossings of the slow mixing node. With the whole mean on vduty, 0.1 V moved
+   the duty by about 75 ps at tt, and a stopped clock drove vduty to a rail and kept the inverter from
+   ever crossing again; half the authority keeps the mean inside the mixing node's swing.
 
 Settled start in the lane
    Locking takes about 80 ns, too long for every lane deck. The rx clock table (``bench/clocks.py``)
@@ -1410,3 +1410,14 @@ Failures met on the way
      carried 0.2 V of ripple and left the pair 65 mV apart in balance; two 2 ns sections each fixed it.
    * The operating point under KLU failed with vduty and square left free; the decks give both a start
      by ``.ic``.
+   * A 60 uA detector tail, to lock faster at ss, set the loop ringing at ff: the lock error still
+     moved by 5 ps in the last 10 ns and the read delays jumped by up to 50 ps from code to code
+     (``signoff sim``, ff). The tail is back at about 40 uA.
+
+Clock tables on the model bench
+   ``signoff sim -j 2 --out build/signoff/rxmodel -D lane_bench=model signoff/lane.toml model --corner
+   tt`` ran the new rx table (16 codes, 93 CPU s, against about a minute planned) and the TX-only
+   timing deck (96 CPU s). The table read the settled loop (vctrl 0.503 V, vduty 0.519 V) and 1.44 mW,
+   and its delays went 639 to 1654 ps over the 16 simulated codes, falling back at codes 16, 32, 37 and 53,
+   so the model stopped the training with "phase tables must rise with code". The table follows the
+   circuit; the interpolator's steps have to be fixed first.
