@@ -1353,23 +1353,27 @@ Block decks
    quarter period over the read edges.
 
 Figures
-   ``signoff sim -j 2 --out build/signoff/rxclk signoff/lane.toml rx_clock --corner tt``, schematic:
+   ``signoff sim -j 2 --out build/signoff/last_C signoff/lane.toml rx_clock --corner C`` on the last
+   commit of this work, schematic (sign-off also runs each corner at -40 C for the cold rows; ff is
+   already at -40 C):
 
-   ========================== ========== =========== ============
-   Figure                     tt         tt, -40 C   limit
-   ========================== ========== =========== ============
-   phase range                1020.6 ps  993.0 ps    650 ps min
-   largest step (with wrap)   35.9 ps    34.2 ps     20 ps
-   smallest step (with wrap)  -57.9 ps   0 ps        2 ps min
-   duty error                 993.8 ps   989.9 ps    15 ps
-   ck to ckb skew             7.2 ps     7.9 ps      15 ps
-   tap spacing error          9.9 ps     19.1 ps     5 ps
-   lock error, drift          -4.9, 3.4  41.5, -     -
-   failures                   1          2           0
-   power                      1.50 mW    1.47 mW     -
-   ========================== ========== =========== ============
+   ========================== ========== =========== ========== ============
+   Figure                     tt         tt, -40 C   ff         limit
+   ========================== ========== =========== ========== ============
+   phase range                1020.3 ps  1015.4 ps   1011.7 ps  650 ps min
+   largest step (with wrap)   37.1 ps    34.7 ps     31.6 ps    20 ps
+   smallest step (with wrap)  -58.4 ps   -52.0 ps    -16.9 ps   2 ps min
+   wrap step                  -20.3 ps   -15.4 ps    -11.7 ps   -
+   duty error                 980.7 ps   979 ps      50.2 ps    15 ps
+   ck to ckb skew             8.0 ps     8.3 ps      5.2 ps     15 ps
+   tap spacing error          10.1 ps    7.8 ps      8.3 ps     5 ps
+   lock error, its last move  -5.1, 3.6  -4.4, 1.0   -10.7, 6.0 -
+   failures                   1          0           2          0
+   power                      1.53 mW    1.51 mW     1.85 mW    -
+   ========================== ========== =========== ========== ============
 
-   The deck costs about 105 CPU s a run at tt, against about 61 s for the RC line's deck.
+   At ss and at slow and cold ck stops for runs of codes (see the open limits). The deck costs about
+   97 CPU s a run at tt and 104 s at ff, against about 61 s for the RC line's deck.
 
 Quadrant steps of the interpolator (not met)
    Within a quadrant the delay is flat over the first codes and steep over the last (585 to 871 ps over

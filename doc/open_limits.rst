@@ -672,8 +672,8 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
    rang; the tap spacing was -4.6 ps at tt.
 2. Switched stacks as detector: the lock moved by 110 to 200 ps at tt and ff (hand detector sweeps
    with vcp forced), from charge shared on the stacks' inner nodes.
-3. Pair with 8 um diodes, bleeds and a current floor (commit of 19:10 on this branch), ``signoff sim
-   signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.6 ps, steps from -57.9 to 35.9 ps
+3. Pair with 8 um by 0.5 um diodes, bleeds and a current floor, ``signoff sim signoff/lane.toml
+   rx_clock --corner C``: at tt a range of 1020.6 ps, steps from -57.9 to 35.9 ps
    (wrap -20.7 ps), tap spacing 9.9 ps, duty 993.8 ps at code 15 (one crossing missed where the trees
    hand over), skew 7.2 ps, the lock error still moving by 3.4 ps in the last 10 ns (1 failure); at ff
    1016.0 ps, steps -16.0 to 33.1 ps, spacing 8.2 ps, duty 53.2 ps, skew 4.4 ps, 2 failures; at ss
@@ -686,8 +686,14 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
    and a 250 fF mixing node with the present buffers (hand runs of the tt deck): edges missing at
    several codes, and steps from -1154 to 920 ps with the 250 fF node.
 6. Duty loop with the squaring inverter's mean held half way to mid-supply, and a 60 uA detector tail
-   (``signoff sim``, ss, at the end of this branch): ck still stopped for runs of codes at ss and at
-   slow and cold.
+   (``signoff sim``, ss): ck still stopped for runs of codes at ss and at slow and cold. At ff the
+   larger tail set the loop ringing (tap spacing 26.9 ps, delays jumping by up to 50 ps from code to
+   code), so the tail went back to about 40 uA.
+7. The design as it stands (4 um by 0.2 um diodes, the limited duty loop, the 40 uA tail),
+   ``signoff sim signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.3 ps, steps from
+   -58.4 to 37.1 ps (wrap -20.3 ps), tap spacing 10.1 ps, duty 980.7 ps at code 15, skew 8.0 ps and 1
+   failure (the lock error still moving by 3.6 ps); at ff 1011.7 ps, steps -16.9 to 31.6 ps, spacing
+   8.3 ps, duty 50.2 ps, skew 5.2 ps and 2 failures. The design notes give the table.
 
 Not yet tried: a current-mode mixing stage (a tail current steered between the two phases, so the
 mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
