@@ -1372,8 +1372,11 @@ Figures
    power                      1.53 mW    1.51 mW     1.85 mW    -
    ========================== ========== =========== ========== ============
 
-   At ss and at slow and cold ck stops for runs of codes (see the open limits). The deck costs about
-   97 CPU s a run at tt and 104 s at ff, against about 61 s for the RC line's deck.
+   At ss and at slow and cold ck stops for runs of codes (see the open limits). At 1.25 GHz and tt
+   (``signoff sim -j 2 --out build/signoff/last2g5_tt signoff/lane.toml rx_clock_2g5 --corner tt``) the
+   range is 838.2 ps, the steps run from -116.7 to 101.8 ps, the duty error is 179.1 ps, the skew
+   35.4 ps and the tap spacing 9.5 ps with the lock 13 ps short, and no edge is missing. The deck costs
+   about 97 CPU s a run at tt and 104 s at ff, against about 61 s for the RC line's deck.
 
 Quadrant steps of the interpolator (not met)
    Within a quadrant the delay is flat over the first codes and steep over the last (585 to 871 ps over

@@ -693,7 +693,9 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
    ``signoff sim signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.3 ps, steps from
    -58.4 to 37.1 ps (wrap -20.3 ps), tap spacing 10.1 ps, duty 980.7 ps at code 15, skew 8.0 ps and 1
    failure (the lock error still moving by 3.6 ps); at ff 1011.7 ps, steps -16.9 to 31.6 ps, spacing
-   8.3 ps, duty 50.2 ps, skew 5.2 ps and 2 failures. The design notes give the table.
+   8.3 ps, duty 50.2 ps, skew 5.2 ps and 2 failures. At 1.25 GHz and tt (``signoff sim
+   signoff/lane.toml rx_clock_2g5 --corner tt``) the steps run from -116.7 to 101.8 ps and the tap
+   spacing is 9.5 ps. The design notes give the table.
 
 Not yet tried: a current-mode mixing stage (a tail current steered between the two phases, so the
 mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
