@@ -1387,6 +1387,16 @@ Quadrant steps of the interpolator (not met)
    leg inputs (a weak last buffer or RC on the leg inputs) with the present mixing node are the next
    step. Not fixed.
 
+ck stopped at ss (not met)
+   At ss ck stops for runs of codes (12 to 15 and 30 to 33, among others). A hand copy of the ss deck
+   that writes the nodes shows b1 swinging only 0.17 to 0.86 V at those codes, the mixing node 0.41 to
+   1.01 V and the squaring inverter's input 0.32 to 0.86 V, while ck stays at a rail. The tap buffers
+   (0.5 um by 0.8 um, cut down to even the line's stage loads) drive two transmission-gate trees, and
+   t3 also the detector's tail gate, so at ss the selected phase reaches b1 unfinished; the squaring
+   inverter then gives the split a weak edge, and the split's cross-coupled pairs hold ck. Not fixed.
+   Stronger tap buffers with a dummy buffer on every even tap, to keep the stage loads equal, are the
+   next step.
+
 Duty error at code 15
    ck's pulse at code 15 reads 1.49 ns at tt: the code change from 15 to 16 swaps the lower and upper
    trees at once, and the mixing node misses one crossing. Not fixed; the read window reads the edge
