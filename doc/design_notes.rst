@@ -1388,14 +1388,14 @@ Quadrant steps of the interpolator (not met)
    step. Not fixed.
 
 ck stopped at ss (not met)
-   At ss ck stops for runs of codes (12 to 15 and 30 to 33, among others). A hand copy of the ss deck
-   that writes the nodes shows b1 swinging only 0.17 to 0.86 V at those codes, the mixing node 0.41 to
-   1.01 V and the squaring inverter's input 0.32 to 0.86 V, while ck stays at a rail. The tap buffers
-   (0.5 um by 0.8 um, cut down to even the line's stage loads) drive two transmission-gate trees, and
-   t3 also the detector's tail gate, so at ss the selected phase reaches b1 unfinished; the squaring
-   inverter then gives the split a weak edge, and the split's cross-coupled pairs hold ck. Not fixed.
-   Stronger tap buffers with a dummy buffer on every even tap, to keep the stage loads equal, are the
-   next step.
+   At ss ck stops for runs of codes (12 to 15 and 30 to 33, among others), and the loop is still
+   82 ps from lock and moving by 49 ps in the last 10 ns before the sweep; at slow and cold it is
+   27.7 ps off but still, and ck stops there too (``signoff sim``, ss). A hand copy of the ss deck
+   that writes the nodes shows b1 swinging only 0.17 to 0.86 V at those codes, the mixing node 0.41
+   to 1.01 V and the squaring inverter's input 0.32 to 0.86 V, while ck stays at a rail: the split's
+   cross-coupled pairs hold ck against the weak edge. Tap buffers twice as wide (hand copy of the same
+   deck) left the stopped codes and the unlocked loop as they were. Not fixed; the loop's lock at ss
+   and the split's hold on a weak edge come first.
 
 Duty error at code 15
    ck's pulse at code 15 reads 1.49 ns at tt: the code change from 15 to 16 swaps the lower and upper

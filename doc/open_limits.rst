@@ -697,10 +697,13 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
    signoff/lane.toml rx_clock_2g5 --corner tt``) the steps run from -116.7 to 101.8 ps and the tap
    spacing is 9.5 ps. The design notes give the table.
 
-At ss the selected phase reaches b1 unfinished (0.17 to 0.86 V) and the split's cross-coupled pairs
-then hold ck (hand copy of the ss deck writing the nodes); see the design notes.
+8. Tap buffers twice as wide (hand copy of the ss deck): ck still stopped for runs of codes, the loop
+   68 ps from lock and moving by 32 ps at the sweep. At ss the loop is not locked by 80 ns, the
+   selected phase reaches b1 unfinished (0.17 to 0.86 V), and the split's cross-coupled pairs hold ck
+   against the weak edge; see the design notes.
 
-Not yet tried: stronger tap buffers with a dummy buffer on every even tap, a current-mode mixing stage (a tail current steered between the two phases, so the
+Not yet tried: a faster lock at ss without ringing at ff (a second, proportional path in the pump),
+a split without cross-coupled pairs, a current-mode mixing stage (a tail current steered between the two phases, so the
 mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
 resistive load so that it swings less and always crosses, and a trim of the b1 and b2 paths against
 the quadrant boundaries' backward step.
