@@ -769,3 +769,53 @@ and 0.096 ns of setup slack at the slow corner (``make flow STAGE=grt LANES=8``,
    clock after, the logic as committed: 19,752 cells and 0.409 ns, from a lane's FIFO read pointer to
    the echo tap's vote, with 0.087 ns of hold (``make flow STAGE=grt``, 13.7 CPU minutes). Both rows
    are met.
+
+Delay-locked rx_clock (rx_phase_step, rx_phase_monotonic, rx_iq_spacing, rx_clock_duty, rx_clock_failures)
+-----------------------------------------------------------------------------------------------------------
+
+The rows ask, at every corner and at 1 GHz and 1.25 GHz, for steps of 2 to 20 ps over the 64 codes with
+the wrap from code 63 back to 0 included, the line's 0 and 90 degree taps within 5 ps of a quarter
+period, 15 ps of duty error and no missing edge, with the loop settled before the sweep. The
+delay-locked line, the interpolator and the duty-cycle corrector are described in the design notes
+(Delay-locked rx_clock). All figures are from the schematic.
+
+1. Detector pair into 2 um diodes, one average a clock, a weak inverter from the duty loop into the
+   mixing node (hand lock deck at tt, 100 ns): the duty loop ran out of range at 36 ps and the loop
+   rang; the tap spacing was -4.6 ps at tt.
+2. Switched stacks as detector: the lock moved by 110 to 200 ps at tt and ff (hand detector sweeps
+   with vcp forced), from charge shared on the stacks' inner nodes.
+3. Pair with 8 um by 0.5 um diodes, bleeds and a current floor, ``signoff sim signoff/lane.toml
+   rx_clock --corner C``: at tt a range of 1020.6 ps, steps from -57.9 to 35.9 ps
+   (wrap -20.7 ps), tap spacing 9.9 ps, duty 993.8 ps at code 15 (one crossing missed where the trees
+   hand over), skew 7.2 ps, the lock error still moving by 3.4 ps in the last 10 ns (1 failure); at ff
+   1016.0 ps, steps -16.0 to 33.1 ps, spacing 8.2 ps, duty 53.2 ps, skew 4.4 ps, 2 failures; at ss
+   ck stopped for runs of codes (duty read 13111 ps, steps -370.9 to 393.9 ps) and the loop was 82 ps
+   from lock at 80 ns. The 1.25 GHz deck at tt gave a largest step of 106.4 ps and 10.8 ps of spacing.
+4. The same deck at tt with vduty held by a source: the same steps within 2 ps, so the duty loop does
+   not cause them. Within a quadrant the delay is flat over the first codes and steep over the last,
+   and every quadrant's first code lands 10 to 33 ps before the previous quadrant's last.
+5. Slower leg inputs (b1 and b2 at a fifth or a third of their width) with a 13 or 20 fF mixing node,
+   and a 250 fF mixing node with the present buffers (hand runs of the tt deck): edges missing at
+   several codes, and steps from -1154 to 920 ps with the 250 fF node.
+6. Duty loop with the squaring inverter's mean held half way to mid-supply, and a 60 uA detector tail
+   (``signoff sim``, ss): ck still stopped for runs of codes at ss and at slow and cold. At ff the
+   larger tail set the loop ringing (tap spacing 26.9 ps, delays jumping by up to 50 ps from code to
+   code), so the tail went back to about 40 uA.
+7. The design as it stands (4 um by 0.2 um diodes, the limited duty loop, the 40 uA tail),
+   ``signoff sim signoff/lane.toml rx_clock --corner C``: at tt a range of 1020.3 ps, steps from
+   -58.4 to 37.1 ps (wrap -20.3 ps), tap spacing 10.1 ps, duty 980.7 ps at code 15, skew 8.0 ps and 1
+   failure (the lock error still moving by 3.6 ps); at ff 1011.7 ps, steps -16.9 to 31.6 ps, spacing
+   8.3 ps, duty 50.2 ps, skew 5.2 ps and 2 failures. At 1.25 GHz and tt (``signoff sim
+   signoff/lane.toml rx_clock_2g5 --corner tt``) the steps run from -116.7 to 101.8 ps and the tap
+   spacing is 9.5 ps. The design notes give the table.
+
+8. Tap buffers twice as wide (hand copy of the ss deck): ck still stopped for runs of codes, the loop
+   68 ps from lock and moving by 32 ps at the sweep. At ss the loop is not locked by 80 ns, the
+   selected phase reaches b1 unfinished (0.17 to 0.86 V), and the split's cross-coupled pairs hold ck
+   against the weak edge; see the design notes.
+
+Not yet tried: a faster lock at ss without ringing at ff (a second, proportional path in the pump),
+a split without cross-coupled pairs, a current-mode mixing stage (a tail current steered between the two phases, so the
+mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
+resistive load so that it swings less and always crosses, and a trim of the b1 and b2 paths against
+the quadrant boundaries' backward step.
