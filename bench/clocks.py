@@ -44,7 +44,7 @@ RX_TABLE_CODES = tuple(16 * quadrant + offset for quadrant in range(4) for offse
 RX_GROUPS = 4
 # Nodes of rx_clock that hold the loops' state, with the bench's defined start where it has one. The
 # duty loop's averages start from the deck's operating point.
-SETTLED_NODES = ("vcp", "vctrl", "vduty", "square", "avg1_ck", "avg_ck", "avg1_ckb", "avg_ckb")
+SETTLED_NODES = ("vcp", "vctrl", "vduty", "mix", "avg1_ck", "avg_ck", "avg1_ckb", "avg_ckb")
 SETTLED_WINDOW = 5e-9
 
 
@@ -224,7 +224,7 @@ def rx_deck(corner):
 
 def rx_start(vdd):
     """The loops' defined start: the line at its shortest delay, the duty loop at mid-supply."""
-    return {"vcp": vdd, "vctrl": vdd, "vduty": vdd / 2, "square": vdd / 2}
+    return {"vcp": vdd, "vctrl": vdd, "vduty": vdd / 2, "mix": vdd / 2}
 
 
 def rx_initial_conditions(instance, settled):

@@ -13,7 +13,7 @@ from noonecho import prbs  # noqa: E402
 
 UI = 500e-12
 # rx_clock's loops as a clock table leaves them
-SETTLED = {"vcp": 0.6, "vctrl": 0.6, "vduty": 0.55, "square": 0.55, "avg1_ck": 0.6, "avg_ck": 0.6,
+SETTLED = {"vcp": 0.6, "vctrl": 0.6, "vduty": 0.55, "mix": 0.55, "avg1_ck": 0.6, "avg_ck": 0.6,
            "avg1_ckb": 0.6, "avg_ckb": 0.6}
 VDD = 1.2
 

@@ -13,8 +13,10 @@ LINE_N = "0.6e-06"          # inverter of a line stage
 LINE_P = "1.2e-06"
 STARVE_N = "1.3e-06"          # starving devices, l=0.26u
 STARVE_P = "2.8e-06"
-LEG_N = "3e-07"             # unit leg of the interpolator, l=0.3u
-LEG_P = "9e-07"
+LEG_N = "4e-07"             # unit leg's inverter, switches only
+LEG_P = "8e-07"
+LEG_STARVE_N = "3.25e-07"    # unit leg's starving devices, a quarter of a line stage's, l=0.26u
+LEG_STARVE_P = "7e-07"
 
 
 def nmos(name, drain, gate, source, w, l="0.13u", m=1, ng=1):
@@ -114,15 +116,23 @@ def devices():
         inverter("B2", "b2", "r2", "1.5e-06", "2.2e-06"))
 
     # INTERPOLATOR LEGS
+    def leg(name, source, weight):
+        return [pmos(f"MPS{name}", f"leg_p{name}", "vbp", "vdd", LEG_STARVE_P, "0.26u", weight),
+                pmos(f"MP{name}", "mix", source, f"leg_p{name}", LEG_P, m=weight),
+                nmos(f"MN{name}", "mix", source, f"leg_n{name}", LEG_N, m=weight),
+                nmos(f"MNS{name}", f"leg_n{name}", "vbn", "vss", LEG_STARVE_N, "0.26u", weight)]
+
     for bit in range(4):
         weight = 1 << bit
         add(f"leg of weight {weight}: upper phase when the bit is set",
             gate_pair(f"L{bit}A", "b1", f"leg{bit}", f"phase{bit}", f"phase{bit}b", "3e-07", "6e-07", weight),
             gate_pair(f"L{bit}B", "b2", f"leg{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07", weight),
-            inverter(f"LEG{bit}", "mix", f"leg{bit}", LEG_N, LEG_P, "0.3u", weight))
-    add("sixteenth unit always on the lower phase", inverter("LEGU", "mix", "b2", LEG_N, LEG_P, "0.3u"))
-    add("mixing node edges about 300 ps, longer than the 250 ps between the phases",
-        cmim("CMIX", "mix", "vss", "7.3e-06", "7.3e-06"))
+            leg(f"LEG{bit}", f"leg{bit}", weight))
+    add("sixteenth unit always on the lower phase", leg("LEGU", "b2", 1))
+    add("the legs are starved by the line's own bias, so the mixing node moves at a fixed fraction of a "
+        "volt per period at every corner and rate; its swing stays inside the rails, so that every leg "
+        "acts as a current source for the whole period and the crossing moves a sixteenth of a quarter "
+        "period per code", cmim("CMIX", "mix", "vss", "6e-06", "6e-06"))
 
     # DUTY-CYCLE CORRECTOR
     add("ck and ckb averaged by two 2 ns sections each, which leave about 10 mV of ripple at the pair",
@@ -137,14 +147,16 @@ def devices():
         pmos("MPDM", "duty_mirror", "duty_mirror", "vdd", "1e-06", "0.5u"),
         pmos("MPDO", "vduty", "duty_mirror", "vdd", "1e-06", "0.5u"))
     add("1 pF integrates that current", cmim("CDO", "vduty", "vss", "2.6e-05", "2.6e-05"))
-    add("vduty sets half of the mean of the squaring inverter's input, and 60 kohm to each rail the other "
-        "half, so that the mean stays inside the mixing node's swing whatever vduty does: a stopped clock "
-        "once drove vduty to a rail and held it there. 150 fF passes the clock",
-        rppd("RDC", "vduty", "square", "5e-07", "5.8e-05"), rppd("RDH", "vdd", "square", "5e-07", "1.15e-04"),
-        rppd("RDL", "square", "vss", "5e-07", "1.15e-04"), cmim("CDC", "mix", "square", "1e-05", "1e-05"))
+    add("the legs' currents leave the mixing node's mean free, so a weak inverter from vduty sets it: a high "
+        "vduty lowers the mean and shortens ck's high time; long devices keep its load on the node small",
+        nmos("MNTR", "mix", "vduty", "vss", "5e-07", "2u"), pmos("MPTR", "mix", "vduty", "vdd", "1e-06", "2u"))
 
     # SPLIT INTO CK AND CKB
-    add("squares the mixing node", inverter("E", "even", "square", "3e-06", "5e-06"))
+    add("small first squaring inverter: its gain, not its drive, matters on the slow mixing node",
+        inverter("S", "square", "mix", "1e-06", "3e-06"))
+    add("100 kohm around it holds the mixing node's mean at its trip within a few periods; its 6 uA is a "
+        "twentieth of the legs' current", rppd("RSB", "square", "mix", "5e-07", "5.8e-05"))
+    add("second squaring inverter drives the split stage's latch", inverter("E", "even", "square", "4e-06", "8e-06"))
     add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
     add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
     add("cross-coupled pair pulls the branches into step", inverter("KA", "passed", "inverted", "1e-06", "2.2e-06"),

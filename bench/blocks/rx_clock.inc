@@ -21,7 +21,7 @@ xdut ck_pad phase0 phase1 phase2 phase3 phase4 phase5 ck ckb vdd 0 rx_clock
 * DEFINED START
 * The loop starts at its shortest delay, below one period at every corner and rate, from where the
 * detector only lengthens the line until it locks. The duty loop starts at mid-supply.
-.ic v(xdut.vcp)={vdd} v(xdut.vctrl)={vdd} v(xdut.vduty)={vdd/2} v(xdut.square)={vdd/2}
+.ic v(xdut.vcp)={vdd} v(xdut.vctrl)={vdd} v(xdut.vduty)={vdd/2} v(xdut.mix)={vdd/2}
 
 * PHASE CODE
 * Each bit toggles as a binary counter, so the code steps from 0 to 63 once every hold time after the
