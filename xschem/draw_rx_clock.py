@@ -13,8 +13,8 @@ LINE_N = "0.6e-06"          # inverter of a line stage
 LINE_P = "1.2e-06"
 STARVE_N = "1.3e-06"          # starving devices, l=0.26u
 STARVE_P = "2.8e-06"
-LEG_N = "4e-07"             # unit leg's inverter, switches only
-LEG_P = "8e-07"
+LEG_N = "3e-07"             # unit leg's inverter, switches only, small to keep b1 and b2 loads even
+LEG_P = "6e-07"
 LEG_STARVE_N = "3.25e-07"    # unit leg's starving devices, a quarter of a line stage's, l=0.26u
 LEG_STARVE_P = "7e-07"
 
@@ -78,7 +78,7 @@ def devices():
     # odd taps feed the interpolator and the detector through equal buffers, and d9 drives a stage input
     # as the others do, so every stage carries the same load
     for tap in (1, 3, 5, 7, 9):
-        add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "5e-07", "8e-07"))
+        add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "1.5e-06", "2.4e-06"))
     add("", inverter("D10", "d10", "d9", LINE_N, LINE_P))
     add("matches t9's load to t1's multiplexer inputs", cmim("CT9", "t9", "vss", "1.6e-06", "1.6e-06"))
 
@@ -100,8 +100,11 @@ def devices():
     add("", cmim("CP2", "vctrl", "vss", "8e-06", "8e-06"))
 
     # CODE COMPLEMENTS
-    for bit in range(6):
-        add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07"))
+    add("each sized to its bit's gate load, so that a pass gate is never half on while the code changes: "
+        "a slow complement on the quadrant bits shorted two taps for 150 ps and shifted the mixing node")
+    for bit, (wn, wp) in enumerate([("3e-07", "6e-07"), ("4e-07", "8e-07"), ("6e-07", "1.2e-06"), ("1e-06", "2e-06"),
+                                    ("1.2e-06", "2.4e-06"), ("1.2e-06", "2.4e-06")]):
+        add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", wn, wp))
 
     # QUADRANT MULTIPLEXERS
     add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4"),
@@ -112,8 +115,8 @@ def devices():
         gate_pair("X1B", "t5", "x1", "phase4", "phase4b"), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4"),
         gate_pair("Y1B", "t1", "y1", "phase4", "phase4b"), gate_pair("R1A", "x1", "r1", "phase5b", "phase5"),
         gate_pair("R1B", "y1", "r1", "phase5", "phase5b"))
-    add("buffers keep the legs' load off the taps", inverter("B1", "b1", "r1", "1.5e-06", "2.2e-06"),
-        inverter("B2", "b2", "r2", "1.5e-06", "2.2e-06"))
+    add("buffers keep the legs' load off the taps; strong, as their load moves with the code", inverter("B1", "b1", "r1", "3e-06", "4.4e-06"),
+        inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
     def leg(name, source, weight):
@@ -132,7 +135,7 @@ def devices():
     add("the legs are starved by the line's own bias, so the mixing node moves at a fixed fraction of a "
         "volt per period at every corner and rate; its swing stays inside the rails, so that every leg "
         "acts as a current source for the whole period and the crossing moves a sixteenth of a quarter "
-        "period per code", cmim("CMIX", "mix", "vss", "6e-06", "6e-06"))
+        "period per code", cmim("CMIX", "mix", "vss", "6.5e-06", "6.5e-06"))
 
     # DUTY-CYCLE CORRECTOR
     add("ck and ckb averaged by two 2 ns sections each, which leave about 10 mV of ripple at the pair",
@@ -155,7 +158,7 @@ def devices():
     add("small first squaring inverter: its gain, not its drive, matters on the slow mixing node",
         inverter("S", "square", "mix", "1e-06", "3e-06"))
     add("100 kohm around it holds the mixing node's mean at its trip within a few periods; its 6 uA is a "
-        "twentieth of the legs' current", rppd("RSB", "square", "mix", "5e-07", "5.8e-05"))
+        "twentieth of the legs' current", rppd("RSB", "square", "mix", "5e-07", "1.9e-05"))
     add("second squaring inverter drives the split stage's latch", inverter("E", "even", "square", "4e-06", "8e-06"))
     add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
     add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
