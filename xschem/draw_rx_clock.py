@@ -15,6 +15,7 @@ STARVE_N = "1.3e-06"          # starving devices, l=0.26u
 STARVE_P = "2.8e-06"
 LEG_N = "3e-07"             # unit leg's inverter, switches only, small to keep b1 and b2 loads even
 LEG_P = "6e-07"
+TREE = ("6e-07", "1.2e-06")  # quadrant pass gates; wider ones slowed the quadrant bits behind their 1 kohm
 LEG_STARVE_N = "3.25e-07"    # unit leg's starving devices, a quarter of a line stage's, l=0.26u
 LEG_STARVE_P = "7e-07"
 
@@ -77,6 +78,8 @@ def devices():
             nmos(f"MNS{stage}", f"n{stage}", "vbn", "vss", STARVE_N, "0.26u"))
     # odd taps feed the interpolator and the detector through equal buffers, and d9 drives a stage input
     # as the others do, so every stage carries the same load
+    add("tap buffers strong enough for 100 ps edges through two pass gates: with 300 ps edges a quadrant "
+        "change left the new tree's output between levels and shifted the mixing node")
     for tap in (1, 3, 5, 7, 9):
         add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "1.5e-06", "2.4e-06"))
     add("", inverter("D10", "d10", "d9", LINE_N, LINE_P))
@@ -103,20 +106,20 @@ def devices():
     add("each sized to its bit's gate load, so that a pass gate is never half on while the code changes: "
         "a slow complement on the quadrant bits shorted two taps for 150 ps and shifted the mixing node")
     for bit, (wn, wp) in enumerate([("3e-07", "6e-07"), ("4e-07", "8e-07"), ("6e-07", "1.2e-06"), ("1e-06", "2e-06"),
-                                    ("1.2e-06", "2.4e-06"), ("1.2e-06", "2.4e-06")]):
+                                    ("2e-06", "4e-06"), ("2e-06", "4e-06")]):
         add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", wn, wp))
 
     # QUADRANT MULTIPLEXERS
-    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4"),
-        gate_pair("X2B", "t3", "x2", "phase4", "phase4b"), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4"),
-        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b"), gate_pair("R2A", "x2", "r2", "phase5b", "phase5"),
-        gate_pair("R2B", "y2", "r2", "phase5", "phase5b"))
-    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4"),
-        gate_pair("X1B", "t5", "x1", "phase4", "phase4b"), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4"),
-        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b"), gate_pair("R1A", "x1", "r1", "phase5b", "phase5"),
-        gate_pair("R1B", "y1", "r1", "phase5", "phase5b"))
-    add("buffers keep the legs' load off the taps; strong, as their load moves with the code", inverter("B1", "b1", "r1", "3e-06", "4.4e-06"),
-        inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
+    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4", *TREE),
+        gate_pair("X2B", "t3", "x2", "phase4", "phase4b", *TREE), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4", *TREE),
+        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b", *TREE), gate_pair("R2A", "x2", "r2", "phase5b", "phase5", *TREE),
+        gate_pair("R2B", "y2", "r2", "phase5", "phase5b", *TREE))
+    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4", *TREE),
+        gate_pair("X1B", "t5", "x1", "phase4", "phase4b", *TREE), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4", *TREE),
+        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b", *TREE), gate_pair("R1A", "x1", "r1", "phase5b", "phase5", *TREE),
+        gate_pair("R1B", "y1", "r1", "phase5", "phase5b", *TREE))
+    add("buffers keep the legs' load off the taps; strong, as their load moves with the code",
+        inverter("B1", "b1", "r1", "3e-06", "4.4e-06"), inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
     def leg(name, source, weight):
@@ -135,7 +138,8 @@ def devices():
     add("the legs are starved by the line's own bias, so the mixing node moves at a fixed fraction of a "
         "volt per period at every corner and rate; its swing stays inside the rails, so that every leg "
         "acts as a current source for the whole period and the crossing moves a sixteenth of a quarter "
-        "period per code", cmim("CMIX", "mix", "vss", "6.5e-06", "6.5e-06"))
+        "period per code. 65 fF with the legs' drains: about 0.9 V of swing at codes 16 q and 0.45 V at "
+        "16 q + 8", cmim("CMIX", "mix", "vss", "6.5e-06", "6.5e-06"))
 
     # DUTY-CYCLE CORRECTOR
     add("ck and ckb averaged by two 2 ns sections each, which leave about 10 mV of ripple at the pair",
@@ -157,8 +161,9 @@ def devices():
     # SPLIT INTO CK AND CKB
     add("small first squaring inverter: its gain, not its drive, matters on the slow mixing node",
         inverter("S", "square", "mix", "1e-06", "3e-06"))
-    add("100 kohm around it holds the mixing node's mean at its trip within a few periods; its 6 uA is a "
-        "twentieth of the legs' current", rppd("RSB", "square", "mix", "5e-07", "1.9e-05"))
+    add("7.5 kohm around it holds the mixing node's mean at its trip and clears within about a period the "
+        "charge that a quadrant change leaves on the node (100 kohm took several periods); 5 kohm bent the "
+        "steps inside a quadrant from 1 to 28 ps", rppd("RSB", "square", "mix", "5e-07", "1.43e-05"))
     add("second squaring inverter drives the split stage's latch", inverter("E", "even", "square", "4e-06", "8e-06"))
     add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
     add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
