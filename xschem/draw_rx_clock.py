@@ -88,7 +88,8 @@ def devices():
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
+    add("about 30 uA while t3 is high: the stronger tap buffers' sharper edges raised the detector's gain, "
+        "and 40 uA set the loop ringing by 60 ps at ff", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1.5u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
@@ -122,11 +123,16 @@ def devices():
         inverter("B1", "b1", "r1", "3e-06", "4.4e-06"), inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
+    add("the legs' own copy of the line's bias, floor included: on vbp and vbn their kicks set the loop "
+        "ringing at ff", nmos("MNBL", "vbpl", "vctrl", "vss", STARVE_N, "0.26u"),
+        nmos("MNFL", "vbpl", "vdd", "vss", "5e-07", "4u"), pmos("MPBL", "vbpl", "vbpl", "vdd", STARVE_P, "0.26u"),
+        pmos("MPBNL", "vbnl", "vbpl", "vdd", STARVE_P, "0.26u"), nmos("MNBNL", "vbnl", "vbnl", "vss", STARVE_N, "0.26u"))
+
     def leg(name, source, weight):
-        return [pmos(f"MPS{name}", f"leg_p{name}", "vbp", "vdd", LEG_STARVE_P, "0.26u", weight),
+        return [pmos(f"MPS{name}", f"leg_p{name}", "vbpl", "vdd", LEG_STARVE_P, "0.26u", weight),
                 pmos(f"MP{name}", "mix", source, f"leg_p{name}", LEG_P, m=weight),
                 nmos(f"MN{name}", "mix", source, f"leg_n{name}", LEG_N, m=weight),
-                nmos(f"MNS{name}", f"leg_n{name}", "vbn", "vss", LEG_STARVE_N, "0.26u", weight)]
+                nmos(f"MNS{name}", f"leg_n{name}", "vbnl", "vss", LEG_STARVE_N, "0.26u", weight)]
 
     for bit in range(4):
         weight = 1 << bit
@@ -156,7 +162,7 @@ def devices():
     add("1 pF integrates that current", cmim("CDO", "vduty", "vss", "2.6e-05", "2.6e-05"))
     add("the legs' currents leave the mixing node's mean free, so a weak inverter from vduty sets it: a high "
         "vduty lowers the mean and shortens ck's high time; long devices keep its load on the node small",
-        nmos("MNTR", "mix", "vduty", "vss", "5e-07", "2u"), pmos("MPTR", "mix", "vduty", "vdd", "1e-06", "2u"))
+        nmos("MNTR", "mix", "vduty", "vss", "1e-06", "1u"), pmos("MPTR", "mix", "vduty", "vdd", "2e-06", "1u"))
 
     # SPLIT INTO CK AND CKB
     add("small first squaring inverter: its gain, not its drive, matters on the slow mixing node",
