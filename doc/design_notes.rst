@@ -1299,8 +1299,9 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 159 transistors (``count_transistors.py rx_clock`` after ``make
-netlist layout``), 92 more than the RC line. The slice comes to 1553.
+from its device list, and the cell has 178 transistors (``count_transistors.py rx_clock`` after ``make
+netlist layout``), 111 more than the RC line and 28 more than the 150 we aimed at. The slice comes to
+1572.
 
 Delay-locked line
    Ten current-starved inverters (stages 0 to 9) follow the receiver. Stages 0 and 1 only shape the
@@ -1326,15 +1327,17 @@ Interpolator
    (t at 90(q+1) degrees) from phase[5:4], and buffers b1 and b2 drive the legs. Each weight bit
    switches a leg of weight 1, 2, 4 or 8 (device multipliers) between b2 and b1, and a sixteenth unit
    stays on b2, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code 63
-   is one step short of code 0 a period later. The legs drive the mixing node with 80 fF of MIM.
+   is one step short of code 0 a period later. Each leg is a current-starved inverter whose starving
+   devices, a quarter of a line stage's for each unit, take their gates from the legs' own copy of the
+   line's bias (vbpl and vbnl, from vctrl with the same floor). The legs drive the mixing node, which
+   has 65 fF of MIM besides their drains.
 
 Duty-cycle corrector
-   ck and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
-   difference into a 1 pF MIM (vduty). Through 30 kohm, against 60 kohm to each rail, vduty sets half
-   of the mean of the squaring inverter's input behind a 150 fF coupling capacitor from the mixing
-   node, which moves both crossings of the slow mixing node. With the whole mean on vduty, 0.1 V moved
-   the duty by about 75 ps at tt, and a stopped clock drove vduty to a rail and kept the inverter from
-   ever crossing again; half the authority keeps the mean inside the mixing node's swing.
+   The mixing node drives a small inverter (square) and a second one (even) that drives the split.
+   7.5 kohm from square back to the mixing node holds the node's mean at the first inverter's trip. ck
+   and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
+   difference into a 1 pF MIM (vduty). vduty drives a weak inverter (1 um and 2 um by 1 um) into the
+   mixing node, which moves the node's mean against the trip and so both crossings.
 
 Settled start in the lane
    Locking takes about 80 ns, too long for every lane deck. The rx clock table (``bench/clocks.py``)
@@ -1419,7 +1422,8 @@ Failures met on the way
      by ``.ic``.
    * A 60 uA detector tail, to lock faster at ss, set the loop ringing at ff: the lock error still
      moved by 5 ps in the last 10 ns and the read delays jumped by up to 50 ps from code to code
-     (``signoff sim``, ff). The tail is back at about 40 uA.
+     (``signoff sim``, ff). The tail went back to about 40 uA, and later to about 30 uA (see
+     Starved interpolator legs).
 
 Clock tables on the model bench
    ``signoff sim -j 2 --out build/signoff/rxmodel -D lane_bench=model signoff/lane.toml model --corner
