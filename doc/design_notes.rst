@@ -1355,9 +1355,9 @@ Block decks
    from code 63 back to 0, and iq_spacing_error_ps is the worst distance of d3's rise from d1's plus a
    quarter period over the read edges.
 
-Figures
+Figures of the inverter legs
    ``signoff sim -j 2 --out build/signoff/last_C signoff/lane.toml rx_clock --corner C`` on the last
-   commit of this work, schematic (sign-off also runs each corner at -40 C for the cold rows; ff is
+   commit with plain inverter legs, schematic (sign-off also runs each corner at -40 C for the cold rows; ff is
    already at -40 C):
 
    ========================== ========== =========== ========== ============
@@ -1381,7 +1381,7 @@ Figures
    35.4 ps and the tap spacing 9.5 ps with the lock 13 ps short, and no edge is missing. The deck costs
    about 97 CPU s a run at tt and 104 s at ff, against about 61 s for the RC line's deck.
 
-Quadrant steps of the interpolator (not met)
+Quadrant steps of the inverter legs (replaced)
    Within a quadrant the delay is flat over the first codes and steep over the last (585 to 871 ps over
    codes 0 to 15 at tt, steps of 0 to 36 ps), and each quadrant's first code lands 12 to 58 ps before
    its neighbour's last. The b1 and b2 buffers switch the legs in about 50 ps, so the mixing node sees
@@ -1390,7 +1390,7 @@ Quadrant steps of the interpolator (not met)
    leg inputs (a weak last buffer or RC on the leg inputs) with the present mixing node are the next
    step. Not fixed.
 
-Duty error at code 15
+Duty error at code 15 (inverter legs, replaced)
    ck's pulse at code 15 reads 1.49 ns at tt: the code change from 15 to 16 swaps the lower and upper
    trees at once, and the mixing node misses one crossing. Not fixed; the read window reads the edge
    in that code's second period.
@@ -1432,3 +1432,70 @@ Clock tables on the model bench
    and its delays went 639 to 1654 ps over the 16 simulated codes, falling back at codes 16, 32, 37 and 53,
    so the model stopped the training with "phase tables must rise with code". The table follows the
    circuit; the interpolator's steps have to be fixed first.
+
+Starved interpolator legs
+   With plain inverter legs the mixing node's slew moved with the legs' drive, about 30 % either way
+   across the corners, while the period stayed 1 ns. Each leg is now a current-starved inverter whose
+   unit current is a quarter of a line stage's, from the legs' own copy of the line's bias. The line's
+   stage current times its eighth of a period is fixed by the stage's load, so the mixing node moves by
+   a nearly fixed voltage per period at every corner, temperature and rate.
+
+   Current legs change how the node mixes. Between the lower and the upper phase's edges, 16 - w units
+   push one way and w units the other. If the node sits at a rail when that happens, it stays there for
+   w > 8 and the second half of the quadrant is flat, which is how inverter legs behave. So the node is
+   kept inside the rails: with all 16 units driving it would take more than half a period to cross the
+   supply, and it swings as a triangle of about 0.9 V at codes 16q and 0.45 V at 16q + 8 (tt). With
+   the node's mean at the squaring inverter's trip, the rising crossing then lands at a quarter period
+   plus w/16 of the phases' distance after the lower phase, linear in w.
+
+   Current legs leave the node's mean free, since nothing resistive holds it. 7.5 kohm from the first
+   squaring inverter's output (square) back to the node holds the mean at that inverter's trip, and the
+   duty loop's vduty trims it through a weak inverter. The transconductor's inputs were swapped, as ck
+   now follows the mixing node's polarity.
+
+   The node also keeps any charge that a code change leaves on it until the resistor clears it. At a
+   quadrant change (15 to 16, 31 to 32, 47 to 48, 63 to 0) the lower tree is switched from one tap to
+   the next while the fifteen units move from b1 to b2. When the old tap is in mid-edge, r2 needs about
+   100 ps to reach the new tap's level, and the legs see a false edge for that long (fast hand deck at
+   tt with a 1 kohm source on each code bit, as in the block deck). The resistor is a compromise between
+   clearing that charge and bending the steps inside a quadrant (hand runs at tt, codes 0 to 19 held two
+   periods each):
+
+   ========== ====================== =========================
+   Resistor   steps in quadrant 0    codes 15, 16, 17 (16 read
+                                     one period after change)
+   ========== ====================== =========================
+   100 kohm   4.5 to 45 ps           -
+   30 kohm    8 to 40 ps             -
+   15 kohm    10.5 to 21.9 ps        +46.9 ps, -24.4 ps
+   10 kohm    9.5 to 20.9 ps         +36.9 ps, -14.6 ps
+   7.5 kohm   8.1 to 20.9 ps         +28.6 ps, -7.7 ps
+   5 kohm     1.1 to 28.0 ps         +11.6 ps, +5.0 ps
+   ========== ====================== =========================
+
+   The 100 and 30 kohm runs had 0.5 um tap buffers (the 100 kohm one locked for only 30 ns), and only
+   15, 10, 7.5 and 5 kohm ran with the present 1.5 um ones.
+
+   Trees whose outputs never change tap at a quadrant change would remove the charge at its source. One
+   tree carries t1 and t5, the other t3 and t7, and each leg's select is its weight bit exclusive-or
+   phase4, so that at 15 to 16 the fifteen units stay on the tree that carries t3. That costs four
+   exclusive-or gates (about 24 transistors) and saves six in the trees, and is not built.
+
+Failures met with the starved legs
+   * Mixing node without a DC path: the mean drifted to 0.93 V and ck stopped (hand deck, tt).
+   * A trim inverter of 0.5 um by 1 um from vduty: its current set the node's mean alone and the swing
+     shrank to 0.25 V. At 0.3 um by 4 um the loop ran out of authority. 1 um and 2 um by 1 um serve.
+   * Squaring inverter straight into the split stage's latch: the slow node could not flip the latch
+     through the pass gate. A small first inverter (square) now drives the old squaring inverter.
+   * First squaring inverter at 1 um by 3 um: at ss it could not swing square against the 7.5 kohm, and
+     ck stopped for codes 9 to 11 (hand deck, ss). It is 3 um by 9 um.
+   * 0.5 um tap buffers: the trees' outputs had 300 ps edges, and at a quadrant change r2 sat between
+     levels for 150 ps (code 16 read 122 ps late at 30 kohm). A 0.3 um complement on the quadrant bits,
+     driving twelve gates, left two taps shorted through the tree's NMOS for about 70 ps. The tap
+     buffers are 1.5 um by 2.4 um and the quadrant complements 2 um by 4 um. Wider tree gates (1.2 um)
+     slowed the quadrant bits behind their 1 kohm and did not help.
+   * The stronger tap buffers' sharper edges raised the detector's gain, and the loop rang by +-60 ps
+     at ff (hand lock deck from the defined start). A 100 fF MIM on vbn and the legs' own bias copy
+     did not stop it; the detector tail at about 30 uA (1.5 um long) cut it to +-7 ps by 75 ns, and at
+     2 um long the loop took 65 ns to lock at ff. The plain inverter legs' design rang by +-15 to 25 ps
+     at ff in the same deck.

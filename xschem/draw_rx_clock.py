@@ -88,8 +88,8 @@ def devices():
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 30 uA while t3 is high: the stronger tap buffers' sharper edges raised the detector's gain, "
-        "and 40 uA set the loop ringing by 60 ps at ff", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1.5u"))
+    add("about 40 uA while t3 is high; 30 uA damped the ringing at ff but left the lock 35 ps off at tt and "
+        "cold", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
@@ -127,6 +127,7 @@ def devices():
         "ringing at ff", nmos("MNBL", "vbpl", "vctrl", "vss", STARVE_N, "0.26u"),
         nmos("MNFL", "vbpl", "vdd", "vss", "5e-07", "4u"), pmos("MPBL", "vbpl", "vbpl", "vdd", STARVE_P, "0.26u"),
         pmos("MPBNL", "vbnl", "vbpl", "vdd", STARVE_P, "0.26u"), nmos("MNBNL", "vbnl", "vbnl", "vss", STARVE_N, "0.26u"))
+    add("100 fF holds vbpl against the legs' kicks, which reach vctrl through MNBL", cmim("CBPL", "vbpl", "vdd", "8e-06", "8e-06"))
 
     def leg(name, source, weight):
         return [pmos(f"MPS{name}", f"leg_p{name}", "vbpl", "vdd", LEG_STARVE_P, "0.26u", weight),
