@@ -1422,8 +1422,7 @@ Failures met on the way
      by ``.ic``.
    * A 60 uA detector tail, to lock faster at ss, set the loop ringing at ff: the lock error still
      moved by 5 ps in the last 10 ns and the read delays jumped by up to 50 ps from code to code
-     (``signoff sim``, ff). The tail went back to about 40 uA, and later to about 30 uA (see
-     Starved interpolator legs).
+     (``signoff sim``, ff). The tail is back at about 40 uA.
 
 Clock tables on the model bench
    ``signoff sim -j 2 --out build/signoff/rxmodel -D lane_bench=model signoff/lane.toml model --corner
@@ -1481,6 +1480,34 @@ Starved interpolator legs
    phase4, so that at 15 to 16 the fifteen units stay on the tree that carries t3. That costs four
    exclusive-or gates (about 24 transistors) and saves six in the trees, and is not built.
 
+Figures of the starved legs
+   ``signoff sim -j 2 --out build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C`` on the last
+   commit of this work, schematic (the -40 C columns are sign-off's cold runs; ff is itself at -40 C):
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                989.6 ps   985.7 ps    951.6 ps   1018.8 ps  1002.2 ps   650 ps min
+   largest step (with wrap)   41.1 ps    40.3 ps     93.7 ps    51.1 ps    37.3 ps     20 ps
+   smallest step (with wrap)  -12.5 ps   -14.0 ps    -57.1 ps   -28.8 ps   -15.8 ps    2 ps min
+   wrap step                  10.4 ps    14.3 ps     48.4 ps    -18.8 ps   -2.2 ps     -
+   duty error                 37.8 ps    36.9 ps     51.2 ps    54.9 ps    38.8 ps     15 ps
+   ck to ckb skew             3.0 ps     3.4 ps      2.4 ps     3.2 ps     5.6 ps      15 ps
+   tap spacing error          7.9 ps     6.6 ps      22.8 ps    36.1 ps    18.5 ps     5 ps
+   lock error, its last move  0.2, 0.0   11.1, 0.0   -8.8, 49.8 21.8, 12.3 -16.3, 0.1  -
+   failures                   0          0           2          2          1           0
+   power                      1.80 mW    1.78 mW     2.17 mW    1.63 mW    1.65 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   ck now runs at every code at every corner, ss and slow and cold included. The worst duty and the
+   largest steps sit at the quadrant changes (code 16 at tt), and at ff and ss the loop is not settled
+   by 80 ns. Two earlier tt invocations, each with its two runs, were timed at 170 and 188 CPU s; these
+   were not timed.
+   At 1.25 GHz and tt (``signoff sim -j 2 --out build/signoff/rxpi2_2g5 signoff/lane.toml rx_clock_2g5
+   --corner tt``) the range is 802.4 ps, the steps run from -16.1 to 34.2 ps (wrap -2.4 ps), the duty
+   error is 44.4 ps, the skew 2.9 ps and the tap spacing 14.1 ps with the lock 7.1 ps short, and there
+   is no failure.
+
 Failures met with the starved legs
    * Mixing node without a DC path: the mean drifted to 0.93 V and ck stopped (hand deck, tt).
    * A trim inverter of 0.5 um by 1 um from vduty: its current set the node's mean alone and the swing
@@ -1497,5 +1524,7 @@ Failures met with the starved legs
    * The stronger tap buffers' sharper edges raised the detector's gain, and the loop rang by +-60 ps
      at ff (hand lock deck from the defined start). A 100 fF MIM on vbn and the legs' own bias copy
      did not stop it; the detector tail at about 30 uA (1.5 um long) cut it to +-7 ps by 75 ns, and at
-     2 um long the loop took 65 ns to lock at ff. The plain inverter legs' design rang by +-15 to 25 ps
-     at ff in the same deck.
+     2 um long the loop took 65 ns to lock at ff. But at 30 uA the lock sat 35 ps off at tt and -40 C
+     and was still 17 ps off and moving at ss at 80 ns (``signoff sim``), so the tail is back at about
+     40 uA and the ringing at ff stays open. The plain inverter legs' design rang by +-15 to 25 ps at ff
+     in the same deck.

@@ -697,7 +697,45 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
    signoff/lane.toml rx_clock_2g5 --corner tt``) the steps run from -116.7 to 101.8 ps and the tap
    spacing is 9.5 ps. The design notes give the table.
 
-Not yet tried: a current-mode mixing stage (a tail current steered between the two phases, so the
-mixing node's slope is set by a current and not by two fighting inverters), a mixing node with a
-resistive load so that it swings less and always crosses, and a trim of the b1 and b2 paths against
-the quadrant boundaries' backward step.
+8. Legs as current-starved inverters on the line's vbp and vbn, the squaring inverter AC-coupled as
+   before (``signoff sim -j 1 --out build/signoff/rxpi2_a signoff/lane.toml rx_clock --corner tt``):
+   no ck edge after lock, so no figure. The mixing node had no DC path and drifted to a rail.
+9. The same legs with the node's mean held by 10 kohm around a first squaring inverter and trimmed by
+   vduty, 1.5 um tap buffers (``signoff sim -j 2 --out build/signoff/rxpi2 signoff/lane.toml rx_clock
+   --corner tt``): range 999.6 ps, steps from -14.9 to 37.3 ps (wrap 6.1 ps), duty 40.1 ps, skew
+   4.3 ps, tap spacing 12.2 ps, no failure; at tt and -40 C steps to 36.4 ps and duty 44.6 ps at code
+   16. The largest steps and the backward ones sit at the quadrant changes, where the lower tree's output
+   is switched to a new tap in mid-edge and the node keeps the charge (design notes, Starved
+   interpolator legs).
+10. 7.5 kohm in place of 10 kohm, the same command: at tt range 995.8 ps, steps from -8.6 to 29.1 ps
+    (wrap 4.2 ps), duty 44.6 ps at code 16, skew 5.7 ps, tap spacing 9.5 ps, lock error 0.3 ps, no
+    failure; at tt and -40 C steps -10.4 to 27.9 ps, duty 42.6 ps. At ff (``--corner ff``) the loop rang:
+    the lock error moved by 69 ps in the last 10 ns, the unwrap broke (steps to 984 ps) and 2 failures;
+    with 100 fF on vbn it still moved by 13.8 ps (steps -71.2 to 112.7 ps, 2 failures).
+11. Detector tail at about 30 uA, the legs on their own bias copy (``signoff sim -j 2 --out
+    build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C``): at tt range 1018.8 ps, steps -18.8
+    to 27.0 ps, duty 37.5 ps, tap spacing 22.4 ps, no failure, and the lock 35.8 ps off at -40 C; at ff
+    range 988.4 ps, steps -5.8 to 33.7 ps (wrap 11.6 ps), duty 33.3 ps, tap spacing 9.0 ps, the lock still
+    moving by 10.8 ps (2 failures); at ss ck stopped for runs of codes (duty read 11441 ps).
+12. The same with the first squaring inverter at 3 um by 9 um, the same command: at tt range 1003.7 ps,
+    steps -12.9 to 40.1 ps, duty 38.5 ps, skew 3.1 ps, tap spacing 22.3 ps, 1 failure (the ck edge moved
+    by 3.3 ps in the last 10 ns); at ff range 979.8 ps, steps -18.0 to 39.6 ps (wrap 20.2 ps), duty
+    43.9 ps, tap spacing 9.4 ps, the lock moving by 12.1 ps (1 failure); at ss range 1105.8 ps, steps
+    -105.8 to 53.1 ps, one crossing missed at code 31 (duty read 1102 ps), tap spacing 67.2 ps with the
+    loop 16.6 ps from lock and still moving (2 failures); at ss and -40 C steps -25.2 to 34.0 ps, duty
+    68.0 ps, skew 14.7 ps, tap spacing 28.2 ps (1 failure).
+13. Detector tail back at about 40 uA and 100 fF on the legs' vbpl, the same command (the design notes
+    give the table): at tt range 989.6 ps, steps -12.5 to 41.1 ps (wrap 10.4 ps), duty 37.8 ps at
+    code 16, skew 3.0 ps, tap spacing 7.9 ps, no failure; at tt and -40 C steps -14.0 to 40.3 ps, duty
+    36.9 ps, spacing 6.6 ps; at ff range 951.6 ps, steps -57.1 to 93.7 ps, duty 51.2 ps, spacing
+    22.8 ps, the loop ringing (its lock error moved by 49.8 ps in the last 10 ns, 2 failures); at ss
+    range 1018.8 ps, steps -28.8 to 51.1 ps, duty 54.9 ps, spacing 36.1 ps, the loop 21.8 ps from lock
+    and moving (2 failures); at ss and -40 C steps -15.8 to 37.3 ps, duty 38.8 ps, spacing 18.5 ps, 1
+    failure (the ck edge moved by 2.2 ps). ck runs at every code at every corner. At 1.25 GHz and tt
+    (``signoff sim -j 2 --out build/signoff/rxpi2_2g5 signoff/lane.toml rx_clock_2g5 --corner tt``)
+    range 802.4 ps, steps -16.1 to 34.2 ps, duty 44.4 ps, spacing 14.1 ps, no failure.
+
+Not yet tried: trees that keep the tap carrying most legs at a quadrant change (one tree on t1 and t5,
+the other on t3 and t7, each leg's select its weight bit exclusive-or phase4), which removes the charge
+that the mixing node keeps from a quadrant change; a loop filter without the 10 kohm and 100 fF pole,
+against the ringing at ff; and a trim of the detector's static offset against the tap spacing.

@@ -8,5 +8,5 @@ vd9 d9 vss pulse(0 1.2 0.1n 20p 20p 0.48n 1n)
 rcp vcp vss 1k
 rctrl vctrl vss 1k
 rduty vduty vss 1k
-rsquare square vss 1k
+rmix mix vss 1k
 .ends
