@@ -1461,8 +1461,7 @@ Starved interpolator legs
    periods each):
 
    ========== ====================== =========================
-   Resistor   steps in quadrant 0    codes 15, 16, 17 (16 read
-                                     one period after change)
+   Resistor   steps in quadrant 0    steps 15 to 16, 16 to 17
    ========== ====================== =========================
    100 kohm   4.5 to 45 ps           -
    30 kohm    8 to 40 ps             -
@@ -1474,6 +1473,11 @@ Starved interpolator legs
 
    The 100 and 30 kohm runs had 0.5 um tap buffers (the 100 kohm one locked for only 30 ns), and only
    15, 10, 7.5 and 5 kohm ran with the present 1.5 um ones.
+
+   Both trees have the same gates and two pass gates in series, and every tap drives one gate of each
+   tree (t1 X2A and Y1B, t3 X2B and X1A, t5 Y2A and X1B, t7 Y2B and Y1A). The detector adds its pair's
+   gate to t1 and t9 and the tail's gate to t3, so t3 carries about 1 fF more than t5 and t7; that was
+   not trimmed.
 
    Trees whose outputs never change tap at a quadrant change would remove the charge at its source. One
    tree carries t1 and t5, the other t3 and t7, and each leg's select is its weight bit exclusive-or
