@@ -1476,8 +1476,8 @@ Starved interpolator legs
 
    Both trees have the same gates and two pass gates in series, and every tap drives one gate of each
    tree (t1 X2A and Y1B, t3 X2B and X1A, t5 Y2A and X1B, t7 Y2B and Y1A). The detector adds its pair's
-   gate to t1 and t9 and the tail's gate to t3, so t3 carries about 1 fF more than t5 and t7; that was
-   not trimmed.
+   gate to t1 and t9 and the tail's gate to t3, so t1 carries about 3 fF and t3 about 1 fF more than t5
+   and t7; that was not trimmed.
 
    Trees whose outputs never change tap at a quadrant change would remove the charge at its source. One
    tree carries t1 and t5, the other t3 and t7, and each leg's select is its weight bit exclusive-or
