@@ -167,8 +167,8 @@ def devices():
 
     # SPLIT INTO CK AND CKB
     add("first squaring inverter, strong enough to swing square fully against the 7.5 kohm at ss: at 1 um by "
-        "3 um ck stopped for runs of codes there, and at 3 um by 9 um its input load bent the quadrant change "
-        "further", inverter("S", "square", "mix", "2e-06", "6e-06"))
+        "3 um ck stopped for runs of codes there",
+        inverter("S", "square", "mix", "3e-06", "9e-06"))
     add("7.5 kohm around it holds the mixing node's mean at its trip and clears within about a period the "
         "charge that a quadrant change leaves on the node (100 kohm took several periods); 5 kohm bent the "
         "steps inside a quadrant from 1 to 28 ps", rppd("RSB", "square", "mix", "5e-07", "1.43e-05"))
