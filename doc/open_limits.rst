@@ -735,6 +735,14 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     (``signoff sim -j 2 --out build/signoff/rxpi2_2g5 signoff/lane.toml rx_clock_2g5 --corner tt``)
     range 802.4 ps, steps -16.1 to 34.2 ps, duty 44.4 ps, spacing 14.1 ps, no failure.
 
+14. The first squaring inverter at 2 um by 6 um, a smaller load on the mixing node (``signoff sim -j 2
+    --out build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C``): at tt range 994.2 ps, steps
+    -6.0 to 33.6 ps (wrap 5.8 ps), duty 32.9 ps at code 16, skew 3.3 ps, tap spacing 8.0 ps, no
+    failure; at tt and -40 C steps -7.4 to 32.2 ps, duty 32.9 ps; at ss steps -22.6 to 41.5 ps, duty
+    61.5 ps, skew 13.6 ps, 2 failures; at ss and -40 C one code read a period off at a quadrant change
+    (steps -1005.3 to 963.9 ps), duty 61.8 ps at code 31, skew 22.4 ps. ff and 1.25 GHz were not run.
+    Better at tt and worse at slow and cold, so the inverter went back to 3 um by 9 um.
+
 Not yet tried: trees that keep the tap carrying most legs at a quadrant change (one tree on t1 and t5,
 the other on t3 and t7, each leg's select its weight bit exclusive-or phase4), which removes the charge
 that the mixing node keeps from a quadrant change; a loop filter without the 10 kohm and 100 fF pole,
