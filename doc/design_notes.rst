@@ -1641,8 +1641,9 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 159 transistors (``count_transistors.py rx_clock`` after ``make
-netlist layout``), 92 more than the RC line. The slice comes to 1553.
+from its device list, and the cell has 178 transistors (``count_transistors.py rx_clock`` after ``make
+netlist layout``), 111 more than the RC line and 28 more than the 150 we aimed at. The slice comes to
+1572.
 
 Delay-locked line
    Ten current-starved inverters (stages 0 to 9) follow the receiver. Stages 0 and 1 only shape the
@@ -1668,15 +1669,17 @@ Interpolator
    (t at 90(q+1) degrees) from phase[5:4], and buffers b1 and b2 drive the legs. Each weight bit
    switches a leg of weight 1, 2, 4 or 8 (device multipliers) between b2 and b1, and a sixteenth unit
    stays on b2, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code 63
-   is one step short of code 0 a period later. The legs drive the mixing node with 80 fF of MIM.
+   is one step short of code 0 a period later. Each leg is a current-starved inverter whose starving
+   devices, a quarter of a line stage's for each unit, take their gates from the legs' own copy of the
+   line's bias (vbpl and vbnl, from vctrl with the same floor). The legs drive the mixing node, which
+   has 65 fF of MIM besides their drains.
 
 Duty-cycle corrector
-   ck and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
-   difference into a 1 pF MIM (vduty). Through 30 kohm, against 60 kohm to each rail, vduty sets half
-   of the mean of the squaring inverter's input behind a 150 fF coupling capacitor from the mixing
-   node, which moves both crossings of the slow mixing node. With the whole mean on vduty, 0.1 V moved
-   the duty by about 75 ps at tt, and a stopped clock drove vduty to a rail and kept the inverter from
-   ever crossing again; half the authority keeps the mean inside the mixing node's swing.
+   The mixing node drives a small inverter (square) and a second one (even) that drives the split.
+   7.5 kohm from square back to the mixing node holds the node's mean at the first inverter's trip. ck
+   and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
+   difference into a 1 pF MIM (vduty). vduty drives a weak inverter (1 um and 2 um by 1 um) into the
+   mixing node, which moves the node's mean against the trip and so both crossings.
 
 Settled start in the lane
    Locking takes about 80 ns, too long for every lane deck. The rx clock table (``bench/clocks.py``)
@@ -1694,9 +1697,9 @@ Block decks
    from code 63 back to 0, and iq_spacing_error_ps is the worst distance of d3's rise from d1's plus a
    quarter period over the read edges.
 
-Figures
+Figures of the inverter legs
    ``signoff sim -j 2 --out build/signoff/last_C signoff/lane.toml rx_clock --corner C`` on the last
-   commit of this work, schematic (sign-off also runs each corner at -40 C for the cold rows; ff is
+   commit with plain inverter legs, schematic (sign-off also runs each corner at -40 C for the cold rows; ff is
    already at -40 C):
 
    ========================== ========== =========== ========== ============
@@ -1720,7 +1723,7 @@ Figures
    35.4 ps and the tap spacing 9.5 ps with the lock 13 ps short, and no edge is missing. The deck costs
    about 97 CPU s a run at tt and 104 s at ff, against about 61 s for the RC line's deck.
 
-Quadrant steps of the interpolator (not met)
+Quadrant steps of the inverter legs (replaced)
    Within a quadrant the delay is flat over the first codes and steep over the last (585 to 871 ps over
    codes 0 to 15 at tt, steps of 0 to 36 ps), and each quadrant's first code lands 12 to 58 ps before
    its neighbour's last. The b1 and b2 buffers switch the legs in about 50 ps, so the mixing node sees
@@ -1740,6 +1743,7 @@ ck stopped at ss (not met)
    and the split's hold on a weak edge come first.
 
 Duty error at code 15
+Duty error at code 15 (inverter legs, replaced)
    ck's pulse at code 15 reads 1.49 ns at tt: the code change from 15 to 16 swaps the lower and upper
    trees at once, and the mixing node misses one crossing. Not fixed; the read window reads the edge
    in that code's second period.
@@ -1780,3 +1784,104 @@ Clock tables on the model bench
    and its delays went 639 to 1654 ps over the 16 simulated codes, falling back at codes 16, 32, 37 and 53,
    so the model stopped the training with "phase tables must rise with code". The table follows the
    circuit; the interpolator's steps have to be fixed first.
+
+Starved interpolator legs
+   With plain inverter legs the mixing node's slew moved with the legs' drive, about 30 % either way
+   across the corners, while the period stayed 1 ns. Each leg is now a current-starved inverter whose
+   unit current is a quarter of a line stage's, from the legs' own copy of the line's bias. The line's
+   stage current times its eighth of a period is fixed by the stage's load, so the mixing node moves by
+   a nearly fixed voltage per period at every corner, temperature and rate.
+
+   Current legs change how the node mixes. Between the lower and the upper phase's edges, 16 - w units
+   push one way and w units the other. If the node sits at a rail when that happens, it stays there for
+   w > 8 and the second half of the quadrant is flat, which is how inverter legs behave. So the node is
+   kept inside the rails: with all 16 units driving it would take more than half a period to cross the
+   supply, and it swings as a triangle of about 0.9 V at codes 16q and 0.45 V at 16q + 8 (tt). With
+   the node's mean at the squaring inverter's trip, the rising crossing then lands at a quarter period
+   plus w/16 of the phases' distance after the lower phase, linear in w.
+
+   Current legs leave the node's mean free, since nothing resistive holds it. 7.5 kohm from the first
+   squaring inverter's output (square) back to the node holds the mean at that inverter's trip, and the
+   duty loop's vduty trims it through a weak inverter. The transconductor's inputs were swapped, as ck
+   now follows the mixing node's polarity.
+
+   The node also keeps any charge that a code change leaves on it until the resistor clears it. At a
+   quadrant change (15 to 16, 31 to 32, 47 to 48, 63 to 0) the lower tree is switched from one tap to
+   the next while the fifteen units move from b1 to b2. When the old tap is in mid-edge, r2 needs about
+   100 ps to reach the new tap's level, and the legs see a false edge for that long (fast hand deck at
+   tt with a 1 kohm source on each code bit, as in the block deck). The resistor is a compromise between
+   clearing that charge and bending the steps inside a quadrant (hand runs at tt, codes 0 to 19 held two
+   periods each):
+
+   ========== ====================== =========================
+   Resistor   steps in quadrant 0    steps 15 to 16, 16 to 17
+   ========== ====================== =========================
+   100 kohm   4.5 to 45 ps           -
+   30 kohm    8 to 40 ps             -
+   15 kohm    10.5 to 21.9 ps        +46.9 ps, -24.4 ps
+   10 kohm    9.5 to 20.9 ps         +36.9 ps, -14.6 ps
+   7.5 kohm   8.1 to 20.9 ps         +28.6 ps, -7.7 ps
+   5 kohm     1.1 to 28.0 ps         +11.6 ps, +5.0 ps
+   ========== ====================== =========================
+
+   The 100 and 30 kohm runs had 0.5 um tap buffers (the 100 kohm one locked for only 30 ns), and only
+   15, 10, 7.5 and 5 kohm ran with the present 1.5 um ones.
+
+   Both trees have the same gates and two pass gates in series, and every tap drives one gate of each
+   tree (t1 X2A and Y1B, t3 X2B and X1A, t5 Y2A and X1B, t7 Y2B and Y1A). The detector adds its pair's
+   gate to t1 and t9 and the tail's gate to t3, so t1 carries about 3 fF and t3 about 1 fF more than t5
+   and t7; that was not trimmed.
+
+   Trees whose outputs never change tap at a quadrant change would remove the charge at its source. One
+   tree carries t1 and t5, the other t3 and t7, and each leg's select is its weight bit exclusive-or
+   phase4, so that at 15 to 16 the fifteen units stay on the tree that carries t3. That costs four
+   exclusive-or gates (about 24 transistors) and saves six in the trees, and is not built.
+
+Figures of the starved legs
+   ``signoff sim -j 2 --out build/signoff/rxpi2_C signoff/lane.toml rx_clock --corner C`` on the last
+   commit of this work, schematic (the -40 C columns are sign-off's cold runs; ff is itself at -40 C):
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                989.6 ps   985.7 ps    951.6 ps   1018.8 ps  1002.2 ps   650 ps min
+   largest step (with wrap)   41.1 ps    40.3 ps     93.7 ps    51.1 ps    37.3 ps     20 ps
+   smallest step (with wrap)  -12.5 ps   -14.0 ps    -57.1 ps   -28.8 ps   -15.8 ps    2 ps min
+   wrap step                  10.4 ps    14.3 ps     48.4 ps    -18.8 ps   -2.2 ps     -
+   duty error                 37.8 ps    36.9 ps     51.2 ps    54.9 ps    38.8 ps     15 ps
+   ck to ckb skew             3.0 ps     3.4 ps      2.4 ps     3.2 ps     5.6 ps      15 ps
+   tap spacing error          7.9 ps     6.6 ps      22.8 ps    36.1 ps    18.5 ps     5 ps
+   lock error, its last move  0.2, 0.0   11.1, 0.0   -8.8, 49.8 21.8, 12.3 -16.3, 0.1  -
+   failures                   0          0           2          2          1           0
+   power                      1.80 mW    1.78 mW     2.17 mW    1.63 mW    1.65 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   ck now runs at every code at every corner, ss and slow and cold included. The worst duty and the
+   largest steps sit at the quadrant changes (code 16 at tt), and at ff and ss the loop is not settled
+   by 80 ns. Two earlier tt invocations, each with its two runs, were timed at 170 and 188 CPU s; these
+   were not timed.
+   At 1.25 GHz and tt (``signoff sim -j 2 --out build/signoff/rxpi2_2g5 signoff/lane.toml rx_clock_2g5
+   --corner tt``) the range is 802.4 ps, the steps run from -16.1 to 34.2 ps (wrap -2.4 ps), the duty
+   error is 44.4 ps, the skew 2.9 ps and the tap spacing 14.1 ps with the lock 7.1 ps short, and there
+   is no failure.
+
+Failures met with the starved legs
+   * Mixing node without a DC path: the mean drifted to 0.93 V and ck stopped (hand deck, tt).
+   * A trim inverter of 0.5 um by 1 um from vduty: its current set the node's mean alone and the swing
+     shrank to 0.25 V. At 0.3 um by 4 um the loop ran out of authority. 1 um and 2 um by 1 um serve.
+   * Squaring inverter straight into the split stage's latch: the slow node could not flip the latch
+     through the pass gate. A small first inverter (square) now drives the old squaring inverter.
+   * First squaring inverter at 1 um by 3 um: at ss it could not swing square against the 7.5 kohm, and
+     ck stopped for codes 9 to 11 (hand deck, ss). It is 3 um by 9 um.
+   * 0.5 um tap buffers: the trees' outputs had 300 ps edges, and at a quadrant change r2 sat between
+     levels for 150 ps (code 16 read 122 ps late at 30 kohm). A 0.3 um complement on the quadrant bits,
+     driving twelve gates, left two taps shorted through the tree's NMOS for about 70 ps. The tap
+     buffers are 1.5 um by 2.4 um and the quadrant complements 2 um by 4 um. Wider tree gates (1.2 um)
+     slowed the quadrant bits behind their 1 kohm and did not help.
+   * The stronger tap buffers' sharper edges raised the detector's gain, and the loop rang by +-60 ps
+     at ff (hand lock deck from the defined start). A 100 fF MIM on vbn and the legs' own bias copy
+     did not stop it; the detector tail at about 30 uA (1.5 um long) cut it to +-7 ps by 75 ns, and at
+     2 um long the loop took 65 ns to lock at ff. But at 30 uA the lock sat 35 ps off at tt and -40 C
+     and was still 17 ps off and moving at ss at 80 ns (``signoff sim``), so the tail is back at about
+     40 uA and the ringing at ff stays open. The plain inverter legs' design rang by +-15 to 25 ps at ff
+     in the same deck.

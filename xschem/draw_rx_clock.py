@@ -13,8 +13,11 @@ LINE_N = "0.6e-06"          # inverter of a line stage
 LINE_P = "1.2e-06"
 STARVE_N = "1.3e-06"          # starving devices, l=0.26u
 STARVE_P = "2.8e-06"
-LEG_N = "3e-07"             # unit leg of the interpolator, l=0.3u
-LEG_P = "9e-07"
+LEG_N = "3e-07"             # unit leg's inverter, switches only, small to keep b1 and b2 loads even
+LEG_P = "6e-07"
+TREE = ("6e-07", "1.2e-06")  # quadrant pass gates; wider ones slowed the quadrant bits behind their 1 kohm
+LEG_STARVE_N = "3.25e-07"    # unit leg's starving devices, a quarter of a line stage's, l=0.26u
+LEG_STARVE_P = "7e-07"
 
 
 def nmos(name, drain, gate, source, w, l="0.13u", m=1, ng=1):
@@ -75,15 +78,18 @@ def devices():
             nmos(f"MNS{stage}", f"n{stage}", "vbn", "vss", STARVE_N, "0.26u"))
     # odd taps feed the interpolator and the detector through equal buffers, and d9 drives a stage input
     # as the others do, so every stage carries the same load
+    add("tap buffers strong enough for 100 ps edges through two pass gates: with 300 ps edges a quadrant "
+        "change left the new tree's output between levels and shifted the mixing node")
     for tap in (1, 3, 5, 7, 9):
-        add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "5e-07", "8e-07"))
+        add("", inverter(f"TB{tap}", f"t{tap}", f"d{tap}", "1.5e-06", "2.4e-06"))
     add("", inverter("D10", "d10", "d9", LINE_N, LINE_P))
     add("matches t9's load to t1's multiplexer inputs", cmim("CT9", "t9", "vss", "1.6e-06", "1.6e-06"))
 
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 40 uA while t3 is high", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
+    add("about 40 uA while t3 is high; 30 uA damped the ringing at ff but left the lock 35 ps off at tt and "
+        "cold", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
@@ -98,31 +104,49 @@ def devices():
     add("", cmim("CP2", "vctrl", "vss", "8e-06", "8e-06"))
 
     # CODE COMPLEMENTS
-    for bit in range(6):
-        add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07"))
+    add("each sized to its bit's gate load, so that a pass gate is never half on while the code changes: "
+        "a slow complement on the quadrant bits shorted two taps for 150 ps and shifted the mixing node")
+    for bit, (wn, wp) in enumerate([("3e-07", "6e-07"), ("4e-07", "8e-07"), ("6e-07", "1.2e-06"), ("1e-06", "2e-06"),
+                                    ("2e-06", "4e-06"), ("2e-06", "4e-06")]):
+        add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", wn, wp))
 
     # QUADRANT MULTIPLEXERS
-    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4"),
-        gate_pair("X2B", "t3", "x2", "phase4", "phase4b"), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4"),
-        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b"), gate_pair("R2A", "x2", "r2", "phase5b", "phase5"),
-        gate_pair("R2B", "y2", "r2", "phase5", "phase5b"))
-    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4"),
-        gate_pair("X1B", "t5", "x1", "phase4", "phase4b"), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4"),
-        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b"), gate_pair("R1A", "x1", "r1", "phase5b", "phase5"),
-        gate_pair("R1B", "y1", "r1", "phase5", "phase5b"))
-    add("buffers keep the legs' load off the taps", inverter("B1", "b1", "r1", "1.5e-06", "2.2e-06"),
-        inverter("B2", "b2", "r2", "1.5e-06", "2.2e-06"))
+    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4", *TREE),
+        gate_pair("X2B", "t3", "x2", "phase4", "phase4b", *TREE), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4", *TREE),
+        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b", *TREE), gate_pair("R2A", "x2", "r2", "phase5b", "phase5", *TREE),
+        gate_pair("R2B", "y2", "r2", "phase5", "phase5b", *TREE))
+    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4", *TREE),
+        gate_pair("X1B", "t5", "x1", "phase4", "phase4b", *TREE), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4", *TREE),
+        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b", *TREE), gate_pair("R1A", "x1", "r1", "phase5b", "phase5", *TREE),
+        gate_pair("R1B", "y1", "r1", "phase5", "phase5b", *TREE))
+    add("buffers keep the legs' load off the taps; strong, as their load moves with the code",
+        inverter("B1", "b1", "r1", "3e-06", "4.4e-06"), inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
+    add("the legs' own copy of the line's bias, floor included: on vbp and vbn their kicks set the loop "
+        "ringing at ff", nmos("MNBL", "vbpl", "vctrl", "vss", STARVE_N, "0.26u"),
+        nmos("MNFL", "vbpl", "vdd", "vss", "5e-07", "4u"), pmos("MPBL", "vbpl", "vbpl", "vdd", STARVE_P, "0.26u"),
+        pmos("MPBNL", "vbnl", "vbpl", "vdd", STARVE_P, "0.26u"), nmos("MNBNL", "vbnl", "vbnl", "vss", STARVE_N, "0.26u"))
+    add("100 fF holds vbpl against the legs' kicks, which reach vctrl through MNBL", cmim("CBPL", "vbpl", "vdd", "8e-06", "8e-06"))
+
+    def leg(name, source, weight):
+        return [pmos(f"MPS{name}", f"leg_p{name}", "vbpl", "vdd", LEG_STARVE_P, "0.26u", weight),
+                pmos(f"MP{name}", "mix", source, f"leg_p{name}", LEG_P, m=weight),
+                nmos(f"MN{name}", "mix", source, f"leg_n{name}", LEG_N, m=weight),
+                nmos(f"MNS{name}", f"leg_n{name}", "vbnl", "vss", LEG_STARVE_N, "0.26u", weight)]
+
     for bit in range(4):
         weight = 1 << bit
         add(f"leg of weight {weight}: upper phase when the bit is set",
             gate_pair(f"L{bit}A", "b1", f"leg{bit}", f"phase{bit}", f"phase{bit}b", "3e-07", "6e-07", weight),
             gate_pair(f"L{bit}B", "b2", f"leg{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07", weight),
-            inverter(f"LEG{bit}", "mix", f"leg{bit}", LEG_N, LEG_P, "0.3u", weight))
-    add("sixteenth unit always on the lower phase", inverter("LEGU", "mix", "b2", LEG_N, LEG_P, "0.3u"))
-    add("mixing node edges about 300 ps, longer than the 250 ps between the phases",
-        cmim("CMIX", "mix", "vss", "7.3e-06", "7.3e-06"))
+            leg(f"LEG{bit}", f"leg{bit}", weight))
+    add("sixteenth unit always on the lower phase", leg("LEGU", "b2", 1))
+    add("the legs are starved by the line's own bias, so the mixing node moves at a fixed fraction of a "
+        "volt per period at every corner and rate; its swing stays inside the rails, so that every leg "
+        "acts as a current source for the whole period and the crossing moves a sixteenth of a quarter "
+        "period per code. 65 fF with the legs' drains: about 0.9 V of swing at codes 16 q and 0.45 V at "
+        "16 q + 8", cmim("CMIX", "mix", "vss", "6.5e-06", "6.5e-06"))
 
     # DUTY-CYCLE CORRECTOR
     add("ck and ckb averaged by two 2 ns sections each, which leave about 10 mV of ripple at the pair",
@@ -137,14 +161,18 @@ def devices():
         pmos("MPDM", "duty_mirror", "duty_mirror", "vdd", "1e-06", "0.5u"),
         pmos("MPDO", "vduty", "duty_mirror", "vdd", "1e-06", "0.5u"))
     add("1 pF integrates that current", cmim("CDO", "vduty", "vss", "2.6e-05", "2.6e-05"))
-    add("vduty sets half of the mean of the squaring inverter's input, and 60 kohm to each rail the other "
-        "half, so that the mean stays inside the mixing node's swing whatever vduty does: a stopped clock "
-        "once drove vduty to a rail and held it there. 150 fF passes the clock",
-        rppd("RDC", "vduty", "square", "5e-07", "5.8e-05"), rppd("RDH", "vdd", "square", "5e-07", "1.15e-04"),
-        rppd("RDL", "square", "vss", "5e-07", "1.15e-04"), cmim("CDC", "mix", "square", "1e-05", "1e-05"))
+    add("the legs' currents leave the mixing node's mean free, so a weak inverter from vduty sets it: a high "
+        "vduty lowers the mean and shortens ck's high time; long devices keep its load on the node small",
+        nmos("MNTR", "mix", "vduty", "vss", "1e-06", "1u"), pmos("MPTR", "mix", "vduty", "vdd", "2e-06", "1u"))
 
     # SPLIT INTO CK AND CKB
-    add("squares the mixing node", inverter("E", "even", "square", "3e-06", "5e-06"))
+    add("first squaring inverter, strong enough to swing square fully against the 7.5 kohm at ss: at 1 um by "
+        "3 um ck stopped for runs of codes there",
+        inverter("S", "square", "mix", "3e-06", "9e-06"))
+    add("7.5 kohm around it holds the mixing node's mean at its trip and clears within about a period the "
+        "charge that a quadrant change leaves on the node (100 kohm took several periods); 5 kohm bent the "
+        "steps inside a quadrant from 1 to 28 ps", rppd("RSB", "square", "mix", "5e-07", "1.43e-05"))
+    add("second squaring inverter drives the split stage's latch", inverter("E", "even", "square", "4e-06", "8e-06"))
     add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
     add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
     add("cross-coupled pair pulls the branches into step", inverter("KA", "passed", "inverted", "1e-06", "2.2e-06"),
