@@ -495,7 +495,9 @@ against the plan's budgets and the specification's channel.
        neighbours, the run of commit 5d97522 took 200.1 CPU minutes in all (``time make check``
        199.8, 34.6 minutes on 8 cores), 0.1 over the budget, and that of commit fc94852 207.9; the
        lanes' transients, the slicer samples, the block stages, the 2.5 Gb/s lane and the flow are
-       the largest shares
+       the largest shares. With the retuned tx_clock and its UI width row, the run of commit 51ead61
+       took 196.1 CPU minutes (``time make check`` 194.9, 39.5 minutes on 8 cores beside a two-core
+       design run)
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.

@@ -30,7 +30,7 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Run **CI** is the clean-clone CI run of commit 5d97522 (`bash .ci/run`), whose `signoff run` ran
+Run **CI** is the clean-clone CI run of commit 51ead61 (`bash .ci/run`), whose `signoff run` ran
 every bench below at tt, ss and ff. Its lane bench (the same as `make lane CORNER=C`, that is
 `signoff sim signoff/lane.toml lane --corner C`) runs the block runs, the training logic of both
 ends on the model at that corner's parameters, and then the transistor lane at the codes that the
@@ -41,38 +41,40 @@ run, or from `signoff/rx_front.toml` where that is named.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Transistor lane: errors of bits compared | 0 of 144 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
-| Far eye at the slicer input, far end and own driver active | 161.2 mV | 141.5 mV | 138.7 mV | 60 mV min | extracted rx_front, CI |
-| Residual echo, far end silent, trained codes | 9.6 mV | 9.9 mV | 12.2 mV | 40 mV max | extracted rx_front, CI |
-| One end's power over 2 Gb/s | 6.11 pJ/bit | 5.37 pJ/bit | 6.92 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
-| Model eye against the transistor eye (model's replay) | 2.3 % (165.0 mV) | 4.4 % (147.6 mV) | 0.6 % (139.5 mV) | 20 % max | model and extracted rx_front, CI |
-| Model's replay of the silent run against the lane's silent echo | 29.1 % (6.8 mV) | 39.7 % (5.9 mV) | 16.6 % (10.2 mV) | 20 % (own row) | model and extracted rx_front, CI |
+| Transistor lane: errors of bits compared | 0 of 132 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
+| Far eye at the slicer input, far end and own driver active | 161.2 mV | 141.8 mV | 135.8 mV | 60 mV min | extracted rx_front, CI |
+| Residual echo, far end silent, trained codes | 9.6 mV | 9.8 mV | 13.4 mV | 40 mV max | extracted rx_front, CI |
+| One end's power over 2 Gb/s | 6.10 pJ/bit | 5.36 pJ/bit | 6.89 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
+| Model eye against the transistor eye (model's replay) | 2.3 % (165.0 mV) | 4.1 % (147.6 mV) | 2.8 % (139.7 mV) | 20 % max | model and extracted rx_front, CI |
+| Model's replay of the silent run against the lane's silent echo | 29.1 % | 40.0 % | 21.5 % | 20 % (own row) | model and extracted rx_front, CI |
 | Canceller converged, worst lane of end A | 9904 UI | 12590 UI | 10350 UI | 20,000 UI max | model, CI |
 | Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 24.3 mV | 43.0 mV | 28.4 mV | 20 mV min | model (estimate), CI |
 | Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, CI |
-| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 135, 122 mV, -125.3 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (17.9 CPU min) |
-| Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, 0, 30/31, 19, 40 | 20, 19, 36, -1, 29/33, 37, 40 | 6, 6, 16, 0, 30/31, 31, 16 | | model, CI |
-| Sampling instant against the far eye's centre, lane's eye scan | +43.75 ps | -18.75 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -125.3 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (17.3 CPU min) |
+| Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, 0, 30/31, 19, 40 | 20, 19, 36, -1, 29/33, 37, 40 | 6, 6, 15, 0, 30/31, 31, 16 | | model, CI |
+| Sampling instant against the far eye's centre, lane's eye scan | +37.5 ps | -12.5 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
 | The model's sampling instant against the far pulse's centre | +98.3 ps | +9.1 ps | -45.1 ps | 25 ps (own row) | model, CI |
-| Our pad edge to the next sampling instant | 244.4 ps | 235.8 ps | 174.0 ps | 200 ps min (own row) | extracted rx_front, CI |
-| tap_data edge to the next sampling instant | 268.1 ps | 236.7 ps | 215.9 ps | 200 ps min (own row) | extracted rx_front, CI |
-| Slicer input move with our data held high, then low | 2.33 mV | 1.77 mV | 2.93 mV | 2 mV (own row) | extracted rx_front, CI |
+| Our pad edge to the next sampling instant | 245.1 ps | 236.0 ps | 175.1 ps | 200 ps min (own row) | extracted rx_front, CI |
+| tap_data edge to the next sampling instant | 272.0 ps | 240.0 ps | 218.7 ps | 200 ps min (own row) | extracted rx_front, CI |
+| Slicer input move with our data held high, then low | 2.33 mV | 1.77 mV | 0.22 mV | 2 mV (own row) | extracted rx_front, CI |
 | Far pulse: main cursor, signed ISI | 173.0 mV, 1.64 mV | 166.4 mV, 1.58 mV | 180.6 mV, 1.69 mV | | extracted rx_front, CI |
-| Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.8 mV | 29.7, -0.5 mV | 82.0, 4.3 mV | | extracted rx_front, CI |
-| Energy from the block runs (TX side, clock receiver) against the lane | 5.59 against 6.11 pJ/bit | 4.72 against 5.37 | 6.69 against 6.92 | | extracted rx_front, CI |
-| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 6.7, 18.2 min | 6.3, 15.5 min | 6.9, 17.7 min | | CI |
-| Transistor lane deck, CPU for each simulated ns (as above) | 8.3 s | 7.2 s | 8.2 s | | CI |
+| Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.8 mV | 29.7, -0.5 mV | 82.0, 2.3 mV | | extracted rx_front, CI |
+| Energy from the block runs (TX side, clock receiver) against the lane | 5.58 against 6.10 pJ/bit | 4.72 against 5.36 | 6.68 against 6.89 | | extracted rx_front, CI |
+| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 7.3, 16.6 min | 6.6, 14.4 min | 7.1, 18.9 min | | CI |
+| Transistor lane deck, CPU for each simulated ns (as above) | 7.4 s | 6.8 s | 8.6 s | | CI |
 | Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases; 4.2 CPU min to build, 1.4 to run) | 0, 3 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 815 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (12.5 CPU min, one thread) | 19,232, 0.074 ns, 0.098 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (12.0 CPU min, one thread) | 19,232, 0.074 ns, 0.098 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
 | rx_clock at slow and cold (ss, 1.14 V, -40 C): duty error, largest step | 12.3 ps, 17.1 ps | | | 15 ps, 20 ps (own rows) | schematic, CI `rx_clock` |
-| tx phase code range, largest step | 795.7 ps, 19.1 ps | 930.1 ps, 20.8 ps | 653.8 ps, 19.5 ps | 650 ps min, 20 ps | schematic, CI `tx_clock` |
+| tx phase code range, largest step | 800.9 ps, 19.2 ps | 938.0 ps, 21.4 ps | 656.9 ps, 18.1 ps | 650 ps min, 20 ps | schematic, CI `tx_clock` |
+| tx phase line at slow and cold (ss, 1.14 V, -40 C): largest step | 23.2 ps | | | 20 ps (own row) | schematic, CI `tx_clock` |
+| Widest error of a UI at the TX mux output, phase code 32 | 5.3 ps | 5.1 ps | 5.3 ps | 20 ps (own row) | schematic, CI `tx_path` |
 | tap_data edge against our pad edge | -22.3 ps | +31.1 ps | -41.4 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
 | Slicer decision and latch, +-5 mV | 354.5 ps | 518.7 ps | 247.9 ps | 300 ps (own row) | extracted rx_front, CI `slicer_decision` |
-| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (32.8 CPU min) |
+| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (31.1 CPU min) |
 | Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, CI |
 | Kickback left at the other slicer's sampling instant | 0.69 mV | 0.40 mV | 0.58 mV | 1 mV (own row) | extracted rx_front, CI `slicer_kickback` |
 | Tap settled after the tap_data edge | 109 ps | 135 ps | 96 ps | 150 ps | extracted rx_front, CI `rx_front_tap` |
@@ -91,8 +93,13 @@ schematic's 266 and 367 ps, while the larger signals of the lane are decided in 
 edge now follows our pad edge through a copy of the driver's predrive, and the model carries the
 tap's switching waveform and the bench's neighbours, so the model's eye agrees with the lane within
 5 % at every corner. The phase codes have 6 bits and the balance code 7. The rx line's range (302 ps
-at ff) is still shorter than the eye plus the clock path's spread, so the lane samples 44 ps late at
-tt and 63 ps early at ff. `signoff/pending` lists every row that is not met, and `doc/open_limits.rst`
+at ff) is still shorter than the eye plus the clock path's spread, so the lane samples 38 ps late at
+tt and 63 ps early at ff. A delay-locked line with a phase interpolator over one clock period, the
+search on that circle of codes and a model that trains at any launch phase are built, but the
+interpolator misses its step, duty and tap-spacing rows, so they are held back in the history of
+the main branch (`doc/design_notes.rst`, Interpolator held back). tx_clock's duty error moved our
+edges by up to 25 ps at ss, and its retuned stages keep each UI within 5.3 ps of 500 ps at code 32
+(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, and `doc/open_limits.rst`
 records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, while the model's margin
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
