@@ -1450,6 +1450,14 @@ It has three parts, and the two that do not touch the circuit were built and run
 On the RC line the folded search and the edge-aligned launch sample up to 127 ps from the far centre
 at tt (model bench), so these parts land together with the interpolator and not before it.
 
+A second round, also kept in history, put one tree on t1 and t5 and the other on t3 and t7 with each
+leg's select its weight bit exclusive-or phase4, so that a quadrant change moves only the sixteenth
+unit, gave every tap the same load at every code with spare pass gates, and replaced the loop's 300 fF
+and 10 kohm with 600 fF and 1 kohm, which stopped a limit cycle at ff. With 218 transistors it steps
+8.4 to 20.3 ps at tt and 6.0 to 26.0 ps at ff, meets the duty row at ff, ss and slow and cold, and
+meets the 1.25 GHz rows at tt and ff. At ss the detector's offset still moves the lock about 2 ps a
+period past zero, so the loop has not settled by 80 ns (open limits, records 16 to 22).
+
 Interpolator quadrants and the mixing node
    Within a quadrant the delay first ran flat and then steep, and each quadrant's first code landed
    10 to 58 ps before the previous quadrant's last. The legs were plain inverters fed by full-swing

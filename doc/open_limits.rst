@@ -505,6 +505,93 @@ against the ringing at ff; and a trim of the detector's static offset against th
     47 to 48 at -24.1 ps and duty 29.4 ps, so part of the quadrant-change error is the mixing node's
     settling after a code change, which a lane with a fixed code does not see.
 
+The next round, kept in the history of the main branch as well, changed the trees and the loop
+filter. Its records follow.
+
+16. Tree A on t1 and t5 and tree B on t3 and t7, one pass gate a tap, each leg's select its weight bit
+    exclusive-or phase4 and the sixteenth unit on tree A in even quadrants and tree B in odd ones
+    (``signoff sim -j 2 --out build/signoff/rxpi4_C signoff/lane.toml rx_clock --corner C``, 206
+    transistors): at tt range 985.3 ps, steps 10.1 to 26.0 ps (wrap 14.7 ps), duty 25.4 ps at code 3,
+    skew 3.0 ps, tap spacing 10.7 ps with the lock 33.4 ps off and settled, no failure; at tt and -40 C
+    steps 10.1 to 25.2 ps, duty 24.2 ps, spacing 8.6 ps; at ff range 972.2 ps, steps -20.7 to 60.4 ps,
+    duty 23.4 ps, spacing 23.4 ps, the loop ringing (its lock error moved by 96.2 ps in the last 10 ns, 2
+    failures); at ss range 993.3 ps, steps 6.2 to 24.3 ps, duty 13.3 ps, spacing 36.5 ps, the loop
+    116.5 ps from lock and moving by 11.6 ps (2 failures); at ss and -40 C steps 6.3 to 22.3 ps, duty
+    14.6 ps, spacing 15.9 ps with the lock 41.8 ps off and settled, no failure. Every step is forward
+    wherever the loop has settled. With one pass gate between a tap and its tree's buffer, the
+    selected taps t1 and t3 carry the buffer's input more directly than t9 carries its MIM, which moved
+    the lock by about 33 ps.
+17. As 16, with the detector on its own 1 um by 1.6 um buffers from d1, d3 and d9 (and the same on d5
+    and d7 for even stage loads), so that the trees' load stays off the lock (``signoff sim -j 2 --out
+    build/signoff/rxpi4b_tt signoff/lane.toml rx_clock --corner tt``, 216 transistors): range 995.3 ps,
+    steps 4.7 to 23.5 ps, duty 31.0 ps at code 3, tap spacing 14.1 ps with the lock 53.4 ps off and
+    settled, no failure; at -40 C steps 8.1 to 22.1 ps, duty 29.6 ps, spacing 11.3 ps, lock 38.1 ps
+    off. The lock moved further off with the detector's slower edges, so the offset is the detector's
+    own and not the trees' load. Taken back.
+18. Loop filter, hand lock decks (the block deck's start and sign-off's headers, lock only, 100 ns, the
+    lock error read every 2 or 5 ns; schematic of attempt 16, not a sign-off run):
+
+    ========================================= ==================================== ===========================
+    Filter                                    ff                                   ss
+    ========================================= ==================================== ===========================
+    300 fF, 10 kohm, 100 fF (attempt 16)      +-50 ps limit cycle, period ~15 ns   still moving at 98 ns, +124 ps
+    300 fF, 1 kohm, 100 fF                    +-25 ps limit cycle, period ~6 ns    -
+    600 fF, 1 kohm, 100 fF                    settled from 45 ns at +5.9 ps        passes 0 at 56 ns, +79 ps at 98 ns and moving
+    ========================================= ==================================== ===========================
+
+    With 600 fF and 1 kohm the tt loop settles by 50 ns at +31 ps. At ss, the same filter with a MIM
+    of about 7 fF on push_diode, with 8 um diodes and mirrors, with the mirrors at 0.5 um long and with
+    the tail at 1 um wide all pass 0 and go on to +50 to +85 ps by 98 ns; the detector's window from d0
+    in place of t3 left the loop at -23 ps and creeping at 98 ns. None of these settles at 0 at ss.
+
+19. The 600 fF and 1 kohm filter in the design (``signoff sim -j 2 --out build/signoff/rxpi4c_C
+    signoff/lane.toml rx_clock --corner C``): at tt range 986.0 ps,
+    steps 11.3 to 26.0 ps, duty 25.9 ps at code 3, tap spacing 10.9 ps with the lock 33.2 ps off, no
+    failure; at ff range 984.9 ps, steps 3.5 to 28.1 ps, duty 27.8 ps at code 7, spacing 10.4 ps, lock
+    6.0 ps off and settled, no failure; at ss steps -23.4 to 24.9 ps, duty 14.6 ps, spacing 33.6 ps, the
+    lock 39.0 ps off and moving by 20.7 ps (2 failures); at ss and -40 C steps 2.5 to 22.4 ps, duty
+    14.6 ps, spacing 16.0 ps, the lock moving by 6.2 ps (1 failure). The ringing at ff is gone, and the
+    loop at ss is slower than with 300 fF. At 1.25 GHz and tt (``signoff sim -j 1 --out build/signoff/rxpi4c_2g5
+    signoff/lane.toml rx_clock_2g5 --corner tt``) range 803.8 ps, steps -3.8 (the wrap) to 19.6 ps,
+    duty 13.8 ps, spacing 13.0 ps with the lock 19.3 ps off and moving by 4.4 ps (1 failure).
+20. As 19, with t9's MIM at 4 um by 4 um in place of 1.6 um, to delay t9 against the detector's offset
+    (``signoff sim -j 2 --out build/signoff/rxpi4d_C signoff/lane.toml rx_clock --corner C``): at tt
+    steps 10.9 to 25.6 ps, duty 24.2 ps, spacing 6.9 ps with the lock 6.5 ps off; at tt and -40 C lock
+    -3.0 ps, spacing 8.6 ps; at ff steps 3.6 to 27.5 ps, duty 40.4 ps at code 7, spacing 15.8 ps with
+    the lock -21.5 ps off; at ss steps -1.2 to 23.5 ps, duty 11.8 ps, spacing 27.0 ps, the lock 65.3 ps
+    off and moving by 12.5 ps (2 failures); at ss and -40 C steps 4.6 to 24.6 ps, duty 30.2 ps, spacing
+    9.6 ps, no failure. The offset moves with the corner and a load trim only shifts it, so the MIM went
+    back to 1.6 um.
+
+21. As 19, with spare pass gates that take the tap each tree leaves into a copy of the tree's buffer, so
+    that every tap carries the same load at every code (``signoff sim -j 2 --out build/signoff/rxpi4e_C
+    signoff/lane.toml rx_clock --corner C``, 218 transistors): at tt
+    steps 8.4 to 20.3 ps, duty 27.1 ps at code 3, tap spacing 6.3 ps, no failure; at tt and -40 C
+    steps 7.2 to 22.8 ps, duty 27.4 ps, spacing 8.9 ps; at ff steps 6.0 to 26.0 ps, duty 14.1 ps,
+    spacing 5.5 ps, no failure; at ss steps -37.9 (the wrap) to 24.8 ps, duty 13.9 ps, spacing 36.6 ps,
+    the lock moving by 12.2 ps (2 failures); at ss and -40 C steps 0.8 to 23.0 ps, duty 11.2 ps, spacing
+    15.3 ps, the lock moving by 4.6 ps (1 failure). The duty row is met at ff, ss and slow and cold, and
+    tt's largest step is 0.3 ps over the row. At 1.25 GHz (``signoff sim -j 2 --out
+    build/signoff/rxpi4e_2g5_C signoff/lane.toml rx_clock_2g5 --corner C``) the three rows are met at
+    tt (step 18.4 ps, spacing 3.1 ps) and ff (17.0 ps, 3.7 ps); at ss the lock is 147.9 ps off and
+    moving, step 26.8 ps, spacing 47.5 ps, 2 failures.
+
+22. As 21, with the detector's tail always on in place of the window from t3. In a hand lock deck at ss
+    (100 ns) the lock error approached 0 from -59 ps and slowed (-7.4 ps at 98 ns), where with the
+    window it passes 0 at about 2 ps a period and goes on; with the diodes' bleeds removed instead it
+    went on at about 0.6 ps a period through -1.8 ps at 98 ns. In the block deck at tt (``signoff sim
+    -j 2 --out build/signoff/rxpi4f_tt signoff/lane.toml rx_clock --corner tt``) the loop settled
+    216 ps off and still moving, steps -24.9 to 57.4 ps, duty 37.8 ps, 2 failures (at -40 C 254 ps off,
+    2 failures). ff and ss were stopped unfinished. Taken back; the window stays. That the window is
+    where the ss offset comes from is suggested by the hand decks and not shown.
+
+Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
+2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step), and a
+lock deck long enough for ss once the offset is gone; the bow of the steps inside a quadrant (12 to
+20 ps at tt against the ideal 15.6 ps in a hand copy of attempt 19's deck, 26 ps at ff in attempt 21); the duty's move with the weight inside a quadrant
+(27 ps at tt), for example a duty loop fast enough to follow a code or a trip that follows the mixing
+node's swing; and a smaller cell (218 transistors against about 150).
+
 Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_cold)
 ------------------------------------------------------------------------------------
 
