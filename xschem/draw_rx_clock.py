@@ -111,16 +111,20 @@ def devices():
         add("", inverter(f"C{bit}", f"phase{bit}b", f"phase{bit}", wn, wp))
 
     # QUADRANT MULTIPLEXERS
-    add("lower phase of the quadrant", gate_pair("X2A", "t1", "x2", "phase4b", "phase4", *TREE),
-        gate_pair("X2B", "t3", "x2", "phase4", "phase4b", *TREE), gate_pair("Y2A", "t5", "y2", "phase4b", "phase4", *TREE),
-        gate_pair("Y2B", "t7", "y2", "phase4", "phase4b", *TREE), gate_pair("R2A", "x2", "r2", "phase5b", "phase5", *TREE),
-        gate_pair("R2B", "y2", "r2", "phase5", "phase5b", *TREE))
-    add("upper phase of the quadrant", gate_pair("X1A", "t3", "x1", "phase4b", "phase4", *TREE),
-        gate_pair("X1B", "t5", "x1", "phase4", "phase4b", *TREE), gate_pair("Y1A", "t7", "y1", "phase4b", "phase4", *TREE),
-        gate_pair("Y1B", "t1", "y1", "phase4", "phase4b", *TREE), gate_pair("R1A", "x1", "r1", "phase5b", "phase5", *TREE),
-        gate_pair("R1B", "y1", "r1", "phase5", "phase5b", *TREE))
+    # Tree A carries t1 and t5, tree B t3 and t7, so the tap that two neighbouring quadrants share stays
+    # on one tree across their change and only the sixteenth unit moves.
+    add("tree A's select: phase5 exclusive-or phase4, t1 in quadrants 0 and 3, t5 in 1 and 2",
+        gate_pair("SA0", "phase5", "select_a", "phase4b", "phase4", *TREE),
+        gate_pair("SA1", "phase5b", "select_a", "phase4", "phase4b", *TREE),
+        gate_pair("SB0", "phase5b", "select_ab", "phase4b", "phase4", *TREE),
+        gate_pair("SB1", "phase5", "select_ab", "phase4", "phase4b", *TREE))
+    add("one pass gate a tap, so that every tap carries the same load",
+        gate_pair("GA1", "t1", "tree_a", "select_ab", "select_a", *TREE),
+        gate_pair("GA5", "t5", "tree_a", "select_a", "select_ab", *TREE),
+        gate_pair("GB3", "t3", "tree_b", "phase5b", "phase5", *TREE),
+        gate_pair("GB7", "t7", "tree_b", "phase5", "phase5b", *TREE))
     add("buffers keep the legs' load off the taps; strong, as their load moves with the code",
-        inverter("B1", "b1", "r1", "3e-06", "4.4e-06"), inverter("B2", "b2", "r2", "3e-06", "4.4e-06"))
+        inverter("QA", "buffer_a", "tree_a", "3e-06", "4.4e-06"), inverter("QB", "buffer_b", "tree_b", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
     add("the legs' own copy of the line's bias, floor included: on vbp and vbn their kicks set the loop "
@@ -135,13 +139,22 @@ def devices():
                 nmos(f"MN{name}", "mix", source, f"leg_n{name}", LEG_N, m=weight),
                 nmos(f"MNS{name}", f"leg_n{name}", "vbnl", "vss", LEG_STARVE_N, "0.26u", weight)]
 
+    # Tree A holds the lower tap in even quadrants and the upper one in odd quadrants, so a leg is on
+    # tree B when its weight bit differs from phase4.
     for bit in range(4):
         weight = 1 << bit
-        add(f"leg of weight {weight}: upper phase when the bit is set",
-            gate_pair(f"L{bit}A", "b1", f"leg{bit}", f"phase{bit}", f"phase{bit}b", "3e-07", "6e-07", weight),
-            gate_pair(f"L{bit}B", "b2", f"leg{bit}", f"phase{bit}b", f"phase{bit}", "3e-07", "6e-07", weight),
+        add(f"leg of weight {weight}: its select is phase{bit} exclusive-or phase4",
+            gate_pair(f"S{bit}A", f"phase{bit}", f"select{bit}", "phase4b", "phase4", "3e-07", "6e-07"),
+            gate_pair(f"S{bit}B", f"phase{bit}b", f"select{bit}", "phase4", "phase4b", "3e-07", "6e-07"),
+            gate_pair(f"S{bit}C", f"phase{bit}b", f"select{bit}b", "phase4b", "phase4", "3e-07", "6e-07"),
+            gate_pair(f"S{bit}D", f"phase{bit}", f"select{bit}b", "phase4", "phase4b", "3e-07", "6e-07"),
+            gate_pair(f"L{bit}A", "buffer_a", f"leg{bit}", f"select{bit}b", f"select{bit}", "3e-07", "6e-07", weight),
+            gate_pair(f"L{bit}B", "buffer_b", f"leg{bit}", f"select{bit}", f"select{bit}b", "3e-07", "6e-07", weight),
             leg(f"LEG{bit}", f"leg{bit}", weight))
-    add("sixteenth unit always on the lower phase", leg("LEGU", "b2", 1))
+    add("sixteenth unit always on the lower tap: tree A in even quadrants, tree B in odd ones",
+        gate_pair("LUA", "buffer_a", "legu", "phase4b", "phase4", "3e-07", "6e-07"),
+        gate_pair("LUB", "buffer_b", "legu", "phase4", "phase4b", "3e-07", "6e-07"),
+        leg("LEGU", "legu", 1))
     add("the legs are starved by the line's own bias, so the mixing node moves at a fixed fraction of a "
         "volt per period at every corner and rate; its swing stays inside the rails, so that every leg "
         "acts as a current source for the whole period and the crossing moves a sixteenth of a quarter "
