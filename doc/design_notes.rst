@@ -1532,3 +1532,48 @@ Failures met with the starved legs
      and was still 17 ps off and moving at ss at 80 ns (``signoff sim``), so the tail is back at about
      40 uA and the ringing at ff stays open. The plain inverter legs' design rang by +-15 to 25 ps at ff
      in the same deck.
+
+Trees that keep the shared tap
+   Neighbouring quadrants share a tap: the upper phase of quadrant q is the lower phase of quadrant
+   q + 1. Tree A now carries t1 and t5 and tree B t3 and t7, each through one pass gate, so t1, t3,
+   t5 and t7 each carry one pass gate. Tree A's select is phase5 exclusive-or phase4 (t1 in quadrants
+   0 and 3, t5 in 1 and 2), and tree B's is phase5 (t3 in quadrants 0 and 1, t7 in 2 and 3). In even
+   quadrants tree A holds the lower phase, in odd ones the upper, so each weight leg's select is its
+   bit exclusive-or phase4 (tree B when they differ), and the sixteenth unit follows phase4 alone.
+   Code 16q + w still mixes 16 - w units of the lower phase with w of the upper at every quadrant.
+
+   At a quadrant change (15 to 16 for example) the fifteen units stay on the tree that carries the
+   shared tap, the other tree changes tap with at most the sixteenth unit on it, and that unit moves
+   across. Each exclusive-or is two transmission-gate multiplexers (select and its complement) steered
+   by phase4, eight transistors a bit. The trees and selects have 206 transistors in all, 28 more
+   than the two-level trees.
+
+   ``signoff sim -j 2 --out build/signoff/rxpi4_C signoff/lane.toml rx_clock --corner C``, schematic
+   (the -40 C columns are sign-off's cold runs; ff is itself at -40 C):
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                985.3 ps   983.7 ps    972.2 ps   993.3 ps   993.7 ps    650 ps min
+   largest step (with wrap)   26.0 ps    25.2 ps     60.4 ps    24.3 ps    22.3 ps     20 ps
+   smallest step (with wrap)  10.1 ps    10.1 ps     -20.7 ps   6.2 ps     6.3 ps      2 ps min
+   wrap step                  14.7 ps    16.3 ps     27.8 ps    6.7 ps     6.3 ps      -
+   duty error                 25.4 ps    24.2 ps     23.4 ps    13.3 ps    14.6 ps     15 ps
+   ck to ckb skew             3.0 ps     3.6 ps      2.3 ps     3.4 ps     5.5 ps      15 ps
+   tap spacing error          10.7 ps    8.6 ps      23.4 ps    36.5 ps    15.9 ps     5 ps
+   lock error, its last move  33.4, 0.0  26.0, 0.0   47.5, 96.2 116.5, 11.6 41.8, 0.2  -
+   failures                   0          0           2          2          0           0
+   power                      1.77 mW    1.76 mW     2.14 mW    1.54 mW    1.59 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   Wherever the loop has settled every step is forward, and the largest steps no longer sit at the
+   quadrant changes. The tt invocation (two runs) took 257 CPU s, ff 293 s and ss 200 s.
+
+Failures met with the shared-tap trees
+   * Name clash: the trees' pass gates and buffers were first named like the tap buffers and the
+     detector's bleeds (TB3, BA), and ngspice stopped on the duplicate devices. They are GA1, GA5, GB3,
+     GB7, QA and QB.
+   * The lock sits 26 to 42 ps off wherever it settles, against 0.2 ps with the two-level trees at tt.
+     Separate 1 um by 1.6 um detector buffers (and dummies on d5 and d7) moved it to 53.4 ps at tt, so
+     the offset follows the detector's edge rate and is the detector's own. The buffers were taken
+     back; the offset is not trimmed.

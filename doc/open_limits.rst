@@ -743,7 +743,23 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     (steps -1005.3 to 963.9 ps), duty 61.8 ps at code 31, skew 22.4 ps. ff and 1.25 GHz were not run.
     Better at tt and worse at slow and cold, so the inverter went back to 3 um by 9 um.
 
-Not yet tried: trees that keep the tap carrying most legs at a quadrant change (one tree on t1 and t5,
-the other on t3 and t7, each leg's select its weight bit exclusive-or phase4), which removes the charge
-that the mixing node keeps from a quadrant change; a loop filter without the 10 kohm and 100 fF pole,
-against the ringing at ff; and a trim of the detector's static offset against the tap spacing.
+15. Tree A on t1 and t5 and tree B on t3 and t7, one pass gate a tap, each leg's select its weight bit
+    exclusive-or phase4 and the sixteenth unit on tree A in even quadrants and tree B in odd ones
+    (``signoff sim -j 2 --out build/signoff/rxpi4_C signoff/lane.toml rx_clock --corner C``, 206
+    transistors): at tt range 985.3 ps, steps 10.1 to 26.0 ps (wrap 14.7 ps), duty 25.4 ps at code 3,
+    skew 3.0 ps, tap spacing 10.7 ps with the lock 33.4 ps off and settled, no failure; at tt and -40 C
+    steps 10.1 to 25.2 ps, duty 24.2 ps, spacing 8.6 ps; at ff range 972.2 ps, steps -20.7 to 60.4 ps,
+    duty 23.4 ps, spacing 23.4 ps, the loop ringing (its lock error moved by 96.2 ps in the last 10 ns, 2
+    failures); at ss range 993.3 ps, steps 6.2 to 24.3 ps, duty 13.3 ps, spacing 36.5 ps, the loop
+    116.5 ps from lock and moving by 11.6 ps (2 failures); at ss and -40 C steps 6.3 to 22.3 ps, duty
+    14.6 ps, spacing 15.9 ps with the lock 41.8 ps off and settled, no failure. Every step is forward
+    wherever the loop has settled. With one pass gate between a tap and its tree's buffer, the
+    selected taps t1 and t3 carry the buffer's input more directly than t9 carries its MIM, which moved
+    the lock by about 33 ps.
+16. As 15, with the detector on its own 1 um by 1.6 um buffers from d1, d3 and d9 (and the same on d5
+    and d7 for even stage loads), so that the trees' load stays off the lock (``signoff sim -j 2 --out
+    build/signoff/rxpi4b_tt signoff/lane.toml rx_clock --corner tt``, 216 transistors): range 995.3 ps,
+    steps 4.7 to 23.5 ps, duty 31.0 ps at code 3, tap spacing 14.1 ps with the lock 53.4 ps off and
+    settled, no failure; at -40 C steps 8.1 to 22.1 ps, duty 29.6 ps, spacing 11.3 ps, lock 38.1 ps
+    off. The lock moved further off with the detector's slower edges, so the offset is the detector's
+    own and not the trees' load. Taken back.
