@@ -99,8 +99,9 @@ def devices():
     add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "4e-06", "0.2u"),
         nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "2e-06", "0.2u"),
         nmos("MNPO", "vcp", "pull_mirror", "vss", "2e-06", "0.2u"))
-    add("300 fF: the loop settles in about 20 periods", cmim("CP1", "vcp", "vss", "1.4e-05", "1.4e-05"))
-    add("10 kohm and 100 fF take the pump's ripple and the stages' kicks off the line", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-05"))
+    add("600 fF: 300 fF left the loop in a limit cycle of +-25 ps at ff", cmim("CP1", "vcp", "vss", "1.98e-05", "1.98e-05"))
+    add("1 kohm and 100 fF take the stages' kicks off the pump; 10 kohm put a pole inside the loop that set it "
+        "ringing at ff", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-06"))
     add("", cmim("CP2", "vctrl", "vss", "8e-06", "8e-06"))
 
     # CODE COMPLEMENTS
