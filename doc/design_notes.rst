@@ -1299,9 +1299,9 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 178 transistors (``count_transistors.py rx_clock`` after ``make
-netlist layout``), 111 more than the RC line and 28 more than the 150 we aimed at. The slice comes to
-1572.
+from its device list, and the cell has 206 transistors (the ``sg13_lv`` devices in
+``build/xschem/rx_clock.spice`` after ``make netlist``), 139 more than the RC line and 56 more than the
+150 we aimed at. The slice's count (1572 with the 178-transistor cell) was not recounted.
 
 Delay-locked line
    Ten current-starved inverters (stages 0 to 9) follow the receiver. Stages 0 and 1 only shape the
@@ -1318,16 +1318,17 @@ Phase detector and pump
    falling edges out. Whichever input rises first (falls first in t) steers the tail alone until the
    other follows; both then split it through equal PMOS diodes. t1's share is mirrored twice and pulls
    vcp down (more delay), t9's share is mirrored once and pushes it up, so the pump's charge each period
-   is the tail current times the edges' distance. vcp has 300 fF, and 10 kohm with 100 fF take the
-   ripple off vctrl. The loop starts from vcp at vdd, the line's shortest delay, which is below one
+   is the tail current times the edges' distance. vcp has 600 fF, and 1 kohm with 100 fF take the
+   stages' kicks off the pump (see Loop filter). The loop starts from vcp at vdd, the line's shortest delay, which is below one
    period at every corner and rate; from there the detector only lengthens the line until it locks.
 
 Interpolator
-   Two trees of transmission gates pick the quadrant's lower phase (t at 90q degrees) and upper phase
-   (t at 90(q+1) degrees) from phase[5:4], and buffers b1 and b2 drive the legs. Each weight bit
-   switches a leg of weight 1, 2, 4 or 8 (device multipliers) between b2 and b1, and a sixteenth unit
-   stays on b2, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code 63
-   is one step short of code 0 a period later. Each leg is a current-starved inverter whose starving
+   Two trees of transmission gates carry the quadrant's lower phase (t at 90q degrees) and upper phase
+   (t at 90(q+1) degrees), tree A from t1 and t5 and tree B from t3 and t7 (see Trees that keep the
+   shared tap), and buffers buffer_a and buffer_b drive the legs. Each weight bit switches a leg of
+   weight 1, 2, 4 or 8 (device multipliers) to the upper phase's buffer, and a sixteenth unit stays on
+   the lower phase's, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code
+   63 is one step short of code 0 a period later. Each leg is a current-starved inverter whose starving
    devices, a quarter of a line stage's for each unit, take their gates from the legs' own copy of the
    line's bias (vbpl and vbnl, from vctrl with the same floor). The legs drive the mixing node, which
    has 65 fF of MIM besides their drains.
@@ -1545,8 +1546,8 @@ Trees that keep the shared tap
    At a quadrant change (15 to 16 for example) the fifteen units stay on the tree that carries the
    shared tap, the other tree changes tap with at most the sixteenth unit on it, and that unit moves
    across. Each exclusive-or is two transmission-gate multiplexers (select and its complement) steered
-   by phase4, eight transistors a bit. The trees and selects have 206 transistors in all, 28 more
-   than the two-level trees.
+   by phase4, eight transistors a bit. The cell has 206 transistors in all (the ``sg13_lv`` devices in
+   ``build/xschem/rx_clock.spice`` after ``make netlist``), 28 more than with the two-level trees.
 
    ``signoff sim -j 2 --out build/signoff/rxpi4_C signoff/lane.toml rx_clock --corner C``, schematic
    (the -40 C columns are sign-off's cold runs; ff is itself at -40 C):
@@ -1577,3 +1578,56 @@ Failures met with the shared-tap trees
      Separate 1 um by 1.6 um detector buffers (and dummies on d5 and d7) moved it to 53.4 ps at tt, so
      the offset follows the detector's edge rate and is the detector's own. The buffers were taken
      back; the offset is not trimmed.
+
+Loop filter
+   With 10 kohm and 100 fF behind the pump's 300 fF the loop held a limit cycle at ff of about +-50 ps
+   in the lock error, and with 1 kohm alone one of +-25 ps (hand lock decks at ff, 100 ns, the block
+   deck's start). The pole of 10 kohm and 100 fF (about 0.75 ns, close to one period) sits inside a
+   loop that is sampled once a period, and the sharper tap edges raised the detector's gain at ff.
+   vcp now has 600 fF and 1 kohm leads to vctrl's 100 fF, which keeps the stages' kicks off the pump
+   with a pole of about 0.1 ns. The loop settles from 45 ns at ff and by 50 ns at tt. At ss it is
+   slower, since the pump's charge a period halves with the doubled capacitor and the detector's
+   current is lower there.
+
+   ``signoff sim -j 2 --out build/signoff/rxpi4c_C signoff/lane.toml rx_clock --corner C``, schematic:
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                986.0 ps   983.5 ps    984.9 ps   1023.4 ps  997.5 ps    650 ps min
+   largest step (with wrap)   26.0 ps    25.5 ps     28.1 ps    24.9 ps    22.4 ps     20 ps
+   smallest step (with wrap)  11.3 ps    11.2 ps     3.5 ps     -23.4 ps   2.5 ps      2 ps min
+   wrap step                  14.0 ps    16.5 ps     15.1 ps    -23.4 ps   2.5 ps      -
+   duty error                 25.9 ps    24.0 ps     27.8 ps    14.6 ps    14.6 ps     15 ps
+   worst duty code            3          3           7          48         44          -
+   ck to ckb skew             3.0 ps     3.6 ps      2.3 ps     3.3 ps     5.6 ps      15 ps
+   tap spacing error          10.9 ps    8.7 ps      10.4 ps    33.6 ps    16.0 ps     5 ps
+   lock error, its last move  33.2, 0.0  26.0, 0.0   6.0, 0.0   39.0, 20.7 35.1, 6.2   -
+   failures                   0          0           0          2          1           0
+   power                      1.77 mW    1.76 mW     2.13 mW    1.61 mW    1.60 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   The invocations took 212 CPU s at tt, 252 s at ff and 214 s at ss (two runs each). At ss the
+   wrap's backward step comes from the loop still moving during the sweep.
+
+Detector offset at the slow corner
+   Wherever the loop settles, d9 lands late: by 6 ps at ff, 31 ps at tt and, in a hand lock deck at ss
+   with the old filter, heading to about 124 ps. The offset grows as the edges slow (it grew from 33 to
+   53 ps at tt with slower detector buffers). A 7 fF MIM on push_diode, 8 um diodes and mirrors,
+   mirrors at 0.5 um long, a wider tail and a window from d0 did not bring the ss lock to 0 within
+   100 ns (open limits, attempt 17). At ss the loop moves the lock error at about 2 ps a period almost
+   whatever its sign, so the pump's net charge there is nearly independent of the edges' distance; the
+   cause is not found.
+
+   A larger MIM on t9 (4 um by 4 um) brought the tt lock to 6.5 ps but put ff's at -21.5 ps and ff's
+   duty error at 40.4 ps (open limits, attempt 19), so t9 keeps its 1.6 um MIM and the offset stays.
+
+Figures by code
+   A hand copy of the tt deck of the 600 fF filter (sign-off's header, the same netlist, printing each
+   code's delay, step, duty and tap spacing) reads steps of 12 to 20 ps inside the quadrants against the
+   ideal 15.6 ps, and 26.0, 21.4 and 11.3 ps at the changes 15 to 16, 31 to 32 and 47 to 48. The tap
+   spacing is -1.4 to -1.8 ps in quadrants 0 and 3, 8.5 to 9.3 ps in quadrant 1 and 10.3 to 10.9 ps in
+   quadrant 2: tree A carries t1 in quadrants 0 and 3 only, and a spacing move of 10 ps points to a
+   lock move of about 40 ps with the tree's load on t1. The detector needs its own t1 and t3, at a constant load, before its offset can be trimmed.
+   The duty error moves with the weight inside each quadrant, from +26 ps at code 3 to -12 ps at
+   code 24, which the duty loop, slower than a code, does not follow.

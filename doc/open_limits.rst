@@ -763,3 +763,42 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     settled, no failure; at -40 C steps 8.1 to 22.1 ps, duty 29.6 ps, spacing 11.3 ps, lock 38.1 ps
     off. The lock moved further off with the detector's slower edges, so the offset is the detector's
     own and not the trees' load. Taken back.
+17. Loop filter, hand lock decks (the block deck's start and sign-off's headers, lock only, 100 ns, the
+    lock error read every 2 or 5 ns; schematic of attempt 15, not a sign-off run):
+
+    ========================================= ==================================== ===========================
+    Filter                                    ff                                   ss
+    ========================================= ==================================== ===========================
+    300 fF, 10 kohm, 100 fF (attempt 15)      +-50 ps limit cycle, period ~15 ns   still moving at 98 ns, +124 ps
+    300 fF, 1 kohm, 100 fF                    +-25 ps limit cycle, period ~6 ns    -
+    600 fF, 1 kohm, 100 fF                    settled from 45 ns at +5.9 ps        passes 0 at 56 ns, +79 ps at 98 ns and moving
+    ========================================= ==================================== ===========================
+
+    With 600 fF and 1 kohm the tt loop settles by 50 ns at +31 ps. At ss, the same filter with a MIM
+    of about 7 fF on push_diode, with 8 um diodes and mirrors, with the mirrors at 0.5 um long and with
+    the tail at 1 um wide all pass 0 and go on to +50 to +85 ps by 98 ns; the detector's window from d0
+    in place of t3 left the loop at -23 ps and creeping at 98 ns. None of these settles at 0 at ss.
+
+18. The 600 fF and 1 kohm filter in the design (``signoff sim -j 2 --out build/signoff/rxpi4c_C
+    signoff/lane.toml rx_clock --corner C``, the design notes give the table): at tt range 986.0 ps,
+    steps 11.3 to 26.0 ps, duty 25.9 ps at code 3, tap spacing 10.9 ps with the lock 33.2 ps off, no
+    failure; at ff range 984.9 ps, steps 3.5 to 28.1 ps, duty 27.8 ps at code 7, spacing 10.4 ps, lock
+    6.0 ps off and settled, no failure; at ss steps -23.4 to 24.9 ps, duty 14.6 ps, spacing 33.6 ps, the
+    lock 39.0 ps off and moving by 20.7 ps (2 failures); at ss and -40 C steps 2.5 to 22.4 ps, duty
+    14.6 ps, spacing 16.0 ps, the lock moving by 6.2 ps (1 failure). The ringing at ff is gone, and the
+    loop at ss is slower than with 300 fF. At 1.25 GHz and tt (``signoff sim -j 1 --out build/signoff/rxpi4c_2g5
+    signoff/lane.toml rx_clock_2g5 --corner tt``) range 803.8 ps, steps -3.8 (the wrap) to 19.6 ps,
+    duty 13.8 ps, spacing 13.0 ps with the lock 19.3 ps off and moving by 4.4 ps (1 failure).
+19. As 18, with t9's MIM at 4 um by 4 um in place of 1.6 um, to delay t9 against the detector's offset
+    (``signoff sim -j 2 --out build/signoff/rxpi4d_C signoff/lane.toml rx_clock --corner C``): at tt
+    steps 10.9 to 25.6 ps, duty 24.2 ps, spacing 6.9 ps with the lock 6.5 ps off; at tt and -40 C lock
+    -3.0 ps, spacing 8.6 ps; at ff steps 3.6 to 27.5 ps, duty 40.4 ps at code 7, spacing 15.8 ps with
+    the lock -21.5 ps off; at ss steps -1.2 to 23.5 ps, duty 11.8 ps, spacing 27.0 ps, the lock 65.3 ps
+    off and moving by 12.5 ps (2 failures); at ss and -40 C steps 4.6 to 24.6 ps, duty 30.2 ps, spacing
+    9.6 ps, no failure. The offset moves with the corner and a load trim only shifts it, so the MIM went
+    back to 1.6 um.
+
+Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
+2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step); a lock
+deck long enough for ss once the offset is gone; and the steps inside a quadrant, now the largest
+(25 to 28 ps), with the duty at codes 3 and 7.
