@@ -126,6 +126,14 @@ def devices():
         gate_pair("GB7", "t7", "tree_b", "phase5", "phase5b", *TREE))
     add("buffers keep the legs' load off the taps; strong, as their load moves with the code",
         inverter("QA", "buffer_a", "tree_a", "3e-06", "4.4e-06"), inverter("QB", "buffer_b", "tree_b", "3e-06", "4.4e-06"))
+    add("the tap that its tree leaves goes to a copy of the tree's buffer, so every tap's load stays the same "
+        "at every code: with t1 loaded in quadrants 0 and 3 only, the tap spacing moved by 10 ps with the quadrant",
+        gate_pair("HA1", "t1", "spare_a", "select_a", "select_ab", *TREE),
+        gate_pair("HA5", "t5", "spare_a", "select_ab", "select_a", *TREE),
+        gate_pair("HB3", "t3", "spare_b", "phase5", "phase5b", *TREE),
+        gate_pair("HB7", "t7", "spare_b", "phase5b", "phase5", *TREE),
+        inverter("QSA", "spare_buffer_a", "spare_a", "3e-06", "4.4e-06"),
+        inverter("QSB", "spare_buffer_b", "spare_b", "3e-06", "4.4e-06"))
 
     # INTERPOLATOR LEGS
     add("the legs' own copy of the line's bias, floor included: on vbp and vbn their kicks set the loop "
