@@ -1299,8 +1299,8 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 206 transistors (the ``sg13_lv`` devices in
-``build/xschem/rx_clock.spice`` after ``make netlist``), 139 more than the RC line and 56 more than the
+from its device list, and the cell has 218 transistors (the ``sg13_lv`` devices in
+``build/xschem/rx_clock.spice`` after ``make netlist``), 151 more than the RC line and 68 more than the
 150 we aimed at. The slice's count (1572 with the 178-transistor cell) was not recounted.
 
 Delay-locked line
@@ -1631,3 +1631,33 @@ Figures by code
    lock move of about 40 ps with the tree's load on t1. The detector needs its own t1 and t3, at a constant load, before its offset can be trimmed.
    The duty error moves with the weight inside each quadrant, from +26 ps at code 3 to -12 ps at
    code 24, which the duty loop, slower than a code, does not follow.
+
+Even tap loads
+   Each tree's pass gate loads its tap with the tree's buffer only while that tap is selected, so t1
+   (the detector's reference) carried tree A in quadrants 0 and 3 and nothing in 1 and 2, and the tap
+   spacing moved with the quadrant (Figures by code). Spare pass gates now take the tap that each tree
+   leaves (HA1, HA5, HB3, HB7) into a copy of the tree's buffer (QSA, QSB) whose output is left
+   unloaded, so every tap carries one selected pass gate and one buffer input at every code. That adds
+   twelve transistors, 218 in all.
+
+   ``signoff sim -j 2 --out build/signoff/rxpi4e_C signoff/lane.toml rx_clock --corner C``, schematic:
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                984.8 ps   982.7 ps    982.4 ps   1037.9 ps  999.2 ps    650 ps min
+   largest step (with wrap)   20.3 ps    22.8 ps     26.0 ps    24.8 ps    23.0 ps     20 ps
+   smallest step (with wrap)  8.4 ps     7.2 ps      6.0 ps     -37.9 ps   0.8 ps      2 ps min
+   wrap step                  15.2 ps    17.3 ps     17.6 ps    -37.9 ps   0.8 ps      -
+   duty error                 27.1 ps    27.4 ps     14.1 ps    13.9 ps    11.2 ps     15 ps
+   worst duty code            3          63          53         13         44          -
+   ck to ckb skew             3.1 ps     3.4 ps      2.3 ps     3.3 ps     5.6 ps      15 ps
+   tap spacing error          6.3 ps     8.9 ps      5.5 ps     36.6 ps    15.3 ps     5 ps
+   lock error, its last move  18.9, 0.1  25.2, 0.0   7.0, 0.0   13.3, 12.2 23.9, 4.6   -
+   failures                   0          0           0          2          1           0
+   power                      1.85 mW    1.82 mW     2.21 mW    1.68 mW    1.65 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   The invocations took 211 CPU s at tt, 245 s at ff and 203 s at ss (two runs each). At ss the loop is
+   still moving at 80 ns, and the backward wrap and the spacing there come from that. The 1.25 GHz deck
+   was not run on this design.

@@ -798,6 +798,16 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     9.6 ps, no failure. The offset moves with the corner and a load trim only shifts it, so the MIM went
     back to 1.6 um.
 
+20. As 18, with spare pass gates that take the tap each tree leaves into a copy of the tree's buffer, so
+    that every tap carries the same load at every code (``signoff sim -j 2 --out build/signoff/rxpi4e_C
+    signoff/lane.toml rx_clock --corner C``, 218 transistors; the design notes give the table): at tt
+    steps 8.4 to 20.3 ps, duty 27.1 ps at code 3, tap spacing 6.3 ps, no failure; at tt and -40 C
+    steps 7.2 to 22.8 ps, duty 27.4 ps, spacing 8.9 ps; at ff steps 6.0 to 26.0 ps, duty 14.1 ps,
+    spacing 5.5 ps, no failure; at ss steps -37.9 (the wrap) to 24.8 ps, duty 13.9 ps, spacing 36.6 ps,
+    the lock moving by 12.2 ps (2 failures); at ss and -40 C steps 0.8 to 23.0 ps, duty 11.2 ps, spacing
+    15.3 ps, the lock moving by 4.6 ps (1 failure). The duty row is met at ff, ss and slow and cold, and
+    tt's largest step is 0.3 ps over the row.
+
 Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
 2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step); a lock
 deck long enough for ss once the offset is gone; and the steps inside a quadrant, now the largest
