@@ -1659,5 +1659,10 @@ Even tap loads
    ========================== ========== =========== ========== ========== =========== ============
 
    The invocations took 211 CPU s at tt, 245 s at ff and 203 s at ss (two runs each). At ss the loop is
-   still moving at 80 ns, and the backward wrap and the spacing there come from that. The 1.25 GHz deck
-   was not run on this design.
+   still moving at 80 ns, and the backward wrap and the spacing there come from that.
+
+   At 1.25 GHz (``signoff sim -j 2 --out build/signoff/rxpi4e_2g5_C signoff/lane.toml rx_clock_2g5
+   --corner C``, one run each, 87, 96 and 80 CPU s) the steps run from 3.9 to 18.4 ps at tt and 5.9 to
+   17.0 ps at ff, the tap spacing is 3.1 and 3.7 ps, the duty error 15.5 and 19.4 ps, and there is no
+   failure; at ss the lock sits 147.9 ps off and still moves, so the steps run from -13.3 to 26.8 ps,
+   the spacing is 47.5 ps and there are 2 failures.

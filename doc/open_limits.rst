@@ -806,9 +806,14 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     spacing 5.5 ps, no failure; at ss steps -37.9 (the wrap) to 24.8 ps, duty 13.9 ps, spacing 36.6 ps,
     the lock moving by 12.2 ps (2 failures); at ss and -40 C steps 0.8 to 23.0 ps, duty 11.2 ps, spacing
     15.3 ps, the lock moving by 4.6 ps (1 failure). The duty row is met at ff, ss and slow and cold, and
-    tt's largest step is 0.3 ps over the row.
+    tt's largest step is 0.3 ps over the row. At 1.25 GHz (``signoff sim -j 2 --out
+    build/signoff/rxpi4e_2g5_C signoff/lane.toml rx_clock_2g5 --corner C``) the three rows are met at
+    tt (step 18.4 ps, spacing 3.1 ps) and ff (17.0 ps, 3.7 ps); at ss the lock is 147.9 ps off and
+    moving, step 26.8 ps, spacing 47.5 ps, 2 failures.
 
 Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
-2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step); a lock
-deck long enough for ss once the offset is gone; and the steps inside a quadrant, now the largest
-(25 to 28 ps), with the duty at codes 3 and 7.
+2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step), and a
+lock deck long enough for ss once the offset is gone; the bow of the steps inside a quadrant (12 to
+20 ps at tt against the ideal 15.6 ps in a hand copy of attempt 18's deck, 26 ps at ff in attempt 20); the duty's move with the weight inside a quadrant
+(27 ps at tt), for example a duty loop fast enough to follow a code or a trip that follows the mixing
+node's swing; and a smaller cell (218 transistors against about 150).
