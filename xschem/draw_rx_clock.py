@@ -152,7 +152,7 @@ def devices():
     # tree B when its weight bit differs from phase4.
     for bit in range(4):
         weight = 1 << bit
-        add(f"leg of weight {weight}: its select is phase{bit} exclusive-or phase4, from minimum pass gates, as "
+        add(f"leg of weight {weight}: its select is phase{bit} exclusive-or phase4, from small pass gates, as "
             "they drive only the leg switches' gates",
             gate_pair(f"S{bit}A", f"phase{bit}", f"select{bit}", "phase4b", "phase4", "3e-07", "6e-07"),
             gate_pair(f"S{bit}B", f"phase{bit}b", f"select{bit}", "phase4", "phase4b", "3e-07", "6e-07"),
