@@ -1622,6 +1622,10 @@ Detector offset at the slow corner
    A larger MIM on t9 (4 um by 4 um) brought the tt lock to 6.5 ps but put ff's at -21.5 ps and ff's
    duty error at 40.4 ps (open limits, attempt 19), so t9 keeps its 1.6 um MIM and the offset stays.
 
+   With the detector's tail always on, the hand lock deck at ss slowed towards 0 instead of passing it,
+   which points at the window from t3; but in the block deck at tt the loop then settled 216 ps off
+   (open limits, attempt 21), since both edges and the whole period then count. The window stays.
+
 Figures by code
    A hand copy of the tt deck of the 600 fF filter (sign-off's header, the same netlist, printing each
    code's delay, step, duty and tap spacing) reads steps of 12 to 20 ps inside the quadrants against the

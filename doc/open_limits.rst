@@ -811,6 +811,15 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     tt (step 18.4 ps, spacing 3.1 ps) and ff (17.0 ps, 3.7 ps); at ss the lock is 147.9 ps off and
     moving, step 26.8 ps, spacing 47.5 ps, 2 failures.
 
+21. As 20, with the detector's tail always on in place of the window from t3. In a hand lock deck at ss
+    (100 ns) the lock error approached 0 from -59 ps and slowed (-7.4 ps at 98 ns), where with the
+    window it passes 0 at about 2 ps a period and goes on; with the diodes' bleeds removed instead it
+    went on at about 0.6 ps a period through -1.8 ps at 98 ns. In the block deck at tt (``signoff sim
+    -j 2 --out build/signoff/rxpi4f_tt signoff/lane.toml rx_clock --corner tt``) the loop settled
+    216 ps off and still moving, steps -24.9 to 57.4 ps, duty 37.8 ps, 2 failures (at -40 C 254 ps off,
+    2 failures). ff and ss were stopped unfinished. Taken back; the window stays. That the window is
+    where the ss offset comes from is suggested by the hand decks and not shown.
+
 Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
 2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step), and a
 lock deck long enough for ss once the offset is gone; the bow of the steps inside a quadrant (12 to
