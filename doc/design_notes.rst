@@ -1624,7 +1624,8 @@ Detector offset at the slow corner
 
    With the detector's tail always on, the hand lock deck at ss slowed towards 0 instead of passing it,
    which points at the window from t3; but in the block deck at tt the loop then settled 216 ps off
-   (open limits, attempt 21), since both edges and the whole period then count. The window stays.
+   (open limits, attempt 21); both edges and the whole period then count, which is a likely reason and
+   was not traced. The window stays.
 
 Figures by code
    A hand copy of the tt deck of the 600 fF filter (sign-off's header, the same netlist, printing each
