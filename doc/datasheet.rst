@@ -23,7 +23,8 @@ The slice (``spice/slice.spice``, subcircuit ``slice``) is one lane of one end.
 Port                                Direction Function
 =================================== ========= ===========================================================
 pad                                 inout     the package wire, driven and received at once
-ck_pad                              in        forwarded 1 GHz clock wire, terminated in 50 ohm
+ck_pad                              in        forwarded 1 GHz clock wire, terminated in 50 ohm; the benches
+                                              launch its edges 62.4 ps ahead of the far data's edges
 word[15:0], ck_word_in              in        word from the logic's output register, 125 MHz word clock
 ck0_in to ck3_in                    in        four 500 MHz TX phases one UI apart
 pu[4:0], pd[4:0]                    in        driver pull-up and pull-down codes (impedance calibration)
@@ -103,6 +104,11 @@ A failed lane keeps its cause in its status register and is tried again from cal
 words. Both ends stay on a failing lane for 8,192 words before it is set aside; set-aside lanes are
 tried again once the rest is trained. Only the enable bit or the lane's hold bit stops a lane.
 
+The training, like the model it was closed around, takes the far data to keep its phase against the
+forwarded clock whatever the far lane's tx phase code. The slice cannot provide that: it has no clock
+output, and tx_clock delays only the lane's own data. With the forwarded clock launched from the far
+end's clock source, which also feeds its ck0_in to ck3_in, the training fails to link.
+
 ===== ================== ========================================================================
 Cause Name               Meaning
 ===== ================== ========================================================================
@@ -127,6 +133,13 @@ logic of both ends on the model at that corner's parameters, then the transistor
 is the 2.5 Gb/s lane at tt. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow passives) and
 ff (1.26 V, -40 C, fast passives). Block rows come from the block decks of the same run.
 
+Every bench launches the forwarded clock at one phase, chosen on the model: at the bench sources (both
+behind 50 ohm) its edges lead the far data's edges by 62.4 ps at every corner. The trained codes, the
+sampling instants, the margin and the lanes linked are figures at that launch. The margin's +-30 ps
+skew is a shift of end A's sampling instant after training at that launch, and no lane failed to link
+there. With the forwarded clock moved by 30 ps before training, the margin row fails at tt and at ff,
+and at ff lanes do not link.
+
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
@@ -137,7 +150,7 @@ Energy, one end                                         6.10 pJ/bit    5.36 pJ/b
 Model eye against the transistor eye                    2.3 %          4.1 %          2.8 %          20 % max           model, extracted, CI
 Model's silent replay against the lane's silent echo    29.1 %         40.0 %         21.5 %         20 %               model, extracted, CI
 Canceller converged, worst lane of end A                9904 UI        12590 UI       10350 UI       20,000 UI max      model, CI
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps skew)     24.1 mV        44.4 mV        29.0 mV        20 mV min          model estimate, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps after)    24.1 mV        44.4 mV        29.0 mV        20 mV min          model estimate, CI
 Sampling instant against the far eye's centre           +37.5 ps       -12.5 ps       -62.5 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +98.3 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
 Our pad edge to the next sampling instant               245 ps         236 ps         175 ps         200 ps min         extracted, CI
@@ -153,7 +166,7 @@ Driver after calibration, pull-up and pull-down         51.2, 51.6 ohm 51.8, 52.
 Pad edge, 20 to 80 %                                    34.5 ps        39.9 ps        31.6 ps        60 ps              schematic, ``driver_tran``
 rx phase range, largest step                            400, 12.5 ps   512, 17.2 ps   302, 9.5 ps    650 ps, 20 ps      schematic, ``rx_clock``
 tx phase range, largest step                            801, 19.2 ps   938, 21.4 ps   657, 18.1 ps   650 ps, 20 ps      schematic, ``tx_clock``
-UI width error at the TX mux output, code 32        5.3 ps         5.1 ps         5.3 ps         20 ps              schematic, ``tx_path``
+UI width error at the TX mux output, code 32            5.3 ps         5.1 ps         5.3 ps         20 ps              schematic, ``tx_path``
 tap_data edge against our pad edge                      -22.3 ps       +31.1 ps       -41.4 ps       40 ps              extracted, ``tap_timing``
 Tap settled after the tap_data edge                     109 ps         135 ps         96 ps          150 ps             extracted, ``rx_front_tap``
 Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``

@@ -39,6 +39,12 @@ hybrid run. Its lane25 bench does the same at 2.5 Gb/s and tt without the silent
 channel's own run (`python3 channel/measure.py`). Block rows come from the block decks of the same
 run, or from `signoff/rx_front.toml` where that is named.
 
+Every bench launches the forwarded clock at one phase, chosen on the model: at the bench sources (both
+behind 50 ohm) the forwarded clock's edges lead the far data's edges by 62.4 ps at every corner. The
+trained codes and the rows of the sampling instant, the margin and the lanes linked are figures at that
+launch. The margin's skew is a shift of end A's sampling instant after training; with the forwarded
+clock moved by 30 ps before training, the margin row fails at tt and at ff, and at ff lanes do not link.
+
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Transistor lane: errors of bits compared | 0 of 132 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
@@ -48,8 +54,8 @@ run, or from `signoff/rx_front.toml` where that is named.
 | Model eye against the transistor eye (model's replay) | 2.3 % (165.0 mV) | 4.1 % (147.6 mV) | 2.8 % (139.7 mV) | 20 % max | model and extracted rx_front, CI |
 | Model's replay of the silent run against the lane's silent echo | 29.1 % | 40.0 % | 21.5 % | 20 % (own row) | model and extracted rx_front, CI |
 | Canceller converged, worst lane of end A | 9904 UI | 12590 UI | 10350 UI | 20,000 UI max | model, CI |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst of -30, 0, +30 ps skew, worst linked lane | 24.3 mV | 43.0 mV | 28.4 mV | 20 mV min | model (estimate), CI |
-| Lanes of either end that did not link on the model | 0 | 0 | 0 | 0 (own row) | model, CI |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst linked lane, worst of end A's sampling instant shifted by -30, 0 and +30 ps after training at the bench's launch | 24.1 mV | 44.4 mV | 29.0 mV | 20 mV min | model (estimate), CI |
+| Lanes of either end that did not link on the model, at the bench's launch | 0 | 0 | 0 | 0 (own row) | model, CI |
 | 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -125.3 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (17.3 CPU min) |
 | Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, 0, 30/31, 19, 40 | 20, 19, 36, -1, 29/33, 37, 40 | 6, 6, 15, 0, 30/31, 31, 16 | | model, CI |
 | Sampling instant against the far eye's centre, lane's eye scan | +37.5 ps | -12.5 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
