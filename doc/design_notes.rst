@@ -1469,3 +1469,20 @@ Interpolator quadrants and the mixing node
    periods instead of two reads quadrants 0 and 1 within 20 ps and the change from code 47 to 48 at
    -24 ps (hand copy of the tt deck), so part of the error is settling, which the lane, with a fixed
    code, does not see.
+
+Forwarded clock from the far end's clock source
+-----------------------------------------------
+
+The model and the training take the far data to keep its phase against the forwarded clock whatever
+the far lane's tx phase code. The slice has no clock output and tx_clock delays only the lane's own
+data, so with the forwarded clock taken from the far end's clock source each far tx code moves the far
+data against our sampling clock. Not yet built or run:
+
+- Each end's tx sweep moves its data through the other end's sampling instant, so the other end must
+  centre its rx phase again after the far sweep, and must not take the far PRBS's loss during that
+  sweep for a restart.
+- With both ends centred, the two ends' times from their own pad edge to their sampling instant add
+  up to twice the time from the far pad edge to the far pulse's centre, modulo one UI, whatever the
+  codes. At tt that is 2 x 347.5 ps, so the two ends cannot both sample half a UI from their own
+  edges. The second end's tx code must split the difference between the ends, which puts each about
+  100 ps from half a UI on this channel.
