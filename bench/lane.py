@@ -711,16 +711,33 @@ def model_stage(corner, blocks):
     model.write_params(blocks.params, params_path)
     run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt")
     figures = run.figures
+    cpu_seconds = run.build_cpu_seconds + run.cpu_seconds
+
+    # the same training with the forwarded clock moved against the far data before it
+    skewed, offsets = {}, {}
+    for shift in model.SKEW_TRAININGS_PS:
+        skew_folder = folder / model.skew_name(shift)
+        skew_folder.mkdir(parents=True, exist_ok=True)
+        skew_params = model.skewed_params(blocks.params, shift)
+        model.write_params(skew_params, skew_folder / "params.txt")
+        skew_run = model.run_bench(skew_folder / "params.txt", skew_folder, assertions_fail=False)
+        cpu_seconds += skew_run.build_cpu_seconds + skew_run.cpu_seconds
+        skewed[shift] = skew_run.figures
+        sample = skew_params.sample_ps[int(skew_run.figures["rx_phase_code"])] * 1e-12
+        offsets[shift] = measure.sampling_offset(sample, blocks.far_centre, corner.ui) * 1e12
     codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
     # the block runs drove the pad at the codes of the same rule on the same tables
     mismatch = abs(codes["pu"] - corner.drive[0]) + abs(codes["pd"] - corner.drive[1])
 
     say("blocks_cpu_minutes", blocks.cpu_seconds / 60)
-    say("model_cpu_minutes", (run.build_cpu_seconds + run.cpu_seconds) / 60)
+    say("model_cpu_minutes", cpu_seconds / 60)
     say("cal_code_mismatch", mismatch)
-    for name in ("model_failures", "converge_ui", "margin_mv", "margin_noise_mv", "margin_jitter_ps"):
-        if name in figures:
-            say(name, figures[name])
+    for name in ("model_failures", "converge_ui", "margin_noise_mv", "margin_jitter_ps"):
+        say(name, figures[name])
+    for name, value in model.skew_figures(figures, skewed):
+        say(name, value)
+    for shift, offset in offsets.items():
+        say(f"{model.skew_name(shift)}_sampling_offset_ps", offset)
     for figure in CODE_FIGURES.values():
         say(figure, figures[figure])
     say("main_mv", figures["main_mv"])

@@ -107,7 +107,7 @@ module model_bench;
 
   task automatic print_figures();
     integer failures, worst_converge, code;
-    real worst_margin, worst_linked, isi_signed, isi_absolute, cursor;
+    real worst_margin, worst_linked, worst_trained, isi_signed, isi_absolute, cursor;
     real lane_margin [0:2];
 
     // codes of end A lane 0
@@ -148,26 +148,35 @@ module model_bench;
     $display("isi_signed_mv = %0.3f", isi_signed);
     $display("isi_abs_mv = %0.3f", isi_absolute);
 
-    // statistical margin of every lane of end A at three skews, and a line for each lane
+    // statistical margin of every lane of both ends at three skews, and a line for each lane
     worst_margin = 1.0e9;
     worst_linked = 1.0e9;
-    for (int l = 0; l < LANES; l++) begin
-      for (int s = 0; s < 3; s++) begin
-        lane_margin[s] = model.margin_mv(0, l, (s - 1) * SKEW_PS);
-        if (lane_margin[s] < worst_margin) worst_margin = lane_margin[s];
-        if (link_up_a[l] && link_up_b[l] && lane_margin[s] < worst_linked) worst_linked = lane_margin[s];
+    worst_trained = 1.0e9;
+    for (int e = 0; e < 2; e++)
+      for (int l = 0; l < LANES; l++) begin
+        for (int s = 0; s < 3; s++) begin
+          lane_margin[s] = model.margin_mv(e, l, (s - 1) * SKEW_PS);
+          if (lane_margin[s] < worst_margin) worst_margin = lane_margin[s];
+          if (link_up_a[l] && link_up_b[l] && lane_margin[s] < worst_linked) worst_linked = lane_margin[s];
+        end
+        if (lane_margin[1] < worst_trained) worst_trained = lane_margin[1];
+        if (e == 0 && l == 0) begin
+          $display("margin_early_mv = %0.3f", lane_margin[0]);
+          $display("margin_centre_mv = %0.3f", lane_margin[1]);
+          $display("margin_late_mv = %0.3f", lane_margin[2]);
+        end
+        if (e == 0)
+          $display("lane %0d of end A: balance %0d, tap %0d, trims %0d and %0d, rx phase %0d, tx phase %0d, echo steps %0d UI, margins %0.1f, %0.1f and %0.1f mV",
+                   l, balance_a[l], tap_sign_a[l] ? -int'(tap_a[l]) : int'(tap_a[l]), trim_even_a[l], trim_odd_a[l],
+                   rx_phase_a[l], tx_phase_a[l], echo_start[l] < 0 || echo_stop[l] < 0 ? -1 : 16 * (echo_stop[l] - echo_start[l]),
+                   lane_margin[0], lane_margin[1], lane_margin[2]);
+        else
+          $display("lane %0d of end B: balance %0d, tap %0d, trims %0d and %0d, rx phase %0d, tx phase %0d, margins %0.1f, %0.1f and %0.1f mV",
+                   l, balance_b[l], tap_sign_b[l] ? -int'(tap_b[l]) : int'(tap_b[l]), trim_even_b[l], trim_odd_b[l],
+                   rx_phase_b[l], tx_phase_b[l], lane_margin[0], lane_margin[1], lane_margin[2]);
       end
-      if (l == 0) begin
-        $display("margin_early_mv = %0.3f", lane_margin[0]);
-        $display("margin_centre_mv = %0.3f", lane_margin[1]);
-        $display("margin_late_mv = %0.3f", lane_margin[2]);
-      end
-      $display("lane %0d of end A: balance %0d, tap %0d, trims %0d and %0d, rx phase %0d, tx phase %0d, echo steps %0d UI, margins %0.1f, %0.1f and %0.1f mV",
-               l, balance_a[l], tap_sign_a[l] ? -int'(tap_a[l]) : int'(tap_a[l]), trim_even_a[l], trim_odd_a[l],
-               rx_phase_a[l], tx_phase_a[l], echo_start[l] < 0 || echo_stop[l] < 0 ? -1 : 16 * (echo_stop[l] - echo_start[l]),
-               lane_margin[0], lane_margin[1], lane_margin[2]);
-    end
     if (worst_linked < 1.0e8) $display("margin_linked_mv = %0.3f", worst_linked);
+    $display("margin_trained_mv = %0.3f", worst_trained);
     $display("margin_mv = %0.3f", worst_margin);
     $display("margin_noise_mv = %0.2f", model.noise_mv);
     $display("margin_jitter_ps = %0.2f", model.jitter_ps);

@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -335,11 +335,13 @@ def rtl_sources():
 
 BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_code", "trim_odd_code", "rx_phase_code",
                  "tx_phase_code", "converge_ui", "model_failures", "main_mv", "isi_signed_mv", "isi_abs_mv", "margin_mv",
-                 "margin_noise_mv", "margin_jitter_ps", "model_assertions")
+                 "margin_trained_mv", "margin_noise_mv", "margin_jitter_ps", "model_assertions")
 
 
-def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
-    """Both ends of training logic on the model; the figures of end A."""
+def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, assertions_fail=True):
+    """Both ends of training logic on the model; the figures of end A.
+
+    A caller that counts the assertions itself passes assertions_fail=False."""
     plusargs = [f"params={Path(params_path).resolve()}"]
     if trace:
         plusargs.append(f"trace={Path(trace).resolve()}")
@@ -347,9 +349,58 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600):
         plusargs.append(f"bathtub={Path(bathtub).resolve()}")
     run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
                     plusargs, BENCH_FIGURES, timeout, simulator="verilator")
-    if run.figures["model_assertions"]:
+    if assertions_fail and run.figures["model_assertions"]:
         raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
     return run
+
+
+# TRAINING WITH SKEW
+# A package's clock-to-data skew is there before training, so both ends are also trained with the forwarded
+# clock moved against the far data. Our own TX edges stay where they are, since they follow our own clock.
+SKEW_TRAININGS_PS = (-30.0, 30.0)
+
+
+def skewed_params(params, shift_ps):
+    """The parameters with every rx code's sampling instant moved by shift_ps."""
+    if not isinstance(shift_ps, (int, float)) or not math.isfinite(shift_ps):
+        raise ModelError(f"a skew of {shift_ps!r} ps is not a finite number")
+    sample = [value + shift_ps for value in params.sample_ps]
+    notes = params.notes + [f"forwarded clock moved {shift_ps:+.1f} ps against the far data before training"]
+    return replace(params, sample_ps=sample, notes=notes)
+
+
+def skew_name(shift_ps):
+    return f"skew_{'early' if shift_ps < 0 else 'late'}_{abs(shift_ps):.0f}"
+
+
+def skew_figures(nominal, skewed):
+    """Each skewed training's record, the lanes that did not link in them, and the margin row's figure.
+
+    nominal holds the figures of the training at the bench's launch, skewed maps each shift to its run's
+    figures. The margin is the worst of the nominal training's (its instants shifted after training) and
+    of each skewed training's at its trained instants, over the lanes of both ends. It is left out when a
+    skewed training met an assertion, so that its row fails as not measured."""
+    if len(skewed) != len(SKEW_TRAININGS_PS) or set(skewed) != set(SKEW_TRAININGS_PS):
+        raise ModelError(f"skewed trainings at {sorted(skewed)} ps, not at {list(SKEW_TRAININGS_PS)} ps")
+    for name in ("margin_mv", "model_failures"):
+        if name not in nominal:
+            raise ModelError(f"the training at the bench's launch has no {name}")
+    figures = []
+    for shift in SKEW_TRAININGS_PS:
+        run = skewed[shift]
+        missing = [name for name in ("model_failures", "margin_trained_mv", "model_assertions", "rx_phase_code")
+                   if name not in run]
+        if missing:
+            raise ModelError(f"the training at {shift:+.0f} ps has no {', '.join(missing)}")
+        prefix = skew_name(shift)
+        figures += [(f"{prefix}_failures", run["model_failures"]), (f"{prefix}_margin_mv", run["margin_trained_mv"]),
+                    (f"{prefix}_rx_phase_code", run["rx_phase_code"]), (f"{prefix}_assertions", run["model_assertions"])]
+    figures.append(("skew_failures", sum(skewed[shift]["model_failures"] for shift in SKEW_TRAININGS_PS)))
+    figures.append(("margin_after_mv", nominal["margin_mv"]))
+    if not any(skewed[shift]["model_assertions"] for shift in SKEW_TRAININGS_PS):
+        figures.append(("margin_mv", min([nominal["margin_mv"]] +
+                                         [skewed[shift]["margin_trained_mv"] for shift in SKEW_TRAININGS_PS])))
+    return figures
 
 
 # REPLAY

@@ -541,3 +541,60 @@ def test_silent_echo_error():
     assert model.eye_error_pct(12.0, 10.0, "echo") == pytest.approx(20.0)
     with pytest.raises(model.ModelError, match="echo"):
         model.eye_error_pct(12.0, 0.0, "echo")
+
+
+# TRAINING WITH SKEW
+
+@pytest.mark.parametrize("shift", [-30.0, 30.0])
+def test_skewed_params_move_only_the_sampling_instants(tmp_path, shift):
+    params = synthetic()
+    moved = model.skewed_params(params, shift)
+    assert np.asarray(moved.sample_ps) - np.asarray(params.sample_ps) == pytest.approx([shift] * model.PHASE_CODES)
+    assert moved.edge_ps == params.edge_ps
+    assert moved.far_pulse_mv == params.far_pulse_mv
+    assert params.sample_ps[0] == 500.0 - 15.0 * (model.PHASE_CODES // 2)
+    model.write_params(moved, tmp_path / "p.txt")
+    assert model.read_params(tmp_path / "p.txt").sample_ps[0] == pytest.approx(params.sample_ps[0] + shift, abs=1e-4)
+
+
+@pytest.mark.parametrize("shift", [float("nan"), float("inf"), "30"])
+def test_garbled_skew_fails(shift):
+    with pytest.raises(model.ModelError):
+        model.skewed_params(synthetic(), shift)
+
+
+def skew_run(margin, failures=0, assertions=0, code=31):
+    return {"margin_trained_mv": margin, "model_failures": failures, "model_assertions": assertions,
+            "rx_phase_code": code}
+
+
+@pytest.mark.parametrize("early, late, worst", [(10.0, 30.0, 10.0), (30.0, 10.0, 10.0), (40.0, 50.0, 24.0)])
+def test_skew_margin_is_the_worst(early, late, worst):
+    nominal = {"margin_mv": 24.0, "model_failures": 0}
+    figures = dict(model.skew_figures(nominal, {-30.0: skew_run(early, 2), 30.0: skew_run(late, 3)}))
+    assert figures["margin_mv"] == worst
+    assert figures["margin_after_mv"] == 24.0
+    assert figures["skew_early_30_margin_mv"] == early
+    assert figures["skew_late_30_margin_mv"] == late
+    assert figures["skew_early_30_failures"] == 2
+    assert figures["skew_failures"] == 5
+
+
+def test_skew_assertion_leaves_the_margin_out():
+    nominal = {"margin_mv": 24.0, "model_failures": 0}
+    figures = dict(model.skew_figures(nominal, {-30.0: skew_run(50.0, assertions=1), 30.0: skew_run(40.0)}))
+    assert "margin_mv" not in figures
+    assert figures["skew_early_30_assertions"] == 1
+
+
+@pytest.mark.parametrize("skewed", [{-30.0: skew_run(10.0)},
+                                    {-30.0: skew_run(10.0), 15.0: skew_run(10.0)},
+                                    {-30.0: skew_run(10.0), 30.0: {"model_failures": 0, "model_assertions": 0}}])
+def test_skew_figures_want_every_training(skewed):
+    with pytest.raises(model.ModelError):
+        model.skew_figures({"margin_mv": 24.0, "model_failures": 0}, skewed)
+
+
+def test_skew_figures_want_the_nominal_margin():
+    with pytest.raises(model.ModelError):
+        model.skew_figures({"model_failures": 0}, {-30.0: skew_run(10.0), 30.0: skew_run(10.0)})
