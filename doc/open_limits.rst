@@ -751,6 +751,31 @@ on commit 9ed1d57, trained balance codes 22, 36 and 16), against 2.7, 0.15 and 3
 replica. The row is met at ss, and the residue at tt and ff is the trace's mismatch at the sampling
 instant that the estimate above gives.
 
+Margin with the skew present at training (margin, model_training_skew)
+----------------------------------------------------------------------
+
+The margin row takes the worst lane of both ends over three trainings on the model: at the bench's
+launch with the sampling instant shifted by -30, 0 and +30 ps after training, and trained afresh with
+the forwarded clock 30 ps early and 30 ps late against the far data, each at its trained instants.
+model_training_skew counts the lanes that did not link in the two skewed trainings. On the RC line
+(``signoff sim signoff/lane.toml model --corner C`` on commit 3b4be95) the margin is 24.09, 44.4 and
+-54.3 mV at tt, ss and ff, and at ff with the clock 30 ps early 7 lanes of 8 do not link (end A
+finds no passing rx code on lanes 2 to 7). The 302 ps rx range at ff holds no passing run once the
+clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1 mV at ff.
+
+1. The delay-locked rx_clock of the open limit below (attempt 21's circuit), with the search on the
+   circle, the folding model and the edge-aligned launch from the history of the main branch, and
+   these trainings (``signoff sim -j 4 --out build/signoff/int-C signoff/lane.toml model --corner C``,
+   schematic and model, on a branch that was not kept). At tt every row of the model held. The margin
+   was 36.3 mV, no lane failed in the skewed trainings or at any of the eight launches, and the
+   trained instant sat 7.8 ps from the far centre. At ff the margin after training was 29.9 mV and
+   the late training kept 36.9 mV, but with the clock 30 ps early end B's lane 7 timed out (cause 9),
+   leaving -118.2 mV, and two lanes of end B trained code 35, 30.3 ps from the far centre, which the
+   model's centring assertion refuses. Launches 1 and 5 (125 ps) lost 7 lanes each, because end A's
+   tx sweep saw one echo sign at all 64 codes: the sign changes only in a dip of the echo pulse
+   about our own edge, narrower than two tx steps at ff. At ss the rx table did not rise with the
+   code, since the loop had not settled, and the bench stopped.
+
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
 
