@@ -725,6 +725,12 @@ def model_stage(corner, blocks):
         skewed[shift] = skew_run.figures
         sample = skew_params.sample_ps[int(skew_run.figures["rx_phase_code"])] * 1e-12
         offsets[shift] = measure.sampling_offset(sample, blocks.far_centre, corner.ui) * 1e12
+
+    # each end forwarding its clock from its own clock source, so that a far lane's tx code moves its data
+    source_folder = folder / "clock_source"
+    source_folder.mkdir(parents=True, exist_ok=True)
+    source_run = model.run_bench(params_path, source_folder, assertions_fail=False, far_clock_source=True)
+    cpu_seconds += source_run.build_cpu_seconds + source_run.cpu_seconds
     codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
     # the block runs drove the pad at the codes of the same rule on the same tables
     mismatch = abs(codes["pu"] - corner.drive[0]) + abs(codes["pd"] - corner.drive[1])
@@ -738,6 +744,8 @@ def model_stage(corner, blocks):
         say(name, value)
     for shift, offset in offsets.items():
         say(f"{model.skew_name(shift)}_sampling_offset_ps", offset)
+    for name, value in model.source_figures(source_run.figures):
+        say(name, value)
     for figure in CODE_FIGURES.values():
         say(figure, figures[figure])
     say("main_mv", figures["main_mv"])

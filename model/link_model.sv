@@ -110,6 +110,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   int unsigned compare_seed [0:SLOTS-1];
   real gauss_table [0:GAUSS_POINTS-1];
   real skew_ps = 0.0;
+  bit far_clock_source = 1'b0;                    // the far data moves with the far lane's tx code
   real noise_scale = 1.0;
   real jitter_scale = 1.0;
 
@@ -159,6 +160,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   // each kind of cursor is refreshed only when a code or the skew that it depends on moves
   integer cached_far_rx [0:SLOTS-1];
   real cached_far_skew [0:SLOTS-1];
+  real cached_far_offset [0:SLOTS-1];
   integer cached_rx [0:SLOTS-1];
   integer cached_tx [0:SLOTS-1];
   integer cached_balance [0:SLOTS-1];
@@ -407,6 +409,16 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     return e == 0 ? tx_phase_a[l] : tx_phase_b[l];
   endfunction
 
+  // An end that forwards the clock from its own clock source delays its lanes' data by their tx codes and
+  // not the clock, so the far data moves against our sampling instant from where it sits at the middle code.
+  function real far_offset_ps(input integer e, input integer l);
+    integer code;
+    if (!far_clock_source) return 0.0;
+    code = code_tx(1 - e, l);
+    if (^code === 1'bx) return 0.0;
+    return edge_ps[PHASE_CODES / 2] - edge_ps[code];
+  endfunction
+
   function integer code_balance(input integer e, input integer l);
     return e == 0 ? balance_a[l] : balance_b[l];
   endfunction
@@ -532,8 +544,9 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
 
   function void refresh_cursors(input integer e, input integer l, input real skew);
     integer n, rx, tx, balance, m, below, above, at, slot, u, tap;
-    real far_time, echo_time, early, late, time_ps;
+    real far_time, echo_time, early, late, time_ps, far_offset;
     n = e * LANES + l;
+    far_offset = far_offset_ps(e, l);
     rx = code_rx(e, l);
     tx = code_tx(e, l);
     balance = code_balance(e, l);
@@ -543,10 +556,10 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     if (^above === 1'bx) above = -1;
 
     // far signal: the sampling instant alone
-    if (rx != cached_far_rx[n] || skew != cached_far_skew[n]) begin
+    if (rx != cached_far_rx[n] || skew != cached_far_skew[n] || far_offset != cached_far_offset[n]) begin
       for (int i = 0; i < FAR_CURSORS; i++) begin
         m = i - FAR_PRE;
-        far_time = sample_ps[rx] + skew + m * ui_ps;
+        far_time = sample_ps[rx] + skew + far_offset + m * ui_ps;
         far_cursor[n * FAR_CURSORS + i] = pulse_far(far_time) / 2.0;
         early = pulse_far(far_time - grid_ps);
         late = pulse_far(far_time + grid_ps);
@@ -562,6 +575,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       end
       cached_far_rx[n] = rx;
       cached_far_skew[n] = skew;
+      cached_far_offset[n] = far_offset;
     end
 
     // own echo: our edge against the sampling instant, the balance and the tap need
@@ -998,11 +1012,11 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     balance = code_balance(e, l);
     tap = code_tap(e, l);
     delay = skew + (point - (JITTER_POINTS - 1) / 2) * jitter_ps * jitter_scale;
-    eye_main[point] = no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay) / 2.0;
+    eye_main[point] = no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + far_offset_ps(e, l)) / 2.0;
     at = point * EYE_CURSORS;
     for (int i = 0; i < FAR_CURSORS; i++) begin
       m = i - FAR_PRE;
-      eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + m * ui_ps) / 2.0;
+      eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + far_offset_ps(e, l) + m * ui_ps) / 2.0;
     end
     echo_time = echo_phase(rx, tx, delay);
     for (int i = 0; i < ECHO_CURSORS; i++) begin
@@ -1109,7 +1123,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
                      code_tx(e, l), code_balance(e, l), code_tap(e, l), code_trim(e, l, 0), code_trim(e, l, 1),
                      l > 0 ? code_tx(e, l - 1) : -1, l < LANES - 1 ? code_tx(e, l + 1) : -1, aggressor_slot(e, l, 2) >= 0,
                      aggressor_slot(e, l, 3) >= 0, no_eye[n], tap_need_on[n], e, tap_need_mv[n], offset_knob_mv[2 * n],
-                     offset_knob_mv[2 * n + 1], skew, noise_scale, jitter_scale, 0.0);
+                     offset_knob_mv[2 * n + 1], skew, noise_scale, jitter_scale, far_offset_ps(e, l));
   endfunction
 
   function real margin_mv(input integer e, input integer l, input real skew);
@@ -1264,6 +1278,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       compare_out[n] = 1'b0;
       cached_far_rx[n] = -1;
       cached_far_skew[n] = 0.0;
+      cached_far_offset[n] = 0.0;
       cached_rx[n] = -1;
       cached_tx[n] = -1;
       cached_balance[n] = -1;
@@ -1292,6 +1307,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
         if ((p >> t) & 1) lowest_bit[p] = t;
     for (int i = 0; i < GAUSS_POINTS; i++) gauss_table[i] = $dist_normal(seed, 0, 1000000) / 1.0e6;
     load_params();
+    if ($test$plusargs("far_clock_source")) far_clock_source = 1'b1;
   end
 
 endmodule

@@ -338,11 +338,15 @@ BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_co
                  "margin_trained_mv", "margin_noise_mv", "margin_jitter_ps", "model_assertions")
 
 
-def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, assertions_fail=True):
+def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, assertions_fail=True,
+              far_clock_source=False):
     """Both ends of training logic on the model; the figures of end A.
 
-    A caller that counts the assertions itself passes assertions_fail=False."""
+    A caller that counts the assertions itself passes assertions_fail=False. far_clock_source has each
+    end forward the clock from its own clock source, so that a far lane's tx code moves its data."""
     plusargs = [f"params={Path(params_path).resolve()}"]
+    if far_clock_source:
+        plusargs.append("far_clock_source")
     if trace:
         plusargs.append(f"trace={Path(trace).resolve()}")
     if bathtub:
@@ -400,6 +404,20 @@ def skew_figures(nominal, skewed):
     if not any(skewed[shift]["model_assertions"] for shift in SKEW_TRAININGS_PS):
         figures.append(("margin_mv", min([nominal["margin_mv"]] +
                                          [skewed[shift]["margin_trained_mv"] for shift in SKEW_TRAININGS_PS])))
+    return figures
+
+
+def source_figures(run):
+    """The training with each end's forwarded clock from its own clock source: its record, and the figures
+    of its rows, which are left out when it met an assertion, so that they fail as not measured."""
+    missing = [name for name in ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "model_assertions")
+               if name not in run]
+    if missing:
+        raise ModelError(f"the training with the clock from each end's source has no {', '.join(missing)}")
+    figures = [("source_rx_phase_code", run["rx_phase_code"]), ("source_tx_phase_code", run["tx_phase_code"]),
+               ("source_assertions", run["model_assertions"])]
+    if not run["model_assertions"]:
+        figures += [("source_failures", run["model_failures"]), ("source_margin_mv", run["margin_mv"])]
     return figures
 
 

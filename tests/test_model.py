@@ -204,6 +204,17 @@ def test_phase_on_the_edge(tmp_path):
     assert figures["margin_centre_mv"] < 40.0 - Q_1E12 * NOISE - 5.0
 
 
+
+@pytest.mark.parametrize("tx, source, level", [(46, True, 50.0), (32, True, 40.0), (46, False, 40.0),
+                                               (39, True, 50.0), (36, True, 50.0)])
+def test_far_clock_source_moves_the_far_data(tmp_path, tx, source, level):
+    # rx code 46 samples 210 ps late on the synthetic pulse; with the clock from the far end's source the
+    # far data moves 15 ps a tx code with the far code (both ends take the same codes here), so far codes
+    # 36 to 46 bring the sample back onto the pulse's flat top, while the wrong sign would take it off
+    plusargs = {"far_clock_source": 1} if source else {}
+    figures = probe(tmp_path, synthetic(amplitude=100.0), rx=46, tx=tx, jitter_scale=0.0, **plusargs)
+    assert figures["margin_centre_mv"] == pytest.approx(level - Q_1E12 * NOISE, abs=0.1)
+
 def test_jitter_on_a_narrow_top(tmp_path):
     # 15 ps rms at 1e-12 reaches past a +-60 ps top, so the margin drops below the noise-only figure
     narrow = synthetic(amplitude=100.0, flat_ps=60.0, ramp_ps=100.0)
@@ -598,3 +609,23 @@ def test_skew_figures_want_every_training(skewed):
 def test_skew_figures_want_the_nominal_margin():
     with pytest.raises(model.ModelError):
         model.skew_figures({"model_failures": 0}, {-30.0: skew_run(10.0), 30.0: skew_run(10.0)})
+
+
+def test_source_figures():
+    run = {"model_failures": 8, "margin_mv": 16.24, "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": 0}
+    figures = dict(model.source_figures(run))
+    assert figures["source_failures"] == 8
+    assert figures["source_margin_mv"] == 16.24
+    assert figures["source_tx_phase_code"] == 40
+
+
+def test_source_figures_with_an_assertion_leave_the_rows_out():
+    run = {"model_failures": 0, "margin_mv": 30.0, "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": 2}
+    figures = dict(model.source_figures(run))
+    assert "source_failures" not in figures and "source_margin_mv" not in figures
+    assert figures["source_assertions"] == 2
+
+
+def test_source_figures_want_every_figure():
+    with pytest.raises(model.ModelError):
+        model.source_figures({"model_failures": 0, "margin_mv": 30.0, "model_assertions": 0})
