@@ -97,17 +97,26 @@ drops out later is retrained alone while the others stay in it. For the lane in 
 #. Transmit sweep of the tx phase, with the far end idle, for our edges clear of the sampling instant.
 #. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
    the previous bit, converged when both stay within one code over 32 updates off the rails.
-#. Hand-over to the second end, which adapts likewise, then link: both ends send and each counts the
+#. Final burst: 512 words quiet, then 1280 words of PRBS at the trained codes. The other end takes a
+   loss of the far PRBS shorter than 384 words for the far tx sweep, and a far end quiet for 768
+   words for one that failed. It centres its rx phase again on the final burst.
+#. The second end adapts likewise after its final centring and sends its own final burst. The first
+   end centres on it, adapts its echo again at its new sampling instant and pauses for 128 words, and
+   the second end leaves the lane 64 words after that. Then link: both ends send and each counts the
    far PRBS's errors.
 
 A failed lane keeps its cause in its status register and is tried again from calibration after 256
 words. Both ends stay on a failing lane for 8,192 words before it is set aside; set-aside lanes are
 tried again once the rest is trained. Only the enable bit or the lane's hold bit stops a lane.
 
-The training, like the model it was closed around, takes the far data to keep its phase against the
-forwarded clock whatever the far lane's tx phase code. The slice cannot provide that: it has no clock
-output, and tx_clock delays only the lane's own data. With the forwarded clock launched from the far
-end's clock source, which also feeds its ck0_in to ck3_in, the training fails to link.
+Each end forwards the clock from its own clock source (the source of its ck0_in to ck3_in), since the
+slice has no clock output and tx_clock delays only the lane's own data, so a far lane's tx phase code
+moves the far data against our sampling clock. The final bursts let each end centre on the far data
+at the far end's final code. On the model with this arrangement every lane links at tt and ss and 3
+lanes of 8 do not at ff, and the margin is 19.96 mV at tt and below zero at ss and ff (model bench of
+the commit that brought the final bursts in): the two ends' times from their own edge to their sample
+add up to a time that the path delays set, and at ss one end samples about 125 ps before its own
+next edge.
 
 ===== ================== ========================================================================
 Cause Name               Meaning

@@ -1470,19 +1470,43 @@ Interpolator quadrants and the mixing node
    -24 ps (hand copy of the tt deck), so part of the error is settling, which the lane, with a fixed
    code, does not see.
 
-Forwarded clock from the far end's clock source
------------------------------------------------
+Forwarded clock from each end's clock source
+--------------------------------------------
 
-The model and the training take the far data to keep its phase against the forwarded clock whatever
-the far lane's tx phase code. The slice has no clock output and tx_clock delays only the lane's own
-data, so with the forwarded clock taken from the far end's clock source each far tx code moves the far
-data against our sampling clock. Not yet built or run:
+The slice has no clock output, and tx_clock delays only the lane's own data, so each end forwards the
+clock from its own clock source (the source of its ck0_in to ck3_in) and a far lane's tx phase code
+moves the far data against our sampling clock. The model takes this arrangement in a training of its
+own (``far_clock_source``): the far data moves by the far lane's edge at its tx code less the edge at
+the middle code, where the far end starts.
 
-- Each end's tx sweep moves its data through the other end's sampling instant, so the other end must
-  centre its rx phase again after the far sweep, and must not take the far PRBS's loss during that
-  sweep for a restart.
-- With both ends centred, the two ends' times from their own pad edge to their sampling instant add
-  up to twice the time from the far pad edge to the far pulse's centre, modulo one UI, whatever the
-  codes. At tt that is 2 x 347.5 ps, so the two ends cannot both sample half a UI from their own
-  edges. The second end's tx code must split the difference between the ends, which puts each about
-  100 ps from half a UI on this channel.
+Final bursts
+   The first end's tx sweep moves its data through the second end's sampling instant, and the second
+   end's sweep does the same to the first. The sequencer therefore works in three rounds:
+
+   - the burst, answer and rx centring run as before, with both tx codes at the middle code;
+   - the first end aligns, sweeps its tx phase and adapts its echo, goes quiet for 512 words and
+     sends a final burst of 1280 words at its trained codes. The second end takes a loss of the far
+     PRBS shorter than 384 words for the sweep passing its sampling instant, and a quiet run of 384
+     words or more followed by the far PRBS for the final burst, on which it centres its rx phase
+     again. It listens on the two listening codes while the gap lasts, since the burst may land
+     anywhere against its trained code. A first end that stays quiet for 768 words has failed and
+     starts over, which keeps it quiet for about 1000 words (pause, calibration, clock and quiet
+     checks, trim);
+   - the second end then runs its quiet check, trim, alignment, tx sweep and echo adaptation, and
+     sends its own gap and final burst. The first end centres its rx phase on that burst, adapts its
+     echo again at its new sampling instant, and pauses for 128 words, and the second end leaves the
+     lane once the first end has been quiet for 64 words.
+
+   With the forwarded clock following the far tx code, as in the other trainings of the model bench,
+   the final bursts leave the codes within a code of where they were (end A's rx code 18 at tt against
+   19), and the margin after training stays at 24.1, 44.4 and 5.1 mV (both ends) at tt, ss and ff. Both
+   ends' bundles of 8 lanes train in 906 us in the logic bench's nominal case, against 815 us before.
+
+Time from our edge to our sample
+   With both ends' rx phases centred on the far data, the two ends' times from their own pad edge to
+   their sampling instant add up to twice the time from the far data's launch to the far pulse's
+   centre less the forwarded clock's path, modulo one UI, whatever the tx codes. Only the path delays
+   set that sum. The TX path moves by about +213 and -146 ps at ss and ff against rx_clock's +82 and
+   -65 ps, so the sum moves by about 260 ps over the corners, and the two ends cannot both sample half
+   a UI from their own edges. The second end's tx sweep puts its own edge half a UI from its sample,
+   and the first end's sample then moves by the second end's tx move when it centres again.

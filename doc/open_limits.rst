@@ -776,6 +776,37 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    about our own edge, narrower than two tx steps at ff. At ss the rx table did not rise with the
    code, since the loop had not settled, and the bench stopped.
 
+Forwarded clock from each end's clock source (model_source_training, source_margin)
+-----------------------------------------------------------------------------------
+
+The model bench trains both ends once more with each end forwarding the clock from its own clock
+source, so that a far lane's tx code moves its data (design notes, "Forwarded clock from each end's
+clock source"). Both rows take the lanes of both ends, the margin with +-30 ps after training. With
+the training as it was (``signoff sim signoff/lane.toml model --corner C`` on commit 71e8975), 8, 0 and
+8 lanes did not link at tt, ss and ff, and the margin was 16.2, -45.7 and -68.0 mV.
+
+1. Final bursts: each end goes quiet and sends a final burst once its tx code is final, the other end
+   centres its rx phase again on it, and the first end adapts its echo again (model bench, the same
+   command on the commit that brought them in). 0, 0 and 3 lanes did not link, and the margin was
+   19.96, -179.5 and -11.5 mV. At ff end B's echo adaptation ends at a rail on three lanes, with the
+   302 ps rx range. At ss the first end samples 123 ps before its own next edge on lane 1 (377 ps
+   after its edge, against 239 ps at the second end), because its sample moves by the whole of the
+   second end's tx move. The bench's other trainings, with the clock following the far tx code, kept
+   their figures, and with the clock 30 ps early at ff 3 lanes failed against 7 before.
+2. As 1, with the second end's tx code moved only half way from the middle code to the centre that its
+   sweep found (taken within 20 codes of the middle code), so that both ends share the distance
+   (hand runs of the model bench, ``model.run_bench`` on the parameter files of the model bench runs
+   of commit 71e8975). With the clock from each end's source: 0, 1 and 0 lanes did not link, margin
+   39.6, -115.7 and -11.5 mV, and at ss the two ends sampled 333 and 359 ps after their own edges on
+   lane 1. With the clock following the far tx code, where nothing couples the ends, the margin fell
+   to 23.2, 9.2 and -1.6 mV, since the second end's edge then moves off half a UI for nothing. Taken
+   back.
+
+What is left: the sum of the two ends' edge-to-sample times follows the TX path's delay against the
+rx clock path's, which move apart by about 260 ps over the corners. A TX path that tracks the rx
+clock path over the corners would hold the sum, and with it both ends half a UI from their edges. At
+ff the rx range is the margin row's limit as well.
+
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
 

@@ -47,6 +47,8 @@ package noonecho_pkg;
   localparam logic [4:0] STATE_WAITING    = 5'd20;
   localparam logic [4:0] STATE_READY      = 5'd21;
   localparam logic [4:0] STATE_HELD       = 5'd22;
+  localparam logic [4:0] STATE_FINAL_GAP  = 5'd23;
+  localparam logic [4:0] STATE_FINAL      = 5'd24;
 
   // STEP LENGTHS IN WORDS
   // A code reaches its lane a word after the engine sets it, and each vote is registered before

@@ -40,15 +40,22 @@ module sequencer
   localparam int STEP_LIMIT     = 2048;
   localparam int WAIT_LIMIT     = 4096;
   // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
-  // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, and a
-  // quiet check after them.
-  localparam int FINISH_LIMIT   = 3 * STEP_LIMIT + 2 * QUIET_WORDS;
+  // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, two
+  // quiet checks, and the gap and final burst after them.
   localparam int CLOCK_WINDOW   = 64;
   // Our own PRBS is still locked for a few words after we stop sending.
   localparam int OWN_BLIND      = SETTLE_WORDS + 8;
-  // The second end starts its own adaptation only after the first end has been quiet for longer than
-  // a failed first end takes to burst again (pause, calibration, clock and quiet checks, trim).
-  localparam int GUARD_WORDS    = RETRY_WORDS + 1024;
+  // FINAL BURST
+  // Each end forwards the clock from its own clock source, so a far lane's tx code moves its data and
+  // not the clock. Once an end's tx code is final it goes quiet for FINAL_GAP_WORDS and sends a final
+  // burst, on which the other end centres its rx code again. While the far end sweeps its tx code,
+  // its data's crossing passes our sampling instant and the lock drops for less than LOSS_WORDS. A far
+  // end that fails and starts over stays quiet for longer than RESTART_WORDS: its pause, clock and
+  // quiet checks take 384 words, and its calibration and trim several hundred more.
+  localparam int LOSS_WORDS      = 384;
+  localparam int FINAL_GAP_WORDS = 512;
+  localparam int RESTART_WORDS   = 768;
+  localparam int FINISH_LIMIT    = 3 * STEP_LIMIT + 2 * QUIET_WORDS + FINAL_GAP_WORDS + BURST_WORDS;
 
   logic             far_lock, own_lock, any_lock;
   logic [12:0]      timer;
@@ -58,7 +65,7 @@ module sequencer
   logic [2:0]       bursts;
   logic [6:0]       edges;
   logic [3:0]       last_seen, seen_step;
-  logic             entered, appeared, stopped, second_pass;
+  logic             entered, appeared, stopped, second_pass, recentre;
   logic [4:0]       next;
   logic [3:0]       next_cause;
   logic [LANES-1:0] pending, waiting, need_last;
@@ -152,8 +159,11 @@ module sequencer
           next_cause = CAUSE_NO_EYE;
         end else if (phase_done) next = STATE_FAR_STOP;
 
+      // After the far end's final burst the second end trains its echo, and the first end adapts its
+      // echo again at its new sampling instant.
       STATE_FAR_STOP:
-        if (quiet_count == 11'(QUIET_WORDS)) next = role ? STATE_ANSWER : STATE_ALIGN;
+        if (quiet_count == 11'(QUIET_WORDS))
+          next = role ? (recentre ? STATE_QUIET : STATE_ANSWER) : (recentre ? STATE_ECHO : STATE_ALIGN);
         else if (timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
@@ -162,16 +172,20 @@ module sequencer
       STATE_ANSWER:
         if (timer == 13'(BURST_WORDS - 1)) next = STATE_WAIT_FIRST;
 
-      // A first end that is heard again after it stopped has failed its adaptation and started over.
+      // A first end that stays quiet for RESTART_WORDS has failed its adaptation and started over.
       STATE_WAIT_FIRST:
-        if (appeared && quiet_count == 11'(GUARD_WORDS)) next = STATE_QUIET;
-        else if ((stopped && far_lock) || timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
+        if (stopped && far_lock) next = STATE_PHASE_RX;
+        else if ((appeared && quiet_count == 11'(RESTART_WORDS)) || timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
         end
 
+      // The first end waits for the second end's final burst, and one that stays quiet for RESTART_WORDS
+      // has ended its attempt without it. The second end waits for the first end's echo adaptation at
+      // its new sampling instant, so that both ends start the next lane together.
       STATE_HANDOVER:
-        if (appeared && quiet_count == 11'(QUIET_WORDS)) begin
+        if (!role && stopped && far_lock) next = STATE_PHASE_RX;
+        else if (appeared && quiet_count == 11'(role ? QUIET_WORDS : RESTART_WORDS)) begin
           next      = STATE_SELECT;
           lane_done = 1'b1;
         end else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
@@ -195,13 +209,20 @@ module sequencer
         if (echo_fail || timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_ECHO_RANGE;
-        end else if (echo_done) next = role ? STATE_PAUSE : STATE_HANDOVER;
+        end else if (echo_done) next = role || !recentre ? STATE_FINAL_GAP : STATE_PAUSE;
 
+      // The second end waits for the first end to go quiet before it leaves the lane.
       STATE_PAUSE:
         if (timer == 13'(PAUSE_WORDS - 1)) begin
           next      = STATE_SELECT;
           lane_done = 1'b1;
         end
+
+      STATE_FINAL_GAP:
+        if (timer == 13'(FINAL_GAP_WORDS - 1)) next = STATE_FINAL;
+
+      STATE_FINAL:
+        if (timer == 13'(BURST_WORDS - 1)) next = STATE_HANDOVER;
 
       // A failed lane tries again from calibration after a pause, until it has failed for longer
       // than both ends give one lane. It is then set aside and tried again once the rest is trained.
@@ -239,6 +260,7 @@ module sequencer
       appeared    <= 1'b0;
       stopped     <= 1'b0;
       second_pass <= 1'b0;
+      recentre    <= 1'b0;
     end else begin
       state     <= next;
       entered   <= next != state || restart;
@@ -296,10 +318,13 @@ module sequencer
       else if (far_lock) appeared <= 1'b1;
 
       if (next != state) stopped <= 1'b0;
-      else if (appeared && quiet_count == 11'(QUIET_WORDS)) stopped <= 1'b1;
+      else if (appeared && quiet_count == 11'(LOSS_WORDS)) stopped <= 1'b1;
 
-      if (next == STATE_CAL)                               second_pass <= 1'b0;
-      else if (state == STATE_WAIT_FIRST && next == STATE_QUIET) second_pass <= 1'b1;
+      if (next == STATE_CAL)                                      second_pass <= 1'b0;
+      else if (state == STATE_FAR_STOP && next == STATE_QUIET) second_pass <= 1'b1;
+
+      if (next == STATE_CAL)                                                           recentre <= 1'b0;
+      else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && next == STATE_PHASE_RX) recentre <= 1'b1;
     end
 
   // STEP STARTS
@@ -311,10 +336,12 @@ module sequencer
   assign start_align    = entered && state == STATE_ALIGN;
   assign start_echo     = entered && state == STATE_ECHO;
 
-  // The second pass of the quiet check and trim keeps the trained receive phase.
+  // The second pass of the quiet check and trim keeps the trained receive phase. After the far end's
+  // gap its final burst may land anywhere against our trained code, so the listening codes take over.
   assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !second_pass) || state == STATE_LISTEN
-                || state == STATE_WAIT_BURST;
+                || state == STATE_WAIT_BURST || ((state == STATE_WAIT_FIRST || (state == STATE_HANDOVER && !role)) && stopped);
 
-  assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO;
+  assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO
+             || state == STATE_FINAL;
 
 endmodule

@@ -131,6 +131,10 @@ link is retrained alone while the others stay in it. A lane that fails keeps its
 register and is tried again from calibration after 256 words. Both ends stay on a failing lane for
 8,192 words before it is set aside, and set-aside lanes are tried again once the rest is trained.
 `role` is a static strap that picks which end trains first and which PRBS each end sends.
+Each end forwards the clock from its own clock source, so a far lane's tx phase code moves the far
+data against our sampling clock. Once an end's tx phase is final it goes quiet and sends a final
+burst, on which the other end centres its rx phase again, and the first end then adapts its echo
+once more at its new sampling instant.
 
 | Address | Register | Bits |
 |---|---|---|
