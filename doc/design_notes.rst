@@ -1376,22 +1376,22 @@ UI widths and the phase lines' duty
    and must stay 200 ps or more from it. Of the 50 ps between, half a 20 ps TX step takes 10 ps and
    a UI's width error takes up to 20 ps, which leaves 20 ps for the clock paths' own spread.
 
-   ========== ====== ====== ========================= ======================
+   ========== ====== ====== ========================== ======================
    Line       Code   Corner Fall minus rise delay (ps) Worst UI width (ps)
-   ========== ====== ====== ========================= ======================
-   before     32     tt     +10.3                     8.4
-   before     32     ss     +11.2                     8.9
-   before     32     ff     +6.1                      2.8
-   before     52     ss     +29.9                     18.9
-   before     52     ff     +15.3                     5.4
-   before     23     ss     +37.0                     25.2
-   before     23     ff     +20.4                     8.4
-   present    32     tt     +4.1                      5.3
-   present    32     ss     +3.3                      5.1
-   present    32     ff     +1.0                      5.3
-   present    23     ss     +25.1                     18.0
-   present    23     ff     +13.3                     4.3
-   ========== ====== ====== ========================= ======================
+   ========== ====== ====== ========================== ======================
+   before     32     tt     +10.3                      8.4
+   before     32     ss     +11.2                      8.9
+   before     32     ff     +6.1                       2.8
+   before     52     ss     +29.9                      18.9
+   before     52     ff     +15.3                      5.4
+   before     23     ss     +37.0                      25.2
+   before     23     ff     +20.4                      8.4
+   present    32     tt     +4.1                       5.3
+   present    32     ss     +3.3                       5.1
+   present    32     ff     +1.0                       5.3
+   present    23     ss     +25.1                      18.0
+   present    23     ff     +13.3                      4.3
+   ========== ====== ====== ========================== ======================
 
    The delays are the TX path deck's clock insertion delays, worst of the four phases. Code 23 holds
    the largest duty error at ss and ff of both lines (tx_clock deck, and a hand deck of one line for

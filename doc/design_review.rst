@@ -582,3 +582,15 @@ the project and passes.
      - edge_clearance at the eight launch phases (logic bench).
      - open: built (18 codes from the bounded end) and passing at the eight launches on the model,
        held back with U1
+   * - W1
+     - Skew present at training: with the clock 30 ps early, 7 of 8 lanes did not link at ff.
+     - breaks the margin row
+     - An rx range of one clock period (U1).
+     - Model bench trained at -30 and +30 ps (margin, model_training_skew).
+     - open
+   * - W2
+     - Clock from each end's own source: a far tx code moves the far data, and no lane linked at tt or ff.
+     - breaks training
+     - Final bursts and a second rx centring.
+     - Model bench clock-source training (model_source_training, source_margin).
+     - open: links at tt and ss

@@ -593,7 +593,7 @@ lock deck long enough for ss once the offset is gone; the bow of the steps insid
 node's swing; and a smaller cell (218 transistors against about 150).
 
 Phase step of tx_clock at ss and at slow and cold (tx_phase_step, tx_phase_step_cold)
-------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------
 
 The rows ask for 20 ps or less between neighbouring codes at every corner, largest at ss, and at
 slow and cold. The present tx_clock gives 19.2 ps at tt, 21.4 ps at ss, 18.1 ps at ff and 23.2 ps at
