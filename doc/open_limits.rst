@@ -775,6 +775,17 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    tx sweep saw one echo sign at all 64 codes: the sign changes only in a dip of the echo pulse
    about our own edge, narrower than two tx steps at ff. At ss the rx table did not rise with the
    code, since the loop had not settled, and the bench stopped.
+2. As 1 on the final bursts, with a tx code classed by whether the echo's agreement with our current
+   bit reaches half the window's votes (at ff it dipped to 12 of 128 near our edge without changing
+   sign), and with a detector whose loop settles at every corner (tap spacing 3.9, 6.2 and 5.2 ps at
+   tt, ss and ff), same command, schematic and model. At ff every launch linked every lane, the
+   margin after training was 34.5 mV and the skewed trainings kept 39.8 and 39.0 mV, but with the
+   clock 30 ps early one lane trained rx code 35, 30.3 ps from the far centre, which the model's
+   centring assertion refuses, so the margin was not printed. The transistor lane at tt
+   (``signoff sim -j 4 --out build/signoff/int-lane-tt signoff/lane.toml lane --corner tt``, 3.5
+   CPU minutes of block runs) sampled on the far eye's centre (0 ps), with our edge 217.6 ps from the
+   sample and the silent replay within 18.4 %, but the tap_data edge came 132.4 ps before the sample
+   and the lane made 7 errors in 144 bits. The branch stays out of the tree.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
