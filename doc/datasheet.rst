@@ -135,7 +135,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit 51ead61 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit c62a483 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -144,29 +144,32 @@ ff (1.26 V, -40 C, fast passives). Block rows come from the block decks of the s
 
 Every bench launches the forwarded clock at one phase, chosen on the model: at the bench sources (both
 behind 50 ohm) its edges lead the far data's edges by 62.4 ps at every corner. The trained codes, the
-sampling instants, the margin and the lanes linked are figures at that launch. The margin's +-30 ps
-skew is a shift of end A's sampling instant after training at that launch, and no lane failed to link
-there. With the forwarded clock moved by 30 ps before training, the margin row fails at tt and at ff,
-and at ff lanes do not link.
+sampling instants and the lanes linked are figures at that launch. The margin is the worst lane of
+both ends over three trainings on the model: at that launch with the sampling instant shifted by -30,
+0 and +30 ps after training, and trained afresh with the forwarded clock 30 ps early and 30 ps late. A
+fourth training has each end forward the clock from its own clock source.
 
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
 Errors of bits compared, transistor lane                0 of 132       0 of 135       0 of 146       0 of 127 or more   extracted, CI
-Far eye at the slicer input, both ends sending          161.2 mV       141.8 mV       135.8 mV       60 mV min          extracted, CI
-Residual echo, far end silent                           9.6 mV         9.8 mV         13.4 mV        40 mV max          extracted, CI
-Energy, one end                                         6.10 pJ/bit    5.36 pJ/bit    6.89 pJ/bit    18 pJ/bit at tt    extracted, CI
-Model eye against the transistor eye                    2.3 %          4.1 %          2.8 %          20 % max           model, extracted, CI
-Model's silent replay against the lane's silent echo    29.1 %         40.0 %         21.5 %         20 %               model, extracted, CI
-Canceller converged, worst lane of end A                9904 UI        12590 UI       10350 UI       20,000 UI max      model, CI
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps after)    24.1 mV        44.4 mV        29.0 mV        20 mV min          model estimate, CI
-Sampling instant against the far eye's centre           +37.5 ps       -12.5 ps       -62.5 ps       25 ps              extracted, CI
-The model's sampling instant against the far centre     +98.3 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
-Our pad edge to the next sampling instant               245 ps         236 ps         175 ps         200 ps min         extracted, CI
-tap_data edge to the next sampling instant              272 ps         240 ps         219 ps         200 ps min         extracted, CI
-Slicer input move, our data high then low               2.33 mV        1.77 mV        0.22 mV        2 mV               extracted, CI
-Trained codes: pu, pd, balance, tap                     12, 11, 22, 0  20, 19, 36, -1 6, 6, 15, 0                       model, CI
-Trained codes: trims, rx phase, tx phase                30/31, 19, 40  29/33, 37, 40  30/31, 31, 16                     model, CI
+Far eye at the slicer input, both ends sending          158.3 mV       143.5 mV       139.4 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           12.0 mV        8.2 mV         12.0 mV        40 mV max          extracted, CI
+Energy, one end                                         6.10 pJ/bit    5.36 pJ/bit    6.91 pJ/bit    18 pJ/bit at tt    extracted, CI
+Model eye against the transistor eye                    3.0 %          3.6 %          0.2 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    28.7 %         47.6 %         14.5 %         20 %               model, extracted, CI
+Canceller converged, worst lane of end A                9904 UI        13490 UI       10350 UI       20,000 UI max      model, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        44.4 mV        -41.2 mV       20 mV min          model estimate, CI
+Lanes not linked, trained with the clock 30 ps off      0              0              3              0                  model, CI
+Clock from each end's source: lanes not linked          0              0              3              0                  model, CI
+Clock from each end's source: margin at 1e-12           19.96 mV       -179.5 mV      -11.5 mV       20 mV min          model estimate, CI
+Sampling instant against the far eye's centre           +31.25 ps      -18.75 ps      -62.5 ps       25 ps              extracted, CI
+The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
+Our pad edge to the next sampling instant               238 ps         236 ps         175 ps         200 ps min         extracted, CI
+tap_data edge to the next sampling instant              268 ps         241 ps         219 ps         200 ps min         extracted, CI
+Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
+Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, 0  6, 6, 16, 0                       model, CI
+Trained codes: trims, rx phase, tx phase                30/31, 18, 40  29/33, 37, 40  30/31, 31, 16                     model, CI
 Slicer offset after trim, worst mismatch sample         2.19 mV (30)   2.81 mV (10)                  12 mV max          extracted, ``slicer``
 Slicer decision and latch, +-5 mV                       354.5 ps       518.7 ps       247.9 ps       300 ps             extracted, ``slicer_decision``
 Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, CI
@@ -181,20 +184,22 @@ Tap settled after the tap_data edge                     109 ps         135 ps   
 Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
 2.5 Gb/s: errors of bits compared, far eye              0 of 129,                                    0 errors (stretch) extracted, CI lane25
                                                         122 mV
-2.5 Gb/s: model margin at 1e-12                         -125.3 mV                                                       model estimate, CI lane25
+2.5 Gb/s: model margin at 1e-12                         -165.5 mV                                                       model estimate, CI lane25
 ======================================================= ============== ============== ============== ================== =======================
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
-the project's own; the others are the specification's. The rows that are not met (the sampling
-instant on the lane and on the model at tt and ff, our edge at ff, the silent replay at every corner,
-hybrid DC at tt, the tap edge's offset at ff, the slicer decision at tt and ss, the rx phase
-range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with their analysis, and
+the project's own; the others are the specification's. The rows that are not met (the margin at ff,
+the lanes trained with the clock 30 ps off at ff, both rows of the clock from each end's source, the
+sampling instant on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt
+and ss, hybrid DC at tt and ff, the tap edge's offset at ff, the slicer decision at tt and ss, the rx
+phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with their
+analysis, and
 ``doc/open_limits.rst`` records the attempts. At slow and cold (ss, 1.14 V, -40 C), beyond the
 specification's corners, rx_clock's duty error is 12.3 ps and its largest phase step 17.1 ps, and tx_clock's largest step
 23.2 ps.
 
-The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 22, 0, 30/31, 47, 34) and is
-error-free on transistors over 135 bits, while the model's margin with its noise and jitter is
+The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 23, 0, 30/31, 47, 33) and is
+error-free on transistors over 129 bits, while the model's margin with its noise and jitter is
 negative at that rate: 15 ps rms of jitter and +-30 ps of skew take a larger share of a 400 ps UI.
 
 Energy
@@ -224,25 +229,25 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores beside a
-two-core design run of rx_clock outside CI. The whole ``bash .ci/run`` took 196.1 CPU minutes
-(``time make check`` 194.9), 39.5 minutes on 8 cores, against the plan's 200. The run before it
-(commit 5d97522, nearly the same benches) took 200.1.
+two-core design run of rx_clock outside CI. The whole ``bash .ci/run`` took 99.2 CPU minutes (user
+5884 s and system 66 s; ``time make check`` 99.0), 19.0 minutes on 8 cores, against the plan's 200.
+The figures are the benches' own prints of their processes' CPU time.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, then the transistor lane (active,   tt, ss, ff                  7.3 + 16.6,
-silent, hybrid DC); the model bench shares the stages                             6.6 + 14.4,
-                                                                                  7.1 + 18.9
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          17.3
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  31.1
-flow: stock OpenROAD flow to global routing           once, one thread            12.0
-logic bench: builds and 16 cases                      once                        4.1 + 1.9
-faults: steering swap (model at tt), driver leg, trim once each                   about 12
+lane: block runs, then the transistor lane (active,   tt, ss, ff                  3.4 + 8.2,
+silent, hybrid DC); the model bench shares the stages                             3.0 + 7.2,
+                                                                                  3.3 + 8.9
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.2 + 0.6 + 4.9
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.4
+flow: stock OpenROAD flow to global routing           once, one thread            5.5
+logic bench: builds and 16 cases                      once                        2.1 + 0.8
+faults: steering swap (model at tt), driver leg, trim once each                   3.6 (wall)
 ===================================================== =========================== ================
 
-The block decks, the driver bench and the tests make up the rest. The transistor lane costs 6.8 to
-8.6 CPU s a simulated ns.
+The block decks, the driver bench and the tests make up the rest. The transistor lane costs 3.3 to
+3.8 CPU s a simulated ns.
 
 Plots
 -----

@@ -1458,6 +1458,24 @@ and 10 kohm with 600 fF and 1 kohm, which stopped a limit cycle at ff. With 218 
 meets the 1.25 GHz rows at tt and ff. At ss the detector's offset still moves the lock about 2 ps a
 period past zero, so the loop has not settled by 80 ns (open limits, records 16 to 22).
 
+A third round, kept in history too, found that offset with a pump current trace at ss. The pull
+path's NMOS mirror gains when vcp sits above its diode (1.2 to 1.7 at 0.75 V at ss), the bleeds' idle
+currents went through it, and the loop's gain at ss is small because the line runs near its shortest
+delay there. The tail became a switch on t3 over a copy of the line's NMOS bias, a small PMOS holds
+the tail at vdd while the window is shut, 10 kohm degenerates each side of the NMOS mirror, and the
+push mirror is 1.15 times the pull's (220 transistors). The loop then settles at every corner and at
+1.25 GHz, and the taps lie within 5 ps of a quarter period except at ff (5.2 ps) and at 1.25 GHz and
+ss, where the line's shortest delay is longer than the period. The steps (20.2 to 28.8 ps at most)
+and the duty error (19.0 to 32.8 ps) still miss (open limits, records 23 to 30).
+
+The same rx_clock, with the search on the circle, the folding model and the final bursts, was tried
+against the margin with the skew present at training (open limits, "Margin with the skew present at
+training"). On the model at ff every one of the eight launches linked every lane once the tx sweep
+classed a code by whether the echo's agreement reached half the window's votes, but one lane centred
+30.3 ps from the far centre with the clock 30 ps early. In the transistor lane at tt the lane sampled
+on the far eye's centre with our edge 217.6 ps from the sample, but the tap_data edge came 132.4 ps
+before the sample and the lane made 7 errors in 144 bits.
+
 Interpolator quadrants and the mixing node
    Within a quadrant the delay first ran flat and then steep, and each quadrant's first code landed
    10 to 58 ps before the previous quadrant's last. The legs were plain inverters fed by full-swing
