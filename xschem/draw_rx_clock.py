@@ -98,11 +98,14 @@ def devices():
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
     add("1 uA bleeds keep both diodes on, so the mirrors' idle currents cancel",
         nmos("MNBA", "pull_diode", "vdd", "vss", "1.5e-07", "8u"), nmos("MNBB", "push_diode", "vdd", "vss", "1.5e-07", "8u"))
-    add("t9's share pushes; 1.25 times the pull mirror, as the pull's NMOS mirror gains about as much at vcp",
-        pmos("MPPO", "vcp", "push_diode", "vdd", "5e-06", "0.2u"))
+    add("t9's share pushes; 1.15 times the pull mirror, as the pull's NMOS mirror still gains about as much "
+        "with vcp above its diode", pmos("MPPO", "vcp", "push_diode", "vdd", "4.6e-06", "0.2u"))
     add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "4e-06", "0.2u"),
-        nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "2e-06", "0.2u"),
-        nmos("MNPO", "vcp", "pull_mirror", "vss", "2e-06", "0.2u"))
+        nmos("MNPM", "pull_mirror", "pull_mirror", "mirror_source", "2e-06", "0.2u"),
+        nmos("MNPO", "vcp", "pull_mirror", "pull_source", "2e-06", "0.2u"))
+    add("10 kohm under each side of the NMOS mirror: its gain grows with vcp above its diode (1.2 to 1.7 at 0.75 V, "
+        "about 1 at 0.35 V, at ss), so the pull's excess moved the lock with the corner",
+        rppd("RPM", "mirror_source", "vss", "5e-07", "1.9e-05"), rppd("RPO", "pull_source", "vss", "5e-07", "1.9e-05"))
     add("600 fF: 300 fF left the loop in a limit cycle of +-25 ps at ff", cmim("CP1", "vcp", "vss", "1.98e-05", "1.98e-05"))
     add("1 kohm and 100 fF take the stages' kicks off the pump; 10 kohm put a pole inside the loop that set it "
         "ringing at ff", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-06"))
