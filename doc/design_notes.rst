@@ -1299,8 +1299,8 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 218 transistors (the ``sg13_lv`` devices in
-``build/xschem/rx_clock.spice`` after ``make netlist``), 151 more than the RC line and 68 more than the
+from its device list, and the cell has 220 transistors (the ``sg13_lv`` devices in
+``build/xschem/rx_clock.spice`` after ``make netlist``), 153 more than the RC line and 70 more than the
 150 we aimed at. The slice's count (1572 with the 178-transistor cell) was not recounted.
 
 Delay-locked line
@@ -1318,7 +1318,10 @@ Phase detector and pump
    falling edges out. Whichever input rises first (falls first in t) steers the tail alone until the
    other follows; both then split it through equal PMOS diodes. t1's share is mirrored twice and pulls
    vcp down (more delay), t9's share is mirrored once and pushes it up, so the pump's charge each period
-   is the tail current times the edges' distance. vcp has 600 fF, and 1 kohm with 100 fF take the
+   is the tail current times the edges' distance. The tail is a switch on t3 over a current source on
+   vbn, so its current follows the line's, and a small PMOS on t3 holds the tail at vdd while the window
+   is shut. The NMOS mirror has 10 kohm under each side and the push mirror is 1.15 times the pull's
+   (see Pump offset). vcp has 600 fF, and 1 kohm with 100 fF take the
    stages' kicks off the pump (see Loop filter). The loop starts from vcp at vdd, the line's shortest delay, which is below one
    period at every corner and rate; from there the detector only lengthens the line until it locks.
 
@@ -1671,3 +1674,91 @@ Even tap loads
    17.0 ps at ff, the tap spacing is 3.1 and 3.7 ps, the duty error 15.5 and 19.4 ps, and there is no
    failure; at ss the lock sits 147.9 ps off and still moves, so the steps run from -13.3 to 26.8 ps,
    the spacing is 47.5 ps and there are 2 failures.
+
+Pump offset
+   A pump current trace at ss (hand lock deck: the block deck's start with sign-off's corner header,
+   lock only, with 0 V sources in series with MPPO and MNPO) found the cause of the offset that
+   Detector offset at the slow corner leaves open. The pump's net charge pulled vcp down at every lock
+   error from -82 to +48 ps, so the loop crossed zero at about 2 ps a period and went on. Three things
+   add up there.
+
+   * The pull path's NMOS mirror gains when its output sits above its diode, 1.2 to 1.7 at 0.75 V and
+     about 1 at 0.35 V (DC copies at ss), and vcp sits at 0.77 to 0.8 V at ss. With the window shut the
+     pull output carried about 5 uA and the push output about 1.4 uA, mostly the bleeds' idle currents.
+   * The tail from t3 alone came to about 12 uA at ss against 42 uA at ff (the push output's peak with
+     the whole tail on one side), and at ss the line runs close to its shortest delay, so the loop's
+     gain there is small and a small excess charge moves the lock far.
+   * With the window shut, t1 and t9 rise at different times. The one that rose first recharged the
+     tail node from its own diode, a charge that follows the line's duty and so the corner.
+
+   The tail is now a 1 um switch on t3 over MNPS, a copy of the line's NMOS bias on vbn, so that the
+   pump's gain follows the line's current; a 0.3 um PMOS on t3 holds the tail at vdd while the window
+   is shut; 10 kohm under each side of the NMOS mirror cuts its gain's rise with vcp; and the push
+   mirror is 4.6 um, 1.15 times the pull's, for what is left of that gain. The cell has two more
+   transistors, 220.
+
+   ``signoff sim -j 2 --out build/signoff/loop_b_C signoff/lane.toml rx_clock --corner C`` (``-j 1``
+   for ff), schematic:
+
+   ========================== ========== =========== ========== ========== =========== ============
+   Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+   ========================== ========== =========== ========== ========== =========== ============
+   phase range                986.1 ps   983.4 ps    982.5 ps   994.9 ps   998.1 ps    650 ps min
+   largest step (with wrap)   20.2 ps    20.8 ps     27.6 ps    21.7 ps    28.8 ps     20 ps
+   smallest step (with wrap)  6.4 ps     6.8 ps      6.7 ps     0.5 ps     1.9 ps      2 ps min
+   wrap step                  13.9 ps    16.6 ps     17.6 ps    5.1 ps     1.9 ps      -
+   duty error                 24.9 ps    23.6 ps     19.0 ps    22.3 ps    32.8 ps     15 ps
+   worst duty code            3          3           7          55         55          -
+   ck to ckb skew             2.9 ps     3.6 ps      2.5 ps     3.3 ps     5.6 ps      15 ps
+   tap spacing error          4.5 ps     4.8 ps      5.2 ps     4.5 ps     4.0 ps      5 ps
+   lock error, its last move  5.1, 0.0   1.9, 0.1    1.0, 0.1   8.5, 0.3   -0.3, 0.0   -
+   ck edge's last move        0.7 ps     0.5 ps      1.4 ps     0.7 ps     1.4 ps      2 ps
+   failures                   0          0           0          0          0           0
+   power                      1.86 mW    1.83 mW     2.20 mW    1.70 mW    1.69 mW     -
+   ========================== ========== =========== ========== ========== =========== ============
+
+   The invocations took 109 CPU s at tt (two runs) and 127 s at ff (one run); ss was not timed (102 s
+   for its two runs on the previous step). At 1.25 GHz (``signoff sim -j 1 --out build/signoff/loop_b_2g5_C signoff/lane.toml
+   rx_clock_2g5 --corner C``):
+
+   ========================== ========== ========== ========== ============
+   Figure                     tt         ff         ss         limit
+   ========================== ========== ========== ========== ============
+   phase range                797.2 ps   788.8 ps   794.8 ps   -
+   largest step (with wrap)   17.9 ps    17.3 ps    23.3 ps    20 ps
+   smallest step (with wrap)  1.1 ps     4.8 ps     -0.9 ps    -
+   duty error                 11.9 ps    18.9 ps    12.0 ps    -
+   tap spacing error          2.5 ps     4.5 ps     29.7 ps    5 ps
+   lock error, its last move  4.1, 0.0   3.5, 0.0   93.4, 0.0  -
+   vctrl before the sweep     0.708 V    0.567 V    1.112 V    -
+   failures                   0          0          0          0
+   ========================== ========== ========== ========== ============
+
+   The loop settles before the sweep at every corner and rate, without ringing at ff. The tap spacing
+   is met except at ff (5.2 ps) and at 1.25 GHz and ss. There the line's shortest delay is longer
+   than the 800 ps period (about 894 ps with vctrl at 1.11 V), so the loop holds vctrl near vdd with d9
+   93 ps late: the pump now pushes the right way, but the line has no range left.
+
+   A hand copy of the ss deck of the previous step (push mirror 1.25 times, no degeneration) printed
+   each code: the spacing reads 0.8 to 1.7 ps, and 2.8 ps at code 31 and 6.2 ps at code 63, whose read
+   edges straddle a change of phase5. phase5 switches tree B's pass gates on t3 and t7, and the kick
+   reaches d3. 20 kohm and 50 fF between vctrl and the legs' MNBL changed no code by more than 0.2 ps.
+   Apart from those codes, d1 to d3 is 2.7 ps (ss) to 3.8 ps (ff) shorter than a quarter of d1 to d9
+   (hand lock decks): the stage delays grow by about 1 ps a stage along the line.
+
+   The duty and step rows at ss and at slow and cold read worse than with attempt 20's loop (duty
+   13.9 and 11.2 ps then, 22.3 and 32.8 ps now, code 55), which was then still moving during the sweep.
+   That was not traced; it belongs with the interpolator's rows.
+
+Failures met on the pump
+   * Diodes reset to vdd while the window is shut, without bleeds: the pump gave no charge at all (hand
+     lock deck at ss, not traced further).
+   * An NMOS cascode on the pull mirror brought the lock to 1.8 ps at ss and 1.6 ps at ff, but the start
+     was slower, and at ss the lock still moved by 1.9 ps in the last 10 ns. The degeneration and the
+     push ratio took its place.
+   * Starving devices twice as wide bring the line's shortest delay at ss to 694 ps, below the 1.25 GHz
+     period, and the loop settled at every corner, but the line lost its duty (d1 to d9 1024 ps for a
+     rising edge and 888 ps for a falling one at tt). The odd stages carry a tap buffer and the even
+     ones only the next stage, and with wider starving devices the loaded stages rise more slowly than
+     they fall while the light ones do not. Wider inverter PMOS in the odd stages balanced tt and put ss
+     177 ps the other way. An even load on every stage is what is left to try.

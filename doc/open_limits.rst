@@ -820,9 +820,68 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     2 failures). ff and ss were stopped unfinished. Taken back; the window stays. That the window is
     where the ss offset comes from is suggested by the hand decks and not shown.
 
-Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
-2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step), and a
-lock deck long enough for ss once the offset is gone; the bow of the steps inside a quadrant (12 to
+Attempts 23 to 30 are on the loop alone. Hand lock decks are the block deck's start with sign-off's corner
+headers, lock only, 100 ns, with 0 V sources in series with the push and pull outputs (MPPO and MNPO),
+so that each period's pump charge can be read (schematic, not sign-off runs).
+
+23. Pump current trace at ss, the circuit of attempt 20 (hand lock deck): the pump's net charge each
+    period pulls vcp down at every lock error from -82 to +48 ps, -5.5 fC at -76 ps and still -1.6 fC
+    at +48 ps, so the loop moves the error at about 2 ps a period through zero. With the window shut
+    the push output carries about 1.4 uA and the pull output about 5 uA, and the pull current never
+    falls below 3.8 uA. The pull path's NMOS mirror gains with vcp above its diode: DC copies at ss give
+    1.2 to 1.7 at 0.75 V against 0.9 to 1.1 at 0.35 V (1 to 20 uA), and vcp sits at 0.77 to 0.8 V
+    there, so most of the excess comes from the bleeds' idle currents through a mirror that gains. With
+    the whole tail on one side the push output peaks at about 12 uA at ss against 42 uA at ff, and
+    the line at ss runs close to its shortest delay (913 ps with vctrl at vdd), so the loop's gain
+    there is small: the offset is that excess charge divided by a small gain. The same deck at 1.25 GHz and ss starts 112 ps long and
+    pulls further.
+24. The diodes reset to vdd and the pull mirror to ground while the window is shut (PMOS on t3, NMOS
+    on t7) and no bleeds (hand lock deck, ss): the pump gave no charge at all (not traced further).
+    Taken back.
+25. An NMOS cascode on the pull mirror (a diode stacked on MNPM, its copy over MNPO) with the tail of
+    attempt 20 (hand lock deck, ss): the lock error still -63.6 ps at 78 ns and moving, slower than
+    before. Taken back here; tried again in 27.
+26. Starving devices twice as wide (5.6 um and 2.6 um), the floor halved and the legs' copy MNBL twice
+    as wide, so that the legs keep their current (hand decks): the shortest delay at ss falls from
+    913 to 694 ps, below the 800 ps of 1.25 GHz. With the tail source of 27 (no precharge) the loop
+    settled by 45 ns at
+    tt, ss, ff and slow and cold, the lock -17.9, -4.8, -41.7 and -6.4 ps. But the line no longer
+    keeps its duty: at tt d1 to d9 takes 1024 ps for a rising edge of d1 and 888 ps for a falling one
+    (1020 and 1009 ps before), since the loaded odd stages now rise more slowly than they fall and
+    the light even stages do not. 1.8 um inverter PMOS in the odd stages balanced tt (1025 and
+    1031 ps) and put ss 177 ps the other way. Not kept.
+27. The tail as a t3 switch (1 um) over a current source on vbn (MNPS, a line stage's NMOS bias), and a
+    0.3 um PMOS on t3 that holds the tail at vdd while the window is shut (hand lock decks). Without
+    the PMOS the tap that rose first with the window shut recharged the tail from its own diode each
+    period; on the line of 26 the PMOS moved the lock from -41.7 to 3.1 ps at ff and from -17.9 to
+    23.9 ps at tt. On the present line the lock then settles at every corner (0.1 ps or less in the
+    last 10 ns), d9 late by 23.3, 26.7, 21.0 and 16.3 ps at tt, ss, ff and slow and cold. With the
+    cascode of 25 it sat at 1.8 ps at ss (still moving by 1.9 ps in the last 10 ns) and 1.6 ps at ff,
+    but the start was slower at both. With the push mirror at 5 um (1.25 times) in place of the
+    cascode: 9.9, 15.3, 4.6 and 3.9 ps, all settled.
+28. 27 with the 5 um push mirror (commit 0202f4a, 220 transistors), ``signoff sim -j 2 --out
+    build/signoff/loop_a_C signoff/lane.toml rx_clock --corner C``: at tt lock 9.0 ps, tap spacing
+    3.9 ps, steps 6.7 to 20.0 ps, duty 25.1 ps, no failure (at -40 C lock 4.7 ps, spacing 4.3 ps);
+    at ss lock 15.1 ps, spacing 6.2 ps, steps 0.2 to 21.7 ps, duty 21.3 ps, no failure (at -40 C lock
+    4.0 ps, spacing 5.8 ps); at ff lock 2.6 ps, spacing 5.2 ps, steps 6.6 to 27.5 ps, duty 18.4 ps, no
+    failure. At 1.25 GHz (``signoff sim -j 1 --out build/signoff/loop_a_2g5_C signoff/lane.toml
+    rx_clock_2g5 --corner C``) tt and ff meet all three rows (spacing 3.0 and 4.0 ps); at ss vctrl
+    sits at 1.10 V and the lock 94.2 ps long, spacing 30.0 ps, no failure. A hand copy of the ss deck
+    that prints each code reads 0.8 to 1.7 ps of spacing, 2.8 ps at code 31 and 6.2 ps at code 63:
+    the read edges of those two codes straddle a change of phase5, which switches tree B's pass gates
+    on t3 and t7. 20 kohm and 50 fF between vctrl and the legs' MNBL changed no code by more than
+    0.2 ps, so the kick does not come through the legs' bias.
+29. 10 kohm under each side of the NMOS mirror (hand lock decks): with the 5 um push mirror the lock
+    moved to 5.4 ps at ss and -4.7 ps at ff; with a 4.6 um push mirror (1.15 times) to 6.6, 9.1,
+    2.9 and -0.5 ps at tt, ss, ff and slow and cold, all settled.
+30. 29 in the design (commit 8dd38de, 220 transistors), ``signoff sim -j 2 --out build/signoff/loop_b_C
+    signoff/lane.toml rx_clock --corner C`` (``-j 1`` for ff) and ``signoff sim -j 1 --out
+    build/signoff/loop_b_2g5_C signoff/lane.toml rx_clock_2g5 --corner C``; the design notes give the
+    table. The loop settles at every corner and rate and the tap spacing is within 5 ps everywhere
+    except ff (5.2 ps) and 1.25 GHz at ss (29.7 ps, the line's shortest delay above the period).
+
+Not yet tried: a line whose shortest delay at ss is below 800 ps and that keeps its duty (attempt 26),
+for example the wider starving devices with an even load on every stage; the bow of the steps inside a quadrant (12 to
 20 ps at tt against the ideal 15.6 ps in a hand copy of attempt 18's deck, 26 ps at ff in attempt 20); the duty's move with the weight inside a quadrant
 (27 ps at tt), for example a duty loop fast enough to follow a code or a trip that follows the mixing
-node's swing; and a smaller cell (218 transistors against about 150).
+node's swing; and a smaller cell (220 transistors against about 150).

@@ -90,9 +90,9 @@ def devices():
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
     add("tail switch, on while t3 is high", nmos("MNPT", "tail", "t3", "tail_source", "1e-06"))
     add("tail current from vbn, a line stage's bias: the pump's gain follows the line's current at every corner, where "
-        "a tail from t3 alone gave 25 uA at ss and 45 uA at ff", nmos("MNPS", "tail_source", "vbn", "vss", STARVE_N, "0.26u"))
+        "a tail from t3 alone came to about 12 uA at ss and 42 uA at ff", nmos("MNPS", "tail_source", "vbn", "vss", STARVE_N, "0.26u"))
     add("holds the tail at vdd while the window is shut: the tap that rose first there recharged it from its own "
-        "diode, 40 ps of lock at ff", pmos("MPPT", "tail", "t3", "vdd", "3e-07"))
+        "diode, which moved the lock by 45 ps at ff", pmos("MPPT", "tail", "t3", "vdd", "3e-07"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
