@@ -844,7 +844,7 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    (``signoff sim -j 4 --out build/signoff/int-lane-tt signoff/lane.toml lane --corner tt``, 3.5
    CPU minutes of block runs) sampled on the far eye's centre (0 ps), with our edge 217.6 ps from the
    sample and the silent replay within 18.4 %, but the tap_data edge came 132.4 ps before the sample
-   and the lane made 7 errors in 144 bits. The branch stays out of the tree.
+   and the lane made 7 errors in 144 bits. It stays in the history of the main branch, not the tree.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
