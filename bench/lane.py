@@ -3,12 +3,6 @@
 
 import argparse
 import concurrent.futures
-import contextlib
-import hashlib
-import io
-import os
-import pickle
-import shutil
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -23,7 +17,7 @@ from common import (BALANCE_BITS, BALANCE_MID, CLOCK_SOURCE_OHM, CODE_SOURCE_OHM
                     MAX_STEP, NEAR_SEED, PAD_CAP, PARALLEL_RUNS, RX_PHASE_BITS, TAP_BITS, TAP_TIMING_NAMES,
                     TRIM_BITS, TRIM_MID, TX_PHASE_BITS, WORD_SOURCE_OHM, BenchError, Corner, Run, clock, code_count,
                     code_sources, corner_from_environment, cpu_minutes, deck_head, delays, drive_sources, echoed,
-                    held_lock, level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies)
+                    level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies)
 from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 
@@ -952,85 +946,6 @@ def replay_of(corner, plan, codes, words, far_bits, quiet, quiet_even, quiet_odd
     return active, silent
 
 
-# SHARED STAGES
-# The model and lane benches run the same block and model stages at a corner. The first of them to take
-# the folder's lock runs the stages and keeps what they printed and returned; the other waits for the lock
-# and reads them. The key covers the corner, the contents of both included netlists and every source that
-# the stages read, so a changed circuit or a planted fault never reads another circuit's stages.
-STAGES = ROOT / "build" / "stages"
-STAGE_SOURCES = ("bench/*.py", "bench/spiceinit/.spiceinit", "noonecho/*.py", "model/*.sv", "rtl/*.sv",
-                 "channel/package_trace.spice", "spice/*.spice")
-OWN_PATHS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-CPU_FIGURES = ("blocks_cpu_minutes", "model_cpu_minutes")
-
-
-def stage_key(corner, root=ROOT):
-    digest = hashlib.sha256()
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in OWN_PATHS:
-            digest.update(f"{name}={os.environ[name]}\n".encode())
-    digest.update(f"{corner.name} {corner.vdd!r} {corner.rate!r}\n".encode())
-    # sign-off heads each bench's copy of the cells with a comment that names the bench
-    for label, path in (("header", corner.header), ("netlist", corner.netlist)):
-        if not Path(path).is_file():
-            raise BenchError(f"the {label} {path} is missing")
-        lines = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
-        digest.update(f"{label}\n".encode() + "\n".join(lines).encode())
-    sources = sorted({path for pattern in STAGE_SOURCES for path in root.glob(pattern) if path.is_file()})
-    if not sources:
-        raise BenchError(f"no source of the stages under {root}")
-    for path in sources:
-        digest.update(f"{path.relative_to(root)}\n".encode() + path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-class Tee(io.TextIOBase):
-    def __init__(self, *streams):
-        self.streams = streams
-
-    def write(self, text):
-        for stream in self.streams:
-            stream.write(text)
-        return len(text)
-
-    def flush(self):
-        for stream in self.streams:
-            stream.flush()
-
-
-def replayed(printed):
-    """What the first bench printed, with the stages' CPU given as none spent in this bench."""
-    lines = []
-    for line in printed.splitlines():
-        name = line.split(" = ")[0]
-        lines.append(f"{name} = 0" if name in CPU_FIGURES else line)
-    return "\n".join(lines) + "\n"
-
-
-def shared_stages(corner, cache=STAGES):
-    folder = cache / f"{corner.name}-{stage_key(corner)}"
-    kept = folder / "stages.pickle"
-    with held_lock(folder):
-        if kept.is_file():
-            blocks, trained, printed = pickle.loads(kept.read_bytes())
-            print(f"lane bench: block and model stages read from {folder}, where the other bench at this corner "
-                  "ran them", file=sys.stderr)
-            sys.stdout.write(replayed(printed))
-            shutil.copytree(folder / "model", corner.folder / "model", dirs_exist_ok=True)
-            return blocks, replace(trained, params_path=corner.folder / "model" / trained.params_path.name)
-
-        printed = io.StringIO()
-        with contextlib.redirect_stdout(Tee(sys.stdout, printed)):
-            blocks = block_stage(corner)
-            trained = model_stage(corner, blocks)
-        shutil.copytree(corner.folder / "model", folder / "model", dirs_exist_ok=True,
-                        ignore=shutil.ignore_patterns("verilator"))
-        partial = folder / "stages.pickle.partial"
-        partial.write_bytes(pickle.dumps((blocks, trained, printed.getvalue())))
-        partial.rename(kept)
-        return blocks, trained
-
-
 # MAIN
 
 def main():
@@ -1051,7 +966,8 @@ def main():
     if arguments.bench == "slicer":
         slicer.main(corner)
         return
-    blocks, trained = shared_stages(corner)
+    blocks = block_stage(corner)
+    trained = model_stage(corner, blocks)
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

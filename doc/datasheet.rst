@@ -237,7 +237,7 @@ The figures are the benches' own prints of their processes' CPU time.
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
 lane: block runs, then the transistor lane (active,   tt, ss, ff                  3.4 + 8.2,
-silent, hybrid DC); the model bench shares the stages                             3.0 + 7.2,
+silent, hybrid DC)                                                                3.0 + 7.2,
                                                                                   3.3 + 8.9
 lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.2 + 0.6 + 4.9
 slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.4
