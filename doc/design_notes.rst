@@ -1468,6 +1468,31 @@ push mirror is 1.15 times the pull's (220 transistors). The loop then settles at
 ss, where the line's shortest delay is longer than the period. The steps (20.2 to 28.8 ps at most)
 and the duty error (19.0 to 32.8 ps) still miss (open limits, records 23 to 30).
 
+A fourth round, on the interpolator alone and kept in history as well, found that the 7.5 kohm hold
+from the squaring inverter pushed the mixing node towards the trip before the upper phase's legs had
+switched, so each quadrant's first codes came compressed. A restoring leg of eight units, driven from
+square through a copy of a line stage so that it turns about a quarter period after the crossing,
+took its place, the first squaring inverter went to 2 um by 6 um, and the legs' NMOS starving
+devices to 0.39 um (226 transistors, on the second round's loop). The block deck reads the duty one
+period after a code change, and for the codes whose rise lands late in its period that pulse's fall
+comes after the next change, which read up to 27 ps at tt where the steady duty is within 3 ps.
+``signoff sim -j 2 --out build/signoff/mix23_C signoff/lane.toml rx_clock --corner C``, schematic:
+
+========================== ========== =========== ========== ========== =========== ============
+Figure                     tt         tt, -40 C   ff         ss         ss, -40 C   limit
+========================== ========== =========== ========== ========== =========== ============
+largest step (with wrap)   21.5 ps    22.2 ps     25.7 ps    24.4 ps    21.3 ps     20 ps
+smallest step (with wrap)  8.8 ps     8.7 ps      5.9 ps     -59.8 ps   0.3 ps      2 ps min
+duty error                 13.3 ps    22.3 ps     14.2 ps    19.7 ps    8.6 ps      15 ps
+tap spacing error          6.4 ps     8.9 ps      5.6 ps     36.5 ps    15.3 ps     5 ps
+failures                   0          0           0          2          2           0
+========================== ========== =========== ========== ========== =========== ============
+
+The ss columns have the second round's loop, which has not settled there. Quadrant changes 31 to 32
+and 63 to 0 switch tree B between t3 and t7 and kick the lock through t3, the detector's window, and
+quadrants 0 and 2 span 258 to 266 ps against 236 to 243 ps for 1 and 3 at tt (open limits, records
+31 to 38). The third round's loop and this interpolator were not run together.
+
 The same rx_clock, with the search on the circle, the folding model and the final bursts, was tried
 against the margin with the skew present at training (open limits, "Margin with the skew present at
 training"). On the model at ff every one of the eight launches linked every lane once the tx sweep
