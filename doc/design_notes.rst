@@ -1299,8 +1299,8 @@ rx_clock keeps the clock wire's 50 ohm termination to a 10 pF MIM capacitor and 
 self-biased receiver. Behind them it now holds a delay-locked line that makes four phases a quarter
 period apart, a 6-bit phase interpolator whose 64 codes go round one period, a duty-cycle corrector and
 the matched split into ck and ckb of the RC line. The schematic is written by ``xschem/draw_rx_clock.py``
-from its device list, and the cell has 218 transistors (the ``sg13_lv`` devices in
-``build/xschem/rx_clock.spice`` after ``make netlist``), 151 more than the RC line and 68 more than the
+from its device list, and the cell has 226 transistors (the ``sg13_lv`` devices in
+``build/xschem/rx_clock.spice`` after ``make netlist``), 159 more than the RC line and 76 more than the
 150 we aimed at. The slice's count (1572 with the 178-transistor cell) was not recounted.
 
 Delay-locked line
@@ -1329,13 +1329,14 @@ Interpolator
    weight 1, 2, 4 or 8 (device multipliers) to the upper phase's buffer, and a sixteenth unit stays on
    the lower phase's, so code 16q + w sits w/16 of the way from the lower to the upper phase, and code
    63 is one step short of code 0 a period later. Each leg is a current-starved inverter whose starving
-   devices, a quarter of a line stage's for each unit, take their gates from the legs' own copy of the
-   line's bias (vbpl and vbnl, from vctrl with the same floor). The legs drive the mixing node, which
-   has 65 fF of MIM besides their drains.
+   devices, a quarter of a line stage's for each unit (the NMOS a little wider, so that a unit pulls what
+   it pushes), take their gates from the legs' own copy of the line's bias (vbpl and vbnl, from vctrl
+   with the same floor). The legs drive the mixing node, which has 65 fF of MIM besides their drains.
 
 Duty-cycle corrector
-   The mixing node drives a small inverter (square) and a second one (even) that drives the split.
-   7.5 kohm from square back to the mixing node holds the node's mean at the first inverter's trip. ck
+   The mixing node drives a small inverter (square) and a second one (even) that drives the split. A
+   restoring leg of eight units, driven from square through a copy of a line stage, holds the node's
+   mean at the first inverter's trip (see Restoring leg). ck
    and ckb are each averaged by two 10 kohm, 200 fF sections, and a transconductor drives their
    difference into a 1 pF MIM (vduty). vduty drives a weak inverter (1 um and 2 um by 1 um) into the
    mixing node, which moves the node's mean against the trip and so both crossings.
@@ -1671,3 +1672,94 @@ Even tap loads
    17.0 ps at ff, the tap spacing is 3.1 and 3.7 ps, the duty error 15.5 and 19.4 ps, and there is no
    failure; at ss the lock sits 147.9 ps off and still moves, so the steps run from -13.3 to 26.8 ps,
    the spacing is 47.5 ps and there are 2 failures.
+
+Duty read across a code change
+   The block deck holds each code two periods and reads the duty on the first ck rise one period after
+   the change. For codes whose rise lands late in its period (codes 0 to 4 and 63 at tt) the fall of
+   that pulse comes after the next code change. The mixing node still holds the previous code's peak
+   in that half period, so the fall moves by about 1.4 steps, not one, and these codes read the steady
+   duty plus 17 to 27 ps (hand deck of attempt 20's circuit at tt, codes 0 to 19 held three periods:
+   steady duty -3 to +1 ps at codes 0 to 4, read +17 to +27 ps). The duty error that sign-off reports
+   at tt is therefore mostly the first pulse after a code change. A deck that holds each code three
+   periods and reads the middle one would give the steady figure; the block deck was not changed.
+
+Restoring leg
+   The 7.5 kohm from square held the node's mean, but its current (about 80 uA, a third of the legs')
+   turned at the crossing and pushed the node towards the trip while the legs still mixed. The crossing
+   of code 16 q then came about 95 ps before the upper phase's legs switched, the first codes of a
+   quadrant were compressed and the middle ones stretched (open limits, attempt 23). A weaker resistor
+   bows less but leaves more of a code change's charge at the read.
+
+   A current that turns a quarter period after the crossing adds the same charge to every code's half
+   period and bends nothing. The restoring leg (eight unit legs on vbpl and vbnl) is driven from square
+   through a copy of a line stage on the same bias, so it turns the squarer's delay plus about an eighth
+   of a period after the crossing at every corner and rate. Its mean current holds the node's mean at
+   the first inverter's trip, as the resistor did, and it clears a code change's charge within about a
+   period. With no resistor to drive, the first squaring inverter is 2 um by 6 um; at 3 um by 9 um its
+   Miller current reached 120 uA against the legs' 224 uA (hand deck at ff with current sensors). The
+   leg NMOS starving devices are 0.39 um, so that a unit pulls what it pushes (12.1 against 14.4 uA at
+   tt before). The restoring leg and the stage add eight transistors, 226 in all.
+
+   The gate chain's own delay is not a quarter period: a leg from ck or from a later node than square
+   turned too late at slow and cold (steps up to 34 ps there), and 6 or 13 fF on the stage's output
+   moved the bow to the first codes. Some bow is left (21.5 ps at tt, 25.7 ps at ff), and part of tt's
+   comes from the tap spacing: quadrants 0 and 2 span 258 to 266 ps and 1 and 3 236 to 243 ps (hand
+   deck at tt).
+
+   ``signoff sim -j 2 --out build/signoff/mix23_C signoff/lane.toml rx_clock --corner C``, schematic:
+
+   ========================= ========= ========= ======== ========== ========= ==========
+   Figure                    tt        tt, -40 C ff       ss         ss, -40 C limit
+   ========================= ========= ========= ======== ========== ========= ==========
+   phase range               989.2 ps  987.9 ps  992.8 ps 1059.8 ps  999.7 ps  650 ps min
+   largest step (with wrap)  21.5 ps   22.2 ps   25.7 ps  24.4 ps    21.3 ps   20 ps
+   smallest step (with wrap) 8.8 ps    8.7 ps    5.9 ps   -59.8 ps   0.3 ps    2 ps min
+   wrap step                 10.8 ps   12.1 ps   7.2 ps   -59.8 ps   0.3 ps    -
+   duty error                13.3 ps   22.3 ps   14.2 ps  19.7 ps    8.6 ps    15 ps
+   worst duty code           24        63        56       4          60        -
+   ck to ckb skew            2.6 ps    3.3 ps    1.9 ps   2.5 ps     4.7 ps    15 ps
+   tap spacing error         6.4 ps    8.9 ps    5.6 ps   36.5 ps    15.3 ps   5 ps
+   lock error, its last move 18.7, 0.0 25.3, 0.3 6.9, 0.1 13.3, 12.2 24.3, 4.6 -
+   failures                  0         0         0        2          2         0
+   power                     1.86 mW   1.83 mW   2.21 mW  1.70 mW    1.67 mW   -
+   ========================= ========= ========= ======== ========== ========= ==========
+
+   The invocations took 119 CPU s at tt, 118 s at ff and 113 s at ss (two runs each). The duty row is
+   met at tt and ff and the largest step at slow and cold fell from 23.0 to 21.3 ps; the largest step
+   at tt rose from 20.3 to 21.5 ps. At ss the loop moves vctrl from 0.81 to 0.69 V during the sweep, the
+   restoring leg's current and delay move with it, and the duty loop trails by 10 to 20 ps, so the duty
+   there reads 19.7 ps where attempt 20's circuit read 13.9 ps; with a 200 ns lock in a hand deck the
+   duty at ss is 13.9 ps (attempt 20's circuit 8.9 ps) and the steps run 5.5 to 24.7 ps. At slow and
+   cold the ck edge moved by 3.6 ps in the last 10 ns with the lock, a second failure there.
+
+   At 1.25 GHz (``signoff sim -j 1 --out build/signoff/mix23_2g5_C signoff/lane.toml rx_clock_2g5
+   --corner C``, 57, 70 and 49 CPU s):
+
+   ========================= ======== ======== ========== =====
+   Figure                    tt       ff       ss         limit
+   ========================= ======== ======== ========== =====
+   phase range               790.8 ps 792.7 ps 810.6 ps   -
+   largest step (with wrap)  17.1 ps  19.0 ps  34.7 ps    20 ps
+   smallest step (with wrap) 5.5 ps   5.4 ps   -24.2 ps   -
+   duty error                15.0 ps  16.6 ps  30.0 ps    -
+   tap spacing error         3.1 ps   3.7 ps   47.5 ps    5 ps
+   lock error, its last move 8.8, 0.0 7.5, 0.0 147.8, 6.6 -
+   failures                  0        0        2          0
+   ========================= ======== ======== ========== =====
+
+Quadrant changes on tree B
+   At codes 31 to 32 and 63 to 0 phase5 moves tree B and its spare between t3 and t7. The input of the
+   tree's or the spare's buffer is then charged from t3, the detector's window, and vctrl takes a step
+   of about 4 mV that rings for about 10 ns (hand deck at ff): the tap spacing reads -5.5, -1.5 and
+   -3.6 ps at codes 32 to 34 where it is -2.8 ps elsewhere, and the steps there are 6 ps at 31 to 32
+   and 26 ps at 33 to 34. A stronger phase5 complement and MIM on tree A's selects did not change it.
+   The detector needs a window tap that no tree switches. Not fixed.
+
+Failures met with the restoring leg
+   * Equal select loads: MIM on the lighter selects made the four legs switch within 3 ps of each other
+     but 170 ps after a change, with both pass gates of a leg half on meanwhile; steps reached 42 ps at
+     slow and cold. Taken back.
+   * Two inverters on each code bit and on phase4 (228 transistors): the quadrant change's exclusive-or
+     glitch reached the legs and read code 16 about 10 ps late. Taken back.
+   * A current sensor deck with .ic on the mixing node and the node moved behind the sensors: KLU could
+     not place the .ic and the run stopped. The sensors' deck sets the .ic on the MIM's side.

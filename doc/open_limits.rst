@@ -820,9 +820,109 @@ delay-locked line, the interpolator and the duty-cycle corrector are described i
     2 failures). ff and ss were stopped unfinished. Taken back; the window stays. That the window is
     where the ss offset comes from is suggested by the hand decks and not shown.
 
+23. Interpolator: the mixing node of attempt 20 at codes 0 to 19, each held three periods (hand deck at tt,
+    ``python3 build/hand/deck.py base_tt --codes 0:19 --hold 3``, lock and start as the block deck; the
+    hand decks live in ``build/hand`` and are not committed). The rising crossing of the node at code 0
+    comes 147 ps after the lower phase's buffer edge and about 95 ps before the upper one's, because the
+    7.5 kohm current (about 80 uA against the legs' 16 units of 14 uA) turns at the crossing and pushes
+    the node towards the trip while the legs still mix. The node's own crossing therefore moves by 4,
+    6, 8 and 13 ps for codes 1 to 4 and by 25 to 38 ps for codes 6 to 8, at a slope that falls from 2.4
+    to 0.9 mV/ps; the squaring chain's delay (mix to square 75 to 100 ps, square to ck 200 to 217 ps)
+    follows the slope and smooths this into ck steps of 12 to 20 ps. The duty of a period inside one
+    code moves from -0.2 ps at code 0 to -10 ps at code 8 and back to 0 at code 15. The block deck reads
+    the duty on the first rise one period after a code change, and for the codes whose rise lands late
+    in its period (codes 0 to 4 and 63 at tt) that pulse's fall comes after the next code change. That
+    fall moves by about 1.4 steps, as the node still holds the previous code's peak, so these codes read
+    +17 to +27 ps where their steady duty is -3 to +1 ps; 27.1 ps at code 3 in sign-off is such a read.
+    At ff the same codes read 6 to 13 ps, as their steady duty there is -2 to -8 ps.
+24. Interpolator: other holding resistors and a linear hold (hand decks on sign-off's schedule, codes 0 to
+    63 and back to 0 two periods each, ``python3 build/hand/full.py VARIANT tt,ff,sscold``, each on a copy
+    of the netlist with the change; sscold is ss at -40 C):
+
+    =========================================== ================= ================= ===============
+    Hold                                        tt steps, duty    ff steps, duty    ss, -40 C steps
+    =========================================== ================= ================= ===============
+    7.5 kohm from square (attempt 20)           8.4 to 20.3, 27.1 5.9 to 26.0, 14.1 0.8 to 23.0
+    10 kohm from square                         7.0 to 20.9, 25.0 5.2 to 25.7, 15.2 -1.0 to 25.4
+    12 kohm from square                         5.3 to 20.8, 21.6 5.3 to 27.2, 16.5 -2.2 to 27.6
+    15 kohm from square, 15 kohm to a trip copy 4.7 to 21.4, 21.4 4.5 to 26.3, 16.4 -0.2 to 26.7
+    =========================================== ================= ================= ===============
+
+    The trip copy was a shorted inverter of 0.3 um by 0.9 um with 100 fF. With 15 kohm from square the
+    bow inside quadrant 0 flattens (15.6 to 19.5 ps at ff, codes 0 to 19 held three periods), but the
+    reads one period after a change are off by up to 4 ps at tt and 8.7 ps at slow and cold (code 8,
+    30.0 ps step), since a weaker hold leaves more of a code change's charge on the node. That charge
+    comes from legs that switch apart: from code 15 to 0 the four legs' inputs switch 70, 86, 117 and
+    169 ps after the change at tt and 127 to 246 ps at slow and cold, as each select node carries its
+    weight's gates behind equal pass gates. 20 and 30 kohm to the trip copy alone left the duty wandering
+    by up to 24 ps from code to code at tt.
+25. Interpolator: select timing (hand decks). Select pass gates and complements scaled with the weight
+    read code 16 20.4 ps late at tt (three-period holds), as phase4 then carries three times the gates
+    and the exclusive-or's glitch at a quadrant change passes to the legs. MIM on the lighter selects,
+    so that all four carry bit 3's load, made the legs switch within 3 ps of each other but 170 ps after
+    the change (tt): steps 8.1 to 20.9 ps and duty 36.0 ps at tt, 5.6 to 26.3 ps at ff, -8.1 to 42.5 ps
+    at slow and cold. Two inverters on each code bit and on phase4 ahead of the exclusive-or gates (228
+    transistors) read code 16 about 10 ps late: 2.0 to 26.2 ps at tt, 6.2 to 26.9 ps at ff. Taken back.
+26. Interpolator: slower leg inputs (hand decks, sign-off's schedule). The tree buffers at half width
+    (1.5 um by 2.2 um, spares alike): steps 8.3 to 19.0 ps with duty 22.1 ps at tt, 9.6 to 23.3 ps with
+    35.4 ps at ff; at a third: 5.7 to 20.6 ps with 31.1 ps at tt and 10.1 to 23.8 ps with 43.0 ps at ff,
+    as the buffers' delay then follows their number of legs. Leg pass gates at 0.15 um by 0.26 um: 8.5 to
+    20.5 ps at tt and 5.7 to 26.5 ps at ff, no change. A fit of non-binary weights to attempt 20's curves
+    at tt, ff and slow and cold (interpolating each quadrant's delay against its weight; not simulated)
+    found no set with a largest step under 25.4 ps, as the bow moves with the corner.
+27. Interpolator: leg NMOS starving devices at 0.39 um in place of 0.325 um, so that a unit pulls what it
+    pushes at mid-supply (12.1 against 14.4 uA at tt before; DC sweep of one leg): hand decks give 8.4 to
+    20.3 ps with duty 26.7 ps at tt, 5.9 to 25.8 ps with 14.2 ps at ff and 4.3 to 22.3 ps with 11.4 ps at
+    slow and cold (0.8 to 23.0 ps before).
+28. Interpolator: a hold that turns about a quarter period after the crossing, so that it no longer pushes
+    the node while the legs mix (hand decks). 7.5 kohm from ckb in place of square: 8.2 to 20.8 ps with
+    duty 22.1 ps at tt, 5.9 to 25.5 ps with 15.1 ps at ff, -1.4 to 22.8 ps with 9.2 ps at slow and cold.
+    A restoring leg of six unit legs driven by a delayed copy of the node (ck, even or passed) in place
+    of the resistor, with 130 fF on the node: inside quadrant 0 the steps ran 12.2 to 18.4 ps at ff, but
+    over the sweep the leg from passed gave 3.3 to 20.8 ps at tt, 4.8 to 27.6 ps at ff and -6.6 to 34.0 ps
+    at slow and cold, where the gate chain's delay reaches almost half a period. A deck with current
+    sensors in the node's branches (ff, leg from ck, 65 fF) showed the first squaring inverter's gate
+    current at up to 120 uA against the legs' 224 uA, and the node swinging from 0.15 to 1.18 V, where the
+    legs lose their current near the rails.
+29. Interpolator: the restoring leg behind a copy of a line stage on the legs' bias, driven by square, so
+    that it turns the squarer's delay plus about an eighth of a period after the crossing; no holding
+    resistor; legs as in 27 (hand decks, sign-off's schedule):
+
+    ====================================== ================= ================= ===============
+    Restoring leg, first squaring inverter tt steps, duty    ff steps, duty    ss, -40 C steps
+    ====================================== ================= ================= ===============
+    6 units, 3 um by 9 um                  7.7 to 19.9, 18.7 5.5 to 26.0, 14.9 -0.1 to 21.7
+    8 units, 3 um by 9 um                  9.6 to 20.5, 20.5 5.5 to 25.5, 13.5 1.6 to 20.2
+    10 units, 3 um by 9 um                 8.8 to 22.4, 17.0 3.8 to 27.0, 15.0 2.7 to 20.9
+    8 units, 2 um by 6 um (committed)      8.8 to 21.5, 13.4 5.9 to 25.7, 14.2 0.3 to 21.3
+    8 units, 1.5 um by 4.5 um              8.3 to 22.1, 14.2 4.4 to 27.2, 14.8 -
+    6 units, 3 um by 9 um, 85 fF node      -                 6.2 to 27.4, 17.0 -3.5 to 24.9
+    ====================================== ================= ================= ===============
+
+    6 fF and 13 fF on the delayed copy moved the bow to codes 1 to 4 at tt and gave 30.5 and 33.6 ps at
+    ff (code 34). Sign-off of the committed circuit (``signoff sim -j 2 --out build/signoff/mix23_C
+    signoff/lane.toml rx_clock --corner C`` and ``signoff sim -j 1 --out build/signoff/mix23_2g5_C
+    signoff/lane.toml rx_clock_2g5 --corner C``, 226 transistors; the design notes give the table): at
+    tt steps 8.8 to 21.5 ps, duty 13.3 ps at code 24, skew 2.6 ps, no failure; at tt and -40 C 8.7 to
+    22.2 ps, duty 22.3 ps at code 63; at ff 5.9 to 25.7 ps, duty 14.2 ps; at ss -59.8 (the wrap) to
+    24.4 ps, duty 19.7 ps, 2 failures; at ss and -40 C 0.3 to 21.3 ps, duty 8.6 ps, 2 failures (the lock
+    moving by 4.6 ps and the ck edge by 3.6 ps); at 1.25 GHz 5.5 to 17.1 ps at tt and 5.4 to 19.0 ps at
+    ff, no failure, and at ss 34.7 ps with the lock 147.8 ps off and moving. The duty row is now met at
+    tt and ff. At ss the loop moves vctrl from 0.81 to 0.69 V during the sweep, the restoring leg's
+    current and delay move with it, and the duty loop trails by 10 to 20 ps; a hand deck at ss locking
+    for 200 ns (vctrl flat by 170 ns) reads steps of 5.5 to 24.7 ps and duty 13.9 ps (attempt 20's
+    circuit in the same deck: 2.1 to 23.9 ps and 8.9 ps).
+30. Interpolator: the small steps at codes 31 to 32 and 63 to 0 (6 ps at ff, 0.3 ps at slow and cold). At
+    these changes phase5 moves tree B and its spare between t3 and t7; the spare's or tree's buffer input
+    is charged from t3, the detector's window, and vctrl takes a step of 4 mV that rings for about 10 ns
+    (hand deck at ff, codes 24 to 40 held three periods): the tap spacing reads -5.5, -1.5 and -3.6 ps at
+    codes 32 to 34 where it is -2.8 ps elsewhere, and codes 33 to 36 read 2 to 6 ps off. Without the
+    spare B pass gates (a diagnostic only) code 32 read 21 ps late instead; a stronger phase5 complement
+    and 10 fF on tree A's selects changed nothing. The detector needs a window tap that no tree switches.
+
 Not yet tried: the cause of the detector's offset at ss, where the loop moves its lock error at about
 2 ps a period almost whatever the error's sign (a pump current trace at ss is the next step), and a
-lock deck long enough for ss once the offset is gone; the bow of the steps inside a quadrant (12 to
-20 ps at tt against the ideal 15.6 ps in a hand copy of attempt 18's deck, 26 ps at ff in attempt 20); the duty's move with the weight inside a quadrant
-(27 ps at tt), for example a duty loop fast enough to follow a code or a trip that follows the mixing
-node's swing; and a smaller cell (218 transistors against about 150).
+lock deck long enough for ss once the offset is gone; the bow that is left inside a quadrant (21.5 ps at tt, 25.7 ps at ff,
+with the restoring leg's delay off a quarter period by the squarer's share), a window tap for the
+detector that no tree switches (attempt 30), a duty read that does not span the next code change
+(attempt 23), and a smaller cell (226 transistors against about 150).
