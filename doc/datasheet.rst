@@ -135,7 +135,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit c62a483 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit 3ee8332 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -228,26 +228,28 @@ TX side comes from the ``tx_path`` deck, whose loads are that deck's own.
 Simulation cost
 ---------------
 
-CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores beside a
-two-core design run of rx_clock outside CI. The whole ``bash .ci/run`` took 99.2 CPU minutes (user
-5884 s and system 66 s; ``time make check`` 99.0), 19.0 minutes on 8 cores, against the plan's 200.
-The figures are the benches' own prints of their processes' CPU time.
+CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
+``bash .ci/run`` took 100.5 CPU minutes (user 5958 s and system 69 s; ``time make check`` 100.3),
+18.2 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
+processes' CPU time. The model and lane benches each run their own block and model stages.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, then the transistor lane (active,   tt, ss, ff                  3.4 + 8.2,
-silent, hybrid DC)                                                                3.0 + 7.2,
-                                                                                  3.3 + 8.9
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.2 + 0.6 + 4.9
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.4
-flow: stock OpenROAD flow to global routing           once, one thread            5.5
-logic bench: builds and 16 cases                      once                        2.1 + 0.8
-faults: steering swap (model at tt), driver leg, trim once each                   3.6 (wall)
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 8.5,
+(active, silent, hybrid DC)                                                       2.6 + 0.7 + 7.5,
+                                                                                  3.0 + 0.1 + 9.3
+model: block runs and the model's five trainings      tt, ss, ff                  3.0 + 0.1,
+                                                                                  2.6 + 0.1,
+                                                                                  2.9 + 0.1
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.8 + 0.1 + 5.2
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.5
+flow: stock OpenROAD flow to global routing           once, one thread            5.7
+logic bench: builds and 16 cases                      once                        2.0 + 0.9
 ===================================================== =========================== ================
 
-The block decks, the driver bench and the tests make up the rest. The transistor lane costs 3.3 to
-3.8 CPU s a simulated ns.
+The block decks, the driver bench, the fault campaign (200 s of sign-off's time) and the tests make
+up the rest. The transistor lane costs 3.5 to 4.0 CPU s a simulated ns.
 
 Plots
 -----
