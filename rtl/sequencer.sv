@@ -39,9 +39,6 @@ module sequencer
   // TIME-OUTS IN WORDS
   localparam int STEP_LIMIT     = 2048;
   localparam int WAIT_LIMIT     = 4096;
-  // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
-  // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, two
-  // quiet checks, and the gap and final burst after them.
   localparam int CLOCK_WINDOW   = 64;
   // Our own PRBS is still locked for a few words after we stop sending.
   localparam int OWN_BLIND      = SETTLE_WORDS + 8;
@@ -55,6 +52,9 @@ module sequencer
   localparam int LOSS_WORDS      = 384;
   localparam int FINAL_GAP_WORDS = 512;
   localparam int RESTART_WORDS   = 768;
+  // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
+  // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, two
+  // quiet checks, and the gap and final burst after them.
   localparam int FINISH_LIMIT    = 3 * STEP_LIMIT + 2 * QUIET_WORDS + FINAL_GAP_WORDS + BURST_WORDS;
 
   logic             far_lock, own_lock, any_lock;
@@ -65,7 +65,7 @@ module sequencer
   logic [2:0]       bursts;
   logic [6:0]       edges;
   logic [3:0]       last_seen, seen_step;
-  logic             entered, appeared, stopped, second_pass, recentre;
+  logic             entered, appeared, stopped, recentre;
   logic [4:0]       next;
   logic [3:0]       next_cause;
   logic [LANES-1:0] pending, waiting, need_last;
@@ -126,7 +126,7 @@ module sequencer
           next       = STATE_RETRY;
           next_cause = CAUSE_TRIM_RANGE;
         end else if (any_lock) next = STATE_QUIET;
-        else if (trim_done) next = second_pass ? STATE_ALIGN : role ? STATE_WAIT_BURST : STATE_BURST;
+        else if (trim_done) next = recentre ? STATE_ALIGN : role ? STATE_WAIT_BURST : STATE_BURST;
 
       STATE_BURST:
         if (timer == 13'(BURST_WORDS - 1)) next = STATE_LISTEN;
@@ -211,7 +211,8 @@ module sequencer
           next_cause = CAUSE_ECHO_RANGE;
         end else if (echo_done) next = role || !recentre ? STATE_FINAL_GAP : STATE_PAUSE;
 
-      // The second end waits for the first end to go quiet before it leaves the lane.
+      // The first end stays quiet after its last echo adaptation, so that the second end sees it stop
+      // before both leave the lane.
       STATE_PAUSE:
         if (timer == 13'(PAUSE_WORDS - 1)) begin
           next      = STATE_SELECT;
@@ -259,7 +260,6 @@ module sequencer
       last_seen   <= '0;
       appeared    <= 1'b0;
       stopped     <= 1'b0;
-      second_pass <= 1'b0;
       recentre    <= 1'b0;
     end else begin
       state     <= next;
@@ -320,9 +320,7 @@ module sequencer
       if (next != state) stopped <= 1'b0;
       else if (appeared && quiet_count == 11'(LOSS_WORDS)) stopped <= 1'b1;
 
-      if (next == STATE_CAL)                                      second_pass <= 1'b0;
-      else if (state == STATE_FAR_STOP && next == STATE_QUIET) second_pass <= 1'b1;
-
+      // set from the centring on the far end's final burst to the end of the attempt
       if (next == STATE_CAL)                                                           recentre <= 1'b0;
       else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && next == STATE_PHASE_RX) recentre <= 1'b1;
     end
@@ -338,7 +336,7 @@ module sequencer
 
   // The second pass of the quiet check and trim keeps the trained receive phase. After the far end's
   // gap its final burst may land anywhere against our trained code, so the listening codes take over.
-  assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !second_pass) || state == STATE_LISTEN
+  assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !recentre) || state == STATE_LISTEN
                 || state == STATE_WAIT_BURST || ((state == STATE_WAIT_FIRST || (state == STATE_HANDOVER && !role)) && stopped);
 
   assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO
