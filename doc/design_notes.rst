@@ -1545,6 +1545,18 @@ Final bursts
    19), and the margin after training stays at 24.1, 44.4 and 5.1 mV (both ends) at tt, ss and ff. Both
    ends' bundles of 8 lanes train in 906 us in the logic bench's nominal case, against 815 us before.
 
+Failures met on the final bursts
+   * The first end went straight from its last echo adaptation to the next lane. On the last lane it
+     entered the link and sent on that lane at once, so the second end never saw it go quiet and
+     timed out (lane 7, cause 9, model at tt with the clock from each end's source). Earlier, with the
+     second end leaving the lane after its own final burst, the second end entered the link while the
+     first end still adapted its echo on the last lane, and the model asserted that codes moved while
+     both ends sent. The first end now pauses 128 words after its last adaptation, and the second
+     end leaves the lane once the first has been quiet for 64 words.
+   * A second end that moved its tx code only half way to its sweep's centre shared the distance from
+     edge to sample between the ends, but cost the margin at ss where nothing couples them (open
+     limits, attempt 2 of the clock from each end's source). Taken back.
+
 Time from our edge to our sample
    With both ends' rx phases centred on the far data, the two ends' times from their own pad edge to
    their sampling instant add up to twice the time from the far data's launch to the far pulse's

@@ -544,9 +544,8 @@ the project and passes.
      - Logic bench at eight launch phases; the model bench's eight launches
        (``model_launch_training``, ``launch_margin``); rx_phase_step with the wrap,
        sampling_centre, model_sampling_centre and margin at every corner.
-     - open: the interpolator does not yet meet its block rows (largest step 41.1 ps at tt and 93.7
-       ps at ff, steps backwards at the quadrant changes, the loop ringing at ff and unsettled at ss),
-       so the project keeps the RC line; the search on the circle, the folding model, the edge-aligned launch and both
+     - open: the interpolator does not yet meet its block rows (largest step 21.5 ps at tt and 25.7
+       ps at ff with a settled loop, open limits records 23 to 38), so the project keeps the RC line; the search on the circle, the folding model, the edge-aligned launch and both
        eight-launch benches are built and wait for it (design notes, Interpolator held back)
    * - U2
      - The tx sweep lands on code 31 when every code falls in one run of one echo sign, which put our
@@ -563,9 +562,9 @@ the project and passes.
      - breaks the rx step row
      - Quadrature from a quarter-period delay-locked line.
      - rx_phase_step with the wrap; rx_iq_spacing (5 ps) at 1 GHz and 1.25 GHz.
-     - open: the delay-locked line locks within 0.3 ps at tt, but its 0 and 90 degree taps lie 7.9,
-       22.8 and 36.1 ps from a quarter period at tt, ff and ss, and at ss it is still 22 ps from lock
-       after 80 ns (held back with U1)
+     - open: the delay-locked line now settles at every corner, and its 0 and 90 degree taps lie 4.5,
+       5.2 and 4.5 ps from a quarter period at tt, ff and ss (29.7 ps at 1.25 GHz and ss, where the
+       line's shortest delay exceeds the period); held back with U1
    * - V4
      - On the circle of 64 codes both slicers pass in two runs one UI apart, and a table wrapped
        modulo a clock period puts the main cursor one UI off for about half the launches.
