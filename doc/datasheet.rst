@@ -135,7 +135,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit 3ee8332 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit e259995 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -229,27 +229,27 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 100.5 CPU minutes (user 5958 s and system 69 s; ``time make check`` 100.3),
-18.2 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
+``bash .ci/run`` took 100.1 CPU minutes (user 5934 s and system 70 s; ``time make check`` 99.9),
+18.0 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
 processes' CPU time. The model and lane benches each run their own block and model stages.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 8.5,
-(active, silent, hybrid DC)                                                       2.6 + 0.7 + 7.5,
-                                                                                  3.0 + 0.1 + 9.3
-model: block runs and the model's five trainings      tt, ss, ff                  3.0 + 0.1,
-                                                                                  2.6 + 0.1,
-                                                                                  2.9 + 0.1
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.8 + 0.1 + 5.2
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.5
-flow: stock OpenROAD flow to global routing           once, one thread            5.7
-logic bench: builds and 16 cases                      once                        2.0 + 0.9
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.2 + 0.1 + 8.3,
+(active, silent, hybrid DC)                                                       2.8 + 0.6 + 7.3,
+                                                                                  3.1 + 0.1 + 9.0
+model: block runs and the model's five trainings      tt, ss, ff                  3.4 + 0.1,
+                                                                                  2.9 + 0.1,
+                                                                                  3.2 + 0.1
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.0 + 0.1 + 5.1
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.9
+flow: stock OpenROAD flow to global routing           once, one thread            5.3
+logic bench: builds and 16 cases                      once                        2.2 + 0.8
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign (200 s of sign-off's time) and the tests make
-up the rest. The transistor lane costs 3.5 to 4.0 CPU s a simulated ns.
+up the rest. The transistor lane costs 3.4 to 3.8 CPU s a simulated ns.
 
 Plots
 -----

@@ -498,7 +498,7 @@ against the plan's budgets and the specification's channel.
        the largest shares. With the retuned tx_clock and its UI width row, the run of commit 51ead61
        took 196.1 CPU minutes (``time make check`` 194.9, 39.5 minutes on 8 cores beside a two-core
        design run). The model and lane benches no longer share their stages, and the run of commit
-       3ee8332 took 100.5 CPU minutes (``time make check`` 100.3, 18.2 minutes on 8 cores); the same
+       e259995 took 100.1 CPU minutes (``time make check`` 99.9, 18.0 minutes on 8 cores); the same
        benches' prints are about half those of the run of commit 51ead61, which was not traced
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
