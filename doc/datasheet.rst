@@ -112,11 +112,11 @@ tried again once the rest is trained. Only the enable bit or the lane's hold bit
 Each end forwards the clock from its own clock source (the source of its ck0_in to ck3_in), since the
 slice has no clock output and tx_clock delays only the lane's own data, so a far lane's tx phase code
 moves the far data against our sampling clock. The final bursts let each end centre on the far data
-at the far end's final code. On the model with this arrangement every lane links at tt and ss and 3
-lanes of 8 do not at ff, and the margin is 19.96 mV at tt and below zero at ss and ff (model bench of
-the commit that brought the final bursts in): the two ends' times from their own edge to their sample
-add up to a time that the path delays set, and at ss one end samples about 125 ps before its own
-next edge.
+at the far end's final code. The phase of one end's clock source against the other's is not fixed.
+With each end's own clock source the training fails the margin row at tt, ss and ff for some such
+phase, and at some such phases lanes do not link. The model bench's training in this arrangement
+places the two ends' own edges as no phase of their clock sources does, and its figures (Results)
+hold for that placement alone.
 
 ===== ================== ========================================================================
 Cause Name               Meaning
@@ -146,8 +146,10 @@ Every bench launches the forwarded clock at one phase, chosen on the model: at t
 behind 50 ohm) its edges lead the far data's edges by 62.4 ps at every corner. The trained codes, the
 sampling instants and the lanes linked are figures at that launch. The margin is the worst lane of
 both ends over three trainings on the model: at that launch with the sampling instant shifted by -30,
-0 and +30 ps after training, and trained afresh with the forwarded clock 30 ps early and 30 ps late. A
-fourth training has each end forward the clock from its own clock source.
+0 and +30 ps after training, and trained afresh with the forwarded clock 30 ps early and 30 ps late.
+In those three trainings the far data keeps its phase against the forwarded clock whatever the far tx
+code, which is not the slice's arrangement. A fourth training has each end forward the clock from its
+own clock source, for one placement of the two ends that no phase of their clock sources gives.
 
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
@@ -160,9 +162,21 @@ Model eye against the transistor eye                    3.0 %          3.6 %    
 Model's silent replay against the lane's silent echo    28.7 %         47.6 %         14.5 %         20 %               model, extracted, CI
 Canceller converged, worst lane of end A                9904 UI        13490 UI       10350 UI       20,000 UI max      model, CI
 Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        44.4 mV        -41.2 mV       20 mV min          model estimate, CI
+                                                                                                                        far data fixed against the
+                                                                                                                        forwarded clock (not the
+                                                                                                                        slice's arrangement)
 Lanes not linked, trained with the clock 30 ps off      0              0              3              0                  model, CI
+                                                                                                                        far data fixed, as above
 Clock from each end's source: lanes not linked          0              0              3              0                  model, CI
+                                                                                                                        one placement, as below
 Clock from each end's source: margin at 1e-12           19.96 mV       -179.5 mV      -11.5 mV       20 mV min          model estimate, CI
+                                                                                                                        one placement of the two
+                                                                                                                        ends, which no phase of
+                                                                                                                        their clock sources gives;
+                                                                                                                        some phase fails the margin
+                                                                                                                        row at tt, ss and ff, and
+                                                                                                                        at some phases lanes do
+                                                                                                                        not link
 Sampling instant against the far eye's centre           +31.25 ps      -18.75 ps      -62.5 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
 Our pad edge to the next sampling instant               238 ps         236 ps         175 ps         200 ps min         extracted, CI
@@ -188,7 +202,9 @@ Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.2
 ======================================================= ============== ============== ============== ================== =======================
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
-the project's own; the others are the specification's. The rows that are not met (the margin at ff,
+the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, at tt, ss and
+ff for some phase of the two ends' clock sources, and at ff with the far data fixed against the
+forwarded clock,
 the lanes trained with the clock 30 ps off at ff, both rows of the clock from each end's source, the
 sampling instant on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt
 and ss, hybrid DC at tt and ff, the tap edge's offset at ff, the slicer decision at tt and ss, the rx

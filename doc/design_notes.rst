@@ -1557,11 +1557,11 @@ Failures met on the final bursts
      edge to sample between the ends, but cost the margin at ss where nothing couples them (open
      limits, attempt 2 of the clock from each end's source). Taken back.
 
-Time from our edge to our sample
-   With both ends' rx phases centred on the far data, the two ends' times from their own pad edge to
-   their sampling instant add up to twice the time from the far data's launch to the far pulse's
-   centre less the forwarded clock's path, modulo one UI, whatever the tx codes. Only the path delays
-   set that sum. The TX path moves by about +213 and -146 ps at ss and ff against rx_clock's +82 and
-   -65 ps, so the sum moves by about 260 ps over the corners, and the two ends cannot both sample half
-   a UI from their own edges. The second end's tx sweep puts its own edge half a UI from its sample,
-   and the first end's sample then moves by the second end's tx move when it centres again.
+Time from our edge to our sample (reading withdrawn)
+   A sum of the two ends' times from their own pad edge to their sampling instant that the path
+   delays alone set, moving by about 260 ps over the corners, was read from the model's clock-source
+   case and taken for the slice's. That case places each end's own edge at the middle code's delay
+   after the far end's launch for both ends at once, which no phase of the two ends' clock sources
+   gives, and the slice has no such term. The reading, and with it the call for a TX path that tracks
+   the rx clock path, is withdrawn. The phase of one end's clock source against the other's is not
+   fixed, and the training fails the margin row at tt, ss and ff for some such phase.

@@ -594,4 +594,4 @@ the project and passes.
      - breaks training
      - Final bursts and a second rx centring.
      - Model bench clock-source training (model_source_training, source_margin).
-     - open: links at tt and ss
+     - open: its one placement of the two ends is not one that a phase of the clock sources gives

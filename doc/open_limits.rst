@@ -974,10 +974,12 @@ the training as it was (``signoff sim signoff/lane.toml model --corner C`` on co
    to 23.2, 9.2 and -1.6 mV, since the second end's edge then moves off half a UI for nothing. Taken
    back.
 
-What is left: the sum of the two ends' edge-to-sample times follows the TX path's delay against the
-rx clock path's, which move apart by about 260 ps over the corners. A TX path that tracks the rx
-clock path over the corners would hold the sum, and with it both ends half a UI from their edges. At
-ff the rx range is the margin row's limit as well.
+What is left: the figures of attempts 1 and 2 come from the model's clock-source case, which places
+the two ends' own edges as no phase of their clock sources gives. The reading drawn from them, a sum
+of the two ends' edge-to-sample times set by the path delays alone, is withdrawn. The phase of one
+end's clock source against the other's is not fixed, and the training fails the margin row at tt, ss
+and ff for some such phase, and at some such phases lanes do not link. At ff the rx range is the
+margin row's limit as well.
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------

@@ -44,8 +44,14 @@ behind 50 ohm) the forwarded clock's edges lead the far data's edges by 62.4 ps 
 trained codes and the rows of the sampling instant and the lanes linked are figures at that launch.
 The margin row takes the worst lane of both ends over three trainings on the model: at that launch
 with the sampling instant shifted by -30, 0 and +30 ps after training, and trained afresh with the
-forwarded clock 30 ps early and 30 ps late. A fourth training has each end forward the clock from its
-own clock source, as the slice requires, so that a far lane's tx code moves the far data.
+forwarded clock 30 ps early and 30 ps late. In these three trainings the far data keeps its phase
+against the forwarded clock whatever the far tx code, which is not the slice's arrangement, so the
+specification's margin row is not met in the slice's arrangement. A fourth training has each end
+forward the clock from its own clock source, as the slice requires, so that a far lane's tx code moves
+the far data. The phase of one end's clock source against the other's is not fixed, and with each
+end's own clock source the training fails the margin row at tt, ss and ff for some such phase, and at
+some such phases lanes do not link; that training's figures below are for one placement of the two
+ends, not a sweep of that phase.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -56,9 +62,9 @@ own clock source, as the slice requires, so that a far lane's tx code moves the 
 | Model eye against the transistor eye (model's replay) | 3.0 % (163.0 mV) | 3.6 % (148.7 mV) | 0.2 % (139.7 mV) | 20 % max | model and extracted rx_front, CI |
 | Model's replay of the silent run against the lane's silent echo | 28.7 % | 47.6 % | 14.5 % | 20 % (own row) | model and extracted rx_front, CI |
 | Canceller converged, worst lane of end A | 9904 UI | 13490 UI | 10350 UI | 20,000 UI max | model, CI |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late | 24.1 mV | 44.4 mV | -41.2 mV | 20 mV min | model (estimate), CI |
-| Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late | 0; 0 | 0; 0 | 0; 3 | 0 (own rows) | model, CI |
-| Clock from each end's own clock source: lanes not linked, margin (worst lane of both ends, +-30 ps after training) | 0, 19.96 mV | 0, -179.5 mV | 3, -11.5 mV | 0, 20 mV (own rows) | model (estimate), CI |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 24.1 mV | 44.4 mV | -41.2 mV | 20 mV min | model (estimate), CI |
+| Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 3 | 0 (own rows) | model, CI |
+| Clock from each end's own clock source: lanes not linked, margin (worst lane of both ends, +-30 ps after training), for one placement of the two ends that no phase of their clock sources gives; the training fails the margin row at tt, ss and ff for some phase of the clock sources, and at some phases lanes do not link | 0, 19.96 mV | 0, -179.5 mV | 3, -11.5 mV | 0, 20 mV (own rows) | model (estimate), CI |
 | 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -165.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (8.3 CPU min) |
 | Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 18, 40 | 20, 19, 36, 0, 29/33, 37, 40 | 6, 6, 16, 0, 30/31, 31, 16 | | model, CI |
 | Sampling instant against the far eye's centre, lane's eye scan | +31.25 ps | -18.75 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
@@ -108,7 +114,7 @@ search on that circle of codes and a model that trains at any launch phase are b
 interpolator misses its step, duty and tap-spacing rows, so they are held back in the history of
 the main branch (`doc/design_notes.rst`, Interpolator held back). tx_clock's duty error moved our
 edges by up to 25 ps at ss, and its retuned stages keep each UI within 5.3 ps of 500 ps at code 32
-(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, and `doc/open_limits.rst`
+(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, among them the specification's margin row, which is not met in the slice's arrangement of each end forwarding its own clock, and `doc/open_limits.rst`
 records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, while the model's margin
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
