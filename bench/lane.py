@@ -256,6 +256,9 @@ def tap_waves(folder):
     return found
 
 
+FAR_VECTORS = ["sum_p", "sum_n", "pad", "far2"]
+
+
 def far_deck(corner):
     """A one-UI pulse and later a step from the far end, our driver idle, at the slicer input."""
     vdd, ui = corner.vdd, corner.ui
@@ -266,14 +269,14 @@ def far_deck(corner):
     lines += hybrid(corner, BALANCE_MID, idle=1) + front(corner, idle=1) + far_end(corner, bits, launch) + neighbours(corner)
     lines += [f"v_data data 0 0", f"v_data_b data_b 0 {vdd:g}"]
     stop = launch + len(bits) * ui
-    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad)", "run",
-              "wrdata far.txt v(xfront.sum_p) v(xfront.sum_n) v(pad)", ".endc"]
+    lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale", "save v(xfront.sum_p) v(xfront.sum_n) v(pad) v(far2)",
+              "run", "wrdata far.txt v(xfront.sum_p) v(xfront.sum_n) v(pad) v(far2)", ".endc"]
     return lines, launch, step_at
 
 
 def far_cursors(corner, folder, launch, step_at):
     ui = corner.ui
-    waves = read_wrdata(folder / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    waves = read_wrdata(folder / "far.txt", FAR_VECTORS, single_scale=True)
     differential = waves["sum_p"] - waves["sum_n"]
     baseline = differential.at([launch + 1.5 * ui])[0]
     pulse_start, step_start = launch + 2 * ui, launch + step_at * ui
@@ -328,7 +331,7 @@ def crosstalk_pulses(corner, folder, launch):
 def far_centre(corner, folder, launch):
     """Midway between the half-height points of the far one-UI pulse, from the bit's launch."""
     ui = corner.ui
-    waves = read_wrdata(folder / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    waves = read_wrdata(folder / "far.txt", FAR_VECTORS, single_scale=True)
     differential = waves["sum_p"] - waves["sum_n"]
     baseline = differential.at([launch + 1.5 * ui])[0]
     start = launch + 2 * ui
@@ -340,6 +343,18 @@ def far_centre(corner, folder, launch):
     if np.any(np.diff(above) > 1.5e-12):
         raise BenchError("the far pulse crosses half its height more than twice")
     return float((above[0] + above[-1]) / 2 - start)
+
+
+def far_pad_delay(corner, folder, launch):
+    """The far pad's mid crossing after the bench's far source launches the one-UI pulse."""
+    ui = corner.ui
+    pad = read_wrdata(folder / "far.txt", FAR_VECTORS, single_scale=True)["far2"]
+    low = pad.at([launch + 1.5 * ui])[0]
+    high = pad.at([launch + 2.5 * ui])[0]
+    try:
+        return measure.edge_delay(pad, launch + 2 * ui, low, high, 0.25 * ui, 0.5 * ui)
+    except measure.MeasurementError as error:
+        raise BenchError(f"far pad: {error}") from None
 
 
 def hybrid_dc_deck(corner, codes):
@@ -502,6 +517,7 @@ class Blocks:
     far: measure.Cursors
     far_peak: float
     far_centre: float
+    far_pad: float
     echo_before: np.ndarray
     clock: object
     tx_delay: float
@@ -552,13 +568,14 @@ def block_stage(corner):
     clock_delay, tx_delay = delays(corner, runs["timing"].folder)
     far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
     centre = far_centre(corner, runs["far"].folder, far_launch)
+    far_pad = far_pad_delay(corner, runs["far"].folder, far_launch)
     pulses, levels, echo_before = echo_pulses(corner, {code: runs[f"echo_{code}"].folder for code in ECHO_CODES},
                                               echo_start)
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
     slicers = slicer.model_terms(slicer_ranges)
     params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
     supplies = timing_supplies(corner, runs["timing"].folder)
-    return Blocks(params, far, far_peak, centre, echo_before, clock, tx_delay, supplies, slicers,
+    return Blocks(params, far, far_peak, centre, far_pad, echo_before, clock, tx_delay, supplies, slicers,
                   slicer.range_figures(slicer_ranges), cpu)
 
 
@@ -604,7 +621,7 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
         tap_mid.append(((low[0] - low[1]) + (high[0] - high[1])) / 2)
     idle = tap_mid[TAP_MAX]
 
-    waves = read_wrdata(runs["far"].folder / "far.txt", ["sum_p", "sum_n", "pad"], single_scale=True)
+    waves = read_wrdata(runs["far"].folder / "far.txt", FAR_VECTORS, single_scale=True)
     differential = waves["sum_p"] - waves["sum_n"]
     far_base = differential.at([far_launch + 1.5 * ui])[0]
     far_grid = np.arange(FAR_START, FAR_STOP_UI * ui + GRID / 2, GRID)
@@ -695,8 +712,11 @@ class Trained:
     figures: dict
 
 
-def model_stage(corner, blocks):
-    """Both ends' training logic on the model at this corner; prints the model's figures and returns end A's codes."""
+def model_stage(corner, blocks, clock_sources=False):
+    """Both ends' training logic on the model at this corner; prints the model's figures and returns end A's codes.
+
+    clock_sources adds the trainings with each end's clock from its own clock source, which only the model
+    bench's rows read."""
     from noonecho import model
 
     folder = corner.folder / "model"
@@ -720,11 +740,20 @@ def model_stage(corner, blocks):
         sample = skew_params.sample_ps[int(skew_run.figures["rx_phase_code"])] * 1e-12
         offsets[shift] = measure.sampling_offset(sample, blocks.far_centre, corner.ui) * 1e12
 
-    # each end forwarding its clock from its own clock source, so that a far lane's tx code moves its data
-    source_folder = folder / "clock_source"
-    source_folder.mkdir(parents=True, exist_ok=True)
-    source_run = model.run_bench(params_path, source_folder, assertions_fail=False, far_clock_source=True)
-    cpu_seconds += source_run.build_cpu_seconds + source_run.cpu_seconds
+    # each end forwarding its clock from its own clock source, so that a far lane's tx code moves its data,
+    # at phases of the two clock sources over one UI, each also with the skew present at training
+    sources = {}
+    for phase in model.source_phases(blocks.params.ui_ps) if clock_sources else ():
+        for shift in (0.0,) + model.SKEW_TRAININGS_PS:
+            source_folder = folder / "clock_source" / model.source_name(phase, shift)
+            source_folder.mkdir(parents=True, exist_ok=True)
+            source_params = source_folder / "params.txt"
+            model.write_params(blocks.params if shift == 0 else model.skewed_params(blocks.params, shift),
+                               source_params)
+            source_run = model.run_bench(source_params, source_folder, assertions_fail=False, far_clock_source=True,
+                                         source_phase_ps=phase, far_pad_ps=blocks.far_pad * 1e12)
+            cpu_seconds += source_run.build_cpu_seconds + source_run.cpu_seconds
+            sources[(phase, shift)] = source_run.figures
     codes = {name: int(figures[figure]) for name, figure in CODE_FIGURES.items()}
     # the block runs drove the pad at the codes of the same rule on the same tables
     mismatch = abs(codes["pu"] - corner.drive[0]) + abs(codes["pd"] - corner.drive[1])
@@ -738,8 +767,10 @@ def model_stage(corner, blocks):
         say(name, value)
     for shift, offset in offsets.items():
         say(f"{model.skew_name(shift)}_sampling_offset_ps", offset)
-    for name, value in model.source_figures(source_run.figures):
-        say(name, value)
+    say("far_pad_ps", blocks.far_pad * 1e12)
+    if clock_sources:
+        for name, value in model.source_figures(sources, blocks.params.ui_ps):
+            say(name, value)
     for figure in CODE_FIGURES.values():
         say(figure, figures[figure])
     say("main_mv", figures["main_mv"])
@@ -967,7 +998,7 @@ def main():
         slicer.main(corner)
         return
     blocks = block_stage(corner)
-    trained = model_stage(corner, blocks)
+    trained = model_stage(corner, blocks, clock_sources=arguments.bench == "model")
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

@@ -114,9 +114,9 @@ slice has no clock output and tx_clock delays only the lane's own data, so a far
 moves the far data against our sampling clock. The final bursts let each end centre on the far data
 at the far end's final code. The phase of one end's clock source against the other's is not fixed.
 With each end's own clock source the training fails the margin row at tt, ss and ff for some such
-phase, and at some such phases lanes do not link. The model bench's training in this arrangement
-places the two ends' own edges as no phase of their clock sources does, and its figures (Results)
-hold for that placement alone.
+phase, and at some such phases lanes do not link. The model bench trains in this arrangement at four
+phases of the two clock sources a quarter UI apart, each at the bench's launch and with the forwarded
+clock 30 ps early and late, and its rows take the worst (Results).
 
 ===== ================== ========================================================================
 Cause Name               Meaning
@@ -149,7 +149,8 @@ both ends over three trainings on the model: at that launch with the sampling in
 0 and +30 ps after training, and trained afresh with the forwarded clock 30 ps early and 30 ps late.
 In those three trainings the far data keeps its phase against the forwarded clock whatever the far tx
 code, which is not the slice's arrangement. A fourth training has each end forward the clock from its
-own clock source, for one placement of the two ends that no phase of their clock sources gives.
+own clock source, at four phases of the two clock sources a quarter UI apart, each also trained with
+the clock 30 ps early and late; its rows take the worst.
 
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
@@ -167,16 +168,12 @@ Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        44.4 mV  
                                                                                                                         slice's arrangement)
 Lanes not linked, trained with the clock 30 ps off      0              0              3              0                  model, CI
                                                                                                                         far data fixed, as above
-Clock from each end's source: lanes not linked          0              0              3              0                  model, CI
-                                                                                                                        one placement, as below
-Clock from each end's source: margin at 1e-12           19.96 mV       -179.5 mV      -11.5 mV       20 mV min          model estimate, CI
-                                                                                                                        one placement of the two
-                                                                                                                        ends, which no phase of
-                                                                                                                        their clock sources gives;
-                                                                                                                        some phase fails the margin
-                                                                                                                        row at tt, ss and ff, and
-                                                                                                                        at some phases lanes do
-                                                                                                                        not link
+Clock from each end's source: lanes not linked          5              8              1              0                  model, model bench
+                                                                                                                        worst of four phases of
+                                                                                                                        the clock sources, each
+                                                                                                                        also 30 ps early and late
+Clock from each end's source: margin at 1e-12           -192.3 mV      -238.7 mV      -55.9 mV       20 mV min          model estimate, model bench
+                                                                                                                        as above
 Sampling instant against the far eye's centre           +31.25 ps      -18.75 ps      -62.5 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
 Our pad edge to the next sampling instant               238 ps         236 ps         175 ps         200 ps min         extracted, CI

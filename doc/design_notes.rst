@@ -1518,9 +1518,22 @@ Forwarded clock from each end's clock source
 
 The slice has no clock output, and tx_clock delays only the lane's own data, so each end forwards the
 clock from its own clock source (the source of its ck0_in to ck3_in) and a far lane's tx phase code
-moves the far data against our sampling clock. The model takes this arrangement in a training of its
+moves the far data against our sampling clock. The model takes this arrangement in trainings of their
 own (``far_clock_source``): the far data moves by the far lane's edge at its tx code less the edge at
-the middle code, where the far end starts.
+the middle code, where the far end starts, and each end's own edges (echo, tap and near neighbours)
+sit where one phase of the two ends' clock sources puts them. The tables count from the far bit's
+launch at the bench's launch, and the bench's far pad crosses its mid level ``far_pad_ps`` after its
+source (9.5 ps at tt, far pulse run of the model bench). End A's edges then move by the phase and end
+B's by -2 (``edge_ps[32]`` - ``far_pad_ps``) less the phase, so that both ends hold the same phase.
+Nothing fixes that phase, so the model bench trains at four phases a quarter UI apart, each at the
+bench's launch and with the forwarded clock 30 ps early and late, and its rows take the worst.
+
+With both rx phases centred on the far data, the two ends' times from their own pad edge to their
+sample add up, modulo one UI, to twice the time from the far pad's launch to the far pulse's centre at
+the slicer, whatever the codes and the phase: the forwarded clock's and the rx clock's paths cancel.
+At tt the far pulse's centre comes 356.5 ps after the far source's launch and the far pad 9.5 ps after
+it (model bench at tt), so the sum is 694 ps: both ends can sit 347 ps after their own edges (153 ps
+before the next), or one nearer its edge and the other further.
 
 Final bursts
    The first end's tx sweep moves its data through the second end's sampling instant, and the second

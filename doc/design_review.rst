@@ -594,4 +594,10 @@ the project and passes.
      - breaks training
      - Final bursts and a second rx centring.
      - Model bench clock-source training (model_source_training, source_margin).
-     - open: its one placement of the two ends is not one that a phase of the clock sources gives
+     - open: replaced by W3's sweep
+   * - W3
+     - The clock-source case placed both ends as no phase of their clock sources does; nothing fixes that phase.
+     - breaks training
+     - Training that holds at every phase of the two clock sources.
+     - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
+     - open

@@ -951,9 +951,9 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
 
-The model bench trains both ends once more with each end forwarding the clock from its own clock
-source, so that a far lane's tx code moves its data (design notes, "Forwarded clock from each end's
-clock source"). Both rows take the lanes of both ends, the margin with +-30 ps after training. With
+The model bench trains both ends with each end forwarding the clock from its own clock source, so
+that a far lane's tx code moves its data (design notes, "Forwarded clock from each end's clock
+source"). Both rows take the lanes of both ends, the margin with +-30 ps after training. With
 the training as it was (``signoff sim signoff/lane.toml model --corner C`` on commit 71e8975), 8, 0 and
 8 lanes did not link at tt, ss and ff, and the margin was 16.2, -45.7 and -68.0 mV.
 
@@ -974,12 +974,19 @@ the training as it was (``signoff sim signoff/lane.toml model --corner C`` on co
    to 23.2, 9.2 and -1.6 mV, since the second end's edge then moves off half a UI for nothing. Taken
    back.
 
-What is left: the figures of attempts 1 and 2 come from the model's clock-source case, which places
+The figures of attempts 1 and 2 come from the model's clock-source case as it was then, which placed
 the two ends' own edges as no phase of their clock sources gives. The reading drawn from them, a sum
-of the two ends' edge-to-sample times set by the path delays alone, is withdrawn. The phase of one
-end's clock source against the other's is not fixed, and the training fails the margin row at tt, ss
-and ff for some such phase, and at some such phases lanes do not link. At ff the rx range is the
-margin row's limit as well.
+of the two ends' edge-to-sample times set by the path delays alone, is withdrawn.
+
+The model bench now places both ends for one phase of the two clock sources and trains at four phases
+a quarter UI apart, each at the bench's launch and with the forwarded clock 30 ps early and late (design
+notes, "Forwarded clock from each end's clock source"). With the final bursts of attempt 1 (``signoff
+sim signoff/lane.toml model --corner C`` on the commit that brought in the sweep): 5, 8 and 1 lanes did
+not link at tt, ss and ff, and the margin was -192.3, -238.7 and -55.9 mV. At tt and phase 0 every lane
+of the first end samples 17 to 38 ps before its own next edge, 33 ps or less from the far centre: the
+second end's tx sweep puts its own edge half a UI from its sample, and the two ends' times from edge
+to sample add up to what the channel leaves (694 ps at tt). At tt and phase 125 ps the far data lands
+beyond the rx line's 400 ps at the first end, and its search centres a cut run 110 ps early.
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------

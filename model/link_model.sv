@@ -111,6 +111,8 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   real gauss_table [0:GAUSS_POINTS-1];
   real skew_ps = 0.0;
   bit far_clock_source = 1'b0;                    // the far data moves with the far lane's tx code
+  real source_phase_ps = 0.0;                     // end A's clock source against end B's, from the placement below
+  real far_pad_ps = 0.0;                          // the bench's far source to the far pad's mid crossing
   real noise_scale = 1.0;
   real jitter_scale = 1.0;
 
@@ -386,14 +388,14 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   endfunction
 
   // time from the tap_data edge of our bit k - o to the sampling instant of bit k
-  function real tap_time(input integer rx_code, input integer tx_code, input real skew, input integer o);
-    return echo_phase(rx_code, tx_code, skew) + o * ui_ps - tap_lag_ps;
+  function real tap_time(input integer e, input integer rx_code, input integer tx_code, input real skew, input integer o);
+    return echo_phase(e, rx_code, tx_code, skew) + o * ui_ps - tap_lag_ps;
   endfunction
 
   // Time from our own last pad edge to the sampling instant, inside one UI.
-  function real echo_phase(input integer rx_code, input integer tx_code, input real skew);
+  function real echo_phase(input integer e, input integer rx_code, input integer tx_code, input real skew);
     real delay;
-    delay = sample_ps[rx_code] + skew - edge_ps[tx_code];
+    delay = sample_ps[rx_code] + skew - edge_ps[tx_code] - own_shift_ps(e);
     return delay - ui_ps * $floor(delay / ui_ps);
   endfunction
 
@@ -417,6 +419,19 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     code = code_tx(1 - e, l);
     if (^code === 1'bx) return 0.0;
     return edge_ps[PHASE_CODES / 2] - edge_ps[code];
+  endfunction
+
+  // Our own pad edges when each end forwards the clock from its own clock source S. An edge at tx code c
+  // leaves the pad P(c) after its end's source, and edge_ps[c] - edge_ps[32] = P(c) - P(32). The tables count
+  // from the far bit's launch at the bench's launch, the far pad's mid crossing at the middle code less
+  // far_pad_ps, so our own edge sits S_own - S_far + edge_ps[tx] - edge_ps[32] + far_pad_ps after it. With
+  // S_A - S_B = edge_ps[32] - far_pad_ps + source_phase_ps, end A's edges move from edge_ps by
+  // source_phase_ps and end B's by -2 (edge_ps[32] - far_pad_ps) - source_phase_ps, one phase of the two
+  // clock sources for both ends.
+  function real own_shift_ps(input integer e);
+    if (!far_clock_source) return 0.0;
+    if (e == 0) return source_phase_ps;
+    return -2.0 * (edge_ps[PHASE_CODES / 2] - far_pad_ps) - source_phase_ps;
   endfunction
 
   function integer code_balance(input integer e, input integer l);
@@ -457,7 +472,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
 
   function real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
     if (a >= 2) return sample_ps[code_rx(e, l)] + skew + m * ui_ps;
-    return echo_phase(code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
+    return echo_phase(e, code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
   endfunction
 
   function real pulse_xtalk(input integer a, input real time_ps);
@@ -465,10 +480,11 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   endfunction
 
   // The margin takes every neighbour at the bench's launch, xtalk_launch_ps after the far bit, where the
-  // parameters give it, so that it sees the crosstalk that the lane bench sees.
+  // parameters give it, so that it sees the crosstalk that the lane bench sees; with each end's own clock
+  // source our own neighbours move with our own edges.
   function real margin_xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
     if (params_format < 2) return xtalk_time(e, l, a, m, skew);
-    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps + m * ui_ps;
+    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps - (a < 2 ? own_shift_ps(e) : 0.0) + m * ui_ps;
   endfunction
 
   function bit significant(input real cursor, input real slope);
@@ -581,7 +597,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     // own echo: our edge against the sampling instant, the balance and the tap need
     if (rx != cached_rx[n] || tx != cached_tx[n] || balance != cached_balance[n] || skew != cached_skew[n]
         || tap_need_on[n] != cached_need[n]) begin
-      echo_time = echo_phase(rx, tx, skew);
+      echo_time = echo_phase(e, rx, tx, skew);
       for (int i = 0; i < ECHO_CURSORS; i++) begin
         m = i - ECHO_PRE;
         echo_cursor[n * ECHO_CURSORS + i] = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
@@ -615,7 +631,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       for (int o = 0; o < TAP_EDGES; o++)
         for (int r = 0; r < 2; r++) begin
           at = (n * TAP_EDGES + o) * 2 + r;
-          time_ps = tap_time(rx, tx, skew, o);
+          time_ps = tap_time(e, rx, tx, skew, o);
           tap_edge_mv[at] = tap_edge(r, tap < 0 ? -tap : tap, time_ps, o > 0);
           tap_edge_slope[at] = (tap_edge(r, tap < 0 ? -tap : tap, time_ps + grid_ps, o > 0)
                                 - tap_edge(r, tap < 0 ? -tap : tap, time_ps - grid_ps, o > 0)) / (2.0 * grid_ps);
@@ -1018,7 +1034,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       m = i - FAR_PRE;
       eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + far_offset_ps(e, l) + m * ui_ps) / 2.0;
     end
-    echo_time = echo_phase(rx, tx, delay);
+    echo_time = echo_phase(e, rx, tx, delay);
     for (int i = 0; i < ECHO_CURSORS; i++) begin
       m = i - ECHO_PRE;
       cursor = pulse_echo(balance, echo_time + m * ui_ps) / 2.0;
@@ -1033,8 +1049,8 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     // Its odd part joins the echo cursors o and o + 1, and its even part counts as one more +-1 cursor.
     magnitude = tap < 0 ? -tap : tap;
     for (int o = 0; o < TAP_EDGES; o++) begin
-      up = tap_edge(tap >= 0, magnitude, tap_time(rx, tx, delay, o), o > 0);
-      down = tap_edge(tap < 0, magnitude, tap_time(rx, tx, delay, o), o > 0);
+      up = tap_edge(tap >= 0, magnitude, tap_time(e, rx, tx, delay, o), o > 0);
+      down = tap_edge(tap < 0, magnitude, tap_time(e, rx, tx, delay, o), o > 0);
       if (o + ECHO_PRE < ECHO_CURSORS) eye_isi[at + FAR_CURSORS + o + ECHO_PRE] += (up - down) / 4.0;
       if (o + 1 + ECHO_PRE < ECHO_CURSORS) eye_isi[at + FAR_CURSORS + o + 1 + ECHO_PRE] -= (up - down) / 4.0;
       eye_isi[at + FAR_CURSORS + ECHO_CURSORS + AGGRESSORS * XTALK_CURSORS + o] = (up + down) / 4.0;
@@ -1308,6 +1324,10 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     for (int i = 0; i < GAUSS_POINTS; i++) gauss_table[i] = $dist_normal(seed, 0, 1000000) / 1.0e6;
     load_params();
     if ($test$plusargs("far_clock_source")) far_clock_source = 1'b1;
+    if ($value$plusargs("source_phase_ps=%f", source_phase_ps) && !far_clock_source)
+      $fatal(1, "source_phase_ps needs far_clock_source");
+    if ($value$plusargs("far_pad_ps=%f", far_pad_ps) && !far_clock_source)
+      $fatal(1, "far_pad_ps needs far_clock_source");
   end
 
 endmodule

@@ -308,6 +308,23 @@ def sampling_offset(sample: float, centre: float, ui: float) -> float:
     return float((sample - centre + ui / 2) % ui - ui / 2)
 
 
+
+def edge_delay(wave: Wave, edge: float, low: float, high: float, before: float, after: float) -> float:
+    """Time from an edge at `edge` to wave's first crossing of (low + high) / 2 from low towards high,
+    looked for from edge - before to edge + after; negative when the crossing comes first."""
+    for name, value in (("edge", edge), ("low level", low), ("high level", high), ("window before", before),
+                        ("window after", after)):
+        if value is None or not np.isfinite(value):
+            raise MeasurementError(f"the {name} is not a number: {value!r}")
+    if low == high or before < 0 or after <= 0:
+        raise MeasurementError("an edge delay needs two different levels and a window after the edge")
+    found = crossings(wave, (low + high) / 2, "rising" if high > low else "falling")
+    found = found[(found >= edge - before) & (found <= edge + after)]
+    if not len(found):
+        raise MeasurementError(f"{wave.name or 'waveform'}: no crossing of its mid level near {edge:.4e} s")
+    return float(found[0] - edge)
+
+
 # ECHO
 
 @dataclass(frozen=True)

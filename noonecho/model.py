@@ -339,14 +339,21 @@ BENCH_FIGURES = ("pu_code", "pd_code", "balance_code", "tap_code", "trim_even_co
 
 
 def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, assertions_fail=True,
-              far_clock_source=False):
+              far_clock_source=False, source_phase_ps=0.0, far_pad_ps=0.0):
     """Both ends of training logic on the model; the figures of end A.
 
     A caller that counts the assertions itself passes assertions_fail=False. far_clock_source has each
-    end forward the clock from its own clock source, so that a far lane's tx code moves its data."""
+    end forward the clock from its own clock source, so that a far lane's tx code moves its data, with
+    end A's clock source source_phase_ps from the placement that the model takes for phase 0 and the
+    bench's far pad far_pad_ps after its source (see own_shift_ps in the model)."""
+    for name, value in (("source_phase_ps", source_phase_ps), ("far_pad_ps", far_pad_ps)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} of {value!r} is not a finite number")
+    if not far_clock_source and (source_phase_ps or far_pad_ps):
+        raise ModelError("a clock-source phase or far pad delay needs far_clock_source")
     plusargs = [f"params={Path(params_path).resolve()}"]
     if far_clock_source:
-        plusargs.append("far_clock_source")
+        plusargs += ["far_clock_source", f"source_phase_ps={source_phase_ps:.6f}", f"far_pad_ps={far_pad_ps:.6f}"]
     if trace:
         plusargs.append(f"trace={Path(trace).resolve()}")
     if bathtub:
@@ -407,17 +414,55 @@ def skew_figures(nominal, skewed):
     return figures
 
 
-def source_figures(run):
-    """The training with each end's forwarded clock from its own clock source: its record, and the figures
-    of its rows, which are left out when it met an assertion, so that they fail as not measured."""
-    missing = [name for name in ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "model_assertions")
-               if name not in run]
-    if missing:
-        raise ModelError(f"the training with the clock from each end's source has no {', '.join(missing)}")
-    figures = [("source_rx_phase_code", run["rx_phase_code"]), ("source_tx_phase_code", run["tx_phase_code"]),
-               ("source_assertions", run["model_assertions"])]
-    if not run["model_assertions"]:
-        figures += [("source_failures", run["model_failures"]), ("source_margin_mv", run["margin_mv"])]
+# CLOCK FROM EACH END'S SOURCE
+# Nothing fixes one end's clock source against the other's, so the training runs at phases of the two
+# sources a quarter UI apart over one UI, each also trained with the forwarded clock 30 ps early and late.
+SOURCE_STEPS = 4
+
+
+def source_phases(ui_ps):
+    if not isinstance(ui_ps, (int, float)) or not math.isfinite(ui_ps) or ui_ps <= 0:
+        raise ModelError(f"a UI of {ui_ps!r} ps is not a positive number")
+    return tuple(ui_ps * step / SOURCE_STEPS for step in range(SOURCE_STEPS))
+
+
+def source_name(phase_ps, shift_ps):
+    name = f"source_{phase_ps:.0f}"
+    return name if shift_ps == 0 else f"{name}_{skew_name(shift_ps)}"
+
+
+def source_figures(runs, ui_ps):
+    """The trainings with each end's clock from its own clock source: each one's record, and the rows'
+    figures, the worst over the phases, the trainings and the lanes of both ends.
+
+    runs maps (phase, shift) to a training's figures for every phase of source_phases(ui_ps) and every shift
+    of 0 and SKEW_TRAININGS_PS. The margin of the training at shift 0 is the one with +-30 ps after training,
+    that of a shifted training the one at its trained instants. The rows are left out when any training
+    met an assertion, so that they fail as not measured."""
+    shifts = (0.0,) + SKEW_TRAININGS_PS
+    wanted = {(phase, shift) for phase in source_phases(ui_ps) for shift in shifts}
+    if set(runs) != wanted:
+        raise ModelError(f"clock-source trainings at {sorted(runs)}, not at {sorted(wanted)}")
+    figures, margins, failures, assertions = [], [], [], 0
+    for phase in source_phases(ui_ps):
+        for shift in shifts:
+            run = runs[(phase, shift)]
+            margin_name = "margin_mv" if shift == 0 else "margin_trained_mv"
+            missing = [name for name in ("model_failures", margin_name, "rx_phase_code", "tx_phase_code",
+                                         "model_assertions") if name not in run]
+            if missing:
+                raise ModelError(f"the clock-source training {source_name(phase, shift)} has no {', '.join(missing)}")
+            prefix = source_name(phase, shift)
+            figures += [(f"{prefix}_failures", run["model_failures"]), (f"{prefix}_margin_mv", run[margin_name]),
+                        (f"{prefix}_rx_phase_code", run["rx_phase_code"]),
+                        (f"{prefix}_tx_phase_code", run["tx_phase_code"]),
+                        (f"{prefix}_assertions", run["model_assertions"])]
+            margins.append(run[margin_name])
+            failures.append(run["model_failures"])
+            assertions += run["model_assertions"]
+    figures.append(("source_assertions", assertions))
+    if not assertions:
+        figures += [("source_failures", max(failures)), ("source_margin_mv", min(margins))]
     return figures
 
 

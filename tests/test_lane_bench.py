@@ -168,7 +168,7 @@ def test_far_bits_outside_the_stream_fail():
 
 # FAR PULSE CENTRE
 
-def far_table(path, rise, fall, second=None):
+def far_table(path, rise, fall, second=None, pad=None):
     time = np.arange(0, 4e-9, 1e-12)
     start = 1e-9 + 2 * UI
     pulse = np.interp(time, [start + rise - 50e-12, start + rise + 50e-12, start + fall - 50e-12,
@@ -176,7 +176,23 @@ def far_table(path, rise, fall, second=None):
     if second is not None:
         pulse += np.interp(time, [start + second - 20e-12, start + second, start + second + 20e-12], [0, 0.2, 0],
                            left=0, right=0)
-    write_table(path / "far.txt", time, [pulse + 0.6, np.full_like(time, 0.6), np.zeros_like(time)])
+    # the far pad: a 20 ps ramp from 0.3 to 0.9 V centred `pad` after the pulse's launch, back a UI later
+    far_pad = np.zeros_like(time) if pad is None else np.interp(
+        time, [start + pad - 10e-12, start + pad + 10e-12, start + UI + pad - 10e-12, start + UI + pad + 10e-12],
+        [0.3, 0.9, 0.9, 0.3])
+    write_table(path / "far.txt", time, [pulse + 0.6, np.full_like(time, 0.6), np.zeros_like(time), far_pad])
+
+
+@pytest.mark.parametrize("pad", [6e-12, 21e-12])
+def test_far_pad_delay(tmp_path, pad):
+    far_table(tmp_path, 100e-12, 600e-12, pad=pad)
+    assert lane.far_pad_delay(corner(tmp_path), tmp_path, 1e-9) == pytest.approx(pad, abs=0.5e-12)
+
+
+def test_far_pad_delay_needs_an_edge(tmp_path):
+    far_table(tmp_path, 100e-12, 600e-12)
+    with pytest.raises(lane.BenchError):
+        lane.far_pad_delay(corner(tmp_path), tmp_path, 1e-9)
 
 
 @pytest.mark.parametrize("rise,fall", [(100e-12, 600e-12), (250e-12, 450e-12)])

@@ -621,3 +621,21 @@ def test_mean_instant_folds_about_the_first():
     for bad in ([], [float("nan")]):
         with pytest.raises(MeasurementError):
             measure.mean_instant(bad, 4e-9, UI)
+
+
+def test_edge_delay_finds_the_mid_crossing_after_the_edge():
+    time = np.linspace(0.0, 2e-9, 2001)
+    # a 40 ps ramp from 0.2 to 1.0 V whose mid point lies 15 ps after the edge at 1 ns
+    rise = Wave(time, np.interp(time, [0.995e-9, 1.035e-9], [0.2, 1.0]), "far2")
+    assert measure.edge_delay(rise, 1e-9, 0.2, 1.0, 100e-12, 200e-12) == pytest.approx(15e-12, abs=1e-14)
+    # a falling edge is measured towards the lower level, and a crossing before the edge counts negative
+    fall = Wave(time, np.interp(time, [0.975e-9, 1.015e-9], [1.0, 0.2]), "far2")
+    assert measure.edge_delay(fall, 1e-9, 1.0, 0.2, 100e-12, 200e-12) == pytest.approx(-5e-12, abs=1e-14)
+    # the rising wave has no falling crossing, and a window that ends before the crossing finds none
+    with pytest.raises(MeasurementError):
+        measure.edge_delay(rise, 1e-9, 1.0, 0.2, 100e-12, 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.edge_delay(rise, 1e-9, 0.2, 1.0, 100e-12, 10e-12)
+    for edge, low, high in ((float("nan"), 0.2, 1.0), (1e-9, None, 1.0), (1e-9, 0.5, 0.5)):
+        with pytest.raises(MeasurementError):
+            measure.edge_delay(rise, edge, low, high, 100e-12, 200e-12)

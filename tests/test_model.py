@@ -215,6 +215,35 @@ def test_far_clock_source_moves_the_far_data(tmp_path, tx, source, level):
     figures = probe(tmp_path, synthetic(amplitude=100.0), rx=46, tx=tx, jitter_scale=0.0, **plusargs)
     assert figures["margin_centre_mv"] == pytest.approx(level - Q_1E12 * NOISE, abs=0.1)
 
+def with_echo_ramp(params, cursor_mv):
+    """Our own pulse rising linearly from 0 at one UI after our edge to 2 * cursor_mv at two UIs, then 0,
+    so that the cursor one UI on is cursor_mv times the time from our edge to the sample over a UI."""
+    time = params.echo_start_ps + params.grid_ps * np.arange(len(params.echo_pulse_mv[0]))
+    inside = (time >= 500.0) & (time < 1000.0)
+    pulse = np.where(inside, 2.0 * cursor_mv * (time - 500.0) / 500.0, 0.0)
+    return dataclasses.replace(params, echo_pulse_mv=[list(pulse)] * model.BALANCE_CODES)
+
+
+@pytest.mark.parametrize("end, source, phase, pad, residual",
+                         [(0, False, 0.0, 0.0, 5.0), (1, False, 0.0, 0.0, 5.0),
+                          (0, True, 100.0, 250.0, 3.0), (1, True, 100.0, 250.0, 7.0),
+                          (0, True, 0.0, 200.0, 5.0), (1, True, 0.0, 200.0, 7.0)])
+def test_clock_source_places_both_ends(tmp_path, end, source, phase, pad, residual):
+    # Sample at code 32 (500 ps) and edge_ps[32] = 250 ps put our edge 250 ps before the sample, where the
+    # ramp's cursor is 5 mV. End A's edges move by the phase, end B's by -2 (edge_ps[32] - pad) - phase,
+    # so 100 ps of phase leaves 150 ps (3 mV) at A and 350 ps (7 mV) at B, and a pad delay of 200 ps moves
+    # B's edges 100 ps earlier. Half the bits see the residual, so the contour is at 2e-12.
+    plusargs = {"far_clock_source": 1, "source_phase_ps": phase, "far_pad_ps": pad} if source else {}
+    figures = probe(tmp_path, with_echo_ramp(synthetic(amplitude=100.0), 10.0), end=end, jitter_scale=0.0,
+                    **plusargs)
+    assert figures["margin_centre_mv"] == pytest.approx(50.0 - residual - q_inverse(2e-12) * NOISE, abs=0.05)
+
+
+def test_clock_source_phase_needs_the_clock_source(tmp_path):
+    with pytest.raises(model.ModelError):
+        probe(tmp_path, synthetic(amplitude=100.0), source_phase_ps=100.0)
+
+
 def test_jitter_on_a_narrow_top(tmp_path):
     # 15 ps rms at 1e-12 reaches past a +-60 ps top, so the margin drops below the noise-only figure
     narrow = synthetic(amplitude=100.0, flat_ps=60.0, ramp_ps=100.0)
@@ -611,21 +640,57 @@ def test_skew_figures_want_the_nominal_margin():
         model.skew_figures({"model_failures": 0}, {-30.0: skew_run(10.0), 30.0: skew_run(10.0)})
 
 
-def test_source_figures():
-    run = {"model_failures": 8, "margin_mv": 16.24, "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": 0}
-    figures = dict(model.source_figures(run))
-    assert figures["source_failures"] == 8
-    assert figures["source_margin_mv"] == 16.24
-    assert figures["source_tx_phase_code"] == 40
+def source_run(margin, failures=0, assertions=0):
+    return {"model_failures": failures, "margin_mv": margin, "margin_trained_mv": margin + 100.0,
+            "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": assertions}
+
+
+def source_runs(ui=500.0, **changes):
+    runs = {(phase, shift): source_run(40.0) for phase in model.source_phases(ui) for shift in (0.0, -30.0, 30.0)}
+    runs.update(changes.get("runs", {}))
+    return runs
+
+
+def test_source_phases_are_quarter_uis():
+    assert model.source_phases(500.0) == (0.0, 125.0, 250.0, 375.0)
+    assert model.source_phases(400.0) == (0.0, 100.0, 200.0, 300.0)
+    for ui in (0.0, float("nan"), "500"):
+        with pytest.raises(model.ModelError):
+            model.source_phases(ui)
+
+
+@pytest.mark.parametrize("first, second", [((125.0, 0.0), (375.0, 30.0)), ((375.0, 30.0), (125.0, 0.0))])
+def test_source_figures_take_the_worst(first, second):
+    # the training at shift 0 gives its margin with +-30 ps after training, a shifted one its trained margin
+    def margin_of(key, value):
+        return source_run(value) if key[1] == 0 else dict(source_run(0.0), margin_trained_mv=value)
+
+    runs = source_runs(runs={first: dict(margin_of(first, 12.5), model_failures=2),
+                             second: dict(margin_of(second, -7.5), model_failures=5)})
+    figures = dict(model.source_figures(runs, 500.0))
+    assert figures["source_margin_mv"] == -7.5
+    assert figures["source_failures"] == 5
+    assert figures[f"{model.source_name(*first)}_margin_mv"] == (12.5)
+    assert figures["source_125_margin_mv"] == (12.5 if first == (125.0, 0.0) else -7.5)
+    assert figures["source_375_skew_late_30_margin_mv"] == (-7.5 if second == (375.0, 30.0) else 12.5)
+    assert figures["source_0_margin_mv"] == 40.0 and figures["source_0_skew_early_30_margin_mv"] == 140.0
 
 
 def test_source_figures_with_an_assertion_leave_the_rows_out():
-    run = {"model_failures": 0, "margin_mv": 30.0, "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": 2}
-    figures = dict(model.source_figures(run))
+    figures = dict(model.source_figures(source_runs(runs={(250.0, -30.0): source_run(30.0, assertions=2)}), 500.0))
     assert "source_failures" not in figures and "source_margin_mv" not in figures
     assert figures["source_assertions"] == 2
+    assert figures["source_250_skew_early_30_assertions"] == 2
 
 
-def test_source_figures_want_every_figure():
+def test_source_figures_want_every_training_and_figure():
+    runs = source_runs()
+    del runs[(375.0, 30.0)]
     with pytest.raises(model.ModelError):
-        model.source_figures({"model_failures": 0, "margin_mv": 30.0, "model_assertions": 0})
+        model.source_figures(runs, 500.0)
+    with pytest.raises(model.ModelError):
+        model.source_figures(source_runs(), 400.0)
+    garbled = source_runs()
+    del garbled[(0.0, 0.0)]["margin_mv"]
+    with pytest.raises(model.ModelError):
+        model.source_figures(garbled, 500.0)

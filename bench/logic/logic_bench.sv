@@ -221,7 +221,7 @@ module logic_bench;
   endfunction
 
   function automatic real echo_time(input int e, input int l);
-    return model.echo_phase(code_rx(e, l), code_tx(e, l), model.skew_ps);
+    return model.echo_phase(e, code_rx(e, l), code_tx(e, l), model.skew_ps);
   endfunction
 
   // Time between our own pad edge and the sampling instant, whichever side is nearer.

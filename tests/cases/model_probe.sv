@@ -1,4 +1,5 @@
-// Drives the link model's lanes with fixed PRBS and codes, and prints one lane's samples and margins.
+// Drives the link model's lanes with fixed PRBS and codes, and prints one lane's margins (at either end)
+// and its samples (end A).
 `timescale 1ps/1ps
 module model_probe #(parameter int LANES = 1);
 
@@ -64,9 +65,10 @@ module model_probe #(parameter int LANES = 1);
 
   // CODES AND RUN
   initial begin
-    integer code, probe_lane;
+    integer code, probe_lane, probe_end;
     real scale, jitter, offset;
     if (!$value$plusargs("lane=%d", probe_lane)) probe_lane = 0;
+    if (!$value$plusargs("end=%d", probe_end)) probe_end = 0;
     if (!$value$plusargs("balance=%d", code)) code = 64;
     balance = {LANES{7'(code)}};
     if (!$value$plusargs("tap=%d", code)) code = 0;
@@ -95,9 +97,9 @@ module model_probe #(parameter int LANES = 1);
       #3999 clk = 1'b0;
     end
 
-    $display("margin_early_mv = %0.4f", model.margin_mv(0, probe_lane, -30.0));
-    $display("margin_centre_mv = %0.4f", model.margin_mv(0, probe_lane, 0.0));
-    $display("margin_late_mv = %0.4f", model.margin_mv(0, probe_lane, 30.0));
+    $display("margin_early_mv = %0.4f", model.margin_mv(probe_end, probe_lane, -30.0));
+    $display("margin_centre_mv = %0.4f", model.margin_mv(probe_end, probe_lane, 0.0));
+    $display("margin_late_mv = %0.4f", model.margin_mv(probe_end, probe_lane, 30.0));
     model.set_noise(0.0, 0.0);
     model.refresh_cursors(0, probe_lane, 0.0);
     model.sample_inputs(0, probe_lane, FIRST_SAMPLE, SAMPLES, 0);

@@ -48,10 +48,10 @@ forwarded clock 30 ps early and 30 ps late. In these three trainings the far dat
 against the forwarded clock whatever the far tx code, which is not the slice's arrangement, so the
 specification's margin row is not met in the slice's arrangement. A fourth training has each end
 forward the clock from its own clock source, as the slice requires, so that a far lane's tx code moves
-the far data. The phase of one end's clock source against the other's is not fixed, and with each
-end's own clock source the training fails the margin row at tt, ss and ff for some such phase, and at
-some such phases lanes do not link; that training's figures below are for one placement of the two
-ends, not a sweep of that phase.
+the far data. The phase of one end's clock source against the other's is not fixed, so the model bench
+trains in that arrangement at four phases of the two clock sources a quarter UI apart, each at the
+bench's launch and with the clock 30 ps early and late. The training fails the margin row at tt, ss
+and ff for some such phase, and at some such phases lanes do not link.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ ends, not a sweep of that phase.
 | Canceller converged, worst lane of end A | 9904 UI | 13490 UI | 10350 UI | 20,000 UI max | model, CI |
 | Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 24.1 mV | 44.4 mV | -41.2 mV | 20 mV min | model (estimate), CI |
 | Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 3 | 0 (own rows) | model, CI |
-| Clock from each end's own clock source: lanes not linked, margin (worst lane of both ends, +-30 ps after training), for one placement of the two ends that no phase of their clock sources gives; the training fails the margin row at tt, ss and ff for some phase of the clock sources, and at some phases lanes do not link | 0, 19.96 mV | 0, -179.5 mV | 3, -11.5 mV | 0, 20 mV (own rows) | model (estimate), CI |
+| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 5, -192.3 mV | 8, -238.7 mV | 1, -55.9 mV | 0, 20 mV (own rows) | model (estimate), model bench of the commit that brought in the sweep |
 | 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -165.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (8.3 CPU min) |
 | Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 18, 40 | 20, 19, 36, 0, 29/33, 37, 40 | 6, 6, 16, 0, 30/31, 31, 16 | | model, CI |
 | Sampling instant against the far eye's centre, lane's eye scan | +31.25 ps | -18.75 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
