@@ -113,6 +113,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   bit far_clock_source = 1'b0;                    // the far data moves with the far lane's tx code
   real source_phase_ps = 0.0;                     // end A's clock source against end B's, from the placement below
   real far_pad_ps = 0.0;                          // the bench's far source to the far pad's mid crossing
+  real far_centre_ps;                             // midway between the far pulse's half-height points
   real noise_scale = 1.0;
   real jitter_scale = 1.0;
 
@@ -321,6 +322,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     for (int code = 1; code < PHASE_CODES; code++)
       if (sample_ps[code] <= sample_ps[code - 1] || edge_ps[code] <= edge_ps[code - 1])
         fail("phase tables must rise with code");
+    far_centre_ps = pulse_centre();
     loaded = 1;
   endtask
 
@@ -413,12 +415,31 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
 
   // An end that forwards the clock from its own clock source delays its lanes' data by their tx codes and
   // not the clock, so the far data moves against our sampling instant from where it sits at the middle code.
+  // The bit that we sample is the one whose pulse's centre lies within half a UI of the sampling instant, so
+  // the move is taken modulo one UI about it: a far move of a UI is one bit more of latency.
   function real far_offset_ps(input integer e, input integer l);
     integer code;
+    real offset, away;
     if (!far_clock_source) return 0.0;
     code = code_tx(1 - e, l);
     if (^code === 1'bx) return 0.0;
-    return edge_ps[PHASE_CODES / 2] - edge_ps[code];
+    offset = edge_ps[PHASE_CODES / 2] - edge_ps[code];
+    code = code_rx(e, l);
+    if (^code === 1'bx) return offset;
+    away = sample_ps[code] + offset - far_centre_ps;
+    return offset - ui_ps * $floor(away / ui_ps + 0.5);
+  endfunction
+
+  // Midway between the far pulse's half-height points either side of its peak.
+  function real pulse_centre();
+    integer peak, low, high;
+    peak = 0;
+    for (int i = 1; i < far_points; i++) if (far_pulse_mv[i] > far_pulse_mv[peak]) peak = i;
+    low = peak;
+    while (low > 0 && far_pulse_mv[low - 1] > far_pulse_mv[peak] / 2.0) low--;
+    high = peak;
+    while (high < far_points - 1 && far_pulse_mv[high + 1] > far_pulse_mv[peak] / 2.0) high++;
+    return far_start_ps + grid_ps * (low + high) / 2.0;
   endfunction
 
   // Our own pad edges when each end forwards the clock from its own clock source S. An edge at tx code c

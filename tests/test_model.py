@@ -206,14 +206,21 @@ def test_phase_on_the_edge(tmp_path):
 
 
 @pytest.mark.parametrize("tx, source, level", [(46, True, 50.0), (32, True, 40.0), (46, False, 40.0),
-                                               (39, True, 50.0), (36, True, 50.0)])
+                                               (39, True, 50.0), (36, True, 50.0), (14, True, 50.0),
+                                               (62, True, 0.0)])
 def test_far_clock_source_moves_the_far_data(tmp_path, tx, source, level):
     # rx code 46 samples 210 ps late on the synthetic pulse; with the clock from the far end's source the
     # far data moves 15 ps a tx code with the far code (both ends take the same codes here), so far codes
-    # 36 to 46 bring the sample back onto the pulse's flat top, while the wrong sign would take it off
+    # 36 to 46 bring the sample back onto the pulse's flat top, while the wrong sign would take it off.
+    # Far code 14 moves the data 270 ps earlier, so the instant lies 480 ps after the pulse's centre and
+    # samples the next bit on its flat top; far code 62 puts the instant 240 ps before the centre, on the
+    # foot of the ramp, where neither bit reaches it.
     plusargs = {"far_clock_source": 1} if source else {}
     figures = probe(tmp_path, synthetic(amplitude=100.0), rx=46, tx=tx, jitter_scale=0.0, **plusargs)
-    assert figures["margin_centre_mv"] == pytest.approx(level - Q_1E12 * NOISE, abs=0.1)
+    if level:
+        assert figures["margin_centre_mv"] == pytest.approx(level - Q_1E12 * NOISE, abs=0.1)
+    else:
+        assert figures["margin_centre_mv"] < 5.0
 
 def with_echo_ramp(params, cursor_mv):
     """Our own pulse rising linearly from 0 at one UI after our edge to 2 * cursor_mv at two UIs, then 0,
