@@ -6,6 +6,8 @@ module phase
   input  logic              rst_n,
   input  logic              start_rx,
   input  logic              start_tx,
+  input  logic              halve,           // the transmit sweep moves half way to the centre of our code's run
+  input  logic [PHASE_BITS-1:0] present_tx,  // the lane's tx code before the sweep
   input  logic              acquire,         // the lane waits for the far end's PRBS
   input  logic              alternate,       // toggles every 32 words
   input  logic              rx_valid,
@@ -63,12 +65,26 @@ module phase
       end
     end
 
+  // HALF MOVE
+  // With each end's clock from its own source, the two ends' times from their own edge to their sample
+  // add up to what the channel leaves, whatever the codes: our tx move moves the far end's sample with
+  // our data. The first end, after centring on the second end's final burst, therefore moves half way
+  // from its code to the centre of the run that holds it, which leaves both ends the same time from
+  // edge to sample. Where the far data keeps its place against the forwarded clock, our sample did not
+  // move, our code is still that run's centre, and the half move is nothing. The run that holds our
+  // code keeps the bit that the alignment found, so the move never crosses to the next bit.
+
   // SWEEP
   // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
   // place, and a bounded run of the same width replaces a cut one as it ends.
   logic [PHASE_BITS-1:0] probe, run_start, best_start;
   logic [PHASE_BITS:0]   run_length, best_length;
-  logic                  run_sign, run_best, best_bounded;
+  logic                  run_sign, run_best, best_bounded, run_home;
+  logic [PHASE_BITS-1:0] home_start, start_code;   // start_code: the lane's tx code as the sweep began
+  logic [PHASE_BITS:0]   home_length;
+  logic                  next_home;
+  logic [PHASE_BITS-1:0] home_centre;
+  logic [PHASE_BITS:0]   halfway;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
   logic                  pass, sign, extend, bounded, take_run, take_bounded;
   logic [PHASE_BITS-1:0] next_start, last_start, centre;
@@ -89,6 +105,13 @@ module phase
     last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
     last_length = take_run ? next_length : best_length;
     centre      = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
+
+    // the run that holds our code before the sweep, and half way from our code to its centre
+    next_home   = probe == start_code || (extend && run_home);
+    home_centre = run_home && !extend ? PHASE_BITS'(run_start + ((run_length - 1'b1) >> 1))
+                : next_home && probe == PHASE_BITS'(PHASE_TOP) ? PHASE_BITS'(next_start + ((next_length - 1'b1) >> 1))
+                : PHASE_BITS'(home_start + ((home_length - 1'b1) >> 1));
+    halfway     = ({1'b0, start_code} + {1'b0, home_centre}) >> 1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -97,6 +120,7 @@ module phase
       transmit <= 1'b0;
       probe    <= '0;
       {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
+      {run_home, home_start, home_length, start_code} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -111,7 +135,16 @@ module phase
         probe       <= '0;
         run_length  <= '0;
         best_length <= '0;
+        run_home    <= 1'b0;
+        home_start  <= present_tx;
+        start_code  <= present_tx;
+        home_length <= {{PHASE_BITS{1'b0}}, 1'b1};
       end else if (measured) begin
+        run_home <= next_home;
+        if (run_home && !extend) begin
+          home_start  <= run_start;
+          home_length <= run_length;
+        end
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
@@ -135,7 +168,7 @@ module phase
             else          rx_code <= PHASE_MID;
           end else begin
             done <= 1'b1;
-            if (transmit) tx_code <= centre;
+            if (transmit) tx_code <= halve ? PHASE_BITS'(halfway) : centre;
             else          rx_code <= centre;
           end
         end else begin
