@@ -1533,7 +1533,23 @@ sample add up, modulo one UI, to twice the time from the far pad's launch to the
 the slicer, whatever the codes and the phase: the forwarded clock's and the rx clock's paths cancel.
 At tt the far pulse's centre comes 356.5 ps after the far source's launch and the far pad 9.5 ps after
 it (model bench at tt), so the sum is 694 ps: both ends can sit 347 ps after their own edges (153 ps
-before the next), or one nearer its edge and the other further.
+before the next), or one nearer its edge and the other further. The model's margin with +-30 ps holds
+20 mV only from 180 to 323 ps after our edge at tt and from 174 to 336 ps at ss, because the echo of
+each edge leaves 20 to 34 mV for about 200 ps after it, so in this arrangement no training meets the
+margin row at tt and ss with the present hybrid (open limits, "Forwarded clock from each end's clock
+source").
+
+A far tx code can move the far data by more than half a UI, and the sampled bit is then the one before
+or after. The model takes the move modulo one UI about the far pulse's centre, so that a far move of
+a UI is one bit more of latency, which the PRBS checker does not see.
+
+Failures met on the clock-source sweep
+   * The model counted the bit of the bench's launch as the main cursor whatever the far move, so a lane
+     that sampled 33 ps from the centre of the next bit's eye printed -192.3 mV at tt (model bench, phase
+     0), its margin taking that eye as ISI. The far move is now folded into one UI (above).
+   * The first end's half move (taken back, open limits attempt 3) first read the lane's tx code from
+     the register that the sweep itself writes, so it moved half way from the sweep's last code and end
+     A's lanes went to tx code 61 at tt. It then kept the code that the sweep started from.
 
 Final bursts
    The first end's tx sweep moves its data through the second end's sampling instant, and the second

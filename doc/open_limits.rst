@@ -988,6 +988,37 @@ second end's tx sweep puts its own edge half a UI from its sample, and the two e
 to sample add up to what the channel leaves (694 ps at tt). At tt and phase 125 ps the far data lands
 beyond the rx line's 400 ps at the first end, and its search centres a cut run 110 ps early.
 
+The model then still counted the bit of the bench's launch as the main cursor when a far tx code moved
+the far data by more than half a UI, so at tt and phase 0 its margin took the eye of the next bit,
+33 ps from its centre, as ISI. With the move folded into one UI about the far pulse's centre (quick
+runs of the model bench's trainings, ``model.run_bench`` on the parameter files of the model bench runs
+of commit 6f48d28): 8, 8 and 1 lanes did not link, and the margin was -134.9, -173.7 and -55.9 mV.
+
+3. The first end, after centring on the second end's final burst, sweeps its tx phase once more with
+   the far end quiet, moves half way from its code to the centre of the run that holds it, adapts its
+   echo, and sends a second final burst, on which the second end centres again and adapts its echo
+   (the same quick runs; branch half-move, commit 4b1145b). With the far data fixed against the
+   forwarded clock the half move is nothing, and the margin at tt and ss stayed 24.1 and 42.7 mV, but at
+   ff it fell from -41.1 to -86.6 mV and the lanes not linked with the clock 30 ps early rose from 3 to
+   6. In the clock-source trainings: 6, 8 and 6 lanes did not link, margin -134.9, -176.1 and -145.7 mV.
+   The phases that lost lanes lost them to the rx range (causes 5, 7 and 9 after a cut run). Taken back.
+4. The same quick runs with each rx table stretched to 960 ps about its middle code, as a stand-in for a
+   range of one UI and an eye on the model: without the half move, every clock-source training at tt
+   kept -15 to -36 mV where all lanes linked, one end sampling near its own next edge; with it, 9.1 to
+   57.1 mV at tt where all lanes linked, but 7 lanes did not link at tt and phase 250 ps and at ss and
+   phase 375 ps (cause 5 at the first end and 9 at the second; not traced further).
+
+Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
+their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
+ps at tt, ss and ff. The margin with +-30 ps reaches 20 mV only for a time from our edge to our sample
+of 180 to 323 ps at tt, 174 to 336 ps at ss and 148 to 375 ps at ff (the model's probe at the trained rx
+code, balance and tap of each corner, every tx code; quick runs on the parameter files above): the echo
+of each of our edges leaves 20 to 34 mV at the slicer for about 200 ps after it, and the jitter's tail
+at 1e-12 reaches about 105 ps. Two such times add up to at most 646 ps at tt and 672 ps at ss, so no
+training of either rx or tx code puts both ends inside at tt and ss; at ff both ends at 345 ps would do.
+The margin row in the slice's arrangement therefore needs a shorter echo transient after our edge, or
+sampling off the far eye's centre traded against the far eye, and at every corner the rx range as well.
+
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
 
