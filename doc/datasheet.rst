@@ -135,7 +135,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit e259995 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit a15e547 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -168,11 +168,11 @@ Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        44.4 mV  
                                                                                                                         slice's arrangement)
 Lanes not linked, trained with the clock 30 ps off      0              0              3              0                  model, CI
                                                                                                                         far data fixed, as above
-Clock from each end's source: lanes not linked          5              8              1              0                  model, model bench
+Clock from each end's source: lanes not linked          8              8              1              0                  model, CI
                                                                                                                         worst of four phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           -192.3 mV      -238.7 mV      -55.9 mV       20 mV min          model estimate, model bench
+Clock from each end's source: margin at 1e-12           -134.9 mV      -173.7 mV      -55.9 mV       20 mV min          model estimate, CI
                                                                                                                         as above
 Sampling instant against the far eye's centre           +31.25 ps      -18.75 ps      -62.5 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
@@ -242,27 +242,28 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 100.1 CPU minutes (user 5934 s and system 70 s; ``time make check`` 99.9),
-18.0 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
-processes' CPU time. The model and lane benches each run their own block and model stages.
+``bash .ci/run`` took 114.8 CPU minutes (user 6837 s and system 51 s; ``time make check`` 114.7),
+21.0 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
+processes' CPU time. The model and lane benches each run their own block and model stages; the
+lane and lane25 benches leave out the clock-source trainings, which only the model bench's rows read.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  3.2 + 0.1 + 8.3,
-(active, silent, hybrid DC)                                                       2.8 + 0.6 + 7.3,
-                                                                                  3.1 + 0.1 + 9.0
-model: block runs and the model's five trainings      tt, ss, ff                  3.4 + 0.1,
-                                                                                  2.9 + 0.1,
-                                                                                  3.2 + 0.1
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.0 + 0.1 + 5.1
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.9
-flow: stock OpenROAD flow to global routing           once, one thread            5.3
-logic bench: builds and 16 cases                      once                        2.2 + 0.8
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.2 + 0.1 + 9.3,
+(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.1,
+                                                                                  3.1 + 0.1 + 10.2
+model: block runs and the model's 15 trainings        tt, ss, ff                  3.3 + 0.5,
+                                                                                  2.9 + 0.5,
+                                                                                  3.2 + 0.5
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.9 + 0.1 + 5.8
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.3
+flow: stock OpenROAD flow to global routing           once, one thread            6.8
+logic bench: builds and 16 cases                      once                        2.0 + 0.9
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign (200 s of sign-off's time) and the tests make
-up the rest. The transistor lane costs 3.4 to 3.8 CPU s a simulated ns.
+up the rest. The transistor lane costs 3.8 to 4.4 CPU s a simulated ns.
 
 Plots
 -----

@@ -499,7 +499,9 @@ against the plan's budgets and the specification's channel.
        took 196.1 CPU minutes (``time make check`` 194.9, 39.5 minutes on 8 cores beside a two-core
        design run). The model and lane benches no longer share their stages, and the run of commit
        e259995 took 100.1 CPU minutes (``time make check`` 99.9, 18.0 minutes on 8 cores); the same
-       benches' prints are about half those of the run of commit 51ead61, which was not traced
+       benches' prints are about half those of the run of commit 51ead61, which was not traced. With
+       the model bench's twelve clock-source trainings, the run of commit a15e547 took 114.8 CPU
+       minutes (21.0 minutes on 8 cores)
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.

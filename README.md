@@ -30,7 +30,7 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Run **CI** is the clean-clone CI run of commit e259995 (`bash .ci/run`), whose `signoff run` ran
+Run **CI** is the clean-clone CI run of commit a15e547 (`bash .ci/run`), whose `signoff run` ran
 every bench below at tt, ss and ff. Its lane bench (the same as `make lane CORNER=C`, that is
 `signoff sim signoff/lane.toml lane --corner C`) runs the block runs, the training logic of both
 ends on the model at that corner's parameters, and then the transistor lane at the codes that the
@@ -64,8 +64,8 @@ and ff for some such phase, and at some such phases lanes do not link.
 | Canceller converged, worst lane of end A | 9904 UI | 13490 UI | 10350 UI | 20,000 UI max | model, CI |
 | Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 24.1 mV | 44.4 mV | -41.2 mV | 20 mV min | model (estimate), CI |
 | Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 3 | 0 (own rows) | model, CI |
-| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 5, -192.3 mV | 8, -238.7 mV | 1, -55.9 mV | 0, 20 mV (own rows) | model (estimate), model bench of the commit that brought in the sweep |
-| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -165.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (8.3 CPU min) |
+| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 8, -134.9 mV | 8, -173.7 mV | 1, -55.9 mV | 0, 20 mV (own rows) | model (estimate), CI |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -165.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (8.8 CPU min) |
 | Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 18, 40 | 20, 19, 36, 0, 29/33, 37, 40 | 6, 6, 16, 0, 30/31, 31, 16 | | model, CI |
 | Sampling instant against the far eye's centre, lane's eye scan | +31.25 ps | -18.75 ps | -62.5 ps | 25 ps (own row) | extracted rx_front, CI |
 | The model's sampling instant against the far pulse's centre | +91.6 ps | +9.1 ps | -45.1 ps | 25 ps (own row) | model, CI |
@@ -75,11 +75,11 @@ and ff for some such phase, and at some such phases lanes do not link.
 | Far pulse: main cursor, signed ISI | 173.0 mV, 1.64 mV | 166.4 mV, 1.58 mV | 180.6 mV, 1.69 mV | | extracted rx_front, CI |
 | Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.8 mV | 29.7, -0.5 mV | 82.0, 4.3 mV | | extracted rx_front, CI |
 | Energy from the block runs (TX side, clock receiver) against the lane | 5.58 against 6.10 pJ/bit | 4.72 against 5.36 | 6.68 against 6.91 | | extracted rx_front, CI |
-| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 3.2, 8.3 min | 2.8, 7.3 min | 3.1, 9.0 min | | CI |
-| Transistor lane deck, CPU for each simulated ns (as above) | 3.6 s | 3.4 s | 3.8 s | | CI |
+| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 3.2, 9.3 min | 2.7, 8.1 min | 3.1, 10.2 min | | CI |
+| Transistor lane deck, CPU for each simulated ns (as above) | 4.1 s | 3.8 s | 4.4 s | | CI |
 | Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases) | 0, 10 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 906 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (5.3 CPU min, one thread) | 19,133, 0.003 ns, 0.093 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (6.8 CPU min, one thread) | 19,133, 0.003 ns, 0.093 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
@@ -89,7 +89,7 @@ and ff for some such phase, and at some such phases lanes do not link.
 | Widest error of a UI at the TX mux output, phase code 32 | 5.3 ps | 5.1 ps | 5.3 ps | 20 ps (own row) | schematic, CI `tx_path` |
 | tap_data edge against our pad edge | -22.3 ps | +31.1 ps | -41.4 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
 | Slicer decision and latch, +-5 mV | 354.5 ps | 518.7 ps | 247.9 ps | 300 ps (own row) | extracted rx_front, CI `slicer_decision` |
-| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (13.9 CPU min) |
+| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (14.3 CPU min) |
 | Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, CI |
 | Kickback left at the other slicer's sampling instant | 0.69 mV | 0.40 mV | 0.58 mV | 1 mV (own row) | extracted rx_front, CI `slicer_kickback` |
 | Tap settled after the tap_data edge | 109 ps | 135 ps | 96 ps | 150 ps | extracted rx_front, CI `rx_front_tap` |
@@ -171,7 +171,7 @@ installed by `make deps`, which both commands below run first, together with `ma
 draws rx_front and extracts it.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-12 CPU minutes in run CI):
+13 CPU minutes in run CI):
 
     make lane
 
