@@ -169,7 +169,7 @@ module phase
           end else begin
             done <= 1'b1;
             if (transmit) tx_code <= halve ? PHASE_BITS'(halfway) : centre;
-            else          rx_code <= centre;
+            else          rx_code <= centre - PHASE_BITS'(4);   // trial: sample four codes before the run's centre
           end
         end else begin
           probe <= probe + 1'b1;
