@@ -1007,6 +1007,20 @@ of commit 6f48d28): 8, 8 and 1 lanes did not link, and the margin was -134.9, -1
    kept -15 to -36 mV where all lanes linked, one end sampling near its own next edge; with it, 9.1 to
    57.1 mV at tt where all lanes linked, but 7 lanes did not link at tt and phase 250 ps and at ss and
    phase 375 ps (cause 5 at the first end and 9 at the second; not traced further).
+5. As 3 and 4, with the receive sweep setting its code two or four codes before the passing run's
+   centre, so that the two ends' times from edge to sample add up to less (the same quick runs; branch
+   half-move, commit 3c3fe57). On the stretched tables, two codes early (30 ps): every lane linked at
+   every corner, phase and skew, and the worst margins were 35.1, 43.0 and 29.8 mV at tt, ss and ff with
+   the far data fixed against the forwarded clock and -22.2, 11.7 and -19.4 mV in the clock-source sweep
+   (tt at phase 250 ps, ss at phase 0, ff at phase 125 ps). Four codes early (61 ps): tt met in every
+   training (33.2 mV with the far data fixed, 29.1 mV in the sweep), but ss lost 7 lanes at phase 250
+   ps and ff lost 7 with the far data fixed. On the tables as simulated, four codes early: 43.8, 43.4
+   and -57.8 mV with the far data fixed (3 lanes lost at ff, none before at the bench's launch), and
+   8, 6 and 0 lanes, -170.1, -159.4 and -86.3 mV in the sweep. Taken back.
+
+On the model, then, an rx range of about 960 ps with the half move and a sampling instant a little
+before the far eye's centre links every lane at every phase, and what is left is the margin at some
+phases; with the RC line's range no change of the training does.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
