@@ -602,4 +602,4 @@ the project and passes.
      - breaks training
      - Training that holds at every phase of the two clock sources.
      - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open
+     - open: needs the rx range of U1 and edge-to-sample times that the channel allows
