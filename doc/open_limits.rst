@@ -947,6 +947,13 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    CPU minutes of block runs) sampled on the far eye's centre (0 ps), with our edge 217.6 ps from the
    sample and the silent replay within 18.4 %, but the tap_data edge came 132.4 ps before the sample
    and the lane made 7 errors in 144 bits. It stays in the history of the main branch, not the tree.
+3. On the RC line, the receive sweep setting its code four codes before the passing run's centre,
+   with the first end's half move of the clock-source section's attempt 3 (quick runs of the model
+   bench's trainings on the parameter files of the model bench runs of commit 6f48d28; branch
+   half-move, commit 3c3fe57): 43.8, 43.4 and -57.8 mV at tt, ss and ff, with 3 lanes lost at ff at the
+   bench's launch. With the rx tables stretched to 960 ps on the model and two codes before the centre,
+   every lane linked in every training and the margin was 35.1, 43.0 and 29.8 mV, so on the model the
+   row needs the range. Taken back.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
