@@ -234,22 +234,17 @@ TIMING_WORDS = 3
 
 
 def timing_deck(corner):
-    """Delay from the bench clock's edge to ck at the slicers, and from a TX phase edge to our pad and tap_data.
+    """Delay from a TX phase edge to our pad and to tap_data.
 
-    The TX side sends PRBS7 words into 50 ohm to VDD/2, and it and the clock receiver have supplies of
-    their own, so the same run gives their share of the energy budget.
-    """
+    The TX side sends PRBS7 words into 50 ohm to VDD/2 from a supply of its own, so the same run gives its
+    share of the energy budget. The clock receiver's share and delay come from the rx clock table, whose
+    deck locks rx_clock's loop first."""
     vdd, ui = corner.vdd, corner.ui
-    lines = deck_head(corner, "clock and TX timing", levels=True, channel=True)
-    lines += [f"v_vdd_tx vdd_tx 0 {vdd:g}", f"v_vdd_clock vdd_clock 0 {vdd:g}"]
-    lines += clock("fwd", "ck_far", vdd, 2 * ui, 1e-9, 50)
-    lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire", "xesd_clock ck_pad vdd vss pad_esd",
-              f"xclock ck_pad {pins('rx_phase', RX_PHASE_BITS)} ck ckb vdd_clock vss rx_clock", "c_ck ck 0 60f",
-              "c_ckb ckb 0 60f"]
+    lines = deck_head(corner, "TX timing", levels=True, channel=True)
+    lines += [f"v_vdd_tx vdd_tx 0 {vdd:g}"]
     lines += drive_sources(corner)
     lines += code_sources("balance", BALANCE_MID, BALANCE_BITS, vdd) + level_source("idle", 0, vdd)
     lines += level_source("tap_sign", 0, vdd)
-    lines += code_sources("rx_phase", RX_PHASE_CODE, RX_PHASE_BITS, vdd)
     lines += code_sources("tx_phase", TX_PHASE_CODE, TX_PHASE_BITS, vdd)
     words = prbs.prbs_words(7, TIMING_WORDS, NEAR_SEED)
     for bit in range(16):
@@ -264,7 +259,7 @@ def timing_deck(corner):
               "r_pad_term pad_tx mid 50", f"v_mid mid 0 {vdd / 2:g}", "c_pad_tx pad_tx 0 100f", "c_rep rep 0 20f",
               "c_tap tap_data 0 10f", "c_tap_b tap_data_b 0 10f"]
     stop = 1e-9 + TIMING_WORDS * 16 * ui
-    probes = "v(src_fwd) v(ck) v(src_ck0) v(pad_tx) i(v_vdd_tx) i(v_vdd_clock)"
+    probes = "v(src_ck0) v(pad_tx) i(v_vdd_tx)"
     tap_probes = "v(pad_tx) v(tap_data) v(tap_data_b)"
     lines += [f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               f"save {probes} v(tap_data) v(tap_data_b)", "run", f"wrdata timing.txt {probes}",
@@ -272,35 +267,30 @@ def timing_deck(corner):
     return lines
 
 
-TIMING_NAMES = ["src_fwd", "ck", "src_ck0", "pad_tx", "supply_tx", "supply_clock"]
+TIMING_NAMES = ["src_ck0", "pad_tx", "supply_tx"]
 TAP_TIMING_NAMES = ["pad_tx", "tap_data", "tap_data_b"]
 
 
 def timing_supplies(corner, folder):
-    """Mean power of the TX side and of the clock receiver over the settled words, in mW."""
+    """Mean power of the TX side over the settled words, in mW."""
     from noonecho import measure
 
     waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
     start, stop = 1e-9 + 16 * corner.ui, waves["supply_tx"].stop - corner.ui
-    return {name: measure.supply_power(waves[f"supply_{name}"], corner.vdd, start, stop) * 1e3
-            for name in ("tx", "clock")}
+    return {"tx": measure.supply_power(waves["supply_tx"], corner.vdd, start, stop) * 1e3}
 
 
-def delays(corner, folder):
-    """Both delays modulo their periods, from edges after the first 12 UI."""
-    ui, vdd = corner.ui, corner.vdd
+def tx_path_delay(corner, folder):
+    """Delay from a ck0 edge to our pad's edges modulo one UI, from edges after the first 12 UI."""
+    ui = corner.ui
     waves = read_wrdata(folder / "timing.txt", TIMING_NAMES, single_scale=True)
     settle = 1e-9 + 16 * ui
-
-    def delay(source, target, period, target_level, direction="rising"):
-        launched = crossings(waves[source], vdd / 2, "rising")
-        arrived = crossings(waves[target], target_level, direction)
-        arrived = arrived[arrived > settle]
-        if len(launched) < 2 or len(arrived) < 4:
-            raise BenchError(f"timing: too few edges of {source} or {target}")
-        phase = np.exp(2j * np.pi * ((arrived - launched[0]) % period) / period)
-        return float(np.angle(phase.mean()) % (2 * np.pi) / (2 * np.pi) * period)
-
     pad = waves["pad_tx"]
     level = float((pad.value.max() + pad.value.min()) / 2)
-    return delay("src_fwd", "ck", 2 * ui, vdd / 2), delay("src_ck0", "pad_tx", ui, level, "both")
+    launched = crossings(waves["src_ck0"], corner.vdd / 2, "rising")
+    arrived = crossings(pad, level, "both")
+    arrived = arrived[arrived > settle]
+    if len(launched) < 2 or len(arrived) < 4:
+        raise BenchError("timing: too few edges of src_ck0 or pad_tx")
+    phase = np.exp(2j * np.pi * ((arrived - launched[0]) % ui) / ui)
+    return float(np.angle(phase.mean()) % (2 * np.pi) / (2 * np.pi) * ui)

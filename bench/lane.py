@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 from common import (BALANCE_BITS, BALANCE_MID, CLOCK_SOURCE_OHM, CODE_SOURCE_OHM, DRIVE_BITS, EDGE,  # noqa: E402
                     MAX_STEP, NEAR_SEED, PAD_CAP, PARALLEL_RUNS, RX_PHASE_BITS, TAP_BITS, TAP_TIMING_NAMES,
                     TRIM_BITS, TRIM_MID, TX_PHASE_BITS, WORD_SOURCE_OHM, BenchError, Corner, Run, clock, code_count,
-                    code_sources, corner_from_environment, cpu_minutes, deck_head, delays, drive_sources, echoed,
-                    level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies)
+                    code_sources, corner_from_environment, cpu_minutes, deck_head, drive_sources, echoed,
+                    level_source, nrz, pins, run_all, run_ngspice, say, timing_deck, timing_supplies, tx_path_delay)
 from noonecho import measure, prbs  # noqa: E402
 from noonecho.waves import WaveformError, Wave, crossings, read_wrdata  # noqa: E402
 
@@ -379,26 +379,20 @@ class Plan:
     tx_first_rise: float
 
 
-# The bench launches the forwarded clock and the TX phases at one phase for every corner. The rx line's
-# range (400, 512 and 302 ps at tt, ss and ff) is shorter than the eye plus the clock path's spread over
-# corners, so no launch centres every corner. The launch was chosen from the model at every corner, with the
-# rx clock moved in steps of 15 to 30 ps from the first 6-bit launch (sampling instant at the far pulse's
-# centre at tt code 7): 15 ps later trained every lane at every corner with margins of 24.8, 41.7 and
-# 31.8 mV at tt, ss and ff, and samples 92 ps late at tt and 45 ps early at ff. The first launch lost two lanes
-# at ff, and one 30 ps later than this lost a lane at ff and all the margin at tt.
-TT_CLOCK_DELAY = 909.9e-12
-TT_TX_DELAY = 36.5e-12
-TT_FAR_CENTRE = 347.5e-12
+# The forwarded clock is launched edge-aligned with the far end's data at every corner, its source rising
+# on a far bit's launch edge, as a transmitter forwards it. Our own ck0 rises on the same edges. Neither is
+# tuned: the phase codes that the logic finds place the sampling instant and our edge, as in the product.
+FAR_LAUNCH = 4e-9
 
 
-def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_centre=TT_FAR_CENTRE):
-    """The forwarded clock lands on the far pulse's peak, and our pad edges half a UI from it."""
+def plan_timing(corner, far_centre):
+    """Source edges of the forwarded clock and of ck0 on the far data's launch edges; far bit n is taken
+    at the sampling instant nearest far_launch + far_centre + n ui, which folds every instant into one UI."""
     ui = corner.ui
-    far_launch = 4e-9
-    sample = far_launch + far_centre
-    clock_first_rise = (sample - clock_delay) % (2 * ui) + 2 * ui
-    tx_first_rise = (sample + ui / 2 - tx_delay) % (4 * ui) + 4 * ui
-    return Plan(far_launch, sample, clock_first_rise, tx_first_rise)
+    sample = FAR_LAUNCH + far_centre
+    clock_first_rise = FAR_LAUNCH % (2 * ui) + 2 * ui
+    tx_first_rise = FAR_LAUNCH % (4 * ui) + 4 * ui
+    return Plan(FAR_LAUNCH, sample, clock_first_rise, tx_first_rise)
 
 
 # KLU with reltol=2e-3 kept the first lane's slicer input within 1 mV of the defaults at 1.8 times the speed.
@@ -417,7 +411,9 @@ def lane_stop(corner, plan, word_count):
     return plan.tx_first_rise + word_count * 16 * corner.ui
 
 
-def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0):
+def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solver=0, *, settled):
+    import clocks
+
     vdd, ui = corner.vdd, corner.ui
     options = LANE_SOLVERS[solver]
     lines = deck_head(corner, "lane" + (" far end silent" if silent else ""), levels=True, channel=True,
@@ -444,6 +440,8 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     lines += clock("ck_word", "ck_word_in", vdd, 16 * ui, plan.tx_first_rise, CLOCK_SOURCE_OHM)
     lines += clock("fwd", "ck_far", vdd, 2 * ui, plan.clock_first_rise, 50)
     lines += [f"c_ck_far ck_far 0 {PAD_CAP}", "xwire ck_far ck_pad 0 package_wire"]
+    # rx_clock's loops start where the clock table's run left them, as locking takes longer than the lane
+    lines.append(clocks.rx_initial_conditions("xslice.xrx.xclock", settled))
 
     # words from the logic's output register, 1 ns after each rising edge of ck_word; the serialiser loads them
     # 2.5 to 4.5 ns after that edge
@@ -482,7 +480,8 @@ def sampling_instants(corner, waves, start, stop):
 
 
 def far_bits_at(plan, corner, instants, far_bits):
-    """The far bit that each sampling instant belongs to, from the planned arrival."""
+    """The far bit whose centre lies within half a UI of each sampling instant: every instant is folded
+    around the far centre, so the slicers' order on the rx circle does not matter."""
     index = np.round((instants - plan.sample) / corner.ui).astype(int)
     if index.min() < 0 or index.max() >= len(far_bits):
         raise BenchError("a sampling instant falls outside the far end's bits")
@@ -548,7 +547,7 @@ def block_stage(corner):
         futures = {name: pool.submit(run_ngspice, corner, name, lines) for name, lines in decks.items()}
 
         def clock_job():
-            tx_delay = delays(corner, futures["timing"].result().folder)[1]
+            tx_delay = tx_path_delay(corner, futures["timing"].result().folder)
             return clocks.clock_tables(corner, tx_delay)
 
         def tap_job():
@@ -565,7 +564,7 @@ def block_stage(corner):
         runs |= tap_future.result()
     cpu = sum(run.cpu_seconds for run in runs.values()) + slicer_cpu + cal_run.cpu_seconds + clock_cpu
 
-    clock_delay, tx_delay = delays(corner, runs["timing"].folder)
+    tx_delay = tx_path_delay(corner, runs["timing"].folder)
     far, far_peak = far_cursors(corner, runs["far"].folder, far_launch, step_at)
     centre = far_centre(corner, runs["far"].folder, far_launch)
     far_pad = far_pad_delay(corner, runs["far"].folder, far_launch)
@@ -573,8 +572,9 @@ def block_stage(corner):
                                               echo_start)
     crosstalk = crosstalk_pulses(corner, runs["crosstalk"].folder, crosstalk_launch)
     slicers = slicer.model_terms(slicer_ranges)
-    params = model_params(corner, runs, far_launch, step_at, far, pulses, levels, crosstalk, clock, slicers, cal)
-    supplies = timing_supplies(corner, runs["timing"].folder)
+    params = model_params(corner, runs, far_launch, step_at, far, centre, pulses, levels, crosstalk, clock, slicers,
+                          cal)
+    supplies = timing_supplies(corner, runs["timing"].folder) | {"clock": clock.supply_mw}
     return Blocks(params, far, far_peak, centre, far_pad, echo_before, clock, tx_delay, supplies, slicers,
                   slicer.range_figures(slicer_ranges), cpu)
 
@@ -609,7 +609,7 @@ def echo_pulses(corner, folders, start, count=BALANCE_CODES):
     return filled, levels, cursors
 
 
-def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, crosstalk, clock, slicers, cal):
+def model_params(corner, runs, far_launch, step_at, far, centre, echo, echo_levels, crosstalk, clock, slicers, cal):
     from noonecho import model
 
     ui = corner.ui
@@ -655,7 +655,7 @@ def model_params(corner, runs, far_launch, step_at, far, echo, echo_levels, cros
         tap_wave_start_ps=TAP_WAVE_START * 1e12,
         tap_rise_mv=[list(off["rising"] * 1e3), list(full["rising"] * 1e3)],
         tap_fall_mv=[list(off["falling"] * 1e3), list(full["falling"] * 1e3)],
-        xtalk_launch_ps=NEIGHBOUR_PHASE * ui * 1e12, notes=notes)
+        xtalk_launch_ps=NEIGHBOUR_PHASE * ui * 1e12, far_centre_ps=centre * 1e12, notes=notes)
     params.check()
     return params
 
@@ -687,14 +687,13 @@ def calibration_legs(cal, vdd):
 def phase_tables(corner, clock):
     """Sampling instant at each rx phase code and our pad edge at each tx phase code, from the far bit's launch.
 
-    The bench launches every corner at the phases that put the tt clock tables' codes TT_RX_CODE and TT_TX_CODE on
-    the far pulse's peak and half a UI from it, so each corner's own tables move them from there."""
-    ui = corner.ui
-    sample = TT_FAR_CENTRE + np.asarray(clock.t_s.delays) - TT_CLOCK_DELAY
-    edge = TT_FAR_CENTRE + ui / 2 + np.asarray(clock.t_e.delays) - TT_TX_DELAY
-    # the clock repeats every UI with the slicers swapped, and our edges every UI
-    sample -= np.round((sample[len(sample) // 2] - TT_FAR_CENTRE) / ui) * ui
-    edge -= np.round((edge[len(edge) // 2] - TT_FAR_CENTRE - ui / 2) / ui) * ui
+    The plan puts the forwarded clock's source edge and ck0's on the far bit's launch edge, so
+    the clock path's delays t_s and the TX path's t_e are the instants themselves. The rx table stays a
+    circle of rising instants over one clock period, which the model folds around the far centre."""
+    sample = np.asarray(clock.t_s.delays, dtype=float)
+    edge = np.asarray(clock.t_e.delays, dtype=float)
+    if np.any(np.diff(sample) <= 0) or sample[-1] - sample[0] >= 2 * corner.ui:
+        raise BenchError("the rx clock table does not rise within one clock period")
     return sample, edge
 
 
@@ -723,7 +722,12 @@ def model_stage(corner, blocks, clock_sources=False):
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.txt"
     model.write_params(blocks.params, params_path)
-    run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt")
+    # Assertions stop the bench only once every figure is printed, for the record; see main.
+    run = model.run_bench(params_path, folder, trace=folder / "trace.txt", bathtub=folder / "bathtub.txt",
+                          assertions_fail=False)
+    for line in run.output.splitlines():
+        if line.startswith(model.ASSERTION):
+            print(f"lane bench: {line}", file=sys.stderr)
     figures = run.figures
     cpu_seconds = run.build_cpu_seconds + run.cpu_seconds
 
@@ -776,6 +780,7 @@ def model_stage(corner, blocks, clock_sources=False):
     say("main_mv", figures["main_mv"])
     say("isi_signed_mv", figures["isi_signed_mv"])
     say("isi_abs_mv", figures["isi_abs_mv"])
+    say("model_assertions", figures["model_assertions"])
     block_figures(corner, blocks, codes)
     return Trained(codes, params_path, figures)
 
@@ -810,6 +815,21 @@ def block_figures(corner, blocks, codes):
     say("tap_lag_ps", blocks.params.tap_lag_ps)
 
 
+# LAUNCH STAGE
+
+def launch_stage(corner, blocks):
+    """Both ends retrained on the model at eight launches of the forwarded clock over one clock period."""
+    from noonecho import model
+
+    launches, cpu = model.run_launches(blocks.params, corner.folder / "launches")
+    say("launch_cpu_minutes", cpu / 60)
+    for name, value in model.launch_figures(launches):
+        say(name, value)
+    if any(launch.figures["model_assertions"] for launch in launches):
+        print("lane bench: a launch met model assertions, so launch_failures and launch_margin_mv are not given",
+              file=sys.stderr)
+
+
 # LANE STAGE
 
 def lane_stage(corner, blocks, trained, word_count, silent_word_count):
@@ -817,7 +837,7 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
 
     ui, vdd = corner.ui, corner.vdd
     codes = trained.codes
-    plan = plan_timing(corner)
+    plan = plan_timing(corner, blocks.far_centre)
     corner.drive = (codes["pu"], codes["pd"])
     bit_count = int((plan.tx_first_rise + word_count * 16 * ui - plan.far_launch) / ui) + 4
     far_bits = prbs.prbs_bits(15, bit_count, FAR_SEED)
@@ -827,10 +847,10 @@ def lane_stage(corner, blocks, trained, word_count, silent_word_count):
     silent_stop = lane_stop(corner, plan, len(silent_words))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {"lane": pool.submit(run_lane_deck, corner, "lane", lambda solver: lane_deck(
-            corner, plan, codes, words, far_bits, False, bit_count, solver)[0])}
+            corner, plan, codes, words, far_bits, False, bit_count, solver, settled=blocks.clock.settled)[0])}
         if silent_word_count:
             futures["lane_silent"] = pool.submit(run_lane_deck, corner, "lane_silent", lambda solver: lane_deck(
-                corner, plan, codes, silent_words, far_bits, True, bit_count, solver)[0])
+                corner, plan, codes, silent_words, far_bits, True, bit_count, solver, settled=blocks.clock.settled)[0])
             futures["hybrid_dc"] = pool.submit(run_ngspice, corner, "hybrid_dc", hybrid_dc_deck(corner, codes))
         else:
             print("lane bench: no silent run, so echo, edge clearance, hybrid DC and the model's replay are not "
@@ -999,6 +1019,8 @@ def main():
         return
     blocks = block_stage(corner)
     trained = model_stage(corner, blocks, clock_sources=arguments.bench == "model")
+    if arguments.bench == "model":
+        launch_stage(corner, blocks)
     if arguments.bench == "lane":
         lane_stage(corner, blocks, trained, arguments.words, arguments.silent_words)
 

@@ -71,6 +71,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   localparam int GAUSS_POINTS = 4096;
   localparam int BUFFER = 64;
   localparam real SLICER_LIMIT_MV = 600.0;        // sum_p - sum_n cannot leave the supply
+  localparam real CENTRE_LIMIT_PS = 25.0;         // trained instant against the far pulse's centre
 
   // PARAMETERS
   real vdd, ui_ps, grid_ps, far_start_ps, echo_start_ps;
@@ -88,8 +89,10 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   real slicer_trim_mv [0:1];
   real cal_pu_ohm [0:31];
   real cal_pd_ohm [0:31];
-  real sample_ps [0:PHASE_CODES-1];
+  real sample_ps [0:PHASE_CODES-1];              // a circle of codes over one clock period at most
   real edge_ps [0:PHASE_CODES-1];
+  real far_centre_ps;                             // midway between the far pulse's half-height points
+  real folded_ps [0:PHASE_CODES-1];               // sample_ps folded into one UI around far_centre_ps
   real tap_lag_ps, tap_wave_start_ps, xtalk_launch_ps;
   real tap_rise_mv [0:2*MAX_TAP_POINTS-1];        // off, then full scale, from the level before the edge
   real tap_fall_mv [0:2*MAX_TAP_POINTS-1];
@@ -113,7 +116,6 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   bit far_clock_source = 1'b0;                    // the far data moves with the far lane's tx code
   real source_phase_ps = 0.0;                     // end A's clock source against end B's, from the placement below
   real far_pad_ps = 0.0;                          // the bench's far source to the far pad's mid crossing
-  real far_centre_ps;                             // midway between the far pulse's half-height points
   real noise_scale = 1.0;
   real jitter_scale = 1.0;
 
@@ -229,6 +231,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       else if (key == "tap_lag_ps") tap_lag_ps = value;
       else if (key == "tap_wave_start_ps") tap_wave_start_ps = value;
       else if (key == "xtalk_launch_ps") xtalk_launch_ps = value;
+      else if (key == "far_centre_ps") far_centre_ps = value;
       else if (key == "tap_rise_mv") tap_rise_mv[i] = value;
       else if (key == "tap_fall_mv") tap_fall_mv[i] = value;
     end
@@ -246,7 +249,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     if (key == "format" || key == "vdd" || key == "ui_ps" || key == "grid_ps" || key == "far_start_ps" || key == "echo_start_ps"
         || key == "idle_level_mv" || key == "far_mid_mv" || key == "zq_ohm" || key == "noise_mv" || key == "jitter_ps"
         || key == "xtalk_start_ps" || key == "tap_lag_ps" || key == "tap_wave_start_ps" || key == "xtalk_launch_ps"
-        || key == "end") return 1;
+        || key == "far_centre_ps" || key == "end") return 1;
     return 0;
   endfunction
 
@@ -283,7 +286,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       if (key == "end") break;
       if (key == "format") begin
         status = $fscanf(fd, "%d", format);
-        if (format != 1 && format != 2) fail($sformatf("%s: format %0d, expected 1 or 2", file, format));
+        if (format < 1 || format > 3) fail($sformatf("%s: format %0d, expected 1 to 3", file, format));
         params_format = format;
         continue;
       end
@@ -312,19 +315,60 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       seen++;
     end
     $fclose(fd);
-    // format 1 has no tap waveform, so its tap is settled at every sample
-    if (seen != (params_format == 2 ? 29 : 24))
-      fail($sformatf("%s: %0d of %0d keys", file, seen, params_format == 2 ? 29 : 24));
+    // format 1 has no tap waveform, so its tap is settled at every sample, and formats 1 and 2 give no
+    // far centre, so it is taken from the far pulse
+    if (seen != key_count(params_format)) fail($sformatf("%s: %0d of %0d keys", file, seen, key_count(params_format)));
+    if (params_format < 3) far_centre_ps = pulse_centre();
     if (tap_points != tap_fall_points) fail($sformatf("%s: tap waveforms of unequal length", file));
     if (xtalk_points != fext_points) fail($sformatf("%s: NEXT and FEXT pulses of unequal length", file));
     if (ui_ps <= 0.0 || grid_ps <= 0.0) fail("ui_ps and grid_ps must be positive");
-    if (pulse_far(sample_ps[PHASE_CODES / 2]) <= 0.0) fail("the far pulse is not positive at the mid phase code");
+    if (pulse_far(far_centre_ps) <= 0.0) fail("the far pulse is not positive at its centre");
     for (int code = 1; code < PHASE_CODES; code++)
       if (sample_ps[code] <= sample_ps[code - 1] || edge_ps[code] <= edge_ps[code - 1])
         fail("phase tables must rise with code");
-    far_centre_ps = pulse_centre();
+    // the rx code is a circle, and code 63 to code 0 is one more step forward
+    if (sample_ps[PHASE_CODES - 1] - sample_ps[0] >= 2.0 * ui_ps) fail("the rx phase table spans more than one clock period");
+    for (int code = 0; code < PHASE_CODES; code++) folded_ps[code] = fold(sample_ps[code]);
     loaded = 1;
   endtask
+
+  function integer key_count(input integer format);
+    return format == 3 ? 30 : format == 2 ? 29 : 24;
+  endfunction
+
+  // FOLDING
+  // The circle of rx codes passes each instant twice, one UI apart with the slicers swapped, so every
+  // instant is taken modulo one UI around the far pulse's centre. Lane k's sample then takes far bit k.
+  function real fold(input real time_ps);
+    real offset;
+    offset = time_ps - far_centre_ps;
+    return far_centre_ps + offset - ui_ps * $floor(offset / ui_ps + 0.5);
+  endfunction
+
+  // midway between the first and last points of the far pulse at half its height
+  function real pulse_centre();
+    real peak, first, last;
+    peak = 0.0;
+    for (int i = 0; i < far_points; i++) if (far_pulse_mv[i] > peak) peak = far_pulse_mv[i];
+    first = 0.0;
+    last = -1.0;
+    for (int i = 0; i < far_points; i++)
+      if (peak > 0.0 && far_pulse_mv[i] > peak / 2.0) begin
+        if (last < first) first = i;
+        last = i;
+      end
+    if (last < first) return far_start_ps;
+    return far_start_ps + grid_ps * (first + last) / 2.0;
+  endfunction
+
+  // The folded instant at a lane's rx code must sit on the far pulse's centre once trained.
+  function void check_centre(input integer e, input integer l);
+    real offset;
+    offset = fold(sample_ps[code_rx(e, l)] + far_offset_ps(e, l)) - far_centre_ps;
+    if (offset > CENTRE_LIMIT_PS || offset < -CENTRE_LIMIT_PS)
+      fail($sformatf("end %0d lane %0d: rx code %0d samples %0.1f ps from the far pulse's centre, limit %0.0f ps",
+                     e, l, code_rx(e, l), offset, CENTRE_LIMIT_PS));
+  endfunction
 
   // PULSES ON THEIR GRID
   function real grid_value(input integer base, input integer points, input real start_ps, input real time_ps);
@@ -430,17 +474,6 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     return offset - ui_ps * $floor(away / ui_ps + 0.5);
   endfunction
 
-  // Midway between the far pulse's half-height points either side of its peak.
-  function real pulse_centre();
-    integer peak, low, high;
-    peak = 0;
-    for (int i = 1; i < far_points; i++) if (far_pulse_mv[i] > far_pulse_mv[peak]) peak = i;
-    low = peak;
-    while (low > 0 && far_pulse_mv[low - 1] > far_pulse_mv[peak] / 2.0) low--;
-    high = peak;
-    while (high < far_points - 1 && far_pulse_mv[high + 1] > far_pulse_mv[peak] / 2.0) high++;
-    return far_start_ps + grid_ps * (low + high) / 2.0;
-  endfunction
 
   // Our own pad edges when each end forwards the clock from its own clock source S. An edge at tx code c
   // leaves the pad P(c) after its end's source, and edge_ps[c] - edge_ps[32] = P(c) - P(32). The tables count
@@ -492,7 +525,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   endfunction
 
   function real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
-    if (a >= 2) return sample_ps[code_rx(e, l)] + skew + m * ui_ps;
+    if (a >= 2) return folded_ps[code_rx(e, l)] + skew + m * ui_ps;
     return echo_phase(e, code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
   endfunction
 
@@ -505,7 +538,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   // source our own neighbours move with our own edges.
   function real margin_xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
     if (params_format < 2) return xtalk_time(e, l, a, m, skew);
-    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps - (a < 2 ? own_shift_ps(e) : 0.0) + m * ui_ps;
+    return folded_ps[code_rx(e, l)] + skew - xtalk_launch_ps - (a < 2 ? own_shift_ps(e) : 0.0) + m * ui_ps;
   endfunction
 
   function bit significant(input real cursor, input real slope);
@@ -596,7 +629,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     if (rx != cached_far_rx[n] || skew != cached_far_skew[n] || far_offset != cached_far_offset[n]) begin
       for (int i = 0; i < FAR_CURSORS; i++) begin
         m = i - FAR_PRE;
-        far_time = sample_ps[rx] + skew + far_offset + m * ui_ps;
+        far_time = fold(sample_ps[rx] + far_offset) + skew + m * ui_ps;
         far_cursor[n * FAR_CURSORS + i] = pulse_far(far_time) / 2.0;
         early = pulse_far(far_time - grid_ps);
         late = pulse_far(far_time + grid_ps);
@@ -1049,11 +1082,11 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
     balance = code_balance(e, l);
     tap = code_tap(e, l);
     delay = skew + (point - (JITTER_POINTS - 1) / 2) * jitter_ps * jitter_scale;
-    eye_main[point] = no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + far_offset_ps(e, l)) / 2.0;
+    eye_main[point] = no_eye[n] ? 0.0 : pulse_far(fold(sample_ps[rx] + far_offset_ps(e, l)) + delay) / 2.0;
     at = point * EYE_CURSORS;
     for (int i = 0; i < FAR_CURSORS; i++) begin
       m = i - FAR_PRE;
-      eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(sample_ps[rx] + delay + far_offset_ps(e, l) + m * ui_ps) / 2.0;
+      eye_isi[at + i] = m == 0 || no_eye[n] ? 0.0 : pulse_far(fold(sample_ps[rx] + far_offset_ps(e, l)) + delay + m * ui_ps) / 2.0;
     end
     echo_time = echo_phase(e, rx, tx, delay);
     for (int i = 0; i < ECHO_CURSORS; i++) begin

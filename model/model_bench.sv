@@ -102,7 +102,7 @@ module model_bench;
 
   // FIGURES
   function automatic real far_at(input integer code, input integer m);
-    return model.pulse_far(model.sample_ps[code] + m * model.ui_ps);
+    return model.pulse_far(model.folded_ps[code] + m * model.ui_ps);
   endfunction
 
   task automatic print_figures();
@@ -181,6 +181,13 @@ module model_bench;
     $display("margin_noise_mv = %0.2f", model.noise_mv);
     $display("margin_jitter_ps = %0.2f", model.jitter_ps);
     $display("The margin is a statistical estimate at 1e-12 from the model's cursors, with Gaussian noise and jitter.");
+
+    // every linked lane of both ends sampling on the far pulse's centre, its instant folded
+    for (int l = 0; l < LANES; l++)
+      if (link_up_a[l] && link_up_b[l]) begin
+        model.check_centre(0, l);
+        model.check_centre(1, l);
+      end
     $display("model_assertions = %0d", model.assertion_failures);
   endtask
 

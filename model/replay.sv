@@ -100,7 +100,7 @@ module replay;
     for (int a = 0; a < aggressors; a++)
       for (int m = -XTALK_PRE; m <= XTALK_POST; m++) begin
         n = j - m < 0 ? 0 : j - m;
-        time_ps = model.sample_ps[rx_phase] - aggressor_launch_ps[a] + m * model.ui_ps;
+        time_ps = model.folded_ps[rx_phase] - aggressor_launch_ps[a] + m * model.ui_ps;
         sum += (aggressor_next[a] ? model.pulse_next(time_ps) : model.pulse_fext(time_ps)) / 2.0
                * (aggressor_stream[a * STREAM + n] ? 1.0 : -1.0);
       end

@@ -298,14 +298,38 @@ def mean_instant(instants, origin: float, ui: float) -> float:
     return float(reference + np.mean((places - reference + ui / 2) % ui - ui / 2))
 
 
-def sampling_offset(sample: float, centre: float, ui: float) -> float:
-    """Sampling instant against an eye's centre, folded into -ui/2 .. ui/2."""
-    for name, value in (("sampling instant", sample), ("centre", centre), ("UI", ui)):
+def fold(instants, centre: float, ui: float):
+    """Instants taken modulo one UI into centre - ui/2 .. centre + ui/2.
+
+    The rx code's circle holds each instant twice, one UI apart with the slicers swapped, so an instant
+    is placed against the far centre only once folded."""
+    for name, value in (("centre", centre), ("UI", ui)):
         if value is None or not np.isfinite(value):
             raise MeasurementError(f"the {name} is not a number: {value!r}")
     if ui <= 0:
         raise MeasurementError("the UI must be positive")
-    return float((sample - centre + ui / 2) % ui - ui / 2)
+    try:
+        values = np.asarray(instants, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"the sampling instants are not numbers: {instants!r}") from None
+    if not values.size or not np.all(np.isfinite(values)):
+        raise MeasurementError("the sampling instants are missing or not finite")
+    offset = values - centre
+    folded = centre + offset - ui * np.floor(offset / ui + 0.5)
+    return float(folded) if folded.ndim == 0 else folded
+
+
+def sampling_offset(sample, centre: float, ui: float) -> float:
+    """Sampling instant against an eye's centre, folded into -ui/2 .. ui/2.
+
+    sample may hold both slicers' instants (in either order, or a UI apart), whose folded offsets are
+    averaged about the first one's, so a pair straddling the fold stays together."""
+    if sample is None:
+        raise MeasurementError("the sampling instant is not a number: None")
+    offsets = np.atleast_1d(fold(sample, centre, ui)) - centre
+    reference = offsets[0]
+    mean = reference + np.mean((offsets - reference + ui / 2) % ui - ui / 2)
+    return float((mean + ui / 2) % ui - ui / 2)
 
 
 

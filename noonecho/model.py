@@ -25,10 +25,12 @@ RX_PHASE_CODES = code_count(RX_PHASE_BITS)
 TX_PHASE_CODES = code_count(TX_PHASE_BITS)
 PHASE_CODES = RX_PHASE_CODES
 CAL_CODES = code_count(DRIVE_BITS)
-# Format 2 adds the tap's switching waveform, the tap edge's place and the bench's aggressor phase. The
-# fixed parameter sets of format 1 still read, with the tap settled at every sample and the neighbours
-# launched with the far data.
-FORMAT = 2
+# Format 2 adds the tap's switching waveform, the tap edge's place and the bench's aggressor phase, and
+# format 3 the far pulse's centre. The fixed parameter sets of format 1 still read, with the tap settled at
+# every sample and the neighbours launched with the far data; formats 1 and 2 take the far centre from
+# their far pulse, as the model does.
+FORMAT = 3
+FORMATS = (1, 2, FORMAT)
 
 FAR_START_PS = -1000.0
 NOISE_MV = 2.0
@@ -60,7 +62,7 @@ class Params:
     cal_pu_ohm: list             # quarter-scale calibration legs against code
     cal_pd_ohm: list
     zq_ohm: float
-    sample_ps: list              # sampling instant for each rx phase code, from the far bit's launch
+    sample_ps: list              # sampling instant for each rx phase code from the far bit's launch, a circle
     edge_ps: list                # our pad edge for each tx phase code, same time origin
     xtalk_start_ps: float = FAR_START_PS
     next_pulse_mv: list = field(default_factory=lambda: [0.0] * 4)   # a neighbour's pulse at our end, from its pad edge
@@ -72,6 +74,7 @@ class Params:
     tap_rise_mv: list = field(default_factory=lambda: [[0.0] * 4, [0.0] * 4])   # [off, full scale][point]
     tap_fall_mv: list = field(default_factory=lambda: [[0.0] * 4, [0.0] * 4])   # from the level before the edge
     xtalk_launch_ps: float = 0.0  # the bench's neighbours, launched this long after the far bit
+    far_centre_ps: float = None  # midway between the far pulse's half-height points, from its launch
     notes: list = field(default_factory=list)
     format: int = FORMAT
 
@@ -87,8 +90,11 @@ class Params:
             raise ModelError("vdd, ui_ps, grid_ps and zq_ohm must be positive")
         if self.noise_mv < 0 or self.jitter_ps < 0:
             raise ModelError("noise and jitter must not be negative")
-        if self.format not in (1, FORMAT):
-            raise ModelError(f"parameter format {self.format} is neither 1 nor {FORMAT}")
+        if self.format not in FORMATS:
+            raise ModelError(f"parameter format {self.format} is not one of {FORMATS}")
+        if self.format == FORMAT or self.far_centre_ps is not None:
+            if not isinstance(self.far_centre_ps, (int, float)) or not math.isfinite(self.far_centre_ps):
+                raise ModelError(f"parameter far_centre_ps is not a finite number: {self.far_centre_ps!r}")
         sizes = {"tap_mv": TAP_CODES, "tap_mid_mv": TAP_CODES, "slicer_raw_mv": 2, "slicer_trim_mv": 2,
                  "cal_pu_ohm": CAL_CODES, "cal_pd_ohm": CAL_CODES, "sample_ps": RX_PHASE_CODES,
                  "edge_ps": TX_PHASE_CODES, "echo_mid_mv": BALANCE_CODES}
@@ -101,6 +107,11 @@ class Params:
             raise ModelError("next_pulse_mv and fext_pulse_mv need equal lengths of at least four points")
         _finite("next_pulse_mv", self.next_pulse_mv, len(self.next_pulse_mv))
         _finite("fext_pulse_mv", self.fext_pulse_mv, len(self.fext_pulse_mv))
+        sample = np.asarray(self.sample_ps, dtype=float)
+        if np.any(np.diff(sample) <= 0) or np.any(np.diff(self.edge_ps) <= 0):
+            raise ModelError("phase tables must rise with code")
+        if sample[-1] - sample[0] >= 2 * self.ui_ps:
+            raise ModelError("the rx phase table spans more than one clock period")
         echo = np.asarray(self.echo_pulse_mv, dtype=float)
         if echo.ndim != 2 or echo.shape[0] != BALANCE_CODES or echo.shape[1] < 4:
             raise ModelError(f"echo_pulse_mv must be {BALANCE_CODES} rows of at least four points, got {echo.shape}")
@@ -130,7 +141,9 @@ KEYS_1 = ("vdd", "ui_ps", "grid_ps", "far_start_ps", "far_pulse_mv", "echo_start
           "far_mid_mv", "echo_mid_mv", "tap_mv", "tap_mid_mv", "slicer_raw_mv", "slicer_trim_mv", "cal_pu_ohm",
           "cal_pd_ohm", "zq_ohm", "sample_ps", "edge_ps", "noise_mv", "jitter_ps", "xtalk_start_ps", "next_pulse_mv",
           "fext_pulse_mv")
-KEYS = KEYS_1 + ("tap_lag_ps", "tap_wave_start_ps", "tap_rise_mv", "tap_fall_mv", "xtalk_launch_ps")
+KEYS_2 = KEYS_1 + ("tap_lag_ps", "tap_wave_start_ps", "tap_rise_mv", "tap_fall_mv", "xtalk_launch_ps")
+KEYS = KEYS_2 + ("far_centre_ps",)
+FORMAT_KEYS = {1: KEYS_1, 2: KEYS_2, FORMAT: KEYS}
 VECTORS = ("far_pulse_mv", "next_pulse_mv", "fext_pulse_mv", "tap_rise_mv", "tap_fall_mv")
 
 
@@ -179,9 +192,9 @@ def read_params(path):
     if not ended:
         raise ModelError(f"{path}: no end line (file cut short?)")
     form = found.pop("format", None)
-    if form not in ([1], [FORMAT]):
-        raise ModelError(f"{path}: format 1 or {FORMAT} expected")
-    keys = KEYS if form == [FORMAT] else KEYS_1
+    if form is None or len(form) != 1 or form[0] not in FORMATS:
+        raise ModelError(f"{path}: format {' or '.join(map(str, FORMATS))} expected")
+    keys = FORMAT_KEYS[int(form[0])]
     missing = [key for key in keys if key not in found]
     unknown = [key for key in found if key not in keys]
     if missing or unknown:
@@ -198,9 +211,20 @@ def read_params(path):
             if len(arguments[key]) % 2:
                 raise ModelError(f"{path}: {key} is not two equal rows")
             arguments[key] = np.reshape(arguments[key], (2, -1)).tolist()
-    params = Params(**arguments, notes=notes, format=form[0])
+    params = Params(**arguments, notes=notes, format=int(form[0]))
+    if params.far_centre_ps is None:
+        params.far_centre_ps = pulse_centre(params.far_pulse_mv, params.far_start_ps, params.grid_ps)
     params.check()
     return params
+
+
+def pulse_centre(pulse_mv, start_ps, grid_ps):
+    """Midway between the first and last grid points of a pulse above half its height, as the model takes it."""
+    pulse = np.asarray(pulse_mv, dtype=float)
+    above = np.flatnonzero(pulse > pulse.max() / 2) if pulse.size and pulse.max() > 0 else []
+    if not len(above):
+        raise ModelError("the far pulse never rises, so it has no centre")
+    return float(start_ps + grid_ps * (above[0] + above[-1]) / 2)
 
 
 # SIMULATION RUNS
@@ -256,8 +280,15 @@ def verilator_build(top, files, overrides, timeout):
     return binary
 
 
-def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus"):
-    """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails."""
+# the model's own assertion messages, which it also counts in model_assertions
+ASSERTION = "ERROR link_model: "
+
+
+def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, parameters=None, simulator="icarus",
+              assertions_counted=False):
+    """Build a top with Icarus or Verilator and run it; any alarm, bad exit or missing figure fails.
+
+    With assertions_counted the model's assertion messages are left to the caller, which reads their count."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = [str(Path(source).resolve()) for source in sources]
@@ -281,7 +312,8 @@ def run_model(top, folder, sources=(), plusargs=(), expect=(), timeout=1800, par
     cpu = _cpu(before)
     output = simulation.stdout
     (folder / f"{top}.log").write_text(output)
-    alarms = [line for line in output.splitlines() if ALARM.search(line)]
+    alarms = [line for line in output.splitlines()
+              if ALARM.search(line) and not (assertions_counted and line.startswith(ASSERTION))]
     if simulation.returncode or alarms:
         raise ModelError(f"{top} failed (exit {simulation.returncode}): "
                          f"{alarms[0] if alarms else output.strip()[-800:]}")
@@ -305,7 +337,7 @@ def _run(command, folder, timeout):
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
-        if " = " not in line:
+        if " = " not in line or line.startswith(ASSERTION):
             continue
         match = FIGURE.match(line)
         if not match:
@@ -359,7 +391,7 @@ def run_bench(params_path, folder, trace=None, bathtub=None, timeout=3600, asser
     if bathtub:
         plusargs.append(f"bathtub={Path(bathtub).resolve()}")
     run = run_model("model_bench", folder, rtl_sources() + [MODEL / "link_model.sv", MODEL / "model_bench.sv"],
-                    plusargs, BENCH_FIGURES, timeout, simulator="verilator")
+                    plusargs, BENCH_FIGURES, timeout, simulator="verilator", assertions_counted=not assertions_fail)
     if assertions_fail and run.figures["model_assertions"]:
         raise ModelError(f"the model bench met {run.figures['model_assertions']:g} assertion failures")
     return run
@@ -466,6 +498,75 @@ def source_figures(runs, ui_ps):
     return figures
 
 
+# EIGHT LAUNCHES
+# The forwarded clock moved against the far data by k period / 8, k = 0 .. 7, as a package's skew would
+# move it, and both ends retrained. Our TX clocks keep their relation to the forwarded clock, as in the
+# lane deck, so once the rx code has found the far centre our edge sits at a new place for each launch
+# and the tx sweep is tried at eight places as well.
+LAUNCHES = 8
+
+
+@dataclass
+class Launch:
+    shift_ps: float
+    figures: dict
+    offset_ps: float      # folded instant at the trained rx code against the far centre
+
+
+def launch_params(params, shift_ps):
+    """The parameters with every rx code's instant and every tx code's edge moved by shift_ps."""
+    sample = np.asarray(params.sample_ps, dtype=float) + shift_ps
+    edge = np.asarray(params.edge_ps, dtype=float) + shift_ps
+    notes = params.notes + [f"forwarded clock and our TX clocks launched {shift_ps:.1f} ps after the far data's edge"]
+    return replace(params, sample_ps=list(sample), edge_ps=list(edge), format=FORMAT, notes=notes)
+
+
+def folded_offset(sample_ps, centre_ps, ui_ps):
+    return (sample_ps - centre_ps + ui_ps / 2) % ui_ps - ui_ps / 2
+
+
+def run_launches(params, folder, timeout=3600):
+    """Both ends trained at each launch; the model's assertions are counted in each launch's figures."""
+    folder = Path(folder)
+    period_ps = 2 * params.ui_ps
+    launches, cpu = [], 0.0
+    for k in range(LAUNCHES):
+        shift_ps = k * period_ps / LAUNCHES
+        moved = launch_params(params, shift_ps)
+        run_folder = folder / f"launch_{k}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        write_params(moved, run_folder / "params.txt")
+        run = run_bench(run_folder / "params.txt", run_folder, timeout=timeout, assertions_fail=False)
+        cpu += run.build_cpu_seconds + run.cpu_seconds
+        code = int(run.figures["rx_phase_code"])
+        offset = folded_offset(moved.sample_ps[code], moved.far_centre_ps, moved.ui_ps)
+        launches.append(Launch(shift_ps, run.figures, offset))
+    return launches, cpu
+
+
+LAUNCH_FIGURES = ("model_failures", "margin_mv", "rx_phase_code", "tx_phase_code", "balance_code", "tap_code",
+                  "model_assertions")
+
+
+def launch_figures(launches):
+    """Each launch's record, then the failures and the worst margin over all of them, as name and value pairs.
+
+    The last two are left out when a launch met an assertion, so that its rows fail as not measured."""
+    if len(launches) != LAUNCHES:
+        raise ModelError(f"{len(launches)} launches of {LAUNCHES}")
+    figures = []
+    for k, launch in enumerate(launches):
+        figures.append((f"launch_{k}_shift_ps", launch.shift_ps))
+        figures += [(f"launch_{k}_{name}", launch.figures[name]) for name in LAUNCH_FIGURES]
+        figures.append((f"launch_{k}_sampling_offset_ps", launch.offset_ps))
+    assertions = sum(launch.figures["model_assertions"] for launch in launches)
+    figures.append(("launch_assertions", assertions))
+    if not assertions:
+        figures.append(("launch_failures", sum(launch.figures["model_failures"] for launch in launches)))
+        figures.append(("launch_margin_mv", min(launch.figures["margin_mv"] for launch in launches)))
+    return figures
+
+
 # REPLAY
 
 @dataclass(frozen=True)
@@ -556,7 +657,15 @@ def main():
     bench.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
     bench.add_argument("--trace", type=Path, help="codes of end A lane 0 against UI")
     bench.add_argument("--bathtub", type=Path, help="margin of end A lane 0 against the sampling instant")
+    launches = commands.add_parser("launches", help="both ends trained at eight launches of the forwarded clock")
+    launches.add_argument("params", type=Path)
+    launches.add_argument("--folder", type=Path, default=ROOT / "build" / "model_launches")
     arguments = parser.parse_args()
+    if arguments.command == "launches":
+        found, cpu = run_launches(read_params(arguments.params), arguments.folder)
+        for name, value in launch_figures(found):
+            print(f"{name} = {value:.4g}")
+        print(f"launch_cpu_s = {cpu:.1f}")
     if arguments.command == "bench":
         run = run_bench(arguments.params, arguments.folder, arguments.trace, arguments.bathtub)
         for line in run.output.splitlines():

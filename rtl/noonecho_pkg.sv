@@ -8,6 +8,11 @@ package noonecho_pkg;
   localparam int BALANCE_TOP  = (1 << BALANCE_BITS) - 1;
   localparam logic [PHASE_BITS-1:0]   PHASE_MID   = 1 << (PHASE_BITS - 1);
   localparam logic [BALANCE_BITS-1:0] BALANCE_MID = 1 << (BALANCE_BITS - 1);
+  // Half a UI of tx_clock codes, for a transmit run cut by its range. The step runs from 10.4 ps
+  // (ff) to 14.8 ps (ss), half a UI from 24 to 17 codes. The sign change lies about 15 ps outside
+  // the run from our edge, so 18 codes put our edge about 200 ps from the sample at ff and about
+  // 225 ps from the next sample at ss.
+  localparam int TX_HALF_UI_CODES = 18;
 
   // CAUSES
   localparam logic [3:0] CAUSE_NONE       = 4'd0;
@@ -114,9 +119,15 @@ package noonecho_pkg;
     return {word ^ stream[15:0] ^ stream[16:1], word ^ stream[23:8] ^ stream[24:9]};
   endfunction
 
-  // Sum over a word of the agreement of a decision with a reference bit, -16 to +16.
+  // Sum over a word of the agreement of a decision with a reference bit, -16 to +16. It is taken as
+  // twice the count of agreeing bits less 8, because subtracting 8 touches only the count's top two
+  // bits, while 16 less twice the disagreeing count took a carry chain behind the count.
   function automatic logic signed [5:0] agreement(input logic [15:0] decisions, input logic [15:0] reference);
-    return 6'sd16 - 6'(signed'({1'b0, 5'($countones(decisions ^ reference)), 1'b0}));
+    logic [15:0] same;
+    logic [4:0]  count;
+    same  = ~(decisions ^ reference);
+    count = 5'($countones(same));
+    return {count - 5'd8, 1'b0};
   endfunction
 
 endpackage

@@ -21,17 +21,21 @@ module phase
 
   localparam int WINDOW_WORDS = 8;
 
-  // The receive sweep passes a code whose every word passes the far checker. The transmit sweep
-  // classes each code by the sign of the echo's agreement with our current bit, and its widest run
-  // of one sign keeps our own edge farthest from the sampling instant. Both centre on the widest
-  // run with a failing code, or a code of the other sign, at each end. A run that meets an end of
-  // the range is an eye cut by the range, and its centre is not the eye's.
+  // The receive sweep passes a code whose every word passes the far checker. Its 64 codes go round
+  // one clock period, so the passing runs lie on a circle, and a run through code 63 goes on at code
+  // 0. The circle holds two runs one UI apart, the same instants with the slicers swapped, and
+  // either will do. Of equal widest runs the one found first from code 0 is kept, a run across the
+  // wrap counting as found last.
   //
-  // A bounded run narrower than a cut one is not a whole eye. It is a burst of errors inside the
-  // eye, or in the transmit sweep the short run of the other sign around our own edge, the worst
-  // place of all. The widest run is then taken, cut or not, as it is where no run is bounded (every
-  // code passes, or the range holds only one crossing). Its centre still passes, so a lane with an
-  // open eye is not failed for it.
+  // A circle on which every code passes shows no crossing of the far data, which an eye narrower
+  // than one UI cannot give. The checker then passes words that are not the far data's (a stuck or
+  // looped input), so the sweep fails like one with no passing code, and the lane retries.
+  //
+  // The transmit sweep classes each code by the sign of the echo's agreement with our current bit.
+  // The sign flickers near our own edge and holds for most of the UI elsewhere, so the widest run of
+  // one sign is centred. Its range is a line, not a circle. A run that spans the whole range has seen
+  // no edge and fails. A widest run cut by an end of the range is placed TX_HALF_UI_CODES from its
+  // bounded end, as the range holds no second crossing of that kind to measure a UI by.
 
   // WINDOW
   // far_good and echo_vote come registered from their words, so the valid flag is delayed to match.
@@ -64,31 +68,50 @@ module phase
     end
 
   // SWEEP
+  // A code's pass and sign are registered as its window ends, and its run is updated a clock later,
+  // because the far checker's result comes through the lane multiplexer and the run's sums would not
+  // fit behind it in one clock. The probe moves on at once, so the next window settles as before.
   // The widest run so far is kept with a flag that it is bounded. A run that grows past it takes its
-  // place, and a bounded run of the same width replaces a cut one as it ends.
-  logic [PHASE_BITS-1:0] probe, run_start, best_start;
-  logic [PHASE_BITS:0]   run_length, best_length;
-  logic                  run_sign, run_best, best_bounded;
+  // place, and in the transmit sweep a bounded run of the same width replaces a cut one as it ends.
+  // head_length counts the passing codes from code 0, for the receive run across the wrap. After
+  // the last code, one clock joins that run to the run through code 63, and the next takes the
+  // centre, so that no sum follows another within a clock.
+  localparam int CODES = PHASE_TOP + 1;
+  localparam logic [PHASE_BITS:0] HALF_UI = (PHASE_BITS + 1)'(TX_HALF_UI_CODES);
+
+  logic [PHASE_BITS-1:0] probe, code, run_start, best_start;
+  logic [PHASE_BITS:0]   run_length, best_length, head_length;
+  logic                  run_sign, run_best, best_bounded, update, joining, ending;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
-  logic                  pass, sign, extend, bounded, take_run, take_bounded;
-  logic [PHASE_BITS-1:0] next_start, last_start, centre;
-  logic [PHASE_BITS:0]   next_length, last_length;
+  logic                  pass, sign, extend, bounded, take_run, take_bounded, wrap, whole, cut_low, cut_high;
+  logic [PHASE_BITS-1:0] next_start, centre;
+  logic [PHASE_BITS:0]   next_length, wrap_length, high_code;
 
   always_comb begin
-    sign        = vote_sum + 10'(echo_vote) >= 0;
-    pass        = transmit || (all_good && far_good);
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
-    next_start  = extend ? run_start : probe;
+    next_start  = extend ? run_start : code;
     next_length = !pass ? '0 : extend ? run_length + 1'b1 : {{PHASE_BITS{1'b0}}, 1'b1};
 
     // the run before this code ends here, bounded below unless it began at code 0
     bounded      = run_length != '0 && !extend && run_start != '0;
     take_run     = next_length > best_length;
-    take_bounded = bounded && !run_best && !best_bounded && run_length == best_length;
+    take_bounded = transmit && bounded && !run_best && !best_bounded && run_length == best_length;
 
-    last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
-    last_length = take_run ? next_length : best_length;
-    centre      = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
+    // after the last code, the receive run through it joins the run from code 0
+    whole       = run_length == (PHASE_BITS + 1)'(CODES);
+    wrap_length = run_length + head_length;
+    wrap        = !transmit && !whole && run_length != '0 && head_length != '0 && wrap_length > best_length;
+
+    // a cut transmit run is placed from its bounded end
+    cut_low   = transmit && best_start == '0;
+    cut_high  = transmit && (PHASE_BITS + 1)'(best_start) + best_length == (PHASE_BITS + 1)'(CODES);
+    high_code = {1'b0, best_start} + HALF_UI - 1'b1;
+    if (cut_low)
+      centre = best_length > HALF_UI ? PHASE_BITS'(best_length - HALF_UI) : '0;
+    else if (cut_high)
+      centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
+    else
+      centre = PHASE_BITS'(best_start + ((best_length - 1'b1) >> 1));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -96,14 +119,18 @@ module phase
       running  <= 1'b0;
       transmit <= 1'b0;
       probe    <= '0;
-      {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
+      {code, pass, sign, update, joining, ending} <= '0;
+      {run_start, best_start, run_length, best_length, head_length, run_sign, run_best, best_bounded} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
       fail     <= 1'b0;
     end else begin
-      done <= 1'b0;
-      fail <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
+      update  <= measured && !(start_rx || start_tx);
+      joining <= update && code == PHASE_BITS'(PHASE_TOP) && !(start_rx || start_tx);
+      ending  <= joining && !(start_rx || start_tx);
 
       if (start_rx || start_tx) begin
         running     <= 1'b1;
@@ -111,11 +138,18 @@ module phase
         probe       <= '0;
         run_length  <= '0;
         best_length <= '0;
+        head_length <= '0;
       end else if (measured) begin
+        pass <= transmit || (all_good && far_good);
+        sign <= vote_sum + 10'(echo_vote) >= 0;
+        code <= probe;
+        if (probe != PHASE_BITS'(PHASE_TOP)) probe <= probe + 1'b1;
+      end else if (update) begin
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
         run_best   <= take_run || (run_best && extend);
+        if (pass && head_length == (PHASE_BITS + 1)'(code)) head_length <= head_length + 1'b1;
         if (take_run) begin
           best_start   <= next_start;
           best_length  <= next_length;
@@ -126,29 +160,31 @@ module phase
           best_start   <= run_start;
           best_bounded <= 1'b1;
         end
-
-        if (probe == PHASE_BITS'(PHASE_TOP)) begin
-          running <= 1'b0;
-          if (last_length == '0) begin
-            fail <= 1'b1;
-            if (transmit) tx_code <= PHASE_MID;
-            else          rx_code <= PHASE_MID;
-          end else begin
-            done <= 1'b1;
-            if (transmit) tx_code <= centre;
-            else          rx_code <= centre;
-          end
+      end else if (joining) begin
+        if (wrap) begin
+          best_start  <= run_start;
+          best_length <= wrap_length;
+        end
+      end else if (ending) begin
+        running <= 1'b0;
+        if (best_length == '0 || whole) begin
+          fail <= 1'b1;
+          if (transmit) tx_code <= PHASE_MID;
+          else          rx_code <= PHASE_MID;
         end else begin
-          probe <= probe + 1'b1;
+          done <= 1'b1;
+          if (transmit) tx_code <= centre;
+          else          rx_code <= centre;
         end
       end
     end
 
   // ACQUISITION
   // While the lane listens for the far end, the receive code takes the middle code and the code a
-  // quarter of the range below it in turns of 32 words. The two lie 0.3 to 0.65 UI apart at every
-  // corner, so the far data's crossing cannot close both, and the far checker locks wherever the
-  // launch phase puts the eye.
+  // quarter of the circle below it in turns of 32 words. An interpolator places codes 16 and 32
+  // exactly half a UI apart at every corner, so the far data's crossing closes both only if the
+  // checker's eye is narrower than half a UI, and the far checker locks wherever the launch phase
+  // puts the eye.
   logic [PHASE_BITS-1:0] listen_code;
 
   assign listen_code = alternate ? PHASE_MID - PHASE_MID / 2 : PHASE_MID;

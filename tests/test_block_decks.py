@@ -274,3 +274,22 @@ def test_tx_path_without_the_clock_fails(tmp_path):
     with pytest.raises(DeckFailed):
         run_deck(tmp_path, "tx_path.sp", [tmp_path / "standin.sp", serialiser],
                  "clock_delay=100p ck1_extra=0 ck3_extra=0", TX_PATH_MAY_FAIL)
+# RX CLOCK OVER ONE PERIOD
+
+def test_rx_clock_wrap_step_and_tap_spacing(tmp_path):
+    # a stand-in whose ck keeps one delay at every code: every step is 0 but the wrap, one whole period
+    figures, _ = run_deck(tmp_path, "rx_clock.inc", ["rx_clock_standin.sp"], "period=1n")
+    assert one(figures, "failures") == 0
+    assert one(figures, "phase_step_max_ps") == pytest.approx(1000, abs=0.5)
+    assert one(figures, "wrap_step_ps") == pytest.approx(1000, abs=0.5)
+    assert abs(one(figures, "phase_step_min_ps")) < 0.5
+    assert abs(one(figures, "phase_range_ps")) < 0.5
+    assert one(figures, "iq_spacing_error_ps") == pytest.approx(2, abs=0.3)
+    assert one(figures, "duty_error_ps") == pytest.approx(20, abs=0.5)
+    assert one(figures, "delay_code0_ps") == pytest.approx(285, abs=0.5)
+
+
+def test_rx_clock_missing_tap_edge_fails(tmp_path):
+    # every code's tap read fails, which ngspice reports and the deck counts
+    with pytest.raises(DeckFailed):
+        run_deck(tmp_path, "rx_clock.inc", ["rx_clock_standin_no_tap.sp"], "period=1n")

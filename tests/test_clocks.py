@@ -213,3 +213,97 @@ def test_counter_sets_the_top_bit_only_from_code_32():
     for slot, code in enumerate(clocks.TABLE_CODES):
         time = 12e-9 + (slot + 0.5) * hold
         assert (_pwl_level(sources[5], time) > 0.6) == (code >= 32)
+
+
+# RX TABLE OVER ONE PERIOD
+
+def test_wrap_step_counts_as_a_step():
+    delays = 300e-12 + 15e-12 * np.arange(64)
+    found = clocks.table(delays, PERIOD)
+    assert found.range == pytest.approx(945e-12, abs=1e-15)
+    assert found.step_max == pytest.approx(55e-12, abs=1e-15)
+    assert found.step_min == pytest.approx(15e-12, abs=1e-15)
+    assert clocks.table(delays).step_max == pytest.approx(15e-12, abs=1e-15)
+
+
+def test_worst_step_is_found_inside_or_at_the_wrap():
+    steps = np.full(63, 15.6e-12)
+    steps[20] = 19e-12
+    inner = clocks.table(np.concatenate(([0.0], np.cumsum(steps))), PERIOD)
+    assert inner.step_max == pytest.approx(19e-12, abs=1e-15)
+    assert inner.step_min == pytest.approx(PERIOD - steps.sum(), abs=1e-15)
+    steps[20] = 5e-12
+    wrap = clocks.table(np.concatenate(([0.0], np.cumsum(steps))), PERIOD)
+    assert wrap.step_max == pytest.approx(PERIOD - steps.sum(), abs=1e-15)
+    assert wrap.step_min == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_a_table_longer_than_the_period_shows_a_backward_wrap():
+    delays = 18e-12 * np.arange(64)
+    assert clocks.table(delays, PERIOD).step_min == pytest.approx(PERIOD - 63 * 18e-12, abs=1e-15)
+    assert clocks.table(delays, PERIOD).step_min < 0
+
+
+def test_table_with_a_bad_period_fails():
+    with pytest.raises(clocks.ClockError):
+        clocks.table(15e-12 * np.arange(64), 0.0)
+
+
+def test_rx_table_codes_hold_each_quadrant():
+    codes = np.array(clocks.RX_TABLE_CODES)
+    for quadrant in range(4):
+        inside = codes[(codes >= 16 * quadrant) & (codes < 16 * quadrant + 16)]
+        assert inside[0] == 16 * quadrant and inside[-1] == 16 * quadrant + 15 and len(inside) >= 4
+
+
+def test_quadrants_are_filled_on_their_own():
+    # each quadrant its own cubic, with a 4 ps jump where the line's taps hand over
+    every = np.arange(64)
+    local = every % 16
+    truth = 20e-12 + 15.6e-12 * every + 0.01e-12 * local ** 3 - 0.15e-12 * local ** 2 + 4e-12 * (every // 16)
+    codes = list(clocks.RX_TABLE_CODES)
+    full = clocks.filled(truth[codes], codes, clocks.RX_GROUPS)
+    assert full == pytest.approx(truth, abs=1e-16)
+    halves = clocks.filled(truth[list(clocks.TABLE_CODES)])
+    assert np.max(np.abs(halves - truth)) > 0.5e-12
+
+
+def test_quadrant_without_its_end_fails():
+    codes = [code for code in clocks.RX_TABLE_CODES if code != 31]
+    with pytest.raises(clocks.ClockError):
+        clocks.filled(np.zeros(len(codes)), codes, clocks.RX_GROUPS)
+
+
+# SETTLED LOOP
+
+def _waves(levels, stop=20e-9):
+    from noonecho.waves import Wave
+
+    time = np.linspace(0, stop, 2001)
+    return {name: Wave(time, level(time), name) for name, level in levels.items()}
+
+
+def test_settled_state_is_the_mean_before_the_sweep():
+    ripple = lambda time: 0.6 + 0.01 * np.sin(2 * np.pi * time / PERIOD)  # noqa: E731
+    falling = lambda time: 1.2 - 0.03 * time * 1e9  # noqa: E731
+    waves = _waves({"vcp": ripple, "vctrl": falling})
+    state = clocks.settled_state(waves, ("vcp", "vctrl"), 15e-9, 5e-9)
+    assert state["vcp"] == pytest.approx(0.6, abs=1e-4)
+    assert state["vctrl"] == pytest.approx(1.2 - 0.03 * 12.5, abs=1e-4)
+
+
+def test_settled_state_of_a_missing_node_fails():
+    waves = _waves({"vcp": lambda time: 0 * time + 0.6})
+    with pytest.raises(clocks.ClockError):
+        clocks.settled_state(waves, ("vcp", "vctrl"), 15e-9, 5e-9)
+
+
+def test_initial_conditions_name_every_loop_node():
+    settled = {node: 0.5 + index / 100 for index, node in enumerate(clocks.SETTLED_NODES)}
+    line = clocks.rx_initial_conditions("xslice.xrx.xclock", settled)
+    assert line.startswith(".ic ")
+    assert "v(xslice.xrx.xclock.vctrl)=0.51" in line
+    assert line.count("v(xslice.xrx.xclock.") == len(clocks.SETTLED_NODES)
+    del settled["vduty"]
+    with pytest.raises(clocks.ClockError):
+        clocks.rx_initial_conditions("xslice.xrx.xclock", settled)

@@ -12,6 +12,9 @@ import lane  # noqa: E402
 from noonecho import prbs  # noqa: E402
 
 UI = 500e-12
+# rx_clock's loops as a clock table leaves them
+SETTLED = {"vcp": 0.6, "vctrl": 0.6, "vduty": 0.55, "mix": 0.55, "avg1_ck": 0.6, "avg_ck": 0.6,
+           "avg1_ckb": 0.6, "avg_ckb": 0.6}
 VDD = 1.2
 
 
@@ -98,42 +101,37 @@ def test_tap_steps_missing_code_fails():
 
 # TIMING
 
-@pytest.mark.parametrize("clock_delay,tx_delay", [(288e-12, 61e-12), (995e-12, 5e-12), (3e-12, 497e-12)])
-def test_delays_recovered_modulo_period(tmp_path, clock_delay, tx_delay):
+@pytest.mark.parametrize("tx_delay", [61e-12, 5e-12, 497e-12])
+def test_tx_delay_recovered_modulo_ui(tmp_path, tx_delay):
     time = np.arange(0, 1e-9 + 32 * UI, 1e-12)
-    fwd = square(time, 2 * UI, 1e-9)
-    ck = square(time, 2 * UI, 1e-9 + clock_delay)
     ck0 = square(time, 4 * UI, 1e-9)
     pad = 0.3 + square(time, 2 * UI, 1e-9 + tx_delay) / 2
     supply = -0.01 + 0 * time
-    write_table(tmp_path / "timing.txt", time, [fwd, ck, ck0, pad, supply, supply / 4])
-    clock, tx = lane.delays(corner(tmp_path), tmp_path)
-    assert clock == pytest.approx(clock_delay, abs=2e-12)
-    assert (tx - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
+    write_table(tmp_path / "timing.txt", time, [ck0, pad, supply])
+    found = lane.tx_path_delay(corner(tmp_path), tmp_path)
+    assert (found - tx_delay + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=2e-12)
 
 
-def test_timing_supplies_apart(tmp_path):
+def test_timing_supply_of_the_tx_side(tmp_path):
     time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
     tx = np.where(time > 5e-9, -0.010, -0.002)
-    clock = np.full_like(time, -0.001)
     zeros = np.zeros_like(time)
-    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, tx, clock])
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, tx])
     power = lane.timing_supplies(corner(tmp_path), tmp_path)
-    assert power["tx"] == pytest.approx(12.0, rel=1e-3)
-    assert power["clock"] == pytest.approx(1.2, rel=1e-3)
+    assert power == {"tx": pytest.approx(12.0, rel=1e-3)}
 
 
 def test_timing_supplies_refuse_a_supply_that_absorbs(tmp_path):
     time = np.arange(0, 1e-9 + 48 * UI, 1e-12)
     zeros = np.zeros_like(time)
-    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros, zeros, zeros + 0.01, zeros - 0.001])
+    write_table(tmp_path / "timing.txt", time, [zeros, zeros, zeros + 0.01])
     with pytest.raises(Exception):
         lane.timing_supplies(corner(tmp_path), tmp_path)
 
 
-def test_delays_missing_file_fails(tmp_path):
+def test_tx_delay_missing_file_fails(tmp_path):
     with pytest.raises(Exception):
-        lane.delays(corner(tmp_path), tmp_path)
+        lane.tx_path_delay(corner(tmp_path), tmp_path)
 
 
 def test_tap_pins_sign_and_magnitude():
@@ -144,11 +142,16 @@ def test_tap_pins_sign_and_magnitude():
         lane.tap_pins(32)
 
 
-def test_plan_places_clock_on_centre_and_edges_between():
-    plan = lane.plan_timing(corner(Path(".")), 288e-12, 61e-12, 530e-12)
-    assert (plan.clock_first_rise + 288e-12 - plan.sample) % (2 * UI) == pytest.approx(0, abs=1e-15)
-    edge = (plan.tx_first_rise + 61e-12 - plan.sample) % UI
-    assert edge == pytest.approx(UI / 2, abs=1e-15)
+@pytest.mark.parametrize("rate", [2e9, 2.5e9])
+def test_plan_launches_both_clocks_on_the_far_edges(rate):
+    corner_ = lane.Corner("tt", VDD, Path("header.spice"), Path("cells.spice"), Path("."), rate)
+    ui = 1 / rate
+    plan = lane.plan_timing(corner_, 306e-12)
+    assert plan.sample - plan.far_launch == pytest.approx(306e-12, abs=1e-16)
+    # the forwarded clock's source rises on a far launch edge, not on the far centre, and ck0 likewise
+    assert (plan.far_launch - plan.clock_first_rise) % (2 * ui) == pytest.approx(0, abs=1e-15)
+    assert (plan.far_launch - plan.tx_first_rise) % (4 * ui) == pytest.approx(0, abs=1e-15)
+    assert 0 < plan.clock_first_rise < plan.far_launch and 0 < plan.tx_first_rise < plan.far_launch
 
 
 # FAR BITS AT THE SAMPLING INSTANTS
@@ -158,6 +161,17 @@ def test_far_bits_follow_the_plan():
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
     instants = plan.sample + np.array([0, 1, 2, 5]) * UI + 20e-12
     assert list(lane.far_bits_at(plan, corner(Path(".")), instants, bits)) == [0, 1, 1, 0]
+
+
+def test_far_bits_fold_around_the_far_centre():
+    # 260 ps after far bit 2's centre is 240 ps before bit 3's, and either slicer's order gives the same bits
+    plan = lane.Plan(far_launch=4e-9, sample=4.3565e-9, clock_first_rise=0, tx_first_rise=0)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    late = plan.sample + np.array([2, 3]) * UI + 260e-12
+    assert list(lane.far_bits_at(plan, corner(Path(".")), late, bits)) == [0, 1]
+    assert list(lane.far_bits_at(plan, corner(Path(".")), late[::-1], bits)) == [1, 0]
+    early = plan.sample + np.array([2, 3]) * UI - 240e-12
+    assert list(lane.far_bits_at(plan, corner(Path(".")), early, bits)) == [1, 0]
 
 
 def test_far_bits_outside_the_stream_fail():
@@ -275,12 +289,12 @@ def test_lane_deck_stops_on_other_errors_and_after_the_last_solver(tmp_path, mon
 
 def test_lane_deck_options_follow_the_solver():
     corner_ = corner(Path("."))
-    plan = lane.plan_timing(corner_)
+    plan = lane.plan_timing(corner_, 347.5e-12)
     codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
              "tx_phase": 14}
     words = [0x1234, 0x5678]
     for solver, options in enumerate(lane.LANE_SOLVERS):
-        text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver)[0])
+        text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver, settled=SETTLED)[0])
         assert f".options {options}" in text
         assert (".options klu\n" in text) == ("klu" in options)
 
@@ -300,7 +314,7 @@ def test_lane_deck_pins_follow_the_widths(monkeypatch, phase_bits, balance_bits)
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 2 ** balance_bits - 1, "tap": -1, "trim_even": 31, "trim_odd": 31,
              "rx_phase": 2 ** phase_bits - 1, "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80, settled=SETTLED)[0])
     pins = text.split("xslice ", 1)[1].split(" slice\n", 1)[0]
     for name, bits in (("balance", balance_bits), ("rx_phase", phase_bits), ("tx_phase", phase_bits)):
         assert f" {name}{bits - 1} " in pins and f" {name}{bits} " not in pins
@@ -472,7 +486,7 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     corner_ = corner(Path("."))
     codes = {"pu": 12, "pd": 11, "balance": 6, "tap": -1, "trim_even": 31, "trim_odd": 31, "rx_phase": 11,
              "tx_phase": 14}
-    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_), codes, [0x1234], [0, 1] * 40, False, 80)[0])
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80, settled=SETTLED)[0])
     assert "wrdata lane_tap.txt v(xslice.tap_data_rx)" in text
     assert "tap_data" not in text.split("wrdata lane.txt", 1)[1].split("\n", 1)[0]
     with pytest.raises(Exception):
@@ -482,17 +496,28 @@ def test_lane_deck_writes_tap_data_apart(tmp_path):
     assert lane.lane_tap_data(tmp_path).at([0.6e-9])[0] == pytest.approx(VDD)
 
 
-def test_phase_tables_take_every_code():
+def clock_tables(t_s, t_e):
     from types import SimpleNamespace
 
+    return SimpleNamespace(t_s=SimpleNamespace(delays=np.asarray(t_s)), t_e=SimpleNamespace(delays=np.asarray(t_e)))
+
+
+def test_phase_tables_take_the_clock_paths_own_delays():
+    # a circle of 64 codes over one clock period less one step, and a tx line over one UI plus spread
+    t_s = 610e-12 + 2 * UI / 64 * np.arange(64)
+    t_e = 40e-12 + 11e-12 * np.arange(64)
+    sample, edge = lane.phase_tables(corner(Path(".")), clock_tables(t_s, t_e))
+    assert sample == pytest.approx(t_s, abs=1e-18) and edge == pytest.approx(t_e, abs=1e-18)
     for count in (32, 64):
         steps = np.linspace(0, 420e-12, count)
-        clock = SimpleNamespace(t_s=SimpleNamespace(delays=lane.TT_CLOCK_DELAY - 200e-12 + steps),
-                                t_e=SimpleNamespace(delays=lane.TT_TX_DELAY - 150e-12 + steps))
-        sample, edge = lane.phase_tables(corner(Path(".")), clock)
+        sample, edge = lane.phase_tables(corner(Path(".")), clock_tables(700e-12 + steps, 30e-12 + steps))
         assert len(sample) == len(edge) == count
-        assert np.all(np.diff(sample) > 0)
-        assert sample[count // 2] - lane.TT_FAR_CENTRE == pytest.approx(steps[count // 2] - 200e-12)
+
+
+@pytest.mark.parametrize("t_s", [np.linspace(0, 2 * UI, 64), np.linspace(400e-12, 0, 64)])
+def test_phase_tables_refuse_a_table_that_is_no_circle(t_s):
+    with pytest.raises(lane.BenchError):
+        lane.phase_tables(corner(Path(".")), clock_tables(t_s, np.linspace(0, 600e-12, 64)))
 
 
 def test_timing_deck_follows_the_widths(monkeypatch):
@@ -502,7 +527,19 @@ def test_timing_deck_follows_the_widths(monkeypatch):
                         ("TX_PHASE_CODE", 32), ("BALANCE_MID", 64)):
         monkeypatch.setattr(common, name, value)
     text = "\n".join(common.timing_deck(corner(Path("."))))
-    assert "v_rx_phase5 src_rx_phase5 0 1.2" in text and "v_tx_phase5 src_tx_phase5 0 1.2" in text
+    assert "v_tx_phase5 src_tx_phase5 0 1.2" in text
+    assert " rx_clock" not in text and "v_rx_phase" not in text
     assert "v_balance6 src_balance6 0 1.2" in text and "v_balance7 " not in text
     assert " tx_phase5 pad_tx rep tap_data tap_data_b " in text
     assert "wrdata tap_timing.txt v(pad_tx) v(tap_data) v(tap_data_b)" in text
+
+
+def test_lane_deck_starts_rx_clock_settled():
+    corner_ = corner(Path("."))
+    codes = {"pu": 13, "pd": 12, "balance": 64, "tap": 0, "trim_even": 32, "trim_odd": 32, "rx_phase": 32,
+             "tx_phase": 32}
+    text = "\n".join(lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80,
+                                    settled=SETTLED)[0])
+    assert "v(xslice.xrx.xclock.vctrl)=0.6" in text and "v(xslice.xrx.xclock.avg_ckb)=0.6" in text
+    with pytest.raises(Exception):
+        lane.lane_deck(corner_, lane.plan_timing(corner_, 347.5e-12), codes, [0x1234], [0, 1] * 40, False, 80, settled={})

@@ -87,7 +87,9 @@ def test_totals_in_either_order(reverse):
     count = len(run.CASES)
     reset_index = run.CASES.index(run.RESET_CASE)
     cut_index = run.CASES.index("phase_cut")
-    assert run.combine(made) == (count * (count - 1) // 2 - cut_index, 2 * reset_index, 1, cut_index)
+    assert run.combine(made, misses=()) == (count * (count - 1) // 2, 2 * reset_index, 1, 0)
+    assert run.combine(made, misses=("phase_cut",)) == (count * (count - 1) // 2 - cut_index, 2 * reset_index, 1,
+                                                        cut_index)
 
 
 # Verilator's two-state values show no unknown output, so only the Icarus reset case counts them.
@@ -97,7 +99,7 @@ def test_unknown_outputs_only_from_reset_case(reverse):
             for name in run.CASES]
     if reverse:
         made.reverse()
-    assert run.combine(made) == (0, 0, 1, 1)
+    assert run.combine(made) == (0, 0, 1, len(run.KNOWN_MISSES))
     made = [clean(name, x_outputs=3 if name == run.RESET_CASE else 0) for name in run.CASES]
     assert run.combine(made)[1] == 3
 
@@ -116,16 +118,18 @@ def test_missing_case_fails():
 
 
 # KNOWN MISSES
-# The cut-eye case's log holds three failed checks, the faults case's two.
+# The list is empty now that phase_cut passes; its old logs still test the list's rules. The cut-eye
+# case's log holds three failed checks, the faults case's two.
 
 def with_logs(logs):
     made = [clean(name) for name in run.CASES if name not in logs]
     return made + [run.parse_case(name, case_text(log)) for name, log in logs.items()]
 
 
-def test_phase_cut_is_listed():
-    assert "phase_cut" in run.KNOWN_MISSES
+def test_launches_are_cases():
     assert set(run.KNOWN_MISSES) <= set(run.CASES)
+    assert {f"launch_{k}" for k in range(8)} <= set(run.TRAINING_CASES)
+    assert "phase_cut" in run.TRAINING_CASES
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -133,21 +137,21 @@ def test_listed_miss_counted_apart(reverse):
     made = with_logs({"phase_cut": "phase_cut", "faults": "two_fails"})
     if reverse:
         made.reverse()
-    failures, _, _, missed = run.combine(made)
+    failures, _, _, missed = run.combine(made, misses=("phase_cut",))
     assert (failures, missed) == (2, 3)
 
 
 def test_listed_miss_that_passes_fails():
     made = with_logs({"phase_cut": "phase_cut_pass"})
     with pytest.raises(run.BenchError, match="listed miss phase_cut passes"):
-        run.combine(made)
+        run.combine(made, misses=("phase_cut",))
 
 
 def test_listed_miss_not_run_fails():
     made = [result for result in with_logs({"phase_cut": "phase_cut"}) if result.name != "phase_cut"]
     expected = tuple(name for name in run.CASES if name != "phase_cut")
     with pytest.raises(run.BenchError, match="listed miss phase_cut was not run"):
-        run.combine(made, expected)
+        run.combine(made, expected, ("phase_cut",))
 
 
 def test_unlisted_case_counts_in_failures():
@@ -158,8 +162,8 @@ def test_unlisted_case_counts_in_failures():
 
 def test_miss_list_checked_on_its_own():
     made = with_logs({"phase_cut": "phase_cut"})
-    assert run.listed_misses(made) == 3
-    assert run.listed_misses(made, ()) == 0
+    assert run.listed_misses(made, ("phase_cut",)) == 3
+    assert run.listed_misses(made) == 0
     with pytest.raises(run.BenchError):
         run.listed_misses(made, ("phase_cut", "nominal"))
 
@@ -188,15 +192,33 @@ def widened_tables(text):
     return {name: [float(value) for value in values] for name, _, values in keys}
 
 
-def test_phase_tables_span_more_at_a_finer_step():
-    tables = widened_tables(five_bit_text())
-    sample = tables["sample_ps"]
-    assert len(sample) == 64 and len(tables["edge_ps"]) == 64
-    # 1.8 times the 465 ps of the 5-bit line, from the same code 0, 13.29 ps a code
+def test_sample_table_is_an_interpolator():
+    sample = widened_tables(five_bit_text())["sample_ps"]
+    assert len(sample) == 64
+    # one clock period of 1000 ps from the same code 0, quadrants exactly 250 ps apart
     assert sample[0] == pytest.approx(100.0)
-    assert sample[63] - sample[0] == pytest.approx(1.8 * 465.0, abs=0.01)
-    assert sample[1] - sample[0] == pytest.approx(1.8 * 465.0 / 63, abs=0.01)
-    assert tables["edge_ps"][63] - tables["edge_ps"][0] == pytest.approx(1.8 * 465.0, abs=0.01)
+    assert [sample[16], sample[32], sample[48]] == pytest.approx([350.0, 600.0, 850.0], abs=1e-3)
+    steps = [later - earlier for earlier, later in zip(sample, sample[1:] + [sample[0] + 1000.0])]
+    assert sum(steps) == pytest.approx(1000.0, abs=1e-3)
+    # sine quadrature with linear weights: 10.6 ps at a quadrant's ends, 19.8 ps in its middle
+    assert min(steps) == pytest.approx(10.59, abs=0.01)
+    assert max(steps) == pytest.approx(19.80, abs=0.01)
+    assert steps[0] < steps[7] and steps[15] < steps[8]
+
+
+def test_edge_table_stays_a_line():
+    edge = widened_tables(five_bit_text())["edge_ps"]
+    # 1.8 times the 465 ps of the 5-bit line, from the same code 0, 13.29 ps a code
+    assert len(edge) == 64
+    assert edge[0] == pytest.approx(-150.0)
+    assert edge[63] - edge[0] == pytest.approx(1.8 * 465.0, abs=0.01)
+    assert edge[1] - edge[0] == pytest.approx(1.8 * 465.0 / 63, abs=0.01)
+
+
+def test_missing_ui_fails():
+    lines = [line for line in five_bit_text().splitlines() if not line.startswith("ui_ps")]
+    with pytest.raises(widen.ParamError):
+        widen.widen("\n".join(lines) + "\n")
 
 
 def test_balance_tables_at_a_quarter_step():

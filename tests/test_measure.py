@@ -639,3 +639,29 @@ def test_edge_delay_finds_the_mid_crossing_after_the_edge():
     for edge, low, high in ((float("nan"), 0.2, 1.0), (1e-9, None, 1.0), (1e-9, 0.5, 0.5)):
         with pytest.raises(MeasurementError):
             measure.edge_delay(rise, edge, low, high, 100e-12, 200e-12)
+
+
+def test_fold_places_instants_around_the_centre():
+    # a circle of codes over one clock period: the second run is the first one UI later
+    table = 347.5e-12 + np.array([-120e-12, 0.0, 90e-12, 249e-12]) + UI
+    assert measure.fold(table, 347.5e-12, UI) == pytest.approx(table - UI, abs=1e-16)
+    assert measure.fold(347.5e-12 - 251e-12, 347.5e-12, UI) == pytest.approx(347.5e-12 + 249e-12, abs=1e-16)
+    for instants, centre, ui in (([], 0.0, UI), (["x"], 0.0, UI), ([float("inf")], 0.0, UI), ([0.0], float("nan"), UI),
+                                 ([0.0], 0.0, -UI)):
+        with pytest.raises(MeasurementError):
+            measure.fold(instants, centre, ui)
+
+
+def test_sampling_offset_of_both_slicers():
+    # known answer: the even slicer 30 ps late, the odd slicer (ckb) one UI and 10 ps of duty error later
+    even, odd = 377.5e-12, 377.5e-12 + UI + 10e-12
+    assert measure.sampling_offset([even, odd], 347.5e-12, UI) == pytest.approx(35e-12, abs=1e-16)
+    # the slicers in either order, and a table one UI off, give the same offset
+    assert measure.sampling_offset([odd, even], 347.5e-12, UI) == pytest.approx(35e-12, abs=1e-16)
+    assert measure.sampling_offset([even + UI, odd + UI], 347.5e-12, UI) == pytest.approx(35e-12, abs=1e-16)
+    assert measure.sampling_offset([even - 2 * UI, odd], 347.5e-12, UI) == pytest.approx(35e-12, abs=1e-16)
+    # a pair either side of the fold stays together
+    assert measure.sampling_offset([590e-12, 600e-12 + UI], 347.5e-12, UI) == pytest.approx(247.5e-12, abs=1e-15)
+    for garbled in (None, [], [even, float("nan")], "late"):
+        with pytest.raises(MeasurementError):
+            measure.sampling_offset(garbled, 347.5e-12, UI)

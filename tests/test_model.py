@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noonecho import model, prbs
+from noonecho import measure, model, prbs
 
 CASES = Path(__file__).parent / "cases"
 TT = CASES / "model_params_tt.txt"
@@ -31,7 +31,7 @@ def synthetic(amplitude=100.0, flat_ps=200.0, ramp_ps=50.0):
         echo_mid_mv=[0.0] * model.BALANCE_CODES, tap_mv=list(2.0 * np.arange(-31, 32)), tap_mid_mv=[0.0] * 63,
         slicer_raw_mv=[0.0, 0.0], slicer_trim_mv=[-1.0, -1.0], cal_pu_ohm=list(300.0 - 4.0 * np.arange(32)),
         cal_pd_ohm=list(300.0 - 4.0 * np.arange(32)), zq_ohm=200.0, sample_ps=list(sample),
-        edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, notes=["synthetic test pulse"])
+        edge_ps=list(sample - 250.0), noise_mv=NOISE, jitter_ps=15.0, far_centre_ps=500.0, notes=["synthetic test pulse"])
 
 
 def q_inverse(probability):
@@ -68,14 +68,15 @@ def test_tt_params_hold_the_measured_figures():
     params = model.read_params(TT)
     far = np.array(params.far_pulse_mv)
     time = params.far_start_ps + params.grid_ps * np.arange(len(far))
-    # 207.8 mV far main cursor at the 522 ps peak of the tt block run, which code 18 samples within a picosecond
-    assert params.sample_ps[18] == pytest.approx(522.0, abs=1.0)
-    assert np.interp(params.sample_ps[18], time, far) == pytest.approx(207.75, abs=0.1)
+    # 207.8 mV far main cursor at the 522 ps peak of the tt block run, which code 15 samples within a picosecond
+    assert params.sample_ps[15] == pytest.approx(522.0, abs=1.0)
+    assert np.interp(params.sample_ps[15], time, far) == pytest.approx(207.75, abs=0.1)
     assert len(params.sample_ps) == len(params.edge_ps) == 64
     assert len(params.echo_mid_mv) == 128
     assert params.tap_mv[31] == 0.0
     assert params.tap_mv[62] > 0 > params.tap_mv[0]
-    assert params.edge_ps[18] == pytest.approx(params.sample_ps[18] - 250.0, abs=1.0)
+    # tx code 18 puts our edge 250 ps before that peak, within 2 ps
+    assert params.edge_ps[18] == pytest.approx(522.0 - 250.0, abs=2.0)
 
 
 @pytest.mark.parametrize("damage", ["truncate", "text", "count", "repeat", "drop"])
@@ -122,6 +123,16 @@ def test_runner_parses_figures(tmp_path):
 def test_runner_fails_loudly(tmp_path, top):
     with pytest.raises(model.ModelError):
         model.run_model(top, tmp_path, [CASES / f"{top}.sv"], (), ("margin_mv",))
+
+
+def test_counted_assertions_are_left_to_the_caller(tmp_path):
+    run = model.run_model("model_top_alarm", tmp_path, [CASES / "model_top_alarm.sv"], (), ("margin_mv",),
+                          assertions_counted=True)
+    assert run.figures == {"margin_mv": 12.5}
+    # other alarms still fail
+    for top in ("model_top_fatal", "model_top_garbled"):
+        with pytest.raises(model.ModelError):
+            model.run_model(top, tmp_path / top, [CASES / f"{top}.sv"], (), ("margin_mv",), assertions_counted=True)
 
 
 def test_verilator_build_is_kept_and_shared(tmp_path, monkeypatch):
@@ -272,6 +283,125 @@ def test_trim_moves_the_offset(tmp_path):
     assert figures["margin_centre_mv"] == pytest.approx(50.0 - Q_1E12 * NOISE - 5.0, abs=0.05)
 
 
+# THE CIRCLE OF RX CODES
+
+def test_table_one_ui_off_folds_to_the_same_samples(tmp_path):
+    params = dataclasses.replace(model.read_params(TT), format=model.FORMAT)
+    moved = dataclasses.replace(params, sample_ps=list(np.asarray(params.sample_ps) + params.ui_ps))
+    (tmp_path / "here").mkdir()
+    (tmp_path / "there").mkdir()
+    here = probe(tmp_path / "here", params, balance=25, tap=-1, rx=18, tx=18)
+    there = probe(tmp_path / "there", moved, balance=25, tap=-1, rx=18, tx=18)
+    assert here["folded_ps"] == pytest.approx(params.sample_ps[18], abs=1e-3)
+    assert there["folded_ps"] == pytest.approx(here["folded_ps"], abs=1e-3)
+    # the file keeps six digits, so the moved table's instants differ by up to 5 fs
+    assert [there[f"input_{k}"] for k in range(400, 448)] == pytest.approx([here[f"input_{k}"] for k in range(400, 448)],
+                                                                          abs=0.01)
+    assert there["margin_centre_mv"] == pytest.approx(here["margin_centre_mv"], abs=0.01)
+
+
+def circle(start_ps, far_centre_ps=500.0):
+    """The synthetic pulse with 64 rx codes a sixty-fourth of a clock period apart from start_ps."""
+    params = synthetic(amplitude=100.0)
+    return dataclasses.replace(params, sample_ps=list(start_ps + 1000.0 / 64 * np.arange(64)), far_centre_ps=far_centre_ps)
+
+
+# code 63 at 1004.4 ps and code 0 at 20 ps lie past half a UI from the centre and come back by one UI
+@pytest.mark.parametrize("code, start, folded", [(32, 0.0, 500.0), (47, 0.0, 734.375), (63, 20.0, 504.375),
+                                                 (0, 20.0, 520.0)])
+def test_circle_folds_around_the_far_centre(tmp_path, code, start, folded):
+    figures = probe(tmp_path, circle(start), rx=code, jitter_scale=0.0)
+    assert figures["folded_ps"] == pytest.approx(folded, abs=0.01)
+
+
+@pytest.mark.parametrize("code, fired", [(32, False), (33, False), (34, True), (30, True), (0, False)])
+def test_trained_instant_off_the_centre_is_an_assertion(tmp_path, code, fired):
+    # codes 15.6 ps apart from 0 ps, so code 0 and code 32 fold onto the centre and code 34 lies 31 ps late
+    if fired:
+        with pytest.raises(model.ModelError, match="from the far pulse's centre"):
+            probe(tmp_path, circle(0.0), rx=code, check_centre=1)
+    else:
+        assert probe(tmp_path, circle(0.0), rx=code, check_centre=1)["model_assertions"] == 0
+
+
+def test_table_over_a_clock_period_is_refused(tmp_path):
+    with pytest.raises(model.ModelError, match="one clock period"):
+        model.write_params(dataclasses.replace(circle(0.0), sample_ps=list(1000.0 / 63 * np.arange(64))),
+                           tmp_path / "p.txt")
+    # the model refuses the same table in a file written without the check
+    model.write_params(circle(0.0), tmp_path / "p.txt")
+    lines = (tmp_path / "p.txt").read_text().splitlines()
+    lines = ["sample_ps 64 " + " ".join(f"{value:.6g}" for value in 1000.0 / 63 * np.arange(64))
+             if line.startswith("sample_ps ") else line for line in lines]
+    (tmp_path / "p.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="one clock period"):
+        probe(tmp_path, tmp_path / "p.txt")
+
+
+def test_older_formats_take_the_centre_from_the_pulse():
+    params = model.read_params(TT)
+    assert params.format == 1
+    pulse = np.asarray(params.far_pulse_mv)
+    above = np.flatnonzero(pulse > pulse.max() / 2)
+    assert params.far_centre_ps == pytest.approx(params.far_start_ps + params.grid_ps * (above[0] + above[-1]) / 2)
+    assert 300.0 < params.far_centre_ps < 400.0
+    with pytest.raises(model.ModelError):
+        model.pulse_centre([-1.0, -2.0, -1.0], 0.0, 10.0)
+
+
+# EIGHT LAUNCHES
+
+def test_launch_params_move_both_tables():
+    params = model.read_params(TT)
+    moved = model.launch_params(params, 375.0)
+    assert np.asarray(moved.sample_ps) - np.asarray(params.sample_ps) == pytest.approx(375.0)
+    assert np.asarray(moved.edge_ps) - np.asarray(params.edge_ps) == pytest.approx(375.0)
+    assert moved.far_centre_ps == params.far_centre_ps and moved.far_pulse_mv == params.far_pulse_mv
+    assert model.folded_offset(params.far_centre_ps + 30.0 + 3 * params.ui_ps, params.far_centre_ps,
+                               params.ui_ps) == pytest.approx(30.0)
+    assert model.folded_offset(params.far_centre_ps - 30.0 - params.ui_ps, params.far_centre_ps,
+                               params.ui_ps) == pytest.approx(-30.0)
+
+
+def test_launches_on_a_circle_all_link_on_the_centre(tmp_path):
+    # the tt file with its rx table made a circle over one clock period, as a delay-locked line gives
+    launches, _ = model.run_launches(model.read_params(CASES / "model_params_tt_circle.txt"), tmp_path)
+    assert [launch.shift_ps for launch in launches] == pytest.approx(125.0 * np.arange(8))
+    figures = dict(model.launch_figures(launches))
+    assert figures["launch_failures"] == 0 and figures["launch_assertions"] == 0
+    assert figures["launch_margin_mv"] > 20.0
+    assert all(abs(launch.offset_ps) <= 25.0 for launch in launches)
+    # the rx code moves with the launch, by eight codes of 15.6 ps for each 125 ps
+    codes = [int(launch.figures["rx_phase_code"]) for launch in launches]
+    assert len(set(codes)) > 1
+
+
+def launch(failures, margin, assertions=0, code=20):
+    figures = {"model_failures": failures, "margin_mv": margin, "rx_phase_code": code, "tx_phase_code": 30,
+               "balance_code": 25, "tap_code": -1, "model_assertions": assertions}
+    return model.Launch(0.0, figures, 3.0)
+
+
+@pytest.mark.parametrize("margins", [(31.0, 12.5), (12.5, 31.0)])
+def test_launch_figures_take_the_sum_and_the_worst(margins):
+    launches = [launch(0, 40.0)] * 6 + [launch(2, margins[0]), launch(1, margins[1])]
+    figures = dict(model.launch_figures(launches))
+    assert figures["launch_failures"] == 3
+    assert figures["launch_margin_mv"] == 12.5
+    assert figures["launch_6_margin_mv"] == margins[0]
+
+
+def test_launch_figures_leave_the_rows_unmeasured_after_an_assertion():
+    figures = dict(model.launch_figures([launch(0, 40.0)] * 7 + [launch(0, 40.0, assertions=1)]))
+    assert figures["launch_assertions"] == 1
+    assert "launch_failures" not in figures and "launch_margin_mv" not in figures
+
+
+def test_launch_figures_want_eight_launches():
+    with pytest.raises(model.ModelError):
+        model.launch_figures([launch(0, 40.0)] * 7)
+
+
 # SAMPLED MODEL AGAINST A DIRECT SUM
 
 def direct_inputs(params, first, count, balance, tap, rx, tx, lane=0, lanes=1):
@@ -289,7 +419,7 @@ def direct_inputs(params, first, count, balance, tap, rx, tx, lane=0, lanes=1):
     near = [near_stream[16 * l:] for l in range(lanes)]
     remote = [far_stream[16 * l:] for l in range(lanes)]
     neighbours = [l for l in (lane - 1, lane + 1) if 0 <= l < lanes]
-    sample = params.sample_ps[rx]
+    sample = measure.fold(params.sample_ps[rx], params.far_centre_ps, ui)
     echo_phase = (sample - params.edge_ps[tx]) % ui
     values = []
     for k in range(first, first + count):
@@ -340,8 +470,9 @@ def test_wrong_phase_moves_the_samples(tmp_path):
 
 # REPLAY
 
-# In the widened tt table, code 17 sits where the 5-bit table's mid code sat (507 ps, our edge at 257 ps).
-TT_PHASE = 17
+# In the tt table, rx code 14 samples 2.5 ps after the 5-bit table's mid code (507 ps), and tx code 14 puts our edge
+# at 217 ps.
+TT_PHASE = 14
 
 
 def replay_case(params_path, tmp_path, far_seed=0x1ACE, first=64, count=160, parity=0, tap=-1, phase=None):

@@ -303,12 +303,27 @@ module logic_bench;
     return found;
   endfunction
 
-  // Offset of the trained sampling instant from the eye's centre, in phase steps.
+  // The rx codes go round one clock period, so an instant is placed on that circle of codes, between
+  // the two codes around it, and the offset is taken the short way round.
+  function automatic real code_at(input real at);
+    real period, folded, low, high;
+    period = 2.0 * model.ui_ps;
+    folded = at - period * $floor((at - model.sample_ps[0]) / period);
+    for (int c = 0; c < PHASE_CODES; c++) begin
+      low = model.sample_ps[c];
+      high = c == PHASE_CODES - 1 ? model.sample_ps[0] + period : model.sample_ps[c + 1];
+      if (folded >= low && folded < high) return c + (folded - low) / (high - low);
+    end
+    return 0.0;
+  endfunction
+
+  // Offset of the trained sampling instant from the eye's centre, in phase codes.
   function automatic real centre_offset(input int e, input int l);
-    real instant, step;
+    real instant, centre, offset;
     instant = model.sample_ps[code_rx(e, l)] + model.skew_ps;
-    step = (model.sample_ps[PHASE_CODES - 1] - model.sample_ps[0]) / (PHASE_CODES - 1);
-    return (instant - (crossing(instant, -1.0) + crossing(instant, 1.0)) / 2.0) / step;
+    centre = (crossing(instant, -1.0) + crossing(instant, 1.0)) / 2.0;
+    offset = code_rx(e, l) - code_at(centre - model.skew_ps);
+    return offset - PHASE_CODES * $floor(offset / PHASE_CODES + 0.5);
   endfunction
 
   // CHECKS OF A LANE
@@ -468,12 +483,22 @@ module logic_bench;
     check_all_trained();
   endtask
 
-  // Every sampling instant is moved late by the same skew, so that one eye's centre sits near an end
-  // of the phase range and the range cuts the next eye (phase_low, phase_high), or so that the range
-  // holds a single crossing of the far data and no run of passing codes is bounded (phase_cut).
-  task automatic phase_end(input int index, input real skew);
+  // Every sampling instant of both ends is moved late by the same skew, as a package moves the
+  // forwarded clock against the far data.
+  task automatic launch(input int index, input real skew);
     model.set_skew_ps(skew);
     nominal(index, 0);
+  endtask
+
+  // Launch k moves the instants by k eighths of a clock period. A move of k eighths less one period
+  // is the same clock edge, and keeps the model's instants inside its pulse tables. Once the rx code
+  // has followed the far eye, the model's skew leaves our own edge where it was against the sample,
+  // while in the product the two ends' clocks have any phase. Launch k therefore also moves our edges
+  // by k eighths of a UI, so that the run of one echo sign lies at eight places in the tx range.
+  task automatic launch_phase(input int k);
+    wait (model.loaded);
+    for (int c = 0; c < PHASE_CODES; c++) model.edge_ps[c] += k * model.ui_ps / 8.0;
+    launch(k, k == 0 ? 0.0 : 2.0 * model.ui_ps * (k / 8.0 - 1.0));
   endtask
 
   // Each end in turn is reset while both are in link, and both must train again.
@@ -631,9 +656,9 @@ module logic_bench;
     else if (case_name == "skew_b_first_40")  nominal(5, -40);
     else if (case_name == "late_clock")       late_clock();
     else if (case_name == "lane_drop")        lane_drop();
-    else if (case_name == "phase_low")        phase_end(7, 285.0);
-    else if (case_name == "phase_high")       phase_end(6, 14.0);
-    else if (case_name == "phase_cut")        phase_end(5, -94.0);
+    else if (case_name == "phase_cut")        launch(5, -94.0);
+    else if (case_name.substr(0, 6) == "launch_" && case_name.len() == 8 && case_name[7] >= "0" && case_name[7] <= "7")
+      launch_phase(case_name[7] - "0");
     else if (case_name == "reset")            reset_only();
     else if (case_name == "reset_in_link")    reset_in_link(3);
     else if (case_name == "retrain_from_tap") retrain_from_tap(1);

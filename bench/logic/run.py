@@ -22,7 +22,7 @@ LANES = 8
 # test is the reset case in Icarus, and the outputs counted unknown come from that case alone.
 TRAINING_CASES = ("nominal", "skew_a_first", "skew_b_first", "skew_a_first_40", "skew_b_first_40", "late_clock",
                   "lane_drop", "reset_in_link", "retrain_from_tap", "faults", "equal_roles", "far_never_idle",
-                  "phase_low", "phase_high", "phase_cut")
+                  "phase_cut") + tuple(f"launch_{k}" for k in range(8))
 RESET_CASE = "reset"
 CASES = TRAINING_CASES + (RESET_CASE,)
 FLAG_CASE = "faults"
@@ -30,11 +30,7 @@ FLAG_CASE = "faults"
 # KNOWN MISSES
 # A listed case runs with the rest, and its failures are counted apart from the bench's. It must
 # still run and fail, so the bench stops when one is fixed or gone, and the list cannot go stale.
-KNOWN_MISSES = (
-    # Only one crossing of the far data lies inside the rx range, so no run is bounded and the
-    # sweep takes the widest run, which the range cuts. Three of 16 lane ends sample 2.1 codes early.
-    "phase_cut",
-)
+KNOWN_MISSES = ()
 
 RESULT = re.compile(r"^RESULT (\S+) failures (\d+) x_outputs (\d+) cal_fail_flagged ([01]) "
                     r"model_assertions (\d+) time_us (\d+)$")
@@ -222,7 +218,10 @@ def main():
     if nominal.trained_us:
         print(f"logic bench: both ends trained all {LANES} lanes in {nominal.trained_us[0]} us in the {TRAINING_CASE} case")
         print(f"training_us = {nominal.trained_us[0]}")
-    print(f"logic bench: listed misses {', '.join(KNOWN_MISSES)}, {missed} failed checks")
+    if KNOWN_MISSES:
+        print(f"logic bench: listed misses {', '.join(KNOWN_MISSES)}, {missed} failed checks")
+    else:
+        print("logic bench: no listed misses")
     print(f"failures = {failures}")
     print(f"listed_miss_failures = {missed}")
     print(f"x_outputs = {x_outputs}")

@@ -105,6 +105,8 @@ module model_probe #(parameter int LANES = 1);
     model.sample_inputs(0, probe_lane, FIRST_SAMPLE, SAMPLES, 0);
     for (int i = 0; i < SAMPLES; i++)
       $display("input_%0d = %0.6f", FIRST_SAMPLE + i, model.input_buffer[probe_lane * 64 + i]);
+    if ($test$plusargs("check_centre")) model.check_centre(0, probe_lane);
+    $display("folded_ps = %0.3f", model.folded_ps[rx_phase[probe_lane]]);
     $display("model_assertions = %0d", model.assertion_failures);
     $finish;
   end

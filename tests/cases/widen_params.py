@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Generator of model_params_tt.txt: the 5-bit parameter file widened to 6-bit phase codes and a 7-bit balance code."""
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,11 +14,18 @@ OLD_BALANCE_CODES = 32
 PHASE_CODES = 64
 BALANCE_CODES = 128
 PHASE_RANGE_SCALE = 1.8
+QUADRANT_CODES = PHASE_CODES // 4
 
 HEADER = f"""\
 # Written by tests/cases/widen_params.py from model_params_tt_5bit.txt. Do not edit by hand; run the generator.
-# The phase tables (sample_ps, edge_ps) span {PHASE_RANGE_SCALE} times the 5-bit lines' range in {PHASE_CODES} codes, from the same
-# code 0: inside the old range they are interpolated, past it extrapolated along the old line's mean step.
+# sample_ps is a phase interpolator's table: {PHASE_CODES} codes over exactly one clock period (two UI) from the 5-bit
+# table's code 0, so that the code after the last one is code 0 a period later. Each quadrant of {QUADRANT_CODES} codes mixes
+# two quadrature sine clocks with linear weights w = j / {QUADRANT_CODES}, so code j of a quadrant lies atan(w / (1 - w))
+# past the quadrant's start. The step is then 10.6 ps at the quadrant's ends and 19.8 ps in its middle (15.6 ps on
+# average). Sine inputs give the widest spread of step; slewed inputs would give less, so this shape is the harder one
+# for a search that counts codes. The codes 0, 16, 32 and 48 lie exactly a quarter period apart.
+# edge_ps (the tx line) spans {PHASE_RANGE_SCALE} times the 5-bit line's range in {PHASE_CODES} codes, from the same code 0:
+# inside the old range it is interpolated, past it extrapolated along the old line's mean step.
 # The balance tables (echo_mid_mv, echo_pulse_mv) hold {BALANCE_CODES} codes over the old range, about a quarter of the old step,
 # each interpolated between its two neighbouring old codes. Every other key is copied unchanged.
 # The 5-bit file's own note follows.
@@ -77,6 +85,19 @@ def widen_phase(table):
     return [interpolate(table, code * step) for code in range(PHASE_CODES)]
 
 
+def interpolator(table, ui_ps):
+    """Instants of an interpolator's codes over one clock period, from the old table's code 0."""
+    if len(table) != OLD_PHASE_CODES:
+        raise ParamError(f"phase table of {len(table)} codes, expected {OLD_PHASE_CODES}")
+    period = 2.0 * ui_ps
+    instants = []
+    for code in range(PHASE_CODES):
+        quadrant, step = divmod(code, QUADRANT_CODES)
+        angle = quadrant * math.pi / 2 + math.atan2(step, QUADRANT_CODES - step)
+        instants.append(table[0] + period * angle / (2 * math.pi))
+    return instants
+
+
 def widen_balance(table, points):
     """Rows of points values, one row per balance code."""
     if len(table) != OLD_BALANCE_CODES * points:
@@ -95,13 +116,18 @@ def widen_balance(table, points):
 def widen(text):
     header, keys = read_params(text)
     names = [name for name, _, _ in keys]
-    for name in ("sample_ps", "edge_ps", "echo_mid_mv", "echo_pulse_mv"):
+    for name in ("ui_ps", "sample_ps", "edge_ps", "echo_mid_mv", "echo_pulse_mv"):
         if names.count(name) != 1:
             raise ParamError(f"{name} appears {names.count(name)} times")
+    ui_ps = float(keys[names.index("ui_ps")][2][0])
+    if ui_ps <= 0:
+        raise ParamError(f"ui_ps {ui_ps} is not positive")
     lines = HEADER.splitlines() + header
     for name, count, values in keys:
         numbers = [float(value) for value in values]
-        if name in ("sample_ps", "edge_ps"):
+        if name == "sample_ps":
+            numbers = interpolator(numbers, ui_ps)
+        elif name == "edge_ps":
             numbers = widen_phase(numbers)
         elif name == "echo_mid_mv":
             numbers = widen_balance(numbers, 1)
