@@ -31,9 +31,10 @@ module phase
   // than one UI cannot give. The checker then passes words that are not the far data's (a stuck or
   // looped input), so the sweep fails like one with no passing code, and the lane retries.
   //
-  // The transmit sweep classes each code by the sign of the echo's agreement with our current bit.
-  // The sign flickers near our own edge and holds for most of the UI elsewhere, so the widest run of
-  // one sign is centred. Its range is a line, not a circle. A run that spans the whole range has seen
+  // The transmit sweep classes each code by whether the echo's agreement with our current bit
+  // reaches half the window's votes. It falls near our own edge and holds for most of the UI
+  // elsewhere, so the widest run of one class is centred. At ff the agreement may dip near our edge
+  // without changing its sign, so the sign alone can miss the edge. Its range is a line, not a circle. A run that spans the whole range has seen
   // no edge and fails. A widest run cut by an end of the range is placed TX_HALF_UI_CODES from its
   // bounded end, as the range holds no second crossing of that kind to measure a UI by.
 
@@ -141,7 +142,7 @@ module phase
         head_length <= '0;
       end else if (measured) begin
         pass <= transmit || (all_good && far_good);
-        sign <= vote_sum + 10'(echo_vote) >= 0;
+        sign <= vote_sum + 10'(echo_vote) >= 10'sd64;
         code <= probe;
         if (probe != PHASE_BITS'(PHASE_TOP)) probe <= probe + 1'b1;
       end else if (update) begin
