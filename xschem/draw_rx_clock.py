@@ -88,14 +88,18 @@ def devices():
     # PHASE DETECTOR AND CHARGE PUMP
     add("pair compares t1 with t9 only while t3 is high, around their falling edges; wide for headroom under "
         "the diodes", nmos("MNPA", "pull_diode", "t1", "tail", "2e-06"), nmos("MNPB", "push_diode", "t9", "tail", "2e-06"))
-    add("about 40 uA while t3 is high; 30 uA damped the ringing at ff but left the lock 35 ps off at tt and "
-        "cold", nmos("MNPT", "tail", "t3", "vss", "5e-07", "1u"))
+    add("tail switch, on while t3 is high", nmos("MNPT", "tail", "t3", "tail_source", "1e-06"))
+    add("tail current from vbn, a line stage's bias: the pump's gain follows the line's current at every corner, where "
+        "a tail from t3 alone gave 25 uA at ss and 45 uA at ff", nmos("MNPS", "tail_source", "vbn", "vss", STARVE_N, "0.26u"))
+    add("holds the tail at vdd while the window is shut: the tap that rose first there recharged it from its own "
+        "diode, 40 ps of lock at ff", pmos("MPPT", "tail", "t3", "vdd", "3e-07"))
     add("equal diode loads split the tail evenly while t1 and t9 are both high; wide, so that their drains "
         "stay above the tail", pmos("MPPA", "pull_diode", "pull_diode", "vdd", "4e-06", "0.2u"),
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
     add("1 uA bleeds keep both diodes on, so the mirrors' idle currents cancel",
         nmos("MNBA", "pull_diode", "vdd", "vss", "1.5e-07", "8u"), nmos("MNBB", "push_diode", "vdd", "vss", "1.5e-07", "8u"))
-    add("t9's share pushes", pmos("MPPO", "vcp", "push_diode", "vdd", "4e-06", "0.2u"))
+    add("t9's share pushes; 1.25 times the pull mirror, as the pull's NMOS mirror gains about as much at vcp",
+        pmos("MPPO", "vcp", "push_diode", "vdd", "5e-06", "0.2u"))
     add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "4e-06", "0.2u"),
         nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "2e-06", "0.2u"),
         nmos("MNPO", "vcp", "pull_mirror", "vss", "2e-06", "0.2u"))
