@@ -16,8 +16,10 @@ STARVE_P = "2.8e-06"
 LEG_N = "3e-07"             # unit leg's inverter, switches only, small to keep b1 and b2 loads even
 LEG_P = "6e-07"
 TREE = ("6e-07", "1.2e-06")  # quadrant pass gates; wider ones slowed the quadrant bits behind their 1 kohm
-LEG_STARVE_N = "3.25e-07"    # unit leg's starving devices, a quarter of a line stage's, l=0.26u
+LEG_STARVE_N = "3.9e-07"     # unit leg's starving devices, l=0.26u: 3.25e-07, a quarter of a line stage's,
+                             # pulled 12.1 uA against the PMOS half's 14.4 uA at mid-supply (tt)
 LEG_STARVE_P = "7e-07"
+RESTORE_WEIGHT = 8           # restoring leg, in unit legs
 
 
 def nmos(name, drain, gate, source, w, l="0.13u", m=1, ng=1):
@@ -98,11 +100,14 @@ def devices():
         pmos("MPPB", "push_diode", "push_diode", "vdd", "4e-06", "0.2u"))
     add("1 uA bleeds keep both diodes on, so the mirrors' idle currents cancel",
         nmos("MNBA", "pull_diode", "vdd", "vss", "1.5e-07", "8u"), nmos("MNBB", "push_diode", "vdd", "vss", "1.5e-07", "8u"))
-    add("t9's share pushes; 1.25 times the pull mirror, as the pull's NMOS mirror gains about as much at vcp",
-        pmos("MPPO", "vcp", "push_diode", "vdd", "5e-06", "0.2u"))
+    add("t9's share pushes; 1.15 times the pull mirror, as the pull's NMOS mirror still gains about as much "
+        "with vcp above its diode", pmos("MPPO", "vcp", "push_diode", "vdd", "4.6e-06", "0.2u"))
     add("t1's share pulls through a second mirror", pmos("MPPX", "pull_mirror", "pull_diode", "vdd", "4e-06", "0.2u"),
-        nmos("MNPM", "pull_mirror", "pull_mirror", "vss", "2e-06", "0.2u"),
-        nmos("MNPO", "vcp", "pull_mirror", "vss", "2e-06", "0.2u"))
+        nmos("MNPM", "pull_mirror", "pull_mirror", "mirror_source", "2e-06", "0.2u"),
+        nmos("MNPO", "vcp", "pull_mirror", "pull_source", "2e-06", "0.2u"))
+    add("10 kohm under each side of the NMOS mirror: its gain grows with vcp above its diode (1.2 to 1.7 at 0.75 V, "
+        "about 1 at 0.35 V, at ss), so the pull's excess moved the lock with the corner",
+        rppd("RPM", "mirror_source", "vss", "5e-07", "1.9e-05"), rppd("RPO", "pull_source", "vss", "5e-07", "1.9e-05"))
     add("600 fF: 300 fF left the loop in a limit cycle of +-25 ps at ff", cmim("CP1", "vcp", "vss", "1.98e-05", "1.98e-05"))
     add("1 kohm and 100 fF take the stages' kicks off the pump; 10 kohm put a pole inside the loop that set it "
         "ringing at ff", rppd("RP", "vcp", "vctrl", "5e-07", "1.9e-06"))
@@ -192,13 +197,27 @@ def devices():
         "vduty lowers the mean and shortens ck's high time; long devices keep its load on the node small",
         nmos("MNTR", "mix", "vduty", "vss", "1e-06", "1u"), pmos("MPTR", "mix", "vduty", "vdd", "2e-06", "1u"))
 
+    # MIXING NODE RESTORE
+    # A resistor from square back to the node held its mean, but its current turned at the crossing and
+    # pushed the node towards the trip before the upper phase's legs had switched, so the crossing of code
+    # 16 q came about 95 ps early and the steps bowed inside each quadrant. The restoring leg turns a line
+    # stage's delay after square instead, about a quarter period after the crossing at every corner and rate.
+    add("copy of a line stage on the legs' bias: delays square by about an eighth of a period",
+        pmos("MPSRS", "restore_p", "vbpl", "vdd", STARVE_P, "0.26u"),
+        pmos("MPRS", "restore_in", "square", "restore_p", LINE_P),
+        nmos("MNRS", "restore_in", "square", "restore_n", LINE_N),
+        nmos("MNSRS", "restore_n", "vbnl", "vss", STARVE_N, "0.26u"))
+    add("restoring leg, eight units: its mean current holds the node's mean and clears a code change's charge "
+        "within about a period; ten bent the steps at tt to 22.4 ps, six left 21.7 ps at slow and cold",
+        pmos("MPSRL", "restore_lp", "vbpl", "vdd", LEG_STARVE_P, "0.26u", RESTORE_WEIGHT),
+        pmos("MPRL", "mix", "restore_in", "restore_lp", LEG_P, m=RESTORE_WEIGHT),
+        nmos("MNRL", "mix", "restore_in", "restore_ln", LEG_N, m=RESTORE_WEIGHT),
+        nmos("MNSRL", "restore_ln", "vbnl", "vss", LEG_STARVE_N, "0.26u", RESTORE_WEIGHT))
+
     # SPLIT INTO CK AND CKB
-    add("first squaring inverter, strong enough to swing square fully against the 7.5 kohm at ss: at 1 um by "
-        "3 um ck stopped for runs of codes there",
-        inverter("S", "square", "mix", "3e-06", "9e-06"))
-    add("7.5 kohm around it holds the mixing node's mean at its trip and clears within about a period the "
-        "charge that a quadrant change leaves on the node (100 kohm took several periods); 5 kohm bent the "
-        "steps inside a quadrant from 1 to 28 ps", rppd("RSB", "square", "mix", "5e-07", "1.43e-05"))
+    add("first squaring inverter, small: its Miller current loads the mixing node by up to 120 uA at 3 um by "
+        "9 um; with no resistor to drive, 2 um by 6 um swings square fully at slow and cold",
+        inverter("S", "square", "mix", "2e-06", "6e-06"))
     add("second squaring inverter drives the split stage's latch", inverter("E", "even", "square", "4e-06", "8e-06"))
     add("inverting branch", inverter("X", "inverted", "even", "3e-06", "6.6e-06"))
     add("pass gate: one inverter's delay, no inversion", gate_pair("T", "even", "passed", "vdd", "vss", "3e-06", "6.6e-06"))
