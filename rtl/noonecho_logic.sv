@@ -65,7 +65,7 @@ module noonecho_logic
   logic [4:0]        engine_state;
   logic [3:0]        engine_cause;
   logic              start_lane, start_cal, start_trim, start_rx_sweep, start_tx_sweep, start_align, start_echo;
-  logic              send, acquire, trained, failed, bundle_up;
+  logic              send, acquire, trained, failed, bundle_up, halve;
   logic              cal_busy, cal_done, cal_fail, select_pd;
   logic              trim_busy, trim_done, trim_fail;
   logic              rx_write, tx_write, phase_done, phase_fail;
@@ -86,7 +86,7 @@ module noonecho_logic
     .rx_valid(rx_valid[active]), .write_seen(write_seen[active]), .lock7(lock7[active]), .lock15(lock15[active]),
     .cal_done, .cal_fail, .trim_done, .trim_fail, .phase_done, .phase_fail,
     .align_done, .align_fail, .beyond_tap, .echo_done, .echo_fail,
-    .active, .start_lane, .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .start_echo,
+    .active, .start_lane, .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .start_echo, .halve,
     .send, .acquire, .trained, .failed, .cause(engine_cause), .bundle_up, .state(engine_state)
   );
 
@@ -101,7 +101,8 @@ module noonecho_logic
   );
 
   phase phase (
-    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .acquire, .alternate(tick_count[5]),
+    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .halve, .present_tx(tx_phase[active]),
+    .acquire, .alternate(tick_count[5]),
     .rx_valid(rx_valid[active]), .far_good(far_good[active]), .echo_vote,
     .rx_phase(swept_rx_phase), .tx_phase(swept_tx_phase), .rx_write, .tx_write, .done(phase_done), .fail(phase_fail)
   );

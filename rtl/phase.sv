@@ -6,6 +6,8 @@ module phase
   input  logic              rst_n,
   input  logic              start_rx,
   input  logic              start_tx,
+  input  logic              halve,           // the transmit sweep moves half way to the centre of our code's run
+  input  logic [PHASE_BITS-1:0] present_tx,  // the lane's tx code before the sweep
   input  logic              acquire,         // the lane waits for the far end's PRBS
   input  logic              alternate,       // toggles every 32 words
   input  logic              rx_valid,
@@ -20,6 +22,7 @@ module phase
 );
 
   localparam int WINDOW_WORDS = 8;
+  localparam int EARLY_CODES  = 1;              // the receive code this far before the run's centre
 
   // The receive sweep passes a code whose every word passes the far checker. Its 64 codes go round
   // one clock period, so the passing runs lie on a circle, and a run through code 63 goes on at code
@@ -88,6 +91,17 @@ module phase
   logic [PHASE_BITS-1:0] next_start, centre;
   logic [PHASE_BITS:0]   next_length, wrap_length, high_code;
 
+  // HALF MOVE
+  // With each end's clock from its own source, the two ends' times from their own edge to their sample
+  // add up to what the channel leaves, since our tx move moves the far end's sample with our data. The
+  // first end, once centred on the second end's final burst, moves half way from its code to the centre
+  // of the run that holds it, which leaves both ends the same time from edge to sample. Where the far
+  // data keeps its place against the forwarded clock our code is still that run's centre, and the move
+  // is nothing.
+  logic [PHASE_BITS-1:0] start_code, home_start, home_centre;
+  logic [PHASE_BITS:0]   home_length, home_high, halfway;
+  logic                  run_home, next_home;
+
   always_comb begin
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
     next_start  = extend ? run_start : code;
@@ -113,6 +127,17 @@ module phase
       centre = high_code > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(high_code);
     else
       centre = PHASE_BITS'(best_start + ((best_length - 1'b1) >> 1));
+
+    // the run that holds our code, placed like the widest run
+    next_home = code == start_code || (extend && run_home);
+    home_high = {1'b0, home_start} + HALF_UI - 1'b1;
+    if (home_start == '0 && home_length != (PHASE_BITS + 1)'(CODES))
+      home_centre = home_length > HALF_UI ? PHASE_BITS'(home_length - HALF_UI) : '0;
+    else if ((PHASE_BITS + 1)'(home_start) + home_length == (PHASE_BITS + 1)'(CODES))
+      home_centre = home_high > (PHASE_BITS + 1)'(PHASE_TOP) ? PHASE_BITS'(PHASE_TOP) : PHASE_BITS'(home_high);
+    else
+      home_centre = PHASE_BITS'(home_start + ((home_length - 1'b1) >> 1));
+    halfway = ({1'b0, start_code} + {1'b0, home_centre}) >> 1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -122,6 +147,7 @@ module phase
       probe    <= '0;
       {code, pass, sign, update, joining, ending} <= '0;
       {run_start, best_start, run_length, best_length, head_length, run_sign, run_best, best_bounded} <= '0;
+      {start_code, home_start, home_length, run_home} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -140,12 +166,21 @@ module phase
         run_length  <= '0;
         best_length <= '0;
         head_length <= '0;
+        start_code  <= present_tx;
+        home_start  <= present_tx;
+        home_length <= {{PHASE_BITS{1'b0}}, 1'b1};
+        run_home    <= 1'b0;
       end else if (measured) begin
         pass <= transmit || (all_good && far_good);
         sign <= vote_sum + 10'(echo_vote) >= 10'sd64;
         code <= probe;
         if (probe != PHASE_BITS'(PHASE_TOP)) probe <= probe + 1'b1;
       end else if (update) begin
+        run_home   <= next_home;
+        if (run_home && !extend && run_length != '0) begin
+          home_start  <= run_start;
+          home_length <= run_length;
+        end
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
@@ -162,6 +197,10 @@ module phase
           best_bounded <= 1'b1;
         end
       end else if (joining) begin
+        if (run_home) begin
+          home_start  <= run_start;
+          home_length <= run_length;
+        end
         if (wrap) begin
           best_start  <= run_start;
           best_length <= wrap_length;
@@ -174,8 +213,8 @@ module phase
           else          rx_code <= PHASE_MID;
         end else begin
           done <= 1'b1;
-          if (transmit) tx_code <= centre;
-          else          rx_code <= centre;
+          if (transmit) tx_code <= halve ? PHASE_BITS'(halfway) : centre;
+          else          rx_code <= centre - PHASE_BITS'(EARLY_CODES);
         end
       end
     end

@@ -27,6 +27,7 @@ module sequencer
   output logic             start_tx_sweep,
   output logic             start_align,
   output logic             start_echo,
+  output logic             halve,         // the transmit sweep moves half way (the first end's last one)
   output logic             send,
   output logic             acquire,       // the lane listens for the far end's PRBS
   output logic             trained,       // the active lane is trained
@@ -44,8 +45,10 @@ module sequencer
   localparam int OWN_BLIND      = SETTLE_WORDS + 8;
   // FINAL BURST
   // Each end forwards the clock from its own clock source, so a far lane's tx code moves its data and
-  // not the clock. Once an end's tx code is final it goes quiet for FINAL_GAP_WORDS and sends a final
-  // burst, on which the other end centres its rx code again. While the far end sweeps its tx code,
+  // not the clock. Once an end's tx code is set it goes quiet for FINAL_GAP_WORDS and sends a final
+  // burst, on which the other end centres its rx code again. The first end sends two: after its own
+  // tx sweep, and after a last sweep that moves it half way once it has centred on the second end's
+  // final burst, so that both ends keep the same time from their own edge to their sample. While the far end sweeps its tx code,
   // its data's crossing passes our sampling instant and the lock drops for less than LOSS_WORDS. A far
   // end that fails and starts over stays quiet for longer than RESTART_WORDS: its pause, clock and
   // quiet checks take 384 words, and its calibration and trim several hundred more.
@@ -66,11 +69,13 @@ module sequencer
   logic [6:0]       edges;
   logic [3:0]       last_seen, seen_step;
   logic             entered, appeared, stopped, recentre;
+  // centrings on the far end's final bursts in this attempt: the first end takes one, the second two
+  logic [1:0]       rounds;
   logic [4:0]       next;
   logic [3:0]       next_cause;
   logic [LANES-1:0] pending, waiting, need_last;
   logic [2:0]       first_waiting;
-  logic             lane_done;
+  logic             lane_done, last_wait;
 
   assign far_lock  = role ? lock7 : lock15;
   assign own_lock  = role ? lock15 : lock7;
@@ -159,11 +164,13 @@ module sequencer
           next_cause = CAUSE_NO_EYE;
         end else if (phase_done) next = STATE_FAR_STOP;
 
-      // After the far end's final burst the second end trains its echo, and the first end adapts its
-      // echo again at its new sampling instant.
+      // After the first end's first final burst the second end trains its echo; after the second end's
+      // the first end makes its half move; after the first end's second the second end adapts its echo
+      // again at its new sampling instant.
       STATE_FAR_STOP:
         if (quiet_count == 11'(QUIET_WORDS))
-          next = role ? (recentre ? STATE_QUIET : STATE_ANSWER) : (recentre ? STATE_ECHO : STATE_ALIGN);
+          next = role ? (rounds == 2'd2 ? STATE_ECHO : recentre ? STATE_QUIET : STATE_ANSWER)
+                      : (recentre ? STATE_TX_SWEEP : STATE_ALIGN);
         else if (timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_FAR_ACTIVE;
@@ -180,14 +187,15 @@ module sequencer
           next_cause = CAUSE_TIMEOUT;
         end
 
-      // The first end waits for the second end's final burst, and one that stays quiet for RESTART_WORDS
-      // has ended its attempt without it. The second end waits for the first end's echo adaptation at
-      // its new sampling instant, so that both ends start the next lane together.
+      // Each end waits for the other's next final burst, and the first end after its second waits for
+      // the second end's last echo adaptation, so that both ends start the next lane together. A far end
+      // that stays quiet for RESTART_WORDS has ended its attempt without its burst.
       STATE_HANDOVER:
-        if (!role && stopped && far_lock) next = STATE_PHASE_RX;
-        else if (appeared && quiet_count == 11'(role ? QUIET_WORDS : RESTART_WORDS)) begin
-          next      = STATE_SELECT;
-          lane_done = 1'b1;
+        if (!last_wait && stopped && far_lock) next = STATE_PHASE_RX;
+        else if (appeared && quiet_count == 11'(last_wait ? QUIET_WORDS : RESTART_WORDS)) begin
+          next      = last_wait || !role ? STATE_SELECT : STATE_RETRY;
+          next_cause = last_wait || !role ? CAUSE_NONE : CAUSE_TIMEOUT;
+          lane_done = last_wait || !role;
         end else if (timer == 13'(appeared ? FINISH_LIMIT : WAIT_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
@@ -209,9 +217,9 @@ module sequencer
         if (echo_fail || timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_ECHO_RANGE;
-        end else if (echo_done) next = role || !recentre ? STATE_FINAL_GAP : STATE_PAUSE;
+        end else if (echo_done) next = role && rounds == 2'd2 ? STATE_PAUSE : STATE_FINAL_GAP;
 
-      // The first end stays quiet after its last echo adaptation, so that the second end sees it stop
+      // The second end stays quiet after its last echo adaptation, so that the first end sees it stop
       // before both leave the lane.
       STATE_PAUSE:
         if (timer == 13'(PAUSE_WORDS - 1)) begin
@@ -261,6 +269,7 @@ module sequencer
       appeared    <= 1'b0;
       stopped     <= 1'b0;
       recentre    <= 1'b0;
+      rounds      <= '0;
     end else begin
       state     <= next;
       entered   <= next != state || restart;
@@ -321,8 +330,13 @@ module sequencer
       else if (appeared && quiet_count == 11'(LOSS_WORDS)) stopped <= 1'b1;
 
       // set from the centring on the far end's final burst to the end of the attempt
-      if (next == STATE_CAL)                                                           recentre <= 1'b0;
-      else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && next == STATE_PHASE_RX) recentre <= 1'b1;
+      if (next == STATE_CAL) begin
+        recentre <= 1'b0;
+        rounds   <= '0;
+      end else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && next == STATE_PHASE_RX) begin
+        recentre <= 1'b1;
+        rounds   <= rounds + 2'd1;
+      end
     end
 
   // STEP STARTS
@@ -333,11 +347,14 @@ module sequencer
   assign start_tx_sweep = entered && state == STATE_TX_SWEEP;
   assign start_align    = entered && state == STATE_ALIGN;
   assign start_echo     = entered && state == STATE_ECHO;
+  assign halve          = !role && recentre;
+  // the first end after its second final burst waits for the second end's pause, not for a burst
+  assign last_wait      = !role && recentre;
 
   // The second pass of the quiet check and trim keeps the trained receive phase. After the far end's
   // gap its final burst may land anywhere against our trained code, so the listening codes take over.
   assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !recentre) || state == STATE_LISTEN
-                || state == STATE_WAIT_BURST || ((state == STATE_WAIT_FIRST || (state == STATE_HANDOVER && !role)) && stopped);
+                || state == STATE_WAIT_BURST || ((state == STATE_WAIT_FIRST || (state == STATE_HANDOVER && !last_wait)) && stopped);
 
   assign send = state == STATE_BURST || state == STATE_ANSWER || state == STATE_ALIGN || state == STATE_TX_SWEEP || state == STATE_ECHO
              || state == STATE_FINAL;
