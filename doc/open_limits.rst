@@ -954,6 +954,13 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    bench's launch. With the rx tables stretched to 960 ps on the model and two codes before the centre,
    every lane linked in every training and the margin was 35.1, 43.0 and 29.8 mV, so on the model the
    row needs the range. Taken back.
+4. The delay-locked rx_clock on the integration of attempt 2 with the loop's pump and the restoring
+   leg drawn in, the half move and the receive code one code before the run's centre (the clock-source
+   section's attempt 6; branch pi2, commit 014cace): every lane linked in every training and the
+   margin was 36.4, 42.6 and 33.3 mV at tt, ss and ff, but the model's centring assertion (25 ps) fired
+   at tt and ff, at 25.3 to 33.5 ps before the far pulse's centre, and at the run's centre the margin
+   was 36.4, 41.4 and 32.3 mV with the assertion at ff (25.3 ps). The interpolator misses its step (21.4
+   ps) and duty (15.7 ps) rows at tt, which the RC line meets, so it stays out of the tree.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
@@ -1025,9 +1032,20 @@ of commit 6f48d28): 8, 8 and 1 lanes did not link, and the margin was -134.9, -1
    and -57.8 mV with the far data fixed (3 lanes lost at ff, none before at the bench's launch), and
    8, 6 and 0 lanes, -170.1, -159.4 and -86.3 mV in the sweep. Taken back.
 
-On the model, then, an rx range of about 960 ps with the half move and a sampling instant a little
-before the far eye's centre links every lane at every phase, and what is left is the margin at some
-phases; with the RC line's range no change of the training does.
+6. The delay-locked rx_clock with its search on the circle (the integration of the margin row's
+   attempt 2, with the loop's pump of commit 8dd38de and the restoring leg of commit 4c428a6 drawn in),
+   the half move of attempt 3 ported to that search, and the receive code one code (15.6 ps) before the
+   run's centre (branch pi2, commit 014cace; rx_clock at tt: 989.6 ps range, largest step 21.4 ps, duty
+   15.7 ps; quick runs on the parameter files of that branch's model bench runs). In the clock-source
+   sweep 0, 8 and 0 lanes did not link at tt, ss and ff and the worst margin was 17.7, -136.6 and 21.1
+   mV. At ss and phase 375 ps end A's tx sweep saw one class over its whole range after the alignment,
+   and every lane timed out (cause 9). The model's centring assertion (25 ps) fired in most trainings,
+   at 25.3 to 33.5 ps before the far pulse's centre. At the run's centre instead: 1, 8 and 8 lanes,
+   -95.4, -127.2 and 12.1 mV. Not in the tree, since the interpolator misses its step and duty rows.
+
+On the model, then, an rx range of about one clock period with the half move and a sampling instant a
+little before the far eye's centre links every lane at every phase at tt and ff and comes within
+3 mV of the margin row there; with the RC line's range no change of the training does.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
