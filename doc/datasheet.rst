@@ -243,7 +243,8 @@ Simulation cost
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
 ``bash .ci/run`` took 114.8 CPU minutes (user 6837 s and system 51 s; ``time make check`` 114.7),
-21.0 minutes on 8 cores, against the plan's 200. The figures are the benches' own prints of their
+21.0 minutes on 8 cores, against the plan's 200. The run of commit d4210d3, with the same benches,
+took 151.4 CPU minutes (27.4 minutes), each bench's own print about 1.4 times these. The figures are the benches' own prints of their
 processes' CPU time. The model and lane benches each run their own block and model stages; the
 lane and lane25 benches leave out the clock-source trainings, which only the model bench's rows read.
 

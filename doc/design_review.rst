@@ -501,7 +501,8 @@ against the plan's budgets and the specification's channel.
        e259995 took 100.1 CPU minutes (``time make check`` 99.9, 18.0 minutes on 8 cores); the same
        benches' prints are about half those of the run of commit 51ead61, which was not traced. With
        the model bench's twelve clock-source trainings, the run of commit a15e547 took 114.8 CPU
-       minutes (21.0 minutes on 8 cores)
+       minutes (21.0 minutes on 8 cores), and that of commit d4210d3, whose benches are the same,
+       151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
