@@ -728,13 +728,14 @@ def model_stage(corner, blocks, clock_sources=False):
     cpu_seconds = run.build_cpu_seconds + run.cpu_seconds
 
     # the same training with the forwarded clock moved against the far data before it
-    skewed, offsets = {}, {}
+    skewed, offsets, params_at = {}, {}, {0.0: params_path}
     for shift in model.SKEW_TRAININGS_PS:
         skew_folder = folder / model.skew_name(shift)
         skew_folder.mkdir(parents=True, exist_ok=True)
         skew_params = model.skewed_params(blocks.params, shift)
-        model.write_params(skew_params, skew_folder / "params.txt")
-        skew_run = model.run_bench(skew_folder / "params.txt", skew_folder, assertions_fail=False)
+        params_at[shift] = skew_folder / "params.txt"
+        model.write_params(skew_params, params_at[shift])
+        skew_run = model.run_bench(params_at[shift], skew_folder, assertions_fail=False)
         cpu_seconds += skew_run.build_cpu_seconds + skew_run.cpu_seconds
         skewed[shift] = skew_run.figures
         sample = skew_params.sample_ps[int(skew_run.figures["rx_phase_code"])] * 1e-12
@@ -747,10 +748,7 @@ def model_stage(corner, blocks, clock_sources=False):
         for shift in (0.0,) + model.SKEW_TRAININGS_PS:
             source_folder = folder / "clock_source" / model.source_name(phase, shift)
             source_folder.mkdir(parents=True, exist_ok=True)
-            source_params = source_folder / "params.txt"
-            model.write_params(blocks.params if shift == 0 else model.skewed_params(blocks.params, shift),
-                               source_params)
-            source_run = model.run_bench(source_params, source_folder, assertions_fail=False, far_clock_source=True,
+            source_run = model.run_bench(params_at[shift], source_folder, assertions_fail=False, far_clock_source=True,
                                          source_phase_ps=phase, far_pad_ps=blocks.far_pad * 1e12)
             cpu_seconds += source_run.build_cpu_seconds + source_run.cpu_seconds
             sources[(phase, shift)] = source_run.figures

@@ -308,7 +308,6 @@ def sampling_offset(sample: float, centre: float, ui: float) -> float:
     return float((sample - centre + ui / 2) % ui - ui / 2)
 
 
-
 def edge_delay(wave: Wave, edge: float, low: float, high: float, before: float, after: float) -> float:
     """Time from an edge at `edge` to wave's first crossing of (low + high) / 2 from low towards high,
     looked for from edge - before to edge + after; negative when the crossing comes first."""

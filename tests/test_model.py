@@ -222,6 +222,7 @@ def test_far_clock_source_moves_the_far_data(tmp_path, tx, source, level):
     else:
         assert figures["margin_centre_mv"] < 5.0
 
+
 def with_echo_ramp(params, cursor_mv):
     """Our own pulse rising linearly from 0 at one UI after our edge to 2 * cursor_mv at two UIs, then 0,
     so that the cursor one UI on is cursor_mv times the time from our edge to the sample over a UI."""
@@ -652,9 +653,9 @@ def source_run(margin, failures=0, assertions=0):
             "rx_phase_code": 19, "tx_phase_code": 40, "model_assertions": assertions}
 
 
-def source_runs(ui=500.0, **changes):
-    runs = {(phase, shift): source_run(40.0) for phase in model.source_phases(ui) for shift in (0.0, -30.0, 30.0)}
-    runs.update(changes.get("runs", {}))
+def source_runs(changed=None):
+    runs = {(phase, shift): source_run(40.0) for phase in model.source_phases(500.0) for shift in (0.0, -30.0, 30.0)}
+    runs.update(changed or {})
     return runs
 
 
@@ -672,19 +673,19 @@ def test_source_figures_take_the_worst(first, second):
     def margin_of(key, value):
         return source_run(value) if key[1] == 0 else dict(source_run(0.0), margin_trained_mv=value)
 
-    runs = source_runs(runs={first: dict(margin_of(first, 12.5), model_failures=2),
-                             second: dict(margin_of(second, -7.5), model_failures=5)})
+    runs = source_runs({first: dict(margin_of(first, 12.5), model_failures=2),
+                        second: dict(margin_of(second, -7.5), model_failures=5)})
     figures = dict(model.source_figures(runs, 500.0))
     assert figures["source_margin_mv"] == -7.5
     assert figures["source_failures"] == 5
-    assert figures[f"{model.source_name(*first)}_margin_mv"] == (12.5)
+    assert figures[f"{model.source_name(*first)}_margin_mv"] == 12.5
     assert figures["source_125_margin_mv"] == (12.5 if first == (125.0, 0.0) else -7.5)
     assert figures["source_375_skew_late_30_margin_mv"] == (-7.5 if second == (375.0, 30.0) else 12.5)
     assert figures["source_0_margin_mv"] == 40.0 and figures["source_0_skew_early_30_margin_mv"] == 140.0
 
 
 def test_source_figures_with_an_assertion_leave_the_rows_out():
-    figures = dict(model.source_figures(source_runs(runs={(250.0, -30.0): source_run(30.0, assertions=2)}), 500.0))
+    figures = dict(model.source_figures(source_runs({(250.0, -30.0): source_run(30.0, assertions=2)}), 500.0))
     assert "source_failures" not in figures and "source_margin_mv" not in figures
     assert figures["source_assertions"] == 2
     assert figures["source_250_skew_early_30_assertions"] == 2
