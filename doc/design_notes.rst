@@ -1550,6 +1550,13 @@ Failures met on the clock-source sweep
    * The first end's half move (taken back, open limits attempt 3) first read the lane's tx code from
      the register that the sweep itself writes, so it moved half way from the sweep's last code and end
      A's lanes went to tx code 61 at tt. It then kept the code that the sweep started from.
+   * With the delay-locked rx_clock at ss and clock sources 375 ps apart (open limits, attempt 6),
+     end A's tx sweep saw one class over its whole range after the alignment, and every lane timed
+     out (cause 9). Before any tx sweep, an end's own edge can sit anywhere against its sample in this
+     arrangement, and the alignment may then settle on a lag that the sweep's class does not follow;
+     this was not traced further, and there is no fix in the tree.
+   * The integration brought its own fold of the far instant into one UI (attempt 6's branch) on top of
+     the one in far_offset_ps. Folding twice gives the same instant, so the branch kept both.
 
 Final bursts
    The first end's tx sweep moves its data through the second end's sampling instant, and the second
