@@ -626,8 +626,11 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
         late = pulse_echo(balance, echo_time + m * ui_ps + grid_ps);
         echo_slope[n * ECHO_CURSORS + i] = (late - early) / (4.0 * grid_ps);
       end
+      // The forced r1 takes the pulse's slope scaled down with the cursor, never up: a level forced onto a
+      // cursor near its zero crossing stands for a flat post-cursor, and a ratio of tens would turn the
+      // pulse's edge there into volts under jitter.
       if (tap_need_on[n]) begin
-        if (echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] != 0.0)
+        if (tap_need_mv[n] * tap_need_mv[n] < echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] * echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1])
           echo_slope[n * ECHO_CURSORS + ECHO_PRE + 1] *= tap_need_mv[n] / echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1];
         echo_cursor[n * ECHO_CURSORS + ECHO_PRE + 1] = tap_need_mv[n];
       end

@@ -121,10 +121,10 @@ module noonecho_logic
   );
 
   // The balance and tap registers follow the engine from the alignment to the end of the attempt.
-  // The alignment holds the tap at full scale, and the transmit sweep classes codes by the sign of
-  // the echo of our current bit, which a balance already nulled from an earlier training would leave
-  // to the noise, so it runs at mid-scale. An attempt that fails before the echo step puts the kept
-  // codes back.
+  // The alignment holds the tap at full scale, and the transmit sweep classes codes by the echo's
+  // agreement with our current bit, which a balance already nulled from an earlier training would
+  // leave to the noise, so it runs at BALANCE_SWEEP. An attempt that fails before the echo step puts
+  // the kept codes back.
   assign codes_owned = engine_state == STATE_ALIGN || engine_state == STATE_TX_SWEEP || engine_state == STATE_ECHO
                     || engine_state == STATE_RETRY;
 
@@ -198,7 +198,7 @@ module noonecho_logic
             pd[l] <= cal_pd;
           end
           if (codes_owned) begin
-            balance[l]  <= engine_state == STATE_TX_SWEEP ? BALANCE_MID : lms_balance;
+            balance[l]  <= engine_state == STATE_TX_SWEEP ? BALANCE_SWEEP : lms_balance;
             tap_sign[l] <= tap_negative;
             tap[l]      <= tap_magnitude;
           end

@@ -8,6 +8,11 @@ package noonecho_pkg;
   localparam int BALANCE_TOP  = (1 << BALANCE_BITS) - 1;
   localparam logic [PHASE_BITS-1:0]   PHASE_MID   = 1 << (PHASE_BITS - 1);
   localparam logic [BALANCE_BITS-1:0] BALANCE_MID = 1 << (BALANCE_BITS - 1);
+  // The transmit sweep's balance: three quarters of the range, far above the null (codes 14 to 44 over
+  // the corners), so that the echo of our current bit (29, 45 and 59 mV a cursor at ss, tt and ff on the
+  // model's parameters) outweighs a post-cursor that the tap has not yet taken out. Codes 80 to 112
+  // trained alike on the model; the top code lost every lane at ff at one phase of the clock sources.
+  localparam logic [BALANCE_BITS-1:0] BALANCE_SWEEP = BALANCE_BITS'(96);
 
   // CAUSES
   localparam logic [3:0] CAUSE_NONE       = 4'd0;

@@ -22,13 +22,16 @@ module phase
   localparam int WINDOW_WORDS = 8;
 
   // The receive sweep passes a code whose every word passes the far checker. The transmit sweep
-  // classes each code by the sign of the echo's agreement with our current bit, and its widest run
-  // of one sign keeps our own edge farthest from the sampling instant. Both centre on the widest
-  // run with a failing code, or a code of the other sign, at each end. A run that meets an end of
+  // classes each code by whether the echo's agreement with our current bit reaches half the
+  // window's full agreement (three bits in four agree). Just after our own edge the echo of the
+  // bit before still outweighs that of the current bit, so the agreement falls there and nowhere
+  // else; it need not change its sign, since the replica cancels the edge itself. The widest run of
+  // one class keeps our own edge farthest from the sampling instant. Both sweeps centre on the
+  // widest run with a failing code, or a code of the other class, at each end. A run that meets an end of
   // the range is an eye cut by the range, and its centre is not the eye's.
   //
   // A bounded run narrower than a cut one is not a whole eye. It is a burst of errors inside the
-  // eye, or in the transmit sweep the short run of the other sign around our own edge, the worst
+  // eye, or in the transmit sweep the short run of the other class after our own edge, the worst
   // place of all. The widest run is then taken, cut or not, as it is where no run is bounded (every
   // code passes, or the range holds only one crossing). Its centre still passes, so a lane with an
   // open eye is not failed for it.
@@ -74,8 +77,15 @@ module phase
   logic [PHASE_BITS-1:0] next_start, last_start, centre;
   logic [PHASE_BITS:0]   next_length, last_length;
 
+  // In the transmit sweep a later code moves our own edge later, so the run of the other class that
+  // follows the widest run is the stretch just after our edge, where the echo of the bit before still
+  // outweighs that of the current bit. Half a UI from our edge is then the centre of the widest run
+  // and that following run together, not the centre of the widest run alone.
+  logic                  following;
+  logic [PHASE_BITS:0]   follow_length, follow_next;
+
   always_comb begin
-    sign        = vote_sum + 10'(echo_vote) >= 0;
+    sign        = vote_sum + 10'(echo_vote) >= 10'sd64;   // half of 8 words of +-16
     pass        = transmit || (all_good && far_good);
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
     next_start  = extend ? run_start : probe;
@@ -88,7 +98,9 @@ module phase
 
     last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
     last_length = take_run ? next_length : best_length;
-    centre      = PHASE_BITS'(last_start + ((last_length - 1'b1) >> 1));
+    follow_next = take_run ? '0 : (run_best && !extend) || take_bounded ? {{PHASE_BITS{1'b0}}, 1'b1}
+                : following && extend ? follow_length + 1'b1 : follow_length;
+    centre      = PHASE_BITS'(last_start + ((last_length + (transmit ? follow_next : '0) - 1'b1) >> 1));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -97,6 +109,7 @@ module phase
       transmit <= 1'b0;
       probe    <= '0;
       {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
+      {following, follow_length} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -111,7 +124,10 @@ module phase
         probe       <= '0;
         run_length  <= '0;
         best_length <= '0;
+        {following, follow_length} <= '0;
       end else if (measured) begin
+        follow_length <= follow_next;
+        following     <= take_run ? 1'b0 : (run_best && !extend) || take_bounded ? 1'b1 : following && extend;
         run_start  <= next_start;
         run_length <= next_length;
         run_sign   <= sign;
