@@ -94,7 +94,9 @@ drops out later is retrained alone while the others stay in it. For the lane in 
    burst and answers, and the first centres on the answer. The rx phase is centred on the passing
    run of the far checker's error counts with our driver idle.
 #. Alignment: the lag at which the received sign follows our toggled full-scale tap.
-#. Transmit sweep of the tx phase, with the far end idle, for our edges clear of the sampling instant.
+#. Transmit sweep of the tx phase, with the far end idle and the balance at code 96, for our edges clear
+   of the sampling instant: a code is classed by whether three bits in four agree with our current bit,
+   and the widest run of one class is centred together with the run after our edge.
 #. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
    the previous bit, converged when both stay within one code over 32 updates off the rails.
 #. Final burst: 512 words quiet, then 1280 words of PRBS at the trained codes. The other end takes a
@@ -135,7 +137,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit a15e547 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit dcedd8b (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -155,32 +157,32 @@ the clock 30 ps early and late; its rows take the worst.
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
-Errors of bits compared, transistor lane                0 of 132       0 of 135       0 of 146       0 of 127 or more   extracted, CI
-Far eye at the slicer input, both ends sending          158.3 mV       143.5 mV       139.4 mV       60 mV min          extracted, CI
-Residual echo, far end silent                           12.0 mV        8.2 mV         12.0 mV        40 mV max          extracted, CI
-Energy, one end                                         6.10 pJ/bit    5.36 pJ/bit    6.91 pJ/bit    18 pJ/bit at tt    extracted, CI
-Model eye against the transistor eye                    3.0 %          3.6 %          0.2 %          20 % max           model, extracted, CI
-Model's silent replay against the lane's silent echo    28.7 %         47.6 %         14.5 %         20 %               model, extracted, CI
-Canceller converged, worst lane of end A                9904 UI        13490 UI       10350 UI       20,000 UI max      model, CI
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        44.4 mV        -41.2 mV       20 mV min          model estimate, CI
+Errors of bits compared, transistor lane                0 of 138       0 of 135       0 of 146       0 of 127 or more   extracted, CI
+Far eye at the slicer input, both ends sending          158.7 mV       141.7 mV       137.8 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           12.0 mV        9.6 mV         13.0 mV        40 mV max          extracted, CI
+Energy, one end                                         6.10 pJ/bit    5.37 pJ/bit    6.92 pJ/bit    18 pJ/bit at tt    extracted, CI
+Model eye against the transistor eye                    2.7 %          4.9 %          0.6 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    28.0 %         49.4 %         18.3 %         20 %               model, extracted, CI
+Canceller converged, worst lane of end A                9904 UI        15500 UI       10350 UI       20,000 UI max      model, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        38.9 mV        -54.1 mV       20 mV min          model estimate, CI
                                                                                                                         far data fixed against the
                                                                                                                         forwarded clock (not the
                                                                                                                         slice's arrangement)
-Lanes not linked, trained with the clock 30 ps off      0              0              3              0                  model, CI
+Lanes not linked, trained with the clock 30 ps off      0              0              4              0                  model, CI
                                                                                                                         far data fixed, as above
-Clock from each end's source: lanes not linked          8              8              1              0                  model, CI
+Clock from each end's source: lanes not linked          7              8              0              0                  model, CI
                                                                                                                         worst of four phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           -134.9 mV      -173.7 mV      -55.9 mV       20 mV min          model estimate, CI
+Clock from each end's source: margin at 1e-12           -41.2 mV       -81.5 mV       -56.3 mV       20 mV min          model estimate, CI
                                                                                                                         as above
-Sampling instant against the far eye's centre           +31.25 ps      -18.75 ps      -62.5 ps       25 ps              extracted, CI
+Sampling instant against the far eye's centre           +87.5 ps       +6.25 ps       -75.0 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
-Our pad edge to the next sampling instant               238 ps         236 ps         175 ps         200 ps min         extracted, CI
-tap_data edge to the next sampling instant              268 ps         241 ps         219 ps         200 ps min         extracted, CI
+Our pad edge to the next sampling instant               238 ps         214 ps         165 ps         200 ps min         extracted, CI
+tap_data edge to the next sampling instant              267 ps         218 ps         210 ps         200 ps min         extracted, CI
 Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
 Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, 0  6, 6, 16, 0                       model, CI
-Trained codes: trims, rx phase, tx phase                30/31, 18, 40  29/33, 37, 40  30/31, 31, 16                     model, CI
+Trained codes: trims, rx phase, tx phase                30/31, 18, 40  29/33, 37, 41  30/31, 31, 17                     model, CI
 Slicer offset after trim, worst mismatch sample         2.19 mV (30)   2.81 mV (10)                  12 mV max          extracted, ``slicer``
 Slicer decision and latch, +-5 mV                       354.5 ps       518.7 ps       247.9 ps       300 ps             extracted, ``slicer_decision``
 Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, CI
@@ -195,7 +197,7 @@ Tap settled after the tap_data edge                     109 ps         135 ps   
 Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
 2.5 Gb/s: errors of bits compared, far eye              0 of 129,                                    0 errors (stretch) extracted, CI lane25
                                                         122 mV
-2.5 Gb/s: model margin at 1e-12                         -165.5 mV                                                       model estimate, CI lane25
+2.5 Gb/s: model margin at 1e-12                         -127.5 mV                                                       model estimate, CI lane25
 ======================================================= ============== ============== ============== ================== =======================
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
@@ -211,7 +213,7 @@ analysis, and
 specification's corners, rx_clock's duty error is 12.3 ps and its largest phase step 17.1 ps, and tx_clock's largest step
 23.2 ps.
 
-The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 23, 0, 30/31, 47, 33) and is
+The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 23, 0, 30/31, 47, 34) and is
 error-free on transistors over 129 bits, while the model's margin with its noise and jitter is
 negative at that rate: 15 ps rms of jitter and +-30 ps of skew take a larger share of a 400 ps UI.
 
@@ -242,29 +244,30 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 114.8 CPU minutes (user 6837 s and system 51 s; ``time make check`` 114.7),
-21.0 minutes on 8 cores, against the plan's 200. The run of commit d4210d3, with the same benches,
-took 151.4 CPU minutes (27.4 minutes), each bench's own print about 1.4 times these. The figures are the benches' own prints of their
-processes' CPU time. The model and lane benches each run their own block and model stages; the
+``bash .ci/run`` took 111.3 CPU minutes (user 6628 s and system 47 s; ``time make check`` 111.1),
+20.6 minutes on 8 cores, against the plan's 200. Earlier runs with the same benches took 114.8 CPU
+minutes (commit a15e547) and 151.4 (commit d4210d3, 27.4 minutes), the latter's every bench's own
+print about 1.4 times larger; that spread was not traced. The figures are the benches' own prints of
+their processes' CPU time. The model and lane benches each run their own block and model stages; the
 lane and lane25 benches leave out the clock-source trainings, which only the model bench's rows read.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  3.2 + 0.1 + 9.3,
-(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.1,
-                                                                                  3.1 + 0.1 + 10.2
-model: block runs and the model's 15 trainings        tt, ss, ff                  3.3 + 0.5,
-                                                                                  2.9 + 0.5,
-                                                                                  3.2 + 0.5
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.9 + 0.1 + 5.8
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.3
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 9.8,
+(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.0,
+                                                                                  3.0 + 0.1 + 10.0
+model: block runs and the model's 15 trainings        tt, ss, ff                  3.4 + 0.5,
+                                                                                  3.0 + 0.5,
+                                                                                  3.4 + 0.5
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.8 + 0.1 + 5.7
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.7
 flow: stock OpenROAD flow to global routing           once, one thread            6.8
-logic bench: builds and 16 cases                      once                        2.0 + 0.9
+logic bench: builds and 16 cases                      once                        2.1 + 1.0
 ===================================================== =========================== ================
 
-The block decks, the driver bench, the fault campaign (200 s of sign-off's time) and the tests make
-up the rest. The transistor lane costs 3.8 to 4.4 CPU s a simulated ns.
+The block decks, the driver bench, the fault campaign and the tests make up the rest. The
+transistor lane costs 3.8 to 4.5 CPU s a simulated ns.
 
 Plots
 -----

@@ -446,8 +446,25 @@ Edges against the old replica
    Into 1.5 kohm and 6 fF at the code nearest the old trained one, rep crosses its middle 2.6 ps
    earlier at tt and 2.9 ps earlier at ss. Its fall (20 to 80 %) is 39 ps against 52 ps and its rise
    45 against 48 ps, which is the pad's order of edges mirrored. A copy of the driver edge deck with
-   the 7-bit code (balance 91, about the old 27) gives rep 5.4, 5.9 and 6.3 ps ahead of the pad at
-   tt, ss and ff (5.5, 6.9 and 5.1 ps before) and no failure.
+   the 7-bit code (balance 91, about the old 27) gave rep 5.4, 5.9 and 6.3 ps ahead of the pad at
+   tt, ss and ff (5.5, 6.9 and 5.1 ps before) and no failure, before the skewed front below.
+
+Replica rising late against the pad's fall
+   rep runs on the inverted data, so its rise has to meet the pad's fall and its fall the pad's rise.
+   Both drivers turn their pull-down on sooner than their pull-up, so the pad fell 11.6 ps sooner
+   after its data than it rose at tt while rep rose 15.8 ps later than it fell: rep rose 22.3 ps after
+   the pad's fall and fell 5.1 ps before its rise (30.3 and 7.6 ps at ss, 14.8 and 4.7 ps at ff;
+   copies of the model stage's echo deck with rep saved, balance 25, 44 and 14). Every falling pad
+   edge then left a spike of 102, 110 and 83 mV at the slicer input at tt, ss and ff, and every rising
+   one 27 to 35 mV that took 110 to 140 ps to fall under 10 mV, at any balance code. On the model this
+   spike, not the channel, held the margin with +-30 ps to 20 mV only from 180 to 323 ps after our
+   edge at tt; with it gone, 20 mV holds at every tx code at ss and ff and at 63 of 64 at tt (open
+   limits, the clock-source section's analysis). The front
+   stage that drives da is now skewed in both halves: the na inverter's NMOS went from 1.125 um to
+   1.8 um and the da inverter's PMOS from 8 um to 9 um, so da rises sooner. rep now rises 3.1, 3.8 and
+   0.1 ps after the pad's fall and falls 1.2, 0.4 and 0.2 ps after its rise at tt, ss and ff (the
+   same decks), and what is left about each edge is 12 to 25 mV from the edges' shapes. The sizes
+   came from a grid of the front's four devices at tt, ss and ff (hand runs of the same decks).
 
 RX front end
 ------------
@@ -755,6 +772,38 @@ Launch phase with the 6-bit lines
    at ff (302 ps) is shorter than the eye. The bench launches 15 ps later than before. Of the shifts
    tried, +15 and +30 ps alone kept every lane and 20 mV of margin at every corner, and +15 ps keeps
    more at tt.
+
+Transmit sweep without the echo's spike
+   The tx sweep classed a code by the sign of the echo's agreement with our current bit at mid-scale
+   balance, and found our edge where that sign turned. The sign turned only in the replica's spike at
+   our edges (Replica, "Replica rising late against the pad's fall"): with the replica's edges aligned,
+   the sweep saw one sign over the whole range at ff, took the range's centre, and lanes trained with
+   our edge 48 ps before the sample, where the echo adaptation ended at balance 30 and tap 8
+   (``signoff sim signoff/lane.toml model --corner ff`` on the aligned replica with the old sweep, a
+   tree that was not kept: 5 lanes lost with the clock 30 ps early, -5.5 mV after training at the
+   bench's launch).
+   Just after our own edge the echo of the bit before outweighs that of the current bit, so there the
+   agreement falls to about half and elsewhere it is full. A code is now classed by whether the
+   agreement reaches half the window's full agreement (three bits in four). Three more changes came
+   with it:
+
+   * At mid-scale our current bit's echo is 15, 29 and 41 mV a cursor at ss, tt and ff, less than the
+     30 mV post-cursor of the logic bench's retrain_from_tap case, which then showed no class to the
+     sweep and left our edge 70 to 156 ps from the sample. The sweep now runs at balance 96 (29, 45 and
+     59 mV a cursor). Codes 80 to 112 trained alike on the model bench's trainings at each corner
+     (hand runs on the parameter files of its runs); the top code lost every lane at ff at phase 0 with
+     the clock 30 ps early.
+   * The run of the other class lies after our edge, so the centre of the widest run alone put the
+     sample (UI + w) / 2 after our edge, w the width of that run, and retrain_from_tap kept our edge
+     156 and 169 ps from the sample. The sweep now centres the widest run together with the run of the
+     other class after it.
+   * At balance 96 the model's forced r1 (the tap-need knob) scaled the pulse's slope by the forced
+     level over the pulse's own cursor, a ratio of tens near the cursor's zero crossing, and read up
+     to 728 mV at the slicer input under jitter in retrain_from_tap and faults. The slope is now only
+     scaled down.
+
+   The logic bench then passes every case but the listed phase_cut (``make logic``: 910 us to train
+   both ends in the nominal case, against 906 us).
 
 Real-number model
 -----------------

@@ -502,7 +502,8 @@ against the plan's budgets and the specification's channel.
        benches' prints are about half those of the run of commit 51ead61, which was not traced. With
        the model bench's twelve clock-source trainings, the run of commit a15e547 took 114.8 CPU
        minutes (21.0 minutes on 8 cores), and that of commit d4210d3, whose benches are the same,
-       151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced
+       151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced.
+       The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes)
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
@@ -591,7 +592,7 @@ the project and passes.
      - breaks the margin row
      - An rx range of one clock period (U1).
      - Model bench trained at -30 and +30 ps (margin, model_training_skew).
-     - open
+     - open: needs U1's rx range; with the replica mended, 4 lanes still fail at ff
    * - W2
      - Clock from each end's own source: a far tx code moves the far data, and no lane linked at tt or ff.
      - breaks training
@@ -603,4 +604,5 @@ the project and passes.
      - breaks training
      - Training that holds at every phase of the two clock sources.
      - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open: needs the rx range of U1 and edge-to-sample times that the channel allows
+     - open: the replica's late rise, which bounded the edge-to-sample time, is mended; needs U1's rx
+       range and an alignment clear of the tap_data edge at every phase

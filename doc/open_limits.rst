@@ -961,6 +961,13 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    at tt and ff, at 25.3 to 33.5 ps before the far pulse's centre, and at the run's centre the margin
    was 36.4, 41.4 and 32.3 mV with the assertion at ff (25.3 ps). The interpolator misses its step (21.4
    ps) and duty (15.7 ps) rows at tt, which the RC line meets, so it stays out of the tree.
+5. The replica's edges aligned with the pad's and the tx sweep that this needs (the clock-source
+   section's attempt 7; the clean-clone CI run of commit dcedd8b): 24.13,
+   38.93 and -54.11 mV at tt, ss and ff. At ff with the clock 30 ps early 4 lanes did not link, against
+   3: end A's lanes 5 to 7 centred a cut run at rx code 16 (-16.6 mV at their trained instant), and end
+   B's lanes 4 to 7 ended their echo adaptation at a rail (cause 7), lane 4 at rx code 16 with -54.1
+   mV. At the bench's launch the worst lane at ff now keeps 25.0 mV, against 5.1 mV. In the tree; the
+   row still needs the rx range.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
@@ -1044,19 +1051,41 @@ of commit 6f48d28): 8, 8 and 1 lanes did not link, and the margin was -134.9, -1
    -95.4, -127.2 and 12.1 mV. Not in the tree, since the interpolator misses its step and duty rows.
 
 On the model, then, an rx range of about one clock period with the half move and a sampling instant a
-little before the far eye's centre links every lane at every phase at tt and ff and comes within
-3 mV of the margin row there; with the RC line's range no change of the training does.
+little before the far eye's centre linked every lane at every phase at tt and ff and came within
+3 mV of the margin row there, with the replica as it was; with the RC line's range no change of the
+training did.
+
+7. The replica's edges aligned with the pad's (design notes, "Replica rising late against the pad's
+   fall") and the tx sweep that this needs (design notes, "Transmit sweep without the echo's spike"),
+   on the RC line (the clean-clone CI run of commit dcedd8b): 7, 8 and 0
+   lanes did not link at tt, ss and ff, and the margin was -41.2, -81.5 and -56.3 mV. Every training
+   at ff linked every lane. Where every lane linked, the margins under 20 mV come from a run that the
+   rx range cuts: at tt and phase 0 with the clock 30 ps early, end A's lanes 2 and 3 trained rx code 8
+   where the others trained 52, and keep -41.2 mV. The lanes lost are end B's echo adaptation ending
+   at a rail (cause 7) at phase 375 ps (7 lanes at tt with the clock 30 ps late, 8 at ss): with the
+   sweep's votes and the sequencers' states printed (a hand copy of the logic, same parameter files), at
+   tt end A's first sweep on every lane and end B's sweep on 7 of 8 lanes read an agreement with our
+   current bit of about zero at most codes, with the far end idle in its wait, and reached three bits
+   in four only at tx codes 28 to 32, so the sweep took the centre of a cut run of one class (tx code
+   48). The model's echo at the sample was our current bit's there (44.8 mV a cursor at most codes),
+   so the logic's current bit was the bit before it: the alignment runs at the middle tx code, where
+   the sample came 8 ps after our edge and 38 ps after a tap_data edge, inside the tap's settling
+   (109 ps at tt), and took the lag one bit late. The sweep then agreed only where the bit before
+   carries as much echo as ours (codes 28 to 32). At the bench's launch every sweep saw our edge in 4
+   to 5 codes. The alignment is not mended here. In the tree.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
-ps at tt, ss and ff. The margin with +-30 ps reaches 20 mV only for a time from our edge to our sample
-of 180 to 323 ps at tt, 174 to 336 ps at ss and 148 to 375 ps at ff (the model's probe at the trained rx
-code, balance and tap of each corner, every tx code; quick runs on the parameter files above): the echo
-of each of our edges leaves 20 to 34 mV at the slicer for about 200 ps after it, and the jitter's tail
-at 1e-12 reaches about 105 ps. Two such times add up to at most 646 ps at tt and 672 ps at ss, so no
-training of either rx or tx code puts both ends inside at tt and ss; at ff both ends at 345 ps would do.
-The margin row in the slice's arrangement therefore needs a shorter echo transient after our edge, or
-sampling off the far eye's centre traded against the far eye, and at every corner the rx range as well.
+ps at tt, ss and ff. Before attempt 7 the margin with +-30 ps reached 20 mV only for a time from our
+edge to our sample of 180 to 323 ps at tt, 174 to 336 ps at ss and 148 to 375 ps at ff (the model's
+probe at the trained rx code, balance and tap of each corner, every tx code, on the parameter files of
+the model bench runs of commit 6f48d28), so two such times added up to at most 646 ps at tt and 672 ps
+at ss and no training put both ends inside. That window was the replica's spike at each of our
+falling edges. With the replica's edges aligned the same probe (end A's lane 0 at each corner, on the
+parameter files of ``signoff sim signoff/lane.toml model --corner C`` on commit dcedd8b) holds 20 mV at every tx code at ss and ff (39.9 and 31.6 mV at
+worst) and at 63 of 64 at tt (19.4 mV at 377 ps from our edge to our sample). The time from our edge
+to our sample no longer limits the row; what is left is the rx range at every corner, and at some
+phases of the clock sources an alignment taken one bit late at the middle tx code (attempt 7).
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
