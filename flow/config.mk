@@ -20,11 +20,13 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # REPAIR
-# Repair works on the worst 5 % of the failing endpoints, without its last-gasp pass. On paths
-# that cannot be met, a repair of every endpoint ran for thousands of iterations, and the last
-# gasp gained 3 ps in 140 iterations.
+# Repair works on the worst 5 % of the failing endpoints, with its last-gasp pass. On paths that
+# cannot be met, a repair of every endpoint ran for thousands of iterations. The last gasp once
+# gained 3 ps in 140 iterations and was left out; with the lag's realignment in the training logic
+# the lane select into the echo votes came out 3 ps short without it and 179 ps over with it
+# (make flow STAGE=grt, 6.0 CPU minutes).
 export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+export SKIP_LAST_GASP = 0
 
 # PLACEMENT
 # A free site on each side of every cell cuts the routers' pin access by a factor of five or more.

@@ -5,6 +5,7 @@ module alignment
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        advance,        // the found lag one bit earlier, without a search
   input  logic        role,
   input  logic [15:0] tx_data,        // the lane's last word sent; its generator state is tx_data[15:1]
   input  logic [15:0] rx_data,
@@ -211,10 +212,17 @@ module alignment
         lag            <= '0;
         force_negative <= 1'b0;
       end
+      // A search at a sampling instant that a tap_data edge still settles into finds the lag one bit
+      // late; the stream is then loaded again and slipped one bit less.
+      if (advance) begin
+        step   <= FINAL_SLIP;
+        lag    <= '0;
+        target <= target == '0 ? '0 : target - 8'd1;
+      end
     end
 
   // Every pass starts from a fresh copy of the generator at lag 0.
-  assign load      = start || ((step == PASS_PLUS || step == PASS_MINUS) && window_end && lag == 8'd255)
+  assign load      = start || advance || ((step == PASS_PLUS || step == PASS_MINUS) && window_end && lag == 8'd255)
                    || (step == CHECK && window_end);
   assign slip      = ((step == PASS_PLUS || step == PASS_MINUS) && window_end)
                    || ((step == CHECK_SETTLE || step == FINAL_SLIP) && lag != target);

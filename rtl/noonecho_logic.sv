@@ -64,11 +64,11 @@ module noonecho_logic
   logic [2:0]        active;
   logic [4:0]        engine_state;
   logic [3:0]        engine_cause;
-  logic              start_lane, start_cal, start_trim, start_rx_sweep, start_tx_sweep, start_align, start_echo;
+  logic              start_lane, start_cal, start_trim, start_rx_sweep, start_tx_sweep, start_align, realign, start_echo;
   logic              send, acquire, trained, failed, bundle_up;
   logic              cal_busy, cal_done, cal_fail, select_pd;
   logic              trim_busy, trim_done, trim_fail;
-  logic              rx_write, tx_write, phase_done, phase_fail;
+  logic              rx_write, tx_write, phase_done, phase_fail, low_class;
   logic              align_done, align_fail, beyond_tap, force_tap, force_negative;
   logic              echo_busy, echo_done, echo_fail;
   logic [4:0]        cal_pu, cal_pd;
@@ -85,8 +85,8 @@ module noonecho_logic
     .clk, .rst_n(reset_n), .role, .enable, .restart, .need, .linked(|in_link),
     .rx_valid(rx_valid[active]), .write_seen(write_seen[active]), .lock7(lock7[active]), .lock15(lock15[active]),
     .cal_done, .cal_fail, .trim_done, .trim_fail, .phase_done, .phase_fail,
-    .align_done, .align_fail, .beyond_tap, .echo_done, .echo_fail,
-    .active, .start_lane, .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .start_echo,
+    .align_done, .align_fail, .beyond_tap, .low_class, .echo_done, .echo_fail,
+    .active, .start_lane, .start_cal, .start_trim, .start_rx_sweep, .start_tx_sweep, .start_align, .realign, .start_echo,
     .send, .acquire, .trained, .failed, .cause(engine_cause), .bundle_up, .state(engine_state)
   );
 
@@ -103,11 +103,12 @@ module noonecho_logic
   phase phase (
     .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .acquire, .alternate(tick_count[5]),
     .rx_valid(rx_valid[active]), .far_good(far_good[active]), .echo_vote,
-    .rx_phase(swept_rx_phase), .tx_phase(swept_tx_phase), .rx_write, .tx_write, .done(phase_done), .fail(phase_fail)
+    .rx_phase(swept_rx_phase), .tx_phase(swept_tx_phase), .rx_write, .tx_write, .done(phase_done), .fail(phase_fail),
+    .low_class
   );
 
   alignment alignment (
-    .clk, .rst_n(reset_n), .start(start_align), .role, .tx_data(tx_data[active]),
+    .clk, .rst_n(reset_n), .start(start_align && !realign), .advance(start_align && realign), .role, .tx_data(tx_data[active]),
     .rx_data(rx_data[active]), .rx_valid(rx_valid[active]),
     .current, .previous, .force_tap, .force_negative, .lag, .done(align_done), .fail(align_fail), .beyond_tap
   );

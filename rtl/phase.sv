@@ -16,7 +16,8 @@ module phase
   output logic              rx_write,        // rx_phase is the lane's
   output logic              tx_write,        // tx_phase is the lane's
   output logic              done,
-  output logic              fail
+  output logic              fail,
+  output logic              low_class        // with done, a transmit sweep's chosen run is of the lower class
 );
 
   localparam int WINDOW_WORDS = 8;
@@ -84,6 +85,11 @@ module phase
   logic                  following;
   logic [PHASE_BITS:0]   follow_length, follow_next;
 
+  // The class of the widest run. Our current bit outweighs the bit before over most of a UI, so a
+  // chosen run of the lower class means that the sweep saw no edge of our own: the reference stream
+  // is a bit off the echo (the sequencer then aligns again).
+  logic                  best_sign, last_sign;
+
   always_comb begin
     sign        = vote_sum + 10'(echo_vote) >= 10'sd64;   // half of 8 words of +-16
     pass        = transmit || (all_good && far_good);
@@ -98,6 +104,7 @@ module phase
 
     last_start  = take_run ? next_start : take_bounded ? run_start : best_start;
     last_length = take_run ? next_length : best_length;
+    last_sign   = take_run ? sign : take_bounded ? run_sign : best_sign;
     follow_next = take_run ? '0 : (run_best && !extend) || take_bounded ? {{PHASE_BITS{1'b0}}, 1'b1}
                 : following && extend ? follow_length + 1'b1 : follow_length;
     centre      = PHASE_BITS'(last_start + ((last_length + (transmit ? follow_next : '0) - 1'b1) >> 1));
@@ -110,6 +117,7 @@ module phase
       probe    <= '0;
       {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
       {following, follow_length} <= '0;
+      {best_sign, low_class} <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -132,6 +140,7 @@ module phase
         run_length <= next_length;
         run_sign   <= sign;
         run_best   <= take_run || (run_best && extend);
+        best_sign  <= last_sign;
         if (take_run) begin
           best_start   <= next_start;
           best_length  <= next_length;
@@ -150,7 +159,8 @@ module phase
             if (transmit) tx_code <= PHASE_MID;
             else          rx_code <= PHASE_MID;
           end else begin
-            done <= 1'b1;
+            done      <= 1'b1;
+            low_class <= transmit && !last_sign;
             if (transmit) tx_code <= centre;
             else          rx_code <= centre;
           end

@@ -18,6 +18,7 @@ module sequencer
   input  logic             trim_done,  trim_fail,
   input  logic             phase_done, phase_fail,
   input  logic             align_done, align_fail, beyond_tap,
+  input  logic             low_class,     // with phase_done, the TX sweep saw no edge of our own
   input  logic             echo_done,  echo_fail,
   output logic [2:0]       active,
   output logic             start_lane,
@@ -26,6 +27,7 @@ module sequencer
   output logic             start_rx_sweep,
   output logic             start_tx_sweep,
   output logic             start_align,
+  output logic             realign,       // with start_align: take the found lag one bit earlier
   output logic             start_echo,
   output logic             send,
   output logic             acquire,       // the lane listens for the far end's PRBS
@@ -54,7 +56,10 @@ module sequencer
   localparam int RESTART_WORDS   = 768;
   // An end that waits for the other's training allows WAIT_LIMIT for its quiet check and trim, and from
   // when it is first heard, a step limit each for its alignment, TX sweep and echo adaptation, two
-  // quiet checks, and the gap and final burst after them.
+  // quiet checks, and the gap and final burst after them. A second TX sweep after the lag is taken one
+  // bit earlier fits in the same allowance: an alignment takes about 1,100 words and a sweep 1,152, and
+  // the echo adaptation about 1,300 at most on the model, against three step limits of 2,048. The word
+  // timer has 13 bits, and FINISH_LIMIT must stay under 8,192.
   localparam int FINISH_LIMIT    = 3 * STEP_LIMIT + 2 * QUIET_WORDS + FINAL_GAP_WORDS + BURST_WORDS;
 
   logic             far_lock, own_lock, any_lock;
@@ -66,6 +71,7 @@ module sequencer
   logic [6:0]       edges;
   logic [3:0]       last_seen, seen_step;
   logic             entered, appeared, stopped, recentre;
+  logic             aligned_once;  // the first alignment and TX sweep of this attempt are done
   logic [4:0]       next;
   logic [3:0]       next_cause;
   logic [LANES-1:0] pending, waiting, need_last;
@@ -193,6 +199,11 @@ module sequencer
           next_cause = CAUSE_TIMEOUT;
         end
 
+      // The alignment runs at the middle tx code, where a tap_data edge may still settle at the
+      // sampling instant and give a lag one bit late; the TX sweep then sees no edge of our own and
+      // keeps a run of the lower class. The lane then takes the lag one bit earlier and sweeps again,
+      // once an attempt. A second search would hold our data for a whole search at a code that the
+      // far end does not sample well, where it would take the lost lock for our final gap.
       STATE_ALIGN:
         if (align_fail || timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
@@ -203,7 +214,7 @@ module sequencer
         if (phase_fail || timer == 13'(STEP_LIMIT)) begin
           next       = STATE_RETRY;
           next_cause = CAUSE_TIMEOUT;
-        end else if (phase_done) next = STATE_ECHO;
+        end else if (phase_done) next = low_class && !aligned_once ? STATE_ALIGN : STATE_ECHO;
 
       STATE_ECHO:
         if (echo_fail || timer == 13'(STEP_LIMIT)) begin
@@ -261,6 +272,7 @@ module sequencer
       appeared    <= 1'b0;
       stopped     <= 1'b0;
       recentre    <= 1'b0;
+      aligned_once <= 1'b0;
     end else begin
       state     <= next;
       entered   <= next != state || restart;
@@ -320,6 +332,9 @@ module sequencer
       if (next != state) stopped <= 1'b0;
       else if (appeared && quiet_count == 11'(LOSS_WORDS)) stopped <= 1'b1;
 
+      if (next == STATE_ALIGN && state != STATE_ALIGN && state != STATE_TX_SWEEP) aligned_once <= 1'b0;
+      else if (state == STATE_TX_SWEEP && next == STATE_ALIGN)                    aligned_once <= 1'b1;
+
       // set from the centring on the far end's final burst to the end of the attempt
       if (next == STATE_CAL)                                                           recentre <= 1'b0;
       else if ((state == STATE_WAIT_FIRST || state == STATE_HANDOVER) && next == STATE_PHASE_RX) recentre <= 1'b1;
@@ -332,6 +347,7 @@ module sequencer
   assign start_rx_sweep = entered && state == STATE_PHASE_RX;
   assign start_tx_sweep = entered && state == STATE_TX_SWEEP;
   assign start_align    = entered && state == STATE_ALIGN;
+  assign realign        = aligned_once;
   assign start_echo     = entered && state == STATE_ECHO;
 
   // The second pass of the quiet check and trim keeps the trained receive phase. After the far end's

@@ -19,34 +19,48 @@ C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=CIN_B model=cap_cmim w=5.6e-6 l=5.
 C {lab_pin.sym} 400 -130 0 0 {name=l3 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 400 -70 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {FIRST STAGE} 0 100 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {2x NMOS, equal rise and fall} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2x NMOS, equal rise and fall; at 0.6 of the first cut, so that with the junction loads below it sets the delay} 50 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l13 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 380 200 0 0 {name=l14 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 420 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l17 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 380 300 0 0 {name=l18 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 420 330 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CMID model=cap_cmim w=5.58e-6 l=5.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {47 fF: second delay stage, sets the delay at tt} 840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=CMID_B model=cap_cmim w=5.58e-6 l=5.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 0 {name=l23 sig_type=std_logic lab=mid_b}
-C {lab_pin.sym} 1100 280 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MCN l=1u w=16.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l21 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 780 300 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 330 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MCP l=1u w=16.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 230 0 0 {name=l43 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 780 200 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 200 0 0 {name=l46 sig_type=std_logic lab=vdd}
+T {drain junctions of off devices in place of a 47 fF MIM: they follow the transistor corner, as the driver's own loads do, where the MIM added the cap corner; 16.3 um of each sets the delay} 840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MCN_B l=1u w=16.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 270 0 0 {name=l23 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 1080 300 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 330 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 300 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MCP_B l=1u w=16.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 230 0 0 {name=l49 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 1080 200 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {LAST STAGE} 0 500 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2 l=0.13u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l25 sig_type=std_logic lab=out}
@@ -70,4 +84,4 @@ C {lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 420 730 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 700 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {Three loaded stages, counting the mux's own, delay tap_data by the driver's predrive.} 0 900 0 0 0.2 0.2 {}
-T {MIM follows the cap corner, so the copy spreads more than the driver over corners: tuned with rx_front extracted and 10 fF of wire on tap_data.} 0 930 0 0 0.2 0.2 {}
+T {The input MIMs follow the cap corner; the second stage's gate loads do not. Tuned with rx_front extracted and 10 fF of wire on tap_data.} 0 930 0 0 0.2 0.2 {}
