@@ -96,7 +96,9 @@ drops out later is retrained alone while the others stay in it. For the lane in 
 #. Alignment: the lag at which the received sign follows our toggled full-scale tap.
 #. Transmit sweep of the tx phase, with the far end idle and the balance at code 96, for our edges clear
    of the sampling instant: a code is classed by whether three bits in four agree with our current bit,
-   and the widest run of one class is centred together with the run after our edge.
+   and the widest run of one class is centred together with the run after our edge. A chosen run of
+   the lower class means that the sweep saw no edge of our own: the alignment's lag is taken one bit
+   earlier and the sweep runs again, once an attempt.
 #. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
    the previous bit, converged when both stay within one code over 32 updates off the rails.
 #. Final burst: 512 words quiet, then 1280 words of PRBS at the trained codes. The other end takes a
@@ -137,7 +139,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit dcedd8b (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit a4d7651 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -158,28 +160,28 @@ the clock 30 ps early and late; its rows take the worst.
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
 Errors of bits compared, transistor lane                0 of 138       0 of 135       0 of 146       0 of 127 or more   extracted, CI
-Far eye at the slicer input, both ends sending          158.7 mV       141.7 mV       137.8 mV       60 mV min          extracted, CI
-Residual echo, far end silent                           12.0 mV        9.6 mV         13.0 mV        40 mV max          extracted, CI
-Energy, one end                                         6.10 pJ/bit    5.37 pJ/bit    6.92 pJ/bit    18 pJ/bit at tt    extracted, CI
-Model eye against the transistor eye                    2.7 %          4.9 %          0.6 %          20 % max           model, extracted, CI
-Model's silent replay against the lane's silent echo    28.0 %         49.4 %         18.3 %         20 %               model, extracted, CI
+Far eye at the slicer input, both ends sending          158.7 mV       141.8 mV       137.8 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           12.0 mV        9.5 mV         13.0 mV        40 mV max          extracted, CI
+Energy, one end                                         6.08 pJ/bit    5.35 pJ/bit    6.90 pJ/bit    18 pJ/bit at tt    extracted, CI
+Model eye against the transistor eye                    2.7 %          4.8 %          0.7 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    27.9 %         51.5 %         18.3 %         20 %               model, extracted, CI
 Canceller converged, worst lane of end A                9904 UI        15500 UI       10350 UI       20,000 UI max      model, CI
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        38.9 mV        -54.1 mV       20 mV min          model estimate, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        39.6 mV        24.7 mV        20 mV min          model estimate, CI
                                                                                                                         far data fixed against the
                                                                                                                         forwarded clock (not the
                                                                                                                         slice's arrangement)
-Lanes not linked, trained with the clock 30 ps off      0              0              4              0                  model, CI
+Lanes not linked, trained with the clock 30 ps off      0              0              0              0                  model, CI
                                                                                                                         far data fixed, as above
-Clock from each end's source: lanes not linked          7              8              0              0                  model, CI
+Clock from each end's source: lanes not linked          0              1              0              0                  model, CI
                                                                                                                         worst of four phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           -41.2 mV       -81.5 mV       -56.3 mV       20 mV min          model estimate, CI
+Clock from each end's source: margin at 1e-12           -41.2 mV       -40.5 mV       -51.0 mV       20 mV min          model estimate, CI
                                                                                                                         as above
-Sampling instant against the far eye's centre           +87.5 ps       +6.25 ps       -75.0 ps       25 ps              extracted, CI
+Sampling instant against the far eye's centre           +87.5 ps       +6.25 ps       -81.25 ps      25 ps              extracted, CI
 The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
 Our pad edge to the next sampling instant               238 ps         214 ps         165 ps         200 ps min         extracted, CI
-tap_data edge to the next sampling instant              267 ps         218 ps         210 ps         200 ps min         extracted, CI
+tap_data edge to the next sampling instant              267 ps         223 ps         203 ps         200 ps min         extracted, CI
 Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
 Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, 0  6, 6, 16, 0                       model, CI
 Trained codes: trims, rx phase, tx phase                30/31, 18, 40  29/33, 37, 41  30/31, 31, 17                     model, CI
@@ -192,23 +194,21 @@ Pad edge, 20 to 80 %                                    34.5 ps        39.9 ps  
 rx phase range, largest step                            400, 12.5 ps   512, 17.2 ps   302, 9.5 ps    650 ps, 20 ps      schematic, ``rx_clock``
 tx phase range, largest step                            801, 19.2 ps   938, 21.4 ps   657, 18.1 ps   650 ps, 20 ps      schematic, ``tx_clock``
 UI width error at the TX mux output, code 32            5.3 ps         5.1 ps         5.3 ps         20 ps              schematic, ``tx_path``
-tap_data edge against our pad edge                      -22.3 ps       +31.1 ps       -41.4 ps       40 ps              extracted, ``tap_timing``
+tap_data edge against our pad edge                      -18.7 ps       +28.0 ps       -37.8 ps       40 ps              extracted, ``tap_timing``
 Tap settled after the tap_data edge                     109 ps         135 ps         96 ps          150 ps             extracted, ``rx_front_tap``
 Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
 2.5 Gb/s: errors of bits compared, far eye              0 of 129,                                    0 errors (stretch) extracted, CI lane25
                                                         122 mV
-2.5 Gb/s: model margin at 1e-12                         -127.5 mV                                                       model estimate, CI lane25
+2.5 Gb/s: model margin at 1e-12                         -126.8 mV                                                       model estimate, CI lane25
 ======================================================= ============== ============== ============== ================== =======================
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
-the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, at tt, ss and
-ff for some phase of the two ends' clock sources, and at ff with the far data fixed against the
-forwarded clock,
-the lanes trained with the clock 30 ps off at ff, both rows of the clock from each end's source, the
-sampling instant on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt
-and ss, hybrid DC at tt and ff, the tap edge's offset at ff, the slicer decision at tt and ss, the rx
-phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with their
-analysis, and
+the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, through both
+rows of the clock from each end's source: the margin at tt, ss and ff for some phase of the two ends'
+clock sources and one lane at ss; the sampling instant on the lane and on the model at tt and ff, our
+edge at ff, the silent replay at tt and ss, hybrid DC at tt and ff, the slicer decision at tt and ss,
+the rx phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with
+their analysis, and
 ``doc/open_limits.rst`` records the attempts. At slow and cold (ss, 1.14 V, -40 C), beyond the
 specification's corners, rx_clock's duty error is 12.3 ps and its largest phase step 17.1 ps, and tx_clock's largest step
 23.2 ps.
@@ -244,30 +244,31 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 111.3 CPU minutes (user 6628 s and system 47 s; ``time make check`` 111.1),
-20.6 minutes on 8 cores, against the plan's 200. Earlier runs with the same benches took 114.8 CPU
-minutes (commit a15e547) and 151.4 (commit d4210d3, 27.4 minutes), the latter's every bench's own
-print about 1.4 times larger; that spread was not traced. The figures are the benches' own prints of
-their processes' CPU time. The model and lane benches each run their own block and model stages; the
-lane and lane25 benches leave out the clock-source trainings, which only the model bench's rows read.
+``bash .ci/run`` took 126.0 CPU minutes (user 7505 s and system 54 s; ``time make check`` 125.8),
+23.5 minutes on 8 cores, against the plan's 200. Earlier runs with about the same benches took 111.3
+CPU minutes (commit dcedd8b), 114.8 (commit a15e547) and 151.4 (commit d4210d3, 27.4 minutes), the
+last with every bench's own print about 1.4 times larger; that spread was not traced. The figures
+are the benches' own prints of their processes' CPU time. The model and lane benches each run their
+own block and model stages; the lane and lane25 benches leave out the clock-source trainings, which
+only the model bench's rows read.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 9.8,
-(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.0,
-                                                                                  3.0 + 0.1 + 10.0
-model: block runs and the model's 15 trainings        tt, ss, ff                  3.4 + 0.5,
-                                                                                  3.0 + 0.5,
-                                                                                  3.4 + 0.5
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.8 + 0.1 + 5.7
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  13.7
-flow: stock OpenROAD flow to global routing           once, one thread            6.8
-logic bench: builds and 16 cases                      once                        2.1 + 1.0
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 11.2,
+(active, silent, hybrid DC)                                                       2.9 + 0.1 + 9.2,
+                                                                                  3.2 + 0.1 + 11.3
+model: block runs and the model's 15 trainings        tt, ss, ff                  3.7 + 0.6,
+                                                                                  3.5 + 0.6,
+                                                                                  3.9 + 0.6
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.9 + 0.5 + 6.6
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  15.0
+flow: stock OpenROAD flow to global routing           once, one thread            7.5
+logic bench: builds and 16 cases                      once                        2.5 + 1.3
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign and the tests make up the rest. The
-transistor lane costs 3.8 to 4.5 CPU s a simulated ns.
+transistor lane costs 4.4 to 5.1 CPU s a simulated ns.
 
 Plots
 -----

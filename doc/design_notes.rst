@@ -805,6 +805,36 @@ Transmit sweep without the echo's spike
    The logic bench then passes every case but the listed phase_cut (``make logic``: 910 us to train
    both ends in the nominal case, against 906 us).
 
+Alignment one bit late at the middle tx code
+   The alignment finds the lag of our reference stream from the tap's toggle, at the middle tx code
+   before the TX sweep. Where that code puts the sampling instant shortly after a tap_data edge, inside
+   the tap's settling (109 ps at tt), the tap at the sample still shows the bit before, and the lag
+   came out one bit late. The sweep then compared the slicer with the bit before ours: with the clock
+   sources 375 ps apart at tt the sample came 8 ps after our edge and 38 ps after a tap_data edge, the
+   agreement read about zero at most codes, and the sweep kept a cut run of the lower class (tx code
+   48) on end A's first attempt of every lane and on 7 of end B's lanes, whose echo adaptation then
+   ended at a rail (model bench, the sweep's votes printed from a hand copy of the logic). The sweep
+   now reports the class of the run it chose. A run of the lower class means that it saw no edge of
+   our own, and the lane then takes the lag one bit earlier (the stream loaded again and slipped one
+   bit less) and sweeps again, once an attempt, before the echo adaptation.
+
+   A second search at the swept code was tried first. It held our data for a whole search at a code
+   that the far end does not sample well, so in the clock-source trainings the far end took the lost
+   lock for our final gap, centred its rx phase on our search and started its own round while we sent
+   (the model's check that no code sits at its rail while both ends send, at ss and phase 375 ps and at
+   ff and phase 0). Taking the lag one bit earlier keeps the time at the swept code to the slips. A
+   waiting end's allowance of three step limits (FINISH_LIMIT) still covers the second sweep, since an
+   alignment takes about 1,100 words, a sweep 1,152 and the echo adaptation about 1,300 at most on the
+   model. A first cut raised it to four step limits, which the sequencer's 13-bit word timer wrapped,
+   so every lane timed out in the logic bench.
+
+   The logic bench passes as before (910 us in the nominal case; the listed phase_cut with its 10
+   checks). In the flow to global routing the lane select into the echo votes then missed setup by 3
+   ps at the slow Liberty; the repair's last-gasp pass, left out before for a 3 ps gain, now takes it
+   to 0.179 ns (``make flow STAGE=grt``, 6.0 CPU minutes). Registering the selected word and our bits
+   before the vote (two words of latency, with far_good and the valid flags delayed to match) gave
+   0.178 ns without it, but moved which lane ends the listed phase_cut case fails, so it was not kept.
+
 Real-number model
 -----------------
 
@@ -1292,13 +1322,14 @@ tap_data edge with a rising or falling pad edge.
 =========  ==============  ================  ===================  ====================
 Corner     Tap edge (ps)   Late, early (ps)  Feedthrough (mV)     Settled after pad (ps)
 =========  ==============  ================  ===================  ====================
-tt         -18.2           -1.0, -18.2       8.9                  109
-ss         +37.9           +37.9, +13.5      8.1                  198
-ff         -38.3           -22.7, -38.3      14.6                 73
+tt         -18.7           -9.1, -18.7       9.0                  113
+ss         +28.0           +28.0, -5.0       8.3                  201
+ff         -37.8           -18.8, -37.8      12.9                 81
 =========  ==============  ================  ===================  ====================
 
-At slow and cold (ss, -40 C) the offset is +38.4 ps, and at fast and hot (ff, 125 C) -46.9 ps, outside
-the 40 ps row (same deck with ``--at temp=...``).
+At slow and cold (ss, -40 C) the offset is +14.1 ps, and at fast and hot (ff, 125 C) -44.5 ps, outside
+the 40 ps row, beyond the specification's corners (same deck with ``--at temp=...``; -46.9 ps with the
+MIM loads).
 
 tap_data ahead of our pad edge
    tap_data came straight from the second tx_mux4, while our pad lags the data mux by the driver's
@@ -1328,14 +1359,30 @@ Extracted DAC input
    last stage and a 47 fF second load were set with the extraction and the slice's wire in place. The
    offset moves by about 2.3 ps at tt, 3.9 ps at ss and 1.5 ps at ff for each fF on the second load.
    The slice's wire model (8 fF a line in place of a first guess of 10 fF) with the mux core wires
-   added moved it by -4.5 ps at tt, -7.9 ps at ss and -3.2 ps at ff, so the row's margin (2.1 ps at
-   ss, 1.7 ps at ff) rests on the wire estimate.
+   added moved it by -4.5 ps at tt, -7.9 ps at ss and -3.2 ps at ff, so the row's margin then (2.1 ps
+   at ss, 1.7 ps at ff) rested on the wire estimate; with the junction loads below it is 12.0 ps at
+   ss and 2.2 ps at ff.
 
 Steering feedthrough
    The slower tap_data edge slows the DAC's steering gates: the opposite swing at the summing node fell
    from 25.0 mV at tt (21.1 at ss, 30.9 at ff) with the mux driving the DAC directly to the figures in
    the table. The tap settles within 2 mV 199 ps after our pad edge at ss, past the plan's 150 ps
    (the DAC's own settling at ss), and 52 ps before a sample placed 250 ps after the edge.
+
+Second stage's load as drain junctions
+   With the summing-node and tap_data spines on metal5 the offset read -22.3, +31.1 and -41.4 ps at
+   tt, ss and ff, 1.4 ps past the row at ff, and a larger second MIM only widened the spread (open
+   limits, attempt 3): the 47 fF MIMs on the second stage follow the cap corner, which the driver's
+   predrive does not see. They are now the drains of an off NMOS and an off PMOS, 16.3 um by 1 um
+   each, on mid and on mid_b, and the first stage is at 0.6 of its old width (1.2 um PMOS, 0.6 um NMOS)
+   so that the delay at tt stays near the pad's. The offset is -18.7, +28.0 and -37.8 ps
+   (``signoff sim signoff/lane.toml tap_timing --corner C``), the pair skew between tap_data and
+   tap_data_b 2.4, 17.0 and 7.6 ps (5.2, 4.8 and 4.0 ps before), and the steering feedthrough 9.0, 8.3
+   and 12.9 mV. The sizes came from hand runs of the same deck with the second stage's load in MIM,
+   junctions or both, and the first stage's width. With 17 um the offset was -14.4, +34.7 and -34.9
+   ps, but the tap edge then came 6.5 ps later at ff and the lane's tap_edge_clearance read 199.6 ps
+   there (``signoff sim signoff/lane.toml lane --corner ff``), under its 200 ps; the trained sample at
+   ff sits close to our next edge (edge_clearance), so the offset at ff is held near -38 ps.
 
 tx_path with the predrive
    The tap bit now arrives 137 to 334 ps after its UI, so tx_path reads tap half a UI later than

@@ -396,7 +396,8 @@ logic and the model; each stays open until its test or run exists and passes.
      - met: tap_predrive puts tap_data with our pad edge; tap_edge_clearance 268.1, 238.6 and 215.9 ps
        and echo_residual 9.6, 8.3 and 12.2 mV at tt, ss and ff (``make lane CORNER=C`` on commit
        9ed1d57). The model carries the tap's waveform. Its replay of the silent run (silent_replay)
-       misses at tt and ss, and the block row tap_edge_offset at ff, both in ``signoff/pending``
+       misses at tt and ss, in ``signoff/pending``. The block row tap_edge_offset is met at tt, ss
+       and ff with junction loads in place of the predrive's second MIM
    * - T3
      - The model's replay has no neighbours, while the bench's aggressors cost 24 and 32 mV of eye at
        ss and ff.
@@ -503,7 +504,8 @@ against the plan's budgets and the specification's channel.
        the model bench's twelve clock-source trainings, the run of commit a15e547 took 114.8 CPU
        minutes (21.0 minutes on 8 cores), and that of commit d4210d3, whose benches are the same,
        151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced.
-       The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes)
+       The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes), and that of
+       commit a4d7651 126.0 (23.5 minutes)
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
@@ -592,7 +594,8 @@ the project and passes.
      - breaks the margin row
      - An rx range of one clock period (U1).
      - Model bench trained at -30 and +30 ps (margin, model_training_skew).
-     - open: needs U1's rx range; with the replica mended, 4 lanes still fail at ff
+     - met on the model: the replica's edges aligned and the lag taken one bit earlier after a sweep
+       without our edge; margin 24.1, 39.6 and 24.7 mV, every lane linked
    * - W2
      - Clock from each end's own source: a far tx code moves the far data, and no lane linked at tt or ff.
      - breaks training
@@ -604,5 +607,5 @@ the project and passes.
      - breaks training
      - Training that holds at every phase of the two clock sources.
      - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open: the replica's late rise, which bounded the edge-to-sample time, is mended; needs U1's rx
-       range and an alignment clear of the tap_data edge at every phase
+     - open: the replica's rise and the late alignment are mended (0, 1 and 0 lanes lost); the margin
+       still needs U1's rx range

@@ -912,8 +912,8 @@ on commit 9ed1d57, trained balance codes 22, 36 and 16), against 2.7, 0.15 and 3
 replica. The row is met at ss, and the residue at tt and ff is the trace's mismatch at the sampling
 instant that the estimate above gives.
 
-Margin with the skew present at training (margin, model_training_skew)
-----------------------------------------------------------------------
+Margin with the skew present at training (margin, model_training_skew; met on the model)
+-----------------------------------------------------------------------------------------
 
 The margin row takes the worst lane of both ends over three trainings on the model: at the bench's
 launch with the sampling instant shifted by -30, 0 and +30 ps after training, and trained afresh with
@@ -966,8 +966,13 @@ clock comes 30 ps early. At the bench's launch the worst lane of end B keeps 5.1
    38.93 and -54.11 mV at tt, ss and ff. At ff with the clock 30 ps early 4 lanes did not link, against
    3: end A's lanes 5 to 7 centred a cut run at rx code 16 (-16.6 mV at their trained instant), and end
    B's lanes 4 to 7 ended their echo adaptation at a rail (cause 7), lane 4 at rx code 16 with -54.1
-   mV. At the bench's launch the worst lane at ff now keeps 25.0 mV, against 5.1 mV. In the tree; the
-   row still needs the rx range.
+   mV. At the bench's launch the worst lane at ff kept 25.0 mV, against 5.1 mV. In the tree.
+6. As 5, with the lag taken one bit earlier and a second TX sweep where the first sweep keeps a run of
+   the lower class (design notes, "Alignment one bit late at the middle tx code"; the clean-clone CI
+   run of commit a4d7651, with the tap predrive's junction loads of the next section): 24.13, 39.61 and
+   24.65 mV at tt, ss and ff, and every lane linked in the skewed trainings. The lanes lost at ff had
+   trained tx code 48 after a sweep that saw no edge of our own, not only a cut run of rx codes. Both
+   rows are met; the rx range's own rows (rx_phase_range, sampling_centre) are not.
 
 Forwarded clock from each end's clock source (model_source_training, source_margin)
 -----------------------------------------------------------------------------------
@@ -1072,7 +1077,12 @@ training did.
    the sample came 8 ps after our edge and 38 ps after a tap_data edge, inside the tap's settling
    (109 ps at tt), and took the lag one bit late. The sweep then agreed only where the bit before
    carries as much echo as ours (codes 28 to 32). At the bench's launch every sweep saw our edge in 4
-   to 5 codes. The alignment is not mended here. In the tree.
+   to 5 codes. In the tree.
+8. As 7, with the lag taken one bit earlier and a second TX sweep after a sweep that keeps a run of the
+   lower class (the margin row's attempt 6; the clean-clone CI run of commit a4d7651): 0, 1 and 0 lanes
+   did not link at tt, ss and ff, and the margin was -41.2, -40.5 and -51.0 mV. At tt the worst lanes
+   are those of attempt 7 that centre a cut run (rx code 8). At ss and phase 375 ps end A's echo
+   adaptation on lane 7 ends at a rail with both ends at tx code 48, not traced further. In the tree.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
@@ -1084,8 +1094,8 @@ at ss and no training put both ends inside. That window was the replica's spike 
 falling edges. With the replica's edges aligned the same probe (end A's lane 0 at each corner, on the
 parameter files of ``signoff sim signoff/lane.toml model --corner C`` on commit dcedd8b) holds 20 mV at every tx code at ss and ff (39.9 and 31.6 mV at
 worst) and at 63 of 64 at tt (19.4 mV at 377 ps from our edge to our sample). The time from our edge
-to our sample no longer limits the row; what is left is the rx range at every corner, and at some
-phases of the clock sources an alignment taken one bit late at the middle tx code (attempt 7).
+to our sample no longer limits the row. With the alignment mended as well (attempt 8) what is left is
+the rx range, whose cut runs set the worst margins, and one lane at ss and phase 375 ps.
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
@@ -1155,8 +1165,8 @@ the rest interpolated (its r0 after balance is -0.76 mV at tt).
 Not yet tried: echo runs at more balance codes near the trained one, so that the model's residue of
 the current bit follows the lane's.
 
-Tap edge against our pad edge (tap_edge_offset)
------------------------------------------------
+Tap edge against our pad edge (tap_edge_offset, met)
+----------------------------------------------------
 
 The block deck ``bench/blocks/tap_timing.sp`` holds the tap_data edge within 40 ps of our pad edge,
 so that the tap edge keeps 200 ps from the sampling instant. The lane's own row, tap_edge_clearance,
@@ -1171,7 +1181,12 @@ reads 268.1, 238.6 and 215.9 ps at tt, ss and ff (``make lane CORNER=C`` on comm
    kept.
 
 The spread over corners comes from the MIM loads (+-10 %) that the driver's predrive does not have.
-A predrive copy loaded by devices that follow the driver's own corner is what is left.
+
+4. The second stage's MIMs replaced by the drains of an off NMOS and an off PMOS and the first stage at
+   0.6 of its width (design notes, "Second stage's load as drain junctions"; ``signoff sim
+   signoff/lane.toml tap_timing --corner C``). With 17 um each: -14.4, +34.7 and -34.9 ps, but the
+   lane's tap_edge_clearance fell to 199.6 ps at ff. With 16.3 um each: -18.7, +28.0 and -37.8 ps, met
+   at tt, ss and ff.
 
 Routing violations of the logic (flow_violations)
 -------------------------------------------------

@@ -30,7 +30,7 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Run **CI** is the clean-clone CI run of commit dcedd8b (`bash .ci/run`), whose `signoff run` ran
+Run **CI** is the clean-clone CI run of commit a4d7651 (`bash .ci/run`), whose `signoff run` ran
 every bench below at tt, ss and ff. Its lane bench (the same as `make lane CORNER=C`, that is
 `signoff sim signoff/lane.toml lane --corner C`) runs the block runs, the training logic of both
 ends on the model at that corner's parameters, and then the transistor lane at the codes that the
@@ -51,35 +51,35 @@ forward the clock from its own clock source, as the slice requires, so that a fa
 the far data. The phase of one end's clock source against the other's is not fixed, so the model bench
 trains in that arrangement at four phases of the two clock sources a quarter UI apart, each at the
 bench's launch and with the clock 30 ps early and late. The training fails the margin row at tt, ss
-and ff for some such phase, and at some such phases lanes do not link.
+and ff for some such phase, and at ss one lane does not link at one such phase.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Transistor lane: errors of bits compared | 0 of 138 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
-| Far eye at the slicer input, far end and own driver active | 158.7 mV | 141.7 mV | 137.8 mV | 60 mV min | extracted rx_front, CI |
-| Residual echo, far end silent, trained codes | 12.0 mV | 9.6 mV | 13.0 mV | 40 mV max | extracted rx_front, CI |
-| One end's power over 2 Gb/s | 6.10 pJ/bit | 5.37 pJ/bit | 6.92 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
-| Model eye against the transistor eye (model's replay) | 2.7 % (163.0 mV) | 4.9 % (148.7 mV) | 0.6 % (138.7 mV) | 20 % max | model and extracted rx_front, CI |
-| Model's replay of the silent run against the lane's silent echo | 28.0 % | 49.4 % | 18.3 % | 20 % (own row) | model and extracted rx_front, CI |
+| Far eye at the slicer input, far end and own driver active | 158.7 mV | 141.8 mV | 137.8 mV | 60 mV min | extracted rx_front, CI |
+| Residual echo, far end silent, trained codes | 12.0 mV | 9.5 mV | 13.0 mV | 40 mV max | extracted rx_front, CI |
+| One end's power over 2 Gb/s | 6.08 pJ/bit | 5.35 pJ/bit | 6.90 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
+| Model eye against the transistor eye (model's replay) | 2.7 % (163.0 mV) | 4.8 % (148.7 mV) | 0.7 % (138.7 mV) | 20 % max | model and extracted rx_front, CI |
+| Model's replay of the silent run against the lane's silent echo | 27.9 % | 51.5 % | 18.3 % | 20 % (own row) | model and extracted rx_front, CI |
 | Canceller converged, worst lane of end A | 9904 UI | 15500 UI | 10350 UI | 20,000 UI max | model, CI |
-| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 24.1 mV | 38.9 mV | -54.1 mV | 20 mV min | model (estimate), CI |
-| Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 4 | 0 (own rows) | model, CI |
-| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 7, -41.2 mV | 8, -81.5 mV | 0, -56.3 mV | 0, 20 mV (own rows) | model (estimate), CI |
-| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -127.5 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (8.6 CPU min) |
+| Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 24.1 mV | 39.6 mV | 24.7 mV | 20 mV min | model (estimate), CI |
+| Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 0 | 0 (own rows) | model, CI |
+| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 0, -41.2 mV | 1, -40.5 mV | 0, -51.0 mV | 0, 20 mV (own rows) | model (estimate), CI |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 129, 122 mV, -126.8 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (10.0 CPU min) |
 | Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 18, 40 | 20, 19, 36, 0, 29/33, 37, 41 | 6, 6, 16, 0, 30/31, 31, 17 | | model, CI |
-| Sampling instant against the far eye's centre, lane's eye scan | +87.5 ps | +6.25 ps | -75.0 ps | 25 ps (own row) | extracted rx_front, CI |
+| Sampling instant against the far eye's centre, lane's eye scan | +87.5 ps | +6.25 ps | -81.25 ps | 25 ps (own row) | extracted rx_front, CI |
 | The model's sampling instant against the far pulse's centre | +91.6 ps | +9.1 ps | -45.1 ps | 25 ps (own row) | model, CI |
 | Our pad edge to the next sampling instant | 238.4 ps | 214.0 ps | 164.8 ps | 200 ps min (own row) | extracted rx_front, CI |
-| tap_data edge to the next sampling instant | 266.9 ps | 218.4 ps | 209.8 ps | 200 ps min (own row) | extracted rx_front, CI |
+| tap_data edge to the next sampling instant | 267.4 ps | 222.7 ps | 202.5 ps | 200 ps min (own row) | extracted rx_front, CI |
 | Slicer input move with our data held high, then low | 2.33 mV | 1.77 mV | 2.93 mV | 2 mV (own row) | extracted rx_front, CI |
 | Far pulse: main cursor, signed ISI | 173.0 mV, 1.64 mV | 166.4 mV, 1.58 mV | 180.6 mV, 1.70 mV | | extracted rx_front, CI |
 | Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.7 mV | 29.8, -0.4 mV | 82.0, 4.4 mV | | extracted rx_front, CI |
-| Energy from the block runs (TX side, clock receiver) against the lane | 5.58 against 6.10 pJ/bit | 4.72 against 5.37 | 6.69 against 6.92 | | extracted rx_front, CI |
-| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 3.1, 9.8 min | 2.7, 8.0 min | 3.0, 10.0 min | | CI |
-| Transistor lane deck, CPU for each simulated ns (as above) | 4.5 s | 3.8 s | 4.4 s | | CI |
+| Energy from the block runs (TX side, clock receiver) against the lane | 5.57 against 6.08 pJ/bit | 4.70 against 5.35 | 6.67 against 6.90 | | extracted rx_front, CI |
+| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 3.1, 11.2 min | 2.9, 9.2 min | 3.2, 11.3 min | | CI |
+| Transistor lane deck, CPU for each simulated ns (as above) | 5.1 s | 4.4 s | 5.1 s | | CI |
 | Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases) | 0, 10 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 910 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (6.8 CPU min, one thread) | 19,323, 0.001 ns, 0.105 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (7.5 CPU min, one thread) | 19,367, 0.179 ns, 0.097 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
@@ -87,7 +87,7 @@ and ff for some such phase, and at some such phases lanes do not link.
 | tx phase code range, largest step | 800.9 ps, 19.2 ps | 938.0 ps, 21.4 ps | 656.9 ps, 18.1 ps | 650 ps min, 20 ps | schematic, CI `tx_clock` |
 | tx phase line at slow and cold (ss, 1.14 V, -40 C): largest step | 23.2 ps | | | 20 ps (own row) | schematic, CI `tx_clock` |
 | Widest error of a UI at the TX mux output, phase code 32 | 5.3 ps | 5.1 ps | 5.3 ps | 20 ps (own row) | schematic, CI `tx_path` |
-| tap_data edge against our pad edge | -22.3 ps | +31.1 ps | -41.4 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
+| tap_data edge against our pad edge | -18.7 ps | +28.0 ps | -37.8 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
 | Slicer decision and latch, +-5 mV | 354.5 ps | 518.7 ps | 247.9 ps | 300 ps (own row) | extracted rx_front, CI `slicer_decision` |
 | Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (14.3 CPU min) |
 | Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, CI |
@@ -101,7 +101,7 @@ and ff for some such phase, and at some such phases lanes do not link.
 | Rep capacitance over the pad's at codes 8, 64 and 119, both data states (the row reads the last of the six) | 0.241 to 0.261 | 0.252 to 0.273 | 0.229 to 0.261 | 0.225 to 0.275 (own row) | schematic, CI `hybrid_cap` |
 
 The drawn rx_front is 131 multiplied devices for simulation (its extraction's fingers merged), and
-the slice simulates 1461 devices (counted after `make netlist layout`). Each slicer drives a
+the slice simulates 1465 devices (counted after `make netlist layout`). Each slicer drives a
 set-reset latch that holds its decision through the precharge, and each slicer's latch core is drawn
 by hand; the extraction still decides +-5 mV in 355 ps at tt and 519 ps at ss, against the
 schematic's 266 and 367 ps, while the larger signals of the lane are decided in time. The tap_data
@@ -109,14 +109,15 @@ edge now follows our pad edge through a copy of the driver's predrive, and the m
 tap's switching waveform and the bench's neighbours, so the model's eye agrees with the lane within
 5 % at every corner. The phase codes have 6 bits and the balance code 7. The replica's rise meets the
 pad's fall within 4 ps at every corner, so no spike of our own echo is left at our edges, and the tx
-sweep finds our edge by where the echo of the bit before still outweighs ours. The rx line's range (302 ps
+sweep finds our edge by where the echo of the bit before still outweighs ours; a sweep that sees no
+such edge takes the alignment's lag one bit earlier and sweeps again. The rx line's range (302 ps
 at ff) is still shorter than the eye plus the clock path's spread, so the lane samples 88 ps late at
-tt and 75 ps early at ff. A delay-locked line with a phase interpolator over one clock period, the
+tt and 81 ps early at ff. A delay-locked line with a phase interpolator over one clock period, the
 search on that circle of codes and a model that trains at any launch phase are built, but the
 interpolator misses its step, duty and tap-spacing rows, so they are held back in the history of
 the main branch (`doc/design_notes.rst`, Interpolator held back). tx_clock's duty error moved our
 edges by up to 25 ps at ss, and its retuned stages keep each UI within 5.3 ps of 500 ps at code 32
-(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, among them the specification's margin row, which is not met in the slice's arrangement of each end forwarding its own clock, and `doc/open_limits.rst`
+(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, among them the clock-source rows, through which the specification's margin row is not met in the slice's arrangement of each end forwarding its own clock, and `doc/open_limits.rst`
 records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, while the model's margin
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
