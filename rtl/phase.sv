@@ -87,7 +87,7 @@ module phase
 
   // The class of the widest run. Our current bit outweighs the bit before over most of a UI, so a
   // chosen run of the lower class means that the sweep saw no edge of our own: the reference stream
-  // is a bit off the echo (the sequencer then aligns again).
+  // is a bit off the echo (the sequencer then takes the lag one bit earlier).
   logic                  best_sign, last_sign;
 
   always_comb begin

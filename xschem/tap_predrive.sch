@@ -84,4 +84,4 @@ C {lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 420 730 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 700 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {Three loaded stages, counting the mux's own, delay tap_data by the driver's predrive.} 0 900 0 0 0.2 0.2 {}
-T {The input MIMs follow the cap corner; the second stage's gate loads do not. Tuned with rx_front extracted and 10 fF of wire on tap_data.} 0 930 0 0 0.2 0.2 {}
+T {The input MIMs follow the cap corner; the second stage's junction loads do not. Tuned with rx_front extracted and 10 fF of wire on tap_data.} 0 930 0 0 0.2 0.2 {}
