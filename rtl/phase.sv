@@ -21,6 +21,8 @@ module phase
 );
 
   localparam int WINDOW_WORDS = 8;
+  // half the window's full agreement (each word's vote runs from -16 to +16): three bits in four agree
+  localparam logic signed [9:0] CLASS_VOTES = 10'(WINDOW_WORDS * 16 / 2);
 
   // The receive sweep passes a code whose every word passes the far checker. The transmit sweep
   // classes each code by whether the echo's agreement with our current bit reaches half the
@@ -91,7 +93,7 @@ module phase
   logic                  best_sign, last_sign;
 
   always_comb begin
-    sign        = vote_sum + 10'(echo_vote) >= 10'sd64;   // half of 8 words of +-16
+    sign        = vote_sum + 10'(echo_vote) >= CLASS_VOTES;
     pass        = transmit || (all_good && far_good);
     extend      = run_length != '0 && pass && (!transmit || sign == run_sign);
     next_start  = extend ? run_start : probe;
