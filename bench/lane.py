@@ -44,8 +44,8 @@ def run_lane_deck(corner, name, make):
             log = corner.folder / name / f"{name}.log"
             if solver == len(LANE_SOLVERS) - 1 or not log.is_file() or OP_FAILED not in log.read_text():
                 raise
-            print(f"lane bench: {name} found no operating point with .options {LANE_SOLVERS[solver]}, "
-                  f"so it runs again with .options {LANE_SOLVERS[solver + 1]}", file=sys.stderr)
+            print(f"lane bench: {name} found no operating point with {solver_name(solver)}, "
+                  f"so it runs again with {solver_name(solver + 1)}", file=sys.stderr)
             continue
         say(f"{name}_solver", solver)
         return run
@@ -408,8 +408,19 @@ def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_ce
 # failed at the TX pad's ESD diode, at tt for the silent lane and for the 2.5 Gb/s lane), and which small
 # change lets it through differs from deck to deck. A lane deck therefore tries these in turn; a teraohm
 # from each node and a gmin of 1e-10 each moved sum_p - sum_n by under 1 uV over the first 12 ns at tt.
+# Gmin and source stepping fail on every lane deck, and the point comes from ngspice's transient from
+# zero (optran), whose step and length ngspice takes from the deck's own .tran unless they are set. At
+# tt with rx code 9 and tx code 34 that transient failed under all three sets for the lane and the
+# silent lane. The last try therefore sets it: 2 us in steps of 1 ns, from which both decks start with
+# vtt at its DC level (602.3 mV at tt, as the first set leaves it on the deck of rx code 18); 2 ns in
+# steps of 10 ps left vtt at 440 mV and still moving 30 ns later.
 LANE_SOLVERS = ("klu reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12 gmin=1e-10",
-                "reltol=2e-3 trtol=20 rshunt=1e12")
+                "reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12")
+LANE_OPTRAN = {3: "optran 1 1 1 1n 2u 0"}
+
+
+def solver_name(solver):
+    return f".options {LANE_SOLVERS[solver]}" + (f" and {LANE_OPTRAN[solver]}" if solver in LANE_OPTRAN else "")
 OP_FAILED = "Transient op failed"
 
 
@@ -457,8 +468,9 @@ def lane_deck(corner, plan, codes, words, far_bits, silent, neighbour_bits, solv
     stop = lane_stop(corner, plan, len(words))
     probes = ["v(xslice.xrx.xfront.sum_p)", "v(xslice.xrx.xfront.sum_n)", "v(xslice.xrx.ck)", "v(xslice.xrx.ckb)",
               "v(xslice.xrx.vtt)", "i(vdd)", "v(pad)", "v(rx_word_clock)"] + [f"v(rx_word{bit})" for bit in range(16)]
-    lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
-              "save " + " ".join(probes) + " v(xslice.tap_data_rx)", "run", "wrdata lane.txt " + " ".join(probes),
+    lines += [f".options {options}", f".tran 10p {stop:.5e} 0 {MAX_STEP}", ".control", "set wr_singlescale"]
+    lines += [LANE_OPTRAN[solver]] if solver in LANE_OPTRAN else []
+    lines += ["save " + " ".join(probes) + " v(xslice.tap_data_rx)", "run", "wrdata lane.txt " + " ".join(probes),
               "wrdata lane_tap.txt v(xslice.tap_data_rx)", ".endc"]
     return lines, stop
 

@@ -701,7 +701,8 @@ No lock with the middle code on a crossing
    At the same skew the crossing fell between codes 31 and 32. The rx code stays at mid-scale while a
    lane waits for the far end's burst, so the far checker never locked and every lane failed with "no
    eye". While a lane listens (its first quiet check and trim, the first end's gaps, the second end's
-   wait) the rx code now takes code 32 and code 16 in turns of 32 words. At 10 to 20 ps a step they lie
+   wait, and each end's wait for the far end's final burst) the rx code now takes code 32 and code 16
+   in turns of 32 words. At 10 to 20 ps a step they lie
    0.3 to 0.65 UI apart, so one crossing cannot close both. The second pass of the quiet check keeps
    the trained code, because the first version of this rewrote it and failed the nominal case.
 
@@ -715,11 +716,14 @@ Ends out of step with longer bursts
 Range with one crossing
    The bounded eye exists only if the range covers one UI, the eye and two steps, about 970 ps on these
    parameters. The widened lines cover 837 ps, so at about a third of launch phases the range holds a
-   single crossing and both passing runs are cut. The sweep then centres on the wider cut run, whose
-   centre lies half the cut away from the eye's. At a skew of -94 ps (case phase_cut) every lane links,
-   but 3 of 16 lane ends sample 2.1 codes (28 ps) early against the bench's check of 2 codes, so that
-   case stays a miss. Failing the lane with "no eye" instead would drop lanes whose eye is wide open,
-   so the logic keeps the cut run.
+   single crossing and both passing runs are cut. The sweep then centred on the wider cut run, whose
+   centre lies half the cut away from the eye's: at a skew of -94 ps (case phase_cut) every lane
+   linked, but 6 of 16 lane ends sampled 2.1 codes (28 ps) early against the bench's check of 2 codes.
+   The sweep now takes the two cut runs as one eye, as if the range held one UI (below, "Two cut runs
+   of one eye"), which holds for the slice's rx line (400, 512 and 302 ps at tt, ss and ff) and not
+   for these widened tables (1.67 UI): there the two runs are parts of two eyes, and every lane end
+   samples 11.9 codes late (``make logic``). The case stays a miss. Failing the lane with "no eye"
+   instead would drop lanes whose eye is wide open, so the logic keeps a code inside the passing runs.
 
 Cells and setup after the widening
    The flow after global routing (``make flow STAGE=grt LANES=8``) gave 19,917 cells and 0.096 ns of
@@ -834,6 +838,47 @@ Alignment one bit late at the middle tx code
    to 0.179 ns (``make flow STAGE=grt``, 6.0 CPU minutes). Registering the selected word and our bits
    before the vote (two words of latency, with far_good and the valid flags delayed to match) gave
    0.178 ns without it, but moved which lane ends the listed phase_cut case fails, so it was not kept.
+
+Two cut runs of one eye
+   Where the rx line's range holds one crossing of the far data and not the eye's centre, both passing
+   runs meet an end of the range, and the sweep centred the wider of them. Its centre lies half the
+   other run's width short of the eye's, and lanes whose runs were of about equal width took either
+   one. At tt, with the clock sources 0 ps apart and the clock 30 ps early, end A's lanes 2 and 3 took
+   rx code 8 (runs of 18 codes at the bottom and 11 at the top) where the other lanes took 52 (23 at
+   the top, 12 at the bottom), and kept -41.2 mV (the sweep's pass maps printed from a hand copy of the
+   logic, on the parameter files of ``signoff sim signoff/lane.toml model --corner tt``). Measured from
+   its bounded edge the eye reaches past the range's end by the other run's width and by what the range
+   falls short of a UI. The sweep now takes the two runs as one eye, as if the range held one UI, and
+   centres their union, wrapping past code 63 into the run at code 0 where that run is the wider. At ss
+   the range exceeds a UI by up to two codes (512 ps), which the union counts twice, so two codes are
+   taken off it: without them the union put the bench's lane 0 at rx code 39, the model's instant
+   25.03 ps after the far pulse's centre against its row's 25 ps, and with them at code 38 (17.1 ps).
+   At tt and ff the union's centre still lies short of the eye's, by half of what the range falls
+   short of a UI (about 7 codes at tt and 20 at ff). Both sums come from registers and the last code's
+   verdict only picks one, since the first form, with the union summed after that verdict, missed
+   setup by 0.150 ns in the flow to global routing.
+
+   Tried first on the same parameter files (quick runs of the model bench's trainings): the cut end
+   itself, and three quarters and seven eighths of the way from the wider run's centre to its cut end.
+   Each lost lanes or fell below -50 mV at tt or ss in some training. The union alone linked every
+   lane in every training at every corner, with worst margins of 18.8, -20.3 and 12.8 mV at tt, ss and
+   ff.
+
+Lost lock taken for the far end's final gap
+   While an end waited for the far end's final burst it kept its trained rx code, and took 384 words
+   without the far PRBS for the far end's gap. With the clock sources 375 ps apart at ss the far end
+   adapted its echo at a tx code that moved its data's crossing onto our trained code, so the lock
+   dropped for the whole adaptation (about 1,300 words). The waiting end took that for the gap, started
+   its centring on the far end's last adaptation words and swept on through the real gap: its pass map
+   failed 29 codes in the middle (the gap's 512 words) as well as the crossing, and the union of the
+   runs at the ends put end B's lanes 4 and 5 at rx code 58, -20.3 mV (sweep maps printed from a hand
+   copy of the logic). The waiting end now listens on the two listening codes from the start of its
+   wait, as it did after the gap. They lie 0.3 to 0.65 UI apart, so while the far end sends the lock
+   drops for a turn of 32 words at most, and only the gap lasts 384 words.
+
+   With both changes every lane linked in every clock-source training at tt, ss and ff (model bench,
+   ``signoff sim signoff/lane.toml model --corner C``; the figures are in the datasheet). The logic
+   bench passes every case but the listed phase_cut, whose lanes now sample late (above).
 
 Real-number model
 -----------------
@@ -1123,6 +1168,18 @@ Run time of the transistor lane
    register instead of holding a copy: 242 devices in the serialiser and 468 in the deserialiser,
    1336 in the slice. The lane deck runs with ``.options klu reltol=2e-3`` and 10 words, the silent
    run with 6, and every stage runs in sign-off at each corner.
+
+Operating point at other codes
+   Gmin and source stepping fail on every lane deck, and ngspice then finds the point by a transient
+   from zero (optran) whose step and length it takes from the deck's own .tran. With the union of cut
+   runs the trained codes at tt became rx 9 and tx 34 (18 and 40 before), and that transient then
+   failed under all three of the bench's solver sets, for the lane and for the silent lane ("Transient
+   op failed, timestep too small" at the TX pad's ESD diode). A gmin of 1e-9 got the lane through and
+   not the silent lane, and a shunt of 10 Gohm the reverse. The bench now tries a fourth set that sets
+   the transient itself, 2 us in steps of 1 ns, from which both decks start with vtt at its DC level
+   (602.3 mV at tt, as under the first set at rx code 18). A first cut of 2 ns in steps of 10 ps left
+   vtt at 440 mV and still moving, and the lane then missed vtt_even and vtt_odd by 58 mV. Decks that
+   start under the first three sets are run as before.
 
 Stock flow of the logic
 -----------------------
@@ -1629,11 +1686,13 @@ sample add up, modulo one UI, to twice the time from the far pad's launch to the
 the slicer, whatever the codes and the phase: the forwarded clock's and the rx clock's paths cancel.
 At tt the far pulse's centre comes 356.5 ps after the far source's launch and the far pad 9.5 ps after
 it (model bench at tt), so the sum is 694 ps: both ends can sit 347 ps after their own edges (153 ps
-before the next), or one nearer its edge and the other further. The model's margin with +-30 ps holds
-20 mV only from 180 to 323 ps after our edge at tt and from 174 to 336 ps at ss, because the echo of
-each edge leaves 20 to 34 mV for about 200 ps after it, so in this arrangement no training meets the
-margin row at tt and ss with the present hybrid (open limits, "Forwarded clock from each end's clock
-source").
+before the next), or one nearer its edge and the other further. Since the replica meets the pad's
+edges (Replica, "Replica rising late against the pad's fall") the model's margin with +-30 ps holds
+20 mV at the trained codes at every time from our edge to our sample at ss and ff, and at 63 of 64 tx
+codes at tt, so this sum no longer bounds the margin. What does is the rx line's range: where it
+holds the far crossing and not the eye's centre, the trained instant lies short of the centre (Phase
+search, "Two cut runs of one eye"), by about 7 codes at tt and 20 at ff (open limits, "Forwarded
+clock from each end's clock source").
 
 A far tx code can move the far data by more than half a UI, and the sampled bit is then the one before
 or after. The model takes the move modulo one UI about the far pulse's centre, so that a far move of
@@ -1663,8 +1722,9 @@ Final bursts
      sends a final burst of 1280 words at its trained codes. The second end takes a loss of the far
      PRBS shorter than 384 words for the sweep passing its sampling instant, and a quiet run of 384
      words or more followed by the far PRBS for the final burst, on which it centres its rx phase
-     again. It listens on the two listening codes while the gap lasts, since the burst may land
-     anywhere against its trained code. A first end that stays quiet for 768 words has failed and
+     again. It listens on the two listening codes from the start of its wait, since the far end's data
+     may sit on its trained code's crossing while the far end adapts its echo, and the burst may land
+     anywhere against that code. A first end that stays quiet for 768 words has failed and
      starts over, which keeps it quiet for about 1000 words (pause, calibration, clock and quiet
      checks, trim);
    - the second end then runs its quiet check, trim, alignment, tx sweep and echo adaptation, and
@@ -1696,4 +1756,5 @@ Time from our edge to our sample (reading withdrawn)
    after the far end's launch for both ends at once, which no phase of the two ends' clock sources
    gives, and the slice has no such term. The reading, and with it the call for a TX path that tracks
    the rx clock path, is withdrawn. The phase of one end's clock source against the other's is not
-   fixed, and the training fails the margin row at tt, ss and ff for some such phase.
+   fixed; every lane now links at every phase tried, and the margin row is missed at tt and ff for
+   some phase.

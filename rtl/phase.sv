@@ -38,6 +38,13 @@ module phase
   // place of all. The widest run is then taken, cut or not, as it is where no run is bounded (every
   // code passes, or the range holds only one crossing). Its centre still passes, so a lane with an
   // open eye is not failed for it.
+  //
+  // Where the receive sweep's widest run is cut and another run meets the other end of the range, the
+  // two are one eye, cut where the range ends and again a UI later (the other slicer's bit, which the
+  // alignment finds). Their union is centred as if the range held one UI. At ss the rx line's range
+  // exceeds a UI by up to two codes (512 ps), which the union counts twice, so two codes are taken off
+  // it. At tt and ff the range is shorter than a UI (400 and 302 ps), and the union's centre then lies
+  // short of the eye's, inside the wider part; the centre of the wider part alone lies farther short.
 
   // WINDOW
   // far_good and echo_vote come registered from their words, so the valid flag is delayed to match.
@@ -92,6 +99,14 @@ module phase
   // is a bit off the echo (the sequencer then takes the lag one bit earlier).
   logic                  best_sign, last_sign;
 
+  // The run that begins at code 0, and the receive code at the centre of the eye that both ends cut.
+  logic [PHASE_BITS:0]   first_length;
+  logic                  both_cut;
+  logic [PHASE_BITS+1:0] union_extended, union_new;
+  // the two codes that the range's excess over a UI may count twice, and the one of the centre's count
+  localparam logic [PHASE_BITS+1:0] UNION_EXCESS = 3;
+  logic [PHASE_BITS-1:0] union_centre;
+
   always_comb begin
     sign        = vote_sum + 10'(echo_vote) >= CLASS_VOTES;
     pass        = transmit || (all_good && far_good);
@@ -110,6 +125,19 @@ module phase
     follow_next = take_run ? '0 : (run_best && !extend) || take_bounded ? {{PHASE_BITS{1'b0}}, 1'b1}
                 : following && extend ? follow_length + 1'b1 : follow_length;
     centre      = PHASE_BITS'(last_start + ((last_length + (transmit ? follow_next : '0) - 1'b1) >> 1));
+
+    // At the last code the run still open meets the top end: the run before it extended by this code,
+    // or this code alone. The union's centre, counted from that run's start, wraps past code 63 into
+    // the first run where the first run is the wider. Both sums come from registers, and the code's own
+    // verdict only picks one, so that the far checker's path into rx_code stays short. The chosen run
+    // is the open run where it took the lead (take_run), and otherwise the first run where it began at
+    // code 0; a run that ends at this code is bounded by it.
+    union_extended = (PHASE_BITS+2)'(run_length) + 1'b1 + (PHASE_BITS+2)'(first_length);
+    union_new      = (PHASE_BITS+2)'(first_length) + 1'b1;
+    union_centre   = extend ? PHASE_BITS'(run_start + (union_extended > UNION_EXCESS ? (union_extended - UNION_EXCESS) >> 1 : '0))
+                            : PHASE_BITS'(probe + (union_new > UNION_EXCESS ? (union_new - UNION_EXCESS) >> 1 : '0));
+    both_cut       = !transmit && first_length != '0 && pass && !(extend && run_start == '0)
+                     && (take_run || (!take_bounded && best_start == '0));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -120,6 +148,7 @@ module phase
       {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
       {following, follow_length} <= '0;
       {best_sign, low_class} <= '0;
+      first_length <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
       done     <= 1'b0;
@@ -135,7 +164,9 @@ module phase
         run_length  <= '0;
         best_length <= '0;
         {following, follow_length} <= '0;
+        first_length <= '0;
       end else if (measured) begin
+        if (next_start == '0 && next_length != '0) first_length <= next_length;
         follow_length <= follow_next;
         following     <= take_run ? 1'b0 : (run_best && !extend) || take_bounded ? 1'b1 : following && extend;
         run_start  <= next_start;
@@ -164,7 +195,7 @@ module phase
             done      <= 1'b1;
             low_class <= transmit && !last_sign;
             if (transmit) tx_code <= centre;
-            else          rx_code <= centre;
+            else          rx_code <= both_cut ? union_centre : centre;
           end
         end else begin
           probe <= probe + 1'b1;

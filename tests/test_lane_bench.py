@@ -257,11 +257,11 @@ OP_LOG = "Error: Transient op failed, timestep too small\n"
 
 
 def test_lane_deck_tries_the_next_solver_when_klu_misses_the_operating_point(tmp_path, monkeypatch, capsys):
-    run, tried = fake_runs([OP_LOG, OP_LOG, None])
+    run, tried = fake_runs([OP_LOG, OP_LOG, OP_LOG, None])
     monkeypatch.setattr(lane, "run_ngspice", run)
     found = lane.run_lane_deck(corner(tmp_path), "lane", lambda solver: [lane.LANE_SOLVERS[solver]])
     assert tried == list(lane.LANE_SOLVERS) and found.log == "ok"
-    assert "lane_solver = 2" in capsys.readouterr().out
+    assert "lane_solver = 3" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("log", ["Error: no such vector v(pad)\n", OP_LOG])
@@ -283,6 +283,10 @@ def test_lane_deck_options_follow_the_solver():
         text = "\n".join(lane.lane_deck(corner_, plan, codes, words, [0, 1] * 40, False, 80, solver)[0])
         assert f".options {options}" in text
         assert (".options klu\n" in text) == ("klu" in options)
+        # only the last try sets ngspice's transient from zero, before the run
+        assert ("\noptran " in text) == (solver == len(lane.LANE_SOLVERS) - 1)
+        if solver == len(lane.LANE_SOLVERS) - 1:
+            assert text.index("\noptran 1 1 1 1n 2u 0\n") < text.index("\nrun\n")
 
 
 # CODE WIDTHS

@@ -32,7 +32,9 @@ FLAG_CASE = "faults"
 # still run and fail, so the bench stops when one is fixed or gone, and the list cannot go stale.
 KNOWN_MISSES = (
     # Only one crossing of the far data lies inside the rx range, so no run is bounded and the
-    # sweep takes the widest run, which the range cuts. Three of 16 lane ends sample 2.1 codes early.
+    # sweep takes the two runs that meet the range's ends as one eye, as if the range held one UI.
+    # This bench's rx line spans 1.67 UI, so the two runs are parts of two eyes, and every lane end
+    # samples 11.9 codes late.
     "phase_cut",
 )
 
