@@ -92,7 +92,9 @@ drops out later is retrained alone while the others stay in it. For the lane in 
    with a flip at the final code.
 #. Burst and listen: the first end sends bursts of its PRBS, the second centres its rx phase on a
    burst and answers, and the first centres on the answer. The rx phase is centred on the passing
-   run of the far checker's error counts with our driver idle.
+   run of the far checker's error counts with our driver idle. Where the passing runs meet both ends
+   of the range they are one eye, and their union is centred as if the range held one UI, less two
+   codes for the range's excess over a UI at ss.
 #. Alignment: the lag at which the received sign follows our toggled full-scale tap.
 #. Transmit sweep of the tx phase, with the far end idle and the balance at code 96, for our edges clear
    of the sampling instant: a code is classed by whether three bits in four agree with our current bit,
@@ -103,7 +105,8 @@ drops out later is retrained alone while the others stay in it. For the lane in 
    the previous bit, converged when both stay within one code over 32 updates off the rails.
 #. Final burst: 512 words quiet, then 1280 words of PRBS at the trained codes. The other end takes a
    loss of the far PRBS shorter than 384 words for the far tx sweep, and a far end quiet for 768
-   words for one that failed. It centres its rx phase again on the final burst.
+   words for one that failed. It listens on two rx codes 0.3 to 0.65 UI apart from the start of its
+   wait, and centres its rx phase again on the final burst.
 #. The second end adapts likewise after its final centring and sends its own final burst. The first
    end centres on it, adapts its echo again at its new sampling instant and pauses for 128 words, and
    the second end leaves the lane 64 words after that. Then link: both ends send and each counts the
@@ -117,8 +120,8 @@ Each end forwards the clock from its own clock source (the source of its ck0_in 
 slice has no clock output and tx_clock delays only the lane's own data, so a far lane's tx phase code
 moves the far data against our sampling clock. The final bursts let each end centre on the far data
 at the far end's final code. The phase of one end's clock source against the other's is not fixed.
-With each end's own clock source the training fails the margin row at tt, ss and ff for some such
-phase, and at some such phases lanes do not link. The model bench trains in this arrangement at four
+With each end's own clock source every lane links at every phase tried, and the margin falls short
+of 20 mV at tt and ff for some such phase. The model bench trains in this arrangement at four
 phases of the two clock sources a quarter UI apart, each at the bench's launch and with the forwarded
 clock 30 ps early and late, and its rows take the worst (Results).
 
@@ -139,7 +142,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit a4d7651 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit 90ff227 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -159,32 +162,32 @@ the clock 30 ps early and late; its rows take the worst.
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
-Errors of bits compared, transistor lane                0 of 138       0 of 135       0 of 146       0 of 127 or more   extracted, CI
-Far eye at the slicer input, both ends sending          158.7 mV       141.8 mV       137.8 mV       60 mV min          extracted, CI
-Residual echo, far end silent                           12.0 mV        9.5 mV         13.0 mV        40 mV max          extracted, CI
-Energy, one end                                         6.08 pJ/bit    5.35 pJ/bit    6.90 pJ/bit    18 pJ/bit at tt    extracted, CI
-Model eye against the transistor eye                    2.7 %          4.8 %          0.7 %          20 % max           model, extracted, CI
-Model's silent replay against the lane's silent echo    27.9 %         51.5 %         18.3 %         20 %               model, extracted, CI
-Canceller converged, worst lane of end A                9904 UI        15500 UI       10350 UI       20,000 UI max      model, CI
-Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          24.1 mV        39.6 mV        24.7 mV        20 mV min          model estimate, CI
+Errors of bits compared, transistor lane                0 of 132       0 of 135       0 of 146       0 of 127 or more   extracted, CI
+Far eye at the slicer input, both ends sending          153.0 mV       142.4 mV       137.8 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           11.3 mV        9.6 mV         13.0 mV        40 mV max          extracted, CI
+Energy, one end                                         6.01 pJ/bit    5.35 pJ/bit    6.90 pJ/bit    18 pJ/bit at tt    extracted, CI
+Model eye against the transistor eye                    4.0 %          4.7 %          0.7 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    26.2 %         36.8 %         18.3 %         20 %               model, extracted, CI
+Canceller converged, worst lane of end A                9904 UI        12590 UI       10350 UI       20,000 UI max      model, CI
+Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          39.9 mV        41.3 mV        24.7 mV        20 mV min          model estimate, CI
                                                                                                                         far data fixed against the
                                                                                                                         forwarded clock (not the
                                                                                                                         slice's arrangement)
 Lanes not linked, trained with the clock 30 ps off      0              0              0              0                  model, CI
                                                                                                                         far data fixed, as above
-Clock from each end's source: lanes not linked          0              1              0              0                  model, CI
+Clock from each end's source: lanes not linked          0              0              0              0                  model, CI
                                                                                                                         worst of four phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           -41.2 mV       -40.5 mV       -51.0 mV       20 mV min          model estimate, CI
+Clock from each end's source: margin at 1e-12           17.8 mV        31.5 mV        5.6 mV         20 mV min          model estimate, CI
                                                                                                                         as above
-Sampling instant against the far eye's centre           +87.5 ps       +6.25 ps       -81.25 ps      25 ps              extracted, CI
-The model's sampling instant against the far centre     +91.6 ps       +9.1 ps        -45.1 ps       25 ps              model, CI
-Our pad edge to the next sampling instant               238 ps         214 ps         165 ps         200 ps min         extracted, CI
-tap_data edge to the next sampling instant              267 ps         223 ps         203 ps         200 ps min         extracted, CI
+Sampling instant against the far eye's centre           +31.25 ps      +6.25 ps       -81.25 ps      25 ps              extracted, CI
+The model's sampling instant against the far centre     +31.5 ps       +17.1 ps       -45.1 ps       25 ps              model, CI
+Our pad edge to the next sampling instant               272 ps         219 ps         165 ps         200 ps min         extracted, CI
+tap_data edge to the next sampling instant              294 ps         227 ps         203 ps         200 ps min         extracted, CI
 Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
-Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, 0  6, 6, 16, 0                       model, CI
-Trained codes: trims, rx phase, tx phase                30/31, 18, 40  29/33, 37, 41  30/31, 31, 17                     model, CI
+Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, -1 6, 6, 16, 0                       model, CI
+Trained codes: trims, rx phase, tx phase                30/31, 9, 34   29/33, 38, 41  30/31, 31, 17                     model, CI
 Slicer offset after trim, worst mismatch sample         2.19 mV (30)   2.81 mV (10)                  12 mV max          extracted, ``slicer``
 Slicer decision and latch, +-5 mV                       354.5 ps       518.7 ps       247.9 ps       300 ps             extracted, ``slicer_decision``
 Slicer trim range, smaller side                         43.5 mV        34.5 mV        58.5 mV        30 mV min          extracted, CI
@@ -197,24 +200,23 @@ UI width error at the TX mux output, code 32            5.3 ps         5.1 ps   
 tap_data edge against our pad edge                      -18.7 ps       +28.0 ps       -37.8 ps       40 ps              extracted, ``tap_timing``
 Tap settled after the tap_data edge                     109 ps         135 ps         96 ps          150 ps             extracted, ``rx_front_tap``
 Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.273    0.229-0.261    0.225 to 0.275     schematic, ``hybrid_cap``
-2.5 Gb/s: errors of bits compared, far eye              0 of 129,                                    0 errors (stretch) extracted, CI lane25
-                                                        122 mV
-2.5 Gb/s: model margin at 1e-12                         -126.8 mV                                                       model estimate, CI lane25
+2.5 Gb/s: errors of bits compared, far eye              0 of 131,                                    0 errors (stretch) extracted, CI lane25
+                                                        138 mV
+2.5 Gb/s: model margin at 1e-12                         -129.8 mV                                                       model estimate, CI lane25
 ======================================================= ============== ============== ============== ================== =======================
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
-the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, through both
-rows of the clock from each end's source: the margin at tt, ss and ff for some phase of the two ends'
-clock sources and one lane at ss; the sampling instant on the lane and on the model at tt and ff, our
-edge at ff, the silent replay at tt and ss, hybrid DC at tt and ff, the slicer decision at tt and ss,
+the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, through the
+clock-source margin at tt and ff for some phase of the two ends' clock sources; the sampling instant
+on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt and ss, hybrid DC at tt and ff, the slicer decision at tt and ss,
 the rx phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with
 their analysis, and
 ``doc/open_limits.rst`` records the attempts. At slow and cold (ss, 1.14 V, -40 C), beyond the
 specification's corners, rx_clock's duty error is 12.3 ps and its largest phase step 17.1 ps, and tx_clock's largest step
 23.2 ps.
 
-The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 23, 0, 30/31, 47, 34) and is
-error-free on transistors over 129 bits, while the model's margin with its noise and jitter is
+The 2.5 Gb/s lane trained on its own model run at tt (codes 12, 11, 22, 0, 30/31, 58, 40) and is
+error-free on transistors over 131 bits, while the model's margin with its noise and jitter is
 negative at that rate: 15 ps rms of jitter and +-30 ps of skew take a larger share of a 400 ps UI.
 
 Energy
@@ -232,11 +234,11 @@ tx_serialiser                                         0.09     0.04
 tx_mux4 (data and tap), sign gates, tap predrive      0.44     0.22
 tx_driver, tx_replica and the rest of the TX side     6.04     3.02
 rx_clock, forwarded-clock receiver and delay line     2.53     1.26
-rx_front, bias and rx_deserialiser (lane less above)  1.05     0.52
-Lane, measured                                        12.22    6.11
+rx_front, bias and rx_deserialiser (lane less above)  0.84     0.42
+Lane, measured                                        12.02    6.01
 ===================================================== ======== ==========
 
-One end takes 0.76 pJ/bit more than before the 6-bit lines and the tap predrive (5.35 pJ/bit), 0.41
+One end takes 0.66 pJ/bit more than before the 6-bit lines and the tap predrive (5.35 pJ/bit), 0.41
 of it in rx_clock and 0.21 in tx_clock. The driver's share follows from its 50 ohm into the line's 50 ohm from both ends. The split of the
 TX side comes from the ``tx_path`` deck, whose loads are that deck's own.
 
@@ -244,9 +246,9 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 126.0 CPU minutes (user 7505 s and system 54 s; ``time make check`` 125.8),
-23.5 minutes on 8 cores, against the plan's 200. Earlier runs with about the same benches took 111.3
-CPU minutes (commit dcedd8b), 114.8 (commit a15e547) and 151.4 (commit d4210d3, 27.4 minutes), the
+``bash .ci/run`` took 117.9 CPU minutes (user 7027 s and system 47 s; ``time make check`` 117.8),
+20.5 minutes on 8 cores, against the plan's 200. Earlier runs with about the same benches took 126.0
+CPU minutes (commit a4d7651), 111.3 (commit dcedd8b) and 151.4 (commit d4210d3, 27.4 minutes), the
 last with every bench's own print about 1.4 times larger; that spread was not traced. The figures
 are the benches' own prints of their processes' CPU time. The model and lane benches each run their
 own block and model stages; the lane and lane25 benches leave out the clock-source trainings, which
@@ -255,20 +257,22 @@ only the model bench's rows read.
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  3.1 + 0.1 + 11.2,
-(active, silent, hybrid DC)                                                       2.9 + 0.1 + 9.2,
-                                                                                  3.2 + 0.1 + 11.3
-model: block runs and the model's 15 trainings        tt, ss, ff                  3.7 + 0.6,
-                                                                                  3.5 + 0.6,
-                                                                                  3.9 + 0.6
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.9 + 0.5 + 6.6
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  15.0
-flow: stock OpenROAD flow to global routing           once, one thread            7.5
-logic bench: builds and 16 cases                      once                        2.5 + 1.3
+lane: block runs, model, then the transistor lane     tt, ss, ff                  2.9 + 0.1 + 12.0,
+(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.7,
+                                                                                  3.0 + 0.1 + 10.2
+model: block runs and the model's 15 trainings        tt, ss, ff                  3.3 + 0.5,
+                                                                                  3.0 + 0.6,
+                                                                                  3.5 + 0.5
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.7 + 0.1 + 5.9
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.2
+flow: stock OpenROAD flow to global routing           once, one thread            6.3
+logic bench: builds and 16 cases                      once                        2.2 + 1.0
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign and the tests make up the rest. The
-transistor lane costs 4.4 to 5.1 CPU s a simulated ns.
+transistor lane costs 4.1 to 5.1 CPU s a simulated ns. At tt the lane and the silent lane each spent
+about 2.5 CPU minutes on three solver sets that missed their operating point before the fourth found
+it (Lane bench, "Operating point at other codes" in the design notes).
 
 Plots
 -----

@@ -504,8 +504,9 @@ against the plan's budgets and the specification's channel.
        the model bench's twelve clock-source trainings, the run of commit a15e547 took 114.8 CPU
        minutes (21.0 minutes on 8 cores), and that of commit d4210d3, whose benches are the same,
        151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced.
-       The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes), and that of
-       commit a4d7651 126.0 (23.5 minutes)
+       The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes), that of
+       commit a4d7651 126.0 (23.5 minutes), and that of commit 90ff227, whose lane at tt tries four
+       solver sets, 117.9 (20.5 minutes)
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
@@ -595,7 +596,7 @@ the project and passes.
      - An rx range of one clock period (U1).
      - Model bench trained at -30 and +30 ps (margin, model_training_skew).
      - met on the model: the replica's edges aligned and the lag taken one bit earlier after a sweep
-       without our edge; margin 24.1, 39.6 and 24.7 mV, every lane linked
+       without our edge; margin 39.9, 41.3 and 24.7 mV, every lane linked
    * - W2
      - Clock from each end's own source: a far tx code moves the far data, and no lane linked at tt or ff.
      - breaks training
@@ -607,5 +608,5 @@ the project and passes.
      - breaks training
      - Training that holds at every phase of the two clock sources.
      - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open: the replica's rise and the late alignment are mended (0, 1 and 0 lanes lost); the margin
-       still needs U1's rx range
+     - open: every lane links at every phase (two cut runs taken as one eye, the waiting end
+       listening); the margin, 17.8 and 5.6 mV at tt and ff, needs U1's rx range

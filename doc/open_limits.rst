@@ -1083,6 +1083,20 @@ training did.
    did not link at tt, ss and ff, and the margin was -41.2, -40.5 and -51.0 mV. At tt the worst lanes
    are those of attempt 7 that centre a cut run (rx code 8). At ss and phase 375 ps end A's echo
    adaptation on lane 7 ends at a rail with both ends at tx code 48, not traced further. In the tree.
+9. As 8, with the receive sweep taking two runs that meet both ends of the range as one eye (their
+   union centred as if the range held one UI, less two codes) and a waiting end listening on the two
+   listening codes from the start of its wait (design notes, "Two cut runs of one eye" and "Lost lock
+   taken for the far end's final gap"; clean-clone CI run of commit 90ff227): every lane linked in every training at tt, ss and ff,
+   and the margin was 17.8, 31.5 and 5.6 mV. The ss lane of attempt 8 was the waiting end taking the
+   far end's echo adaptation on its crossing for the far end's gap. The margins left under 20 mV are
+   the union's centre lying short of the eye's where the range is shorter than a UI: at ff and phase
+   125 ps end B's lanes sample at rx code 44 and 45, with 5.6 to 13.8 mV at the early skew and 57.7 to
+   58.9 mV at the late one, and at tt and phase 375 ps every code but code 0 passes at end A, which
+   takes that run's centre (code 32) and keeps 17.8 mV at the late skew. Quick runs of the same trainings on the
+   parameter files of ``signoff sim signoff/lane.toml model --corner C``: the union alone, 0, 0 and 0
+   lanes and 18.8, -20.3 and 12.8 mV; the listening alone, 0, 0 and 0 lanes and -7.5, 19.9 and -58.6
+   mV; both without the two codes, 18.8, 32.2 and 12.8 mV, with the model's instant at ss 25.03 ps
+   from the far pulse's centre (model_sampling_centre). In the tree.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
@@ -1095,7 +1109,9 @@ falling edges. With the replica's edges aligned the same probe (end A's lane 0 a
 parameter files of ``signoff sim signoff/lane.toml model --corner C`` on commit dcedd8b) holds 20 mV at every tx code at ss and ff (39.9 and 31.6 mV at
 worst) and at 63 of 64 at tt (19.4 mV at 377 ps from our edge to our sample). The time from our edge
 to our sample no longer limits the row. With the alignment mended as well (attempt 8) what is left is
-the rx range, whose cut runs set the worst margins, and one lane at ss and phase 375 ps.
+the rx range, whose cut runs set the worst margins, and one lane at ss and phase 375 ps. With the
+cut runs centred as one eye and the waiting end listening (attempt 9), every lane links, ss meets the
+row, and what is left at tt and ff is the range's shortfall against a UI.
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
@@ -1121,8 +1137,14 @@ logic takes the centre of the widest run, which lies off the eye's centre by up 
    44.4 and 30.6 mV. No launch centres tt and ff together, because the middles of their ranges lie about
    220 ps apart modulo a UI while the ff range is shorter than the eye.
 
-The rows need a longer rx line (or a delay-locked line whose range is one clock period) before any
-change of the search can help.
+4. The two cut runs centred as one eye, as if the range held one UI, less two codes (design notes,
+   "Two cut runs of one eye"; clean-clone CI run of commit 90ff227): on the lane +31.25, +6.25 and -81.25 ps at tt, ss and ff, and on the
+   model +31.5, +17.1 and -45.1 ps. At tt the union's centre lies short of the eye's by half of what
+   the range falls short of a UI (about 7 codes); at ff every code passes at the bench's launch, and
+   the range's centre is taken.
+
+The rows need a longer rx line (or a delay-locked line whose range is one clock period) before the
+search can centre every eye.
 
 Our edge to the next sampling instant (edge_clearance)
 ------------------------------------------------------
@@ -1238,6 +1260,14 @@ the case passes or is not run, so the list is cut when the case is fixed. With t
 port and the FIFO's rising-edge entries, ``make logic`` gives ``failures = 0``, ``listed_miss_failures
 = 3`` (the same three lane ends, 2.1 codes early), ``x_outputs = 0`` and training in 867 us
 (``python3 bench/logic/run.py --jobs 2``, model, 6.8 CPU minutes).
+
+4. The two cut runs centred as one eye, as if the range held one UI, less two codes (design notes,
+   "Two cut runs of one eye"), which the slice's rx line (302 to 512 ps) holds and this bench's widened
+   tables (1.67 UI) do not: the runs at the two ends belong to two eyes, and all 16 lane ends sample
+   at rx code 62, 11.9 codes after the eye's centre, so ``listed_miss_failures = 16`` (``make
+   logic``, clean-clone CI run of commit 90ff227). Before this change the same bench gave 10 (6 lane ends 2.1 codes early, and 4 of
+   end A's with our edge 197 ps from the sample). The bench's tables are not the slice's line, and
+   the case stays a listed miss.
 
 Logic size and setup (logic_size, flow_setup)
 ---------------------------------------------
