@@ -408,20 +408,21 @@ def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_ce
 # failed at the TX pad's ESD diode, at tt for the silent lane and for the 2.5 Gb/s lane), and which small
 # change lets it through differs from deck to deck. A lane deck therefore tries these in turn; a teraohm
 # from each node and a gmin of 1e-10 each moved sum_p - sum_n by under 1 uV over the first 12 ns at tt.
-# Gmin and source stepping fail on every lane deck, and the point comes from ngspice's transient from
-# zero (optran), whose step and length ngspice takes from the deck's own .tran unless they are set. At
-# tt with rx code 9 and tx code 34 that transient failed under all three sets for the lane and the
-# silent lane. The last try therefore sets it: 2 us in steps of 1 ns, from which both decks start with
-# vtt at its DC level (602.3 mV at tt, as the first set leaves it on the deck of rx code 18); 2 ns in
-# steps of 10 ps left vtt at 440 mV and still moving 30 ns later.
+# Where gmin and source stepping fail (both decks at tt and the silent lane at ff in the clean-clone CI
+# run of commit a4d7651), the point comes from ngspice's transient from zero (optran), whose settings
+# ngspice derives from the deck's own .tran unless they are set. At tt with rx code 9 and tx code 34
+# that transient failed under all three sets for the lane and the silent lane. The last try therefore
+# sets it: 2 us in steps of 1 ns, from which both decks start with vtt at its DC level (602.3 mV at tt,
+# as the first set leaves it on the deck of rx code 18); 2 ns in steps of 10 ps left vtt at 440 mV and
+# still moving 30 ns later.
 LANE_SOLVERS = ("klu reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12 gmin=1e-10",
                 "reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12")
 LANE_OPTRAN = {3: "optran 1 1 1 1n 2u 0"}
+OP_FAILED = "Transient op failed"
 
 
 def solver_name(solver):
     return f".options {LANE_SOLVERS[solver]}" + (f" and {LANE_OPTRAN[solver]}" if solver in LANE_OPTRAN else "")
-OP_FAILED = "Transient op failed"
 
 
 def lane_stop(corner, plan, word_count):

@@ -834,15 +834,16 @@ Alignment one bit late at the middle tx code
 
    The logic bench passes as before (910 us in the nominal case; the listed phase_cut with its 10
    checks). In the flow to global routing the lane select into the echo votes then missed setup by 3
-   ps at the slow Liberty; the repair's last-gasp pass, left out before for a 3 ps gain, now takes it
-   to 0.179 ns (``make flow STAGE=grt``, 6.0 CPU minutes). Registering the selected word and our bits
+   ps at the slow Liberty; the repair's last-gasp pass, left out before for a 3 ps gain, took it to
+   0.179 ns (``make flow STAGE=grt``, 6.0 CPU minutes; 0.033 ns since the sweep's union of cut runs,
+   below). Registering the selected word and our bits
    before the vote (two words of latency, with far_good and the valid flags delayed to match) gave
    0.178 ns without it, but moved which lane ends the listed phase_cut case fails, so it was not kept.
 
 Two cut runs of one eye
    Where the rx line's range holds one crossing of the far data and not the eye's centre, both passing
-   runs meet an end of the range, and the sweep centred the wider of them. Its centre lies half the
-   other run's width short of the eye's, and lanes whose runs were of about equal width took either
+   runs meet an end of the range, and the sweep centred the wider of them. Its centre lies at least
+   half the other run's width short of the eye's, and lanes whose runs were of about equal width took either
    one. At tt, with the clock sources 0 ps apart and the clock 30 ps early, end A's lanes 2 and 3 took
    rx code 8 (runs of 18 codes at the bottom and 11 at the top) where the other lanes took 52 (23 at
    the top, 12 at the bottom), and kept -41.2 mV (the sweep's pass maps printed from a hand copy of the
@@ -856,13 +857,16 @@ Two cut runs of one eye
    At tt and ff the union's centre still lies short of the eye's, by half of what the range falls
    short of a UI (about 7 codes at tt and 20 at ff). Both sums come from registers and the last code's
    verdict only picks one, since the first form, with the union summed after that verdict, missed
-   setup by 0.150 ns in the flow to global routing.
+   setup by 0.150 ns in the flow to global routing. With the registered sums the flow gives 19,573
+   cells and 0.033 ns of setup slack, on the same path as before, the lane select into the echo votes
+   (0.179 ns before the change; ``make flow STAGE=grt``).
 
-   Tried first on the same parameter files (quick runs of the model bench's trainings): the cut end
-   itself, and three quarters and seven eighths of the way from the wider run's centre to its cut end.
-   Each lost lanes or fell below -50 mV at tt or ss in some training. The union alone linked every
-   lane in every training at every corner, with worst margins of 18.8, -20.3 and 12.8 mV at tt, ss and
-   ff.
+   Tried first on the same parameter files (quick runs of the model bench's trainings, without the
+   listening of the next note): the cut end itself; half and three quarters of the way from the wider
+   run's centre to its cut end; the wider run's centre moved by a quarter of the other run's width;
+   and the union only where both runs are under 32 codes. Each lost lanes or fell below -50 mV at tt
+   or ss in some training. The union alone linked every lane in every training at every corner, with
+   worst margins of 18.8, -20.3 and 12.8 mV at tt, ss and ff.
 
 Lost lock taken for the far end's final gap
    While an end waited for the far end's final burst it kept its trained rx code, and took 384 words
@@ -874,7 +878,7 @@ Lost lock taken for the far end's final gap
    runs at the ends put end B's lanes 4 and 5 at rx code 58, -20.3 mV (sweep maps printed from a hand
    copy of the logic). The waiting end now listens on the two listening codes from the start of its
    wait, as it did after the gap. They lie 0.3 to 0.65 UI apart, so while the far end sends the lock
-   drops for a turn of 32 words at most, and only the gap lasts 384 words.
+   drops for about one turn of 32 words at most, and only the gap lasts 384 words.
 
    With both changes every lane linked in every clock-source training at tt, ss and ff (model bench,
    ``signoff sim signoff/lane.toml model --corner C``; the figures are in the datasheet). The logic
@@ -1170,8 +1174,10 @@ Run time of the transistor lane
    run with 6, and every stage runs in sign-off at each corner.
 
 Operating point at other codes
-   Gmin and source stepping fail on every lane deck, and ngspice then finds the point by a transient
-   from zero (optran) whose step and length it takes from the deck's own .tran. With the union of cut
+   Where gmin and source stepping fail (both lane decks at tt and the silent lane at ff in the
+   clean-clone CI run of commit a4d7651), ngspice finds the point by a transient from zero (optran)
+   whose settings it derives from the deck's own .tran (the same deck with its .tran cut to 0.3 ns
+   found its point). With the union of cut
    runs the trained codes at tt became rx 9 and tx 34 (18 and 40 before), and that transient then
    failed under all three of the bench's solver sets, for the lane and for the silent lane ("Transient
    op failed, timestep too small" at the TX pad's ESD diode). A gmin of 1e-9 got the lane through and

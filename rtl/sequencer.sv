@@ -354,8 +354,8 @@ module sequencer
   // for the far end's final burst, the listening codes take over from its trained code: the far end
   // adapts its echo at its new tx code, which may hold its data's crossing at our trained code for
   // longer than LOSS_WORDS, and we would take that for its final gap. On the two listening codes the
-  // lock drops for a turn of 32 words at most while the far end sends, and the final burst may land
-  // anywhere against our trained code.
+  // lock drops for about one turn of 32 words at most while the far end sends, and the final burst may
+  // land anywhere against our trained code.
   assign acquire = ((state == STATE_QUIET || state == STATE_TRIM) && !recentre) || state == STATE_LISTEN
                 || state == STATE_WAIT_BURST || state == STATE_WAIT_FIRST || (state == STATE_HANDOVER && !role);
 
