@@ -415,8 +415,8 @@ def plan_timing(corner, clock_delay=TT_CLOCK_DELAY, tx_delay=TT_TX_DELAY, far_ce
 # sets it: 2 us in steps of 1 ns, from which both decks start with vtt at its DC level (602.3 mV at tt,
 # as the first set leaves it on the deck of rx code 18); 2 ns in steps of 10 ps left vtt at 440 mV and
 # still moving 30 ns later.
-LANE_SOLVERS = ("klu reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12 gmin=1e-10",
-                "reltol=2e-3 trtol=20 rshunt=1e12", "klu reltol=2e-3 trtol=20 rshunt=1e12")
+LANE_KLU = "klu reltol=2e-3 trtol=20 rshunt=1e12"
+LANE_SOLVERS = (LANE_KLU, LANE_KLU + " gmin=1e-10", "reltol=2e-3 trtol=20 rshunt=1e12", LANE_KLU)
 LANE_OPTRAN = {3: "optran 1 1 1 1n 2u 0"}
 OP_FAILED = "Transient op failed"
 

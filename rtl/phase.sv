@@ -130,8 +130,8 @@ module phase
     // or this code alone. The union's centre, counted from that run's start, wraps past code 63 into
     // the first run where the first run is the wider. Both sums come from registers, and the code's own
     // verdict only picks one, so that the far checker's path into rx_code stays short. The chosen run
-    // is the open run where it took the lead (take_run), and otherwise the first run where it began at
-    // code 0; a run that ends at this code is bounded by it.
+    // is the open run where it became the widest (take_run), and otherwise the first run where it began
+    // at code 0; a run that ends at this code is bounded by it.
     union_extended = (PHASE_BITS+2)'(run_length) + 1'b1 + (PHASE_BITS+2)'(first_length);
     union_new      = (PHASE_BITS+2)'(first_length) + 1'b1;
     union_centre   = extend ? PHASE_BITS'(run_start + (union_extended > UNION_EXCESS ? (union_extended - UNION_EXCESS) >> 1 : '0))
