@@ -172,6 +172,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   integer cached_xtalk_rx [0:SLOTS-1];
   real cached_xtalk_skew [0:SLOTS-1];
   integer cached_neighbour_tx [0:2*SLOTS-1];
+  real cached_fext_move [0:2*SLOTS-1];     // the far neighbours' moves with their tx codes
   // tap transient of the edge o bits back, falling then rising tap_data, at the lane's present codes
   real tap_edge_mv [0:SLOTS*TAP_EDGES*2-1];
   real tap_edge_slope [0:SLOTS*TAP_EDGES*2-1];
@@ -416,18 +417,23 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   // An end that forwards the clock from its own clock source delays its lanes' data by their tx codes and
   // not the clock, so the far data moves against our sampling instant from where it sits at the middle code.
   // The bit that we sample is the one whose pulse's centre lies within half a UI of the sampling instant, so
-  // the move is taken modulo one UI about it: a far move of a UI is one bit more of latency.
-  function real far_offset_ps(input integer e, input integer l);
+  // the move is taken modulo one UI about it: a far move of a UI is one bit more of latency. far_lane is the
+  // far end's lane whose data moves: our own lane's partner, or a neighbour of it for the far crosstalk.
+  function real far_move_ps(input integer e, input integer l, input integer far_lane);
     integer code;
     real offset, away;
-    if (!far_clock_source) return 0.0;
-    code = code_tx(1 - e, l);
+    if (!far_clock_source || far_lane < 0 || far_lane >= LANES) return 0.0;
+    code = code_tx(1 - e, far_lane);
     if (^code === 1'bx) return 0.0;
     offset = edge_ps[PHASE_CODES / 2] - edge_ps[code];
     code = code_rx(e, l);
     if (^code === 1'bx) return offset;
     away = sample_ps[code] + offset - far_centre_ps;
     return offset - ui_ps * $floor(away / ui_ps + 0.5);
+  endfunction
+
+  function real far_offset_ps(input integer e, input integer l);
+    return far_move_ps(e, l, l);
   endfunction
 
   // Midway between the far pulse's half-height points either side of its peak.
@@ -492,7 +498,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   endfunction
 
   function real xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
-    if (a >= 2) return sample_ps[code_rx(e, l)] + skew + m * ui_ps;
+    if (a >= 2) return sample_ps[code_rx(e, l)] + skew + far_move_ps(e, l, a == 2 ? l - 1 : l + 1) + m * ui_ps;
     return echo_phase(e, code_rx(e, l), code_tx(e, a == 0 ? l - 1 : l + 1), skew) + m * ui_ps;
   endfunction
 
@@ -501,11 +507,12 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
   endfunction
 
   // The margin takes every neighbour at the bench's launch, xtalk_launch_ps after the far bit, where the
-  // parameters give it, so that it sees the crosstalk that the lane bench sees; with each end's own clock
-  // source our own neighbours move with our own edges.
+  // parameters give it, so that it sees the crosstalk that the lane bench sees. With each end's own clock
+  // source the neighbours are lanes of the slice: ours edge at their tx codes like our own echo, and the far
+  // ones launch with the far end's clock at theirs, as the training saw them.
   function real margin_xtalk_time(input integer e, input integer l, input integer a, input integer m, input real skew);
-    if (params_format < 2) return xtalk_time(e, l, a, m, skew);
-    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps - (a < 2 ? own_shift_ps(e) : 0.0) + m * ui_ps;
+    if (params_format < 2 || far_clock_source) return xtalk_time(e, l, a, m, skew);
+    return sample_ps[code_rx(e, l)] + skew - xtalk_launch_ps + m * ui_ps;
   endfunction
 
   function bit significant(input real cursor, input real slope);
@@ -581,7 +588,7 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
 
   function void refresh_cursors(input integer e, input integer l, input real skew);
     integer n, rx, tx, balance, m, below, above, at, slot, u, tap;
-    real far_time, echo_time, early, late, time_ps, far_offset;
+    real far_time, echo_time, early, late, time_ps, far_offset, fext_below, fext_above;
     n = e * LANES + l;
     far_offset = far_offset_ps(e, l);
     rx = code_rx(e, l);
@@ -668,8 +675,11 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
 
     // crosstalk: the sampling instant and the neighbours' edges. A cursor under the floor is left to the
     // statistical eye, so it is zero here and a chunk without one above the floor is skipped.
+    fext_below = far_move_ps(e, l, l - 1);
+    fext_above = far_move_ps(e, l, l + 1);
     if (rx != cached_xtalk_rx[n] || skew != cached_xtalk_skew[n] || below != cached_neighbour_tx[2 * n]
-        || above != cached_neighbour_tx[2 * n + 1]) begin
+        || above != cached_neighbour_tx[2 * n + 1] || fext_below != cached_fext_move[2 * n]
+        || fext_above != cached_fext_move[2 * n + 1]) begin
       xtalk_used[n] = 0;
       for (int a = 0; a < AGGRESSORS; a++) begin
         slot = aggressor_slot(e, l, a);
@@ -702,6 +712,8 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       cached_xtalk_skew[n] = skew;
       cached_neighbour_tx[2 * n] = below;
       cached_neighbour_tx[2 * n + 1] = above;
+      cached_fext_move[2 * n] = fext_below;
+      cached_fext_move[2 * n + 1] = fext_above;
     end
   endfunction
 
@@ -1328,6 +1340,8 @@ module link_model #(parameter int LANES = 8, parameter int PHASE_BITS = 6, param
       cached_xtalk_skew[n] = 0.0;
       cached_neighbour_tx[2 * n] = -2;
       cached_neighbour_tx[2 * n + 1] = -2;
+      cached_fext_move[2 * n] = 0.0;
+      cached_fext_move[2 * n + 1] = 0.0;
       cached_tap_rx[n] = -1;
       cached_tap_tx[n] = -1;
       cached_tap_code[n] = -TAP_MAX - 1;

@@ -247,6 +247,49 @@ def test_clock_source_places_both_ends(tmp_path, end, source, phase, pad, residu
     assert figures["margin_centre_mv"] == pytest.approx(50.0 - residual - q_inverse(2e-12) * NOISE, abs=0.05)
 
 
+def folder(tmp_path, name):
+    path = tmp_path / name
+    path.mkdir()
+    return path
+
+
+def with_crosstalk(params, kind, share=0.2):
+    """A neighbour's pulse (kind next or fext) a share of the far pulse, on the far pulse's time axis."""
+    pulse = list(share * np.asarray(params.far_pulse_mv))
+    zero = [0.0] * len(pulse)
+    return dataclasses.replace(params, xtalk_start_ps=params.far_start_ps,
+                               next_pulse_mv=pulse if kind == "next" else zero,
+                               fext_pulse_mv=pulse if kind == "fext" else zero)
+
+
+def test_far_neighbours_move_with_the_far_clock_source(tmp_path):
+    # Lane 1 of three with two far neighbours whose pulse is a fifth of the far pulse. At rx code 32 the
+    # instant sits on both pulses' flat tops. Rx code 46 samples 210 ps late, and with the far end's own
+    # clock source far code 46 brings the far data back by 210 ps. The far neighbours send at the same code,
+    # so they move with it, and the lane sees what it sees at code 32. Left at the launch they would be
+    # sampled on their ramp (16 mV in place of 20 mV of the worst pair).
+    params = with_crosstalk(synthetic(amplitude=100.0), "fext")
+    launch = probe(folder(tmp_path, "launch"), params, lanes=3, lane=1, rx=32, tx=32, jitter_scale=0.0)
+    moved = probe(folder(tmp_path, "moved"), params, lanes=3, lane=1, rx=46, tx=46, jitter_scale=0.0,
+                  far_clock_source=1)
+    alone = probe(folder(tmp_path, "alone"), synthetic(amplitude=100.0), rx=32, tx=32, jitter_scale=0.0)
+    assert moved["margin_centre_mv"] == pytest.approx(launch["margin_centre_mv"], abs=0.05)
+    assert alone["margin_centre_mv"] - launch["margin_centre_mv"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_near_neighbours_edge_with_our_own_clock_source(tmp_path):
+    # Our neighbours' pulse, a fifth of the far pulse from their pad edge, at the synthetic tables' codes
+    # 32 (sample 500 ps, edge 250 ps). With end A's clock source 250 ps on, our neighbours' edges come 500 ps
+    # before the instant, so the cursor one bit back sits on the flat top: the lane sees the far neighbours'
+    # worst pair of the test above. Placed at the bench's launch less the phase, the instant would fall
+    # 250 ps after their edge, on the pulse's foot, and the margin would be about that of the lane alone.
+    far = probe(folder(tmp_path, "far"), with_crosstalk(synthetic(amplitude=100.0), "fext"), lanes=3, lane=1,
+                rx=32, tx=32, jitter_scale=0.0)
+    near = probe(folder(tmp_path, "near"), with_crosstalk(synthetic(amplitude=100.0), "next"), lanes=3, lane=1,
+                 rx=32, tx=32, jitter_scale=0.0, far_clock_source=1, source_phase_ps=250.0)
+    assert near["margin_centre_mv"] == pytest.approx(far["margin_centre_mv"], abs=0.05)
+
+
 def test_clock_source_phase_needs_the_clock_source(tmp_path):
     with pytest.raises(model.ModelError):
         probe(tmp_path, synthetic(amplitude=100.0), source_phase_ps=100.0)
