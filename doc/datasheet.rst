@@ -121,7 +121,7 @@ slice has no clock output and tx_clock delays only the lane's own data, so a far
 moves the far data against our sampling clock. The final bursts let each end centre on the far data
 at the far end's final code. The phase of one end's clock source against the other's is not fixed.
 With each end's own clock source every lane links at every phase tried, and the margin falls short
-of 20 mV at tt and ff for some such phase. The model bench trains in this arrangement at four
+of 20 mV at ff for some such phase. The model bench trains in this arrangement at four
 phases of the two clock sources a quarter UI apart, each at the bench's launch and with the forwarded
 clock 30 ps early and late, and its rows take the worst (Results).
 
@@ -142,7 +142,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit 90ff227 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit e5b5cb1 (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -179,7 +179,7 @@ Clock from each end's source: lanes not linked          0              0        
                                                                                                                         worst of four phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           17.8 mV        31.5 mV        5.6 mV         20 mV min          model estimate, CI
+Clock from each end's source: margin at 1e-12           27.2 mV        36.2 mV        2.9 mV         20 mV min          model estimate, CI
                                                                                                                         as above
 Sampling instant against the far eye's centre           +31.25 ps      +6.25 ps       -81.25 ps      25 ps              extracted, CI
 The model's sampling instant against the far centre     +31.5 ps       +17.1 ps       -45.1 ps       25 ps              model, CI
@@ -207,7 +207,7 @@ Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.2
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
 the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, through the
-clock-source margin at tt and ff for some phase of the two ends' clock sources; the sampling instant
+clock-source margin at ff for some phase of the two ends' clock sources; the sampling instant
 on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt and ss, hybrid DC at tt and ff, the slicer decision at tt and ss,
 the rx phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with
 their analysis, and
@@ -246,10 +246,13 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 117.9 CPU minutes (user 7027 s and system 47 s; ``time make check`` 117.8),
-20.5 minutes on 8 cores, against the plan's 200. Earlier runs with about the same benches took 126.0
-CPU minutes (commit a4d7651), 111.3 (commit dcedd8b) and 151.4 (commit d4210d3, 27.4 minutes), the
-last with every bench's own print about 1.4 times larger; that spread was not traced. The figures
+``bash .ci/run`` took 202.7 CPU minutes (user 12062 s and system 99 s; ``time make check`` 200.8),
+35.6 minutes on 8 cores, 2.7 over the plan's 200. The benches are those of the run of commit 90ff227,
+which took 117.9 CPU minutes (20.5 minutes), and every bench's own print is 1.4 to 2.1 times that
+run's: a lane's block runs took 6.0 CPU minutes at tt against 2.9. The same block runs took 6.1 CPU
+minutes at tt on this machine before run CI (the model stage by hand, three corners at once), so the
+machine's CPU second was slower for this run; the cause was not traced. Earlier runs with about the
+same benches took 109.3 to 151.4 CPU minutes. The figures
 are the benches' own prints of their processes' CPU time. The model and lane benches each run their
 own block and model stages; the lane and lane25 benches leave out the clock-source trainings, which
 only the model bench's rows read.
@@ -257,22 +260,23 @@ only the model bench's rows read.
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  2.9 + 0.1 + 12.0,
-(active, silent, hybrid DC)                                                       2.7 + 0.5 + 8.7,
-                                                                                  3.0 + 0.1 + 10.2
-model: block runs and the model's 15 trainings        tt, ss, ff                  3.3 + 0.5,
-                                                                                  3.0 + 0.6,
-                                                                                  3.5 + 0.5
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          2.7 + 0.1 + 5.9
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  14.2
-flow: stock OpenROAD flow to global routing           once, one thread            6.3
-logic bench: builds and 16 cases                      once                        2.2 + 1.0
+lane: block runs, model, then the transistor lane     tt, ss, ff                  6.0 + 0.2 + 17.1,
+(active, silent, hybrid DC)                                                       5.7 + 1.2 + 13.6,
+                                                                                  6.5 + 0.2 + 16.4
+model: block runs and the model's 15 trainings        tt, ss, ff                  5.6 + 0.9,
+                                                                                  5.3 + 1.0,
+                                                                                  5.6 + 1.0
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          5.6 + 0.2 + 9.3
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  31.9
+flow: stock OpenROAD flow to global routing           once, one thread            9.6
+logic bench: builds and 16 cases                      once                        3.7 + 2.1
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign and the tests make up the rest. The
-transistor lane costs 4.1 to 5.1 CPU s a simulated ns. At tt the lane and the silent lane each spent
-about 2.5 CPU minutes on three solver sets that missed their operating point before the fourth found
-it (Lane bench, "Operating point at other codes" in the design notes).
+transistor lane costs 6.2 to 7.6 CPU s a simulated ns. At tt the lane and the silent lane each spent
+about 3 CPU minutes on three solver sets that missed their operating point before the fourth found
+it (61 CPU s for one such attempt of the lane deck, run by hand; Lane bench, "Operating point at other
+codes" in the design notes).
 
 Plots
 -----

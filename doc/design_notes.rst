@@ -1680,7 +1680,10 @@ clock from its own clock source (the source of its ck0_in to ck3_in) and a far l
 moves the far data against our sampling clock. The model takes this arrangement in trainings of their
 own (``far_clock_source``): the far data moves by the far lane's edge at its tx code less the edge at
 the middle code, where the far end starts, and each end's own edges (echo, tap and near neighbours)
-sit where one phase of the two ends' clock sources puts them. The tables count from the far bit's
+sit where one phase of the two ends' clock sources puts them. The neighbours are lanes of the slice
+as well: ours edge at their own tx codes like our echo, and the far ones launch with the far end's
+clock at their tx codes, so that their crosstalk moves as the far data does, in the training and in
+the margin alike. The tables count from the far bit's
 launch at the bench's launch, and the bench's far pad crosses its mid level ``far_pad_ps`` after its
 source (9.5 ps at tt, far pulse run of the model bench). End A's edges then move by the phase and end
 B's by -2 (``edge_ps[32]`` - ``far_pad_ps``) less the phase, so that both ends hold the same phase.
@@ -1697,8 +1700,8 @@ edges (Replica, "Replica rising late against the pad's fall") the model's margin
 20 mV at the trained codes at every time from our edge to our sample at ss and ff, and at 63 of 64 tx
 codes at tt, so this sum no longer bounds the margin. What does is the rx line's range: where it
 holds the far crossing and not the eye's centre, the trained instant lies short of the centre (Phase
-search, "Two cut runs of one eye"), by about 7 codes at tt and 20 at ff (open limits, "Forwarded
-clock from each end's clock source").
+search, "Two cut runs of one eye"), by about 20 codes at ff (open limits, "Forwarded clock from each
+end's clock source").
 
 A far tx code can move the far data by more than half a UI, and the sampled bit is then the one before
 or after. The model takes the move modulo one UI about the far pulse's centre, so that a far move of
@@ -1716,6 +1719,14 @@ Failures met on the clock-source sweep
      out (cause 9). Before any tx sweep, an end's own edge can sit anywhere against its sample in this
      arrangement, and the alignment may then settle on a lag that the sweep's class does not follow;
      this was not traced further, and there is no fix in the tree.
+   * The far neighbours' crosstalk stayed where the far data sits at the middle code in the training,
+     and at the bench's launch (a third of a UI after the far bit) in the margin, while the far data
+     moved with the far lane's tx code; the margin also put our own neighbours at the bench's launch
+     less the phase and not at their pad edges. At tt and phase 375 ps, end A's lanes with two
+     neighbours kept 17.8 mV at the late skew where lane 0 kept 39.7 mV, at the same codes but balance
+     and tap. The far neighbours now move with their own tx codes, and the margin takes both kinds as
+     the training does (model tests "far neighbours move with the far clock source" and "near
+     neighbours edge with our own clock source").
    * The integration brought its own fold of the far instant into one UI (attempt 6's branch) on top of
      the one in far_offset_ps. Folding twice gives the same instant, so the branch kept both.
 

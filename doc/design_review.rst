@@ -506,7 +506,9 @@ against the plan's budgets and the specification's channel.
        151.4 (27.4 minutes), every bench's own print about 1.4 times larger; the cause was not traced.
        The run of commit dcedd8b, with the same benches, took 111.3 (20.6 minutes), that of
        commit a4d7651 126.0 (23.5 minutes), and that of commit 90ff227, whose lane at tt tries four
-       solver sets, 117.9 (20.5 minutes)
+       solver sets, 117.9 (20.5 minutes). The run of commit e5b5cb1, with the same benches, took
+       202.7 (35.6 minutes), 2.7 over, every bench's own print 1.4 to 2.1 times larger; the same
+       block runs by hand on that machine before it took as long, so the machine was slower
    * - E2
      - The trace's R came from a perimeter skin-effect formula where the skin depth (2.1 um at
        1 GHz) is about the trace's size, and the neighbours shared no return resistance.
@@ -608,5 +610,5 @@ the project and passes.
      - breaks training
      - Training that holds at every phase of the two clock sources.
      - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open: every lane links at every phase (two cut runs taken as one eye, the waiting end
-       listening); the margin, 17.8 and 5.6 mV at tt and ff, needs U1's rx range
+     - open: every lane links at every phase, the neighbours move as lanes of the slice; the
+       margin is met at tt and ss, and 2.9 mV at ff needs U1's rx range

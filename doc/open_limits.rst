@@ -1097,6 +1097,26 @@ training did.
    lanes and 18.8, -20.3 and 12.8 mV; the listening alone, 0, 0 and 0 lanes and -7.5, 19.9 and -58.6
    mV; both without the two codes, 18.8, 32.2 and 12.8 mV, with the model's instant at ss 25.03 ps
    from the far pulse's centre (model_sampling_centre). In the tree.
+10. As 9, with the neighbours placed as lanes of the slice in these trainings: the far neighbours
+    moving with their own tx codes as the far data does, and the margin taking our own neighbours at
+    their pad edges, as the training did (design notes, "Forwarded clock from each end's clock source";
+    clean-clone CI run of commit e5b5cb1): every lane linked in every training, and the margin was
+    27.2, 36.2 and 2.9 mV at tt, ss and ff. At tt and phase 375 ps, where end A's lanes with two
+    neighbours kept 17.8 mV at the late skew before, they keep 36.1 mV at the same codes. What is left
+    is ff: at phase 125 ps end B's lanes sample at rx code 44 and 45, 35.1 mV at the bench's launch
+    and 2.9 mV with the sample 30 ps early, where the crossing's failing run is codes 9 to 19 and the
+    eye's centre lies about 53 codes (250 ps) after its middle, beyond code 63. In the tree.
+11. As 10, with the union's centre taken half of the true UI from the crossing's middle, or at the
+    nearer end of the range where that centre lies outside it, the UI in rx codes given to the logic by
+    hand (157, 123 and 209 half codes at tt, ss and ff, from the rx tables), as a bound on what a rule
+    for the cut runs can reach with the RC line's range (quick runs of the same trainings on the
+    parameter files of ``signoff sim signoff/lane.toml model --corner C`` at commit e5b5cb1; not in the
+    tree, since the logic cannot know the UI in codes): every lane linked, and the margin was 31.3, 36.5
+    and 19.9 mV. At ff the worst training is then phase 250 ps, where end A's run is bounded at code 9
+    and cut at code 63 and its centre (rx code 35 to 37) keeps 19.9 mV at the early skew. Taking such a
+    run's centre half the true UI less an 11-code crossing from its bounded end as well gave 27.7, 36.5
+    and 10.2 mV: at ff, phase 0 and the clock 30 ps early, end A's lane 1 then samples at rx code 10
+    and keeps 10.2 mV. Even with the UI known, no rule for the cut runs tried here met the row at ff.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
@@ -1111,7 +1131,9 @@ worst) and at 63 of 64 at tt (19.4 mV at 377 ps from our edge to our sample). Th
 to our sample no longer limits the row. With the alignment mended as well (attempt 8) what is left is
 the rx range, whose cut runs set the worst margins, and one lane at ss and phase 375 ps. With the
 cut runs centred as one eye and the waiting end listening (attempt 9), every lane links, ss meets the
-row, and what is left at tt and ff is the range's shortfall against a UI.
+row, and what was left at tt was the model's crosstalk, placed at the bench's launch (attempt 10). What
+is left at ff is the range's shortfall against a UI, which no rule for the cut runs tried made up,
+even with the UI in codes known (attempt 11).
 
 Sampling instant (sampling_centre, model_sampling_centre)
 ---------------------------------------------------------
