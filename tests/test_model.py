@@ -44,6 +44,7 @@ def q_inverse(probability):
 
 def probe(tmp_path, params, lanes=1, **plusargs):
     path = params if isinstance(params, Path) else tmp_path / "params.txt"
+    tmp_path.mkdir(parents=True, exist_ok=True)
     if not isinstance(params, Path):
         model.write_params(params, path)
     arguments = [f"params={path}"] + [f"{key}={value}" for key, value in plusargs.items()]
@@ -247,12 +248,6 @@ def test_clock_source_places_both_ends(tmp_path, end, source, phase, pad, residu
     assert figures["margin_centre_mv"] == pytest.approx(50.0 - residual - q_inverse(2e-12) * NOISE, abs=0.05)
 
 
-def folder(tmp_path, name):
-    path = tmp_path / name
-    path.mkdir()
-    return path
-
-
 def with_crosstalk(params, kind, share=0.2):
     """A neighbour's pulse (kind next or fext) a share of the far pulse, on the far pulse's time axis."""
     pulse = list(share * np.asarray(params.far_pulse_mv))
@@ -269,10 +264,10 @@ def test_far_neighbours_move_with_the_far_clock_source(tmp_path):
     # so they move with it, and the lane sees what it sees at code 32. Left at the launch they would be
     # sampled on their ramp (16 mV in place of 20 mV of the worst pair).
     params = with_crosstalk(synthetic(amplitude=100.0), "fext")
-    launch = probe(folder(tmp_path, "launch"), params, lanes=3, lane=1, rx=32, tx=32, jitter_scale=0.0)
-    moved = probe(folder(tmp_path, "moved"), params, lanes=3, lane=1, rx=46, tx=46, jitter_scale=0.0,
+    launch = probe(tmp_path / "launch", params, lanes=3, lane=1, rx=32, tx=32, jitter_scale=0.0)
+    moved = probe(tmp_path / "moved", params, lanes=3, lane=1, rx=46, tx=46, jitter_scale=0.0,
                   far_clock_source=1)
-    alone = probe(folder(tmp_path, "alone"), synthetic(amplitude=100.0), rx=32, tx=32, jitter_scale=0.0)
+    alone = probe(tmp_path / "alone", synthetic(amplitude=100.0), rx=32, tx=32, jitter_scale=0.0)
     assert moved["margin_centre_mv"] == pytest.approx(launch["margin_centre_mv"], abs=0.05)
     assert alone["margin_centre_mv"] - launch["margin_centre_mv"] == pytest.approx(20.0, abs=1.0)
 
@@ -283,9 +278,9 @@ def test_near_neighbours_edge_with_our_own_clock_source(tmp_path):
     # before the instant, so the cursor one bit back sits on the flat top: the lane sees the far neighbours'
     # worst pair of the test above. Placed at the bench's launch less the phase, the instant would fall
     # 250 ps after their edge, on the pulse's foot, and the margin would be about that of the lane alone.
-    far = probe(folder(tmp_path, "far"), with_crosstalk(synthetic(amplitude=100.0), "fext"), lanes=3, lane=1,
+    far = probe(tmp_path / "far", with_crosstalk(synthetic(amplitude=100.0), "fext"), lanes=3, lane=1,
                 rx=32, tx=32, jitter_scale=0.0)
-    near = probe(folder(tmp_path, "near"), with_crosstalk(synthetic(amplitude=100.0), "next"), lanes=3, lane=1,
+    near = probe(tmp_path / "near", with_crosstalk(synthetic(amplitude=100.0), "next"), lanes=3, lane=1,
                  rx=32, tx=32, jitter_scale=0.0, far_clock_source=1, source_phase_ps=250.0)
     assert near["margin_centre_mv"] == pytest.approx(far["margin_centre_mv"], abs=0.05)
 
