@@ -1187,6 +1187,13 @@ Operating point at other codes
    vtt at 440 mV and still moving, and the lane then missed vtt_even and vtt_odd by 58 mV. Decks that
    start under the first three sets are run as before.
 
+   Hand copies of the tt lane deck under the first set, with its .tran cut to 1 ns and the rx code set
+   to 0, 9, 18 and 63 and the tx code to 32 (commit 0bbac69): gmin and source stepping fail at every
+   code, at a singular matrix on an internal node of one transistor of the even slicer in the extracted
+   rx_front (X104, between e_q and e_tail) and then on a trim current source's drain (o_ts5), so every lane
+   deck takes its point from the transient from zero, which costs 60 to 80 CPU s and, of the codes tried,
+   fails at rx code 9 only. Why those nodes are singular was not traced, and the decks are unchanged.
+
 Stock flow of the logic
 -----------------------
 
