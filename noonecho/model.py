@@ -415,9 +415,10 @@ def skew_figures(nominal, skewed):
 
 
 # CLOCK FROM EACH END'S SOURCE
-# Nothing fixes one end's clock source against the other's, so the training runs at phases of the two
-# sources a quarter UI apart over one UI, each also trained with the forwarded clock 30 ps early and late.
-SOURCE_STEPS = 4
+# Nothing fixes one end's clock source against the other's, so the training runs at sixteen phases of the
+# two sources over one UI (31.25 ps apart at 2 Gb/s), each also trained with the forwarded clock 30 ps early
+# and late.
+SOURCE_STEPS = 16
 
 
 def source_phases(ui_ps):
@@ -427,7 +428,7 @@ def source_phases(ui_ps):
 
 
 def source_name(phase_ps, shift_ps):
-    name = f"source_{phase_ps:.0f}"
+    name = f"source_{phase_ps:g}".replace(".", "p")
     return name if shift_ps == 0 else f"{name}_{skew_name(shift_ps)}"
 
 

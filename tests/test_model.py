@@ -697,9 +697,11 @@ def source_runs(changed=None):
     return runs
 
 
-def test_source_phases_are_quarter_uis():
-    assert model.source_phases(500.0) == (0.0, 125.0, 250.0, 375.0)
-    assert model.source_phases(400.0) == (0.0, 100.0, 200.0, 300.0)
+def test_source_phases_are_sixteenths_of_a_ui():
+    assert model.source_phases(500.0) == tuple(31.25 * step for step in range(16))
+    assert model.source_phases(400.0)[:3] == (0.0, 25.0, 50.0) and model.source_phases(400.0)[-1] == 375.0
+    names = {model.source_name(phase, 0.0) for phase in model.source_phases(500.0)}
+    assert len(names) == 16 and "source_437p5" in names and "source_31p25" in names
     for ui in (0.0, float("nan"), "500"):
         with pytest.raises(model.ModelError):
             model.source_phases(ui)
