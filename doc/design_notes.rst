@@ -884,6 +884,24 @@ Lost lock taken for the far end's final gap
    ``signoff sim signoff/lane.toml model --corner C``; the figures are in the datasheet). The logic
    bench passes every case but the listed phase_cut, whose lanes now sample late (above).
 
+Second end's tx code on a cut run
+   With each end's own clock source the two ends' times from their own edge to their sample add up to
+   a fixed sum (Forwarded clock from each end's clock source), so the second end's tx code also sets
+   the first end's time. At tt, with the clock sources 437.5 ps apart and the clock 30 ps late, the
+   second end's sweep on lane 0 found its own edge at code 35 and kept code 17, the centre of a run cut
+   at code 0. The first end then centred on the second end's final burst 11.7 ps after its own edge,
+   where its echo has no null, and failed twice (echo range). Where its widest run is cut by the range,
+   the second end now takes the code halfway between the middle code, where the first end trained, and
+   9 codes (a quarter UI at tt) past its own edge nearest code 24. Its edge is the first agreeing code
+   after a run that does not. Both ends then sit about as far from their own edges as each other,
+   between 0.4 and 0.9 UI after them at tt. In the case above the second end takes code 42, and the
+   ends sample 407 and 386 ps after their own edges. With a bounded run the second end keeps the run's
+   centre, so the logic bench, whose tx runs are bounded, keeps every code, and at the bench's launch
+   end A's codes at tt and ss are those of before. Taking the halfway code on every run cost the
+   margin with the far data fixed against the forwarded clock, or left end B's edge 183 ps from its
+   sample in the logic bench (open limits, "Forwarded clock from each end's clock source", attempts 12
+   and 13).
+
 Real-number model
 -----------------
 
@@ -1694,7 +1712,7 @@ the margin alike. The tables count from the far bit's
 launch at the bench's launch, and the bench's far pad crosses its mid level ``far_pad_ps`` after its
 source (9.5 ps at tt, far pulse run of the model bench). End A's edges then move by the phase and end
 B's by -2 (``edge_ps[32]`` - ``far_pad_ps``) less the phase, so that both ends hold the same phase.
-Nothing fixes that phase, so the model bench trains at four phases a quarter UI apart, each at the
+Nothing fixes that phase, so the model bench trains at sixteen phases 31.25 ps apart, each at the
 bench's launch and with the forwarded clock 30 ps early and late, and its rows take the worst.
 
 With both rx phases centred on the far data, the two ends' times from their own pad edge to their
@@ -1705,10 +1723,13 @@ it (model bench at tt), so the sum is 694 ps: both ends can sit 347 ps after the
 before the next), or one nearer its edge and the other further. Since the replica meets the pad's
 edges (Replica, "Replica rising late against the pad's fall") the model's margin with +-30 ps holds
 20 mV at the trained codes at every time from our edge to our sample at ss and ff, and at 63 of 64 tx
-codes at tt, so this sum no longer bounds the margin. What does is the rx line's range: where it
-holds the far crossing and not the eye's centre, the trained instant lies short of the centre (Phase
-search, "Two cut runs of one eye"), by about 20 codes at ff (open limits, "Forwarded clock from each
-end's clock source").
+codes at tt. The echo adaptation, though, finds no null with the sample just after our own edge. The
+first end takes half a UI from its own edge before the second end's code moves its sample, and can
+land there. Where the second end's tx run is cut by the range, it therefore takes the code that shares
+the sum between the ends (Phase search, "Second end's tx code on a cut run"). What bounds the margin
+is the rx line's range: where it holds the far crossing and not the eye's centre, the trained instant
+lies short of the centre (Phase search, "Two cut runs of one eye"), by about 20 codes at ff (open
+limits, "Forwarded clock from each end's clock source").
 
 A far tx code can move the far data by more than half a UI, and the sampled bit is then the one before
 or after. The model takes the move modulo one UI about the far pulse's centre, so that a far move of
@@ -1780,5 +1801,5 @@ Time from our edge to our sample (reading withdrawn)
    after the far end's launch for both ends at once, which no phase of the two ends' clock sources
    gives, and the slice has no such term. The reading, and with it the call for a TX path that tracks
    the rx clock path, is withdrawn. The phase of one end's clock source against the other's is not
-   fixed; every lane now links at every phase tried, and the margin row is missed at tt and ff for
-   some phase.
+   fixed. Every lane now links at each of the sixteen phases tried, and the margin row is missed at ff
+   for some phase.

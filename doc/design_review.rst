@@ -609,6 +609,14 @@ the project and passes.
      - The clock-source case placed both ends as no phase of their clock sources does; nothing fixes that phase.
      - breaks training
      - Training that holds at every phase of the two clock sources.
-     - Model bench: four phases, each also trained 30 ps early and late (model_source_training, source_margin).
-     - open: every lane links at every phase, the neighbours move as lanes of the slice; the
-       margin is met at tt and ss, and 2.9 mV at ff needs U1's rx range
+     - Model bench: sixteen phases 31.25 ps apart, each also trained 30 ps early and late
+       (model_source_training, source_margin).
+     - open: every lane links at every phase tried, the neighbours move as lanes of the slice; the
+       margin is met at tt and ss, and -2.0 mV at ff needs U1's rx range
+   * - W4
+     - The second end's cut-run tx code put the first end's sample 11.7 ps after its own edge (tt,
+       437.5 ps).
+     - breaks training
+     - On a cut run the second end shares the edge-to-sample sum.
+     - Sixteen phases (model_source_training).
+     - met on the model

@@ -1118,6 +1118,41 @@ training did.
     and 10.2 mV: at ff, phase 0 and the clock 30 ps early, end A's lane 1 then samples at rx code 10
     and keeps 10.2 mV. Even with the UI known, no rule for the cut runs tried here met the row at ff.
 
+The four phases a quarter UI apart missed a band at tt, about 430 to 460 ps, where a lane does not
+link. With sixteen phases 31.25 ps apart, each at the bench's launch and with the clock 30 ps early
+and late (quick runs of the model bench's trainings, ``model.run_bench`` on the parameter files of
+``signoff sim signoff/lane.toml model --corner C``, at commit 199234d): 1, 0 and 0 lanes did not link
+at tt, ss and ff, and the margin was 27.2, 33.9 and -2.0 mV over the trainings where every lane
+links. At tt, phase 437.5 ps and the clock 30 ps late, end A lane 0 failed twice with echo range: the
+second end's tx sweep kept code 17, the centre of a run cut at code 0, and end A's centring on the
+second end's final burst put its sample at rx code 44, 11.7 ps after its own edge. At ff the worst
+training is phase 62.5 ps, where end B's lanes centre the union of two cut runs at rx codes 50 to 52
+and keep -2.0 mV with the sample 30 ps early. The attempts below are the same quick runs, each on a
+hand copy of the logic, with the logic bench and the model bench's trainings at the bench's launch run
+as well.
+
+12. The second end's tx code halfway between the middle code and its sweep's centre, on every sweep:
+    every lane linked, and the margin was 17.5, 51.6 and -2.6 mV. At tt, phase 468.75 ps, end A lane 4
+    sampled 75 ps after its own edge (17.5 mV), since the second end's sweep had kept the lower of two
+    cut runs. With the far data fixed against the forwarded clock the margin at ff fell from 24.6 to
+    15.4 mV (end B, whose half move then helps nothing). Taken back.
+13. The second end's tx code halfway between the middle code and a quarter UI past its own edge nearest
+    code 24, on every sweep, with the quarter UI taken as 8, 9, 10 and 12 codes: 0, 0, 0 and 0 lanes did
+    not link at tt, 0, 0, 1 and 0 at ss and 0, 0, 0 and 1 at ff, and the margin was 37.2, 33.5, 36.9 and
+    33.9 mV at tt, 49.8, 49.8, -122.5 and 43.3 mV at ss and -3.7, -1.6, -2.5 and -3.7 mV at ff. The ss
+    lane at 10 codes is end A's lane 6 at phase 312.5 ps with the clock 30 ps early, whose tx sweep read
+    an agreement of about zero at every code after the alignment and which then ended with no eye (not
+    traced). With 9 codes the logic bench failed 120 checks: end B's lanes in 11 cases sampled 177 to
+    196 ps from their own edge, against its 200 ps. Taken back.
+14. As 13 with 9 codes, taken only where the second end's widest run is cut by the range (design notes,
+    "Second end's tx code on a cut run"): every lane linked in every training, and the margin was 27.2,
+    33.9 and -2.0 mV at tt, ss and ff. The worst trainings are those of before, where no run of the
+    second end is cut: at tt, phase 125 ps, end B's lanes at rx codes 61 to 63 with the sample 30 ps
+    early. The logic bench passes as before. With the far data fixed against the forwarded clock end
+    A's codes at tt and ss are those of before, and the margin 39.9, 41.3 and 24.6 mV. At ff the tx
+    range (1.3 UI) cuts the second end's runs at the bench's launch too, and end A's tap code there is
+    1 against 0 before. In the tree.
+
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
 ps at tt, ss and ff. Before attempt 7 the margin with +-30 ps reached 20 mV only for a time from our

@@ -101,7 +101,7 @@ module noonecho_logic
   );
 
   phase phase (
-    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .acquire, .alternate(tick_count[5]),
+    .clk, .rst_n(reset_n), .start_rx(start_rx_sweep), .start_tx(start_tx_sweep), .second(role), .acquire, .alternate(tick_count[5]),
     .rx_valid(rx_valid[active]), .far_good(far_good[active]), .echo_vote,
     .rx_phase(swept_rx_phase), .tx_phase(swept_tx_phase), .rx_write, .tx_write, .done(phase_done), .fail(phase_fail),
     .low_class

@@ -6,6 +6,7 @@ module phase
   input  logic              rst_n,
   input  logic              start_rx,
   input  logic              start_tx,
+  input  logic              second,          // the second end's transmit sweep, after the far end's is final
   input  logic              acquire,         // the lane waits for the far end's PRBS
   input  logic              alternate,       // toggles every 32 words
   input  logic              rx_valid,
@@ -84,7 +85,7 @@ module phase
   logic                  run_sign, run_best, best_bounded;
   logic [PHASE_BITS-1:0] rx_code, tx_code;
   logic                  pass, sign, extend, bounded, take_run, take_bounded;
-  logic [PHASE_BITS-1:0] next_start, last_start, centre;
+  logic [PHASE_BITS-1:0] next_start, last_start, centre, rx_centre;
   logic [PHASE_BITS:0]   next_length, last_length;
 
   // In the transmit sweep a later code moves our own edge later, so the run of the other class that
@@ -98,6 +99,34 @@ module phase
   // chosen run of the lower class means that the sweep saw no edge of our own: the reference stream
   // is a bit off the echo (the sequencer then takes the lag one bit earlier).
   logic                  best_sign, last_sign;
+
+  // SHARED ECHO PHASE
+  // Each end forwards the clock from its own clock source, so our tx code moves our data against the far
+  // end's sampling instant, and that instant follows it when the far end centres on our final burst. The
+  // two ends' echo phases (the sampling instant after the end's own pad edge, within a UI) then move
+  // together, one later as the other moves earlier, and their sum is set by the lane and the phase of the
+  // two sources. The first end takes half a UI from its own edge, so the second end's code decides where
+  // the first end ends up. Where the second end's widest run is cut by the range, its centre lies up to a
+  // tenth of a UI either side of half a UI, and which of two such runs it keeps can put the first end's
+  // instant just after its own edge, where its echo has no null. There the second end takes the code
+  // where the two phases are about equal instead: halfway between the middle code, where the first end
+  // trained, and the code half a UI past its own edge nearest EDGE_AIM. Its own edge is the first code of
+  // the higher class after a run of the lower. EDGE_AIM lies a fifth of a UI below the middle code, so
+  // both phases land between 0.4 and 0.9 UI at tt, in the later half of the bit. SHARE_QUARTER is a
+  // quarter UI in tx codes at tt (a UI is 39 codes at tt, 34 at ss and 48 at ff).
+  localparam logic [PHASE_BITS-1:0] EDGE_AIM      = 24;
+  localparam logic [PHASE_BITS:0]   SHARE_QUARTER = 9;
+  logic [PHASE_BITS-1:0] edge_code;
+  logic                  edge_found, edge_here, widest_cut, low_before;
+  logic [PHASE_BITS:0]   shared_code;
+
+  function automatic logic [PHASE_BITS-1:0] middle(input logic [PHASE_BITS-1:0] start, input logic [PHASE_BITS:0] length);
+    return PHASE_BITS'(start + ((length - 1'b1) >> 1));
+  endfunction
+
+  function automatic logic [PHASE_BITS-1:0] from_aim(input logic [PHASE_BITS-1:0] code);
+    return code > EDGE_AIM ? code - EDGE_AIM : EDGE_AIM - code;
+  endfunction
 
   // The run that begins at code 0, and the receive code at the centre of the eye that both ends cut.
   logic [PHASE_BITS:0]   first_length;
@@ -125,6 +154,10 @@ module phase
     follow_next = take_run ? '0 : (run_best && !extend) || take_bounded ? {{PHASE_BITS{1'b0}}, 1'b1}
                 : following && extend ? follow_length + 1'b1 : follow_length;
     centre      = PHASE_BITS'(last_start + ((last_length + (transmit ? follow_next : '0) - 1'b1) >> 1));
+    // The receive sweep's centre, each case summed from registers, so that the echo votes, which only
+    // the transmit sweep reads, stay off the path into rx_code.
+    rx_centre   = take_run ? (extend ? middle(run_start, run_length + 1'b1) : probe)
+                : take_bounded ? middle(run_start, best_length) : middle(best_start, best_length);
 
     // At the last code the run still open meets the top end: the run before it extended by this code,
     // or this code alone. The union's centre, counted from that run's start, wraps past code 63 into
@@ -138,6 +171,15 @@ module phase
                             : PHASE_BITS'(probe + (union_new > UNION_EXCESS ? (union_new - UNION_EXCESS) >> 1 : '0));
     both_cut       = !transmit && first_length != '0 && pass && !(extend && run_start == '0)
                      && (take_run || (!take_bounded && best_start == '0));
+
+    // The open run starts at our edge where it agrees and the run before it did not. Registers alone
+    // decide it, one code late, so that the votes' path into the codes stays short.
+    edge_here   = transmit && run_length != '0 && run_sign && low_before
+                  && (!edge_found || from_aim(run_start) < from_aim(edge_code));
+    // at most (62 + 32) / 2 + 9 = 56, inside the range
+    shared_code = ((PHASE_BITS+1)'(edge_here ? run_start : edge_code) + (PHASE_BITS+1)'(PHASE_MID)) / 2 + SHARE_QUARTER;
+    // at the last code the chosen run is cut where it is the open run or began at code 0
+    widest_cut  = take_run || (!take_bounded && best_start == '0);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -148,6 +190,7 @@ module phase
       {run_start, best_start, run_length, best_length, run_sign, run_best, best_bounded} <= '0;
       {following, follow_length} <= '0;
       {best_sign, low_class} <= '0;
+      {edge_found, edge_code, low_before} <= '0;
       first_length <= '0;
       rx_code  <= PHASE_MID;
       tx_code  <= PHASE_MID;
@@ -165,7 +208,14 @@ module phase
         best_length <= '0;
         {following, follow_length} <= '0;
         first_length <= '0;
+        edge_found   <= 1'b0;
+        low_before   <= 1'b0;
       end else if (measured) begin
+        if (edge_here) begin
+          edge_found <= 1'b1;
+          edge_code  <= run_start;
+        end
+        if (!extend) low_before <= run_length != '0 && !run_sign;
         if (next_start == '0 && next_length != '0) first_length <= next_length;
         follow_length <= follow_next;
         following     <= take_run ? 1'b0 : (run_best && !extend) || take_bounded ? 1'b1 : following && extend;
@@ -194,8 +244,9 @@ module phase
           end else begin
             done      <= 1'b1;
             low_class <= transmit && !last_sign;
-            if (transmit) tx_code <= centre;
-            else          rx_code <= both_cut ? union_centre : centre;
+            // an edge at the last code itself is left out
+            if (transmit) tx_code <= second && widest_cut && (edge_found || edge_here) ? PHASE_BITS'(shared_code) : centre;
+            else          rx_code <= both_cut ? union_centre : rx_centre;
           end
         end else begin
           probe <= probe + 1'b1;

@@ -1,4 +1,5 @@
-"""The receive sweep's choice of code on fixed maps of passing rx codes (rtl/phase.sv in Icarus)."""
+"""The sweeps' choice of code on fixed maps of passing rx codes and of tx codes whose echo agrees with our
+current bit (rtl/phase.sv in Icarus)."""
 import re
 import subprocess
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-RESULT = re.compile(r"^(rx code (\d+)|sweep failed|sweep did not end)$")
+RESULT = re.compile(r"^((?:rx|tx) code (\d+)|sweep failed|sweep did not end)$")
 
 
 @pytest.fixture(scope="module")
@@ -18,11 +19,12 @@ def binary(tmp_path_factory):
     return path
 
 
-def sweep(binary, passing):
+def sweep(binary, passing, transmit=False, second=False):
     value = 0
     for code in passing:
         value |= 1 << code
-    run = subprocess.run(["vvp", "-n", str(binary), f"+map={value:016x}"], check=True, capture_output=True, text=True)
+    arguments = [f"+{'tx_map' if transmit else 'map'}={value:016x}"] + (["+second"] if second else [])
+    run = subprocess.run(["vvp", "-n", str(binary)] + arguments, check=True, capture_output=True, text=True)
     found = [RESULT.match(line) for line in run.stdout.splitlines()]
     found = [match for match in found if match]
     assert len(found) == 1, run.stdout
@@ -67,3 +69,33 @@ def test_missing_map_stops(binary):
     assert run.returncode != 0
     assert "no +map=" in run.stdout + run.stderr
     assert not any(RESULT.match(line) for line in run.stdout.splitlines())
+
+
+def agreeing(*runs):
+    return [code for start, stop in runs for code in range(start, stop)]
+
+
+# The transmit sweep centres the widest run of agreeing codes and the short run after it. Where that run is
+# cut by the range, the second end takes the code halfway between the middle code and the one 9 codes
+# past its own edge nearest code 24, the first code that agrees after a run that does not.
+@pytest.mark.parametrize("second", [False, True])
+def test_bounded_tx_run_centred_at_both_ends(binary, second):
+    assert sweep(binary, agreeing((4, 43), (47, 64)), transmit=True, second=second) == 25
+
+
+def test_first_end_centres_a_cut_tx_run(binary):
+    assert sweep(binary, agreeing((0, 31), (35, 64)), transmit=True) == 17
+
+
+def test_second_end_shares_a_cut_tx_run(binary):
+    assert sweep(binary, agreeing((0, 31), (35, 64)), transmit=True, second=True) == (35 + 32) // 2 + 9
+
+
+# the edge nearest code 24 seen first (32 against 62), then second (34 against 4)
+@pytest.mark.parametrize("runs, edge", [(((0, 28), (32, 58), (62, 64)), 32), (((4, 30), (34, 64)), 34)])
+def test_second_end_takes_the_edge_nearest_code_24(binary, runs, edge):
+    assert sweep(binary, agreeing(*runs), transmit=True, second=True) == (edge + 32) // 2 + 9
+
+
+def test_second_end_without_an_edge_keeps_the_centre(binary):
+    assert sweep(binary, range(64), transmit=True, second=True) == 31
