@@ -100,7 +100,10 @@ drops out later is retrained alone while the others stay in it. For the lane in 
    of the sampling instant: a code is classed by whether three bits in four agree with our current bit,
    and the widest run of one class is centred together with the run after our edge. A chosen run of
    the lower class means that the sweep saw no edge of our own: the alignment's lag is taken one bit
-   earlier and the sweep runs again, once an attempt.
+   earlier and the sweep runs again, once an attempt. Where the widest run meets an end of the range,
+   the second end takes the code halfway between the middle code and 9 codes past its own edge nearest
+   code 24, so that both ends sample about as far from their own edges, since each end's tx code also
+   moves the far end's sampling instant against the far end's own edge.
 #. Echo adaptation, sign-sign LMS of the balance code against the current bit and of the tap against
    the previous bit, converged when both stay within one code over 32 updates off the rails.
 #. Final burst: 512 words quiet, then 1280 words of PRBS at the trained codes. The other end takes a
@@ -120,10 +123,10 @@ Each end forwards the clock from its own clock source (the source of its ck0_in 
 slice has no clock output and tx_clock delays only the lane's own data, so a far lane's tx phase code
 moves the far data against our sampling clock. The final bursts let each end centre on the far data
 at the far end's final code. The phase of one end's clock source against the other's is not fixed.
-With each end's own clock source every lane links at every phase tried, and the margin falls short
-of 20 mV at ff for some such phase. The model bench trains in this arrangement at four
-phases of the two clock sources a quarter UI apart, each at the bench's launch and with the forwarded
-clock 30 ps early and late, and its rows take the worst (Results).
+The model bench trains in this arrangement at sixteen phases of the two clock sources 31.25 ps apart,
+each at the bench's launch and with the forwarded clock 30 ps early and late, and its rows take the
+worst (Results). Every lane links at each phase tried, and the margin falls short of 20 mV at ff for
+some of them.
 
 ===== ================== ========================================================================
 Cause Name               Meaning
@@ -142,7 +145,7 @@ Cause Name               Meaning
 Results
 -------
 
-Run CI is the clean-clone CI run of commit e5b5cb1 (``bash .ci/run``), whose ``signoff run`` ran
+Run CI is the clean-clone CI run of commit 93c73ec (``bash .ci/run``), whose ``signoff run`` ran
 the lane bench at tt, ss and ff (the same as ``make lane CORNER=C``): the block runs, the training
 logic of both ends on the model at that corner's parameters, then the transistor lane of end A, lane
 0, at the codes that the logic found, far end active for 11 words and silent for 6. Its lane25 bench
@@ -156,19 +159,19 @@ both ends over three trainings on the model: at that launch with the sampling in
 0 and +30 ps after training, and trained afresh with the forwarded clock 30 ps early and 30 ps late.
 In those three trainings the far data keeps its phase against the forwarded clock whatever the far tx
 code, which is not the slice's arrangement. A fourth training has each end forward the clock from its
-own clock source, at four phases of the two clock sources a quarter UI apart, each also trained with
+own clock source, at sixteen phases of the two clock sources 31.25 ps apart, each also trained with
 the clock 30 ps early and late; its rows take the worst.
 
 ======================================================= ============== ============== ============== ================== =======================
 Figure                                                  tt             ss             ff             Limit              Source, run
 ======================================================= ============== ============== ============== ================== =======================
 Errors of bits compared, transistor lane                0 of 132       0 of 135       0 of 146       0 of 127 or more   extracted, CI
-Far eye at the slicer input, both ends sending          153.0 mV       142.4 mV       137.8 mV       60 mV min          extracted, CI
-Residual echo, far end silent                           11.3 mV        9.6 mV         13.0 mV        40 mV max          extracted, CI
+Far eye at the slicer input, both ends sending          153.0 mV       142.4 mV       138.4 mV       60 mV min          extracted, CI
+Residual echo, far end silent                           11.3 mV        9.6 mV         11.5 mV        40 mV max          extracted, CI
 Energy, one end                                         6.01 pJ/bit    5.35 pJ/bit    6.90 pJ/bit    18 pJ/bit at tt    extracted, CI
-Model eye against the transistor eye                    4.0 %          4.7 %          0.7 %          20 % max           model, extracted, CI
-Model's silent replay against the lane's silent echo    26.2 %         36.8 %         18.3 %         20 %               model, extracted, CI
-Canceller converged, worst lane of end A                9904 UI        12590 UI       10350 UI       20,000 UI max      model, CI
+Model eye against the transistor eye                    4.0 %          4.7 %          1.7 %          20 % max           model, extracted, CI
+Model's silent replay against the lane's silent echo    26.2 %         36.8 %         17.6 %         20 %               model, extracted, CI
+Canceller converged, worst lane of end A                9904 UI        12590 UI       13940 UI       20,000 UI max      model, CI
 Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          39.9 mV        41.3 mV        24.7 mV        20 mV min          model estimate, CI
                                                                                                                         far data fixed against the
                                                                                                                         forwarded clock (not the
@@ -176,17 +179,17 @@ Margin at 1e-12 (2 mV rms, 15 ps rms, +-30 ps)          39.9 mV        41.3 mV  
 Lanes not linked, trained with the clock 30 ps off      0              0              0              0                  model, CI
                                                                                                                         far data fixed, as above
 Clock from each end's source: lanes not linked          0              0              0              0                  model, CI
-                                                                                                                        worst of four phases of
+                                                                                                                        worst of sixteen phases of
                                                                                                                         the clock sources, each
                                                                                                                         also 30 ps early and late
-Clock from each end's source: margin at 1e-12           27.2 mV        36.2 mV        2.9 mV         20 mV min          model estimate, CI
+Clock from each end's source: margin at 1e-12           27.2 mV        33.9 mV        -2.0 mV        20 mV min          model estimate, CI
                                                                                                                         as above
-Sampling instant against the far eye's centre           +31.25 ps      +6.25 ps       -81.25 ps      25 ps              extracted, CI
+Sampling instant against the far eye's centre           +31.25 ps      +6.25 ps       -75.0 ps       25 ps              extracted, CI
 The model's sampling instant against the far centre     +31.5 ps       +17.1 ps       -45.1 ps       25 ps              model, CI
 Our pad edge to the next sampling instant               272 ps         219 ps         165 ps         200 ps min         extracted, CI
 tap_data edge to the next sampling instant              294 ps         227 ps         203 ps         200 ps min         extracted, CI
 Slicer input move, our data high then low               2.33 mV        1.77 mV        2.93 mV        2 mV               extracted, CI
-Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, -1 6, 6, 16, 0                       model, CI
+Trained codes: pu, pd, balance, tap                     12, 11, 22, -1 20, 19, 36, -1 6, 6, 16, 1                       model, CI
 Trained codes: trims, rx phase, tx phase                30/31, 9, 34   29/33, 38, 41  30/31, 31, 17                     model, CI
 Slicer offset after trim, worst mismatch sample         2.19 mV (30)   2.81 mV (10)                  12 mV max          extracted, ``slicer``
 Slicer decision and latch, +-5 mV                       354.5 ps       518.7 ps       247.9 ps       300 ps             extracted, ``slicer_decision``
@@ -207,7 +210,7 @@ Rep capacitance over the pad's, six states              0.241-0.261    0.252-0.2
 
 Limits of 2 mV, 25 ps, 40 ps, 200 ps, 300 ps, 650 ps, 20 ps, 20 %, the kickback and the trim range are
 the project's own; the others are the specification's. The rows that are not met (the specification's margin row in the slice's arrangement, through the
-clock-source margin at ff for some phase of the two ends' clock sources; the sampling instant
+clock-source margin at ff for some of the sixteen phases of the two ends' clock sources tried; the sampling instant
 on the lane and on the model at tt and ff, our edge at ff, the silent replay at tt and ss, hybrid DC at tt and ff, the slicer decision at tt and ss,
 the rx phase range and the tx phase step at ss and at slow and cold) stand in ``signoff/pending`` with
 their analysis, and
@@ -246,34 +249,31 @@ Simulation cost
 ---------------
 
 CPU minutes of each bench in run CI, where sign-off ran eight jobs at once on 8 cores. The whole
-``bash .ci/run`` took 202.7 CPU minutes (user 12062 s and system 99 s; ``time make check`` 200.8),
-35.6 minutes on 8 cores, 2.7 over the plan's 200. The benches are those of the run of commit 90ff227,
-which took 117.9 CPU minutes (20.5 minutes), and every bench's own print is 1.4 to 2.1 times that
-run's: a lane's block runs took 6.0 CPU minutes at tt against 2.9. The same block runs took 6.1 CPU
-minutes at tt on this machine before run CI (the model stage by hand, three corners at once), so the
-machine's CPU second was slower for this run; the cause was not traced. Earlier runs with about the
-same benches took 109.3 to 151.4 CPU minutes. The figures
-are the benches' own prints of their processes' CPU time. The model and lane benches each run their
-own block and model stages; the lane and lane25 benches leave out the clock-source trainings, which
-only the model bench's rows read.
+``bash .ci/run`` took 140.4 CPU minutes (user 8335 s and system 91 s), 24.3 minutes on 8 cores,
+within the plan's 200. The same benches' own prints have differed by up to a factor of 2 between
+runs on machines of this kind: the run of commit e5b5cb1, with twelve clock-source trainings a corner
+in the model bench against forty-eight now, took 202.7 CPU minutes, and a lane's block runs at tt 6.0
+CPU minutes against 3.4. The figures are the benches' own prints of their processes' CPU time. The
+model and lane benches each run their own block and model stages; the lane and lane25 benches leave
+out the clock-source trainings, which only the model bench's rows read.
 
 ===================================================== =========================== ================
 Bench                                                 Runs in sign-off            CPU min
 ===================================================== =========================== ================
-lane: block runs, model, then the transistor lane     tt, ss, ff                  6.0 + 0.2 + 17.1,
-(active, silent, hybrid DC)                                                       5.7 + 1.2 + 13.6,
-                                                                                  6.5 + 0.2 + 16.4
-model: block runs and the model's 15 trainings        tt, ss, ff                  5.6 + 0.9,
-                                                                                  5.3 + 1.0,
-                                                                                  5.6 + 1.0
-lane25: block runs, model and active lane at 2.5 Gb/s tt                          5.6 + 0.2 + 9.3
-slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  31.9
-flow: stock OpenROAD flow to global routing           once, one thread            9.6
-logic bench: builds and 16 cases                      once                        3.7 + 2.1
+lane: block runs, model, then the transistor lane     tt, ss, ff                  3.4 + 0.1 + 14.2,
+(active, silent, hybrid DC)                                                       3.2 + 0.1 + 9.7,
+                                                                                  3.7 + 0.1 + 11.6
+model: block runs and the model's 51 trainings        tt, ss, ff                  3.6 + 1.8,
+                                                                                  3.4 + 1.9,
+                                                                                  3.7 + 1.9
+lane25: block runs, model and active lane at 2.5 Gb/s tt                          3.1 + 0.6 + 6.8
+slicer: trim search, flip check and decision          30 samples at tt, 10 at ss  15.5
+flow: stock OpenROAD flow to global routing           once, one thread            7.2
+logic bench: builds and 16 cases                      once                        2.5 + 1.3
 ===================================================== =========================== ================
 
 The block decks, the driver bench, the fault campaign and the tests make up the rest. The
-transistor lane costs 6.2 to 7.6 CPU s a simulated ns. At tt the lane and the silent lane each spent
+transistor lane costs 4.6 to 6.0 CPU s a simulated ns. At tt the lane and the silent lane each spent
 about 3 CPU minutes on three solver sets that missed their operating point before the fourth found
 it (61 CPU s for one such attempt of the lane deck, run by hand; Lane bench, "Operating point at other
 codes" in the design notes).

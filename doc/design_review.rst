@@ -490,7 +490,9 @@ against the plan's budgets and the specification's channel.
        a bench's own runs, the flow on one thread to global routing, the fault on a typical-corner
        row.
      - ``time make check`` in CI; each bench's CPU in ``doc/datasheet.rst``.
-     - open: the clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes (35.0
+     - met in the clean-clone CI run of commit 93c73ec, 140.4 CPU minutes (24.3 minutes on 8 cores),
+       though runs of the same benches have differed by up to a factor of 2. Earlier, the
+       clean-clone CI run of commit 1ea2e38 took 186.1 CPU minutes (35.0
        minutes on 8 cores), down from 307, while the run of commit 8582fa2, the same benches, took
        206.7. With the 6-bit lines, the tap predrive, the slicer latches and the model's tap and
        neighbours, the run of commit 5d97522 took 200.1 CPU minutes in all (``time make check``

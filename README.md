@@ -30,7 +30,7 @@ merged into multiplied devices) stands in for the schematic in every bench of th
 Every other block is simulated from its schematic with estimated wire loads, and rows marked model
 come from the real-number model.
 
-Run **CI** is the clean-clone CI run of commit e5b5cb1 (`bash .ci/run`), whose `signoff run` ran
+Run **CI** is the clean-clone CI run of commit 93c73ec (`bash .ci/run`), whose `signoff run` ran
 every bench below at tt, ss and ff. Its lane bench (the same as `make lane CORNER=C`, that is
 `signoff sim signoff/lane.toml lane --corner C`) runs the block runs, the training logic of both
 ends on the model at that corner's parameters, and then the transistor lane at the codes that the
@@ -49,38 +49,38 @@ against the forwarded clock whatever the far tx code, which is not the slice's a
 specification's margin row is not met in the slice's arrangement. A fourth training has each end
 forward the clock from its own clock source, as the slice requires, so that a far lane's tx code moves
 the far data. The phase of one end's clock source against the other's is not fixed, so the model bench
-trains in that arrangement at four phases of the two clock sources a quarter UI apart, each at the
+trains in that arrangement at sixteen phases of the two clock sources 31.25 ps apart, each at the
 bench's launch and with the clock 30 ps early and late. In it the neighbours are lanes of the slice
-too: ours edge at their tx codes, and the far ones move with theirs. Every lane links at every such
-phase, and the margin falls short of 20 mV at ff for some such phase.
+too: ours edge at their tx codes, and the far ones move with theirs. Every lane links at each of the
+sixteen phases tried, and the margin falls short of 20 mV at ff for some of them.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Transistor lane: errors of bits compared | 0 of 132 | 0 of 135 | 0 of 146 | 0 of at least 127 | extracted rx_front, CI |
-| Far eye at the slicer input, far end and own driver active | 153.0 mV | 142.4 mV | 137.8 mV | 60 mV min | extracted rx_front, CI |
-| Residual echo, far end silent, trained codes | 11.3 mV | 9.6 mV | 13.0 mV | 40 mV max | extracted rx_front, CI |
+| Far eye at the slicer input, far end and own driver active | 153.0 mV | 142.4 mV | 138.4 mV | 60 mV min | extracted rx_front, CI |
+| Residual echo, far end silent, trained codes | 11.3 mV | 9.6 mV | 11.5 mV | 40 mV max | extracted rx_front, CI |
 | One end's power over 2 Gb/s | 6.01 pJ/bit | 5.35 pJ/bit | 6.90 pJ/bit | 18 pJ/bit at tt | extracted rx_front, CI |
-| Model eye against the transistor eye (model's replay) | 4.0 % (159.2 mV) | 4.7 % (149.1 mV) | 0.7 % (138.7 mV) | 20 % max | model and extracted rx_front, CI |
-| Model's replay of the silent run against the lane's silent echo | 26.2 % | 36.8 % | 18.3 % | 20 % (own row) | model and extracted rx_front, CI |
-| Canceller converged, worst lane of end A | 9904 UI | 12590 UI | 10350 UI | 20,000 UI max | model, CI |
+| Model eye against the transistor eye (model's replay) | 4.0 % (159.2 mV) | 4.7 % (149.1 mV) | 1.7 % (140.8 mV) | 20 % max | model and extracted rx_front, CI |
+| Model's replay of the silent run against the lane's silent echo | 26.2 % | 36.8 % | 17.6 % | 20 % (own row) | model and extracted rx_front, CI |
+| Canceller converged, worst lane of end A | 9904 UI | 12590 UI | 13940 UI | 20,000 UI max | model, CI |
 | Margin at 1e-12, 2 mV rms noise, 15 ps rms jitter, worst lane of both ends: -30, 0 and +30 ps after training at the bench's launch, and trained with the clock 30 ps early and late; far data fixed against the forwarded clock (not the slice's arrangement) | 39.9 mV | 41.3 mV | 24.7 mV | 20 mV min | model (estimate), CI |
 | Lanes of either end that did not link on the model: at the bench's launch; trained with the clock 30 ps early or late; far data fixed against the forwarded clock (not the slice's arrangement) | 0; 0 | 0; 0 | 0; 0 | 0 (own rows) | model, CI |
-| Clock from each end's own clock source, worst of four phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 0, 27.2 mV | 0, 36.2 mV | 0, 2.9 mV | 0, 20 mV (own rows) | model (estimate), CI |
-| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 131, 138.2 mV, -129.8 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (15.1 CPU min) |
-| Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 9, 34 | 20, 19, 36, -1, 29/33, 38, 41 | 6, 6, 16, 0, 30/31, 31, 17 | | model, CI |
-| Sampling instant against the far eye's centre, lane's eye scan | +31.25 ps | +6.25 ps | -81.25 ps | 25 ps (own row) | extracted rx_front, CI |
+| Clock from each end's own clock source, worst of sixteen phases of the two clock sources, each trained at the bench's launch and with the clock 30 ps early and late: lanes not linked, margin (worst lane of both ends, +-30 ps after training at the bench's launch) | 0, 27.2 mV | 0, 33.9 mV | 0, -2.0 mV | 0, 20 mV (own rows) | model (estimate), CI |
+| 2.5 Gb/s lane (stretch): errors of bits compared, far eye, model margin | 0 of 131, 138.2 mV, -129.8 mV | | | 0 errors, gates nothing | extracted rx_front and model, CI lane25 (10.5 CPU min) |
+| Trained codes of end A lane 0: pu, pd, balance (of 128), tap, trims, rx phase, tx phase (of 64) | 12, 11, 22, -1, 30/31, 9, 34 | 20, 19, 36, -1, 29/33, 38, 41 | 6, 6, 16, 1, 30/31, 31, 17 | | model, CI |
+| Sampling instant against the far eye's centre, lane's eye scan | +31.25 ps | +6.25 ps | -75.0 ps | 25 ps (own row) | extracted rx_front, CI |
 | The model's sampling instant against the far pulse's centre | +31.5 ps | +17.1 ps | -45.1 ps | 25 ps (own row) | model, CI |
-| Our pad edge to the next sampling instant | 272.2 ps | 219.3 ps | 164.8 ps | 200 ps min (own row) | extracted rx_front, CI |
+| Our pad edge to the next sampling instant | 272.2 ps | 219.3 ps | 164.9 ps | 200 ps min (own row) | extracted rx_front, CI |
 | tap_data edge to the next sampling instant | 294.3 ps | 227.4 ps | 202.5 ps | 200 ps min (own row) | extracted rx_front, CI |
 | Slicer input move with our data held high, then low | 2.33 mV | 1.77 mV | 2.93 mV | 2 mV (own row) | extracted rx_front, CI |
 | Far pulse: main cursor, signed ISI | 173.0 mV, 1.64 mV | 166.4 mV, 1.58 mV | 180.6 mV, 1.70 mV | | extracted rx_front, CI |
 | Echo cursor r0 at balance 64, at the trained balance | 56.8, -0.7 mV | 29.8, -0.4 mV | 82.0, 4.4 mV | | extracted rx_front, CI |
 | Energy from the block runs (TX side, clock receiver) against the lane | 5.57 against 6.01 pJ/bit | 4.70 against 5.35 | 6.67 against 6.90 | | extracted rx_front, CI |
-| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 6.0, 17.1 min | 5.7, 13.6 min | 6.5, 16.4 min | | CI |
-| Transistor lane deck, CPU for each simulated ns (as above) | 7.2 s | 6.2 s | 7.0 s | | CI |
+| Lane bench CPU: block runs, transistor lane (three corners at once, beside other runs) | 3.4, 14.2 min | 3.2, 9.7 min | 3.7, 11.6 min | | CI |
+| Transistor lane deck, CPU for each simulated ns (as above) | 6.0 s | 4.6 s | 5.2 s | | CI |
 | Logic bench: failed checks, listed misses, outputs unknown after reset, failing calibration flagged (16 cases) | 0, 16 (phase_cut), 0, 1 | | | 0, -, 0, 1 | model, CI (`make logic`) |
 | Both ends' bundles of 8 lanes trained, lane by lane, from reset | 910 us | | | | model at fixed tt parameters, `make logic` (nominal case) |
-| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (9.6 CPU min, one thread) | 19,573, 0.033 ns, 0.111 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
+| Logic of 8 lanes in the stock flow after global routing: cells, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (7.2 CPU min, one thread) | 19,666, 0.016 ns, 0.101 ns | | | 20,000 (own row), 0 ns, 0 ns | global-route parasitics, CI (`make flow STAGE=grt`) |
 | Routing violations of the logic after detailed routing | not measured for 8 lanes: 7,173 left by the router's first pass (35.2 CPU min) | | | 0 | `make flow STAGE=route`, stopped; see `doc/open_limits.rst` |
 | Channel S21 at 1 GHz, 50 ohm and 180 fF at each end | -4.03 dB | | | -4.0 +-0.2 dB | C |
 | rx phase code range, largest step, ck to ckb skew, duty error | 400.3 ps, 12.5 ps, 7.8 ps, 4.6 ps | 512.3 ps, 17.2 ps, 10.1 ps, 13.5 ps | 302.1 ps, 9.5 ps, 5.8 ps, 7.0 ps | 650 ps min, 20 ps, 15 ps, 15 ps | schematic, CI `rx_clock` |
@@ -90,7 +90,7 @@ phase, and the margin falls short of 20 mV at ff for some such phase.
 | Widest error of a UI at the TX mux output, phase code 32 | 5.3 ps | 5.1 ps | 5.3 ps | 20 ps (own row) | schematic, CI `tx_path` |
 | tap_data edge against our pad edge | -18.7 ps | +28.0 ps | -37.8 ps | 40 ps (own row) | extracted rx_front, CI `tap_timing` |
 | Slicer decision and latch, +-5 mV | 354.5 ps | 518.7 ps | 247.9 ps | 300 ps (own row) | extracted rx_front, CI `slicer_decision` |
-| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (31.9 CPU min) |
+| Slicer offset after trim, mismatch samples, worst (30 at tt, 10 at ss) | 2.19 mV | 2.81 mV | | 12 mV max | extracted rx_front, CI `slicer` (15.5 CPU min) |
 | Slicer trim range, smaller side | 43.5 mV | 34.5 mV | 58.5 mV | 30 mV min (own row) | extracted rx_front, CI |
 | Kickback left at the other slicer's sampling instant | 0.69 mV | 0.40 mV | 0.58 mV | 1 mV (own row) | extracted rx_front, CI `slicer_kickback` |
 | Tap settled after the tap_data edge | 109 ps | 135 ps | 96 ps | 150 ps | extracted rx_front, CI `rx_front_tap` |
@@ -115,12 +115,12 @@ such edge takes the alignment's lag one bit earlier and sweeps again. The rx lin
 at ff) is still shorter than the eye plus the clock path's spread. Where it holds the far crossing
 and not the eye's centre, the rx sweep takes the two runs at its ends as one eye, as if the range
 held one UI, which leaves the sample short of the eye's centre where the range is shorter than a UI:
-the lane samples 31 ps late at tt and 81 ps early at ff (where every code passes). A delay-locked line with a phase interpolator over one clock period, the
+the lane samples 31 ps late at tt and 75 ps early at ff (where every code passes). A delay-locked line with a phase interpolator over one clock period, the
 search on that circle of codes and a model that trains at any launch phase are built, but the
 interpolator misses its step, duty and tap-spacing rows, so they are held back in the history of
 the main branch (`doc/design_notes.rst`, Interpolator held back). tx_clock's duty error moved our
 edges by up to 25 ps at ss, and its retuned stages keep each UI within 5.3 ps of 500 ps at code 32
-(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, among them the clock-source rows, through which the specification's margin row is not met in the slice's arrangement of each end forwarding its own clock, and `doc/open_limits.rst`
+(CI) and within 18.0 ps at its worst code (hand copies of the `tx_path` deck at ss). `signoff/pending` lists every row that is not met, among them the clock-source margin at ff, through which the specification's margin row is not met in the slice's arrangement of each end forwarding its own clock, and `doc/open_limits.rst`
 records the attempts. The 2.5 Gb/s lane is error-free at tt on transistors, while the model's margin
 there is negative. No low error rate is claimed from a transistor run: a run compares about 140 bits,
 and ngspice adds no device noise in transient. The margin is the model's estimate at 1e-12 with the
@@ -149,7 +149,10 @@ register and is tried again from calibration after 256 words. Both ends stay on 
 Each end forwards the clock from its own clock source, so a far lane's tx phase code moves the far
 data against our sampling clock. Once an end's tx phase is final it goes quiet and sends a final
 burst, on which the other end centres its rx phase again, and the first end then adapts its echo
-once more at its new sampling instant. While an end waits for the far end's final burst it listens
+once more at its new sampling instant. The second end's tx code thereby also moves the first end's
+sample against the first end's own edge, so where the second end's widest tx run is cut by the range
+it takes the code halfway between the middle code and a quarter UI past its own edge, and both ends
+sample about as far from their own edges. While an end waits for the far end's final burst it listens
 on two rx codes 0.3 to 0.65 UI apart, so that it does not take a far echo adaptation on its own
 code's crossing for the far end's quiet gap.
 
@@ -179,7 +182,7 @@ installed by `make deps`, which both commands below run first, together with `ma
 draws rx_front and extracts it.
 
 Run the lane at the typical corner (block runs, training on the model, and the transistor lane, about
-23 CPU minutes in run CI):
+18 CPU minutes in run CI):
 
     make lane
 
