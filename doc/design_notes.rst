@@ -897,10 +897,14 @@ Second end's tx code on a cut run
    between 0.4 and 0.9 UI after them at tt. In the case above the second end takes code 42, and the
    ends sample 407 and 386 ps after their own edges. With a bounded run the second end keeps the run's
    centre, so the logic bench, whose tx runs are bounded, keeps every code, and at the bench's launch
-   end A's codes at tt and ss are those of before. Taking the halfway code on every run cost the
-   margin with the far data fixed against the forwarded clock, or left end B's edge 183 ps from its
-   sample in the logic bench (open limits, "Forwarded clock from each end's clock source", attempts 12
-   and 13).
+   end A's codes at tt and ss are those of before. At ff the tx range (1.3 UI) cuts end B's runs at
+   the bench's launch as well, where nothing couples the ends: end B's lanes now sample 75 to 103 ps
+   before their next own edge, against 167 to 198 ps from an edge before, and keep 37.2 to 50.7 mV
+   against 32.9 to 50.4 mV (the model bench's three trainings at ff, run by hand on the parameter
+   files of ``signoff sim signoff/lane.toml model --corner ff``; no row measures end B's edge).
+   Taking the halfway code on every run cost the margin with the far data fixed against the
+   forwarded clock, or left end B's edge 183 ps from its sample in the logic bench (open limits,
+   "Forwarded clock from each end's clock source", attempts 12 and 13).
 
 Real-number model
 -----------------

@@ -1150,8 +1150,9 @@ as well.
     second end is cut: at tt, phase 125 ps, end B's lanes at rx codes 61 to 63 with the sample 30 ps
     early. The logic bench passes as before. With the far data fixed against the forwarded clock end
     A's codes at tt and ss are those of before, and the margin 39.9, 41.3 and 24.6 mV. At ff the tx
-    range (1.3 UI) cuts the second end's runs at the bench's launch too, and end A's tap code there is
-    1 against 0 before. In the tree.
+    range (1.3 UI) cuts the second end's runs at the bench's launch too: end A's tap code there is 1
+    against 0 before, and end B's lanes sample 75 to 103 ps before their next own edge, against 167
+    to 198 ps from an edge before. In the tree.
 
 Analysis. With both rx phases centred on the far data, the two ends' times from their own edge to
 their sample add up to twice the time from the far launch to the far pulse's centre: 694, 696 and 691
